@@ -1,0 +1,56 @@
+# Kudra receive slice: netlists, tests, benches and sign-off
+
+SHELL := /bin/bash
+PYTHON_BOOT ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CELLS := rx_term ctle bias clk_receiver pi sampler_pair retimer demux5 div5
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORNER ?= tt_1v20_27c
+export PDK := ihp-sg13g2
+export PYTHONPATH := $(CURDIR)/model
+
+.PHONY: all venv netlists test test-python test-logic lane pi channel signoff check clean
+
+all: netlists
+
+venv: $(VENV)/done
+
+$(VENV)/done: model/requirements.txt
+	$(PYTHON_BOOT) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r model/requirements.txt
+	touch $@
+
+netlists: $(NETLISTS)
+
+# xschem reads ~/.xschem, and parallel runs need the undo buffer in memory
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../build/netlist $*.sch > ../build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
+
+test: test-python test-logic
+
+test-python: venv
+	$(PYTHON) -m pytest -q model/tests
+
+test-logic:
+	tclsh tb/logic.tcl jitter
+
+lane: venv netlists
+	signoff sim signoff/kudra.toml lane --corner $(CORNER)
+
+pi: venv netlists
+	signoff sim signoff/kudra.toml pi --corner $(CORNER)
+
+channel: venv
+	signoff sim signoff/kudra.toml channel
+
+signoff: venv netlists
+	signoff run signoff/kudra.toml
+
+check: venv netlists test signoff
+	@echo "pending rows:"; cat signoff/pending
+
+clean:
+	rm -rf build

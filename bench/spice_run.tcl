@@ -1,0 +1,107 @@
+# Shared procedures of the Tcl benches: environment, deck assembly and ngspice runs
+
+proc env_value {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc env_file {name} {
+    set path [env_value $name]
+    if {![file readable $path]} {
+        error "$name names $path, which can't be read"
+    }
+    return [file normalize $path]
+}
+
+proc need_file {path} {
+    if {![file exists $path] || [file size $path] == 0} {
+        error "[pwd]/$path is missing or empty"
+    }
+}
+
+# the run folder: an argument, else the tool's
+proc signoff_dir {} {
+    if {[llength $::argv] > 0} {
+        set dir [lindex $::argv 0]
+    } else {
+        set dir [env_value SIGNOFF_DIR]
+    }
+    file mkdir $dir
+    return [file normalize $dir]
+}
+
+proc python_exe {} {
+    set python [file join $::root .venv/bin/python]
+    if {![file executable $python]} {
+        error "$python is missing; run make venv first"
+    }
+    set ::env(PYTHONPATH) [file join $::root model]
+    return $python
+}
+
+# A bench deck carries its own model lines for hand runs; here the tool's header replaces them.
+proc deck_body {path} {
+    set handle [open $path]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set kept {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.(lib|temp|end)\M} $line]} {
+            continue
+        }
+        lappend kept $line
+    }
+    return [join $kept "\n"]
+}
+
+proc compose_deck {name title header netlist bodies includes} {
+    set handle [open $name w]
+    puts $handle "* $title"
+    puts $handle ".include \"$header\""
+    puts $handle ".include \"$netlist\""
+    foreach path $includes {
+        puts $handle ".include \"[file normalize $path]\""
+    }
+    foreach path $bodies {
+        puts $handle [deck_body $path]
+    }
+    puts $handle ".end"
+    close $handle
+    return $name
+}
+
+# ngspice's exit code misses most failures, so its log is read as well
+proc run_ngspice {deck log} {
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set bad {}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small|failed!$|no such vector|unknown subckt|could not find} $line]} {
+            lappend bad [string trim $line]
+        }
+    }
+    if {[llength $bad] > 0} {
+        error "ngspice $deck failed: [lindex $bad 0] (see [pwd]/$log)"
+    }
+    if {$status && [lindex $::errorCode 0] ne "NONE"} {
+        error "ngspice $deck exited with $message (see [pwd]/$log)"
+    }
+    return $text
+}
+
+proc exec_logged {log args} {
+    if {[catch {exec {*}$args 2> $log.err} text]} {
+        set handle [open $log w]
+        puts $handle $text
+        close $handle
+        error "[lindex $args 0] [lindex $args 1] failed: [string range $text 0 400] (see [pwd]/$log)"
+    }
+    set handle [open $log w]
+    puts $handle $text
+    close $handle
+    return $text
+}
