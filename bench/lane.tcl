@@ -50,7 +50,7 @@ if {[figure $text locked] != 1} {
 }
 
 # transistor lane
-exec_logged stimulus.log $python -m kudra.lane_deck --vdd $vdd --out lane_sources.sp \
+exec_logged stimulus.log $python -m kudra.lane_deck --out lane_sources.sp \
     --pid-pol $code(pid_pol) --pid-wt $code(pid_wt) --pie-pol $code(pie_pol) --pie-wt $code(pie_wt) \
     --bits lane_bits.txt
 set deck [compose_deck lane.sp "kudra lane at $corner" $header $netlist \

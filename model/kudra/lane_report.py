@@ -1,0 +1,173 @@
+"""Figures of a transistor lane run: bit compare, eye, energy and the model's placement."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from kudra import measure, stimulus
+from kudra.lane import read_pi_delays
+
+PRBS_ORDER_MAX = 16
+
+
+def read_sent(path):
+    """Sent bits and the index of the first PRBS bit, from the lane deck's bit file."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError(f"can't read {path}: {error}") from None
+    header = [line for line in lines if line.startswith("#")]
+    body = [line for line in lines if not line.startswith("#")]
+    if len(header) != 1 or len(body) != 1 or "index" not in header[0]:
+        raise ValueError(f"{path} is not a lane bit file")
+    try:
+        start = int(header[0].split("index")[1].split(",")[0])
+    except ValueError:
+        raise ValueError(f"{path}: no PRBS start in {header[0]!r}") from None
+    if set(body[0]) - {"0", "1"}:
+        raise ValueError(f"{path}: bits other than 0 and 1")
+    return np.array([int(bit) for bit in body[0]], dtype=np.uint8), start
+
+
+def linear_complexity(bits):
+    """Length of the shortest linear feedback register that makes bits (Berlekamp-Massey over GF(2))."""
+    bits = [int(bit) for bit in measure._bits(bits, "bits")]
+    size = len(bits)
+    current, previous = [1] + [0] * size, [1] + [0] * size
+    length, shift = 0, 1
+    for position in range(size):
+        discrepancy = bits[position]
+        for index in range(1, length + 1):
+            discrepancy ^= current[index] & bits[position - index]
+        if discrepancy == 0:
+            shift += 1
+            continue
+        saved = current[:]
+        for index in range(shift, size + 1):
+            current[index] ^= previous[index - shift]
+        if 2 * length <= position:
+            length, previous, shift = position + 1 - length, saved, 1
+        else:
+            shift += 1
+    return length
+
+
+def sample_words(waves, vdd):
+    """DATA and EDGE bit streams, read at each rising edge of CLK200."""
+    time = waves["time"]
+    edges = measure.crossings(time, waves["w_clk200"], vdd / 2, "rise")
+    edges = edges[(edges > time[0]) & (edges < time[-1])]
+    if edges.size < 2:
+        raise ValueError("CLK200 has fewer than two rising edges")
+    streams = {}
+    for name in ("data", "edge"):
+        bits = [measure.sample_at(time, waves[f"w_{name}_{bit}"], edges) > vdd / 2 for bit in range(10)]
+        streams[name] = np.array(bits, dtype=np.uint8).T.ravel()
+    return streams["data"], streams["edge"], edges
+
+
+def compare(sent, prbs_start, data, edge, min_bits=127):
+    """Errors over the PRBS bits, counting data errors and edge bits that disagree with steady data."""
+    prbs = sent[prbs_start:]
+    latency, data_errors, compared = measure.align_bits(prbs, data, min_bits=min_bits)
+    first = latency
+    last = latency + compared
+    edge_mismatches, edge_checked = measure.edge_errors(data[first:last], edge[first:last - 1])
+    early, late = measure.vote_balance(data[first:last], edge[first:last - 1])
+    return {
+        "latency": latency, "data_errors": data_errors, "bits": compared,
+        "edge_errors": edge_mismatches, "edge_checked": edge_checked,
+        "early": early, "late": late,
+        "order": linear_complexity(data[first:last]),
+    }
+
+
+def sampling_instants(waves, vdd, aperture, start, stop):
+    """Data sampling instants of both halves in time order: clock rising crossings plus the aperture."""
+    time = waves["time"]
+    instants = []
+    for name in ("w_dsck", "w_dsckb"):
+        rises = measure.crossings(time, waves[name], vdd / 2, "rise") + aperture
+        instants.append(rises[(rises > start) & (rises < stop)])
+    return np.sort(np.concatenate(instants))
+
+
+def eye_at_instants(waves, instants, prbs):
+    values = measure.sample_at(waves["time"], waves["w_outdiff"], instants)
+    latency, _, compared = measure.align_bits(prbs, (values > 0).astype(np.uint8), min_bits=100)
+    bits = prbs[:compared] if latency >= 0 else prbs[-latency:-latency + compared]
+    chosen = values[max(latency, 0):max(latency, 0) + compared]
+    return measure.eye_height(chosen, bits), compared
+
+
+def model_instant_error(waves, vdd, pi_path, data_code):
+    """Mean of the transistor DSCK rising crossings less the nearest crossing that the pi bench predicts."""
+    delay = read_pi_delays(pi_path)["t_dsck"][data_code]
+    rises = measure.crossings(waves["time"], waves["w_dsck"], vdd / 2, "rise")
+    rises = rises[rises > stimulus.prbs_start_time()]
+    if rises.size == 0:
+        raise ValueError("DSCK has no rising edge in the PRBS window")
+    predicted = stimulus.clock_rising_times("CKI", stimulus.clock_cycles(rises[-1] + 2e-9)) + delay
+    nearest = predicted[np.argmin(np.abs(rises[:, None] - predicted[None, :]), axis=1)]
+    return float(np.mean(rises - nearest)) * 1e12
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--waves", required=True)
+    parser.add_argument("--bits", required=True)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--aperture-ps", type=float, required=True)
+    parser.add_argument("--pi", required=True)
+    parser.add_argument("--data-code", type=int, required=True)
+    parser.add_argument("--edge-code", type=int, required=True)
+    parser.add_argument("--frontend")
+    parser.add_argument("--plot")
+    args = parser.parse_args(argv)
+    try:
+        report(args)
+    except ValueError as error:
+        print(f"lane_report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def report(args):
+    waves = measure.read_wrdata(args.waves)
+    sent, prbs_start = read_sent(args.bits)
+    data, edge, _ = sample_words(waves, args.vdd)
+    result = compare(sent, prbs_start, data, edge)
+
+    prbs = sent[prbs_start:]
+    start = stimulus.prbs_start_time()
+    stop = stimulus.lane_end_time() + 2e-9
+    instants = sampling_instants(waves, args.vdd, args.aperture_ps * 1e-12, start, stop)
+    height, samples = eye_at_instants(waves, instants, prbs)
+
+    window = (waves["time"] >= start) & (waves["time"] <= stimulus.lane_end_time())
+    launch = waves["w_launch"][window]
+    bits_in_window = round((stimulus.lane_end_time() - start) / stimulus.UI)
+    energy = measure.energy_per_bit(waves["time"], waves["w_iafe"], args.vdd, start,
+                                    stimulus.lane_end_time(), bits_in_window, ngspice_sign=True)
+
+    print(f"errors = {result['data_errors'] + result['edge_errors']}")
+    print(f"data_errors = {result['data_errors']}")
+    print(f"edge_errors = {result['edge_errors']}")
+    print(f"edge_checked = {result['edge_checked']}")
+    print(f"bits = {result['bits']}")
+    print(f"latency_bits = {result['latency']}")
+    print(f"prbs_order = {result['order']}")
+    print(f"launch_mvppd = {(launch.max() - launch.min()) * 1e3:.2f}")
+    print(f"eye_height_mv = {height * 1e3:.2f}")
+    print(f"eye_samples = {samples}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
+    print(f"early_votes = {result['early']}")
+    print(f"late_votes = {result['late']}")
+    print(f"early_fraction = {result['early'] / (result['early'] + result['late']):.3f}")
+    print(f"instant_error_ps = {model_instant_error(waves, args.vdd, args.pi, args.data_code):.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

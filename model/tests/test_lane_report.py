@@ -1,0 +1,129 @@
+import numpy as np
+import pytest
+
+from kudra import lane_deck, lane_report, stimulus
+
+
+def test_linear_complexity_of_prbs7_is_seven():
+    assert lane_report.linear_complexity(stimulus.prbs7(127)) == 7
+
+
+def test_linear_complexity_catches_a_shorter_register():
+    # x^5 + x^3 + 1 gives a PRBS5, which must not read as a PRBS7
+    state, bits = 0x1F, []
+    for _ in range(62):
+        bits.append((state >> 4) & 1)
+        feedback = ((state >> 4) ^ (state >> 2)) & 1
+        state = ((state << 1) | feedback) & 0x1F
+    assert lane_report.linear_complexity(bits) == 5
+
+
+def test_linear_complexity_of_one_flipped_bit_grows():
+    bits = stimulus.prbs7(127)
+    bits[60] ^= 1
+    assert lane_report.linear_complexity(bits) > 7
+
+
+def test_linear_complexity_rejects_non_bits():
+    with pytest.raises(ValueError):
+        lane_report.linear_complexity([0, 1, 2])
+
+
+def lane_streams(latency, data_flips=(), edge_shift=0):
+    """A received stream as the lane would give it: idle bits, then the PRBS with edges between."""
+    sent, start = stimulus.lane_bits()
+    prbs = np.array(sent[start:], dtype=np.uint8)
+    data = np.concatenate([np.zeros(latency, np.uint8), prbs, np.zeros(20, np.uint8)])
+    edge = np.roll(np.roll(data, -1), edge_shift)
+    for index in data_flips:
+        data[latency + index] ^= 1
+    return np.array(sent, np.uint8), start, data, edge
+
+
+def test_compare_known_latency_and_clean_stream():
+    sent, start, data, edge = lane_streams(33)
+    result = lane_report.compare(sent, start, data, edge)
+    assert result["latency"] == 33
+    assert result["data_errors"] == 0
+    assert result["edge_errors"] == 0
+    assert result["bits"] == len(sent) - start
+    assert result["order"] == 7
+
+
+def test_compare_counts_data_errors():
+    sent, start, data, edge = lane_streams(12, data_flips=(5, 90))
+    result = lane_report.compare(sent, start, data, edge)
+    assert result["data_errors"] == 2
+
+
+def test_compare_catches_edges_two_bits_late():
+    sent, start, data, edge = lane_streams(20, edge_shift=2)
+    result = lane_report.compare(sent, start, data, edge)
+    assert result["data_errors"] == 0
+    assert result["edge_errors"] > 10
+
+
+def test_compare_votes_late_when_edges_take_the_new_bit():
+    sent, start, data, edge = lane_streams(20)
+    rising = (data[:-1] == 0) & (data[1:] == 1)
+    edge = edge.copy()
+    edge[:-1][rising] = 1
+    result = lane_report.compare(sent, start, data, edge)
+    assert result["late"] > 0 and result["early"] == 0
+    edge[:-1][rising] = 0
+    result = lane_report.compare(sent, start, data, edge)
+    assert result["early"] > 0 and result["late"] == 0
+
+
+def test_compare_without_alignment_fails():
+    sent, start, _, _ = lane_streams(0)
+    noise = np.random.default_rng(7).integers(0, 2, 400).astype(np.uint8)
+    with pytest.raises(ValueError):
+        lane_report.compare(sent, start, noise, noise)
+
+
+def test_sample_words_reads_bit_zero_first(tmp_path):
+    vdd = 1.2
+    time = np.linspace(0, 12e-9, 1201)
+    clock = np.where((time % 5e-9) < 2.5e-9, 0.0, vdd)
+    waves = {"time": time, "w_clk200": clock}
+    pattern = [1, 0, 0, 0, 0, 0, 0, 0, 0, 1]
+    for bit in range(10):
+        waves[f"w_data_{bit}"] = np.full(time.size, vdd * pattern[bit])
+        waves[f"w_edge_{bit}"] = np.full(time.size, vdd * (1 - pattern[bit]))
+    data, edge, edges = lane_report.sample_words(waves, vdd)
+    assert list(data[:10]) == pattern
+    assert list(edge[:10]) == [1 - bit for bit in pattern]
+    assert edges[0] == pytest.approx(2.5e-9, abs=2e-11)
+
+
+def test_read_sent_round_trip_and_garbled(tmp_path):
+    good = tmp_path / "bits.txt"
+    lane_deck.write_bits(good)
+    bits, start = lane_report.read_sent(good)
+    assert start == stimulus.PREAMBLE_BITS
+    assert list(bits) == stimulus.lane_bits()[0]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("# lane bits, first PRBS bit at index 40\n10102\n")
+    with pytest.raises(ValueError):
+        lane_report.read_sent(bad)
+    with pytest.raises(ValueError):
+        lane_report.read_sent(tmp_path / "missing.txt")
+
+
+def test_deck_codes_are_written_msb_first():
+    text = lane_deck.deck_lines("01", "0000000000000011", "10", "1" * 16, trims=(-3, 0, 5, 0))
+    assert "vpid_pol_0 pid_pol_0 0 {vdd}" in text
+    assert "vpid_pol_1 pid_pol_1 0 0" in text
+    assert "vpid_wt_1 pid_wt_1 0 {vdd}" in text and "vpid_wt_2 pid_wt_2 0 0" in text
+    assert "vtrim_d0_5 trim_d0_5 0 {vdd}" in text and "vtrim_d0_0 trim_d0_0 0 {vdd}" in text
+    assert "vtrim_d1_5 trim_d1_5 0 0" in text and "vtrim_d1_2 trim_d1_2 0 {vdd}" in text
+
+
+def test_deck_rejects_bad_codes():
+    with pytest.raises(ValueError):
+        lane_deck.deck_lines("012", "0" * 16, "00", "0" * 16)
+    with pytest.raises(ValueError):
+        lane_deck.deck_lines("00", "0" * 15, "00", "0" * 16)
+    with pytest.raises(ValueError):
+        lane_deck.trim_bits(32)
