@@ -23,10 +23,11 @@ $(VENV)/done: model/requirements.txt
 
 netlists: $(NETLISTS)
 
-# xschem reads ~/.xschem, and parallel runs need the undo buffer in memory
+# xschem reads ~/.xschem, and parallel runs need the undo buffer in memory.
+# top_is_subckt only takes effect from the command line, not from the rc file.
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
-	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../build/netlist $*.sch > ../build/netlist/$*.log 2>&1
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/netlist $*.sch > ../build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
 
 test: test-python test-logic

@@ -48,7 +48,7 @@ proc deck_body {path} {
     close $handle
     set kept {}
     foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.(lib|temp|end)\M} $line]} {
+        if {[regexp -nocase {^\s*\.(lib|temp|end)\M} $line] || [regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
             continue
         }
         lappend kept $line
