@@ -36,7 +36,7 @@ test-python: venv
 	$(PYTHON) -m pytest -q model/tests
 
 test-logic:
-	tclsh tb/logic.tcl jitter
+	tclsh tb/logic.tcl all
 
 lane: venv netlists
 	signoff sim signoff/kudra.toml lane --corner $(CORNER)
