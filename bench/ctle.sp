@@ -11,9 +11,11 @@ xterm rxp rxn inp inn vcm cal vdd 0 rx_term
 xdut inp inn outp outn vbn vdd_ctle 0 ctle
 vcal cal 0 0
 
-* each output: four sampler inputs at 10 fF and 20 fF of wire
-xload_p outp 0 cparasitic c=60f
-xload_n outn 0 cparasitic c=60f
+* each output: two sampler pairs, clocks held low, and 20 fF of wire
+xhalf0 outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd 0 sampler_pair
+xhalf1 outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd 0 sampler_pair
+xwire_p outp 0 cparasitic c=20f
+xwire_n outn 0 cparasitic c=20f
 
 * balanced source behind 50 ohm legs, pad capacitance in the package
 vsrc_p src_p 0 dc {vdd/2} ac 0.5

@@ -11,9 +11,11 @@ vcal cal 0 0
 cpad_p rxp 0 200f
 cpad_n rxn 0 200f
 
-* each output: four sampler inputs at 10 fF and 20 fF of wire
-xload_p outp 0 cparasitic c=60f
-xload_n outn 0 cparasitic c=60f
+* each output: two sampler pairs, clocks held low, and 20 fF of wire
+xhalf0 outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd 0 sampler_pair
+xhalf1 outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd 0 sampler_pair
+xwire_p outp 0 cparasitic c=20f
+xwire_n outn 0 cparasitic c=20f
 
 * balanced source behind 50 ohm legs, at the lane source's common mode
 vsrc_p src_p 0 dc 0.8 ac 0.5
