@@ -57,10 +57,8 @@ let failed = 0
 let aperture = vector(2)
 let delay = vector(4)
 
-op
-let vsup = v(vdd)
+let vsup = @vdd[dc]
 let half = vsup / 2
-destroy all
 
 * clock crossings of the second cycle, where every decision below is taken
 tran 5p 2.6n
