@@ -26,8 +26,8 @@ run_ngspice $deck frontend_ac.log
 need_file frontend_ac.txt
 
 # clock path delays for every code
-exec_logged pi.log tclsh [file join $root bench/pi.tcl] $dir
-need_file pi_delays.txt
+exec_logged pi.log tclsh [file join $root bench/pi.tcl] [file join $dir pi] $header $netlist
+file copy -force [file join $dir pi pi_delays.txt] pi_delays.txt
 
 # sampler aperture
 set deck [compose_deck aperture.sp "sampler aperture at $corner" $header $netlist \
@@ -37,7 +37,7 @@ set aperture [figure $text aperture_ps]
 
 # model: the loop table for the logic
 exec_logged model.log $python -m kudra.lane --frontend frontend_ac.txt --pi pi_delays.txt \
-    --aperture-ps $aperture --table cdr_table.txt --vdd $vdd
+    --aperture-ps $aperture --table cdr_table.txt
 need_file cdr_table.txt
 
 # logic on the model: lock codes
@@ -55,7 +55,8 @@ exec_logged stimulus.log $python -m kudra.lane_deck --out lane_sources.sp \
     --bits lane_bits.txt
 set deck [compose_deck lane.sp "kudra lane at $corner" $header $netlist \
     [list [file join $root bench/lane_body.sp] lane_sources.sp] \
-    [list [file join $root spice/kudra_afe.sp] [file join $root spice/kudra_clocks.sp] [file join $root spice/channel.sp]]]
+    [list [file join $root spice/kudra_afe.sp] [file join $root spice/kudra_clocks.sp] [file join $root spice/channel.sp] \
+        [file join [env_value PDK_ROOT] ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]]]
 run_ngspice $deck lane.log
 need_file lane_waves.txt
 

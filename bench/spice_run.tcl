@@ -98,7 +98,10 @@ proc exec_logged {log args} {
         set handle [open $log w]
         puts $handle $text
         close $handle
-        error "[lindex $args 0] [lindex $args 1] failed: [string range $text 0 400] (see [pwd]/$log)"
+        set handle [open $log.err]
+        set errors [string trim [read $handle]]
+        close $handle
+        error "[lindex $args 0] [lindex $args 1] failed: [string range $errors end-400 end] (see [pwd]/$log)"
     }
     set handle [open $log w]
     puts $handle $text

@@ -105,6 +105,8 @@ def unwrap_codes(wrapped):
 
 def measure(waves, schedule, vdd):
     """All figures and the delay table from waveforms and the step schedule."""
+    if not vdd > 0:
+        raise ValueError(f"supply must be positive, got {vdd}")
     level = 0.5 * vdd
     names = {name: f"v({name})" for name in ("cki",) + CLOCKS + ("dlck", "elck")}
     missing = [vector for vector in names.values() if vector not in waves]
@@ -133,6 +135,12 @@ def measure(waves, schedule, vdd):
         for code, index in repeat.items():
             error = float(wrap(step_delay[clock][index] - step_delay[clock][first[code]]))
             wrap_error = max(wrap_error, abs(error))
+
+    # Each complement rise is the one after its true clock's rise, so the samples of one cycle
+    # stay in time order (D0, E0, D1, E1 at edge code = data code + 16), as the retimer pairs them.
+    for prefix in ("d", "e"):
+        true, complement = by_code[prefix + "sck"], by_code[prefix + "sckb"]
+        by_code[prefix + "sckb"] = true + (complement - true) % PERIOD_PS
 
     # linearity over one turn
     inl_worst = dnl_worst = 0.0
@@ -184,6 +192,8 @@ def measure(waves, schedule, vdd):
     return figures, by_code
 
 
+# Code 0 of a true clock lies within one period after a CKI rise, and later codes continue from it,
+# so a column passes 1000 ps where the clock path is longer than a period.
 def write_delays(path, by_code):
     with open(path, "w") as handle:
         handle.write("code " + " ".join(f"t_{clock}" for clock in CLOCKS) + "\n")

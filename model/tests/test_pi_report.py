@@ -1,0 +1,207 @@
+"""Interpolator report on synthetic clock waveforms with known delays."""
+
+import numpy as np
+import pytest
+
+from kudra import pi_report
+
+VDD = 1.2
+PERIOD = 1000.0
+STEP = PERIOD / 64
+RAMP = 40.0
+STEP_PERIODS = 3
+START = 5000.0
+
+
+def schedule_rows(flip_codes=(16, 32, 48)):
+    """Data codes 0..63 and back to 0, edge 16 ahead, a repeated step where a polarity flips."""
+    labels = [(0, 16, 0)]
+    for code in range(1, 65):
+        labels.append((code % 64, (code + 16) % 64, 0))
+        if code % 64 in flip_codes or code == 64:
+            labels.append((code % 64, (code + 16) % 64, 1))
+    rows = []
+    for index, (data, edge, flip) in enumerate(labels):
+        stop = START + (index + 1) * STEP_PERIODS * PERIOD
+        rows.append({"step": index, "start_ps": stop - 2 * PERIOD, "stop_ps": stop,
+                     "data_code": data, "edge_code": edge, "data_flip": flip, "edge_flip": flip})
+    return rows
+
+
+def edges_to_wave(time, rises, high):
+    points_t, points_v = [0.0], [0.0]
+    for rise in np.sort(rises):
+        for edge, low_to_high in ((rise, True), (rise + high, False)):
+            before, after = (0.0, VDD) if low_to_high else (VDD, 0.0)
+            points_t += [edge - RAMP / 2, edge + RAMP / 2]
+            points_v += [before, after]
+    return np.interp(time, points_t, points_v)
+
+
+def synthetic(delay, high=500.0, pre_flip_error=0.0, short_pulse=None):
+    """Waveforms whose sampler clocks rise delay[clock](code) after each CKI rise.
+
+    delay maps each of dsck, dsckb, esck, esckb to a function of the code in ps.
+    short_pulse names a logic clock that gets one 120 ps high pulse.
+    """
+    rows = schedule_rows()
+    end = rows[-1]["stop_ps"] + PERIOD
+    time = np.arange(0.0, end, 5.0)
+    waves = {"time": time * 1e-12, "v(cki)": edges_to_wave(time, np.arange(0.0, end, PERIOD), 500.0)}
+    for clock in pi_report.CLOCKS:
+        key = "data_code" if clock.startswith("d") else "edge_code"
+        rises = []
+        for index, row in enumerate(rows):
+            span_start = row["stop_ps"] - STEP_PERIODS * PERIOD
+            value = delay[clock](row[key])
+            following = rows[index + 1][key] if index + 1 < len(rows) else None
+            if following == row[key]:
+                value += pre_flip_error
+            offset = value % PERIOD
+            rises += [t for t in np.arange(span_start - PERIOD, row["stop_ps"], PERIOD) + offset
+                      if span_start <= t < row["stop_ps"]]
+        waves[f"v({clock})"] = edges_to_wave(time, np.array(rises), high)
+    for clock in ("dlck", "elck"):
+        rises = np.arange(300.0, end - PERIOD, PERIOD)
+        wave = edges_to_wave(time, rises, 500.0)
+        if clock == short_pulse:
+            extra = edges_to_wave(time, np.array([START + 21 * PERIOD]), 120.0)
+            wave = np.maximum(wave, extra)
+        waves[f"v({clock})"] = wave
+    return waves, rows
+
+
+def ideal(base, extra=0.0, inl_ps=0.0):
+    return lambda code: base + extra + code * STEP + inl_ps * np.sin(2 * np.pi * code / 16)
+
+
+def delays(data_inl=0.0, edge_inl=0.0, data_half=0.0, edge_half=0.0, edge_extra=0.0):
+    return {
+        "dsck": ideal(400.0, inl_ps=data_inl),
+        "dsckb": ideal(900.0, data_half, inl_ps=data_inl),
+        "esck": ideal(400.0, edge_extra, inl_ps=edge_inl),
+        "esckb": ideal(900.0, edge_extra + edge_half, inl_ps=edge_inl),
+    }
+
+
+def run(**kwargs):
+    waves, rows = synthetic(delays(**{k: v for k, v in kwargs.items() if k not in ("high", "short_pulse")}),
+                            high=kwargs.get("high", 500.0), short_pulse=kwargs.get("short_pulse"))
+    return pi_report.measure(waves, rows, VDD)
+
+
+def test_ideal_interpolator():
+    figures, by_code = run()
+    assert figures["codes"] == 64
+    assert figures["inl_deg"] < 0.05
+    assert figures["dnl_deg"] < 0.05
+    assert abs(figures["skew_data_edge_ps"]) < 0.2
+    assert abs(figures["skew_half_ps"]) < 0.2
+    assert figures["min_pulse_ps"] == pytest.approx(500.0, abs=1.0)
+    assert figures["delay_code0_ps"] == pytest.approx(400.0, abs=0.2)
+    assert by_code["dsck"][63] == pytest.approx(400.0 + 63 * STEP, abs=0.2)
+
+
+def test_known_inl_either_instance():
+    # 10 ps of sine INL is 3.6 degrees at its peak
+    for data_inl, edge_inl in ((10.0, 4.0), (4.0, 10.0)):
+        figures, _ = run(data_inl=data_inl, edge_inl=edge_inl)
+        assert figures["inl_deg"] == pytest.approx(3.6, abs=0.05)
+
+
+def test_rising_edges_only():
+    # a 300 ps high time would move every delay if falling edges were taken
+    figures, _ = run(high=300.0)
+    assert figures["delay_code0_ps"] == pytest.approx(400.0, abs=0.2)
+    assert figures["min_pulse_ps"] == pytest.approx(500.0, abs=1.0)
+
+
+def test_skew_signs():
+    figures, _ = run(edge_extra=7.0)
+    assert figures["skew_data_edge_ps"] == pytest.approx(7.0, abs=0.2)
+    figures, _ = run(edge_extra=-7.0)
+    assert figures["skew_data_edge_ps"] == pytest.approx(-7.0, abs=0.2)
+
+
+def test_half_skew_worst_instance_either_order():
+    for data_half, edge_half, expected in ((3.0, -6.0, -6.0), (-6.0, 3.0, -6.0), (8.0, 2.0, 8.0)):
+        figures, _ = run(data_half=data_half, edge_half=edge_half)
+        assert figures["skew_half_ps"] == pytest.approx(expected, abs=0.2)
+        assert figures["skew_half_max_ps"] == pytest.approx(abs(expected), abs=0.3)
+
+
+def test_short_pulse_on_either_logic_clock():
+    for clock in ("dlck", "elck"):
+        figures, _ = run(short_pulse=clock)
+        assert figures["min_pulse_ps"] == pytest.approx(120.0, abs=1.0)
+
+
+def test_non_monotonic_code_is_not_counted():
+    table = delays()
+    table["dsck"] = lambda code: 400.0 + code * STEP - (20.0 if code == 10 else 0.0)
+    waves, rows = synthetic(table)
+    figures, _ = pi_report.measure(waves, rows, VDD)
+    assert figures["codes"] == 63
+    assert figures["dnl_deg"] == pytest.approx(20.0 * 0.36, abs=0.05)
+
+
+def test_pre_flip_step_is_not_taken():
+    waves, rows = synthetic(delays(), pre_flip_error=30.0)
+    figures, _ = pi_report.measure(waves, rows, VDD)
+    assert figures["inl_deg"] < 0.05
+
+
+def test_missing_clock_fails():
+    waves, rows = synthetic(delays())
+    del waves["v(esck)"]
+    with pytest.raises(ValueError):
+        pi_report.measure(waves, rows, VDD)
+
+
+def test_stuck_clock_fails():
+    waves, rows = synthetic(delays())
+    waves["v(dsckb)"] = np.full_like(waves["v(dsckb)"], VDD)
+    with pytest.raises(ValueError):
+        pi_report.measure(waves, rows, VDD)
+
+
+def test_zero_supply_fails():
+    waves, rows = synthetic(delays())
+    with pytest.raises(ValueError):
+        pi_report.measure(waves, rows, 0.0)
+
+
+def test_schedule_missing_code_fails():
+    waves, rows = synthetic(delays())
+    rows = [row for row in rows if row["data_code"] != 5]
+    with pytest.raises(ValueError):
+        pi_report.measure(waves, rows, VDD)
+
+
+def test_command_line(tmp_path):
+    waves, rows = synthetic(delays(data_inl=10.0))
+    names = ["time"] + [name for name in waves if name != "time"]
+    table = np.column_stack([waves[name] for name in names])
+    wave_file = tmp_path / "waves.txt"
+    np.savetxt(wave_file, table, header=" ".join(names), comments="")
+    schedule_file = tmp_path / "schedule.txt"
+    with open(schedule_file, "w") as handle:
+        handle.write(" ".join(pi_report.SCHEDULE_COLUMNS) + "\n")
+        for row in rows:
+            handle.write(" ".join(str(row[name]) for name in pi_report.SCHEDULE_COLUMNS) + "\n")
+    delay_file = tmp_path / "delays.txt"
+    arguments = ["--waves", str(wave_file), "--schedule", str(schedule_file), "--vdd", str(VDD),
+                 "--delays", str(delay_file)]
+    assert pi_report.main(arguments) == 0
+    lines = delay_file.read_text().splitlines()
+    assert lines[0].split() == ["code", "t_dsck", "t_dsckb", "t_esck", "t_esckb"]
+    assert len(lines) == 65
+    assert float(lines[1].split()[1]) == pytest.approx(400.0, abs=0.2)
+
+    # garbled waveform and schedule files
+    text = wave_file.read_text().splitlines()
+    text[50] = text[50].replace(" ", " x", 1)
+    wave_file.write_text("\n".join(text) + "\n")
+    assert pi_report.main(arguments) == 1
+    schedule_file.write_text("step start_ps\n0 1\n")
+    assert pi_report.main(arguments) == 1
