@@ -205,3 +205,15 @@ def test_command_line(tmp_path):
     assert pi_report.main(arguments) == 1
     schedule_file.write_text("step start_ps\n0 1\n")
     assert pi_report.main(arguments) == 1
+
+
+def test_complement_follows_its_true_clock():
+    # a 700 ps path puts every SCKB rise past the next CKI rise; it must still follow its SCK rise
+    waves, rows = synthetic({
+        "dsck": ideal(700.0), "dsckb": ideal(1200.0), "esck": ideal(700.0), "esckb": ideal(1200.0),
+    })
+    _, by_code = pi_report.measure(waves, rows, VDD)
+    for prefix in ("d", "e"):
+        spacing = by_code[prefix + "sckb"] - by_code[prefix + "sck"]
+        assert np.all(np.abs(spacing - 500.0) < 0.5)
+    assert by_code["dsckb"][0] == pytest.approx(1200.0, abs=0.5)
