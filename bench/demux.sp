@@ -1,0 +1,314 @@
+* Kudra div5 and demux5 testbench
+* Cells and corner models are supplied by the sign-off tool.
+
+vsup vdd 0 {vdd}
+
+* 1 GHz logic clock, 50 ohm source into a two-stage CMOS driver
+vclk ck_src 0 pulse(0 {vdd} 0.5n 60p 60p 0.44n 1n)
+xrclk ck_src ck_in 0 rppd w=4u l=0.5u
+xmclk1n ck_mid ck_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmclk1p ck_mid ck_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmclk2n dlck ck_mid 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmclk2p dlck ck_mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xwdlck dlck 0 cparasitic c=20f
+* same input stage as the retimer's DLCK pin
+xmrtn rt_ck dlck 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmrtp rt_ck dlck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+
+* data streams, changing about 0.2 ns after DLCK as the retimer's do
+vpat0 p0 0 pulse(0 {vdd} 0.75n 60p 60p 0.94n 3n)
+vpat1 p1 0 pulse(0 {vdd} 0.75n 60p 60p 2.94n 7n)
+vpat2 p2 0 pulse(0 {vdd} 0.75n 60p 60p 0.94n 4n)
+vpat3 p3 0 pulse(0 {vdd} 0.75n 60p 60p 3.94n 9n)
+xmd0n din0 p0 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+xmd0p din0 p0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+xmd1n din1 p1 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+xmd1p din1 p1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+xmd2n din2 p2 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+xmd2p din2 p2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+xmd3n din3 p3 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+xmd3p din3 p3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+xwdin0 din0 0 cparasitic c=5f
+xwdin1 din1 0 cparasitic c=5f
+xwdin2 din2 0 cparasitic c=5f
+xwdin3 din3 0 cparasitic c=5f
+
+* devices under test, with ammeters on the supply and clock pin of one of each
+vidm vdd vdd_dm 0
+vidv vdd vdd_dv 0
+vickm dlck ck_dm 0
+vickv dlck ck_dv 0
+xdiv ck_dv load clk200 vdd_dv 0 div5
+xdm0 din0 ck_dm load w04 w03 w02 w01 w00 vdd_dm 0 demux5
+xdm1 din1 dlck load w14 w13 w12 w11 w10 vdd 0 demux5
+xdm2 din2 dlck load w24 w23 w22 w21 w20 vdd 0 demux5
+xdm3 din3 dlck load w34 w33 w32 w31 w30 vdd 0 demux5
+xwload load 0 cparasitic c=10f
+
+* word clock into the root of the logic's clock tree
+xwclk200 clk200 0 cparasitic c=40f
+xmc2n c200_in clk200 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmc2p c200_in clk200 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+
+* word outputs into the logic's input flip-flops over about 10 fF of wire
+xww00 w00 0 cparasitic c=10f
+xww01 w01 0 cparasitic c=10f
+xww02 w02 0 cparasitic c=10f
+xww03 w03 0 cparasitic c=10f
+xww04 w04 0 cparasitic c=10f
+xww10 w10 0 cparasitic c=10f
+xww11 w11 0 cparasitic c=10f
+xww12 w12 0 cparasitic c=10f
+xww13 w13 0 cparasitic c=10f
+xww14 w14 0 cparasitic c=10f
+xww20 w20 0 cparasitic c=10f
+xww21 w21 0 cparasitic c=10f
+xww22 w22 0 cparasitic c=10f
+xww23 w23 0 cparasitic c=10f
+xww24 w24 0 cparasitic c=10f
+xww30 w30 0 cparasitic c=10f
+xww31 w31 0 cparasitic c=10f
+xww32 w32 0 cparasitic c=10f
+xww33 w33 0 cparasitic c=10f
+xww34 w34 0 cparasitic c=10f
+xmg00 g00 w00 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg01 g01 w01 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg02 g02 w02 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg03 g03 w03 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg04 g04 w04 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg10 g10 w10 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg11 g11 w11 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg12 g12 w12 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg13 g13 w13 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg14 g14 w14 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg20 g20 w20 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg21 g21 w21 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg22 g22 w22 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg23 g23 w23 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg24 g24 w24 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg30 g30 w30 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg31 g31 w31 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg32 g32 w32 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg33 g33 w33 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmg34 g34 w34 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmh00 g00 w00 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh01 g01 w01 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh02 g02 w02 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh03 g03 w03 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh04 g04 w04 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh10 g10 w10 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh11 g11 w11 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh12 g12 w12 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh13 g13 w13 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh14 g14 w14 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh20 g20 w20 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh21 g21 w21 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh22 g22 w22 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh23 g23 w23 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh24 g24 w24 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh30 g30 w30 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh31 g31 w31 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh32 g32 w32 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh33 g33 w33 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xmh34 g34 w34 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+
+* three more dividers started in the unused states 010, 101 and 111 (q0 q1 q2),
+* loaded like the main one; the slave node s holds the complement of q
+xdiv2 dlck load2 clk2 vdd 0 div5
+xdiv5 dlck load5 clk5 vdd 0 div5
+xdiv7 dlck load7 clk7 vdd 0 div5
+xwload2 load2 0 cparasitic c=30f
+xwload5 load5 0 cparasitic c=30f
+xwload7 load7 0 cparasitic c=30f
+xwclk2 clk2 0 cparasitic c=50f
+xwclk5 clk5 0 cparasitic c=50f
+xwclk7 clk7 0 cparasitic c=50f
+.ic v(xdiv.x_f0.s)={vdd} v(xdiv.x_f1.s)={vdd} v(xdiv.x_f2.s)={vdd}
+.ic v(xdiv2.x_f0.s)={vdd} v(xdiv2.x_f1.s)=0 v(xdiv2.x_f2.s)={vdd}
+.ic v(xdiv5.x_f0.s)=0 v(xdiv5.x_f1.s)={vdd} v(xdiv5.x_f2.s)=0
+.ic v(xdiv7.x_f0.s)=0 v(xdiv7.x_f1.s)=0 v(xdiv7.x_f2.s)=0
+
+.control
+set num_threads=1
+let failures = 0
+let half = 0
+let recovered = 0
+
+* run from the legal state 000: words, LOAD, CLK200, delays, currents
+tran 20p 30n
+let half = v(vdd)[0]/2
+let t1 = -1
+meas tran t1 when v(dlck)=$&half rise=1
+if t1 < 0
+  let failures = failures + 1
+  let t1 = 0.6n
+end
+
+let errors = 0
+let checked = 0
+let nload = 0
+let rise_min = 100
+let rise_max = -100
+let fall_min = 100
+let fall_max = -100
+let k = 6
+while k <= 26
+  let tk = t1 + (k - 1)*1n
+  let ts = tk - 0.15n
+  meas tran lv find v(load) at=$&ts
+  if lv > half
+    let nload = nload + 1
+
+    * word bits against DIN sampled before the edges that shifted them in
+    foreach j 0 1 2 3
+      foreach i 0 1 2 3 4
+        let te = t1 + (k - 5 + $i)*1n - 0.4n
+        meas tran ve find v(din$j) at=$&te
+        let tq = tk + 2.5n
+        meas tran vq find v(w$j$i) at=$&tq
+        let checked = checked + 1
+        if (ve > half) ne (vq > half)
+          let errors = errors + 1
+        end
+      end
+    end
+
+    * word timing against CLK200
+    let wa = tk - 3.9n
+    let wb = tk - 2.0n
+    let tr = -1
+    meas tran tr when v(clk200)=$&half rise=1 from=$&wa to=$&wb
+    let wa = tk - 0.3n
+    let wb = tk + 1.2n
+    let tf = -1
+    meas tran tf when v(clk200)=$&half fall=1 from=$&wa to=$&wb
+    if (tr < 0) or (tf < 0)
+      let failures = failures + 1
+    else
+      foreach j 0 1 2 3
+        foreach i 0 1 2 3 4
+          let tb = tk - 0.3n
+          meas tran vb find v(w$j$i) at=$&tb
+          let ta = tk + 2.5n
+          meas tran va find v(w$j$i) at=$&ta
+          if (vb > half) ne (va > half)
+            let wa = tk - 0.5n
+            let wb = tk + 1.5n
+            let tc = -1
+            meas tran tc when v(w$j$i)=$&half cross=1 from=$&wa to=$&wb
+            if tc < 0
+              let failures = failures + 1
+            else
+              let dr = (tc - tr)*1e9
+              let df = (tc - tf)*1e9
+              if dr < rise_min
+                let rise_min = dr
+              end
+              if dr > rise_max
+                let rise_max = dr
+              end
+              if df < fall_min
+                let fall_min = df
+              end
+              if df > fall_max
+                let fall_max = df
+              end
+            end
+          end
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+if (rise_max < 0) or (nload < 3)
+  let failures = failures + 1
+end
+
+* division and LOAD width, late in the run
+let per = -1
+let hi = -1
+let lw = -1
+let lp = -1
+let cr1 = -1
+let cr2 = -1
+let cf1 = -1
+let lr1 = -1
+let lr2 = -1
+let lf1 = -1
+meas tran cr1 when v(clk200)=$&half rise=3
+meas tran cr2 when v(clk200)=$&half rise=4
+meas tran cf1 when v(clk200)=$&half fall=1 from=$&cr1 to=$&cr2
+meas tran lr1 when v(load)=$&half rise=3
+meas tran lr2 when v(load)=$&half rise=4
+meas tran lf1 when v(load)=$&half fall=1 from=$&lr1 to=$&lr2
+let per = (cr2 - cr1)*1e9
+let hi = (cf1 - cr1)*1e9
+let lp = (lr2 - lr1)*1e9
+let lw = (lf1 - lr1)*1e9
+let load_ok = 0
+if (cr1 < 0) or (cr2 < 0) or (cf1 < 0) or (lr1 < 0) or (lr2 < 0) or (lf1 < 0)
+  let failures = failures + 1
+end
+if (abs(per - 5) < 0.05) and (abs(lp - 5) < 0.05) and (abs(lw - 1) < 0.25)
+  let load_ok = 1
+end
+
+* supply current of one cell each and clock pin charge per rising edge
+let ta = t1 + 9.5n
+let tb = t1 + 24.5n
+meas tran idm avg i(vidm) from=$&ta to=$&tb
+meas tran idv avg i(vidv) from=$&ta to=$&tb
+let ta = t1 + 19.7n
+let tb = t1 + 20.3n
+meas tran qdm integ i(vickm) from=$&ta to=$&tb
+meas tran qdv integ i(vickv) from=$&ta to=$&tb
+let idm_ua = idm*1e6
+let idv_ua = idv*1e6
+let cdm = qdm/v(vdd)[0]*1e15
+let cdv = qdv/v(vdd)[0]*1e15
+
+echo "clk200_period_ns = $&per"
+echo "clk200_high_ns = $&hi"
+echo "load_period_ns = $&lp"
+echo "load_width_ns = $&lw"
+echo "load_ok = $&load_ok"
+echo "demux_word_errors = $&errors"
+echo "demux_bits_checked = $&checked"
+echo "word_delay_min_ns = $&rise_min"
+echo "word_delay_max_ns = $&rise_max"
+echo "word_after_fall_min_ns = $&fall_min"
+echo "word_after_fall_max_ns = $&fall_max"
+echo "demux_current_ua = $&idm_ua"
+echo "div5_current_ua = $&idv_ua"
+echo "demux_clock_pin_ff = $&cdm"
+echo "div5_clock_pin_ff = $&cdv"
+
+* restarted dividers: CLK200 must settle to 5 ns and LOAD to one cycle
+foreach state 2 5 7
+  let c1 = -1
+  let c2 = -1
+  let l1 = -1
+  let l2 = -1
+  meas tran c1 when v(clk$state)=$&half rise=2
+  meas tran c2 when v(clk$state)=$&half rise=3
+  meas tran l1 when v(load$state)=$&half rise=2
+  if l1 > 0
+    meas tran l2 when v(load$state)=$&half fall=1 from=$&l1
+  end
+  if (c1 > 0) and (c2 > 0) and (l1 > 0) and (l2 > 0)
+    if (abs((c2 - c1)*1e9 - 5) < 0.05) and (abs((l2 - l1)*1e9 - 1) < 0.25)
+      let recovered = recovered + 1
+    end
+  end
+end
+let recover_ok = 0
+if recovered = 3
+  let recover_ok = 1
+end
+
+echo "recover_ok = $&recover_ok"
+echo "recover_states = $&recovered"
+echo "measure_failures = $&failures"
+.endc
+.end

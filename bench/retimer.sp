@@ -1,0 +1,311 @@
+* Kudra retimer testbench: two sampler pairs, retimer, four demux5 and div5
+* Cells and corner models are supplied by the sign-off tool.
+
+vsup vdd 0 {vdd}
+
+* four clock phases at 1 GHz, 50 ohm sources into CMOS drivers
+* each phase has a sampler branch and a logic branch, as the interpolator does
+vckd ckd_src 0 pulse(0 {vdd} 0.5n 60p 60p 0.44n 1n)
+vcke cke_src 0 pulse(0 {vdd} 0.75n 60p 60p 0.44n 1n)
+vckdb ckdb_src 0 pulse(0 {vdd} 1.0n 60p 60p 0.44n 1n)
+vckeb ckeb_src 0 pulse(0 {vdd} 1.25n 60p 60p 0.44n 1n)
+xrckd ckd_src ckd_in 0 rppd w=4u l=0.5u
+xrcke cke_src cke_in 0 rppd w=4u l=0.5u
+xrckdb ckdb_src ckdb_in 0 rppd w=4u l=0.5u
+xrckeb ckeb_src ckeb_in 0 rppd w=4u l=0.5u
+xmd1n ckd_m ckd_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmd1p ckd_m ckd_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xme1n cke_m cke_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xme1p cke_m cke_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmdb1n ckdb_m ckdb_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmdb1p ckdb_m ckdb_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmeb1n ckeb_m ckeb_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmeb1p ckeb_m ckeb_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmdsn dsck ckd_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmdsp dsck ckd_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xmdln dlck ckd_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmdlp dlck ckd_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xmesn esck cke_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmesp esck cke_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xmeln elck cke_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmelp elck cke_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xmdbsn dsckb ckdb_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmdbsp dsckb ckdb_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xmdbln dlckb ckdb_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmdblp dlckb ckdb_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xmebsn esckb ckeb_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmebsp esckb ckeb_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xmebln elckb ckeb_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmeblp elckb ckeb_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xwdsck dsck 0 cparasitic c=20f
+xwdsckb dsckb 0 cparasitic c=20f
+xwesck esck 0 cparasitic c=20f
+xwesckb esckb 0 cparasitic c=20f
+xwdlck dlck 0 cparasitic c=20f
+xwdlckb dlckb 0 cparasitic c=10f
+* edge logic clock: wire plus the dummy that matches four demux5 and div5
+xwelck elck 0 cparasitic c=35f
+xwelckb elckb 0 cparasitic c=10f
+
+* differential input around 0.85 V from the CTLE's load impedance (about 540 ohm each side)
+* Case A: 1 mV differential, each sampler sees the opposite sign from its previous decision.
+* Case B from 22.5 ns: 200 mV differential, a fixed 64-slot pattern.
+* Slots are 250 ps wide, centred on 0.66 ns + k x 250 ps, which lies between the first
+* sampling edge at the fast corner (about 0.58 ns) and at the slow corner (about 0.69 ns).
+vcm cm 0 0.85
+vap a_p cm pwl(0 0.5m 0.555n 0.5m 1.015n 0.5m 1.055n -0.5m 1.265n -0.5m 1.305n 0.5m 1.515n 0.5m
++ 1.555n -0.5m 2.015n -0.5m 2.055n 0.5m 2.265n 0.5m 2.305n -0.5m 2.515n -0.5m 2.555n 0.5m) r=0.555n
+van cm a_n pwl(0 0.5m 0.555n 0.5m 1.015n 0.5m 1.055n -0.5m 1.265n -0.5m 1.305n 0.5m 1.515n 0.5m
++ 1.555n -0.5m 2.015n -0.5m 2.055n 0.5m 2.265n 0.5m 2.305n -0.5m 2.515n -0.5m 2.555n 0.5m) r=0.555n
+vbp sp a_p pwl(0 0 22.515n 0 22.555n 0.1 22.765n 0.1 22.805n -0.1 23.015n -0.1 23.055n 0.1
++ 23.515n 0.1 23.555n -0.1 24.015n -0.1 24.055n 0.1 24.265n 0.1 24.305n -0.1 24.515n -0.1
++ 24.555n 0.1 25.265n 0.1 25.305n -0.1 26.015n -0.1 26.055n 0.1 26.515n 0.1 26.555n -0.1
++ 26.765n -0.1 26.805n 0.1 27.015n 0.1 27.055n -0.1 27.265n -0.1 27.305n 0.1 27.765n 0.1
++ 27.805n -0.1 28.515n -0.1 28.555n 0.1 28.765n 0.1 28.805n -0.1 29.265n -0.1 29.305n 0.1
++ 30.265n 0.1 30.305n -0.1 30.515n -0.1 30.555n 0.1 31.015n 0.1 31.055n -0.1 31.265n -0.1
++ 31.305n 0.1 31.515n 0.1 31.555n -0.1 32.265n -0.1 32.305n 0.1 32.515n 0.1 32.555n -0.1
++ 32.765n -0.1 32.805n 0.1 33.265n 0.1 33.305n -0.1 33.765n -0.1 33.805n 0.1 34.515n 0.1
++ 34.555n -0.1 35.015n -0.1 35.055n 0.1 35.265n 0.1 35.305n -0.1 35.515n -0.1 35.555n 0.1
++ 35.765n 0.1 35.805n -0.1 36.015n -0.1 36.055n 0.1 36.265n 0.1 36.305n -0.1 36.765n -0.1
++ 36.805n 0.1 37.015n 0.1 37.055n -0.1 37.515n -0.1 37.555n 0.1)
+vbn a_n sn pwl(0 0 22.515n 0 22.555n 0.1 22.765n 0.1 22.805n -0.1 23.015n -0.1 23.055n 0.1
++ 23.515n 0.1 23.555n -0.1 24.015n -0.1 24.055n 0.1 24.265n 0.1 24.305n -0.1 24.515n -0.1
++ 24.555n 0.1 25.265n 0.1 25.305n -0.1 26.015n -0.1 26.055n 0.1 26.515n 0.1 26.555n -0.1
++ 26.765n -0.1 26.805n 0.1 27.015n 0.1 27.055n -0.1 27.265n -0.1 27.305n 0.1 27.765n 0.1
++ 27.805n -0.1 28.515n -0.1 28.555n 0.1 28.765n 0.1 28.805n -0.1 29.265n -0.1 29.305n 0.1
++ 30.265n 0.1 30.305n -0.1 30.515n -0.1 30.555n 0.1 31.015n 0.1 31.055n -0.1 31.265n -0.1
++ 31.305n 0.1 31.515n 0.1 31.555n -0.1 32.265n -0.1 32.305n 0.1 32.515n 0.1 32.555n -0.1
++ 32.765n -0.1 32.805n 0.1 33.265n 0.1 33.305n -0.1 33.765n -0.1 33.805n 0.1 34.515n 0.1
++ 34.555n -0.1 35.015n -0.1 35.055n 0.1 35.265n 0.1 35.305n -0.1 35.515n -0.1 35.555n 0.1
++ 35.765n 0.1 35.805n -0.1 36.015n -0.1 36.055n 0.1 36.265n 0.1 36.305n -0.1 36.765n -0.1
++ 36.805n 0.1 37.015n 0.1 37.055n -0.1 37.515n -0.1 37.555n 0.1)
+xrinp sp inp 0 rppd w=1u l=1.8u
+xrinn sn inn 0 rppd w=1u l=1.8u
+xwinp inp 0 cparasitic c=20f
+xwinn inn 0 cparasitic c=20f
+
+* samplers, trims at code 0
+xhalf0 inp inn dsck esck 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd 0 sampler_pair
+xhalf1 inp inn dsckb esckb 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd 0 sampler_pair
+xwd0 d0 0 cparasitic c=5f
+xwd1 d1 0 cparasitic c=5f
+xwe0 e0 0 cparasitic c=5f
+xwe1 e1 0 cparasitic c=5f
+
+* retimer with ammeters on its supply and clock pins
+virt vdd vdd_rt 0
+vpdl dlck dlck_rt 0
+vpdlb dlckb dlckb_rt 0
+vpel elck elck_rt 0
+vpelb elckb elckb_rt 0
+xrt d0 e0 d1 e1 dlck_rt dlckb_rt elck_rt elckb_rt rd0 re0 rd1 re1 vdd_rt 0 retimer
+xwrd0 rd0 0 cparasitic c=5f
+xwre0 re0 0 cparasitic c=5f
+xwrd1 rd1 0 cparasitic c=5f
+xwre1 re1 0 cparasitic c=5f
+
+* demultiplexers and divider
+xdmd0 rd0 dlck load data8 data6 data4 data2 data0 vdd 0 demux5
+xdmd1 rd1 dlck load data9 data7 data5 data3 data1 vdd 0 demux5
+xdme0 re0 dlck load edge8 edge6 edge4 edge2 edge0 vdd 0 demux5
+xdme1 re1 dlck load edge9 edge7 edge5 edge3 edge1 vdd 0 demux5
+xdiv dlck load clk200 vdd 0 div5
+xwload load 0 cparasitic c=10f
+xwclk200 clk200 0 cparasitic c=40f
+xmc2n c200_in clk200 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmc2p c200_in clk200 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+
+* word outputs into the logic over about 10 fF of wire
+xwdata0 data0 0 cparasitic c=10f
+xwdata1 data1 0 cparasitic c=10f
+xwdata2 data2 0 cparasitic c=10f
+xwdata3 data3 0 cparasitic c=10f
+xwdata4 data4 0 cparasitic c=10f
+xwdata5 data5 0 cparasitic c=10f
+xwdata6 data6 0 cparasitic c=10f
+xwdata7 data7 0 cparasitic c=10f
+xwdata8 data8 0 cparasitic c=10f
+xwdata9 data9 0 cparasitic c=10f
+xwedge0 edge0 0 cparasitic c=10f
+xwedge1 edge1 0 cparasitic c=10f
+xwedge2 edge2 0 cparasitic c=10f
+xwedge3 edge3 0 cparasitic c=10f
+xwedge4 edge4 0 cparasitic c=10f
+xwedge5 edge5 0 cparasitic c=10f
+xwedge6 edge6 0 cparasitic c=10f
+xwedge7 edge7 0 cparasitic c=10f
+xwedge8 edge8 0 cparasitic c=10f
+xwedge9 edge9 0 cparasitic c=10f
+
+.control
+set num_threads=1
+tran 20p 42n
+let half = v(vdd)[0]/2
+let failures = 0
+
+* first sampling edge of half 0 and first DLCK edge
+let ts1 = -1
+let tl1 = -1
+meas tran ts1 when v(dsck)=$&half rise=1
+meas tran tl1 when v(dlck)=$&half rise=1
+if (ts1 < 0) or (tl1 < 0)
+  let failures = failures + 1
+  let ts1 = 0.58n
+  let tl1 = 0.58n
+end
+
+* words: DATA[k] is the sample at slot 2k of the word, EDGE[k] at slot 2k + 1,
+* with D0 of the word taken at DLCK edge L - 7 when the word loads at edge L.
+* Each word bit is compared with the decision its sampler held just before its next
+* clock edge (retimer_errors), and each decision with the source at the centre of
+* the slot it sampled (decision_errors, and large_decision_errors for case B alone).
+let errors = 0
+let decision_errors = 0
+let large_decision_errors = 0
+let checked = 0
+let k = 10
+while k <= 38
+  let tk = tl1 + (k - 1)*1n
+  let ts = tk - 0.15n
+  meas tran lv find v(load) at=$&ts
+  if lv > half
+    let tq = tk + 2.5n
+    foreach b 0 1 2 3 4 5 6 7 8 9
+      let odd = $b - 2*floor($b/2)
+      if odd = 0
+        set dnode = d0
+        set enode = e0
+      else
+        set dnode = d1
+        set enode = e1
+      end
+      let ta = ts1 + (k - 8)*1n + $b*0.5n
+      let td = 0.66n + 0.25n*floor((ta - 0.66n)/0.25n + 0.5)
+      let te = td + 0.25n
+      let thd = ta + 0.95n
+      let the = ta + 1.2n
+      let vpd = -9
+      let vnd = -9
+      let vpe = -9
+      let vne = -9
+      let vsd = -9
+      let vse = -9
+      let vqd = -9
+      let vqe = -9
+      meas tran vpd find v(sp) at=$&td
+      meas tran vnd find v(sn) at=$&td
+      meas tran vpe find v(sp) at=$&te
+      meas tran vne find v(sn) at=$&te
+      meas tran vsd find v($dnode) at=$&thd
+      meas tran vse find v($enode) at=$&the
+      meas tran vqd find v(data$b) at=$&tq
+      meas tran vqe find v(edge$b) at=$&tq
+      if (vpd < -1) or (vnd < -1) or (vpe < -1) or (vne < -1) or (vsd < -1) or (vse < -1) or (vqd < -1) or (vqe < -1)
+        let failures = failures + 1
+      end
+      let checked = checked + 2
+      if (vsd > half) ne (vqd > half)
+        let errors = errors + 1
+      end
+      if (vse > half) ne (vqe > half)
+        let errors = errors + 1
+      end
+      if (vpd > vnd) ne (vsd > half)
+        let decision_errors = decision_errors + 1
+        if td > 22.6n
+          let large_decision_errors = large_decision_errors + 1
+        end
+      end
+      if (vpe > vne) ne (vse > half)
+        let decision_errors = decision_errors + 1
+        if te > 22.6n
+          let large_decision_errors = large_decision_errors + 1
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+if checked < 100
+  let failures = failures + 1
+end
+
+* setup at every DLCK capture: last change of each D input before the edge
+let slack = 1
+let node_slack = vector(5)
+let node_slack = node_slack*0 + 1
+let k = 8
+while k <= 40
+  let tk = tl1 + (k - 1)*1n
+  let wa = tk - 0.97n
+  let wb = tk + 0.03n
+  let ni = 0
+  foreach node d0 xrt.d0a xrt.e0a xrt.d1a xrt.e1a
+    meas tran vb find v($node) at=$&wa
+    meas tran va find v($node) at=$&wb
+    if (vb > half) ne (va > half)
+      let tc = -1
+      meas tran tc when v($node)=$&half cross=LAST from=$&wa to=$&wb
+      if tc < 0
+        let failures = failures + 1
+      else
+        if (tk - tc) < slack
+          let slack = tk - tc
+        end
+        if (tk - tc) < node_slack[ni]
+          let node_slack[$&ni] = tk - tc
+        end
+      end
+    end
+    let ni = ni + 1
+  end
+  let k = k + 1
+end
+let slack_ps = slack*1e12
+let node_ps = node_slack*1e12
+let sd0 = node_ps[0]
+let sd0a = node_ps[1]
+let se0a = node_ps[2]
+let sd1a = node_ps[3]
+let se1a = node_ps[4]
+
+* retimer supply current and clock pin charge per rising edge
+let ta = tl1 + 9.5n
+let tb = tl1 + 39.5n
+meas tran irt avg i(virt) from=$&ta to=$&tb
+let irt_ua = irt*1e6
+let ta = tl1 + 19.8n
+let tb = tl1 + 20.4n
+meas tran qdl integ i(vpdl) from=$&ta to=$&tb
+let ta = tl1 + 20.3n
+let tb = tl1 + 20.9n
+meas tran qdlb integ i(vpdlb) from=$&ta to=$&tb
+let ta = tl1 + 20.05n
+let tb = tl1 + 20.65n
+meas tran qel integ i(vpel) from=$&ta to=$&tb
+let ta = tl1 + 20.55n
+let tb = tl1 + 21.15n
+meas tran qelb integ i(vpelb) from=$&ta to=$&tb
+let cdl = qdl/v(vdd)[0]*1e15
+let cdlb = qdlb/v(vdd)[0]*1e15
+let cel = qel/v(vdd)[0]*1e15
+let celb = qelb/v(vdd)[0]*1e15
+
+echo "retimer_errors = $&errors"
+echo "bits_checked = $&checked"
+echo "decision_errors = $&decision_errors"
+echo "large_decision_errors = $&large_decision_errors"
+echo "setup_slack_ps = $&slack_ps"
+echo "setup_d0_ps = $&sd0"
+echo "setup_d0a_ps = $&sd0a"
+echo "setup_e0a_ps = $&se0a"
+echo "setup_d1a_ps = $&sd1a"
+echo "setup_e1a_ps = $&se1a"
+echo "retimer_current_ua = $&irt_ua"
+echo "retimer_dlck_pin_ff = $&cdl"
+echo "retimer_dlckb_pin_ff = $&cdlb"
+echo "retimer_elck_pin_ff = $&cel"
+echo "retimer_elckb_pin_ff = $&celb"
+echo "measure_failures = $&failures"
+.endc
+.end
