@@ -40,6 +40,7 @@ test-logic:
 
 lane: venv netlists
 	signoff sim signoff/kudra.toml lane --corner $(CORNER)
+	cp build/signoff/kudra.sim.lane/spec/lane/$(CORNER)/lane_eye.png doc/plots/lane_eye_$(CORNER).png
 
 pi: venv netlists
 	signoff sim signoff/kudra.toml pi --corner $(CORNER)

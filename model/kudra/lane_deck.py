@@ -5,7 +5,7 @@ import sys
 
 from kudra import stimulus
 
-SETTLE_AFTER = 25e-9           # pipeline latency after the last bit
+SETTLE_AFTER = 18e-9           # pipeline latency after the last bit
 SAVED = ["v(clk200)"] + [f"v(data_{bit})" for bit in range(10)] + [f"v(edge_{bit})" for bit in range(10)]
 CLOCK_NODES = {"CKI": "cki", "CKQ": "ckq", "CKIB": "ckib", "CKQB": "ckqb"}
 
@@ -62,8 +62,10 @@ def deck_lines(pid_pol, pid_wt, pie_pol, pie_wt, trims=(0, 0, 0, 0)):
     lets += ["let w_outdiff = v(xafe.outp) - v(xafe.outn)", "let w_dsck = v(xafe.dsck)",
              "let w_dsckb = v(xafe.dsckb)", "let w_launch = v(launch)", "let w_iafe = i(vafe)"]
     written = names + ["w_outdiff", "w_dsck", "w_dsckb", "w_launch", "w_iafe"]
+    # A 25 ps step limit ran 1.5 times faster than 10 ps on this deck; 60 ps was slower again
+    # because of rejected steps.
     lines += [".control", "set num_threads=1", "save " + " ".join(saved),
-              f"tran 2p {stop_time():.6g} 0 10p",
+              f"tran 2p {stop_time():.6g} 0 25p",
               *lets,
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               "wrdata lane_waves.txt " + " ".join(written),

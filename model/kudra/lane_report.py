@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from kudra import measure, stimulus
+from kudra import measure, plots, stimulus
 from kudra.lane import read_pi_delays
 
 PRBS_ORDER_MAX = 16
@@ -125,6 +125,7 @@ def main(argv=None):
     parser.add_argument("--edge-code", type=int, required=True)
     parser.add_argument("--frontend")
     parser.add_argument("--plot")
+    parser.add_argument("--title")
     args = parser.parse_args(argv)
     try:
         report(args)
@@ -167,6 +168,10 @@ def report(args):
     print(f"late_votes = {result['late']}")
     print(f"early_fraction = {result['early'] / (result['early'] + result['late']):.3f}")
     print(f"instant_error_ps = {model_instant_error(waves, args.vdd, args.pi, args.data_code):.1f}")
+
+    if args.plot:
+        plots.lane_eye_plot(args.plot, waves["time"], waves["w_outdiff"], instants, start,
+                            stimulus.lane_end_time(), stimulus.UI, args.title or "Transistor lane, PRBS7")
 
 
 if __name__ == "__main__":
