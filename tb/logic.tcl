@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
 # Logic testbenches in Icarus Verilog.
-# Usage: tclsh tb/logic.tcl jitter | loop TABLE OUTDIR | tables | lint | all
+# Usage: tclsh tb/logic.tcl jitter | loop TABLE OUTDIR | tables | lint | all | figures
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build work logic]
 
 proc usage {} {
-    puts stderr "usage: tclsh tb/logic.tcl jitter | loop TABLE OUTDIR | tables | lint | all"
+    puts stderr "usage: tclsh tb/logic.tcl jitter | loop TABLE OUTDIR | tables | lint | all | figures"
     exit 2
 }
 
@@ -265,7 +265,7 @@ set status [catch {
             if {[llength $argv] != 1} usage
             set ok [lint]
         }
-        all {
+        all - figures {
             if {[llength $argv] != 1} usage
             set passed [expr {[lint] & [jitter]}]
             lassign [tables] cases failures
@@ -282,5 +282,10 @@ set status [catch {
 if {$status != 0} {
     puts stderr "logic: $message"
     exit 1
+}
+
+# The sign-off bench reads failed checks from the figures, so only a bench that could not run exits 1 there.
+if {[lindex $argv 0] eq "figures"} {
+    exit 0
 }
 exit [expr {$ok ? 0 : 1}]

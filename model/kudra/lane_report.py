@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from kudra import measure, plots, stimulus
-from kudra.lane import read_pi_delays
+from kudra.lane import LaneModel, read_frontend, read_pi_delays
 
 PRBS_ORDER_MAX = 16
 
@@ -102,6 +102,33 @@ def eye_at_instants(waves, instants, prbs):
     return measure.eye_height(chosen, bits), compared
 
 
+def eye_figures(time, values, instants, prbs, ui):
+    """Eye height at the instants and eye width around them, with the bits aligned to the instants."""
+    samples = measure.sample_at(time, values, instants)
+    latency, _, compared = measure.align_bits(prbs, (samples > 0).astype(np.uint8), min_bits=100)
+    first = max(latency, 0)
+    bits = prbs[max(-latency, 0):max(-latency, 0) + compared]
+    chosen = instants[first:first + compared]
+    height = measure.eye_height(samples[first:first + compared], bits)
+
+    # the width scan runs from one crossing centre to the next, so the opening lies inside it
+    crossings = measure.crossings(time, values, 0.0, "both")
+    crossings = crossings[(crossings > chosen[0]) & (crossings < chosen[-1])]
+    if crossings.size == 0:
+        raise ValueError("the waveform never crosses zero between the sampling instants")
+    angle = 2 * np.pi * ((crossings - chosen[0]) % ui) / ui
+    centre = (np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) % (2 * np.pi)) * ui / (2 * np.pi)
+    width, _ = measure.eye_width(time, values, chosen, bits, ui, steps=500, start=centre - ui)
+    return height, width
+
+
+def agreement(transistor, model):
+    """Model figure against the transistor's, in percent of the transistor's."""
+    if transistor <= 0:
+        raise ValueError(f"the transistor eye is closed ({transistor:g}), so there is nothing to agree with")
+    return abs(model - transistor) / transistor * 100
+
+
 def model_instant_error(waves, vdd, pi_path, data_code):
     """Mean of the transistor DSCK rising crossings less the nearest crossing that the pi bench predicts."""
     delay = read_pi_delays(pi_path)["t_dsck"][data_code]
@@ -123,7 +150,7 @@ def main(argv=None):
     parser.add_argument("--pi", required=True)
     parser.add_argument("--data-code", type=int, required=True)
     parser.add_argument("--edge-code", type=int, required=True)
-    parser.add_argument("--frontend")
+    parser.add_argument("--frontend", required=True)
     parser.add_argument("--plot")
     parser.add_argument("--title")
     args = parser.parse_args(argv)
@@ -146,6 +173,9 @@ def report(args):
     stop = stimulus.lane_end_time() + 2e-9
     instants = sampling_instants(waves, args.vdd, args.aperture_ps * 1e-12, start, stop)
     height, samples = eye_at_instants(waves, instants, prbs)
+    transistor_eye = eye_figures(waves["time"], waves["w_outdiff"], instants, prbs, stimulus.UI)
+    model = LaneModel(read_frontend(args.frontend))
+    model_eye = eye_figures(waves["time"], model.lane_waveform(waves["time"]), instants, prbs, stimulus.UI)
 
     window = (waves["time"] >= start) & (waves["time"] <= stimulus.lane_end_time())
     launch = waves["w_launch"][window]
@@ -164,6 +194,11 @@ def report(args):
     print(f"eye_height_mv = {height * 1e3:.2f}")
     print(f"eye_samples = {samples}")
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
+    print(f"transistor_width_ps = {transistor_eye[1] * 1e12:.1f}")
+    print(f"model_height_mv = {model_eye[0] * 1e3:.2f}")
+    print(f"model_width_ps = {model_eye[1] * 1e12:.1f}")
+    print(f"height_error_pct = {agreement(transistor_eye[0], model_eye[0]):.2f}")
+    print(f"width_error_pct = {agreement(transistor_eye[1], model_eye[1]):.2f}")
     print(f"early_votes = {result['early']}")
     print(f"late_votes = {result['late']}")
     print(f"early_fraction = {result['early'] / (result['early'] + result['late']):.3f}")

@@ -127,3 +127,49 @@ def test_deck_rejects_bad_codes():
         lane_deck.deck_lines("00", "0" * 15, "00", "0" * 16)
     with pytest.raises(ValueError):
         lane_deck.trim_bits(32)
+
+
+def distorted_eye(bits, shift, ui=500e-12, rise=100e-12, amplitude=0.1):
+    """NRZ with linear ramps, rising crossings shift late and falling ones shift early, on a 1 ps grid."""
+    bits = np.asarray(bits)
+    time = np.arange(0, len(bits) * ui, 1e-12)
+    points_time, points_value = [0.0], [amplitude if bits[0] else -amplitude]
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        centre = index * ui + (shift if bits[index] else -shift)
+        before, after = (-amplitude, amplitude) if bits[index] else (amplitude, -amplitude)
+        points_time += [centre - rise / 2, centre + rise / 2]
+        points_value += [before, after]
+    points_time.append(time[-1])
+    points_value.append(points_value[-1])
+    return time, np.interp(time, points_time, points_value)
+
+
+@pytest.mark.parametrize("shift", [10e-12, 40e-12])
+def test_eye_figures_of_a_distorted_eye(shift):
+    bits = np.array(stimulus.prbs7(140), dtype=np.uint8)
+    time, values = distorted_eye(bits, shift)
+    instants = np.arange(2, 138) * 500e-12 + 250e-12
+    height, width = lane_report.eye_figures(time, values, instants, bits[2:138], 500e-12)
+    assert height == pytest.approx(0.2, abs=1e-3)
+    assert width == pytest.approx(500e-12 - 2 * shift, abs=3e-12)
+
+
+def test_eye_figures_height_from_the_worst_bit():
+    bits = np.array(stimulus.prbs7(140), dtype=np.uint8)
+    time, values = distorted_eye(bits, 20e-12)
+    instants = np.arange(2, 138) * 500e-12 + 250e-12
+    for index in (5, 120):
+        dented = values.copy()
+        near = np.abs(time - instants[index - 2]) < 30e-12
+        dented[near] *= 0.3
+        height, _ = lane_report.eye_figures(time, dented, instants, bits[2:138], 500e-12)
+        assert height == pytest.approx(0.1 + 0.03, abs=1e-3)
+
+
+def test_agreement_in_both_orders_and_closed_eye():
+    assert lane_report.agreement(0.1, 0.12) == pytest.approx(20.0)
+    assert lane_report.agreement(0.12, 0.1) == pytest.approx(16.667, abs=1e-3)
+    with pytest.raises(ValueError):
+        lane_report.agreement(-0.01, 0.1)
