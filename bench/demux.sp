@@ -310,5 +310,11 @@ end
 echo "recover_ok = $&recover_ok"
 echo "recover_states = $&recovered"
 echo "measure_failures = $&failures"
+
+* The figures above read as a pass when nothing was checked, so a failure voids the run.
+if failures > 0
+  echo "demux: a measurement failed, no word bit changed or fewer than three words were checked"
+  quit 1
+end
 .endc
 .end

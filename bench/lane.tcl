@@ -57,7 +57,9 @@ set deck [compose_deck lane.sp "kudra lane at $corner" $header $netlist \
     [list [file join $root bench/lane_body.sp] lane_sources.sp] \
     [list [file join $root spice/kudra_afe.sp] [file join $root spice/kudra_clocks.sp] [file join $root spice/channel.sp] \
         [file join [env_value PDK_ROOT] ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]]]
+set started [clock milliseconds]
 run_ngspice $deck lane.log
+set lane_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 need_file lane_waves.txt
 
 set text [exec_logged report.log $python -m kudra.lane_report --waves lane_waves.txt --bits lane_bits.txt \
@@ -67,3 +69,8 @@ set text [exec_logged report.log $python -m kudra.lane_report --waves lane_waves
 puts $text
 puts "data_code = $code(data_code)"
 puts "edge_code = $code(edge_code)"
+
+# wall time of the lane deck alone, one ngspice thread
+set simulated [exec $python -c "from kudra import lane_deck, stimulus; print(lane_deck.stop_time() / stimulus.UI)"]
+puts "lane_sim_seconds = $lane_seconds"
+puts "lane_seconds_per_bit = [format %.3f [expr {$lane_seconds / $simulated}]]"

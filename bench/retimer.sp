@@ -307,5 +307,11 @@ echo "retimer_dlckb_pin_ff = $&cdlb"
 echo "retimer_elck_pin_ff = $&cel"
 echo "retimer_elckb_pin_ff = $&celb"
 echo "measure_failures = $&failures"
+
+* The figures above read as a pass when nothing was checked, so a failure voids the run.
+if failures > 0
+  echo "retimer: a measurement failed or fewer than 100 bits were checked"
+  quit 1
+end
 .endc
 .end

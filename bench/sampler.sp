@@ -111,8 +111,9 @@ while job lt 9
     let lo = -span
     let hi = span
   end
+  * A search that never reads 0 leaves code_hi at 32, past the last code, so it is clamped to 31.
   if job gt 6
-    let codes = code_hi - 64 * (code_hi gt 31)
+    let codes = code_hi - (code_hi gt 31)
   end
   let slot = job - 2 * floor(job / 2)
   if job gt 6
@@ -186,8 +187,8 @@ while job lt 9
   end
 
   if job = 6
-    let report = code_hi[0] - 64 * (code_hi[0] gt 31)
-    let code = code_hi[1] - 64 * (code_hi[1] gt 31)
+    let report = code_hi[0] - (code_hi[0] gt 31)
+    let code = code_hi[1] - (code_hi[1] gt 31)
     echo sampler calibration codes $&report $&code
   else
     let level = (lo + hi) / 2

@@ -1,10 +1,13 @@
-* sampler_pair stand-in with known apertures for testing the bench searches
-* Ideal delay lines on the clocks and master-slave track-and-holds put the sampling instant
-* exactly the delay after the clock pin crosses 0.6 V. stuck=1 holds both outputs low.
+* sampler_pair stand-in with known apertures, thresholds and trim steps
 .model standin_switch sw vt=0.6 vh=0.001 ron=1 roff=1e12
 
-.subckt standin_half IN CK Q QB VSS delay=40p stuck=0
-tline CK VSS late VSS z0=1k td={delay}
+* One sampler samples delay after CK crosses 0.6 V, and its outputs follow output_delay later.
+* Keep output_delay above about 10 ps: sampler_aperture.sp ends its runs 44 ps after a third
+* DCK edge and reads D there. The clock is copied by a B-source so that the delay line does not
+* load the bench's driver.
+.subckt standin_half IN CK Q QB VSS delay=40p output_delay=60p stuck=0
+bcopy ck_copy VSS v=v(CK)
+tline ck_copy VSS late VSS z0=1k td={delay}
 rline late VSS 1k
 blate_n late_n VSS v=1.2 - v(late)
 smaster IN master late_n VSS standin_switch
@@ -12,15 +15,31 @@ cmaster master VSS 10f
 bmaster master_copy VSS v=v(master)
 sslave master_copy slave late VSS standin_switch
 cslave slave VSS 10f
-bq Q VSS v={stuck} > 0 ? 0 : 0.6 + 0.6 * tanh(v(slave) * 2000)
-bqb QB VSS v={stuck} > 0 ? 1.2 : 0.6 - 0.6 * tanh(v(slave) * 2000)
+bdecision decision VSS v={stuck} > 0 ? 0 : 0.6 + 0.6 * tanh(v(slave) * 2000)
+tout decision VSS decision_late VSS z0=1k td={output_delay}
+rout decision_late VSS 1k
+bq Q VSS v=v(decision_late)
+bqb QB VSS v=1.2 - v(decision_late)
 .ends
 
+* threshold = offset + code x up for positive codes, offset + code x down for negative ones
+.subckt standin_trim T5 T4 T3 T2 T1 T0 THRESHOLD VSS offset=0 up=3m down=3m
+bthreshold THRESHOLD VSS v={offset} + (v(T5) > 0.6 ? -{down} : {up}) * (16 * (v(T4) > 0.6)
++ + 8 * (v(T3) > 0.6) + 4 * (v(T2) > 0.6) + 2 * (v(T1) > 0.6) + (v(T0) > 0.6))
+.ends
+
+* stuck=1 holds D and E low
 .subckt sampler_pair INP INN DCK ECK TD[5] TD[4] TD[3] TD[2] TD[1] TD[0] TE[5] TE[4] TE[3] TE[2] TE[1] TE[0]
-+ D DB E EB VDD VSS data_delay=40p edge_delay=80p stuck=0
-bdiff diff VSS v=v(INP) - v(INN)
-xdata diff DCK D DB VSS standin_half delay={data_delay} stuck={stuck}
-xedge diff ECK E EB VSS standin_half delay={edge_delay} stuck={stuck}
++ D DB E EB VDD VSS data_delay=40p edge_delay=80p output_delay=60p stuck=0
++ data_offset=0 data_up=3m data_down=3m edge_offset=0 edge_up=3m edge_down=3m
+xdata_trim TD[5] TD[4] TD[3] TD[2] TD[1] TD[0] data_threshold VSS standin_trim
++ offset={data_offset} up={data_up} down={data_down}
+xedge_trim TE[5] TE[4] TE[3] TE[2] TE[1] TE[0] edge_threshold VSS standin_trim
++ offset={edge_offset} up={edge_up} down={edge_down}
+bdata_diff data_diff VSS v=v(INP) - v(INN) - v(data_threshold)
+bedge_diff edge_diff VSS v=v(INP) - v(INN) - v(edge_threshold)
+xdata data_diff DCK D DB VSS standin_half delay={data_delay} output_delay={output_delay} stuck={stuck}
+xedge edge_diff ECK E EB VSS standin_half delay={edge_delay} output_delay={output_delay} stuck={stuck}
 cinp INP VSS 20f
 cinn INN VSS 20f
 .ends

@@ -1,0 +1,27 @@
+* ctle stand-in with gain (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)) and a known supply current
+* Ideal sources drive the outputs, so the bench's loads do not move the poles.
+.subckt ctle INP INN OUTP OUTN VBN VDD VSS gain=1.5 fz=500meg fp1=2g fp2=4g supply=2.5m common=0.85
+
+* zero at fz and pole at fp1; eout makes up the divider's loss of fz/fp1
+ein lead_in VSS INP INN 1
+rlead lead_in lead 1k
+clead lead_in lead {1 / (6.283185307 * 1k * fz)}
+rshunt lead VSS {1k * fz / (fp1 - fz)}
+
+* second pole
+eout pole_in VSS lead VSS {gain * fp1 / fz}
+rpole pole_in pole 1k
+cpole pole VSS {1 / (6.283185307 * 1k * fp2)}
+
+* outputs and supply
+bp OUTP VSS v={common} + v(pole) / 2
+bn OUTN VSS v={common} - v(pole) / 2
+isupply VDD VSS {supply}
+
+* Named as in the real cell so that the bench's operating-point probes resolve. They are fed
+* from an internal source, not from VDD.
+vprobe probe_supply VSS 0.6
+rprobe probe_supply sp 10k
+xm3 sp VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+xm1 probe_supply VBN sp VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+.ends
