@@ -49,9 +49,23 @@ if {[figure $text locked] != 1} {
     error "the loop on the model did not lock"
 }
 
+# The edge code steps from two below the lock to two above, through the product slew limiter, so
+# the transistor edge votes must turn from early to late if the model placed the crossing right.
+# Two codes (31 ps) clear the spread of the rising crossings, which reaches about 30 ps at ss.
+set below [expr {($code(edge_code) + 62) % 64}]
+set above [expr {($code(edge_code) + 2) % 64}]
+set text [exec_logged sequence.log tclsh [file join $root tb/logic.tcl] sequence $below $above [file join $dir logic]]
+set states {}
+foreach {match index pol wt} [regexp -all -inline -line {^state (\d+) pol=([01]+) wt=([01]+)$} $text] {
+    lappend states $pol:$wt
+}
+if {[llength $states] < 2} {
+    error "no slew sequence from edge code $below to $above"
+}
+
 # transistor lane
 exec_logged stimulus.log $python -m kudra.lane_deck --out lane_sources.sp \
-    --pid-pol $code(pid_pol) --pid-wt $code(pid_wt) --pie-pol $code(pie_pol) --pie-wt $code(pie_wt) \
+    --pid-pol $code(pid_pol) --pid-wt $code(pid_wt) --edge-states [join $states ,] \
     --bits lane_bits.txt
 set deck [compose_deck lane.sp "kudra lane at $corner" $header $netlist \
     [list [file join $root bench/lane_body.sp] lane_sources.sp] \
@@ -64,7 +78,7 @@ need_file lane_waves.txt
 
 set text [exec_logged report.log $python -m kudra.lane_report --waves lane_waves.txt --bits lane_bits.txt \
     --vdd $vdd --aperture-ps $aperture --pi pi_delays.txt --data-code $code(data_code) \
-    --edge-code $code(edge_code) --frontend frontend_ac.txt \
+    --edge-code $code(edge_code) --frontend frontend_ac.txt --bracket-states [llength $states] \
     --plot lane_eye.png --title "Transistor lane at $corner, schematic, PRBS7"]
 puts $text
 puts "data_code = $code(data_code)"

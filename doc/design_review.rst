@@ -1,7 +1,7 @@
 Design review
 =============
 
-The Kudra plan was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. A second reading of the plan added four more cases (S1 to S4). Every case below was worked by hand on the plan; the fix went into the design, and the last column names the test or run that now covers it. Where that part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The Kudra plan was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. A second reading of the plan added four more cases (S1 to S4). Once the lane was built, the design as built (``doc/design.md``) was reviewed again in the same way by a reviewer who read only the specification and that note, which gave D1 to D3. Every case below was worked by hand, with no circuit simulation. The fix went into the design, and the last column names the test or run that now covers it. Where that part is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - The model placed the sampling phase at code times plus INL and left out the absolute clock-path delay, so at ss and ff the transistor samplers land near the crossing.
      - breaks PRBS and eye height at ss
      - The model works in absolute time, with the clock path per code measured on transistors with the lane's loads and the sampler aperture measured against its real clock.
-     - The lane prints ``instant_error_ps`` (transistor sampling clock against the model's) and the rising-edge vote balance of the transistor edge samples.
+     - Lane rows ``model_sampling_instant`` (transistor data clock against the model's instant) and ``lane_vote_bracket`` (transistor edge votes turn from early to late across the model's lock code) at every corner.
    * - R5
      - The edge sample of half 1 had only 250 ps to reach the data clock capture and was taken a cycle late, so odd edge bits paired with the wrong data bits.
      - breaks the bit order the detector relies on
@@ -61,7 +61,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - No row checked ``EDGE``. With both edge streams one word clock late, the data compare and the vote balance still look right, and the CDR would never lock on silicon.
      - breaks lock on silicon, unseen by every row
      - Wherever ``DATA[k]`` equals ``DATA[k+1]``, ``EDGE[k]`` must equal them, across word boundaries too. Each mismatch counts in ``lane.errors``.
-     - Lane bench, rows ``prbs_errors_typical`` and ``prbs_errors``; a unit test that shifts the edge stream by two bits.
+     - Lane bench, rows ``prbs_errors_typical`` and ``prbs_errors``, with the edge check at two edge codes (D1). A unit test that shifts the edge stream by two bits.
    * - S2
      - The eye scan runs open loop on the frequency register for about a million words, so a 1 ppm error drifts the phase by about 20 UI.
      - smears the eye scan
@@ -77,3 +77,19 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - false eye outside the signal
      - Seed the checker at the locked centre and let its reference run freely, and reject an all-zero seed.
      - Not built yet (PRBS checker and eye scan).
+   * - D1
+     - The lane ran one fixed edge code, and the edge check only looks at edge bits between two equal data bits. When the transistor edge instant sits a few picoseconds past every rising crossing, an edge stream delivered one bit late still matches at every checked bit, and all its votes read early. The vote balance and the model's sampling instant were printed but held by no row.
+     - breaks lock on silicon, unseen by every row
+     - During the PRBS the edge code steps from two codes below the lock to two above, through the product slew limiter. Two codes (31 ps) clear the spread of the rising crossings, which reaches about 30 ps at ss, so a one-code bracket was too tight. Votes must be mostly early at the lower code and mostly late at the upper one, the edge check runs at both codes, and the model's data sampling instant must lie within half a code of the transistor's.
+     - Lane bench rows ``lane_vote_bracket`` and ``model_sampling_instant`` at every corner. Unit tests of the vote split and of a two-bit edge slip.
+   * - D2
+     - With ``CAL`` asserted during the 1010 preamble, 23 dB of rejection leaves about 3.9 mV at the CTLE gates at ss, or 8.4 mV at the samplers after the CTLE's 1 GHz gain. The half-rate samplers see it as a constant that differs by sampler, so calibration trims up to about 3.6 LSB off.
+     - eats the offset budget and the stretch row
+     - To be built with the calibration: each decision is averaged over two data codes 32 apart, which inverts the sampled preamble bit, and the model takes ``CAL``'s finite rejection.
+     - Not built yet (calibration). A block bench at ss with the channel and a 1010 source is planned with it.
+   * - D3
+     - The review took each cell's single clock pin inverter to drive all its flip-flops, which at the slow corner would give about 0.5 ns edges and 0.2 ns of skew on the same-edge transfers from ``div5`` and the retimer into ``demux5``.
+     - would break the PRBS rows at ss
+     - The drawn cells have a second local clock stage after the pin inverter (0.6u/1.2u in ``demux5``). The retimer and demultiplexer benches and the lane pass at ss and ff with the real loads.
+     - ``retimer`` and ``demux`` benches and the lane at every corner. The internal clock slew and the hold margin of the same-edge transfers are not printed yet.
+

@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
 # Logic testbenches in Icarus Verilog.
-# Usage: tclsh tb/logic.tcl jitter | loop TABLE OUTDIR | tables | lint | all | figures
+# Usage: tclsh tb/logic.tcl jitter | loop TABLE OUTDIR | sequence FROM TO OUTDIR | tables | lint | all | figures
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build work logic]
 
 proc usage {} {
-    puts stderr "usage: tclsh tb/logic.tcl jitter | loop TABLE OUTDIR | tables | lint | all | figures"
+    puts stderr "usage: tclsh tb/logic.tcl jitter | loop TABLE OUTDIR | sequence FROM TO OUTDIR | tables | lint | all | figures"
     exit 2
 }
 
@@ -120,6 +120,19 @@ proc loop {table directory {plusargs {}}} {
     set image [compile tb_model_loop $directory]
     lassign [run_bench $image $directory tb_model_loop [list +table=$table {*}$plusargs]] ok figures output
     return [list $ok $figures $output]
+}
+
+# Control states of the product slew limiter between two codes, for the lane deck
+proc sequence {from to directory} {
+    set directory [file normalize $directory]
+    set image [compile tb_slew_sequence $directory]
+    lassign [run_command vvp -n $image +from=$from +to=$to] code output
+    write_log [file join $directory tb_slew_sequence.log] $output
+    set states [regexp -all -inline -line {^state \d+ pol=[01]{2} wt=[01]{16}$} $output]
+    if {$code != 0 || ![regexp -line {^states = (\d+)$} $output -> count] || $count != [llength $states]} {
+        error "the slew sequence from $from to $to failed:\n$output"
+    }
+    return $states
 }
 
 # Model-loop bench on tables with a known answer, and on broken tables that must fail
@@ -253,6 +266,13 @@ set status [catch {
             if {!$ok} {
                 show_failures $output
             }
+        }
+        sequence {
+            if {[llength $argv] != 4} usage
+            foreach state [sequence {*}[lrange $argv 1 3]] {
+                puts $state
+            }
+            set ok 1
         }
         tables {
             if {[llength $argv] != 1} usage

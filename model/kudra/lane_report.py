@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from kudra import measure, plots, stimulus
+from kudra import lane_deck, measure, plots, stimulus
 from kudra.lane import LaneModel, read_frontend, read_pi_delays
 
 PRBS_ORDER_MAX = 16
@@ -68,20 +68,46 @@ def sample_words(waves, vdd):
     return streams["data"], streams["edge"], edges
 
 
-def compare(sent, prbs_start, data, edge, min_bits=127):
-    """Errors over the PRBS bits, counting data errors and edge bits that disagree with steady data."""
+def compare(sent, prbs_start, data, edge, min_bits=127, split=None):
+    """Errors over the PRBS bits, counting data errors and edge bits that disagree with steady data.
+
+    split = (last, first) gives the PRBS bit index ranges [0, last) and [first, end) whose rising-edge
+    votes are counted apart, for the two edge codes of the lane run.
+    """
     prbs = sent[prbs_start:]
     latency, data_errors, compared = measure.align_bits(prbs, data, min_bits=min_bits)
     first = latency
     last = latency + compared
     edge_mismatches, edge_checked = measure.edge_errors(data[first:last], edge[first:last - 1])
     early, late = measure.vote_balance(data[first:last], edge[first:last - 1])
-    return {
+    result = {
         "latency": latency, "data_errors": data_errors, "bits": compared,
         "edge_errors": edge_mismatches, "edge_checked": edge_checked,
         "early": early, "late": late,
         "order": linear_complexity(data[first:last]),
     }
+    if split is not None:
+        before, after = split
+        if not 0 < before <= after < compared - 1:
+            raise ValueError(f"vote windows 0 to {before} and {after} to {compared} do not fit the compared bits")
+        result["early_below"], result["late_below"] = measure.vote_balance(
+            data[first:first + before], edge[first:first + before - 1])
+        result["early_above"], result["late_above"] = measure.vote_balance(
+            data[first + after:last], edge[first + after:last - 1])
+    return result
+
+
+def bracket_split(states):
+    """PRBS bit ranges sampled wholly at the lower and at the upper edge code.
+
+    A bit is counted at the lower code when it leaves the source 2 ns before the first code change,
+    and at the upper code when it leaves 4 ns after the last state was applied, to cover the channel,
+    the CTLE and the interpolator's settling.
+    """
+    start = stimulus.prbs_start_time()
+    before = round((lane_deck.bracket_switch_time() - 2e-9 - start) / stimulus.UI)
+    after = round((lane_deck.bracket_end_time(states) + 4e-9 - start) / stimulus.UI)
+    return before, after
 
 
 def sampling_instants(waves, vdd, aperture, start, stop):
@@ -122,6 +148,17 @@ def eye_figures(time, values, instants, prbs, ui):
     return height, width
 
 
+def crossing_offset(time, transistor, model, start, stop):
+    """Mean delay of the transistor's rising zero crossings after the model's, paired in order."""
+    found = []
+    for values in (transistor, model):
+        rises = measure.crossings(time, values, 0.0, "rise")
+        found.append(rises[(rises > start) & (rises < stop)])
+    if found[0].size == 0 or found[0].size != found[1].size:
+        raise ValueError(f"{found[0].size} transistor and {found[1].size} model rising crossings can't be paired")
+    return float(np.mean(found[0] - found[1]))
+
+
 def agreement(transistor, model):
     """Model figure against the transistor's, in percent of the transistor's."""
     if transistor <= 0:
@@ -151,6 +188,7 @@ def main(argv=None):
     parser.add_argument("--data-code", type=int, required=True)
     parser.add_argument("--edge-code", type=int, required=True)
     parser.add_argument("--frontend", required=True)
+    parser.add_argument("--bracket-states", type=int, required=True, help="states of the edge code step")
     parser.add_argument("--plot")
     parser.add_argument("--title")
     args = parser.parse_args(argv)
@@ -166,7 +204,7 @@ def report(args):
     waves = measure.read_wrdata(args.waves)
     sent, prbs_start = read_sent(args.bits)
     data, edge, _ = sample_words(waves, args.vdd)
-    result = compare(sent, prbs_start, data, edge)
+    result = compare(sent, prbs_start, data, edge, split=bracket_split(args.bracket_states))
 
     prbs = sent[prbs_start:]
     start = stimulus.prbs_start_time()
@@ -175,7 +213,9 @@ def report(args):
     height, samples = eye_at_instants(waves, instants, prbs)
     transistor_eye = eye_figures(waves["time"], waves["w_outdiff"], instants, prbs, stimulus.UI)
     model = LaneModel(read_frontend(args.frontend))
-    model_eye = eye_figures(waves["time"], model.lane_waveform(waves["time"]), instants, prbs, stimulus.UI)
+    model_wave = model.lane_waveform(waves["time"])
+    model_eye = eye_figures(waves["time"], model_wave, instants, prbs, stimulus.UI)
+    offset = crossing_offset(waves["time"], waves["w_outdiff"], model_wave, start + 2e-9, stimulus.lane_end_time())
 
     window = (waves["time"] >= start) & (waves["time"] <= stimulus.lane_end_time())
     launch = waves["w_launch"][window]
@@ -197,12 +237,21 @@ def report(args):
     print(f"transistor_width_ps = {transistor_eye[1] * 1e12:.1f}")
     print(f"model_height_mv = {model_eye[0] * 1e3:.2f}")
     print(f"model_width_ps = {model_eye[1] * 1e12:.1f}")
+    print(f"crossing_error_ps = {offset * 1e12:.1f}")
     print(f"height_error_pct = {agreement(transistor_eye[0], model_eye[0]):.2f}")
     print(f"width_error_pct = {agreement(transistor_eye[1], model_eye[1]):.2f}")
     print(f"early_votes = {result['early']}")
     print(f"late_votes = {result['late']}")
     print(f"early_fraction = {result['early'] / (result['early'] + result['late']):.3f}")
-    print(f"instant_error_ps = {model_instant_error(waves, args.vdd, args.pi, args.data_code):.1f}")
+    print(f"early_votes_below = {result['early_below']}")
+    print(f"late_votes_below = {result['late_below']}")
+    print(f"early_votes_above = {result['early_above']}")
+    print(f"late_votes_above = {result['late_above']}")
+    bracket = result["early_below"] > result["late_below"] and result["late_above"] > result["early_above"]
+    print(f"vote_bracket = {int(bracket)}")
+    instant_error = model_instant_error(waves, args.vdd, args.pi, args.data_code)
+    print(f"instant_error_ps = {instant_error:.1f}")
+    print(f"instant_error_abs_ps = {abs(instant_error):.1f}")
 
     if args.plot:
         plots.lane_eye_plot(args.plot, waves["time"], waves["w_outdiff"], instants, start,

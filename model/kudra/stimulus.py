@@ -10,7 +10,7 @@ OPEN_CIRCUIT_VPPD = 0.4        # behind 50 ohm legs, so 200 mVppd into a matched
 SOURCE_LEG_OHMS = 50.0
 START = 4e-9                   # both legs sit at the common mode until here
 PREAMBLE_BITS = 40
-PRBS_BITS = 150                # one period of 127 plus room for the lane's latency
+PRBS_BITS = 170                # one period of 127, room for the latency and two edge codes' votes
 PRBS_SEED = 0x7F               # all ones, so the pattern opens with seven ones
 
 # Bench clocks

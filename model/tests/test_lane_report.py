@@ -112,7 +112,7 @@ def test_read_sent_round_trip_and_garbled(tmp_path):
 
 
 def test_deck_codes_are_written_msb_first():
-    text = lane_deck.deck_lines("01", "0000000000000011", "10", "1" * 16, trims=(-3, 0, 5, 0))
+    text = lane_deck.deck_lines("01", "0000000000000011", [("10", "1" * 16), ("10", "1" * 16)], trims=(-3, 0, 5, 0))
     assert "vpid_pol_0 pid_pol_0 0 {vdd}" in text
     assert "vpid_pol_1 pid_pol_1 0 0" in text
     assert "vpid_wt_1 pid_wt_1 0 {vdd}" in text and "vpid_wt_2 pid_wt_2 0 0" in text
@@ -121,12 +121,54 @@ def test_deck_codes_are_written_msb_first():
 
 
 def test_deck_rejects_bad_codes():
+    states = [("00", "0" * 16), ("00", "0" * 15 + "1")]
     with pytest.raises(ValueError):
-        lane_deck.deck_lines("012", "0" * 16, "00", "0" * 16)
+        lane_deck.deck_lines("012", "0" * 16, states)
     with pytest.raises(ValueError):
-        lane_deck.deck_lines("00", "0" * 15, "00", "0" * 16)
+        lane_deck.deck_lines("00", "0" * 15, states)
     with pytest.raises(ValueError):
         lane_deck.trim_bits(32)
+    with pytest.raises(ValueError):
+        lane_deck.parse_states("00:" + "0" * 16)
+    with pytest.raises(ValueError):
+        lane_deck.parse_states("00:" + "0" * 16 + ",0:" + "0" * 16)
+
+
+def test_edge_states_step_in_order():
+    states = lane_deck.parse_states("00:0111111111111111,00:1111111111111111,01:1111111111111111")
+    lines = lane_deck.stepped_sources("pie_pol", [pol for pol, _ in states], 60e-9, 4e-9)
+    # POL[0] rises at the second change only, POL[1] never moves
+    assert lines[1] == "vpie_pol_0 pie_pol_0 0 pwl(0 0 6.4e-08 0 6.402e-08 {vdd})"
+    assert lines[0] == "vpie_pol_1 pie_pol_1 0 pwl(0 0)"
+    weights = lane_deck.stepped_sources("pie_wt", [wt for _, wt in states], 60e-9, 4e-9)
+    assert weights[0] == "vpie_wt_15 pie_wt_15 0 pwl(0 0 6e-08 0 6.002e-08 {vdd})"
+    assert weights[15] == "vpie_wt_0 pie_wt_0 0 pwl(0 {vdd})"
+
+
+def test_votes_split_at_the_edge_code_step():
+    sent, start, data, edge = lane_streams(20)
+    rising = (data[:-1] == 0) & (data[1:] == 1)
+    edge = edge.copy()
+    positions = np.flatnonzero(rising)
+    for position in positions:
+        edge[position] = 0 if position < 20 + 70 else 1
+    result = lane_report.compare(sent, start, data, edge, split=(60, 80))
+    assert result["late_below"] == 0 and result["early_below"] > 5
+    assert result["early_above"] == 0 and result["late_above"] > 5
+    flipped = edge.copy()
+    for position in positions:
+        flipped[position] = 1 - edge[position]
+    result = lane_report.compare(sent, start, data, flipped, split=(60, 80))
+    assert result["early_below"] == 0 and result["late_above"] == 0
+    with pytest.raises(ValueError):
+        lane_report.compare(sent, start, data, edge, split=(80, 60))
+
+
+def test_bracket_split_leaves_out_the_step():
+    # 60 bits to the first change, 2 ns (4 bits) ahead of it, then 3 ns a further state and 4 ns after
+    # the last: a state at the switch and four more take 12 ns (24 bits)
+    assert lane_report.bracket_split(5) == (56, 60 + 18 + 8)
+    assert lane_report.bracket_split(2) == (56, 60 + 0 + 8)
 
 
 def distorted_eye(bits, shift, ui=500e-12, rise=100e-12, amplitude=0.1):
@@ -173,3 +215,18 @@ def test_agreement_in_both_orders_and_closed_eye():
     assert lane_report.agreement(0.12, 0.1) == pytest.approx(16.667, abs=1e-3)
     with pytest.raises(ValueError):
         lane_report.agreement(-0.01, 0.1)
+
+
+@pytest.mark.parametrize("delay", [5e-12, -12e-12])
+def test_crossing_offset_sign_and_size(delay):
+    bits = np.array(stimulus.prbs7(60), dtype=np.uint8)
+    time, model = distorted_eye(bits, 0.0)
+    late = np.interp(time - delay, time, model)
+    assert lane_report.crossing_offset(time, late, model, 1e-9, 29e-9) == pytest.approx(delay, abs=0.2e-12)
+
+
+def test_crossing_offset_needs_matching_crossings():
+    bits = np.array(stimulus.prbs7(60), dtype=np.uint8)
+    time, model = distorted_eye(bits, 0.0)
+    with pytest.raises(ValueError):
+        lane_report.crossing_offset(time, np.full(time.size, 0.1), model, 1e-9, 29e-9)

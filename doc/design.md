@@ -41,4 +41,4 @@ The gearbox takes the 10-bit words on `CLK200` and forms 20-bit words on the cor
 
 The Python model builds the channel from the same RLGC file as the SPICE ladder, with scikit-rf, and loads it with the front end's input impedance from an AC run of the transistor front end at the corner. The CTLE transfer from the same run follows. The pulse response spans 524 ns, so the coupling tail is kept. Sampling instants are absolute: the bench clock's crossing plus the clock-path delay of each interpolator at each code, measured by the `pi` bench with the lane's loads, plus the sampler aperture.
 
-The `lane` bench does this at each corner, writes the loop table, runs the product RTL on it in Icarus until the codes lock, and then runs the whole transistor deck with those codes: 40 preamble bits and 150 bits of PRBS7 from the bench source through the channel and the package. It compares the words with the bits sent and counts an edge bit as an error wherever it differs from two equal data bits around it, so an edge stream delivered late can't pass. It also prints the rising-edge vote balance of the transistor edge samples and the difference between the model's sampling instant and the transistor's.
+The `lane` bench does this at each corner, writes the loop table, runs the product RTL on it in Icarus until the codes lock, and then runs the whole transistor deck with those codes: 40 preamble bits and 170 bits of PRBS7 from the bench source through the channel and the package. During the PRBS the edge code steps from two codes below the model's lock to two above, through the states that the product slew limiter produces. Two codes (31 ps) clear the spread of the rising crossings, which reaches about 30 ps at ss. The bench compares the words with the bits sent and counts an edge bit as an error wherever it differs from two equal data bits around it. The rising-edge votes of the transistor edge samples must be mostly early at the lower code and mostly late at the upper one, which places the transistor crossings within two codes of the model's lock and exposes an edge stream delivered a bit early or late. The data sampling clock must also lie within half a code of the model's instant.

@@ -10,12 +10,12 @@
 | Data ramps | linear, 100 ps from 0 to 100 % (60 ps from 20 to 80 %), centred on each bit boundary |
 | Amplitude | 400 mVppd open circuit behind 50 ohm legs, so 200 mVppd into a matched 100 ohm load |
 | Common mode | 0.8 V, held on both legs through the operating point and up to 4 ns |
-| Pattern | 40 bits of 1010 from 4 ns, then 150 bits of PRBS7 from 24 ns |
+| Pattern | 40 bits of 1010 from 4 ns, then 170 bits of PRBS7 from 24 ns |
 | PRBS7 | x^7 + x^6 + 1, Fibonacci form, seed 0x7F, so the pattern opens with 1111111000000100000110 |
 | Clocks | CKI, CKQ, CKIB, CKQB at 1 GHz, 0 to `{vdd}`, 100 ps linear ramps, behind 50 ohm |
 | Clock phase | CKI rises through 50 % at 1 ns + m x 1 ns, CKQ 250 ps later, CKIB 500 ps later, CKQB 750 ps later |
 
-`data_pwl()` and `clock_pwl(name, level)` return the ngspice PWL text, `source_lines()` the source and resistor lines, `bit_boundaries()` and `clock_rising_times()` the crossing times. The 150 PRBS bits give one 127-bit period plus 23 bits for the latency through the samplers, retimer and demultiplexers.
+`data_pwl()` and `clock_pwl(name, level)` return the ngspice PWL text, `source_lines()` the source and resistor lines, `bit_boundaries()` and `clock_rising_times()` the crossing times. The 170 PRBS bits give one 127-bit period plus room for the latency through the samplers, retimer and demultiplexers, and enough rising transitions for the lane's edge votes at two edge codes.
 
 ## Lane model
 
