@@ -34,7 +34,10 @@ def run_deck(tmp_path, bench, standins, instances=None, cells=()):
     for cell in cells:
         if not (NETLISTS / f"{cell}.spice").is_file():
             raise RuntimeError(f"build/netlist/{cell}.spice is missing; run make netlists")
-    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    # One thread, as in every bench run. With its OpenMP threads this ngspice read freed memory and
+    # sometimes aborted, and a num_threads set in the deck's .control block comes too late.
+    init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
+    (tmp_path / ".spiceinit").write_text(init + "\nset num_threads=1\n")
 
     body = (ROOT / "bench" / bench).read_text().split("\n", 1)[1]
     for name, params in (instances or {}).items():

@@ -8,7 +8,7 @@ The first deck named its top-level nets as the ports do (`data[0]`, `pid_wt[15]`
 
 ## Bench clocks stopped with the data
 
-The source module first generated clock edges only up to the last data bit. The deck runs 25 ns longer so the last words can leave the demultiplexers, and in that time `CLK200` stopped, so only 129 of the 150 PRBS bits were compared. The clocks now run to the end of the transient (`source_lines(stop=...)`), and all 150 bits are compared.
+The source module first generated clock edges only up to the last data bit. The deck runs 25 ns longer so the last words can leave the demultiplexers, and in that time `CLK200` stopped, so only 129 of the 150 PRBS bits were compared. The clocks now run to the end of the transient (`source_lines(stop=...)`), and every PRBS bit is compared.
 
 ## Edge phase set wrong by hand
 
