@@ -1,18 +1,18 @@
 # Kudra design
 
-Kudra receives 2 GBd NRZ from the limiting amplifier of an optical module and delivers a 20-bit word at 100 MHz. The analog part is one slice of transistor-level leaf cells, clocked at half rate by two phase interpolators fed from 1 GHz quadrature bench clocks. The logic closes a clock and data recovery loop whose phase detector votes on rising data transitions only. This note describes the slice as it is built today; the parts that are not built yet are listed in `signoff/pending`.
+Kudra receives 2 GBd NRZ from the limiting amplifier of an optical module and delivers a 20-bit word at 100 MHz. The analog part is one slice of transistor-level leaf cells, clocked at half rate by two phase interpolators fed from 1 GHz quadrature bench clocks. The logic closes a clock and data recovery loop whose phase detector votes on rising data transitions only. This note describes the slice as it is built today; the parts that are not built yet are listed in `signoff/pending`. Every figure here comes from the schematic netlists with estimated wire loads, from the bench named beside it, run through `signoff sim` or `signoff run` at the corners given; none comes from an extracted layout.
 
 ## Signal path
 
-The pads see the channel and the package (200 fF a pin). `rx_term` terminates each pad in 50 ohm (rppd) to a centre tap held by a MIM decap, and couples the pads to the CTLE gates through 1.5 pF MIM capacitors. The gates are biased to `VCM` through 90 kohm rhigh resistors, which gives a coupling time constant of 175 ns at tt and 129 ns at ff. Because the source holds both legs at the common mode through the operating point and then sends a balanced 1010 preamble, the coupling capacitors start without a stored offset.
+The pads see the channel and the package (200 fF a pin). `rx_term` terminates each pad in 50 ohm (rppd) to a centre tap held by a MIM decap, and couples the pads to the CTLE gates through 1.5 pF MIM capacitors. The gates are biased to `VCM` through 90 kohm rhigh resistors, which gives a coupling time constant of 175 ns at tt and 129 ns at ff (`rx_term` bench). Because the source holds both legs at the common mode through the operating point and then sends a balanced 1010 preamble, the coupling capacitors start without a stored offset.
 
-`VCM` sits 80 mV below VDD. At ss_1v14_105c the CTLE tail needs about 0.40 V of drain voltage to stay saturated, and a mid-rail input common mode left it in its knee. Taking `VCM` from VDD keeps the pair's drain-source voltage nearly independent of the supply. The price is that only a PMOS can tie the gates to `VCM`, so `CAL` is one 250 um PMOS across INP and INN plus two small ties to `VCM`. It rejects the far end's data by 23 dB at ss and costs about 1.5 dB of in-band signal.
+`VCM` sits 80 mV below VDD. At ss_1v14_105c the CTLE tail needs about 0.40 V of drain voltage to stay saturated, and a mid-rail input common mode left it in its knee. Taking `VCM` from VDD keeps the pair's drain-source voltage nearly independent of the supply. The price is that only a PMOS can tie the gates to `VCM`, so `CAL` is one 250 um PMOS across INP and INN plus two small ties to `VCM`. It rejects the far end's data by 23 dB at ss and costs about 1.5 dB of in-band signal (`rx_term` bench).
 
-`ctle` is one NMOS pair (80u x 0.15u, about 1.1 mV offset sigma) with 280 ohm rppd loads and an RS-CS degeneration of 260 ohm and 1.73 pF between split tails. It draws 2.5 mA, has about 1 dB of gain at low frequency and 5.6 dB of boost at 1 GHz, and its output common mode is 0.76 to 0.93 V over the corners. It drives four sampler inputs and about 20 fF of wire a side.
+`ctle` is one NMOS pair (80u x 0.15u, about 1.1 mV offset sigma) with 280 ohm rppd loads and an RS-CS degeneration of 260 ohm and 1.73 pF between split tails. It draws 2.5 mA, has about 1 dB of gain at low frequency and 5.6 dB of boost at 1 GHz, and its output common mode is 0.76 to 0.93 V over the corners (`ctle` bench). It drives four sampler inputs and about 20 fF of wire a side.
 
 ## Samplers
 
-`sampler_pair` holds the data and the edge StrongARM of one half, each followed by a NAND set-reset latch. Half 0 samples on the true interpolator clocks, half 1 on their complements. Each comparator has a 6-bit sign-magnitude trim. A positive code raises the input-referred threshold by about 3.3 mV a step at tt (2.3 mV at ss, 4.6 mV at ff), with about 70 mV of reach each way at ss. The aperture, measured by sliding a step across the input against the real clock, is 35 ps after the clock's mid-rail crossing at tt.
+`sampler_pair` holds the data and the edge StrongARM of one half, each followed by a NAND set-reset latch. Half 0 samples on the true interpolator clocks, half 1 on their complements. Each comparator has a 6-bit sign-magnitude trim. A positive code raises the input-referred threshold by about 3.3 mV a step at tt (2.3 mV at ss, 4.6 mV at ff), with about 70 mV of reach each way at ss (`bench/sampler.sp` without mismatch). The aperture, measured by sliding a step across the input against the real clock, is 35 ps after the clock's mid-rail crossing at tt (`bench/sampler_aperture.sp`, as the lane bench runs it).
 
 ## Clocks
 
@@ -22,9 +22,9 @@ A code c from 0 to 63 is one step of 5.625 degrees (15.6 ps). The logic decodes 
 
 ## Retiming and words
 
-The retimer captures D0 and E0 on the next rising edge of their own clocks, and D1 and E1 in latches that close on the rising edge of their own complement clocks, so the half-1 samples reach the common `DLCK` launch half a cycle earlier than a flip-flop would let them. All four samples of one 1 GHz cycle leave on the same `DLCK` edge, two cycles after D0 was taken. The tightest setup into that edge is 485 ps at ss.
+The retimer captures D0 and E0 on the next rising edge of their own clocks, and D1 and E1 in latches that close on the rising edge of their own complement clocks, so the half-1 samples reach the common `DLCK` launch half a cycle earlier than a flip-flop would let them. All four samples of one 1 GHz cycle leave on the same `DLCK` edge, two cycles after D0 was taken. The tightest setup into that edge is 485 ps at ss (`retimer` bench).
 
-Each `demux5` shifts one stream on `DLCK` and captures five bits on the edge where `LOAD` is high. `div5` is a three-flop shift counter whose unused states reach the cycle within two clocks. `LOAD` comes straight from a register, and `CLK200` rises three `DLCK` cycles before the load edge, so the words change 2.8 to 2.9 ns after `CLK200` rises, just before its falling edge. The logic therefore captures them on the rising edge with about 2 ns of setup and 2.8 ns of hold.
+Each `demux5` shifts one stream on `DLCK` and captures five bits on the edge where `LOAD` is high. `div5` is a three-flop shift counter whose unused states reach the cycle within two clocks. `LOAD` comes straight from a register, and `CLK200` rises three `DLCK` cycles before the load edge, so the words change 2.8 to 2.9 ns after `CLK200` rises, just before its falling edge (`demux` bench, every corner). The logic therefore captures them on the rising edge with about 2 ns of setup and 2.8 ns of hold.
 
 | Word bit | Source |
 |---|---|
