@@ -62,12 +62,12 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 
 ## Run time
 
-The lane bench prints the wall time of its transistor deck, which runs on one ngspice thread (254 UI of transient with every block in transistors).
+The lane bench prints the wall time of its transistor deck, which runs on one ngspice thread (254 UI of transient with every block in transistors). Two `.ci/run` runs of this tree in fresh clones on the same 8-core machine gave these figures, so the spread between runs is about a third.
 
-| Corner | Lane deck (s) | Seconds per simulated bit |
-|---|---|---|
-| tt_1v20_27c | 447 | 1.76 |
-| ss_1v14_105c | 389 | 1.53 |
-| ff_1v26_m5c | 534 | 2.10 |
+| Corner | Lane deck, first run (s) | Per simulated bit | Lane deck, second run (s) | Per simulated bit |
+|---|---|---|---|---|
+| tt_1v20_27c | 447 | 1.76 | 593 | 2.33 |
+| ss_1v14_105c | 389 | 1.53 | 531 | 2.09 |
+| ff_1v26_m5c | 534 | 2.10 | 696 | 2.74 |
 
-This is above the 1.5 s a bit aimed at for tt. A whole lane bench at one corner, with the front-end AC run, the `pi` bench, the aperture search, the model and the logic, takes about 12 minutes. The complete `.ci/run` in a fresh clone took 19 minutes of wall time on 8 cores (64 CPU minutes), of which `signoff run` took about 15.
+Both are above the 1.5 s a bit aimed at for tt. A whole lane bench at one corner, with the front-end AC run, the `pi` bench, the aperture search, the model and the logic, takes 12 to 16 minutes. The complete `.ci/run` took 19 and 26 minutes of wall time (64 and 89 CPU minutes), of which `signoff run` took 15 and 21.
