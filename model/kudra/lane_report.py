@@ -8,8 +8,6 @@ import numpy as np
 from kudra import lane_deck, measure, plots, stimulus
 from kudra.lane import LaneModel, read_frontend, read_pi_delays
 
-PRBS_ORDER_MAX = 16
-
 
 def read_sent(path):
     """Sent bits and the index of the first PRBS bit, from the lane deck's bit file."""
@@ -120,16 +118,8 @@ def sampling_instants(waves, vdd, aperture, start, stop):
     return np.sort(np.concatenate(instants))
 
 
-def eye_at_instants(waves, instants, prbs):
-    values = measure.sample_at(waves["time"], waves["w_outdiff"], instants)
-    latency, _, compared = measure.align_bits(prbs, (values > 0).astype(np.uint8), min_bits=100)
-    bits = prbs[:compared] if latency >= 0 else prbs[-latency:-latency + compared]
-    chosen = values[max(latency, 0):max(latency, 0) + compared]
-    return measure.eye_height(chosen, bits), compared
-
-
 def eye_figures(time, values, instants, prbs, ui):
-    """Eye height at the instants and eye width around them, with the bits aligned to the instants."""
+    """Eye height at the instants, eye width around them and the samples used, with the bits aligned to the instants."""
     samples = measure.sample_at(time, values, instants)
     latency, _, compared = measure.align_bits(prbs, (samples > 0).astype(np.uint8), min_bits=100)
     first = max(latency, 0)
@@ -145,7 +135,7 @@ def eye_figures(time, values, instants, prbs, ui):
     angle = 2 * np.pi * ((crossings - chosen[0]) % ui) / ui
     centre = (np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) % (2 * np.pi)) * ui / (2 * np.pi)
     width, _ = measure.eye_width(time, values, chosen, bits, ui, steps=500, start=centre - ui)
-    return height, width
+    return height, width, compared
 
 
 def crossing_offset(time, transistor, model, start, stop):
@@ -186,7 +176,6 @@ def main(argv=None):
     parser.add_argument("--aperture-ps", type=float, required=True)
     parser.add_argument("--pi", required=True)
     parser.add_argument("--data-code", type=int, required=True)
-    parser.add_argument("--edge-code", type=int, required=True)
     parser.add_argument("--frontend", required=True)
     parser.add_argument("--bracket-states", type=int, required=True, help="states of the edge code step")
     parser.add_argument("--plot")
@@ -210,7 +199,6 @@ def report(args):
     start = stimulus.prbs_start_time()
     stop = stimulus.lane_end_time() + 2e-9
     instants = sampling_instants(waves, args.vdd, args.aperture_ps * 1e-12, start, stop)
-    height, samples = eye_at_instants(waves, instants, prbs)
     transistor_eye = eye_figures(waves["time"], waves["w_outdiff"], instants, prbs, stimulus.UI)
     model = LaneModel(read_frontend(args.frontend))
     model_wave = model.lane_waveform(waves["time"])
@@ -231,8 +219,8 @@ def report(args):
     print(f"latency_bits = {result['latency']}")
     print(f"prbs_order = {result['order']}")
     print(f"launch_mvppd = {(launch.max() - launch.min()) * 1e3:.2f}")
-    print(f"eye_height_mv = {height * 1e3:.2f}")
-    print(f"eye_samples = {samples}")
+    print(f"eye_height_mv = {transistor_eye[0] * 1e3:.2f}")
+    print(f"eye_samples = {transistor_eye[2]}")
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
     print(f"transistor_width_ps = {transistor_eye[1] * 1e12:.1f}")
     print(f"model_height_mv = {model_eye[0] * 1e3:.2f}")

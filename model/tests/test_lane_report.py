@@ -193,7 +193,8 @@ def test_eye_figures_of_a_distorted_eye(shift):
     bits = np.array(stimulus.prbs7(140), dtype=np.uint8)
     time, values = distorted_eye(bits, shift)
     instants = np.arange(2, 138) * 500e-12 + 250e-12
-    height, width = lane_report.eye_figures(time, values, instants, bits[2:138], 500e-12)
+    height, width, samples = lane_report.eye_figures(time, values, instants, bits[2:138], 500e-12)
+    assert samples == 136
     assert height == pytest.approx(0.2, abs=1e-3)
     assert width == pytest.approx(500e-12 - 2 * shift, abs=3e-12)
 
@@ -206,7 +207,7 @@ def test_eye_figures_height_from_the_worst_bit():
         dented = values.copy()
         near = np.abs(time - instants[index - 2]) < 30e-12
         dented[near] *= 0.3
-        height, _ = lane_report.eye_figures(time, dented, instants, bits[2:138], 500e-12)
+        height, _, _ = lane_report.eye_figures(time, dented, instants, bits[2:138], 500e-12)
         assert height == pytest.approx(0.1 + 0.03, abs=1e-3)
 
 
