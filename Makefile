@@ -10,7 +10,7 @@ CORNER ?= tt_1v20_27c
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all venv netlists test test-python test-logic lane pi channel signoff check clean
+.PHONY: all venv netlists test test-python lint logic lane pi channel signoff check clean
 
 all: netlists
 
@@ -30,12 +30,16 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/netlist $*.sch > ../build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
 
-test: test-python test-logic
+# The logic bench itself runs under sign-off (bench logic), so CI runs it once.
+test: test-python lint
 
 test-python: venv
 	$(PYTHON) -m pytest -q model/tests
 
-test-logic:
+lint:
+	tclsh tb/logic.tcl lint
+
+logic:
 	tclsh tb/logic.tcl all
 
 lane: venv netlists
@@ -51,8 +55,8 @@ channel: venv
 signoff: venv netlists
 	signoff run signoff/kudra.toml
 
-check: venv netlists test signoff
-	@echo "pending rows:"; cat signoff/pending
+check:
+	bash .ci/run
 
 clean:
 	rm -rf build
