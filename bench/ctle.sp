@@ -12,8 +12,8 @@ xdut inp inn outp outn vbn vdd_ctle 0 ctle
 vcal cal 0 0
 
 * each output: two sampler pairs, clocks held low, and 20 fF of wire
-xhalf0 outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd 0 sampler_pair
-xhalf1 outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd 0 sampler_pair
+xhalf0 outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd 0 sampler_pair
+xhalf1 outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd 0 sampler_pair
 xwire_p outp 0 cparasitic c=20f
 xwire_n outn 0 cparasitic c=20f
 

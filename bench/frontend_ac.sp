@@ -14,8 +14,8 @@ cpad_n rxn 0 200f
 * each output: two sampler pairs and 20 fF of wire. Two of the four samplers are evaluating at any
 * time in the lane, and an evaluating StrongARM loads its input with the whole gate capacitance of
 * its pair, so one data and one edge sampler are held in evaluation here.
-xhalf0 outp outn vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd 0 sampler_pair
-xhalf1 outp outn 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd 0 sampler_pair
+xhalf0 outp outn vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd 0 sampler_pair
+xhalf1 outp outn 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd 0 sampler_pair
 xwire_p outp 0 cparasitic c=20f
 xwire_n outn 0 cparasitic c=20f
 

@@ -18,10 +18,10 @@ xafe vdd_afe 0 padp padn cki ckib ckq ckqb iref cal
 + pie_pol_1 pie_pol_0
 + pie_wt_15 pie_wt_14 pie_wt_13 pie_wt_12 pie_wt_11 pie_wt_10 pie_wt_9 pie_wt_8
 + pie_wt_7 pie_wt_6 pie_wt_5 pie_wt_4 pie_wt_3 pie_wt_2 pie_wt_1 pie_wt_0
-+ trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0
-+ trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0
-+ trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0
-+ trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0
++ trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0
++ trim_e0_6 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0
++ trim_d1_6 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0
++ trim_e1_6 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0
 + data_9 data_8 data_7 data_6 data_5 data_4 data_3 data_2 data_1 data_0
 + edge_9 edge_8 edge_7 edge_6 edge_5 edge_4 edge_3 edge_2 edge_1 edge_0
 + clk200 kudra_afe

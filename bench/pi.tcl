@@ -184,8 +184,8 @@ puts $deck "
 * samplers as in the lane: half 0 on the true clocks, half 1 on the complements
 vinp inp 0 0.855
 vinn inn 0 0.845
-xhalf0 inp inn dsck esck 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd_load 0 sampler_pair
-xhalf1 inp inn dsckb esckb 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd_load 0 sampler_pair
+xhalf0 inp inn dsck esck 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd_load 0 sampler_pair
+xhalf1 inp inn dsckb esckb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd_load 0 sampler_pair
 
 * Logic clock pins. Every drawn retimer, demux5 and div5 clock input is one 0.5u/1u inverter,
 * so the pins are modelled by those gates: six on DLCK (retimer, four demux5, div5), one on the

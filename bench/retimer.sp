@@ -85,8 +85,8 @@ xwinp inp 0 cparasitic c=20f
 xwinn inn 0 cparasitic c=20f
 
 * samplers, trims at code 0
-xhalf0 inp inn dsck esck 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd 0 sampler_pair
-xhalf1 inp inn dsckb esckb 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd 0 sampler_pair
+xhalf0 inp inn dsck esck 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd 0 sampler_pair
+xhalf1 inp inn dsckb esckb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd 0 sampler_pair
 xwd0 d0 0 cparasitic c=5f
 xwd1 d1 0 cparasitic c=5f
 xwe0 e0 0 cparasitic c=5f

@@ -9,8 +9,8 @@ xdut_a rxp_a rxn_a inp_a inn_a vcm_a cal_a vdd 0 rx_term
 xctle_a inp_a inn_a outp_a outn_a vbn_a vdd 0 ctle
 vcal_a cal_a 0 0
 * each output: two sampler pairs, clocks held low, and 20 fF of wire
-xhalf0_a outp_a outn_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0_a d0b_a e0_a e0b_a vdd 0 sampler_pair
-xhalf1_a outp_a outn_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1_a d1b_a e1_a e1b_a vdd 0 sampler_pair
+xhalf0_a outp_a outn_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0_a d0b_a e0_a e0b_a vdd 0 sampler_pair
+xhalf1_a outp_a outn_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1_a d1b_a e1_a e1b_a vdd 0 sampler_pair
 xwire_p_a outp_a 0 cparasitic c=20f
 xwire_n_a outn_a 0 cparasitic c=20f
 vsrc_pa src_pa 0 dc {vdd/2} ac 0.5
@@ -27,8 +27,8 @@ xdut_b rxp_b rxn_b inp_b inn_b vcm_b cal_b vdd 0 rx_term
 xctle_b inp_b inn_b outp_b outn_b vbn_b vdd 0 ctle
 vcal_b cal_b 0 {vdd}
 * each output: two sampler pairs, clocks held low, and 20 fF of wire
-xhalf0_b outp_b outn_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0_b d0b_b e0_b e0b_b vdd 0 sampler_pair
-xhalf1_b outp_b outn_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1_b d1b_b e1_b e1b_b vdd 0 sampler_pair
+xhalf0_b outp_b outn_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0_b d0b_b e0_b e0b_b vdd 0 sampler_pair
+xhalf1_b outp_b outn_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1_b d1b_b e1_b e1b_b vdd 0 sampler_pair
 xwire_p_b outp_b 0 cparasitic c=20f
 xwire_n_b outn_b 0 cparasitic c=20f
 vsrc_pb src_pb 0 dc {vdd/2} ac 0.5

@@ -1,12 +1,12 @@
-* sampler_pair offset, calibration and trim range
-* One run is one mismatch sample. Every threshold is found by a bisection on a DC
-* differential input, with short transients and alter, so the mismatch draw is kept.
+* sampler_pair offset, calibration search and trim transfer
+* One run is one mismatch sample. Each decision is one short transient from the operating
+* point, and the trim codes and the input are changed by alter, which keeps the draw.
 
 vdd vdd 0 {vdd}
 
-* clocks from CMOS drivers behind 50 ohm sources
-vckd ckd_s 0 pulse(0 {vdd} 0.48n 30p 30p 470p 1n)
-vcke cke_s 0 pulse(0 {vdd} 0.73n 30p 30p 470p 1n)
+* clocks from CMOS drivers behind 50 ohm sources, edge a quarter period after data
+vckd ckd_s 0 pulse(0 {vdd} 0.23n 30p 30p 470p 1n)
+vcke cke_s 0 pulse(0 {vdd} 0.48n 30p 30p 470p 1n)
 rckd ckd_s ckd_r 50
 rcke cke_s cke_r 50
 xckd1p ckd_m ckd_r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
@@ -30,12 +30,14 @@ xwinp inp 0 cparasitic c=20f
 xwinn inn 0 cparasitic c=20f
 
 * trim codes of the measured pair, set by alter
+vtd6 td6 0 dc 0
 vtd5 td5 0 dc 0
 vtd4 td4 0 dc 0
 vtd3 td3 0 dc 0
 vtd2 td2 0 dc 0
 vtd1 td1 0 dc 0
 vtd0 td0 0 dc 0
+vte6 te6 0 dc 0
 vte5 te5 0 dc 0
 vte4 te4 0 dc 0
 vte3 te3 0 dc 0
@@ -45,7 +47,7 @@ vte0 te0 0 dc 0
 
 * The second pair on the same CTLE outputs stands as a capacitor on each input to
 * halve the run time, so its kickback is not in this bench.
-xdut inp inn dck eck td5 td4 td3 td2 td1 td0 te5 te4 te3 te2 te1 te0 d db e eb vdd 0 sampler_pair
+xdut inp inn dck eck td6 td5 td4 td3 td2 td1 td0 te6 te5 te4 te3 te2 te1 te0 d db e eb vdd 0 sampler_pair
 xpair1p inp 0 cparasitic c=16f
 xpair1n inn 0 cparasitic c=16f
 
@@ -59,166 +61,312 @@ xld_en el e 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 set num_threads=1
 
 * search state lives in the constant plot, so it survives each transient
-let span = 0.2
-let steps = 11
-let vsup = 0
-let level = 0
+let vsup = @vdd[dc]
+let codes = vector(2) * 0
+let decision = vector(2) * 0
 let code = 0
 let magnitude = 0
-let b0 = 0
-let b1 = 0
-let b2 = 0
-let b3 = 0
-let b4 = 0
-let b5 = 0
-let job = 0
+let bit = 0
+let level = 0
+let last = 0
+let step = 0
+let steps = 0
 let slot = 0
+let job = 0
+let target = 0
 let lo = 0
 let hi = 0
 let mid = 0
-let found = 0
-let last = 0
-let step = 0
-let count = 0
-let decision = vector(2)
-let code_lo = vector(2)
-let code_hi = vector(2)
-let codes = vector(2)
-let thresholds = vector(8)
+let bottom = 0
+let top = 0
+let lsb = 0
 let failed = 0
 let report = 0
+let code_lo = vector(2) * 0 - 64
+let code_hi = vector(2) * 0 + 64
+let trim = vector(2) * 0
+let reach_up = vector(2) * 0
+let reach_down = vector(2) * 0
+let untrimmed = vector(2) * 0
+let steps_lsb = vector(2) * 0
+let near = vector(10) * 0
+let present = vector(10) * 0
+let step_max = 0
+let index = 0
 
-op
-let vsup = v(vdd)
-destroy all
+* Calibration as the logic runs it: with zero input, halve the codes -64 to 64 for both
+* comparators at once and keep code_hi, the lowest code that reads 0. Code -64 and 64 are
+* never applied, so code_hi at either of them means no crossing inside the range.
+let job = -1
+let steps = 7
+let step = 0
+while step lt steps
+  let codes = floor((code_lo + code_hi) / 2)
+  let level = 0
 
-* Jobs 0 to 5 find the data and edge thresholds at codes 0, +31 and -31. Job 6 is the
-* calibration search, and jobs 7 and 8 find the thresholds at the calibrated codes.
-while job lt 9
-  let codes = vector(2) * 0
-  if floor(job / 2) = 1
-    let codes = codes + 31
-  end
-  if floor(job / 2) = 2
-    let codes = codes - 31
-  end
-  if job = 6
-    let code_lo = vector(2) * 0 - 32
-    let code_hi = vector(2) * 0 + 32
-    let count = 6
-  else
-    let count = steps
-    let lo = -span
-    let hi = span
-  end
-  * A search that never reads 0 leaves code_hi at 32, past the last code, so it is clamped to 31.
-  if job gt 6
-    let codes = code_hi - (code_hi gt 31)
-  end
-  let slot = job - 2 * floor(job / 2)
-  if job gt 6
-    let slot = 1 - slot
-  end
+  * one decision of each comparator: codes into the bit sources, input, transient
+  let code = codes[0]
+  let magnitude = abs(code)
+  let bit = (code lt 0) * vsup
+  alter vtd6 dc = $&bit
+  let bit = (floor(magnitude / 32) - 2 * floor(magnitude / 64)) * vsup
+  alter vtd5 dc = $&bit
+  let bit = (floor(magnitude / 16) - 2 * floor(magnitude / 32)) * vsup
+  alter vtd4 dc = $&bit
+  let bit = (floor(magnitude / 8) - 2 * floor(magnitude / 16)) * vsup
+  alter vtd3 dc = $&bit
+  let bit = (floor(magnitude / 4) - 2 * floor(magnitude / 8)) * vsup
+  alter vtd2 dc = $&bit
+  let bit = (floor(magnitude / 2) - 2 * floor(magnitude / 4)) * vsup
+  alter vtd1 dc = $&bit
+  let bit = (magnitude - 2 * floor(magnitude / 2)) * vsup
+  alter vtd0 dc = $&bit
+  let code = codes[1]
+  let magnitude = abs(code)
+  let bit = (code lt 0) * vsup
+  alter vte6 dc = $&bit
+  let bit = (floor(magnitude / 32) - 2 * floor(magnitude / 64)) * vsup
+  alter vte5 dc = $&bit
+  let bit = (floor(magnitude / 16) - 2 * floor(magnitude / 32)) * vsup
+  alter vte4 dc = $&bit
+  let bit = (floor(magnitude / 8) - 2 * floor(magnitude / 16)) * vsup
+  alter vte3 dc = $&bit
+  let bit = (floor(magnitude / 4) - 2 * floor(magnitude / 8)) * vsup
+  alter vte2 dc = $&bit
+  let bit = (floor(magnitude / 2) - 2 * floor(magnitude / 4)) * vsup
+  alter vte1 dc = $&bit
+  let bit = (magnitude - 2 * floor(magnitude / 2)) * vsup
+  alter vte0 dc = $&bit
+  let level = 0
+  alter vip dc = $&level
+  alter vin dc = $&level
+  tran 10p 1.05n
+  let last = length(v(d)) - 1
+  let decision[0] = v(d)[last] gt vsup / 2
+  let decision[1] = v(e)[last] gt vsup / 2
+  destroy all
 
-  let step = 0
-  while step lt count
-    if job = 6
-      let codes = floor((code_lo + code_hi) / 2)
-      let mid = 0
-    else
-      let mid = (lo + hi) / 2
+  let code_lo = decision * codes + (1 - decision) * code_lo
+  let code_hi = (1 - decision) * codes + decision * code_hi
+  let step = step + 1
+end
+
+let slot = 0
+while slot lt 2
+  set name = data
+  if slot = 1
+    set name = edge
+  end
+  let code = code_hi[slot]
+  if code gt 63
+    echo "sampler: the $name comparator still reads 1 at code 63, so its crossing lies past the end of the trim range"
+    let failed = 1
+  end
+  if code lt -62
+    echo "sampler: the $name comparator reads 0 already at code -63, so its crossing lies past the end of the trim range"
+    let failed = 1
+  end
+  let slot = slot + 1
+end
+if failed = 1
+  quit 1
+end
+let trim = code_hi
+let report = trim[0]
+let code = trim[1]
+echo "sampler calibration codes $&report $&code"
+
+* Thresholds, one comparator at a time while the other holds its calibrated code.
+* Jobs: 0 and 1 the ends of the range, 2 the chosen code c, 3 and 4 the codes c+1 and c+2,
+* 5 and 6 the codes c-1 and c-2, 7 code 0 when it lies outside c-2 to c+2. The ends are
+* bracketed by zero because t(c) > 0 > t(c-1); the codes near c start from the mean step.
+let slot = 0
+while slot lt 2
+  set name = data
+  if slot = 1
+    set name = edge
+  end
+  let job = 0
+  while job lt 8
+    let steps = 8
+    let target = 99
+    if job = 0
+      let target = 63
+      let bottom = -0.02
+      let top = 0.5
     end
-
-    * trim codes into the bit sources
-    let code = codes[0]
-    let magnitude = abs(code)
-    let b5 = (code lt 0) * vsup
-    let b4 = floor(magnitude / 16) * vsup
-    let b3 = (floor(magnitude / 8) - 2 * floor(magnitude / 16)) * vsup
-    let b2 = (floor(magnitude / 4) - 2 * floor(magnitude / 8)) * vsup
-    let b1 = (floor(magnitude / 2) - 2 * floor(magnitude / 4)) * vsup
-    let b0 = (magnitude - 2 * floor(magnitude / 2)) * vsup
-    alter vtd5 dc = $&b5
-    alter vtd4 dc = $&b4
-    alter vtd3 dc = $&b3
-    alter vtd2 dc = $&b2
-    alter vtd1 dc = $&b1
-    alter vtd0 dc = $&b0
-    let code = codes[1]
-    let magnitude = abs(code)
-    let b5 = (code lt 0) * vsup
-    let b4 = floor(magnitude / 16) * vsup
-    let b3 = (floor(magnitude / 8) - 2 * floor(magnitude / 16)) * vsup
-    let b2 = (floor(magnitude / 4) - 2 * floor(magnitude / 8)) * vsup
-    let b1 = (floor(magnitude / 2) - 2 * floor(magnitude / 4)) * vsup
-    let b0 = (magnitude - 2 * floor(magnitude / 2)) * vsup
-    alter vte5 dc = $&b5
-    alter vte4 dc = $&b4
-    alter vte3 dc = $&b3
-    alter vte2 dc = $&b2
-    alter vte1 dc = $&b1
-    alter vte0 dc = $&b0
-
-    * differential input, split around the common mode
-    let level = mid / 2
-    alter vip dc = $&level
-    let level = -mid / 2
-    alter vin dc = $&level
-
-    * one decision of each sampler, read from the latches at the end
-    tran 10p 1.3n
-    let last = length(v(d)) - 1
-    let decision[0] = v(d)[last] gt vsup / 2
-    let decision[1] = v(e)[last] gt vsup / 2
-    destroy all
-
-    if job = 6
-      let code_lo = decision * codes + (1 - decision) * code_lo
-      let code_hi = (1 - decision) * codes + decision * code_hi
-    else
-      let found = decision[slot]
-      if found = 1
-        let hi = mid
-      else
-        let lo = mid
+    if job = 1
+      let target = -63
+      let bottom = -0.5
+      let top = 0.02
+    end
+    if job = 2
+      let target = trim[slot]
+      let bottom = -2 * lsb
+      let top = 8 * lsb
+    end
+    if job = 3 or job = 4
+      let target = trim[slot] + job - 2
+      let index = 5 * slot + job - 1
+      let level = near[index]
+      let bottom = level - 2 * lsb
+      let top = level + 8 * lsb
+    end
+    if job = 5 or job = 6
+      let target = trim[slot] + 4 - job
+      let index = 5 * slot + 7 - job
+      let level = near[index]
+      let bottom = level - 8 * lsb
+      let top = level + 2 * lsb
+    end
+    if job = 7
+      if abs(trim[slot]) gt 2
+        let target = 0
+        let level = (0.5 - trim[slot]) * lsb
+        let bottom = level - 8 * lsb
+        let top = level + 8 * lsb
+        let steps = 9
       end
     end
-    let step = step + 1
-  end
 
-  if job = 6
-    let report = code_hi[0] - (code_hi[0] gt 31)
-    let code = code_hi[1] - (code_hi[1] gt 31)
-    echo sampler calibration codes $&report $&code
-  else
-    let level = (lo + hi) / 2
-    if abs(level) gt span - 2 * (hi - lo)
-      let failed = 1
+    if abs(target) le 63
+      let codes = trim
+      let codes[slot] = target
+      let lo = bottom
+      let hi = top
+      let step = 0
+      while step lt steps
+        let mid = (lo + hi) / 2
+
+        * one decision of each comparator: codes into the bit sources, input, transient
+        let code = codes[0]
+        let magnitude = abs(code)
+        let bit = (code lt 0) * vsup
+        alter vtd6 dc = $&bit
+        let bit = (floor(magnitude / 32) - 2 * floor(magnitude / 64)) * vsup
+        alter vtd5 dc = $&bit
+        let bit = (floor(magnitude / 16) - 2 * floor(magnitude / 32)) * vsup
+        alter vtd4 dc = $&bit
+        let bit = (floor(magnitude / 8) - 2 * floor(magnitude / 16)) * vsup
+        alter vtd3 dc = $&bit
+        let bit = (floor(magnitude / 4) - 2 * floor(magnitude / 8)) * vsup
+        alter vtd2 dc = $&bit
+        let bit = (floor(magnitude / 2) - 2 * floor(magnitude / 4)) * vsup
+        alter vtd1 dc = $&bit
+        let bit = (magnitude - 2 * floor(magnitude / 2)) * vsup
+        alter vtd0 dc = $&bit
+        let code = codes[1]
+        let magnitude = abs(code)
+        let bit = (code lt 0) * vsup
+        alter vte6 dc = $&bit
+        let bit = (floor(magnitude / 32) - 2 * floor(magnitude / 64)) * vsup
+        alter vte5 dc = $&bit
+        let bit = (floor(magnitude / 16) - 2 * floor(magnitude / 32)) * vsup
+        alter vte4 dc = $&bit
+        let bit = (floor(magnitude / 8) - 2 * floor(magnitude / 16)) * vsup
+        alter vte3 dc = $&bit
+        let bit = (floor(magnitude / 4) - 2 * floor(magnitude / 8)) * vsup
+        alter vte2 dc = $&bit
+        let bit = (floor(magnitude / 2) - 2 * floor(magnitude / 4)) * vsup
+        alter vte1 dc = $&bit
+        let bit = (magnitude - 2 * floor(magnitude / 2)) * vsup
+        alter vte0 dc = $&bit
+        let level = mid / 2
+        alter vip dc = $&level
+        let level = -mid / 2
+        alter vin dc = $&level
+        tran 10p 1.05n
+        let last = length(v(d)) - 1
+        let decision[0] = v(d)[last] gt vsup / 2
+        let decision[1] = v(e)[last] gt vsup / 2
+        destroy all
+
+        if decision[slot] = 1
+          let hi = mid
+        else
+          let lo = mid
+        end
+        let step = step + 1
+      end
+
+      * A threshold outside the span leaves one end of the bracket where it started.
+      if hi gt top - (hi - lo) / 2 or lo lt bottom + (hi - lo) / 2
+        let report = target
+        echo "sampler: the $name comparator has its threshold at code $&report outside the search span"
+        let failed = 1
+      end
+      let level = (lo + hi) / 2
+      if job = 0
+        let reach_up[slot] = level
+      end
+      if job = 1
+        let reach_down[slot] = level
+        let lsb = (reach_up[slot] - reach_down[slot]) / 126
+        let steps_lsb[slot] = lsb
+      end
+      if job gt 1 and job lt 7
+        let index = 5 * slot + target - trim[slot] + 2
+        let near[index] = level
+        let present[index] = 1
+      end
+      if job = 7
+        let untrimmed[slot] = level
+      end
+      let report = level * 1000
+      echo "sampler comparator $&slot code $&target threshold_mv $&report"
     end
-    let thresholds[job - (job gt 6)] = level
-    let report = level * 1000
-    let code = codes[slot]
-    echo sampler job $&job slot $&slot code $&code threshold_mv $&report
+    let job = job + 1
+  end
+  if abs(trim[slot]) le 2
+    let index = 5 * slot + 2 - trim[slot]
+    let untrimmed[slot] = near[index]
+  end
+  let slot = slot + 1
+end
+
+if failed = 1
+  quit 1
+end
+
+* largest single-code step within two codes of the chosen code, both comparators
+let job = 0
+while job lt 10
+  if job - 5 * floor(job / 5) lt 4
+    let index = job + 1
+    if present[job] = 1 and present[index] = 1
+      let level = near[index] - near[job]
+      if level gt step_max
+        let step_max = level
+      end
+    end
   end
   let job = job + 1
 end
 
-if failed = 1
-  echo "sampler: a threshold lies at the edge of the search span"
-  quit 1
-end
-
 * figures in mV
-let thresholds = thresholds * 1000
-let report = max(abs(thresholds[6]), abs(thresholds[7]))
+let report = max(abs(near[2]), abs(near[7])) * 1000
 echo "offset_mv = $&report"
-let report = max(abs(thresholds[0]), abs(thresholds[1]))
-echo "offset_untrimmed_mv = $&report"
-let report = min(thresholds[2] - thresholds[0], thresholds[3] - thresholds[1])
+let report = min(reach_up[0] - untrimmed[0], reach_up[1] - untrimmed[1]) * 1000
 echo "trim_up_mv = $&report"
-let report = min(thresholds[0] - thresholds[4], thresholds[1] - thresholds[5])
+let report = min(untrimmed[0] - reach_down[0], untrimmed[1] - reach_down[1]) * 1000
 echo "trim_down_mv = $&report"
-let report = max(thresholds[2] - thresholds[4], thresholds[3] - thresholds[5]) / 62
-echo "lsb_mv = $&report"
+let report = step_max * 1000
+echo "trim_step_max_mv = $&report"
+let report = untrimmed[0] * 1000
+echo "offset_data_mv = $&report"
+let report = untrimmed[1] * 1000
+echo "offset_edge_mv = $&report"
+let report = steps_lsb[0] * 1000
+echo "lsb_data_mv = $&report"
+let report = steps_lsb[1] * 1000
+echo "lsb_edge_mv = $&report"
+let report = trim[0]
+echo "trim_data_code = $&report"
+let report = trim[1]
+echo "trim_edge_code = $&report"
+let report = near[2] * 1000
+echo "residual_data_mv = $&report"
+let report = near[7] * 1000
+echo "residual_edge_mv = $&report"
 .endc
 .end

@@ -28,7 +28,7 @@ xwinp inp 0 cparasitic c=20f
 xwinn inn 0 cparasitic c=20f
 
 * measured pair and the second pair's gate load
-xdut inp inn dck eck 0 0 0 0 0 0 0 0 0 0 0 0 d db e eb vdd 0 sampler_pair
+xdut inp inn dck eck 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d db e eb vdd 0 sampler_pair
 xpair1p inp 0 cparasitic c=16f
 xpair1n inn 0 cparasitic c=16f
 

@@ -7,10 +7,10 @@
 + PIE_POL[1] PIE_POL[0]
 + PIE_WT[15] PIE_WT[14] PIE_WT[13] PIE_WT[12] PIE_WT[11] PIE_WT[10] PIE_WT[9] PIE_WT[8]
 + PIE_WT[7] PIE_WT[6] PIE_WT[5] PIE_WT[4] PIE_WT[3] PIE_WT[2] PIE_WT[1] PIE_WT[0]
-+ TRIM_D0[5] TRIM_D0[4] TRIM_D0[3] TRIM_D0[2] TRIM_D0[1] TRIM_D0[0]
-+ TRIM_E0[5] TRIM_E0[4] TRIM_E0[3] TRIM_E0[2] TRIM_E0[1] TRIM_E0[0]
-+ TRIM_D1[5] TRIM_D1[4] TRIM_D1[3] TRIM_D1[2] TRIM_D1[1] TRIM_D1[0]
-+ TRIM_E1[5] TRIM_E1[4] TRIM_E1[3] TRIM_E1[2] TRIM_E1[1] TRIM_E1[0]
++ TRIM_D0[6] TRIM_D0[5] TRIM_D0[4] TRIM_D0[3] TRIM_D0[2] TRIM_D0[1] TRIM_D0[0]
++ TRIM_E0[6] TRIM_E0[5] TRIM_E0[4] TRIM_E0[3] TRIM_E0[2] TRIM_E0[1] TRIM_E0[0]
++ TRIM_D1[6] TRIM_D1[5] TRIM_D1[4] TRIM_D1[3] TRIM_D1[2] TRIM_D1[1] TRIM_D1[0]
++ TRIM_E1[6] TRIM_E1[5] TRIM_E1[4] TRIM_E1[3] TRIM_E1[2] TRIM_E1[1] TRIM_E1[0]
 + DATA[9] DATA[8] DATA[7] DATA[6] DATA[5] DATA[4] DATA[3] DATA[2] DATA[1] DATA[0]
 + EDGE[9] EDGE[8] EDGE[7] EDGE[6] EDGE[5] EDGE[4] EDGE[3] EDGE[2] EDGE[1] EDGE[0]
 + CLK200
@@ -32,12 +32,12 @@ xclocks CKI CKIB CKQ CKQB VBN
 
 * samplers, half 0 on the true clocks and half 1 on the complements
 xhalf0 OUTP OUTN DSCK ESCK
-+ TRIM_D0[5] TRIM_D0[4] TRIM_D0[3] TRIM_D0[2] TRIM_D0[1] TRIM_D0[0]
-+ TRIM_E0[5] TRIM_E0[4] TRIM_E0[3] TRIM_E0[2] TRIM_E0[1] TRIM_E0[0]
++ TRIM_D0[6] TRIM_D0[5] TRIM_D0[4] TRIM_D0[3] TRIM_D0[2] TRIM_D0[1] TRIM_D0[0]
++ TRIM_E0[6] TRIM_E0[5] TRIM_E0[4] TRIM_E0[3] TRIM_E0[2] TRIM_E0[1] TRIM_E0[0]
 + D0 D0B E0 E0B VDD VSS sampler_pair
 xhalf1 OUTP OUTN DSCKB ESCKB
-+ TRIM_D1[5] TRIM_D1[4] TRIM_D1[3] TRIM_D1[2] TRIM_D1[1] TRIM_D1[0]
-+ TRIM_E1[5] TRIM_E1[4] TRIM_E1[3] TRIM_E1[2] TRIM_E1[1] TRIM_E1[0]
++ TRIM_D1[6] TRIM_D1[5] TRIM_D1[4] TRIM_D1[3] TRIM_D1[2] TRIM_D1[1] TRIM_D1[0]
++ TRIM_E1[6] TRIM_E1[5] TRIM_E1[4] TRIM_E1[3] TRIM_E1[2] TRIM_E1[1] TRIM_E1[0]
 + D1 D1B E1 E1B VDD VSS sampler_pair
 
 * retiming, demultiplexing, word clock

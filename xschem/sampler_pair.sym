@@ -27,8 +27,8 @@ B 5 -82.5 -102.5 -77.5 -97.5 {name=INP dir=in}
 B 5 -82.5 -82.5 -77.5 -77.5 {name=INN dir=in}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=DCK dir=in}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=ECK dir=in}
-B 5 -82.5 17.5 -77.5 22.5 {name=TD[5:0] dir=in}
-B 5 -82.5 37.5 -77.5 42.5 {name=TE[5:0] dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=TD[6:0] dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=TE[6:0] dir=in}
 B 5 77.5 -102.5 82.5 -97.5 {name=D dir=out}
 B 5 77.5 -82.5 82.5 -77.5 {name=DB dir=out}
 B 5 77.5 -42.5 82.5 -37.5 {name=E dir=out}
@@ -39,8 +39,8 @@ T {INP} -55 -107 0 0 0.15 0.15 {}
 T {INN} -55 -87 0 0 0.15 0.15 {}
 T {DCK} -55 -47 0 0 0.15 0.15 {}
 T {ECK} -55 -27 0 0 0.15 0.15 {}
-T {TD[5:0]} -55 13 0 0 0.15 0.15 {}
-T {TE[5:0]} -55 33 0 0 0.15 0.15 {}
+T {TD[6:0]} -55 13 0 0 0.15 0.15 {}
+T {TE[6:0]} -55 33 0 0 0.15 0.15 {}
 T {D} 40 -107 0 0 0.15 0.15 {}
 T {DB} 35 -87 0 0 0.15 0.15 {}
 T {E} 40 -47 0 0 0.15 0.15 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {StrongARM comparator with NAND set-reset latch and 6-bit sign-magnitude trim} -400 -900 0 0 0.4 0.4 {}
+T {StrongARM comparator with NAND set-reset latch and 7-bit sign-magnitude trim} -400 -900 0 0 0.4 0.4 {}
 T {Each latch input sits on the bottom NMOS of its NAND, so both inputs see an inverted
 channel whatever the stored state. On the top device the load changed with the state
 and gave 2.5 mV of hysteresis at ss.} 2700 -560 0 0 0.25 0.25 {}
@@ -18,7 +18,7 @@ the tail edge kicked the locally driven line and one sign was three times strong
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -400 -560 0 0 {name=p2 lab=INN}
 C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=CK}
-C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=T[5:0]}
+C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=T[6:0]}
 C {devices/opin.sym} -300 -600 0 0 {name=p5 lab=Q}
 C {devices/opin.sym} -300 -560 0 0 {name=p6 lab=QB}
 C {devices/iopin.sym} -300 -480 0 0 {name=p7 lab=VDD}
@@ -230,30 +230,54 @@ C {devices/lab_pin.sym} 1780 400 0 0 {name=l130 lab=sb}
 C {devices/lab_pin.sym} 1820 430 2 0 {name=l131 lab=tail}
 C {devices/lab_pin.sym} 1820 400 2 0 {name=l132 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=MSIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MTA5 l=0.4u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -230 2 0 {name=l192 lab=xa}
+C {devices/lab_pin.sym} 1980 -200 0 0 {name=l193 lab=T[5]}
+C {devices/lab_pin.sym} 2020 -170 2 0 {name=l194 lab=ma5}
+C {devices/lab_pin.sym} 2020 -200 2 0 {name=l195 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MSA5 l=0.4u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 2 0 {name=l196 lab=ma5}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l197 lab=sa}
+C {devices/lab_pin.sym} 2020 30 2 0 {name=l198 lab=tail}
+C {devices/lab_pin.sym} 2020 0 2 0 {name=l199 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MTB5 l=0.4u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 170 2 0 {name=l200 lab=xb}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l201 lab=T[5]}
+C {devices/lab_pin.sym} 2020 230 2 0 {name=l202 lab=mb5}
+C {devices/lab_pin.sym} 2020 200 2 0 {name=l203 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MSB5 l=0.4u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 370 2 0 {name=l204 lab=mb5}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l205 lab=sb}
+C {devices/lab_pin.sym} 2020 430 2 0 {name=l206 lab=tail}
+C {devices/lab_pin.sym} 2020 400 2 0 {name=l207 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=MSIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -230 2 0 {name=l133 lab=VDD}
-C {devices/lab_pin.sym} 2180 -200 0 0 {name=l134 lab=T[5]}
+C {devices/lab_pin.sym} 2180 -200 0 0 {name=l134 lab=T[6]}
 C {devices/lab_pin.sym} 2220 -170 2 0 {name=l135 lab=sb}
 C {devices/lab_pin.sym} 2220 -200 2 0 {name=l136 lab=VDD}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MSIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=MSIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -30 2 0 {name=l137 lab=sb}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l138 lab=T[5]}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l138 lab=T[6]}
 C {devices/lab_pin.sym} 2220 30 2 0 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} 2220 0 2 0 {name=l140 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=MSBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=MSBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -230 2 0 {name=l141 lab=VDD}
 C {devices/lab_pin.sym} 2380 -200 0 0 {name=l142 lab=sb}
 C {devices/lab_pin.sym} 2420 -170 2 0 {name=l143 lab=sa}
 C {devices/lab_pin.sym} 2420 -200 2 0 {name=l144 lab=VDD}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MSBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MSBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 2 0 {name=l145 lab=sa}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l146 lab=sb}
 C {devices/lab_pin.sym} 2420 30 2 0 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 2420 0 2 0 {name=l148 lab=VSS}
-T {sign select drivers, equal on both sides} 2180 -280 0 0 0.2 0.2 {}
+T {sign select drivers, equal on both sides, sized for the 63 select gates of a line} 2180 -280 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=MP1A l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -230 2 0 {name=l149 lab=VDD}

@@ -22,7 +22,7 @@ L 4 -80 60 -60 60 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=INP dir=in}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=INN dir=in}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=CK dir=in}
-B 5 -82.5 -2.5 -77.5 2.5 {name=T[5:0] dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=T[6:0] dir=in}
 B 5 77.5 -62.5 82.5 -57.5 {name=Q dir=out}
 B 5 77.5 -42.5 82.5 -37.5 {name=QB dir=out}
 B 5 -82.5 37.5 -77.5 42.5 {name=VDD dir=inout}
@@ -30,7 +30,7 @@ B 5 -82.5 57.5 -77.5 62.5 {name=VSS dir=inout}
 T {INP} -55 -67 0 0 0.15 0.15 {}
 T {INN} -55 -47 0 0 0.15 0.15 {}
 T {CK} -55 -27 0 0 0.15 0.15 {}
-T {T[5:0]} -55 -7 0 0 0.15 0.15 {}
+T {T[6:0]} -55 -7 0 0 0.15 0.15 {}
 T {Q} 35 -67 0 0 0.15 0.15 {}
 T {QB} 35 -47 0 0 0.15 0.15 {}
 T {VDD} -55 33 0 0 0.15 0.15 {}

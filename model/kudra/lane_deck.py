@@ -33,10 +33,10 @@ def level_sources(prefix, bits):
 
 
 def trim_bits(code):
-    """Sign-magnitude trim code, bit 5 the sign, MSB first."""
-    if not -31 <= code <= 31:
-        raise ValueError(f"trim code {code} is outside -31 to 31")
-    return ("1" if code < 0 else "0") + format(abs(code), "05b")
+    """Sign-magnitude trim code, bit 6 the sign, MSB first."""
+    if not -63 <= code <= 63:
+        raise ValueError(f"trim code {code} is outside -63 to 63")
+    return ("1" if code < 0 else "0") + format(abs(code), "06b")
 
 
 def stop_time():

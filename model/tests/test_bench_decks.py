@@ -105,16 +105,25 @@ def test_aperture_fails_on_a_dead_sampler(tmp_path):
 # coarser LSB and leaves 2.0 mV at code -4.
 LOW_RESIDUAL = (-20.5, 3.0, 2.5)
 HIGH_RESIDUAL = (14.0, 2.6, 3.0)
+CODES = {LOW_RESIDUAL: 7, HIGH_RESIDUAL: -4}
 
 
-def sampler_params(data, edge):
+def sampler_params(data, edge, data_gap=(0, 0), edge_gap=(0, 0)):
+    """Stand-in parameters; a gap (mV, code) widens the step just below that code."""
     return (f"data_offset={data[0]}m data_up={data[1]}m data_down={data[2]}m "
-            f"edge_offset={edge[0]}m edge_up={edge[1]}m edge_down={edge[2]}m")
+            f"data_gap={data_gap[0]}m data_gap_code={data_gap[1]} "
+            f"edge_offset={edge[0]}m edge_up={edge[1]}m edge_down={edge[2]}m "
+            f"edge_gap={edge_gap[0]}m edge_gap_code={edge_gap[1]}")
 
 
-def threshold(sampler, code):
+def threshold(sampler, code, gap=(0, 0)):
     offset, up, down = sampler
-    return offset + code * (up if code > 0 else down)
+    widened = gap[0] if gap[1] != 0 and code >= gap[1] else 0
+    return offset + code * (up if code > 0 else down) + widened
+
+
+def lsb(sampler, gap=(0, 0)):
+    return (threshold(sampler, 63, gap) - threshold(sampler, -63, gap)) / 126
 
 
 @pytest.mark.parametrize("data, edge", [(LOW_RESIDUAL, HIGH_RESIDUAL), (HIGH_RESIDUAL, LOW_RESIDUAL)])
@@ -122,27 +131,71 @@ def test_sampler_figures_pick_the_worse_sampler(tmp_path, data, edge):
     code, text = run_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": sampler_params(data, edge)})
     assert code == 0, text[-2000:]
     found = figures(text)
-    expected_codes = {LOW_RESIDUAL: 7, HIGH_RESIDUAL: -4}
-    assert re.search(rf"(?m)^sampler calibration codes {expected_codes[data]} {expected_codes[edge]}$", text)
+    assert re.search(rf"(?m)^sampler calibration codes {CODES[data]} {CODES[edge]}$", text)
+    assert found["trim_data_code"] == CODES[data]
+    assert found["trim_edge_code"] == CODES[edge]
 
-    # the bisection resolves 0.4 V / 2048, about 0.2 mV
+    # near the chosen code the bisection resolves 10 LSB / 256, the ends of the range 0.52 V / 256
     pair = (data, edge)
-    assert found["offset_untrimmed_mv"] == pytest.approx(20.5, abs=0.25)
-    assert found["offset_mv"] == pytest.approx(2.0, abs=0.25)
-    assert found["trim_up_mv"] == pytest.approx(min(threshold(s, 31) - threshold(s, 0) for s in pair), abs=0.3)
-    assert found["trim_down_mv"] == pytest.approx(min(threshold(s, 0) - threshold(s, -31) for s in pair), abs=0.3)
-    assert found["lsb_mv"] == pytest.approx((threshold(HIGH_RESIDUAL, 31) - threshold(HIGH_RESIDUAL, -31)) / 62,
-                                            abs=0.01)
+    assert found["offset_mv"] == pytest.approx(2.0, abs=0.1)
+    assert found["residual_data_mv"] == pytest.approx(threshold(data, CODES[data]), abs=0.1)
+    assert found["residual_edge_mv"] == pytest.approx(threshold(edge, CODES[edge]), abs=0.1)
+    assert found["offset_data_mv"] == pytest.approx(data[0], abs=0.1)
+    assert found["offset_edge_mv"] == pytest.approx(edge[0], abs=0.1)
+    assert found["trim_up_mv"] == pytest.approx(min(threshold(s, 63) - threshold(s, 0) for s in pair), abs=1.1)
+    assert found["trim_down_mv"] == pytest.approx(min(threshold(s, 0) - threshold(s, -63) for s in pair), abs=1.1)
+    assert found["lsb_data_mv"] == pytest.approx(lsb(data), abs=0.02)
+    assert found["lsb_edge_mv"] == pytest.approx(lsb(edge), abs=0.02)
+    assert found["trim_step_max_mv"] == pytest.approx(3.0, abs=0.15)
 
 
-def test_sampler_calibration_stops_at_the_last_code(tmp_path):
-    # At code +31 the data threshold is still 1.5 mV low, so the search never reads a 0.
-    data = (-94.5, 3.0, 2.5)
+@pytest.mark.parametrize("gapped", ["data", "edge"])
+def test_sampler_step_figure_finds_a_wide_step_near_the_chosen_code(tmp_path, gapped):
+    # LOW_RESIDUAL chooses code 7; a 5 mV gap below code 9 makes the step from 8 to 9 8 mV wide.
+    gap = (5.0, 9)
+    if gapped == "data":
+        params = sampler_params(LOW_RESIDUAL, HIGH_RESIDUAL, data_gap=gap)
+    else:
+        params = sampler_params(HIGH_RESIDUAL, LOW_RESIDUAL, edge_gap=gap)
+    code, text = run_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": params})
+    assert code == 0, text[-2000:]
+    found = figures(text)
+    assert found["trim_step_max_mv"] == pytest.approx(8.0, abs=0.15)
+    assert found[f"lsb_{gapped}_mv"] == pytest.approx(lsb(LOW_RESIDUAL, gap), abs=0.02)
+
+
+def test_sampler_step_figure_ignores_a_wide_step_further_away(tmp_path):
+    # the same gap below code 10 lies three codes above the chosen code 7
+    params = sampler_params(LOW_RESIDUAL, HIGH_RESIDUAL, data_gap=(5.0, 10))
+    code, text = run_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": params})
+    assert code == 0, text[-2000:]
+    assert figures(text)["trim_step_max_mv"] == pytest.approx(3.0, abs=0.15)
+
+
+def test_sampler_calibration_near_the_last_code(tmp_path):
+    # The data threshold crosses zero between codes 61 and 62, so the search keeps 62 and the
+    # codes 63 and 64 above it are partly past the range.
+    data = (-185.0, 3.0, 3.0)
     edge = (1.2, 3.0, 3.0)
     code, text = run_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": sampler_params(data, edge)})
     assert code == 0, text[-2000:]
-    assert re.search(r"(?m)^sampler calibration codes 31 0$", text)
-    assert figures(text)["offset_mv"] == pytest.approx(1.5, abs=0.25)
+    assert re.search(r"(?m)^sampler calibration codes 62 0$", text)
+    found = figures(text)
+    assert found["offset_mv"] == pytest.approx(1.2, abs=0.1)
+    assert found["residual_data_mv"] == pytest.approx(1.0, abs=0.1)
+    assert found["offset_data_mv"] == pytest.approx(-185.0, abs=0.1)
+    assert found["trim_up_mv"] == pytest.approx(189.0, abs=1.1)
+
+
+@pytest.mark.parametrize("data, edge, message", [
+    ((-200.0, 3.0, 3.0), (1.2, 3.0, 3.0), "data comparator still reads 1 at code 63"),
+    ((1.2, 3.0, 3.0), (200.0, 3.0, 3.0), "edge comparator reads 0 already at code -63"),
+])
+def test_sampler_fails_when_the_crossing_is_past_an_end(tmp_path, data, edge, message):
+    code, text = run_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": sampler_params(data, edge)})
+    assert code != 0
+    assert message in text
+    assert "offset_mv" not in figures(text)
 
 
 def test_sampler_fails_on_a_stuck_sampler(tmp_path):

@@ -116,8 +116,16 @@ def test_deck_codes_are_written_msb_first():
     assert "vpid_pol_0 pid_pol_0 0 {vdd}" in text
     assert "vpid_pol_1 pid_pol_1 0 0" in text
     assert "vpid_wt_1 pid_wt_1 0 {vdd}" in text and "vpid_wt_2 pid_wt_2 0 0" in text
-    assert "vtrim_d0_5 trim_d0_5 0 {vdd}" in text and "vtrim_d0_0 trim_d0_0 0 {vdd}" in text
-    assert "vtrim_d1_5 trim_d1_5 0 0" in text and "vtrim_d1_2 trim_d1_2 0 {vdd}" in text
+    assert "vtrim_d0_6 trim_d0_6 0 {vdd}" in text and "vtrim_d0_0 trim_d0_0 0 {vdd}" in text
+    assert "vtrim_d0_5 trim_d0_5 0 0" in text
+    assert "vtrim_d1_6 trim_d1_6 0 0" in text and "vtrim_d1_2 trim_d1_2 0 {vdd}" in text
+    assert "vtrim_e0_7" not in text
+
+
+@pytest.mark.parametrize("code, bits", [(0, "0000000"), (1, "0000001"), (-1, "1000001"), (40, "0101000"),
+                                        (-33, "1100001"), (63, "0111111"), (-63, "1111111")])
+def test_trim_bits_are_sign_and_six_magnitude_bits(code, bits):
+    assert lane_deck.trim_bits(code) == bits
 
 
 def test_deck_rejects_bad_codes():
@@ -127,7 +135,9 @@ def test_deck_rejects_bad_codes():
     with pytest.raises(ValueError):
         lane_deck.deck_lines("00", "0" * 15, states)
     with pytest.raises(ValueError):
-        lane_deck.trim_bits(32)
+        lane_deck.trim_bits(64)
+    with pytest.raises(ValueError):
+        lane_deck.trim_bits(-64)
     with pytest.raises(ValueError):
         lane_deck.parse_states("00:" + "0" * 16)
     with pytest.raises(ValueError):
