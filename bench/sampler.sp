@@ -1,12 +1,14 @@
 * sampler_pair offset, calibration search and trim transfer
 * One run is one mismatch sample. Each decision is one short transient from the operating
 * point, and the trim codes and the input are changed by alter, which keeps the draw.
+* The latches are read 0.85 ns after the edge clock. An unresolved comparator leaves its
+* latch in the operating-point state, and at ss 0.55 ns biased the edge thresholds.
 
 vdd vdd 0 {vdd}
 
 * clocks from CMOS drivers behind 50 ohm sources, edge a quarter period after data
-vckd ckd_s 0 pulse(0 {vdd} 0.23n 30p 30p 470p 1n)
-vcke cke_s 0 pulse(0 {vdd} 0.48n 30p 30p 470p 1n)
+vckd ckd_s 0 pulse(0 {vdd} 0.08n 30p 30p 470p 1n)
+vcke cke_s 0 pulse(0 {vdd} 0.33n 30p 30p 470p 1n)
 rckd ckd_s ckd_r 50
 rcke cke_s cke_r 50
 xckd1p ckd_m ckd_r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
@@ -140,7 +142,7 @@ while step lt steps
   let level = 0
   alter vip dc = $&level
   alter vin dc = $&level
-  tran 10p 1.05n
+  tran 10p 1.2n
   let last = length(v(d)) - 1
   let decision[0] = v(d)[last] gt vsup / 2
   let decision[1] = v(e)[last] gt vsup / 2
@@ -275,7 +277,7 @@ while slot lt 2
         alter vip dc = $&level
         let level = -mid / 2
         alter vin dc = $&level
-        tran 10p 1.05n
+        tran 10p 1.2n
         let last = length(v(d)) - 1
         let decision[0] = v(d)[last] gt vsup / 2
         let decision[1] = v(e)[last] gt vsup / 2
