@@ -50,8 +50,8 @@ vte0 te0 0 dc 0
 * The second pair on the same CTLE outputs stands as a capacitor on each input to
 * halve the run time, so its kickback is not in this bench.
 xdut inp inn dck eck td6 td5 td4 td3 td2 td1 td0 te6 te5 te4 te3 te2 te1 te0 d db e eb vdd 0 sampler_pair
-xpair1p inp 0 cparasitic c=16f
-xpair1n inn 0 cparasitic c=16f
+xpair1p inp 0 cparasitic c=25f
+xpair1n inn 0 cparasitic c=25f
 
 * retimer inputs as loads
 xld_dp dl d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1

@@ -29,8 +29,8 @@ xwinn inn 0 cparasitic c=20f
 
 * measured pair and the second pair's gate load
 xdut inp inn dck eck 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d db e eb vdd 0 sampler_pair
-xpair1p inp 0 cparasitic c=16f
-xpair1n inn 0 cparasitic c=16f
+xpair1p inp 0 cparasitic c=25f
+xpair1n inn 0 cparasitic c=25f
 
 * retimer inputs as loads
 xld_dp dl d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1

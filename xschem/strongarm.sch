@@ -102,6 +102,21 @@ C {devices/lab_pin.sym} 220 0 2 0 {name=l48 lab=VSS}
 T {input pair, 1.2 um2 for 5 mV sigma of threshold,
 and resolves 1 mV within 440 ps at ss} 0 60 0 0 0.2 0.2 {}
 
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MKA l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 2 0 {name=l208 lab=xa}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l209 lab=INN}
+C {devices/lab_pin.sym} 420 30 2 0 {name=l210 lab=xa}
+C {devices/lab_pin.sym} 420 0 2 0 {name=l211 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MKB l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 2 0 {name=l212 lab=xb}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l213 lab=INP}
+C {devices/lab_pin.sym} 620 30 2 0 {name=l214 lab=xb}
+C {devices/lab_pin.sym} 620 0 2 0 {name=l215 lab=VSS}
+T {kickback neutralization, half the input width with drain and source
+on the opposite integrating node, so its channel matches the input
+device's gate-drain charge when the comparator resolves} 400 110 0 0 0.2 0.2 {}
+
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MTAIL l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 2 0 {name=l49 lab=tail}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l50 lab=CK}
