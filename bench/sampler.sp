@@ -99,14 +99,12 @@ let index = 0
 * Calibration as the logic runs it: with zero input, halve the codes -64 to 64 for both
 * comparators at once and keep code_hi, the lowest code that reads 0. Code -64 and 64 are
 * never applied, so code_hi at either of them means no crossing inside the range.
-let job = -1
 let steps = 7
 let step = 0
 while step lt steps
   let codes = floor((code_lo + code_hi) / 2)
-  let level = 0
 
-  * one decision of each comparator: codes into the bit sources, input, transient
+  * codes into the bit sources, input, one decision of each comparator
   let code = codes[0]
   let magnitude = abs(code)
   let bit = (code lt 0) * vsup
@@ -240,7 +238,7 @@ while slot lt 2
       while step lt steps
         let mid = (lo + hi) / 2
 
-        * one decision of each comparator: codes into the bit sources, input, transient
+        * codes into the bit sources, input, one decision of each comparator
         let code = codes[0]
         let magnitude = abs(code)
         let bit = (code lt 0) * vsup

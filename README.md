@@ -47,7 +47,7 @@ The transistor eye at tt, from the same run (`doc/plots/lane_eye_tt_1v20_27c.png
 
 ![Transistor eye at tt](doc/plots/lane_eye_tt_1v20_27c.png)
 
-Not built yet, and listed in `signoff/pending`: offset calibration, start-up, the PRBS generator and checker, the register file, the eye scan, the statistical eye and its margin, the sampler mismatch bench, the drawn sampler pair and its extraction, the OpenROAD flow, two of the four planted faults, and the datasheet.
+Not built yet, and listed in `signoff/pending`: offset calibration, start-up, the PRBS generator and checker, the register file, the eye scan, the statistical eye and its margin, the drawn sampler pair and its extraction, the OpenROAD flow, two of the four planted faults, and the datasheet.
 
 ## Running it
 

@@ -12,7 +12,56 @@ The pads see the channel and the package (200 fF a pin). `rx_term` terminates ea
 
 ## Samplers
 
-`sampler_pair` holds the data and the edge StrongARM of one half, each followed by a NAND set-reset latch. Half 0 samples on the true interpolator clocks, half 1 on their complements. Each comparator has a 6-bit sign-magnitude trim. A positive code raises the input-referred threshold by about 3.3 mV a step at tt (2.3 mV at ss, 4.6 mV at ff), with about 70 mV of reach each way at ss (`bench/sampler.sp` without mismatch). The aperture, measured by sliding a step across the input against the real clock, is 35 ps after the clock's mid-rail crossing at tt (`bench/sampler_aperture.sp`, as the lane bench runs it).
+`sampler_pair` holds the data and the edge StrongARM of one half, each followed by a NAND set-reset latch. Half 0 samples on the true interpolator clocks, half 1 on their complements. Both comparators of a pair hang on the same CTLE outputs, which have about 400 ohm of source resistance, so each carries two small NMOS across its input pair (gate on one input, drain and source on the opposite integrating node). They cancel most of the charge that the input pair's gate-drain capacitance throws back onto the inputs when the comparator resolves, which the other comparator would otherwise see during its own sampling instant.
+
+Each comparator has a 7-bit sign-magnitude trim. Bit 6 is the sign (1 lowers the threshold) and bits 5 to 0 are the magnitude. Every magnitude weight is a stack of a bit device and a side-select device with the same multiplier (1 to 32 units of 0.15u x 0.4u), so a positive code adds discharge current on the INN side and raises the input-referred threshold. Both select lines come from equal inverters inside the cell, sized for the 63 select gates of a line, because the tail kicks the selected line at every evaluation and the trim strength depends on how fast the line recovers.
+
+| Port | Bits | Meaning |
+|---|---|---|
+| `TD[6:0]` | 7 | data comparator trim, bit 6 the sign |
+| `TE[6:0]` | 7 | edge comparator trim, bit 6 the sign |
+
+At the slice level these are `TRIM_D0[6:0]`, `TRIM_E0[6:0]`, `TRIM_D1[6:0]` and `TRIM_E1[6:0]`.
+
+The transfer is monotonic but not straight. The step is smallest near code 0 and grows towards the ends, because the input pair needs a larger differential input per unit of trim current as it leaves its linear range. A hand sweep of the data comparator on the schematic without mismatch (the `bench/sampler.sp` circuit with a bisection at fixed codes) gave these figures, thresholds in mV and steps in mV a code:
+
+| Corner | Code -63 | Code 0 | Code +63 | Step over codes 0 to 8 | Step over codes 48 to 63 |
+|---|---|---|---|---|---|
+| tt_1v20_27c | -248.3 | -0.5 | +246.3 | 3.20 | 4.47 |
+| ss_1v14_105c | -177.6 | +0.2 | +175.5 | 2.26 | 3.19 |
+| ff_1v26_m5c | -339.2 | +0.2 | +336.5 | 4.27 | 6.18 |
+
+Against a straight line through the ends, the threshold at code 31 lies 9.6 mV (3.4 mean steps) low at ss. The loop table's single `lsb_mv` per sampler is the mean step over the whole range, so a threshold taken from it is that far off in mid-range. Calibration does not care, because it only looks for the crossing near zero, but the eye scan does.
+
+The aperture, measured by sliding a step across the input against the real clock, is 43 ps after the clock's mid-rail crossing at tt, 53 ps at ss and 37 ps at ff. A 1 mV input reaches the latch output 329, 408 and 238 ps after the clock. These come from `bench/sampler_aperture.sp` run by hand on the schematic with nominal models, the way the lane bench runs it. The aperture is 8 to 10 ps later than with the 6-bit trim. The 32-unit weights account for up to 4 ps of it, and the neutralization devices with the larger load of the second pair for the rest.
+
+### Offset and trim range with mismatch
+
+The `sampler` bench (`bench/sampler.sp`) runs one mismatch sample a run. It drives one `sampler_pair` from the CTLE's source resistance, with the other pair's input capacitance and the retimer inputs as loads, and clocks it from CMOS drivers a quarter period apart, as in the lane. It first calibrates as the logic does: with zero differential input it halves the codes from -64 to 64 for both comparators at once and keeps the lowest code that reads 0. A comparator that still reads 1 at code 63, or reads 0 already at code -63, fails the run with a message. It then finds each comparator's threshold by bisection at codes +63 and -63, at the chosen code and two codes either side of it, and at code 0, while the other comparator holds its chosen code. Each decision is one transient from the operating point, read from the latches 0.85 ns after the edge clock.
+
+| Figure | Meaning |
+|---|---|
+| `offset_mv` | residual threshold at the chosen codes, the worse of data and edge, absolute |
+| `trim_up_mv`, `trim_down_mv` | threshold at +63 above, and at -63 below, the untrimmed threshold, the smaller of the two comparators |
+| `trim_step_max_mv` | largest single-code step within two codes of the chosen code, both comparators |
+| `offset_data_mv`, `offset_edge_mv` | untrimmed threshold, signed |
+| `lsb_data_mv`, `lsb_edge_mv` | mean step from -63 to +63 |
+| `trim_data_code`, `trim_edge_code` | chosen codes |
+| `residual_data_mv`, `residual_edge_mv` | threshold at the chosen code, signed |
+
+The search keeps the first code whose threshold is above zero, so the residual can reach a whole step, not half of one.
+
+Results of `signoff sim signoff/kudra.toml sampler -j 3` on the schematic, 10 samples at each corner (run started Sun Dec 20 05:03:21 UTC 2026):
+
+| Corner | `offset_mv` worst | `trim_up_mv` least | `trim_down_mv` least | `trim_step_max_mv` worst | `lsb_data_mv`, `lsb_edge_mv` | Untrimmed offsets | Time a sample |
+|---|---|---|---|---|---|---|---|
+| tt_1v20_27c | 3.68 (sample 7) | 239.7 | 232.4 | 4.49 | 3.87 to 4.04 | -12.9 to 11.7 | 45 s (51 s at most) |
+| ss_1v14_105c | 2.19 (sample 6) | 169.5 | 166.0 | 3.42 | 2.75 to 2.91 | -13.5 to 12.3 | 42 s (45 s at most) |
+| ff_1v26_m5c | 4.65 (sample 8) | 325.9 | 301.4 | 10.54 | 5.24 to 5.47 | -12.6 to 11.6 | 46 s (54 s at most) |
+
+Every row holds at every corner: `sampler_offset` and its stretch row with 4.65 mV at worst (ff sample 8, the edge comparator), against 12 and 6 mV, and `trim_range_up` and `trim_range_down` with 169.5 and 166.0 mV at ss, against 45 mV. The times are wall-clock seconds with three samples running at once on one thread each. The 10.5 mV step at ff is one edge comparator (sample 1) whose threshold at code 2 moves by 6 mV when the data comparator is clocked, one code away from its chosen code. Its residual is 0.88 mV. The rest of the steps are 2.6 to 5.8 mV.
+
+The per-sample untrimmed offsets and mean steps of that run are in `tests/cases/sampler/mismatch_<corner>.txt`, for the logic bench.
 
 ## Clocks
 
