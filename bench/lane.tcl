@@ -37,7 +37,7 @@ set aperture [figure $text aperture_ps]
 
 # model: the loop table for the logic
 exec_logged model.log $python -m kudra.lane --frontend frontend_ac.txt --pi pi_delays.txt \
-    --aperture-ps $aperture --table cdr_table.txt
+    --aperture-ps $aperture --decisions cdr_table.txt
 need_file cdr_table.txt
 
 # logic on the model: lock codes

@@ -73,8 +73,7 @@ proc compose_deck {name title header netlist bodies includes} {
 }
 
 # ngspice's exit code misses most failures, so its log is read as well
-proc run_ngspice {deck log} {
-    set status [catch {exec ngspice -b $deck >& $log} message]
+proc check_ngspice_log {deck log} {
     set handle [open $log]
     set text [read $handle]
     close $handle
@@ -87,10 +86,63 @@ proc run_ngspice {deck log} {
     if {[llength $bad] > 0} {
         error "ngspice $deck failed: [lindex $bad 0] (see [pwd]/$log)"
     }
+    return $text
+}
+
+proc run_ngspice {deck log} {
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set text [check_ngspice_log $deck $log]
     if {$status && [lindex $::errorCode 0] ne "NONE"} {
         error "ngspice $deck exited with $message (see [pwd]/$log)"
     }
     return $text
+}
+
+# Runs jobs {folder log command} at most limit at a time, each in its own folder with its output
+# in its log, and fails after all have ended if any exited non-zero.
+proc run_parallel {jobs limit} {
+    set home [pwd]
+    set ::parallel_running 0
+    set failed {}
+    while {[llength $jobs] > 0 || $::parallel_running > 0} {
+        while {$::parallel_running < $limit && [llength $jobs] > 0} {
+            set jobs [lassign $jobs job]
+            lassign $job folder log command
+            file mkdir $folder
+            cd $folder
+            set channel [open |[concat $command [list 2>@1]] r]
+            cd $home
+            set output [open [file join $folder $log] w]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list parallel_ended $channel $output [file join $folder $log]]
+            incr ::parallel_running
+        }
+        vwait ::parallel_running
+    }
+    foreach {log status} [array get ::parallel_status] {
+        if {$status ne "ok"} {
+            lappend failed "$log: $status"
+        }
+    }
+    array unset ::parallel_status
+    if {[llength $failed] > 0} {
+        error "block runs failed: [join $failed {; }]"
+    }
+}
+
+proc parallel_ended {channel output log} {
+    puts -nonewline $output [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $output
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        set ::parallel_status($log) [string range $message 0 200]
+    } else {
+        set ::parallel_status($log) ok
+    }
+    incr ::parallel_running -1
 }
 
 proc exec_logged {log args} {

@@ -111,10 +111,12 @@ def read_pi_delays(path):
 class LaneModel:
     """Noise-free waveform at the sampler input and the sampling instants."""
 
-    def __init__(self, frontend, pi_delays=None, aperture=0.0, params=None, step=STEP, window=WINDOW):
+    def __init__(self, frontend, pi_delays=None, aperture=0.0, params=None, step=STEP, window=WINDOW,
+                 edge_aperture=None):
         self.frontend = frontend
         self.pi_delays = pi_delays
         self.aperture = float(aperture)
+        self.edge_aperture = self.aperture if edge_aperture is None else float(edge_aperture)
         self.params = channel.read_params() if params is None else params
         self.step = step
         self.fmax = float(frontend.frequency[-1])
@@ -124,7 +126,11 @@ class LaneModel:
         self.pre = int(round(PRE_TIME / step))
         self.pulse = np.roll(pulse, self.pre)
         self.pulse_time = time - PRE_TIME
-        self._periodic = None
+        self._periodic = {}
+
+    def aperture_of(self, sampler):
+        """Aperture delay of a data or an edge sampler."""
+        return self.edge_aperture if sampler.startswith("E") else self.aperture
 
     def transfer(self, freq):
         """Sampler-input differential voltage over the open-circuit source differential."""
@@ -161,23 +167,32 @@ class LaneModel:
 
     def periodic_waveform(self, times):
         """Noise-free waveform of PRBS7 repeated forever, aligned with the lane's PRBS."""
-        if self._periodic is None:
-            period = PERIOD_BITS * stimulus.UI
-            count = self._grid_index(period, "PRBS7 period")
+        pattern = stimulus.prbs7(PERIOD_BITS)
+        return self._repeating(times, tuple(pattern), stimulus.prbs_start_time())
+
+    def alternating_waveform(self, times):
+        """Noise-free waveform of the balanced 1010 preamble in steady state, aligned with the lane's."""
+        return self._repeating(times, (1, 0), stimulus.START)
+
+    def _repeating(self, times, pattern, first_boundary):
+        """Response to the pattern repeated forever, one bit starting at first_boundary, summed over harmonics."""
+        if pattern not in self._periodic:
+            period = len(pattern) * stimulus.UI
+            count = self._grid_index(period, "pattern period")
             freq = np.arange(count // 2 + 1) / period
             coefficients = np.zeros(freq.size, dtype=complex)
             inside = freq <= self.fmax
             f = freq[inside]
 
-            levels = np.array(stimulus.differential_levels(stimulus.prbs7(PERIOD_BITS)))
-            pattern = np.fft.fft(levels)[np.arange(freq.size)[inside] % PERIOD_BITS]
+            levels = np.array(stimulus.differential_levels(pattern))
+            spectrum = np.fft.fft(levels)[np.arange(freq.size)[inside] % len(pattern)]
             width, ramp = stimulus.UI, stimulus.RAMP
             shape = width * np.sinc(f * width) * np.sinc(f * ramp) * np.exp(-1j * np.pi * f * width)
-            shift = np.exp(-2j * np.pi * f * stimulus.prbs_start_time())
-            coefficients[inside] = pattern * shape * shift * self.transfer(f) / period
-            self._periodic = (period, np.fft.irfft(coefficients, count) * count)
+            shift = np.exp(-2j * np.pi * f * first_boundary)
+            coefficients[inside] = spectrum * shape * shift * self.transfer(f) / period
+            self._periodic[pattern] = (period, np.fft.irfft(coefficients, count) * count)
 
-        period, grid = self._periodic
+        period, grid = self._periodic[pattern]
         times = np.atleast_1d(np.asarray(times, dtype=float))
         position = np.mod(times, period) / self.step
         lower = np.floor(position).astype(int)
@@ -196,7 +211,7 @@ class LaneModel:
         if cycles.dtype.kind not in "iu" or np.any(cycles < 0):
             raise ValueError("cycles must be non-negative integers")
         cki = stimulus.CLOCK_FIRST_RISE + stimulus.CLOCK_PERIOD * cycles
-        return cki + self.pi_delays[SAMPLER_CLOCKS[sampler]][code] + self.aperture
+        return cki + self.pi_delays[SAMPLER_CLOCKS[sampler]][code] + self.aperture_of(sampler)
 
     def loop_table(self):
         """{(sampler, code): 127 decisions}, one a 1 GHz cycle over two PRBS7 periods."""
@@ -260,24 +275,51 @@ def write_wave(path, model, step):
 # Command line
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m kudra.lane", description="First-cut lane model")
+    parser = argparse.ArgumentParser(prog="python -m kudra.lane", description="Lane model and its loop table")
     parser.add_argument("--frontend", required=True, help="frontend_ac.txt from the front-end AC run")
     parser.add_argument("--pi", required=True, help="pi_delays.txt from the interpolator bench")
-    parser.add_argument("--aperture-ps", required=True, type=float, help="sampler aperture delay")
-    parser.add_argument("--table", required=True, help="loop table to write")
+    parser.add_argument("--aperture-ps", required=True, type=float, help="data sampler aperture delay")
+    parser.add_argument("--aperture-edge-ps", type=float, help="edge sampler aperture delay (default: the data one)")
+    parser.add_argument("--table", help="version 2 loop table to write")
+    parser.add_argument("--corner", help="corner name for the table")
+    parser.add_argument("--lsb-mv", type=float, nargs=4, metavar=("D0", "E0", "D1", "E1"), help="trim steps")
+    parser.add_argument("--offset-mv", type=float, nargs=4, metavar=("D0", "E0", "D1", "E1"), help="untrimmed thresholds")
+    parser.add_argument("--cal-rejection-db", type=float, help="far-end rejection with CAL asserted")
+    parser.add_argument("--noise-mv", type=float, help="rms noise at the sampler input")
+    parser.add_argument("--decisions", help="version 1 table of noise-free decisions to write")
     parser.add_argument("--params", default=str(channel.PARAM_FILE), help="channel parameter file")
     parser.add_argument("--wave", help="also write the predicted lane waveform here")
     parser.add_argument("--wave-step-ps", type=float, default=5.0)
     args = parser.parse_args(argv)
 
     try:
-        if not np.isfinite(args.aperture_ps) or abs(args.aperture_ps) > 1000.0:
-            raise ValueError(f"aperture {args.aperture_ps} ps is not a plausible delay")
+        apertures = [args.aperture_ps] + ([] if args.aperture_edge_ps is None else [args.aperture_edge_ps])
+        if not all(np.isfinite(value) and abs(value) <= 1000.0 for value in apertures):
+            raise ValueError(f"aperture {apertures} ps is not a plausible delay")
         if not args.wave_step_ps > 0.0:
             raise ValueError("wave step must be positive")
+        if args.table is None and args.decisions is None:
+            raise ValueError("name a table to write (--table or --decisions)")
+        if args.table is not None:
+            needed = {"--corner": args.corner, "--lsb-mv": args.lsb_mv, "--offset-mv": args.offset_mv,
+                      "--cal-rejection-db": args.cal_rejection_db, "--noise-mv": args.noise_mv}
+            absent = [name for name, value in needed.items() if value is None]
+            if absent:
+                raise ValueError(f"a version 2 table needs {', '.join(absent)}")
+            if not np.isfinite(args.cal_rejection_db) or args.cal_rejection_db < 0.0:
+                raise ValueError(f"CAL rejection {args.cal_rejection_db} dB is not a rejection")
+        edge = None if args.aperture_edge_ps is None else args.aperture_edge_ps * 1e-12
         model = LaneModel(read_frontend(args.frontend), read_pi_delays(args.pi),
-                          args.aperture_ps * 1e-12, channel.read_params(args.params))
-        write_table(args.table, model, [f"front end {Path(args.frontend).name}", f"clock delays {Path(args.pi).name}"])
+                          args.aperture_ps * 1e-12, channel.read_params(args.params), edge_aperture=edge)
+        sources = [f"front end {Path(args.frontend).name}", f"clock delays {Path(args.pi).name}"]
+        if args.table is not None:
+            from kudra import table
+            samplers = table.SAMPLERS
+            table.write_table(args.table, model, args.corner, dict(zip(samplers, args.lsb_mv)),
+                              dict(zip(samplers, args.offset_mv)), 10.0 ** (-args.cal_rejection_db / 20.0),
+                              args.noise_mv, sources)
+        if args.decisions is not None:
+            write_table(args.decisions, model, sources)
         if args.wave:
             write_wave(args.wave, model, args.wave_step_ps * 1e-12)
     except ValueError as error:
@@ -287,6 +329,8 @@ def main(argv=None):
     peak = int(np.argmax(model.pulse))
     print(f"pulse_peak_mv = {1e3 * model.pulse[peak] * stimulus.OPEN_CIRCUIT_VPPD / 2:.3f}")
     print(f"pulse_peak_time_ps = {1e12 * model.pulse_time[peak]:.1f}")
+    if args.table is not None:
+        print(f"cal_leak = {10.0 ** (-args.cal_rejection_db / 20.0):.5f}")
     return 0
 
 

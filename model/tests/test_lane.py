@@ -159,7 +159,7 @@ def test_command_line(tmp_path, capsys):
     table = tmp_path / "cdr_table.txt"
     wave = tmp_path / "wave.txt"
     arguments = ["--frontend", str(CASES / "frontend_synthetic.txt"), "--pi", str(CASES / "pi_synthetic.txt"),
-                 "--aperture-ps", "20", "--table", str(table), "--wave", str(wave), "--wave-step-ps", "50"]
+                 "--aperture-ps", "20", "--decisions", str(table), "--wave", str(wave), "--wave-step-ps", "50"]
     assert lane.main(arguments) == 0
     assert len(lane.read_table(table)) == 256
     assert "pulse_peak_mv" in capsys.readouterr().out
@@ -175,7 +175,7 @@ def test_command_line(tmp_path, capsys):
 def test_command_line_fails_on_bad_input(tmp_path, capsys, frontend, pi, aperture):
     table = tmp_path / "cdr_table.txt"
     arguments = ["--frontend", str(CASES / frontend), "--pi", str(CASES / pi),
-                 "--aperture-ps", aperture, "--table", str(table)]
+                 "--aperture-ps", aperture, "--decisions", str(table)]
     assert lane.main(arguments) == 1
     assert "error" in capsys.readouterr().err
     assert not table.exists()
