@@ -1,21 +1,25 @@
 // Second-order bang-bang loop filter.
 // Each word's net vote (early minus late) is added into a phase accumulator
-// with FRAC fractional bits (proportional path) and into a frequency register
-// that the accumulator integrates (integral path). The integer part of the
-// accumulator is the data interpolator code, and the edge code sits
-// edge_offset codes above it. A late vote lowers the code, which samples earlier.
+// with FRAC fractional bits (proportional path, 2^-kp_shift code a vote) and
+// into a frequency register (integral path, 2^-ki_shift code a vote a word)
+// that the accumulator integrates. The integer part of the accumulator is the
+// data interpolator code, and the edge code sits edge_offset codes above it.
+// A late vote lowers the code, which samples earlier.
 module kudra_cdr #(
-  parameter int KP_SHIFT = 5,
-  parameter int KI_SHIFT = 13,
-  parameter int FRAC     = 16
+  parameter int FRAC = 16
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic [4:0] early_count,
-  input  logic [4:0] late_count,
-  input  logic [5:0] edge_offset,
-  output logic [5:0] data_code,
-  output logic [5:0] edge_code
+  input  logic                clk,
+  input  logic                rst_n,
+  input  logic [4:0]          early_count,
+  input  logic [4:0]          late_count,
+  input  logic [3:0]          kp_shift,
+  input  logic [3:0]          ki_shift,
+  input  logic [5:0]          edge_offset,
+  input  logic                load,
+  input  logic [5:0]          load_code,
+  output logic [5:0]          data_code,
+  output logic [5:0]          edge_code,
+  output logic signed [FRAC+2:0] freq
 );
 
   localparam int PHASE_W = 6 + FRAC;
@@ -24,23 +28,31 @@ module kudra_cdr #(
   localparam logic signed [FREQ_W:0] FREQ_MIN = -FREQ_MAX;
 
   logic signed [5:0]         vote;
+  logic [4:0]                kp_amount;
+  logic [4:0]                ki_amount;
   logic signed [FREQ_W:0]    freq_sum;
-  logic signed [FREQ_W-1:0]  freq;
   logic signed [PHASE_W-1:0] phase_step;
   logic        [PHASE_W-1:0] phase;
 
   assign vote = $signed({1'b0, early_count}) - $signed({1'b0, late_count});
 
+  // shifts of 17 and above are taken as 16, which no 4-bit gain reaches
+  assign kp_amount = 5'(FRAC) - {1'b0, kp_shift};
+  assign ki_amount = 5'(FRAC) - {1'b0, ki_shift};
+
   // integral path, saturating
-  assign freq_sum = (FREQ_W + 1)'(freq) + ((FREQ_W + 1)'(vote) <<< (FRAC - KI_SHIFT));
+  assign freq_sum = (FREQ_W + 1)'(freq) + ((FREQ_W + 1)'(vote) <<< ki_amount);
 
   // proportional path plus frequency
-  assign phase_step = (PHASE_W'(vote) <<< (FRAC - KP_SHIFT)) + PHASE_W'(freq);
+  assign phase_step = (PHASE_W'(vote) <<< kp_amount) + PHASE_W'(freq);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       freq  <= '0;
       phase <= '0;
+    end else if (load) begin
+      freq  <= '0;
+      phase <= {load_code, {FRAC{1'b0}}};
     end else begin
       if (freq_sum > FREQ_MAX)
         freq <= FREQ_MAX[FREQ_W-1:0];

@@ -1,23 +1,29 @@
 #!/usr/bin/env tclsh
-# Logic testbenches in Icarus Verilog.
-# Usage: tclsh tb/logic.tcl jitter | loop TABLE OUTDIR | sequence FROM TO OUTDIR | tables | lint | all | figures
+# Logic testbenches in Icarus Verilog
+# Usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET
+#        | loop TABLE OUTDIR | sequence FROM TO OUTDIR | jitter | lint | all | figures
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build work logic]
 
 proc usage {} {
-    puts stderr "usage: tclsh tb/logic.tcl jitter | loop TABLE OUTDIR | sequence FROM TO OUTDIR | tables | lint | all | figures"
+    puts stderr "usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET | loop TABLE OUTDIR | sequence FROM TO OUTDIR | jitter | lint | all | figures"
     exit 2
 }
 
-proc sources {bench} {
+proc rtl_files {} {
     global root
     set rtl [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
     if {[llength $rtl] == 0} {
         error "no RTL in [file join $root rtl]"
     }
+    return $rtl
+}
+
+proc sources {bench} {
+    global root
     set files [list [file join $root tb tb_kudra_pkg.sv] [file join $root tb tb_slew_monitor.sv]]
-    lappend files {*}$rtl [file join $root tb $bench.sv]
+    lappend files {*}[rtl_files] [file join $root tb $bench.sv]
     foreach file $files {
         if {![file exists $file]} {
             error "missing source $file"
@@ -82,9 +88,14 @@ proc run_bench {image directory name plusargs} {
     return [list $ok $figures $output]
 }
 
-proc print_figures {figures} {
-    dict for {name value} $figures {
-        puts "$name = $value"
+proc print_figures {figures {names {}}} {
+    if {[llength $names] == 0} {
+        set names [dict keys $figures]
+    }
+    foreach name $names {
+        if {[dict exists $figures $name]} {
+            puts "$name = [dict get $figures $name]"
+        }
     }
 }
 
@@ -96,30 +107,204 @@ proc show_failures {output} {
     }
 }
 
-proc jitter {} {
-    global work
-    set directory [file join $work jitter]
-    set image [compile tb_jitter $directory]
-    lassign [run_bench $image $directory tb_jitter {}] ok figures output
-    print_figures $figures
-    lassign [summarize $output] figures verdict
-    if {[llength $verdict] == 2} {
-        puts "jitter_checks_passed = [lindex $verdict 0]"
-        puts "jitter_checks_failed = [lindex $verdict 1]"
+proc figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no figure $name in the bench output"
     }
+    return [dict get $figures $name]
+}
+
+# Version-2 loop table: returns a dict, or an error naming the file, line and record
+proc read_table {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot open table $path"
+    }
+    set text [read $channel]
+    close $channel
+
+    set samplers {D0 E0 D1 E1}
+    set table [dict create]
+    set number 0
+    set version_seen 0
+    foreach line [split $text "\n"] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        set record [lindex $fields 0]
+        set where "$path line $number"
+        if {!$version_seen} {
+            if {$fields ne {kudra_table 2}} {
+                error "$where: expected \"kudra_table 2\" first, found \"[string range $line 0 40]\""
+            }
+            set version_seen 1
+            continue
+        }
+        switch -- $record {
+            corner {
+                if {[llength $fields] != 2} {
+                    error "$where: corner needs one name"
+                }
+                set key corner
+                set value [lindex $fields 1]
+            }
+            lsb_mv - offset_mv {
+                if {[llength $fields] != 5} {
+                    error "$where: $record needs four values (D0 E0 D1 E1)"
+                }
+                foreach value [lrange $fields 1 end] {
+                    if {![string is double -strict $value]} {
+                        error "$where: $record value \"$value\" is not a number"
+                    }
+                    if {$record eq "lsb_mv" && $value <= 0} {
+                        error "$where: lsb_mv value $value must be positive"
+                    }
+                }
+                set key $record
+                set value [lrange $fields 1 end]
+            }
+            cal_leak - noise_mv {
+                if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
+                    error "$where: $record needs one number"
+                }
+                set value [lindex $fields 1]
+                if {$value < 0 || ($record eq "cal_leak" && $value > 1)} {
+                    error "$where: $record value $value out of range"
+                }
+                set key $record
+            }
+            prbs - alt {
+                set expected [expr {$record eq "prbs" ? 127 : 1}]
+                if {[llength $fields] != 3 + $expected} {
+                    error "$where: $record row holds [expr {[llength $fields] - 3}] values, expected $expected"
+                }
+                lassign $fields -> sampler code
+                if {[lsearch -exact $samplers $sampler] < 0} {
+                    error "$where: unknown sampler $sampler"
+                }
+                if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+                    error "$where: code $code out of 0..63"
+                }
+                set value [lrange $fields 3 end]
+                foreach item $value {
+                    if {![string is integer -strict $item]} {
+                        error "$where: $record value \"$item\" is not an integer"
+                    }
+                }
+                set key [list $record $sampler [expr {$code}]]
+            }
+            default {
+                error "$where: unknown record \"$record\""
+            }
+        }
+        if {[dict exists $table $key]} {
+            error "$where: [join $key { }] given twice"
+        }
+        dict set table $key $value
+    }
+
+    if {!$version_seen} {
+        error "$path holds no records"
+    }
+    foreach key {corner lsb_mv offset_mv cal_leak noise_mv} {
+        if {![dict exists $table $key]} {
+            error "$path: missing record $key"
+        }
+    }
+    foreach record {prbs alt} {
+        foreach sampler $samplers {
+            for {set code 0} {$code < 64} {incr code} {
+                if {![dict exists $table [list $record $sampler $code]]} {
+                    error "$path: missing $record row $sampler $code"
+                }
+            }
+        }
+    }
+    return $table
+}
+
+# Numbers for tb_logic, in the order it reads them
+proc write_bench_table {table path} {
+    set channel [open $path w]
+    foreach lsb [dict get $table lsb_mv] offset [dict get $table offset_mv] {
+        puts $channel "$lsb $offset"
+    }
+    puts $channel "[dict get $table cal_leak] [dict get $table noise_mv]"
+    foreach record {prbs alt} {
+        foreach sampler {D0 E0 D1 E1} {
+            for {set code 0} {$code < 64} {incr code} {
+                puts $channel [dict get $table [list $record $sampler $code]]
+            }
+        }
+    }
+    close $channel
+}
+
+# tb_logic, compiled once for each folder
+proc logic_image {directory} {
+    global images
+    set directory [file normalize $directory]
+    if {![info exists images($directory)]} {
+        set images($directory) [compile tb_logic $directory]
+    }
+    return $images($directory)
+}
+
+proc check_code {name value} {
+    if {![string is integer -strict $value] || $value < 0 || $value > 63} {
+        error "$name must be an integer from 0 to 63, got \"$value\""
+    }
+}
+
+# Start-up on a table: CAL with the table's leak while PRBS7 plays, seeded
+# noise, the table's offsets, through lock and the PRBS check.
+# Returns {ok figures output table}.
+proc startup {table directory edge_offset {plusargs {}}} {
+    check_code "the edge offset" $edge_offset
+    set directory [file normalize $directory]
+    file mkdir $directory
+    set data [read_table [file normalize $table]]
+    set bench [file join $directory bench_table.txt]
+    write_bench_table $data $bench
+    set name [expr {[dict exists $plusargs name] ? [dict get $plusargs name] : "startup"}]
+    set arguments [list +case=startup +bench=$bench +edge_offset=$edge_offset]
+    if {[dict exists $plusargs args]} {
+        lappend arguments {*}[dict get $plusargs args]
+    }
+    lassign [run_bench [logic_image $directory] $directory $name $arguments] ok figures output
+    return [list $ok $figures $output $data]
+}
+
+set startup_names {locked state data_code edge_code edge_offset pid_pol pid_wt pie_pol pie_wt
+    trim_d0 trim_e0 trim_d1 trim_e1 cal_flags residual_d0_mv residual_e0_mv residual_d1_mv residual_e1_mv
+    prbs_bits prbs_errors}
+set track_names {tracking_ppm locked prbs_errors dither_codes_pp lag_codes phase_error_rms_codes track_cycles}
+
+proc startup_mode {table directory edge_offset} {
+    global startup_names
+    lassign [startup $table $directory $edge_offset] ok figures output
+    print_figures $figures $startup_names
     if {!$ok} {
         show_failures $output
-        puts "jitter = FAIL"
+        puts stderr "logic: start-up on $table did not reach lock and the PRBS check (log in $directory)"
     }
     return $ok
 }
 
-proc loop {table directory {plusargs {}}} {
-    set table [file normalize $table]
-    set directory [file normalize $directory]
-    set image [compile tb_model_loop $directory]
-    lassign [run_bench $image $directory tb_model_loop [list +table=$table {*}$plusargs]] ok figures output
-    return [list $ok $figures $output]
+proc track_mode {table directory ppm edge_offset} {
+    global track_names
+    if {![string is double -strict $ppm] || abs($ppm) > 1000} {
+        error "PPM must be a number within +-1000, got \"$ppm\""
+    }
+    lassign [startup $table $directory $edge_offset [dict create name track args [list +ppm=$ppm]]] \
+        ok figures output
+    print_figures $figures $track_names
+    if {!$ok} {
+        show_failures $output
+        puts stderr "logic: tracking $ppm ppm on $table failed (log in $directory)"
+    }
+    return $ok
 }
 
 # Control states of the product slew limiter between two codes, for the lane deck
@@ -135,77 +320,18 @@ proc sequence {from to directory} {
     return $states
 }
 
-# Model-loop bench on tables with a known answer, and on broken tables that must fail
-proc tables {} {
-    global root work
-    set directory [file join $work tables]
-    file mkdir $directory
-    set cases 0
-    set failures 0
-
-    # known lock codes: 8.5 from the committed table, 52.5 (reached downward
-    # through the wrap) from a table made with a clock delay of 55/64 UI
-    set generated [file join $directory synthetic_delay55.txt]
-    lassign [run_command tclsh [file join $root tests cases synthetic_table.tcl] $generated 55] code output
-    if {$code != 0} {
-        error "table generator failed:\n$output"
-    }
-    foreach {name table low high} [list \
-            synthetic_8 [file join $root tests cases cdr_table_synthetic.txt] 8 9 \
-            synthetic_52 $generated 52 53] {
-        incr cases
-        lassign [loop $table [file join $directory $name] [list +expect_min=$low +expect_max=$high]] ok figures output
-        set code [expr {[dict exists $figures data_code] ? [dict get $figures data_code] : "none"}]
-        puts "${name}_data_code = $code"
-        if {!$ok} {
-            incr failures
-            show_failures $output
-            puts stderr "logic: $name should lock at data code $low..$high"
-        }
-    }
-
-    # broken tables, each with the message it must give
-    set good [split [string trimright [read_file [file join $root tests cases cdr_table_synthetic.txt]] "\n"] "\n"]
-    set broken [dict create]
-    dict set broken garbled [list [file join $root tests cases cdr_table_garbled.txt] {decisions, expected 127}]
-    dict set broken bad_character [list [variant $directory bad_character $good {E0 33} {string replace $line end end x}] {is not 0 or 1}]
-    dict set broken missing_row [list [variant $directory missing_row $good {D1 5} {}] {holds 255 sampler rows}]
-    dict set broken unknown_sampler [list [variant $directory unknown_sampler $good {E1 60} {string replace $line 0 1 X1}] {unknown sampler}]
-    dict set broken code_range [list [variant $directory code_range $good {D0 63} {string replace $line 3 4 64}] {out of 0..63}]
-    dict set broken duplicate [list [variant $directory duplicate $good {E0 7} {string map {{E0 7 } {E0 8 }} $line}] {given twice}]
-    dict set broken extra_field [list [variant $directory extra_field $good {D0 1} {string cat $line " 1"}] {expected <sampler> <code> <bits>}]
-    dict set broken empty [list [file join $directory empty.txt] {holds 0 sampler rows}]
-    write_log [file join $directory empty.txt] "# nothing here"
-    dict set broken missing_file [list [file join $directory no_such_table.txt] {cannot open table}]
-
-    dict for {name entry} $broken {
-        lassign $entry table message
-        incr cases
-        lassign [loop $table [file join $directory $name]] ok figures output
-        if {$ok || [string first $message $output] < 0} {
-            incr failures
-            puts stderr "logic: table case $name was not refused with \"$message\""
-        }
-        puts "table_${name}_refused = [expr {!$ok && [string first $message $output] >= 0}]"
-    }
-    return [list $cases $failures]
-}
-
-# Verilator lint and a Yosys synthesis of the top
+# Verilator lint and a Yosys synthesis of kudra_logic
 proc lint {} {
-    global root work
-    set rtl [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
-    if {[llength $rtl] == 0} {
-        error "no RTL in [file join $root rtl]"
-    }
+    global work
+    set rtl [rtl_files]
     file mkdir $work
-    lassign [run_command verilator --lint-only -Wall --top-module kudra_cdr_top {*}$rtl] code output
+    lassign [run_command verilator --lint-only -Wall --top-module kudra_logic {*}$rtl] code output
     write_log [file join $work lint.log] $output
     set lint_ok [expr {$code == 0}]
     if {!$lint_ok} {
         puts stderr $output
     }
-    set script "read_slang [join $rtl { }] --top kudra_cdr_top; synth -top kudra_cdr_top; check -assert"
+    set script "read_slang [join $rtl { }] --top kudra_logic; synth -top kudra_logic; check -assert"
     lassign [run_command yosys -q -l [file join $work synth.log] -p $script] code output
     set synth_ok [expr {$code == 0}]
     if {!$synth_ok} {
@@ -216,34 +342,16 @@ proc lint {} {
     return [expr {$lint_ok && $synth_ok}]
 }
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Copy of a good table with the row starting "KEY " changed by SCRIPT (on
-# $line), or removed when SCRIPT is empty
-proc variant {directory name lines key script} {
-    set path [file join $directory $name.txt]
-    set channel [open $path w]
-    set found 0
-    foreach line $lines {
-        if {[string match "$key *" $line]} {
-            set found 1
-            if {$script eq ""} {
-                continue
-            }
-            set line [eval $script]
-        }
-        puts $channel $line
+proc jitter {} {
+    global work
+    set directory [file join $work jitter]
+    set image [compile tb_jitter $directory]
+    lassign [run_bench $image $directory tb_jitter {}] ok figures output
+    print_figures $figures
+    if {!$ok} {
+        show_failures $output
     }
-    close $channel
-    if {!$found} {
-        error "row $key not in the table"
-    }
-    return $path
+    return $ok
 }
 
 if {[llength $argv] < 1} {
@@ -252,20 +360,17 @@ if {[llength $argv] < 1} {
 
 set status [catch {
     switch -- [lindex $argv 0] {
-        jitter {
-            if {[llength $argv] != 1} usage
-            set passed [jitter]
-            puts "cases = 1"
-            puts "failures = [expr {!$passed}]"
-            set ok $passed
+        startup {
+            if {[llength $argv] != 4} usage
+            set ok [startup_mode {*}[lrange $argv 1 3]]
+        }
+        track {
+            if {[llength $argv] != 5} usage
+            set ok [track_mode {*}[lrange $argv 1 4]]
         }
         loop {
             if {[llength $argv] != 3} usage
-            lassign [loop [lindex $argv 1] [lindex $argv 2]] ok figures output
-            print_figures $figures
-            if {!$ok} {
-                show_failures $output
-            }
+            set ok [startup_mode [lindex $argv 1] [lindex $argv 2] 16]
         }
         sequence {
             if {[llength $argv] != 4} usage
@@ -274,12 +379,9 @@ set status [catch {
             }
             set ok 1
         }
-        tables {
+        jitter {
             if {[llength $argv] != 1} usage
-            lassign [tables] cases failures
-            puts "cases = $cases"
-            puts "failures = $failures"
-            set ok [expr {$failures == 0}]
+            set ok [jitter]
         }
         lint {
             if {[llength $argv] != 1} usage
@@ -287,13 +389,7 @@ set status [catch {
         }
         all - figures {
             if {[llength $argv] != 1} usage
-            set passed [expr {[lint] & [jitter]}]
-            lassign [tables] cases failures
-            incr cases
-            incr failures [expr {!$passed}]
-            puts "cases = $cases"
-            puts "failures = $failures"
-            set ok [expr {$failures == 0}]
+            set ok [run_cases]
         }
         default usage
     }

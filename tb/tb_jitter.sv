@@ -240,15 +240,34 @@ module tb_jitter;
   logic [5:0]  reference_data_code, reference_edge_code, reference_pid_code, reference_pie_code;
   logic [31:0] product_early, product_late;
 
-  kudra_cdr_top #(.KP_SHIFT(KP_SHIFT), .KI_SHIFT(KI_SHIFT), .FRAC(FRAC)) product (
+  logic [19:0] product_data_word, product_edge_word;
+  logic [4:0]  product_early_count, product_late_count;
+  logic signed [FRAC+2:0] product_freq;
+  logic        product_settled;
+
+  kudra_cdr_path #(.FRAC(FRAC)) product (
     .clk200, .rst_n, .data_in(product_data), .edge_in(product_edge),
-    .clk_core(product_clk),
+    .kp_shift(4'(KP_SHIFT)), .ki_shift(4'(KI_SHIFT)), .edge_offset(6'd16),
+    .load(1'b0), .load_code(6'd0), .force_codes(1'b0), .forced_data_code(6'd0), .forced_edge_code(6'd0),
+    .clk_core(product_clk), .data_word(product_data_word), .edge_word(product_edge_word),
+    .early_count(product_early_count), .late_count(product_late_count),
     .pid_pol(product_pid_pol), .pid_wt(product_pid_wt),
     .pie_pol(product_pie_pol), .pie_wt(product_pie_wt),
     .data_code(product_data_code), .edge_code(product_edge_code),
     .pid_code(product_pid_code), .pie_code(product_pie_code),
-    .early_total(product_early), .late_total(product_late)
+    .freq(product_freq), .settled(product_settled)
   );
+
+  // vote totals since reset
+  always @(posedge product_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      product_early <= '0;
+      product_late  <= '0;
+    end else begin
+      product_early <= product_early + 32'(product_early_count);
+      product_late  <= product_late + 32'(product_late_count);
+    end
+  end
 
   tb_afe product_afe (
     .clk200, .rst_n, .collect, .enable(1'b1),
@@ -270,10 +289,13 @@ module tb_jitter;
     .early_count(reference_early_count), .late_count(reference_late_count)
   );
 
-  kudra_cdr #(.KP_SHIFT(KP_SHIFT), .KI_SHIFT(KI_SHIFT), .FRAC(FRAC)) reference_filter (
+  logic signed [FRAC+2:0] reference_freq;
+
+  kudra_cdr #(.FRAC(FRAC)) reference_filter (
     .clk(reference_clk), .rst_n, .early_count(reference_early_count),
-    .late_count(reference_late_count), .edge_offset(6'd16),
-    .data_code(reference_data_code), .edge_code(reference_edge_code)
+    .late_count(reference_late_count), .kp_shift(4'(KP_SHIFT)), .ki_shift(4'(KI_SHIFT)),
+    .edge_offset(6'd16), .load(1'b0), .load_code(6'd0),
+    .data_code(reference_data_code), .edge_code(reference_edge_code), .freq(reference_freq)
   );
 
   kudra_pi_slew #(.RESET_CODE(6'd0)) reference_data_slew (
@@ -332,9 +354,12 @@ module tb_jitter;
     .early_count(pd_early), .late_count(pd_late)
   );
 
-  kudra_cdr #(.KP_SHIFT(KP_SHIFT), .KI_SHIFT(KI_SHIFT), .FRAC(FRAC)) unit_filter (
+  logic signed [FRAC+2:0] filter_freq;
+
+  kudra_cdr #(.FRAC(FRAC)) unit_filter (
     .clk(unit_clk), .rst_n(unit_rst_n), .early_count(filter_early), .late_count(filter_late),
-    .edge_offset(6'd16), .data_code(filter_data_code), .edge_code(filter_edge_code)
+    .kp_shift(4'(KP_SHIFT)), .ki_shift(4'(KI_SHIFT)), .edge_offset(6'd16), .load(1'b0), .load_code(6'd0),
+    .data_code(filter_data_code), .edge_code(filter_edge_code), .freq(filter_freq)
   );
 
   kudra_pi_slew #(.RESET_CODE(6'd0)) unit_slew (
@@ -549,30 +574,6 @@ module tb_jitter;
     check(unit_monitor.flips == unit_monitor.crossings, "every quadrant crossing flips exactly one polarity");
   endtask
 
-  // Reset test: every output of the top is known during and after reset.
-  // Each output is tested alone because Icarus 13 gave $isunknown = 1 for a
-  // concatenation of known nets wider than 64 bits.
-  function automatic int unknown_outputs();
-    return $isunknown(product_clk) + $isunknown(product_pid_pol) + $isunknown(product_pid_wt) +
-           $isunknown(product_pie_pol) + $isunknown(product_pie_wt) +
-           $isunknown(product_data_code) + $isunknown(product_edge_code) +
-           $isunknown(product_pid_code) + $isunknown(product_pie_code) +
-           $isunknown(product_early) + $isunknown(product_late);
-  endfunction
-
-  task automatic test_reset();
-    int during, after;
-    rst_n = 1'b0;
-    #7;
-    during = unknown_outputs();
-    @(negedge clk200) rst_n = 1'b1;
-    repeat (6) @(posedge clk200);
-    after = unknown_outputs();
-    $display("unknown_outputs = %0d", during + after);
-    check(during == 0, "top outputs are known while reset is held");
-    check(after == 0, "top outputs are known after reset");
-  endtask
-
   // One run of both loops on a stream
   real lock_offset [2];
   real lock_code [2];
@@ -666,20 +667,19 @@ module tb_jitter;
     test_filter(2, 7, 41);
     test_filter(7, 2, 41);
     test_slew();
-    test_reset();
 
-    // Falling-edge jitter against none, 0 ppm, lock near data code 8.5.
-    // Jitter cases: Gaussian 0.02 UI rms on every edge, plus falling edges
-    // delayed by 0.05 to 0.15 UI (0.1 UIpp) or 0.05 to 0.35 UI (0.3 UIpp).
-    run_case("clean", 0.0, 0.2344, 0.02, 0.0, 0.0, 5000, 3000, 11);
+    // Falling-edge jitter against none, 0 ppm, lock near data code 8.5. Every
+    // edge carries 0.01 UI rms; the stated case delays falling edges by 0 to
+    // 0.1 UI, uniform and never early, and a stress case by 0 to 0.3 UI.
+    run_case("clean", 0.0, 0.2344, 0.01, 0.0, 0.0, 5000, 3000, 11);
     product_clean = lock_offset[0]; reference_clean = lock_offset[1]; code_clean = lock_code[0];
-    run_case("fall_0p1uipp", 0.0, 0.2344, 0.02, 0.05, 0.15, 5000, 3000, 11);
+    run_case("fall_0p1uipp", 0.0, 0.2344, 0.01, 0.0, 0.1, 5000, 3000, 11);
     product_small = lock_offset[0]; reference_small = lock_offset[1]; code_small = lock_code[0];
-    run_case("fall_0p3uipp", 0.0, 0.2344, 0.02, 0.05, 0.35, 5000, 3000, 11);
+    run_case("fall_0p3uipp", 0.0, 0.2344, 0.01, 0.0, 0.3, 5000, 3000, 11);
     product_large = lock_offset[0]; reference_large = lock_offset[1]; code_large = lock_code[0];
 
-    expected_small = both_edge_lock(0.02, 0.05, 0.15) - both_edge_lock(0.02, 0.0, 0.0);
-    expected_large = both_edge_lock(0.02, 0.05, 0.35) - both_edge_lock(0.02, 0.0, 0.0);
+    expected_small = both_edge_lock(0.01, 0.0, 0.1) - both_edge_lock(0.01, 0.0, 0.0);
+    expected_large = both_edge_lock(0.01, 0.0, 0.3) - both_edge_lock(0.01, 0.0, 0.0);
 
     $display("lock_code_clean = %.3f", code_clean);
     $display("lock_code_fall_0p1uipp = %.3f", code_small);
@@ -695,27 +695,29 @@ module tb_jitter;
           $sformatf("clean lock puts the edge sampler on the crossing (%.2f codes)", product_clean));
     check(code_clean > 7.9 && code_clean < 9.1,
           $sformatf("clean lock code %.2f is the crossing's code 8.5", code_clean));
-    check((product_small - product_clean) > -0.35 && (product_small - product_clean) < 0.35,
+    // The pull of the both-edge reference is about 0.4 code here, so both
+    // sides are held to 0.15 code.
+    check((product_small - product_clean) > -0.15 && (product_small - product_clean) < 0.15,
           "0.1 UIpp falling-edge jitter leaves the lock code");
-    check((product_large - product_clean) > -0.35 && (product_large - product_clean) < 0.35,
+    check((product_large - product_clean) > -0.15 && (product_large - product_clean) < 0.15,
           "0.3 UIpp falling-edge jitter leaves the lock code");
-    check((reference_small - reference_clean) - expected_small > -0.4 &&
-          (reference_small - reference_clean) - expected_small < 0.4,
+    check((reference_small - reference_clean) - expected_small > -0.15 &&
+          (reference_small - reference_clean) - expected_small < 0.15 && expected_small > 0.3,
           "0.1 UIpp falling-edge jitter moves the both-edge reference by the expected amount");
-    check((reference_large - reference_clean) - expected_large > -0.4 &&
-          (reference_large - reference_clean) - expected_large < 0.4,
+    check((reference_large - reference_clean) - expected_large > -0.15 &&
+          (reference_large - reference_clean) - expected_large < 0.15 && expected_large > 0.3,
           "0.3 UIpp falling-edge jitter moves the both-edge reference by the expected amount");
 
     // 200 ppm both ways with the jitter the model assumes, product loop only
     reference_enable = 1'b0;
     worst_peak = 0.0;
     worst_rms  = 0.0;
-    run_case("plus_200ppm", 200.0, 0.2344, 0.01, 0.05, 0.15, 6000, 3000, 23);
+    run_case("plus_200ppm", 200.0, 0.2344, 0.01, 0.0, 0.1, 6000, 3000, 23);
     if (dither_peak[0] > worst_peak) worst_peak = dither_peak[0];
     if (dither_rms[0] > worst_rms) worst_rms = dither_rms[0];
     check(lock_offset[0] > -0.5 && lock_offset[0] < 0.5,
           $sformatf("+200 ppm tracked with the edge on the crossing (%.2f codes)", lock_offset[0]));
-    run_case("minus_200ppm", -200.0, 0.2344, 0.01, 0.05, 0.15, 6000, 3000, 29);
+    run_case("minus_200ppm", -200.0, 0.2344, 0.01, 0.0, 0.1, 6000, 3000, 29);
     if (dither_peak[0] > worst_peak) worst_peak = dither_peak[0];
     if (dither_rms[0] > worst_rms) worst_rms = dither_rms[0];
     check(lock_offset[0] > -0.5 && lock_offset[0] < 0.5,
@@ -731,7 +733,7 @@ module tb_jitter;
     for (int start = 0; start < 8; start++) begin
       real t0;
       t0 = (4 * start + 0.5) / 32.0;
-      run_case($sformatf("start_%0d", start), 200.0, t0, 0.01, 0.05, 0.15, 3000, 500, 31 + start);
+      run_case($sformatf("start_%0d", start), 200.0, t0, 0.01, 0.0, 0.1, 3000, 500, 31 + start);
       if (lock_words[0] > worst_lock_words) worst_lock_words = lock_words[0];
       check(lock_offset[0] > -0.5 && lock_offset[0] < 0.5,
             $sformatf("start %0d locks with the edge on the crossing (%.2f codes)", start, lock_offset[0]));

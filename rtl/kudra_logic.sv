@@ -1,0 +1,135 @@
+// Logic of the receive slice: CDR path, start-up sequencer, offset
+// calibration, lock detector, PRBS7 checker with its loopback generator, and
+// the register file. Everything runs on the core clock, CLK200 divided by two,
+// which is also the register bus clock. Trims come from the calibration unless
+// forced, and CAL is asserted by the sequencer alone.
+module kudra_logic (
+  input  logic        clk200,
+  input  logic        rst_n,
+
+  // kudra_afe
+  input  logic [9:0]  data_in,
+  input  logic [9:0]  edge_in,
+  output logic        cal,
+  output logic [1:0]  pid_pol,
+  output logic [15:0] pid_wt,
+  output logic [1:0]  pie_pol,
+  output logic [15:0] pie_wt,
+  output logic [6:0]  trim_d0,
+  output logic [6:0]  trim_e0,
+  output logic [6:0]  trim_d1,
+  output logic [6:0]  trim_e1,
+
+  // register bus on clk_core
+  output logic        clk_core,
+  input  logic [7:0]  reg_address,
+  input  logic [31:0] reg_write_data,
+  input  logic        reg_write,
+  input  logic        reg_read,
+  output logic [31:0] reg_read_data,
+  output logic        reg_error
+);
+
+  // registers
+  logic        enable, restart, force_codes, force_trims, prbs_loopback, inject_error, prbs_clear;
+  logic [3:0]  kp_shift, ki_shift, lock_window_log2;
+  logic [5:0]  edge_offset, start_code, forced_data_code, forced_edge_code;
+  logic [27:0] forced_trims;
+  logic [6:0]  cal_window;
+  logic [2:0]  cal_dwell_log2;
+  logic [3:0]  cal_settle_words;
+  logic [7:0]  sync_words;
+  logic [19:0] bias_settle, cal_settle, coupling_settle;
+  logic [19:0] limit_reset, limit_bias, limit_cal_settle, limit_calibrate;
+  logic [19:0] limit_coupling, limit_acquire, limit_lock;
+
+  // status
+  logic [3:0]  state, timeout_state;
+  logic        locked, calibrated, prbs_seeded, seed_refused;
+  logic [3:0]  cal_flags;
+
+  // datapath
+  logic [19:0]        data_word, edge_word;
+  logic [4:0]         early_count, late_count;
+  logic [5:0]         data_code, edge_code, pid_code, pie_code, load_code;
+  logic signed [18:0] freq;
+  logic               settled, loop_load;
+  logic               calibration_start, second_code;
+  logic [6:0]         cal_trim_d0, cal_trim_e0, cal_trim_d1, cal_trim_e1;
+  logic               lock_enable;
+  logic               sequencer_reseed, sequencer_clear, prbs_count;
+  logic [19:0]        loopback_word, checked_word;
+  logic [4:0]         word_errors;
+  logic [31:0]        prbs_errors;
+  logic [47:0]        prbs_bits;
+
+  // the second calibration sweep sits 32 codes (one UI) later
+  assign load_code = start_code + (second_code ? 6'd32 : 6'd0);
+
+  kudra_cdr_path cdr (
+    .clk200, .rst_n, .data_in, .edge_in, .kp_shift, .ki_shift, .edge_offset,
+    .load(loop_load), .load_code, .force_codes, .forced_data_code, .forced_edge_code,
+    .clk_core, .data_word, .edge_word, .early_count, .late_count,
+    .pid_pol, .pid_wt, .pie_pol, .pie_wt, .data_code, .edge_code, .pid_code, .pie_code,
+    .freq, .settled
+  );
+
+  kudra_sequencer sequencer (
+    .clk(clk_core), .rst_n, .enable, .restart, .codes_settled(settled), .data_word, .edge_word,
+    .calibration_done(calibrated), .locked, .prbs_seeded, .word_errors,
+    .bias_settle, .cal_settle, .coupling_settle, .sync_words,
+    .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,
+    .limit_acquire, .limit_lock,
+    .state, .timeout_state, .cal, .loop_load, .calibration_start, .lock_enable,
+    .prbs_reseed(sequencer_reseed), .prbs_clear(sequencer_clear), .prbs_count
+  );
+
+  kudra_calibration calibration (
+    .clk(clk_core), .rst_n, .start(calibration_start), .abort(state != 4'd4),
+    .data_word, .edge_word, .codes_settled(settled),
+    .window(cal_window), .dwell_log2(cal_dwell_log2), .settle(cal_settle_words),
+    .done(calibrated), .second_code,
+    .trim_d0(cal_trim_d0), .trim_e0(cal_trim_e0), .trim_d1(cal_trim_d1), .trim_e1(cal_trim_e1),
+    .flags(cal_flags)
+  );
+
+  assign {trim_e1, trim_d1, trim_e0, trim_d0} = force_trims ? forced_trims
+                                              : {cal_trim_e1, cal_trim_d1, cal_trim_e0, cal_trim_d0};
+
+  kudra_lock_detector lock_detector (
+    .clk(clk_core), .rst_n, .enable(lock_enable), .window_log2(lock_window_log2),
+    .early_count, .late_count, .locked
+  );
+
+  // loopback source for checking the checker, one flipped bit on request
+  kudra_prbs_generator loopback_generator (
+    .clk(clk_core), .rst_n, .load(1'b0), .load_history(7'h7f), .invert_first(inject_error),
+    .word(loopback_word)
+  );
+
+  assign checked_word = prbs_loopback ? loopback_word : data_word;
+
+  kudra_prbs_checker #(.BITS_W(48), .ERROR_W(32)) prbs_checker (
+    .clk(clk_core), .rst_n, .word(checked_word),
+    .reseed(sequencer_reseed || prbs_clear), .count_enable(prbs_count || prbs_loopback),
+    .clear(sequencer_clear || prbs_clear),
+    .seeded(prbs_seeded), .seed_refused, .word_errors,
+    .bit_count(prbs_bits), .error_count(prbs_errors)
+  );
+
+  kudra_registers registers (
+    .clk(clk_core), .rst_n,
+    .address(reg_address), .write_data(reg_write_data), .write(reg_write), .read(reg_read),
+    .read_data(reg_read_data), .error(reg_error),
+    .enable, .restart, .force_codes, .force_trims, .prbs_loopback, .inject_error, .prbs_clear,
+    .kp_shift, .ki_shift, .edge_offset, .start_code, .forced_data_code, .forced_edge_code,
+    .forced_trims, .cal_window, .cal_dwell_log2, .cal_settle_words, .lock_window_log2, .sync_words,
+    .bias_settle, .cal_settle, .coupling_settle,
+    .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,
+    .limit_acquire, .limit_lock,
+    .state, .timeout_state, .locked, .calibrated, .prbs_seeded, .seed_refused, .cal_flags,
+    .data_code, .edge_code, .pid_code, .pie_code,
+    .trims({trim_e1, trim_d1, trim_e0, trim_d0}), .freq, .prbs_errors, .prbs_bits
+  );
+
+endmodule

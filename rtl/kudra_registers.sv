@@ -1,0 +1,228 @@
+// Register file on the core clock. A read returns its data one cycle after the
+// strobe. Reading or writing an address outside the map, or writing a
+// read-only register, raises error for that one cycle and changes nothing.
+module kudra_registers (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  // bus
+  input  logic [7:0]  address,
+  input  logic [31:0] write_data,
+  input  logic        write,
+  input  logic        read,
+  output logic [31:0] read_data,
+  output logic        error,
+
+  // control
+  output logic        enable,
+  output logic        restart,
+  output logic        force_codes,
+  output logic        force_trims,
+  output logic        prbs_loopback,
+  output logic        inject_error,
+  output logic        prbs_clear,
+  output logic [3:0]  kp_shift,
+  output logic [3:0]  ki_shift,
+  output logic [5:0]  edge_offset,
+  output logic [5:0]  start_code,
+  output logic [5:0]  forced_data_code,
+  output logic [5:0]  forced_edge_code,
+  output logic [27:0] forced_trims,
+  output logic [6:0]  cal_window,
+  output logic [2:0]  cal_dwell_log2,
+  output logic [3:0]  cal_settle_words,
+  output logic [3:0]  lock_window_log2,
+  output logic [7:0]  sync_words,
+  output logic [19:0] bias_settle,
+  output logic [19:0] cal_settle,
+  output logic [19:0] coupling_settle,
+  output logic [19:0] limit_reset,
+  output logic [19:0] limit_bias,
+  output logic [19:0] limit_cal_settle,
+  output logic [19:0] limit_calibrate,
+  output logic [19:0] limit_coupling,
+  output logic [19:0] limit_acquire,
+  output logic [19:0] limit_lock,
+
+  // status
+  input  logic [3:0]  state,
+  input  logic [3:0]  timeout_state,
+  input  logic        locked,
+  input  logic        calibrated,
+  input  logic        prbs_seeded,
+  input  logic        seed_refused,
+  input  logic [3:0]  cal_flags,
+  input  logic [5:0]  data_code,
+  input  logic [5:0]  edge_code,
+  input  logic [5:0]  pid_code,
+  input  logic [5:0]  pie_code,
+  input  logic [27:0] trims,
+  input  logic signed [18:0] freq,
+  input  logic [31:0] prbs_errors,
+  input  logic [47:0] prbs_bits
+);
+
+  // map
+  localparam logic [7:0] CONTROL         = 8'h00;
+  localparam logic [7:0] STATUS          = 8'h01;
+  localparam logic [7:0] LOOP            = 8'h02;
+  localparam logic [7:0] FORCED_CODES    = 8'h03;
+  localparam logic [7:0] FORCED_TRIMS    = 8'h04;
+  localparam logic [7:0] CAL_CONFIG      = 8'h05;
+  localparam logic [7:0] LOCK_CONFIG     = 8'h06;
+  localparam logic [7:0] BIAS_SETTLE     = 8'h08;
+  localparam logic [7:0] CAL_SETTLE      = 8'h09;
+  localparam logic [7:0] COUPLING_SETTLE = 8'h0a;
+  localparam logic [7:0] LIMIT_RESET     = 8'h11;
+  localparam logic [7:0] LIMIT_BIAS      = 8'h12;
+  localparam logic [7:0] LIMIT_CAL       = 8'h13;
+  localparam logic [7:0] LIMIT_CALIBRATE = 8'h14;
+  localparam logic [7:0] LIMIT_COUPLING  = 8'h15;
+  localparam logic [7:0] LIMIT_ACQUIRE   = 8'h16;
+  localparam logic [7:0] LIMIT_LOCK      = 8'h17;
+  localparam logic [7:0] CODES           = 8'h20;
+  localparam logic [7:0] TRIMS           = 8'h21;
+  localparam logic [7:0] FREQUENCY       = 8'h22;
+  localparam logic [7:0] PRBS_ERRORS     = 8'h23;
+  localparam logic [7:0] PRBS_BITS_LOW   = 8'h24;
+  localparam logic [7:0] PRBS_BITS_HIGH  = 8'h25;
+
+  logic [31:0] control;
+  logic [31:0] loop;
+  logic [31:0] codes_forced;
+  logic [31:0] trims_forced;
+  logic [31:0] cal_config;
+  logic [31:0] lock_config;
+  logic [19:0] settles [3];
+  logic [19:0] limits [7];
+  logic [31:0] value;
+  logic        mapped;
+  logic        writable;
+
+  always_comb begin
+    value    = '0;
+    mapped   = 1'b1;
+    writable = 1'b1;
+    case (address)
+      CONTROL:         value = control;
+      STATUS:          begin
+                         value = {12'd0, cal_flags, 3'd0, seed_refused, prbs_seeded, calibrated,
+                                  locked, timeout_state != 4'd0, timeout_state, state};
+                         writable = 1'b0;
+                       end
+      LOOP:            value = loop;
+      FORCED_CODES:    value = codes_forced;
+      FORCED_TRIMS:    value = trims_forced;
+      CAL_CONFIG:      value = cal_config;
+      LOCK_CONFIG:     value = lock_config;
+      BIAS_SETTLE:     value = {12'd0, settles[0]};
+      CAL_SETTLE:      value = {12'd0, settles[1]};
+      COUPLING_SETTLE: value = {12'd0, settles[2]};
+      LIMIT_RESET:     value = {12'd0, limits[0]};
+      LIMIT_BIAS:      value = {12'd0, limits[1]};
+      LIMIT_CAL:       value = {12'd0, limits[2]};
+      LIMIT_CALIBRATE: value = {12'd0, limits[3]};
+      LIMIT_COUPLING:  value = {12'd0, limits[4]};
+      LIMIT_ACQUIRE:   value = {12'd0, limits[5]};
+      LIMIT_LOCK:      value = {12'd0, limits[6]};
+      CODES:           begin
+                         value = {2'd0, pie_code, 2'd0, pid_code, 2'd0, edge_code, 2'd0, data_code};
+                         writable = 1'b0;
+                       end
+      TRIMS:           begin
+                         value = {1'b0, trims[27:21], 1'b0, trims[20:14], 1'b0, trims[13:7], 1'b0, trims[6:0]};
+                         writable = 1'b0;
+                       end
+      FREQUENCY:       begin value = 32'(freq); writable = 1'b0; end
+      PRBS_ERRORS:     begin value = prbs_errors; writable = 1'b0; end
+      PRBS_BITS_LOW:   begin value = prbs_bits[31:0]; writable = 1'b0; end
+      PRBS_BITS_HIGH:  begin value = {16'd0, prbs_bits[47:32]}; writable = 1'b0; end
+      default:         begin mapped = 1'b0; writable = 1'b0; end
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      control      <= 32'h0000_0001;
+      loop         <= {10'd0, 6'd0, 2'd0, 6'd16, 4'd13, 4'd5};
+      codes_forced <= {18'd0, 6'd16, 2'd0, 6'd0};
+      trims_forced <= '0;
+      cal_config   <= {16'd0, 4'd4, 1'b0, 3'd3, 1'b0, 7'd12};
+      lock_config  <= {16'd0, 8'd16, 4'd0, 4'd8};
+      settles[0]   <= 20'd1000;
+      settles[1]   <= 20'd100;
+      settles[2]   <= 20'd100;
+      limits[0]    <= 20'd1000;
+      limits[1]    <= 20'd5000;
+      limits[2]    <= 20'd1000;
+      limits[3]    <= 20'd20000;
+      limits[4]    <= 20'd1000;
+      limits[5]    <= 20'd50000;
+      limits[6]    <= 20'd5000;
+      read_data    <= '0;
+      error        <= 1'b0;
+    end else begin
+      // pulses last one cycle
+      control[1] <= 1'b0;
+      control[5] <= 1'b0;
+      control[6] <= 1'b0;
+
+      error <= (read || write) && (!mapped || (write && !writable));
+      if (read)
+        read_data <= mapped ? value : '0;
+
+      if (write && writable) begin
+        case (address)
+          CONTROL:         control      <= {25'd0, write_data[6:0]};
+          LOOP:            loop         <= {10'd0, write_data[21:16], 2'd0, write_data[13:0]};
+          FORCED_CODES:    codes_forced <= {18'd0, write_data[13:8], 2'd0, write_data[5:0]};
+          FORCED_TRIMS:    trims_forced <= write_data & 32'h7f7f_7f7f;
+          CAL_CONFIG:      cal_config   <= {16'd0, write_data[15:12], 1'b0, write_data[10:8], 1'b0, write_data[6:0]};
+          LOCK_CONFIG:     lock_config  <= {16'd0, write_data[15:8], 4'd0, write_data[3:0]};
+          BIAS_SETTLE:     settles[0]   <= write_data[19:0];
+          CAL_SETTLE:      settles[1]   <= write_data[19:0];
+          COUPLING_SETTLE: settles[2]   <= write_data[19:0];
+          LIMIT_RESET:     limits[0]    <= write_data[19:0];
+          LIMIT_BIAS:      limits[1]    <= write_data[19:0];
+          LIMIT_CAL:       limits[2]    <= write_data[19:0];
+          LIMIT_CALIBRATE: limits[3]    <= write_data[19:0];
+          LIMIT_COUPLING:  limits[4]    <= write_data[19:0];
+          LIMIT_ACQUIRE:   limits[5]    <= write_data[19:0];
+          LIMIT_LOCK:      limits[6]    <= write_data[19:0];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  assign enable           = control[0];
+  assign restart          = control[1];
+  assign force_codes      = control[2];
+  assign force_trims      = control[3];
+  assign prbs_loopback    = control[4];
+  assign inject_error     = control[5];
+  assign prbs_clear       = control[6];
+  assign kp_shift         = loop[3:0];
+  assign ki_shift         = loop[7:4];
+  assign edge_offset      = loop[13:8];
+  assign start_code       = loop[21:16];
+  assign forced_data_code = codes_forced[5:0];
+  assign forced_edge_code = codes_forced[13:8];
+  assign forced_trims     = {trims_forced[30:24], trims_forced[22:16], trims_forced[14:8], trims_forced[6:0]};
+  assign cal_window       = cal_config[6:0];
+  assign cal_dwell_log2   = cal_config[10:8];
+  assign cal_settle_words = cal_config[15:12];
+  assign lock_window_log2 = lock_config[3:0];
+  assign sync_words       = lock_config[15:8];
+  assign bias_settle      = settles[0];
+  assign cal_settle       = settles[1];
+  assign coupling_settle  = settles[2];
+  assign limit_reset      = limits[0];
+  assign limit_bias       = limits[1];
+  assign limit_cal_settle = limits[2];
+  assign limit_calibrate  = limits[3];
+  assign limit_coupling   = limits[4];
+  assign limit_acquire    = limits[5];
+  assign limit_lock       = limits[6];
+
+endmodule

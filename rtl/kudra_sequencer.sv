@@ -1,0 +1,158 @@
+// Start-up sequencer. From reset it walks the interpolators to the start
+// codes, lets the bias settle until all four sampler streams toggle, asserts
+// CAL and calibrates, releases CAL and waits for the coupling capacitors, then
+// runs the loop until it locks and the PRBS checker has run error-free for
+// sync_words words. Every state up to service has its own time-out; one that
+// expires stops the sequence in FAULT with its state as the time-out code,
+// until a restart.
+module kudra_sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic        restart,
+  input  logic        codes_settled,
+  input  logic [19:0] data_word,
+  input  logic [19:0] edge_word,
+  input  logic        calibration_done,
+  input  logic        locked,
+  input  logic        prbs_seeded,
+  input  logic [4:0]  word_errors,
+  input  logic [19:0] bias_settle,
+  input  logic [19:0] cal_settle,
+  input  logic [19:0] coupling_settle,
+  input  logic [7:0]  sync_words,
+  input  logic [19:0] limit_reset,
+  input  logic [19:0] limit_bias,
+  input  logic [19:0] limit_cal_settle,
+  input  logic [19:0] limit_calibrate,
+  input  logic [19:0] limit_coupling,
+  input  logic [19:0] limit_acquire,
+  input  logic [19:0] limit_lock,
+  output logic [3:0]  state,
+  output logic [3:0]  timeout_state,
+  output logic        cal,
+  output logic        loop_load,
+  output logic        calibration_start,
+  output logic        lock_enable,
+  output logic        prbs_reseed,
+  output logic        prbs_clear,
+  output logic        prbs_count
+);
+
+  localparam logic [3:0] IDLE       = 4'd0;
+  localparam logic [3:0] RESET      = 4'd1;
+  localparam logic [3:0] BIAS       = 4'd2;
+  localparam logic [3:0] CAL_SETTLE = 4'd3;
+  localparam logic [3:0] CALIBRATE  = 4'd4;
+  localparam logic [3:0] COUPLING   = 4'd5;
+  localparam logic [3:0] ACQUIRE    = 4'd6;
+  localparam logic [3:0] LOCK       = 4'd7;
+  localparam logic [3:0] SERVICE    = 4'd8;
+  localparam logic [3:0] FAULT      = 4'd15;
+
+  logic [19:0] cycles;
+  logic [19:0] limit;
+  logic        condition;
+  logic [3:0]  next_state;
+  logic [3:0]  seen_one;
+  logic [3:0]  seen_zero;
+  logic [7:0]  clean_words;
+  logic [3:0]  ones_now;
+  logic [3:0]  zeros_now;
+
+  // streams D0, E0, D1, E1 as 1 and 0 in this word
+  assign ones_now  = {|(edge_word & 20'haaaaa), |(data_word & 20'haaaaa),
+                      |(edge_word & 20'h55555), |(data_word & 20'h55555)};
+  assign zeros_now = {|(~edge_word & 20'haaaaa), |(~data_word & 20'haaaaa),
+                      |(~edge_word & 20'h55555), |(~data_word & 20'h55555)};
+
+  always_comb begin
+    case (state)
+      RESET:      limit = limit_reset;
+      BIAS:       limit = limit_bias;
+      CAL_SETTLE: limit = limit_cal_settle;
+      CALIBRATE:  limit = limit_calibrate;
+      COUPLING:   limit = limit_coupling;
+      ACQUIRE:    limit = limit_acquire;
+      LOCK:       limit = limit_lock;
+      default:    limit = '1;
+    endcase
+  end
+
+  // what each state waits for
+  always_comb begin
+    case (state)
+      RESET:      condition = codes_settled;
+      BIAS:       condition = cycles >= bias_settle && (&seen_one) && (&seen_zero);
+      CAL_SETTLE: condition = cycles >= cal_settle;
+      CALIBRATE:  condition = calibration_done && cycles != '0;
+      COUPLING:   condition = cycles >= coupling_settle;
+      ACQUIRE:    condition = locked;
+      LOCK:       condition = prbs_seeded && word_errors == '0 && clean_words == sync_words - 8'd1;
+      default:    condition = 1'b0;
+    endcase
+  end
+
+  always_comb begin
+    next_state = state;
+    if (restart)
+      next_state = RESET;
+    else if (!enable)
+      next_state = IDLE;
+    else if (state == IDLE)
+      next_state = RESET;
+    else if (state == SERVICE || state == FAULT)
+      next_state = state;
+    else if (condition)
+      next_state = state + 4'd1;
+    else if (cycles >= limit)
+      next_state = FAULT;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= IDLE;
+      timeout_state <= '0;
+      cycles        <= '0;
+      seen_one      <= '0;
+      seen_zero     <= '0;
+      clean_words   <= '0;
+    end else begin
+      state <= next_state;
+      if (next_state != state || restart)
+        cycles <= '0;
+      else if (cycles != '1)
+        cycles <= cycles + 20'd1;
+
+      if (next_state == FAULT && state != FAULT)
+        timeout_state <= state;
+      else if (next_state == RESET)
+        timeout_state <= '0;
+
+      // stream activity once the bias has had its time
+      if (state != BIAS || cycles < bias_settle) begin
+        seen_one  <= '0;
+        seen_zero <= '0;
+      end else begin
+        seen_one  <= seen_one | ones_now;
+        seen_zero <= seen_zero | zeros_now;
+      end
+
+      // error-free words since the last seed
+      if (state != LOCK || !prbs_seeded || word_errors != '0)
+        clean_words <= '0;
+      else
+        clean_words <= clean_words + 8'd1;
+    end
+  end
+
+  assign cal               = state == CAL_SETTLE || state == CALIBRATE;
+  assign loop_load         = state < ACQUIRE || state == FAULT;
+  assign calibration_start = state == CAL_SETTLE && next_state == CALIBRATE;
+  assign lock_enable       = state == ACQUIRE || state == LOCK || state == SERVICE;
+  assign prbs_reseed       = (state != LOCK && next_state == LOCK) ||
+                             (state == LOCK && prbs_seeded && word_errors != '0);
+  assign prbs_clear        = state != SERVICE && next_state == SERVICE;
+  assign prbs_count        = state == SERVICE;
+
+endmodule

@@ -1,0 +1,675 @@
+`timescale 1ns/1ps
+// kudra_logic closed around a version-2 loop table: start-up, calibration,
+// tracking, time-outs, PRBS checker, registers and the reset test
+module tb_logic;
+  import tb_kudra_pkg::*;
+
+  localparam int CYCLES  = 127;
+  localparam int LATENCY = 2;
+
+  // register map
+  localparam logic [7:0] CONTROL         = 8'h00;
+  localparam logic [7:0] STATUS          = 8'h01;
+  localparam logic [7:0] LOOP            = 8'h02;
+  localparam logic [7:0] FORCED_CODES    = 8'h03;
+  localparam logic [7:0] FORCED_TRIMS    = 8'h04;
+  localparam logic [7:0] CAL_CONFIG      = 8'h05;
+  localparam logic [7:0] LOCK_CONFIG     = 8'h06;
+  localparam logic [7:0] BIAS_SETTLE     = 8'h08;
+  localparam logic [7:0] CAL_SETTLE      = 8'h09;
+  localparam logic [7:0] COUPLING_SETTLE = 8'h0a;
+  localparam logic [7:0] LIMIT_BASE      = 8'h10;
+  localparam logic [7:0] CODES           = 8'h20;
+  localparam logic [7:0] TRIMS           = 8'h21;
+  localparam logic [7:0] FREQUENCY       = 8'h22;
+  localparam logic [7:0] PRBS_ERRORS     = 8'h23;
+  localparam logic [7:0] PRBS_BITS_LOW   = 8'h24;
+  localparam logic [7:0] PRBS_BITS_HIGH  = 8'h25;
+
+  localparam int CALIBRATE = 4;
+  localparam int COUPLING  = 5;
+  localparam int ACQUIRE   = 6;
+  localparam int LOCK      = 7;
+  localparam int SERVICE   = 8;
+  localparam int FAULT     = 15;
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input bit condition, input string what);
+    if (condition) passed++;
+    else begin
+      failed++;
+      $display("FAIL: %s", what);
+    end
+  endtask
+
+  task automatic finish();
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "tb_logic failed");
+    $finish;
+  endtask
+
+  task automatic give_up(input string why);
+    failed++;
+    $display("FAIL: %s", why);
+    finish();
+  endtask
+
+  // Table, converted by tb/logic.tcl: sampler s at code c in cycle m is
+  // prbs_value[(64 * s + c) * 127 + m], in 0.1 mV
+  int  prbs_value [64 * 4 * CYCLES];
+  int  alt_value [64 * 4];
+  real lsb_mv [4];
+  real offset_mv [4];
+  real mismatch_mv [4];
+  real cal_leak;
+  real noise_mv;
+
+  task automatic read_bench_table(input string path);
+    int fd, count, value;
+    fd = $fopen(path, "r");
+    if (fd == 0) give_up($sformatf("cannot open converted table %s", path));
+    for (int s = 0; s < 4; s++)
+      if ($fscanf(fd, "%f %f", lsb_mv[s], offset_mv[s]) != 2) give_up("converted table: sampler figures");
+    if ($fscanf(fd, "%f %f", cal_leak, noise_mv) != 2) give_up("converted table: leak and noise");
+    for (int i = 0; i < 64 * 4 * CYCLES; i++) begin
+      if ($fscanf(fd, "%d", value) != 1) give_up("converted table: prbs values");
+      prbs_value[i] = value;
+    end
+    for (int i = 0; i < 64 * 4; i++) begin
+      if ($fscanf(fd, "%d", value) != 1) give_up("converted table: 1010 values");
+      alt_value[i] = value;
+    end
+    if ($fscanf(fd, "%d", value) == 1) give_up("converted table: values left over");
+    $fclose(fd);
+  endtask
+
+  // DUT
+  logic        clk200 = 1'b0;
+  logic        rst_n;
+  logic [9:0]  data_in = '0;
+  logic [9:0]  edge_in = '0;
+  logic        cal;
+  logic [1:0]  pid_pol, pie_pol;
+  logic [15:0] pid_wt, pie_wt;
+  logic [6:0]  trim_d0, trim_e0, trim_d1, trim_e1;
+  logic        clk_core;
+  logic [7:0]  reg_address = '0;
+  logic [31:0] reg_write_data = '0;
+  logic        reg_write = 1'b0;
+  logic        reg_read = 1'b0;
+  logic [31:0] reg_read_data;
+  logic        reg_error;
+
+  always #2.5 clk200 = ~clk200;
+
+  kudra_logic dut (
+    .clk200, .rst_n, .data_in, .edge_in, .cal, .pid_pol, .pid_wt, .pie_pol, .pie_wt,
+    .trim_d0, .trim_e0, .trim_d1, .trim_e1, .clk_core,
+    .reg_address, .reg_write_data, .reg_write, .reg_read, .reg_read_data, .reg_error
+  );
+
+  tb_slew_monitor data_monitor (.clk(clk_core), .rst_n, .target(dut.cdr.data_target), .pol(pid_pol), .wt(pid_wt));
+  tb_slew_monitor edge_monitor (.clk(clk_core), .rst_n, .target(dut.cdr.edge_target), .pol(pie_pol), .wt(pie_wt));
+
+  function automatic int trim_value(logic [6:0] trim);
+    return trim[6] ? -int'(trim[5:0]) : int'(trim[5:0]);
+  endfunction
+
+  // Behavioural AFE
+  bit    afe_dead = 0;          // DATA and EDGE held at zero
+  bit    cal_stuck = 0;         // CAL never reaches the front end
+  bit    cal_alternating = 0;   // far end sends 1010 while CAL is asserted
+  bit    service_alternating = 0;
+  real   leak_scale = 1.0;
+  real   drift_rate = 0.0;      // codes a 1 GHz cycle
+  real   drift = 0.0;
+  int    noise_seed = 1;
+  int    flip_bits = 0;         // data bits still to invert, one a word
+  int    bad_controls = 0;
+  longint word = 0;
+  int    data_phase = 0;
+  int    last_data_code = 0;
+  int    data_pipe [LATENCY];
+  int    edge_pipe [LATENCY];
+  int    trim_pipe [LATENCY][4];
+  bit    cal_pipe [LATENCY];
+
+  always @(negedge clk200 or negedge rst_n) begin
+    int     data_now, edge_now, edge_relative, code, next_code, sampler;
+    longint whole, cycle, next_cycle;
+    real    position, phase_in_cycle, fraction, low, high, value, threshold;
+    bit     sample, cal_now, alternating;
+    logic [9:0] data_bits, edge_bits;
+    if (!rst_n) begin
+      word = 0;
+      data_phase = 0;
+      last_data_code = 0;
+      for (int i = 0; i < LATENCY; i++) begin
+        data_pipe[i] = 0;
+        edge_pipe[i] = 16;
+        cal_pipe[i]  = 0;
+        for (int s = 0; s < 4; s++) trim_pipe[i][s] = 0;
+      end
+      data_in <= '0;
+      edge_in <= '0;
+    end else begin
+      data_now = phase_code(pid_pol, pid_wt);
+      edge_now = phase_code(pie_pol, pie_wt);
+      if (data_now < 0 || edge_now < 0) begin
+        bad_controls++;
+        data_now = last_data_code;
+        edge_now = (last_data_code + 16) % 64;
+      end
+      data_phase     = data_phase + wrap_signed(data_now, last_data_code);
+      last_data_code = data_now;
+      edge_relative  = (edge_now - data_now + 64) % 64;
+
+      for (int i = LATENCY - 1; i > 0; i--) begin
+        data_pipe[i] = data_pipe[i-1];
+        edge_pipe[i] = edge_pipe[i-1];
+        cal_pipe[i]  = cal_pipe[i-1];
+        for (int s = 0; s < 4; s++) trim_pipe[i][s] = trim_pipe[i-1][s];
+      end
+      data_pipe[0] = data_phase;
+      edge_pipe[0] = data_phase + edge_relative;
+      cal_pipe[0]  = cal && !cal_stuck;
+      trim_pipe[0][0] = trim_value(trim_d0);
+      trim_pipe[0][1] = trim_value(trim_e0);
+      trim_pipe[0][2] = trim_value(trim_d1);
+      trim_pipe[0][3] = trim_value(trim_e1);
+      cal_now     = cal_pipe[LATENCY-1];
+      alternating = cal_now ? cal_alternating : service_alternating;
+
+      // Samples of each 1 GHz cycle, interpolated between the two codes
+      // around the position and wrapped into the next or previous cycle.
+      for (int i = 0; i < 5; i++) begin
+        drift = drift + drift_rate;
+        for (int side = 0; side < 2; side++) begin
+          position = (side == 0 ? data_pipe[LATENCY-1] : edge_pipe[LATENCY-1]) + drift;
+          whole    = longint'($floor(position / 64.0));
+          phase_in_cycle   = position - 64.0 * whole;
+          code     = int'($floor(phase_in_cycle));
+          fraction = phase_in_cycle - code;
+          if (code > 63) begin
+            code = 63;
+            fraction = 1.0;
+          end
+          next_code = code + 1;
+          cycle     = (5 * word + i + whole) % CYCLES;
+          if (cycle < 0) cycle += CYCLES;
+          next_cycle = cycle;
+          if (next_code == 64) begin
+            next_code  = 0;
+            next_cycle = (cycle + 1) % CYCLES;
+          end
+          for (int half = 0; half < 2; half++) begin
+            sampler = 2 * half + side;
+            if (alternating) begin
+              low  = alt_value[64 * sampler + code];
+              high = alt_value[64 * sampler + next_code];
+            end else begin
+              low  = prbs_value[(64 * sampler + code) * CYCLES + cycle];
+              high = prbs_value[(64 * sampler + next_code) * CYCLES + next_cycle];
+            end
+            value = 0.1 * ((1.0 - fraction) * low + fraction * high);
+            if (cal_now) value = value * cal_leak * leak_scale;
+            threshold = offset_mv[sampler] + mismatch_mv[sampler] + trim_pipe[LATENCY-1][sampler] * lsb_mv[sampler];
+            sample = value + noise_mv * $dist_normal(noise_seed, 0, 1000000) / 1.0e6 > threshold;
+            if (side == 0) data_bits[2*i+half] = sample;
+            else edge_bits[2*i+half] = sample;
+          end
+        end
+      end
+      if (flip_bits > 0) begin
+        data_bits[3] = !data_bits[3];
+        flip_bits--;
+      end
+      if (afe_dead) begin
+        data_bits = '0;
+        edge_bits = '0;
+      end
+      data_in <= #0.3 data_bits;
+      edge_in <= #0.3 edge_bits;
+      word++;
+    end
+  end
+
+  // Register bus
+  bit last_error;
+
+  task automatic reg_write_word(input logic [7:0] address, input logic [31:0] value);
+    @(negedge clk_core);
+    reg_address    = address;
+    reg_write_data = value;
+    reg_write      = 1'b1;
+    @(negedge clk_core);
+    reg_write  = 1'b0;
+    last_error = reg_error;
+  endtask
+
+  task automatic reg_read_word(input logic [7:0] address, output logic [31:0] value);
+    @(negedge clk_core);
+    reg_address = address;
+    reg_read    = 1'b1;
+    @(negedge clk_core);
+    reg_read   = 1'b0;
+    value      = reg_read_data;
+    last_error = reg_error;
+  endtask
+
+  // Reset test: every output known once reset has been applied
+  function automatic int unknown_outputs();
+    return $isunknown(cal) + $isunknown(pid_pol) + $isunknown(pid_wt) + $isunknown(pie_pol) +
+           $isunknown(pie_wt) + $isunknown(trim_d0) + $isunknown(trim_e0) + $isunknown(trim_d1) +
+           $isunknown(trim_e1) + $isunknown(clk_core) + $isunknown(reg_read_data) + $isunknown(reg_error);
+  endfunction
+
+  int unknown_count;
+
+  task automatic apply_reset();
+    rst_n = 1'b0;
+    repeat (4) @(posedge clk200);
+    #1 unknown_count = unknown_outputs();
+    @(negedge clk200) rst_n = 1'b1;
+    repeat (8) @(posedge clk200);
+    #1 unknown_count += unknown_outputs();
+    data_monitor.clear();
+    edge_monitor.clear();
+  endtask
+
+  // Start-up helpers
+  int edge_offset;
+  int state_cycles;
+
+  task automatic configure_and_restart();
+    logic [31:0] value;
+    reg_read_word(LOOP, value);
+    reg_write_word(LOOP, {value[31:14], 6'(edge_offset), value[7:0]});
+    reg_write_word(CONTROL, 32'h0000_0003);
+  endtask
+
+  // waits for one of two states, at most the given core cycles
+  task automatic wait_for_state(input int first, input int second, input int limit, output int reached);
+    state_cycles = 0;
+    reached = -1;
+    while (state_cycles < limit) begin
+      @(posedge clk_core);
+      state_cycles++;
+      if (dut.state == 4'(first) || dut.state == 4'(second)) begin
+        reached = int'(dut.state);
+        break;
+      end
+    end
+  endtask
+
+  // Window figures of the data code, in codes
+  int          data_histogram [64];
+  int          edge_histogram [64];
+  int          data_mode, edge_mode;
+  logic [5:0]  mode_code_data, mode_code_edge;
+  logic [1:0]  mode_pid_pol, mode_pie_pol;
+  logic [15:0] mode_pid_wt, mode_pie_wt;
+
+  kudra_pi_decode data_decode (.code(mode_code_data), .pol(mode_pid_pol), .wt(mode_pid_wt));
+  kudra_pi_decode edge_decode (.code(mode_code_edge), .pol(mode_pie_pol), .wt(mode_pie_wt));
+
+  bit  collect = 0;
+  int  collected;
+  real position_sum, position_square_sum, position_min, position_max;
+  real reference_position = 0.0;
+
+  always @(posedge clk_core) begin
+    real effective;
+    if (collect) begin
+      effective = data_phase + drift;
+      if (collected == 0) begin
+        position_min = effective;
+        position_max = effective;
+      end
+      collected++;
+      position_sum        += effective;
+      position_square_sum += (effective - reference_position) * (effective - reference_position);
+      if (effective < position_min) position_min = effective;
+      if (effective > position_max) position_max = effective;
+      data_histogram[dut.data_code]++;
+      edge_histogram[dut.edge_code]++;
+    end
+  end
+
+  task automatic collect_window(input int words);
+    for (int c = 0; c < 64; c++) begin
+      data_histogram[c] = 0;
+      edge_histogram[c] = 0;
+    end
+    collected = 0;
+    position_sum = 0.0;
+    position_square_sum = 0.0;
+    @(negedge clk_core) collect = 1;
+    repeat (words) @(negedge clk_core);
+    collect = 0;
+    data_mode = 0;
+    edge_mode = 0;
+    for (int c = 1; c < 64; c++) begin
+      if (data_histogram[c] > data_histogram[data_mode]) data_mode = c;
+      if (edge_histogram[c] > edge_histogram[edge_mode]) edge_mode = c;
+    end
+    mode_code_data = 6'(data_mode);
+    mode_code_edge = 6'(edge_mode);
+    #1;
+  endtask
+
+  task automatic print_trims_and_residuals();
+    int trims [4];
+    string names [4];
+    names = '{"d0", "e0", "d1", "e1"};
+    trims[0] = trim_value(trim_d0);
+    trims[1] = trim_value(trim_e0);
+    trims[2] = trim_value(trim_d1);
+    trims[3] = trim_value(trim_e1);
+    for (int s = 0; s < 4; s++)
+      $display("trim_%s = %0d", names[s], trims[s]);
+    for (int s = 0; s < 4; s++)
+      $display("residual_%s_mv = %.3f", names[s], offset_mv[s] + mismatch_mv[s] + trims[s] * lsb_mv[s]);
+  endtask
+
+  task automatic read_prbs(output longint bits, output longint errors);
+    logic [31:0] low, high, count;
+    reg_read_word(PRBS_BITS_LOW, low);
+    reg_read_word(PRBS_BITS_HIGH, high);
+    reg_read_word(PRBS_ERRORS, count);
+    bits = {16'd0, high[15:0], low};
+    errors = count;
+  endtask
+
+  // Cases
+  task automatic case_startup();
+    int reached, prbs_words, track_words, settle_words, stop_state;
+    real ppm;
+    logic [31:0] status;
+    longint bits, errors, bits_start, errors_start;
+
+    if (!$value$plusargs("prbs_words=%d", prbs_words)) prbs_words = 2000;
+    if (!$value$plusargs("ppm=%f", ppm)) ppm = 0.0;
+    if (!$value$plusargs("track_words=%d", track_words)) track_words = 4000;
+    if (!$value$plusargs("settle_words=%d", settle_words)) settle_words = 6000;
+    if (!$value$plusargs("stop_state=%d", stop_state)) stop_state = SERVICE;
+
+    configure_and_restart();
+    wait_for_state(stop_state, FAULT, 200000, reached);
+    reg_read_word(STATUS, status);
+    $display("state = %0d", status[3:0]);
+    $display("timeout_state = %0d", status[7:4]);
+    $display("cal_flags = %b", status[19:16]);
+    $display("startup_cycles = %0d", state_cycles);
+    check(reached == stop_state, $sformatf("start-up reaches state %0d (stopped in %0d, time-out code %0d)",
+                                           stop_state, status[3:0], status[7:4]));
+    check(status[7:4] == 0, "no time-out during start-up");
+    check(bad_controls == 0, "interpolator controls are legal throughout");
+    print_trims_and_residuals();
+    if (reached != SERVICE) return;
+
+    // PRBS check in service at the locked centre
+    collect_window(prbs_words);
+    read_prbs(bits, errors);
+    reg_read_word(STATUS, status);
+    $display("locked = %0d", status[9] && status[3:0] == SERVICE);
+    $display("data_code = %0d", data_mode);
+    $display("edge_code = %0d", edge_mode);
+    $display("edge_offset = %0d", edge_offset);
+    $display("pid_pol = %b", mode_pid_pol);
+    $display("pid_wt = %b", mode_pid_wt);
+    $display("pie_pol = %b", mode_pie_pol);
+    $display("pie_wt = %b", mode_pie_wt);
+    $display("prbs_bits = %0d", bits);
+    $display("prbs_errors = %0d", errors);
+    check(status[9] == 1'b1, "locked in service");
+    check(bits >= 20 * prbs_words, "the checker counted the service window");
+    check(data_monitor.violations == 0 && edge_monitor.violations == 0, "slew rules hold");
+    check(wrap_signed(edge_mode, data_mode) == wrap_signed(edge_offset, 0),
+          "edge code sits edge_offset above the data code");
+    if (ppm == 0.0) return;
+
+    // frequency offset: the data phase moves against the clocks
+    reference_position = position_sum / collected;
+    bits_start   = bits;
+    errors_start = errors;
+    drift_rate   = ppm * 1.0e-6 * 64.0;
+    repeat (settle_words) @(posedge clk_core);
+    collect_window(track_words);
+    read_prbs(bits, errors);
+    reg_read_word(STATUS, status);
+    $display("tracking_ppm = %.1f", ppm);
+    $display("locked = %0d", status[9] && status[3:0] == SERVICE);
+    $display("prbs_errors = %0d", errors - errors_start);
+    $display("prbs_bits = %0d", bits - bits_start);
+    $display("dither_codes_pp = %.3f", position_max - position_min);
+    $display("lag_codes = %.3f", position_sum / collected - reference_position);
+    $display("phase_error_rms_codes = %.3f", $sqrt(position_square_sum / collected));
+    $display("track_cycles = %0d", settle_words + track_words);
+    check(status[9] == 1'b1 && status[3:0] == SERVICE, "still locked while tracking");
+    check(errors == errors_start, "no PRBS error while tracking");
+    check(data_monitor.violations == 0 && edge_monitor.violations == 0, "slew rules hold while tracking");
+  endtask
+
+  // one start-up state whose condition never comes
+  task automatic case_timeout();
+    int target, reached;
+    logic [31:0] status, value;
+    if (!$value$plusargs("timeout_state=%d", target)) give_up("no +timeout_state=N given");
+
+    case (target)
+      1: begin
+        reg_write_word(FORCED_CODES, {18'd0, 6'd56, 2'd0, 6'd40});
+        reg_write_word(CONTROL, 32'h0000_0005);
+      end
+      2: begin
+        afe_dead = 1;
+        reg_write_word(CONTROL, 32'h0000_0003);
+      end
+      3: begin
+        reg_write_word(CAL_SETTLE, 32'd1500);
+        reg_write_word(CONTROL, 32'h0000_0003);
+      end
+      4: reg_write_word(CONTROL, 32'h0000_0003);
+      5: begin
+        reg_write_word(COUPLING_SETTLE, 32'd1500);
+        reg_write_word(CONTROL, 32'h0000_0003);
+      end
+      6: begin
+        reg_write_word(LIMIT_BASE + 8'd6, 32'd5000);
+        reg_write_word(CONTROL, 32'h0000_0003);
+      end
+      7: begin
+        service_alternating = 1;
+        reg_write_word(CONTROL, 32'h0000_0003);
+      end
+      default: give_up($sformatf("no time-out case for state %0d", target));
+    endcase
+
+    // conditions withdrawn on the way
+    if (target == 4) begin
+      wait_for_state(3, FAULT, 50000, reached);
+      reg_write_word(FORCED_CODES, {18'd0, 6'd56, 2'd0, 6'd40});
+      reg_write_word(CONTROL, 32'h0000_0005);
+    end
+    if (target == 6) begin
+      wait_for_state(COUPLING, FAULT, 50000, reached);
+      afe_dead = 1;
+    end
+
+    wait_for_state(FAULT, SERVICE, 100000, reached);
+    reg_read_word(STATUS, status);
+    $display("timeout_state_%0d_state = %0d", target, status[3:0]);
+    $display("timeout_state_%0d_code = %0d", target, status[7:4]);
+    check(status[3:0] == 4'(FAULT) && status[7:4] == 4'(target) && status[8],
+          $sformatf("state %0d times out into FAULT with its code (state %0d, code %0d)",
+                    target, status[3:0], status[7:4]));
+
+    // the fault holds until a register write restarts the sequence
+    repeat (200) @(posedge clk_core);
+    check(dut.state == 4'(FAULT), "FAULT holds");
+    afe_dead = 0;
+    service_alternating = 0;
+    reg_write_word(CONTROL, 32'h0000_0003);
+    repeat (3) @(posedge clk_core);
+    reg_read_word(STATUS, value);
+    check(value[3:0] != 4'(FAULT) && value[7:4] == 4'd0,
+          $sformatf("a restart leaves FAULT and clears the code (state %0d)", value[3:0]));
+  endtask
+
+  // PRBS checker: injected errors, a stuck stream, an all-zero seed, loopback, saturation
+  logic [19:0] small_word = '0;
+  logic        small_reseed = 1'b0;
+  logic        small_seeded, small_refused;
+  logic [4:0]  small_word_errors;
+  logic [7:0]  small_bits;
+  logic [3:0]  small_errors;
+
+  kudra_prbs_checker #(.BITS_W(8), .ERROR_W(4)) small_checker (
+    .clk(clk_core), .rst_n, .word(small_word), .reseed(small_reseed), .count_enable(1'b1),
+    .clear(1'b0), .seeded(small_seeded), .seed_refused(small_refused), .word_errors(small_word_errors),
+    .bit_count(small_bits), .error_count(small_errors)
+  );
+
+  task automatic case_prbs();
+    int reached, stuck_words;
+    longint bits, errors, bits_start, errors_start;
+    logic [31:0] status;
+
+    configure_and_restart();
+    wait_for_state(SERVICE, FAULT, 200000, reached);
+    check(reached == SERVICE, "start-up reaches service");
+    if (reached != SERVICE) return;
+
+    // error-free, then 37 single-bit errors in separate words
+    repeat (500) @(posedge clk_core);
+    read_prbs(bits_start, errors_start);
+    check(errors_start == 0, "no errors before injection");
+    flip_bits = 37;
+    repeat (200) @(posedge clk_core);
+    read_prbs(bits, errors);
+    $display("prbs_injected = 37");
+    $display("prbs_counted = %0d", errors - errors_start);
+    check(errors - errors_start == 37, $sformatf("37 injected errors counted exactly (%0d)", errors - errors_start));
+
+    // stuck-at-0 stream: the free-running reference sees about half the bits wrong
+    stuck_words = 1000;
+    read_prbs(bits_start, errors_start);
+    afe_dead = 1;
+    repeat (stuck_words) @(posedge clk_core);
+    read_prbs(bits, errors);
+    $display("prbs_stuck_error_ratio = %.3f", 1.0 * (errors - errors_start) / (bits - bits_start));
+    check((errors - errors_start) > 0.45 * (bits - bits_start) && (errors - errors_start) < 0.55 * (bits - bits_start),
+          "stuck-at-0 stream counts about half the bits as errors");
+    reg_read_word(STATUS, status);
+    check(status[11] == 1'b1, "the checker keeps its seed on a stuck stream");
+
+    // a reseed on all-zero data is refused
+    reg_write_word(CONTROL, 32'h0000_0041);
+    repeat (50) @(posedge clk_core);
+    reg_read_word(STATUS, status);
+    $display("prbs_zero_seed_refused = %0d", status[12] && !status[11]);
+    check(status[12] == 1'b1 && status[11] == 1'b0, "an all-zero seed is refused");
+    read_prbs(bits, errors);
+    check(bits == 0 && errors == 0, "nothing counted without a seed");
+
+    // live data again: the next reseed takes
+    afe_dead = 0;
+    repeat (50) @(posedge clk_core);
+    reg_read_word(STATUS, status);
+    check(status[11] == 1'b1 && status[12] == 1'b0, "a non-zero seed is taken");
+
+    // loopback with errors injected through the register
+    reg_write_word(CONTROL, 32'h0000_0011);
+    reg_write_word(CONTROL, 32'h0000_0051);
+    repeat (20) @(posedge clk_core);
+    read_prbs(bits_start, errors_start);
+    for (int n = 0; n < 5; n++) begin
+      reg_write_word(CONTROL, 32'h0000_0031);
+      repeat (3) @(posedge clk_core);
+    end
+    repeat (20) @(posedge clk_core);
+    read_prbs(bits, errors);
+    $display("loopback_injected = 5");
+    $display("loopback_counted = %0d", errors - errors_start);
+    check(errors_start == 0 && errors - errors_start == 5, "loopback counts 5 register-injected errors exactly");
+
+    // saturation on a narrow instance: 8-bit bit count, 4-bit error count
+    @(negedge clk_core) begin small_word = 20'hfe000; small_reseed = 1'b0; end
+    repeat (3) @(negedge clk_core) small_word = 20'h00000;
+    repeat (30) @(negedge clk_core);
+    $display("saturated_bits = %0d", small_bits);
+    $display("saturated_errors = %0d", small_errors);
+    check(small_seeded && small_bits == 8'hff && small_errors == 4'hf, "bit and error counts saturate");
+  endtask
+
+  task automatic case_registers();
+    logic [31:0] value;
+    bit error_seen;
+
+    // reset values
+    reg_read_word(LOOP, value);
+    check(!last_error && value[3:0] == 5 && value[7:4] == 13 && value[13:8] == 16,
+          $sformatf("loop register resets to gains 5 and 13 and edge offset 16 (%h)", value));
+    reg_read_word(CAL_SETTLE, value);
+    check(!last_error && value == 100, "CAL settling defaults to 1 us");
+    reg_read_word(COUPLING_SETTLE, value);
+    check(!last_error && value == 100, "coupling settling defaults to 1 us");
+
+    // write and read back
+    reg_write_word(LIMIT_BASE + 8'd5, 32'h000a_bcde);
+    check(!last_error, "mapped write not flagged");
+    reg_read_word(LIMIT_BASE + 8'd5, value);
+    check(!last_error && value == 32'h000a_bcde, "limit reads back its 20 bits");
+
+    // outside the map, both ways
+    reg_read_word(8'h07, value);
+    error_seen = last_error;
+    $display("out_of_map_read_flagged = %0d", error_seen);
+    check(error_seen, "read of unmapped address 0x07 flagged");
+    reg_read_word(8'hff, value);
+    check(last_error && value == 0, "read of unmapped address 0xff flagged and reads zero");
+    reg_write_word(8'h30, 32'hffff_ffff);
+    $display("out_of_map_write_flagged = %0d", last_error);
+    check(last_error, "write to unmapped address 0x30 flagged");
+    reg_write_word(STATUS, 32'hffff_ffff);
+    check(last_error, "write to the read-only status flagged");
+    reg_read_word(CODES, value);
+    check(!last_error, "flag clears on the next mapped access");
+  endtask
+
+  string bench_path, case_name;
+  real   mismatch_value;
+
+  initial begin
+    rst_n = 1'bx;
+    if (!$value$plusargs("case=%s", case_name)) give_up("no +case=NAME given");
+    if (!$value$plusargs("edge_offset=%d", edge_offset)) edge_offset = 16;
+    if (!$value$plusargs("seed=%d", noise_seed)) noise_seed = 1;
+    if (!$value$plusargs("leak_scale=%f", leak_scale)) leak_scale = 1.0;
+    for (int s = 0; s < 4; s++) mismatch_mv[s] = 0.0;
+    if ($value$plusargs("mismatch_d0=%f", mismatch_value)) mismatch_mv[0] = mismatch_value;
+    if ($value$plusargs("mismatch_e0=%f", mismatch_value)) mismatch_mv[1] = mismatch_value;
+    if ($value$plusargs("mismatch_d1=%f", mismatch_value)) mismatch_mv[2] = mismatch_value;
+    if ($value$plusargs("mismatch_e1=%f", mismatch_value)) mismatch_mv[3] = mismatch_value;
+    cal_stuck       = $test$plusargs("cal_stuck");
+    cal_alternating = $test$plusargs("cal_alternating");
+    if (edge_offset < 0 || edge_offset > 63) give_up("edge offset must be 0..63");
+    if ($value$plusargs("bench=%s", bench_path)) read_bench_table(bench_path);
+    else if (case_name != "registers") give_up("no +bench=PATH given");
+
+    #1 apply_reset();
+    $display("unknown_outputs = %0d", unknown_count);
+    check(unknown_count == 0, "kudra_logic outputs are known after reset");
+
+    if (case_name == "startup") case_startup();
+    else if (case_name == "timeout") case_timeout();
+    else if (case_name == "prbs") case_prbs();
+    else if (case_name == "registers") case_registers();
+    else give_up($sformatf("unknown case %s", case_name));
+    finish();
+  end
+
+endmodule
