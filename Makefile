@@ -10,7 +10,7 @@ CORNER ?= tt_1v20_27c
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all venv netlists test test-python test-logic lane pi channel signoff check clean
+.PHONY: all venv netlists test test-python test-logic lane model pi channel signoff check clean
 
 all: netlists
 
@@ -41,6 +41,13 @@ test-logic:
 lane: venv netlists
 	signoff sim signoff/kudra.toml lane --corner $(CORNER)
 	cp build/signoff/kudra.sim.lane/spec/lane/$(CORNER)/lane_eye.png doc/plots/lane_eye_$(CORNER).png
+	cp build/signoff/kudra.sim.lane/spec/lane/$(CORNER)/stat_eye.png doc/plots/stat_eye_$(CORNER).png
+	cp build/signoff/kudra.sim.lane/spec/lane/$(CORNER)/bathtub.png doc/plots/bathtub_$(CORNER).png
+
+model: venv netlists
+	signoff sim signoff/kudra.toml model --corner $(CORNER)
+	cp build/signoff/kudra.sim.model/spec/model/$(CORNER)/stat_eye.png doc/plots/stat_eye_$(CORNER).png
+	cp build/signoff/kudra.sim.model/spec/model/$(CORNER)/bathtub.png doc/plots/bathtub_$(CORNER).png
 
 pi: venv netlists
 	signoff sim signoff/kudra.toml pi --corner $(CORNER)

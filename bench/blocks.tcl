@@ -54,7 +54,7 @@ proc run_blocks {dir header netlist corner} {
     set result [dict create blocks_seconds $seconds]
     dict set result aperture_ps [figure $text aperture_ps]
     dict set result aperture_edge_ps [figure $text aperture_edge_ps]
-    dict set result noise_mv [figure $text noise_rms_mv]
+    dict set result noise_rms_mv [figure $text noise_rms_mv]
     dict set result cal_rejection_db [figure $text cal_rejection_db]
     dict set result inl_deg [figure $pi inl_deg]
     dict set result skew_data_edge_ps [figure $pi skew_data_edge_ps]
@@ -68,4 +68,102 @@ proc parallel_limit {} {
         return [expr {max(1, $::env(KUDRA_SPICE_JOBS))}]
     }
     return 3
+}
+
+# Untrimmed threshold and trim step of each sampler from the sampler bench without mismatch, so both
+# halves take the same pair's figures. Thresholds come from its lines "sampler job J slot S code C
+# threshold_mv V": jobs 0 and 1 at code 0, 2 and 3 at +31, 4 and 5 at -31 (slot 0 data, 1 edge).
+proc sampler_figures {text} {
+    foreach {line job slot code value} [regexp -all -inline -line \
+            {^sampler job (\d+) slot (\d+) code (-?\d+) threshold_mv (\S+)$} $text] {
+        set threshold($job) $value
+    }
+    foreach job {0 1 2 3 4 5} {
+        if {![info exists threshold($job)] || ![string is double -strict $threshold($job)]} {
+            error "the sampler bench gave no threshold for job $job"
+        }
+    }
+    set data_lsb [expr {($threshold(2) - $threshold(4)) / 62.0}]
+    set edge_lsb [expr {($threshold(3) - $threshold(5)) / 62.0}]
+    if {$data_lsb <= 0 || $edge_lsb <= 0} {
+        error "the sampler bench gave a trim step that does not raise the threshold"
+    }
+    return [dict create offset [list $threshold(0) $threshold(1) $threshold(0) $threshold(1)] \
+        lsb [list $data_lsb $edge_lsb $data_lsb $edge_lsb]]
+}
+
+# Version 2 loop table of the corner
+proc write_table {python dir blocks corner path} {
+    set sampler [sampler_figures [read_text [file join $dir sampler sampler.log]]]
+    exec_logged [file rootname $path].log $python -m kudra.lane --frontend frontend_ac/frontend_ac.txt \
+        --pi pi/pi_delays.txt --aperture-ps [dict get $blocks aperture_ps] \
+        --aperture-edge-ps [dict get $blocks aperture_edge_ps] --table $path --corner $corner \
+        --lsb-mv {*}[dict get $sampler lsb] --offset-mv {*}[dict get $sampler offset] \
+        --cal-rejection-db [dict get $blocks cal_rejection_db] --noise-mv [dict get $blocks noise_rms_mv]
+    need_file $path
+    return $sampler
+}
+
+# Product start-up on the model: calibration, lock and the PRBS check. Returns its figures.
+proc logic_startup {table folder offset} {
+    global root
+    set text [exec_logged $folder.log tclsh [file join $root tb/logic.tcl] startup $table $folder $offset]
+    set result [dict create]
+    foreach name {locked data_code edge_code pid_pol pid_wt pie_pol pie_wt trim_d0 trim_e0 trim_d1 trim_e1
+            cal_flags prbs_errors} {
+        dict set result $name [figure $text $name]
+    }
+    if {[dict get $result locked] != 1 || [dict get $result prbs_errors] != 0} {
+        error "start-up on the model did not lock free of errors (see $folder.log)"
+    }
+    return $result
+}
+
+proc trims_of {startup} {
+    return [list [dict get $startup trim_d0] [dict get $startup trim_e0] [dict get $startup trim_d1] \
+        [dict get $startup trim_e1]]
+}
+
+# Statistical eye at the trims and phase error range given; the edge offset is chosen when none is
+proc statistical_eye {python dir blocks table trims spread log {offset {}} {plots {}} {title {}}} {
+    set command [list $python -m kudra.stateye --frontend frontend_ac/frontend_ac.txt --pi pi/pi_delays.txt \
+        --aperture-ps [dict get $blocks aperture_ps] --aperture-edge-ps [dict get $blocks aperture_edge_ps] \
+        --table $table --trims {*}$trims --spread-codes {*}$spread]
+    if {$offset ne ""} {
+        lappend command --edge-offset $offset
+    }
+    if {$plots ne ""} {
+        lappend command --plot-eye [lindex $plots 0] --plot-bathtub [lindex $plots 1] --title $title
+    }
+    return [exec_logged $log {*}$command]
+}
+
+# Phase error while tracking at both signs of the frequency offset, from the product logic on the model.
+# The dither is taken about its mean, so each window spans the lag less and more half the peak-to-peak.
+proc tracking_spread {dir table ppm offset} {
+    global root
+    set jobs {}
+    foreach sign {+ -} {
+        set folder [file join $dir track$sign]
+        lappend jobs [list $folder track.log [list tclsh [file join $root tb/logic.tcl] track [file join $dir $table] $folder $sign$ppm $offset]]
+    }
+    run_parallel $jobs 2
+    set low 0.0
+    set high 0.0
+    set result [dict create]
+    foreach sign {+ -} {
+        set text [read_text [file join $dir track$sign track.log]]
+        if {[figure $text locked] != 1 || [figure $text prbs_errors] != 0} {
+            error "the logic lost lock or made errors tracking $sign$ppm ppm (see track$sign/track.log)"
+        }
+        set pp [figure $text dither_codes_pp]
+        set lag [figure $text lag_codes]
+        set low [expr {min($low, $lag - $pp / 2.0)}]
+        set high [expr {max($high, $lag + $pp / 2.0)}]
+        dict set result dither_codes_pp$sign $pp
+        dict set result lag_codes$sign $lag
+        dict set result tracked_ppm$sign [figure $text tracking_ppm]
+    }
+    dict set result spread [list $low $high]
+    return $result
 }

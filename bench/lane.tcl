@@ -3,13 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench/spice_run.tcl]
-
-proc figure {text name} {
-    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
-        error "no figure $name in the output"
-    }
-    return $value
-}
+source [file join $root bench/blocks.tcl]
 
 set dir [signoff_dir]
 set header [env_file SIGNOFF_HEADER]
@@ -19,34 +13,22 @@ set corner [env_value SIGNOFF_CORNER]
 set python [python_exe]
 cd $dir
 
-# front end response for the model
-set deck [compose_deck frontend_ac.sp "front end AC at $corner" $header $netlist \
-    [list [file join $root bench/frontend_ac.sp]] [list [file join $root spice/channel.sp]]]
-run_ngspice $deck frontend_ac.log
-need_file frontend_ac.txt
+# blocks at the corner and the model's loop table
+set blocks [run_blocks $dir $header $netlist $corner]
+set aperture [dict get $blocks aperture_ps]
+write_table $python $dir $blocks $corner cdr_table.txt
 
-# clock path delays for every code
-exec_logged pi.log tclsh [file join $root bench/pi.tcl] [file join $dir pi] $header $netlist
-file copy -force [file join $dir pi pi_delays.txt] pi_delays.txt
-
-# sampler aperture
-set deck [compose_deck aperture.sp "sampler aperture at $corner" $header $netlist \
-    [list [file join $root bench/sampler_aperture.sp]] {}]
-set text [run_ngspice $deck aperture.log]
-set aperture [figure $text aperture_ps]
-
-# model: the loop table for the logic
-exec_logged model.log $python -m kudra.lane --frontend frontend_ac.txt --pi pi_delays.txt \
-    --aperture-ps $aperture --decisions cdr_table.txt
-need_file cdr_table.txt
-
-# logic on the model: lock codes
-set text [exec_logged logic.log tclsh [file join $root tb/logic.tcl] loop cdr_table.txt [file join $dir logic]]
-foreach name {data_code edge_code pid_pol pid_wt pie_pol pie_wt} {
-    set code($name) [figure $text $name]
+# Product start-up on the model finds the trims and codes, at the edge offset the model chooses
+set startup [logic_startup cdr_table.txt [file join $dir startup16] 16]
+set text [statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] {0 0} choose.log]
+set offset [figure $text edge_offset_chosen]
+if {$offset != 16} {
+    set startup [logic_startup cdr_table.txt [file join $dir startup$offset] $offset]
 }
-if {[figure $text locked] != 1} {
-    error "the loop on the model did not lock"
+set eye [statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] {0 0} eye.log $offset \
+    {stat_eye.png bathtub.png} "Statistical eye at $corner, model on schematic blocks"]
+foreach name {data_code edge_code pid_pol pid_wt pie_pol pie_wt} {
+    set code($name) [dict get $startup $name]
 }
 
 # The edge code steps from two below the lock to two above, through the product slew limiter, so
@@ -66,7 +48,7 @@ if {[llength $states] < 2} {
 # transistor lane
 exec_logged stimulus.log $python -m kudra.lane_deck --out lane_sources.sp \
     --pid-pol $code(pid_pol) --pid-wt $code(pid_wt) --edge-states [join $states ,] \
-    --bits lane_bits.txt
+    --trims {*}[trims_of $startup] --bits lane_bits.txt
 set deck [compose_deck lane.sp "kudra lane at $corner" $header $netlist \
     [list [file join $root bench/lane_body.sp] lane_sources.sp] \
     [list [file join $root spice/kudra_afe.sp] [file join $root spice/kudra_clocks.sp] [file join $root spice/channel.sp] \
@@ -83,6 +65,14 @@ set text [exec_logged report.log $python -m kudra.lane_report --waves lane_waves
 puts $text
 puts "data_code = $code(data_code)"
 puts "edge_code = $code(edge_code)"
+puts "edge_offset = $offset"
+foreach name {trim_d0 trim_e0 trim_d1 trim_e1} {
+    puts "$name = [dict get $startup $name]"
+}
+foreach name {edge_offset_chosen lock_ui lock_shift_ps eye_width_ui margin_still_ui both_edge_lock_shift_ui
+        residual_d0_mv residual_e0_mv residual_d1_mv residual_e1_mv noise_mv} {
+    puts "model_$name = [figure $eye $name]"
+}
 
 # wall time of the lane deck alone, one ngspice thread
 set simulated [exec $python -c "from kudra import lane_deck, stimulus; print(lane_deck.stop_time() / stimulus.UI)"]

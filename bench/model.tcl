@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
-# model bench: blocks at the corner, then the statistical eye
+# model bench: blocks at the corner, the product logic on the model, then the statistical eye
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench/spice_run.tcl]
 source [file join $root bench/blocks.tcl]
+
+set tracking_ppm 200
 
 set dir [signoff_dir]
 set header [env_file SIGNOFF_HEADER]
@@ -14,6 +16,29 @@ cd $dir
 set started [clock milliseconds]
 
 set blocks [run_blocks $dir $header $netlist $corner]
+set sampler [write_table $python $dir $blocks $corner cdr_table.txt]
+
+# Calibration at the default offset, then again if the model centres the data instant at another
+set startup [logic_startup cdr_table.txt [file join $dir startup16] 16]
+set text [statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] {0 0} choose.log]
+set offset [figure $text edge_offset_chosen]
+if {$offset != 16} {
+    set startup [logic_startup cdr_table.txt [file join $dir startup$offset] $offset]
+}
+
+set tracking [tracking_spread $dir cdr_table.txt $tracking_ppm $offset]
+set text [statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] [dict get $tracking spread] \
+    eye.log $offset {stat_eye.png bathtub.png} "Statistical eye at $corner, model on schematic blocks"]
+
+puts [string trimright $text]
+puts "tracking_ppm = [expr {min(abs([dict get $tracking tracked_ppm+]), abs([dict get $tracking tracked_ppm-]))}]"
+foreach name {dither_codes_pp+ lag_codes+ dither_codes_pp- lag_codes-} {
+    puts "[string map {+ _plus - _minus} $name] = [dict get $tracking $name]"
+}
+foreach name {d0 e0 d1 e1} offset [dict get $sampler offset] lsb [dict get $sampler lsb] {
+    puts "offset_${name}_mv = $offset"
+    puts "lsb_${name}_mv = $lsb"
+}
 dict for {name value} $blocks {
     puts "$name = $value"
 }

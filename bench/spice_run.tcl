@@ -126,7 +126,7 @@ proc run_parallel {jobs limit} {
     }
     array unset ::parallel_status
     if {[llength $failed] > 0} {
-        error "block runs failed: [join $failed {; }]"
+        error "runs failed: [join $failed {; }]"
     }
 }
 

@@ -434,7 +434,7 @@ def figures(model, table_data, trims, spread_codes, edge_offset=None):
     result["eye_width_d1_ui"] = (placement.edges["D1"][1] - placement.edges["D1"][0]) / UI
     result["edge_offset_chosen"] = chosen
     result["edge_offset"] = offset
-    for candidate in (chosen - 1, 16, chosen + 1):
+    for candidate in sorted({chosen - 1, chosen, chosen + 1, 16}):
         if candidate in margins:
             result[f"margin_offset_{candidate}_ui"] = margins[candidate] / UI
     result["lock_ui"] = float(np.mean(locks) - placement.centre) / UI
@@ -463,7 +463,7 @@ def main(argv=None):
     parser.add_argument("--aperture-edge-ps", required=True, type=float)
     parser.add_argument("--table", required=True, help="version 2 loop table of the corner")
     parser.add_argument("--trims", required=True, type=int, nargs=4, metavar=("D0", "E0", "D1", "E1"),
-                        help="7-bit sign-magnitude trim codes that calibration left")
+                        help="signed trims (-63 to 63) that calibration left")
     parser.add_argument("--spread-codes", required=True, type=float, nargs=2, metavar=("LOW", "HIGH"),
                         help="phase error while tracking, in codes")
     parser.add_argument("--edge-offset", type=int, help="edge offset to judge (default: the chosen one)")
@@ -478,8 +478,6 @@ def main(argv=None):
             raise ValueError(f"edge offset {args.edge_offset} outside 0 to {CODES - 1}")
         table_data = loop_table.read_table(args.table)
         trims = dict(zip(loop_table.SAMPLERS, args.trims))
-        for value in trims.values():
-            loop_table.trim_value(value)
         params = channel.read_params(args.params)
         model = lane.LaneModel(lane.read_frontend(args.frontend), lane.read_pi_delays(args.pi),
                                args.aperture_ps * 1e-12, params, edge_aperture=args.aperture_edge_ps * 1e-12)

@@ -162,7 +162,15 @@ def trim_value(code):
     return -magnitude if code & 0x40 else magnitude
 
 
+def trim_code(value):
+    """7-bit sign-magnitude code of a signed trim from -63 to 63."""
+    if not isinstance(value, (int, np.integer)) or isinstance(value, bool) or not -63 <= value <= 63:
+        raise ValueError(f"trim must be an integer from -63 to 63, got {value!r}")
+    return (0x40 if value < 0 else 0) | abs(int(value))
+
+
 def residual_mv(table, trims):
-    """Threshold of each sampler after its trim: offset plus trim times step (positive code raises it)."""
-    return {sampler: table["offset_mv"][sampler] + trim_value(trims[sampler]) * table["lsb_mv"][sampler]
-            for sampler in SAMPLERS}
+    """Threshold of each sampler after its signed trim: offset plus trim times step (positive trim raises it)."""
+    for value in trims.values():
+        trim_code(value)
+    return {sampler: table["offset_mv"][sampler] + trims[sampler] * table["lsb_mv"][sampler] for sampler in SAMPLERS}

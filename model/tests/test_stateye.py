@@ -234,7 +234,7 @@ def synthetic_table(tmp_path_factory):
 def test_command_line(synthetic_table, capsys):
     arguments = ["--frontend", str(CASES / "frontend_synthetic.txt"), "--pi", str(CASES / "pi_synthetic.txt"),
                  "--aperture-ps", "20", "--aperture-edge-ps", "22", "--table", str(synthetic_table),
-                 "--trims", str(0x40 | 2), "1", "1", "0", "--spread-codes", "-1.5", "1.5"]
+                 "--trims", "-2", "1", "1", "0", "--spread-codes", "-1.5", "1.5"]
     assert stateye.main(arguments) == 0
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines())
@@ -250,7 +250,7 @@ def test_command_line(synthetic_table, capsys):
     assert float(figures["channel_loss_db"]) == pytest.approx(5.05, abs=0.05)
 
 
-@pytest.mark.parametrize("change", [("--trims", "128"), ("--spread-codes", "2"), ("--table", "missing")])
+@pytest.mark.parametrize("change", [("--trims", "64"), ("--spread-codes", "2"), ("--table", "missing")])
 def test_command_line_fails_on_bad_input(synthetic_table, capsys, change):
     values = {"--table": str(synthetic_table), "--trims": "0", "--spread-codes": "0"}
     option, value = change

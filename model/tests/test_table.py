@@ -72,19 +72,33 @@ def tmp_path_table(model, tmp_path):
 
 # Residual thresholds after trim
 
-@pytest.mark.parametrize("codes, expected", [
-    ({"D0": 0x40 | 2, "E0": 1, "D1": 0, "E1": 0x7F}, {"D0": -1.0, "E0": -0.9, "D1": 2.0, "E1": 0.5 - 63 * 3.3}),
-    ({"D0": 2, "E0": 0x40 | 1, "D1": 0x40, "E1": 63}, {"D0": 11.0, "E0": -7.1, "D1": 2.0, "E1": 0.5 + 63 * 3.3}),
+@pytest.mark.parametrize("trims, expected", [
+    ({"D0": -2, "E0": 1, "D1": 0, "E1": -63}, {"D0": -1.0, "E0": -0.9, "D1": 2.0, "E1": 0.5 - 63 * 3.3}),
+    ({"D0": 2, "E0": -1, "D1": 0, "E1": 63}, {"D0": 11.0, "E0": -7.1, "D1": 2.0, "E1": 0.5 + 63 * 3.3}),
 ])
-def test_residual_follows_the_sign_bit(codes, expected):
+def test_residual_follows_the_trim_sign(trims, expected):
     data = {"offset_mv": OFFSET, "lsb_mv": LSB}
-    assert table.residual_mv(data, codes) == pytest.approx(expected)
+    assert table.residual_mv(data, trims) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("value, code", [(0, 0), (5, 5), (-5, 0x45), (63, 63), (-63, 0x7F), (-1, 0x41)])
+def test_trim_codes_round_trip(value, code):
+    assert table.trim_code(value) == code
+    assert table.trim_value(code) == value
 
 
 @pytest.mark.parametrize("code", [-1, 128, 3.0, True, "5"])
 def test_bad_trim_codes(code):
     with pytest.raises(ValueError):
         table.trim_value(code)
+
+
+@pytest.mark.parametrize("value", [-64, 64, 2.0, False])
+def test_bad_trims(value):
+    with pytest.raises(ValueError):
+        table.trim_code(value)
+    with pytest.raises(ValueError):
+        table.residual_mv({"offset_mv": OFFSET, "lsb_mv": LSB}, dict(LSB, D1=value))
 
 
 # Garbled tables
