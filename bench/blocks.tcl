@@ -71,25 +71,20 @@ proc parallel_limit {} {
 }
 
 # Untrimmed threshold and trim step of each sampler from the sampler bench without mismatch, so both
-# halves take the same pair's figures. Thresholds come from its lines "sampler job J slot S code C
-# threshold_mv V": jobs 0 and 1 at code 0, 2 and 3 at +31, 4 and 5 at -31 (slot 0 data, 1 edge).
+# halves take the same pair's figures
 proc sampler_figures {text} {
-    foreach {line job slot code value} [regexp -all -inline -line \
-            {^sampler job (\d+) slot (\d+) code (-?\d+) threshold_mv (\S+)$} $text] {
-        set threshold($job) $value
-    }
-    foreach job {0 1 2 3 4 5} {
-        if {![info exists threshold($job)] || ![string is double -strict $threshold($job)]} {
-            error "the sampler bench gave no threshold for job $job"
+    foreach name {offset_data_mv offset_edge_mv lsb_data_mv lsb_edge_mv} {
+        set value [figure $text $name]
+        if {![string is double -strict $value]} {
+            error "the sampler bench gave $name = $value"
         }
+        set $name $value
     }
-    set data_lsb [expr {($threshold(2) - $threshold(4)) / 62.0}]
-    set edge_lsb [expr {($threshold(3) - $threshold(5)) / 62.0}]
-    if {$data_lsb <= 0 || $edge_lsb <= 0} {
+    if {$lsb_data_mv <= 0 || $lsb_edge_mv <= 0} {
         error "the sampler bench gave a trim step that does not raise the threshold"
     }
-    return [dict create offset [list $threshold(0) $threshold(1) $threshold(0) $threshold(1)] \
-        lsb [list $data_lsb $edge_lsb $data_lsb $edge_lsb]]
+    return [dict create offset [list $offset_data_mv $offset_edge_mv $offset_data_mv $offset_edge_mv] \
+        lsb [list $lsb_data_mv $lsb_edge_mv $lsb_data_mv $lsb_edge_mv]]
 }
 
 # Version 2 loop table of the corner

@@ -12,8 +12,8 @@ cpad_p rxp 0 200f
 cpad_n rxn 0 200f
 
 * samplers and wire as in frontend_ac: one data and one edge sampler held in evaluation
-xhalf0 outp outn vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd 0 sampler_pair
-xhalf1 outp outn 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd 0 sampler_pair
+xhalf0 outp outn vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd 0 sampler_pair
+xhalf1 outp outn 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd 0 sampler_pair
 xwire_p outp 0 cparasitic c=20f
 xwire_n outn 0 cparasitic c=20f
 

@@ -29,13 +29,26 @@ We checked the source and the superposition against ngspice by hand with a deck 
 
 ## Loop table
 
-`cdr_table.txt` has `#` comment lines and then 256 rows `<sampler> <code> <bits>`, for D0, E0, D1 and E1 at codes 0 to 63. Character m of the 127 bits is the sign of the noise-free periodic waveform at the sampler's instant in cycle m, counted from the CKI rise at 1 ns. Two bits a cycle over 127 cycles cover every PRBS7 bit once per sampler, and the row repeats every 127 cycles.
+The table holds voltages, so the logic bench applies the offsets, trims, noise and `CAL` leak itself. One record a line, `#` lines are comments, and every record below must be there exactly once:
+
+| Record | Content |
+|---|---|
+| `kudra_table 2` | format version, the first record |
+| `corner NAME` | corner of the block runs |
+| `lsb_mv D0 E0 D1 E1` | trim step in mV a code from `bench/sampler.sp` (a positive code raises the threshold) |
+| `offset_mv D0 E0 D1 E1` | untrimmed threshold in mV from the same bench, without mismatch |
+| `cal_leak R` | share of the far-end signal at the samplers while `CAL` is asserted, 10^(-cal_rejection_db/20) from the `rx_term` deck |
+| `noise_mv S` | rms noise at the sampler input from `bench/frontend_noise.sp` |
+| `prbs SAMPLER CODE V0 ... V126` | noise-free sampler input in units of 0.1 mV at code CODE in 1 GHz cycle m of the repeating PRBS7 |
+| `alt SAMPLER CODE V` | the same for a balanced 1010 far end in steady state |
+
+Cycle m counts from the CKI rise at 1 ns, and the pattern repeats every 127 cycles. A sampler decides 1 when v + n > offset + trim x lsb, with trim the signed value of its sign-magnitude code and n Gaussian noise of `noise_mv`. `python -m kudra.lane ... --table FILE` writes the table, and `kudra.table.read_table` reads it back and refuses a missing, repeated or garbled record. The first version, the noise-free decisions at zero threshold, is still written by `--decisions FILE`.
 
 ## Running it
 
 ```
 PYTHONPATH=model .venv/bin/python -m kudra.lane --frontend frontend_ac.txt --pi pi_delays.txt \
-    --aperture-ps 20 --table cdr_table.txt --wave lane_wave.txt
+    --aperture-ps 20 --decisions cdr_table.txt --wave lane_wave.txt
 ```
 
 The command exits with 1 and a message on a missing or garbled input. `--wave` writes the predicted sampler-input waveform of the lane stimulus (`time v_sampler`) for comparison with the transistor run. From Python, `LaneModel.lane_waveform(times)`, `periodic_waveform(times)` and `sampling_instants(sampler, code, cycles)` give the same figures.
