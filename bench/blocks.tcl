@@ -7,6 +7,11 @@ proc figure {text name} {
     return $value
 }
 
+# Tcl's own number test takes nan and inf
+proc finite_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 proc read_text {path} {
     set handle [open $path]
     set text [read $handle]
@@ -75,7 +80,7 @@ proc parallel_limit {} {
 proc sampler_figures {text} {
     foreach name {offset_data_mv offset_edge_mv lsb_data_mv lsb_edge_mv} {
         set value [figure $text $name]
-        if {![string is double -strict $value]} {
+        if {![finite_number $value]} {
             error "the sampler bench gave $name = $value"
         }
         set $name $value

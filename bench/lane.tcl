@@ -59,8 +59,8 @@ set lane_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 need_file lane_waves.txt
 
 set text [exec_logged report.log $python -m kudra.lane_report --waves lane_waves.txt --bits lane_bits.txt \
-    --vdd $vdd --aperture-ps $aperture --pi pi_delays.txt --data-code $code(data_code) \
-    --frontend frontend_ac.txt --bracket-states [llength $states] \
+    --vdd $vdd --aperture-ps $aperture --pi pi/pi_delays.txt --data-code $code(data_code) \
+    --frontend frontend_ac/frontend_ac.txt --bracket-states [llength $states] \
     --plot lane_eye.png --title "Transistor lane at $corner, schematic, PRBS7"]
 puts $text
 puts "data_code = $code(data_code)"
