@@ -26,9 +26,9 @@ if {![regexp -line "^corner $corner\$" $text]} {
     exit 1
 }
 
-# the tree the run was made from, marked when it had uncommitted changes
+# the tree at the time of the copy, marked when it holds changes outside the tables
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-if {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""} {
+if {[string trim [exec git -C $root status --porcelain --untracked-files=no -- . :!tests/cases/logic]] ne ""} {
     append commit " with uncommitted changes"
 }
 set date [clock format [file mtime $source] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
