@@ -26,7 +26,7 @@ if {$offset != 16} {
     set startup [logic_startup cdr_table.txt [file join $dir startup$offset] $offset]
 }
 set eye [statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] {0 0} eye.log $offset \
-    {stat_eye.png bathtub.png} "Statistical eye at $corner, model on schematic blocks"]
+    {stat_eye.png bathtub.png} "$corner, model on schematic blocks"]
 foreach name {data_code edge_code pid_pol pid_wt pie_pol pie_wt} {
     set code($name) [dict get $startup $name]
 }

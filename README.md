@@ -47,7 +47,16 @@ The transistor eye at tt, from the same run (`doc/plots/lane_eye_tt_1v20_27c.png
 
 ![Transistor eye at tt](doc/plots/lane_eye_tt_1v20_27c.png)
 
-Not built yet, and listed in `signoff/pending`: offset calibration, start-up, the PRBS generator and checker, the register file, the eye scan, the statistical eye and its margin, the sampler mismatch bench, the drawn sampler pair and its extraction, the OpenROAD flow, two of the four planted faults, and the datasheet.
+The statistical model, from `signoff sim signoff/kudra.toml model` at each corner on the same schematic blocks, gives these figures (an estimate from the model, not a measured error rate). It assumes the specification's jitter (falling edges late by 0 to 0.1 UI, 0.01 UI rms on every edge), the front end's noise from a `.noise` run, the interpolator delays and INL from the `pi` bench, the residual offsets that the product calibration leaves on the model, and the dither of the product loop tracking 200 ppm on the model. `doc/design.md` describes the method.
+
+| Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Limit | Bench |
+|---|---|---|---|---|---|
+| Sampling margin at lock to the 1e-12 eye edge, worst code and half (UI) | 0.321 | 0.305 | 0.310 | at least 0.15 | model |
+| Channel loss at 1 GHz, pads excluded (dB) | 5.05 | 5.05 | 5.05 | at least 5 | model |
+| Edge offset chosen by the model (codes) | 15 | 15 | 15 | | model |
+| Model bench wall time (s) | 293 | 255 | 305 | | model |
+
+Not built yet, and listed in `signoff/pending`: offset calibration, start-up, the PRBS generator and checker, the register file, the eye scan, the sampler mismatch bench, the drawn sampler pair and its extraction, the OpenROAD flow, the layout fault, and the datasheet.
 
 ## Running it
 
@@ -56,7 +65,8 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 | Command | What it does |
 |---|---|
 | `make check` | builds the netlists, runs the tests (`pytest model/tests`, `tclsh tb/logic.tcl all`) and then `signoff run signoff/kudra.toml`. This is the test command, and `.ci/run` calls it. |
-| `make lane` | builds the netlists and runs the lane bench at typical (`CORNER=...` for another corner). It prints the figures and writes the eye plot. |
+| `make lane` | builds the netlists and runs the lane bench at typical (`CORNER=...` for another corner). It prints the figures and writes the transistor eye, the statistical eye and the bathtub plots. |
+| `make model` | runs the model bench at typical (`CORNER=...` for another corner): the block simulations, the product start-up and tracking on the model, and the statistical eye. It prints the sampling margin and writes the statistical eye and bathtub plots. |
 
 `signoff` judges every row of `signoff/kudra.toml` against the specification's locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. That is the state of Kudra today, since large parts of the specification are not built yet.
 

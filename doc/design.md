@@ -37,8 +37,52 @@ Each `demux5` shifts one stream on `DLCK` and captures five bits on the edge whe
 
 The gearbox takes the 10-bit words on `CLK200` and forms 20-bit words on the core clock, which is `CLK200` divided by two. The phase detector looks at every pair of data bits that goes from 0 to 1, including the pair across the word boundary, and reads the edge sample between them: 0 means the clock is early, 1 that it is late. The loop adds the votes of each word into a phase accumulator with 16 fraction bits (proportional gain 1/32 code a vote) and into a frequency register (integral path), and the integer part of the accumulator is the data code. Both interpolator codes go through slew limiters that move at most one code a core cycle, the shorter way round, and flip a polarity only in a cycle of its own while that branch's weight is zero.
 
-## Model and lane bench
+## Model
 
-The Python model builds the channel from the same RLGC file as the SPICE ladder, with scikit-rf, and loads it with the front end's input impedance from an AC run of the transistor front end at the corner. The CTLE transfer from the same run follows. The pulse response spans 524 ns, so the coupling tail is kept. Sampling instants are absolute: the bench clock's crossing plus the clock-path delay of each interpolator at each code, measured by the `pi` bench with the lane's loads, plus the sampler aperture.
+The Python model builds the channel from the same RLGC file as the SPICE ladder, with scikit-rf, and loads it with the front end's input impedance from an AC run of the transistor front end at the corner. The CTLE transfer from the same run follows. The pulse response spans 524 ns, so the coupling tail is kept. Sampling instants are absolute: the bench clock's crossing plus the clock-path delay of each interpolator at each code, measured by the `pi` bench with the lane's loads, plus the aperture of the data or the edge sampler.
 
-The `lane` bench does this at each corner, writes the loop table, runs the product RTL on it in Icarus until the codes lock, and then runs the whole transistor deck with those codes: 40 preamble bits and 170 bits of PRBS7 from the bench source through the channel and the package. During the PRBS the edge code steps from two codes below the model's lock to two above, through the states that the product slew limiter produces. Two codes (31 ps) clear the spread of the rising crossings, which reaches about 30 ps at ss. The bench compares the words with the bits sent and counts an edge bit as an error wherever it differs from two equal data bits around it. The rising-edge votes of the transistor edge samples must be mostly early at the lower code and mostly late at the upper one, which places the transistor crossings within two codes of the model's lock and exposes an edge stream delivered a bit early or late. The data sampling clock must also lie within half a code of the model's instant.
+### Statistical eye
+
+The eye is the distribution of the sampler input at every phase, on a 2 ps grid over two UI, for random data. The four bits either side of the cursor are enumerated, and every boundary between them carries the stated jitter: each falling edge is late by a delay drawn uniformly from 0 to 0.1 UI, and each edge, rising or falling, has 0.01 UI rms of Gaussian jitter. Because a boundary's jitter only matters where there is a transition, the transitions are summed as step responses, and the patterns are summed as a chain over the bits, so the cost grows with the number of bits and not with the number of patterns. Farther bits add ISI without jitter. Terms above 1 mV are convolved exactly, and the many small terms of the coupling tail enter as one Gaussian of their variance (3.6 mV rms at tt). The front end's output noise from a `.noise` run at the corner (`bench/frontend_noise.sp`, channel and source included, 0.43 mV rms at tt) is added as a Gaussian. The distributions live on a 4096-bin voltage grid and are convolved through the FFT, which leaves a floor near 1e-15, three decades below the 1e-12 that the margin is taken at.
+
+Each sampler decides against its own threshold, which is its untrimmed offset plus its trim times its trim step, both from `bench/sampler.sp` at the corner. The trims are those that the product calibration leaves when the start-up runs on the model (`tclsh tb/logic.tcl startup`), so the residual offsets are the calibration's own.
+
+### Lock point, edge offset and margin
+
+The detector votes only on rising transitions, so the lock is where the late share of the votes of E0 and E1 together, for a 0 to 1 boundary, is one half. It is found at each of the 64 edge codes with the measured delays, so the half skew of the edge clocks and the edge samplers' residual offsets move it as they would on silicon. The data instants then follow from the data clock at the edge code less the edge offset, which carries the INL of both codes and the data-to-edge skew as measured.
+
+Late falling edges close the eye from the left only, so the eye centre lies later than half a UI after the rising crossing. The model therefore tries every edge offset from 8 to 24 codes and keeps the one with the largest worst-case margin, 16 unless another is better. Start-up loads it (the product start-up runs again at that offset), and the lane uses it.
+
+Tracking comes from the product logic on the model as well (`tclsh tb/logic.tcl track` at +200 and -200 ppm). Its data phase moves by the peak-to-peak dither about a mean that lags the 0 ppm lock. We take the dither as symmetric about that mean, so the data instant spreads from the lag less half the dither to the lag plus half of it, over both signs of the offset.
+
+`margin_ui` is the distance from that spread of the data instant to the nearer edge of the eye where the error rate of the data sampler, at its own threshold, reaches 1e-12. It is the worst over the 64 codes and the two halves. For comparison the model also places the lock of a detector that votes on both edges, and prints how far the late falling edges move it and what margin it would leave at an offset of 16.
+
+| Figure (model bench, model on schematic blocks) | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c |
+|---|---|---|---|
+| Sampling margin, worst code and half (UI) | 0.321 | 0.305 | 0.310 |
+| Margin without the tracking spread (UI) | 0.335 | 0.330 | 0.333 |
+| Edge offset chosen (codes) | 15 | 15 | 15 |
+| Lock point of E0 after the eye centre (UI) | 0.453 | 0.456 | 0.453 |
+| Lock shift from the edge samplers' residual offsets (ps) | -1.5 | 0.5 | -1.0 |
+| Dither peak to peak at +200 / -200 ppm (codes) | 1.50 / 1.42 | 1.40 / 1.36 | 1.76 / 1.82 |
+| Lag at +200 / -200 ppm (codes) | 0.30 / 0.30 | 0.25 / 0.27 | 0.17 / 0.18 |
+| 1e-12 eye width at zero threshold (UI) | 0.717 | 0.700 | 0.723 |
+| Both-edge detector: lock shift under falling jitter (UI) | 0.020 | 0.025 | 0.017 |
+| Both-edge detector: margin at offset 16 (UI) | 0.315 | 0.307 | 0.306 |
+| Front-end noise at the sampler input (mV rms) | 0.43 | 0.48 | 0.39 |
+| Coupling-tail ISI taken as Gaussian (mV rms) | 3.6 | 3.7 | 3.6 |
+| Trims D0, E0 (signed codes) | 0, 0 | 0, 0 | 0, 0 |
+| Residual thresholds D0, E0 (mV) | -0.59, -1.92 | 0.00, 0.45 | -0.40, -1.15 |
+| Bench wall time (s) | 293 | 255 | 305 |
+
+These figures come from `signoff sim signoff/kudra.toml model --corner C` at each corner, the model on the schematic blocks with estimated wire loads. The ss and ff runs had two block simulations at a time instead of three. No trim moved from zero because the samplers have no mismatch in these runs, so their untrimmed thresholds are already within half a step. The rising-edge lock moves by less than 0.002 UI under the falling-edge jitter, while a both-edge detector moves 0.017 to 0.025 UI late. The data instant lands 0.02 to 0.03 UI from the eye centre at the chosen offset of 15, against 0.05 UI at 16. The eye and the bathtub at tt, with the range of the data instant in red (`doc/plots/stat_eye_tt_1v20_27c.png` and `bathtub_tt_1v20_27c.png`, written by `make model`):
+
+![Statistical eye at tt](plots/stat_eye_tt_1v20_27c.png)
+
+![Bathtub at tt](plots/bathtub_tt_1v20_27c.png)
+
+### Benches
+
+The `model` bench simulates the blocks at the corner (front-end AC and noise, `pi`, aperture, sampler, `rx_term`), each in its own folder on one ngspice thread and at most three at once, writes the loop table, runs the product start-up and tracking on it, and prints the figures above. The far-end leak with `CAL` asserted comes from the `rx_term` deck's `cal_rejection_db`. The bench takes 4 to 5 minutes a corner, most of it in the `pi` run.
+
+The `lane` bench runs the same block simulations and the start-up on the model, and then the whole transistor deck with the codes, the trims and the edge offset that the logic found: 40 preamble bits and 170 bits of PRBS7 from the bench source through the channel and the package. During the PRBS the edge code steps from two codes below the model's lock to two above, through the states that the product slew limiter produces. Two codes (31 ps) clear the spread of the rising crossings, which reaches about 30 ps at ss. The bench compares the words with the bits sent and counts an edge bit as an error wherever it differs from two equal data bits around it. The rising-edge votes of the transistor edge samples must be mostly early at the lower code and mostly late at the upper one, which places the transistor crossings within two codes of the model's lock and exposes an edge stream delivered a bit early or late. The data sampling clock must also lie within half a code of the model's instant.
