@@ -75,7 +75,7 @@ module kudra_logic (
   );
 
   kudra_sequencer sequencer (
-    .clk(clk_core), .rst_n, .enable, .restart, .codes_settled(settled), .data_word, .edge_word,
+    .clk(clk_core), .rst_n, .enable, .restart, .codes_settled(settled), .data_word,
     .calibration_done(calibrated), .locked, .prbs_seeded, .word_errors,
     .bias_settle, .cal_settle, .coupling_settle, .sync_words,
     .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,

@@ -1,5 +1,5 @@
 // Start-up sequencer. From reset it walks the interpolators to the start
-// codes, lets the bias settle until all four sampler streams toggle, asserts
+// codes, lets the bias settle until the data samplers' words toggle, asserts
 // CAL and calibrates, releases CAL and waits for the coupling capacitors, then
 // runs the loop until it locks and the PRBS checker has run error-free for
 // sync_words words. Every state up to service has its own time-out; one that
@@ -12,7 +12,6 @@ module kudra_sequencer (
   input  logic        restart,
   input  logic        codes_settled,
   input  logic [19:0] data_word,
-  input  logic [19:0] edge_word,
   input  logic        calibration_done,
   input  logic        locked,
   input  logic        prbs_seeded,
@@ -54,17 +53,9 @@ module kudra_sequencer (
   logic [19:0] limit;
   logic        condition;
   logic [3:0]  next_state;
-  logic [3:0]  seen_one;
-  logic [3:0]  seen_zero;
+  logic        seen_one;
+  logic        seen_zero;
   logic [7:0]  clean_words;
-  logic [3:0]  ones_now;
-  logic [3:0]  zeros_now;
-
-  // streams D0, E0, D1, E1 as 1 and 0 in this word
-  assign ones_now  = {|(edge_word & 20'haaaaa), |(data_word & 20'haaaaa),
-                      |(edge_word & 20'h55555), |(data_word & 20'h55555)};
-  assign zeros_now = {|(~edge_word & 20'haaaaa), |(~data_word & 20'haaaaa),
-                      |(~edge_word & 20'h55555), |(~data_word & 20'h55555)};
 
   always_comb begin
     case (state)
@@ -83,7 +74,7 @@ module kudra_sequencer (
   always_comb begin
     case (state)
       RESET:      condition = codes_settled;
-      BIAS:       condition = cycles >= bias_settle && (&seen_one) && (&seen_zero);
+      BIAS:       condition = cycles >= bias_settle && seen_one && seen_zero;
       CAL_SETTLE: condition = cycles >= cal_settle;
       CALIBRATE:  condition = calibration_done && cycles != '0;
       COUPLING:   condition = cycles >= coupling_settle;
@@ -129,13 +120,15 @@ module kudra_sequencer (
       else if (next_state == RESET)
         timeout_state <= '0;
 
-      // stream activity once the bias has had its time
+      // Data activity once the bias has had its time. One sampler offset
+      // beyond the trim's reach must not stop the sequence here, so any data
+      // bit will do; calibration flags that sampler later.
       if (state != BIAS || cycles < bias_settle) begin
-        seen_one  <= '0;
-        seen_zero <= '0;
+        seen_one  <= 1'b0;
+        seen_zero <= 1'b0;
       end else begin
-        seen_one  <= seen_one | ones_now;
-        seen_zero <= seen_zero | zeros_now;
+        seen_one  <= seen_one || data_word != '0;
+        seen_zero <= seen_zero || data_word != '1;
       end
 
       // error-free words since the last seed

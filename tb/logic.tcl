@@ -1,13 +1,13 @@
 #!/usr/bin/env tclsh
 # Logic testbenches in Icarus Verilog
 # Usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET
-#        | loop TABLE OUTDIR | sequence FROM TO OUTDIR | jitter | lint | all | figures
+#        | loop TABLE OUTDIR | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build work logic]
 
 proc usage {} {
-    puts stderr "usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET | loop TABLE OUTDIR | sequence FROM TO OUTDIR | jitter | lint | all | figures"
+    puts stderr "usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET | loop TABLE OUTDIR | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures"
     exit 2
 }
 
@@ -354,6 +354,340 @@ proc jitter {} {
     return $ok
 }
 
+# Bench cases
+
+set corners {tt_1v20_27c ss_1v14_105c ff_1v26_m5c}
+set case_filter *
+set case_count 0
+set failure_count 0
+set misses {}
+set unknown_total {}
+
+proc corner_table {corner} {
+    global root
+    set path [file join $root tests cases logic table_$corner.txt]
+    if {![file exists $path]} {
+        error "no loop table for $corner ($path)"
+    }
+    return $path
+}
+
+proc record {name ok} {
+    global case_count failure_count misses
+    incr case_count
+    if {$ok} {
+        puts "case $name: passed"
+    } else {
+        incr failure_count
+        lappend misses $name
+        puts "case $name: failed"
+    }
+}
+
+# Runs a case body that returns 1 or 0; an error inside fails the case
+proc run_case {name body} {
+    global case_filter
+    if {![string match $case_filter $name]} {
+        return
+    }
+    if {[catch {uplevel 1 $body} result]} {
+        puts stderr "logic: case $name: $result"
+        record $name 0
+    } else {
+        record $name [expr {$result ? 1 : 0}]
+    }
+}
+
+proc note_unknowns {figures} {
+    global unknown_total
+    if {[dict exists $figures unknown_outputs]} {
+        if {$unknown_total eq ""} {
+            set unknown_total 0
+        }
+        incr unknown_total [dict get $figures unknown_outputs]
+    }
+}
+
+proc complain {condition message} {
+    if {!$condition} {
+        puts stderr "logic: $message"
+    }
+    return $condition
+}
+
+# One tb_logic run on a table; returns {ok figures}
+proc bench_run {table directory name arguments {edge_offset 16}} {
+    lassign [startup $table $directory $edge_offset [dict create name $name args $arguments]] ok figures output
+    note_unknowns $figures
+    if {!$ok} {
+        show_failures $output
+    }
+    return [list $ok $figures]
+}
+
+proc other_case {table directory name arguments} {
+    set directory [file normalize $directory]
+    file mkdir $directory
+    set bench [file join $directory bench_table.txt]
+    write_bench_table [read_table $table] $bench
+    lassign [run_bench [logic_image $directory] $directory $name [list +bench=$bench {*}$arguments]] ok figures output
+    note_unknowns $figures
+    if {!$ok} {
+        show_failures $output
+    }
+    return [list $ok $figures]
+}
+
+proc residuals {figures} {
+    set values {}
+    foreach sampler {d0 e0 d1 e1} {
+        lappend values [figure $figures residual_${sampler}_mv]
+    }
+    return $values
+}
+
+# Start-up through lock and the PRBS check
+proc case_startup {table directory} {
+    lassign [bench_run $table $directory startup {}] ok figures
+    print_figures $figures {data_code edge_code cal_flags prbs_bits prbs_errors}
+    return [expr {$ok && [figure $figures locked] == 1 && [figure $figures prbs_errors] == 0 &&
+                  [figure $figures prbs_bits] > 0}]
+}
+
+proc case_track {table directory ppm} {
+    lassign [bench_run $table $directory track [list +ppm=$ppm]] ok figures
+    foreach name {dither_codes_pp lag_codes phase_error_rms_codes prbs_errors} {
+        puts "track_[expr {$ppm < 0 ? "minus" : "plus"}]_[expr {abs(int($ppm))}]ppm_$name = [figure $figures $name]"
+    }
+    return [expr {$ok && [figure $figures locked] == 1 && [figure $figures prbs_errors] == 0 &&
+                  abs([figure $figures lag_codes]) < 1.0 && [figure $figures dither_codes_pp] < 4.0}]
+}
+
+# Calibration with and without the table's leak: the residuals may differ by one trim step at most
+proc case_leak {table directory pattern} {
+    set arguments [list +stop_state=5]
+    if {$pattern eq "1010"} {
+        lappend arguments +cal_alternating
+    }
+    lassign [bench_run $table [file join $directory leak] leak $arguments] ok_leak with_leak
+    lassign [bench_run $table [file join $directory no_leak] no_leak [list {*}$arguments +leak_scale=0]] ok_clean without_leak
+    set lsb [dict get [read_table $table] lsb_mv]
+    set ok [expr {$ok_leak && $ok_clean && [figure $with_leak cal_flags] eq "0000" &&
+                  [figure $without_leak cal_flags] eq "0000"}]
+    set worst 0.0
+    foreach a [residuals $with_leak] b [residuals $without_leak] step $lsb {
+        set steps [expr {abs($a - $b) / $step}]
+        if {$steps > $worst} {
+            set worst $steps
+        }
+    }
+    puts "leak_${pattern}_residuals_mv = [join [residuals $with_leak] ,]"
+    puts "leak_${pattern}_reference_residuals_mv = [join [residuals $without_leak] ,]"
+    puts "leak_${pattern}_shift_steps = [format %.3f $worst]"
+    return [complain [expr {$ok && $worst <= 1.0}] "leak case $pattern: shift of $worst steps, flags [figure $with_leak cal_flags]"]
+}
+
+# An offset beyond the trim's reach on D1, then CAL stuck low: flagged, zero trims, no hang
+set flagged_everywhere 1
+proc case_calibration_failure {table directory corner} {
+    global flagged_everywhere
+    set data [read_table $table]
+    set lsb [lindex [dict get $data lsb_mv] 2]
+    set offset [lindex [dict get $data offset_mv] 2]
+    set beyond [expr {1.5 * 63 * $lsb - $offset}]
+
+    lassign [bench_run $table [file join $directory reach] reach [list +stop_state=6 +mismatch_d1=$beyond]] ok_reach reach
+    lassign [bench_run $table [file join $directory stuck] stuck [list +stop_state=6 +cal_stuck]] ok_stuck stuck
+    puts "calibration_failure_${corner}_reach_flags = [figure $reach cal_flags]"
+    puts "calibration_failure_${corner}_stuck_flags = [figure $stuck cal_flags]"
+
+    set reach_ok [expr {$ok_reach && [figure $reach cal_flags] eq "0100" && [figure $reach trim_d1] == 0}]
+    foreach value [residuals $reach] sampler {d0 e0 d1 e1} {
+        if {$sampler ne "d1" && abs($value) > 12.0} {
+            set reach_ok 0
+        }
+    }
+    set stuck_ok [expr {$ok_stuck && [figure $stuck cal_flags] eq "1111"}]
+    foreach sampler {d0 e0 d1 e1} {
+        if {[figure $stuck trim_$sampler] != 0} {
+            set stuck_ok 0
+        }
+    }
+    if {!($reach_ok && $stuck_ok)} {
+        set flagged_everywhere 0
+    }
+    return [complain [expr {$reach_ok && $stuck_ok}] "calibration failure at $corner: reach [figure $reach cal_flags], stuck [figure $stuck cal_flags]"]
+}
+
+proc case_mismatch {table directory corner} {
+    global root
+    set path [file join $root tests cases sampler mismatch_$corner.txt]
+    if {![file exists $path]} {
+        error "no mismatch offsets for $corner ($path)"
+    }
+    set offsets [read_mismatch $path]
+    set arguments [list +stop_state=5]
+    foreach sampler {d0 e0 d1 e1} value $offsets {
+        lappend arguments +mismatch_$sampler=$value
+    }
+    lassign [bench_run $table $directory mismatch $arguments] ok figures
+    puts "mismatch_${corner}_offsets_mv = [join $offsets ,]"
+    puts "mismatch_${corner}_residuals_mv = [join [residuals $figures] ,]"
+    set ok [expr {$ok && [figure $figures cal_flags] eq "0000"}]
+    foreach value [residuals $figures] {
+        if {abs($value) > 12.0} {
+            set ok 0
+        }
+    }
+    return $ok
+}
+
+# A table with a known lock code and known offsets
+proc case_known {delay low high directory} {
+    global root
+    file mkdir $directory
+    set table [file join $directory synthetic_delay$delay.txt]
+    lassign [run_command tclsh [file join $root tests cases synthetic_table.tcl] $table -delay $delay] code output
+    if {$code != 0} {
+        error "table generator failed:\n$output"
+    }
+    lassign [bench_run $table $directory startup {}] ok figures
+    set data [read_table $table]
+    set code [figure $figures data_code]
+    puts "synthetic_delay${delay}_data_code = $code"
+    set ok [expr {$ok && $code >= $low && $code <= $high}]
+    foreach sampler {d0 e0 d1 e1} lsb [dict get $data lsb_mv] offset [dict get $data offset_mv] {
+        if {abs([figure $figures trim_$sampler] + $offset / $lsb) > 1.0} {
+            set ok 0
+        }
+    }
+    return [complain $ok "known-answer table with delay $delay: code $code, trims [figure $figures trim_d0] [figure $figures trim_e0] [figure $figures trim_d1] [figure $figures trim_e1]"]
+}
+
+# A broken table must stop the startup mode with its message
+proc case_refused {table message directory} {
+    global root
+    lassign [run_command tclsh [file join $root tb logic.tcl] startup $table $directory 16] code output
+    return [complain [expr {$code != 0 && [string first $message $output] >= 0}] \
+        "table [file tail $table] was not refused with \"$message\": $output"]
+}
+
+# Copy of a table with the lines matching PATTERN changed by SCRIPT (on $line), or dropped when SCRIPT is empty
+proc variant {source directory name pattern script} {
+    set lines [split [string trimright [read_text $source] "\n"] "\n"]
+    set path [file join $directory $name.txt]
+    set channel [open $path w]
+    set found 0
+    foreach line $lines {
+        if {[regexp $pattern $line]} {
+            incr found
+            if {$script eq ""} {
+                continue
+            }
+            set line [eval $script]
+        }
+        puts $channel $line
+    }
+    close $channel
+    if {!$found} {
+        error "no line matches $pattern in $source"
+    }
+    return $path
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc run_cases {} {
+    global root work corners case_count failure_count misses unknown_total flagged_everywhere
+    file delete -force {*}[glob -nocomplain -directory $work *]
+    file mkdir $work
+    set synthetic [file join $work synthetic.txt]
+    lassign [run_command tclsh [file join $root tests cases synthetic_table.tcl] $synthetic] code output
+    if {$code != 0} {
+        error "table generator failed:\n$output"
+    }
+
+    run_case lint {lint}
+    run_case registers {
+        lassign [other_case $synthetic [file join $work registers] registers {+case=registers}] ok figures
+        set ok
+    }
+    run_case jitter {jitter}
+
+    foreach corner $corners {
+        run_case startup_$corner {case_startup [corner_table $corner] [file join $work startup $corner]}
+    }
+    foreach ppm {200 -200} {
+        run_case track_${ppm}ppm {case_track [corner_table tt_1v20_27c] [file join $work track $ppm] $ppm}
+    }
+    foreach corner $corners {
+        run_case calibration_mismatch_$corner {case_mismatch [corner_table $corner] [file join $work mismatch $corner] $corner}
+    }
+    foreach pattern {1010 prbs} {
+        run_case calibration_leak_$pattern {case_leak [corner_table ss_1v14_105c] [file join $work leak $pattern] $pattern}
+    }
+    foreach corner $corners {
+        if {[catch {corner_table $corner} message]} {
+            set flagged_everywhere 0
+        }
+        run_case calibration_failure_$corner {case_calibration_failure [corner_table $corner] [file join $work failure $corner] $corner}
+    }
+    for {set state 1} {$state <= 7} {incr state} {
+        run_case timeout_state_$state {
+            lassign [other_case $synthetic [file join $work timeout $state] timeout [list +case=timeout +timeout_state=$state]] ok figures
+            set ok
+        }
+    }
+    run_case prbs_checker {
+        lassign [other_case $synthetic [file join $work prbs] prbs {+case=prbs}] ok figures
+        print_figures $figures {prbs_counted prbs_stuck_error_ratio prbs_zero_seed_refused loopback_counted saturated_bits saturated_errors}
+        set ok
+    }
+    run_case known_lock_8 {case_known 15 8 9 [file join $work known 8]}
+    run_case known_lock_52 {case_known 55 52 53 [file join $work known 52]}
+
+    # broken tables
+    set directory [file join $work refused]
+    file mkdir $directory
+    set broken [dict create]
+    dict set broken missing_file [list [file join $directory no_such_table.txt] {cannot open table}]
+    write_log [file join $directory empty.txt] "# nothing here"
+    dict set broken empty [list [file join $directory empty.txt] {holds no records}]
+    dict set broken version_1 [list [variant $synthetic $directory version_1 {^kudra_table} {string map {{2} {1}} $line}] {expected "kudra_table 2" first}]
+    dict set broken garbled_value [list [variant $synthetic $directory garbled_value {^prbs D1 5 } {regsub {^(\S+ \S+ \S+ \S+ )(\S+)} $line {\1x\2}}] {is not an integer}]
+    dict set broken short_row [list [variant $synthetic $directory short_row {^prbs E0 33 } {regsub { \S+$} $line {}}] {holds 126 values, expected 127}]
+    dict set broken long_alt [list [variant $synthetic $directory long_alt {^alt D0 3 } {string cat $line " 5"}] {holds 2 values, expected 1}]
+    dict set broken missing_row [list [variant $synthetic $directory missing_row {^prbs D1 5 } {}] {missing prbs row D1 5}]
+    dict set broken missing_alt [list [variant $synthetic $directory missing_alt {^alt E1 60 } {}] {missing alt row E1 60}]
+    dict set broken duplicate_row [list [variant $synthetic $directory duplicate_row {^prbs E0 7 } {string map {{E0 7 } {E0 8 }} $line}] {prbs E0 8 given twice}]
+    dict set broken duplicate_record [list [variant $synthetic $directory duplicate_record {^noise_mv} {string cat $line "\nnoise_mv 0.7"}] {noise_mv given twice}]
+    dict set broken missing_record [list [variant $synthetic $directory missing_record {^cal_leak} {}] {missing record cal_leak}]
+    dict set broken unknown_sampler [list [variant $synthetic $directory unknown_sampler {^prbs E1 60 } {string map {{E1 60} {X1 60}} $line}] {unknown sampler X1}]
+    dict set broken code_range [list [variant $synthetic $directory code_range {^alt D0 63 } {string map {{D0 63} {D0 64}} $line}] {code 64 out of 0..63}]
+    dict set broken unknown_record [list [variant $synthetic $directory unknown_record {^corner} {string cat $line "\nslope_mv 3"}] {unknown record "slope_mv"}]
+    dict set broken bad_lsb [list [variant $synthetic $directory bad_lsb {^lsb_mv} {string map {{3.3 3.3 3.3 3.3} {3.3 -3.3 3.3 3.3}} $line}] {must be positive}]
+    dict for {name entry} $broken {
+        lassign $entry table message
+        run_case table_$name {case_refused $table $message [file join $directory $name]}
+    }
+
+    puts "cases = $case_count"
+    puts "failures = $failure_count"
+    puts "calibration_failure_flagged = $flagged_everywhere"
+    if {$unknown_total ne ""} {
+        puts "unknown_outputs = $unknown_total"
+    }
+    if {[llength $misses] > 0} {
+        puts stderr "logic: failed cases: [join $misses {, }]"
+    }
+    return [expr {$failure_count == 0}]
+}
+
 if {[llength $argv] < 1} {
     usage
 }
@@ -388,7 +722,11 @@ set status [catch {
             set ok [lint]
         }
         all - figures {
-            if {[llength $argv] != 1} usage
+            if {[lindex $argv 0] eq "all" && [llength $argv] == 2} {
+                set case_filter [lindex $argv 1]
+            } elseif {[llength $argv] != 1} {
+                usage
+            }
             set ok [run_cases]
         }
         default usage

@@ -462,7 +462,7 @@ module tb_logic;
     case (target)
       1: begin
         reg_write_word(FORCED_CODES, {18'd0, 6'd56, 2'd0, 6'd40});
-        reg_write_word(CONTROL, 32'h0000_0005);
+        reg_write_word(CONTROL, 32'h0000_0007);
       end
       2: begin
         afe_dead = 1;
@@ -481,10 +481,7 @@ module tb_logic;
         reg_write_word(LIMIT_BASE + 8'd6, 32'd5000);
         reg_write_word(CONTROL, 32'h0000_0003);
       end
-      7: begin
-        service_alternating = 1;
-        reg_write_word(CONTROL, 32'h0000_0003);
-      end
+      7: reg_write_word(CONTROL, 32'h0000_0003);
       default: give_up($sformatf("no time-out case for state %0d", target));
     endcase
 
@@ -497,6 +494,10 @@ module tb_logic;
     if (target == 6) begin
       wait_for_state(COUPLING, FAULT, 50000, reached);
       afe_dead = 1;
+    end
+    if (target == 7) begin
+      wait_for_state(COUPLING, FAULT, 50000, reached);
+      service_alternating = 1;
     end
 
     wait_for_state(FAULT, SERVICE, 100000, reached);
