@@ -98,6 +98,14 @@ module kudra_registers (
   logic [31:0] value;
   logic        mapped;
   logic        writable;
+  logic [31:0] trims_word;
+  logic [31:0] bits_low;
+  logic [31:0] bits_high;
+
+  // read-only words, one byte lane a trim
+  assign trims_word = {1'b0, trims[27:21], 1'b0, trims[20:14], 1'b0, trims[13:7], 1'b0, trims[6:0]};
+  assign bits_low   = prbs_bits[31:0];
+  assign bits_high  = {16'd0, prbs_bits[47:32]};
 
   always_comb begin
     value    = '0;
@@ -130,13 +138,13 @@ module kudra_registers (
                          writable = 1'b0;
                        end
       TRIMS:           begin
-                         value = {1'b0, trims[27:21], 1'b0, trims[20:14], 1'b0, trims[13:7], 1'b0, trims[6:0]};
+                         value = trims_word;
                          writable = 1'b0;
                        end
       FREQUENCY:       begin value = 32'(freq); writable = 1'b0; end
       PRBS_ERRORS:     begin value = prbs_errors; writable = 1'b0; end
-      PRBS_BITS_LOW:   begin value = prbs_bits[31:0]; writable = 1'b0; end
-      PRBS_BITS_HIGH:  begin value = {16'd0, prbs_bits[47:32]}; writable = 1'b0; end
+      PRBS_BITS_LOW:   begin value = bits_low; writable = 1'b0; end
+      PRBS_BITS_HIGH:  begin value = bits_high; writable = 1'b0; end
       default:         begin mapped = 1'b0; writable = 1'b0; end
     endcase
   end

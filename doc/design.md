@@ -35,7 +35,85 @@ Each `demux5` shifts one stream on `DLCK` and captures five bits on the edge whe
 
 ## Logic
 
-The gearbox takes the 10-bit words on `CLK200` and forms 20-bit words on the core clock, which is `CLK200` divided by two. The phase detector looks at every pair of data bits that goes from 0 to 1, including the pair across the word boundary, and reads the edge sample between them: 0 means the clock is early, 1 that it is late. The loop adds the votes of each word into a phase accumulator with 16 fraction bits (proportional gain 1/32 code a vote) and into a frequency register (integral path), and the integer part of the accumulator is the data code. Both interpolator codes go through slew limiters that move at most one code a core cycle, the shorter way round, and flip a polarity only in a cycle of its own while that branch's weight is zero.
+`kudra_logic` is the one top of the logic. It drives every control input of `kudra_afe` (`CAL`, `PID_POL`, `PID_WT`, `PIE_POL`, `PIE_WT` and the four `TRIM` words) and takes `DATA`, `EDGE` and `CLK200` from it. The gearbox takes the 10-bit words on `CLK200` and forms 20-bit words on the core clock, which is `CLK200` divided by two. Everything else runs on the core clock, and so does the register bus, so the top gives the core clock out as `clk_core`. Reset (`rst_n`) is asynchronous and active low.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| `clk200`, `rst_n` | in | 1 | `CLK200` from the AFE, reset |
+| `data_in`, `edge_in` | in | 10 | `DATA` and `EDGE` |
+| `cal` | out | 1 | `CAL` |
+| `pid_pol`, `pid_wt`, `pie_pol`, `pie_wt` | out | 2, 16 | interpolator controls |
+| `trim_d0`, `trim_e0`, `trim_d1`, `trim_e1` | out | 7 | sign-magnitude trims, bit 6 set for negative |
+| `clk_core` | out | 1 | core and register bus clock |
+| `reg_address`, `reg_write_data`, `reg_write`, `reg_read` | in | 8, 32, 1, 1 | register bus |
+| `reg_read_data`, `reg_error` | out | 32, 1 | read data and error, one cycle after the strobe |
+
+### Loop
+
+The phase detector looks at every pair of data bits that goes from 0 to 1, including the pair across the word boundary, and reads the edge sample between them: 0 means the clock is early, 1 that it is late. Falling transitions never vote. The loop adds the votes of each word into a phase accumulator with 16 fraction bits (proportional gain 2^-5 code a vote by default) and into a frequency register (integral gain 2^-13 code a word a vote), and the integer part of the accumulator is the data code. The edge code is the data code plus the edge-offset register, whose value the model chooses for the corner. Both interpolator codes always pass through slew limiters that move one code a core cycle, the shorter way round, and flip a polarity only in a cycle of its own while that branch's weight is zero. Forced codes are applied ahead of the limiters, so they obey the same rules.
+
+The lock detector counts votes over windows of 256 words. A window is balanced when it holds at least one vote for every four words and early and late votes differ by at most a quarter of their sum. Two balanced windows in a row mean lock. A loop still slewing towards its phase votes one way, while a loop that tracks, at 0 or 200 ppm, dithers with balanced votes.
+
+### Start-up
+
+After reset the sequencer starts by itself (`enable` resets to 1), and a write of `restart` starts it again from any state. Each state below waits for its condition and moves on. If the state's time-out count runs out first, the sequencer stops in FAULT and the state's code stays in `STATUS.timeout` until the next restart. The counts are core cycles (10 ns). Until ACQUIRE the loop is held at the start code with its frequency cleared.
+
+| Code | State | Waits for | Settle | Time-out |
+|---|---|---|---|---|
+| 0 | IDLE | `enable` | | |
+| 1 | RESET | both interpolators on the control words of the start code and of start code plus edge offset | | 1000 |
+| 2 | BIAS | `BIAS_SETTLE` cycles, then a 0 and a 1 anywhere in the data words | 1000 (10 us) | 5000 |
+| 3 | CAL_SETTLE | `CAL` asserted for `CAL_SETTLE` cycles | 100 (1 us) | 1000 |
+| 4 | CALIBRATE | both calibration sweeps | | 20000 |
+| 5 | COUPLING | `CAL` released for `COUPLING_SETTLE` cycles, so the coupling capacitors settle | 100 (1 us) | 1000 |
+| 6 | ACQUIRE | lock | | 50000 |
+| 7 | LOCK | the PRBS checker seeded from the data and then error-free for 16 words | | 5000 |
+| 8 | SERVICE | stays, counting PRBS bits and errors | | |
+| 15 | FAULT | a restart | | |
+
+Forced codes that hold the interpolators away from the loop's codes keep RESET and CALIBRATE from finishing. The BIAS check accepts any data bit on purpose: a single sampler whose offset is beyond the trim's reach must reach calibration and be flagged there, not stop the sequence. The three settling states can only time out if their limit is set below their settle count. On the synthetic tables of the logic bench the whole start-up, calibration included, takes about 5300 core cycles (53 us).
+
+### Offset calibration
+
+Calibration runs through the whole path while `CAL` ties the CTLE gates together, so the trim cancels the CTLE's offset along with the sampler's. All four trims sweep together from -63 to +63. At each trim the sequencer waits 4 words for the trim to reach the words, then counts the ones of each sampler over 8 words (80 decisions). The sweep is run twice, with the data code at the start code and then 32 codes (one UI) later, both reached through the slew limiters. A 1010 far end that leaks through `CAL` is a constant of one sign at a half-rate sampler, and one UI later it has the other sign, so it shifts the two count curves by equal amounts in opposite directions.
+
+The half-way code of each sweep is taken from the area under its count curve. For a count that falls from all ones to all zeros at trim x, the sum of the fractions of ones over the 127 codes is x + 63.5, and noise that is symmetric about the threshold leaves that sum unchanged. The trim is the mean of the two half-way codes, rounded, which is floor((A1 + A2) / 2) - 63 with A1 and A2 the two areas in codes. Note that this is not the crossing of the summed count curves. Against 1010 the summed curve sits at exactly one half over the whole stretch between the two shifted steps, and its half-way point lands at one end of it.
+
+A sampler is accepted only when, in both sweeps, its count falls from over 90 % to under 10 % within the calibration window (12 codes by default), and neither point is at an end of the range. The window is set by the largest leak through `CAL` plus noise at any corner. At ss, 23 dB of rejection leaves about 8 mV of far-end data, which spreads the count of a sampler over about 7 codes of 2.3 mV. Full-swing data from a `CAL` stuck low spreads it over 30 codes or more, and an offset beyond the trim's reach never crosses half. A sampler that fails is flagged in `STATUS`, keeps a zero trim, and the others still calibrate. The sequence then goes on, since a flagged sampler is a fault to report and not a reason to hang.
+
+### PRBS7
+
+The checker compares the data words with a PRBS7 (x^7 + x^6 + 1) reference. In LOCK it is seeded with the last seven bits of a received word at the locked centre, and from then on its reference runs freely, so a stuck data stream counts as errors (about half the bits) instead of resynchronising. An all-zero seed is refused and `STATUS.seed_refused` is set until a non-zero seed is taken. The bit count (48 bits) and the error count (32 bits) saturate. Setting `prbs_loopback` feeds the checker from an internal PRBS7 generator instead of the data, and `inject_error` flips one bit of the generator's next word, so the checker can be checked in place. `prbs_clear` clears both counts and reseeds the checker from its input.
+
+### Registers
+
+Addresses are word addresses. A read or write outside the map, and a write to a read-only register, asserts `reg_error` for one cycle and changes nothing. A read outside the map returns zero. Pulse bits read back as zero.
+
+| Address | Name | Fields | Reset | Access |
+|---|---|---|---|---|
+| 0x00 | CONTROL | 0 `enable`, 1 `restart` (pulse), 2 `force_codes`, 3 `force_trims`, 4 `prbs_loopback`, 5 `inject_error` (pulse), 6 `prbs_clear` (pulse) | 0x00000001 | rw |
+| 0x01 | STATUS | 3:0 state, 7:4 time-out code (0 for none), 8 fault, 9 locked, 10 calibrated, 11 PRBS seeded, 12 seed refused, 19:16 calibration flags (D0, E0, D1, E1 from bit 16) | 0x00000000 | ro |
+| 0x02 | LOOP | 3:0 proportional shift, 7:4 integral shift, 13:8 edge offset, 21:16 start code | 0x000010d5 | rw |
+| 0x03 | FORCED_CODES | 5:0 data code, 13:8 edge code | 0x00001000 | rw |
+| 0x04 | FORCED_TRIMS | 6:0 D0, 14:8 E0, 22:16 D1, 30:24 E1 | 0x00000000 | rw |
+| 0x05 | CAL_CONFIG | 6:0 window in codes, 10:8 log2 of the words counted at each trim, 15:12 settling words after each change | 0x0000430c | rw |
+| 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words, 15:8 error-free words before service | 0x00001008 | rw |
+| 0x08 | BIAS_SETTLE | 19:0 core cycles | 1000 | rw |
+| 0x09 | CAL_SETTLE | 19:0 core cycles | 100 | rw |
+| 0x0a | COUPLING_SETTLE | 19:0 core cycles | 100 | rw |
+| 0x11 to 0x17 | LIMIT_RESET, LIMIT_BIAS, LIMIT_CAL_SETTLE, LIMIT_CALIBRATE, LIMIT_COUPLING, LIMIT_ACQUIRE, LIMIT_LOCK | 19:0 time-out of state 1 to 7 in core cycles | 1000, 5000, 1000, 20000, 1000, 50000, 5000 | rw |
+| 0x20 | CODES | 5:0 loop data code, 13:8 loop edge code, 21:16 data interpolator code, 29:24 edge interpolator code | 0x10001000 | ro |
+| 0x21 | TRIMS | trims in use, laid out as FORCED_TRIMS | 0x00000000 | ro |
+| 0x22 | FREQUENCY | frequency register, signed, in 2^-16 code a word | 0x00000000 | ro |
+| 0x23 | PRBS_ERRORS | 31:0 errors | 0x00000000 | ro |
+| 0x24 | PRBS_BITS_LOW | 31:0 of the bit count | 0x00000000 | ro |
+| 0x25 | PRBS_BITS_HIGH | 15:0 holds bits 47:32 of the bit count | 0x00000000 | ro |
+
+The CALIBRATE time-out covers the default sweep (about 3600 cycles). A longer count at each trim needs a larger `LIMIT_CALIBRATE`, since at 128 words a trim the two sweeps take about 34000 cycles.
+
+### Logic bench
+
+`tclsh tb/logic.tcl all` runs every case in Icarus and `tclsh tb/logic.tcl figures` prints the figures for sign-off. The bench closes the loop around the model's version-2 loop table of each corner. It applies the table's offsets, the trims, the CAL leak and seeded Gaussian noise itself, and for a frequency offset it moves the data phase against the clocks by interpolating between codes, wrapping into the next or previous cycle past code 63 or 0. Every run of `tb/tb_logic.sv` also counts unknown outputs of `kudra_logic` after reset. The falling-edge case (`tb/tb_jitter.sv`) delays every falling edge by 0 to 0.1 UI, uniform and never early, with 0.01 UI rms on every edge, and checks that the lock code stays put while a detector voting on both edges, built in the testbench only, is pulled by the expected amount. The `startup` and `track` modes run the same bench on a table for the lane and the model.
 
 ## Model and lane bench
 

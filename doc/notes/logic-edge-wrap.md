@@ -12,4 +12,4 @@ In the lane this pairing is fixed by the retimer, because the edge clock always 
 
 ## Fix
 
-The AFE model in `tb/tb_model_loop.sv` takes E0 and E1 from cycle m+1 whenever the edge code in force is below the data code. The `synthetic_52` case now locks at data code 53, reached downward through the wrap, and the `synthetic_8` case still locks at 8. A table written by the model must use the same convention: row m of every sampler is the decision in clock cycle m of the bench clock, at that sampler's own code.
+The AFE model took E0 and E1 from cycle m+1 whenever the edge code in force was below the data code. The model-loop testbench has since been replaced by `tb/tb_logic.sv`, whose AFE model places the edge sample at the data position plus the edge code's distance above the data code (0 to 63 codes) and carries any position past code 63 into the next cycle, which gives the same pairing. The `known_lock_52` case locks at data code 52 or 53, reached downward through the wrap, and `known_lock_8` at 8 or 9. A table written by the model must use the same convention: row m of every sampler is its value in clock cycle m of the bench clock, at that sampler's own code.

@@ -10,4 +10,4 @@ The testbench declared `rst_n` with an initial value of 0. Icarus gives no event
 
 ## $isunknown on a wide concatenation
 
-With the reset fixed, `$isunknown` on the concatenation of all top outputs (125 bits) still returned 1 in Icarus 13, while `$isunknown` on every output alone returned 0. A concatenation of up to 64 bits of the same nets gave 0. The reset test therefore counts unknown outputs one port at a time and prints the count as `unknown_outputs`, which is 0 in `tclsh tb/logic.tcl jitter` on the RTL.
+With the reset fixed, `$isunknown` on the concatenation of all top outputs (125 bits) still returned 1 in Icarus 13, while `$isunknown` on every output alone returned 0. A concatenation of up to 64 bits of the same nets gave 0. The reset test therefore counts unknown outputs one port at a time. It now runs on `kudra_logic` in every run of `tb/tb_logic.sv`, and `tclsh tb/logic.tcl figures` prints the sum as `unknown_outputs`, which is 0 on the RTL.
