@@ -463,6 +463,27 @@ proc case_track {table directory ppm} {
                   abs([figure $figures lag_codes]) < 1.0 && [figure $figures dither_codes_pp] < 4.0}]
 }
 
+# Tracking on a table with a known lock position: data code 8.5 at 0 ppm, and
+# the code must move by the whole drift (1280 codes at 200 ppm over 10000 words)
+proc case_known_track {directory ppm} {
+    global root
+    file mkdir $directory
+    set table [file join $directory synthetic_delay15.txt]
+    lassign [run_command tclsh [file join $root tests cases synthetic_table.tcl] $table -delay 15] code output
+    if {$code != 0} {
+        error "table generator failed:\n$output"
+    }
+    lassign [bench_run $table $directory track [list +ppm=$ppm]] ok figures
+    set reference [expr {fmod(fmod([figure $figures reference_position_codes], 64.0) + 64.0, 64.0)}]
+    set drift [figure $figures drift_codes]
+    set expected [expr {$ppm * 1e-6 * 64 * 10 * 10000}]
+    puts "known_track_${ppm}ppm_reference_position_codes = $reference"
+    puts "known_track_${ppm}ppm_code_travel_codes = [figure $figures code_travel_codes]"
+    return [complain [expr {$ok && $reference > 8.0 && $reference < 9.0 && abs($drift - $expected) < 1.0 &&
+                            abs([figure $figures lag_codes]) < 0.5}] \
+        "known-answer tracking at $ppm ppm: reference $reference, drift $drift against $expected"]
+}
+
 # Calibration with and without the table's leak: the residuals may differ by one trim step at most
 proc case_leak {table directory pattern} {
     set arguments [list +stop_state=5]
@@ -649,6 +670,7 @@ proc run_cases {} {
         set ok
     }
     run_case known_lock_8 {case_known 15 8 9 [file join $work known 8]}
+    run_case known_track_200ppm {case_known_track [file join $work known track] 200}
     run_case known_lock_52 {case_known 55 52 53 [file join $work known 52]}
 
     # broken tables

@@ -389,6 +389,8 @@ module tb_logic;
     real ppm;
     logic [31:0] status;
     longint bits, errors, bits_start, errors_start;
+    int phase_start;
+    real drift_start;
 
     if (!$value$plusargs("prbs_words=%d", prbs_words)) prbs_words = 2000;
     if (!$value$plusargs("ppm=%f", ppm)) ppm = 0.0;
@@ -435,9 +437,19 @@ module tb_logic;
     reference_position = position_sum / collected;
     bits_start   = bits;
     errors_start = errors;
+    phase_start  = data_phase;
+    drift_start  = drift;
     drift_rate   = ppm * 1.0e-6 * 64.0;
     repeat (settle_words) @(posedge clk_core);
     collect_window(track_words);
+
+    // the loop's code must have followed the whole drift, the other way
+    $display("reference_position_codes = %.3f", reference_position);
+    $display("drift_codes = %.1f", drift - drift_start);
+    $display("code_travel_codes = %0d", data_phase - phase_start);
+    check((data_phase - phase_start) + (drift - drift_start) < 4.0 &&
+          (data_phase - phase_start) + (drift - drift_start) > -4.0,
+          "the data code follows the drift within 4 codes");
     read_prbs(bits, errors);
     reg_read_word(STATUS, status);
     $display("tracking_ppm = %.1f", ppm);
