@@ -77,12 +77,14 @@ module kudra_calibration (
            high_code == TRIM_LOW || low_code == TRIM_HIGH;
   endfunction
 
-  // mean of both half-way codes, rounded: floor(area / (20 * 2^dwell_log2)) - 63
+  // Mean of both half-way codes, rounded: floor(area / (20 * 2^dwell_log2)) - 63.
+  // The scaled area is at most 635, where x * 205 >> 10 equals x / 5 exactly,
+  // so no divider is built.
   function automatic logic signed [7:0] mean_code(input logic [18:0] total, input logic [2:0] shift);
-    logic [18:0] scaled;
+    logic [9:0]  scaled;
     logic [7:0]  quotient;
-    scaled   = (total >> shift) >> 2;
-    quotient = 8'(scaled / 19'd5);
+    scaled   = 10'((total >> shift) >> 2);
+    quotient = 8'((18'(scaled) * 18'd205) >> 10);
     return quotient > 8'd126 ? TRIM_HIGH : $signed(quotient) - 8'sd63;
   endfunction
 
