@@ -21,7 +21,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - Calibrating against a dummy pair leaves the main pair's offset in service, and with rising-edge-only votes an edge threshold offset moves the lock point. A stuck ``CAL`` lets a wrong trim be accepted.
      - eats sampling margin
      - ``CAL`` ties the CTLE gates to ``VCM`` behind the coupling capacitors with the tail on, so the whole path is trimmed. The logic accepts a sampler only when its count runs from under 10 % to over 90 % with the crossing off the ends.
-     - ``rx_term`` bench, row ``cal_rejection``. Calibration logic and its failing case are not built yet.
+     - ``rx_term`` bench, row ``cal_rejection``. Logic bench cases ``calibration_failure_<corner>`` (an offset beyond the trim's reach, and ``CAL`` stuck low) on every corner's table, row ``logic_calibration_failure``.
    * - R3
      - ``DCLK`` also clocks the retimer, the demultiplexers and the divider, so the data clock lags the edge clock and the data samples land off centre.
      - breaks sampling margin
@@ -76,7 +76,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - A self-synchronising PRBS checker reads a stuck-at-0 data stream as error-free, so the eye scan shows an opening outside the eye.
      - false eye outside the signal
      - Seed the checker at the locked centre and let its reference run freely, and reject an all-zero seed.
-     - Not built yet (PRBS checker and eye scan).
+     - Logic bench case ``prbs_checker``: injected errors counted exactly, about half the bits counted on a stuck-at-0 stream, and an all-zero seed refused. The eye scan is not built yet.
    * - D1
      - The lane ran one fixed edge code, and the edge check only looks at edge bits between two equal data bits. When the transistor edge instant sits a few picoseconds past every rising crossing, an edge stream delivered one bit late still matches at every checked bit, and all its votes read early. The vote balance and the model's sampling instant were printed but held by no row.
      - breaks lock on silicon, unseen by every row
@@ -85,8 +85,8 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
    * - D2
      - With ``CAL`` asserted during the 1010 preamble, 23 dB of rejection leaves about 3.9 mV at the CTLE gates at ss, or 8.4 mV at the samplers after the CTLE's 1 GHz gain. The half-rate samplers see it as a constant that differs by sampler, so calibration trims up to about 3.6 LSB off.
      - eats the offset budget and the stretch row
-     - To be built with the calibration: each decision is averaged over two data codes 32 apart, which inverts the sampled preamble bit, and the model takes ``CAL``'s finite rejection.
-     - Not built yet (calibration). A block bench at ss with the channel and a 1010 source is planned with it.
+     - The trim search runs at two data codes 32 apart, which inverts the sampled preamble bit. The half-way code is found at each and their mean is taken, since the half-way point of the summed counts lands at one end of the flat stretch between the two and does not cancel the leak. The far end plays PRBS7 during calibration in the logic bench, and the model takes ``CAL``'s finite rejection.
+     - Logic bench cases ``calibration_leak_1010`` and ``calibration_leak_prbs`` on the ss table with its ``CAL`` leak: the residual with the leak within one trim step of the residual without it.
    * - D3
      - The review took each cell's single clock pin inverter to drive all its flip-flops, which at the slow corner would give about 0.5 ns edges and 0.2 ns of skew on the same-edge transfers from ``div5`` and the retimer into ``demux5``.
      - would break the PRBS rows at ss

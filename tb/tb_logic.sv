@@ -189,7 +189,7 @@ module tb_logic;
         for (int side = 0; side < 2; side++) begin
           position = (side == 0 ? data_pipe[LATENCY-1] : edge_pipe[LATENCY-1]) + drift;
           whole    = longint'($floor(position / 64.0));
-          phase_in_cycle   = position - 64.0 * whole;
+          phase_in_cycle = position - 64.0 * whole;
           code     = int'($floor(phase_in_cycle));
           fraction = phase_in_cycle - code;
           if (code > 63) begin
