@@ -463,8 +463,9 @@ proc case_track {table directory ppm} {
                   abs([figure $figures lag_codes]) < 1.0 && [figure $figures dither_codes_pp] < 4.0}]
 }
 
-# Tracking on a table with a known lock position: data code 8.5 at 0 ppm, and
-# the code must move by the whole drift (1280 codes at 200 ppm over 10000 words)
+# Tracking on a table whose rising-edge votes balance at data code 8.5: the
+# bench must find that ideal phase, and the code must move by the whole drift
+# (1280 codes at 200 ppm over 10000 words)
 proc case_known_track {directory ppm} {
     global root
     file mkdir $directory
@@ -479,7 +480,7 @@ proc case_known_track {directory ppm} {
     set expected [expr {$ppm * 1e-6 * 64 * 10 * 10000}]
     puts "known_track_${ppm}ppm_reference_position_codes = $reference"
     puts "known_track_${ppm}ppm_code_travel_codes = [figure $figures code_travel_codes]"
-    return [complain [expr {$ok && $reference > 8.0 && $reference < 9.0 && abs($drift - $expected) < 1.0 &&
+    return [complain [expr {$ok && $reference > 8.4 && $reference < 8.6 && abs($drift - $expected) < 1.0 &&
                             abs([figure $figures lag_codes]) < 0.5}] \
         "known-answer tracking at $ppm ppm: reference $reference, drift $drift against $expected"]
 }

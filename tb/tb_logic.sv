@@ -236,6 +236,81 @@ module tb_logic;
     end
   end
 
+  // Table value of a sampler at an unwrapped position in cycle m, in mV
+  function automatic real table_value(int sampler, longint cycle, real position);
+    longint whole, at, next_at;
+    real    fraction, place;
+    int     code, next_code;
+    whole    = longint'($floor(position / 64.0));
+    place    = position - 64.0 * whole;
+    code     = int'($floor(place));
+    fraction = place - code;
+    if (code > 63) begin
+      code = 63;
+      fraction = 1.0;
+    end
+    next_code = code + 1;
+    at = (cycle + whole) % CYCLES;
+    if (at < 0) at += CYCLES;
+    next_at = at;
+    if (next_code == 64) begin
+      next_code = 0;
+      next_at = (at + 1) % CYCLES;
+    end
+    return 0.1 * ((1.0 - fraction) * prbs_value[(64 * sampler + code) * CYCLES + int'(at)] +
+                  fraction * prbs_value[(64 * sampler + next_code) * CYCLES + int'(next_at)]);
+  endfunction
+
+  // Share of rising transitions whose edge sample reads late, with the edge
+  // samplers at position edge_position and the data samplers edge_relative
+  // codes earlier, at the trims in use
+  function automatic real late_share(real edge_position, int edge_relative);
+    real data_position, late, rising, first, second, edge_value;
+    real threshold [4];
+    int  trims [4];
+    trims[0] = trim_value(trim_d0);
+    trims[1] = trim_value(trim_e0);
+    trims[2] = trim_value(trim_d1);
+    trims[3] = trim_value(trim_e1);
+    for (int s = 0; s < 4; s++)
+      threshold[s] = offset_mv[s] + mismatch_mv[s] + trims[s] * lsb_mv[s];
+    data_position = edge_position - edge_relative;
+    late = 0.0;
+    rising = 0.0;
+    for (int m = 0; m < CYCLES; m++) begin
+      for (int half = 0; half < 2; half++) begin
+        // D0 to D1 of cycle m across E0, or D1 of m to D0 of m+1 across E1
+        first  = table_value(half == 0 ? 0 : 2, m, data_position) - threshold[half == 0 ? 0 : 2];
+        second = half == 0 ? table_value(2, m, data_position) - threshold[2]
+                           : table_value(0, m + 1, data_position) - threshold[0];
+        if (first < 0.0 && second > 0.0) begin
+          edge_value = table_value(half == 0 ? 1 : 3, m, edge_position) - threshold[half == 0 ? 1 : 3];
+          rising += 1.0;
+          if (noise_mv > 0.0) late += normal_cdf(edge_value / noise_mv);
+          else if (edge_value > 0.0) late += 1.0;
+        end
+      end
+    end
+    return rising > 0.0 ? late / rising : 0.5;
+  endfunction
+
+  // Data position at which the edge votes balance, searched within two codes
+  // of a guess, by sixteenths of a code
+  function automatic real balanced_position(real guess, int edge_relative);
+    real position, share, last_position, last_share;
+    last_position = guess + edge_relative - 2.0;
+    last_share = late_share(last_position, edge_relative);
+    for (int step = 1; step <= 64; step++) begin
+      position = guess + edge_relative - 2.0 + step / 16.0;
+      share = late_share(position, edge_relative);
+      if (last_share < 0.5 && share >= 0.5)
+        return last_position + (position - last_position) * (0.5 - last_share) / (share - last_share) - edge_relative;
+      last_position = position;
+      last_share = share;
+    end
+    return guess;
+  endfunction
+
   // Register bus
   bit last_error;
 
@@ -434,7 +509,9 @@ module tb_logic;
     if (ppm == 0.0) return;
 
     // frequency offset: the data phase moves against the clocks
-    reference_position = position_sum / collected;
+    // ideal phase: where the rising-edge votes of the table balance
+    reference_position = balanced_position(position_sum / collected, (edge_offset % 64));
+    $display("ideal_offset_codes = %.3f", position_sum / collected - reference_position);
     bits_start   = bits;
     errors_start = errors;
     phase_start  = data_phase;
