@@ -541,18 +541,60 @@ proc case_calibration_failure {table directory corner} {
     return [complain [expr {$reach_ok && $stuck_ok}] "calibration failure at $corner: reach [figure $reach cal_flags], stuck [figure $stuck cal_flags]"]
 }
 
+# Samples of the sampler bench's mismatch run: {sample offset_data offset_edge lsb_data lsb_edge} each
+proc read_mismatch {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot open mismatch offsets $path"
+    }
+    set samples {}
+    set number 0
+    foreach line [split [read $channel] "\n"] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        if {[llength $fields] != 5} {
+            close $channel
+            error "$path line $number: expected <sample> <offset_data_mv> <offset_edge_mv> <lsb_data_mv> <lsb_edge_mv>"
+        }
+        foreach value [lrange $fields 1 end] {
+            if {![string is double -strict $value]} {
+                close $channel
+                error "$path line $number: \"$value\" is not a number"
+            }
+        }
+        lappend samples $fields
+    }
+    close $channel
+    if {[llength $samples] < 2} {
+        error "$path holds [llength $samples] samples, expected at least 2"
+    }
+    return $samples
+}
+
+# Half 0 takes the pair with the largest data offset, half 1 the pair with the
+# largest edge offset among the others, so the worst offsets of the run meet calibration
 proc case_mismatch {table directory corner} {
     global root
-    set path [file join $root tests cases sampler mismatch_$corner.txt]
-    if {![file exists $path]} {
-        error "no mismatch offsets for $corner ($path)"
-    }
-    set offsets [read_mismatch $path]
+    set samples [read_mismatch [file join $root tests cases sampler mismatch_$corner.txt]]
+    set worst_data [lindex [lsort -real -decreasing -command {apply {{a b} {
+        expr {abs([lindex $a 1]) < abs([lindex $b 1]) ? -1 : abs([lindex $a 1]) > abs([lindex $b 1])}
+    }}} $samples] 0]
+    set others [lsearch -all -inline -not -exact $samples $worst_data]
+    set worst_edge [lindex [lsort -decreasing -command {apply {{a b} {
+        expr {abs([lindex $a 2]) < abs([lindex $b 2]) ? -1 : abs([lindex $a 2]) > abs([lindex $b 2])}
+    }}} $others] 0]
+    set nominal [dict get [read_table $table] offset_mv]
+    lassign $worst_data first d0 e0 lsb_d0 lsb_e0
+    lassign $worst_edge second d1 e1 lsb_d1 lsb_e1
+    set offsets [list $d0 $e0 $d1 $e1]
     set arguments [list +stop_state=5]
-    foreach sampler {d0 e0 d1 e1} value $offsets {
-        lappend arguments +mismatch_$sampler=$value
+    foreach sampler {d0 e0 d1 e1} value $offsets base $nominal lsb [list $lsb_d0 $lsb_e0 $lsb_d1 $lsb_e1] {
+        lappend arguments +mismatch_$sampler=[expr {$value - $base}] +lsb_$sampler=$lsb
     }
     lassign [bench_run $table $directory mismatch $arguments] ok figures
+    puts "mismatch_${corner}_samples = $first,$second"
     puts "mismatch_${corner}_offsets_mv = [join $offsets ,]"
     puts "mismatch_${corner}_residuals_mv = [join [residuals $figures] ,]"
     set ok [expr {$ok && [figure $figures cal_flags] eq "0000"}]
@@ -697,6 +739,16 @@ proc run_cases {} {
     dict for {name entry} $broken {
         lassign $entry table message
         run_case table_$name {case_refused $table $message [file join $directory $name]}
+    }
+    run_case mismatch_refused {
+        write_log [file join $directory mismatch_garbled.txt] "# sample offset_data_mv offset_edge_mv lsb_data_mv lsb_edge_mv\n1 -1.0 x 3.7 3.7\n2 1.0 2.0 3.7 3.7"
+        write_log [file join $directory mismatch_short.txt] "1 -1.0 2.0 3.7\n2 1.0 2.0 3.7 3.7"
+        expr {[catch {read_mismatch [file join $directory mismatch_garbled.txt]} garbled] &&
+              [string match {*"x" is not a number*} $garbled] &&
+              [catch {read_mismatch [file join $directory mismatch_short.txt]} short] &&
+              [string match {*expected <sample>*} $short] &&
+              [catch {read_mismatch [file join $directory no_mismatch.txt]} missing] &&
+              [string match {cannot open mismatch offsets*} $missing]}
     }
 
     puts "cases = $case_count"

@@ -750,6 +750,12 @@ module tb_logic;
     if ($value$plusargs("bench=%s", bench_path)) read_bench_table(bench_path);
     else if (case_name != "registers") give_up("no +bench=PATH given");
 
+    // trim steps of a mismatch sample in place of the table's
+    if ($value$plusargs("lsb_d0=%f", mismatch_value)) lsb_mv[0] = mismatch_value;
+    if ($value$plusargs("lsb_e0=%f", mismatch_value)) lsb_mv[1] = mismatch_value;
+    if ($value$plusargs("lsb_d1=%f", mismatch_value)) lsb_mv[2] = mismatch_value;
+    if ($value$plusargs("lsb_e1=%f", mismatch_value)) lsb_mv[3] = mismatch_value;
+
     #1 apply_reset();
     $display("unknown_outputs = %0d", unknown_count);
     check(unknown_count == 0, "kudra_logic outputs are known after reset");
