@@ -71,7 +71,7 @@ After reset the sequencer starts by itself (`enable` resets to 1), and a write o
 | 8 | SERVICE | stays, counting PRBS bits and errors | | |
 | 15 | FAULT | a restart | | |
 
-Forced codes that hold the interpolators away from the loop's codes keep RESET and CALIBRATE from finishing. The BIAS check accepts any data bit on purpose: a single sampler whose offset is beyond the trim's reach must reach calibration and be flagged there, not stop the sequence. The three settling states can only time out if their limit is set below their settle count. On the synthetic tables of the logic bench the whole start-up, calibration included, takes about 5300 core cycles (53 us).
+Forced codes that hold the interpolators away from the loop's codes keep RESET and CALIBRATE from finishing. The BIAS check accepts any data bit on purpose: a single sampler whose offset is beyond the trim's reach must reach calibration and be flagged there, not stop the sequence. The three settling states can only time out if their limit is set below their settle count. On the typical corner's table the whole start-up, calibration included, takes 5341 core cycles (53 us) in the logic bench.
 
 ### Offset calibration
 
