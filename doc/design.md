@@ -79,7 +79,7 @@ Calibration runs through the whole path while `CAL` ties the CTLE gates together
 
 The half-way code of each sweep is taken from the area under its count curve. For a count that falls from all ones to all zeros at trim x, the sum of the fractions of ones over the 127 codes is x + 63.5, and noise that is symmetric about the threshold leaves that sum unchanged. The trim is the mean of the two half-way codes, rounded, which is floor((A1 + A2) / 2) - 63 with A1 and A2 the two areas in codes. Note that this is not the crossing of the summed count curves. Against 1010 the summed curve sits at exactly one half over the whole stretch between the two shifted steps, and its half-way point lands at one end of it.
 
-A sampler is accepted only when, in both sweeps, its count falls from over 90 % to under 10 % within the calibration window (12 codes by default), and neither point is at an end of the range. The window is set by the largest leak through `CAL` plus noise at any corner. At ss, 23 dB of rejection leaves about 8 mV of far-end data, which spreads the count of a sampler over about 7 codes of 2.3 mV. Full-swing data from a `CAL` stuck low spreads it over 30 codes or more, and an offset beyond the trim's reach never crosses half. A sampler that fails is flagged in `STATUS`, keeps a zero trim, and the others still calibrate. The sequence then goes on, since a flagged sampler is a fault to report and not a reason to hang.
+A sampler is accepted only when, in both sweeps, its count falls from over 90 % to under 10 % within the calibration window (12 codes by default), and neither point is at an end of the range. The window is set by the largest leak through `CAL` plus noise at any corner. At ss the model's table gives a leak of 0.071 (23 dB) and PRBS7 of up to 138 mV at the samplers, so the leak stays within 10 mV either way and spreads the count over about 5 to 7 codes of 2.7 mV, with 0.5 mV rms of noise adding less than a code. Full-swing data from a `CAL` stuck low spreads it over 30 codes or more (inner levels near 76 mV against 5.2 mV steps at ff), and an offset beyond the trim's reach never crosses half. A sampler that fails is flagged in `STATUS`, keeps a zero trim, and the others still calibrate. The sequence then goes on, since a flagged sampler is a fault to report and not a reason to hang.
 
 ### PRBS7
 
