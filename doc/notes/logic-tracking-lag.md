@@ -10,4 +10,4 @@ At 0 ppm the loop dithers between two whole codes around the crossing and spends
 
 ## Fix
 
-The reference is now the ideal phase: the data position at which the rising-edge votes of the table balance, found by the bench from the table, the trims in use and the noise, within two codes of the 0 ppm mean. On the synthetic table with symmetric crossings it comes out at 8.497 against the known 8.5 (case `known_track_200ppm`). With the ideal phase as reference, the lag on that first table was 0.16 code at +200, -200, +20 and -20 ppm alike. On the model's current tables it is 0.07 and 0.09 code at tt, 0.24 and 0.27 code at ss, and -0.01 and 0.00 code at ff for +200 and -200 ppm. What remains is still nearly the same for both signs. It comes from the loop's dither of about 1.5 codes peak to peak over crossings that are not symmetric, so the votes balance slightly off the point where half of them read late. The part that changes sign with the offset is below 0.02 code.
+The reference is now the ideal phase: the data position at which the rising-edge votes of the table balance, found by the bench from the table, the trims in use and the noise, within two codes of the 0 ppm mean. On the synthetic table with symmetric crossings it comes out at 8.497 against the known 8.5 (case `known_track_200ppm`). With the ideal phase as reference, the lag on that first table was 0.16 code at +200, -200, +20 and -20 ppm alike. On the model's current tables it is 0.07 and 0.09 code at tt, 0.24 and 0.27 code at ss, and -0.01 and 0.00 code at ff for +200 and -200 ppm. What remains is still nearly the same for both signs. We take it to come from the loop's dither of about 1.5 codes peak to peak over crossings that are not symmetric, which balances the votes slightly off the point where half of them read late, but no run has isolated that. The part that changes sign with the offset is below 0.02 code.
