@@ -1,13 +1,13 @@
 #!/usr/bin/env tclsh
 # Logic testbenches in Icarus Verilog
 # Usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET
-#        | loop TABLE OUTDIR | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures
+#        | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build work logic]
 
 proc usage {} {
-    puts stderr "usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET | loop TABLE OUTDIR | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures"
+    puts stderr "usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures"
     exit 2
 }
 
@@ -776,10 +776,6 @@ set status [catch {
         track {
             if {[llength $argv] != 5} usage
             set ok [track_mode {*}[lrange $argv 1 4]]
-        }
-        loop {
-            if {[llength $argv] != 3} usage
-            set ok [startup_mode [lindex $argv 1] [lindex $argv 2] 16]
         }
         sequence {
             if {[llength $argv] != 4} usage
