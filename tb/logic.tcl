@@ -1,23 +1,29 @@
 #!/usr/bin/env tclsh
-# Logic testbenches in Icarus Verilog.
-# Usage: tclsh tb/logic.tcl jitter | loop TABLE OUTDIR | sequence FROM TO OUTDIR | tables | lint | all | figures
+# Logic testbenches in Icarus Verilog
+# Usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET
+#        | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build work logic]
 
 proc usage {} {
-    puts stderr "usage: tclsh tb/logic.tcl jitter | loop TABLE OUTDIR | sequence FROM TO OUTDIR | tables | lint | all | figures"
+    puts stderr "usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures"
     exit 2
 }
 
-proc sources {bench} {
+proc rtl_files {} {
     global root
     set rtl [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
     if {[llength $rtl] == 0} {
         error "no RTL in [file join $root rtl]"
     }
+    return $rtl
+}
+
+proc sources {bench} {
+    global root
     set files [list [file join $root tb tb_kudra_pkg.sv] [file join $root tb tb_slew_monitor.sv]]
-    lappend files {*}$rtl [file join $root tb $bench.sv]
+    lappend files {*}[rtl_files] [file join $root tb $bench.sv]
     foreach file $files {
         if {![file exists $file]} {
             error "missing source $file"
@@ -82,9 +88,14 @@ proc run_bench {image directory name plusargs} {
     return [list $ok $figures $output]
 }
 
-proc print_figures {figures} {
-    dict for {name value} $figures {
-        puts "$name = $value"
+proc print_figures {figures {names {}}} {
+    if {[llength $names] == 0} {
+        set names [dict keys $figures]
+    }
+    foreach name $names {
+        if {[dict exists $figures $name]} {
+            puts "$name = [dict get $figures $name]"
+        }
     }
 }
 
@@ -96,30 +107,204 @@ proc show_failures {output} {
     }
 }
 
-proc jitter {} {
-    global work
-    set directory [file join $work jitter]
-    set image [compile tb_jitter $directory]
-    lassign [run_bench $image $directory tb_jitter {}] ok figures output
-    print_figures $figures
-    lassign [summarize $output] figures verdict
-    if {[llength $verdict] == 2} {
-        puts "jitter_checks_passed = [lindex $verdict 0]"
-        puts "jitter_checks_failed = [lindex $verdict 1]"
+proc figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no figure $name in the bench output"
     }
+    return [dict get $figures $name]
+}
+
+# Version-2 loop table: returns a dict, or an error naming the file, line and record
+proc read_table {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot open table $path"
+    }
+    set text [read $channel]
+    close $channel
+
+    set samplers {D0 E0 D1 E1}
+    set table [dict create]
+    set number 0
+    set version_seen 0
+    foreach line [split $text "\n"] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        set record [lindex $fields 0]
+        set where "$path line $number"
+        if {!$version_seen} {
+            if {$fields ne {kudra_table 2}} {
+                error "$where: expected \"kudra_table 2\" first, found \"[string range $line 0 40]\""
+            }
+            set version_seen 1
+            continue
+        }
+        switch -- $record {
+            corner {
+                if {[llength $fields] != 2} {
+                    error "$where: corner needs one name"
+                }
+                set key corner
+                set value [lindex $fields 1]
+            }
+            lsb_mv - offset_mv {
+                if {[llength $fields] != 5} {
+                    error "$where: $record needs four values (D0 E0 D1 E1)"
+                }
+                foreach value [lrange $fields 1 end] {
+                    if {![string is double -strict $value]} {
+                        error "$where: $record value \"$value\" is not a number"
+                    }
+                    if {$record eq "lsb_mv" && $value <= 0} {
+                        error "$where: lsb_mv value $value must be positive"
+                    }
+                }
+                set key $record
+                set value [lrange $fields 1 end]
+            }
+            cal_leak - noise_mv {
+                if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
+                    error "$where: $record needs one number"
+                }
+                set value [lindex $fields 1]
+                if {$value < 0 || ($record eq "cal_leak" && $value > 1)} {
+                    error "$where: $record value $value out of range"
+                }
+                set key $record
+            }
+            prbs - alt {
+                set expected [expr {$record eq "prbs" ? 127 : 1}]
+                if {[llength $fields] != 3 + $expected} {
+                    error "$where: $record row holds [expr {[llength $fields] - 3}] values, expected $expected"
+                }
+                lassign $fields -> sampler code
+                if {[lsearch -exact $samplers $sampler] < 0} {
+                    error "$where: unknown sampler $sampler"
+                }
+                if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+                    error "$where: code $code out of 0..63"
+                }
+                set value [lrange $fields 3 end]
+                foreach item $value {
+                    if {![string is integer -strict $item]} {
+                        error "$where: $record value \"$item\" is not an integer"
+                    }
+                }
+                set key [list $record $sampler [expr {$code}]]
+            }
+            default {
+                error "$where: unknown record \"$record\""
+            }
+        }
+        if {[dict exists $table $key]} {
+            error "$where: [join $key { }] given twice"
+        }
+        dict set table $key $value
+    }
+
+    if {!$version_seen} {
+        error "$path holds no records"
+    }
+    foreach key {corner lsb_mv offset_mv cal_leak noise_mv} {
+        if {![dict exists $table $key]} {
+            error "$path: missing record $key"
+        }
+    }
+    foreach record {prbs alt} {
+        foreach sampler $samplers {
+            for {set code 0} {$code < 64} {incr code} {
+                if {![dict exists $table [list $record $sampler $code]]} {
+                    error "$path: missing $record row $sampler $code"
+                }
+            }
+        }
+    }
+    return $table
+}
+
+# Numbers for tb_logic, in the order it reads them
+proc write_bench_table {table path} {
+    set channel [open $path w]
+    foreach lsb [dict get $table lsb_mv] offset [dict get $table offset_mv] {
+        puts $channel "$lsb $offset"
+    }
+    puts $channel "[dict get $table cal_leak] [dict get $table noise_mv]"
+    foreach record {prbs alt} {
+        foreach sampler {D0 E0 D1 E1} {
+            for {set code 0} {$code < 64} {incr code} {
+                puts $channel [dict get $table [list $record $sampler $code]]
+            }
+        }
+    }
+    close $channel
+}
+
+# tb_logic, compiled once for each folder
+proc logic_image {directory} {
+    global images
+    set directory [file normalize $directory]
+    if {![info exists images($directory)]} {
+        set images($directory) [compile tb_logic $directory]
+    }
+    return $images($directory)
+}
+
+proc check_code {name value} {
+    if {![string is integer -strict $value] || $value < 0 || $value > 63} {
+        error "$name must be an integer from 0 to 63, got \"$value\""
+    }
+}
+
+# Start-up on a table: CAL with the table's leak while PRBS7 plays, seeded
+# noise, the table's offsets, through lock and the PRBS check.
+# Returns {ok figures output table}.
+proc startup {table directory edge_offset {plusargs {}}} {
+    check_code "the edge offset" $edge_offset
+    set directory [file normalize $directory]
+    file mkdir $directory
+    set data [read_table [file normalize $table]]
+    set bench [file join $directory bench_table.txt]
+    write_bench_table $data $bench
+    set name [expr {[dict exists $plusargs name] ? [dict get $plusargs name] : "startup"}]
+    set arguments [list +case=startup +bench=$bench +edge_offset=$edge_offset]
+    if {[dict exists $plusargs args]} {
+        lappend arguments {*}[dict get $plusargs args]
+    }
+    lassign [run_bench [logic_image $directory] $directory $name $arguments] ok figures output
+    return [list $ok $figures $output $data]
+}
+
+set startup_names {locked state data_code edge_code edge_offset pid_pol pid_wt pie_pol pie_wt
+    trim_d0 trim_e0 trim_d1 trim_e1 cal_flags residual_d0_mv residual_e0_mv residual_d1_mv residual_e1_mv
+    prbs_bits prbs_errors}
+set track_names {tracking_ppm locked prbs_errors dither_codes_pp lag_codes phase_error_rms_codes track_cycles}
+
+proc startup_mode {table directory edge_offset} {
+    global startup_names
+    lassign [startup $table $directory $edge_offset] ok figures output
+    print_figures $figures $startup_names
     if {!$ok} {
         show_failures $output
-        puts "jitter = FAIL"
+        puts stderr "logic: start-up on $table did not reach lock and the PRBS check (log in $directory)"
     }
     return $ok
 }
 
-proc loop {table directory {plusargs {}}} {
-    set table [file normalize $table]
-    set directory [file normalize $directory]
-    set image [compile tb_model_loop $directory]
-    lassign [run_bench $image $directory tb_model_loop [list +table=$table {*}$plusargs]] ok figures output
-    return [list $ok $figures $output]
+proc track_mode {table directory ppm edge_offset} {
+    global track_names
+    if {![string is double -strict $ppm] || abs($ppm) > 1000} {
+        error "PPM must be a number within +-1000, got \"$ppm\""
+    }
+    lassign [startup $table $directory $edge_offset [dict create name track args [list +ppm=$ppm]]] \
+        ok figures output
+    print_figures $figures $track_names
+    if {!$ok} {
+        show_failures $output
+        puts stderr "logic: tracking $ppm ppm on $table failed (log in $directory)"
+    }
+    return $ok
 }
 
 # Control states of the product slew limiter between two codes, for the lane deck
@@ -135,77 +320,18 @@ proc sequence {from to directory} {
     return $states
 }
 
-# Model-loop bench on tables with a known answer, and on broken tables that must fail
-proc tables {} {
-    global root work
-    set directory [file join $work tables]
-    file mkdir $directory
-    set cases 0
-    set failures 0
-
-    # known lock codes: 8.5 from the committed table, 52.5 (reached downward
-    # through the wrap) from a table made with a clock delay of 55/64 UI
-    set generated [file join $directory synthetic_delay55.txt]
-    lassign [run_command tclsh [file join $root tests cases synthetic_table.tcl] $generated 55] code output
-    if {$code != 0} {
-        error "table generator failed:\n$output"
-    }
-    foreach {name table low high} [list \
-            synthetic_8 [file join $root tests cases cdr_table_synthetic.txt] 8 9 \
-            synthetic_52 $generated 52 53] {
-        incr cases
-        lassign [loop $table [file join $directory $name] [list +expect_min=$low +expect_max=$high]] ok figures output
-        set code [expr {[dict exists $figures data_code] ? [dict get $figures data_code] : "none"}]
-        puts "${name}_data_code = $code"
-        if {!$ok} {
-            incr failures
-            show_failures $output
-            puts stderr "logic: $name should lock at data code $low..$high"
-        }
-    }
-
-    # broken tables, each with the message it must give
-    set good [split [string trimright [read_file [file join $root tests cases cdr_table_synthetic.txt]] "\n"] "\n"]
-    set broken [dict create]
-    dict set broken garbled [list [file join $root tests cases cdr_table_garbled.txt] {decisions, expected 127}]
-    dict set broken bad_character [list [variant $directory bad_character $good {E0 33} {string replace $line end end x}] {is not 0 or 1}]
-    dict set broken missing_row [list [variant $directory missing_row $good {D1 5} {}] {holds 255 sampler rows}]
-    dict set broken unknown_sampler [list [variant $directory unknown_sampler $good {E1 60} {string replace $line 0 1 X1}] {unknown sampler}]
-    dict set broken code_range [list [variant $directory code_range $good {D0 63} {string replace $line 3 4 64}] {out of 0..63}]
-    dict set broken duplicate [list [variant $directory duplicate $good {E0 7} {string map {{E0 7 } {E0 8 }} $line}] {given twice}]
-    dict set broken extra_field [list [variant $directory extra_field $good {D0 1} {string cat $line " 1"}] {expected <sampler> <code> <bits>}]
-    dict set broken empty [list [file join $directory empty.txt] {holds 0 sampler rows}]
-    write_log [file join $directory empty.txt] "# nothing here"
-    dict set broken missing_file [list [file join $directory no_such_table.txt] {cannot open table}]
-
-    dict for {name entry} $broken {
-        lassign $entry table message
-        incr cases
-        lassign [loop $table [file join $directory $name]] ok figures output
-        if {$ok || [string first $message $output] < 0} {
-            incr failures
-            puts stderr "logic: table case $name was not refused with \"$message\""
-        }
-        puts "table_${name}_refused = [expr {!$ok && [string first $message $output] >= 0}]"
-    }
-    return [list $cases $failures]
-}
-
-# Verilator lint and a Yosys synthesis of the top
+# Verilator lint and a Yosys synthesis of kudra_logic
 proc lint {} {
-    global root work
-    set rtl [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
-    if {[llength $rtl] == 0} {
-        error "no RTL in [file join $root rtl]"
-    }
+    global work
+    set rtl [rtl_files]
     file mkdir $work
-    lassign [run_command verilator --lint-only -Wall --top-module kudra_cdr_top {*}$rtl] code output
+    lassign [run_command verilator --lint-only -Wall --top-module kudra_logic {*}$rtl] code output
     write_log [file join $work lint.log] $output
     set lint_ok [expr {$code == 0}]
     if {!$lint_ok} {
         puts stderr $output
     }
-    set script "read_slang [join $rtl { }] --top kudra_cdr_top; synth -top kudra_cdr_top; check -assert"
+    set script "read_slang [join $rtl { }] --top kudra_logic; synth -top kudra_logic; check -assert"
     lassign [run_command yosys -q -l [file join $work synth.log] -p $script] code output
     set synth_ok [expr {$code == 0}]
     if {!$synth_ok} {
@@ -216,22 +342,309 @@ proc lint {} {
     return [expr {$lint_ok && $synth_ok}]
 }
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+proc jitter {} {
+    global work
+    set directory [file join $work jitter]
+    set image [compile tb_jitter $directory]
+    lassign [run_bench $image $directory tb_jitter {}] ok figures output
+    print_figures $figures
+    if {!$ok} {
+        show_failures $output
+    }
+    return $ok
 }
 
-# Copy of a good table with the row starting "KEY " changed by SCRIPT (on
-# $line), or removed when SCRIPT is empty
-proc variant {directory name lines key script} {
+# Bench cases
+
+set corners {tt_1v20_27c ss_1v14_105c ff_1v26_m5c}
+set case_filter *
+set case_count 0
+set failure_count 0
+set misses {}
+set unknown_total {}
+
+proc corner_table {corner} {
+    global root
+    set path [file join $root tests cases logic table_$corner.txt]
+    if {![file exists $path]} {
+        error "no loop table for $corner ($path)"
+    }
+    return $path
+}
+
+proc record {name ok} {
+    global case_count failure_count misses
+    incr case_count
+    if {$ok} {
+        puts "case $name: passed"
+    } else {
+        incr failure_count
+        lappend misses $name
+        puts "case $name: failed"
+    }
+}
+
+# Runs a case body that returns 1 or 0; an error inside fails the case
+proc run_case {name body} {
+    global case_filter
+    if {![string match $case_filter $name]} {
+        return
+    }
+    if {[catch {uplevel 1 $body} result]} {
+        puts stderr "logic: case $name: $result"
+        record $name 0
+    } else {
+        record $name [expr {$result ? 1 : 0}]
+    }
+}
+
+proc note_unknowns {figures} {
+    global unknown_total
+    if {[dict exists $figures unknown_outputs]} {
+        if {$unknown_total eq ""} {
+            set unknown_total 0
+        }
+        incr unknown_total [dict get $figures unknown_outputs]
+    }
+}
+
+proc complain {condition message} {
+    if {!$condition} {
+        puts stderr "logic: $message"
+    }
+    return $condition
+}
+
+# One tb_logic run on a table; returns {ok figures}
+proc bench_run {table directory name arguments {edge_offset 16}} {
+    lassign [startup $table $directory $edge_offset [dict create name $name args $arguments]] ok figures output
+    note_unknowns $figures
+    if {!$ok} {
+        show_failures $output
+    }
+    return [list $ok $figures]
+}
+
+proc other_case {table directory name arguments} {
+    set directory [file normalize $directory]
+    file mkdir $directory
+    set bench [file join $directory bench_table.txt]
+    write_bench_table [read_table $table] $bench
+    lassign [run_bench [logic_image $directory] $directory $name [list +bench=$bench {*}$arguments]] ok figures output
+    note_unknowns $figures
+    if {!$ok} {
+        show_failures $output
+    }
+    return [list $ok $figures]
+}
+
+proc residuals {figures} {
+    set values {}
+    foreach sampler {d0 e0 d1 e1} {
+        lappend values [figure $figures residual_${sampler}_mv]
+    }
+    return $values
+}
+
+# Start-up through lock and the PRBS check
+proc case_startup {table directory} {
+    lassign [bench_run $table $directory startup {}] ok figures
+    print_figures $figures {data_code edge_code cal_flags prbs_bits prbs_errors}
+    return [expr {$ok && [figure $figures locked] == 1 && [figure $figures prbs_errors] == 0 &&
+                  [figure $figures prbs_bits] > 0}]
+}
+
+proc case_track {table directory ppm} {
+    lassign [bench_run $table $directory track [list +ppm=$ppm]] ok figures
+    foreach name {dither_codes_pp lag_codes phase_error_rms_codes prbs_errors} {
+        puts "track_[expr {$ppm < 0 ? "minus" : "plus"}]_[expr {abs(int($ppm))}]ppm_$name = [figure $figures $name]"
+    }
+    return [expr {$ok && [figure $figures locked] == 1 && [figure $figures prbs_errors] == 0 &&
+                  abs([figure $figures lag_codes]) < 1.0 && [figure $figures dither_codes_pp] < 4.0}]
+}
+
+# Tracking on a table whose rising-edge votes balance at data code 8.5: the
+# bench must find that ideal phase, and the code must move by the whole drift
+# (1280 codes at 200 ppm over 10000 words)
+proc case_known_track {directory ppm} {
+    global root
+    file mkdir $directory
+    set table [file join $directory synthetic_delay15.txt]
+    lassign [run_command tclsh [file join $root tests cases synthetic_table.tcl] $table -delay 15] code output
+    if {$code != 0} {
+        error "table generator failed:\n$output"
+    }
+    lassign [bench_run $table $directory track [list +ppm=$ppm]] ok figures
+    set reference [expr {fmod(fmod([figure $figures reference_position_codes], 64.0) + 64.0, 64.0)}]
+    set drift [figure $figures drift_codes]
+    set expected [expr {$ppm * 1e-6 * 64 * 10 * 10000}]
+    puts "known_track_${ppm}ppm_reference_position_codes = $reference"
+    puts "known_track_${ppm}ppm_code_travel_codes = [figure $figures code_travel_codes]"
+    return [complain [expr {$ok && $reference > 8.4 && $reference < 8.6 && abs($drift - $expected) < 1.0 &&
+                            abs([figure $figures lag_codes]) < 0.5}] \
+        "known-answer tracking at $ppm ppm: reference $reference, drift $drift against $expected"]
+}
+
+# Calibration with and without the table's leak: the residuals may differ by one trim step at most
+proc case_leak {table directory pattern} {
+    set arguments [list +stop_state=5]
+    if {$pattern eq "1010"} {
+        lappend arguments +cal_alternating
+    }
+    lassign [bench_run $table [file join $directory leak] leak $arguments] ok_leak with_leak
+    lassign [bench_run $table [file join $directory no_leak] no_leak [list {*}$arguments +leak_scale=0]] ok_clean without_leak
+    set lsb [dict get [read_table $table] lsb_mv]
+    set ok [expr {$ok_leak && $ok_clean && [figure $with_leak cal_flags] eq "0000" &&
+                  [figure $without_leak cal_flags] eq "0000"}]
+    set worst 0.0
+    foreach a [residuals $with_leak] b [residuals $without_leak] step $lsb {
+        set steps [expr {abs($a - $b) / $step}]
+        if {$steps > $worst} {
+            set worst $steps
+        }
+    }
+    puts "leak_${pattern}_residuals_mv = [join [residuals $with_leak] ,]"
+    puts "leak_${pattern}_reference_residuals_mv = [join [residuals $without_leak] ,]"
+    puts "leak_${pattern}_shift_steps = [format %.3f $worst]"
+    return [complain [expr {$ok && $worst <= 1.0}] "leak case $pattern: shift of $worst steps, flags [figure $with_leak cal_flags]"]
+}
+
+# An offset beyond the trim's reach on D1, then CAL stuck low: flagged, zero trims, no hang
+set flagged_everywhere 1
+proc case_calibration_failure {table directory corner} {
+    global flagged_everywhere
+    set data [read_table $table]
+    set lsb [lindex [dict get $data lsb_mv] 2]
+    set offset [lindex [dict get $data offset_mv] 2]
+    set beyond [expr {1.5 * 63 * $lsb - $offset}]
+
+    lassign [bench_run $table [file join $directory reach] reach [list +stop_state=6 +mismatch_d1=$beyond]] ok_reach reach
+    lassign [bench_run $table [file join $directory stuck] stuck [list +stop_state=6 +cal_stuck]] ok_stuck stuck
+    puts "calibration_failure_${corner}_reach_flags = [figure $reach cal_flags]"
+    puts "calibration_failure_${corner}_stuck_flags = [figure $stuck cal_flags]"
+
+    set reach_ok [expr {$ok_reach && [figure $reach cal_flags] eq "0100" && [figure $reach trim_d1] == 0}]
+    foreach value [residuals $reach] sampler {d0 e0 d1 e1} {
+        if {$sampler ne "d1" && abs($value) > 12.0} {
+            set reach_ok 0
+        }
+    }
+    set stuck_ok [expr {$ok_stuck && [figure $stuck cal_flags] eq "1111"}]
+    foreach sampler {d0 e0 d1 e1} {
+        if {[figure $stuck trim_$sampler] != 0} {
+            set stuck_ok 0
+        }
+    }
+    if {!($reach_ok && $stuck_ok)} {
+        set flagged_everywhere 0
+    }
+    return [complain [expr {$reach_ok && $stuck_ok}] "calibration failure at $corner: reach [figure $reach cal_flags], stuck [figure $stuck cal_flags]"]
+}
+
+# Samples of the sampler bench's mismatch run: {sample offset_data offset_edge lsb_data lsb_edge} each
+proc read_mismatch {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot open mismatch offsets $path"
+    }
+    set samples {}
+    set number 0
+    foreach line [split [read $channel] "\n"] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        if {[llength $fields] != 5} {
+            close $channel
+            error "$path line $number: expected <sample> <offset_data_mv> <offset_edge_mv> <lsb_data_mv> <lsb_edge_mv>"
+        }
+        foreach value [lrange $fields 1 end] {
+            if {![string is double -strict $value]} {
+                close $channel
+                error "$path line $number: \"$value\" is not a number"
+            }
+        }
+        lappend samples $fields
+    }
+    close $channel
+    if {[llength $samples] < 2} {
+        error "$path holds [llength $samples] samples, expected at least 2"
+    }
+    return $samples
+}
+
+# Half 0 takes the pair with the largest data offset, half 1 the pair with the
+# largest edge offset among the others, so the worst offsets of the run meet calibration
+proc case_mismatch {table directory corner} {
+    global root
+    set samples [read_mismatch [file join $root tests cases sampler mismatch_$corner.txt]]
+    set worst_data [lindex [lsort -real -decreasing -command {apply {{a b} {
+        expr {abs([lindex $a 1]) < abs([lindex $b 1]) ? -1 : abs([lindex $a 1]) > abs([lindex $b 1])}
+    }}} $samples] 0]
+    set others [lsearch -all -inline -not -exact $samples $worst_data]
+    set worst_edge [lindex [lsort -decreasing -command {apply {{a b} {
+        expr {abs([lindex $a 2]) < abs([lindex $b 2]) ? -1 : abs([lindex $a 2]) > abs([lindex $b 2])}
+    }}} $others] 0]
+    set nominal [dict get [read_table $table] offset_mv]
+    lassign $worst_data first d0 e0 lsb_d0 lsb_e0
+    lassign $worst_edge second d1 e1 lsb_d1 lsb_e1
+    set offsets [list $d0 $e0 $d1 $e1]
+    set arguments [list +stop_state=5]
+    foreach sampler {d0 e0 d1 e1} value $offsets base $nominal lsb [list $lsb_d0 $lsb_e0 $lsb_d1 $lsb_e1] {
+        lappend arguments +mismatch_$sampler=[expr {$value - $base}] +lsb_$sampler=$lsb
+    }
+    lassign [bench_run $table $directory mismatch $arguments] ok figures
+    puts "mismatch_${corner}_samples = $first,$second"
+    puts "mismatch_${corner}_offsets_mv = [join $offsets ,]"
+    puts "mismatch_${corner}_residuals_mv = [join [residuals $figures] ,]"
+    set ok [expr {$ok && [figure $figures cal_flags] eq "0000"}]
+    foreach value [residuals $figures] {
+        if {abs($value) > 12.0} {
+            set ok 0
+        }
+    }
+    return $ok
+}
+
+# A table with a known lock code and known offsets
+proc case_known {delay low high directory} {
+    global root
+    file mkdir $directory
+    set table [file join $directory synthetic_delay$delay.txt]
+    lassign [run_command tclsh [file join $root tests cases synthetic_table.tcl] $table -delay $delay] code output
+    if {$code != 0} {
+        error "table generator failed:\n$output"
+    }
+    lassign [bench_run $table $directory startup {}] ok figures
+    set data [read_table $table]
+    set code [figure $figures data_code]
+    puts "synthetic_delay${delay}_data_code = $code"
+    set ok [expr {$ok && $code >= $low && $code <= $high}]
+    foreach sampler {d0 e0 d1 e1} lsb [dict get $data lsb_mv] offset [dict get $data offset_mv] {
+        if {abs([figure $figures trim_$sampler] + $offset / $lsb) > 1.0} {
+            set ok 0
+        }
+    }
+    return [complain $ok "known-answer table with delay $delay: code $code, trims [figure $figures trim_d0] [figure $figures trim_e0] [figure $figures trim_d1] [figure $figures trim_e1]"]
+}
+
+# A broken table must stop the startup mode with its message
+proc case_refused {table message directory} {
+    global root
+    lassign [run_command tclsh [file join $root tb logic.tcl] startup $table $directory 16] code output
+    return [complain [expr {$code != 0 && [string first $message $output] >= 0}] \
+        "table [file tail $table] was not refused with \"$message\": $output"]
+}
+
+# Copy of a table with the lines matching PATTERN changed by SCRIPT (on $line), or dropped when SCRIPT is empty
+proc variant {source directory name pattern script} {
+    set lines [split [string trimright [read_text $source] "\n"] "\n"]
     set path [file join $directory $name.txt]
     set channel [open $path w]
     set found 0
     foreach line $lines {
-        if {[string match "$key *" $line]} {
-            set found 1
+        if {[regexp $pattern $line]} {
+            incr found
             if {$script eq ""} {
                 continue
             }
@@ -241,9 +654,113 @@ proc variant {directory name lines key script} {
     }
     close $channel
     if {!$found} {
-        error "row $key not in the table"
+        error "no line matches $pattern in $source"
     }
     return $path
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc run_cases {} {
+    global root work corners case_count failure_count misses unknown_total flagged_everywhere
+    file delete -force {*}[glob -nocomplain -directory $work *]
+    file mkdir $work
+    set synthetic [file join $work synthetic.txt]
+    lassign [run_command tclsh [file join $root tests cases synthetic_table.tcl] $synthetic] code output
+    if {$code != 0} {
+        error "table generator failed:\n$output"
+    }
+
+    run_case lint {lint}
+    run_case registers {
+        lassign [other_case $synthetic [file join $work registers] registers {+case=registers}] ok figures
+        set ok
+    }
+    run_case jitter {jitter}
+
+    foreach corner $corners {
+        run_case startup_$corner {case_startup [corner_table $corner] [file join $work startup $corner]}
+    }
+    foreach ppm {200 -200} {
+        run_case track_${ppm}ppm {case_track [corner_table tt_1v20_27c] [file join $work track $ppm] $ppm}
+    }
+    foreach corner $corners {
+        run_case calibration_mismatch_$corner {case_mismatch [corner_table $corner] [file join $work mismatch $corner] $corner}
+    }
+    foreach pattern {1010 prbs} {
+        run_case calibration_leak_$pattern {case_leak [corner_table ss_1v14_105c] [file join $work leak $pattern] $pattern}
+    }
+    foreach corner $corners {
+        if {[catch {corner_table $corner} message]} {
+            set flagged_everywhere 0
+        }
+        run_case calibration_failure_$corner {case_calibration_failure [corner_table $corner] [file join $work failure $corner] $corner}
+    }
+    for {set state 1} {$state <= 7} {incr state} {
+        run_case timeout_state_$state {
+            lassign [other_case $synthetic [file join $work timeout $state] timeout [list +case=timeout +timeout_state=$state]] ok figures
+            set ok
+        }
+    }
+    run_case prbs_checker {
+        lassign [other_case $synthetic [file join $work prbs] prbs {+case=prbs}] ok figures
+        print_figures $figures {prbs_counted prbs_stuck_error_ratio prbs_zero_seed_refused loopback_counted saturated_bits saturated_errors}
+        set ok
+    }
+    run_case known_lock_8 {case_known 15 8 9 [file join $work known 8]}
+    run_case known_track_200ppm {case_known_track [file join $work known track] 200}
+    run_case known_lock_52 {case_known 55 52 53 [file join $work known 52]}
+
+    # broken tables
+    set directory [file join $work refused]
+    file mkdir $directory
+    set broken [dict create]
+    dict set broken missing_file [list [file join $directory no_such_table.txt] {cannot open table}]
+    write_log [file join $directory empty.txt] "# nothing here"
+    dict set broken empty [list [file join $directory empty.txt] {holds no records}]
+    dict set broken version_1 [list [variant $synthetic $directory version_1 {^kudra_table} {string map {{2} {1}} $line}] {expected "kudra_table 2" first}]
+    dict set broken garbled_value [list [variant $synthetic $directory garbled_value {^prbs D1 5 } {regsub {^(\S+ \S+ \S+ \S+ )(\S+)} $line {\1x\2}}] {is not an integer}]
+    dict set broken short_row [list [variant $synthetic $directory short_row {^prbs E0 33 } {regsub { \S+$} $line {}}] {holds 126 values, expected 127}]
+    dict set broken long_alt [list [variant $synthetic $directory long_alt {^alt D0 3 } {string cat $line " 5"}] {holds 2 values, expected 1}]
+    dict set broken missing_row [list [variant $synthetic $directory missing_row {^prbs D1 5 } {}] {missing prbs row D1 5}]
+    dict set broken missing_alt [list [variant $synthetic $directory missing_alt {^alt E1 60 } {}] {missing alt row E1 60}]
+    dict set broken duplicate_row [list [variant $synthetic $directory duplicate_row {^prbs E0 7 } {string map {{E0 7 } {E0 8 }} $line}] {prbs E0 8 given twice}]
+    dict set broken duplicate_record [list [variant $synthetic $directory duplicate_record {^noise_mv} {string cat $line "\nnoise_mv 0.7"}] {noise_mv given twice}]
+    dict set broken missing_record [list [variant $synthetic $directory missing_record {^cal_leak} {}] {missing record cal_leak}]
+    dict set broken unknown_sampler [list [variant $synthetic $directory unknown_sampler {^prbs E1 60 } {string map {{E1 60} {X1 60}} $line}] {unknown sampler X1}]
+    dict set broken code_range [list [variant $synthetic $directory code_range {^alt D0 63 } {string map {{D0 63} {D0 64}} $line}] {code 64 out of 0..63}]
+    dict set broken unknown_record [list [variant $synthetic $directory unknown_record {^corner} {string cat $line "\nslope_mv 3"}] {unknown record "slope_mv"}]
+    dict set broken bad_lsb [list [variant $synthetic $directory bad_lsb {^lsb_mv} {string map {{3.3 3.3 3.3 3.3} {3.3 -3.3 3.3 3.3}} $line}] {must be positive}]
+    dict for {name entry} $broken {
+        lassign $entry table message
+        run_case table_$name {case_refused $table $message [file join $directory $name]}
+    }
+    run_case mismatch_refused {
+        write_log [file join $directory mismatch_garbled.txt] "# sample offset_data_mv offset_edge_mv lsb_data_mv lsb_edge_mv\n1 -1.0 x 3.7 3.7\n2 1.0 2.0 3.7 3.7"
+        write_log [file join $directory mismatch_short.txt] "1 -1.0 2.0 3.7\n2 1.0 2.0 3.7 3.7"
+        expr {[catch {read_mismatch [file join $directory mismatch_garbled.txt]} garbled] &&
+              [string match {*"x" is not a number*} $garbled] &&
+              [catch {read_mismatch [file join $directory mismatch_short.txt]} short] &&
+              [string match {*expected <sample>*} $short] &&
+              [catch {read_mismatch [file join $directory no_mismatch.txt]} missing] &&
+              [string match {cannot open mismatch offsets*} $missing]}
+    }
+
+    puts "cases = $case_count"
+    puts "failures = $failure_count"
+    puts "calibration_failure_flagged = $flagged_everywhere"
+    if {$unknown_total ne ""} {
+        puts "unknown_outputs = $unknown_total"
+    }
+    if {[llength $misses] > 0} {
+        puts stderr "logic: failed cases: [join $misses {, }]"
+    }
+    return [expr {$failure_count == 0}]
 }
 
 if {[llength $argv] < 1} {
@@ -252,20 +769,13 @@ if {[llength $argv] < 1} {
 
 set status [catch {
     switch -- [lindex $argv 0] {
-        jitter {
-            if {[llength $argv] != 1} usage
-            set passed [jitter]
-            puts "cases = 1"
-            puts "failures = [expr {!$passed}]"
-            set ok $passed
+        startup {
+            if {[llength $argv] != 4} usage
+            set ok [startup_mode {*}[lrange $argv 1 3]]
         }
-        loop {
-            if {[llength $argv] != 3} usage
-            lassign [loop [lindex $argv 1] [lindex $argv 2]] ok figures output
-            print_figures $figures
-            if {!$ok} {
-                show_failures $output
-            }
+        track {
+            if {[llength $argv] != 5} usage
+            set ok [track_mode {*}[lrange $argv 1 4]]
         }
         sequence {
             if {[llength $argv] != 4} usage
@@ -274,26 +784,21 @@ set status [catch {
             }
             set ok 1
         }
-        tables {
+        jitter {
             if {[llength $argv] != 1} usage
-            lassign [tables] cases failures
-            puts "cases = $cases"
-            puts "failures = $failures"
-            set ok [expr {$failures == 0}]
+            set ok [jitter]
         }
         lint {
             if {[llength $argv] != 1} usage
             set ok [lint]
         }
         all - figures {
-            if {[llength $argv] != 1} usage
-            set passed [expr {[lint] & [jitter]}]
-            lassign [tables] cases failures
-            incr cases
-            incr failures [expr {!$passed}]
-            puts "cases = $cases"
-            puts "failures = $failures"
-            set ok [expr {$failures == 0}]
+            if {[lindex $argv 0] eq "all" && [llength $argv] == 2} {
+                set case_filter [lindex $argv 1]
+            } elseif {[llength $argv] != 1} {
+                usage
+            }
+            set ok [run_cases]
         }
         default usage
     }
