@@ -10,7 +10,7 @@ CORNER ?= tt_1v20_27c
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all venv netlists test test-python test-logic lane pi channel signoff check clean
+.PHONY: all venv netlists test test-python test-logic lane pi channel crossed signoff check clean
 
 all: netlists
 
@@ -47,6 +47,10 @@ pi: venv netlists
 
 channel: venv
 	signoff sim signoff/kudra.toml channel
+
+# Outside CI: the short block benches at the crossed corners, one ngspice at a time
+crossed: venv netlists
+	tclsh bench/crossed.tcl
 
 signoff: venv netlists
 	signoff run signoff/kudra.toml
