@@ -112,6 +112,31 @@ xmh32 g32 w32 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xmh33 g33 w33 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xmh34 g34 w34 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 
+* hold need of the demux5 flip-flop: a spare demux5 on a clock of its own, whose DIN
+* toggles every 1.01 ns, so each data edge lands 10 ps later against the clock than the
+* one before and edges of both signs sweep the hold window
+vhck hck_src 0 pulse(0 {vdd} 0.5n 60p 60p 0.44n 1n)
+xrhck hck_src hck_in 0 rppd w=4u l=0.5u
+xmhck1n hck_mid hck_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmhck1p hck_mid hck_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmhck2n hck hck_mid 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmhck2p hck hck_mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xwhck hck 0 cparasitic c=20f
+* Data through four inverters. The loaded clock pin lags them by about 140 ps at tt, so
+* the 26 edges span about -215 ps to 40 ps against ck_p.
+vhd hd_src 0 pulse(0 {vdd} 2.43n 60p 60p 0.95n 2.02n)
+xrhd hd_src hd_in 0 rppd w=4u l=0.5u
+xmhd1n hd_1 hd_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmhd1p hd_1 hd_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmhd2n hd_2 hd_1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmhd2p hd_2 hd_1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xmhd3n hd_3 hd_2 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmhd3p hd_3 hd_2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xmhd4n hdin hd_3 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+xmhd4p hdin hd_3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+xwhdin hdin 0 cparasitic c=5f
+xhold hdin hck 0 hq4 hq3 hq2 hq1 hq0 vdd 0 demux5
+
 * three more dividers started in the unused states 010, 101 and 111 (q0 q1 q2),
 * loaded like the main one; the slave node s holds the complement of q
 xdiv2 dlck load2 clk2 vdd 0 div5
@@ -123,6 +148,7 @@ xwload7 load7 0 cparasitic c=30f
 xwclk2 clk2 0 cparasitic c=50f
 xwclk5 clk5 0 cparasitic c=50f
 xwclk7 clk7 0 cparasitic c=50f
+
 .ic v(xdiv.x_f0.s)={vdd} v(xdiv.x_f1.s)={vdd} v(xdiv.x_f2.s)={vdd}
 .ic v(xdiv2.x_f0.s)={vdd} v(xdiv2.x_f1.s)=0 v(xdiv2.x_f2.s)={vdd}
 .ic v(xdiv5.x_f0.s)=0 v(xdiv5.x_f1.s)={vdd} v(xdiv5.x_f2.s)=0
@@ -135,7 +161,7 @@ let half = 0
 let recovered = 0
 
 * run from the legal state 000: words, LOAD, CLK200, delays, currents
-tran 20p 30n
+tran 10p 30n
 let half = v(vdd)[0]/2
 let t1 = -1
 meas tran t1 when v(dlck)=$&half rise=1
@@ -309,6 +335,111 @@ end
 
 echo "recover_ok = $&recover_ok"
 echo "recover_states = $&recovered"
+
+* hold need: D edges of the spare demux5 against its clock pin, and whether its first
+* flip-flop (s3) still took the value from before the edge
+let hold_trials = 26
+let hold_delta = vector(26)*0
+let hold_kept = vector(26)*0
+let hold_rising = vector(26)*0
+let k = 0
+while k < hold_trials
+  let j = k + 3
+  let tc = -1
+  let td = -1
+  meas tran tc when v(xhold.ck_p)=$&half rise=$&j
+  if tc > 0
+    let wa = tc - 0.4n
+    let wb = tc + 0.4n
+    meas tran td when v(hdin)=$&half cross=1 from=$&wa to=$&wb
+  end
+  if (tc < 0) or (td < 0)
+    let failures = failures + 1
+  else
+    let tb = tc - 0.3n
+    let tr = tc + 0.5n
+    meas tran vold find v(hdin) at=$&tb
+    meas tran vtook find v(xhold.s3) at=$&tr
+    let hold_delta[$&k] = td - tc
+    let hold_kept[$&k] = (vold gt half) eq (vtook gt half)
+    let hold_rising[$&k] = vold lt half
+  end
+  let k = k + 1
+end
+
+* For each sign of D edge, the need is the earliest kept edge after the latest taken one.
+let flop_hold = -1
+foreach sign 0 1
+  let hold_taken = -1
+  let k = 0
+  while k < hold_trials
+    if (hold_rising[k] = $sign) and (hold_kept[k] = 0) and (hold_delta[k] > hold_taken)
+      let hold_taken = hold_delta[k]
+    end
+    let k = k + 1
+  end
+  let hold_need = 1
+  let k = 0
+  while k < hold_trials
+    if (hold_rising[k] = $sign) and (hold_kept[k] = 1) and (hold_delta[k] > hold_taken) and (hold_delta[k] < hold_need)
+      let hold_need = hold_delta[k]
+    end
+    let k = k + 1
+  end
+  if (hold_taken < -0.5) or (hold_need > 0.5)
+    let failures = failures + 1
+  end
+  if hold_need > flop_hold
+    let flop_hold = hold_need
+  end
+end
+let flop_hold_ps = flop_hold*1e12
+
+* same-edge transfers from div5 into demux5: earliest change of the D of each word
+* flip-flop (mx0 to mx4, steered by LOAD) after the capturing edge at the cell's clock pin.
+* The window opens 250 ps before that edge, so a launch from a clock that leads it is seen.
+let hold_load = 1
+let k = 6
+while k <= 26
+  let tk = t1 + (k - 1)*1n
+  foreach j 0 1 2 3
+    let wa = tk - 0.2n
+    let wb = tk + 0.5n
+    let tc = -1
+    meas tran tc when v(xdm{$j}.ck_p)=$&half rise=1 from=$&wa to=$&wb
+    if tc < 0
+      let failures = failures + 1
+    else
+      let wa = tc - 0.25n
+      let wb = tc + 0.75n
+      foreach node mx0 mx1 mx2 mx3 mx4
+        meas tran vhi max v(xdm{$j}.$node) from=$&wa to=$&wb
+        meas tran vlo min v(xdm{$j}.$node) from=$&wa to=$&wb
+        if (vhi > half) and (vlo < half)
+          let tx = -1
+          meas tran tx when v(xdm{$j}.$node)=$&half cross=1 from=$&wa to=$&wb
+          if tx < 0
+            let failures = failures + 1
+          else
+            if (tx - tc) < hold_load
+              let hold_load = tx - tc
+            end
+          end
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+if hold_load > 0.5
+  let failures = failures + 1
+end
+let hold_load_interval_ps = hold_load*1e12
+let hold_load_margin_ps = hold_load_interval_ps - flop_hold_ps
+
+echo "flop_hold_ps = $&flop_hold_ps"
+echo "hold_load_interval_ps = $&hold_load_interval_ps"
+echo "hold_load_margin_ps = $&hold_load_margin_ps"
 echo "measure_failures = $&failures"
 
 * The figures above read as a pass when nothing was checked, so a failure voids the run.

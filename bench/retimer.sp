@@ -137,6 +137,31 @@ xwedge7 edge7 0 cparasitic c=10f
 xwedge8 edge8 0 cparasitic c=10f
 xwedge9 edge9 0 cparasitic c=10f
 
+* hold need of the demux5 flip-flop: a spare demux5 on a clock of its own, whose DIN
+* toggles every 1.01 ns, so each data edge lands 10 ps later against the clock than the
+* one before and edges of both signs sweep the hold window
+vhck hck_src 0 pulse(0 {vdd} 0.5n 60p 60p 0.44n 1n)
+xrhck hck_src hck_in 0 rppd w=4u l=0.5u
+xmhck1n hck_mid hck_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmhck1p hck_mid hck_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmhck2n hck hck_mid 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmhck2p hck hck_mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xwhck hck 0 cparasitic c=20f
+* Data through four inverters. The loaded clock pin lags them by about 140 ps at tt, so
+* the 26 edges span about -215 ps to 40 ps against ck_p.
+vhd hd_src 0 pulse(0 {vdd} 2.43n 60p 60p 0.95n 2.02n)
+xrhd hd_src hd_in 0 rppd w=4u l=0.5u
+xmhd1n hd_1 hd_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmhd1p hd_1 hd_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmhd2n hd_2 hd_1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmhd2p hd_2 hd_1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xmhd3n hd_3 hd_2 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmhd3p hd_3 hd_2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xmhd4n hdin hd_3 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+xmhd4p hdin hd_3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+xwhdin hdin 0 cparasitic c=5f
+xhold hdin hck 0 hq4 hq3 hq2 hq1 hq0 vdd 0 demux5
+
 .control
 set num_threads=1
 tran 20p 42n
@@ -291,6 +316,132 @@ let cdlb = qdlb/v(vdd)[0]*1e15
 let cel = qel/v(vdd)[0]*1e15
 let celb = qelb/v(vdd)[0]*1e15
 
+* hold need: D edges of the spare demux5 against its clock pin, and whether its first
+* flip-flop (s3) still took the value from before the edge
+let hold_trials = 26
+let hold_delta = vector(26)*0
+let hold_kept = vector(26)*0
+let hold_rising = vector(26)*0
+let k = 0
+while k < hold_trials
+  let j = k + 3
+  let tc = -1
+  let td = -1
+  meas tran tc when v(xhold.ck_p)=$&half rise=$&j
+  if tc > 0
+    let wa = tc - 0.4n
+    let wb = tc + 0.4n
+    meas tran td when v(hdin)=$&half cross=1 from=$&wa to=$&wb
+  end
+  if (tc < 0) or (td < 0)
+    let failures = failures + 1
+  else
+    let tb = tc - 0.3n
+    let tr = tc + 0.5n
+    meas tran vold find v(hdin) at=$&tb
+    meas tran vtook find v(xhold.s3) at=$&tr
+    let hold_delta[$&k] = td - tc
+    let hold_kept[$&k] = (vold gt half) eq (vtook gt half)
+    let hold_rising[$&k] = vold lt half
+  end
+  let k = k + 1
+end
+
+* For each sign of D edge, the need is the earliest kept edge after the latest taken one.
+let flop_hold = -1
+foreach sign 0 1
+  let hold_taken = -1
+  let k = 0
+  while k < hold_trials
+    if (hold_rising[k] = $sign) and (hold_kept[k] = 0) and (hold_delta[k] > hold_taken)
+      let hold_taken = hold_delta[k]
+    end
+    let k = k + 1
+  end
+  let hold_need = 1
+  let k = 0
+  while k < hold_trials
+    if (hold_rising[k] = $sign) and (hold_kept[k] = 1) and (hold_delta[k] > hold_taken) and (hold_delta[k] < hold_need)
+      let hold_need = hold_delta[k]
+    end
+    let k = k + 1
+  end
+  if (hold_taken < -0.5) or (hold_need > 0.5)
+    let failures = failures + 1
+  end
+  if hold_need > flop_hold
+    let flop_hold = hold_need
+  end
+end
+let flop_hold_ps = flop_hold*1e12
+
+* same-edge transfers into demux5: earliest change of DIN (the retimer's output at the
+* first shift flip-flop) and of mx0 to mx4 (the word flip-flops' D, steered by LOAD from
+* div5) after the capturing edge at the cell's clock pin. The window opens 250 ps before
+* that edge, so a launch from a clock that leads it is seen.
+let hold_retimer = 1
+let hold_load = 1
+let k = 8
+while k <= 40
+  let tk = tl1 + (k - 1)*1n
+  let ci = 0
+  foreach cell xdmd0 xdmd1 xdme0 xdme1
+    let wa = tk - 0.2n
+    let wb = tk + 0.5n
+    let tc = -1
+    meas tran tc when v({$cell}.ck_p)=$&half rise=1 from=$&wa to=$&wb
+    if tc < 0
+      let failures = failures + 1
+    else
+      let wa = tc - 0.25n
+      let wb = tc + 0.75n
+      let di = 0
+      foreach din rd0 rd1 re0 re1
+        if di = ci
+          meas tran vhi max v($din) from=$&wa to=$&wb
+          meas tran vlo min v($din) from=$&wa to=$&wb
+          if (vhi > half) and (vlo < half)
+            let tx = -1
+            meas tran tx when v($din)=$&half cross=1 from=$&wa to=$&wb
+            if tx < 0
+              let failures = failures + 1
+            else
+              if (tx - tc) < hold_retimer
+                let hold_retimer = tx - tc
+              end
+            end
+          end
+        end
+        let di = di + 1
+      end
+      foreach node mx0 mx1 mx2 mx3 mx4
+        meas tran vhi max v({$cell}.$node) from=$&wa to=$&wb
+        meas tran vlo min v({$cell}.$node) from=$&wa to=$&wb
+        if (vhi > half) and (vlo < half)
+          let tx = -1
+          meas tran tx when v({$cell}.$node)=$&half cross=1 from=$&wa to=$&wb
+          if tx < 0
+            let failures = failures + 1
+          else
+            if (tx - tc) < hold_load
+              let hold_load = tx - tc
+            end
+          end
+        end
+      end
+    end
+    let ci = ci + 1
+  end
+  let k = k + 1
+end
+if (hold_retimer > 0.5) or (hold_load > 0.5)
+  let failures = failures + 1
+end
+let hold_retimer_interval_ps = hold_retimer*1e12
+let hold_retimer_margin_ps = hold_retimer_interval_ps - flop_hold_ps
+let hold_load_interval_ps = hold_load*1e12
+let hold_load_margin_ps = hold_load_interval_ps - flop_hold_ps
+
 echo "retimer_errors = $&errors"
 echo "bits_checked = $&checked"
 echo "decision_errors = $&decision_errors"
@@ -306,6 +457,11 @@ echo "retimer_dlck_pin_ff = $&cdl"
 echo "retimer_dlckb_pin_ff = $&cdlb"
 echo "retimer_elck_pin_ff = $&cel"
 echo "retimer_elckb_pin_ff = $&celb"
+echo "flop_hold_ps = $&flop_hold_ps"
+echo "hold_retimer_interval_ps = $&hold_retimer_interval_ps"
+echo "hold_retimer_margin_ps = $&hold_retimer_margin_ps"
+echo "hold_load_interval_ps = $&hold_load_interval_ps"
+echo "hold_load_margin_ps = $&hold_load_margin_ps"
 echo "measure_failures = $&failures"
 
 * The figures above read as a pass when nothing was checked, so a failure voids the run.

@@ -379,6 +379,38 @@ def test_retimer_fails_when_no_word_is_loaded(tmp_path):
     assert code != 0
 
 
+# Hold of the same-edge transfers into demux5. Each stand-in demux5 reports ck_p probe_delay
+# after it captures, so a hold need of -probe_delay is measured against ck_p.
+@pytest.mark.parametrize("early, late", [("xdmd0", "xdme1"), ("xdme1", "xdmd0")])
+def test_retimer_hold_picks_the_worst_demux(tmp_path, early, late):
+    # RD0 to RE1 change 200 ps after DLCK, so DIN changes 180 ps after a 20 ps probe and 140 ps
+    # after a 60 ps one. The shift registers change at 150 ps and LOAD at 400 ps.
+    instances = {name: "shift_delay=150p probe_delay=20p" for name in ("xdmd0", "xdmd1", "xdme0", "xdme1")}
+    instances[late] = "shift_delay=150p probe_delay=60p"
+    instances.update({"xrt": "out_delay=200p", "xdiv": "load_delay=400p", "xhold": "probe_delay=50p"})
+    code, text = run_deck(tmp_path, "retimer.sp", RETIMER, instances)
+    assert code == 0, text[-2000:]
+    found = figures(text)
+    assert found["retimer_errors"] == 0
+    assert found["hold_retimer_interval_ps"] == pytest.approx(200 - 60, abs=6)
+    assert found["hold_load_interval_ps"] == pytest.approx(150 - 60, abs=6)
+
+    # The boundary is at -50 ps. The stand-in's switches act at the first time point after the
+    # clock crosses (20 ps steps here), and the need is the first kept edge after the boundary
+    # in a sweep of 10 ps steps, so it lies up to 30 ps above.
+    assert -50 < found["flop_hold_ps"] <= -20
+    assert found["hold_retimer_margin_ps"] == pytest.approx(140 - found["flop_hold_ps"], abs=6)
+    assert found["hold_load_margin_ps"] == pytest.approx(90 - found["flop_hold_ps"], abs=6)
+
+
+def test_retimer_fails_without_a_demux_clock_pin(tmp_path):
+    code, text = run_deck(tmp_path, "retimer.sp", RETIMER, {"xdme0": "probe_dead=1"})
+    assert code != 0
+    found = figures(text)
+    assert found["retimer_errors"] == 0
+    assert found["measure_failures"] >= 1
+
+
 # Demultiplexers and divider
 
 DEMUX = ["demux/standin.spice"]
@@ -474,3 +506,30 @@ def test_demux_flags_a_load_two_cycles_wide(tmp_path):
 def test_demux_fails_when_no_word_is_loaded(tmp_path):
     code, text = run_deck(tmp_path, "demux.sp", DEMUX, {"xdiv": "dead=1"})
     assert code != 0
+
+
+@pytest.mark.parametrize("early", ["xdm0", "xdm3"])
+def test_demux_hold_picks_the_worst_demux(tmp_path, early):
+    # One shift register changes 80 ps after CLK and the others 150 ps, against a 20 ps probe.
+    # LOAD falls 300 ps after CLK, and DIN changes about 200 ps after it.
+    instances = {name: "shift_delay=150p" for name in DEMUX_INSTANCES}
+    instances[early] = "shift_delay=80p"
+    instances.update({"xdiv": "load_delay=300p", "xhold": "probe_delay=70p"})
+    code, text = run_deck(tmp_path, "demux.sp", DEMUX, instances)
+    assert code == 0, text[-2000:]
+    found = figures(text)
+    assert found["demux_word_errors"] == 0
+    assert found["hold_load_interval_ps"] == pytest.approx(80 - 20, abs=6)
+
+    # 10 ps time steps and 10 ps sweep steps put the need up to 20 ps above the -70 ps boundary
+    assert -70 < found["flop_hold_ps"] <= -50
+    assert found["hold_load_margin_ps"] == pytest.approx(60 - found["flop_hold_ps"], abs=6)
+
+
+def test_demux_fails_when_the_hold_sweep_misses_the_boundary(tmp_path):
+    # With ck_p 400 ps after the capture, every D edge of the sweep comes after it.
+    code, text = run_deck(tmp_path, "demux.sp", DEMUX, {"xhold": "probe_delay=400p"})
+    assert code != 0
+    found = figures(text)
+    assert found["demux_word_errors"] == 0
+    assert found["measure_failures"] >= 1

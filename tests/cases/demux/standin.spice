@@ -19,12 +19,21 @@ rq q_late VSS 1k
 bout Q VSS v=v(q_late)
 .ends
 
-* Q[i] changes delay + i x spread after CLK rises, and swap=1 exchanges Q[1] and Q[2].
+* Q[i] changes delay + i x spread after CLK rises, and swap=1 exchanges Q[1] and Q[2]. The
+* shift register's outputs change shift_delay after CLK. The node ck_p, which the benches take
+* as the flip-flops' clock pin, follows CLK by probe_delay, so a flip-flop's hold need against
+* it is -probe_delay. probe_dead=1 holds ck_p low.
 .subckt demux5 DIN CLK LOAD Q[4] Q[3] Q[2] Q[1] Q[0] VDD VSS delay=300p spread=100p swap=0
-x_s3 DIN CLK s3 VSS demux_flop
-x_s2 s3 CLK s2 VSS demux_flop
-x_s1 s2 CLK s1 VSS demux_flop
-x_s0 s1 CLK s0 VSS demux_flop
++ shift_delay=10p probe_delay=20p probe_dead=0
+x_s3 DIN CLK s3 VSS demux_flop delay={shift_delay}
+x_s2 s3 CLK s2 VSS demux_flop delay={shift_delay}
+x_s1 s2 CLK s1 VSS demux_flop delay={shift_delay}
+x_s0 s1 CLK s0 VSS demux_flop delay={shift_delay}
+
+bck_copy ck_copy VSS v=v(CLK)
+tck_p ck_copy VSS ck_late VSS z0=1k td={probe_delay}
+rck_p ck_late VSS 1k
+bck_p ck_p VSS v={probe_dead} > 0 ? 0 : v(ck_late)
 
 * parallel capture when LOAD is high
 bmx0 mx0 VSS v=v(LOAD) > 0.6 ? v(s0) : v(q0)

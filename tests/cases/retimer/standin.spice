@@ -31,10 +31,10 @@ bout Q VSS v=v(q_late)
 .ends
 
 * The inner nodes d0a, e0a, d1a and e1a, which retimer.sp probes, change their set delay after
-* the capturing clock crosses 0.6 V. late=1 delays RD0 by one more cycle, and swap=1 exchanges
-* RD1 and RE1.
+* the capturing clock crosses 0.6 V, and the outputs out_delay after DLCK does. late=1 delays
+* RD0 by one more cycle, and swap=1 exchanges RD1 and RE1.
 .subckt retimer D0 E0 D1 E1 DLCK DLCKB ELCK ELCKB RD0 RE0 RD1 RE1 VDD VSS
-+ d0a_delay=100p e0a_delay=100p d1a_delay=100p e1a_delay=100p late=0 swap=0
++ d0a_delay=100p e0a_delay=100p d1a_delay=100p e1a_delay=100p out_delay=20p late=0 swap=0
 
 * each stream on its own clock, then on DLCK
 x_d0a D0 DLCK d0a VSS retimer_flop delay={d0a_delay}
@@ -42,11 +42,11 @@ x_e0a E0 ELCK e0a VSS retimer_flop delay={e0a_delay}
 x_d1a D1 DLCKB d1a VSS retimer_latch delay={d1a_delay}
 x_e1a E1 ELCKB e1a VSS retimer_latch delay={e1a_delay}
 
-x_d0 d0a DLCK d0b VSS retimer_flop
-x_e0 e0a DLCK e0b VSS retimer_flop
-x_d1 d1a DLCK d1b VSS retimer_flop
-x_e1 e1a DLCK e1b VSS retimer_flop
-x_late d0b DLCK d0c VSS retimer_flop
+x_d0 d0a DLCK d0b VSS retimer_flop delay={out_delay}
+x_e0 e0a DLCK e0b VSS retimer_flop delay={out_delay}
+x_d1 d1a DLCK d1b VSS retimer_flop delay={out_delay}
+x_e1 e1a DLCK e1b VSS retimer_flop delay={out_delay}
+x_late d0b DLCK d0c VSS retimer_flop delay={out_delay}
 
 brd0 RD0 VSS v={late} > 0 ? v(d0c) : v(d0b)
 bre0 RE0 VSS v=v(e0b)
