@@ -9,9 +9,10 @@ T {50 ohm each, w=10u for
 the signal current} -40 80 0 0 0.2 0.2 {}
 T {centre tap decap, 1.35 pF} 160 80 0 0 0.2 0.2 {}
 T {1.5 pF coupling, bottom plate
-on the pad side; 90 k gives
-about 170 ns at tt and
-over 100 ns at ff} 300 80 0 0 0.2 0.2 {}
+on the pad side; 166 k keeps
+over 100 ns at ff, 1.14 V and
+105 C, where the CAL switch
+leaks (320 ns at tt)} 300 80 0 0 0.2 0.2 {}
 T {CAL inverter} 660 80 0 0 0.2 0.2 {}
 T {PMOS only, because VCM is near VDD.
 250u across INP and INN rejects the
@@ -44,10 +45,10 @@ C {lab_pin.sym} 320 30 0 0 {name=l8 lab=RXP}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C3 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=INN}
 C {lab_pin.sym} 400 30 0 0 {name=l10 lab=RXN}
-C {sg13g2_pr/rhigh.sym} 480 0 0 0 {name=R3 w=0.5e-6 l=30.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 480 0 0 0 {name=R3 w=0.5e-6 l=56e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 -30 0 0 {name=l11 lab=INP}
 C {lab_pin.sym} 480 30 0 0 {name=l12 lab=VCM}
-C {sg13g2_pr/rhigh.sym} 560 0 0 0 {name=R4 w=0.5e-6 l=30.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 560 0 0 0 {name=R4 w=0.5e-6 l=56e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -30 0 0 {name=l13 lab=INN}
 C {lab_pin.sym} 560 30 0 0 {name=l14 lab=VCM}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -60 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
