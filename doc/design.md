@@ -4,7 +4,7 @@ Kudra receives 2 GBd NRZ from the limiting amplifier of an optical module and de
 
 ## Signal path
 
-The pads see the channel and the package (200 fF a pin). `rx_term` terminates each pad in 50 ohm (rppd) to a centre tap held by a MIM decap, and couples the pads to the CTLE gates through 1.5 pF MIM capacitors. The gates are biased to `VCM` through 90 kohm rhigh resistors, which gives a coupling time constant of 175 ns at tt and 129 ns at ff (`rx_term` bench). Because the source holds both legs at the common mode through the operating point and then sends a balanced 1010 preamble, the coupling capacitors start without a stored offset.
+The pads see the channel and the package (200 fF a pin). `rx_term` terminates each pad in 50 ohm (rppd) to a centre tap held by a MIM decap, and couples the pads to the CTLE gates through 1.5 pF MIM capacitors. The gates are biased to `VCM` through 166 kohm rhigh resistors, which gives a coupling time constant of 322 ns at tt and 238 ns at ff (`rx_term` bench). They are that long because at ff, 1.14 V and 105 C the CAL switch leaks and the resistors are at their lowest, which still leaves 118 ns there. Because the source holds both legs at the common mode through the operating point and then sends a balanced 1010 preamble, the coupling capacitors start without a stored offset.
 
 `VCM` sits 80 mV below VDD. At ss_1v14_105c the CTLE tail needs about 0.40 V of drain voltage to stay saturated, and a mid-rail input common mode left it in its knee. Taking `VCM` from VDD keeps the pair's drain-source voltage nearly independent of the supply. The price is that only a PMOS can tie the gates to `VCM`, so `CAL` is one 250 um PMOS across INP and INN plus two small ties to `VCM`. It rejects the far end's data by 23 dB at ss and costs about 1.5 dB of in-band signal (`rx_term` bench).
 
