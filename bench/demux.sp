@@ -396,8 +396,10 @@ end
 let flop_hold_ps = flop_hold*1e12
 
 * same-edge transfers from div5 into demux5: earliest change of the D of each word
-* flip-flop (mx0 to mx4, steered by LOAD) after the capturing edge at the cell's clock pin.
+* flip-flop (mx0 to mx3, steered by LOAD) after the capturing edge at the cell's clock pin.
 * The window opens 250 ps before that edge, so a launch from a clock that leads it is seen.
+* mx4 is left out, because while LOAD is high it follows this bench's DIN sources, which
+* stand in for the retimer and change near the edge at ss. The retimer bench holds mx4.
 let hold_load = 1
 let k = 6
 while k <= 26
@@ -412,7 +414,7 @@ while k <= 26
     else
       let wa = tc - 0.25n
       let wb = tc + 0.75n
-      foreach node mx0 mx1 mx2 mx3 mx4
+      foreach node mx0 mx1 mx2 mx3
         meas tran vhi max v(xdm{$j}.$node) from=$&wa to=$&wb
         meas tran vlo min v(xdm{$j}.$node) from=$&wa to=$&wb
         if (vhi > half) and (vlo < half)
