@@ -84,6 +84,15 @@ proc toml_tables {path kind} {
             dict set current $key $list
         } elseif {[string is double -strict $value] || $value in {true false}} {
             dict set current $key $value
+        } elseif {[regexp {^\{(.*)\}$} $value -> items]} {
+            set table [dict create]
+            foreach item [split $items ","] {
+                if {![regexp {^\s*([A-Za-z_]+)\s*=\s*"?([^"]*?)"?\s*$} $item -> name text]} {
+                    error "$path:$number: can't read the table item $item"
+                }
+                dict set table $name $text
+            }
+            dict set current $key $table
         } else {
             error "$path:$number: can't read the value of $key"
         }
@@ -170,6 +179,8 @@ proc judge {bench values rows} {
             set verdict [expr {$ok ? "pass" : "MISS"}]
             if {[dict exists $row stretch] && [dict get $row stretch]} {
                 set verdict "$verdict (stretch)"
+            } elseif {[dict exists $row at]} {
+                set verdict "$verdict (row holds at [join [dict get $row corners] {, }] with [dict get $row at] only)"
             } elseif {[dict exists $row corners] && ![dict exists $row samples]} {
                 set verdict "$verdict (row holds at [join [dict get $row corners] {, }] only)"
             } elseif {!$ok} {
