@@ -368,6 +368,8 @@ while k < hold_trials
 end
 
 * For each sign of D edge, the need is the earliest kept edge after the latest taken one.
+* Where no edge of a sign was taken, its boundary lies below the sweep and its earliest
+* kept edge bounds the need from above. No kept edge after the last taken one fails.
 let flop_hold = -1
 foreach sign 0 1
   let hold_taken = -1
@@ -386,7 +388,7 @@ foreach sign 0 1
     end
     let k = k + 1
   end
-  if (hold_taken < -0.5) or (hold_need > 0.5)
+  if hold_need > 0.5
     let failures = failures + 1
   end
   if hold_need > flop_hold

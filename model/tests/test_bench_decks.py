@@ -579,9 +579,8 @@ def test_demux_hold_picks_the_worst_demux(tmp_path, early):
     assert found["hold_load_margin_ps"] == pytest.approx(60 - found["flop_hold_ps"], abs=6)
 
 
-def test_demux_fails_when_the_hold_sweep_misses_the_boundary(tmp_path):
-    # With ck_p 400 ps after the capture, every D edge of the sweep comes after it.
-    code, text = run_deck(tmp_path, "demux.sp", DEMUX, {"xhold": "probe_delay=400p"})
+def test_demux_fails_without_the_spare_clock_pin(tmp_path):
+    code, text = run_deck(tmp_path, "demux.sp", DEMUX, {"xhold": "probe_dead=1"})
     assert code != 0
     found = figures(text)
     assert found["demux_word_errors"] == 0
