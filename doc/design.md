@@ -26,6 +26,16 @@ The retimer captures D0 and E0 on the next rising edge of their own clocks, and 
 
 Each `demux5` shifts one stream on `DLCK` and captures five bits on the edge where `LOAD` is high. `div5` is a three-flop shift counter whose unused states reach the cycle within two clocks. `LOAD` comes straight from a register, and `CLK200` rises three `DLCK` cycles before the load edge, so the words change 2.8 to 2.9 ns after `CLK200` rises, just before its falling edge (`demux` bench, every corner). The logic therefore captures them on the rising edge with about 2 ns of setup and 2.8 ns of hold.
 
+The retimer outputs and `LOAD` are launched on the same `DLCK` edge that `demux5` captures on, so these transfers need hold margin rather than setup. The `demux5` flip-flop's master closes with the inverted clock, one inverter ahead of the clock pin's mid-rail crossing, so its hold need against that crossing is negative: about -95 ps at tt, -150 ps at ss and -55 to -71 ps at ff, measured in each run on a spare `demux5` whose data edge sweeps through the capture in 10 ps steps. The earliest change of a `demux5` D after the capturing edge, less that need, is the hold margin:
+
+| Transfer | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Bench |
+|---|---|---|---|---|
+| retimer to `demux5` DIN | 128 ps | 200 ps | 93 ps | `retimer` |
+| `LOAD` and the shift register to the word flip-flops | 170 ps | 276 ps | 119 ps | `retimer` |
+| the same, divider bench | 179 ps | 275 ps | 110 ps | `demux` |
+
+The ff margin is the smallest, as expected for a hold path.
+
 | Word bit | Source |
 |---|---|
 | `DATA[2i]` | half-0 data sampler, bit i of its `demux5` |
