@@ -17,8 +17,49 @@ Run at the locked corners by name, the script reproduces sign-off's own decks: `
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic netlists, from the run folder `build/crossed/RUN/BENCH` of the last run of each bench at each crossing. The bias resistors of `rx_term` are the mended ones (see below), and the sampler pair has the 7-bit trim, except in the two `pi` runs at ss_1v14_m5c and ff_1v14_105c, which were made with the 6-bit pair. The interpolator's logic clocks do not see the trim. The sampler bench ran one nominal sample per crossing, without mismatch.
+
+| bench | figure | ss_1v14_m5c | ff_1v14_105c | ss_1v14_105c_rcbcs | ff_1v26_m5c_rcwcs | limit |
+|---|---|---|---|---|---|---|
+| rx_term | coupling time constant (ns) | 471.1 | 118.0 | 182.7 | 470.8 | at least 100 |
+| rx_term | CAL rejection (dB) | 23.6 | 27.9 | 24.5 | 28.2 | at least 20 |
+| ctle | CTLE gain at 1 MHz (dB) | 1.88 | 0.12 | 0.54 | 1.56 |  |
+| ctle | CTLE boost at 1 GHz (dB) | 6.43 | 4.58 | 4.65 | 6.33 |  |
+| ctle | CTLE tail headroom (V) | 0.101 | 0.147 | 0.053 | 0.298 |  |
+| ctle | CTLE pair headroom (V) | 0.206 | 0.061 | 0.174 | 0.097 |  |
+| aperture | data aperture after the clock (ps) | 46.8 | 33.8 | 43.4 | 31.8 |  |
+| aperture | clock to output at 1 mV (ps) | 475 | 273 | 420 | 233 |  |
+| pi | interpolator codes | 64 | 64 | - | 64 | 64 |
+| pi | INL (deg) | 5.0 | 2.3 | - | 4.5 | at most 18 |
+| pi | data-to-edge skew (ps) | 0.01 | 0.00 | - | 0.02 | at most 7.5 |
+| pi | half skew (ps) | 1.35 | 0.16 | - | -0.28 | at most 7.5 |
+| pi | shortest logic clock pulse (ps) | 348.7 | 486.1 | - | 492.2 | at least 350 |
+| retimer | retimed bit errors | 0 | 0 | 0 | 0 | 0 |
+| retimer | setup into DLCK (ps) | 477 | 596 | 500 | 618 |  |
+| retimer | demux5 hold need, retimer bench (ps) | -143.2 | -77.5 | -132.3 | -59.8 |  |
+| retimer | hold margin retimer to demux5 (ps) | 193.2 | 106.8 | 181.9 | 82.6 | at least 0 |
+| retimer | hold margin into the word flip-flops (ps) | 282.2 | 138.9 | 249.2 | 109.8 | at least 0 |
+| demux | word bit errors | 0 | 0 | 0 | 0 | 0 |
+| demux | LOAD one clock in five | 1 | 1 | 1 | 1 | 1 |
+| demux | divider recovery | 1 | 1 | 1 | 1 | 1 |
+| demux | earliest word change after CLK200 (ns) | 2.81 | 2.89 | 2.82 | 2.90 | at least 1.5 |
+| demux | latest word change after CLK200 (ns) | 2.87 | 2.92 | 2.87 | 2.93 | at most 3.5 |
+| demux | hold margin, divider bench (ps) | 275.5 | 149.6 | 259.2 | 117.3 | at least 0 |
+| sampler | offset after trim (mV) | 1.11 | 1.10 | 2.11 | 3.50 | at most 12 |
+| sampler | trim reach up (mV) | 170.7 | 224.2 | 165.9 | 325.4 | at least 45 |
+| sampler | trim reach down (mV) | 176.0 | 227.7 | 167.9 | 323.2 | at least 45 |
+| sampler | trim step, data (mV) | 2.76 | 3.60 | 2.65 | 5.18 |  |
+
+Rows that hold at the locked corners only (`coupling_time_constant_typical` at tt, the sampler rows with their 10 mismatch samples) were compared for information. The `ctle` and aperture benches have no row. At ff_1v14_105c the CTLE keeps 61 mV of pair headroom and 4.6 dB of boost at 1 GHz (5.6 dB at tt), and at ss_1v14_105c_rcbcs 53 mV of tail headroom. No lane ran at any crossing, so the effect on the eye is not known.
 
 ## Failures met
 
-FAILURES
+| run | bench | what failed | state |
+|---|---|---|---|
+| ff_1v14_105c | `rx_term` | coupling time constant 76.7 ns, against at least 100 ns | mended in attempt 1 (`frontend-coupling-leak.md`), now 118.0 ns |
+| ss_1v14_105c_rcbcs | `rx_term` | coupling time constant 99.5 ns | mended by the same change, now 182.7 ns |
+| ss_1v14_m5c | `pi` | shortest logic clock pulse 348.7 ps, against at least 350 ps | open after two attempts (`pi-duty-crossed.md`) |
+| ss_1v14_105c_rcbcs | `pi` | shortest logic clock pulse 299.8 ps | open, same cause |
+| ss_1v14_m5c | `retimer`, `demux` | both decks quit with `measure_failures = 1`: the hold sweep of the spare `demux5` took no falling D edge, because at ss and -5 C that boundary lies below the sweep | the need of a sign whose boundary lies below the sweep is now bounded from above by its earliest kept edge, and both decks pass (the rising edge sets the need) |
+
+Sign-off can hold a crossing of supply and temperature with `at` on a locked corner, but takes res and cap only from a corner, so the passives crossings can't be rows. Two rows were added to `signoff/kudra.toml`: `coupling_time_constant_hot_fast` (ff_1v26_m5c at 1.14 V and 105 C) and `pi_shortest_pulse_cold_slow` (ss_1v14_105c at -5 C), which stands in `signoff/pending`.
