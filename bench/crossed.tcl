@@ -19,7 +19,7 @@ set references {
     {ff_1v26_m5c   ff bcs bcs bcs 1.26 -5}
 }
 
-# The sampler bench runs last because it is the longest.
+# benches in run order
 set benches {rx_term ctle retimer demux pi aperture sampler}
 set extra_decks [dict create aperture bench/sampler_aperture.sp sampler bench/sampler.sp]
 set cells {rx_term ctle bias clk_receiver pi sampler_pair retimer demux5 div5}
@@ -29,7 +29,7 @@ proc usage {} {
     exit 2
 }
 
-# TOML tables of one kind as dicts; only flat keys, strings, numbers, booleans and string lists
+# TOML tables of one kind as dicts: flat keys, strings, numbers, booleans, string lists and inline tables
 proc toml_tables {path kind} {
     set handle [open $path]
     set lines [split [read $handle] "\n"]
