@@ -62,4 +62,6 @@ Rows that hold at the locked corners only (`coupling_time_constant_typical` at t
 | ss_1v14_105c_rcbcs | `pi` | shortest logic clock pulse 299.8 ps | open, same cause |
 | ss_1v14_m5c | `retimer`, `demux` | both decks quit with `measure_failures = 1`: the hold sweep of the spare `demux5` took no falling D edge, because at ss and -5 C that boundary lies below the sweep | the need of a sign whose boundary lies below the sweep is now bounded from above by its earliest kept edge, and both decks pass (the rising edge sets the need) |
 
-Sign-off can hold a crossing of supply and temperature with `at` on a locked corner, but takes res and cap only from a corner, so the passives crossings can't be rows. Two rows were added to `signoff/kudra.toml`: `coupling_time_constant_hot_fast` (ff_1v26_m5c at 1.14 V and 105 C) and `pi_shortest_pulse_cold_slow` (ss_1v14_105c at -5 C), which stands in `signoff/pending`.
+Sign-off can hold a crossing of supply and temperature with `at` on a locked corner, but takes res and cap only from a corner, so the passives crossings can't be rows. Two rows were added to `signoff/kudra.toml`: `coupling_time_constant_hot_fast` (ff_1v26_m5c at 1.14 V and 105 C) and `pi_shortest_pulse_cold_slow` (ss_1v14_105c at -5 C), which stands in `signoff/pending`. Sign-off's own run of that row with the 7-bit pair gives 344.7 ps.
+
+After the changes, one lane at tt_1v20_27c (`signoff sim signoff/kudra.toml lane --corner tt_1v20_27c`, schematic, 7-bit pair, 166 kohm bias resistors) met every lane row: 0 errors in 170 bits, eye height 170.2 mV, 4.02 pJ/bit, model agreement 5.4 % in height and 0.4 % in width. The lane was not run at ss or ff.

@@ -25,4 +25,4 @@ Attempt 2: MLA1P and MLB1P 1u to 2u alone. At ss_1v14_105c_rcbcs the shortest pu
 
 ## State
 
-The interpolator is unchanged. The case at ss_1v14_m5c is held by the row `pi_shortest_pulse_cold_slow` (`at` on ss_1v14_105c) and stands in `signoff/pending` with its best figure, 348.7 ps. The case at ss_1v14_105c_rcbcs can't be a row, because sign-off takes res and cap only from a corner. A fix has to correct the duty cycle without moving the switching point of the first stage, for example by a pull-down mirror with its own diode matched to the pull-up path, or a duty-cycle-correcting stage in the logic branch; the lane and the `pi` bench must be rerun at every corner after it.
+The interpolator is unchanged. The case at ss_1v14_m5c is held by the row `pi_shortest_pulse_cold_slow` (`at` on ss_1v14_105c) and stands in `signoff/pending` with its best figure. Sign-off's own run of that row (`signoff sim signoff/kudra.toml pi --corner ss_1v14_105c --at temp=-5`, with the 7-bit sampler pair) gives 344.7 ps. The case at ss_1v14_105c_rcbcs can't be a row, because sign-off takes res and cap only from a corner. A fix has to correct the duty cycle without moving the switching point of the first stage, for example by a pull-down mirror with its own diode matched to the pull-up path, or a duty-cycle-correcting stage in the logic branch; the lane and the `pi` bench must be rerun at every corner after it.
