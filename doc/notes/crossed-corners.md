@@ -29,11 +29,11 @@ Every figure below comes from the schematic netlists, from the run folder `build
 | ctle | CTLE pair headroom (V) | 0.206 | 0.061 | 0.174 | 0.097 |  |
 | aperture | data aperture after the clock (ps) | 46.8 | 33.8 | 43.4 | 31.8 |  |
 | aperture | clock to output at 1 mV (ps) | 475 | 273 | 420 | 233 |  |
-| pi | interpolator codes | 64 | 64 | - | 64 | 64 |
-| pi | INL (deg) | 5.0 | 2.3 | - | 4.5 | at most 18 |
-| pi | data-to-edge skew (ps) | 0.01 | 0.00 | - | 0.02 | at most 7.5 |
-| pi | half skew (ps) | 1.35 | 0.16 | - | -0.28 | at most 7.5 |
-| pi | shortest logic clock pulse (ps) | 348.7 | 486.1 | - | 492.2 | at least 350 |
+| pi | interpolator codes | 64 | 64 | 64 | 64 | 64 |
+| pi | INL (deg) | 5.0 | 2.3 | 5.2 | 4.5 | at most 18 |
+| pi | data-to-edge skew (ps) | 0.01 | 0.00 | 0.01 | 0.02 | at most 7.5 |
+| pi | half skew (ps) | 1.35 | 0.16 | 0.99 | -0.28 | at most 7.5 |
+| pi | shortest logic clock pulse (ps) | 348.7 | 486.1 | 299.8 | 492.2 | at least 350 |
 | retimer | retimed bit errors | 0 | 0 | 0 | 0 | 0 |
 | retimer | setup into DLCK (ps) | 477 | 596 | 500 | 618 |  |
 | retimer | demux5 hold need, retimer bench (ps) | -143.2 | -77.5 | -132.3 | -59.8 |  |
