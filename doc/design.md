@@ -4,7 +4,7 @@ Kudra receives 2 GBd NRZ from the limiting amplifier of an optical module and de
 
 ## Signal path
 
-The pads see the channel and the package (200 fF a pin). `rx_term` terminates each pad in 50 ohm (rppd) to a centre tap held by a MIM decap, and couples the pads to the CTLE gates through 1.5 pF MIM capacitors. The gates are biased to `VCM` through 90 kohm rhigh resistors, which gives a coupling time constant of 175 ns at tt and 129 ns at ff (`rx_term` bench). Because the source holds both legs at the common mode through the operating point and then sends a balanced 1010 preamble, the coupling capacitors start without a stored offset.
+The pads see the channel and the package (200 fF a pin). `rx_term` terminates each pad in 50 ohm (rppd) to a centre tap held by a MIM decap, and couples the pads to the CTLE gates through 1.5 pF MIM capacitors. The gates are biased to `VCM` through 166 kohm rhigh resistors, which gives a coupling time constant of 322 ns at tt and 238 ns at ff (`rx_term` bench). They are that long because at ff, 1.14 V and 105 C the CAL switch leaks and the resistors are at their lowest, which still leaves 118 ns there. Because the source holds both legs at the common mode through the operating point and then sends a balanced 1010 preamble, the coupling capacitors start without a stored offset.
 
 `VCM` sits 80 mV below VDD. At ss_1v14_105c the CTLE tail needs about 0.40 V of drain voltage to stay saturated, and a mid-rail input common mode left it in its knee. Taking `VCM` from VDD keeps the pair's drain-source voltage nearly independent of the supply. The price is that only a PMOS can tie the gates to `VCM`, so `CAL` is one 250 um PMOS across INP and INN plus two small ties to `VCM`. It rejects the far end's data by 23 dB at ss and costs about 1.5 dB of in-band signal (`rx_term` bench).
 
@@ -74,6 +74,16 @@ A code c from 0 to 63 is one step of 5.625 degrees (15.6 ps). The logic decodes 
 The retimer captures D0 and E0 on the next rising edge of their own clocks, and D1 and E1 in latches that close on the rising edge of their own complement clocks, so the half-1 samples reach the common `DLCK` launch half a cycle earlier than a flip-flop would let them. All four samples of one 1 GHz cycle leave on the same `DLCK` edge, two cycles after D0 was taken. The tightest setup into that edge is 485 ps at ss (`retimer` bench).
 
 Each `demux5` shifts one stream on `DLCK` and captures five bits on the edge where `LOAD` is high. `div5` is a three-flop shift counter whose unused states reach the cycle within two clocks. `LOAD` comes straight from a register, and `CLK200` rises three `DLCK` cycles before the load edge, so the words change 2.8 to 2.9 ns after `CLK200` rises, just before its falling edge (`demux` bench, every corner). The logic therefore captures them on the rising edge with about 2 ns of setup and 2.8 ns of hold.
+
+The retimer outputs and `LOAD` are launched on the same `DLCK` edge that `demux5` captures on, so these transfers need hold margin rather than setup. The `demux5` flip-flop's master closes with the inverted clock, one inverter ahead of the clock pin's mid-rail crossing, so its hold need against that crossing is negative: about -95 ps at tt, -150 ps at ss and -55 to -71 ps at ff, measured in each run on a spare `demux5` whose data edge sweeps through the capture in 10 ps steps. The earliest change of a `demux5` D after the capturing edge, less that need, is the hold margin:
+
+| Transfer | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Bench |
+|---|---|---|---|---|
+| retimer to `demux5` DIN | 128 ps | 200 ps | 93 ps | `retimer` |
+| `LOAD` and the shift register to the word flip-flops | 170 ps | 276 ps | 119 ps | `retimer` |
+| the same, divider bench | 179 ps | 275 ps | 110 ps | `demux` |
+
+The ff margin is the smallest, as expected for a hold path.
 
 | Word bit | Source |
 |---|---|
