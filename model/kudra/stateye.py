@@ -1,12 +1,16 @@
 """Statistical eye of the lane: ISI, jitter and noise at every phase, the lock point and the sampling margin."""
 
+import argparse
 import math
+import sys
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.special import erf
 
-from kudra import stimulus
+from kudra import channel, lane, stimulus
+from kudra import table as loop_table
+from kudra.lane import SAMPLER_CLOCKS
 
 UI = stimulus.UI
 LEVEL = stimulus.OPEN_CIRCUIT_VPPD / 2
@@ -323,7 +327,9 @@ class Placement:
 
     def instant(self, sampler, code):
         """Sampling instant in cycle 0 at a code, from the bench clock's first rise."""
-        clock = self.model.pi_delays[lane_clock(sampler)]
+        if sampler not in SAMPLER_CLOCKS:
+            raise ValueError(f"no sampler {sampler!r}")
+        clock = self.model.pi_delays[SAMPLER_CLOCKS[sampler]]
         return stimulus.CLOCK_FIRST_RISE + delay_at(clock, code) + self.model.aperture_of(sampler)
 
     def _late(self, eye, threshold, both):
@@ -371,12 +377,6 @@ class Placement:
         return max(margins, key=margins.get), margins
 
 
-def lane_clock(sampler):
-    from kudra.lane import SAMPLER_CLOCKS
-    if sampler not in SAMPLER_CLOCKS:
-        raise ValueError(f"no sampler {sampler!r}")
-    return SAMPLER_CLOCKS[sampler]
-
 
 # Command line
 
@@ -392,8 +392,6 @@ def build(model, noise_rms, falling_late=0.1 * UI, random_rms=0.01 * UI):
 
 def figures(model, table_data, trims, spread_codes, edge_offset=None):
     """Every figure of the model bench, and what the plots need."""
-    from kudra import table as loop_table
-
     low, high = spread_codes
     if not (math.isfinite(low) and math.isfinite(high)) or low > high:
         raise ValueError(f"phase error range {low} to {high} codes is not a range")
@@ -451,11 +449,6 @@ def figures(model, table_data, trims, spread_codes, edge_offset=None):
 
 
 def main(argv=None):
-    import argparse
-    import sys
-
-    from kudra import channel, lane, table as loop_table
-
     parser = argparse.ArgumentParser(prog="python -m kudra.stateye", description="Statistical eye and sampling margin")
     parser.add_argument("--frontend", required=True)
     parser.add_argument("--pi", required=True)
@@ -503,5 +496,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    import sys
     sys.exit(main())
