@@ -35,8 +35,8 @@ puts "tracking_ppm = [expr {min(abs([dict get $tracking tracked_ppm+]), abs([dic
 foreach name {dither_codes_pp+ lag_codes+ dither_codes_pp- lag_codes-} {
     puts "[string map {+ _plus - _minus} $name] = [dict get $tracking $name]"
 }
-foreach name {d0 e0 d1 e1} offset [dict get $sampler offset] lsb [dict get $sampler lsb] {
-    puts "offset_${name}_mv = $offset"
+foreach name {d0 e0 d1 e1} untrimmed [dict get $sampler offset] lsb [dict get $sampler lsb] {
+    puts "offset_${name}_mv = $untrimmed"
     puts "lsb_${name}_mv = $lsb"
 }
 dict for {name value} $blocks {
