@@ -137,23 +137,23 @@ Tracking comes from the product logic on the model as well (`tclsh tb/logic.tcl 
 
 | Figure (model bench, model on schematic blocks) | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c |
 |---|---|---|---|
-| Sampling margin, worst code and half (UI) | 0.321 | 0.305 | 0.310 |
+| Sampling margin, worst code and half (UI) | 0.317 | 0.305 | 0.306 |
 | Margin without the tracking spread (UI) | 0.335 | 0.330 | 0.333 |
 | Edge offset chosen (codes) | 15 | 15 | 15 |
 | Lock point of E0 after the eye centre (UI) | 0.453 | 0.456 | 0.453 |
 | Lock shift from the edge samplers' residual offsets (ps) | -1.5 | 0.5 | -1.0 |
 | Dither peak to peak at +200 / -200 ppm (codes) | 1.50 / 1.42 | 1.40 / 1.36 | 1.76 / 1.82 |
-| Lag at +200 / -200 ppm (codes) | 0.30 / 0.30 | 0.25 / 0.27 | 0.17 / 0.18 |
+| Lag at +200 / -200 ppm (codes) | 0.17 / 0.18 | 0.25 / 0.27 | 0.05 / 0.06 |
 | 1e-12 eye width at zero threshold (UI) | 0.717 | 0.700 | 0.723 |
 | Both-edge detector: lock shift under falling jitter (UI) | 0.020 | 0.025 | 0.017 |
-| Both-edge detector: margin at offset 16 (UI) | 0.315 | 0.307 | 0.306 |
+| Both-edge detector: margin at offset 16 (UI) | 0.311 | 0.307 | 0.302 |
 | Front-end noise at the sampler input (mV rms) | 0.43 | 0.48 | 0.39 |
 | Coupling-tail ISI taken as Gaussian (mV rms) | 3.6 | 3.7 | 3.6 |
 | Trims D0, E0 (signed codes) | 0, 0 | 0, 0 | 0, 0 |
 | Residual thresholds D0, E0 (mV) | -0.59, -1.92 | 0.00, 0.45 | -0.40, -1.15 |
-| Bench wall time (s) | 293 | 255 | 305 |
+| Bench wall time (s) | 219 | 224 | 273 |
 
-These figures come from `signoff sim signoff/kudra.toml model --corner C` at each corner, the model on the schematic blocks with estimated wire loads. The ss and ff runs had two block simulations at a time instead of three. No trim moved from zero because the samplers have no mismatch in these runs, so their untrimmed thresholds are already within half a step. The rising-edge lock moves by less than 0.002 UI under the falling-edge jitter, while a both-edge detector moves 0.017 to 0.025 UI late. The data instant lands 0.02 to 0.03 UI from the eye centre at the chosen offset of 15, against 0.05 UI at 16. The eye and the bathtub at tt, with the range of the data instant in red (`doc/plots/stat_eye_tt_1v20_27c.png` and `bathtub_tt_1v20_27c.png`, written by `make model`):
+These figures come from `signoff sim signoff/kudra.toml model --corner C` at each corner, the model on the schematic blocks with estimated wire loads. No trim moved from zero because the samplers have no mismatch in these runs, so their untrimmed thresholds are already within about half a step. The rising-edge lock moves by less than 0.002 UI under the falling-edge jitter, while a both-edge detector moves 0.017 to 0.025 UI late. The data instant lands 0.02 to 0.03 UI from the eye centre at the chosen offset of 15, against 0.05 UI at 16. The eye and the bathtub at tt, with the range of the data instant in red (`doc/plots/stat_eye_tt_1v20_27c.png` and `bathtub_tt_1v20_27c.png`, written by `make model`):
 
 ![Statistical eye at tt](plots/stat_eye_tt_1v20_27c.png)
 
@@ -161,6 +161,8 @@ These figures come from `signoff sim signoff/kudra.toml model --corner C` at eac
 
 ### Benches
 
-The `model` bench simulates the blocks at the corner (front-end AC and noise, `pi`, aperture, sampler, `rx_term`), each in its own folder on one ngspice thread and at most three at once, writes the loop table, runs the product start-up and tracking on it, and prints the figures above. The far-end leak with `CAL` asserted comes from the `rx_term` deck's `cal_rejection_db`. The bench takes 4 to 5 minutes a corner, most of it in the `pi` run.
+The `model` bench simulates the blocks at the corner (front-end AC and noise, `pi`, aperture, sampler, `rx_term`), each in its own folder on one ngspice thread and at most three at once, writes the loop table, runs the product start-up and tracking on it, and prints the figures above. The far-end leak with `CAL` asserted comes from the `rx_term` deck's `cal_rejection_db`. The bench takes 4 to 5 minutes a corner, most of it in the `pi` run, and the `lane` bench about 12 minutes at tt (7 of them in the transistor deck).
+
+The planted fault `ctle_degeneration_cap_multiplier` (`tests/faults/`) gives the CTLE's degeneration capacitor the multiplier of the tail devices beside it, which moves the equalizer's zero from 354 MHz to 14 MHz. The front end then boosts the long tail of every pulse, the 1e-12 eye shrinks to about 0.31 UI, and `sampling_margin` falls to 0.091, 0.105 and 0.073 UI at tt, ss and ff (model bench on the patched schematic, against the limit of 0.15).
 
 The `lane` bench runs the same block simulations and the start-up on the model, and then the whole transistor deck with the codes, the trims and the edge offset that the logic found: 40 preamble bits and 170 bits of PRBS7 from the bench source through the channel and the package. During the PRBS the edge code steps from two codes below the model's lock to two above, through the states that the product slew limiter produces. Two codes (31 ps) clear the spread of the rising crossings, which reaches about 30 ps at ss. The bench compares the words with the bits sent and counts an edge bit as an error wherever it differs from two equal data bits around it. The rising-edge votes of the transistor edge samples must be mostly early at the lower code and mostly late at the upper one, which places the transistor crossings within two codes of the model's lock and exposes an edge stream delivered a bit early or late. The data sampling clock must also lie within half a code of the model's instant.
