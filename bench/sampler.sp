@@ -1,12 +1,14 @@
 * sampler_pair offset, calibration search and trim transfer
 * One run is one mismatch sample. Each decision is one short transient from the operating
 * point, and the trim codes and the input are changed by alter, which keeps the draw.
+* The latches are read 0.85 ns after the edge clock. An unresolved comparator leaves its
+* latch in the operating-point state, and at ss 0.55 ns biased the edge thresholds.
 
 vdd vdd 0 {vdd}
 
 * clocks from CMOS drivers behind 50 ohm sources, edge a quarter period after data
-vckd ckd_s 0 pulse(0 {vdd} 0.23n 30p 30p 470p 1n)
-vcke cke_s 0 pulse(0 {vdd} 0.48n 30p 30p 470p 1n)
+vckd ckd_s 0 pulse(0 {vdd} 0.08n 30p 30p 470p 1n)
+vcke cke_s 0 pulse(0 {vdd} 0.33n 30p 30p 470p 1n)
 rckd ckd_s ckd_r 50
 rcke cke_s cke_r 50
 xckd1p ckd_m ckd_r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
@@ -48,8 +50,8 @@ vte0 te0 0 dc 0
 * The second pair on the same CTLE outputs stands as a capacitor on each input to
 * halve the run time, so its kickback is not in this bench.
 xdut inp inn dck eck td6 td5 td4 td3 td2 td1 td0 te6 te5 te4 te3 te2 te1 te0 d db e eb vdd 0 sampler_pair
-xpair1p inp 0 cparasitic c=16f
-xpair1n inn 0 cparasitic c=16f
+xpair1p inp 0 cparasitic c=25f
+xpair1n inn 0 cparasitic c=25f
 
 * retimer inputs as loads
 xld_dp dl d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
@@ -97,14 +99,12 @@ let index = 0
 * Calibration as the logic runs it: with zero input, halve the codes -64 to 64 for both
 * comparators at once and keep code_hi, the lowest code that reads 0. Code -64 and 64 are
 * never applied, so code_hi at either of them means no crossing inside the range.
-let job = -1
 let steps = 7
 let step = 0
 while step lt steps
   let codes = floor((code_lo + code_hi) / 2)
-  let level = 0
 
-  * one decision of each comparator: codes into the bit sources, input, transient
+  * codes into the bit sources, input, one decision of each comparator
   let code = codes[0]
   let magnitude = abs(code)
   let bit = (code lt 0) * vsup
@@ -140,7 +140,7 @@ while step lt steps
   let level = 0
   alter vip dc = $&level
   alter vin dc = $&level
-  tran 10p 1.05n
+  tran 10p 1.2n
   let last = length(v(d)) - 1
   let decision[0] = v(d)[last] gt vsup / 2
   let decision[1] = v(e)[last] gt vsup / 2
@@ -238,7 +238,7 @@ while slot lt 2
       while step lt steps
         let mid = (lo + hi) / 2
 
-        * one decision of each comparator: codes into the bit sources, input, transient
+        * codes into the bit sources, input, one decision of each comparator
         let code = codes[0]
         let magnitude = abs(code)
         let bit = (code lt 0) * vsup
@@ -275,7 +275,7 @@ while slot lt 2
         alter vip dc = $&level
         let level = -mid / 2
         alter vin dc = $&level
-        tran 10p 1.05n
+        tran 10p 1.2n
         let last = length(v(d)) - 1
         let decision[0] = v(d)[last] gt vsup / 2
         let decision[1] = v(e)[last] gt vsup / 2

@@ -56,7 +56,7 @@ The statistical model, from `signoff sim signoff/kudra.toml model` at each corne
 | Edge offset chosen by the model (codes) | 15 | 15 | 15 | | model |
 | Model bench wall time (s) | 219 | 224 | 273 | | model |
 
-Not built yet, and listed in `signoff/pending`: offset calibration, start-up, the PRBS generator and checker, the register file, the eye scan, the sampler mismatch bench, the drawn sampler pair and its extraction, the OpenROAD flow, the layout fault, and the datasheet.
+Not built yet, and listed in `signoff/pending`: offset calibration, start-up, the PRBS generator and checker, the register file, the eye scan, the drawn sampler pair and its extraction, the OpenROAD flow, the layout fault, and the datasheet.
 
 ## Running it
 
