@@ -51,10 +51,10 @@ The statistical model, from `signoff sim signoff/kudra.toml model` at each corne
 
 | Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Limit | Bench |
 |---|---|---|---|---|---|
-| Sampling margin at lock to the 1e-12 eye edge, worst code and half (UI) | 0.317 | 0.305 | 0.306 | at least 0.15 | model |
+| Sampling margin at lock to the 1e-12 eye edge, worst code and half (UI) | 0.318 | 0.308 | 0.309 | at least 0.15 | model |
 | Channel loss at 1 GHz, pads excluded (dB) | 5.05 | 5.05 | 5.05 | at least 5 | model |
 | Edge offset chosen by the model (codes) | 15 | 15 | 15 | | model |
-| Model bench wall time (s) | 219 | 224 | 273 | | model |
+| Model bench wall time (s) | 243 | 238 | 247 | | model |
 
 Not built yet, and listed in `signoff/pending`: offset calibration, start-up, the PRBS generator and checker, the register file, the eye scan, the drawn sampler pair and its extraction, the OpenROAD flow, the layout fault, and the datasheet.
 

@@ -170,7 +170,7 @@ The Python model builds the channel from the same RLGC file as the SPICE ladder,
 
 ### Statistical eye
 
-The eye is the distribution of the sampler input at every phase, on a 2 ps grid over two UI, for random data. The four bits either side of the cursor are enumerated, and every boundary between them carries the stated jitter: each falling edge is late by a delay drawn uniformly from 0 to 0.1 UI, and each edge, rising or falling, has 0.01 UI rms of Gaussian jitter. Because a boundary's jitter only matters where there is a transition, the transitions are summed as step responses, and the patterns are summed as a chain over the bits, so the cost grows with the number of bits and not with the number of patterns. Farther bits add ISI without jitter. Terms above 1 mV are convolved exactly, and the many small terms of the coupling tail enter as one Gaussian of their variance (3.6 mV rms at tt). The front end's output noise from a `.noise` run at the corner (`bench/frontend_noise.sp`, channel and source included, 0.43 mV rms at tt) is added as a Gaussian. The distributions live on a 4096-bin voltage grid and are convolved through the FFT, which leaves a floor near 1e-15, three decades below the 1e-12 that the margin is taken at.
+The eye is the distribution of the sampler input at every phase, on a 2 ps grid over two UI, for random data. The four bits either side of the cursor are enumerated, and every boundary between them carries the stated jitter: each falling edge is late by a delay drawn uniformly from 0 to 0.1 UI, and each edge, rising or falling, has 0.01 UI rms of Gaussian jitter. Because a boundary's jitter only matters where there is a transition, the transitions are summed as step responses, and the patterns are summed as a chain over the bits, so the cost grows with the number of bits and not with the number of patterns. Farther bits add ISI without jitter. Terms above 1 mV are convolved exactly, and the many small terms of the coupling tail enter as one Gaussian of their variance (3.6 mV rms at tt). The front end's output noise from a `.noise` run at the corner (`bench/frontend_noise.sp`, channel and source included, 0.40 mV rms at tt) is added as a Gaussian. The distributions live on a 4096-bin voltage grid and are convolved through the FFT, which leaves a floor near 1e-15, three decades below the 1e-12 that the margin is taken at.
 
 Each sampler decides against its own threshold, which is its untrimmed offset plus its trim times its trim step, both from `bench/sampler.sp` at the corner. The trims are those that the product calibration leaves when the start-up runs on the model (`tclsh tb/logic.tcl startup`), so the residual offsets are the calibration's own.
 
@@ -186,23 +186,23 @@ Tracking comes from the product logic on the model as well (`tclsh tb/logic.tcl 
 
 | Figure (model bench, model on schematic blocks) | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c |
 |---|---|---|---|
-| Sampling margin, worst code and half (UI) | 0.317 | 0.305 | 0.306 |
-| Margin without the tracking spread (UI) | 0.335 | 0.330 | 0.333 |
+| Sampling margin, worst code and half (UI) | 0.318 | 0.308 | 0.309 |
+| Margin without the tracking spread (UI) | 0.334 | 0.326 | 0.337 |
 | Edge offset chosen (codes) | 15 | 15 | 15 |
-| Lock point of E0 after the eye centre (UI) | 0.453 | 0.456 | 0.453 |
-| Lock shift from the edge samplers' residual offsets (ps) | -1.5 | 0.5 | -1.0 |
-| Dither peak to peak at +200 / -200 ppm (codes) | 1.50 / 1.42 | 1.40 / 1.36 | 1.76 / 1.82 |
-| Lag at +200 / -200 ppm (codes) | 0.17 / 0.18 | 0.25 / 0.27 | 0.05 / 0.06 |
-| 1e-12 eye width at zero threshold (UI) | 0.717 | 0.700 | 0.723 |
-| Both-edge detector: lock shift under falling jitter (UI) | 0.020 | 0.025 | 0.017 |
-| Both-edge detector: margin at offset 16 (UI) | 0.311 | 0.307 | 0.302 |
-| Front-end noise at the sampler input (mV rms) | 0.43 | 0.48 | 0.39 |
+| Lock point of E0 after the eye centre (UI) | 0.456 | 0.456 | 0.456 |
+| Lock shift from the edge samplers' residual offsets (ps) | -0.2 | 0.3 | 0.8 |
+| Dither peak to peak at +200 / -200 ppm (codes) | 1.45 / 1.49 | 1.38 / 1.30 | 1.83 / 1.74 |
+| Lag at +200 / -200 ppm (codes) | 0.21 / 0.22 | 0.24 / 0.25 | 0.04 / 0.04 |
+| 1e-12 eye width at zero threshold (UI) | 0.713 | 0.696 | 0.720 |
+| Both-edge detector: lock shift under falling jitter (UI) | 0.022 | 0.025 | 0.019 |
+| Both-edge detector: margin at offset 16 (UI) | 0.311 | 0.303 | 0.303 |
+| Front-end noise at the sampler input (mV rms) | 0.40 | 0.45 | 0.37 |
 | Coupling-tail ISI taken as Gaussian (mV rms) | 3.6 | 3.7 | 3.6 |
 | Trims D0, E0 (signed codes) | 0, 0 | 0, 0 | 0, 0 |
-| Residual thresholds D0, E0 (mV) | -0.59, -1.92 | 0.00, 0.45 | -0.40, -1.15 |
-| Bench wall time (s) | 219 | 224 | 273 |
+| Residual thresholds D0, E0 (mV) | -0.46, -0.31 | 0.25, 0.25 | 0.48, 0.68 |
+| Bench wall time (s) | 243 | 238 | 247 |
 
-These figures come from `signoff sim signoff/kudra.toml model --corner C` at each corner, the model on the schematic blocks with estimated wire loads. No trim moved from zero because the samplers have no mismatch in these runs, so their untrimmed thresholds are already within about half a step. The rising-edge lock moves by less than 0.002 UI under the falling-edge jitter, while a both-edge detector moves 0.017 to 0.025 UI late. The data instant lands 0.02 to 0.03 UI from the eye centre at the chosen offset of 15, against 0.05 UI at 16. The eye and the bathtub at tt, with the range of the data instant in red (`doc/plots/stat_eye_tt_1v20_27c.png` and `bathtub_tt_1v20_27c.png`, written by `make model`):
+These figures come from `signoff sim signoff/kudra.toml model --corner C` at each corner, the model on the schematic blocks with estimated wire loads. No trim moved from zero because the samplers have no mismatch in these runs, so their untrimmed thresholds are already within half a step. The rising-edge lock moves by less than 0.002 UI under the falling-edge jitter, while a both-edge detector moves 0.019 to 0.025 UI late. The data instant lands 0.02 to 0.03 UI from the eye centre at the chosen offset of 15, against 0.05 UI at 16. The eye and the bathtub at tt, with the range of the data instant in red (`doc/plots/stat_eye_tt_1v20_27c.png` and `bathtub_tt_1v20_27c.png`, written by `make model`):
 
 ![Statistical eye at tt](plots/stat_eye_tt_1v20_27c.png)
 
