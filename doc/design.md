@@ -210,7 +210,7 @@ These figures come from `signoff sim signoff/kudra.toml model --corner C` at eac
 
 ### Benches
 
-The `model` bench simulates the blocks at the corner (front-end AC and noise, `pi`, aperture, sampler, `rx_term`), each in its own folder on one ngspice thread and at most three at once, writes the loop table, runs the product start-up and tracking on it, and prints the figures above. The far-end leak with `CAL` asserted comes from the `rx_term` deck's `cal_rejection_db`. The bench takes 4 to 5 minutes a corner, most of it in the `pi` run, and the `lane` bench about 12 minutes at tt (7 of them in the transistor deck).
+The `model` bench simulates the blocks at the corner (front-end AC and noise, `pi`, aperture, sampler, `rx_term`), each in its own folder on one ngspice thread and at most three at once, writes the loop table, runs the product start-up and tracking on it, and prints the figures above. The far-end leak with `CAL` asserted comes from the `rx_term` deck's `cal_rejection_db`. The bench takes 4 to 5 minutes a corner, most of it in the `pi` run, and the `lane` bench 8.5 minutes at tt, 5 of them in the transistor deck (one `signoff sim` run each).
 
 The planted fault `ctle_degeneration_cap_multiplier` (`tests/faults/`) gives the CTLE's degeneration capacitor the multiplier of the tail devices beside it, which moves the equalizer's zero from 354 MHz to 14 MHz. The front end then boosts the long tail of every pulse, the 1e-12 eye shrinks to about 0.31 UI, and `sampling_margin` falls to 0.091, 0.105 and 0.073 UI at tt, ss and ff (model bench on the patched schematic, against the limit of 0.15).
 
