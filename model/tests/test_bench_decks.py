@@ -44,8 +44,13 @@ def run_deck(tmp_path, bench, standins, instances=None, cells=()):
         body, count = re.subn(rf"(?m)^({name} .*)$", rf"\1 {params}", body)
         assert count == 1, f"{bench} has no single instance line {name}"
 
-    includes = [f'.include "{CASES / standin}"' for standin in standins]
-    includes += [f'.include "{NETLISTS / cell}.spice"' for cell in cells]
+    # Files are copied beside the deck and included by name. This ngspice reads freed memory in some
+    # runs, and with absolute paths whether it aborts depended on where the clone lies.
+    includes = []
+    for path in [CASES / standin for standin in standins] + [NETLISTS / f"{cell}.spice" for cell in cells]:
+        name = f"{path.parent.name}_{path.name}"
+        shutil.copy(path, tmp_path / name)
+        includes.append(f'.include "{name}"')
     deck = tmp_path / "run.sp"
     deck.write_text("* stand-in run\n" + HEADER + "\n".join(includes) + "\n" + body)
     environment = dict(os.environ, PDK="ihp-sg13g2")
