@@ -1,7 +1,7 @@
 Design review
 =============
 
-The Kudra plan was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. A second reading of the plan added four more cases (S1 to S4). Once the lane was built, the design as built (``doc/design.md``) was reviewed again in the same way by a reviewer who read only the specification and that note, which gave D1 to D3. Every case below was worked by hand, with no circuit simulation. The fix went into the design, and the last column names the test or run that now covers it. Where that part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The Kudra plan was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. A second reading of the plan added four more cases (S1 to S4). Once the lane was built, the design as built (``doc/design.md``) was reviewed again in the same way by a reviewer who read only the specification and that note, which gave D1 to D3. After the lane landed it was read again as built, and one fresh reviewer read the specification, the plan and this note and hunted faults between the parts still to come. That gave V1 to V6 and L1 to L5; only V6 was a simulation (one lane run at tt with a second PRBS7 seed and the inverted pattern, 0 errors, nothing to repair). The crossed corners (X1) are runs of every block's shortest bench at the corner crossings that the supply and temperature ranges allow. Every other case below was worked by hand, with no circuit simulation. The fix went into the design, and the last column names the test or run that now covers it. Where that part is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -91,5 +91,59 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - The review took each cell's single clock pin inverter to drive all its flip-flops, which at the slow corner would give about 0.5 ns edges and 0.2 ns of skew on the same-edge transfers from ``div5`` and the retimer into ``demux5``.
      - would break the PRBS rows at ss
      - The drawn cells have a second local clock stage after the pin inverter (0.6u/1.2u in ``demux5``). The retimer and demultiplexer benches and the lane pass at ss and ff with the real loads.
-     - ``retimer`` and ``demux`` benches and the lane at every corner. The internal clock slew and the hold margin of the same-edge transfers are not printed yet.
-
+     - ``retimer`` and ``demux`` benches and the lane at every corner. The hold margin of the same-edge transfers is printed and held by rows (V4). The internal clock slew is not printed yet.
+   * - V1
+     - Every trim in the lane was zero and no transistor sampler had mismatch, so the lane never met an offset.
+     - hides the offset budget
+     - The lane bench runs the product start-up of ``kudra_logic`` on the model at its corner and puts the trims and codes it found into the transistor deck. The nominal samplers need trims of 0 or 1 there, so the offset itself is judged with mismatch in the ``sampler`` bench, which trims by the logic's rule.
+     - Lane at every corner (it prints the trims used). ``sampler`` rows ``sampler_offset``, ``trim_range_up`` and ``trim_range_down`` with 10 mismatch samples at every corner.
+   * - V2
+     - The trim units are minimum-size devices, and a mismatched major carry can open a step several LSBs wide, so half an LSB of residual is not guaranteed.
+     - eats the offset budget
+     - The mismatch bench prints the largest single-code step within two codes of the chosen code, and the row judges the residual after the search. The largest step seen is 10.5 mV at ff, one code from the chosen code of one edge comparator whose residual is 0.9 mV.
+     - ``sampler`` bench figure ``trim_step_max_mv`` at every corner, 10 samples.
+   * - V3
+     - The model had no vertical noise, so its 1e-12 eye edges were too wide.
+     - overstates the sampling margin
+     - The front end's output noise from a ``.noise`` run at the corner and the residual offsets that the product calibration leaves on the model enter the statistical eye. The coupling tail's ISI beyond the window is taken as Gaussian.
+     - ``model`` bench, row ``sampling_margin`` at every corner.
+   * - V4
+     - The same-edge transfers from ``div5`` and the retimer into ``demux5`` printed no hold margin, and ff is the hold corner.
+     - could break the words at ff
+     - The ``retimer`` and ``demux`` benches find the earliest change of each ``demux5`` flip-flop's D after the capturing edge at the cell's clock pin, and subtract the flip-flop's hold need, which a spare ``demux5`` in the same run measures by sweeping a data edge of each sign through its capture. The need is negative (about -95 ps at tt, -150 ps at ss, -55 to -71 ps at ff) because the master closes with the inverted clock. The smallest margin is 93 ps at ff.
+     - Rows ``hold_retimer_to_demux``, ``hold_divider_to_demux`` and ``hold_divider_to_demux_bench`` at every corner. Stand-in tests of the measurement.
+   * - V5
+     - The lane deck ran at 1.8 to 2.3 s a bit and CI took 19 to 26 minutes before the model bench, the mismatch runs and the new logic cases were added.
+     - breaks the 30-minute CI aim
+     - See L5. The 127 compared bits are kept.
+     - Each bench's wall time and the CI wall time in the README.
+   * - L1
+     - At ss ``CAL`` lets 8.4 mV of the 1010 preamble reach each sampler. Summing the counts of two data codes 32 apart gives exactly half over about five trim codes, so the half-way code lands at one end of that stretch, about 8.4 mV off.
+     - eats the offset and timing budgets
+     - The half-way code is found at each data code separately and the mean is taken. The far end plays PRBS7 during calibration in the model and the logic bench.
+     - Logic bench cases ``calibration_leak_1010`` and ``calibration_leak_prbs`` on the ss table: 0 trim steps of shift against the residual without the leak. A single-sweep variant of the search, run outside the project, failed that case with 3 steps.
+   * - L2
+     - At ff the trim sweep spans far past the inner eye levels, so with ``CAL`` stuck low the count still runs from 0 to 100 % inside the eye and the 10 %/90 % rule alone accepts a trim up to 76 mV off. A bench on the ss tables alone passes.
+     - defeats the stuck-``CAL`` protection at one corner
+     - The count must also go from under 10 % to over 90 % within a window of codes (a register, 12 codes by default) set by the largest leak through ``CAL`` plus noise. Full-swing data needs 30 codes or more.
+     - Logic bench case ``calibration_failure`` on the tables of all three corners: the sampler beyond the trim's reach is flagged alone, ``CAL`` stuck low flags all four, the trims stay at zero, and the flags are read from the status register.
+   * - L3
+     - At ss the 6-bit trim reached about 70 mV each way, short of the inner eye levels near 91 mV, so the eye scan's threshold could not reach the eye's top or bottom.
+     - blinds the eye scan at ss
+     - The trim is 7-bit sign-magnitude at the same LSB on all four comparators. The reach is at least 166 mV each way at ss over 10 mismatch samples. The step grows about 1.4 times from the centre to the ends of the range, which the eye scan must take into account.
+     - ``sampler`` rows ``trim_range_up`` and ``trim_range_down`` at every corner. The eye scan and its cases are not built yet.
+   * - L4
+     - With falling edges only ever late, the rising-edge-only loop puts the data sampler half a UI after the rising crossings, off the centre of the eye, and the margin that assumed symmetric falling-edge jitter drops to about 0.1 UI.
+     - breaks the sampling margin
+     - One stated distribution for the model, the logic bench and the docs: every falling edge is late by 0 to 0.1 UI (uniform), and every edge carries 0.01 UI rms. The model chooses the edge-offset register value that centres the data instant under it (15 codes at every corner), start-up loads it, and the lane uses it.
+     - ``model`` bench figures and row ``sampling_margin`` at every corner. Logic bench case ``jitter`` with the same distribution.
+   * - L5
+     - The lane bench was one serial chain at each corner, and a second configuration would start only after the first.
+     - breaks the 30-minute CI aim
+     - ``.ci/run`` starts every configuration side by side, beside the tests. Inside the ``lane`` and ``model`` benches the block simulations run in parallel, each in its own folder with one ngspice thread. The logic bench runs once, under sign-off.
+     - Each bench's wall time and the CI wall time in the README.
+   * - X1
+     - The locked corners pair ss with 1.14 V, 105 C and worst-case passives, and ff with 1.26 V, -5 C and best-case passives, and the other crossings were never run. At ff, 1.14 V, 105 C the ``CAL`` switch leaks while the bias resistors are at their lowest, and the coupling time constant fell to 77 ns. At ss, 1.14 V, -5 C the shortest logic clock pulse is 345 to 349 ps, and 300 ps at ss with best-case passives, because the logic clocks are high for 60 % of the period.
+     - breaks the coupling row hot and fast, and the interpolator pulse row at the slow crossings
+     - Bias resistors of 166 kohm give at least 118 ns at every crossing. Two attempts on the interpolator's converter failed (one lost the clock at ss, one broke the codes), so the pulse case stays open with its best figure.
+     - ``make crossed`` (``doc/notes/crossed-corners.md``). Rows ``coupling_time_constant_hot_fast`` and ``pi_shortest_pulse_cold_slow`` (open). The case with best-case passives can't be a row and stands in ``signoff/pending``.
