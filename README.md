@@ -56,7 +56,7 @@ The statistical model, from `signoff sim signoff/kudra.toml model` at each corne
 | Edge offset chosen by the model (codes) | 15 | 15 | 15 | | model |
 | Model bench wall time (s) | 243 | 238 | 247 | | model |
 
-Not built yet, and listed in `signoff/pending`: offset calibration, start-up, the PRBS generator and checker, the register file, the eye scan, the drawn sampler pair and its extraction, the OpenROAD flow, the layout fault, and the datasheet.
+Not built yet, and listed in `signoff/pending`: the eye scan, the drawn sampler pair and its extraction, the OpenROAD flow, the layout fault, and the datasheet.
 
 ## Running it
 
@@ -64,9 +64,12 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 
 | Command | What it does |
 |---|---|
-| `make check` | builds the netlists, runs the tests (`pytest model/tests`, `tclsh tb/logic.tcl all`) and then `signoff run signoff/kudra.toml`. This is the test command, and `.ci/run` calls it. |
+| `make test` | runs the Python tests (`pytest model/tests`) and the lint and synthesis check of the logic. This is the test command. |
+| `make check` | runs `.ci/run`: the tests, and `signoff run` on every configuration in `signoff/` side by side. |
+| `make logic` | runs the logic bench in Icarus (`tclsh tb/logic.tcl all`), which sign-off also runs as its `logic` bench. |
 | `make lane` | builds the netlists and runs the lane bench at typical (`CORNER=...` for another corner). It prints the figures and writes the transistor eye, the statistical eye and the bathtub plots. |
 | `make model` | runs the model bench at typical (`CORNER=...` for another corner): the block simulations, the product start-up and tracking on the model, and the statistical eye. It prints the sampling margin and writes the statistical eye and bathtub plots. |
+| `make crossed` | runs the short block benches at the crossed corners, outside CI (`doc/notes/crossed-corners.md`). |
 
 `signoff` judges every row of `signoff/kudra.toml` against the specification's locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. That is the state of Kudra today, since large parts of the specification are not built yet.
 
