@@ -67,7 +67,7 @@ The per-sample untrimmed offsets and mean steps of that run are in `tests/cases/
 
 `clk_receiver` buffers the four bench clocks with deliberately slow second stages, so that the I and Q tail currents in the interpolators overlap. Each `pi` steers 16 unit tails of 50 uA between an I pair and a Q pair, with a polarity select on each branch, into CML loads with a filter capacitor, and then through a symmetric converter to CMOS. Two buffer chains follow: the sampler branch drives only the two samplers of its phase, and the logic branch drives the retimer, the four `demux5` and `div5` (data instance) or the retimer and a dummy of five inverter gates (edge instance). Every logic clock pin in those cells is a single local inverter, so the dummy is about 11 fF, not the 260 fF a flop count would suggest.
 
-A code c from 0 to 63 is one step of 5.625 degrees (15.6 ps). The logic decodes it into the two polarity bits and a 16-bit thermometer weight of the Q branch. The edge code is the data code plus 16.
+A code c from 0 to 63 is one step of 5.625 degrees (15.6 ps). The logic decodes it into the two polarity bits and a 16-bit thermometer weight of the Q branch. The edge code is the data code plus the edge-offset register, 16 after reset. Start-up loads the value that the model chooses, which is 15 at every corner (`model` bench).
 
 ## Retiming and words
 
