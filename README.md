@@ -18,43 +18,55 @@ Every block of the data path is a transistor-level leaf cell drawn in xschem (`x
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/kudra.toml` of this tree in a fresh clone, on the xschem schematic netlists with estimated wire loads and the kit's junction areas. Nothing is extracted from a layout yet, and no figure comes from the statistical model except where the row says so.
+Every figure below comes from one `signoff run signoff/kudra.toml` of this tree in a fresh clone (`.ci/run`), on the xschem schematic netlists with estimated wire loads and the kit's junction areas. Nothing is extracted from a layout yet. Rows marked "model" are estimates of the statistical model, built from block simulations of the same run.
+
+The lane starts itself as the product would: at each corner the `kudra_logic` RTL runs its whole start-up in Icarus around the model (calibration of the four samplers through `CAL`, lock, PRBS check), and the transistor lane then gets the trims and codes that the logic found. Those trims are 0 at every corner, because the transistor samplers in the lane have no mismatch and their offsets are under one trim step. Mismatch is judged in the `sampler` bench instead.
 
 | Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Limit | Bench |
 |---|---|---|---|---|---|
-| PRBS7 bit errors (data, and edge bits between equal data bits) | 0 | 0 | 0 | 0 | lane |
+| PRBS7 bit errors (data, and 90 edge bits between equal data bits) | 0 | 0 | 0 | 0 | lane |
 | PRBS7 bits compared after the 40-bit preamble | 170 | 170 | 170 | at least 127 | lane |
 | Order of the PRBS received (linear complexity) | 7 | 7 | 7 | at least 7 | lane |
 | Launch into a matched 100 ohm load (mVppd) | 200 | 200 | 200 | at most 200 | lane |
-| Eye height at the sampler input, at the sampling instants (mV) | 169.8 | 182.2 | 152.7 | at least 50 at ss | lane |
-| Energy of the slice, clock buffers and divider included (pJ/bit) | 3.94 | 3.41 | 4.57 | at most 14 at tt | lane |
-| Noise-free model eye height against the transistor eye (%) | 4.9 | 4.2 | 5.6 | at most 20 | lane, model and schematic |
-| Noise-free model eye width against the transistor eye (%) | 0.2 | 0.1 | 0.4 | at most 20 | lane, model and schematic |
-| Edge votes at two codes below / above the model's lock (early, late) | 11/0, 0/20 | 11/0, 0/20 | 11/0, 0/20 | early below, late above | lane |
-| Data sampling clock against the model's instant (ps) | 0.6 | 0.9 | 1.7 | at most 7.8 | lane |
+| Eye height at the sampler input, at the sampling instants (mV) | 177.5 | 190.2 | 160.5 | at least 50 at ss | lane |
+| Energy of the slice, clock buffers and divider included (pJ/bit) | 4.05 | 3.45 | 4.70 | at most 14 at tt | lane |
+| Codes and trims found by the logic on the model (data, edge; D0 E0 D1 E1) | 61, 12; 0 0 0 0 | 54, 5; 0 0 0 0 | 6, 21; 0 0 0 0 | | lane |
+| Noise-free model eye height against the transistor eye (%) | 1.1 | 0.5 | 1.6 | at most 20 | lane, model and schematic |
+| Noise-free model eye width against the transistor eye (%) | 0.4 | 0.2 | 0.2 | at most 20 | lane, model and schematic |
+| Edge votes two codes below / above the model's lock (early/late) | 11/0, 0/20 | 11/0, **20/0** | 11/0, 0/20 | early below, late above | lane |
+| Data sampling clock against the model's instant (ps) | -0.4 | 0.1 | 1.4 | at most 7.8 | lane |
+| Sampling margin at lock to the 1e-12 eye edge (UI) | 0.323 | 0.310 | 0.317 | at least 0.15 | model |
+| Edge offset chosen by the model (codes) | 15 | 15 | 15 | | model |
+| Both-edge detector: lock shift under the falling-edge jitter, and its margin (UI) | 0.021, 0.316 | 0.025, 0.307 | 0.019, 0.311 | | model |
+| Front-end noise at the sampler (mV rms) | 0.40 | 0.45 | 0.37 | | model |
+| Channel loss at 1 GHz, pads excluded (dB) | 5.05 | 5.05 | 5.05 | at least 5 | model |
+| Sampler offset after trim, worst of 10 mismatch samples (mV) | 3.68 | 2.19 | 4.65 | at most 12 (stretch 6) | sampler |
+| Trim reach above / below the untrimmed offset, least of 10 samples (mV) | 240 / 232 | 170 / 166 | 326 / 301 | at least 45 | sampler |
 | Interpolator codes over one period | 64 | 64 | 64 | 64 | pi |
-| Interpolator INL, worst of both instances and phases (deg) | 2.1 | 4.9 | 5.5 | at most 18 | pi |
+| Interpolator INL, worst of both instances and phases (deg) | 2.1 | 4.8 | 5.5 | at most 18 | pi |
 | Shortest logic clock pulse across a quadrant crossing (ps) | 487 | 381 | 491 | at least 350 | pi |
-| Data-to-edge and half skew, mean (ps) | 0.0, 0.3 | 0.0, 1.0 | 0.0, 0.1 | at most 7.5 | pi |
-| Coupling time constant (ns) | 175 | 196 | 129 | at least 140 at tt, 100 | rx_term |
+| Data-to-edge and half skew (ps) | 0.0, 0.3 | 0.0, 0.9 | 0.0, 0.1 | at most 7.5 | pi |
+| Coupling time constant (ns) | 322 | 361 | 238 | at least 140 at tt, 100 | rx_term |
 | Far-end rejection with CAL asserted (dB) | 26.2 | 22.9 | 29.7 | at least 20 | rx_term |
 | Retimed bit errors, 1 mV and large sampler input | 0 | 0 | 0 | 0 | retimer |
-| Word change after CLK200 rises (ns) | 2.86 to 2.91 | 2.80 to 2.86 | 2.91 to 2.94 | 1.5 to 3.5 | demux |
+| Hold margin into demux5: retimer, and word flip-flops in the lane's load (ps) | 128, 170 | 201, 276 | 93, 119 | at least 0 | retimer |
+| Word change after CLK200 rises (ns) | 2.87 to 2.91 | 2.80 to 2.86 | 2.91 to 2.94 | 1.5 to 3.5 | demux |
 
-The channel ladder has 5.05 dB of differential loss at 1 GHz, pads excluded, and its ngspice pulse response agrees with the inverse FFT of its scikit-rf S21 within 0.03 % of the peak (`tclsh bench/channel_check.tcl`, run on its own, since no row reads it). The logic bench runs 12 cases with no failure in Icarus on the RTL. There, falling-edge jitter of 0.1 UIpp moves the lock code by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 1.3 codes. No output is unknown after reset.
+The model assumes the specification's jitter, stated once for the model, the logic bench and these documents: every falling edge is late by a delay drawn uniformly from 0 to 0.1 UI (never early, as a laser's turn-off makes it), and every edge also carries 0.01 UI rms of Gaussian random jitter. It adds the front end's noise from a `.noise` run, the interpolator delays and INL from the `pi` bench, the residual offsets that the product calibration leaves on the model, and the dither and lag of the product loop tracking +200 and -200 ppm on the model. A rate from the model is an estimate, and the lane's 170 transistor bits prove no low error rate. `doc/design.md` describes the method.
 
-The transistor eye at tt, from the same run (`doc/plots/lane_eye_tt_1v20_27c.png`, written by `make lane`), with the half-0 and half-1 data sampling instants marked:
+Two cases are open and listed in `signoff/pending`. At ss the transistor edge votes stay early two codes above the model's lock, so the model's edge instant at ss is at least two codes early although the lane has no error (`doc/notes/lane-vote-bracket-ss.md`). At ss, 1.14 V and -5 C the shortest logic clock pulse is 344 ps against 350 ps (row `pi_shortest_pulse_cold_slow`), and 300 ps with best-case passives (`make crossed`, `doc/notes/crossed-corners.md`).
+
+The logic bench runs 43 cases in Icarus with no failure: start-up to lock and a clean PRBS check on the model's tables of all three corners, tracking at +200 and -200 ppm, calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 and PRBS7), and where calibration can't succeed (flagged on every corner's table), every start-up time-out, the PRBS checker, the register map and the falling-edge jitter case. Under the stated jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. The three planted faults (a coupling capacitor drawn small, a CTLE degeneration capacitor multiplied, a detector voting on both edges) each fail their row.
+
+The channel ladder has 5.05 dB of differential loss at 1 GHz, pads excluded, and its ngspice pulse response agrees with the inverse FFT of its scikit-rf S21 within 0.03 % of the peak (`tclsh bench/channel_check.tcl`, run on its own, since no row reads it).
+
+The transistor eye at tt from the same run (`doc/plots/lane_eye_tt_1v20_27c.png`, which `make lane` writes), with the half-0 and half-1 data sampling instants marked, and the statistical eye and bathtub of the model bench at tt from that run (`make model` writes them):
 
 ![Transistor eye at tt](doc/plots/lane_eye_tt_1v20_27c.png)
 
-The statistical model, from `signoff sim signoff/kudra.toml model` at each corner on the same schematic blocks, gives these figures (an estimate from the model, not a measured error rate). It assumes the specification's jitter (falling edges late by 0 to 0.1 UI, 0.01 UI rms on every edge), the front end's noise from a `.noise` run, the interpolator delays and INL from the `pi` bench, the residual offsets that the product calibration leaves on the model, and the dither of the product loop tracking 200 ppm on the model. `doc/design.md` describes the method.
+![Statistical eye at tt](doc/plots/stat_eye_tt_1v20_27c.png)
 
-| Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Limit | Bench |
-|---|---|---|---|---|---|
-| Sampling margin at lock to the 1e-12 eye edge, worst code and half (UI) | 0.318 | 0.308 | 0.309 | at least 0.15 | model |
-| Channel loss at 1 GHz, pads excluded (dB) | 5.05 | 5.05 | 5.05 | at least 5 | model |
-| Edge offset chosen by the model (codes) | 15 | 15 | 15 | | model |
-| Model bench wall time (s) | 243 | 238 | 247 | | model |
+![Bathtub at tt](doc/plots/bathtub_tt_1v20_27c.png)
 
 Not built yet, and listed in `signoff/pending`: the eye scan, the drawn sampler pair and its extraction, the OpenROAD flow, the layout fault, and the datasheet.
 
@@ -75,12 +87,18 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 
 ## Run time
 
-The lane bench prints the wall time of its transistor deck, which runs on one ngspice thread (254 UI of transient with every block in transistors). Two `.ci/run` runs of this tree in fresh clones on the same 8-core machine gave these figures, so the spread between runs is about a third.
+Wall times from the last `.ci/run` in a fresh clone on the 8-core machine, with everything running side by side. Each ngspice run has one thread, and the lane and model benches run their block simulations (front-end AC and noise, `rx_term`, `pi`, aperture and sampler) in parallel, each in its own folder. A run before it, with the same figures, took 1661 s in all, with each bench 10 to 60 % slower.
 
-| Corner | Lane deck, first run (s) | Per simulated bit | Lane deck, second run (s) | Per simulated bit |
+| Bench | tt_1v20_27c (s) | ss_1v14_105c (s) | ff_1v26_m5c (s) | What runs |
 |---|---|---|---|---|
-| tt_1v20_27c | 447 | 1.76 | 593 | 2.33 |
-| ss_1v14_105c | 389 | 1.53 | 531 | 2.09 |
-| ff_1v26_m5c | 534 | 2.10 | 696 | 2.74 |
+| lane | 705 | 649 | 765 | block simulations, model, logic start-up, transistor lane |
+| lane deck alone (s a simulated bit) | 377 (1.48) | 339 (1.33) | 414 (1.63) | 254 UI of transient |
+| model | 344 | 322 | 376 | block simulations, logic start-up and tracking, statistical eye |
+| pi | 189 | 171 (175 at -5 C) | 205 | all 64 codes of both interpolators |
+| sampler, one mismatch sample (mean, longest of 10) | 62, 138 | 47, 55 | 57, 65 | calibration search and thresholds |
+| retimer | 137 | 133 | 156 | |
+| demux | 100 | 102 | 98 | |
+| rx_term | 2 | 1 | 1 | |
+| logic | 188 | | | 43 cases in Icarus, no corner |
 
-Both are above the 1.5 s a bit aimed at for tt. A whole lane bench at one corner, with the front-end AC run, the `pi` bench, the aperture search, the model and the logic, takes 12 to 16 minutes. The complete `.ci/run` took 19 and 26 minutes of wall time (64 and 89 CPU minutes), of which `signoff run` took 15 and 21.
+The three planted faults took 487 s, and the Python tests 534 s beside sign-off. `signoff run` took 1407 s and the whole `.ci/run` 1428 s (23.8 minutes), within the 30 minutes aimed at. The lane deck stays near the 1.5 s a bit aimed at for tt.
