@@ -45,8 +45,9 @@ logic:
 lane: venv netlists
 	signoff sim signoff/kudra.toml lane --corner $(CORNER)
 	cp build/signoff/kudra.sim.lane/spec/lane/$(CORNER)/lane_eye.png doc/plots/lane_eye_$(CORNER).png
-	cp build/signoff/kudra.sim.lane/spec/lane/$(CORNER)/stat_eye.png doc/plots/stat_eye_$(CORNER).png
-	cp build/signoff/kudra.sim.lane/spec/lane/$(CORNER)/bathtub.png doc/plots/bathtub_$(CORNER).png
+	# The lane's statistical eye has no tracking spread, so it must not replace the model bench's plots.
+	cp build/signoff/kudra.sim.lane/spec/lane/$(CORNER)/stat_eye.png doc/plots/stat_eye_lane_$(CORNER).png
+	cp build/signoff/kudra.sim.lane/spec/lane/$(CORNER)/bathtub.png doc/plots/bathtub_lane_$(CORNER).png
 
 model: venv netlists
 	signoff sim signoff/kudra.toml model --corner $(CORNER)
