@@ -79,7 +79,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 | `make test` | runs the Python tests (`pytest model/tests`) and the lint and synthesis check of the logic. This is the test command. |
 | `make check` | runs `.ci/run`: the tests, and `signoff run` on every configuration in `signoff/` side by side. |
 | `make logic` | runs the logic bench in Icarus (`tclsh tb/logic.tcl all`), which sign-off also runs as its `logic` bench. |
-| `make lane` | builds the netlists and runs the lane bench at typical (`CORNER=...` for another corner). It prints the figures and writes the transistor eye, the statistical eye and the bathtub plots. |
+| `make lane` | builds the netlists and runs the lane bench at typical (`CORNER=...` for another corner). It prints the figures and writes the transistor eye, and the statistical eye and bathtub without the tracking spread (`stat_eye_lane_*`, `bathtub_lane_*`). |
 | `make model` | runs the model bench at typical (`CORNER=...` for another corner): the block simulations, the product start-up and tracking on the model, and the statistical eye. It prints the sampling margin and writes the statistical eye and bathtub plots. |
 | `make crossed` | runs the short block benches at the crossed corners, outside CI (`doc/notes/crossed-corners.md`). |
 
