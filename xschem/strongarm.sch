@@ -342,24 +342,3 @@ C {devices/lab_pin.sym} 3180 200 0 0 {name=l178 lab=ob}
 C {devices/lab_pin.sym} 3220 230 2 0 {name=l179 lab=VSS}
 C {devices/lab_pin.sym} 3220 200 2 0 {name=l180 lab=VSS}
 T {NAND latch, small against the comparator outputs} 2780 -280 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 570 2 0 {name=l181 lab=xa}
-C {devices/lab_pin.sym} 0 630 2 0 {name=l182 lab=VSS}
-
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 200 570 2 0 {name=l183 lab=xb}
-C {devices/lab_pin.sym} 200 630 2 0 {name=l184 lab=VSS}
-
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 400 570 2 0 {name=l185 lab=oa}
-C {devices/lab_pin.sym} 400 630 2 0 {name=l186 lab=VSS}
-
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 600 570 2 0 {name=l187 lab=ob}
-C {devices/lab_pin.sym} 600 630 2 0 {name=l188 lab=VSS}
-
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 800 570 2 0 {name=l189 lab=tail}
-C {devices/lab_pin.sym} 800 630 2 0 {name=l190 lab=VSS}
-T {estimated wire loads} 0 680 0 0 0.2 0.2 {}
