@@ -10,7 +10,7 @@ CORNER ?= tt_1v20_27c
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all venv netlists test test-python lint logic lane model pi channel crossed signoff check clean
+.PHONY: all venv netlists layout layout-plot test test-python lint logic lane model pi channel crossed signoff check clean
 
 all: netlists
 
@@ -29,6 +29,24 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/netlist $*.sch > ../build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
+
+layout: build/layout/sampler_pair.gds
+
+# Magic ends a batch script that failed in its interpreter with status 0; the script
+# exits by itself on errors and a missing port label, and we check the GDS as well.
+build/layout/sampler_pair.gds: layout/sampler_pair.tcl
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/sampler_pair.tcl < /dev/null > build/layout/magic.log 2>&1 \
+		|| { grep -A3 "^sampler_pair.tcl:" build/layout/magic.log; \
+		echo "magic failed on layout/sampler_pair.tcl (see build/layout/magic.log)"; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
+
+layout-plot: build/layout/sampler_pair.gds
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE (KLayout's Python) is not set"; exit 1; }
+	$$PYTHON_EXE layout/render.py build/layout/sampler_pair.gds doc/plots/sampler_pair_layout.png
 
 # The logic bench itself runs under sign-off (bench logic), so CI runs it once.
 test: test-python lint

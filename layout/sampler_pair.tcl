@@ -1,0 +1,583 @@
+# sampler_pair layout for Magic, run in batch from the project root by make layout
+
+set ports {INP INN DCK ECK TD[6] TD[5] TD[4] TD[3] TD[2] TD[1] TD[0]
+           TE[6] TE[5] TE[4] TE[3] TE[2] TE[1] TE[0] D DB E EB VDD VSS}
+set gds_path build/layout/sampler_pair.gds
+
+# geometry helpers
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Via pads: h and v put the 0.05 um end caps across or along, the others also reach the
+# minimum metal area on their own. Above Metal1 the side enclosure is 0.005 um, so the
+# pads there are as wide as a 0.2 um wire.
+array set pad_size {
+    h {0.145 0.105}  v {0.105 0.145}  w {0.25 0.105}
+    H {0.375 0.105}  V {0.105 0.375}  S {0.2 0.2}
+}
+
+proc pad {layer x y style} {
+    lassign $::pad_size($style) dx dy
+    if {$layer ne "metal1"} {
+        if {$dx == 0.105} {set dx 0.1}
+        if {$dy == 0.105} {set dy 0.1}
+    }
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# one cut from metal level to level+1
+proc via {level x y {lower h} {upper h}} {
+    pad metal$level $x $y $lower
+    pad metal[expr {$level + 1}] $x $y $upper
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# stacked cuts, one pad style per metal
+proc stack {x y from to styles} {
+    for {set level $from} {$level < $to} {incr level} {
+        set index [expr {$level - $from}]
+        via $level $x $y [lindex $styles $index] [lindex $styles [expr {$index + 1}]]
+    }
+}
+
+proc polycontact {x y} {
+    pad metal1 $x $y w
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+# kit device at its leftmost contact column x and active bottom y
+proc device {name type w l nf x y gate} {
+    set topc [expr {$gate eq "top"}]
+    set botc [expr {$gate eq "bottom"}]
+    set pmos [string match *pmos $type]
+    set dx [expr {$pmos ? 0.46 : 0.15}]
+    if {$botc} {set dy 0.37} elseif {$pmos} {set dy 0.31} else {set dy 0.18}
+    box values [snap [expr {$x - $dx}]] [snap [expr {$y - $dy}]] \
+        [snap [expr {$x - $dx}]] [snap [expr {$y - $dy}]]
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 topc $topc botc $botc \
+        conn_gates 0 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0
+    if {[instance list exists $name] eq ""} {
+        error "device generator did not place $name"
+    }
+}
+
+# Trim DAC arrays
+#
+# Each side keeps its 63 stacks in 8 row pairs of 8 columns, a bit row (gates T[k]) facing
+# a select row (gates sa or sb). Odd columns carry ma<k>/mb<k> across the pair and even
+# columns carry xa/xb on the bit row and tail on the select row, so a weight always takes
+# whole pairs of fingers and neighbouring weights share only xa/xb and tail.
+
+set pitch 0.84
+set inner 0.6
+proc contact_x {side j} {return [expr {$side * ($::inner + $j * $::pitch)}]}
+proc gate_x {side j} {return [expr {$side * ($::inner + ($j + 0.5) * $::pitch)}]}
+
+# row pair: select row y, bit row y, {weight first finger count} ...
+set row_pairs {
+    1 1.50  2.24  {{5 0 8}}
+    2 3.82  3.08  {{5 0 8}}
+    3 4.59  5.33  {{5 0 8}}
+    4 6.91  6.17  {{5 0 8}}
+    5 7.68  8.42  {{4 0 8}}
+    6 10.00 9.26  {{4 0 8}}
+    7 10.77 11.51 {{3 0 8}}
+    8 13.57 12.83 {{2 0 4} {1 4 2} {0 6 1}}
+}
+# select gate bars (sa, sb) and bit gate bars {y weight first last joined}
+set select_bars {1.115 4.205 7.295 10.385 13.955}
+set bit_bars {
+    {2.66 5 0 7 1} {5.75 5 0 7 1} {8.84 4 0 7 1} {11.93 3 0 7 1}
+    {12.41 2 0 3 1} {12.41 1 4 5 0} {12.41 0 6 6 0}
+}
+# trim bit lines on Metal4 (T5 joins its two bars with Metal3 at the axis)
+array set bit_line_y {5 2.66 4 8.84 3 11.93 2 12.41 1 12.89 0 13.37 6 13.85}
+set ma_link_x 7.8
+set select_trunk_x 8.3
+set edge_x 9.3
+
+proc trim_device {name side row j0 n} {
+    foreach {pair select bit groups} $::row_pairs {
+        if {$pair == $row} break
+    }
+    set y [expr {[string match MT* $name] ? $bit : $select}]
+    if {$side > 0} {set first $j0} else {set first [expr {$j0 + $n}]}
+    device $name sg13_lv_nmos 0.15 0.4 $n [contact_x $side $first] [expr {$y - 0.075}] none
+}
+
+proc trim_wiring {side} {
+    foreach {pair select bit groups} $::row_pairs {
+        set last 0
+        foreach group $groups {
+            lassign $group weight j0 n
+            set last [expr {max($last, $j0 + $n)}]
+        }
+        set comb [expr {($select + $bit) / 2.0}]
+
+        # xa/xb bus on the bit row, tail bus on the select row
+        for {set j 0} {$j <= $last} {incr j 2} {
+            set x [contact_x $side $j]
+            via 1 $x $bit w h
+            via 1 $x $select w h
+        }
+        set x_end [contact_x $side [expr {$last - $last % 2}]]
+        hwire metal2 [expr {$side * ($::inner - 0.145)}] [expr {$x_end + $side * 0.145}] $bit 0.2
+        hwire metal2 [expr {$side * ($::inner - 0.145)}] [expr {$x_end + $side * 0.145}] $select 0.2
+
+        # middle nodes: straps across the pair, one comb per weight
+        for {set j 1} {$j <= $last} {incr j 2} {
+            vwire metal1 [contact_x $side $j] [expr {min($select, $bit) - 0.08}] \
+                [expr {max($select, $bit) + 0.08}] 0.26
+        }
+        foreach group $groups {
+            lassign $group weight j0 n
+            set odd_first [expr {$j0 + 1}]
+            set odd_last [expr {$j0 + $n - (($n % 2) ? 0 : 1)}]
+            if {$weight >= 4} {
+                set x_link [expr {$side * $::ma_link_x}]
+                hwire metal1 [contact_x $side $odd_first] $x_link $comb 0.16
+                via 1 $x_link $comb h v
+            } elseif {$odd_last > $odd_first} {
+                hwire metal1 [contact_x $side $odd_first] [contact_x $side $odd_last] $comb 0.16
+            }
+        }
+
+        # gate fingers out to their bars
+        set select_bar [nearest_bar $select $::select_bars]
+        set bit_bar [nearest_bar $bit [lsort -unique [lmap bar $::bit_bars {lindex $bar 0}]]]
+        for {set j 0} {$j < $last} {incr j} {
+            set x [gate_x $side $j]
+            vwire poly $x $select $select_bar 0.4
+            vwire poly $x $bit $bit_bar 0.4
+        }
+    }
+
+    # select bars, strapped by sa or sb on every finger
+    foreach y $::select_bars {
+        rect poly [expr {[gate_x $side 0] - $side * 0.2}] [expr {$y - 0.15}] \
+            [expr {[gate_x $side 7] + $side * 0.2}] [expr {$y + 0.15}]
+        for {set j 0} {$j < 8} {incr j} {
+            rect pc [expr {[gate_x $side $j] - 0.08}] [expr {$y - 0.08}] \
+                [expr {[gate_x $side $j] + 0.08}] [expr {$y + 0.08}]
+        }
+        hwire metal1 [expr {[gate_x $side 0] - $side * 0.145}] \
+            [expr {$side * ($::select_trunk_x + 0.1)}] $y 0.16
+    }
+    vwire metal1 [expr {$side * $::select_trunk_x}] [expr {[lindex $::select_bars 0] - 0.08}] \
+        [expr {$::vss_rail + 0.83}] 0.2
+
+    # bit bars, one segment per weight, inner ones joined across the axis
+    foreach bar $::bit_bars {
+        lassign $bar y weight first last joined
+        set x1 [expr {$joined ? 0 : [gate_x $side $first] - $side * 0.2}]
+        rect poly $x1 [expr {$y - 0.15}] [expr {[gate_x $side $last] + $side * 0.2}] [expr {$y + 0.15}]
+        if {!$joined} {
+            set x [gate_x $side $first]
+            polycontact $x $y
+            stack $x $y 1 3 {w H h}
+            vwire metal3 $x [expr {$y - 0.145}] [expr {$::bit_line_y($weight) + 0.145}] 0.2
+            via 3 $x $::bit_line_y($weight) h h
+        }
+    }
+
+    # ma5/mb5 and ma4/mb4 across their row pairs
+    vwire metal2 [expr {$side * $::ma_link_x}] 1.72 6.69 0.2
+    vwire metal2 [expr {$side * $::ma_link_x}] 7.90 9.78 0.2
+}
+
+proc nearest_bar {y bars} {
+    set best [lindex $bars 0]
+    foreach bar $bars {
+        if {abs($bar - $y) < abs($best - $y)} {set best $bar}
+    }
+    return $best
+}
+
+proc trim_axis {} {
+    # joined bit bars up to their lines on the axis
+    foreach y {2.66 5.75 8.84 11.93 12.41} {
+        polycontact 0 $y
+        stack 0 $y 1 3 {w H H}
+    }
+    vwire metal3 0 2.515 5.895 0.2
+    foreach {weight y} {5 2.66 4 8.84 3 11.93 2 12.41} {via 3 0 $y H h}
+    foreach weight {0 1 2 3 4 5 6} {
+        set y $::bit_line_y($weight)
+        set x_end [expr {$weight == 6 ? 8.145 : ($weight == 1 ? 4.525 : ($weight == 0 ? 6.205 : 0.145))}]
+        hwire metal4 -$::edge_x $x_end $y 0.2
+    }
+}
+
+proc trim_trunks {side} {
+    # xa/xb and tail trunks
+    set x_trunk [contact_x $side 1]
+    set tail_trunk [contact_x $side 3]
+    foreach {pair select bit groups} $::row_pairs {
+        via 2 $x_trunk $bit h v
+        via 2 $tail_trunk $select h v
+    }
+    vwire metal3 $x_trunk 2.095 [expr {$::pmos_row + 1.995}] 0.2
+    vwire metal3 $tail_trunk 1.355 [expr {$::middle_top - 3.255}] 0.2
+}
+
+# Comparator core
+#
+# input row, gates below:  dummy A KA A B KB B B KB B A KA A dummy
+# middle row, gates above: MSBN MN1A MN1B MTAIL MNXA | MNXB MTAIL MN2B MN2A MSIN
+# PMOS row, gates below:   MSBP MP1B MP1A MPRA MPOA MPXA MEQO | MEQX MPXB MPOB MPRB MP2A MP2B MSIP
+# Each PMOS sits over the NMOS that shares its gate. The input row uses 1.5 um fingers so
+# that xa and xb get the same four drain diffusions and every pair shares one centroid.
+
+set input_row 15.3
+set vss_rail 17.25
+set middle_top 21.7
+set pmos_row 24.8
+set vdd_rail 28.0
+set top_edge 30.0
+
+# channel tracks; CK between oa and ob gives both the same neighbours
+array set track {sb 22.2 Q 22.62 oa 23.04 CK 23.46 ob 23.88 QB 24.30}
+
+proc input_x {contact} {return [expr {($contact - 7) * 0.58}]}
+
+proc core_side {side} {
+    if {$side < 0} {
+        array set net {o oa q Q other_o ob other_q QB}
+        set x_track_y 15.63
+    } else {
+        array set net {o ob q QB other_o oa other_q Q}
+        set x_track_y 16.47
+    }
+    set s $side
+    set m $::middle_top
+    set p $::pmos_row
+
+    # PMOS sources and joined drains
+    foreach x {1.44 3.12 4.14 4.65 6.18 6.69} {
+        set top [expr {$p + (($x == 1.44 || $x == 6.69) ? 2.0 : 0.8)}]
+        vwire metal1 [expr {$s * $x}] [expr {$top - 0.2}] [expr {$::vdd_rail - 0.5}] 0.26
+    }
+    vwire metal1 [expr {$s * 2.61}] [expr {$p + 0.6}] [expr {$p + 2.38}] 0.26
+    vwire metal1 [expr {$s * 1.95}] [expr {$p + 1.8}] [expr {$p + 2.38}] 0.26
+    hwire metal1 [expr {$s * 2.74}] [expr {$s * 1.82}] [expr {$p + 2.3}] 0.16
+    vwire metal1 [expr {$s * 5.67}] [expr {$p + 0.6}] [expr {$p + 1.18}] 0.26
+    vwire metal1 [expr {$s * 5.16}] [expr {$p + 0.6}] [expr {$p + 1.18}] 0.26
+    hwire metal1 [expr {$s * 5.80}] [expr {$s * 5.03}] [expr {$p + 1.1}] 0.16
+
+    # precharge drain to the xa/xb track
+    vwire metal1 [expr {$s * 3.63}] [expr {$p + 0.6}] [expr {$p + 1.995}] 0.26
+    via 1 [expr {$s * 3.63}] [expr {$p + 1.85}] v h
+
+    # xa/xb trunk taps
+    via 2 [expr {$s * 1.44}] $x_track_y h v
+    stack [expr {$s * 1.44}] [expr {$m - 1.6}] 1 3 {v V v}
+    via 2 [expr {$s * 1.44}] [expr {$p + 1.85}] h v
+
+    # oa/ob, MNX drain to MPX drain
+    stack [expr {$s * 1.95}] [expr {$m - 2.2}] 1 3 {v V v}
+    stack [expr {$s * 1.95}] [expr {$p + 0.7}] 1 3 {v V v}
+    vwire metal3 [expr {$s * 1.95}] [expr {$m - 2.345}] [expr {$p + 0.845}] 0.2
+    via 2 [expr {$s * 1.95}] $::track($net(o)) h v
+
+    # Q/QB to the output and the channel
+    stack [expr {$s * 5.16}] [expr {$p + 0.4}] 1 3 {v V v}
+    vwire metal3 [expr {$s * 5.16}] [expr {$::track($net(q)) - 0.145}] $::top_edge 0.2
+    via 2 [expr {$s * 5.16}] $::track($net(q)) h v
+    stack [expr {$s * 6.18}] [expr {$m - 0.4}] 1 3 {v V v}
+    vwire metal3 [expr {$s * 6.18}] [expr {$m - 0.545}] [expr {$::track($net(q)) + 0.145}] 0.2
+    via 2 [expr {$s * 6.18}] $::track($net(q)) h v
+
+    # select inverter output to the select trunk
+    stack [expr {$s * 7.2}] [expr {$p + 0.7}] 1 3 {v V v}
+    stack [expr {$s * 7.2}] [expr {$m - 0.5}] 1 3 {v V v}
+    vwire metal3 [expr {$s * 7.2}] [expr {$m - 0.645}] [expr {$p + 0.845}] 0.2
+    vwire metal1 [expr {$s * 7.2}] [expr {$::vss_rail + 0.67}] [expr {$m - 0.9}] 0.26
+    hwire metal1 [expr {$s * 7.33}] [expr {$s * 8.4}] [expr {$::vss_rail + 0.75}] 0.16
+
+    # middle row sources, latch node, tail drain
+    set rail_top [expr {$::vss_rail + 0.05}]
+    vwire metal1 [expr {$s * 2.61}] $rail_top [expr {$m - 3.9}] 0.26
+    vwire metal1 [expr {$s * 4.65}] $rail_top [expr {$m - 0.7}] 0.26
+    vwire metal1 [expr {$s * 6.69}] $rail_top [expr {$m - 0.9}] 0.26
+    vwire metal1 [expr {$s * 5.16}] [expr {$m - 1.28}] [expr {$m - 0.7}] 0.26
+    vwire metal1 [expr {$s * 5.67}] [expr {$m - 1.28}] [expr {$m - 0.7}] 0.26
+    hwire metal1 [expr {$s * 5.03}] [expr {$s * 5.80}] [expr {$m - 1.2}] 0.16
+    stack [expr {$s * 3.12}] [expr {$m - 3.4}] 1 3 {v V v}
+    hwire metal1 [expr {$s * 2.48}] [expr {$s * 6.82}] $::vss_rail 0.5
+
+    # shared gates through the channel
+    foreach x {1.695 2.865 4.905 5.925 6.945} {
+        vwire metal1 [expr {$s * $x}] [expr {$m + 0.14}] [expr {$p - 0.14}] 0.26
+    }
+    vwire metal1 [expr {$s * 3.885}] [expr {$::track(CK) - 0.145}] [expr {$p - 0.14}] 0.26
+    via 1 [expr {$s * 2.865}] $::track(CK) v h
+    via 1 [expr {$s * 3.885}] $::track(CK) v h
+    via 1 [expr {$s * 4.905}] $::track($net(o)) v h
+    via 1 [expr {$s * 1.695}] $::track($net(other_o)) v h
+    via 1 [expr {$s * 5.925}] $::track($net(other_q)) v h
+
+    # Clock line from the top edge. Side B gets an open-ended copy so that oa and ob see
+    # the same coupling to the clock.
+    vwire metal3 [expr {$s * 3.375}] [expr {$::track(CK) - 0.145}] $::top_edge 0.2
+    via 2 [expr {$s * 3.375}] $::track(CK) h v
+
+    # input row gates, dummy gate to its outer contact (tail)
+    foreach {finger track_y} {1 14.82 3 14.82 5 14.82 2 14.40 4 14.40 6 14.40} {
+        set x [expr {$s * ($finger - 6.5) * -0.58}]
+        if {$track_y > 14.6} {set bottom 14.675} else {set bottom 14.255}
+        vwire metal1 $x $bottom [expr {$::input_row - 0.14}] 0.26
+        via 1 $x $track_y v h
+    }
+    set outer [expr {$s * 4.06}]
+    rect metal1 [expr {$outer - $s * 0.13}] 15.0 [expr {$s * 3.64}] 15.16
+    rect metal1 [expr {$outer - $s * 0.13}] 15.0 [expr {$outer + $s * 0.13}] 15.4
+
+    # input row contacts
+    foreach contact {0 1 4} {via 1 [expr {$s * [input_x $contact] * -1}] 16.05 v h}
+    foreach contact {2 3} {via 1 [expr {$s * [input_x $contact] * -1}] 15.63 v h}
+    foreach contact {5 6} {via 1 [expr {$s * [input_x $contact] * -1}] 16.47 v h}
+    via 2 [expr {$s * 3.12}] 16.05 h v
+
+    # supply stacks to Metal5
+    foreach x {0.9 2.4 4.3 6.4} {stack [expr {$s * $x}] $::vdd_rail 1 5 {h S S S h}}
+    foreach x {2.61 3.9 4.7 5.5 6.3} {stack [expr {$s * $x}] $::vss_rail 1 5 {h S S S h}}
+}
+
+proc core_axis {} {
+    set m $::middle_top
+    set p $::pmos_row
+
+    # inputs
+    hwire metal2 -3.335 $::edge_x 14.82 0.2
+    hwire metal2 -3.335 $::edge_x 14.40 0.2
+
+    # input row tracks, tail between xa and xb
+    via 1 0 16.05 v h
+    hwire metal2 -3.045 3.045 15.63 0.2
+    hwire metal2 -4.205 4.205 16.05 0.2
+    hwire metal2 -3.045 3.045 16.47 0.2
+
+    # xa/xb tracks over the PMOS row; xb runs on past MPRB to the length of xa
+    set y [expr {$p + 1.85}]
+    foreach x {0.255 0.765} {
+        via 1 $x $y h h
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.3}]
+    }
+    hwire metal2 -3.775 0.40 $y 0.2
+    hwire metal2 0.62 4.795 $y 0.2
+
+    # MEQO to oa and ob, clock gates on the axis
+    set y [expr {$p + 0.15}]
+    foreach x {-0.765 -0.255} {
+        stack $x $y 1 3 {h h v}
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.3}]
+        rect metal2 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.6}]
+    }
+    vwire metal3 -0.765 [expr {$::track(oa) - 0.145}] [expr {$y + 0.105}] 0.2
+    vwire metal3 -0.255 [expr {$::track(ob) - 0.145}] [expr {$y + 0.105}] 0.2
+    via 2 -0.765 $::track(oa) h v
+    via 2 -0.255 $::track(ob) h v
+    vwire metal1 -0.51 [expr {$::track(CK) - 0.145}] [expr {$p - 0.14}] 0.26
+    vwire metal1 0.51 [expr {$::track(CK) - 0.145}] [expr {$p + 1.56}] 0.26
+    via 1 -0.51 $::track(CK) v h
+    via 1 0.51 $::track(CK) v h
+
+    # sb to the MSBP/MSBN gates, T6 to MSIP/MSIN
+    via 2 7.2 $::track(sb) h v
+    via 1 -6.945 $::track(sb) v h
+    vwire metal3 8.0 13.705 [expr {$::track(CK) + 0.145}] 0.2
+    via 3 8.0 $::bit_line_y(6) v h
+    via 2 8.0 $::track(CK) h v
+    hwire metal2 6.8 8.145 $::track(CK) 0.2
+    via 1 6.945 $::track(CK) v h
+
+    # channel tracks
+    hwire metal2 -4.03 4.03 $::track(CK) 0.2
+    hwire metal2 -5.05 2.095 $::track(oa) 0.2
+    hwire metal2 -2.095 5.05 $::track(ob) 0.2
+    hwire metal2 -6.325 6.07 $::track(Q) 0.2
+    hwire metal2 -6.07 6.325 $::track(QB) 0.2
+    hwire metal2 -7.09 7.345 $::track(sb) 0.2
+
+    # n-well tap and VDD rail, substrate tap ring
+    set v $::vdd_rail
+    rect nwell -7.95 [expr {$p - 0.6}] 7.95 [expr {$v + 0.85}]
+    rect ntap -7.4 [expr {$v - 0.5}] 7.4 [expr {$v + 0.5}]
+    rect ntapc -7.33 [expr {$v - 0.43}] 7.33 [expr {$v + 0.43}]
+    rect metal1 -7.45 [expr {$v - 0.55}] 7.45 [expr {$v + 0.55}]
+    set t $::top_edge
+    set ring [list -9.3 0 9.3 0.4  -9.3 [expr {$t - 0.4}] 9.3 $t  -9.3 0 -8.9 $t  8.9 0 9.3 $t]
+    foreach {x1 y1 x2 y2} $ring {
+        rect ptap $x1 $y1 $x2 $y2
+        rect metal1 $x1 $y1 $x2 $y2
+        rect ptapc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    }
+
+    # VSS strap stacks on the outer ring side only, since the inner sides of the two cells abut
+    set r $::vss_rail
+    foreach y [list [expr {$r - 0.55}] $r [expr {$r + 0.55}]] {stack -9.1 $y 1 5 {v v v v h}}
+    foreach layer {metal2 metal3 metal4} {
+        rect $layer -9.205 [expr {$r - 0.695}] -8.995 [expr {$r + 0.695}]
+    }
+}
+
+proc draw_strongarm {} {
+    load strongarm
+    drc off
+
+    # devices in schematic order
+    device MPOA sg13_lv_pmos 0.8 0.13 1 -3.12 $::pmos_row bottom
+    device MPXA sg13_lv_pmos 2 0.13 1 -1.95 $::pmos_row bottom
+    device MPXB sg13_lv_pmos 2 0.13 1 1.44 $::pmos_row bottom
+    device MPOB sg13_lv_pmos 0.8 0.13 1 2.61 $::pmos_row bottom
+    device MEQO sg13_lv_pmos 0.3 0.13 1 -0.765 $::pmos_row bottom
+    device MPRA sg13_lv_pmos 0.8 0.13 1 -4.14 $::pmos_row bottom
+    device MPRB sg13_lv_pmos 0.8 0.13 1 3.63 $::pmos_row bottom
+    device MEQX sg13_lv_pmos 0.3 0.13 1 0.255 [expr {$::pmos_row + 1.7}] bottom
+    device MNXA sg13_lv_nmos 3 0.13 1 -1.95 [expr {$::middle_top - 3}] top
+    device MNXB sg13_lv_nmos 3 0.13 1 1.44 [expr {$::middle_top - 3}] top
+    # MINA, MINB, MKA and MKB share the input row
+    device MINA_MINB_MKA_MKB sg13_lv_nmos 1.5 0.2 14 [input_x 0] $::input_row bottom
+    # MTAIL as its two 4 um fingers, one beside each MNX
+    device MTAIL_A sg13_lv_nmos 4 0.13 1 -3.12 [expr {$::middle_top - 4}] top
+    device MTAIL_B sg13_lv_nmos 4 0.13 1 2.61 [expr {$::middle_top - 4}] top
+
+    # trim weights 0 to 4, then weight 5 over four row pairs
+    set places {0 {{8 6 1}} 1 {{8 4 2}} 2 {{8 0 4}} 3 {{7 0 8}} 4 {{5 0 8} {6 0 8}}}
+    foreach {prefix side} {MTA -1 MSA -1 MTB 1 MSB 1} {
+        foreach {weight rows} $places {
+            set part 0
+            foreach place $rows {
+                lassign $place row j0 n
+                set name $prefix$weight
+                if {[llength $rows] > 1} {append name _[incr part]}
+                trim_device $name $side $row $j0 $n
+            }
+        }
+    }
+    foreach {prefix side} {MTA -1 MSA -1 MTB 1 MSB 1} {
+        foreach row {1 2 3 4} {trim_device ${prefix}5_$row $side $row 0 8}
+    }
+
+    device MSIP sg13_lv_pmos 2 0.13 1 6.69 $::pmos_row bottom
+    device MSIN sg13_lv_nmos 1 0.13 1 6.69 [expr {$::middle_top - 1}] top
+    device MSBP sg13_lv_pmos 2 0.13 1 -7.2 $::pmos_row bottom
+    device MSBN sg13_lv_nmos 1 0.13 1 -7.2 [expr {$::middle_top - 1}] top
+    device MP1A sg13_lv_pmos 0.8 0.13 1 -5.16 $::pmos_row bottom
+    device MP1B sg13_lv_pmos 0.8 0.13 1 -6.18 $::pmos_row bottom
+    device MN1A sg13_lv_nmos 0.8 0.13 1 -6.18 [expr {$::middle_top - 0.8}] top
+    device MN1B sg13_lv_nmos 0.8 0.13 1 -5.16 [expr {$::middle_top - 0.8}] top
+    device MP2A sg13_lv_pmos 0.8 0.13 1 4.65 $::pmos_row bottom
+    device MP2B sg13_lv_pmos 0.8 0.13 1 5.67 $::pmos_row bottom
+    device MN2A sg13_lv_nmos 0.8 0.13 1 5.67 [expr {$::middle_top - 0.8}] top
+    device MN2B sg13_lv_nmos 0.8 0.13 1 4.65 [expr {$::middle_top - 0.8}] top
+
+    # wiring
+    foreach side {-1 1} {
+        trim_wiring $side
+        trim_trunks $side
+        core_side $side
+    }
+    trim_axis
+    core_axis
+}
+
+# Top cell: xdata as drawn and xedge mirrored, so that the B sides meet at the centre where
+# INP and INN come in, and DCK and ECK see the same wiring
+proc draw_top {} {
+    load sampler_pair
+    drc off
+    set width [expr {2 * $::edge_x}]
+    set middle $width
+    set right [expr {2 * $width}]
+
+    box values 0 0 0 0
+    getcell strongarm
+    identify xdata
+    box values [snap $width] 0 [snap $width] 0
+    getcell strongarm h
+    identify xedge
+
+    # straps: width >= peak current / 2 mA per um (kit tech LEF); 4.7 mA VSS, 2.2 mA VDD
+    rect metal5 0 [expr {$::vss_rail - 1.25}] $right [expr {$::vss_rail + 1.25}]
+    rect metal5 0 [expr {$::vdd_rail - 0.75}] $right [expr {$::vdd_rail + 0.75}]
+
+    # port pins on metal of this cell
+    set pin_y [expr {$::top_edge - 0.2}]
+    set pins [list \
+        INP metal2 $middle 14.82 \
+        INN metal2 $middle 14.40 \
+        DCK metal3 [expr {$::edge_x - 3.375}] $pin_y \
+        ECK metal3 [expr {$right - $::edge_x + 3.375}] $pin_y]
+    foreach bit {6 5 4 3 2 1 0} {
+        lappend pins TD\[$bit\] metal4 0.2 $::bit_line_y($bit)
+    }
+    foreach bit {6 5 4 3 2 1 0} {
+        lappend pins TE\[$bit\] metal4 [expr {$right - 0.2}] $::bit_line_y($bit)
+    }
+    lappend pins D metal3 [expr {$::edge_x - 5.16}] $pin_y \
+        DB metal3 [expr {$::edge_x + 5.16}] $pin_y \
+        E metal3 [expr {$right - $::edge_x + 5.16}] $pin_y \
+        EB metal3 [expr {$right - $::edge_x - 5.16}] $pin_y \
+        VDD metal5 1.0 $::vdd_rail \
+        VSS metal5 1.0 $::vss_rail
+    set index 0
+    foreach {name layer x y} $pins {
+        rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        label $name c $layer
+        port make [incr index]
+    }
+}
+
+# port labels against the schematic's port list
+proc check_ports {} {
+    set found {}
+    for {set index 1} {$index <= [port last]} {incr index} {
+        if {![catch {port $index name} name]} {lappend found $name}
+    }
+    set missing {}
+    foreach name $::ports {
+        if {[lsearch -exact $found $name] < 0} {lappend missing $name}
+    }
+    if {$missing ne ""} {
+        error "top cell has no port label for: $missing"
+    }
+    if {[join $found] ne [join $::ports]} {
+        error "top cell ports are out of the schematic's order: $found"
+    }
+}
+
+proc main {} {
+    draw_strongarm
+    draw_top
+    check_ports
+    file mkdir [file dirname $::gds_path]
+    gds write $::gds_path
+    puts "sampler_pair.tcl: wrote $::gds_path"
+}
+
+# Magic ends a failed batch script in its interpreter with status 0, so we exit ourselves
+if {[catch {main} message]} {
+    puts stderr "sampler_pair.tcl: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+exit 0
