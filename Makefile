@@ -10,7 +10,7 @@ CORNER ?= tt_1v20_27c
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all venv netlists layout layout-plot test test-python lint logic lane model pi channel crossed signoff check clean
+.PHONY: all venv netlists layout extract layout-plot test test-python lint logic lane model pi channel crossed signoff check clean
 
 all: netlists
 
@@ -43,6 +43,13 @@ build/layout/sampler_pair.gds: layout/sampler_pair.tcl
 		|| { grep -A3 "^sampler_pair.tcl:" build/layout/magic.log; \
 		echo "magic failed on layout/sampler_pair.tcl (see build/layout/magic.log)"; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
+
+# Magic gives one device a finger; parallel fingers become one device with m, for ngspice's sake.
+extract: build/extracted/sampler_pair.merged.spice
+
+build/extracted/sampler_pair.merged.spice: build/layout/sampler_pair.gds build/netlist/sampler_pair.spice layout/merge_parallel.tcl
+	signoff extract -D merged= --to build/extracted/magic signoff/sampler_pair.toml sampler_pair
+	tclsh layout/merge_parallel.tcl build/extracted/magic/sampler_pair.spice $@
 
 layout-plot: build/layout/sampler_pair.gds
 	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE (KLayout's Python) is not set"; exit 1; }
