@@ -1,4 +1,6 @@
 * sampler_pair aperture and clock-to-output delay
+* Every step is centred on the comparator's own untrimmed threshold, found first, so that the
+* 1 mV case is 1 mV beyond the threshold of a drawn pair too.
 
 vdd vdd 0 {vdd}
 
@@ -56,6 +58,12 @@ let report = 0
 let failed = 0
 let aperture = vector(2)
 let delay = vector(4)
+let threshold = vector(2)
+let centre = 0
+let low = 0
+let high = 0
+let minus_low = 0
+let minus_high = 0
 
 let vsup = @vdd[dc]
 let half = vsup / 2
@@ -73,15 +81,52 @@ let tclock[0] = tdck
 let tclock[1] = teck
 destroy all
 
-* aperture: bisection on the time of a 10 mV step, data then edge
+* untrimmed thresholds: bisection on a steady input over +-32 mV, data then edge
 while slot lt 2
+  let lo = -32m
+  let hi = 32m
+  let step = 0
+  while step lt 8
+    let mid = (lo + hi) / 2
+    let high = mid / 2
+    let minus_high = -mid / 2
+    alter @vip[pulse] = [ $&high $&high 0 30p 30p 5n 10n ]
+    alter @vin[pulse] = [ $&minus_high $&minus_high 0 30p 30p 5n 10n ]
+    tran 5p 2.6n
+    let last = length(v(d)) - 1
+    let found = v(d)[last] gt half
+    if slot = 1
+      let found = v(e)[last] gt half
+    end
+    destroy all
+    if found = 1
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
+  end
+  if hi gt 31m or lo lt -31m
+    let failed = 1
+  end
+  let threshold[slot] = (lo + hi) / 2
+  let slot = slot + 1
+end
+* aperture: bisection on the time of a 10 mV step about the threshold, data then edge
+let slot = 0
+while slot lt 2
+  let centre = threshold[slot] / 2
+  let low = centre - 5m
+  let high = centre + 5m
+  let minus_low = -low
+  let minus_high = -high
   let lo = tclock[slot] - 200p
   let hi = tclock[slot] + 200p
   let step = 0
   while step lt 10
     let mid = (lo + hi) / 2
-    alter @vip[pulse] = [ -5m 5m $&mid 30p 30p 5n 10n ]
-    alter @vin[pulse] = [ 5m -5m $&mid 30p 30p 5n 10n ]
+    alter @vip[pulse] = [ $&low $&high $&mid 30p 30p 5n 10n ]
+    alter @vin[pulse] = [ $&minus_low $&minus_high $&mid 30p 30p 5n 10n ]
     tran 5p 2.6n
     let last = length(v(d)) - 1
     let found = v(d)[last] gt half
@@ -103,12 +148,12 @@ while slot lt 2
     let failed = 1
   end
 
-  * the instant is where the step crosses zero at the sampler pins
+  * the instant is where the step crosses the threshold at the sampler pins
   let mid = (lo + hi) / 2
-  alter @vip[pulse] = [ -5m 5m $&mid 30p 30p 5n 10n ]
-  alter @vin[pulse] = [ 5m -5m $&mid 30p 30p 5n 10n ]
+  alter @vip[pulse] = [ $&low $&high $&mid 30p 30p 5n 10n ]
+  alter @vin[pulse] = [ $&minus_low $&minus_high $&mid 30p 30p 5n 10n ]
   tran 1p 2.6n
-  let vdiff = v(inp) - v(inn)
+  let vdiff = v(inp) - v(inn) - threshold[slot]
   let tstep = -1
   meas tran tstep when vdiff=0 rise=1
   if tstep lt 0
@@ -119,19 +164,24 @@ while slot lt 2
   let slot = slot + 1
 end
 
-* clock to output: 10 mV and 1 mV, D rising and falling
+* clock to output: 10 mV and 1 mV beyond the data threshold, D rising and falling
 let slot = 0
+let centre = threshold[0] / 2
 while slot lt 4
   let amplitude = 5m
   if slot gt 1
     let amplitude = 0.5m
   end
+  let low = centre - amplitude
+  let high = centre + amplitude
+  let minus_low = -low
+  let minus_high = -high
   if slot = 0 or slot = 2
-    alter @vip[pulse] = [ -$&amplitude $&amplitude 1.2n 30p 30p 5n 10n ]
-    alter @vin[pulse] = [ $&amplitude -$&amplitude 1.2n 30p 30p 5n 10n ]
+    alter @vip[pulse] = [ $&low $&high 1.2n 30p 30p 5n 10n ]
+    alter @vin[pulse] = [ $&minus_low $&minus_high 1.2n 30p 30p 5n 10n ]
   else
-    alter @vip[pulse] = [ $&amplitude -$&amplitude 1.2n 30p 30p 5n 10n ]
-    alter @vin[pulse] = [ -$&amplitude $&amplitude 1.2n 30p 30p 5n 10n ]
+    alter @vip[pulse] = [ $&high $&low 1.2n 30p 30p 5n 10n ]
+    alter @vin[pulse] = [ $&minus_high $&minus_low 1.2n 30p 30p 5n 10n ]
   end
   tran 1p 2.6n
   let tq = -1
@@ -161,5 +211,9 @@ let report = delay[1]
 echo "clk_to_q_fall_ps = $&report"
 let report = max(delay[2], delay[3])
 echo "clk_to_q_1mv_ps = $&report"
+let report = threshold[0] * 1000
+echo "threshold_data_mv = $&report"
+let report = threshold[1] * 1000
+echo "threshold_edge_mv = $&report"
 .endc
 .end

@@ -103,6 +103,25 @@ def test_aperture_fails_on_a_dead_sampler(tmp_path):
     assert code != 0 or "aperture_ps" not in figures(text)
 
 
+@pytest.mark.parametrize("data_mv, edge_mv", [(9, -6), (-6, 9)])
+def test_aperture_steps_about_each_threshold(tmp_path, data_mv, edge_mv):
+    # untrimmed thresholds far beyond the 1 mV step, as a drawn pair can have
+    code, text = run_deck(tmp_path, "sampler_aperture.sp", SAMPLER,
+                          {"xdut": f"data_offset={data_mv}m edge_offset={edge_mv}m"})
+    assert code == 0, text[-2000:]
+    found = figures(text)
+    assert found["threshold_data_mv"] == pytest.approx(data_mv, abs=0.3)
+    assert found["threshold_edge_mv"] == pytest.approx(edge_mv, abs=0.3)
+    assert found["aperture_ps"] == pytest.approx(40, abs=3)
+    assert found["aperture_edge_ps"] == pytest.approx(80, abs=3)
+    assert found["clk_to_q_1mv_ps"] == pytest.approx(100, abs=6)
+
+
+def test_aperture_fails_on_a_threshold_beyond_its_search(tmp_path):
+    code, text = run_deck(tmp_path, "sampler_aperture.sp", SAMPLER, {"xdut": "edge_offset=40m"})
+    assert code != 0 or "aperture_ps" not in figures(text)
+
+
 # Sampler offset and trim
 
 # (offset, up LSB, down LSB) in mV. The first has the larger untrimmed offset and the weaker
