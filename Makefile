@@ -7,10 +7,11 @@ PYTHON := $(VENV)/bin/python
 CELLS := rx_term ctle bias clk_receiver pi sampler_pair retimer demux5 div5
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt_1v20_27c
+PAIR_JOBS ?= 2
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all venv netlists test test-python lint logic lane model pi channel crossed signoff check clean
+.PHONY: all venv netlists test test-python lint logic lane model pi channel crossed pair-compare signoff check clean
 
 all: netlists
 
@@ -63,6 +64,10 @@ channel: venv
 # Outside CI: the short block benches at the crossed corners, one ngspice at a time
 crossed: venv netlists
 	tclsh bench/crossed.tcl
+
+# Drawn sampler pair against its schematic (VIEW=schematic|extracted|both, CORNER=... for some corners)
+pair-compare: netlists
+	tclsh bench/pair_compare.tcl $(if $(VIEW),-view $(VIEW)) $(if $(filter-out file,$(origin CORNER)),$(foreach corner,$(CORNER),-corner $(corner))) -jobs $(PAIR_JOBS)
 
 signoff: venv netlists
 	signoff run signoff/kudra.toml
