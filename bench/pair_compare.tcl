@@ -247,8 +247,9 @@ proc table {corners views figures layout times missed command} {
     } else {
         lappend lines "The schematic view was not run, so there is no change column."
     }
-    lappend lines "The offset after trim is a few mV and the bench resolves it to about 0.04 of a trim step,\
-        so its change in percent is coarser than the others."
+    lappend lines "The offset after trim is what is left within one trim step, since calibration keeps the lowest code\
+        that reads 0. A small shift of the untrimmed offset can move it by most of a step, so a large change there\
+        is not by itself a fault of the layout."
     foreach entry $missed {
         lappend lines "signoff sim reported its row missed at $entry."
     }
@@ -262,10 +263,13 @@ proc table {corners views figures layout times missed command} {
 
     # wall times
     lappend lines "" "| Run | Wall time (s) |" "|---|---|"
+    set total 0.0
     foreach entry $times {
         lassign $entry label seconds
         lappend lines "| $label | [format %.0f $seconds] |"
+        set total [expr {$total + $seconds}]
     }
+    lappend lines "| all runs | [format %.0f $total] |"
     return "[join $lines \n]\n"
 }
 

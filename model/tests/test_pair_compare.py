@@ -236,7 +236,7 @@ set schematic [dict create aperture 40.0 aperture_edge 42.0 clk_to_q_1mv 300.0 o
 set extracted [dict create aperture 44.4 aperture_edge 42.0 clk_to_q_1mv 303.0 offset 2.4 trim_up 250.0 trim_down 230.0]
 set figures [dict create "schematic ss_1v14_105c" $schematic "extracted ss_1v14_105c" $extracted]
 set layout [dict create area_um2 1843.2 wiring_fF 96.415]
-puts [table {ss_1v14_105c} {schematic extracted} $figures $layout {{"signoff sim aperture" 71.8}} {} "make pair-compare"]
+puts [table {ss_1v14_105c} {schematic extracted} $figures $layout {{"signoff sim aperture" 71.8} {"signoff sim sampler" 340.4}} {} "make pair-compare"]
 """
     code, out, err = tcl(script, tmp_path)
     assert code == 0, err
@@ -249,6 +249,7 @@ puts [table {ss_1v14_105c} {schematic extracted} $figures $layout {{"signoff sim
     assert "| Trim reach down, least of 10 samples | mV | 230 | 230 | +0.0 |" in lines
     assert "| Wiring capacitance (sampler_pair.wiring_fF) | 96.42 | fF |" in lines
     assert "| signoff sim aperture | 72 |" in lines
+    assert lines[-1] == "| all runs | 412 |"
 
 
 def test_table_stops_on_a_missing_figure(tmp_path):
