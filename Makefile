@@ -91,7 +91,7 @@ crossed: venv netlists
 	tclsh bench/crossed.tcl
 
 # Drawn sampler pair against its schematic (VIEW=schematic|extracted|both, CORNER=... for some corners)
-pair-compare: netlists
+pair-compare: netlists layout extract
 	tclsh bench/pair_compare.tcl $(if $(VIEW),-view $(VIEW)) $(if $(filter-out file,$(origin CORNER)),$(foreach corner,$(CORNER),-corner $(corner))) -jobs $(PAIR_JOBS)
 
 signoff: venv netlists
