@@ -165,6 +165,8 @@ while slot lt 2
 end
 
 * clock to output: 10 mV and 1 mV beyond the data threshold, D rising and falling
+* The cycle before the step always decides the other way with 10 mV, because a first decision
+* from the operating point with 1 mV can still be resolving at the step, and D then never crosses.
 let slot = 0
 let centre = threshold[0] / 2
 while slot lt 4
@@ -172,8 +174,12 @@ while slot lt 4
   if slot gt 1
     let amplitude = 0.5m
   end
-  let low = centre - amplitude
+  let low = centre - 5m
   let high = centre + amplitude
+  if slot = 1 or slot = 3
+    let low = centre - amplitude
+    let high = centre + 5m
+  end
   let minus_low = -low
   let minus_high = -high
   if slot = 0 or slot = 2

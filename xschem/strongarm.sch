@@ -57,13 +57,15 @@ C {devices/lab_pin.sym} 820 -570 2 0 {name=l19 lab=ob}
 C {devices/lab_pin.sym} 820 -600 2 0 {name=l20 lab=VDD}
 T {equalizer, clears the last decision} 740 -680 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPRA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {integrating-node precharge, three times the output one: the drawn tail and trim
+array hold about 100 fF, and at 0.8u the nodes were 0.5 V short at ss} 0 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPRA l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 2 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l22 lab=CK}
 C {devices/lab_pin.sym} 20 -370 2 0 {name=l23 lab=xa}
 C {devices/lab_pin.sym} 20 -400 2 0 {name=l24 lab=VDD}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MPRB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MPRB l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 2 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l26 lab=CK}
 C {devices/lab_pin.sym} 220 -370 2 0 {name=l27 lab=xb}

@@ -72,7 +72,7 @@ Not built yet, and listed in `signoff/pending`: the eye scan, the drawn sampler 
 
 ## Running it
 
-The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog 13, Tcl 8.6, GNU Make, Python 3.11, and `signoff`, the project's sign-off command. The IHP SG13G2 PDK must be installed under `$PDK_ROOT/ihp-sg13g2`. The Python packages (NumPy, SciPy, scikit-rf, Matplotlib, pytest) are installed into `.venv` from `model/requirements.txt` by the Makefile. Every package named in the specification is served by the registry, so no substitute is used.
+The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models, xschem, Magic, Icarus Verilog 13, Tcl 8.6, GNU Make, Python 3.11, and `signoff`, the project's sign-off command. The IHP SG13G2 PDK must be installed under `$PDK_ROOT/ihp-sg13g2`. The Python packages (NumPy, SciPy, scikit-rf, Matplotlib, pytest) are installed into `.venv` from `model/requirements.txt` by the Makefile. Every package named in the specification is served by the registry, so no substitute is used.
 
 | Command | What it does |
 |---|---|
@@ -82,6 +82,10 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 | `make lane` | builds the netlists and runs the lane bench at typical (`CORNER=...` for another corner). It prints the figures and writes the transistor eye, and the statistical eye and bathtub without the tracking spread (`stat_eye_lane_*`, `bathtub_lane_*`). |
 | `make model` | runs the model bench at typical (`CORNER=...` for another corner): the block simulations, the product start-up and tracking on the model, and the statistical eye. It prints the sampling margin and writes the statistical eye and bathtub plots. |
 | `make crossed` | runs the short block benches at the crossed corners, outside CI (`doc/notes/crossed-corners.md`). |
+| `make layout` | draws the sampler pair with Magic (`layout/sampler_pair.tcl`) into `build/layout/sampler_pair.gds`. |
+| `make extract` | extracts the drawn pair through `signoff extract` and merges its parallel fingers (`layout/merge_parallel.tcl`) into `build/extracted/sampler_pair.merged.spice`, the netlist that every bench simulates. |
+| `make layout-plot` | draws `doc/plots/sampler_pair_layout.png` from the GDS with KLayout. |
+| `make pair-compare` | runs the sampler and aperture benches on the extracted pair and on its schematic at every corner (`VIEW=`, `CORNER=` to narrow it) and writes `build/pair_compare/table.md`. |
 
 `signoff` judges every row of `signoff/kudra.toml` against the specification's locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. That is the state of Kudra today, since large parts of the specification are not built yet.
 
