@@ -85,6 +85,12 @@ proc device {name type w l nf x y gate} {
 # a select row (gates sa or sb). Odd columns carry ma<k>/mb<k> across the pair and even
 # columns carry xa/xb on the bit row and tail on the select row, so a weight always takes
 # whole pairs of fingers and neighbouring weights share only xa/xb and tail.
+#
+# The xa/xb contacts rise on Metal1 to a bus between two facing bit rows, and the trunk runs
+# up the innermost column, where no m-node comb reaches. A bus over the bit row, or a trunk
+# over the odd columns, couples the m-nodes into xa/xb. The selected side's m-nodes fall with
+# tail when the comparator fires, so that coupling pulls only the selected side's x node and
+# moves the threshold with the sign bit.
 
 set pitch 0.84
 set inner 0.6
@@ -110,6 +116,9 @@ set bit_bars {
 }
 # trim bit lines on Metal4 (T5 joins its two bars with Metal3 at the axis)
 array set bit_line_y {5 2.66 4 8.84 3 11.93 2 12.41 1 12.89 0 13.37 6 13.85}
+# xa/xb buses on Metal2 {y row pairs}, over the bit bars between facing bit rows
+set x_buses {2.66 {1 2} 5.75 {3 4} 8.84 {5 6} 12.17 {7 8}}
+set x_jog_y 14.1
 set ma_link_x 7.8
 set select_trunk_x 8.3
 set edge_x 9.3
@@ -125,38 +134,52 @@ proc trim_device {name side row j0 n} {
 
 proc trim_wiring {side} {
     foreach {pair select bit groups} $::row_pairs {
-        set last 0
-        foreach group $groups {
-            lassign $group weight j0 n
-            set last [expr {max($last, $j0 + $n)}]
-        }
-        set comb [expr {($select + $bit) / 2.0}]
+        lassign [row_pair $pair] select bit last
+        set d [expr {$bit > $select ? 1 : -1}]
+        set tail_y [expr {$select + 0.33 * $d}]
+        set comb [expr {$select - 0.08 * $d}]
 
-        # xa/xb bus on the bit row, tail bus on the select row
+        # tail: stubs from the select row to a bus between the rows
         for {set j 0} {$j <= $last} {incr j 2} {
             set x [contact_x $side $j]
-            via 1 $x $bit w h
-            via 1 $x $select w h
+            vwire metal1 $x [expr {$select - 0.08 * $d}] [expr {$bit - 0.265 * $d}] 0.26
+            via 1 $x $tail_y v h
         }
         set x_end [contact_x $side [expr {$last - $last % 2}]]
-        hwire metal2 [expr {$side * ($::inner - 0.145)}] [expr {$x_end + $side * 0.145}] $bit 0.2
-        hwire metal2 [expr {$side * ($::inner - 0.145)}] [expr {$x_end + $side * 0.145}] $select 0.2
+        hwire metal2 [expr {$side * ($::inner - 0.145)}] [expr {$x_end + $side * 0.145}] $tail_y 0.2
 
-        # middle nodes: straps across the pair, one comb per weight
+        # Shields on the bit-row gates between each xa/xb contact and m-node contact, hung
+        # from the nearest tail stub. Without them the contacts face each other 0.58 um
+        # apart, and 63 fingers add up to about 0.6 fF from each x node to its m-nodes.
+        set open [open_gates $pair]
+        for {set j 0} {$j < $last} {incr j} {
+            if {$j in $open} continue
+            set x [gate_x $side $j]
+            set even [expr {$j % 2 ? $j + 1 : $j}]
+            hwire metal1 [contact_x $side $even] $x [expr {$bit - 0.34 * $d}] 0.16
+            vwire metal1 $x [expr {$bit - 0.42 * $d}] [expr {$bit + 0.09 * $d}] 0.16
+        }
+
+        # Middle nodes: straps across the pair, and one comb per weight on Metal2 beyond the
+        # select row, where the tail bus screens it from the xa/xb bus
         for {set j 1} {$j <= $last} {incr j 2} {
-            vwire metal1 [contact_x $side $j] [expr {min($select, $bit) - 0.08}] \
-                [expr {max($select, $bit) + 0.08}] 0.26
+            vwire metal1 [contact_x $side $j] [expr {$select - 0.225 * $d}] \
+                [expr {$bit + 0.08 * $d}] 0.26
         }
         foreach group $groups {
             lassign $group weight j0 n
             set odd_first [expr {$j0 + 1}]
             set odd_last [expr {$j0 + $n - (($n % 2) ? 0 : 1)}]
+            if {$weight < 4 && $odd_last == $odd_first} continue
+            for {set j $odd_first} {$j <= $odd_last} {incr j 2} {
+                via 1 [contact_x $side $j] $comb v h
+            }
+            set x1 [expr {[contact_x $side $odd_first] - $side * 0.145}]
             if {$weight >= 4} {
-                set x_link [expr {$side * $::ma_link_x}]
-                hwire metal1 [contact_x $side $odd_first] $x_link $comb 0.16
-                via 1 $x_link $comb h v
-            } elseif {$odd_last > $odd_first} {
-                hwire metal1 [contact_x $side $odd_first] [contact_x $side $odd_last] $comb 0.16
+                hwire metal2 $x1 [expr {$side * $::ma_link_x}] $comb 0.2
+                via 2 [expr {$side * $::ma_link_x}] $comb h v
+            } else {
+                hwire metal2 $x1 [expr {[contact_x $side $odd_last] + $side * 0.145}] $comb 0.2
             }
         }
 
@@ -170,19 +193,15 @@ proc trim_wiring {side} {
         }
     }
 
-    # select bars, strapped by sa or sb on every finger
+    # Select bars, contacted only at the select trunk. A Metal1 strap along each bar would
+    # leave no room for the middle-node straps to reach their combs.
+    set trunk [expr {$side * $::select_trunk_x}]
     foreach y $::select_bars {
         rect poly [expr {[gate_x $side 0] - $side * 0.2}] [expr {$y - 0.15}] \
-            [expr {[gate_x $side 7] + $side * 0.2}] [expr {$y + 0.15}]
-        for {set j 0} {$j < 8} {incr j} {
-            rect pc [expr {[gate_x $side $j] - 0.08}] [expr {$y - 0.08}] \
-                [expr {[gate_x $side $j] + 0.08}] [expr {$y + 0.08}]
-        }
-        hwire metal1 [expr {[gate_x $side 0] - $side * 0.145}] \
-            [expr {$side * ($::select_trunk_x + 0.1)}] $y 0.16
+            [expr {$trunk + $side * 0.15}] [expr {$y + 0.15}]
+        rect pc [expr {$trunk - 0.08}] [expr {$y - 0.08}] [expr {$trunk + 0.08}] [expr {$y + 0.08}]
     }
-    vwire metal1 [expr {$side * $::select_trunk_x}] [expr {[lindex $::select_bars 0] - 0.08}] \
-        [expr {$::vss_rail + 0.83}] 0.2
+    vwire metal1 $trunk [expr {[lindex $::select_bars 0] - 0.13}] [expr {$::vss_rail + 0.83}] 0.2
 
     # bit bars, one segment per weight, inner ones joined across the axis
     foreach bar $::bit_bars {
@@ -190,17 +209,81 @@ proc trim_wiring {side} {
         set x1 [expr {$joined ? 0 : [gate_x $side $first] - $side * 0.2}]
         rect poly $x1 [expr {$y - 0.15}] [expr {[gate_x $side $last] + $side * 0.2}] [expr {$y + 0.15}]
         if {!$joined} {
+            # narrow Metal1 between the xa/xb stubs, and the via clear of the bus below
             set x [gate_x $side $first]
-            polycontact $x $y
-            stack $x $y 1 3 {w H h}
-            vwire metal3 $x [expr {$y - 0.145}] [expr {$::bit_line_y($weight) + 0.145}] 0.2
-            via 3 $x $::bit_line_y($weight) h h
+            set y_via [expr {$y + 0.21}]
+            rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+            rect metal1 [expr {$x - 0.105}] [expr {$y - 0.13}] [expr {$x + 0.105}] [expr {$y_via + 0.145}]
+            stack $x $y_via 1 3 {v H v}
+            vwire metal3 $x [expr {$y_via - 0.145}] \
+                [expr {max($::bit_line_y($weight) + 0.145, $y_via + 0.58)}] 0.2
+            via 3 $x $::bit_line_y($weight) v h
         }
     }
 
-    # ma5/mb5 and ma4/mb4 across their row pairs
-    vwire metal2 [expr {$side * $::ma_link_x}] 1.72 6.69 0.2
-    vwire metal2 [expr {$side * $::ma_link_x}] 7.90 9.78 0.2
+    # ma5/mb5 and ma4/mb4 across their row pairs on Metal3
+    foreach weight {5 4} {
+        set combs {}
+        foreach {pair select bit groups} $::row_pairs {
+            if {[lindex $groups 0 0] != $weight} continue
+            lappend combs [expr {$select + ($bit > $select ? -0.08 : 0.08)}]
+        }
+        vwire metal3 [expr {$side * $::ma_link_x}] [expr {[tcl::mathfunc::min {*}$combs] - 0.145}] \
+            [expr {[tcl::mathfunc::max {*}$combs] + 0.145}] 0.2
+    }
+
+    # xa/xb: Metal1 from the bit-row contacts to the bus of the two facing rows
+    foreach {bus rows} $::x_buses {
+        set last_even 0
+        for {set j 0} {$j <= 8} {incr j 2} {
+            set low [expr {$bus - 0.145}]
+            set high [expr {$bus + 0.145}]
+            foreach row $rows {
+                lassign [row_pair $row] select bit last
+                if {$j > $last} continue
+                set low [expr {min($low, $bit - 0.08)}]
+                set high [expr {max($high, $bit + 0.08)}]
+                set last_even $j
+            }
+            if {$high - $low < 0.3} continue
+            set x [contact_x $side $j]
+            vwire metal1 $x $low $high 0.26
+            via 1 $x $bus v h
+        }
+        hwire metal2 [expr {$side * ($::inner - 0.145)}] \
+            [expr {[contact_x $side $last_even] + $side * 0.145}] $bus 0.2
+    }
+}
+
+# select y, bit y and last contact column of a row pair
+proc row_pair {row} {
+    foreach {pair select bit groups} $::row_pairs {
+        if {$pair != $row} continue
+        set last 0
+        foreach group $groups {
+            lassign $group weight j0 n
+            set last [expr {max($last, $j0 + $n)}]
+        }
+        return [list $select $bit $last]
+    }
+    error "no row pair $row"
+}
+
+# Bit-row gates left without a shield: the first finger of a bar contacted beside the row,
+# where the contact's Metal1 takes the shield's place
+proc open_gates {row} {
+    set open {}
+    foreach {pair select bit groups} $::row_pairs {
+        if {$pair != $row} continue
+        foreach bar $::bit_bars {
+            lassign $bar y weight first last joined
+            if {$joined} continue
+            foreach group $groups {
+                if {[lindex $group 0] == $weight} {lappend open $first}
+            }
+        }
+    }
+    return $open
 }
 
 proc nearest_bar {y bars} {
@@ -212,30 +295,44 @@ proc nearest_bar {y bars} {
 }
 
 proc trim_axis {} {
-    # joined bit bars up to their lines on the axis
-    foreach y {2.66 5.75 8.84 11.93 12.41} {
+    # joined bit bars up to their lines on the axis, pads narrow beside the xa/xb buses
+    foreach y {2.66 5.75 8.84} {
         polycontact 0 $y
-        stack 0 $y 1 3 {w H H}
+        stack 0 $y 1 3 {w V V}
+    }
+    foreach {y low high} {11.93 11.30 12.03 12.41 12.31 13.04} {
+        polycontact 0 $y
+        stack 0 $y 1 3 {w h h}
+        rect metal2 -0.1 $low 0.1 $high
+        rect metal3 -0.1 $low 0.1 $high
     }
     vwire metal3 0 2.515 5.895 0.2
-    foreach {weight y} {5 2.66 4 8.84 3 11.93 2 12.41} {via 3 0 $y H h}
+    foreach {weight y style} {5 2.66 V 4 8.84 V 3 11.93 h 2 12.41 h} {via 3 0 $y $style h}
+
+    # Every line runs on over side B, open-ended, so that both sides see the same lines
     foreach weight {0 1 2 3 4 5 6} {
-        set y $::bit_line_y($weight)
-        set x_end [expr {$weight == 6 ? 8.145 : ($weight == 1 ? 4.525 : ($weight == 0 ? 6.205 : 0.145))}]
-        hwire metal4 -$::edge_x $x_end $y 0.2
+        hwire metal4 -$::edge_x 8.145 $::bit_line_y($weight) 0.2
     }
 }
 
 proc trim_trunks {side} {
-    # xa/xb and tail trunks
-    set x_trunk [contact_x $side 1]
+    # xa/xb trunk up the inner column, then over to the core's column above the arrays
+    set x_trunk [contact_x $side 0]
+    set x_core [contact_x $side 1]
+    foreach {bus rows} $::x_buses {via 2 $x_trunk $bus h v}
+    vwire metal3 $x_trunk [expr {[lindex $::x_buses 0] - 0.145}] [expr {$::x_jog_y + 0.1}] 0.2
+    hwire metal3 [expr {$x_trunk - $side * 0.1}] [expr {$x_core + $side * 0.1}] $::x_jog_y 0.2
+    vwire metal3 $x_core [expr {$::x_jog_y - 0.1}] [expr {$::pmos_row + 1.995}] 0.2
+
+    # tail trunk
     set tail_trunk [contact_x $side 3]
+    set low 99
     foreach {pair select bit groups} $::row_pairs {
-        via 2 $x_trunk $bit h v
-        via 2 $tail_trunk $select h v
+        set y [expr {$select + ($bit > $select ? 0.33 : -0.33)}]
+        via 2 $tail_trunk $y h v
+        set low [expr {min($low, $y)}]
     }
-    vwire metal3 $x_trunk 2.095 [expr {$::pmos_row + 1.995}] 0.2
-    vwire metal3 $tail_trunk 1.355 [expr {$::middle_top - 3.255}] 0.2
+    vwire metal3 $tail_trunk [expr {$low - 0.145}] [expr {$::middle_top - 3.255}] 0.2
 }
 
 # Comparator core
@@ -253,8 +350,18 @@ set pmos_row 24.8
 set vdd_rail 28.0
 set top_edge 30.0
 
-# channel tracks; CK between oa and ob gives both the same neighbours
-array set track {sb 22.2 Q 22.62 oa 23.04 CK 23.46 ob 23.88 QB 24.30}
+# Channel tracks: CK between oa and ob gives both the same neighbours. Q and QB cross over
+# on Metal4 along the channel edges, and sb over the top edge, because beside oa, ob or Q
+# they coupled the latch into the comparator outputs (the bench starts some decisions from a
+# metastable latch).
+array set track {sb 22.2 oa 23.04 CK 23.46 ob 23.88}
+set latch_join 22.62
+array set latch_line {Q 22.2 QB 24.72}
+array set latch_drop {Q 23.5 QB 23.42}
+set sb_top_y 29.15
+# lower ends of the Metal1 and Metal3 risers that cross the channel from CK, oa and ob
+set riser_low 22.26
+set riser_low3 22.05
 
 proc input_x {contact} {return [expr {($contact - 7) * 0.58}]}
 
@@ -297,13 +404,20 @@ proc core_side {side} {
     vwire metal3 [expr {$s * 1.95}] [expr {$m - 2.345}] [expr {$p + 0.845}] 0.2
     via 2 [expr {$s * 1.95}] $::track($net(o)) h v
 
-    # Q/QB to the output and the channel
+    # Q/QB to the output, and across on Metal4 to the other latch half's gates
+    set q $net(q)
     stack [expr {$s * 5.16}] [expr {$p + 0.4}] 1 3 {v V v}
-    vwire metal3 [expr {$s * 5.16}] [expr {$::track($net(q)) - 0.145}] $::top_edge 0.2
-    via 2 [expr {$s * 5.16}] $::track($net(q)) h v
+    vwire metal3 [expr {$s * 5.16}] [expr {$::riser_low3}] $::top_edge 0.2
+    via 2 [expr {$s * 5.16}] $::latch_join h v
     stack [expr {$s * 6.18}] [expr {$m - 0.4}] 1 3 {v V v}
-    vwire metal3 [expr {$s * 6.18}] [expr {$m - 0.545}] [expr {$::track($net(q)) + 0.145}] 0.2
-    via 2 [expr {$s * 6.18}] $::track($net(q)) h v
+    vwire metal3 [expr {$s * 6.18}] [expr {$m - 0.545}] [expr {$::latch_join + 0.145}] 0.2
+    via 2 [expr {$s * 6.18}] $::latch_join h v
+    hwire metal2 [expr {$s * 5.16}] [expr {$s * 6.18}] $::latch_join 0.2
+    via 3 [expr {$s * 5.16}] $::latch_line($q) h h
+    set turn [expr {$::latch_drop($q) > $::latch_line($q) ? -0.1 : 0.1}]
+    hwire metal4 [expr {$s * 5.16}] [expr {-$s * 6.025}] $::latch_line($q) 0.2
+    vwire metal4 [expr {-$s * 5.925}] [expr {$::latch_line($q) + $turn}] $::latch_drop($q) 0.2
+    stack [expr {-$s * 5.925}] $::latch_drop($q) 1 4 {v H V h}
 
     # select inverter output to the select trunk
     stack [expr {$s * 7.2}] [expr {$p + 0.7}] 1 3 {v V v}
@@ -327,16 +441,15 @@ proc core_side {side} {
     foreach x {1.695 2.865 4.905 5.925 6.945} {
         vwire metal1 [expr {$s * $x}] [expr {$m + 0.14}] [expr {$p - 0.14}] 0.26
     }
-    vwire metal1 [expr {$s * 3.885}] [expr {$::track(CK) - 0.145}] [expr {$p - 0.14}] 0.26
+    vwire metal1 [expr {$s * 3.885}] $::riser_low [expr {$p - 0.14}] 0.26
     via 1 [expr {$s * 2.865}] $::track(CK) v h
     via 1 [expr {$s * 3.885}] $::track(CK) v h
     via 1 [expr {$s * 4.905}] $::track($net(o)) v h
     via 1 [expr {$s * 1.695}] $::track($net(other_o)) v h
-    via 1 [expr {$s * 5.925}] $::track($net(other_q)) v h
 
     # Clock line from the top edge. Side B gets an open-ended copy so that oa and ob see
-    # the same coupling to the clock.
-    vwire metal3 [expr {$s * 3.375}] [expr {$::track(CK) - 0.145}] $::top_edge 0.2
+    # the same coupling to the clock, and both reach down across Q and oa as well.
+    vwire metal3 [expr {$s * 3.375}] $::riser_low3 $::top_edge 0.2
     via 2 [expr {$s * 3.375}] $::track(CK) h v
 
     # input row gates, dummy gate to its outer contact (tail)
@@ -391,17 +504,24 @@ proc core_axis {} {
         rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.3}]
         rect metal2 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.6}]
     }
-    vwire metal3 -0.765 [expr {$::track(oa) - 0.145}] [expr {$y + 0.105}] 0.2
-    vwire metal3 -0.255 [expr {$::track(ob) - 0.145}] [expr {$y + 0.105}] 0.2
+    vwire metal3 -0.765 $::riser_low3 [expr {$y + 0.105}] 0.2
+    vwire metal3 -0.255 $::riser_low3 [expr {$y + 0.105}] 0.2
     via 2 -0.765 $::track(oa) h v
     via 2 -0.255 $::track(ob) h v
-    vwire metal1 -0.51 [expr {$::track(CK) - 0.145}] [expr {$p - 0.14}] 0.26
-    vwire metal1 0.51 [expr {$::track(CK) - 0.145}] [expr {$p + 1.56}] 0.26
+    vwire metal1 -0.51 $::riser_low [expr {$p - 0.14}] 0.26
+    vwire metal1 0.51 $::riser_low [expr {$p + 1.56}] 0.26
     via 1 -0.51 $::track(CK) v h
     via 1 0.51 $::track(CK) v h
 
-    # sb to the MSBP/MSBN gates, T6 to MSIP/MSIN
-    via 2 7.2 $::track(sb) h v
+    # sb over the top edge to the MSBP/MSBN gates, T6 to MSIP/MSIN
+    set top $::sb_top_y
+    vwire metal3 7.2 [expr {$p + 0.7}] [expr {$top + 0.1}] 0.2
+    via 2 7.2 $top h v
+    hwire metal2 -8.5 7.2 $top 0.2
+    via 2 -8.5 $top h v
+    vwire metal3 -8.5 $::track(sb) $top 0.2
+    via 2 -8.5 $::track(sb) h v
+    hwire metal2 -8.5 -6.945 $::track(sb) 0.2
     via 1 -6.945 $::track(sb) v h
     vwire metal3 8.0 13.705 [expr {$::track(CK) + 0.145}] 0.2
     via 3 8.0 $::bit_line_y(6) v h
@@ -413,9 +533,6 @@ proc core_axis {} {
     hwire metal2 -4.03 4.03 $::track(CK) 0.2
     hwire metal2 -5.05 2.095 $::track(oa) 0.2
     hwire metal2 -2.095 5.05 $::track(ob) 0.2
-    hwire metal2 -6.325 6.07 $::track(Q) 0.2
-    hwire metal2 -6.07 6.325 $::track(QB) 0.2
-    hwire metal2 -7.09 7.345 $::track(sb) 0.2
 
     # n-well tap and VDD rail, substrate tap ring
     set v $::vdd_rail
