@@ -121,6 +121,8 @@ set x_buses {2.66 {1 2} 5.75 {3 4} 8.84 {5 6} 12.17 {7 8}}
 set x_jog_y 14.1
 set ma_link_x 7.8
 set select_trunk_x 8.3
+# tail guard on Metal1 between the outer xa/xb contacts and the select trunk
+set guard_x 7.8
 set edge_x 9.3
 
 proc trim_device {name side row j0 n} {
@@ -139,14 +141,25 @@ proc trim_wiring {side} {
         set tail_y [expr {$select + 0.33 * $d}]
         set comb [expr {$select - 0.08 * $d}]
 
-        # tail: stubs from the select row to a bus between the rows
+        # Tail: stubs from the select row to a bus between the rows. The bus reaches to 0.13 um
+        # from the bit row, so that it covers the middle-node straps where the xa/xb bus would
+        # otherwise see them.
         for {set j 0} {$j <= $last} {incr j 2} {
             set x [contact_x $side $j]
             vwire metal1 $x [expr {$select - 0.08 * $d}] [expr {$bit - 0.265 * $d}] 0.26
             via 1 $x $tail_y v h
         }
         set x_end [contact_x $side [expr {$last - $last % 2}]]
-        hwire metal2 [expr {$side * ($::inner - 0.145)}] [expr {$x_end + $side * 0.145}] $tail_y 0.2
+        rect metal2 [expr {$side * ($::inner - 0.145)}] [expr {$tail_y - 0.1 * $d}] \
+            [expr {$x_end + $side * 0.145}] [expr {$bit - 0.13 * $d}]
+        hwire metal2 $x_end [expr {$side * $::guard_x}] $tail_y 0.2
+        via 1 [expr {$side * $::guard_x}] $tail_y v h
+        set open [open_gates $pair]
+        for {set j 1} {$j <= $last} {incr j 2} {
+            if {[expr {$j - 1}] in $open} continue
+            set x [contact_x $side $j]
+            rect metal2 [expr {$x - 0.2}] [expr {$bit - 0.13 * $d}] [expr {$x + 0.2}] [expr {$bit + 0.11 * $d}]
+        }
 
         # Shields on the bit-row gates between each xa/xb contact and m-node contact, hung
         # from the nearest tail stub. Without them the contacts face each other 0.58 um
@@ -202,6 +215,10 @@ proc trim_wiring {side} {
         rect pc [expr {$trunk - 0.08}] [expr {$y - 0.08}] [expr {$trunk + 0.08}] [expr {$y + 0.08}]
     }
     vwire metal1 $trunk [expr {[lindex $::select_bars 0] - 0.13}] [expr {$::vss_rail + 0.83}] 0.2
+    set tails {}
+    foreach {pair select bit groups} $::row_pairs {lappend tails [expr {$select + ($bit > $select ? 0.33 : -0.33)}]}
+    vwire metal1 [expr {$side * $::guard_x}] [expr {[tcl::mathfunc::min {*}$tails] - 0.145}] \
+        [expr {[tcl::mathfunc::max {*}$tails] + 0.145}] 0.16
 
     # bit bars, one segment per weight, inner ones joined across the axis
     foreach bar $::bit_bars {
@@ -418,6 +435,9 @@ proc core_side {side} {
     hwire metal4 [expr {$s * 5.16}] [expr {-$s * 6.025}] $::latch_line($q) 0.2
     vwire metal4 [expr {-$s * 5.925}] [expr {$::latch_line($q) + $turn}] $::latch_drop($q) 0.2
     stack [expr {-$s * 5.925}] $::latch_drop($q) 1 4 {v H V h}
+
+    # VDD between the select line and the latch output risers, up to the rail's stack
+    vwire metal3 [expr {$s * 6.69}] [expr {$m - 0.8}] [expr {$::top_edge - 1.0}] 0.2
 
     # select inverter output to the select trunk
     stack [expr {$s * 7.2}] [expr {$p + 0.7}] 1 3 {v V v}
