@@ -328,7 +328,7 @@ proc trim_axis {} {
 
     # Every line runs on over side B, open-ended, so that both sides see the same lines
     foreach weight {0 1 2 3 4 5 6} {
-        hwire metal4 -$::edge_x 8.145 $::bit_line_y($weight) 0.2
+        hwire metal4 -$::edge_x 8.645 $::bit_line_y($weight) 0.2
     }
 }
 
@@ -395,20 +395,20 @@ proc core_side {side} {
     set p $::pmos_row
 
     # PMOS sources and joined drains
-    foreach x {1.44 3.12 4.14 4.65 6.18 6.69} {
-        set top [expr {$p + (($x == 1.44 || $x == 6.69) ? 2.0 : 0.8)}]
+    foreach {x height} {1.44 2.0 3.12 0.8 3.63 1.2 4.65 1.2 5.16 0.8 6.69 0.8 7.2 2.0} {
+        set top [expr {$p + $height}]
         vwire metal1 [expr {$s * $x}] [expr {$top - 0.2}] [expr {$::vdd_rail - 0.5}] 0.26
     }
     vwire metal1 [expr {$s * 2.61}] [expr {$p + 0.6}] [expr {$p + 2.38}] 0.26
     vwire metal1 [expr {$s * 1.95}] [expr {$p + 1.8}] [expr {$p + 2.38}] 0.26
     hwire metal1 [expr {$s * 2.74}] [expr {$s * 1.82}] [expr {$p + 2.3}] 0.16
+    vwire metal1 [expr {$s * 6.18}] [expr {$p + 0.6}] [expr {$p + 1.18}] 0.26
     vwire metal1 [expr {$s * 5.67}] [expr {$p + 0.6}] [expr {$p + 1.18}] 0.26
-    vwire metal1 [expr {$s * 5.16}] [expr {$p + 0.6}] [expr {$p + 1.18}] 0.26
-    hwire metal1 [expr {$s * 5.80}] [expr {$s * 5.03}] [expr {$p + 1.1}] 0.16
+    hwire metal1 [expr {$s * 6.31}] [expr {$s * 5.54}] [expr {$p + 1.1}] 0.16
 
-    # precharge drain to the xa/xb track
-    vwire metal1 [expr {$s * 3.63}] [expr {$p + 0.6}] [expr {$p + 1.995}] 0.26
-    via 1 [expr {$s * 3.63}] [expr {$p + 1.85}] v h
+    # precharge drain (the middle diffusion) to the xa/xb track, gates strapped below
+    vwire metal1 [expr {$s * 4.14}] [expr {$p + 0.6}] [expr {$p + 1.995}] 0.26
+    via 1 [expr {$s * 4.14}] [expr {$p + 1.85}] v h
 
     # xa/xb trunk taps
     via 2 [expr {$s * 1.44}] $x_track_y h v
@@ -423,48 +423,49 @@ proc core_side {side} {
 
     # Q/QB to the output, and across on Metal4 to the other latch half's gates
     set q $net(q)
-    stack [expr {$s * 5.16}] [expr {$p + 0.4}] 1 3 {v V v}
-    vwire metal3 [expr {$s * 5.16}] [expr {$::riser_low3}] $::top_edge 0.2
-    via 2 [expr {$s * 5.16}] $::latch_join h v
-    stack [expr {$s * 6.18}] [expr {$m - 0.4}] 1 3 {v V v}
-    vwire metal3 [expr {$s * 6.18}] [expr {$m - 0.545}] [expr {$::latch_join + 0.145}] 0.2
-    via 2 [expr {$s * 6.18}] $::latch_join h v
-    hwire metal2 [expr {$s * 5.16}] [expr {$s * 6.18}] $::latch_join 0.2
-    via 3 [expr {$s * 5.16}] $::latch_line($q) h h
+    stack [expr {$s * 5.67}] [expr {$p + 0.4}] 1 3 {v V v}
+    vwire metal3 [expr {$s * 5.67}] [expr {$::riser_low3}] $::top_edge 0.2
+    via 2 [expr {$s * 5.67}] $::latch_join h v
+    stack [expr {$s * 6.69}] [expr {$m - 0.4}] 1 3 {v V v}
+    vwire metal3 [expr {$s * 6.69}] [expr {$m - 0.545}] [expr {$::latch_join + 0.145}] 0.2
+    via 2 [expr {$s * 6.69}] $::latch_join h v
+    hwire metal2 [expr {$s * 5.67}] [expr {$s * 6.69}] $::latch_join 0.2
+    via 3 [expr {$s * 5.67}] $::latch_line($q) h h
     set turn [expr {$::latch_drop($q) > $::latch_line($q) ? -0.1 : 0.1}]
-    hwire metal4 [expr {$s * 5.16}] [expr {-$s * 6.025}] $::latch_line($q) 0.2
-    vwire metal4 [expr {-$s * 5.925}] [expr {$::latch_line($q) + $turn}] $::latch_drop($q) 0.2
-    stack [expr {-$s * 5.925}] $::latch_drop($q) 1 4 {v H V h}
+    hwire metal4 [expr {$s * 5.67}] [expr {-$s * 6.535}] $::latch_line($q) 0.2
+    vwire metal4 [expr {-$s * 6.435}] [expr {$::latch_line($q) + $turn}] $::latch_drop($q) 0.2
+    stack [expr {-$s * 6.435}] $::latch_drop($q) 1 4 {v H V h}
 
     # VDD between the select line and the latch output risers, up to the rail's stack
-    vwire metal3 [expr {$s * 6.69}] [expr {$m - 0.8}] [expr {$::top_edge - 1.0}] 0.2
+    vwire metal3 [expr {$s * 7.2}] [expr {$m - 0.8}] [expr {$::top_edge - 1.0}] 0.2
 
     # select inverter output to the select trunk
-    stack [expr {$s * 7.2}] [expr {$p + 0.7}] 1 3 {v V v}
-    stack [expr {$s * 7.2}] [expr {$m - 0.5}] 1 3 {v V v}
-    vwire metal3 [expr {$s * 7.2}] [expr {$m - 0.645}] [expr {$p + 0.845}] 0.2
-    vwire metal1 [expr {$s * 7.2}] [expr {$::vss_rail + 0.67}] [expr {$m - 0.9}] 0.26
-    hwire metal1 [expr {$s * 7.33}] [expr {$s * 8.4}] [expr {$::vss_rail + 0.75}] 0.16
+    stack [expr {$s * 7.71}] [expr {$p + 0.7}] 1 3 {v V v}
+    stack [expr {$s * 7.71}] [expr {$m - 0.5}] 1 3 {v V v}
+    vwire metal3 [expr {$s * 7.71}] [expr {$m - 0.645}] [expr {$p + 0.845}] 0.2
+    vwire metal1 [expr {$s * 7.71}] [expr {$::vss_rail + 0.67}] [expr {$m - 0.9}] 0.26
+    hwire metal1 [expr {$s * 7.84}] [expr {$s * 8.4}] [expr {$::vss_rail + 0.75}] 0.16
 
     # middle row sources, latch node, tail drain
     set rail_top [expr {$::vss_rail + 0.05}]
     vwire metal1 [expr {$s * 2.61}] $rail_top [expr {$m - 3.9}] 0.26
-    vwire metal1 [expr {$s * 4.65}] $rail_top [expr {$m - 0.7}] 0.26
-    vwire metal1 [expr {$s * 6.69}] $rail_top [expr {$m - 0.9}] 0.26
-    vwire metal1 [expr {$s * 5.16}] [expr {$m - 1.28}] [expr {$m - 0.7}] 0.26
+    vwire metal1 [expr {$s * 5.16}] $rail_top [expr {$m - 0.7}] 0.26
+    vwire metal1 [expr {$s * 7.2}] $rail_top [expr {$m - 0.9}] 0.26
     vwire metal1 [expr {$s * 5.67}] [expr {$m - 1.28}] [expr {$m - 0.7}] 0.26
-    hwire metal1 [expr {$s * 5.03}] [expr {$s * 5.80}] [expr {$m - 1.2}] 0.16
+    vwire metal1 [expr {$s * 6.18}] [expr {$m - 1.28}] [expr {$m - 0.7}] 0.26
+    hwire metal1 [expr {$s * 5.54}] [expr {$s * 6.31}] [expr {$m - 1.2}] 0.16
     stack [expr {$s * 3.12}] [expr {$m - 3.4}] 1 3 {v V v}
-    hwire metal1 [expr {$s * 2.48}] [expr {$s * 6.82}] $::vss_rail 0.5
+    hwire metal1 [expr {$s * 2.48}] [expr {$s * 7.33}] $::vss_rail 0.5
 
     # shared gates through the channel
-    foreach x {1.695 2.865 4.905 5.925 6.945} {
+    foreach x {1.695 2.865 5.415 6.435 7.455} {
         vwire metal1 [expr {$s * $x}] [expr {$m + 0.14}] [expr {$p - 0.14}] 0.26
     }
     vwire metal1 [expr {$s * 3.885}] $::riser_low [expr {$p - 0.14}] 0.26
+    hwire metal1 [expr {$s * 3.885}] [expr {$s * 4.395}] [expr {$p - 0.22}] 0.16
     via 1 [expr {$s * 2.865}] $::track(CK) v h
     via 1 [expr {$s * 3.885}] $::track(CK) v h
-    via 1 [expr {$s * 4.905}] $::track($net(o)) v h
+    via 1 [expr {$s * 5.415}] $::track($net(o)) v h
     via 1 [expr {$s * 1.695}] $::track($net(other_o)) v h
 
     # Clock line from the top edge. Side B gets an open-ended copy so that oa and ob see
@@ -490,7 +491,7 @@ proc core_side {side} {
     via 2 [expr {$s * 3.12}] 16.05 h v
 
     # supply stacks to Metal5
-    foreach x {0.9 2.4 4.3 6.4} {stack [expr {$s * $x}] $::vdd_rail 1 5 {h S S S h}}
+    foreach x {0.9 2.4 4.3 6.91} {stack [expr {$s * $x}] $::vdd_rail 1 5 {h S S S h}}
     foreach x {2.61 3.9 4.7 5.5 6.3} {stack [expr {$s * $x}] $::vss_rail 1 5 {h S S S h}}
 }
 
@@ -514,8 +515,8 @@ proc core_axis {} {
         via 1 $x $y h h
         rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.3}]
     }
-    hwire metal2 -3.775 0.40 $y 0.2
-    hwire metal2 0.62 4.795 $y 0.2
+    hwire metal2 -4.285 0.40 $y 0.2
+    hwire metal2 0.62 5.305 $y 0.2
 
     # MEQO to oa and ob, clock gates on the axis
     set y [expr {$p + 0.15}]
@@ -535,31 +536,31 @@ proc core_axis {} {
 
     # sb over the top edge to the MSBP/MSBN gates, T6 to MSIP/MSIN
     set top $::sb_top_y
-    vwire metal3 7.2 [expr {$p + 0.7}] [expr {$top + 0.1}] 0.2
-    via 2 7.2 $top h v
-    hwire metal2 -8.5 7.2 $top 0.2
+    vwire metal3 7.71 [expr {$p + 0.7}] [expr {$top + 0.1}] 0.2
+    via 2 7.71 $top h v
+    hwire metal2 -8.5 7.71 $top 0.2
     via 2 -8.5 $top h v
     vwire metal3 -8.5 $::track(sb) $top 0.2
     via 2 -8.5 $::track(sb) h v
-    hwire metal2 -8.5 -6.945 $::track(sb) 0.2
-    via 1 -6.945 $::track(sb) v h
-    vwire metal3 8.0 13.705 [expr {$::track(CK) + 0.145}] 0.2
-    via 3 8.0 $::bit_line_y(6) v h
-    via 2 8.0 $::track(CK) h v
-    hwire metal2 6.8 8.145 $::track(CK) 0.2
-    via 1 6.945 $::track(CK) v h
+    hwire metal2 -8.5 -7.455 $::track(sb) 0.2
+    via 1 -7.455 $::track(sb) v h
+    vwire metal3 8.5 13.705 [expr {$::track(CK) + 0.145}] 0.2
+    via 3 8.5 $::bit_line_y(6) v h
+    via 2 8.5 $::track(CK) h v
+    hwire metal2 7.31 8.645 $::track(CK) 0.2
+    via 1 7.455 $::track(CK) v h
 
     # channel tracks
     hwire metal2 -4.03 4.03 $::track(CK) 0.2
-    hwire metal2 -5.05 2.095 $::track(oa) 0.2
-    hwire metal2 -2.095 5.05 $::track(ob) 0.2
+    hwire metal2 -5.56 2.095 $::track(oa) 0.2
+    hwire metal2 -2.095 5.56 $::track(ob) 0.2
 
     # n-well tap and VDD rail, substrate tap ring
     set v $::vdd_rail
-    rect nwell -7.95 [expr {$p - 0.6}] 7.95 [expr {$v + 0.85}]
-    rect ntap -7.4 [expr {$v - 0.5}] 7.4 [expr {$v + 0.5}]
-    rect ntapc -7.33 [expr {$v - 0.43}] 7.33 [expr {$v + 0.43}]
-    rect metal1 -7.45 [expr {$v - 0.55}] 7.45 [expr {$v + 0.55}]
+    rect nwell -8.46 [expr {$p - 0.6}] 8.46 [expr {$v + 0.85}]
+    rect ntap -7.91 [expr {$v - 0.5}] 7.91 [expr {$v + 0.5}]
+    rect ntapc -7.84 [expr {$v - 0.43}] 7.84 [expr {$v + 0.43}]
+    rect metal1 -7.96 [expr {$v - 0.55}] 7.96 [expr {$v + 0.55}]
     set t $::top_edge
     set ring [list -9.3 0 9.3 0.4  -9.3 [expr {$t - 0.4}] 9.3 $t  -9.3 0 -8.9 $t  8.9 0 9.3 $t]
     foreach {x1 y1 x2 y2} $ring {
@@ -586,8 +587,8 @@ proc draw_strongarm {} {
     device MPXB sg13_lv_pmos 2 0.13 1 1.44 $::pmos_row bottom
     device MPOB sg13_lv_pmos 0.8 0.13 1 2.61 $::pmos_row bottom
     device MEQO sg13_lv_pmos 0.3 0.13 1 -0.765 $::pmos_row bottom
-    device MPRA sg13_lv_pmos 0.8 0.13 1 -4.14 $::pmos_row bottom
-    device MPRB sg13_lv_pmos 0.8 0.13 1 3.63 $::pmos_row bottom
+    device MPRA sg13_lv_pmos 1.2 0.13 2 -4.65 $::pmos_row bottom
+    device MPRB sg13_lv_pmos 1.2 0.13 2 3.63 $::pmos_row bottom
     device MEQX sg13_lv_pmos 0.3 0.13 1 0.255 [expr {$::pmos_row + 1.7}] bottom
     device MNXA sg13_lv_nmos 3 0.13 1 -1.95 [expr {$::middle_top - 3}] top
     device MNXB sg13_lv_nmos 3 0.13 1 1.44 [expr {$::middle_top - 3}] top
@@ -614,18 +615,18 @@ proc draw_strongarm {} {
         foreach row {1 2 3 4} {trim_device ${prefix}5_$row $side $row 0 8}
     }
 
-    device MSIP sg13_lv_pmos 2 0.13 1 6.69 $::pmos_row bottom
-    device MSIN sg13_lv_nmos 1 0.13 1 6.69 [expr {$::middle_top - 1}] top
-    device MSBP sg13_lv_pmos 2 0.13 1 -7.2 $::pmos_row bottom
-    device MSBN sg13_lv_nmos 1 0.13 1 -7.2 [expr {$::middle_top - 1}] top
-    device MP1A sg13_lv_pmos 0.8 0.13 1 -5.16 $::pmos_row bottom
-    device MP1B sg13_lv_pmos 0.8 0.13 1 -6.18 $::pmos_row bottom
-    device MN1A sg13_lv_nmos 0.8 0.13 1 -6.18 [expr {$::middle_top - 0.8}] top
-    device MN1B sg13_lv_nmos 0.8 0.13 1 -5.16 [expr {$::middle_top - 0.8}] top
-    device MP2A sg13_lv_pmos 0.8 0.13 1 4.65 $::pmos_row bottom
-    device MP2B sg13_lv_pmos 0.8 0.13 1 5.67 $::pmos_row bottom
-    device MN2A sg13_lv_nmos 0.8 0.13 1 5.67 [expr {$::middle_top - 0.8}] top
-    device MN2B sg13_lv_nmos 0.8 0.13 1 4.65 [expr {$::middle_top - 0.8}] top
+    device MSIP sg13_lv_pmos 2 0.13 1 7.2 $::pmos_row bottom
+    device MSIN sg13_lv_nmos 1 0.13 1 7.2 [expr {$::middle_top - 1}] top
+    device MSBP sg13_lv_pmos 2 0.13 1 -7.71 $::pmos_row bottom
+    device MSBN sg13_lv_nmos 1 0.13 1 -7.71 [expr {$::middle_top - 1}] top
+    device MP1A sg13_lv_pmos 0.8 0.13 1 -5.67 $::pmos_row bottom
+    device MP1B sg13_lv_pmos 0.8 0.13 1 -6.69 $::pmos_row bottom
+    device MN1A sg13_lv_nmos 0.8 0.13 1 -6.69 [expr {$::middle_top - 0.8}] top
+    device MN1B sg13_lv_nmos 0.8 0.13 1 -5.67 [expr {$::middle_top - 0.8}] top
+    device MP2A sg13_lv_pmos 0.8 0.13 1 5.16 $::pmos_row bottom
+    device MP2B sg13_lv_pmos 0.8 0.13 1 6.18 $::pmos_row bottom
+    device MN2A sg13_lv_nmos 0.8 0.13 1 6.18 [expr {$::middle_top - 0.8}] top
+    device MN2B sg13_lv_nmos 0.8 0.13 1 5.16 [expr {$::middle_top - 0.8}] top
 
     # wiring
     foreach side {-1 1} {
@@ -670,10 +671,10 @@ proc draw_top {} {
     foreach bit {6 5 4 3 2 1 0} {
         lappend pins TE\[$bit\] metal4 [expr {$right - 0.2}] $::bit_line_y($bit)
     }
-    lappend pins D metal3 [expr {$::edge_x - 5.16}] $pin_y \
-        DB metal3 [expr {$::edge_x + 5.16}] $pin_y \
-        E metal3 [expr {$right - $::edge_x + 5.16}] $pin_y \
-        EB metal3 [expr {$right - $::edge_x - 5.16}] $pin_y \
+    lappend pins D metal3 [expr {$::edge_x - 5.67}] $pin_y \
+        DB metal3 [expr {$::edge_x + 5.67}] $pin_y \
+        E metal3 [expr {$right - $::edge_x + 5.67}] $pin_y \
+        EB metal3 [expr {$right - $::edge_x - 5.67}] $pin_y \
         VDD metal5 1.0 $::vdd_rail \
         VSS metal5 1.0 $::vss_rail
     set index 0
