@@ -119,7 +119,7 @@ array set bit_line_y {5 2.66 4 8.84 3 11.93 2 12.41 1 12.89 0 13.37 6 13.85}
 # xa/xb buses on Metal2 {y row pairs}, over the bit bars between facing bit rows
 set x_buses {2.66 {1 2} 5.75 {3 4} 8.84 {5 6} 12.17 {7 8}}
 set x_jog_y 14.1
-set ma_link_x 7.8
+set ma_link_x 8.6
 set select_trunk_x 8.3
 # tail guard on Metal1 between the outer xa/xb contacts and the select trunk
 set guard_x 7.8
@@ -138,46 +138,42 @@ proc trim_wiring {side} {
     foreach {pair select bit groups} $::row_pairs {
         lassign [row_pair $pair] select bit last
         set d [expr {$bit > $select ? 1 : -1}]
-        set tail_y [expr {$select + 0.33 * $d}]
-        set comb [expr {$select - 0.08 * $d}]
+        set tail_y [tail_bus_y $select $bit]
+        set comb [comb_y $select $bit]
 
-        # Tail: stubs from the select row to a bus between the rows. The bus reaches to 0.13 um
-        # from the bit row, so that it covers the middle-node straps where the xa/xb bus would
-        # otherwise see them.
+        # Tail: stubs from the select row to arms that carry shields over the bit-row gates, between
+        # each xa/xb contact and m-node contact (63 fingers facing 0.58 um apart add up to about
+        # 0.6 fF from each x node to its m-nodes). The tail bus hangs from the shields, close to
+        # the bit row, and tail teeth cover the m-node contacts there, so that the xa/xb bus does
+        # not see them.
+        set open [open_gates $pair]
         for {set j 0} {$j <= $last} {incr j 2} {
-            set x [contact_x $side $j]
-            vwire metal1 $x [expr {$select - 0.08 * $d}] [expr {$bit - 0.265 * $d}] 0.26
-            via 1 $x $tail_y v h
+            vwire metal1 [contact_x $side $j] [expr {$select - 0.08 * $d}] [expr {$bit - 0.265 * $d}] 0.26
         }
-        set x_end [contact_x $side [expr {$last - $last % 2}]]
-        rect metal2 [expr {$side * ($::inner - 0.145)}] [expr {$tail_y - 0.1 * $d}] \
-            [expr {$x_end + $side * 0.145}] [expr {$bit - 0.13 * $d}]
-        hwire metal2 $x_end [expr {$side * $::guard_x}] $tail_y 0.2
-        via 1 [expr {$side * $::guard_x}] $tail_y v h
-        set open [open_gates $pair]
-        for {set j 1} {$j <= $last} {incr j 2} {
-            if {[expr {$j - 1}] in $open} continue
-            set x [contact_x $side $j]
-            rect metal2 [expr {$x - 0.2}] [expr {$bit - 0.13 * $d}] [expr {$x + 0.2}] [expr {$bit + 0.11 * $d}]
-        }
-
-        # Shields on the bit-row gates between each xa/xb contact and m-node contact, hung
-        # from the nearest tail stub. Without them the contacts face each other 0.58 um
-        # apart, and 63 fingers add up to about 0.6 fF from each x node to its m-nodes.
-        set open [open_gates $pair]
         for {set j 0} {$j < $last} {incr j} {
             if {$j in $open} continue
             set x [gate_x $side $j]
             set even [expr {$j % 2 ? $j + 1 : $j}]
             hwire metal1 [contact_x $side $even] $x [expr {$bit - 0.34 * $d}] 0.16
             vwire metal1 $x [expr {$bit - 0.42 * $d}] [expr {$bit + 0.09 * $d}] 0.16
+            via 1 $x $tail_y v h
+        }
+        set x_end [contact_x $side [expr {$last - $last % 2}]]
+        hwire metal2 [expr {$side * ($::inner - 0.145)}] [expr {$x_end + $side * 0.145}] $tail_y 0.2
+        hwire metal2 $x_end [expr {$side * $::guard_x}] $tail_y 0.2
+        via 1 [expr {$side * $::guard_x}] $tail_y v h
+        for {set j 1} {$j <= $last} {incr j 2} {
+            if {[expr {$j - 1}] in $open} continue
+            set x [contact_x $side $j]
+            rect metal2 [expr {$x - 0.2}] [expr {$tail_y + 0.1 * $d}] [expr {$x + 0.2}] [expr {$bit + 0.11 * $d}]
         }
 
         # Middle nodes: straps across the pair, and one comb per weight on Metal2 beyond the
-        # select row, where the tail bus screens it from the xa/xb bus
+        # select row, where the tail bus screens it from the xa/xb bus. The comb keeps 0.37 um
+        # from the tail bus, because floating middle nodes that follow tail fall below ground
+        # at ff and turn the off bit devices on.
         for {set j 1} {$j <= $last} {incr j 2} {
-            vwire metal1 [contact_x $side $j] [expr {$select - 0.225 * $d}] \
-                [expr {$bit + 0.08 * $d}] 0.26
+            vwire metal1 [contact_x $side $j] [expr {$comb - 0.145 * $d}] [expr {$bit + 0.08 * $d}] 0.26
         }
         foreach group $groups {
             lassign $group weight j0 n
@@ -216,7 +212,7 @@ proc trim_wiring {side} {
     }
     vwire metal1 $trunk [expr {[lindex $::select_bars 0] - 0.13}] [expr {$::vss_rail + 0.83}] 0.2
     set tails {}
-    foreach {pair select bit groups} $::row_pairs {lappend tails [expr {$select + ($bit > $select ? 0.33 : -0.33)}]}
+    foreach {pair select bit groups} $::row_pairs {lappend tails [tail_bus_y $select $bit]}
     vwire metal1 [expr {$side * $::guard_x}] [expr {[tcl::mathfunc::min {*}$tails] - 0.145}] \
         [expr {[tcl::mathfunc::max {*}$tails] + 0.145}] 0.16
 
@@ -243,7 +239,7 @@ proc trim_wiring {side} {
         set combs {}
         foreach {pair select bit groups} $::row_pairs {
             if {[lindex $groups 0 0] != $weight} continue
-            lappend combs [expr {$select + ($bit > $select ? -0.08 : 0.08)}]
+            lappend combs [comb_y $select $bit]
         }
         vwire metal3 [expr {$side * $::ma_link_x}] [expr {[tcl::mathfunc::min {*}$combs] - 0.145}] \
             [expr {[tcl::mathfunc::max {*}$combs] + 0.145}] 0.2
@@ -271,6 +267,10 @@ proc trim_wiring {side} {
             [expr {[contact_x $side $last_even] + $side * 0.145}] $bus 0.2
     }
 }
+
+# tail bus and middle-node comb of a row pair
+proc tail_bus_y {select bit} {return [expr {$bit + ($bit > $select ? -0.2 : 0.2)}]}
+proc comb_y {select bit} {return [expr {$select + ($bit > $select ? -0.13 : 0.13)}]}
 
 # select y, bit y and last contact column of a row pair
 proc row_pair {row} {
@@ -345,7 +345,7 @@ proc trim_trunks {side} {
     set tail_trunk [contact_x $side 3]
     set low 99
     foreach {pair select bit groups} $::row_pairs {
-        set y [expr {$select + ($bit > $select ? 0.33 : -0.33)}]
+        set y [tail_bus_y $select $bit]
         via 2 $tail_trunk $y h v
         set low [expr {min($low, $y)}]
     }
