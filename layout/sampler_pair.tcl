@@ -169,7 +169,7 @@ proc trim_wiring {side} {
         }
 
         # Middle nodes: straps across the pair, and one comb per weight on Metal2 beyond the
-        # select row, where the tail bus screens it from the xa/xb bus. The comb keeps 0.37 um
+        # select row, where the tail bus screens it from the xa/xb bus. The comb keeps 0.47 um
         # from the tail bus, because floating middle nodes that follow tail fall below ground
         # at ff and turn the off bit devices on.
         for {set j 1} {$j <= $last} {incr j 2} {
@@ -369,7 +369,7 @@ set top_edge 30.0
 
 # Channel tracks: CK between oa and ob gives both the same neighbours. Q and QB cross over
 # on Metal4 along the channel edges, and sb over the top edge, because beside oa, ob or Q
-# they coupled the latch into the comparator outputs (the bench starts some decisions from a
+# they coupled the latch into the comparator outputs (a decision can start from a
 # metastable latch).
 array set track {sb 22.2 oa 23.04 CK 23.46 ob 23.88}
 set latch_join 22.62

@@ -27,3 +27,22 @@ The two cells abut with their inner ring sides, and VSS stacks on both inner sid
 ## Batch Magic and errors
 
 A Tcl error in a script given on Magic's command line stops the script, but Magic then reads its console to the end and exits with status 0. The layout script catches every error, prints it and exits with status 1, and `make layout` also fails when the GDS is missing.
+
+## Threshold that moved with the sign bit
+
+The extracted pair at tt put the data threshold at +12.6 mV for code 0 and near -20 mV for code -1, while the schematic steps by about 3 mV. The x-node buses ran along the bit rows over the m-node contacts, and the x trunks ran up the columns that carry the m-node straps, so each x node had 4.9 fF of wiring to its own side's m-nodes. The select devices tie the selected side's m-nodes to tail. They fall with tail when the comparator fires and pull that side's x node down, while the m-nodes of the other side float.
+
+Two more paths showed up once that coupling was gone.
+
+- The bench's operating point leaves the data latch metastable (D and DB near 0.59 V) whenever TD[6] is set, and with TD[6] clear it starts at D = 0. Q ran beside sb and oa in the channel (2.75 fF and 1.7 fF), so the select line's dip tipped the latch and the latch then kicked oa. This alone moved the negative-code thresholds by 3 to 7 mV.
+- Wiring from the m-nodes to tail makes the unselected side's floating m-nodes follow tail. At ff they fell to -0.2 V and turned the off bit devices on, which shrank the code 1 step to 1 mV, and 20 % more of that coupling made it negative. In the schematic they stay near 0.24 V.
+
+The array now works as follows.
+
+- Facing bit rows share one x bus on Metal2 over their bit bar, reached by Metal1 stubs from the x contacts. The trunk runs up the innermost column, where no m-node strap or comb lies.
+- Metal1 shields sit on the bit-row gates between every x contact and m-node contact, so that the 63 fingers do not add about 0.6 fF of contact-to-contact coupling. They hang from arms on the tail stubs, and the tail bus hangs from them 0.2 um from the bit row. Tail teeth on Metal2 cover the m-node contacts there, because the x bus otherwise sees them.
+- The combs run on Metal2 beyond the select rows, 0.47 um from the tail bus, and the links of weights 5 and 4 run on Metal3 beyond the select trunk. The select bars are contacted only at the select trunk, and a Metal1 tail guard separates the outer x stubs from the select trunk.
+- The T lines run on over side B, open-ended, so that both sides see the same lines.
+- In the core, Q and QB cross to the other latch half on Metal4 along the channel edges, and sb reaches the MSBP/MSBN gates over the top edge. The clock and MEQO risers cross the a-side and b-side tracks equally, and a VDD riser separates each select line from the latch output risers.
+
+With this, each x node has 0.16 fF to its own m-nodes, and ma5 has 7.2 fF to tail (2.7 fF before). The tail shields also raise x to tail from 7.6 fF to 14.5 fF on both sides. Two asymmetries remain. INP runs beside the xa track over the input row (0.55 fF against 0.15 fF from INN to xb), which adds about 2.7 mV to the code-0 threshold, and the other small asymmetries of the core happen to cancel it at all three corners. The top-edge route gives sb 2.5 fF more load than sa.
