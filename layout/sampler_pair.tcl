@@ -148,7 +148,7 @@ proc trim_wiring {side} {
         # not see them.
         set open [open_gates $pair]
         for {set j 0} {$j <= $last} {incr j 2} {
-            vwire metal1 [contact_x $side $j] [expr {$select - 0.08 * $d}] [expr {$bit - 0.265 * $d}] 0.26
+            vwire metal1 [contact_x $side $j] [expr {$select - 0.08 * $d}] [expr {$bit - 0.265 * $d}] 0.21
         }
         for {set j 0} {$j < $last} {incr j} {
             if {$j in $open} continue
@@ -173,7 +173,7 @@ proc trim_wiring {side} {
         # from the tail bus, because floating middle nodes that follow tail fall below ground
         # at ff and turn the off bit devices on.
         for {set j 1} {$j <= $last} {incr j 2} {
-            vwire metal1 [contact_x $side $j] [expr {$comb - 0.145 * $d}] [expr {$bit + 0.08 * $d}] 0.26
+            vwire metal1 [contact_x $side $j] [expr {$comb - 0.145 * $d}] [expr {$bit + 0.08 * $d}] 0.21
         }
         foreach group $groups {
             lassign $group weight j0 n
