@@ -119,7 +119,7 @@ array set bit_line_y {5 2.66 4 8.84 3 11.93 2 12.41 1 12.89 0 13.37 6 13.85}
 # xa/xb buses on Metal2 {y row pairs}, over the bit bars between facing bit rows
 set x_buses {2.66 {1 2} 5.75 {3 4} 8.84 {5 6} 12.17 {7 8}}
 set x_jog_y 14.1
-set ma_link_x 8.6
+set ma_link_x 7.8
 set select_trunk_x 8.3
 # tail guard on Metal1 between the outer xa/xb contacts and the select trunk
 set guard_x 7.8
