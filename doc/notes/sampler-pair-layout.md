@@ -41,8 +41,8 @@ The array now works as follows.
 
 - Facing bit rows share one x bus on Metal2 over their bit bar, reached by Metal1 stubs from the x contacts. The trunk runs up the innermost column, where no m-node strap or comb lies.
 - Metal1 shields sit on the bit-row gates between every x contact and m-node contact, so that the 63 fingers do not add about 0.6 fF of contact-to-contact coupling. They hang from arms on the tail stubs, and the tail bus hangs from them 0.2 um from the bit row. Tail teeth on Metal2 cover the m-node contacts there, because the x bus otherwise sees them.
-- The combs run on Metal2 beyond the select rows, 0.47 um from the tail bus, and the links of weights 5 and 4 run on Metal3 beyond the select trunk. The select bars are contacted only at the select trunk, and a Metal1 tail guard separates the outer x stubs from the select trunk.
+- The combs run on Metal2 beyond the select rows, 0.47 um from the tail bus, and the links of weights 5 and 4 run on Metal3 at the outer edge. The select bars are contacted only at the select trunk, and a Metal1 tail guard separates the outer x stubs from the select trunk.
 - The T lines run on over side B, open-ended, so that both sides see the same lines.
 - In the core, Q and QB cross to the other latch half on Metal4 along the channel edges, and sb reaches the MSBP/MSBN gates over the top edge. The clock and MEQO risers cross the a-side and b-side tracks equally, and a VDD riser separates each select line from the latch output risers.
 
-With this, each x node has 0.16 fF to its own m-nodes, and ma5 has 7.2 fF to tail (2.7 fF before). The tail shields also raise x to tail from 7.6 fF to 14.5 fF on both sides. Two asymmetries remain. INP runs beside the xa track over the input row (0.55 fF against 0.15 fF from INN to xb), which adds about 2.7 mV to the code-0 threshold, and the other small asymmetries of the core happen to cancel it at all three corners. The top-edge route gives sb 2.5 fF more load than sa.
+With this, each x node has 0.17 fF to its own m-nodes. The shields and the tail bus beside the combs still give the m-nodes of one side 12.7 fF to tail in all (4.8 fF before, 6.8 fF of it on ma5), and they raise x to tail from 7.6 fF to 14.4 fF on both sides. Two asymmetries remain. INP runs beside the xa track over the input row (0.55 fF against 0.15 fF from INN to xb), which adds about 2.7 mV to the code-0 threshold, and the other small asymmetries of the core happen to cancel it at all three corners. The top-edge route gives sb 2.5 fF more load than sa.
