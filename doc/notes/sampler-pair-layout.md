@@ -45,4 +45,4 @@ The array now works as follows.
 - The T lines run on over side B, open-ended, so that both sides see the same lines.
 - In the core, Q and QB cross to the other latch half on Metal4 along the channel edges, and sb reaches the MSBP/MSBN gates over the top edge. The clock and MEQO risers cross the a-side and b-side tracks equally, and a VDD riser separates each select line from the latch output risers.
 
-With this, each x node has 0.17 fF to its own m-nodes. The shields and the tail bus beside the combs still give the m-nodes of one side 12.8 fF to tail in all (4.8 fF before, 6.8 fF of it on ma5), and they raise x to tail from 7.6 fF to 14.4 fF on both sides. Two asymmetries remain. INP runs beside the xa track over the input row (0.55 fF against 0.15 fF from INN to xb), which adds about 2.7 mV to the code-0 threshold, and the other small asymmetries of the core happen to cancel it at all three corners. The top-edge route gives sb 2.5 fF more load than sa.
+With this, each x node has 0.17 fF to its own m-nodes. The shields and the tail bus beside the combs still give the m-nodes of one side 12.8 fF to tail in all (4.8 fF before, 6.8 fF of it on ma5), and they raise x to tail from 7.6 fF to 14.4 fF on both sides. Two asymmetries remain. INP runs beside the xa track over the input row (0.55 fF against 0.13 fF from INN to xb), which adds about 2.7 mV to the code-0 threshold, and the other small asymmetries of the core happen to cancel it at all three corners. The top-edge route gives sb 2.5 fF more load than sa.
