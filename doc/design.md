@@ -63,6 +63,20 @@ Every row holds at every corner: `sampler_offset` and its stretch row with 4.65 
 
 The per-sample untrimmed offsets and mean steps of that run are in `tests/cases/sampler/mismatch_<corner>.txt`, for the logic bench.
 
+### Drawn pair
+
+The pair is the one drawn block. `layout/sampler_pair.tcl` places every device through Magic's SG13G2 generators and wires it with explicit paint, and `make layout` writes `build/layout/sampler_pair.gds`. The cell `strongarm` is drawn once and placed twice, the edge comparator mirrored about the centre line, where INP and INN come in, so DCK and ECK and both inputs see the same wiring. Each comparator has three device rows above its trim arrays:
+
+- the input row, dummy A KA A B KB B B KB B A KA A dummy in 1.5 um fingers, so the input pair and the neutralization pair each share one centroid and xa and xb get four equal drain diffusions,
+- the NMOS row with the tail, the cross pair and the latch pull-downs,
+- the PMOS row, each device above the NMOS that shares its gate, mirrored about the comparator's axis.
+
+Each side's trim DAC is one array of 8 row pairs of 8 columns, a row of bit devices facing a row of select devices, with the sign-select inverters at the outer ends. The selected side's middle nodes fall with the tail when the comparator fires, so any wire that couples them into xa or xb moves the threshold with the sign bit. The first extraction had 2.8 fF from xa to the weight-32 node and stepped the threshold by 32 mV across code 0. The xa and xb buses now run between facing bit rows, the trunks up a column that no middle-node comb reaches, and the tail and ground shields lie between them. Supply straps are sized for both comparators firing together (4.7 mA peak into VSS at ff, 2.2 mA from VDD) at 2 mA per um. A substrate tap ring surrounds each comparator. Every port is labelled on metal in the top cell, in the schematic's order, and the script stops before writing the GDS if one is missing.
+
+Magic writes every finger as a device, nearly 600 in the pair, and ngspice then ran four to six times longer than on the schematic. `make extract` takes sign-off's own extraction and merges parallel fingers into one device with `m` (`layout/merge_parallel.tcl`). The junction areas and perimeters are averaged, so their sums stay the same, and every capacitor is kept. Both configurations simulate that netlist, and sign-off's LVS and capacitance checks hold it to the schematic and to Magic's own extraction.
+
+Drawing showed that the integrating-node precharge of 0.8 um was too weak for the real tail and trim-array capacitance (about 100 fF), which the schematic's 2 fF wire estimates had hidden. At ss the nodes were 0.5 V short at the next clock edge, and each decision started from the last one's state. MPRA and MPRB are now 2.4 um (`doc/notes/sampler-precharge.md`). The mismatch bench did not see it, because each of its decisions starts from the operating point. The aperture deck reads later decisions and now finds each comparator's own threshold first, then steps the 1 mV clock-to-output case from a firm decision of the other sign.
+
 ## Clocks
 
 `clk_receiver` buffers the four bench clocks with deliberately slow second stages, so that the I and Q tail currents in the interpolators overlap. Each `pi` steers 16 unit tails of 50 uA between an I pair and a Q pair, with a polarity select on each branch, into CML loads with a filter capacitor, and then through a symmetric converter to CMOS. Two buffer chains follow: the sampler branch drives only the two samplers of its phase, and the logic branch drives the retimer, the four `demux5` and `div5` (data instance) or the retimer and a dummy of five inverter gates (edge instance). Every logic clock pin in those cells is a single local inverter, so the dummy is about 11 fF, not the 260 fF a flop count would suggest.
