@@ -18,9 +18,9 @@ Every block of the data path is a transistor-level leaf cell drawn in xschem (`x
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/kudra.toml` of this tree in a fresh clone (`.ci/run`), on the xschem schematic netlists with estimated wire loads and the kit's junction areas. Nothing is extracted from a layout yet. Rows marked "model" are estimates of the statistical model, built from block simulations of the same run.
+Every figure below comes from one `.ci/run` of this tree in a fresh clone, which runs `signoff run` on `signoff/kudra.toml` and `signoff/sampler_pair.toml`. Both sampler pairs are the extracted layout (`layout/sampler_pair.tcl`) in every bench that holds a sampler. Every other block is its xschem schematic netlist with estimated wire loads and the kit's junction areas. Rows marked "model" are estimates of the statistical model, built from block simulations of the same run.
 
-The lane starts itself as the product would: at each corner the `kudra_logic` RTL runs its whole start-up in Icarus around the model (calibration of the four samplers through `CAL`, lock, PRBS check), and the transistor lane then gets the trims and codes that the logic found. Those trims are 0 at every corner, because the transistor samplers in the lane have no mismatch and their offsets are under one trim step. Mismatch is judged in the `sampler` bench instead.
+The lane starts itself as the product would: at each corner the `kudra_logic` RTL runs its whole start-up in Icarus around the model (calibration of the four samplers through `CAL`, lock, PRBS check), and the transistor lane then gets the trims and codes that the logic found. Those trims are 0 at every corner, because the extracted samplers in the lane have no mismatch and their offsets are under one trim step. Mismatch is judged in the `sampler` bench instead, on the same extracted pair.
 
 | Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Limit | Bench |
 |---|---|---|---|---|---|
@@ -28,20 +28,20 @@ The lane starts itself as the product would: at each corner the `kudra_logic` RT
 | PRBS7 bits compared after the 40-bit preamble | 170 | 170 | 170 | at least 127 | lane |
 | Order of the PRBS received (linear complexity) | 7 | 7 | 7 | at least 7 | lane |
 | Launch into a matched 100 ohm load (mVppd) | 200 | 200 | 200 | at most 200 | lane |
-| Eye height at the sampler input, at the sampling instants (mV) | 177.5 | 190.2 | 160.5 | at least 50 at ss | lane |
+| Eye height at the sampler input, at the sampling instants (mV) | 176.9 | 188.7 | 161.1 | at least 50 at ss | lane |
 | Energy of the slice, clock buffers and divider included (pJ/bit) | 4.05 | 3.45 | 4.70 | at most 14 at tt | lane |
 | Codes and trims found by the logic on the model (data, edge; D0 E0 D1 E1) | 61, 12; 0 0 0 0 | 54, 5; 0 0 0 0 | 6, 21; 0 0 0 0 | | lane |
 | Noise-free model eye height against the transistor eye (%) | 1.1 | 0.5 | 1.6 | at most 20 | lane, model and schematic |
 | Noise-free model eye width against the transistor eye (%) | 0.4 | 0.2 | 0.2 | at most 20 | lane, model and schematic |
-| Edge votes two codes below / above the model's lock (early/late) | 11/0, 0/20 | 11/0, **20/0** | 11/0, 0/20 | early below, late above | lane |
+| Edge votes two codes below / above the model's lock (early/late) | 11/0, 13/26 | 11/0, 13/26 | 11/0, 13/26 | early below, late above | lane |
 | Data sampling clock against the model's instant (ps) | -0.4 | 0.1 | 1.4 | at most 7.8 | lane |
 | Sampling margin at lock to the 1e-12 eye edge (UI) | 0.323 | 0.310 | 0.317 | at least 0.15 | model |
 | Edge offset chosen by the model (codes) | 15 | 15 | 15 | | model |
 | Both-edge detector: lock shift under the falling-edge jitter, and its margin (UI) | 0.021, 0.316 | 0.025, 0.307 | 0.019, 0.311 | | model |
 | Front-end noise at the sampler (mV rms) | 0.40 | 0.45 | 0.37 | | model |
 | Channel loss at 1 GHz, pads excluded (dB) | 5.05 | 5.05 | 5.05 | at least 5 | model |
-| Sampler offset after trim, worst of 10 mismatch samples (mV) | 3.68 | 2.19 | 4.65 | at most 12 (stretch 6) | sampler |
-| Trim reach above / below the untrimmed offset, least of 10 samples (mV) | 240 / 232 | 170 / 166 | 326 / 301 | at least 45 | sampler |
+| Sampler offset after trim, extracted pair, worst of 10 mismatch samples (mV) | 5.35 | 3.36 | 6.28 (stretch missed) | at most 12 (stretch 6) | sampler |
+| Trim reach above / below the untrimmed offset, extracted pair, least of 10 samples (mV) | 261 / 268 | 186 / 190 | 350 / 359 | at least 45 | sampler |
 | Interpolator codes over one period | 64 | 64 | 64 | 64 | pi |
 | Interpolator INL, worst of both instances and phases (deg) | 2.1 | 4.8 | 5.5 | at most 18 | pi |
 | Shortest logic clock pulse across a quadrant crossing (ps) | 487 | 381 | 491 | at least 350 | pi |
@@ -54,9 +54,28 @@ The lane starts itself as the product would: at each corner the `kudra_logic` RT
 
 The model assumes the specification's jitter, stated once for the model, the logic bench and these documents: every falling edge is late by a delay drawn uniformly from 0 to 0.1 UI (never early, as a laser's turn-off makes it), and every edge also carries 0.01 UI rms of Gaussian random jitter. It adds the front end's noise from a `.noise` run, the interpolator delays and INL from the `pi` bench, the residual offsets that the product calibration leaves on the model, and the dither and lag of the product loop tracking +200 and -200 ppm on the model. A rate from the model is an estimate, and the lane's 170 transistor bits prove no low error rate. `doc/design.md` describes the method.
 
-Two cases are open and listed in `signoff/pending`. At ss the transistor edge votes stay early two codes above the model's lock, so the model's edge instant at ss is at least two codes early although the lane has no error (`doc/notes/lane-vote-bracket-ss.md`). At ss, 1.14 V and -5 C the shortest logic clock pulse is 344 ps against 350 ps (row `pi_shortest_pulse_cold_slow`), and 300 ps with best-case passives (`make crossed`, `doc/notes/crossed-corners.md`).
+One case is open and listed in `signoff/pending`. At ss, 1.14 V and -5 C the shortest logic clock pulse is 344 ps against 350 ps (row `pi_shortest_pulse_cold_slow`), and 300 ps with best-case passives (`make crossed`, `doc/notes/crossed-corners.md`).
 
 The logic bench runs 43 cases in Icarus with no failure: start-up to lock and a clean PRBS check on the model's tables of all three corners, tracking at +200 and -200 ppm, calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 and PRBS7), and where calibration can't succeed (flagged on every corner's table), every start-up time-out, the PRBS checker, the register map and the falling-edge jitter case. Under the stated jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. The three planted faults (a coupling capacitor drawn small, a CTLE degeneration capacitor multiplied, a detector voting on both edges) each fail their row.
+
+### Drawn sampler pair
+
+The data and edge comparators of one half, each with its StrongARM, latch and trim DAC, are drawn in Magic as the cell `sampler_pair` (1120 um², 37.3 by 30.1 um) and instanced for both halves. Sign-off's DRC and LVS pass with no error, and the extraction holds 359 fF of wiring capacitance (`signoff run signoff/sampler_pair.toml`, SIGNOFF PASS in the same CI run). The planted layout fault, a weight-2 trim gate bar wired to the T[0] line, is caught by LVS. The table compares the extracted pair with the schematic that LVS compares it to (the schematic no longer holds estimated wire loads). Offsets and reach are from 10 mismatch samples. Aperture and clock-to-output come from the aperture deck without mismatch.
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|
+| Aperture after the data / edge clock (ps) | 51.7 / 50.5 | **67.1 / 71.1** | 61.0 / 59.4 | **87.8 / 89.7** | 41.6 / 40.5 | **55.6 / 55.9** |
+| Clock to output at 1 mV beyond the threshold (ps) | 328 | **393** | 433 | **585** | 236 | **295** |
+| Offset after trim, worst of 10 samples (mV) | 2.84 | **5.35** | 2.39 | **3.36** | 3.81 | **6.28** |
+| Trim reach above / below, least of 10 samples (mV) | 241 / 233 | 261 / **268** | 171 / 167 | 186 / **190** | 326 / 302 | 350 / **359** |
+| Wiring capacitance (fF) | none | 359 | | | | |
+| Area (um²) | | 1120 | | | | |
+
+Figures in bold moved by more than 10 % against the schematic. The extracted figures come from the clean-clone CI run of this tree (the aperture deck inside its lane bench, and the mismatch bench of `signoff/sampler_pair.toml`). The schematic figures come from `signoff sim signoff/sampler_pair.toml sampler|aperture --schematic` on the same tree, run by hand (`make pair-compare VIEW=schematic` runs the same).
+
+The extracted pair decides later than its schematic. The integrating nodes carry about 23 fF of wiring each and the tail about 40 fF, where the schematic's estimates had 2 fF, so the aperture moves 15 to 27 ps later and the 1 mV clock-to-output grows by 20 to 35 %. The lane's timing takes both from the same extracted pair, and the lane still has no error at any corner. The trim reach grows by 8 to 19 %, because the trim units now pull against larger integrating-node capacitance. The offset after trim is bounded by one trim step, since calibration keeps the first code whose threshold is above zero. Its worst case over 10 samples therefore moves with where each sample's threshold falls inside a step, and the larger steps of the drawn pair (4.4 against 3.9 mV at tt) add to that. It stays within half the specification's 12 mV at every corner. At ff it is 6.3 mV, so the 6 mV stretch row is missed there. `doc/design.md` describes the layout, and `doc/notes/sampler-pair-layout.md` and `doc/notes/sampler-precharge.md` the failures met while drawing it.
+
+![Drawn sampler pair](doc/plots/sampler_pair_layout.png)
 
 The channel ladder has 5.05 dB of differential loss at 1 GHz, pads excluded, and its ngspice pulse response agrees with the inverse FFT of its scikit-rf S21 within 0.03 % of the peak (`tclsh bench/channel_check.tcl`, run on its own, since no row reads it).
 
@@ -68,7 +87,7 @@ The transistor eye at tt from the same run (`doc/plots/lane_eye_tt_1v20_27c.png`
 
 ![Bathtub at tt](doc/plots/bathtub_tt_1v20_27c.png)
 
-Not built yet, and listed in `signoff/pending`: the eye scan, the drawn sampler pair and its extraction, the OpenROAD flow, the layout fault, and the datasheet.
+Not built yet, and listed in `signoff/pending`: the eye scan, the OpenROAD flow, and the datasheet.
 
 ## Running it
 

@@ -77,6 +77,19 @@ Magic writes every finger as a device, nearly 600 in the pair, and ngspice then 
 
 Drawing showed that the integrating-node precharge of 0.8 um was too weak for the real tail and trim-array capacitance (about 100 fF), which the schematic's 2 fF wire estimates had hidden. At ss the nodes were 0.5 V short at the next clock edge, and each decision started from the last one's state. MPRA and MPRB are now 2.4 um (`doc/notes/sampler-precharge.md`). The mismatch bench did not see it, because each of its decisions starts from the operating point. The aperture deck reads later decisions and now finds each comparator's own threshold first, then steps the 1 mV clock-to-output case from a firm decision of the other sign.
 
+The extracted pair against its schematic, from the same runs as the README's table:
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|
+| Aperture after the data / edge clock (ps) | 51.7 / 50.5 | **67.1 / 71.1** | 61.0 / 59.4 | **87.8 / 89.7** | 41.6 / 40.5 | **55.6 / 55.9** |
+| Clock to output at 1 mV beyond the threshold (ps) | 328 | **393** | 433 | **585** | 236 | **295** |
+| Offset after trim, worst of 10 samples (mV) | 2.84 | **5.35** | 2.39 | **3.36** | 3.81 | **6.28** |
+| Trim reach above / below, least of 10 samples (mV) | 241 / 233 | 261 / **268** | 171 / 167 | 186 / **190** | 326 / 302 | 350 / **359** |
+| Wiring capacitance (fF) | none | 359 | | | | |
+| Area (um²) | | 1120 | | | | |
+
+Figures in bold moved by more than 10 % against the schematic. The extracted figures come from the clean-clone CI run of this tree (the aperture deck inside its lane bench, and the mismatch bench of `signoff/sampler_pair.toml`). The schematic figures come from `signoff sim signoff/sampler_pair.toml sampler|aperture --schematic` on the same tree, run by hand (`make pair-compare VIEW=schematic` runs the same).
+
 ## Clocks
 
 `clk_receiver` buffers the four bench clocks with deliberately slow second stages, so that the I and Q tail currents in the interpolators overlap. Each `pi` steers 16 unit tails of 50 uA between an I pair and a Q pair, with a polarity select on each branch, into CML loads with a filter capacitor, and then through a symmetric converter to CMOS. Two buffer chains follow: the sampler branch drives only the two samplers of its phase, and the logic branch drives the retimer, the four `demux5` and `div5` (data instance) or the retimer and a dummy of five inverter gates (edge instance). Every logic clock pin in those cells is a single local inverter, so the dummy is about 11 fF, not the 260 fF a flop count would suggest.

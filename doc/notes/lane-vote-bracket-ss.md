@@ -14,3 +14,7 @@ The transistor waveform agrees with the model: the rising crossings at the sampl
 ## State
 
 The row `lane_vote_bracket` stands in `signoff/pending` for ss_1v14_105c. Until the edge comparator's effective instant in the lane is explained, the model's lock point at ss, and so its sampling margin there, carries an error of at least two codes (0.06 UI) that the `model` bench does not show. The next steps are an aperture deck driven at the CTLE's common mode of the corner with a ramp of the lane's slope, and a look at the kick that the data comparator of the same half, which has just decided the bit before every rising crossing, leaves on the inputs at the edge comparator's instant.
+
+## Outcome with the drawn pair
+
+With the extracted samplers, the aperture deck that finds each comparator's own threshold first, and the wider integrating-node precharge, the bracket holds at every corner in the clean-clone CI run of the drawn pair: 11 early and 0 late two codes below the model's lock, and 13 early and 26 late two codes above it, at tt, ss and ff alike. The row `lane_vote_bracket` is met at ss and has left the pending list. Which of the three changes moved the ss votes was not separated.
