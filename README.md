@@ -35,7 +35,7 @@ The lane starts itself as the product would: at each corner the `kudra_logic` RT
 | Noise-free model eye width against the transistor eye (%) | 0.4 | 0.2 | 0.2 | at most 20 | lane, model and schematic |
 | Edge votes two codes below / above the model's lock (early/late) | 11/0, 13/26 | 11/0, 13/26 | 11/0, 13/26 | early below, late above | lane |
 | Data sampling clock against the model's instant (ps) | -0.4 | 0.1 | 1.4 | at most 7.8 | lane |
-| Sampling margin at lock to the 1e-12 eye edge (UI) | 0.323 | 0.310 | 0.317 | at least 0.15 | model |
+| Sampling margin at lock to the 1e-12 eye edge (UI) | 0.305 | 0.308 | 0.316 | at least 0.15 | model |
 | Edge offset chosen by the model (codes) | 15 | 15 | 15 | | model |
 | Both-edge detector: lock shift under the falling-edge jitter, and its margin (UI) | 0.021, 0.316 | 0.025, 0.307 | 0.019, 0.311 | | model |
 | Front-end noise at the sampler (mV rms) | 0.40 | 0.45 | 0.37 | | model |
@@ -54,7 +54,7 @@ The lane starts itself as the product would: at each corner the `kudra_logic` RT
 
 The model assumes the specification's jitter, stated once for the model, the logic bench and these documents: every falling edge is late by a delay drawn uniformly from 0 to 0.1 UI (never early, as a laser's turn-off makes it), and every edge also carries 0.01 UI rms of Gaussian random jitter. It adds the front end's noise from a `.noise` run, the interpolator delays and INL from the `pi` bench, the residual offsets that the product calibration leaves on the model, and the dither and lag of the product loop tracking +200 and -200 ppm on the model. A rate from the model is an estimate, and the lane's 170 transistor bits prove no low error rate. `doc/design.md` describes the method.
 
-One case is open and listed in `signoff/pending`. At ss, 1.14 V and -5 C the shortest logic clock pulse is 344 ps against 350 ps (row `pi_shortest_pulse_cold_slow`), and 300 ps with best-case passives (`make crossed`, `doc/notes/crossed-corners.md`).
+One case is open and listed in `signoff/pending`. At ss, 1.14 V and -5 C the shortest logic clock pulse is 344.4 ps against 350 ps (row `pi_shortest_pulse_cold_slow`), and 300 ps with best-case passives (`make crossed`, `doc/notes/crossed-corners.md`).
 
 The logic bench runs 43 cases in Icarus with no failure: start-up to lock and a clean PRBS check on the model's tables of all three corners, tracking at +200 and -200 ppm, calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 and PRBS7), and where calibration can't succeed (flagged on every corner's table), every start-up time-out, the PRBS checker, the register map and the falling-edge jitter case. Under the stated jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. The three planted faults (a coupling capacitor drawn small, a CTLE degeneration capacitor multiplied, a detector voting on both edges) each fail their row.
 
