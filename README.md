@@ -124,4 +124,6 @@ Wall times from the last `.ci/run` in a fresh clone on the 8-core machine, with 
 | rx_term | 2 | 1 | 1 | |
 | logic | 188 | | | 43 cases in Icarus, no corner |
 
-The three planted faults took 487 s, and the Python tests 534 s beside sign-off. `signoff run` took 1407 s and the whole `.ci/run` 1428 s (23.8 minutes), within the 30 minutes aimed at. The lane deck stays near the 1.5 s a bit aimed at for tt.
+The clean-clone run with the drawn pair took longer. `signoff run signoff/sampler_pair.toml` (DRC, LVS, extraction, 30 mismatch runs on two cores, the layout fault) took 1209 s and passed, beside `signoff/kudra.toml` on the other six cores and the Python tests at low priority (1697 s). That run was still in its last planted fault after about 40 minutes, so CI is now over the 30 minutes aimed at, and the bench times in the table above are still those of the run before the drawn pair. The run before that, with both configurations on all eight cores, failed because the model bench passed its 15 minutes under the load, and the model bench may now take 25.
+
+The three planted faults of that earlier run took 487 s, and the Python tests 534 s beside sign-off. `signoff run` took 1407 s and the whole `.ci/run` 1428 s (23.8 minutes), within the 30 minutes aimed at. The lane deck stays near the 1.5 s a bit aimed at for tt.
