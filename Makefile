@@ -68,33 +68,33 @@ lint:
 logic:
 	tclsh tb/logic.tcl all
 
-lane: venv netlists
+lane: venv netlists extract
 	signoff sim signoff/kudra.toml lane --corner $(CORNER)
 	cp build/signoff/kudra.sim.lane/spec/lane/$(CORNER)/lane_eye.png doc/plots/lane_eye_$(CORNER).png
 	# The lane's statistical eye has no tracking spread, so it must not replace the model bench's plots.
 	cp build/signoff/kudra.sim.lane/spec/lane/$(CORNER)/stat_eye.png doc/plots/stat_eye_lane_$(CORNER).png
 	cp build/signoff/kudra.sim.lane/spec/lane/$(CORNER)/bathtub.png doc/plots/bathtub_lane_$(CORNER).png
 
-model: venv netlists
+model: venv netlists extract
 	signoff sim signoff/kudra.toml model --corner $(CORNER)
 	cp build/signoff/kudra.sim.model/spec/model/$(CORNER)/stat_eye.png doc/plots/stat_eye_$(CORNER).png
 	cp build/signoff/kudra.sim.model/spec/model/$(CORNER)/bathtub.png doc/plots/bathtub_$(CORNER).png
 
-pi: venv netlists
+pi: venv netlists extract
 	signoff sim signoff/kudra.toml pi --corner $(CORNER)
 
 channel: venv
 	signoff sim signoff/kudra.toml channel
 
 # Outside CI: the short block benches at the crossed corners, one ngspice at a time
-crossed: venv netlists
+crossed: venv netlists extract
 	tclsh bench/crossed.tcl
 
 # Drawn sampler pair against its schematic (VIEW=schematic|extracted|both, CORNER=... for some corners)
-pair-compare: netlists layout extract
+pair-compare: netlists extract
 	tclsh bench/pair_compare.tcl $(if $(VIEW),-view $(VIEW)) $(if $(filter-out file,$(origin CORNER)),$(foreach corner,$(CORNER),-corner $(corner))) -jobs $(PAIR_JOBS)
 
-signoff: venv netlists
+signoff: venv netlists extract
 	signoff run signoff/kudra.toml
 
 check:

@@ -13,6 +13,9 @@ proc finite_number {text} {
 }
 
 proc read_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path is missing"
+    }
     set handle [open $path]
     set text [read $handle]
     close $handle

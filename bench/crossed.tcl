@@ -242,10 +242,14 @@ set kit [file join $env(PDK_ROOT) ihp-sg13g2/libs.tech/ngspice]
 file mkdir [file join $root build/crossed/spice]
 set netlist [file join $root build/crossed/cells.spice]
 set handle [open $netlist w]
+# The drawn pair is simulated as extracted, as in every sign-off bench.
 foreach cell $cells {
     set path [file join $root build/netlist/$cell.spice]
+    if {$cell eq "sampler_pair"} {
+        set path [file join $root build/extracted/sampler_pair.merged.spice]
+    }
     if {![file readable $path]} {
-        puts stderr "$path is missing; run make netlists first"
+        puts stderr "$path is missing; run make netlists extract first"
         exit 1
     }
     set source [open $path]

@@ -2,6 +2,7 @@
 # Drawn sampler pair against its schematic, corner by corner
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench/blocks.tcl]
 set config signoff/sampler_pair.toml
 set cell sampler_pair
 set offset_row drawn_sampler_offset
@@ -16,21 +17,6 @@ set figure_rows {
     {offset "Offset after trim, worst of the samples" mV}
     {trim_up "Trim reach up, least of the samples" mV}
     {trim_down "Trim reach down, least of the samples" mV}
-}
-
-proc read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-# Tcl's own number test takes nan and inf
-proc finite_number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
 # the one line "NAME = number" of a run log
@@ -102,7 +88,7 @@ proc sample_values {path row corner netlist} {
 }
 
 # worst offset and least trim reach over the samples of one sampler run folder
-proc sampler_figures {dir corner netlist count} {
+proc mismatch_figures {dir corner netlist count} {
     global offset_row
     set csv [file join $dir spec/values.csv]
     set offsets [sample_values $csv $offset_row $corner $netlist]
@@ -357,7 +343,7 @@ proc main {argv} {
                     lappend missed "$corner on the $view view"
                 }
                 if {$bench eq "sampler"} {
-                    set found [sampler_figures $dir $corner [dict get {schematic schematic extracted layout} $view] $samples]
+                    set found [mismatch_figures $dir $corner [dict get {schematic schematic extracted layout} $view] $samples]
                 } else {
                     set found [aperture_figures $dir $corner]
                 }

@@ -41,8 +41,8 @@ def sampler_log(folder, sample):
 
 # known answers
 
-def test_sampler_figures_pick_the_right_sample_and_figure(tmp_path):
-    code, out, err = tcl(f"puts [sampler_figures {CASES / 'sampler'} {CORNER} schematic 3]", tmp_path)
+def test_mismatch_figures_pick_the_right_sample_and_figure(tmp_path):
+    code, out, err = tcl(f"puts [mismatch_figures {CASES / 'sampler'} {CORNER} schematic 3]", tmp_path)
     assert code == 0, err
     assert out == "offset 3.26354 trim_up 237.737 trim_down 228.775"
 
@@ -100,7 +100,7 @@ def test_sample_order_does_not_change_the_picks(tmp_path, first, second):
     lines[first] = lines[first].replace(values[first], values[second])
     lines[second] = lines[second].replace(values[second], values[first])
     write_raw(csv, "\r\n".join(lines))
-    code, out, err = tcl(f"puts [sampler_figures {folder} {CORNER} schematic 3]", tmp_path)
+    code, out, err = tcl(f"puts [mismatch_figures {folder} {CORNER} schematic 3]", tmp_path)
     assert code == 0, err
     assert out == "offset 3.26354 trim_up 237.737 trim_down 228.775"
 
@@ -149,19 +149,19 @@ def damage_sampler(folder, damage):
 def test_a_damaged_sampler_run_stops(tmp_path, damage):
     folder = copy_case("sampler", tmp_path)
     damage_sampler(folder, damage)
-    code, out, err = tcl(f"puts [sampler_figures {folder} {CORNER} schematic 3]", tmp_path)
+    code, out, err = tcl(f"puts [mismatch_figures {folder} {CORNER} schematic 3]", tmp_path)
     assert code != 0, out
     assert str(folder) in err
 
 
 def test_more_samples_asked_than_run_stops(tmp_path):
-    code, _, err = tcl(f"puts [sampler_figures {CASES / 'sampler'} {CORNER} schematic 10]", tmp_path)
+    code, _, err = tcl(f"puts [mismatch_figures {CASES / 'sampler'} {CORNER} schematic 10]", tmp_path)
     assert code != 0
     assert "not 1 to 10" in err
 
 
 def test_schematic_values_refused_as_extracted(tmp_path):
-    code, _, err = tcl(f"puts [sampler_figures {CASES / 'sampler'} {CORNER} layout 3]", tmp_path)
+    code, _, err = tcl(f"puts [mismatch_figures {CASES / 'sampler'} {CORNER} layout 3]", tmp_path)
     assert code != 0
     assert "schematic netlist, not the layout" in err
 
