@@ -110,20 +110,18 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 
 ## Run time
 
-Wall times from the last `.ci/run` in a fresh clone on the 8-core machine, with everything running side by side. Each ngspice run has one thread, and the lane and model benches run their block simulations (front-end AC and noise, `rx_term`, `pi`, aperture and sampler) in parallel, each in its own folder. A run before it, with the same figures, took 1661 s in all, with each bench 10 to 60 % slower.
+Wall times from the last `.ci/run` in a fresh clone on the 8-core machine (exit 0, the run of the drawn pair), with everything running side by side: `signoff/kudra.toml` on six cores, `signoff/sampler_pair.toml` on two, and the Python tests at low priority. Each ngspice run has one thread, and the lane and model benches run their block simulations (front-end AC and noise, `rx_term`, `pi`, aperture and sampler) in parallel, each in its own folder. Times are measured from each run folder's first and last file.
 
 | Bench | tt_1v20_27c (s) | ss_1v14_105c (s) | ff_1v26_m5c (s) | What runs |
 |---|---|---|---|---|
-| lane | 705 | 649 | 765 | block simulations, model, logic start-up, transistor lane |
-| lane deck alone (s a simulated bit) | 377 (1.48) | 339 (1.33) | 414 (1.63) | 254 UI of transient |
-| model | 344 | 322 | 376 | block simulations, logic start-up and tracking, statistical eye |
-| pi | 189 | 171 (175 at -5 C) | 205 | all 64 codes of both interpolators |
-| sampler, one mismatch sample (mean, longest of 10) | 62, 138 | 47, 55 | 57, 65 | calibration search and thresholds |
-| retimer | 137 | 133 | 156 | |
-| demux | 100 | 102 | 98 | |
-| rx_term | 2 | 1 | 1 | |
-| logic | 188 | | | 43 cases in Icarus, no corner |
+| lane | 1225 | 1128 | 1377 | block simulations, model, logic start-up, transistor lane |
+| lane deck (s a simulated bit) | 2.45 | 2.25 | 2.90 | 254 UI of transient, extracted samplers |
+| model | 623 | 574 | 656 | block simulations, logic start-up and tracking, statistical eye |
+| pi | 340 | 305 (330 at -5 C) | 401 | all 64 codes of both interpolators |
+| sampler in `kudra`, one mismatch sample (mean, longest of 10) | 72, 84 | 58, 65 | 61, 71 | calibration search and thresholds, extracted pair |
+| retimer | 259 | 270 | 272 | |
+| demux | 171 | 184 | 188 | |
+| rx_term | 2 | 1 | 2 | |
+| logic | 288 | | | 43 cases in Icarus, no corner |
 
-The clean-clone run with the drawn pair took longer. `signoff run signoff/sampler_pair.toml` (DRC, LVS, extraction, 30 mismatch runs on two cores, the layout fault) took 1209 s and passed, beside `signoff/kudra.toml` on the other six cores and the Python tests at low priority (1697 s). That run was still in its last planted fault after about 40 minutes, so CI is now over the 30 minutes aimed at, and the bench times in the table above are still those of the run before the drawn pair. The run before that, with both configurations on all eight cores, failed because the model bench passed its 15 minutes under the load, and the model bench may now take 25.
-
-The three planted faults of that earlier run took 487 s, and the Python tests 534 s beside sign-off. `signoff run` took 1407 s and the whole `.ci/run` 1428 s (23.8 minutes), within the 30 minutes aimed at. The lane deck stays near the 1.5 s a bit aimed at for tt.
+`signoff run signoff/kudra.toml` took 2751 s, of which the three planted faults took 788 s. `signoff run signoff/sampler_pair.toml` took 1209 s (DRC, LVS, extraction, the same mismatch bench with its 30 runs, and the layout fault). The Python tests took 1697 s. The whole `.ci/run` took 2797 s (46.6 minutes), over the 30 minutes aimed at, and the miss is listed in `signoff/pending`. Both configurations run the mismatch bench, because the locked rows of each ask for it. The lane deck is 1.6 to 1.8 times slower than in the run before the drawn pair (1.33 to 1.63 s a bit with schematic samplers on eight cores), from the extracted pairs' wiring and from six cores instead of eight. A run before this one, with both configurations on all eight cores, failed because the model bench passed its 15 minutes under a load of 17 to 20, so the cores are now split and the model bench may take 25 minutes.
