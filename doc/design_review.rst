@@ -50,7 +50,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
    * - R8
      - The CPU budget counted the lane only and assumed 1 s a bit.
      - eats the CI time
-     - The lane deck is timed at tt and ss, and the sampler bench finds its figures in one run per sample.
+     - The lane deck is timed at tt and ss, and the sampler bench finds its figures in one run per sample. The layout fault aims at LVS and takes 6 s. With the drawn pair the mismatch bench runs in both configurations, since the locked rows of each ask for it, and the clean-clone CI run took 2797 s, over the aim (open in ``signoff/pending`` as ``ci_wall_time``).
      - CPU seconds per lane bit and the CI wall time, recorded in the README.
    * - R9
      - The current column summed wrongly and left out the clock distribution.
@@ -110,7 +110,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
    * - V4
      - The same-edge transfers from ``div5`` and the retimer into ``demux5`` printed no hold margin, and ff is the hold corner.
      - could break the words at ff
-     - The ``retimer`` and ``demux`` benches find the earliest change of each ``demux5`` flip-flop's D after the capturing edge at the cell's clock pin, and subtract the flip-flop's hold need, which a spare ``demux5`` in the same run measures by sweeping a data edge of each sign through its capture. The need is negative (about -95 ps at tt, -150 ps at ss, -55 to -71 ps at ff) because the master closes with the inverted clock. The smallest margin is 93 ps at ff.
+     - The ``retimer`` and ``demux`` benches find the earliest change of each ``demux5`` flip-flop's D after the capturing edge at the cell's clock pin, and subtract the flip-flop's hold need, which a spare ``demux5`` in the same run measures by sweeping a data edge of each sign through its capture. The need is negative (about -95 ps at tt, -150 ps at ss, -55 to -71 ps at ff) because the master closes with the inverted clock. The smallest margin is 75 ps at ff, in the clean-clone CI run of the drawn pair (93 ps before, with schematic samplers).
      - Rows ``hold_retimer_to_demux``, ``hold_divider_to_demux`` and ``hold_divider_to_demux_bench`` at every corner. Stand-in tests of the measurement.
    * - V5
      - The lane deck ran at 1.8 to 2.3 s a bit and CI took 19 to 26 minutes before the model bench, the mismatch runs and the new logic cases were added.
@@ -131,7 +131,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - At ss the 6-bit trim reached about 70 mV each way, short of the inner eye levels near 91 mV, so the eye scan's threshold could not reach the eye's top or bottom.
      - blinds the eye scan at ss
      - The trim is 7-bit sign-magnitude at the same LSB on all four comparators. The reach is at least 166 mV each way at ss over 10 mismatch samples. The step grows about 1.4 times from the centre to the ends of the range, which the eye scan must take into account.
-     - ``sampler`` rows ``trim_range_up`` and ``trim_range_down`` at every corner. The eye scan and its cases are not built yet.
+     - ``sampler`` rows ``trim_range_up`` and ``trim_range_down`` at every corner, on the extracted pair since it was drawn (at least 186 mV each way at ss in the clean-clone CI run of the drawn pair). The eye scan and its cases are not built yet.
    * - L4
      - With falling edges only ever late, the rising-edge-only loop puts the data sampler half a UI after the rising crossings, off the centre of the eye, and the margin that assumed symmetric falling-edge jitter drops to about 0.1 UI.
      - breaks the sampling margin
@@ -140,7 +140,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
    * - L5
      - The lane bench was one serial chain at each corner, and a second configuration would start only after the first.
      - breaks the 30-minute CI aim
-     - ``.ci/run`` starts every configuration side by side, beside the tests. Inside the ``lane`` and ``model`` benches the block simulations run in parallel, each in its own folder with one ngspice thread. The logic bench runs once, under sign-off.
+     - ``.ci/run`` starts every configuration side by side, beside the tests, each on its own cores (two for the drawn pair), and runs the tests at low priority. Inside the ``lane`` and ``model`` benches the block simulations run in parallel, each in its own folder with one ngspice thread. The logic bench runs once, under sign-off. The extracted lane was timed in the clean-clone CI run of the drawn pair at 2.25 to 2.90 s a bit, and that run took 2797 s, so the aim is missed and stays open.
      - Each bench's wall time and the CI wall time in the README.
    * - X1
      - The locked corners pair ss with 1.14 V, 105 C and worst-case passives, and ff with 1.26 V, -5 C and best-case passives, and the other crossings were never run. At ff, 1.14 V, 105 C the ``CAL`` switch leaks while the bias resistors are at their lowest, and the coupling time constant fell to 77 ns. At ss, 1.14 V, -5 C the shortest logic clock pulse is 345 to 349 ps, and 300 ps at ss with best-case passives, because the logic clocks are high for 60 % of the period.

@@ -29,27 +29,27 @@ The lane starts itself as the product would: at each corner the `kudra_logic` RT
 | Order of the PRBS received (linear complexity) | 7 | 7 | 7 | at least 7 | lane |
 | Launch into a matched 100 ohm load (mVppd) | 200 | 200 | 200 | at most 200 | lane |
 | Eye height at the sampler input, at the sampling instants (mV) | 176.9 | 188.7 | 161.1 | at least 50 at ss | lane |
-| Energy of the slice, clock buffers and divider included (pJ/bit) | 4.05 | 3.45 | 4.70 | at most 14 at tt | lane |
-| Codes and trims found by the logic on the model (data, edge; D0 E0 D1 E1) | 61, 12; 0 0 0 0 | 54, 5; 0 0 0 0 | 6, 21; 0 0 0 0 | | lane |
-| Noise-free model eye height against the transistor eye (%) | 1.1 | 0.5 | 1.6 | at most 20 | lane, model and schematic |
-| Noise-free model eye width against the transistor eye (%) | 0.4 | 0.2 | 0.2 | at most 20 | lane, model and schematic |
+| Energy of the slice, clock buffers and divider included (pJ/bit) | 4.22 | 3.59 | 4.86 | at most 14 at tt | lane |
+| Codes and trims found by the logic on the model (data, edge; D0 E0 D1 E1) | 61, 11; 0 0 0 0 | 51, 2; 0 0 0 0 | 5, 20; 0 0 0 0 | | lane |
+| Noise-free model eye height against the transistor eye (%) | 1.4 | 1.3 | 1.3 | at most 20 | lane and model |
+| Noise-free model eye width against the transistor eye (%) | 0.2 | 0.3 | 0.1 | at most 20 | lane and model |
 | Edge votes two codes below / above the model's lock (early/late) | 11/0, 13/26 | 11/0, 13/26 | 11/0, 13/26 | early below, late above | lane |
-| Data sampling clock against the model's instant (ps) | -0.4 | 0.1 | 1.4 | at most 7.8 | lane |
+| Data sampling clock against the model's instant (ps) | 0.1 | 0.6 | 1.0 | at most 7.8 | lane |
 | Sampling margin at lock to the 1e-12 eye edge (UI) | 0.305 | 0.308 | 0.316 | at least 0.15 | model |
-| Edge offset chosen by the model (codes) | 15 | 15 | 15 | | model |
-| Both-edge detector: lock shift under the falling-edge jitter, and its margin (UI) | 0.021, 0.316 | 0.025, 0.307 | 0.019, 0.311 | | model |
-| Front-end noise at the sampler (mV rms) | 0.40 | 0.45 | 0.37 | | model |
+| Edge offset chosen by the model (codes) | 14 | 15 | 15 | | model |
+| Both-edge detector: lock shift under the falling-edge jitter, and its margin (UI) | 0.023, 0.307 | 0.025, 0.304 | 0.018, 0.309 | | model |
+| Front-end noise at the sampler (mV rms) | 0.37 | 0.42 | 0.35 | | model |
 | Channel loss at 1 GHz, pads excluded (dB) | 5.05 | 5.05 | 5.05 | at least 5 | model |
 | Sampler offset after trim, extracted pair, worst of 10 mismatch samples (mV) | 5.35 | 3.36 | 6.28 (stretch missed) | at most 12 (stretch 6) | sampler |
 | Trim reach above / below the untrimmed offset, extracted pair, least of 10 samples (mV) | 261 / 268 | 186 / 190 | 350 / 359 | at least 45 | sampler |
 | Interpolator codes over one period | 64 | 64 | 64 | 64 | pi |
-| Interpolator INL, worst of both instances and phases (deg) | 2.1 | 4.8 | 5.5 | at most 18 | pi |
+| Interpolator INL, worst of both instances and phases (deg) | 2.1 | 5.1 | 5.5 | at most 18 | pi |
 | Shortest logic clock pulse across a quadrant crossing (ps) | 487 | 381 | 491 | at least 350 | pi |
-| Data-to-edge and half skew (ps) | 0.0, 0.3 | 0.0, 0.9 | 0.0, 0.1 | at most 7.5 | pi |
+| Data-to-edge and half skew (ps) | 0.0, 0.3 | 0.0, 1.1 | 0.0, 0.1 | at most 7.5 | pi |
 | Coupling time constant (ns) | 322 | 361 | 238 | at least 140 at tt, 100 | rx_term |
 | Far-end rejection with CAL asserted (dB) | 26.2 | 22.9 | 29.7 | at least 20 | rx_term |
 | Retimed bit errors, 1 mV and large sampler input | 0 | 0 | 0 | 0 | retimer |
-| Hold margin into demux5: retimer, and word flip-flops in the lane's load (ps) | 128, 170 | 201, 276 | 93, 119 | at least 0 | retimer |
+| Hold margin into demux5: retimer, and word flip-flops in the lane's load (ps) | 128, 170 | 201, 273 | 75, 101 | at least 0 | retimer |
 | Word change after CLK200 rises (ns) | 2.87 to 2.91 | 2.80 to 2.86 | 2.91 to 2.94 | 1.5 to 3.5 | demux |
 
 The model assumes the specification's jitter, stated once for the model, the logic bench and these documents: every falling edge is late by a delay drawn uniformly from 0 to 0.1 UI (never early, as a laser's turn-off makes it), and every edge also carries 0.01 UI rms of Gaussian random jitter. It adds the front end's noise from a `.noise` run, the interpolator delays and INL from the `pi` bench, the residual offsets that the product calibration leaves on the model, and the dither and lag of the product loop tracking +200 and -200 ppm on the model. A rate from the model is an estimate, and the lane's 170 transistor bits prove no low error rate. `doc/design.md` describes the method.

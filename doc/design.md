@@ -94,7 +94,7 @@ Figures in bold moved by more than 10 % against the schematic. The extracted fig
 
 `clk_receiver` buffers the four bench clocks with deliberately slow second stages, so that the I and Q tail currents in the interpolators overlap. Each `pi` steers 16 unit tails of 50 uA between an I pair and a Q pair, with a polarity select on each branch, into CML loads with a filter capacitor, and then through a symmetric converter to CMOS. Two buffer chains follow: the sampler branch drives only the two samplers of its phase, and the logic branch drives the retimer, the four `demux5` and `div5` (data instance) or the retimer and a dummy of five inverter gates (edge instance). Every logic clock pin in those cells is a single local inverter, so the dummy is about 11 fF, not the 260 fF a flop count would suggest.
 
-A code c from 0 to 63 is one step of 5.625 degrees (15.6 ps). The logic decodes it into the two polarity bits and a 16-bit thermometer weight of the Q branch. The edge code is the data code plus the edge-offset register, 16 after reset. Start-up loads the value that the model chooses, which is 15 at every corner (`model` bench).
+A code c from 0 to 63 is one step of 5.625 degrees (15.6 ps). The logic decodes it into the two polarity bits and a 16-bit thermometer weight of the Q branch. The edge code is the data code plus the edge-offset register, 16 after reset. Start-up loads the value that the model chooses, which is 14 at tt and 15 at ss and ff in the clean-clone CI run of the drawn pair (`model` bench, extracted samplers).
 
 ## Retiming and words
 
@@ -106,11 +106,11 @@ The retimer outputs and `LOAD` are launched on the same `DLCK` edge that `demux5
 
 | Transfer | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Bench |
 |---|---|---|---|---|
-| retimer to `demux5` DIN | 128 ps | 200 ps | 93 ps | `retimer` |
-| `LOAD` and the shift register to the word flip-flops | 170 ps | 276 ps | 119 ps | `retimer` |
+| retimer to `demux5` DIN | 128 ps | 201 ps | 75 ps | `retimer` |
+| `LOAD` and the shift register to the word flip-flops | 170 ps | 273 ps | 101 ps | `retimer` |
 | the same, divider bench | 179 ps | 275 ps | 110 ps | `demux` |
 
-The ff margin is the smallest, as expected for a hold path.
+These come from the clean-clone CI run of the drawn pair, on the schematic with the extracted samplers where a bench holds them. The ff margin is the smallest, as expected for a hold path. The retimer's ff margin was 93 ps with schematic samplers and is 75 ps with the extracted ones.
 
 | Word bit | Source |
 |---|---|
