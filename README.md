@@ -56,7 +56,7 @@ The model assumes the specification's jitter, stated once for the model, the log
 
 One case is open and listed in `signoff/pending`. At ss, 1.14 V and -5 C the shortest logic clock pulse is 344.4 ps against 350 ps (row `pi_shortest_pulse_cold_slow`), and 300 ps with best-case passives (`make crossed`, `doc/notes/crossed-corners.md`).
 
-The logic bench runs 43 cases in Icarus with no failure: start-up to lock and a clean PRBS check on the model's tables of all three corners, tracking at +200 and -200 ppm, calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 and PRBS7), and where calibration can't succeed (flagged on every corner's table), every start-up time-out, the PRBS checker, the register map and the falling-edge jitter case. Under the stated jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. The three planted faults (a coupling capacitor drawn small, a CTLE degeneration capacitor multiplied, a detector voting on both edges) each fail their row.
+The logic bench runs 43 cases in Icarus with no failure: start-up to lock and a clean PRBS check on the model's tables of all three corners, tracking at +200 and -200 ppm, calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 and PRBS7), and where calibration can't succeed (flagged on every corner's table), every start-up time-out, the PRBS checker, the register map and the falling-edge jitter case. Under the stated jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. The four planted faults each fail their check in the same CI run: a coupling capacitor drawn small, a CTLE degeneration capacitor multiplied and a detector voting on both edges (`signoff/kudra.toml`), and a trim gate bar wired to the wrong bit line in the layout, which LVS catches (`signoff/sampler_pair.toml`).
 
 ### Drawn sampler pair
 
