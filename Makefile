@@ -11,7 +11,7 @@ PAIR_JOBS ?= 2
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all venv netlists layout extract layout-plot test test-python lint logic lane model pi channel crossed pair-compare signoff check clean
+.PHONY: all venv netlists layout extract layout-plot test test-python lint logic lane model pi channel crossed pair-compare signoff check datasheet-table clean
 
 all: netlists
 
@@ -99,6 +99,15 @@ signoff: venv netlists extract
 
 check:
 	bash .ci/run
+
+# Results table of doc/datasheet.md from a finished run: RESULTS is its build/signoff folder,
+# RUN_NAME the words that the datasheet names the run by.
+RESULTS ?= build/signoff
+datasheet-table: venv
+	@test -n "$(RUN_NAME)" || { echo "RUN_NAME must name the run, e.g. RUN_NAME='the clean-clone CI run of ...'"; exit 1; }
+	$(PYTHON) -m kudra.datasheet_table --name "$(RUN_NAME)" --pending signoff/pending --update doc/datasheet.md \
+		--run signoff/kudra.toml $(RESULTS)/kudra/spec/values.csv \
+		--run signoff/sampler_pair.toml $(RESULTS)/sampler_pair/spec/values.csv
 
 clean:
 	rm -rf build
