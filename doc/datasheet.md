@@ -1,0 +1,309 @@
+# Kudra receive slice datasheet
+
+Kudra is a 2 GBd NRZ receive slice in IHP SG13G2 1.2 V CMOS, made for the retiming chip of an optical module. It takes the limiting amplifier's output from two pads, terminates it in 100 ohm, equalizes it with one CTLE stage and samples it at half rate with four StrongARM comparators, a data and an edge comparator for each half. Two phase interpolators, fed by 1 GHz quadrature clocks, place the sampling clocks. The analog part, `kudra_afe`, delivers 10 data bits and 10 edge bits at 200 MHz, and the logic, `kudra_logic`, turns them into a 20-bit word at 100 MHz and closes the clock and data recovery loop.
+
+The phase detector votes only on rising data transitions. The far laser puts its jitter on the falling edges, so that jitter cannot pull the sampling phase. Start-up, offset calibration, the CDR loop, a PRBS7 generator and checker, the registers and an out-of-service eye scan are all in the logic.
+
+```
+ bench source ─ RLGC channel ─ pad ┐                                  ┌─ DATA[9:0] ┐
+ (200 mVppd, 60 ps)   (5 dB @1 GHz) 200 fF                              │  EDGE[9:0] │
+                                   rx_term ─ ctle ─┬─ sampler_pair 0 ─┤            ├─ kudra_logic (100 MHz)
+                                                   └─ sampler_pair 1 ─┘ retimer,  │   CDR, calibration,
+                                                        ▲  ▲             demux5 ×4  │   start-up, PRBS,
+ bench CKI/CKQ (1 GHz) ─ clk_receiver ─ pi (data) ──────┘  │   div5 ─ CLK200 ──────┘   registers, eye scan
+                                       pi (edge) ──────────┘        ▲
+                                   codes, trims, CAL ◄──────────────┴──────────────── kudra_logic
+```
+
+Every block of `kudra_afe` is a transistor-level cell. The comparator pair `sampler_pair` is drawn in Magic and instanced for both halves, and the other blocks are xschem schematics. `doc/design.md` describes the circuits and the logic in depth.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply `VDD` | 1.2 V within 5 % (1.14 to 1.26 V) |
+| Temperature | -5 to 105 C |
+| Line rate | 2 GBd NRZ (unit interval 500 ps) |
+| Far end | 200 mVppd into a matched 100 ohm load, 50 ohm legs, 60 ps edges |
+| Channel | RLGC ladder with skin and dielectric loss, 80 sections a leg, 5.05 dB differential loss at 1 GHz with the pads excluded |
+| Pad and ESD | 200 fF at each pin |
+| Clocks `CKI`, `CKIB`, `CKQ`, `CKQB` | 1 GHz quadrature, rail to rail, 50 ohm source, 60 ps 20-80 % edges |
+| Reference current `IREF` | 50 uA |
+| Frequency offset tracked | +-200 ppm between the far end and the clocks |
+
+The channel is the project's own model of the module's flex, trace and package (`spice/channel.sp` and `spice/channel.param`, shared by the SPICE ladder and the Python model). No compliance with a standard is claimed.
+
+Every figure below is taken at three corners. Passives follow the transistors, worst-case resistors and capacitors at the slow corner and best-case ones at the fast corner.
+
+| Corner | Transistors | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| tt_1v20_27c | typical | 1.20 V | 27 C | typical |
+| ss_1v14_105c | slow | 1.14 V | 105 C | worst case |
+| ff_1v26_m5c | fast | 1.26 V | -5 C | best case |
+
+## Ports
+
+### `kudra_afe`
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `VDD`, `VSS` | supply | 1.2 V and ground |
+| `RXP`, `RXN` | in | pads, each behind 200 fF of pad and ESD |
+| `CKI`, `CKIB`, `CKQ`, `CKQB` | in | 1 GHz quadrature clocks |
+| `IREF` | in | 50 uA reference current |
+| `CAL` | in | ties the CTLE inputs to `VCM` behind the coupling capacitors, for offset calibration |
+| `PID_POL[1:0]`, `PID_WT[15:0]` | in | data interpolator: polarity of the I and Q branches, thermometer weight of the Q branch |
+| `PIE_POL[1:0]`, `PIE_WT[15:0]` | in | edge interpolator, in the same form |
+| `TRIM_D0[6:0]`, `TRIM_E0[6:0]`, `TRIM_D1[6:0]`, `TRIM_E1[6:0]` | in | sign-magnitude trims of the four comparators, bit 6 set to lower the threshold |
+| `DATA[9:0]` | out | data word at 200 MHz, bit 0 earliest, even bits from half 0 |
+| `EDGE[9:0]` | out | edge word, `EDGE[k]` sampled between `DATA[k]` and `DATA[k+1]` |
+| `CLK200` | out | word clock for the logic |
+
+An interpolator code runs from 0 to 63 over one 1 GHz period, so a step is 5.625 degrees (15.6 ps). The interpolators give a clock whatever their control word, so `CLK200` runs as soon as the bench clocks do and the logic's reset can act before any code is written. The words change shortly before `CLK200` falls (rows `word_change_after_clock` and `word_change_before_clock` of the results), and the logic captures them on the next rising edge.
+
+### `kudra_logic`
+
+The register bus runs on `clk_core`, which is `CLK200` divided by two. Reset is asynchronous and active low.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| `clk200` | in | 1 | `CLK200` from `kudra_afe` |
+| `rst_n` | in | 1 | reset, active low |
+| `data_in`, `edge_in` | in | 10 each | `DATA` and `EDGE` |
+| `cal` | out | 1 | `CAL` |
+| `pid_pol`, `pie_pol` | out | 2 each | interpolator polarities |
+| `pid_wt`, `pie_wt` | out | 16 each | interpolator weights |
+| `trim_d0`, `trim_e0`, `trim_d1`, `trim_e1` | out | 7 each | comparator trims |
+| `clk_core` | out | 1 | core and register bus clock, 100 MHz |
+| `reg_address` | in | 8 | word address |
+| `reg_write_data` | in | 32 | write data |
+| `reg_write`, `reg_read` | in | 1 each | strobes |
+| `reg_read_data` | out | 32 | read data, one cycle after the strobe |
+| `reg_error` | out | 1 | access outside the map, or a write to a read-only register |
+
+## Start-up and calibration
+
+After reset the sequencer starts by itself, because `enable` resets to 1. It walks through the states below, each with its own time-out in core cycles of 10 ns. If a time-out runs out first, the sequencer stops in FAULT and keeps that state's code in `STATUS` until a `restart` is written. A `restart` starts the sequence again from RESET in any state, and clearing `enable` sends it to IDLE.
+
+| Code | State | Waits for | Settle (default) | Time-out (default) |
+|---|---|---|---|---|
+| 0 | IDLE | `enable` | | |
+| 1 | RESET | both interpolators on the start code and on start code plus edge offset | | 1000 (10 us) |
+| 2 | BIAS | the settle time, then a 0 and a 1 anywhere in the data words | 1000 (10 us) | 5000 (50 us) |
+| 3 | CAL_SETTLE | `CAL` asserted for the settle time | 100 (1 us) | 1000 (10 us) |
+| 4 | CALIBRATE | both calibration sweeps | | 20000 (200 us) |
+| 5 | COUPLING | `CAL` released for the settle time, so the coupling capacitors settle | 100 (1 us) | 1000 (10 us) |
+| 6 | ACQUIRE | lock | | 50000 (500 us) |
+| 7 | LOCK | the PRBS checker seeded and then error-free for 16 words | | 5000 (50 us) |
+| 8 | SERVICE | stays here, counting PRBS bits and errors | | |
+| 15 | FAULT | a `restart` | | |
+
+On the typical corner's model table the whole start-up, calibration included, takes 5341 core cycles (53 us), in the logic bench run that `doc/design.md` describes.
+
+Calibration runs through the whole path. While `CAL` ties the CTLE gates together, all four trims sweep together from -63 to +63, and at each code the logic waits 4 words and then counts each comparator's ones over 8 words. The sweep runs twice, with the data code at the start code and then 32 codes (one UI) later. Whatever the far end leaks through `CAL` shifts the two count curves in opposite directions, so we take the half-way code of each sweep and use their mean. A comparator is accepted only if, in both sweeps, its count falls from over 90 % to under 10 % within the calibration window (12 codes by default) and away from the ends of the range. A comparator that fails keeps a zero trim and is flagged in `STATUS`, and the sequence goes on. With the default count the two sweeps take about 3600 core cycles. A longer count at each code needs a larger `LIMIT_CALIBRATE`.
+
+The far end may send live data during calibration. The logic bench and the model feed it PRBS7 there, through the leak that `CAL` leaves at the corner.
+
+`STATUS` shows where the sequence is and how it ended. For example, a clean start-up reads 0x00000e08 (SERVICE, locked, calibrated, PRBS seeded). A time-out in CALIBRATE reads 0x0000014f (FAULT, time-out code 4, fault). A flagged D0 comparator sets bit 16 in either case. `locked` follows the lock detector in ACQUIRE, LOCK and SERVICE, so it falls if the vote balance is lost in service.
+
+## Registers
+
+Addresses are word addresses on the `kudra_logic` bus. A read or a write outside the map, and a write to a read-only register, asserts `reg_error` for one cycle and changes nothing. A read outside the map returns zero. Pulse bits clear themselves after one cycle and read back as zero.
+
+| Address | Name | Fields | Reset | Access |
+|---|---|---|---|---|
+| 0x00 | CONTROL | 0 `enable`, 1 `restart` (pulse), 2 `force_codes`, 3 `force_trims`, 4 `prbs_loopback`, 5 `inject_error` (pulse), 6 `prbs_clear` (pulse) | 0x00000001 | rw |
+| 0x01 | STATUS | 3:0 state, 7:4 time-out code (0 for none), 8 fault, 9 locked, 10 calibrated, 11 PRBS seeded, 12 seed refused, 19:16 calibration flags of D0, E0, D1, E1 | 0x00000000 | ro |
+| 0x02 | LOOP | 3:0 proportional shift, 7:4 integral shift, 13:8 edge offset, 21:16 start code | 0x000010d5 | rw |
+| 0x03 | FORCED_CODES | 5:0 data code, 13:8 edge code | 0x00001000 | rw |
+| 0x04 | FORCED_TRIMS | 6:0 D0, 14:8 E0, 22:16 D1, 30:24 E1 | 0x00000000 | rw |
+| 0x05 | CAL_CONFIG | 6:0 window in codes, 10:8 log2 of the words counted at each code, 15:12 settling words after each change | 0x0000430c | rw |
+| 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words, 15:8 error-free words before SERVICE | 0x00001008 | rw |
+| 0x08 | BIAS_SETTLE | 19:0 settle time of BIAS in core cycles | 1000 | rw |
+| 0x09 | CAL_SETTLE | 19:0 settle time of CAL_SETTLE | 100 | rw |
+| 0x0a | COUPLING_SETTLE | 19:0 settle time of COUPLING | 100 | rw |
+| 0x11 | LIMIT_RESET | 19:0 time-out of RESET in core cycles | 1000 | rw |
+| 0x12 | LIMIT_BIAS | 19:0 time-out of BIAS | 5000 | rw |
+| 0x13 | LIMIT_CAL_SETTLE | 19:0 time-out of CAL_SETTLE | 1000 | rw |
+| 0x14 | LIMIT_CALIBRATE | 19:0 time-out of CALIBRATE | 20000 | rw |
+| 0x15 | LIMIT_COUPLING | 19:0 time-out of COUPLING | 1000 | rw |
+| 0x16 | LIMIT_ACQUIRE | 19:0 time-out of ACQUIRE | 50000 | rw |
+| 0x17 | LIMIT_LOCK | 19:0 time-out of LOCK | 5000 | rw |
+| 0x20 | CODES | 5:0 loop data code, 13:8 loop edge code, 21:16 data interpolator code, 29:24 edge interpolator code | 0x10001000 after reset | ro |
+| 0x21 | TRIMS | trims in use, laid out as FORCED_TRIMS | 0x00000000 | ro |
+| 0x22 | FREQUENCY | frequency register, signed, in 2^-16 code a word | 0x00000000 | ro |
+| 0x23 | PRBS_ERRORS | 31:0 error count, saturating | 0x00000000 | ro |
+| 0x24 | PRBS_BITS_LOW | 31:0 of the 48-bit bit count, saturating | 0x00000000 | ro |
+| 0x25 | PRBS_BITS_HIGH | 15:0 hold bits 47:32 of the bit count | 0x00000000 | ro |
+
+The edge offset resets to 16 codes (90 degrees, half a UI). Start-up loads the value that the model chooses for the corner, which was 14 at tt and 15 at ss and ff in the run of the results table. Forced codes pass through the same slew limiters as the loop's codes, which move one code a core cycle and flip a polarity only while that branch carries no weight. `prbs_loopback` feeds the checker from the internal generator, and `inject_error` flips one bit of its next word, so the checker can be tested in place.
+
+## Eye scan
+
+The eye scan is not built yet, and this section holds what is fixed so far. Its registers are to come.
+
+The scan runs out of service on a locked lane. It holds only the phase detector's votes, while the frequency register keeps adding into the phase accumulator, so the lane keeps tracking up to 200 ppm during the scan. At each point it adds a phase offset to the running data code and an offset to the data comparator's trim, and counts PRBS errors for a set number of words. After each point both offsets return to zero through the slew limiters and the loop relocks, and the words of each held interval are bounded. The checker is seeded at the locked centre and its reference then runs freely, so a stuck data stream shows as errors and not as an open eye.
+
+The trim reaches at least 185 mV either way at ss on the drawn pair (`trim_range_up` and `trim_range_down` in the results), past the inner eye levels, so the threshold axis covers the whole eye. The trim step is not uniform, though. It is smallest near code 0 and about 1.4 times larger at the ends of the range, so a threshold taken from the mean step is off by up to 9.6 mV in mid-range at ss (a hand sweep on the schematic, in `doc/design.md`). The scan's threshold axis must therefore come from measured thresholds, not from the code times a single step.
+
+| Register | Content | Address |
+|---|---|---|
+| to come | start and status of the scan | to come |
+| to come | phase offset and trim offset of the point | to come |
+| to come | words counted at each point | to come |
+| to come | error count of the point | to come |
+
+The eye-scan margin map at ss is to come.
+
+![Eye-scan margin map at ss](plots/eye_scan_ss_1v14_105c.png)
+
+## Results
+
+The results table below is generated from `spec/values.csv` of a sign-off run by `model/kudra/datasheet_table.py` (`make datasheet-table RESULTS=<run folder> RUN_NAME=<run>`). It has a column for each corner and a row for each row of `signoff/kudra.toml` and `signoff/sampler_pair.toml`. A row held with mismatch shows the worst of its samples, and a row held at one corner or at a crossed condition shows only there. Rows marked (pending) stand in `signoff/pending`, and a stretch row gates nothing.
+
+The last column says what each figure comes from. "model" is the Python statistical model, built from block simulations of the same run, and "RTL" is the logic in Icarus. The other words are sign-off's own labels. "schematic (drawn cells extracted)" means that the bench holds at least one xschem schematic, with estimated wire loads and the kit's junction areas, and that `sampler_pair` is its extracted layout wherever the bench holds it. "extracted layout" means that every cell of the bench is its extraction, which here is the mismatch bench of `sampler_pair`.
+
+<!-- results table: generated by model/kudra/datasheet_table.py (make datasheet-table), not edited by hand -->
+
+Rows of `signoff/kudra.toml`, from the clean-clone CI run of the drawn pair:
+
+| Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Limit | Unit | Bench | From |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors, transistor lane, typical corner | 0 |  |  | at most 0 | bits | lane | schematic (drawn cells extracted) |
+| PRBS7 bit errors, transistor lane with the extracted samplers | 0 | 0 | 0 | at most 0 | bits | lane | schematic (drawn cells extracted) |
+| Bits compared in the transistor lane run | 170 | 170 | 170 | at least 127 | bits | lane | schematic (drawn cells extracted) |
+| Order of the PRBS sent through the lane | 7 | 7 | 7 | at least 7 |  | lane | schematic (drawn cells extracted) |
+| Launch amplitude of the far-end source into a matched 100 ohm load | 200 | 200 | 200 | at most 200 | mVppd | lane | schematic (drawn cells extracted) |
+| Differential eye height at the sampler input at the sampling instants |  | 188.7 |  | at least 50 | mV | lane | schematic (drawn cells extracted) |
+| Energy of the analog lane with its clock buffers and divider | 4.223 |  |  | at most 14 | pJ/bit | lane | schematic (drawn cells extracted) |
+| Noise-free model eye height against the transistor eye of the same run | 1.4 | 1.28 | 1.25 | at most 20 | % | lane | schematic (drawn cells extracted) |
+| Noise-free model eye width against the transistor eye of the same run | 0.24 | 0.3 | 0.09 | at most 20 | % | lane | schematic (drawn cells extracted) |
+| Sampling phase at lock to the nearer edge of the 1e-12 eye | 0.3052 | 0.3084 | 0.3155 | at least 0.15 | UI | model | model |
+| Deterministic jitter on falling edges assumed by the model | 0.1 | 0.1 | 0.1 | at least 0.1 | UIpp | model | model |
+| Random jitter (rms) assumed by the model | 0.01 | 0.01 | 0.01 | at least 0.01 | UI | model | model |
+| Frequency offset tracked by the CDR in the model | 200 | 200 | 200 | at least 200 | ppm | model | model |
+| Error rate at which the model's eye edges are taken | 1e-12 | 1e-12 | 1e-12 | at most 1e-12 |  | model | model |
+| Channel loss at 1 GHz, pads excluded | 5.052 | 5.052 | 5.052 | at least 5 | dB | model | model |
+| Input-referred offset after trim, worse of the data and edge samplers, worst of 10 samples | 5.348 | 3.358 | 6.28 | at most 12 | mV | sampler | extracted layout |
+| Input-referred offset after trim (stretch), worst of 10 samples | 5.348 | 3.358 | 6.28 | at most 6 | mV | sampler | extracted layout |
+| Input-referred trim reach above the untrimmed offset, worst of 10 samples | 261.2 | 185.7 | 350.4 | at least 45 | mV | sampler | extracted layout |
+| Input-referred trim reach below the untrimmed offset, worst of 10 samples | 268.4 | 189.8 | 359.4 | at least 45 | mV | sampler | extracted layout |
+| Interpolator codes over one 1 GHz period | 64 | 64 | 64 | exactly 64 |  | pi | schematic (drawn cells extracted) |
+| Interpolator integral nonlinearity | 2.068 | 5.118 | 5.522 | at most 18 | deg | pi | schematic (drawn cells extracted) |
+| Failed checks of the self-checking logic bench | 0 |  |  | at most 0 |  | logic | RTL |
+| Cases run by the logic bench | 43 |  |  | at least 7 |  | logic | RTL |
+| The case where calibration can't succeed is flagged | 1 |  |  | at least 1 |  | logic | RTL |
+| Outputs unknown after reset | 0 |  |  | at most 0 |  | logic | RTL |
+| Period of the 100 MHz core clock as constrained (pending) | not run |  |  | at most 10 | ns | flow |  |
+| Period of the 200 MHz word clock as constrained (pending) | not run |  |  | at most 5 | ns | flow |  |
+| On-chip variation derate, early and late (pending) | not run |  |  | at least 5 | % | flow |  |
+| Setup slack at the slow corner (pending) | not run |  |  | at least 0 | ns | flow |  |
+| Hold slack at the slow corner (pending) | not run |  |  | at least 0 | ns | flow |  |
+| Setup slack at the fast corner (pending) | not run |  |  | at least 0 | ns | flow |  |
+| Hold slack at the fast corner (pending) | not run |  |  | at least 0 | ns | flow |  |
+| Detailed-route violations (pending) | not run |  |  | at most 0 |  | flow |  |
+| Antenna violations after routing (pending) | not run |  |  | at most 0 |  | flow |  |
+| Input coupling time constant, which keeps PRBS7 baseline wander near 5 % | 322.5 | 360.6 | 238.2 | at least 100 | ns | rx_term | schematic (drawn cells extracted) |
+| Input coupling time constant at the typical corner | 322.5 |  |  | at least 140 | ns | rx_term | schematic (drawn cells extracted) |
+| Far-end data rejected at the CTLE input while CAL is asserted | 26.21 | 22.92 | 29.71 | at least 20 | dB | rx_term | schematic (drawn cells extracted) |
+| Retimed bits wrong for a 1 mV sampler input and for a large one | 0 | 0 | 0 | at most 0 | bits | retimer | schematic (drawn cells extracted) |
+| Shortest high or low pulse on the logic clocks while the codes step through a quadrant crossing | 486.8 | 380.7 | 491.3 | at least 350 | ps | pi | schematic (drawn cells extracted) |
+| Data-to-edge clock spacing error against a quarter period, after matched loads | -0.002679 | 0.008901 | 0.006759 | at most 7.5 | ps | pi | schematic (drawn cells extracted) |
+| Skew between the two halves against half a period | 0.2754 | 1.054 | 0.1314 | at most 7.5 | ps | pi | schematic (drawn cells extracted) |
+| Word bits out of the demultiplexers that differ from the bits shifted in | 0 | 0 | 0 | at most 0 | bits | demux | schematic (drawn cells extracted) |
+| LOAD is one clock wide in every five | 1 | 1 | 1 | at least 1 |  | demux | schematic (drawn cells extracted) |
+| The divider reaches its cycle from every unused power-up state | 1 | 1 | 1 | at least 1 |  | demux | schematic (drawn cells extracted) |
+| Earliest change of a DATA or EDGE bit after the rising edge of CLK200 | 2.865 | 2.803 | 2.907 | at least 1.5 | ns | demux | schematic (drawn cells extracted) |
+| Latest change of a DATA or EDGE bit after the rising edge of CLK200, so at least 1.5 ns before the next | 2.907 | 2.861 | 2.936 | at most 3.5 | ns | demux | schematic (drawn cells extracted) |
+| Earliest change of a demux5 DIN after the capturing edge at its flip-flops' clock pin, less the flip-flop's hold need | 128.2 | 200.8 | 75.33 | at least 0 | ps | retimer | schematic (drawn cells extracted) |
+| Earliest change of a demux5 word flip-flop's D (LOAD from div5, the shift register, DIN) after the capturing edge, less the hold need, with the lane's clock loads | 169.9 | 273 | 101 | at least 0 | ps | retimer | schematic (drawn cells extracted) |
+| Earliest change of the D of the first four demux5 word flip-flops (LOAD from div5, the shift register) after the capturing edge, less the hold need, in the divider bench | 178.7 | 274.6 | 110.4 | at least 0 | ps | demux | schematic (drawn cells extracted) |
+| Input coupling time constant at ff, 1.14 V and 105 C |  |  | 118 at 105 C, 1.14 V | at least 100 | ns | rx_term | schematic (drawn cells extracted) |
+| Shortest high or low pulse on the logic clocks across a quadrant crossing at ss, 1.14 V and -5 C (pending) |  | 344.4 at -5 C |  | at least 350 | ps | pi | schematic (drawn cells extracted) |
+| Transistor edge votes mostly early two codes below the model's lock and mostly late two codes above | 1 | 1 | 1 | at least 1 |  | lane | schematic (drawn cells extracted) |
+| Transistor data sampling clock against the model's instant at the lock code, at most half a code | 0.1 | 0.6 | 1 | at most 7.8 | ps | lane | schematic (drawn cells extracted) |
+
+Rows of `signoff/sampler_pair.toml`, from the clean-clone CI run of the drawn pair:
+
+| Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Limit | Unit | Bench | From |
+|---|---|---|---|---|---|---|---|
+| Input-referred offset after trim of the extracted pair, worse of the data and edge samplers, worst of 10 samples | 5.348 | 3.358 | 6.28 | at most 12 | mV | sampler | extracted layout |
+
+<!-- end of results table -->
+
+### Further figures of the same run
+
+These figures come from the same clean-clone CI run of the drawn pair. The `lane`, `model` and `logic` benches print them, but no row holds them.
+
+| Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | From |
+|---|---|---|---|---|
+| Eye height at the sampler input, at the sampling instants (mV) | 176.9 | 188.7 | 161.1 | schematic, extracted samplers (`lane`) |
+| Energy of the slice, clock buffers and divider included (pJ/bit) | 4.22 | 3.59 | 4.86 | schematic, extracted samplers (`lane`) |
+| Data code, edge code found by the logic on the model | 61, 11 | 51, 2 | 5, 20 | RTL on the model (`lane`) |
+| Trims found (D0, E0, D1, E1) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | RTL on the model (`lane`) |
+| Edge offset chosen (codes) | 14 | 15 | 15 | model |
+| Margin without the tracking spread (UI) | 0.335 | 0.325 | 0.338 | model |
+| 1e-12 eye width at zero threshold (UI) | 0.716 | 0.699 | 0.727 | model |
+| Lock shift under the falling-edge jitter, rising-edge detector (UI) | 0.0016 | 0.0020 | 0.0011 | model |
+| Lock shift under the falling-edge jitter, a detector voting on both edges (UI) | 0.023 | 0.025 | 0.018 | model |
+| Lock code shift under 0.1 UIpp of falling-edge jitter, rising-edge detector / a detector voting on both edges (codes) | 0.000 / 0.439 | | | RTL (`logic`, no corner) |
+| Aperture after the data / edge clock (ps) | 67.1 / 71.1 | 87.8 / 89.7 | 55.6 / 55.9 | extracted layout (aperture deck) |
+| Mean trim step, data / edge comparator (mV) | 4.41 / 4.49 | 3.13 / 3.20 | 5.87 / 5.95 | extracted layout (`sampler` deck of the `model` bench, no mismatch) |
+| Drawn pair area and wiring capacitance | 1120 um², 359 fF | | | extracted layout (`signoff/sampler_pair.toml`) |
+
+The trims are 0 at every corner because the samplers in the lane carry no mismatch and their offsets are below one step. The offset with mismatch is judged by the `sampler` rows instead. In the same run the drawn pair passed DRC with no violation and LVS with 102 devices and 24 ports matched, and each of the four planted faults failed its check: a small coupling capacitor, a CTLE degeneration capacitor with the wrong multiplier, a phase detector voting on both edges, and a trim gate bar on the wrong bit line of the layout.
+
+### Bits simulated on transistors
+
+At each corner the transistor lane simulates 254 UI from the bench source through the channel and the package, with every block of `kudra_afe` on transistors. The source holds both legs at the common mode through the operating point, sends a 40-bit 1010 preamble and then PRBS7. The lane compares 170 PRBS7 data bits a corner with the bits sent, and checks 90 edge bits that lie between equal data bits. ngspice adds no device noise in a transient, so these 170 bits show that the slice works at each corner and prove no low error rate.
+
+### Error rate from the model
+
+The sampling margin is an estimate of the statistical model, at an error rate of 1e-12. In the clean-clone CI run of the drawn pair the model assumes:
+
+- jitter on falling edges only, each falling edge late by 0 to 0.1 UI, uniform and never early,
+- 0.01 UI rms of Gaussian random jitter on every edge,
+- the interpolator delays and INL of both instances measured on transistors at the corner (INL 2.1, 5.1 and 5.5 degrees at tt, ss and ff),
+- the dither and lag of the product loop tracking +200 and -200 ppm on the model (1.4 to 1.7 codes peak to peak),
+- the front end's output noise from a `.noise` run of the schematic front end with the channel and source (0.37, 0.42 and 0.35 mV rms at the sampler input),
+- the ISI of the coupling tail beyond the enumerated bits as a Gaussian (3.1, 3.2 and 3.0 mV rms),
+- the residual offsets that the product calibration leaves on the model (at most 0.41 mV).
+
+The noise-free model eye agrees with the transistor eye of the same run within 1.4 % in height and 0.3 % in width at every corner.
+
+### Plots
+
+The channel's differential loss comes from the scikit-rf model of the ladder (`python -m kudra.channel plot`).
+
+![Channel loss](plots/channel_loss.png)
+
+The transistor eye at tt, the statistical eye with the range of the data instant in red, and the bathtub of the D0 comparator are from an earlier clean-clone CI run on the schematic netlists, before the pair was drawn. Their figures differ from the table above. `make lane` and `make model` write them again from a new run.
+
+![Transistor eye at tt](plots/lane_eye_tt_1v20_27c.png)
+
+![Statistical eye at tt](plots/stat_eye_tt_1v20_27c.png)
+
+![Bathtub at tt](plots/bathtub_tt_1v20_27c.png)
+
+The training trace at tt is to come.
+
+![Training trace at tt](plots/training_tt_1v20_27c.png)
+
+The plot of the drawn `sampler_pair` comes from the same layout script as the run above (`make layout-plot`).
+
+![Drawn sampler pair](plots/sampler_pair_layout.png)
+
+## What is not met
+
+Every open item stands in `signoff/pending`, and no release is cut while a binding one does.
+
+| Item | Figure | Specification | From |
+|---|---|---|---|
+| Shortest logic clock pulse across a quadrant crossing at ss, 1.14 V and -5 C | 344.4 ps | at least 350 ps | schematic, extracted samplers as load, clean-clone CI run of the drawn pair |
+| The same at ss with best-case passives | 299.8 ps | at least 350 ps | schematic, `make crossed` |
+| Sampler offset after trim at ff (stretch row, gates nothing) | 6.28 mV | at most 6 mV | extracted layout, clean-clone CI run of the drawn pair |
+| CI wall time of the clean-clone run | 2797 s | 30 minutes aimed at | clean-clone CI run of the drawn pair |
+| OpenROAD flow on the logic (nine rows) | not built | no violation, no negative slack at slow and fast with 5 % derate | |
+| Eye scan | not built | | |
+
+The short logic clock pulse comes from the interpolators' CML-to-CMOS converter, whose logic clocks are high for 60 % of the period at the slow, cold corners. Two attempts to fix the converter failed and the fix is open (`doc/notes/pi-duty-crossed.md`). Sign-off cannot hold slow transistors with best-case passives in a row, so `make crossed` stands in for that case. At ff the offset after trim reaches one trim step of 5.9 mV, because calibration keeps the first code whose threshold lies above zero.
