@@ -2,7 +2,7 @@
 
 Kudra is a 2 GBd NRZ receive slice in IHP SG13G2 1.2 V CMOS, made for the retiming chip of an optical module. It takes the limiting amplifier's output from two pads, terminates it in 100 ohm, equalizes it with one CTLE stage and samples it at half rate with four StrongARM comparators, a data and an edge comparator for each half. Two phase interpolators, fed by 1 GHz quadrature clocks, place the sampling clocks. The analog part, `kudra_afe`, delivers 10 data bits and 10 edge bits at 200 MHz, and the logic, `kudra_logic`, turns them into a 20-bit word at 100 MHz and closes the clock and data recovery loop.
 
-The phase detector votes only on rising data transitions. The far laser puts its jitter on the falling edges, so that jitter cannot pull the sampling phase. Start-up, offset calibration, the CDR loop, a PRBS7 generator and checker, the registers and an out-of-service eye scan are all in the logic.
+The phase detector votes only on rising data transitions. Jitter that the far laser puts on its falling edges therefore cannot pull the sampling phase. Start-up, offset calibration, the CDR loop, a PRBS7 generator and checker, the registers and an out-of-service eye scan are all in the logic.
 
 ```
  bench source ─ RLGC channel ─ pad ┐                                  ┌─ DATA[9:0] ┐
@@ -33,7 +33,7 @@ Every block of `kudra_afe` is a transistor-level cell. The comparator pair `samp
 
 The channel is the project's own model of the module's flex, trace and package (`spice/channel.sp` and `spice/channel.param`, shared by the SPICE ladder and the Python model). No compliance with a standard is claimed.
 
-Every figure below is taken at three corners. Passives follow the transistors, worst-case resistors and capacitors at the slow corner and best-case ones at the fast corner.
+The benches run at three corners, which pair the transistor corner with the passives' corner.
 
 | Corner | Transistors | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ Every figure below is taken at three corners. Passives follow the transistors, w
 | `EDGE[9:0]` | out | edge word, `EDGE[k]` sampled between `DATA[k]` and `DATA[k+1]` |
 | `CLK200` | out | word clock for the logic |
 
-An interpolator code runs from 0 to 63 over one 1 GHz period, so a step is 5.625 degrees (15.6 ps). The interpolators give a clock whatever their control word, so `CLK200` runs as soon as the bench clocks do and the logic's reset can act before any code is written. The words change shortly before `CLK200` falls (rows `word_change_after_clock` and `word_change_before_clock` of the results), and the logic captures them on the next rising edge.
+An interpolator code runs from 0 to 63 over one 1 GHz period, so a step is 5.625 degrees (15.6 ps). The interpolators give a clock whatever their control word, so `CLK200` runs as soon as the bench clocks do and the logic's reset can act before any code is written. The words change near the middle of the `CLK200` period (rows `word_change_after_clock` and `word_change_before_clock` of the results), and the logic captures them on the next rising edge.
 
 ### `kudra_logic`
 
@@ -100,7 +100,7 @@ After reset the sequencer starts by itself, because `enable` resets to 1. It wal
 
 On the typical corner's model table the whole start-up, calibration included, takes 5341 core cycles (53 us), in the logic bench run that `doc/design.md` describes.
 
-Calibration runs through the whole path. While `CAL` ties the CTLE gates together, all four trims sweep together from -63 to +63, and at each code the logic waits 4 words and then counts each comparator's ones over 8 words. The sweep runs twice, with the data code at the start code and then 32 codes (one UI) later. Whatever the far end leaks through `CAL` shifts the two count curves in opposite directions, so we take the half-way code of each sweep and use their mean. A comparator is accepted only if, in both sweeps, its count falls from over 90 % to under 10 % within the calibration window (12 codes by default) and away from the ends of the range. A comparator that fails keeps a zero trim and is flagged in `STATUS`, and the sequence goes on. With the default count the two sweeps take about 3600 core cycles. A longer count at each code needs a larger `LIMIT_CALIBRATE`.
+Calibration runs through the whole path. While `CAL` ties the CTLE gates together, all four trims sweep together from -63 to +63, and at each code the logic waits 4 words and then counts each comparator's ones over 8 words. The sweep runs twice, with the data code at the start code and then 32 codes (one UI) later. What the far end leaks through `CAL` shifts the count curves, and a 1010 pattern shifts the two sweeps in opposite directions, so we take the half-way code of each sweep and use their mean. A comparator is accepted only if, in both sweeps, its count falls from over 90 % to under 10 % within the calibration window (12 codes by default) and away from the ends of the range. A comparator that fails keeps a zero trim and is flagged in `STATUS`, and the sequence goes on. With the default count the two sweeps take about 3600 core cycles. A longer count at each code needs a larger `LIMIT_CALIBRATE`.
 
 The far end may send live data during calibration. The logic bench and the model feed it PRBS7 there, through the leak that `CAL` leaves at the corner.
 
@@ -144,7 +144,7 @@ The eye scan is not built yet, and this section holds what is fixed so far. Its 
 
 The scan runs out of service on a locked lane. It holds only the phase detector's votes, while the frequency register keeps adding into the phase accumulator, so the lane keeps tracking up to 200 ppm during the scan. At each point it adds a phase offset to the running data code and an offset to the data comparator's trim, and counts PRBS errors for a set number of words. After each point both offsets return to zero through the slew limiters and the loop relocks, and the words of each held interval are bounded. The checker is seeded at the locked centre and its reference then runs freely, so a stuck data stream shows as errors and not as an open eye.
 
-The trim reaches at least 185 mV either way at ss on the drawn pair (`trim_range_up` and `trim_range_down` in the results), past the inner eye levels, so the threshold axis covers the whole eye. The trim step is not uniform, though. It is smallest near code 0 and about 1.4 times larger at the ends of the range, so a threshold taken from the mean step is off by up to 9.6 mV in mid-range at ss (a hand sweep on the schematic, in `doc/design.md`). The scan's threshold axis must therefore come from measured thresholds, not from the code times a single step.
+The trim reaches at least 185 mV either way at ss on the drawn pair (`trim_range_up` and `trim_range_down` in the results), past the inner eye levels, so the threshold axis covers the whole eye. The trim step is not uniform, though. It is smallest near code 0 and about 1.4 times larger at the ends of the range, so a threshold taken from the mean step is off by up to 9.6 mV in mid-range at ss (a hand sweep on the schematic, in `doc/design.md`). The scan must take that uneven step into account when it turns trim codes into thresholds.
 
 | Register | Content | Address |
 |---|---|---|
@@ -277,7 +277,7 @@ The channel's differential loss comes from the scikit-rf model of the ladder (`p
 
 ![Channel loss](plots/channel_loss.png)
 
-The transistor eye at tt, the statistical eye with the range of the data instant in red, and the bathtub of the D0 comparator are from an earlier clean-clone CI run on the schematic netlists, before the pair was drawn. Their figures differ from the table above. `make lane` and `make model` write them again from a new run.
+The transistor eye at tt (schematic), and the statistical eye with the range of the data instant in red and the bathtub of the D0 comparator (model), are from an earlier clean-clone CI run on the schematic netlists, before the pair was drawn. Their figures differ from the table above. `make lane` and `make model` write them again from a new run.
 
 ![Transistor eye at tt](plots/lane_eye_tt_1v20_27c.png)
 
@@ -300,10 +300,10 @@ Every open item stands in `signoff/pending`, and no release is cut while a bindi
 | Item | Figure | Specification | From |
 |---|---|---|---|
 | Shortest logic clock pulse across a quadrant crossing at ss, 1.14 V and -5 C | 344.4 ps | at least 350 ps | schematic, extracted samplers as load, clean-clone CI run of the drawn pair |
-| The same at ss with best-case passives | 299.8 ps | at least 350 ps | schematic, `make crossed` |
+| The same at ss, 1.14 V and 105 C with best-case passives | 299.8 ps | at least 350 ps | schematic, `make crossed` (`doc/notes/crossed-corners.md`) |
 | Sampler offset after trim at ff (stretch row, gates nothing) | 6.28 mV | at most 6 mV | extracted layout, clean-clone CI run of the drawn pair |
 | CI wall time of the clean-clone run | 2797 s | 30 minutes aimed at | clean-clone CI run of the drawn pair |
 | OpenROAD flow on the logic (nine rows) | not built | no violation, no negative slack at slow and fast with 5 % derate | |
 | Eye scan | not built | | |
 
-The short logic clock pulse comes from the interpolators' CML-to-CMOS converter, whose logic clocks are high for 60 % of the period at the slow, cold corners. Two attempts to fix the converter failed and the fix is open (`doc/notes/pi-duty-crossed.md`). Sign-off cannot hold slow transistors with best-case passives in a row, so `make crossed` stands in for that case. At ff the offset after trim reaches one trim step of 5.9 mV, because calibration keeps the first code whose threshold lies above zero.
+The short logic clock pulse comes from the interpolators' CML-to-CMOS converter, whose logic clocks are high for about 60 % of the period at these slow corners. Two attempts to fix the converter failed and the fix is open (`doc/notes/pi-duty-crossed.md`). Sign-off cannot hold slow transistors with best-case passives in a row, so `make crossed` stands in for that case. At ff the offset after trim reaches one trim step of 5.9 mV, because calibration keeps the first code whose threshold lies above zero.
