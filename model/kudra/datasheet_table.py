@@ -211,8 +211,9 @@ def label(row, pending):
     return text
 
 
-# Sign-off calls a bench "schematic" when any of its cells is, and "configured" when every cell
-# is the netlist that the configuration names, which here can only be an extraction.
+# Sign-off labels a bench "schematic" when any of its cells comes from its schematic, and
+# "configured" when every cell is the netlist that the configuration names. Where the
+# configuration names an extraction, that cell is extracted in every bench that holds it.
 def source(row, views, extracted):
     bench = row["figure"].split(".")[0]
     if bench in SOURCES:
