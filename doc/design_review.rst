@@ -131,7 +131,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - At ss the 6-bit trim reached about 70 mV each way, short of the inner eye levels near 91 mV, so the eye scan's threshold could not reach the eye's top or bottom.
      - blinds the eye scan at ss
      - The trim is 7-bit sign-magnitude at the same LSB on all four comparators. The reach is at least 166 mV each way at ss over 10 mismatch samples. The step grows about 1.4 times from the centre to the ends of the range, which the eye scan must take into account.
-     - ``sampler`` rows ``trim_range_up`` and ``trim_range_down`` at every corner, on the extracted pair since it was drawn (at least 186 mV each way at ss in the clean-clone CI run of the drawn pair). The eye scan and its cases are not built yet.
+     - ``sampler`` rows ``trim_range_up`` and ``trim_range_down`` at every corner, on the extracted pair since it was drawn (at least 185.7 mV each way at ss in the clean-clone CI run of the drawn pair). The eye scan and its cases are not built yet.
    * - L4
      - With falling edges only ever late, the rising-edge-only loop puts the data sampler half a UI after the rising crossings, off the centre of the eye, and the margin that assumed symmetric falling-edge jitter drops to about 0.1 UI.
      - breaks the sampling margin

@@ -33,7 +33,7 @@ The lane starts itself as the product would: at each corner the `kudra_logic` RT
 | Codes and trims found by the logic on the model (data, edge; D0 E0 D1 E1) | 61, 11; 0 0 0 0 | 51, 2; 0 0 0 0 | 5, 20; 0 0 0 0 | | lane |
 | Noise-free model eye height against the transistor eye (%) | 1.4 | 1.3 | 1.3 | at most 20 | lane and model |
 | Noise-free model eye width against the transistor eye (%) | 0.2 | 0.3 | 0.1 | at most 20 | lane and model |
-| Edge votes two codes below / above the model's lock (early/late) | 11/0, 13/26 | 11/0, 13/26 | 11/0, 13/26 | early below, late above | lane |
+| Edge votes two codes below / above the model's lock (early/late) | 11/0, 0/20 | 11/0, 0/20 | 11/0, 0/20 | early below, late above | lane |
 | Data sampling clock against the model's instant (ps) | 0.1 | 0.6 | 1.0 | at most 7.8 | lane |
 | Sampling margin at lock to the 1e-12 eye edge (UI) | 0.305 | 0.308 | 0.316 | at least 0.15 | model |
 | Edge offset chosen by the model (codes) | 14 | 15 | 15 | | model |

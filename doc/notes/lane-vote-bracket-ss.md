@@ -17,4 +17,4 @@ The row `lane_vote_bracket` stands in `signoff/pending` for ss_1v14_105c. Until 
 
 ## Outcome with the drawn pair
 
-With the extracted samplers, the aperture deck that finds each comparator's own threshold first, and the wider integrating-node precharge, the bracket holds at every corner in the clean-clone CI run of the drawn pair: 11 early and 0 late two codes below the model's lock, and 13 early and 26 late two codes above it, at tt, ss and ff alike. The row `lane_vote_bracket` is met at ss and has left the pending list. Which of the three changes moved the ss votes was not separated.
+With the extracted samplers, the aperture deck that finds each comparator's own threshold first, and the wider integrating-node precharge, the bracket holds at every corner in the clean-clone CI run of the drawn pair: 11 early and 0 late two codes below the model's lock, and 0 early and 20 late two codes above it, at tt, ss and ff alike (13 early and 26 late over the whole run, lock code included). The row `lane_vote_bracket` is met at ss and has left the pending list. Which of the three changes moved the ss votes was not separated.
