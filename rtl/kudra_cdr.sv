@@ -4,7 +4,9 @@
 // into a frequency register (integral path, 2^-ki_shift code a vote a word)
 // that the accumulator integrates. The integer part of the accumulator is the
 // data interpolator code, and the edge code sits edge_offset codes above it.
-// A late vote lowers the code, which samples earlier.
+// A late vote lowers the code, which samples earlier. While hold_votes is
+// asserted the votes count for nothing, and the phase moves by the frequency
+// register alone.
 module kudra_cdr #(
   parameter int FRAC = 16
 ) (
@@ -17,6 +19,7 @@ module kudra_cdr #(
   input  logic [5:0]          edge_offset,
   input  logic                load,
   input  logic [5:0]          load_code,
+  input  logic                hold_votes,
   output logic [5:0]          data_code,
   output logic [5:0]          edge_code,
   output logic signed [FRAC+2:0] freq
@@ -34,7 +37,7 @@ module kudra_cdr #(
   logic signed [PHASE_W-1:0] phase_step;
   logic        [PHASE_W-1:0] phase;
 
-  assign vote = $signed({1'b0, early_count}) - $signed({1'b0, late_count});
+  assign vote = hold_votes ? 6'sd0 : $signed({1'b0, early_count}) - $signed({1'b0, late_count});
 
   // shifts of 17 and above are taken as 16, which no 4-bit gain reaches
   assign kp_amount = 5'(FRAC) - {1'b0, kp_shift};

@@ -3,7 +3,8 @@
 // held at load_code with its frequency cleared. Forced codes replace the
 // loop's codes ahead of the slew limiters, so every code still moves one step
 // a cycle. Settled says that both interpolators sit on the control words of
-// the loop's own codes, which forced codes elsewhere keep from happening.
+// the loop's own codes, which forced codes elsewhere keep from happening. The
+// eye scan's phase offset is added to the data code ahead of its limiter.
 module kudra_cdr_path #(
   parameter int FRAC = 16
 ) (
@@ -19,6 +20,8 @@ module kudra_cdr_path #(
   input  logic                   force_codes,
   input  logic [5:0]             forced_data_code,
   input  logic [5:0]             forced_edge_code,
+  input  logic                   hold_votes,
+  input  logic [5:0]             phase_offset,
   output logic                   clk_core,
   output logic [19:0]            data_word,
   output logic [19:0]            edge_word,
@@ -33,7 +36,8 @@ module kudra_cdr_path #(
   output logic [5:0]             pid_code,
   output logic [5:0]             pie_code,
   output logic signed [FRAC+2:0] freq,
-  output logic                   settled
+  output logic                   settled,
+  output logic                   data_on_target
 );
 
   logic [5:0]  data_target;
@@ -42,6 +46,8 @@ module kudra_cdr_path #(
   logic [1:0]  edge_loop_pol;
   logic [15:0] data_loop_wt;
   logic [15:0] edge_loop_wt;
+  logic [1:0]  data_target_pol;
+  logic [15:0] data_target_wt;
 
   kudra_gearbox gearbox (
     .clk200, .rst_n, .data_in, .edge_in, .clk_core, .data_word, .edge_word
@@ -53,10 +59,10 @@ module kudra_cdr_path #(
 
   kudra_cdr #(.FRAC(FRAC)) loop_filter (
     .clk(clk_core), .rst_n, .early_count, .late_count, .kp_shift, .ki_shift,
-    .edge_offset, .load, .load_code, .data_code, .edge_code, .freq
+    .edge_offset, .load, .load_code, .hold_votes, .data_code, .edge_code, .freq
   );
 
-  assign data_target = force_codes ? forced_data_code : data_code;
+  assign data_target = (force_codes ? forced_data_code : data_code) + phase_offset;
   assign edge_target = force_codes ? forced_edge_code : edge_code;
 
   // interpolator drive
@@ -76,5 +82,10 @@ module kudra_cdr_path #(
 
   assign settled = pid_pol == data_loop_pol && pid_wt == data_loop_wt &&
                    pie_pol == edge_loop_pol && pie_wt == edge_loop_wt;
+
+  // arrival of the data interpolator on its target, offset included
+  kudra_pi_decode data_target_decode (.code(data_target), .pol(data_target_pol), .wt(data_target_wt));
+
+  assign data_on_target = pid_pol == data_target_pol && pid_wt == data_target_wt;
 
 endmodule

@@ -2,11 +2,13 @@
 // 2^window_log2 words in a row, the phase detector voted at least once every
 // four words and early and late votes differ by at most a quarter of their sum.
 // A bang-bang loop that tracks, at any frequency offset it can follow, dithers
-// with balanced votes, while one that is still slewing votes one way.
+// with balanced votes, while one that is still slewing votes one way. Hold
+// freezes the detector while the eye scan holds the votes.
 module kudra_lock_detector (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       enable,
+  input  logic       hold,
   input  logic [3:0] window_log2,
   input  logic [4:0] early_count,
   input  logic [4:0] late_count,
@@ -40,6 +42,8 @@ module kudra_lock_detector (
       late_sum      <= '0;
       last_balanced <= 1'b0;
       locked        <= 1'b0;
+    end else if (hold) begin
+      locked <= locked;
     end else if (word_count == window_words - 16'd1) begin
       word_count    <= '0;
       early_sum     <= '0;

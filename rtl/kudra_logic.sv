@@ -1,8 +1,9 @@
 // Logic of the receive slice: CDR path, start-up sequencer, offset
-// calibration, lock detector, PRBS7 checker with its loopback generator, and
-// the register file. Everything runs on the core clock, CLK200 divided by two,
-// which is also the register bus clock. Trims come from the calibration unless
-// forced, and CAL is asserted by the sequencer alone.
+// calibration, lock detector, PRBS7 checker with its loopback generator, the
+// eye scan and the register file. Everything runs on the core clock, CLK200
+// divided by two, which is also the register bus clock. Trims come from the
+// calibration unless forced, the eye scan offsets both data trims, and CAL is
+// asserted by the sequencer alone.
 module kudra_logic (
   input  logic        clk200,
   input  logic        rst_n,
@@ -62,6 +63,27 @@ module kudra_logic (
   logic [4:0]         word_errors;
   logic [31:0]        prbs_errors;
   logic [47:0]        prbs_bits;
+  logic [6:0]         base_trim_d0, base_trim_d1, base_trim_e0, base_trim_e1;
+  logic               data_on_target;
+
+  // eye scan
+  logic               scan_start, scan_next, scan_stop;
+  logic [5:0]         scan_phase_start;
+  logic [3:0]         scan_phase_step, scan_threshold_step;
+  logic [6:0]         scan_phase_count, scan_threshold_count;
+  logic [7:0]         scan_threshold_start;
+  logic [11:0]        scan_hold_words, scan_relock_words;
+  logic [7:0]         scan_intervals;
+  logic               scan_active, scan_hold, scan_reseed;
+  logic [5:0]         scan_phase_offset;
+  logic signed [7:0]  scan_threshold_offset;
+  logic [3:0]         scan_status;
+  logic               scan_point_unreached, scan_any_unreached;
+  logic [6:0]         scan_phase_index, scan_threshold_index;
+  logic [5:0]         scan_point_phase;
+  logic [11:0]        scan_point_threshold;
+  logic [31:0]        scan_point_errors;
+  logic [5:0]         scan_point_code;
 
   // the second calibration sweep sits 32 codes (one UI) later
   assign load_code = start_code + (second_code ? 6'd32 : 6'd0);
@@ -69,9 +91,10 @@ module kudra_logic (
   kudra_cdr_path cdr (
     .clk200, .rst_n, .data_in, .edge_in, .kp_shift, .ki_shift, .edge_offset,
     .load(loop_load), .load_code, .force_codes, .forced_data_code, .forced_edge_code,
+    .hold_votes(scan_hold), .phase_offset(scan_phase_offset),
     .clk_core, .data_word, .edge_word, .early_count, .late_count,
     .pid_pol, .pid_wt, .pie_pol, .pie_wt, .data_code, .edge_code, .pid_code, .pie_code,
-    .freq, .settled
+    .freq, .settled, .data_on_target
   );
 
   kudra_sequencer sequencer (
@@ -93,11 +116,23 @@ module kudra_logic (
     .flags(cal_flags)
   );
 
-  assign {trim_e1, trim_d1, trim_e0, trim_d0} = force_trims ? forced_trims
-                                              : {cal_trim_e1, cal_trim_d1, cal_trim_e0, cal_trim_d0};
+  assign {base_trim_e1, base_trim_d1, base_trim_e0, base_trim_d0} =
+    force_trims ? forced_trims : {cal_trim_e1, cal_trim_d1, cal_trim_e0, cal_trim_d0};
+
+  // The scan only offsets a reachable point, so the sums stay within -63..63.
+  function automatic logic [6:0] offset_trim(input logic [6:0] trim, input logic signed [7:0] offset);
+    logic signed [8:0] sum;
+    sum = (trim[6] ? -9'(trim[5:0]) : 9'(trim[5:0])) + 9'(offset);
+    return sum < 0 ? {1'b1, 6'(-sum)} : {1'b0, 6'(sum)};
+  endfunction
+
+  assign trim_d0 = offset_trim(base_trim_d0, scan_threshold_offset);
+  assign trim_d1 = offset_trim(base_trim_d1, scan_threshold_offset);
+  assign trim_e0 = base_trim_e0;
+  assign trim_e1 = base_trim_e1;
 
   kudra_lock_detector lock_detector (
-    .clk(clk_core), .rst_n, .enable(lock_enable), .window_log2(lock_window_log2),
+    .clk(clk_core), .rst_n, .enable(lock_enable), .hold(scan_hold), .window_log2(lock_window_log2),
     .early_count, .late_count, .locked
   );
 
@@ -111,10 +146,27 @@ module kudra_logic (
 
   kudra_prbs_checker #(.BITS_W(48), .ERROR_W(32)) prbs_checker (
     .clk(clk_core), .rst_n, .word(checked_word),
-    .reseed(sequencer_reseed || prbs_clear), .count_enable(prbs_count || prbs_loopback),
+    .reseed(sequencer_reseed || prbs_clear || scan_reseed),
+    .count_enable((prbs_count && !scan_active) || prbs_loopback),
     .clear(sequencer_clear || prbs_clear),
     .seeded(prbs_seeded), .seed_refused, .word_errors,
     .bit_count(prbs_bits), .error_count(prbs_errors)
+  );
+
+  kudra_eye_scan eye_scan (
+    .clk(clk_core), .rst_n, .start(scan_start), .next(scan_next), .stop(scan_stop),
+    .in_service(state == 4'd8), .loopback(prbs_loopback),
+    .phase_start(scan_phase_start), .phase_step(scan_phase_step), .phase_count(scan_phase_count),
+    .threshold_start(scan_threshold_start), .threshold_step(scan_threshold_step),
+    .threshold_count(scan_threshold_count), .hold_words(scan_hold_words), .intervals(scan_intervals),
+    .relock_words(scan_relock_words), .settle_words(cal_settle_words),
+    .base_trim_d0, .base_trim_d1, .data_on_target, .loop_code(data_code), .seeded(prbs_seeded), .word_errors,
+    .active(scan_active), .hold_votes(scan_hold), .reseed(scan_reseed),
+    .phase_offset(scan_phase_offset), .threshold_offset(scan_threshold_offset),
+    .status(scan_status), .point_unreached(scan_point_unreached), .any_unreached(scan_any_unreached),
+    .phase_index(scan_phase_index), .threshold_index(scan_threshold_index),
+    .point_phase(scan_point_phase), .point_threshold(scan_point_threshold),
+    .point_errors(scan_point_errors), .point_code(scan_point_code)
   );
 
   kudra_registers registers (
@@ -129,7 +181,12 @@ module kudra_logic (
     .limit_acquire, .limit_lock,
     .state, .timeout_state, .locked, .calibrated, .prbs_seeded, .seed_refused, .cal_flags,
     .data_code, .edge_code, .pid_code, .pie_code,
-    .trims({trim_e1, trim_d1, trim_e0, trim_d0}), .freq, .prbs_errors, .prbs_bits
+    .trims({trim_e1, trim_d1, trim_e0, trim_d0}), .freq, .prbs_errors, .prbs_bits,
+    .scan_start, .scan_next, .scan_stop, .scan_phase_start, .scan_phase_step, .scan_phase_count,
+    .scan_threshold_start, .scan_threshold_step, .scan_threshold_count, .scan_hold_words,
+    .scan_intervals, .scan_relock_words,
+    .scan_status, .scan_point_unreached, .scan_any_unreached, .scan_phase_index,
+    .scan_threshold_index, .scan_point_phase, .scan_point_threshold, .scan_point_errors, .scan_point_code
   );
 
 endmodule

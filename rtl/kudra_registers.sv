@@ -43,6 +43,18 @@ module kudra_registers (
   output logic [19:0] limit_coupling,
   output logic [19:0] limit_acquire,
   output logic [19:0] limit_lock,
+  output logic        scan_start,
+  output logic        scan_next,
+  output logic        scan_stop,
+  output logic [5:0]  scan_phase_start,
+  output logic [3:0]  scan_phase_step,
+  output logic [6:0]  scan_phase_count,
+  output logic [7:0]  scan_threshold_start,
+  output logic [3:0]  scan_threshold_step,
+  output logic [6:0]  scan_threshold_count,
+  output logic [11:0] scan_hold_words,
+  output logic [7:0]  scan_intervals,
+  output logic [11:0] scan_relock_words,
 
   // status
   input  logic [3:0]  state,
@@ -59,7 +71,16 @@ module kudra_registers (
   input  logic [27:0] trims,
   input  logic signed [18:0] freq,
   input  logic [31:0] prbs_errors,
-  input  logic [47:0] prbs_bits
+  input  logic [47:0] prbs_bits,
+  input  logic [3:0]  scan_status,
+  input  logic        scan_point_unreached,
+  input  logic        scan_any_unreached,
+  input  logic [6:0]  scan_phase_index,
+  input  logic [6:0]  scan_threshold_index,
+  input  logic [5:0]  scan_point_phase,
+  input  logic [11:0] scan_point_threshold,
+  input  logic [31:0] scan_point_errors,
+  input  logic [5:0]  scan_point_code
 );
 
   // map
@@ -86,6 +107,15 @@ module kudra_registers (
   localparam logic [7:0] PRBS_ERRORS     = 8'h23;
   localparam logic [7:0] PRBS_BITS_LOW   = 8'h24;
   localparam logic [7:0] PRBS_BITS_HIGH  = 8'h25;
+  localparam logic [7:0] SCAN_CONTROL    = 8'h40;
+  localparam logic [7:0] SCAN_PHASE      = 8'h41;
+  localparam logic [7:0] SCAN_THRESHOLD  = 8'h42;
+  localparam logic [7:0] SCAN_HOLD       = 8'h43;
+  localparam logic [7:0] SCAN_RELOCK     = 8'h44;
+  localparam logic [7:0] SCAN_STATUS     = 8'h48;
+  localparam logic [7:0] SCAN_POINT      = 8'h49;
+  localparam logic [7:0] SCAN_ERRORS     = 8'h4a;
+  localparam logic [7:0] SCAN_OFFSETS    = 8'h4b;
 
   logic [31:0] control;
   logic [31:0] loop;
@@ -93,6 +123,11 @@ module kudra_registers (
   logic [31:0] trims_forced;
   logic [31:0] cal_config;
   logic [31:0] lock_config;
+  logic [2:0]  scan_control;
+  logic [31:0] scan_phase;
+  logic [31:0] scan_threshold;
+  logic [31:0] scan_hold;
+  logic [31:0] scan_relock;
   logic [19:0] settles [3];
   logic [19:0] limits [7];
   logic [31:0] value;
@@ -101,11 +136,16 @@ module kudra_registers (
   logic [31:0] trims_word;
   logic [31:0] bits_low;
   logic [31:0] bits_high;
+  logic [31:0] scan_offsets;
 
   // read-only words, one byte lane a trim
   assign trims_word = {1'b0, trims[27:21], 1'b0, trims[20:14], 1'b0, trims[13:7], 1'b0, trims[6:0]};
   assign bits_low   = prbs_bits[31:0];
   assign bits_high  = {16'd0, prbs_bits[47:32]};
+
+  // point offsets, each sign-extended to 16 bits
+  assign scan_offsets = {{4{scan_point_threshold[11]}}, scan_point_threshold,
+                         {10{scan_point_phase[5]}}, scan_point_phase};
 
   always_comb begin
     value    = '0;
@@ -145,6 +185,21 @@ module kudra_registers (
       PRBS_ERRORS:     begin value = prbs_errors; writable = 1'b0; end
       PRBS_BITS_LOW:   begin value = bits_low; writable = 1'b0; end
       PRBS_BITS_HIGH:  begin value = bits_high; writable = 1'b0; end
+      SCAN_CONTROL:    value = '0;
+      SCAN_PHASE:      value = scan_phase;
+      SCAN_THRESHOLD:  value = scan_threshold;
+      SCAN_HOLD:       value = scan_hold;
+      SCAN_RELOCK:     value = scan_relock;
+      SCAN_STATUS:     begin
+                         value = {26'd0, scan_any_unreached, scan_point_unreached, scan_status};
+                         writable = 1'b0;
+                       end
+      SCAN_POINT:      begin
+                         value = {10'd0, scan_point_code, 1'b0, scan_threshold_index, 1'b0, scan_phase_index};
+                         writable = 1'b0;
+                       end
+      SCAN_ERRORS:     begin value = scan_point_errors; writable = 1'b0; end
+      SCAN_OFFSETS:    begin value = scan_offsets; writable = 1'b0; end
       default:         begin mapped = 1'b0; writable = 1'b0; end
     endcase
   end
@@ -167,6 +222,11 @@ module kudra_registers (
       limits[4]    <= 20'd1000;
       limits[5]    <= 20'd50000;
       limits[6]    <= 20'd5000;
+      scan_control   <= '0;
+      scan_phase     <= {9'd0, 7'd32, 4'd0, 4'd1, 2'd0, 6'h30};
+      scan_threshold <= {9'd0, 7'd17, 4'd0, 4'd8, 8'hc0};
+      scan_hold      <= {8'd0, 8'd1, 4'd0, 12'd256};
+      scan_relock    <= {20'd0, 12'd64};
       read_data    <= '0;
       error        <= 1'b0;
     end else begin
@@ -174,6 +234,7 @@ module kudra_registers (
       control[1] <= 1'b0;
       control[5] <= 1'b0;
       control[6] <= 1'b0;
+      scan_control <= '0;
 
       error <= (read || write) && (!mapped || (write && !writable));
       if (read)
@@ -197,6 +258,11 @@ module kudra_registers (
           LIMIT_COUPLING:  limits[4]    <= write_data[19:0];
           LIMIT_ACQUIRE:   limits[5]    <= write_data[19:0];
           LIMIT_LOCK:      limits[6]    <= write_data[19:0];
+          SCAN_CONTROL:    scan_control <= write_data[2:0];
+          SCAN_PHASE:      scan_phase     <= {9'd0, write_data[22:16], 4'd0, write_data[11:8], 2'd0, write_data[5:0]};
+          SCAN_THRESHOLD:  scan_threshold <= {9'd0, write_data[22:16], 4'd0, write_data[11:0]};
+          SCAN_HOLD:       scan_hold      <= {8'd0, write_data[23:16], 4'd0, write_data[11:0]};
+          SCAN_RELOCK:     scan_relock    <= {20'd0, write_data[11:0]};
           default: ;
         endcase
       end
@@ -232,5 +298,17 @@ module kudra_registers (
   assign limit_coupling   = limits[4];
   assign limit_acquire    = limits[5];
   assign limit_lock       = limits[6];
+  assign scan_start           = scan_control[0];
+  assign scan_next            = scan_control[1];
+  assign scan_stop            = scan_control[2];
+  assign scan_phase_start     = scan_phase[5:0];
+  assign scan_phase_step      = scan_phase[11:8];
+  assign scan_phase_count     = scan_phase[22:16];
+  assign scan_threshold_start = scan_threshold[7:0];
+  assign scan_threshold_step  = scan_threshold[11:8];
+  assign scan_threshold_count = scan_threshold[22:16];
+  assign scan_hold_words      = scan_hold[11:0];
+  assign scan_intervals       = scan_hold[23:16];
+  assign scan_relock_words    = scan_relock[11:0];
 
 endmodule

@@ -666,8 +666,449 @@ proc read_text {path} {
     return $text
 }
 
+# Model's opening at every code, from python -m kudra.eyescan reference
+proc read_reference {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot open eye scan reference $path"
+    }
+    set text [read $channel]
+    close $channel
+    set reference [dict create]
+    set version_seen 0
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        set where "$path line $number"
+        if {!$version_seen} {
+            if {$fields ne {kudra_eyescan_reference 1}} {
+                error "$where: expected \"kudra_eyescan_reference 1\" first"
+            }
+            set version_seen 1
+            continue
+        }
+        set record [lindex $fields 0]
+        switch -- $record {
+            corner {
+                dict set reference corner [lindex $fields 1]
+            }
+            bits_per_point - hold_words - error_rate - trim_centre_ratio - pulse_misfit_mv {
+                set value [lindex $fields 1]
+                if {[llength $fields] != 2 || ![string is double -strict $value] || $value <= 0} {
+                    error "$where: $record needs one positive number"
+                }
+                dict set reference $record $value
+            }
+            trims {
+                if {[llength $fields] != 5} {
+                    error "$where: trims needs four values"
+                }
+                foreach value [lrange $fields 1 end] {
+                    if {![string is integer -strict $value]} {
+                        error "$where: trim \"$value\" is not an integer"
+                    }
+                }
+                dict set reference trims [lrange $fields 1 end]
+            }
+            code {
+                set code [lindex $fields 1]
+                if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+                    error "$where: code \"$code\" out of 0..63"
+                }
+                if {[lrange $fields 2 end] eq "closed"} {
+                    dict set reference code $code closed
+                    continue
+                }
+                if {[llength $fields] != 7} {
+                    error "$where: code $code needs left, right, bottom, top and height"
+                }
+                foreach value [lrange $fields 2 end] {
+                    if {$value ne "unreached" && ![string is double -strict $value]} {
+                        error "$where: \"$value\" is neither a number nor unreached"
+                    }
+                }
+                dict set reference code $code [lrange $fields 2 5]
+            }
+            default {
+                error "$where: unknown record \"$record\""
+            }
+        }
+    }
+    if {!$version_seen} {
+        error "$path holds no records"
+    }
+    foreach key {corner bits_per_point hold_words error_rate trim_centre_ratio trims} {
+        if {![dict exists $reference $key]} {
+            error "$path: missing record $key"
+        }
+    }
+    for {set code 0} {$code < 64} {incr code} {
+        if {![dict exists $reference code $code]} {
+            error "$path: missing code $code"
+        }
+    }
+    return $reference
+}
+
+# Points of scan NAME in a tb_logic log: {phase threshold errors unreached code} each
+proc scan_points {output name} {
+    set points {}
+    foreach line [split $output "\n"] {
+        if {![string match "scan_point *" $line]} {
+            continue
+        }
+        if {![regexp {^scan_point (\S+) (-?\d+) (-?\d+) (\d+) ([01]) (\d+)$} $line -> scan phase threshold errors unreached code]} {
+            error "garbled scan point \"$line\""
+        }
+        if {$scan eq $name} {
+            lappend points [list $phase $threshold $errors $unreached $code]
+        }
+    }
+    if {[llength $points] == 0} {
+        error "no points of scan $name"
+    }
+    return $points
+}
+
+# Edges of the error-free run nearest to CENTRE along one line: {low low_reached high high_reached}.
+# Points at one position merge, errored or unreached if any is. An edge lies half way between the last
+# error-free and the next errored position; a run that meets an unreached point or the line's end has
+# no edge there and is reported unreached at its last error-free position.
+proc scan_line_edges {points centre} {
+    set merged [dict create]
+    foreach point $points {
+        lassign $point position errors unreached
+        if {![string is double -strict $position] || ![string is integer -strict $errors] || $errors < 0 ||
+            ($unreached ne "0" && $unreached ne "1")} {
+            error "garbled scan line point \"$point\""
+        }
+        set key [expr {double($position)}]
+        set bad [expr {$errors > 0}]
+        if {[dict exists $merged $key]} {
+            lassign [dict get $merged $key] old_bad old_unreached
+            dict set merged $key [list [expr {$bad || $old_bad}] [expr {$unreached || $old_unreached}]]
+        } else {
+            dict set merged $key [list $bad $unreached]
+        }
+    }
+    set places [lsort -real [dict keys $merged]]
+    if {[llength $places] < 2} {
+        error "a scan line needs at least two positions"
+    }
+    set middle -1
+    set index 0
+    foreach place $places {
+        lassign [dict get $merged $place] bad unreached
+        if {!$bad && !$unreached && ($middle < 0 || abs($place - $centre) < abs([lindex $places $middle] - $centre))} {
+            set middle $index
+        }
+        incr index
+    }
+    if {$middle < 0} {
+        error "the eye is closed on this line"
+    }
+    set result {}
+    foreach direction {-1 1} {
+        set inside $middle
+        while 1 {
+            set next [expr {$inside + $direction}]
+            if {$next < 0 || $next >= [llength $places]} {
+                lappend result [lindex $places $inside] 0
+                break
+            }
+            lassign [dict get $merged [lindex $places $next]] bad unreached
+            if {$unreached} {
+                lappend result [lindex $places $inside] 0
+                break
+            }
+            if {$bad} {
+                lappend result [expr {0.5 * ([lindex $places $inside] + [lindex $places $next])}] 1
+                break
+            }
+            set inside $next
+        }
+    }
+    return $result
+}
+
+proc wrap_near {code reference} {
+    return [expr {$reference + fmod(fmod($code - $reference + 32.0, 64.0) + 64.0, 64.0) - 32.0}]
+}
+
+proc median {values} {
+    set sorted [lsort -real $values]
+    return [lindex $sorted [expr {[llength $sorted] / 2}]]
+}
+
+# Threshold of a data sampler at a trim, on the measured trim transfer
+proc trim_threshold_mv {offset lsb ratio trim} {
+    return [expr {$offset + $lsb * $trim * ($ratio + (1.0 - $ratio) * abs($trim) / 63.0)}]
+}
+
+# Scan runs two at a time, each a vvp on its own thread. JOBS is a list of
+# {key table directory name arguments}; results land in scan_results(key).
+proc scan_pool {jobs {width 2}} {
+    global scan_results scan_pending scan_done
+    set queue {}
+    foreach job $jobs {
+        lassign $job key table directory name arguments
+        set directory [file normalize $directory]
+        file mkdir $directory
+        set bench [file join $directory bench_table.txt]
+        write_bench_table [read_table $table] $bench
+        set image [logic_image $directory]
+        lappend queue [list $key $directory $name [list vvp -n $image +case=scan +bench=$bench {*}$arguments]]
+    }
+    set scan_pending 0
+    set running 0
+    while {[llength $queue] > 0 || $scan_pending > 0} {
+        while {$scan_pending < $width && [llength $queue] > 0} {
+            set queue [lassign $queue job]
+            lassign $job key directory name command
+            set channel [open |[list {*}$command 2>@1] r]
+            fconfigure $channel -blocking 0
+            set scan_done($channel) {}
+            fileevent $channel readable [list scan_pool_read $channel $key $directory $name]
+            incr scan_pending
+        }
+        vwait scan_pending
+    }
+}
+
+proc scan_pool_read {channel key directory name} {
+    global scan_results scan_pending scan_done
+    append scan_done($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set code 0
+    if {[catch {close $channel} message options]} {
+        set code 1
+    }
+    set output [string trimright $scan_done($channel) "\n"]
+    unset scan_done($channel)
+    write_log [file join $directory $name.log] $output
+    lassign [summarize $output] figures verdict
+    set ok [expr {$code == 0 && [llength $verdict] == 2 && [lindex $verdict 1] == 0}]
+    set scan_results($key) [list $ok $figures $output]
+    incr scan_pending -1
+}
+
+proc opening_job {corner directory} {
+    global root
+    set reference [read_reference [file join $root tests cases eyescan reference_$corner.txt]]
+    set arguments [list +hold_words=[expr {int([dict get $reference hold_words])}] +relock_words=32 \
+        +trim_centre_ratio=[dict get $reference trim_centre_ratio] +scan_a=-18,1,37,0,1,1 +scan_b=0,1,1,-72,3,49]
+    return [list opening_$corner [corner_table $corner] $directory scan $arguments]
+}
+
+proc tracking_job {corner directory} {
+    set arguments [list +ppm=200 +settle_words=4000 +hold_words=256 +relock_words=32 \
+        +scan_a=-12,4,7,0,1,1 +scan_b=0,1,1,-24,24,3]
+    return [list tracking_$corner [corner_table $corner] $directory scan_tracking $arguments]
+}
+
+proc scan_results_of {key} {
+    global scan_results
+    lassign $scan_results($key) ok figures output
+    note_unknowns $figures
+    if {!$ok} {
+        show_failures $output
+    }
+    return [list $ok $figures $output]
+}
+
+# One scan run on a corner's table; the three opening cases read the same run
+proc eyescan_run {corner directory} {
+    global root eyescan_runs
+    if {[info exists eyescan_runs($corner)]} {
+        return $eyescan_runs($corner)
+    }
+    set reference [read_reference [file join $root tests cases eyescan reference_$corner.txt]]
+    global scan_results
+    if {![info exists scan_results(opening_$corner)]} {
+        scan_pool [list [opening_job $corner $directory]]
+    }
+    lassign [scan_results_of opening_$corner] ok figures output
+    set eyescan_runs($corner) [list $ok $figures $output $reference]
+    return $eyescan_runs($corner)
+}
+
+# Scan edges against the model's at the same error rate. The tolerance of a horizontal edge is one
+# code, half the scan step and half a code for the loop's whole-code interpolator; a vertical edge
+# may move by half the scan step of three codes and one code more.
+proc case_eyescan_opening {corner directory} {
+    lassign [eyescan_run $corner $directory] ok figures output reference
+    set trims {}
+    foreach sampler {d0 e0 d1 e1} {
+        lappend trims [figure $figures trim_$sampler]
+    }
+    if {$trims ne [dict get $reference trims]} {
+        error "calibration left trims $trims, the reference was made for [dict get $reference trims]"
+    }
+    set horizontal [scan_points $output a]
+    set lock [median [lmap point $horizontal {lindex $point 4}]]
+    set line {}
+    foreach point $horizontal {
+        lassign $point phase threshold errors unreached code
+        lappend line [list [expr {[wrap_near $code $lock] + $phase}] $errors $unreached]
+    }
+    lassign [scan_line_edges $line $lock] left left_reached right right_reached
+    set row [dict get $reference code [expr {int($lock)}]]
+    if {$row eq "closed"} {
+        error "the model's eye is closed at the lock code $lock"
+    }
+    lassign $row model_left model_right model_bottom model_top
+
+    set vertical [scan_points $output b]
+    set centre [median [lmap point $vertical {lindex $point 4}]]
+    set line {}
+    foreach point $vertical {
+        lassign $point phase threshold errors unreached
+        lappend line [list $threshold $errors $unreached]
+    }
+    lassign [scan_line_edges $line 0] bottom bottom_reached top top_reached
+    set row [dict get $reference code [expr {int($centre)}]]
+    lassign $row - - model_bottom model_top
+
+    set data [read_table [corner_table $corner]]
+    set lsb [lindex [dict get $data lsb_mv] 0]
+    set offset [lindex [dict get $data offset_mv] 0]
+    set ratio [dict get $reference trim_centre_ratio]
+    set trim [lindex $trims 0]
+    set height [expr {[trim_threshold_mv $offset $lsb $ratio [expr {$trim + $top}]] -
+                      [trim_threshold_mv $offset $lsb $ratio [expr {$trim + $bottom}]]}]
+    set straight [expr {$lsb * ($top - $bottom)}]
+
+    set prefix eyescan_${corner}
+    puts "${prefix}_lock_code = $lock"
+    puts "${prefix}_left_codes = [format %.2f [expr {$left - $lock}]] model [format %.2f $model_left]"
+    puts "${prefix}_right_codes = [format %.2f [expr {$right - $lock}]] model [format %.2f $model_right]"
+    puts "${prefix}_bottom_trim = [format %.2f $bottom] model $model_bottom"
+    puts "${prefix}_top_trim = [format %.2f $top] model $model_top"
+    puts "${prefix}_width_codes = [format %.2f [expr {$right - $left}]]"
+    puts "${prefix}_height_mv = [format %.1f $height]"
+    puts "${prefix}_height_straight_mv = [format %.1f $straight]"
+
+    set good [expr {$ok && $left_reached && $right_reached && $bottom_reached && $top_reached &&
+                    $model_bottom ne "unreached" && $model_top ne "unreached" &&
+                    $model_left ne "unreached" && $model_right ne "unreached"}]
+    if {$good} {
+        set good [expr {abs($left - $lock - $model_left) <= 1.0 && abs($right - $lock - $model_right) <= 1.0 &&
+                        abs($bottom - $model_bottom) <= 2.5 && abs($top - $model_top) <= 2.5}]
+    }
+    return [complain $good "eye scan at $corner: edges $left $right (lock $lock) and $bottom $top against the model's $model_left $model_right $model_bottom $model_top"]
+}
+
+# Thresholds above or below every value of the signal at the lock must count errors, about half the bits
+proc case_eyescan_beyond {corner directory} {
+    lassign [eyescan_run $corner $directory] ok figures output reference
+    set data [read_table [corner_table $corner]]
+    set vertical [scan_points $output b]
+    set centre [expr {int([median [lmap point $vertical {lindex $point 4}]])}]
+    set peak 0.0
+    foreach sampler {D0 D1} {
+        foreach value [dict get $data [list prbs $sampler $centre]] {
+            set peak [expr {max($peak, abs(0.1 * $value))}]
+        }
+    }
+    set lsb [lindex [dict get $data lsb_mv] 0]
+    set offset [lindex [dict get $data offset_mv] 0]
+    set ratio [dict get $reference trim_centre_ratio]
+    set trim [figure $figures trim_d0]
+    set bits [expr {int([dict get $reference bits_per_point])}]
+    set beyond 0
+    set good $ok
+    foreach point $vertical {
+        lassign $point phase threshold errors unreached
+        if {$unreached} {
+            continue
+        }
+        set threshold_mv [trim_threshold_mv $offset $lsb $ratio [expr {$trim + $threshold}]]
+        if {abs($threshold_mv) > $peak + 5.0} {
+            incr beyond
+            if {$errors < 0.4 * $bits} {
+                set good 0
+            }
+        }
+    }
+    puts "eyescan_${corner}_signal_peak_mv = [format %.1f $peak]"
+    puts "eyescan_${corner}_points_beyond_signal = $beyond"
+    return [complain [expr {$good && $beyond >= 2}] "eye scan at $corner: $beyond points beyond the signal's $peak mV, not all counting errors"]
+}
+
+proc case_eyescan_service {corner directory} {
+    lassign [eyescan_run $corner $directory] ok figures output reference
+    puts "eyescan_${corner}_service_errors = [figure $figures scan_service_errors]"
+    return [expr {$ok && [figure $figures scan_service_errors] == 0 && [figure $figures scan_service_bits] > 0 &&
+                  [figure $figures scan_service_locked] == 1}]
+}
+
+# A short scan at +200 ppm: within a held interval the loop's centre moves by less than a code
+proc case_eyescan_tracking {corner directory} {
+    global scan_results
+    if {![info exists scan_results(tracking_$corner)]} {
+        scan_pool [list [tracking_job $corner $directory]]
+    }
+    lassign [scan_results_of tracking_$corner] ok figures output
+    set move [figure $figures scan_centre_move_codes]
+    puts "eyescan_${corner}_200ppm_centre_move_codes = $move"
+    puts "eyescan_${corner}_200ppm_centre_from_lock_codes = [figure $figures scan_centre_from_lock_codes]"
+    puts "eyescan_${corner}_200ppm_service_errors = [figure $figures scan_service_errors]"
+    return [complain [expr {$ok && $move < 1.0 && [figure $figures scan_service_errors] == 0}] \
+        "eye scan at +200 ppm on $corner: centre moved $move codes"]
+}
+
+# Known answers of the edge finder and refused inputs
+proc case_eyescan_edges {directory} {
+    set ok 1
+    set line {{-3 40 0} {-2 0 0} {-1 0 0} {0 0 0} {1 0 0} {2 7 0} {3 0 0}}
+    if {[scan_line_edges $line 0] ne {-2.5 1 1.5 1}} {
+        set ok 0
+    }
+    if {[scan_line_edges [lreverse $line] 0] ne {-2.5 1 1.5 1}} {
+        set ok 0
+    }
+    # a shifted copy moves both edges by the shift, not by twice it or the other way
+    set shifted [lmap point $line {list [expr {[lindex $point 0] + 5}] [lindex $point 1] [lindex $point 2]}]
+    if {[scan_line_edges $shifted 5] ne {2.5 1 6.5 1}} {
+        set ok 0
+    }
+    # an unreached point or the line's end is never an edge
+    if {[scan_line_edges {{-2 0 1} {-1 0 0} {0 0 0} {1 0 0}} 0] ne {-1.0 0 1.0 0}} {
+        set ok 0
+    }
+    # a position seen errored once is errored
+    if {[scan_line_edges {{-1 5 0} {0 0 0} {1 0 0} {1 3 0} {2 9 0}} 0] ne {-0.5 1 0.5 1}} {
+        set ok 0
+    }
+    foreach bad {{{-1 x 0} {0 0 0}} {{-1 4 0} {0 -2 0}} {{0 0 0}} {{-1 3 0} {0 2 0} {1 1 0}}} {
+        if {![catch {scan_line_edges $bad 0}]} {
+            set ok 0
+        }
+    }
+    if {![catch {scan_points "scan_point a 1 2 x 0 5" a} message] || ![string match "garbled*" $message]} {
+        set ok 0
+    }
+    file mkdir $directory
+    write_log [file join $directory short_reference.txt] "kudra_eyescan_reference 1\ncorner tt_1v20_27c\nbits_per_point 2560"
+    if {![catch {read_reference [file join $directory short_reference.txt]} message] ||
+        ![string match "*missing record*" $message]} {
+        set ok 0
+    }
+    if {![catch {read_reference [file join $directory no_reference.txt]} message] ||
+        ![string match "cannot open*" $message]} {
+        set ok 0
+    }
+    return [complain $ok "the eye scan edge finder missed a known answer or took a broken input"]
+}
+
 proc run_cases {} {
-    global root work corners case_count failure_count misses unknown_total flagged_everywhere
+    global root work corners case_count failure_count misses unknown_total flagged_everywhere case_filter
     file delete -force {*}[glob -nocomplain -directory $work *]
     file mkdir $work
     set synthetic [file join $work synthetic.txt]
@@ -715,6 +1156,33 @@ proc run_cases {} {
     run_case known_lock_8 {case_known 15 8 9 [file join $work known 8]}
     run_case known_track_200ppm {case_known_track [file join $work known track] 200}
     run_case known_lock_52 {case_known 55 52 53 [file join $work known 52]}
+
+    # eye scan
+    run_case eyescan_edges {case_eyescan_edges [file join $work eyescan edges]}
+    run_case eyescan_seed_refused {
+        lassign [other_case $synthetic [file join $work eyescan seed] scan_seed [list +case=scan +seed_zero +edge_offset=16]] ok figures
+        set ok
+    }
+    set jobs {}
+    foreach corner $corners {
+        if {[string match $case_filter eyescan_opening_$corner] || [string match $case_filter eyescan_beyond_signal_$corner] ||
+            [string match $case_filter eyescan_service_$corner]} {
+            lappend jobs [opening_job $corner [file join $work eyescan $corner]]
+        }
+        if {[string match $case_filter eyescan_200ppm_$corner]} {
+            lappend jobs [tracking_job $corner [file join $work eyescan track $corner]]
+        }
+    }
+    if {[catch {scan_pool $jobs} message]} {
+        puts stderr "logic: eye scan runs: $message"
+    }
+    foreach corner $corners {
+        set directory [file join $work eyescan $corner]
+        run_case eyescan_opening_$corner {case_eyescan_opening $corner $directory}
+        run_case eyescan_beyond_signal_$corner {case_eyescan_beyond $corner $directory}
+        run_case eyescan_service_$corner {case_eyescan_service $corner $directory}
+        run_case eyescan_200ppm_$corner {case_eyescan_tracking $corner [file join $work eyescan track $corner]}
+    }
 
     # broken tables
     set directory [file join $work refused]

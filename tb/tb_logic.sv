@@ -25,6 +25,22 @@ module tb_logic;
   localparam logic [7:0] PRBS_ERRORS     = 8'h23;
   localparam logic [7:0] PRBS_BITS_LOW   = 8'h24;
   localparam logic [7:0] PRBS_BITS_HIGH  = 8'h25;
+  localparam logic [7:0] SCAN_CONTROL    = 8'h40;
+  localparam logic [7:0] SCAN_PHASE      = 8'h41;
+  localparam logic [7:0] SCAN_THRESHOLD  = 8'h42;
+  localparam logic [7:0] SCAN_HOLD       = 8'h43;
+  localparam logic [7:0] SCAN_RELOCK     = 8'h44;
+  localparam logic [7:0] SCAN_STATUS     = 8'h48;
+  localparam logic [7:0] SCAN_POINT      = 8'h49;
+  localparam logic [7:0] SCAN_ERRORS     = 8'h4a;
+  localparam logic [7:0] SCAN_OFFSETS    = 8'h4b;
+
+  // eye scan status codes
+  localparam int SCAN_BUSY         = 1;
+  localparam int SCAN_POINT_READY  = 2;
+  localparam int SCAN_DONE         = 3;
+  localparam int SCAN_SEED_REFUSED = 4;
+  localparam int SCAN_REFUSED      = 5;
 
   localparam int CALIBRATE = 4;
   localparam int COUPLING  = 5;
@@ -65,6 +81,16 @@ module tb_logic;
   real mismatch_mv [4];
   real cal_leak;
   real noise_mv;
+  real trim_centre_ratio = 1.0;
+
+  // Threshold shift of a signed trim. Below a centre ratio of 1 the step is
+  // that share of the mean step at code 0 and grows towards the ends, with the
+  // reach at code 63 unchanged.
+  function automatic real trim_mv(int sampler, int trim);
+    real magnitude;
+    magnitude = trim < 0 ? -trim : trim;
+    return lsb_mv[sampler] * trim * (trim_centre_ratio + (1.0 - trim_centre_ratio) * magnitude / 63.0);
+  endfunction
 
   task automatic read_bench_table(input string path);
     int fd, count, value;
@@ -215,7 +241,7 @@ module tb_logic;
             end
             value = 0.1 * ((1.0 - fraction) * low + fraction * high);
             if (cal_now) value = value * cal_leak * leak_scale;
-            threshold = offset_mv[sampler] + mismatch_mv[sampler] + trim_pipe[LATENCY-1][sampler] * lsb_mv[sampler];
+            threshold = offset_mv[sampler] + mismatch_mv[sampler] + trim_mv(sampler, trim_pipe[LATENCY-1][sampler]);
             sample = value + noise_mv * $dist_normal(noise_seed, 0, 1000000) / 1.0e6 > threshold;
             if (side == 0) data_bits[2*i+half] = sample;
             else edge_bits[2*i+half] = sample;
@@ -273,7 +299,7 @@ module tb_logic;
     trims[2] = trim_value(trim_d1);
     trims[3] = trim_value(trim_e1);
     for (int s = 0; s < 4; s++)
-      threshold[s] = offset_mv[s] + mismatch_mv[s] + trims[s] * lsb_mv[s];
+      threshold[s] = offset_mv[s] + mismatch_mv[s] + trim_mv(s, trims[s]);
     data_position = edge_position - edge_relative;
     late = 0.0;
     rising = 0.0;
@@ -446,7 +472,7 @@ module tb_logic;
     for (int s = 0; s < 4; s++)
       $display("trim_%s = %0d", names[s], trims[s]);
     for (int s = 0; s < 4; s++)
-      $display("residual_%s_mv = %.3f", names[s], offset_mv[s] + mismatch_mv[s] + trims[s] * lsb_mv[s]);
+      $display("residual_%s_mv = %.3f", names[s], offset_mv[s] + mismatch_mv[s] + trim_mv(s, trims[s]));
   endtask
 
   task automatic read_prbs(output longint bits, output longint errors);
@@ -728,6 +754,175 @@ module tb_logic;
     check(last_error, "write to the read-only status flagged");
     reg_read_word(CODES, value);
     check(!last_error, "flag clears on the next mapped access");
+
+    // eye scan registers: holes stay errors, results are read-only, a start outside service is refused
+    reg_read_word(8'h45, value);
+    check(last_error && value == 0, "read of the unmapped address 0x45 between the scan registers flagged");
+    reg_write_word(SCAN_ERRORS, 32'h1);
+    check(last_error, "write to the read-only scan error count flagged");
+    reg_read_word(SCAN_HOLD, value);
+    check(!last_error && value[11:0] == 12'd256 && value[23:16] == 8'd1,
+          $sformatf("scan hold resets to 256 words, one interval (%h)", value));
+    reg_write_word(SCAN_CONTROL, 32'd1);
+    check(!last_error, "scan start accepted by the bus");
+    reg_read_word(SCAN_CONTROL, value);
+    check(value == 0, "scan control pulses read back as zero");
+    reg_read_word(SCAN_STATUS, value);
+    $display("scan_refused_outside_service = %0d", value[3:0] == 4'(SCAN_REFUSED));
+    check(value[3:0] == 4'(SCAN_REFUSED), $sformatf("a scan started outside service is refused (status %0d)", value[3:0]));
+    check(dut.cdr.data_target == dut.data_code || dut.state < 4'd6, "a refused scan leaves the data code alone");
+  endtask
+
+  // Eye scan: the loop's own position, with its fraction, against the data,
+  // on every held word, and its largest move within one held interval
+  bit  centre_watch = 0;
+  bit  was_held = 0;
+  int  held_words = 0;
+  real hold_start_centre, centre_move_max, centre_from_lock_max, lock_centre;
+
+  function automatic real loop_centre();
+    int offset;
+    offset = wrap_signed(phase_code(pid_pol, pid_wt), int'(dut.data_code));
+    return data_phase - offset + dut.cdr.loop_filter.phase[15:0] / 65536.0 + drift;
+  endfunction
+
+  always @(posedge clk_core) begin
+    real centre;
+    if (centre_watch && dut.eye_scan.hold_votes) begin
+      centre = loop_centre();
+      if (!was_held) hold_start_centre = centre;
+      held_words++;
+      if (centre - hold_start_centre > centre_move_max) centre_move_max = centre - hold_start_centre;
+      if (hold_start_centre - centre > centre_move_max) centre_move_max = hold_start_centre - centre;
+      if (centre - lock_centre > centre_from_lock_max) centre_from_lock_max = centre - lock_centre;
+      if (lock_centre - centre > centre_from_lock_max) centre_from_lock_max = lock_centre - centre;
+    end
+    was_held = centre_watch && dut.eye_scan.hold_votes;
+  end
+
+  real centre_sum;
+  int  centre_count;
+
+  task automatic measure_lock_centre(input int words);
+    centre_sum = 0.0;
+    centre_count = 0;
+    repeat (words) begin
+      @(posedge clk_core);
+      centre_sum += loop_centre();
+      centre_count++;
+    end
+    lock_centre = centre_sum / centre_count;
+  endtask
+
+  // One scan through the registers. Every point is printed as
+  // "scan_point NAME PHASE THRESHOLD ERRORS UNREACHED CODE"; returns the final status.
+  task automatic run_scan(input string name, input int phase_start, input int phase_step, input int phase_count,
+                          input int threshold_start, input int threshold_step, input int threshold_count,
+                          input int hold, input int intervals, input int relock, output int final_status);
+    logic [31:0] status, point, offsets, errors;
+    int polls, points;
+    reg_write_word(SCAN_PHASE, {9'd0, 7'(phase_count), 4'd0, 4'(phase_step), 2'd0, 6'(phase_start)});
+    reg_write_word(SCAN_THRESHOLD, {9'd0, 7'(threshold_count), 4'd0, 4'(threshold_step), 8'(threshold_start)});
+    reg_write_word(SCAN_HOLD, {8'd0, 8'(intervals), 4'd0, 12'(hold)});
+    reg_write_word(SCAN_RELOCK, {20'd0, 12'(relock)});
+    reg_write_word(SCAN_CONTROL, 32'd1);
+    points = 0;
+    forever begin
+      polls = 0;
+      do begin
+        reg_read_word(SCAN_STATUS, status);
+        polls++;
+      end while (status[3:0] == 4'(SCAN_BUSY) && polls < 200000);
+      if (status[3:0] != 4'(SCAN_POINT_READY)) break;
+      reg_read_word(SCAN_POINT, point);
+      reg_read_word(SCAN_OFFSETS, offsets);
+      reg_read_word(SCAN_ERRORS, errors);
+      $display("scan_point %s %0d %0d %0d %0d %0d", name, $signed(offsets[15:0]), $signed(offsets[31:16]),
+               errors, status[4], point[21:16]);
+      check(point[6:0] == 7'(points % phase_count) && point[14:8] == 7'(points / phase_count),
+            $sformatf("scan %s point %0d reports its indices (%h)", name, points, point));
+      points++;
+      reg_write_word(SCAN_CONTROL, 32'd2);
+    end
+    final_status = status[3:0];
+    $display("scan_%s_status = %0d", name, final_status);
+    $display("scan_%s_points = %0d", name, points);
+    $display("scan_%s_any_unreached = %0d", name, status[5]);
+  endtask
+
+  // Start-up, then the scans given as +scan_NAME=PS,PSTEP,PCOUNT,TS,TSTEP,TCOUNT,
+  // then the link back in service
+  task automatic case_scan();
+    int reached, settle_words, hold, intervals, relock, final_status, service_words;
+    int grid [6];
+    real ppm;
+    string names [3], text;
+    longint bits_before, errors_before, bits, errors;
+    logic [31:0] status;
+
+    names = '{"a", "b", "c"};
+    if (!$value$plusargs("ppm=%f", ppm)) ppm = 0.0;
+    if (!$value$plusargs("settle_words=%d", settle_words)) settle_words = 6000;
+    if (!$value$plusargs("hold_words=%d", hold)) hold = 256;
+    if (!$value$plusargs("intervals=%d", intervals)) intervals = 1;
+    if (!$value$plusargs("relock_words=%d", relock)) relock = 64;
+    if (!$value$plusargs("service_words=%d", service_words)) service_words = 1000;
+
+    configure_and_restart();
+    wait_for_state(SERVICE, FAULT, 200000, reached);
+    check(reached == SERVICE, "start-up reaches service before the scan");
+    print_trims_and_residuals();
+    if (reached != SERVICE) return;
+    if (ppm != 0.0) begin
+      drift_rate = ppm * 1.0e-6 * 64.0;
+      repeat (settle_words) @(posedge clk_core);
+    end
+    measure_lock_centre(1000);
+    read_prbs(bits_before, errors_before);
+    $display("scan_prbs_errors_before = %0d", errors_before);
+    check(errors_before == 0, "no PRBS error in service before the scan");
+
+    centre_watch = 1;
+    centre_move_max = 0.0;
+    centre_from_lock_max = 0.0;
+    held_words = 0;
+    // The stuck words ahead of the start count as link errors, so the
+    // service check below counts from the recovery.
+    if ($test$plusargs("seed_zero")) begin
+      afe_dead = 1;
+      run_scan("zero", 0, 1, 1, 0, 1, 1, hold, intervals, relock, final_status);
+      check(final_status == SCAN_SEED_REFUSED, "a scan on an all-zero stream stops with the seed refused");
+      afe_dead = 0;
+      repeat (100) @(posedge clk_core);
+      reg_read_word(STATUS, status);
+      check(status[11] == 1'b1, "the checker takes a seed again on live data");
+      read_prbs(bits_before, errors_before);
+      $display("scan_zero_prbs_errors_after = %0d", errors_before);
+    end
+    foreach (names[n]) begin
+      if (!$value$plusargs({"scan_", names[n], "=%s"}, text)) continue;
+      if ($sscanf(text, "%d,%d,%d,%d,%d,%d", grid[0], grid[1], grid[2], grid[3], grid[4], grid[5]) != 6)
+        give_up($sformatf("scan_%s needs six numbers, got %s", names[n], text));
+      run_scan(names[n], grid[0], grid[1], grid[2], grid[3], grid[4], grid[5], hold, intervals, relock, final_status);
+      check(final_status == SCAN_DONE, $sformatf("scan %s runs to its end (status %0d)", names[n], final_status));
+    end
+    centre_watch = 0;
+    $display("scan_held_words = %0d", held_words);
+    $display("scan_centre_move_codes = %.3f", centre_move_max);
+    $display("scan_centre_from_lock_codes = %.3f", centre_from_lock_max);
+
+    // back in service: the same seed, no new error
+    repeat (service_words) @(posedge clk_core);
+    read_prbs(bits, errors);
+    reg_read_word(STATUS, status);
+    $display("scan_service_bits = %0d", bits - bits_before);
+    $display("scan_service_errors = %0d", errors - errors_before);
+    $display("scan_service_locked = %0d", status[9] && status[3:0] == SERVICE);
+    check(status[3:0] == SERVICE && status[9], "in service and locked after the scan");
+    check(errors == errors_before && bits - bits_before >= 20 * service_words,
+          $sformatf("no PRBS error after the scan (%0d errors in %0d bits)", errors - errors_before, bits - bits_before));
+    check(data_monitor.violations == 0 && edge_monitor.violations == 0, "slew rules hold through the scan");
+    check(bad_controls == 0, "interpolator controls are legal through the scan");
   endtask
 
   string bench_path, case_name;
@@ -739,6 +934,7 @@ module tb_logic;
     if (!$value$plusargs("edge_offset=%d", edge_offset)) edge_offset = 16;
     if (!$value$plusargs("seed=%d", noise_seed)) noise_seed = 1;
     if (!$value$plusargs("leak_scale=%f", leak_scale)) leak_scale = 1.0;
+    if (!$value$plusargs("trim_centre_ratio=%f", trim_centre_ratio)) trim_centre_ratio = 1.0;
     for (int s = 0; s < 4; s++) mismatch_mv[s] = 0.0;
     if ($value$plusargs("mismatch_d0=%f", mismatch_value)) mismatch_mv[0] = mismatch_value;
     if ($value$plusargs("mismatch_e0=%f", mismatch_value)) mismatch_mv[1] = mismatch_value;
@@ -764,6 +960,7 @@ module tb_logic;
     else if (case_name == "timeout") case_timeout();
     else if (case_name == "prbs") case_prbs();
     else if (case_name == "registers") case_registers();
+    else if (case_name == "scan") case_scan();
     else give_up($sformatf("unknown case %s", case_name));
     finish();
   end
