@@ -11,7 +11,7 @@ PAIR_JOBS ?= 2
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all venv netlists layout extract layout-plot test test-python lint logic lane model pi channel crossed pair-compare signoff check clean
+.PHONY: all venv netlists layout extract layout-plot test test-python lint logic lane model pi channel crossed pair-compare eyescan training signoff check clean
 
 all: netlists
 
@@ -93,6 +93,24 @@ crossed: venv netlists extract
 # Drawn sampler pair against its schematic (VIEW=schematic|extracted|both, CORNER=... for some corners)
 pair-compare: netlists extract
 	tclsh bench/pair_compare.tcl $(if $(VIEW),-view $(VIEW)) $(if $(filter-out file,$(origin CORNER)),$(foreach corner,$(CORNER),-corner $(corner))) -jobs $(PAIR_JOBS)
+
+# The logic's eye scan on the model's table of each corner, two runs at a time, and its plots
+SCAN_CORNERS := tt_1v20_27c ss_1v14_105c ff_1v26_m5c
+eyescan: venv
+	tclsh tb/logic.tcl eyescan build/eyescan $(SCAN_CORNERS:%=tests/cases/logic/table_%.txt)
+	for corner in $(SCAN_CORNERS); do \
+		$(PYTHON) -m kudra.eyescan plot build/eyescan/$$corner/eyescan.log tests/cases/logic/table_$$corner.txt \
+			--out doc/plots/eye_scan_$$corner.png || exit 1; \
+	done
+
+# Start-up of the logic on the model's table, traced (TRAINING_CORNERS=... for others)
+TRAINING_CORNERS ?= tt_1v20_27c
+training: venv
+	for corner in $(TRAINING_CORNERS); do \
+		tclsh tb/logic.tcl training tests/cases/logic/table_$$corner.txt build/training/$$corner || exit 1; \
+		$(PYTHON) -m kudra.training build/training/$$corner/training.log --title $$corner \
+			--out doc/plots/training_$$corner.png || exit 1; \
+	done
 
 signoff: venv netlists extract
 	signoff run signoff/kudra.toml

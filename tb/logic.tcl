@@ -2,12 +2,13 @@
 # Logic testbenches in Icarus Verilog
 # Usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET
 #        | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures
+#        | eyescan OUTDIR TABLE ?TABLE ...? | training TABLE OUTDIR
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build work logic]
 
 proc usage {} {
-    puts stderr "usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures"
+    puts stderr "usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures | eyescan OUTDIR TABLE ?TABLE ...? | training TABLE OUTDIR"
     exit 2
 }
 
@@ -1231,6 +1232,44 @@ proc run_cases {} {
     return [expr {$failure_count == 0}]
 }
 
+# Whole-grid scan on each table for the plots, two runs at a time, each in OUTDIR/CORNER
+proc eyescan_mode {directory tables} {
+    global root scan_results
+    set jobs {}
+    foreach table $tables {
+        set corner [dict get [read_table $table] corner]
+        set reference [read_reference [file join $root tests cases eyescan reference_$corner.txt]]
+        set arguments [list +hold_words=[expr {int([dict get $reference hold_words])}] +relock_words=32 \
+            +trim_centre_ratio=[dict get $reference trim_centre_ratio] +scan_a=-20,2,21,-72,6,25]
+        lappend jobs [list $corner $table [file join $directory $corner] eyescan $arguments]
+    }
+    scan_pool $jobs
+    set ok 1
+    foreach job $jobs {
+        lassign $job corner table
+        lassign $scan_results($corner) passed figures output
+        puts "corner = $corner"
+        print_figures $figures {scan_a_status scan_a_points scan_bits_per_point scan_service_errors trim_d0 trim_d1}
+        if {!$passed} {
+            show_failures $output
+            puts stderr "logic: the eye scan on $table failed (log in [file join $directory $corner])"
+            set ok 0
+        }
+    }
+    return $ok
+}
+
+# Start-up with a trace of the controls, for the training plot
+proc training_mode {table directory} {
+    lassign [startup $table $directory 16 [dict create name training args {+trace +prbs_words=500}]] ok figures output
+    print_figures $figures {state startup_cycles data_code edge_code trim_d0 trim_e0 trim_d1 trim_e1 prbs_errors}
+    if {!$ok} {
+        show_failures $output
+        puts stderr "logic: the traced start-up on $table failed (log in $directory)"
+    }
+    return $ok
+}
+
 if {[llength $argv] < 1} {
     usage
 }
@@ -1255,6 +1294,14 @@ set status [catch {
         jitter {
             if {[llength $argv] != 1} usage
             set ok [jitter]
+        }
+        eyescan {
+            if {[llength $argv] < 3} usage
+            set ok [eyescan_mode [file normalize [lindex $argv 1]] [lmap table [lrange $argv 2 end] {file normalize $table}]]
+        }
+        training {
+            if {[llength $argv] != 3} usage
+            set ok [training_mode [file normalize [lindex $argv 1]] [file normalize [lindex $argv 2]]]
         }
         lint {
             if {[llength $argv] != 1} usage

@@ -845,6 +845,7 @@ module tb_logic;
       reg_write_word(SCAN_CONTROL, 32'd2);
     end
     final_status = status[3:0];
+    $display("scan_bits_per_point = %0d", 20 * hold * intervals);
     $display("scan_%s_status = %0d", name, final_status);
     $display("scan_%s_points = %0d", name, points);
     $display("scan_%s_any_unreached = %0d", name, status[5]);
@@ -925,6 +926,25 @@ module tb_logic;
     check(bad_controls == 0, "interpolator controls are legal through the scan");
   endtask
 
+  // Start-up trace for the training plot: the controls every four core
+  // cycles, and each calibration count as the sweep takes it
+  bit trace = 0;
+  int trace_cycle = 0;
+
+  always @(posedge clk_core) begin
+    if (trace && rst_n === 1'b1) begin
+      trace_cycle++;
+      if (dut.calibration.step == 3'd4)
+        $display("trace_count %0t %0d %0d %0d %0d %0d %0d", $time, dut.calibration.second_code,
+                 $signed(dut.calibration.trim), dut.calibration.ones[0], dut.calibration.ones[1],
+                 dut.calibration.ones[2], dut.calibration.ones[3]);
+      if (trace_cycle % 4 == 0)
+        $display("trace_state %0t %0d %0d %0d %0d %0d %0d %0d", $time, dut.state,
+                 phase_code(pid_pol, pid_wt), phase_code(pie_pol, pie_wt),
+                 trim_value(trim_d0), trim_value(trim_e0), trim_value(trim_d1), trim_value(trim_e1));
+    end
+  end
+
   string bench_path, case_name;
   real   mismatch_value;
 
@@ -941,6 +961,7 @@ module tb_logic;
     if ($value$plusargs("mismatch_d1=%f", mismatch_value)) mismatch_mv[2] = mismatch_value;
     if ($value$plusargs("mismatch_e1=%f", mismatch_value)) mismatch_mv[3] = mismatch_value;
     cal_stuck       = $test$plusargs("cal_stuck");
+    trace           = $test$plusargs("trace");
     cal_alternating = $test$plusargs("cal_alternating");
     if (edge_offset < 0 || edge_offset > 63) give_up("edge offset must be 0..63");
     if ($value$plusargs("bench=%s", bench_path)) read_bench_table(bench_path);

@@ -98,7 +98,9 @@ class SamplerEye:
     def rate(self, code, threshold):
         """Decision error rate at a code, linear between the grid phases."""
         if threshold not in self.rates:
-            self.rates[threshold] = self.eye.error_rate(threshold - self.level)
+            # a threshold beyond the voltage grid comes back as one number for every phase
+            self.rates[threshold] = np.broadcast_to(self.eye.error_rate(threshold - self.level),
+                                                    self.eye.phases.shape)
         rates = self.rates[threshold]
         index = self.phase_index(code)
         lower = int(math.floor(index))
@@ -183,6 +185,34 @@ def read_scan_log(path, name):
     if not points:
         raise ValueError(f"{path}: no points of scan {name!r}")
     return points
+
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?\d+)$")
+
+
+def read_run_figures(path, names):
+    """Integer figures NAME = VALUE of a tb_logic log; each one named must be there exactly once."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    found = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise ValueError(f"{path}: {match.group(1)} given twice")
+            found[match.group(1)] = int(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def lock_code(points):
+    """Median loop code of the scan's points, taken around the first one."""
+    codes = unwrap_codes([point.code for point in points], points[0].code)
+    return float(np.median(codes)) % CODES
 
 
 # Opening along one line of a scan
@@ -364,9 +394,6 @@ def main(argv=None):
     plot.add_argument("log")
     plot.add_argument("table")
     plot.add_argument("--scan", default="a")
-    plot.add_argument("--lock-code", type=float, required=True)
-    plot.add_argument("--trims", type=int, nargs=4, default=[0, 0, 0, 0], metavar=("D0", "E0", "D1", "E1"))
-    plot.add_argument("--bits", type=int, required=True)
     plot.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
@@ -380,9 +407,11 @@ def main(argv=None):
             from kudra import plots
             table = loop_table.read_table(args.table)
             points = read_scan_log(args.log, args.scan)
-            plots.eye_scan_plot(args.out, points, table, dict(zip(loop_table.SAMPLERS, args.trims)),
-                                centre_ratio(*TRIM_STEPS_MV[table["corner"]]), args.bits, args.lock_code,
-                                table["corner"])
+            names = [f"trim_{name.lower()}" for name in loop_table.SAMPLERS] + ["scan_bits_per_point"]
+            figures = read_run_figures(args.log, names)
+            trims = {name: figures[f"trim_{name.lower()}"] for name in loop_table.SAMPLERS}
+            plots.eye_scan_plot(args.out, points, table, trims, centre_ratio(*TRIM_STEPS_MV[table["corner"]]),
+                                figures["scan_bits_per_point"], lock_code(points), table["corner"])
     except (ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

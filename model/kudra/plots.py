@@ -146,7 +146,8 @@ def eye_scan_plot(path, points, table, trims, ratio, bits, lock_code, title=""):
                   "x", color="tab:gray", markersize=5, label="unreached (beyond the trim)")
 
     # model's contour on a fine grid
-    fine_phases = np.linspace(phases[0], phases[-1], 4 * len(phases))
+    # within half a UI of the lock, where the checker's reference bit is the one sampled
+    fine_phases = np.linspace(max(phases[0], -15.5), min(phases[-1], 15.5), 4 * len(phases))
     reach = [offset for offset in offsets if abs(offset + trims["D0"]) <= 63 and abs(offset + trims["D1"]) <= 63]
     fine_offsets = np.linspace(min(reach), max(reach), 4 * len(reach))
     rates = np.array([[model.rate(lock_code + phase, offset) for phase in fine_phases] for offset in fine_offsets])
