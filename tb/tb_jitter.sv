@@ -249,6 +249,7 @@ module tb_jitter;
     .clk200, .rst_n, .data_in(product_data), .edge_in(product_edge),
     .kp_shift(4'(KP_SHIFT)), .ki_shift(4'(KI_SHIFT)), .edge_offset(6'd16),
     .load(1'b0), .load_code(6'd0), .force_codes(1'b0), .forced_data_code(6'd0), .forced_edge_code(6'd0),
+    .hold_votes(1'b0), .phase_offset(6'd0),
     .clk_core(product_clk), .data_word(product_data_word), .edge_word(product_edge_word),
     .early_count(product_early_count), .late_count(product_late_count),
     .pid_pol(product_pid_pol), .pid_wt(product_pid_wt),
@@ -294,7 +295,7 @@ module tb_jitter;
   kudra_cdr #(.FRAC(FRAC)) reference_filter (
     .clk(reference_clk), .rst_n, .early_count(reference_early_count),
     .late_count(reference_late_count), .kp_shift(4'(KP_SHIFT)), .ki_shift(4'(KI_SHIFT)),
-    .edge_offset(6'd16), .load(1'b0), .load_code(6'd0),
+    .edge_offset(6'd16), .load(1'b0), .load_code(6'd0), .hold_votes(1'b0),
     .data_code(reference_data_code), .edge_code(reference_edge_code), .freq(reference_freq)
   );
 
@@ -358,7 +359,7 @@ module tb_jitter;
 
   kudra_cdr #(.FRAC(FRAC)) unit_filter (
     .clk(unit_clk), .rst_n(unit_rst_n), .early_count(filter_early), .late_count(filter_late),
-    .kp_shift(4'(KP_SHIFT)), .ki_shift(4'(KI_SHIFT)), .edge_offset(6'd16), .load(1'b0), .load_code(6'd0),
+    .kp_shift(4'(KP_SHIFT)), .ki_shift(4'(KI_SHIFT)), .edge_offset(6'd16), .load(1'b0), .load_code(6'd0), .hold_votes(1'b0),
     .data_code(filter_data_code), .edge_code(filter_edge_code), .freq(filter_freq)
   );
 
