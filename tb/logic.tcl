@@ -987,10 +987,14 @@ proc case_eyescan_opening {corner directory} {
 
     set prefix eyescan_${corner}
     puts "${prefix}_lock_code = $lock"
-    puts "${prefix}_left_codes = [format %.2f [expr {$left - $lock}]] model [format %.2f $model_left]"
-    puts "${prefix}_right_codes = [format %.2f [expr {$right - $lock}]] model [format %.2f $model_right]"
-    puts "${prefix}_bottom_trim = [format %.2f $bottom] model $model_bottom"
-    puts "${prefix}_top_trim = [format %.2f $top] model $model_top"
+    puts "${prefix}_left_codes = [format %.2f [expr {$left - $lock}]]"
+    puts "${prefix}_model_left_codes = $model_left"
+    puts "${prefix}_right_codes = [format %.2f [expr {$right - $lock}]]"
+    puts "${prefix}_model_right_codes = $model_right"
+    puts "${prefix}_bottom_trim = [format %.2f $bottom]"
+    puts "${prefix}_model_bottom_trim = $model_bottom"
+    puts "${prefix}_top_trim = [format %.2f $top]"
+    puts "${prefix}_model_top_trim = $model_top"
     puts "${prefix}_width_codes = [format %.2f [expr {$right - $left}]]"
     puts "${prefix}_height_mv = [format %.1f $height]"
     puts "${prefix}_height_straight_mv = [format %.1f $straight]"
