@@ -41,7 +41,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - The eye scan froze the phase accumulator, so at 200 ppm every scan point smeared.
      - breaks the eye scan off frequency
      - The scan holds only the votes, and the frequency path keeps integrating.
-     - Not built yet (eye scan).
+     - Logic bench cases ``eyescan_200ppm_<corner>`` on every corner's table: the votes are held and the frequency register keeps integrating, and the loop's phase moves at most 0.28, 0.16 and 0.64 code within a held interval at tt, ss and ff.
    * - R7
      - Entering or leaving the scan moved the data code by 16 in one core cycle, which can put a runt pulse on ``DCLK`` and so on the logic's clock.
      - breaks the logic at every scan entry
@@ -66,7 +66,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - The eye scan runs open loop on the frequency register for about a million words, so a 1 ppm error drifts the phase by about 20 UI.
      - smears the eye scan
      - Return both offsets to zero after each point and let the loop relock, and bound the words of each held interval.
-     - Not built yet (eye scan).
+     - The held interval is 256 words by default (SCAN_HOLD), so the worst frequency-register error seen at 200 ppm (181 units of 2^-16 code a word) moves the phase by at most 0.71 code. Logic bench cases ``eyescan_200ppm_<corner>`` (under one code within a held interval; the distance from the mean lock, dither included, reached 1.02 code at ff) and ``eyescan_service_<corner>`` (zero PRBS errors back in service).
    * - S3
      - The timing of ``DATA`` and ``EDGE`` against ``CLK200`` was undefined, so the logic could capture words while they change.
      - corrupts words in the assembled slice
@@ -76,7 +76,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - A self-synchronising PRBS checker reads a stuck-at-0 data stream as error-free, so the eye scan shows an opening outside the eye.
      - false eye outside the signal
      - Seed the checker at the locked centre and let its reference run freely, and reject an all-zero seed.
-     - Logic bench case ``prbs_checker``: injected errors counted exactly, about half the bits counted on a stuck-at-0 stream, and an all-zero seed refused. The eye scan is not built yet.
+     - Logic bench case ``prbs_checker``: injected errors counted exactly, about half the bits counted on a stuck-at-0 stream, and an all-zero seed refused. The eye scan seeds the checker at the locked centre: cases ``eyescan_seed_refused`` and ``eyescan_beyond_signal_<corner>`` (a threshold beyond the signal counts at least 40 % errors).
    * - D1
      - The lane ran one fixed edge code, and the edge check only looks at edge bits between two equal data bits. When the transistor edge instant sits a few picoseconds past every rising crossing, an edge stream delivered one bit late still matches at every checked bit, and all its votes read early. The vote balance and the model's sampling instant were printed but held by no row.
      - breaks lock on silicon, unseen by every row
@@ -131,7 +131,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - At ss the 6-bit trim reached about 70 mV each way, short of the inner eye levels near 91 mV, so the eye scan's threshold could not reach the eye's top or bottom.
      - blinds the eye scan at ss
      - The trim is 7-bit sign-magnitude at the same LSB on all four comparators. The reach is at least 166 mV each way at ss over 10 mismatch samples. The step grows about 1.4 times from the centre to the ends of the range, which the eye scan must take into account.
-     - ``sampler`` rows ``trim_range_up`` and ``trim_range_down`` at every corner, on the extracted pair since it was drawn (at least 185.7 mV each way at ss in the clean-clone CI run of the drawn pair). The eye scan and its cases are not built yet.
+     - ``sampler`` rows ``trim_range_up`` and ``trim_range_down`` at every corner, on the extracted pair since it was drawn (at least 185.7 mV each way at ss in the clean-clone CI run of the drawn pair). The eye scan marks points beyond the trim's reach as unreached, and at ss both vertical edges of the eye are reached: logic bench cases ``eyescan_opening_<corner>``, within 2.5 trim codes and 1 code of the model's statistical eye of the same table.
    * - L4
      - With falling edges only ever late, the rising-edge-only loop puts the data sampler half a UI after the rising crossings, off the centre of the eye, and the margin that assumed symmetric falling-edge jitter drops to about 0.1 UI.
      - breaks the sampling margin

@@ -140,20 +140,38 @@ The edge offset resets to 16 codes (90 degrees, half a UI). Start-up loads the v
 
 ## Eye scan
 
-The eye scan is not built yet, and this section holds what is fixed so far. Its registers are to come.
+The eye scan measures the eye the data comparators see, out of service, with the lane's own PRBS7. It is started by a write of `start` to SCAN_CONTROL on a lane in SERVICE, and is refused (status 5) otherwise, with the PRBS loopback on, or with an empty grid.
 
-The scan runs out of service on a locked lane. It holds only the phase detector's votes, while the frequency register keeps adding into the phase accumulator, so the lane keeps tracking up to 200 ppm during the scan. At each point it adds a phase offset to the running data code and an offset to the data comparator's trim, and counts PRBS errors for a set number of words. After each point both offsets return to zero through the slew limiters and the loop relocks, and the words of each held interval are bounded. The checker is seeded at the locked centre and its reference then runs freely, so a stuck data stream shows as errors and not as an open eye.
+First the PRBS checker is seeded from the data stream at the locked centre, and from then on its reference runs freely. A stuck data stream therefore counts as errors, never as an open eye, and an all-zero seed is refused (status 4) after 16 words. At each point of the grid the scan holds the phase detector's votes while the frequency register keeps adding into the phase accumulator, so the lane goes on tracking a frequency offset during the point. It adds the point's phase offset to the data interpolator's code and the threshold offset to the trims of D0 and D1. Both move through the slew limiters, one code a core cycle. After the settling words of CAL_CONFIG the errors are counted over the held words, then both offsets return to zero and the votes run for the relock words before the next point.
 
-The trim reaches at least 185 mV either way at ss on the drawn pair (`trim_range_up` and `trim_range_down` in the results), past the inner eye levels, so the threshold axis covers the whole eye. The trim step is not uniform, though. It is smallest near code 0 and about 1.4 times larger at the ends of the range, so a threshold taken from the mean step is off by up to 9.6 mV in mid-range at ss (a hand sweep on the schematic, in `doc/design.md`). The scan must take that uneven step into account when it turns trim codes into thresholds.
+A held interval is 256 words by default. At 200 ppm the frequency register stays within 181 units (2^-16 code a word) of the true offset, so an interval moves the phase by at most 256 x 181 / 65536 = 0.71 code, less than one code. A trim beyond plus or minus 63 codes cannot be reached. Such a point is marked unreached and never counted, so an eye edge beyond the trim's reach shows as unreached and not as an opening. The trim reaches at least 185 mV either way at ss on the drawn pair (`trim_range_up` and `trim_range_down` in the results), past the inner eye levels. The trim step is smallest near code 0 and about 1.4 times larger at the ends of the range, so thresholds in millivolts come from the measured trim transfer, not from a mean step.
 
-| Register | Content | Address |
-|---|---|---|
-| to come | start and status of the scan | to come |
-| to come | phase offset and trim offset of the point | to come |
-| to come | words counted at each point | to come |
-| to come | error count of the point | to come |
+After each point the scan waits, in service, for `next` (or `stop`), so software can read the point's count.
 
-The eye-scan margin map at ss is to come.
+| Address | Name | Fields | Reset | Access |
+|---|---|---|---|---|
+| 0x40 | SCAN_CONTROL | 0 `start`, 1 `next`, 2 `stop` (pulses) | 0x00000000 | rw |
+| 0x41 | SCAN_PHASE | 5:0 first phase offset (signed codes), 11:8 step, 22:16 number of points | 0x00200130 (-16, 1, 32) | rw |
+| 0x42 | SCAN_THRESHOLD | 7:0 first trim offset (signed codes), 11:8 step, 22:16 number of points | 0x001108c0 (-64, 8, 17) | rw |
+| 0x43 | SCAN_HOLD | 11:0 words of each held interval, 23:16 held intervals a point | 0x00010100 (256, 1) | rw |
+| 0x44 | SCAN_RELOCK | 11:0 voting words after each held interval | 0x00000040 | rw |
+| 0x48 | SCAN_STATUS | 3:0 status (0 idle, 1 busy, 2 point ready, 3 done, 4 seed refused, 5 refused, 6 stopped), 4 this point unreached, 5 some point unreached | 0x00000000 | ro |
+| 0x49 | SCAN_POINT | 6:0 phase index, 14:8 threshold index, 21:16 loop data code when the count began | 0x00000000 | ro |
+| 0x4a | SCAN_ERRORS | 31:0 errors of the point, saturating | 0x00000000 | ro |
+| 0x4b | SCAN_OFFSETS | 15:0 phase offset, 31:16 threshold offset (both signed) | 0x00000000 | ro |
+
+A point counts 20 bits a word, so the default of 256 words is 5120 bits and the smallest rate it can show is about 2e-4. For example, a scan of 32 phases and 17 thresholds at the defaults takes about 544 x (256 + 64 + settling) words, or about 1.8 ms at 100 MHz.
+
+The logic bench runs the scan on the model's tables of every corner (RTL in Icarus, `tclsh tb/logic.tcl all`, with 128 held words, 2560 bits a point). Its horizontal edges lie within 1 code and its vertical edges within 2.5 trim codes of the model's statistical eye of the same table at the same rate, which is half a scan step plus one code for whole-code interpolator steps and the loop's dither. At ss both vertical edges are reached inside the trim range. Thresholds beyond the signal count at least 40 % errors, at +200 ppm the loop's phase moves at most 0.28, 0.16 and 0.64 code within a held interval (tt, ss, ff), and the PRBS checker counts zero errors once the lane is back in service.
+
+| Scanned eye, RTL on the model's tables | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c |
+|---|---|---|---|
+| Left / right edge, scan (codes from the lock) | -14.5 / 15.5 | -14.5 / 14.5 | -15.5 / 15.5 |
+| Left / right edge, statistical eye (codes) | -14.06 / 15.06 | -14.06 / 14.06 | -15.05 / 15.06 |
+| Bottom / top edge, scan (trim codes) | -25.5 / 25.5 | -37.5 / 37.5 | -19.5 / 16.5 |
+| Bottom / top edge, statistical eye (trim codes) | -25.66 / 25.52 | -37.16 / 36.48 | -18.14 / 17.66 |
+
+`make eyescan` runs the scan at each corner and draws the margin map, and the white line is the model's contour at one error in the bits of a point.
 
 ![Eye-scan margin map at ss](plots/eye_scan_ss_1v14_105c.png)
 
@@ -285,7 +303,7 @@ The transistor eye at tt (schematic), and the statistical eye with the range of 
 
 ![Bathtub at tt](plots/bathtub_tt_1v20_27c.png)
 
-The training trace at tt is to come.
+The training trace at tt shows the start-up on the model's table (`make training`): the comparators' share of ones and their trims during calibration, and both interpolator codes, against time.
 
 ![Training trace at tt](plots/training_tt_1v20_27c.png)
 
@@ -304,6 +322,5 @@ Every open item stands in `signoff/pending`, and no release is cut while a bindi
 | Sampler offset after trim at ff (stretch row, gates nothing) | 6.28 mV | at most 6 mV | extracted layout, clean-clone CI run of the drawn pair |
 | CI wall time of the clean-clone run | 2797 s | 30 minutes aimed at | clean-clone CI run of the drawn pair |
 | OpenROAD flow on the logic (nine rows) | not built | no violation, no negative slack at slow and fast with 5 % derate | |
-| Eye scan | not built | | |
 
 The short logic clock pulse comes from the interpolators' CML-to-CMOS converter, whose logic clocks are high for about 60 % of the period at these slow corners. Two attempts to fix the converter failed and the fix is open (`doc/notes/pi-duty-crossed.md`). Sign-off cannot hold slow transistors with best-case passives in a row, so `make crossed` stands in for that case. At ff the offset after trim reaches one trim step of 5.9 mV, because calibration keeps the first code whose threshold lies above zero.
