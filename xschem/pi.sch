@@ -19,6 +19,10 @@ T {converter: symmetric OTA on two VBN units, rail-to-rail out} 1280 560 0 0 0.2
 T {XA and XB are built alike, so SCK and SCKB see the same delay} 1280 590 0 0 0.2 0.2 {}
 T {sampler branch: two stages for one sampler clock pin and its wire} 2280 400 0 0 0.2 0.2 {}
 T {logic branch: four stages, fan-out about 3, sized for up to about 300 fF} 2880 400 0 0 0.2 0.2 {}
+T {2u P: the low trip point ends LCK's high phase early, against the late fall of XA} 3000 -60 0 0 0.2 0.2 {}
+T {7u/5u: a lower trip point brings LCK's rise back, which the retimer captures on} 3150 -30 0 0 0.2 0.2 {}
+T {2u P, as LA2} 3600 -60 0 0 0.2 0.2 {}
+T {7u/5u, as LA3} 3750 -30 0 0 0.2 0.2 {}
 
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=I}
 C {devices/ipin.sym} -300 -170 0 0 {name=p2 lab=IB}
@@ -271,7 +275,7 @@ C {devices/lab_pin.sym} 2920 270 2 0 {name=p192 lab=LA1}
 C {devices/lab_pin.sym} 2880 300 0 0 {name=p193 lab=XA}
 C {devices/lab_pin.sym} 2920 330 2 0 {name=p194 lab=VSS}
 C {devices/lab_pin.sym} 2920 300 2 0 {name=p195 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3050 100 0 0 {name=MLA2P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3050 100 0 0 {name=MLA2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3070 70 2 0 {name=p196 lab=VDD}
 C {devices/lab_pin.sym} 3030 100 0 0 {name=p197 lab=LA1}
 C {devices/lab_pin.sym} 3070 130 2 0 {name=p198 lab=LA2}
@@ -281,12 +285,12 @@ C {devices/lab_pin.sym} 3070 270 2 0 {name=p200 lab=LA2}
 C {devices/lab_pin.sym} 3030 300 0 0 {name=p201 lab=LA1}
 C {devices/lab_pin.sym} 3070 330 2 0 {name=p202 lab=VSS}
 C {devices/lab_pin.sym} 3070 300 2 0 {name=p203 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 100 0 0 {name=MLA3P l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 100 0 0 {name=MLA3P l=0.13u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 70 2 0 {name=p204 lab=VDD}
 C {devices/lab_pin.sym} 3180 100 0 0 {name=p205 lab=LA2}
 C {devices/lab_pin.sym} 3220 130 2 0 {name=p206 lab=LA3}
 C {devices/lab_pin.sym} 3220 100 2 0 {name=p207 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 300 0 0 {name=MLA3N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 300 0 0 {name=MLA3N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 270 2 0 {name=p208 lab=LA3}
 C {devices/lab_pin.sym} 3180 300 0 0 {name=p209 lab=LA2}
 C {devices/lab_pin.sym} 3220 330 2 0 {name=p210 lab=VSS}
@@ -312,7 +316,7 @@ C {devices/lab_pin.sym} 3520 270 2 0 {name=p224 lab=LB1}
 C {devices/lab_pin.sym} 3480 300 0 0 {name=p225 lab=XB}
 C {devices/lab_pin.sym} 3520 330 2 0 {name=p226 lab=VSS}
 C {devices/lab_pin.sym} 3520 300 2 0 {name=p227 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3650 100 0 0 {name=MLB2P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3650 100 0 0 {name=MLB2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3670 70 2 0 {name=p228 lab=VDD}
 C {devices/lab_pin.sym} 3630 100 0 0 {name=p229 lab=LB1}
 C {devices/lab_pin.sym} 3670 130 2 0 {name=p230 lab=LB2}
@@ -322,12 +326,12 @@ C {devices/lab_pin.sym} 3670 270 2 0 {name=p232 lab=LB2}
 C {devices/lab_pin.sym} 3630 300 0 0 {name=p233 lab=LB1}
 C {devices/lab_pin.sym} 3670 330 2 0 {name=p234 lab=VSS}
 C {devices/lab_pin.sym} 3670 300 2 0 {name=p235 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 100 0 0 {name=MLB3P l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 100 0 0 {name=MLB3P l=0.13u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3820 70 2 0 {name=p236 lab=VDD}
 C {devices/lab_pin.sym} 3780 100 0 0 {name=p237 lab=LB2}
 C {devices/lab_pin.sym} 3820 130 2 0 {name=p238 lab=LB3}
 C {devices/lab_pin.sym} 3820 100 2 0 {name=p239 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 300 0 0 {name=MLB3N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 300 0 0 {name=MLB3N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3820 270 2 0 {name=p240 lab=LB3}
 C {devices/lab_pin.sym} 3780 300 0 0 {name=p241 lab=LB2}
 C {devices/lab_pin.sym} 3820 330 2 0 {name=p242 lab=VSS}
