@@ -64,7 +64,7 @@ The figures of the sampler clocks move by a few tenths of a degree or picosecond
 
 There is a cost at the slow corners. The delay from a `DSCK` rise to the next `DLCK` rise now depends more on the code, because the lower trip points see more of XA's code-dependent shape through LA1. Read from the bench's waveforms over the last two periods of each step, it spans 119.9 to 131.4 ps at ss and -5 C (120.0 to 123.2 ps before) and 121.9 to 130.2 ps at ss_1v14_105c, while at tt it stays within 78.6 to 80.3 ps and at ff within 57.5 to 59.3 ps. No row holds this spacing. It moves the retimer's capture of D0 and E0 against the sampler's decision by up to 10 ps at ss, where the setup into `DLCK` is about 485 ps.
 
-The `retimer` bench clocks the retimer, the four `demux5` and `div5` from its own CMOS drivers and holds no interpolator, so it can't see this change. Its run at ff_1v26_m5c gave the figures of the results table again: 0 retimed bit errors, 75.33 ps hold margin from the retimer to `demux5` and 101.05 ps into the word flip-flops. Only the lane puts the interpolator's `DLCK` on the retimer.
+The `retimer` bench clocks the retimer, the four `demux5` and `div5` from its own CMOS drivers and holds no interpolator, so it can't see this change. Its runs gave the figures of the results table again: 0 retimed bit errors at ff_1v26_m5c and ss_1v14_105c, a hold margin from the retimer to `demux5` of 75.33 ps at ff and 200.82 ps at ss, and 101.05 and 273.03 ps into the word flip-flops. Only the lane puts the interpolator's `DLCK` on the retimer.
 
 ## State
 
