@@ -1,5 +1,9 @@
 # Block simulations at the corner that the model reads, shared by the model and lane benches
 
+source [file join [file dirname [info script]] spice_run.tcl]
+source [file join [file dirname [info script]] block_cache.tcl]
+source [file join [file dirname [info script]] pi.tcl]
+
 proc figure {text name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
         error "no figure $name in the output"
@@ -7,46 +11,35 @@ proc figure {text name} {
     return $value
 }
 
-# Tcl's own number test takes nan and inf
-proc finite_number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
-proc read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Front-end AC and noise, interpolators, aperture, sampler thresholds and CAL rejection, in parallel.
-# Each run has its own folder and one ngspice thread. Returns the figures the model needs.
+# Each run has its own folder and one ngspice thread. The first bench of a sign-off run to need a
+# result simulates it, and the others take a copy. Returns the figures the model needs.
 proc run_blocks {dir header netlist corner} {
     global root
     set channel [file join $root spice/channel.sp]
     set decks {
-        frontend_ac frontend_ac.sp channel
-        frontend_noise frontend_noise.sp channel
         aperture sampler_aperture.sp {}
         sampler sampler.sp {}
+        frontend_noise frontend_noise.sp channel
+        frontend_ac frontend_ac.sp channel
         rx_term rx_term.sp {}
     }
-    set jobs {}
+    set sources [list [file join $root bench/blocks.tcl] [file join $root bench/spice_run.tcl] \
+        [file join $root bench/block_cache.tcl]]
+    set started [clock milliseconds]
+    set entries [list [pi_entry [file join $dir pi] $header $netlist]]
     foreach {name bench extra} $decks {
         set folder [file join $dir $name]
         file mkdir $folder
         set includes [expr {$extra eq "channel" ? [list $channel] : {}}]
-        compose_deck [file join $folder $name.sp] "$name at $corner" $header $netlist \
-            [list [file join $root bench $bench]] $includes
-        lappend jobs [list $folder $name.log [list ngspice -b $name.sp]]
+        set deck [compose_deck [file join $folder $name.sp] "$name at $corner" $header $netlist \
+            [list [file join $root bench $bench]] $includes]
+        set outputs [expr {$name eq "frontend_ac" ? [list frontend_ac.txt] : {}}]
+        lappend entries [dict create name $name folder $folder decks [list $deck] sources $sources \
+            jobs [list [list $folder $name.log [list ngspice -b $name.sp]]] \
+            finish [list block_checked $folder $name $outputs]]
     }
-    lappend jobs [list [file join $dir pi] pi.log [list tclsh [file join $root bench/pi.tcl] [file join $dir pi] $header $netlist]]
-
-    set started [clock milliseconds]
-    run_parallel $jobs [parallel_limit]
+    obtain_blocks $entries $netlist [parallel_limit]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     set text {}
@@ -70,12 +63,13 @@ proc run_blocks {dir header netlist corner} {
     return $result
 }
 
-# ngspice runs at once inside one bench
-proc parallel_limit {} {
-    if {[info exists ::env(KUDRA_SPICE_JOBS)] && [string is integer -strict $::env(KUDRA_SPICE_JOBS)]} {
-        return [expr {max(1, $::env(KUDRA_SPICE_JOBS))}]
+# A deck's run is good when its log shows no failure and its data files are written
+proc block_checked {folder name outputs} {
+    cd $folder
+    check_ngspice_log $name.sp $name.log
+    foreach path $outputs {
+        need_file $path
     }
-    return 3
 }
 
 # Untrimmed threshold and trim step of each sampler from the sampler bench without mismatch, so both

@@ -3,12 +3,17 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench/spice_run.tcl]
+source [file join $root bench/block_cache.tcl]
 
 # Settling per code, in 1 ns clock periods. The report measures the last two periods.
 set periods_per_step 4
 set settle_ns 15
 set edge_ns 0.05
 set period_ns 1.0
+
+# The sweep runs as this many decks of consecutive steps, each its own ngspice. The count is
+# fixed so that the figures do not depend on the machine.
+set pi_chunks 4
 
 # code to (POL[1], POL[0], Q weight), as the logic decodes it
 proc decode {code} {
@@ -79,46 +84,6 @@ proc control_source {name node values vdd step_ns settle_ns edge_ns} {
     return "$name $node 0 pwl([join $points { }])"
 }
 
-if {[llength $argv] == 3} {
-    lassign $argv dir header netlist
-    file mkdir $dir
-    set dir [file normalize $dir]
-    set header [file normalize $header]
-    set netlist [file normalize $netlist]
-} elseif {[llength $argv] == 0} {
-    set dir [signoff_dir]
-    set header [env_file SIGNOFF_HEADER]
-    set netlist [env_file SIGNOFF_NETLIST]
-} else {
-    puts stderr "usage: tclsh bench/pi.tcl \[DIR HEADER NETLIST\] (no arguments under signoff)"
-    exit 2
-}
-foreach path [list $header $netlist] {
-    if {![file readable $path]} {
-        puts stderr "can't read $path"
-        exit 1
-    }
-}
-cd $dir
-
-set vdd [header_vdd $header]
-set steps [schedule 16]
-set step_ns [expr {$periods_per_step * $period_ns}]
-set stop_ns [expr {$settle_ns + [llength $steps] * $step_ns}]
-
-# schedule for the report
-set handle [open pi_schedule.txt w]
-puts $handle "step start_ps stop_ps data_code edge_code data_flip edge_flip"
-set index 0
-foreach step $steps {
-    lassign $step data_code edge_code data edge
-    set stop [expr {($settle_ns + ($index + 1) * $step_ns) * 1000.0}]
-    set start [expr {$stop - 2 * $period_ns * 1000.0}]
-    puts $handle [format "%d %.1f %.1f %d %d %d %d" $index $start $stop $data_code $edge_code [lindex $data 3] [lindex $edge 3]]
-    incr index
-}
-close $handle
-
 # control pins of one interpolator, in the port order of kudra_clocks
 proc pins {prefix} {
     set names [list "${prefix}_POL\[1\]" "${prefix}_POL\[0\]"]
@@ -140,24 +105,34 @@ proc pin_level {name setting} {
     return [expr {$weight > $bit}]
 }
 
-set controls {}
-foreach {prefix column} {PID 2 PIE 3} {
-    foreach name [pins $prefix] {
-        set values {}
-        foreach step $steps {
-            lappend values [pin_level $name [lindex $step $column]]
+# PWL sources of every control pin over the given steps
+proc step_controls {steps vdd} {
+    global periods_per_step period_ns settle_ns edge_ns
+    set step_ns [expr {$periods_per_step * $period_ns}]
+    set controls {}
+    foreach {prefix column} {PID 2 PIE 3} {
+        foreach name [pins $prefix] {
+            set values {}
+            foreach step $steps {
+                lappend values [pin_level $name [lindex $step $column]]
+            }
+            set source v[string tolower [string map {\[ "" \] ""} $name]]
+            lappend controls [control_source $source $name $values $vdd $step_ns $settle_ns $edge_ns]
         }
-        set source v[string tolower [string map {\[ "" \] ""} $name]]
-        lappend controls [control_source $source $name $values $vdd $step_ns $settle_ns $edge_ns]
     }
+    return $controls
 }
 
-set deck [open pi_bench.sp w]
-puts $deck "* pi bench: clock receiver and both interpolators stepped through 64 codes"
-puts $deck ".include \"$header\""
-puts $deck ".include \"$netlist\""
-puts $deck ".include \"[file join $root spice/kudra_clocks.sp]\""
-puts $deck "
+# Deck over some steps, averaging the supply current from from_ns to the end
+proc write_pi_deck {path header netlist steps vdd from_ns} {
+    global root periods_per_step period_ns settle_ns
+    set stop_ns [expr {$settle_ns + [llength $steps] * $periods_per_step * $period_ns}]
+    set deck [open $path w]
+    puts $deck "* pi bench: clock receiver and both interpolators stepped through 64 codes"
+    puts $deck ".include \"$header\""
+    puts $deck ".include \"$netlist\""
+    puts $deck ".include \"[file join $root spice/kudra_clocks.sp]\""
+    puts $deck "
 vdd_clocks vdd 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 
@@ -178,9 +153,9 @@ rckqb ckqb_src ckqb 50
 xclocks cki ckib ckq ckqb vbn [join [concat [pins PID] [pins PIE]] " "]
 + dsck dsckb dlck dlckb esck esckb elck elckb vdd 0 kudra_clocks
 "
-puts $deck "* interpolator codes"
-puts $deck [join $controls "\n"]
-puts $deck "
+    puts $deck "* interpolator codes"
+    puts $deck [join [step_controls $steps $vdd] "\n"]
+    puts $deck "
 * samplers as in the lane: half 0 on the true clocks, half 1 on the complements
 vinp inp 0 0.855
 vinn inn 0 0.845
@@ -210,28 +185,320 @@ if length(time) < 10
   echo \"error: transient did not run\"
   quit 1
 end
-meas tran i_clocks avg i(vdd_clocks) from=${settle_ns}n to=${stop_ns}n
+meas tran i_clocks avg i(vdd_clocks) from=${from_ns}n to=${stop_ns}n
 print i_clocks
 wrdata pi_waves.txt v(cki) v(dsck) v(dsckb) v(esck) v(esckb) v(dlck) v(dlckb) v(elck) v(elckb)
 quit 0
 .endc
 .end"
-close $deck
-
-set clock_start [clock milliseconds]
-set log [run_ngspice pi_bench.sp pi_bench.log]
-set seconds [expr {([clock milliseconds] - $clock_start) / 1000.0}]
-if {![regexp -line {i_clocks\s*=\s*([-0-9.eE+]+)} $log -> current]} {
-    puts stderr "no supply current in [pwd]/pi_bench.log"
-    exit 1
+    close $deck
+    return $stop_ns
 }
 
-set python [python_exe]
-if {[catch {exec $python -m kudra.pi_report --waves pi_waves.txt --schedule pi_schedule.txt \
-        --vdd $vdd --delays pi_delays.txt 2>@ stderr} report]} {
-    puts stderr "pi_report failed: $report"
+# Owned steps {first last} of each chunk, as even as the count allows
+proc chunk_plan {count total} {
+    if {$count < 1 || $count > $total} {
+        error "can't split $total steps into $count chunks"
+    }
+    set plan {}
+    for {set chunk 0} {$chunk < $count} {incr chunk} {
+        lappend plan [list [expr {$chunk * $total / $count}] [expr {($chunk + 1) * $total / $count - 1}]]
+    }
+    return $plan
+}
+
+proc write_schedule {path steps} {
+    global periods_per_step period_ns settle_ns
+    set step_ns [expr {$periods_per_step * $period_ns}]
+    set handle [open $path w]
+    puts $handle "step start_ps stop_ps data_code edge_code data_flip edge_flip"
+    set index 0
+    foreach step $steps {
+        lassign $step data_code edge_code data edge
+        set stop [expr {($settle_ns + ($index + 1) * $step_ns) * 1000.0}]
+        set start [expr {$stop - 2 * $period_ns * 1000.0}]
+        puts $handle [format "%d %.1f %.1f %d %d %d %d" $index $start $stop $data_code $edge_code [lindex $data 3] [lindex $edge 3]]
+        incr index
+    }
+    close $handle
+}
+
+# Writes the schedule and one deck per chunk, and returns the ngspice jobs. A chunk after the
+# first starts from the step before its own, held through the settling time, so each of its
+# steps follows the same step as in one long sweep. pi_chunks.txt gives, per chunk, its first
+# and last own step, the time the chunk starts at in the long sweep, where its own steps
+# begin, and its end, all in ns of its own deck.
+proc pi_prepare {dir header netlist count} {
+    global periods_per_step period_ns settle_ns
+    file mkdir $dir
+    set vdd [header_vdd $header]
+    set steps [schedule 16]
+    set step_ns [expr {$periods_per_step * $period_ns}]
+    write_schedule [file join $dir pi_schedule.txt] $steps
+
+    set jobs {}
+    set plan {}
+    set chunk 0
+    foreach range [chunk_plan $count [llength $steps]] {
+        lassign $range first last
+        set folder [file join $dir chunk$chunk]
+        file mkdir $folder
+        if {$first == 0} {
+            set shift 0.0
+            set own_ns $settle_ns
+            set simulated [lrange $steps 0 $last]
+        } else {
+            set shift [expr {($first - 1) * $step_ns}]
+            set own_ns [expr {$settle_ns + $step_ns}]
+            set simulated [lrange $steps [expr {$first - 1}] $last]
+        }
+        set stop_ns [write_pi_deck [file join $folder pi_bench.sp] $header $netlist $simulated $vdd $own_ns]
+        lappend plan "$chunk $first $last $shift $own_ns $stop_ns"
+        lappend jobs [list $folder pi_bench.log [list ngspice -b pi_bench.sp]]
+        incr chunk
+    }
+    set handle [open [file join $dir pi_chunks.txt] w]
+    puts $handle "chunk first last shift_ns own_ns stop_ns"
+    puts $handle [join $plan "\n"]
+    close $handle
+    return $jobs
+}
+
+proc read_chunk_plan {path} {
+    set lines [split [string trim [read_text $path]] "\n"]
+    if {[lindex $lines 0] ne "chunk first last shift_ns own_ns stop_ns"} {
+        error "$path has no chunk header"
+    }
+    set plan {}
+    set expected 0
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 6} {
+            error "$path: bad line \"$line\""
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "$path: bad number in \"$line\""
+            }
+        }
+        lassign $line chunk first last
+        if {$chunk != [llength $plan] || $first != $expected || $last < $first} {
+            error "$path: chunks do not follow on at \"$line\""
+        }
+        set expected [expr {$last + 1}]
+        lappend plan $line
+    }
+    if {[llength $plan] == 0} {
+        error "$path lists no chunks"
+    }
+    return $plan
+}
+
+# wrdata rows of a chunk {names rows}, rows as {time line}, checked for shape, numbers and order
+proc read_waves {path} {
+    set lines [split [string trim [read_text $path]] "\n"]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+        error "$path has no wrdata header"
+    }
+    set rows {}
+    set previous -Inf
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$path:$number: [llength $fields] fields, header names [llength $names]"
+        }
+        foreach field $fields {
+            if {![finite_number $field]} {
+                error "$path:$number: bad number $field"
+            }
+        }
+        set time [lindex $fields 0]
+        if {$time <= $previous} {
+            error "$path:$number: time does not increase"
+        }
+        set previous $time
+        lappend rows [list $time $fields]
+    }
+    if {[llength $rows] < 10} {
+        error "$path holds [llength $rows] rows"
+    }
+    return [list $names $rows]
+}
+
+# Level crossings of every vector (time in s) between two instants
+proc crossing_times {rows level from to} {
+    set times {}
+    set before {}
+    foreach row $rows {
+        lassign $row time fields
+        if {$time < $from} {
+            set before $fields
+            continue
+        }
+        if {$time > $to} {
+            break
+        }
+        if {$before ne ""} {
+            set t0 [lindex $before 0]
+            for {set column 1} {$column < [llength $fields]} {incr column} {
+                set v0 [expr {[lindex $before $column] - $level}]
+                set v1 [expr {[lindex $fields $column] - $level}]
+                if {($v0 < 0) != ($v1 < 0)} {
+                    lappend times [expr {$t0 + ($time - $t0) * $v0 / ($v0 - $v1)}]
+                }
+            }
+        }
+        set before $fields
+    }
+    return $times
+}
+
+# Two chunks hold the same settled step before the next chunk's first own step. They are
+# joined in that step where no vector of either is near the level, so that a crossing that
+# the two place a little apart can't be counted twice.
+proc splice_time {early late level from to} {
+    set times [lsort -real [concat $from [crossing_times $early $level $from $to] \
+        [crossing_times $late $level $from $to] $to]]
+    set best 0.0
+    set splice $from
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] {
+        if {$t1 - $t0 > $best} {
+            set best [expr {$t1 - $t0}]
+            set splice [expr {($t0 + $t1) / 2.0}]
+        }
+    }
+    return $splice
+}
+
+# Joins the chunks' waveforms into one record on the time of the long sweep, and returns
+# the supply current over the own steps of all chunks.
+proc merge_chunks {dir vdd out} {
+    global period_ns
+    set plan [read_chunk_plan [file join $dir pi_chunks.txt]]
+    set chunks {}
+    set charge 0.0
+    set span 0.0
+    foreach line $plan {
+        lassign $line chunk first last shift own stop
+        set folder [file join $dir chunk$chunk]
+        set log [check_ngspice_log chunk$chunk/pi_bench.sp [file join $folder pi_bench.log]]
+        if {![regexp -line {^i_clocks\s*=\s*([-0-9.eE+]+)\s*$} $log -> current] || ![finite_number $current]} {
+            error "no supply current in $folder/pi_bench.log"
+        }
+        set charge [expr {$charge + $current * ($stop - $own)}]
+        set span [expr {$span + $stop - $own}]
+        lassign [read_waves [file join $folder pi_waves.txt]] names rows
+        if {[info exists header] && $names ne $header} {
+            error "chunk $chunk has other vectors than chunk 0"
+        }
+        set header $names
+        if {[lindex $rows end 0] < ($stop - 0.001) * 1e-9} {
+            error "chunk $chunk ends at [lindex $rows end 0] s, before its $stop ns"
+        }
+        set shifted {}
+        foreach row $rows {
+            lassign $row time fields
+            lappend shifted [list [expr {$time + $shift * 1e-9}] $fields]
+        }
+        lappend chunks [list $shift $shifted]
+    }
+
+    set level [expr {0.5 * $vdd}]
+    set bounds {}
+    for {set index 1} {$index < [llength $chunks]} {incr index} {
+        set late [lindex $plan $index]
+        set end [expr {([lindex $late 3] + [lindex $late 4]) * 1e-9}]
+        lappend bounds [splice_time [lindex $chunks $index-1 1] [lindex $chunks $index 1] $level \
+            [expr {$end - 1.5 * $period_ns * 1e-9}] [expr {$end - 0.2 * $period_ns * 1e-9}]]
+    }
+    lappend bounds Inf
+
+    set handle [open $out w]
+    puts $handle " [join [lmap name $header {format %-16s $name}] { }]"
+    set low -Inf
+    foreach chunk $chunks high $bounds {
+        lassign $chunk shift rows
+        foreach row $rows {
+            lassign $row time fields
+            if {$time < $low || $time >= $high} {
+                continue
+            }
+            if {$shift != 0} {
+                lset fields 0 [format %.9e $time]
+            }
+            puts $handle " [join [lmap field $fields {format %-16s $field}] { }]"
+        }
+        set low $high
+    }
+    close $handle
+    return [expr {$charge / $span}]
+}
+
+# Figures of the sweep from the chunks' results, as the pi bench prints them
+proc pi_finish {dir vdd seconds} {
+    set current [merge_chunks $dir $vdd [file join $dir pi_waves.txt]]
+    set python [python_exe]
+    if {[catch {exec $python -m kudra.pi_report --waves [file join $dir pi_waves.txt] \
+            --schedule [file join $dir pi_schedule.txt] --vdd $vdd --delays [file join $dir pi_delays.txt]} report]} {
+        error "pi_report failed: $report"
+    }
+    set text "[string trimright $report]\n"
+    append text [format "current_ma = %.4f\n" [expr {-1000.0 * $current}]]
+    append text [format "sim_seconds = %.1f\n" $seconds]
+    write_atomic [file join $dir pi.log] $text
+    return $text
+}
+
+# Cache entry of the sweep for obtain_blocks. The sweep's own wall time goes into its figures.
+proc pi_entry {dir header netlist} {
+    global root pi_chunks
+    set jobs [pi_prepare $dir $header $netlist $pi_chunks]
+    set decks [lmap job $jobs {file join [lindex $job 0] pi_bench.sp}]
+    set sources [list [file join $root bench/pi.tcl] [file join $root bench/spice_run.tcl] \
+        [file join $root bench/block_cache.tcl] {*}[glob -directory [file join $root model/kudra] *.py]]
+    set ::pi_started [clock milliseconds]
+    return [dict create name pi folder $dir decks $decks sources $sources jobs $jobs \
+        finish [list pi_finish_timed $dir [header_vdd $header]] \
+        files {pi_schedule.txt pi_chunks.txt pi_waves.txt pi_delays.txt pi.log chunk*}]
+}
+
+proc pi_finish_timed {dir vdd} {
+    pi_finish $dir $vdd [expr {([clock milliseconds] - $::pi_started) / 1000.0}]
+}
+
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+
+if {[llength $argv] == 3} {
+    lassign $argv dir header netlist
+    file mkdir $dir
+    set dir [file normalize $dir]
+    set header [file normalize $header]
+    set netlist [file normalize $netlist]
+} elseif {[llength $argv] == 0} {
+    set dir [signoff_dir]
+    set header [env_file SIGNOFF_HEADER]
+    set netlist [env_file SIGNOFF_NETLIST]
+} else {
+    puts stderr "usage: tclsh bench/pi.tcl \[DIR HEADER NETLIST\] (no arguments under signoff)"
+    exit 2
+}
+foreach path [list $header $netlist] {
+    if {![file readable $path]} {
+        puts stderr "can't read $path"
+        exit 1
+    }
+}
+cd $dir
+
+# The model and lane benches of the same run need the same sweep, so it is shared with them.
+if {[catch {
+    obtain_blocks [list [pi_entry $dir $header $netlist]] $netlist [parallel_limit]
+    puts -nonewline [read_text [file join $dir pi.log]]
+} message]} {
+    puts stderr $message
     exit 1
 }
-puts $report
-puts [format "current_ma = %.4f" [expr {-1000.0 * $current}]]
-puts [format "sim_seconds = %.1f" $seconds]

@@ -15,6 +15,29 @@ proc env_file {name} {
     return [file normalize $path]
 }
 
+# Tcl's own number test takes nan and inf
+proc finite_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+proc read_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# ngspice runs at once inside one bench
+proc parallel_limit {} {
+    if {[info exists ::env(KUDRA_SPICE_JOBS)] && [string is integer -strict $::env(KUDRA_SPICE_JOBS)]} {
+        return [expr {max(1, $::env(KUDRA_SPICE_JOBS))}]
+    }
+    return 3
+}
+
 proc need_file {path} {
     if {![file exists $path] || [file size $path] == 0} {
         error "[pwd]/$path is missing or empty"
@@ -101,9 +124,22 @@ proc run_ngspice {deck log} {
 # Runs jobs {folder log command} at most limit at a time, each in its own folder with its output
 # in its log, and fails after all have ended if any exited non-zero.
 proc run_parallel {jobs limit} {
+    set failed {}
+    dict for {log status} [run_parallel_status $jobs $limit] {
+        if {$status ne "ok"} {
+            lappend failed "$log: $status"
+        }
+    }
+    if {[llength $failed] > 0} {
+        error "runs failed: [join $failed {; }]"
+    }
+}
+
+# Same runs, returning each folder/log with ok or the error of its command
+proc run_parallel_status {jobs limit} {
     set home [pwd]
     set ::parallel_running 0
-    set failed {}
+    array unset ::parallel_status
     while {[llength $jobs] > 0 || $::parallel_running > 0} {
         while {$::parallel_running < $limit && [llength $jobs] > 0} {
             set jobs [lassign $jobs job]
@@ -119,15 +155,12 @@ proc run_parallel {jobs limit} {
         }
         vwait ::parallel_running
     }
-    foreach {log status} [array get ::parallel_status] {
-        if {$status ne "ok"} {
-            lappend failed "$log: $status"
-        }
+    set result [dict create]
+    foreach log [lsort [array names ::parallel_status]] {
+        dict set result $log $::parallel_status($log)
     }
     array unset ::parallel_status
-    if {[llength $failed] > 0} {
-        error "runs failed: [join $failed {; }]"
-    }
+    return $result
 }
 
 proc parallel_ended {channel output log} {
