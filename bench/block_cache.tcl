@@ -232,35 +232,28 @@ proc process_alive {id} {
     return [file isdirectory /proc/$id]
 }
 
-# Waits for another bench's result. A producer that ended without finishing or failing its
-# entry (killed by a time-out) fails the wait instead of leaving it to the bench's own time-out.
-proc entry_wait {paths key name} {
-    set owner [file join [dict get $paths lock] owner]
-    while {1} {
-        if {[entry_complete $paths $key]} {
-            return
-        }
-        if {[file exists [dict get $paths failed]]} {
-            error "block $name failed in another bench: [failure_text $paths]"
-        }
-        if {[file isfile $owner] && ![catch {read_text $owner} text]} {
-            lassign $text id folder
-            if {[string is integer -strict $id] && ![process_alive $id]} {
-                after 500
-                if {![entry_complete $paths $key] && ![file exists [dict get $paths failed]]} {
-                    error "block $name: the bench computing it in $folder ended without a result"
-                }
-                continue
-            }
-        } elseif {![file exists [dict get $paths lock]]} {
-            set state [entry_claim $paths $key]
-            if {$state eq "mine"} {
-                return mine
-            }
-            continue
-        }
-        after 1000
+# Like entry_claim, but a producer that ended without finishing or failing its entry (killed
+# by a time-out) fails the waiting bench at once rather than at its own time-out.
+proc entry_poll {paths key name} {
+    set state [entry_claim $paths $key]
+    if {$state ne "wait"} {
+        return $state
     }
+    set owner [file join [dict get $paths lock] owner]
+    if {[file isfile $owner] && ![catch {read_text $owner} text]} {
+        lassign $text id folder
+        if {[string is integer -strict $id] && ![process_alive $id]} {
+            after 500
+            if {[entry_complete $paths $key]} {
+                return done
+            }
+            if {[file exists [dict get $paths failed]]} {
+                return failed
+            }
+            error "block $name: the bench computing it in $folder ended without a result"
+        }
+    }
+    return wait
 }
 
 proc entry_fetch {paths folder patterns} {
@@ -275,60 +268,6 @@ proc entry_fetch {paths folder patterns} {
     }
 }
 
-# Obtains block results. Each entry is a dict: name, folder (the bench's own copy), decks
-# (for the key), sources, jobs {folder log command}, finish (run after the jobs, it errors
-# when the result is bad) and optionally files (patterns in the folder that make the result). This bench's own entries run first in
-# one pool; only then does it wait for those of other benches, so no two benches wait on
-# each other. Every entry is finished or failed before any error is raised.
-proc obtain_blocks {entries netlist limit} {
-    set cache [cache_folder]
-    if {$cache ne ""} {
-        file mkdir $cache
-    }
-    set errors {}
-    set mine {}
-    set waiting {}
-    set states [dict create]
-    foreach entry $entries {
-        set name [dict get $entry name]
-        if {$cache eq ""} {
-            lappend mine $name
-            continue
-        }
-        set key [block_key $name [dict get $entry decks] $netlist [dict get $entry sources]]
-        set paths [entry_paths $cache $name $key]
-        dict set states $name [dict create key $key paths $paths]
-        switch [entry_claim $paths $key] {
-            done { entry_fetch $paths [dict get $entry folder] [entry_files $entry] }
-            failed { lappend errors "block $name failed in another bench: [failure_text $paths]" }
-            mine { lappend mine $name }
-            wait { lappend waiting $name }
-        }
-    }
-
-    while {[llength $mine] > 0 || [llength $waiting] > 0} {
-        if {[llength $mine] > 0} {
-            set errors [concat $errors [produce_blocks $entries $mine $states $limit]]
-        }
-        set mine {}
-        foreach name $waiting {
-            set entry [entry_named $entries $name]
-            set state [dict get $states $name]
-            if {[catch {entry_wait [dict get $state paths] [dict get $state key] $name} result]} {
-                lappend errors $result
-            } elseif {$result eq "mine"} {
-                lappend mine $name
-            } else {
-                entry_fetch [dict get $state paths] [dict get $entry folder] [entry_files $entry]
-            }
-        }
-        set waiting {}
-    }
-    if {[llength $errors] > 0} {
-        error [join $errors "\n"]
-    }
-}
-
 # what of an entry's folder belongs to it: files, a list of patterns, else everything
 proc entry_files {entry} {
     if {[dict exists $entry files]} {
@@ -337,58 +276,142 @@ proc entry_files {entry} {
     return *
 }
 
-proc entry_named {entries name} {
-    foreach entry $entries {
-        if {[dict get $entry name] eq $name} {
-            return $entry
-        }
-    }
-    error "no block entry $name"
-}
-
-proc produce_blocks {entries names states limit} {
-    set jobs {}
-    foreach name $names {
-        lappend jobs {*}[dict get [entry_named $entries $name] jobs]
+# Obtains block results. Each entry is a dict: name, folder (the bench's own copy), decks
+# (for the key), sources, jobs {folder log command}, finish (run after the jobs, it errors
+# when the result is bad) and optionally files (patterns in its folder that make the result).
+# An entry is claimed only when this bench has a free run for it, so the benches that start
+# together share the work, and one that holds a lock never waits for another bench. Every
+# entry is published or failed before an error is raised.
+proc obtain_blocks {entries netlist limit} {
+    set cache [cache_folder]
+    if {$cache ne ""} {
+        file mkdir $cache
     }
     set home [pwd]
-    if {[catch {run_parallel_status $jobs $limit} status]} {
-        set message $status
-        set status [dict create]
-        foreach job $jobs {
-            lassign $job folder log
-            dict set status [file join $folder $log] $message
+    set byname [dict create]
+    foreach entry $entries {
+        set name [dict get $entry name]
+        if {$cache ne ""} {
+            set key [block_key $name [dict get $entry decks] $netlist [dict get $entry sources]]
+            dict set entry key $key
+            dict set entry paths [entry_paths $cache $name $key]
         }
+        dict set byname $name $entry
+    }
+
+    set pending [dict keys $byname]
+    set queue {}
+    set left [dict create]
+    set errors {}
+    set ::parallel_running 0
+    array unset ::parallel_status
+    while {[llength $pending] > 0 || [llength $queue] > 0 || $::parallel_running > 0} {
+        set still {}
+        foreach name $pending {
+            set entry [dict get $byname $name]
+            if {$::parallel_running + [llength $queue] >= $limit} {
+                lappend still $name
+                continue
+            }
+            if {$cache eq ""} {
+                set state mine
+            } elseif {[catch {entry_poll [dict get $entry paths] [dict get $entry key] $name} state]} {
+                lappend errors $state
+                continue
+            }
+            switch $state {
+                done {
+                    entry_fetch [dict get $entry paths] [dict get $entry folder] [entry_files $entry]
+                }
+                failed {
+                    lappend errors "block $name failed in another bench: [failure_text [dict get $entry paths]]"
+                }
+                mine {
+                    foreach job [dict get $entry jobs] {
+                        lappend queue [list $name {*}$job]
+                    }
+                    dict set left $name [llength [dict get $entry jobs]]
+                }
+                wait {
+                    lappend still $name
+                }
+            }
+        }
+        set pending $still
+
+        while {$::parallel_running < $limit && [llength $queue] > 0} {
+            set queue [lassign $queue job]
+            lassign $job name folder log command
+            if {[catch {start_job $home $folder $log $command $name} message]} {
+                cd $home
+                set ::parallel_entry([file join $folder $log]) $name
+                set ::parallel_status([file join $folder $log]) $message
+            }
+        }
+
+        # A job's end writes the counter; so does the tick that looks at other benches' entries.
+        if {$::parallel_running > 0} {
+            set tick [after 2000 {set ::parallel_running $::parallel_running}]
+            vwait ::parallel_running
+            after cancel $tick
+        } elseif {[llength $queue] == 0 && [llength $pending] > 0} {
+            after 1000
+        }
+
+        foreach log [array names ::parallel_status] {
+            set name $::parallel_entry($log)
+            dict incr left $name -1
+            if {[dict get $left $name] == 0} {
+                set message [entry_finish [dict get $byname $name] $home]
+                if {$message ne ""} {
+                    lappend errors "block $name failed: $message"
+                }
+            }
+            set ::parallel_done($log) $::parallel_status($log)
+            unset ::parallel_status($log)
+        }
+    }
+    array unset ::parallel_done
+    array unset ::parallel_entry
+    if {[llength $errors] > 0} {
+        error [join $errors "\n"]
+    }
+}
+
+proc start_job {home folder log command name} {
+    file mkdir $folder
+    cd $folder
+    set channel [open |[concat $command [list 2>@1]] r]
+    cd $home
+    set output [open [file join $folder $log] w]
+    set ::parallel_entry([file join $folder $log]) $name
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list parallel_ended $channel $output [file join $folder $log]]
+    incr ::parallel_running
+}
+
+# Checks an entry whose jobs have all ended, publishes it or its failure, and returns the failure
+proc entry_finish {entry home} {
+    set message ""
+    foreach job [dict get $entry jobs] {
+        lassign $job folder log
+        set path [file join $folder $log]
+        set status [expr {[info exists ::parallel_status($path)] ? $::parallel_status($path) : $::parallel_done($path)}]
+        if {$status ne "ok"} {
+            set message "$path: $status"
+            break
+        }
+    }
+    if {$message eq "" && [catch {{*}[dict get $entry finish]} failure]} {
+        set message $failure
     }
     cd $home
-    set errors {}
-    foreach name $names {
-        set entry [entry_named $entries $name]
-        set message ""
-        foreach job [dict get $entry jobs] {
-            lassign $job folder log
-            set result [dict get $status [file join $folder $log]]
-            if {$result ne "ok"} {
-                set message "[file join $folder $log]: $result"
-                break
-            }
-        }
-        if {$message eq "" && [catch {{*}[dict get $entry finish]} failure]} {
-            set message $failure
-        }
-        cd $home
-        if {[dict exists $states $name]} {
-            set state [dict get $states $name]
-            if {$message eq ""} {
-                entry_publish [dict get $state paths] [dict get $state key] [dict get $entry folder] \
-                    [entry_files $entry]
-            } else {
-                entry_fail [dict get $state paths] $message
-            }
-        }
-        if {$message ne ""} {
-            lappend errors "block $name failed: $message"
+    if {[dict exists $entry paths]} {
+        if {$message eq ""} {
+            entry_publish [dict get $entry paths] [dict get $entry key] [dict get $entry folder] [entry_files $entry]
+        } else {
+            entry_fail [dict get $entry paths] $message
         }
     }
-    return $errors
+    return $message
 }

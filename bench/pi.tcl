@@ -11,9 +11,10 @@ set settle_ns 15
 set edge_ns 0.05
 set period_ns 1.0
 
-# The sweep runs as this many decks of consecutive steps, each its own ngspice. The count is
-# fixed so that the figures do not depend on the machine.
-set pi_chunks 4
+# The sweep runs as this many decks of consecutive steps, each its own ngspice, which matches
+# the three runs a bench has at once. The count is fixed so that the figures do not depend on
+# the machine.
+set pi_chunks 3
 
 # code to (POL[1], POL[0], Q weight), as the logic decodes it
 proc decode {code} {

@@ -299,3 +299,41 @@ def test_chunk_plan_covers_every_step_once(tmp_path):
     ranges = [tuple(int(value) for value in item.strip("{}").split()) for item in plan.split("} {")]
     assert ranges == [(0, 16), (17, 33), (34, 50), (51, 68)]
     assert int(steps) == 69
+
+
+def test_benches_started_together_run_each_block_once(tmp_path):
+    cache = tmp_path / "cache"
+    (tmp_path / "header.spice").write_text("* tt\n.param vdd=1.2\n")
+    script = """
+set entries {}
+foreach name {one two three four five} {
+    set entry [test_entry [file join $bench $name] NETLIST COUNTER \\
+        [list sh -c "sleep 0.5; echo 'value = $name' > out.txt; echo $name >> COUNTER"]]
+    dict set entry name $name
+    lappend entries $entry
+}
+obtain_blocks $entries NETLIST 2
+foreach name {one two three four five} {
+    puts [string trim [read_text [file join $bench $name out.txt]]]
+}
+""".replace("NETLIST", str(CASES / "cells.spice")).replace("COUNTER", str(tmp_path / "count"))
+    benches = []
+    for bench in ("lane", "model"):
+        path = tcl_script(f"set bench {tmp_path / bench}\n{script}", tmp_path, tmp_path / "header.spice")
+        benches.append(subprocess.Popen(["tclsh", str(path)], env=environment(cache), stdout=subprocess.PIPE,
+                                        stderr=subprocess.PIPE, text=True))
+    for bench in benches:
+        out, err = bench.communicate(timeout=60)
+        assert bench.returncode == 0, err
+        assert out.strip().split("\n") == [f"value = {name}" for name in ("one", "two", "three", "four", "five")]
+    assert sorted((tmp_path / "count").read_text().split()) == sorted(["one", "two", "three", "four", "five"])
+
+
+def test_job_that_can_not_start_fails_its_entry(tmp_path):
+    script = (f"set entry [test_entry {tmp_path / 'bench'} {CASES / 'cells.spice'} {tmp_path / 'count'} "
+              f"{{no_such_program_here}}]\nobtain_blocks [list $entry] {CASES / 'cells.spice'} 2")
+    code, _, err = tcl(script, tmp_path, tmp_path / "cache")
+    assert code != 0
+    assert "block block failed" in err
+    assert list((tmp_path / "cache").glob("block-*.failed"))
+    assert not list((tmp_path / "cache").glob("block-*.lock"))
