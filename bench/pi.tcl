@@ -16,6 +16,11 @@ set period_ns 1.0
 # the machine.
 set pi_chunks 3
 
+# A chunk after the first starts this many steps before its own, the first held through the
+# settling time. Slow nodes lag a ramp of codes by about 0.2 ps one step later, so one step of
+# history is not enough to match the long sweep.
+set warmup_steps 3
+
 # code to (POL[1], POL[0], Q weight), as the logic decodes it
 proc decode {code} {
     set code [expr {$code % 64}]
@@ -225,12 +230,11 @@ proc write_schedule {path steps} {
 }
 
 # Writes the schedule and one deck per chunk, and returns the ngspice jobs. A chunk after the
-# first starts from the step before its own, held through the settling time, so each of its
-# steps follows the same step as in one long sweep. pi_chunks.txt gives, per chunk, its first
-# and last own step, the time the chunk starts at in the long sweep, where its own steps
-# begin, and its end, all in ns of its own deck.
+# first starts a few steps before its own, so that its steps follow the same steps as in one
+# long sweep. pi_chunks.txt gives, per chunk, its first and last own step, the time the chunk
+# starts at in the long sweep, where its own steps begin, and its end, all in ns of its own deck.
 proc pi_prepare {dir header netlist count} {
-    global periods_per_step period_ns settle_ns
+    global periods_per_step period_ns settle_ns warmup_steps
     file mkdir $dir
     set vdd [header_vdd $header]
     set steps [schedule 16]
@@ -249,9 +253,10 @@ proc pi_prepare {dir header netlist count} {
             set own_ns $settle_ns
             set simulated [lrange $steps 0 $last]
         } else {
-            set shift [expr {($first - 1) * $step_ns}]
-            set own_ns [expr {$settle_ns + $step_ns}]
-            set simulated [lrange $steps [expr {$first - 1}] $last]
+            set start [expr {max(0, $first - $warmup_steps)}]
+            set shift [expr {$start * $step_ns}]
+            set own_ns [expr {$settle_ns + ($first - $start) * $step_ns}]
+            set simulated [lrange $steps $start $last]
         }
         set stop_ns [write_pi_deck [file join $folder pi_bench.sp] $header $netlist $simulated $vdd $own_ns]
         lappend plan "$chunk $first $last $shift $own_ns $stop_ns"
@@ -328,7 +333,8 @@ proc read_waves {path} {
     return [list $names $rows]
 }
 
-# Level crossings of every vector (time in s) between two instants
+# Level crossings of every vector between two instants. The row's own time is used, since the
+# first field of a shifted chunk still holds the chunk's time.
 proc crossing_times {rows level from to} {
     set times {}
     set before {}
@@ -336,13 +342,13 @@ proc crossing_times {rows level from to} {
         lassign $row time fields
         if {$time < $from} {
             set before $fields
+            set t0 $time
             continue
         }
         if {$time > $to} {
             break
         }
         if {$before ne ""} {
-            set t0 [lindex $before 0]
             for {set column 1} {$column < [llength $fields]} {incr column} {
                 set v0 [expr {[lindex $before $column] - $level}]
                 set v1 [expr {[lindex $fields $column] - $level}]
@@ -352,6 +358,7 @@ proc crossing_times {rows level from to} {
             }
         }
         set before $fields
+        set t0 $time
     }
     return $times
 }

@@ -337,3 +337,29 @@ def test_job_that_can_not_start_fails_its_entry(tmp_path):
     assert "block block failed" in err
     assert list((tmp_path / "cache").glob("block-*.failed"))
     assert not list((tmp_path / "cache").glob("block-*.lock"))
+
+
+def test_splice_falls_in_the_widest_quiet_gap_on_the_sweep_time(tmp_path):
+    # A square wave crossing 0.6 at 10.2 and 10.6 in one chunk and 10 ps later in the other. The
+    # first field holds each chunk's own time, 88 less than the sweep's, as in a shifted chunk.
+    script = """
+proc square {delay} {
+    set rows {}
+    for {set index 0} {$index <= 200} {incr index} {
+        set time [expr {10.0 + $index * 0.005}]
+        set value [expr {($time > 10.2 + $delay && $time < 10.6 + $delay) ? 1.2 : 0.0}]
+        lappend rows [list $time [list [expr {$time - 88.0}] $value]]
+    }
+    return $rows
+}
+puts [crossing_times [square 0.0] 0.6 10.0 10.9]
+puts [crossing_times [square 0.0123] 0.6 10.0 10.9]
+puts [format %.4f [splice_time [square 0.0] [square 0.0123] 0.6 10.0 10.9]]
+"""
+    code, out, err = tcl(script, tmp_path, tmp_path / "cache")
+    assert code == 0, err
+    early, late, splice = out.splitlines()
+    assert [float(value) for value in early.split()] == pytest.approx([10.2025, 10.5975], abs=1e-6)
+    late = [float(value) for value in late.split()]
+    assert late == pytest.approx([10.2148, 10.6098], abs=3e-3)
+    assert float(splice) == pytest.approx((late[0] + 10.5975) / 2, abs=1e-4)
