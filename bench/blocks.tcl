@@ -27,7 +27,7 @@ proc run_blocks {dir header netlist corner} {
     set sources [list [file join $root bench/blocks.tcl] [file join $root bench/spice_run.tcl] \
         [file join $root bench/block_cache.tcl]]
     set started [clock milliseconds]
-    set entries [list [pi_entry [file join $dir pi] $header $netlist]]
+    set entries [pi_entries [file join $dir pi] $header $netlist]
     foreach {name bench extra} $decks {
         set folder [file join $dir $name]
         file mkdir $folder
@@ -41,6 +41,7 @@ proc run_blocks {dir header netlist corner} {
     }
     obtain_blocks $entries $netlist [parallel_limit]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    pi_finish [file join $dir pi] [header_vdd $header] $seconds
 
     set text {}
     foreach {name bench extra} $decks {

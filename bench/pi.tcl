@@ -459,21 +459,29 @@ proc pi_finish {dir vdd seconds} {
     return $text
 }
 
-# Cache entry of the sweep for obtain_blocks. The sweep's own wall time goes into its figures.
-proc pi_entry {dir header netlist} {
+# Cache entries of the chunks for obtain_blocks, one each, so that the benches of a run can
+# share them out. Every bench joins them and reports on its own, which takes seconds.
+proc pi_entries {dir header netlist} {
     global root pi_chunks
-    set jobs [pi_prepare $dir $header $netlist $pi_chunks]
-    set decks [lmap job $jobs {file join [lindex $job 0] pi_bench.sp}]
     set sources [list [file join $root bench/pi.tcl] [file join $root bench/spice_run.tcl] \
-        [file join $root bench/block_cache.tcl] {*}[glob -directory [file join $root model/kudra] *.py]]
-    set ::pi_started [clock milliseconds]
-    return [dict create name pi folder $dir decks $decks sources $sources jobs $jobs \
-        finish [list pi_finish_timed $dir [header_vdd $header]] \
-        files {pi_schedule.txt pi_chunks.txt pi_waves.txt pi_delays.txt pi.log chunk*}]
+        [file join $root bench/block_cache.tcl]]
+    set entries {}
+    set chunk 0
+    foreach job [pi_prepare $dir $header $netlist $pi_chunks] {
+        set folder [lindex $job 0]
+        lappend entries [dict create name pi_chunk$chunk folder $folder decks [list [file join $folder pi_bench.sp]] \
+            sources $sources jobs [list $job] finish [list pi_chunk_checked $folder]]
+        incr chunk
+    }
+    return $entries
 }
 
-proc pi_finish_timed {dir vdd} {
-    pi_finish $dir $vdd [expr {([clock milliseconds] - $::pi_started) / 1000.0}]
+proc pi_chunk_checked {folder} {
+    set log [check_ngspice_log pi_bench.sp [file join $folder pi_bench.log]]
+    if {![regexp -line {^i_clocks\s*=} $log]} {
+        error "no supply current in $folder/pi_bench.log"
+    }
+    need_file [file join $folder pi_waves.txt]
 }
 
 if {[file normalize [info script]] ne [file normalize $::argv0]} {
@@ -504,8 +512,9 @@ cd $dir
 
 # The model and lane benches of the same run need the same sweep, so it is shared with them.
 if {[catch {
-    obtain_blocks [list [pi_entry $dir $header $netlist]] $netlist [parallel_limit]
-    puts -nonewline [read_text [file join $dir pi.log]]
+    set started [clock milliseconds]
+    obtain_blocks [pi_entries $dir $header $netlist] $netlist [parallel_limit]
+    puts -nonewline [pi_finish $dir [header_vdd $header] [expr {([clock milliseconds] - $started) / 1000.0}]]
 } message]} {
     puts stderr $message
     exit 1
