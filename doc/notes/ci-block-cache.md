@@ -39,4 +39,24 @@ The chunks' waveforms are joined on the time of the long sweep and written to th
 | current_ma | 2.9937 | 2.9938 |
 | sim_seconds | 348.8 | 153.6 |
 
-No delay in `pi_delays.txt` moved by more than 0.19 ps. The first chunk runs the same deck as the long sweep up to 107 ns, and its codes 3 and 15 still differ by up to 0.19 ps, because ngspice's time steps follow the stop time. That is the sweep's own numeric noise, and the wrap error (the same code measured at the start and the end of the sweep) is 0.54 ps.
+No delay in `pi_delays.txt` moved by more than 0.19 ps. In the first chunk, which starts as the long sweep does, the largest change is 0.05 ps. In the other two it is 0.15 and 0.19 ps, and changes of that size still occur seven and more steps after a chunk's start, where its history is the same as in the long sweep. They come from a different sequence of time steps, not from the join, and are well inside the sweep's wrap error of 0.54 ps (the same code measured at its start and at its end).
+
+The model bench reads the delay table, so the figures that depend on it moved too. At tt these are the only model figures that changed (besides the wall times and the pi figures above):
+
+| Model figure at tt_1v20_27c | One run | Three chunks |
+|---|---|---|
+| dither_codes_pp_plus | 1.544 | 1.448 |
+| dither_codes_pp_minus | 1.488 | 1.440 |
+| lag_codes_plus | 0.192 | 0.191 |
+| lag_codes_minus | 0.202 | 0.204 |
+| spread_low_codes | -0.58 | -0.533 |
+| spread_high_codes | 0.964 | 0.924 |
+| margin_ui | 0.305151 | 0.306401 |
+| both_edge_margin_ui | 0.307032 | 0.308501 |
+| margin_offset_15_ui | 0.331846 | 0.331977 |
+| lock_ui | 0.457999 | 0.457993 |
+| lock_shift_ps | 0.489396 | 0.489468 |
+| rising_lock_shift_ui | 0.00160491 | 0.00160518 |
+| both_edge_lock_shift_ui | 0.0225239 | 0.0225241 |
+
+The dither of the tracking loop is counted in whole code steps of the product logic, so a delay change of a fraction of a picosecond can shift it by a tenth of a code.
