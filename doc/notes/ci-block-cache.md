@@ -58,5 +58,3 @@ The model bench reads the delay table, so the figures that depend on it moved to
 | lock_shift_ps | 0.489396 | 0.489468 |
 | rising_lock_shift_ui | 0.00160491 | 0.00160518 |
 | both_edge_lock_shift_ui | 0.0225239 | 0.0225241 |
-
-The dither of the tracking loop is counted in whole code steps of the product logic, so a delay change of a fraction of a picosecond can shift it by a tenth of a code.
