@@ -19,6 +19,20 @@ A bench claims an entry only when it has a free run for it, by creating `NAME-KE
 
 A failed run writes `NAME-KEY.failed` with the message, and every bench that needs the entry fails with it. A waiting bench whose lock holder has died without finishing (a time-out, for example) fails at once with a message naming the holder's folder, instead of waiting for its own time-out. Benches that start together divide the entries between them, because each claims one entry per free run and waits only once it has nothing of its own left to run. No bench waits while holding a lock, so two benches can never wait on each other.
 
+## Run time
+
+We ran the lane, model and pi benches together at tt, as `signoff sim -j 3 signoff/kudra.toml lane model pi --corner tt_1v20_27c` with one ngspice per bench (`KUDRA_SPICE_JOBS=1`), once before and once after this change. The pi bench also runs its cold row at -5 C, which no other bench shares.
+
+| Wall time, s | Before | After |
+|---|---|---|
+| whole run | 1262 | 850 |
+| model bench (model_seconds) | 688 | 281 |
+| blocks of the model bench (blocks_seconds) | 624 | 229 |
+| pi sweep at tt (sim_seconds) | 416 | 136 |
+| transistor lane deck (lane_sim_seconds) | 601 | 582 |
+
+After the change the run's cache held one entry of each block and one of each pi chunk for both temperatures, so every block simulation ran once. The lane figures were the same apart from the three model lock figures listed below.
+
 ## The pi sweep in chunks
 
 The sweep steps through 69 code settings of 4 ns after 15 ns of settling, 291 ns in all, and took 340 to 560 s as one ngspice run. It now runs as three decks of 23 steps, each its own ngspice. A chunk after the first starts three steps before its own steps, the first of them held through the settling time. With only one step of history, the first codes of a chunk came out up to 0.5 ps off, because slow nodes lag a ramp of codes by about 0.2 ps one step later.
