@@ -8,16 +8,16 @@ An entry's key is a SHA-256 over what decides the result:
 
 - each deck of the entry, with every `.include` replaced by the hash of what the file holds,
 - for the cell netlist, only the part the deck reaches: lines outside any subcircuit and every subcircuit instantiated from the deck and its other includes, with comments dropped,
-- the Tcl scripts that run and read the entry (and the Python report modules for the pi sweep),
+- the Tcl scripts that run and check the entry,
 - every `SIGNOFF_` variable of the corner except the three paths (so the seed, temperature and supply are in it).
 
-The lane and model netlists differ only in their title line, and the pi bench's netlist lacks rx_term, ctle and bias, which the pi deck never instantiates. All three benches therefore share one pi entry. In a clean-clone CI run, the three pi sweeps of each corner wrote byte-identical waveforms, so it is the same simulation. A planted fault that changes a reached cell changes the key.
+The lane and model netlists differ only in their title line, and the pi bench's netlist lacks rx_term, ctle and bias, which the pi deck never instantiates. All three benches therefore share the pi chunks. In a clean-clone CI run, the three pi sweeps of each corner wrote byte-identical waveforms, so it is the same simulation. A planted fault that changes a reached cell changes the key.
 
 ## Locking
 
 A bench claims an entry only when it has a free run for it, by creating `NAME-KEY.lock` with `mkdir`, which only one process can do. The holder writes its process id into the lock, simulates in its own folder, checks the logs and outputs, copies the result to `NAME-KEY.part`, writes `complete` (holding the key) and renames the folder to `NAME-KEY` in one step. Readers accept only a folder whose `complete` holds their key, so a half-written entry is never read. A bench that finds an entry done copies it into its own folder, so every bench folder still holds what it used.
 
-A failed run writes `NAME-KEY.failed` with the message, and every bench that needs the entry fails with it. A waiting bench whose lock holder has died without finishing (a time-out, for example) fails at once with a message naming the holder's folder, instead of waiting for its own time-out. Benches that start together divide the entries between them, because each claims one entry per free run and waits only once it has nothing of its own left to run. No bench waits while holding a lock, so two benches can never wait on each other.
+A failed run writes `NAME-KEY.failed` with the message, and every bench that needs the entry fails with it. A waiting bench whose lock holder has died without finishing (a time-out, for example) fails at once with a message naming the holder's folder, instead of waiting for its own time-out. Benches that start together divide the entries between them, because each claims one entry per free run and waits only once it has nothing of its own left to run. A lock is held only while its own simulation runs, which needs nothing from another bench, so two benches can never wait on each other.
 
 ## Run time
 
@@ -35,7 +35,7 @@ After the change the run's cache held one entry of each block and one of each pi
 
 ## The pi sweep in chunks
 
-The sweep steps through 69 code settings of 4 ns after 15 ns of settling, 291 ns in all, and took 340 to 560 s as one ngspice run. It now runs as three decks of 23 steps, each its own ngspice. A chunk after the first starts three steps before its own steps, the first of them held through the settling time. With only one step of history, the first codes of a chunk came out up to 0.5 ps off, because slow nodes lag a ramp of codes by about 0.2 ps one step later.
+The sweep steps through 69 code settings of 4 ns after 15 ns of settling, 291 ns in all, and took 340 to 560 s as one ngspice run. It now runs as three decks of 23 steps, each its own ngspice and its own cache entry, so the benches of a run share the chunks out. Every bench then joins the chunks and runs the report itself, which takes seconds. A chunk after the first starts three steps before its own steps, the first of them held through the settling time. With only one step of history, the first codes of a chunk came out up to 0.5 ps off, because slow nodes lag a ramp of codes by about 0.2 ps one step later.
 
 The chunks' waveforms are joined on the time of the long sweep and written to the same `pi_waves.txt`, so `pi_report` reads them unchanged. Two chunks overlap in the settled step before the later chunk's first own step, and the join is placed in that step at the middle of the widest gap between level crossings of any vector in either chunk. A crossing that the two chunks place a picosecond apart would otherwise be counted twice. The supply current is the time-weighted mean of the chunks' own steps. The chunk count is fixed at three, which matches the three runs a bench has at once, so the figures do not depend on the machine.
 
