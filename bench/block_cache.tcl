@@ -2,6 +2,7 @@
 
 # The cache lives in the run's own folder (the parent of spec/BENCH/CORNER), so every run
 # starts without it. Outside such a folder there is no cache and each bench simulates alone.
+# KUDRA_BLOCK_CACHE names another folder, for the tests.
 proc cache_folder {} {
     if {[info exists ::env(KUDRA_BLOCK_CACHE)] && $::env(KUDRA_BLOCK_CACHE) ne ""} {
         return [file normalize $::env(KUDRA_BLOCK_CACHE)]
