@@ -31,6 +31,8 @@ We ran the lane, model and pi benches together at tt, as `signoff sim -j 3 signo
 | pi sweep at tt (sim_seconds) | 416 | 136 |
 | transistor lane deck (lane_sim_seconds) | 601 | 582 |
 
+The pi bench alone (`signoff sim signoff/kudra.toml pi --corner tt_1v20_27c`, both its temperatures) took 380 s before, with the two sweeps side by side, and 233 s after with `-j 1`, the three chunks of each sweep side by side. The sweep itself went from 349 s to 117 s at 27 C and from 376 s to 111 s at -5 C.
+
 After the change the run's cache held one entry of each block and one of each pi chunk for both temperatures, so every block simulation ran once. The lane figures were the same apart from the three model lock figures listed below.
 
 ## The pi sweep in chunks
