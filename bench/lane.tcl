@@ -26,7 +26,7 @@ if {$offset != 16} {
     set startup [logic_startup cdr_table.txt [file join $dir startup$offset] $offset]
 }
 set eye [statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] {0 0} eye.log $offset \
-    {stat_eye.png bathtub.png} "$corner, model on schematic blocks"]
+    {stat_eye.png bathtub.png} "$corner, model on schematic blocks and the extracted sampler pair"]
 foreach name {data_code edge_code pid_pol pid_wt pie_pol pie_wt} {
     set code($name) [dict get $startup $name]
 }
@@ -61,7 +61,7 @@ need_file lane_waves.txt
 set text [exec_logged report.log $python -m kudra.lane_report --waves lane_waves.txt --bits lane_bits.txt \
     --vdd $vdd --aperture-ps $aperture --pi pi/pi_delays.txt --data-code $code(data_code) \
     --frontend frontend_ac/frontend_ac.txt --bracket-states [llength $states] \
-    --plot lane_eye.png --title "Transistor lane at $corner, schematic, PRBS7"]
+    --plot lane_eye.png --title "Transistor lane at $corner, schematic with the extracted sampler pair, PRBS7"]
 puts $text
 puts "data_code = $code(data_code)"
 puts "edge_code = $code(edge_code)"

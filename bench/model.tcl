@@ -28,7 +28,7 @@ if {$offset != 16} {
 
 set tracking [tracking_spread $dir cdr_table.txt $tracking_ppm $offset]
 set text [statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] [dict get $tracking spread] \
-    eye.log $offset {stat_eye.png bathtub.png} "$corner, model on schematic blocks"]
+    eye.log $offset {stat_eye.png bathtub.png} "$corner, model on schematic blocks and the extracted sampler pair"]
 
 puts [string trimright $text]
 puts "tracking_ppm = [expr {min(abs([dict get $tracking tracked_ppm+]), abs([dict get $tracking tracked_ppm-]))}]"
