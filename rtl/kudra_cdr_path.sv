@@ -48,10 +48,25 @@ module kudra_cdr_path #(
   logic [15:0] edge_loop_wt;
   logic [1:0]  data_target_pol;
   logic [15:0] data_target_wt;
+  logic [19:0] gear_data_word;
+  logic [19:0] gear_edge_word;
 
   kudra_gearbox gearbox (
-    .clk200, .rst_n, .data_in, .edge_in, .clk_core, .data_word, .edge_word
+    .clk200, .rst_n, .data_in, .edge_in, .clk_core, .data_word(gear_data_word), .edge_word(gear_edge_word)
   );
+
+  // The gearbox words change half a core period before the core's capture edge.
+  // Taking them into the core clock first gives the detector, the checker and
+  // the counters behind them a whole period, at one word of latency.
+  always_ff @(posedge clk_core or negedge rst_n) begin
+    if (!rst_n) begin
+      data_word <= '0;
+      edge_word <= '0;
+    end else begin
+      data_word <= gear_data_word;
+      edge_word <= gear_edge_word;
+    end
+  end
 
   kudra_bbpd detector (
     .clk(clk_core), .rst_n, .data_word, .edge_word, .early_count, .late_count
