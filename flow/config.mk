@@ -1,0 +1,44 @@
+# Kudra logic through the stock OpenROAD flow; flow/run.tcl passes FLOW_BUILD and writes its hooks there
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_ROOT := $(abspath $(FLOW_DIR)/..)
+FLOW_BUILD ?= $(PROJECT_ROOT)/build/flow
+HOOKS := $(FLOW_BUILD)/hooks
+
+export DESIGN_NAME = kudra_logic
+export PLATFORM = ihp-sg13g2
+
+# design
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+# ABC maps with the typical Liberty, so it is asked for CLK200 with the slow corner's margin.
+export ABC_CLOCK_PERIOD_IN_PS = 3000
+
+# The SDC names the core clock's root buffer, which the synthesis hook adds. The
+# flow starts from an empty SDC, and the hook reads ours once the buffer is in.
+export SDC_FILE = $(HOOKS)/empty.sdc
+export LOGIC_SDC = $(FLOW_DIR)/constraint.sdc
+export PRE_SYNTH_TCL = $(HOOKS)/core_clock_root.tcl
+
+# corners
+export CORNERS = slow fast
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.6
+export MAKE_TRACKS = $(HOOKS)/make_tracks.tcl
+export FASTROUTE_TCL = $(HOOKS)/fastroute.tcl
+
+# clock tree, with timing repaired once the port budgets follow the tree
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(HOOKS)/post_cts.tcl
+
+# route and finish
+# Fillers go in before the detailed router, without decaps.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export PRE_DETAIL_ROUTE_TCL = $(HOOKS)/pre_detail_route.tcl
+export SKIP_REPORT_METRICS = 1

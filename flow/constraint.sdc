@@ -1,0 +1,55 @@
+# Kudra logic: CLK200 from the lane and the core clock divided from it
+
+# clocks
+create_clock -name CLK200 -period 5 [get_ports clk200]
+
+# The gearbox's register divides CLK200 by two. We put the core clock on the
+# buffer that the flow adds after it (clk_core_root), because the tree builder
+# crashes on a generated clock at the register's own output.
+create_generated_clock -name clk_core -source [get_ports clk200] -divide_by 2 [get_pins clk_core_root/X]
+
+set_clock_uncertainty -setup 0.1 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# on-chip variation
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -late -net_delay 1.05
+
+# drivers and loads
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+set_max_fanout 8 [current_design]
+
+# port budgets from the mean clock arrival at the registers
+source /opt/signoff/sdc.tcl
+set word_clock [at_mean_arrival CLK200]
+set core_clock [at_mean_arrival clk_core]
+
+# The demux words change 2.80264 to 2.861 ns after CLK200 rises at ss_1v14_105c
+# and 2.90678 to 2.93614 ns at ff_1v26_m5c (demux bench, word_delay_min_ns and
+# word_delay_max_ns, clean-clone CI run of the drawn pair, schematic netlists).
+# The gearbox captures them on the next rising edge.
+set words [get_ports {data_in[*] edge_in[*]}]
+set_input_delay {*}$word_clock -max 2.94 $words
+set_input_delay {*}$word_clock -min 2.80 $words
+
+# The register bus comes from logic on the core clock, which gets 40 % of the
+# period on either side of the port.
+set bus_inputs [get_ports {reg_address[*] reg_write_data[*] reg_write reg_read}]
+set_input_delay {*}$core_clock -max 4.0 $bus_inputs
+set_input_delay {*}$core_clock -min 0.0 $bus_inputs
+set_output_delay {*}$core_clock -max 4.0 [get_ports {reg_read_data[*] reg_error}]
+set_output_delay {*}$core_clock -min 0.0 [get_ports {reg_read_data[*] reg_error}]
+
+# The reset is released by logic on the core clock. It must reach the gearbox's
+# registers by the next CLK200 edge, half a core period later, so it gets 2 ns.
+set_input_delay {*}$core_clock -max 2.0 [get_ports rst_n]
+set_input_delay {*}$core_clock -min 0.0 [get_ports rst_n]
+
+# The interpolator weights, trims and CAL are static levels for the lane, so
+# they only need to settle well inside one core period.
+set afe_outputs [get_ports {cal pid_pol[*] pid_wt[*] pie_pol[*] pie_wt[*] trim_d0[*] trim_e0[*] trim_d1[*] trim_e1[*]}]
+set_output_delay {*}$core_clock -max 4.0 $afe_outputs
+set_output_delay {*}$core_clock -min 0.0 $afe_outputs
