@@ -11,7 +11,7 @@ PAIR_JOBS ?= 2
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all venv netlists layout extract layout-plot test test-python lint logic lane model pi channel crossed pair-compare signoff check clean
+.PHONY: all venv netlists layout extract layout-plot test test-python lint logic lane model pi channel crossed pair-compare flow signoff check clean
 
 all: netlists
 
@@ -93,6 +93,10 @@ crossed: venv netlists extract
 # Drawn sampler pair against its schematic (VIEW=schematic|extracted|both, CORNER=... for some corners)
 pair-compare: netlists extract
 	tclsh bench/pair_compare.tcl $(if $(VIEW),-view $(VIEW)) $(if $(filter-out file,$(origin CORNER)),$(foreach corner,$(CORNER),-corner $(corner))) -jobs $(PAIR_JOBS)
+
+# The logic through the kit's OpenROAD flow, timed at its slow and fast Liberty corners
+flow:
+	tclsh flow/run.tcl
 
 signoff: venv netlists extract
 	signoff run signoff/kudra.toml

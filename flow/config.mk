@@ -28,6 +28,8 @@ export HOLD_SLACK_MARGIN = 0.1
 # floorplan
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.6
+# The timer aborts in timing-driven global placement on this design (RequiredCmp assertion).
+export GPL_TIMING_DRIVEN = 0
 export MAKE_TRACKS = $(HOOKS)/make_tracks.tcl
 export FASTROUTE_TCL = $(HOOKS)/fastroute.tcl
 

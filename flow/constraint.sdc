@@ -4,8 +4,8 @@
 create_clock -name CLK200 -period 5 [get_ports clk200]
 
 # The gearbox's register divides CLK200 by two. We put the core clock on the
-# buffer that the flow adds after it (clk_core_root), because the tree builder
-# crashes on a generated clock at the register's own output.
+# delay cell that the flow adds after it (clk_core_root), because the tree
+# builder crashes on a generated clock at the register's own output.
 create_generated_clock -name clk_core -source [get_ports clk200] -divide_by 2 [get_pins clk_core_root/X]
 
 set_clock_uncertainty -setup 0.1 [all_clocks]
@@ -44,8 +44,9 @@ set_output_delay {*}$core_clock -max 4.0 [get_ports {reg_read_data[*] reg_error}
 set_output_delay {*}$core_clock -min 0.0 [get_ports {reg_read_data[*] reg_error}]
 
 # The reset is released by logic on the core clock. It must reach the gearbox's
-# registers by the next CLK200 edge, half a core period later, so it gets 2 ns.
-set_input_delay {*}$core_clock -max 2.0 [get_ports rst_n]
+# registers by the next CLK200 edge, half a core period later, and the core
+# clock's own latency already takes up most of that, so it gets 1 ns.
+set_input_delay {*}$core_clock -max 1.0 [get_ports rst_n]
 set_input_delay {*}$core_clock -min 0.0 [get_ports rst_n]
 
 # The interpolator weights, trims and CAL are static levels for the lane, so

@@ -77,26 +77,46 @@ proc worst_slack {path} {
 proc clock_period {path clock} {
     foreach line [split [read_text $path] \n] {
         if {[regexp {^clock\s+(\S+)\s+period\s+(\S+)$} [string trim $line] -> name period] && $name eq $clock} {
-            return [number $period "period of $clock in $path"]
+            if {[number $period "period of $clock in $path"] <= 0} {
+                error "period of $clock in $path is not positive: $period"
+            }
+            return [format %.4g $period]
         }
     }
     error "no period of $clock in $path"
 }
 
-# Smallest early or late derate on cells and nets, from the SDC that the session wrote
+# Smallest early or late derate on cells and nets, from the SDC that the session wrote.
+# write_sdc leaves out -cell_delay and -net_delay where both are equal.
 proc derate_percent {path} {
     set found {}
     foreach line [split [read_text $path] \n] {
         if {![regexp {^set_timing_derate\s} $line]} continue
         set factor [number [lindex $line end] "derate factor in $path"]
-        set side [expr {"-early" in $line ? "early" : "-late" in $line ? "late" : ""}]
-        set kind [expr {"-cell_delay" in $line ? "cell" : "-net_delay" in $line ? "net" : ""}]
-        if {$side eq "" || $kind eq ""} {
+        set sides {}
+        set kinds {}
+        foreach side {early late} {
+            if {"-$side" in $line} {
+                lappend sides $side
+            }
+        }
+        foreach kind {cell net} {
+            if {"-${kind}_delay" in $line} {
+                lappend kinds $kind
+            }
+        }
+        if {[llength $sides] != 1 || "-cell_check" in $line} {
             error "unparsed derate in $path: '$line'"
         }
+        if {![llength $kinds]} {
+            set kinds {cell net}
+        }
         set percent [expr {abs($factor - 1.0) * 100.0}]
-        if {![dict exists $found $side,$kind] || $percent < [dict get $found $side,$kind]} {
-            dict set found $side,$kind $percent
+        foreach kind $kinds {
+            set key $sides,$kind
+            if {![dict exists $found $key] || $percent < [dict get $found $key]} {
+                dict set found $key $percent
+            }
         }
     }
     foreach key {early,cell early,net late,cell late,net} {
@@ -161,8 +181,11 @@ proc print_figures {result} {
 proc write_hooks {directory} {
     write_text [file join $directory empty.sdc] ""
 
+    # The tree builder skips a clock net that a buffer drives, so the root is a delay cell.
+    # Its delay holds the core clock back behind CLK200, which gives the logic behind the
+    # gearbox's words more of their half core period.
     write_text [file join $directory core_clock_root.tcl] {
-# Root buffer of the core clock, between the divider and every register it clocks
+# Root of the core clock, between the divider and every register it clocks
 set divider [get_pins {cdr.gearbox.clk_core$_DFF_PN0_/Q}]
 if {[llength $divider] != 1} {
     error "no divider register for the core clock"
@@ -176,7 +199,7 @@ foreach pin [get_pins -of_objects [get_nets -of_objects $divider]] {
 if {![llength $sinks]} {
     error "the divider clocks no register"
 }
-set buffer [insert_buffer -buffer_cell sg13g2_buf_1 -net [get_nets -of_objects $divider] -load_pins $sinks -buffer_name clk_core_root -net_name clk_core_tree]
+set buffer [insert_buffer -buffer_cell sg13g2_dlygate4sd3_1 -net [get_nets -of_objects $divider] -load_pins $sinks -buffer_name clk_core_root -net_name clk_core_tree]
 
 # insert_buffer numbers the name, and the SDC needs it exactly
 [sta::sta_to_db_inst $buffer] rename clk_core_root

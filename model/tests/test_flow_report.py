@@ -1,0 +1,115 @@
+"""Figures that flow/run.tcl reads from the reports of a flow run."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "flow"
+REPORTS = ["clocks.txt", "timing_slow.sdc", "setup_slow.txt", "hold_slow.txt", "setup_fast.txt",
+           "hold_fast.txt", "route_drc.rpt", "timing_slow.log"]
+
+KNOWN = {
+    "core_period_ns": 10.0,
+    "word_period_ns": 5.0,
+    "derate_percent": 5.0,
+    "setup_slack_slow_ns": -0.27,
+    "hold_slack_slow_ns": 0.12,
+    "setup_slack_fast_ns": 1.38,
+    "hold_slack_fast_ns": 0.06,
+    "route_violations": 2,
+    "antenna_violations": 1,
+}
+
+
+def run_figures(directory):
+    return subprocess.run(["tclsh", str(ROOT / "flow" / "run.tcl"), "figures", str(directory)],
+                          capture_output=True, text=True, check=False)
+
+
+def parse(output):
+    values = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+def copy_known(tmp_path):
+    directory = tmp_path / "reports"
+    shutil.copytree(CASES / "known", directory)
+    return directory
+
+
+def test_known_reports():
+    result = run_figures(CASES / "known")
+    assert result.returncode == 0, result.stderr
+    assert list(parse(result.stdout)) == list(KNOWN)
+    assert parse(result.stdout) == pytest.approx(KNOWN)
+
+
+def test_worst_slack_in_either_order(tmp_path):
+    # setup_slow.txt has its worst group first and setup_fast.txt last
+    directory = copy_known(tmp_path)
+    for name in ["setup_slow.txt", "setup_fast.txt"]:
+        lines = (directory / name).read_text().splitlines()
+        rows = lines[2:-1] if lines[-1] == "" else lines[2:]
+        (directory / name).write_text("\n".join(lines[:2] + rows[::-1]) + "\n\n")
+    result = run_figures(directory)
+    assert result.returncode == 0, result.stderr
+    values = parse(result.stdout)
+    assert values["setup_slack_slow_ns"] == pytest.approx(-0.27)
+    assert values["setup_slack_fast_ns"] == pytest.approx(1.38)
+
+
+def test_derates_written_apart(tmp_path):
+    directory = copy_known(tmp_path)
+    (directory / "timing_slow.sdc").write_text(
+        "set_timing_derate -early -cell_delay 0.9500\n"
+        "set_timing_derate -early -net_delay 0.9700\n"
+        "set_timing_derate -late -cell_delay 1.0500\n"
+        "set_timing_derate -late -net_delay 1.0600\n")
+    result = run_figures(directory)
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["derate_percent"] == pytest.approx(3.0)
+
+
+def test_garbled_case_fails():
+    result = run_figures(CASES / "garbled")
+    assert result.returncode == 1
+    assert "hold_fast.txt" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("name", REPORTS)
+def test_missing_report_fails(tmp_path, name):
+    directory = copy_known(tmp_path)
+    (directory / name).unlink()
+    result = run_figures(directory)
+    assert result.returncode == 1
+    assert name in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("name, text", [
+    ("setup_slow.txt", "Group                                  Slack\n"
+                       "--------------------------------------------\n\n"),
+    ("hold_slow.txt", ""),
+    ("setup_fast.txt", "Group                                  Slack\n"
+                       "--------------------------------------------\n"
+                       "clk_core   -0.2 (VIOLATED)\n\n"),
+    ("clocks.txt", "clock CLK200 period 5.000000\nclock clk_core period 0.000000\n"),
+    ("clocks.txt", "clock CLK200 period 5.000000\n"),
+    ("timing_slow.sdc", "set_timing_derate -early 0.9500\n"),
+    ("timing_slow.log", "[INFO ANT-0002] Found 0 net violations.\n"),
+    ("timing_slow.log", "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found some pin violations.\n"),
+])
+def test_garbled_report_fails(tmp_path, name, text):
+    directory = copy_known(tmp_path)
+    (directory / name).write_text(text)
+    result = run_figures(directory)
+    assert result.returncode == 1
+    assert name in result.stderr
+    assert result.stdout == ""
