@@ -22,8 +22,13 @@ export PRE_SYNTH_TCL = $(HOOKS)/core_clock_root.tcl
 
 # corners
 export CORNERS = slow fast
-export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.1
+
+# With both corners in one session, the core clock gets the fast corner's latency
+# up to its divider against slow data, and the words' paths look about 0.4 ns
+# worse than with one corner loaded (-0.08 ns against 0.32 ns on the placed tree).
+# Setup repair stops at -0.3 ns here, and run.tcl's own timing judges the result.
+export SETUP_SLACK_MARGIN = -0.3
 
 # floorplan
 export CORE_UTILIZATION = 45

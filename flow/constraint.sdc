@@ -8,6 +8,11 @@ create_clock -name CLK200 -period 5 [get_ports clk200]
 # builder crashes on a generated clock at the register's own output.
 create_generated_clock -name clk_core -source [get_ports clk200] -divide_by 2 [get_pins clk_core_root/X]
 
+# The gearbox changes its words only on the CLK200 edge where clk_core falls,
+# never on the one where the core registers capture, so the next change after a
+# capture edge comes a CLK200 period later.
+set_multicycle_path -hold 1 -start -from [get_cells {cdr.gearbox.data_word* cdr.gearbox.edge_word*}] -to [get_clocks clk_core]
+
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
