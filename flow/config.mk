@@ -44,8 +44,6 @@ export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(HOOKS)/post_cts.tcl
 
-# route and finish
-# Fillers go in before the detailed router, without decaps.
+# route and finish, with fillers but no decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export PRE_DETAIL_ROUTE_TCL = $(HOOKS)/pre_detail_route.tcl
 export SKIP_REPORT_METRICS = 1

@@ -229,11 +229,6 @@ detailed_placement
 check_placement -verbose
 }
 
-    write_text [file join $directory pre_detail_route.tcl] {
-filler_placement $::env(FILL_CELLS)
-check_placement
-}
-
     # One corner per session: the RC is extracted afresh and scaled for the corner.
     write_text [file join $directory timing.tcl] {
 read_db $::env(TIMING_ODB)
@@ -253,8 +248,8 @@ read_spef $::env(TIMING_SPEF)
 
 set reports $::env(TIMING_REPORTS)
 set corner $::env(TIMING_CORNER)
-report_check_types -max_delay -recovery -format slack_only > $reports/setup_$corner.txt
-report_check_types -min_delay -removal -format slack_only > $reports/hold_$corner.txt
+report_check_types -max_delay -recovery -format slack_only -digits 3 > $reports/setup_$corner.txt
+report_check_types -min_delay -removal -format slack_only -digits 3 > $reports/hold_$corner.txt
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} > $reports/setup_paths_$corner.txt
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} > $reports/hold_paths_$corner.txt
 
