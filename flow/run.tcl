@@ -86,8 +86,9 @@ proc clock_period {path clock} {
     error "no period of $clock in $path"
 }
 
-# Smallest early or late derate on cells and nets, from the SDC that the session wrote.
-# write_sdc leaves out -cell_delay and -net_delay where both are equal.
+# Smallest early or late derate on cells and nets, from the SDC that the session wrote,
+# negative for a derate the wrong way. write_sdc leaves out -cell_delay and -net_delay
+# where both are equal.
 proc derate_percent {path} {
     set found {}
     foreach line [split [read_text $path] \n] {
@@ -111,7 +112,7 @@ proc derate_percent {path} {
         if {![llength $kinds]} {
             set kinds {cell net}
         }
-        set percent [expr {abs($factor - 1.0) * 100.0}]
+        set percent [expr {($sides eq "early" ? 1.0 - $factor : $factor - 1.0) * 100.0}]
         foreach kind $kinds {
             set key $sides,$kind
             if {![dict exists $found $key] || $percent < [dict get $found $key]} {

@@ -76,6 +76,16 @@ def test_derates_written_apart(tmp_path):
     assert parse(result.stdout)["derate_percent"] == pytest.approx(3.0)
 
 
+def test_derate_the_wrong_way(tmp_path):
+    directory = copy_known(tmp_path)
+    (directory / "timing_slow.sdc").write_text(
+        "set_timing_derate -early 1.0500\n"
+        "set_timing_derate -late 1.0500\n")
+    result = run_figures(directory)
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["derate_percent"] == pytest.approx(-5.0)
+
+
 def test_garbled_case_fails():
     result = run_figures(CASES / "garbled")
     assert result.returncode == 1
