@@ -12,4 +12,4 @@ A clean run of `tclsh flow/run.tcl` on two cores took 3138 s, against the aim of
 | Fill, final report and extraction | 27 s |
 | Timing at the slow and fast corners | 20 s |
 
-Two steps take the time. The repair after global routing runs until its pass limit, because setup on the register bus inputs and on the gearbox words cannot reach the flow's target in the two-corner session (flow-word-setup.md, flow-bus-setup.md). The detailed router needs 7.7 minutes for its first pass, which leaves about 4,600 violations, and 10 passes in all on two threads. Neither is fixed yet. Closing setup should shorten the first, and the router's start is worth a look at the track and pin access set-up.
+Two steps take the time. The repair after global routing runs until its pass limit, because setup on the register bus inputs and on the gearbox words cannot reach the flow's target in the two-corner session (flow-word-setup.md, flow-bus-setup.md). The detailed router needs 7.7 minutes for its first pass, which leaves about 4,600 violations, and 10 passes in all on two threads, counting the passes after antenna repair. Neither is fixed yet. Closing setup should shorten the first, and the router's start is worth a look at the track and pin access set-up.
