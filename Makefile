@@ -11,7 +11,7 @@ PAIR_JOBS ?= 2
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all venv netlists layout extract layout-plot test test-python lint logic lane model pi channel crossed pair-compare eyescan training signoff check datasheet-table clean
+.PHONY: all venv netlists layout extract layout-plot test test-python lint logic lane model pi channel crossed pair-compare eyescan training flow signoff check datasheet-table clean
 
 all: netlists
 
@@ -111,6 +111,10 @@ training: venv
 		$(PYTHON) -m kudra.training build/training/$$corner/training.log --title $$corner \
 			--out doc/plots/training_$$corner.png || exit 1; \
 	done
+
+# The logic through the kit's OpenROAD flow, timed at its slow and fast Liberty corners
+flow:
+	tclsh flow/run.tcl
 
 signoff: venv netlists extract
 	signoff run signoff/kudra.toml

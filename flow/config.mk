@@ -1,0 +1,49 @@
+# Kudra logic through the stock OpenROAD flow; flow/run.tcl passes FLOW_BUILD and writes its hooks there
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_ROOT := $(abspath $(FLOW_DIR)/..)
+FLOW_BUILD ?= $(PROJECT_ROOT)/build/flow
+HOOKS := $(FLOW_BUILD)/hooks
+
+export DESIGN_NAME = kudra_logic
+export PLATFORM = ihp-sg13g2
+
+# design
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+# ABC maps with the typical Liberty, so it is asked for CLK200 with the slow corner's margin.
+export ABC_CLOCK_PERIOD_IN_PS = 3000
+
+# The SDC names the core clock's root buffer, which the synthesis hook adds. The
+# flow starts from an empty SDC, and the hook reads ours once the buffer is in.
+export SDC_FILE = $(HOOKS)/empty.sdc
+export LOGIC_SDC = $(FLOW_DIR)/constraint.sdc
+export PRE_SYNTH_TCL = $(HOOKS)/core_clock_root.tcl
+
+# corners
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# With both corners in one session, the core clock gets the fast corner's latency
+# up to its divider against slow data, and the words' paths look about 0.4 ns
+# worse than with one corner loaded (-0.08 ns against 0.32 ns on the placed tree).
+# Setup repair stops at -0.3 ns here, and run.tcl's own timing judges the result.
+export SETUP_SLACK_MARGIN = -0.3
+
+# floorplan
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.6
+# The timer aborts in timing-driven global placement on this design (RequiredCmp assertion).
+export GPL_TIMING_DRIVEN = 0
+export MAKE_TRACKS = $(HOOKS)/make_tracks.tcl
+export FASTROUTE_TCL = $(HOOKS)/fastroute.tcl
+
+# clock tree, with timing repaired once the port budgets follow the tree
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(HOOKS)/post_cts.tcl
+
+# route and finish, with fillers but no decaps
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export SKIP_REPORT_METRICS = 1
