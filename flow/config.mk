@@ -24,11 +24,9 @@ export PRE_SYNTH_TCL = $(HOOKS)/core_clock_root.tcl
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# With both corners in one session, the core clock gets the fast corner's latency
-# up to its divider against slow data, and the words' paths look about 0.4 ns
-# worse than with one corner loaded (-0.08 ns against 0.32 ns on the placed tree).
-# Setup repair stops at -0.3 ns here, and run.tcl's own timing judges the result.
-export SETUP_SLACK_MARGIN = -0.3
+# A small setup margin, since the flow times both corners in one session and
+# run.tcl then times each corner alone (doc/notes/flow-word-setup.md).
+export SETUP_SLACK_MARGIN = 0.05
 
 # floorplan
 export CORE_UTILIZATION = 45

@@ -5,6 +5,13 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set build [file join $root build flow]
 set cores 2
+if {[info exists ::env(KUDRA_FLOW_JOBS)]} {
+    if {![string is integer -strict $::env(KUDRA_FLOW_JOBS)] || $::env(KUDRA_FLOW_JOBS) < 1} {
+        puts stderr "flow: KUDRA_FLOW_JOBS must be a positive whole number, not '$::env(KUDRA_FLOW_JOBS)'"
+        exit 1
+    }
+    set cores $::env(KUDRA_FLOW_JOBS)
+}
 
 set figure_names {
     core_period_ns word_period_ns derate_percent setup_slack_slow_ns hold_slack_slow_ns
