@@ -105,8 +105,12 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 | `make extract` | extracts the drawn pair through `signoff extract` and merges its parallel fingers (`layout/merge_parallel.tcl`) into `build/extracted/sampler_pair.merged.spice`, the netlist that every bench simulates. |
 | `make layout-plot` | draws `doc/plots/sampler_pair_layout.png` from the GDS with KLayout. |
 | `make pair-compare` | runs the sampler and aperture benches on the extracted pair and on its schematic at every corner (`VIEW=`, `CORNER=` to narrow it) and writes `build/pair_compare/table.md`. |
+| `make flow` | takes `kudra_logic` through the kit's stock OpenROAD flow (`flow/run.tcl`, `flow/config.mk`, `flow/constraint.sdc`) into `build/flow`, times the routed design at the slow and the fast corner, and prints the figures that sign-off reads as its `flow` bench (`KUDRA_FLOW_JOBS` threads, 2 by default). |
+| `make eyescan` | runs the logic's eye scan on the model's table of each corner in Icarus and draws `doc/plots/eye_scan_<corner>.png`. |
+| `make training` | runs the start-up on the model's table at tt with a trace and draws `doc/plots/training_tt_1v20_27c.png`. |
+| `make datasheet-table` | writes the results table of `doc/datasheet.md` from a finished sign-off run (`RESULTS=` its `build/signoff` folder, `RUN_NAME=` the words that name the run). |
 
-`signoff` judges every row of `signoff/kudra.toml` against the specification's locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. That is the state of Kudra today, since large parts of the specification are not built yet.
+`signoff` judges every row of `signoff/kudra.toml` against the specification's locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
 ## Run time
 
