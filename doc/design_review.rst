@@ -145,5 +145,5 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
    * - X1
      - The locked corners pair ss with 1.14 V, 105 C and worst-case passives, and ff with 1.26 V, -5 C and best-case passives, and the other crossings were never run. At ff, 1.14 V, 105 C the ``CAL`` switch leaks while the bias resistors are at their lowest, and the coupling time constant fell to 77 ns. At ss, 1.14 V, -5 C the shortest logic clock pulse is 345 to 349 ps, and 300 ps at ss with best-case passives, because the logic clocks are high for 60 % of the period.
      - breaks the coupling row hot and fast, and the interpolator pulse row at the slow crossings
-     - Bias resistors of 166 kohm give at least 118 ns at every crossing. Two attempts on the interpolator's converter failed (one lost the clock at ss, one broke the codes), so the pulse case stays open with its best figure.
-     - ``make crossed`` (``doc/notes/crossed-corners.md``). Rows ``coupling_time_constant_hot_fast`` and ``pi_shortest_pulse_cold_slow`` (open). The case with best-case passives can't be a row and stands in ``signoff/pending``.
+     - Bias resistors of 166 kohm give at least 118 ns at every crossing. Two attempts on the interpolator's converter failed (one lost the clock at ss, one broke the codes). The third leaves the converter's first logic stage as it was and skews the second and third stages of the logic branch, which gives 392.8 ps at ss, 1.14 V, -5 C and 367.8 ps with best-case passives.
+     - ``make crossed`` (``doc/notes/crossed-corners.md``). Rows ``coupling_time_constant_hot_fast`` and ``pi_shortest_pulse_cold_slow``. The case with best-case passives can't be a row, so ``make crossed`` stands in for it and its ``tool:`` entry stays in ``signoff/pending``.

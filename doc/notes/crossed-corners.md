@@ -58,10 +58,10 @@ Rows that hold at the locked corners only (`coupling_time_constant_typical` at t
 |---|---|---|---|
 | ff_1v14_105c | `rx_term` | coupling time constant 76.7 ns, against at least 100 ns | mended in attempt 1 (`frontend-coupling-leak.md`), now 118.0 ns |
 | ss_1v14_105c_rcbcs | `rx_term` | coupling time constant 99.5 ns | mended by the same change, now 182.7 ns |
-| ss_1v14_m5c | `pi` | shortest logic clock pulse 348.7 ps, against at least 350 ps | open after two attempts (`pi-duty-crossed.md`) |
-| ss_1v14_105c_rcbcs | `pi` | shortest logic clock pulse 299.8 ps | open, same cause |
+| ss_1v14_m5c | `pi` | shortest logic clock pulse 348.7 ps, against at least 350 ps | mended in the third attempt (`pi-duty-crossed.md`): 392.8 ps in sign-off's run of the row at ss_1v14_105c and -5 C |
+| ss_1v14_105c_rcbcs | `pi` | shortest logic clock pulse 299.8 ps | mended by the same change: 367.8 ps (`tclsh bench/crossed.tcl -crossing ss_1v14_105c_rcbcs -bench pi`, schematic, extracted samplers as the load) |
 | ss_1v14_m5c | `retimer`, `demux` | both decks quit with `measure_failures = 1`: the hold sweep of the spare `demux5` took no falling D edge, because at ss and -5 C that boundary lies below the sweep | the need of a sign whose boundary lies below the sweep is now bounded from above by its earliest kept edge, and both decks pass (the rising edge sets the need) |
 
-Sign-off can hold a crossing of supply and temperature with `at` on a locked corner, but takes res and cap only from a corner, so the passives crossings can't be rows. Two rows were added to `signoff/kudra.toml`: `coupling_time_constant_hot_fast` (ff_1v26_m5c at 1.14 V and 105 C) and `pi_shortest_pulse_cold_slow` (ss_1v14_105c at -5 C), which stands in `signoff/pending`. Sign-off's own run of that row with the 7-bit pair gives 344.7 ps.
+Sign-off can hold a crossing of supply and temperature with `at` on a locked corner, but takes res and cap only from a corner, so the passives crossings can't be rows. Two rows were added to `signoff/kudra.toml`: `coupling_time_constant_hot_fast` (ff_1v26_m5c at 1.14 V and 105 C) and `pi_shortest_pulse_cold_slow` (ss_1v14_105c at -5 C). Sign-off's own run of that row with the 7-bit pair gave 344.7 ps before the third converter attempt and 392.8 ps after it.
 
 After the changes, one lane at tt_1v20_27c (`signoff sim signoff/kudra.toml lane --corner tt_1v20_27c`, schematic, 7-bit pair, 166 kohm bias resistors) met every lane row: 0 errors in 170 bits, eye height 170.2 mV, 4.02 pJ/bit, model agreement 5.4 % in height and 0.4 % in width. The lane was not run at ss or ff.
