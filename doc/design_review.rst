@@ -1,7 +1,7 @@
 Design review
 =============
 
-The Kudra plan was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. A second reading of the plan added four more cases (S1 to S4). Once the lane was built, the design as built (``doc/design.md``) was reviewed again in the same way by a reviewer who read only the specification and that note, which gave D1 to D3. After the lane landed it was read again as built, and one fresh reviewer read the specification, the plan and this note and hunted faults between the parts still to come. That gave V1 to V6 and L1 to L5; only V6 was a simulation (one lane run at tt with a second PRBS7 seed and the inverted pattern, 0 errors, nothing to repair). The crossed corners (X1) are runs of every block's shortest bench at the corner crossings that the supply and temperature ranges allow. Every other case below was worked by hand, with no circuit simulation. The fix went into the design, and the last column names the test or run that now covers it. Where that part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The Kudra plan was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. A second reading of the plan added four more cases (S1 to S4). Once the lane was built, the design as built (``doc/design.md``) was reviewed again in the same way by a reviewer who read only the specification and that note, which gave D1 to D3. After the lane landed it was read again as built, and one fresh reviewer read the specification, the plan and this note and hunted faults between the parts still to come. That gave V1 to V6 and L1 to L5; only V6 was a simulation (one lane run at tt with a second PRBS7 seed and the inverted pattern, 0 errors, nothing to repair). The crossed corners (X1) are runs of every block's shortest bench at the corner crossings that the supply and temperature ranges allow. When the eye scan, the core-clock register on the words and the logic's constraints for the OpenROAD flow were added, a fresh reviewer read only the specification, the design note, the datasheet's start-up, register and eye-scan sections and the flow's SDC and configuration, and hunted faults in them by hand, which gave E1 to E10. Every other case below was worked by hand, with no circuit simulation. The fix went into the design, and the last column names the test or run that now covers it. Where that part is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,53 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - breaks the coupling row hot and fast, and the interpolator pulse row at the slow crossings
      - Bias resistors of 166 kohm give at least 118 ns at every crossing. Two attempts on the interpolator's converter failed (one lost the clock at ss, one broke the codes). The third leaves the converter's first logic stage as it was and skews the second and third stages of the logic branch, which gives 392.8 ps at ss, 1.14 V, -5 C and 367.8 ps with best-case passives.
      - ``make crossed`` (``doc/notes/crossed-corners.md``). Rows ``coupling_time_constant_hot_fast`` and ``pi_shortest_pulse_cold_slow``. The case with best-case passives can't be a row, so ``make crossed`` stands in for it and its ``tool:`` entry stays in ``signoff/pending``.
+   * - E1
+     - A point at threshold offset -56 codes needs 56 core cycles of trim slew. The plan counted the settling words of ``CAL_CONFIG`` (4 by default) with no wait for the limiters, so 52 of 256 counted words would be taken at the wrong threshold, and the relock would overlap the return slew and draw one-sided votes.
+     - high for the eye scan, as written in the plan
+     - The logic already waits: a point settles only once both offsets have arrived (the data interpolator on its target and the trims at the point's offset), and the votes stay held on the way back until both are home, each followed by the settling words. The datasheet now says so.
+     - Logic bench cases ``eyescan_opening_<corner>`` and the check that the interpolator controls stay legal through every scan.
+   * - E2
+     - The held interval's bound (256 words, 0.71 code) was close to the 0.64 code that the bench saw at ff and +200 ppm, and no -200 ppm scan was run.
+     - medium, the stated bound had little room at ff
+     - ``SCAN_HOLD`` resets to 128 words and two intervals a point, which keeps 5120 bits a point and bounds the drift at 0.35 code. A scan at -200 ppm is not run yet.
+     - Logic bench case ``eyescan_200ppm_<corner>`` (256 held words, under one code at every corner) and the reset value in case ``registers``.
+   * - E3
+     - The reset phase grid ran from -16 to +15 codes, so at tt and ff the right edge of the eye (+15.06 codes) had no closed point beyond it.
+     - low
+     - ``SCAN_PHASE`` resets to 33 points from -16.
+     - Reset value in logic bench case ``registers``.
+   * - E4
+     - Held votes would unbalance the lock detector's windows, and a lane that had lost lock stayed in SERVICE and could be scanned.
+     - medium
+     - The lock detector freezes while the votes are held. A scan now needs SERVICE and ``locked``, and ends with status 6 when either falls. No bench case removes the far end's data during a point yet.
+     - Logic bench scan cases run to the end with the lane locked.
+   * - E5
+     - Setting ``prbs_loopback``, ``prbs_clear``, ``force_codes`` or ``force_trims`` during a scan would give a false map or a start-up with offset trims.
+     - medium
+     - Any of these ends the scan at once with status 6, offsets back to zero and the votes released. The scan's own settings are read at each point and are not latched, so they must not be written while it is busy, which the datasheet states. No bench case writes them during a point yet.
+     - Logic bench cases ``registers`` and the scan cases.
+   * - E6
+     - ``SCAN_HOLD`` with 0 words or 0 intervals would give every point zero errors.
+     - low
+     - The logic already refuses such a start with status 5.
+     - Read in the RTL. No bench case yet.
+   * - E7
+     - A phase offset of exactly 32 codes is a tie for the shorter-way slew limiter, which could go out one way and back the other and slip the word by 2 UI, so every later count would read about 50 %.
+     - medium
+     - A point at -32 codes is reported unreached and never applied. The grid's 6-bit phase wraps from +31 to -32, so +32 can't be reached either.
+     - Read in the RTL. No bench case with a point at -32 yet.
+   * - E8
+     - The divider stops in reset, so no logic on the core clock can release ``rst_n``, while the SDC timed its release against the core clock.
+     - high for the integrator
+     - ``rst_n`` is asserted at once and released through two ``CLK200`` registers, which feed every register of the logic. The SDC treats the port as asynchronous (``set_max_delay -ignore_clock_latency`` and no hold check), and the release from the synchroniser is timed as a normal path.
+     - The logic bench's reset test (no unknown output) and the flow's recovery and removal checks at the slow and fast corners. No case releases ``rst_n`` at many offsets yet.
+   * - E9
+     - The bus host is clocked from the ``clk_core`` port, but the bus budgets count from the core clock's mean arrival at the internal registers, and the port's latency against them is neither constrained nor reported.
+     - medium for the integrator
+     - Not fixed. The port should carry a forwarded clock, with the bus budgets against it. It stands in ``signoff/pending``.
+     - None yet.
+   * - E10
+     - The datasheet gave the trim's reach from the untrimmed threshold. The scan counts from the calibrated trim, so at ss it reaches about 172 mV up and 178 mV down from the centre.
+     - low
+     - The datasheet gives both.
+     - ``sampler`` rows ``trim_range_up`` and ``trim_range_down``.

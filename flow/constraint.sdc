@@ -48,11 +48,11 @@ set_input_delay {*}$core_clock -min 0.0 $bus_inputs
 set_output_delay {*}$core_clock -max 4.0 [get_ports {reg_read_data[*] reg_error}]
 set_output_delay {*}$core_clock -min 0.0 [get_ports {reg_read_data[*] reg_error}]
 
-# The reset is released by logic on the core clock. It must reach the gearbox's
-# registers by the next CLK200 edge, half a core period later, and the core
-# clock's own latency already takes up most of that, so it gets 1 ns.
-set_input_delay {*}$core_clock -max 1.0 [get_ports rst_n]
-set_input_delay {*}$core_clock -min 0.0 [get_ports rst_n]
+# The reset is asynchronous and reaches only the two synchroniser registers,
+# which release it on a CLK200 edge; that release is timed as a normal path.
+# The port keeps a bound on its assertion and no hold check.
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
 
 # The interpolator weights, trims and CAL are static levels for the lane, so
 # they only need to settle well inside one core period.

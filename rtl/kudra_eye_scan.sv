@@ -82,7 +82,10 @@ module kudra_eye_scan (
   // reported unreached and never counted.
   assign reach_d0  = signed_trim(base_trim_d0) + $signed(point_threshold[8:0]);
   assign reach_d1  = signed_trim(base_trim_d1) + $signed(point_threshold[8:0]);
-  assign reachable = point_threshold >= -12'sd126 && point_threshold <= 12'sd126 &&
+  // A phase offset of half the period is a tie for the slew limiter, which
+  // could take it out one way and back the other and slip the word by 2 UI.
+  assign reachable = point_phase != -6'sd32 &&
+                     point_threshold >= -12'sd126 && point_threshold <= 12'sd126 &&
                      reach_d0 >= -9'sd63 && reach_d0 <= 9'sd63 &&
                      reach_d1 >= -9'sd63 && reach_d1 <= 9'sd63;
 
@@ -266,8 +269,8 @@ module kudra_eye_scan (
         end
       end
 
-      // the sequencer took the link back
-      if (!in_service && step != WAIT) begin
+      // the sequencer took the link back, or the checker left the data
+      if ((!in_service || loopback) && step != WAIT) begin
         hold_votes   <= 1'b0;
         phase_offset <= '0;
         status       <= STOPPED;

@@ -66,6 +66,20 @@ module kudra_logic (
   logic [6:0]         base_trim_d0, base_trim_d1, base_trim_e0, base_trim_e1;
   logic               data_on_target;
 
+  // The reset is asserted at once and released on a CLK200 edge, so its
+  // release to every register, on either clock, is a timed path.
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk200 or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= '0;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
   // eye scan
   logic               scan_start, scan_next, scan_stop;
   logic [5:0]         scan_phase_start;
@@ -89,7 +103,7 @@ module kudra_logic (
   assign load_code = start_code + (second_code ? 6'd32 : 6'd0);
 
   kudra_cdr_path cdr (
-    .clk200, .rst_n, .data_in, .edge_in, .kp_shift, .ki_shift, .edge_offset,
+    .clk200, .rst_n(reset_n), .data_in, .edge_in, .kp_shift, .ki_shift, .edge_offset,
     .load(loop_load), .load_code, .force_codes, .forced_data_code, .forced_edge_code,
     .hold_votes(scan_hold), .phase_offset(scan_phase_offset),
     .clk_core, .data_word, .edge_word, .early_count, .late_count,
@@ -98,7 +112,7 @@ module kudra_logic (
   );
 
   kudra_sequencer sequencer (
-    .clk(clk_core), .rst_n, .enable, .restart, .codes_settled(settled), .data_word,
+    .clk(clk_core), .rst_n(reset_n), .enable, .restart, .codes_settled(settled), .data_word,
     .calibration_done(calibrated), .locked, .prbs_seeded, .word_errors,
     .bias_settle, .cal_settle, .coupling_settle, .sync_words,
     .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,
@@ -108,7 +122,7 @@ module kudra_logic (
   );
 
   kudra_calibration calibration (
-    .clk(clk_core), .rst_n, .start(calibration_start), .abort(state != 4'd4),
+    .clk(clk_core), .rst_n(reset_n), .start(calibration_start), .abort(state != 4'd4),
     .data_word, .edge_word, .codes_settled(settled),
     .window(cal_window), .dwell_log2(cal_dwell_log2), .settle(cal_settle_words),
     .done(calibrated), .second_code,
@@ -132,20 +146,20 @@ module kudra_logic (
   assign trim_e1 = base_trim_e1;
 
   kudra_lock_detector lock_detector (
-    .clk(clk_core), .rst_n, .enable(lock_enable), .hold(scan_hold), .window_log2(lock_window_log2),
+    .clk(clk_core), .rst_n(reset_n), .enable(lock_enable), .hold(scan_hold), .window_log2(lock_window_log2),
     .early_count, .late_count, .locked
   );
 
   // loopback source for checking the checker, one flipped bit on request
   kudra_prbs_generator loopback_generator (
-    .clk(clk_core), .rst_n, .load(1'b0), .load_history(7'h7f), .invert_first(inject_error),
+    .clk(clk_core), .rst_n(reset_n), .load(1'b0), .load_history(7'h7f), .invert_first(inject_error),
     .word(loopback_word)
   );
 
   assign checked_word = prbs_loopback ? loopback_word : data_word;
 
   kudra_prbs_checker #(.BITS_W(48), .ERROR_W(32)) prbs_checker (
-    .clk(clk_core), .rst_n, .word(checked_word),
+    .clk(clk_core), .rst_n(reset_n), .word(checked_word),
     .reseed(sequencer_reseed || prbs_clear || scan_reseed),
     .count_enable((prbs_count && !scan_active) || prbs_loopback),
     .clear(sequencer_clear || prbs_clear),
@@ -154,7 +168,7 @@ module kudra_logic (
   );
 
   kudra_eye_scan eye_scan (
-    .clk(clk_core), .rst_n, .start(scan_start), .next(scan_next), .stop(scan_stop),
+    .clk(clk_core), .rst_n(reset_n), .start(scan_start), .next(scan_next), .stop(scan_stop),
     .in_service(state == 4'd8), .loopback(prbs_loopback),
     .phase_start(scan_phase_start), .phase_step(scan_phase_step), .phase_count(scan_phase_count),
     .threshold_start(scan_threshold_start), .threshold_step(scan_threshold_step),
@@ -170,7 +184,7 @@ module kudra_logic (
   );
 
   kudra_registers registers (
-    .clk(clk_core), .rst_n,
+    .clk(clk_core), .rst_n(reset_n),
     .address(reg_address), .write_data(reg_write_data), .write(reg_write), .read(reg_read),
     .read_data(reg_read_data), .error(reg_error),
     .enable, .restart, .force_codes, .force_trims, .prbs_loopback, .inject_error, .prbs_clear,

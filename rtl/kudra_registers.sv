@@ -223,12 +223,12 @@ module kudra_registers (
       limits[5]    <= 20'd50000;
       limits[6]    <= 20'd5000;
       scan_control   <= '0;
-      scan_phase     <= {9'd0, 7'd32, 4'd0, 4'd1, 2'd0, 6'h30};
+      scan_phase     <= {9'd0, 7'd33, 4'd0, 4'd1, 2'd0, 6'h30};
       scan_threshold <= {9'd0, 7'd17, 4'd0, 4'd8, 8'hc0};
       // The frequency register stays within 181 units (2^-16 code a word) of
-      // the true offset at +-200 ppm, so 256 held words move the phase by at
-      // most 256 * 181 / 65536 = 0.71 code.
-      scan_hold      <= {8'd0, 8'd1, 4'd0, 12'd256};
+      // the true offset at +-200 ppm, so 128 held words move the phase by at
+      // most 128 * 181 / 65536 = 0.35 code. Two intervals keep 5120 bits a point.
+      scan_hold      <= {8'd0, 8'd2, 4'd0, 12'd128};
       scan_relock    <= {20'd0, 12'd64};
       read_data    <= '0;
       error        <= 1'b0;

@@ -761,8 +761,11 @@ module tb_logic;
     reg_write_word(SCAN_ERRORS, 32'h1);
     check(last_error, "write to the read-only scan error count flagged");
     reg_read_word(SCAN_HOLD, value);
-    check(!last_error && value[11:0] == 12'd256 && value[23:16] == 8'd1,
-          $sformatf("scan hold resets to 256 words, one interval (%h)", value));
+    check(!last_error && value[11:0] == 12'd128 && value[23:16] == 8'd2,
+          $sformatf("scan hold resets to 128 words, two intervals (%h)", value));
+    reg_read_word(SCAN_PHASE, value);
+    check(!last_error && value == 32'h00210130,
+          $sformatf("scan phase grid resets to -16 by 1 over 33 points, both eye edges inside (%h)", value));
     reg_write_word(SCAN_CONTROL, 32'd1);
     check(!last_error, "scan start accepted by the bus");
     reg_read_word(SCAN_CONTROL, value);
