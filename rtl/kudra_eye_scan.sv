@@ -11,7 +11,7 @@ module kudra_eye_scan (
   input  logic              next,
   input  logic              stop,
   input  logic              in_service,
-  input  logic              loopback,
+  input  logic              interrupt,
 
   // grid
   input  logic signed [5:0] phase_start,
@@ -136,7 +136,7 @@ module kudra_eye_scan (
             point_threshold <= 12'(threshold_start);
             point_errors    <= '0;
             stopping        <= 1'b0;
-            if (!in_service || loopback || phase_count == '0 || threshold_count == '0 ||
+            if (!in_service || interrupt || phase_count == '0 || threshold_count == '0 ||
                 hold_words == '0 || intervals == '0)
               status <= REFUSED;
             else begin
@@ -269,8 +269,9 @@ module kudra_eye_scan (
         end
       end
 
-      // the sequencer took the link back, or the checker left the data
-      if ((!in_service || loopback) && step != WAIT) begin
+      // the link left service or lost lock, or a write took the checker or
+      // the codes and trims from under the scan
+      if ((!in_service || interrupt) && step != WAIT) begin
         hold_votes   <= 1'b0;
         phase_offset <= '0;
         status       <= STOPPED;

@@ -169,7 +169,8 @@ module kudra_logic (
 
   kudra_eye_scan eye_scan (
     .clk(clk_core), .rst_n(reset_n), .start(scan_start), .next(scan_next), .stop(scan_stop),
-    .in_service(state == 4'd8), .loopback(prbs_loopback),
+    .in_service(state == 4'd8 && locked),
+    .interrupt(prbs_loopback || prbs_clear || force_codes || force_trims),
     .phase_start(scan_phase_start), .phase_step(scan_phase_step), .phase_count(scan_phase_count),
     .threshold_start(scan_threshold_start), .threshold_step(scan_threshold_step),
     .threshold_count(scan_threshold_count), .hold_words(scan_hold_words), .intervals(scan_intervals),

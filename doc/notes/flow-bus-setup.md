@@ -3,3 +3,7 @@
 The last complete run of `flow/run.tcl` (clean start, 3138 s) ended with `setup_slack_slow_ns = -0.462`. The failing paths run from `reg_address` through the address decode and the read multiplexer into `registers.read_data`, and the SDC gives the register bus inputs 4 ns of the 10 ns core period from the mean arrival of the core clock. At the kit's slow Liberty (1.08 V, 125 C) with the 5 % derate, the 6 ns that are left are not enough for this logic after routing. Every other group met setup at the slow corner, and hold was met at both corners.
 
 This is open. Either the bus budget comes down (3.5 ns would leave about 0.04 ns on the routed design, 3 ns about 0.54 ns, by moving the input delay alone) and the bus master is held to it, or the register file registers the address before decoding it, which is a change to the RTL. The flow repaired these paths against the 4 ns budget, so a smaller budget needs a complete run of its own before the figure counts.
+
+## Fix
+
+The bus budget stays at 4 ns. The setup repair in the flow had been told to stop at -0.3 ns in its own view, because of the gearbox words (flow-word-setup.md). Once the words had a core-clock register and a whole period, the margin went to +0.05 ns and the read paths were repaired by resizing: `setup_slack_slow_ns = 0.017` on the routed design (`KUDRA_FLOW_JOBS=4 tclsh flow/run.tcl`, 1348 s). The margin is now 0.2 ns, to leave the slow corner some room.
