@@ -63,7 +63,7 @@ An interpolator code runs from 0 to 63 over one 1 GHz period, so a step is 5.625
 
 ### `kudra_logic`
 
-The register bus runs on `clk_core`, which is `CLK200` divided by two. Reset is asynchronous and active low.
+The register bus runs on `clk_core`, which is `CLK200` divided by two. Reset is active low. It is asserted at once and released on a `CLK200` edge through two synchroniser registers, so `rst_n` may be released at any time, and `clk_core` runs only once it is.
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
@@ -140,27 +140,27 @@ The edge offset resets to 16 codes (90 degrees, half a UI). Start-up loads the v
 
 ## Eye scan
 
-The eye scan measures the eye the data comparators see, out of service, with the lane's own PRBS7. It is started by a write of `start` to SCAN_CONTROL on a lane in SERVICE, and is refused (status 5) otherwise, with the PRBS loopback on, or with an empty grid.
+The eye scan measures the eye the data comparators see, out of service, with the lane's own PRBS7. It is started by a write of `start` to SCAN_CONTROL on a locked lane in SERVICE, and is refused (status 5) otherwise, with the PRBS loopback on, or with an empty grid or a held interval of zero words.
 
-First the PRBS checker is seeded from the data stream at the locked centre, and from then on its reference runs freely. A stuck data stream therefore counts as errors, never as an open eye, and an all-zero seed is refused (status 4) after 16 words. At each point of the grid the scan holds the phase detector's votes while the frequency register keeps adding into the phase accumulator, so the lane goes on tracking a frequency offset during the point. It adds the point's phase offset to the data interpolator's code and the threshold offset to the trims of D0 and D1. Both move through the slew limiters, one code a core cycle. After the settling words of CAL_CONFIG the errors are counted over the held words, then both offsets return to zero and the votes run for the relock words before the next point.
+First the PRBS checker is seeded from the data stream at the locked centre, and from then on its reference runs freely. A stuck data stream therefore counts as errors, never as an open eye, and an all-zero seed is refused (status 4) after 16 words. At each point of the grid the scan holds the phase detector's votes while the frequency register keeps adding into the phase accumulator, so the lane goes on tracking a frequency offset during the point. It adds the point's phase offset to the data interpolator's code and the threshold offset to the trims of D0 and D1. Both move through the slew limiters, one code a core cycle. Once both have arrived and the settling words of CAL_CONFIG have passed, the errors are counted over the held words. Both offsets then return to zero, the votes stay held until they are home and the settling words have passed again, and the votes run for the relock words before the next point.
 
-A held interval is 256 words by default. At 200 ppm the frequency register stays within 181 units (2^-16 code a word) of the true offset, so an interval moves the phase by at most 256 x 181 / 65536 = 0.71 code, less than one code. A trim beyond plus or minus 63 codes cannot be reached. Such a point is marked unreached and never counted, so an eye edge beyond the trim's reach shows as unreached and not as an opening. The trim reaches at least 185 mV either way at ss on the drawn pair (`trim_range_up` and `trim_range_down` in the results), past the inner eye levels. The trim step is smallest near code 0 and about 1.4 times larger at the ends of the range, so thresholds in millivolts come from the measured trim transfer, not from a mean step.
+A held interval is 128 words by default, and a point takes two. At 200 ppm the frequency register stays within 181 units (2^-16 code a word) of the true offset, so an interval moves the phase by at most 128 x 181 / 65536 = 0.35 code. A point whose phase offset would be exactly half the period (-32 codes) is reported unreached, because the slew limiter could take it out one way and back the other. A trim beyond plus or minus 63 codes cannot be reached. Such a point is marked unreached and never counted, so an eye edge beyond the trim's reach shows as unreached and not as an opening. The trim reaches at least 185 mV either way from the untrimmed threshold at ss on the drawn pair (`trim_range_up` and `trim_range_down` in the results). The scan counts from the calibrated trim, so from the centre it reaches about 172 mV up and 178 mV down at ss, still past the inner eye levels near 95 mV. The trim step is smallest near code 0 and about 1.4 times larger at the ends of the range, so thresholds in millivolts come from the measured trim transfer, not from a mean step.
 
-After each point the scan waits, in service, for `next` (or `stop`), so software can read the point's count.
+After each point the scan waits, in service, for `next` (or `stop`), so software can read the point's count. The scan ends at once with status 6, its offsets back at zero, when the lane leaves SERVICE or loses lock, or when `prbs_loopback`, `prbs_clear`, `force_codes` or `force_trims` is written. The scan registers are read at each point, so they must not be written while a scan is busy.
 
 | Address | Name | Fields | Reset | Access |
 |---|---|---|---|---|
 | 0x40 | SCAN_CONTROL | 0 `start`, 1 `next`, 2 `stop` (pulses) | 0x00000000 | rw |
-| 0x41 | SCAN_PHASE | 5:0 first phase offset (signed codes), 11:8 step, 22:16 number of points | 0x00200130 (-16, 1, 32) | rw |
+| 0x41 | SCAN_PHASE | 5:0 first phase offset (signed codes), 11:8 step, 22:16 number of points | 0x00210130 (-16, 1, 33) | rw |
 | 0x42 | SCAN_THRESHOLD | 7:0 first trim offset (signed codes), 11:8 step, 22:16 number of points | 0x001108c0 (-64, 8, 17) | rw |
-| 0x43 | SCAN_HOLD | 11:0 words of each held interval, 23:16 held intervals a point | 0x00010100 (256, 1) | rw |
+| 0x43 | SCAN_HOLD | 11:0 words of each held interval, 23:16 held intervals a point | 0x00020080 (128, 2) | rw |
 | 0x44 | SCAN_RELOCK | 11:0 voting words after each held interval | 0x00000040 | rw |
 | 0x48 | SCAN_STATUS | 3:0 status (0 idle, 1 busy, 2 point ready, 3 done, 4 seed refused, 5 refused, 6 stopped), 4 this point unreached, 5 some point unreached | 0x00000000 | ro |
 | 0x49 | SCAN_POINT | 6:0 phase index, 14:8 threshold index, 21:16 loop data code when the count began | 0x00000000 | ro |
 | 0x4a | SCAN_ERRORS | 31:0 errors of the point, saturating | 0x00000000 | ro |
 | 0x4b | SCAN_OFFSETS | 15:0 phase offset, 31:16 threshold offset (both signed) | 0x00000000 | ro |
 
-A point counts 20 bits a word, so the default of 256 words is 5120 bits and the smallest rate it can show is about 2e-4. For example, a scan of 32 phases and 17 thresholds at the defaults takes about 544 x (256 + 64 + settling) words, or about 1.8 ms at 100 MHz.
+A point counts 20 bits a word, so the default of two intervals of 128 words is 5120 bits and the smallest rate it can show is about 2e-4. For example, the default grid of 33 phases and 17 thresholds takes about 561 x 2 x (128 + 64 + settling + slew) words, a little over 2 ms at 100 MHz.
 
 The logic bench runs the scan on the model's tables of every corner (RTL in Icarus, `tclsh tb/logic.tcl all`, with 128 held words, 2560 bits a point). Its horizontal edges lie within 1 code and its vertical edges within 2.5 trim codes of the model's statistical eye of the same table at the same rate, which is half a scan step plus one code for whole-code interpolator steps and the loop's dither. At ss both vertical edges are reached inside the trim range. Thresholds beyond the signal count at least 40 % errors, at +200 ppm the loop's phase moves at most 0.28, 0.16 and 0.64 code within a held interval (tt, ss, ff), and the PRBS checker counts zero errors once the lane is back in service.
 
