@@ -54,6 +54,11 @@ set_output_delay {*}$core_clock -min 0.0 [get_ports {reg_read_data[*] reg_error}
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# The synchroniser releases the reset on a CLK200 edge while the divider is
+# still held at zero, so the first core clock edge after it comes one CLK200
+# period later, as it does for the gearbox words.
+set_multicycle_path -hold 1 -start -from [get_cells reset_sync*] -to [get_clocks clk_core]
+
 # The interpolator weights, trims and CAL are static levels for the lane, so
 # they only need to settle well inside one core period.
 set afe_outputs [get_ports {cal pid_pol[*] pid_wt[*] pie_pol[*] pie_wt[*] trim_d0[*] trim_e0[*] trim_d1[*] trim_e1[*]}]

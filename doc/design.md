@@ -208,6 +208,12 @@ The CALIBRATE time-out covers the default sweep (about 3600 cycles). A longer co
 
 `tclsh tb/logic.tcl all` runs every case in Icarus and `tclsh tb/logic.tcl figures` prints the figures for sign-off. The bench closes the loop around the model's version-2 loop table of each corner. It applies the table's offsets, the trims, the CAL leak and seeded Gaussian noise itself, and for a frequency offset it moves the data phase against the clocks by interpolating between codes, wrapping into the next or previous cycle past code 63 or 0. Every run of `tb/tb_logic.sv` also counts unknown outputs of `kudra_logic` after reset. The falling-edge case (`tb/tb_jitter.sv`) delays every falling edge by 0 to 0.1 UI, uniform and never early, with 0.01 UI rms on every edge, and checks that the lock code stays put while a detector voting on both edges, built in the testbench only, is pulled by the expected amount. The `startup` and `track` modes run the same bench on a table for the lane and the model.
 
+### Implementation through the OpenROAD flow
+
+`flow/run.tcl` takes every file in `rtl/` through the kit's stock OpenROAD flow for `ihp-sg13g2` (`flow/config.mk`), from Yosys with the slang front end to a routed and filled design in `build/flow`, and then times the routed design at the kit's slow and fast Liberty corners, one corner to an OpenROAD session, with the parasitics extracted by the flow's rules and scaled by 11 % for the corner. The flow itself times both corners in one session, which judges a divided clock's latency at a mix of the two, so its setup repair aims 0.2 ns past zero and our own timing decides.
+
+The SDC (`flow/constraint.sdc`) defines `CLK200` at 5 ns on `clk200` and the core clock as a clock generated from it by two on a delay cell after the divider register, because the tree builder fails on a generated clock at the register's own output. The words change 2.80 to 2.94 ns after `CLK200` rises (the `demux` bench at ss and ff) and are captured on the next rising edge. The gearbox changes its 20-bit words only on the `CLK200` edge where the core clock falls, so a hold multicycle of one `CLK200` period from them to the core clock says so, and setup is timed in full. The register bus and the outputs to the AFE get 4 ns of the core period on either side, the reset port is asynchronous, and every cell and net carries a 5 % derate, early and late.
+
 ## Model
 
 The Python model builds the channel from the same RLGC file as the SPICE ladder, with scikit-rf, and loads it with the front end's input impedance from an AC run of the transistor front end at the corner. The CTLE transfer from the same run follows. The pulse response spans 524 ns, so the coupling tail is kept. Sampling instants are absolute: the bench clock's crossing plus the clock-path delay of each interpolator at each code, measured by the `pi` bench with the lane's loads, plus the aperture of the data or the edge sampler.
