@@ -41,7 +41,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - The eye scan froze the phase accumulator, so at 200 ppm every scan point smeared.
      - breaks the eye scan off frequency
      - The scan holds only the votes, and the frequency path keeps integrating.
-     - Logic bench cases ``eyescan_200ppm_<corner>`` on every corner's table: the votes are held and the frequency register keeps integrating, and the loop's phase moves at most 0.28, 0.16 and 0.64 code within a held interval at tt, ss and ff.
+     - Logic bench cases ``eyescan_200ppm_<corner>`` on every corner's table: the votes are held and the frequency register keeps integrating, and the loop's phase moves at most 0.35, 0.16 and 0.47 code within a held interval at tt, ss and ff.
    * - R7
      - Entering or leaving the scan moved the data code by 16 in one core cycle, which can put a runt pulse on ``DCLK`` and so on the logic's clock.
      - breaks the logic at every scan entry
@@ -66,7 +66,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - The eye scan runs open loop on the frequency register for about a million words, so a 1 ppm error drifts the phase by about 20 UI.
      - smears the eye scan
      - Return both offsets to zero after each point and let the loop relock, and bound the words of each held interval.
-     - The held interval is 256 words by default (SCAN_HOLD), so the worst frequency-register error seen at 200 ppm (181 units of 2^-16 code a word) moves the phase by at most 0.71 code. Logic bench cases ``eyescan_200ppm_<corner>`` (under one code within a held interval; the distance from the mean lock, dither included, reached 1.02 code at ff) and ``eyescan_service_<corner>`` (zero PRBS errors back in service).
+     - The held interval is 256 words by default (SCAN_HOLD), so the worst frequency-register error seen at 200 ppm (181 units of 2^-16 code a word) moves the phase by at most 0.71 code. Logic bench cases ``eyescan_200ppm_<corner>`` (under one code within a held interval, and at most 0.67 code from the mean lock with the dither included) and ``eyescan_service_<corner>`` (zero PRBS errors back in service).
    * - S3
      - The timing of ``DATA`` and ``EDGE`` against ``CLK200`` was undefined, so the logic could capture words while they change.
      - corrupts words in the assembled slice
@@ -156,7 +156,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - The held interval's bound (256 words, 0.71 code) was close to the 0.64 code that the bench saw at ff and +200 ppm, and no -200 ppm scan was run.
      - medium, the stated bound had little room at ff
      - ``SCAN_HOLD`` resets to 128 words and two intervals a point, which keeps 5120 bits a point and bounds the drift at 0.35 code. A scan at -200 ppm is not run yet.
-     - Logic bench case ``eyescan_200ppm_<corner>`` (256 held words, under one code at every corner) and the reset value in case ``registers``.
+     - Logic bench case ``eyescan_200ppm_<corner>`` (256 held words, at most 0.47 code at every corner) and the reset value in case ``registers``.
    * - E3
      - The reset phase grid ran from -16 to +15 codes, so at tt and ff the right edge of the eye (+15.06 codes) had no closed point beyond it.
      - low

@@ -54,9 +54,9 @@ The lane starts itself as the product would: at each corner the `kudra_logic` RT
 
 The model assumes the specification's jitter, stated once for the model, the logic bench and these documents: every falling edge is late by a delay drawn uniformly from 0 to 0.1 UI (never early, as a laser's turn-off makes it), and every edge also carries 0.01 UI rms of Gaussian random jitter. It adds the front end's noise from a `.noise` run, the interpolator delays and INL from the `pi` bench, the residual offsets that the product calibration leaves on the model, and the dither and lag of the product loop tracking +200 and -200 ppm on the model. A rate from the model is an estimate, and the lane's 170 transistor bits prove no low error rate. `doc/design.md` describes the method.
 
-One case is open and listed in `signoff/pending`. At ss, 1.14 V and -5 C the shortest logic clock pulse is 344.4 ps against 350 ps (row `pi_shortest_pulse_cold_slow`), and 300 ps with best-case passives (`make crossed`, `doc/notes/crossed-corners.md`).
+The shortest logic clock pulse across a quadrant crossing is 392.8 ps at ss, 1.14 V and -5 C (row `pi_shortest_pulse_cold_slow`), and 367.8 ps at ss with best-case passives, which sign-off can't hold as a row (`make crossed`, `doc/notes/crossed-corners.md`). Both missed the 350 ps before the third attempt on the interpolator's converter (`doc/notes/pi-duty-crossed.md`).
 
-The logic bench runs 43 cases in Icarus with no failure: start-up to lock and a clean PRBS check on the model's tables of all three corners, tracking at +200 and -200 ppm, calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 and PRBS7), and where calibration can't succeed (flagged on every corner's table), every start-up time-out, the PRBS checker, the register map and the falling-edge jitter case. Under the stated jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. The four planted faults each fail their check in the same CI run: a coupling capacitor drawn small, a CTLE degeneration capacitor multiplied and a detector voting on both edges (`signoff/kudra.toml`), and a trim gate bar wired to the wrong bit line in the layout, which LVS catches (`signoff/sampler_pair.toml`).
+The logic bench runs 57 cases in Icarus with no failure: start-up to lock and a clean PRBS check on the model's tables of all three corners, tracking at +200 and -200 ppm, calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 and PRBS7), and where calibration can't succeed (flagged on every corner's table), every start-up time-out, the PRBS checker, the register map, the falling-edge jitter case, and the eye scan on every corner's table (its opening against the model's statistical eye, a threshold beyond the signal, +200 ppm, and the link back in service with no PRBS error). Under the stated jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. The four planted faults each fail their check in the same CI run: a coupling capacitor drawn small, a CTLE degeneration capacitor multiplied and a detector voting on both edges (`signoff/kudra.toml`), and a trim gate bar wired to the wrong bit line in the layout, which LVS catches (`signoff/sampler_pair.toml`).
 
 ### Drawn sampler pair
 

@@ -162,14 +162,18 @@ After each point the scan waits, in service, for `next` (or `stop`), so software
 
 A point counts 20 bits a word, so the default of two intervals of 128 words is 5120 bits and the smallest rate it can show is about 2e-4. For example, the default grid of 33 phases and 17 thresholds takes about 561 x 2 x (128 + 64 + settling + slew) words, a little over 2 ms at 100 MHz.
 
-The logic bench runs the scan on the model's tables of every corner (RTL in Icarus, `tclsh tb/logic.tcl all`, with 128 held words, 2560 bits a point). Its horizontal edges lie within 1 code and its vertical edges within 2.5 trim codes of the model's statistical eye of the same table at the same rate, which is half a scan step plus one code for whole-code interpolator steps and the loop's dither. At ss both vertical edges are reached inside the trim range. Thresholds beyond the signal count at least 40 % errors, at +200 ppm the loop's phase moves at most 0.28, 0.16 and 0.64 code within a held interval (tt, ss, ff), and the PRBS checker counts zero errors once the lane is back in service.
+The logic bench runs the scan on the model's tables of every corner (RTL in Icarus, `tclsh tb/logic.tcl all`, with 128 held words, 2560 bits a point). Its horizontal edges lie within 1 code and its vertical edges within 2.5 trim codes of the model's statistical eye of the same table at the same rate, which is half a scan step plus one code for whole-code interpolator steps and the loop's dither. At ss both vertical edges are reached inside the trim range. Thresholds beyond the signal count at least 40 % errors, the +200 ppm case (256 held words) keeps the loop's phase within one code of the lock, and the PRBS checker counts zero errors once the lane is back in service.
 
 | Scanned eye, RTL on the model's tables | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c |
 |---|---|---|---|
-| Left / right edge, scan (codes from the lock) | -14.5 / 15.5 | -14.5 / 14.5 | -15.5 / 15.5 |
+| Left / right edge, scan (codes from the lock) | -15.0 / 15.0 | -14.5 / 14.5 | -15.0 / 15.5 |
 | Left / right edge, statistical eye (codes) | -14.06 / 15.06 | -14.06 / 14.06 | -15.05 / 15.06 |
 | Bottom / top edge, scan (trim codes) | -25.5 / 25.5 | -37.5 / 37.5 | -19.5 / 16.5 |
 | Bottom / top edge, statistical eye (trim codes) | -25.66 / 25.52 | -37.16 / 36.48 | -18.14 / 17.66 |
+| Eye height from the measured trim transfer (mV) | 175.6 | 191.8 | 160.3 |
+| Phase move within a held interval at +200 ppm (codes) | 0.35 | 0.16 | 0.47 |
+| Loop phase from the mean lock at +200 ppm, dither included (codes) | 0.51 | 0.29 | 0.67 |
+| PRBS errors back in service | 0 | 0 | 0 |
 
 `make eyescan` runs the scan at each corner and draws the margin map, and the white line is the model's contour at one error in the bits of a point.
 
