@@ -65,7 +65,8 @@ proc worst_slack {path} {
             set in_table 0
             continue
         }
-        if {![regexp {^(\S+)\s+(\S+)$} $line -> group slack]} {
+        # group names may hold a space ("path delay" for a set_max_delay)
+        if {![regexp {^(\S+(?: \S+)*)\s{2,}(\S+)$} $line -> group slack]} {
             error "unparsed line in $path: '$line'"
         }
         number $slack "slack of group $group in $path"

@@ -123,3 +123,19 @@ def test_garbled_report_fails(tmp_path, name, text):
     assert result.returncode == 1
     assert name in result.stderr
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("rows, worst", [
+    (["clk_core                                0.50", "path delay                             -0.40",
+      "CLK200                                  1.00"], -0.40),
+    (["path delay                              4.63", "clk_core                               -0.27"], -0.27),
+])
+def test_group_name_with_a_space(tmp_path, rows, worst):
+    # a set_max_delay puts a group called "path delay" in the table
+    directory = copy_known(tmp_path)
+    (directory / "setup_slow.txt").write_text(
+        "Group                                   Slack\n---------------------------------------------\n"
+        + "\n".join(rows) + "\n\n")
+    result = run_figures(directory)
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["setup_slack_slow_ns"] == pytest.approx(worst)

@@ -7,3 +7,10 @@ This is open. Either the bus budget comes down (3.5 ns would leave about 0.04 ns
 ## Fix
 
 The bus budget stays at 4 ns. The setup repair in the flow had been told to stop at -0.3 ns in its own view, because of the gearbox words (flow-word-setup.md). Once the words had a core-clock register and a whole period, the margin went to +0.05 ns and the read paths were repaired by resizing: `setup_slack_slow_ns = 0.017` on the routed design (`KUDRA_FLOW_JOBS=4 tclsh flow/run.tcl`, 1348 s). The margin is now 0.2 ns, to leave the slow corner some room.
+
+## Open again
+
+With the reset synchroniser and the scan's aborts in the RTL and the margin at 0.2 ns, the routed design missed again: `setup_slack_slow_ns = -0.130` (`KUDRA_FLOW_JOBS=4 tclsh flow/run.tcl`, 3349 s on a loaded machine). The path now runs from `reg_address[6]` through the write decode into `registers.limit_reset[15]`, with a `nor4_1` that drives five loads at a 1.2 ns slew. Three runs have now ended at -0.462, +0.017 and -0.130 ns with the same 4 ns budget, so the bus timing depends on how the repair and the router happen to size this decode. The fix we intend is in the RTL: register the bus inputs on the core clock before decoding them, which gives the decode a whole period and makes a read return two cycles after its strobe. The testbench's bus tasks and the datasheet must follow.
+
+That run also stopped in our own report reader, which did not accept the group `path delay` that the reset port's `set_max_delay` adds to the slack table. The reader now takes group names with spaces, with a test.
+
