@@ -1,4 +1,4 @@
-// Register file on the core clock. A read returns its data one cycle after the
+// Register file on the core clock. A read returns its data two cycles after the
 // strobe. Reading or writing an address outside the map, or writing a
 // read-only register, raises error for that one cycle and changes nothing.
 module kudra_registers (
@@ -83,6 +83,28 @@ module kudra_registers (
   input  logic [5:0]  scan_point_code
 );
 
+  // The bus is taken into a register before it is decoded, so the decode and
+  // the read multiplexer have a whole core period whatever the host's delay.
+  logic [7:0]  bus_address;
+  logic [31:0] bus_write_data;
+  logic        bus_write;
+  logic        bus_read;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bus_address    <= '0;
+      bus_write_data <= '0;
+      bus_write      <= 1'b0;
+      bus_read       <= 1'b0;
+    end else begin
+      bus_address    <= address;
+      bus_write_data <= write_data;
+      bus_write      <= write;
+      bus_read       <= read;
+    end
+  end
+
+
   // map
   localparam logic [7:0] CONTROL         = 8'h00;
   localparam logic [7:0] STATUS          = 8'h01;
@@ -138,7 +160,7 @@ module kudra_registers (
   logic [31:0] bits_high;
   logic [31:0] scan_offsets;
 
-  // read-only words, one byte lane a trim
+  // bus_read-only words, one byte lane a trim
   assign trims_word = {1'b0, trims[27:21], 1'b0, trims[20:14], 1'b0, trims[13:7], 1'b0, trims[6:0]};
   assign bits_low   = prbs_bits[31:0];
   assign bits_high  = {16'd0, prbs_bits[47:32]};
@@ -151,7 +173,7 @@ module kudra_registers (
     value    = '0;
     mapped   = 1'b1;
     writable = 1'b1;
-    case (address)
+    case (bus_address)
       CONTROL:         value = control;
       STATUS:          begin
                          value = {12'd0, cal_flags, 3'd0, seed_refused, prbs_seeded, calibrated,
@@ -239,33 +261,33 @@ module kudra_registers (
       control[6] <= 1'b0;
       scan_control <= '0;
 
-      error <= (read || write) && (!mapped || (write && !writable));
-      if (read)
+      error <= (bus_read || bus_write) && (!mapped || (bus_write && !writable));
+      if (bus_read)
         read_data <= mapped ? value : '0;
 
-      if (write && writable) begin
-        case (address)
-          CONTROL:         control      <= {25'd0, write_data[6:0]};
-          LOOP:            loop         <= {10'd0, write_data[21:16], 2'd0, write_data[13:0]};
-          FORCED_CODES:    codes_forced <= {18'd0, write_data[13:8], 2'd0, write_data[5:0]};
-          FORCED_TRIMS:    trims_forced <= write_data & 32'h7f7f_7f7f;
-          CAL_CONFIG:      cal_config   <= {16'd0, write_data[15:12], 1'b0, write_data[10:8], 1'b0, write_data[6:0]};
-          LOCK_CONFIG:     lock_config  <= {16'd0, write_data[15:8], 4'd0, write_data[3:0]};
-          BIAS_SETTLE:     settles[0]   <= write_data[19:0];
-          CAL_SETTLE:      settles[1]   <= write_data[19:0];
-          COUPLING_SETTLE: settles[2]   <= write_data[19:0];
-          LIMIT_RESET:     limits[0]    <= write_data[19:0];
-          LIMIT_BIAS:      limits[1]    <= write_data[19:0];
-          LIMIT_CAL:       limits[2]    <= write_data[19:0];
-          LIMIT_CALIBRATE: limits[3]    <= write_data[19:0];
-          LIMIT_COUPLING:  limits[4]    <= write_data[19:0];
-          LIMIT_ACQUIRE:   limits[5]    <= write_data[19:0];
-          LIMIT_LOCK:      limits[6]    <= write_data[19:0];
-          SCAN_CONTROL:    scan_control <= write_data[2:0];
-          SCAN_PHASE:      scan_phase     <= {9'd0, write_data[22:16], 4'd0, write_data[11:8], 2'd0, write_data[5:0]};
-          SCAN_THRESHOLD:  scan_threshold <= {9'd0, write_data[22:16], 4'd0, write_data[11:0]};
-          SCAN_HOLD:       scan_hold      <= {8'd0, write_data[23:16], 4'd0, write_data[11:0]};
-          SCAN_RELOCK:     scan_relock    <= {20'd0, write_data[11:0]};
+      if (bus_write && writable) begin
+        case (bus_address)
+          CONTROL:         control      <= {25'd0, bus_write_data[6:0]};
+          LOOP:            loop         <= {10'd0, bus_write_data[21:16], 2'd0, bus_write_data[13:0]};
+          FORCED_CODES:    codes_forced <= {18'd0, bus_write_data[13:8], 2'd0, bus_write_data[5:0]};
+          FORCED_TRIMS:    trims_forced <= bus_write_data & 32'h7f7f_7f7f;
+          CAL_CONFIG:      cal_config   <= {16'd0, bus_write_data[15:12], 1'b0, bus_write_data[10:8], 1'b0, bus_write_data[6:0]};
+          LOCK_CONFIG:     lock_config  <= {16'd0, bus_write_data[15:8], 4'd0, bus_write_data[3:0]};
+          BIAS_SETTLE:     settles[0]   <= bus_write_data[19:0];
+          CAL_SETTLE:      settles[1]   <= bus_write_data[19:0];
+          COUPLING_SETTLE: settles[2]   <= bus_write_data[19:0];
+          LIMIT_RESET:     limits[0]    <= bus_write_data[19:0];
+          LIMIT_BIAS:      limits[1]    <= bus_write_data[19:0];
+          LIMIT_CAL:       limits[2]    <= bus_write_data[19:0];
+          LIMIT_CALIBRATE: limits[3]    <= bus_write_data[19:0];
+          LIMIT_COUPLING:  limits[4]    <= bus_write_data[19:0];
+          LIMIT_ACQUIRE:   limits[5]    <= bus_write_data[19:0];
+          LIMIT_LOCK:      limits[6]    <= bus_write_data[19:0];
+          SCAN_CONTROL:    scan_control <= bus_write_data[2:0];
+          SCAN_PHASE:      scan_phase     <= {9'd0, bus_write_data[22:16], 4'd0, bus_write_data[11:8], 2'd0, bus_write_data[5:0]};
+          SCAN_THRESHOLD:  scan_threshold <= {9'd0, bus_write_data[22:16], 4'd0, bus_write_data[11:0]};
+          SCAN_HOLD:       scan_hold      <= {8'd0, bus_write_data[23:16], 4'd0, bus_write_data[11:0]};
+          SCAN_RELOCK:     scan_relock    <= {20'd0, bus_write_data[11:0]};
           default: ;
         endcase
       end

@@ -347,6 +347,7 @@ module tb_logic;
     reg_write      = 1'b1;
     @(negedge clk_core);
     reg_write  = 1'b0;
+    @(negedge clk_core);
     last_error = reg_error;
   endtask
 
@@ -356,6 +357,7 @@ module tb_logic;
     reg_read    = 1'b1;
     @(negedge clk_core);
     reg_read   = 1'b0;
+    @(negedge clk_core);
     value      = reg_read_data;
     last_error = reg_error;
   endtask

@@ -78,7 +78,7 @@ The register bus runs on `clk_core`, which is `CLK200` divided by two. Reset is 
 | `reg_address` | in | 8 | word address |
 | `reg_write_data` | in | 32 | write data |
 | `reg_write`, `reg_read` | in | 1 each | strobes |
-| `reg_read_data` | out | 32 | read data, one cycle after the strobe |
+| `reg_read_data` | out | 32 | read data, two cycles after the strobe, since the bus is registered before it is decoded |
 | `reg_error` | out | 1 | access outside the map, or a write to a read-only register |
 
 ## Start-up and calibration

@@ -132,7 +132,7 @@ These come from the clean-clone CI run of the drawn pair, on the schematic with 
 | `trim_d0`, `trim_e0`, `trim_d1`, `trim_e1` | out | 7 | sign-magnitude trims, bit 6 set for negative |
 | `clk_core` | out | 1 | core and register bus clock |
 | `reg_address`, `reg_write_data`, `reg_write`, `reg_read` | in | 8, 32, 1, 1 | register bus |
-| `reg_read_data`, `reg_error` | out | 32, 1 | read data and error, one cycle after the strobe |
+| `reg_read_data`, `reg_error` | out | 32, 1 | read data and error, two cycles after the strobe (the bus is registered before the decode) |
 
 ### Loop
 

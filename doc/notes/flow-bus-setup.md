@@ -14,3 +14,4 @@ With the reset synchroniser and the scan's aborts in the RTL and the margin at 0
 
 That run also stopped in our own report reader, which did not accept the group `path delay` that the reset port's `set_max_delay` adds to the slack table. The reader now takes group names with spaces, with a test.
 
+The register file now takes the bus into a core-clock register before decoding it, and the testbench's bus tasks wait one more cycle for the read data and the error flag. The logic bench passed all 57 cases with it (`tclsh tb/logic.tcl all`). A flow run on it was started at the end of this work and its figures are recorded in `signoff/pending` once it has finished.
