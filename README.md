@@ -18,7 +18,7 @@ Every block of the data path is a transistor-level leaf cell drawn in xschem (`x
 
 ## Results
 
-The last clean-clone `.ci/run`, on the commit that added the eye scan, the flow bench and the shared block simulations, failed (exit 1) for two reasons. One Python test crashed ngspice with an empty HOME (`doc/notes/tests-aperture-crash.md`), and the flow bench stopped in its own report reader on a slack group named `path delay`, so the nine flow rows gave no value. Every other row of `signoff/kudra.toml` was met there, with the lane at 0 errors over 170 bits at each corner, a sampling margin of 0.306, 0.308 and 0.317 UI and a shortest logic clock pulse of 392.8 ps at ss, 1.14 V and -5 C, and `signoff/sampler_pair.toml` gave SIGNOFF PASS. Read with the mended reader, that run's routed logic had no routing or antenna violation and met hold at both corners and setup at the fast corner, but missed setup at the slow corner by 0.130 ns on the register bus decode, which stands in `signoff/pending`. The register file now registers the bus before decoding it. `signoff run --release signoff/sampler_pair.toml`, run on the tree before the eye scan, gave SIGNOFF PASS with nothing open, while the release run of `signoff/kudra.toml` has not been run to its end. The tables below come from the clean-clone CI run of the drawn pair, before these parts.
+The last clean-clone `.ci/run`, on the commit that added the eye scan, the flow bench and the shared block simulations, failed (exit 1, 4096 s) for two reasons. One Python test crashed ngspice with an empty HOME (`doc/notes/tests-aperture-crash.md`), and the flow bench stopped in its own report reader on a slack group named `path delay`, so the nine flow rows gave no value. Every other row of `signoff/kudra.toml` was met there, with the lane at 0 errors over 170 bits at each corner, a sampling margin of 0.306, 0.308 and 0.317 UI and a shortest logic clock pulse of 392.8 ps at ss, 1.14 V and -5 C, and `signoff/sampler_pair.toml` gave SIGNOFF PASS. All four planted faults were caught. Read with the mended reader, that run's routed logic had no routing or antenna violation and met hold at both corners and setup at the fast corner, but missed setup at the slow corner by 0.130 ns on the register bus decode, which stands in `signoff/pending`. The register file now registers the bus before decoding it. `signoff run --release signoff/sampler_pair.toml`, run on the tree before the eye scan, gave SIGNOFF PASS with nothing open, while the release run of `signoff/kudra.toml` has not been run to its end. The tables below come from the clean-clone CI run of the drawn pair, before these parts.
 
 Every figure below comes from one `.ci/run` of this tree in a fresh clone, which runs `signoff run` on `signoff/kudra.toml` and `signoff/sampler_pair.toml`. Both sampler pairs are the extracted layout (`layout/sampler_pair.tcl`) in every bench that holds a sampler. Every other block is its xschem schematic netlist with estimated wire loads and the kit's junction areas. Rows marked "model" are estimates of the statistical model, built from block simulations of the same run.
 

@@ -324,6 +324,6 @@ Every open item stands in `signoff/pending`, and no release is cut while a bindi
 | Setup slack of the routed logic at the slow corner | -0.130 ns | at least 0 | OpenROAD flow, read from the clean-clone CI run of the eye scan and the flow |
 | Sampler offset after trim at ff (stretch row, gates nothing) | 6.28 mV | at most 6 mV | extracted layout, clean-clone CI runs of the drawn pair and of the eye scan |
 | Register bus timed against the `clk_core` port (design review E9) | not built | | |
-| CI wall time of the clean-clone run | over 55 minutes | 30 minutes aimed at | clean-clone CI run of the eye scan and the flow |
+| CI wall time of the clean-clone run | 4096 s | 30 minutes aimed at | clean-clone CI run of the eye scan and the flow |
 
 The slow-corner setup miss lies on the register bus's write decode, with the 4 ns bus budget. The register file now registers the bus before decoding it, and the flow has not yet been run on that change. At ff the offset after trim reaches one trim step of 5.9 mV, because calibration keeps the first code whose threshold lies above zero. The shortest logic clock pulse at ss with best-case passives, which sign-off can't hold as a row, is 367.8 ps against 350 ps (`make crossed`).
