@@ -104,7 +104,6 @@ module kudra_registers (
     end
   end
 
-
   // map
   localparam logic [7:0] CONTROL         = 8'h00;
   localparam logic [7:0] STATUS          = 8'h01;
@@ -160,7 +159,7 @@ module kudra_registers (
   logic [31:0] bits_high;
   logic [31:0] scan_offsets;
 
-  // bus_read-only words, one byte lane a trim
+  // read-only words, one byte lane a trim
   assign trims_word = {1'b0, trims[27:21], 1'b0, trims[20:14], 1'b0, trims[13:7], 1'b0, trims[6:0]};
   assign bits_low   = prbs_bits[31:0];
   assign bits_high  = {16'd0, prbs_bits[47:32]};
