@@ -3,10 +3,11 @@
 import argparse
 import csv
 import fnmatch
-import math
 import sys
 import tomllib
 from pathlib import Path
+
+from kudra.table import _number
 
 CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
 BEGIN_MARK = "<!-- results table:"
@@ -143,12 +144,7 @@ def read_values(path, config):
             raise ValueError(f"{context}: unit {unit!r}, the row has {row.get('unit', '')!r}")
         if view not in VIEWS and view != "configured":
             raise ValueError(f"{context}: unknown netlist {view!r}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{context}: {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{context}: {text!r} is not finite")
+        value = _number(text, context)
         if (name, where) in seen:
             raise ValueError(f"{context}: {name} at {where!r} is given twice")
         seen.add((name, where))
