@@ -1,7 +1,6 @@
 # Block simulations at the corner that the model reads, shared by the model and lane benches
 
 source [file join [file dirname [info script]] spice_run.tcl]
-source [file join [file dirname [info script]] block_cache.tcl]
 source [file join [file dirname [info script]] pi.tcl]
 
 proc figure {text name} {
@@ -12,8 +11,7 @@ proc figure {text name} {
 }
 
 # Front-end AC and noise, interpolators, aperture, sampler thresholds and CAL rejection, in parallel.
-# Each run has its own folder and one ngspice thread. The first bench of a sign-off run to need a
-# result simulates it, and the others take a copy. Returns the figures the model needs.
+# Each run has its own folder and one ngspice thread. Returns the figures the model needs.
 proc run_blocks {dir header netlist corner} {
     global root
     set channel [file join $root spice/channel.sp]
@@ -24,8 +22,6 @@ proc run_blocks {dir header netlist corner} {
         frontend_ac frontend_ac.sp channel
         rx_term rx_term.sp {}
     }
-    set sources [list [file join $root bench/blocks.tcl] [file join $root bench/spice_run.tcl] \
-        [file join $root bench/block_cache.tcl]]
     set started [clock milliseconds]
     set entries [pi_entries [file join $dir pi] $header $netlist]
     foreach {name bench extra} $decks {
@@ -35,11 +31,10 @@ proc run_blocks {dir header netlist corner} {
         set deck [compose_deck [file join $folder $name.sp] "$name at $corner" $header $netlist \
             [list [file join $root bench $bench]] $includes]
         set outputs [expr {$name eq "frontend_ac" ? [list frontend_ac.txt] : {}}]
-        lappend entries [dict create name $name folder $folder decks [list $deck] sources $sources \
-            jobs [list [list $folder $name.log [list ngspice -b $name.sp]]] \
+        lappend entries [dict create name $name jobs [list [list $folder $name.log [list ngspice -b $name.sp]]] \
             finish [list block_checked $folder $name $outputs]]
     }
-    obtain_blocks $entries $netlist [parallel_limit]
+    run_entries $entries [parallel_limit]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     pi_finish [file join $dir pi] [header_vdd $header] $seconds
 

@@ -107,7 +107,7 @@ proc toml_tables {path kind} {
 }
 
 proc header {path crossing} {
-    global kit
+    global kit root
     lassign $crossing name mos res cap hbt vdd temp
     set handle [open $path w]
     puts $handle "* crossed corner $name: mos $mos, res $res, cap $cap, hbt $hbt, $vdd V, $temp C"
@@ -121,6 +121,9 @@ proc header {path crossing} {
     puts $handle ".option seed=1"
     puts $handle ".temp $temp"
     puts $handle ".param vdd=$vdd"
+    # the [spice] includes of signoff/kudra.toml
+    puts $handle ".include \"[file join $::env(PDK_ROOT) ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]\""
+    puts $handle ".include \"[file join $root bench/control_bit.sp]\""
     close $handle
     return [file normalize $path]
 }

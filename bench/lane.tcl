@@ -51,8 +51,7 @@ exec_logged stimulus.log $python -m kudra.lane_deck --out lane_sources.sp \
     --trims {*}[trims_of $startup] --bits lane_bits.txt
 set deck [compose_deck lane.sp "kudra lane at $corner" $header $netlist \
     [list [file join $root bench/lane_body.sp] lane_sources.sp] \
-    [list [file join $root spice/kudra_afe.sp] [file join $root spice/kudra_clocks.sp] [file join $root spice/channel.sp] \
-        [file join [env_value PDK_ROOT] ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]]]
+    [list [file join $root spice/kudra_afe.sp] [file join $root spice/kudra_clocks.sp] [file join $root spice/channel.sp]]]
 set started [clock milliseconds]
 run_ngspice $deck lane.log
 set lane_seconds [expr {([clock milliseconds] - $started) / 1000.0}]

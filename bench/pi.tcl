@@ -3,7 +3,6 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench/spice_run.tcl]
-source [file join $root bench/block_cache.tcl]
 
 # Settling per code, in 1 ns clock periods. The report measures the last two periods.
 set periods_per_step 4
@@ -455,22 +454,18 @@ proc pi_finish {dir vdd seconds} {
     set text "[string trimright $report]\n"
     append text [format "current_ma = %.4f\n" [expr {-1000.0 * $current}]]
     append text [format "sim_seconds = %.1f\n" $seconds]
-    write_atomic [file join $dir pi.log] $text
+    write_text [file join $dir pi.log] $text
     return $text
 }
 
-# Cache entries of the chunks for obtain_blocks, one each, so that the benches of a run can
-# share them out. Every bench joins them and reports on its own, which takes seconds.
+# Entries of the chunks for run_entries, one each
 proc pi_entries {dir header netlist} {
-    global root pi_chunks
-    set sources [list [file join $root bench/pi.tcl] [file join $root bench/spice_run.tcl] \
-        [file join $root bench/block_cache.tcl]]
+    global pi_chunks
     set entries {}
     set chunk 0
     foreach job [pi_prepare $dir $header $netlist $pi_chunks] {
         set folder [lindex $job 0]
-        lappend entries [dict create name pi_chunk$chunk folder $folder decks [list [file join $folder pi_bench.sp]] \
-            sources $sources jobs [list $job] finish [list pi_chunk_checked $folder]]
+        lappend entries [dict create name pi_chunk$chunk jobs [list $job] finish [list pi_chunk_checked $folder]]
         incr chunk
     }
     return $entries
@@ -510,10 +505,9 @@ foreach path [list $header $netlist] {
 }
 cd $dir
 
-# The model and lane benches of the same run need the same sweep, so it is shared with them.
 if {[catch {
     set started [clock milliseconds]
-    obtain_blocks [pi_entries $dir $header $netlist] $netlist [parallel_limit]
+    run_entries [pi_entries $dir $header $netlist] [parallel_limit]
     puts -nonewline [pi_finish $dir [header_vdd $header] [expr {([clock milliseconds] - $started) / 1000.0}]]
 } message]} {
     puts stderr $message

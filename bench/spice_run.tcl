@@ -178,6 +178,49 @@ proc parallel_ended {channel output log} {
     incr ::parallel_running -1
 }
 
+# Runs the jobs of every entry side by side, then checks each entry whose jobs all ended well with its
+# finish command. An entry is a dict: name, jobs {folder log command}, finish. Every failure is raised.
+proc run_entries {entries limit} {
+    set home [pwd]
+    set jobs {}
+    foreach entry $entries {
+        lappend jobs {*}[dict get $entry jobs]
+    }
+    set status [run_parallel_status $jobs $limit]
+    set errors {}
+    foreach entry $entries {
+        set message ""
+        foreach job [dict get $entry jobs] {
+            lassign $job folder log
+            set path [file join $folder $log]
+            if {![dict exists $status $path]} {
+                set message "$path: never ran"
+                break
+            }
+            if {[dict get $status $path] ne "ok"} {
+                set message "$path: [dict get $status $path]"
+                break
+            }
+        }
+        if {$message eq "" && [catch {{*}[dict get $entry finish]} failure]} {
+            set message $failure
+        }
+        cd $home
+        if {$message ne ""} {
+            lappend errors "block [dict get $entry name] failed: $message"
+        }
+    }
+    if {[llength $errors] > 0} {
+        error [join $errors "\n"]
+    }
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 proc exec_logged {log args} {
     if {[catch {exec {*}$args 2> $log.err} text]} {
         set handle [open $log w]
