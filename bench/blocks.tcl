@@ -117,8 +117,9 @@ proc trims_of {startup} {
         [dict get $startup trim_e1]]
 }
 
-# Statistical eye at the trims and phase error range given; the edge offset is chosen when none is
-proc statistical_eye {python dir blocks table trims spread log {offset {}} {plots {}} {title {}}} {
+# Statistical eye at the trims and phase error range given, with one trim step of residual on every
+# comparator; the edge offset is chosen when none is, and a resolution in mVppd adds the sensitivity search
+proc statistical_eye {python dir blocks table trims spread log {offset {}} {plots {}} {title {}} {resolution {}}} {
     set command [list $python -m kudra.stateye --frontend frontend_ac/frontend_ac.txt --pi pi/pi_delays.txt \
         --aperture-ps [dict get $blocks aperture_ps] --aperture-edge-ps [dict get $blocks aperture_edge_ps] \
         --table $table --trims {*}$trims --spread-codes {*}$spread]
@@ -127,6 +128,9 @@ proc statistical_eye {python dir blocks table trims spread log {offset {}} {plot
     }
     if {$plots ne ""} {
         lappend command --plot-eye [lindex $plots 0] --plot-bathtub [lindex $plots 1] --title $title
+    }
+    if {$resolution ne ""} {
+        lappend command --sensitivity --resolution-mvppd $resolution
     }
     return [exec_logged $log {*}$command]
 }

@@ -6,6 +6,7 @@ source [file join $root bench/spice_run.tcl]
 source [file join $root bench/blocks.tcl]
 
 set tracking_ppm 200
+set sensitivity_resolution_mvppd 1
 
 set dir [signoff_dir]
 set header [env_file SIGNOFF_HEADER]
@@ -27,8 +28,15 @@ if {$offset != 16} {
 }
 
 set tracking [tracking_spread $dir cdr_table.txt $tracking_ppm $offset]
-set text [statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] [dict get $tracking spread] \
-    eye.log $offset {stat_eye.png bathtub.png} "$corner, model on schematic blocks and the extracted sampler pair"]
+# A failed sensitivity search still shows the margin that made it fail
+if {[catch {statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] [dict get $tracking spread] \
+        eye.log $offset {stat_eye.png bathtub.png} "$corner, model on schematic blocks and the extracted sampler pair" \
+        $sensitivity_resolution_mvppd} text]} {
+    if {[file exists eye.log]} {
+        puts [string trimright [read_text eye.log]]
+    }
+    error $text
+}
 
 puts [string trimright $text]
 puts "tracking_ppm = [expr {min(abs([dict get $tracking tracked_ppm+]), abs([dict get $tracking tracked_ppm-]))}]"

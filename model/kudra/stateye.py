@@ -1,6 +1,7 @@
 """Statistical eye of the lane: ISI, jitter and noise at every phase, the lock point and the sampling margin."""
 
 import argparse
+import itertools
 import math
 import sys
 from dataclasses import dataclass
@@ -11,12 +12,20 @@ from scipy.special import erf
 from kudra import channel, lane, stimulus
 from kudra import table as loop_table
 from kudra.lane import SAMPLER_CLOCKS
+from kudra.table import SAMPLERS
 
 UI = stimulus.UI
 LEVEL = stimulus.OPEN_CIRCUIT_VPPD / 2
 CODES = 64
 CODE_PS = 1000.0 / CODES
 BER_TARGET = 1e-12
+MARGIN_LIMIT = 0.15 * UI
+# Launch amplitude into a matched 100 ohm load, half the open-circuit swing behind the 50 ohm legs
+NOMINAL_LAUNCH_MVPPD = stimulus.OPEN_CIRCUIT_VPPD / 2 * 1e3
+
+
+class EyeClosed(ValueError):
+    """The data eye is closed at the target, or the edge votes never balance."""
 
 
 # Jitter
@@ -280,7 +289,7 @@ def eye_edges(eye, threshold, target=BER_TARGET):
     rate = np.log10(np.maximum(eye.error_rate(threshold), 1e-300))
     lowest = int(np.argmin(rate))
     if rate[lowest] >= math.log10(target):
-        raise ValueError(f"the eye is closed at {target:g} for a threshold of {threshold * 1e3:.2f} mV")
+        raise EyeClosed(f"the eye is closed at {target:g} for a threshold of {threshold * 1e3:.2f} mV")
     level = math.log10(target)
     left = crossing(rate[lowest::-1], eye.phases[lowest::-1] * -1.0, level) * -1.0
     right = crossing(rate[lowest:], eye.phases[lowest:], level)
@@ -346,7 +355,10 @@ class Placement:
         phases, late0 = self._late(eye, self.thresholds["E0"], both)
         _, late1 = self._late(eye, self.thresholds["E1"], both)
         later1 = np.interp(phases + skew, phases, late1)
-        return crossing(0.5 * (late0 + later1), phases, 0.5)
+        try:
+            return crossing(0.5 * (late0 + later1), phases, 0.5)
+        except ValueError as error:
+            raise EyeClosed(f"the edge votes never balance at edge code {code}: {error}") from None
 
     def data_positions(self, code, offset, both=False):
         """Eye phase of D0 and D1 at lock, edge code code and data code code - offset."""
@@ -357,16 +369,20 @@ class Placement:
             result[data] = nearest(moved, self.centre)
         return position, result
 
-    def margin(self, offset, spread=(0.0, 0.0), both=False):
-        """Worst distance over all codes and both halves from the data instant to the nearer eye edge."""
+    def half_margins(self, offset, spread=(0.0, 0.0), both=False):
+        """Worst distance over all codes from each half's data instant to the nearer edge of its eye."""
         low, high = spread
-        worst = math.inf
+        worst = {data: math.inf for data, _ in HALVES}
         for code in range(CODES):
             _, positions = self.data_positions(code, offset, both)
             for data, _ in HALVES:
                 left, right = self.edges[data]
-                worst = min(worst, positions[data] + low - left, right - positions[data] - high)
+                worst[data] = min(worst[data], positions[data] + low - left, right - positions[data] - high)
         return worst
+
+    def margin(self, offset, spread=(0.0, 0.0), both=False):
+        """Worst distance over all codes and both halves from the data instant to the nearer eye edge."""
+        return min(self.half_margins(offset, spread, both).values())
 
     def choose_offset(self, candidates=range(8, 25), preferred=16):
         """Edge offset with the largest worst-case margin, the preferred one unless another is better."""
@@ -377,35 +393,124 @@ class Placement:
         return max(margins, key=margins.get), margins
 
 
+# Residual offsets and sensitivity
+
+def worst_signs(evaluate, steps):
+    """Signs of one trim step on each comparator that leave the least margin, over all 16 combinations.
+
+    evaluate(thresholds) returns the margin of each half and anything to keep with them. Returns the
+    margins, what was kept and the signs of the worst combination.
+    """
+    worst = None
+    for signs in itertools.product((1, -1), repeat=len(SAMPLERS)):
+        chosen = dict(zip(SAMPLERS, signs))
+        margins, kept = evaluate({name: chosen[name] * steps[name] for name in SAMPLERS})
+        # Where the other half sets the margin, the combination that leaves this half less is the worse one,
+        # so each data sign kept is the worse one for its own half.
+        key = sorted(margins.values())
+        if worst is None or key < worst[0]:
+            worst = (key, margins, kept, chosen)
+    return worst[1:]
+
+
+def worst_residual(eye, model, steps, offset, spread=(0.0, 0.0)):
+    """Margin, signs and placement at the worst signs of one trim step of residual."""
+    def evaluate(thresholds):
+        placement = Placement(eye, model, thresholds)
+        return placement.half_margins(offset, spread), placement
+
+    margins, placement, signs = worst_signs(evaluate, steps)
+    return min(margins.values()), signs, placement
+
+
+def lowest_passing(margin_at, high, resolution, limit=MARGIN_LIMIT):
+    """Lowest multiple of resolution up to high at which margin_at still reaches limit, by bisection.
+
+    The margin must rise with amplitude. The answer passes and one resolution below it fails, both evaluated.
+    """
+    if not resolution > 0.0 or not high >= 2 * resolution:
+        raise ValueError(f"a search up to {high:g} mVppd in steps of {resolution:g} mVppd is not a search")
+    top = int(math.floor(high / resolution + 1e-9))
+    bottom = 1
+    at_top = margin_at(top * resolution)
+    if not at_top >= limit:
+        raise ValueError(f"the margin at {top * resolution:g} mVppd is {at_top / UI:.4f} UI, already under "
+                         f"{limit / UI:g} UI")
+    at_bottom = margin_at(bottom * resolution)
+    if not at_bottom < limit:
+        raise ValueError(f"no crossing: the margin is still {at_bottom / UI:.4f} UI at {bottom * resolution:g} mVppd")
+    while top - bottom > 1:
+        middle = (top + bottom) // 2
+        if margin_at(middle * resolution) >= limit:
+            top = middle
+        else:
+            bottom = middle
+    return top * resolution
+
+
+def sensitivity(make_eye, model, steps, offset, spread, resolution=1.0):
+    """Lowest launch amplitude (mVppd) that keeps MARGIN_LIMIT at the worst residual signs.
+
+    make_eye(scale) gives the eye with the pulse response scaled from the nominal launch. Noise, jitter,
+    clock delays, trim steps, edge offset and tracking spread are held, and the lock is placed again at
+    every amplitude, so the shift from the edge residuals grows as the crossing slope falls. Returns the
+    amplitude and the margin, signs and placement found there.
+    """
+    found = {}
+
+    def margin_at(amplitude):
+        eye = make_eye(amplitude / NOMINAL_LAUNCH_MVPPD)
+        try:
+            found[amplitude] = worst_residual(eye, model, steps, offset, spread)
+        except EyeClosed:
+            return -math.inf
+        return found[amplitude][0]
+
+    amplitude = lowest_passing(margin_at, NOMINAL_LAUNCH_MVPPD, resolution)
+    return amplitude, found[amplitude]
+
 
 # Command line
 
 PHASE_STEP = 2e-12
 
 
-def build(model, noise_rms, falling_late=0.1 * UI, random_rms=0.01 * UI):
-    """Statistical eye over two UI around the pulse peak."""
+def build(model, noise_rms, falling_late=0.1 * UI, random_rms=0.01 * UI, scale=1.0):
+    """Statistical eye over two UI around the pulse peak, the pulse scaled from the nominal launch."""
+    if not math.isfinite(scale) or scale <= 0.0:
+        raise ValueError(f"amplitude scale {scale!r} is not positive")
     peak = model.pulse_time[int(np.argmax(model.pulse))]
     phases = np.arange(peak - 0.75 * UI, peak + 1.25 * UI, PHASE_STEP)
-    return StatEye(model.pulse, model.pulse_time, phases, Jitter(falling_late, random_rms), noise_rms)
+    return StatEye(scale * model.pulse, model.pulse_time, phases, Jitter(falling_late, random_rms), noise_rms)
+
+
+def mean_lock(placement, reference):
+    """Mean lock point over the codes, less that of a reference placement."""
+    return float(np.mean([placement.lock(code) - reference.lock(code) for code in range(CODES)]))
 
 
 def figures(model, table_data, trims, spread_codes, edge_offset=None):
-    """Every figure of the model bench, and what the plots need."""
+    """Every figure of the model bench at the nominal launch, and what the plots need."""
     low, high = spread_codes
     if not (math.isfinite(low) and math.isfinite(high)) or low > high:
         raise ValueError(f"phase error range {low} to {high} codes is not a range")
-    thresholds = {name: value * 1e-3 for name, value in loop_table.residual_mv(table_data, trims).items()}
+    calibrated = {name: value * 1e-3 for name, value in loop_table.residual_mv(table_data, trims).items()}
+    steps = {name: table_data["lsb_mv"][name] * 1e-3 for name in SAMPLERS}
     noise = table_data["noise_mv"] * 1e-3
     eye = build(model, noise)
     quiet = build(model, noise, falling_late=0.0)
-    placement = Placement(eye, model, thresholds)
-    still = Placement(quiet, model, thresholds)
-    centred = Placement(eye, model, {name: 0.0 for name in thresholds})
+    centred = Placement(eye, model, {name: 0.0 for name in SAMPLERS})
 
-    chosen, margins = placement.choose_offset()
+    # The offset is chosen on the calibrated comparators, because a part's residual signs are not known
+    # when the offset is loaded.
+    nominal = Placement(eye, model, calibrated)
+    chosen, margins = nominal.choose_offset()
     offset = chosen if edge_offset is None else edge_offset
     spread = (low * CODE_PS * 1e-12, high * CODE_PS * 1e-12)
+
+    margin, signs, placement = worst_residual(eye, model, steps, offset, spread)
+    still_margin, _, _ = worst_residual(eye, model, steps, offset)
+    still = Placement(quiet, model, placement.thresholds)
 
     locks = np.array([placement.lock(code) for code in range(CODES)])
     zero_locks = np.array([centred.lock(code) for code in range(CODES)])
@@ -423,9 +528,11 @@ def figures(model, table_data, trims, spread_codes, edge_offset=None):
         "noise_mv": table_data["noise_mv"],
         "wander_rms_mv": float(np.max(eye.tail_rms)) * 1e3,
     }
-    for name in ("D0", "E0", "D1", "E1"):
+    for name in SAMPLERS:
         result[f"trim_{name.lower()}"] = trims[name]
-        result[f"residual_{name.lower()}_mv"] = thresholds[name] * 1e3
+        result[f"calibrated_{name.lower()}_mv"] = calibrated[name] * 1e3
+        result[f"residual_{name.lower()}_mv"] = placement.thresholds[name] * 1e3
+        result[f"residual_sign_{name.lower()}"] = signs[name]
     left, right = eye_edges(eye, 0.0)
     result["eye_width_ui"] = (right - left) / UI
     result["eye_width_d0_ui"] = (placement.edges["D0"][1] - placement.edges["D0"][0]) / UI
@@ -440,12 +547,39 @@ def figures(model, table_data, trims, spread_codes, edge_offset=None):
     result["data_from_centre_ui"] = data_error / UI
     result["spread_low_codes"] = low
     result["spread_high_codes"] = high
-    result["margin_still_ui"] = placement.margin(offset) / UI
-    result["margin_ui"] = placement.margin(offset, spread) / UI
+    result["margin_calibrated_ui"] = nominal.margin(offset, spread) / UI
+    result["margin_still_ui"] = still_margin / UI
+    result["margin_ui"] = margin / UI
     result["rising_lock_shift_ui"] = float(rising_shift) / UI
     result["both_edge_lock_shift_ui"] = float(np.mean(both - both_quiet)) / UI
     result["both_edge_margin_ui"] = placement.margin(16, spread, both=True) / UI
     return result, eye, placement, offset, spread
+
+
+def sensitivity_figures(model, table_data, offset, spread, resolution):
+    """Sensitivity and what the margin, signs and lock shift were there."""
+    steps = {name: table_data["lsb_mv"][name] * 1e-3 for name in SAMPLERS}
+    noise = table_data["noise_mv"] * 1e-3
+
+    def make_eye(scale):
+        return build(model, noise, scale=scale)
+
+    amplitude, (margin, signs, placement) = sensitivity(make_eye, model, steps, offset, spread, resolution)
+    centred = Placement(placement.eye, model, {name: 0.0 for name in SAMPLERS})
+    result = {
+        "sensitivity_mvppd": amplitude,
+        "sensitivity_resolution_mvppd": resolution,
+        "sensitivity_margin_ui": margin / UI,
+        "sensitivity_lock_shift_ps": mean_lock(placement, centred) * 1e12,
+    }
+    for name in SAMPLERS:
+        result[f"sensitivity_sign_{name.lower()}"] = signs[name]
+    return result
+
+
+def print_figures(result):
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
 def main(argv=None):
@@ -460,6 +594,9 @@ def main(argv=None):
     parser.add_argument("--spread-codes", required=True, type=float, nargs=2, metavar=("LOW", "HIGH"),
                         help="phase error while tracking, in codes")
     parser.add_argument("--edge-offset", type=int, help="edge offset to judge (default: the chosen one)")
+    parser.add_argument("--sensitivity", action="store_true",
+                        help="also search the lowest launch amplitude that keeps the margin")
+    parser.add_argument("--resolution-mvppd", type=float, default=1.0, help="step of the sensitivity search")
     parser.add_argument("--params", default=str(channel.PARAM_FILE))
     parser.add_argument("--plot-eye")
     parser.add_argument("--plot-bathtub")
@@ -469,6 +606,9 @@ def main(argv=None):
     try:
         if args.edge_offset is not None and not 0 <= args.edge_offset < CODES:
             raise ValueError(f"edge offset {args.edge_offset} outside 0 to {CODES - 1}")
+        if args.sensitivity and not 0.0 < args.resolution_mvppd <= NOMINAL_LAUNCH_MVPPD / 2:
+            raise ValueError(f"a resolution of {args.resolution_mvppd:g} mVppd does not divide a search up to "
+                             f"{NOMINAL_LAUNCH_MVPPD:g} mVppd")
         table_data = loop_table.read_table(args.table)
         trims = dict(zip(loop_table.SAMPLERS, args.trims))
         params = channel.read_params(args.params)
@@ -486,12 +626,15 @@ def main(argv=None):
             if args.plot_bathtub:
                 plots.bathtub_plot(args.plot_bathtub, eye, placement.thresholds["D0"], placement.centre, instants,
                                    args.title)
+
+        # The figures at the nominal launch go out before the search, so that a margin already under the
+        # limit still shows as a figure when the search then fails.
+        print_figures(result)
+        if args.sensitivity:
+            print_figures(sensitivity_figures(model, table_data, offset, spread, args.resolution_mvppd))
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

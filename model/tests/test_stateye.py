@@ -19,10 +19,10 @@ HEIGHT = 0.25
 SLOPE = 2 * stateye.LEVEL * HEIGHT / RAMP
 
 
-def trapezoid():
-    time = np.arange(-1000, 20000) * PS
-    rise = np.clip((time - DELAY) / RAMP + 0.5, 0.0, 1.0)
-    fall = np.clip((time - DELAY - UI) / RAMP + 0.5, 0.0, 1.0)
+def trapezoid(ramp=RAMP, points=20000):
+    time = np.arange(-1000, points) * PS
+    rise = np.clip((time - DELAY) / ramp + 0.5, 0.0, 1.0)
+    fall = np.clip((time - DELAY - UI) / ramp + 0.5, 0.0, 1.0)
     return time, HEIGHT * (rise - fall)
 
 
@@ -231,18 +231,36 @@ def synthetic_table(tmp_path_factory):
     return path
 
 
-def test_command_line(synthetic_table, capsys):
+def test_command_line(synthetic_table, capsys, monkeypatch):
+    # The search itself is tested on the trapezoid below, so here it stops at the first amplitude it tries
+    def first_try(margin_at, high, resolution):
+        margin_at(100.0)
+        return 100.0
+    monkeypatch.setattr(stateye, "lowest_passing", first_try)
     arguments = ["--frontend", str(CASES / "frontend_synthetic.txt"), "--pi", str(CASES / "pi_synthetic.txt"),
                  "--aperture-ps", "20", "--aperture-edge-ps", "22", "--table", str(synthetic_table),
-                 "--trims", "-2", "1", "1", "0", "--spread-codes", "-1.5", "1.5"]
+                 "--trims", "-2", "1", "1", "0", "--spread-codes", "-1.5", "1.5",
+                 "--sensitivity", "--resolution-mvppd", "20"]
     assert stateye.main(arguments) == 0
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines())
     # 5 - 2 x 3.0, -4 + 3.1, 2 + 3.2 and 0.5 mV
-    assert float(figures["residual_d0_mv"]) == pytest.approx(-1.0)
-    assert float(figures["residual_e0_mv"]) == pytest.approx(-0.9)
-    assert float(figures["residual_d1_mv"]) == pytest.approx(5.2)
-    assert float(figures["residual_e1_mv"]) == pytest.approx(0.5)
+    assert float(figures["calibrated_d0_mv"]) == pytest.approx(-1.0)
+    assert float(figures["calibrated_e0_mv"]) == pytest.approx(-0.9)
+    assert float(figures["calibrated_d1_mv"]) == pytest.approx(5.2)
+    assert float(figures["calibrated_e1_mv"]) == pytest.approx(0.5)
+    # one trim step each, at the sign printed
+    for name, step in zip(("d0", "e0", "d1", "e1"), (3.0, 3.1, 3.2, 3.3)):
+        sign = int(figures[f"residual_sign_{name}"])
+        assert sign in (1, -1)
+        assert float(figures[f"residual_{name}_mv"]) == pytest.approx(sign * step)
+        assert int(figures[f"sensitivity_sign_{name}"]) in (1, -1)
+    assert float(figures["margin_ui"]) <= float(figures["margin_still_ui"])
+    assert float(figures["sensitivity_mvppd"]) == 100.0
+    assert float(figures["sensitivity_resolution_mvppd"]) == 20.0
+    # half the amplitude, so the residuals cost more margin and move the lock further
+    assert 0.15 < float(figures["sensitivity_margin_ui"]) < float(figures["margin_ui"])
+    assert abs(float(figures["sensitivity_lock_shift_ps"])) > abs(float(figures["lock_shift_ps"]))
     assert float(figures["falling_jitter_uipp"]) == pytest.approx(0.1)
     assert float(figures["random_jitter_ui"]) == pytest.approx(0.01)
     assert float(figures["ber_target"]) == pytest.approx(1e-12)
@@ -260,3 +278,159 @@ def test_command_line_fails_on_bad_input(synthetic_table, capsys, change):
                  "--trims", values["--trims"], "0", "0", "0", "--spread-codes", values["--spread-codes"], "0"]
     assert stateye.main(arguments) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_command_line_prints_the_margin_before_a_failed_search(synthetic_table, capsys, monkeypatch):
+    # A limit of 0.5 UI puts the synthetic case's margin under it already at 200 mVppd
+    search = stateye.lowest_passing
+    monkeypatch.setattr(stateye, "lowest_passing",
+                        lambda margin_at, high, resolution: search(margin_at, high, resolution, 0.5 * UI))
+    arguments = ["--frontend", str(CASES / "frontend_synthetic.txt"), "--pi", str(CASES / "pi_synthetic.txt"),
+                 "--aperture-ps", "20", "--aperture-edge-ps", "22", "--table", str(synthetic_table),
+                 "--trims", "0", "0", "0", "0", "--spread-codes", "0", "0", "--sensitivity"]
+    assert stateye.main(arguments) == 1
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert 0.15 < float(figures["margin_ui"]) < 0.5
+    assert "sensitivity_mvppd" not in figures
+    assert "already under 0.5 UI" in captured.err
+
+
+def test_command_line_fails_on_a_garbled_trim_step(synthetic_table, tmp_path, capsys):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(synthetic_table.read_text().replace("lsb_mv 3.0000", "lsb_mv 3.0x00"))
+    arguments = ["--frontend", str(CASES / "frontend_synthetic.txt"), "--pi", str(CASES / "pi_synthetic.txt"),
+                 "--aperture-ps", "20", "--aperture-edge-ps", "22", "--table", str(garbled),
+                 "--trims", "0", "0", "0", "0", "--spread-codes", "0", "0"]
+    assert stateye.main(arguments) == 1
+    assert "'3.0x00' is not a number" in capsys.readouterr().err
+
+
+def test_command_line_fails_on_a_zero_resolution(synthetic_table, capsys):
+    arguments = ["--frontend", str(CASES / "frontend_synthetic.txt"), "--pi", str(CASES / "pi_synthetic.txt"),
+                 "--aperture-ps", "20", "--aperture-edge-ps", "22", "--table", str(synthetic_table),
+                 "--trims", "0", "0", "0", "0", "--spread-codes", "0", "0", "--sensitivity", "--resolution-mvppd", "0"]
+    assert stateye.main(arguments) == 1
+    assert "resolution of 0 mVppd" in capsys.readouterr().err
+
+
+# One trim step of residual
+
+STEPS = {"D0": 10e-3, "E0": 10e-3, "D1": 10e-3, "E1": 10e-3}
+
+
+def test_data_residual_moves_each_edge_in_by_threshold_over_slope(still_eye):
+    # 10 mV on a 2.5 mV/ps ramp is 4 ps, and only one of the two patterns at each side now errs, so the
+    # Gaussian reach is taken at 4e-12 instead of 2e-12
+    left, right = stateye.eye_edges(still_eye, 0.0)
+    reach = 5 * PS * (q_inverse(4 * stateye.BER_TARGET) - q_inverse(2 * stateye.BER_TARGET))
+    for threshold in (10e-3, -10e-3):
+        moved_left, moved_right = stateye.eye_edges(still_eye, threshold)
+        assert moved_left - left == pytest.approx(4 * PS + reach, abs=0.3 * PS)
+        assert right - moved_right == pytest.approx(4 * PS + reach, abs=0.3 * PS)
+
+
+@pytest.mark.parametrize("shift", [20, -20])
+def test_edge_residual_takes_the_sign_that_moves_the_data_instant_further(still_eye, shift):
+    margin, signs, placement = stateye.worst_residual(still_eye, IdealClocks(shift_ps=shift), STEPS, 16)
+    expected = 1 if shift > 0 else -1
+    assert signs["E0"] == signs["E1"] == expected
+    # half the UI less the reach at 4e-12, 4 ps of data threshold, the clock shift and 4 ps of lock shift
+    reach = 5 * PS * q_inverse(4 * stateye.BER_TARGET)
+    assert margin == pytest.approx(UI / 2 - reach - 4 * PS - 20 * PS - 4 * PS, abs=0.5 * PS)
+    assert placement.lock(0) - (DELAY + UI) == pytest.approx(expected * 4 * PS, abs=0.5 * PS)
+
+
+def test_late_falling_edges_make_a_negative_data_residual_worse(late_eye):
+    # A negative threshold makes the left side a matter of zeros after a late falling edge alone, which
+    # fail at a quarter of the late share. The worse edge sign then moves the data instant left.
+    margin, signs, placement = stateye.worst_residual(late_eye, IdealClocks(), STEPS, 16)
+    assert signs == {"D0": -1, "E0": -1, "D1": -1, "E1": -1}
+
+    def rate(after):
+        return 0.25 * np.mean(0.5 * np.vectorize(math.erfc)((after - np.linspace(0, 50, 2001)) / (5 * math.sqrt(2))))
+    low, high = 0.0, 150.0
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if rate(middle) > stateye.BER_TARGET else (low, middle)
+    assert placement.edges["D0"][0] == pytest.approx(DELAY + 4 * PS + low * PS, abs=1 * PS)
+    assert margin == pytest.approx(UI / 2 - 4 * PS - low * PS - 4 * PS, abs=1 * PS)
+
+
+@pytest.mark.parametrize("orientation", [1, -1])
+def test_worst_signs_take_every_combination_in_both_orders(orientation):
+    # Each comparator pulls both halves by its own weight, so the worst sign of each is against its weight
+    weights = {"D0": 3.0 * orientation, "E0": -2.0 * orientation, "D1": 1.0 * orientation, "E1": 0.5 * orientation}
+    seen = []
+
+    def evaluate(thresholds):
+        seen.append(tuple(thresholds.values()))
+        total = sum(weights[name] * thresholds[name] for name in thresholds)
+        return {"D0": 10.0 + total, "D1": 12.0 + total}, total
+
+    margins, kept, signs = stateye.worst_signs(evaluate, {"D0": 1.0, "E0": 1.0, "D1": 1.0, "E1": 1.0})
+    assert len(set(seen)) == 16
+    assert signs == {name: -orientation if weight * orientation > 0 else orientation
+                     for name, weight in weights.items()}
+    assert kept == -6.5
+    assert margins == {"D0": 3.5, "D1": 5.5}
+
+
+@pytest.mark.parametrize("worse", [1, -1])
+def test_worst_signs_keep_the_worse_sign_of_the_half_that_does_not_set_the_margin(worse):
+    # D0 sets the margin at either sign of D1, and D1's own margin is smaller at the worse sign
+    def evaluate(thresholds):
+        return {"D0": 5.0 - abs(thresholds["D0"]), "D1": 20.0 - worse * thresholds["D1"]}, None
+
+    margins, _, signs = stateye.worst_signs(evaluate, {"D0": 1.0, "E0": 1.0, "D1": 2.0, "E1": 1.0})
+    assert signs["D1"] == worse
+    assert margins == {"D0": 4.0, "D1": 18.0}
+
+
+# Sensitivity
+
+def test_bisection_finds_the_lowest_passing_step():
+    calls = []
+
+    def margin_at(amplitude):
+        calls.append(amplitude)
+        return 0.5 * UI * (1.0 - 20.0 / amplitude)      # 0.15 UI at 200 / 7 = 28.57 mVppd
+
+    assert stateye.lowest_passing(margin_at, 200.0, 1.0) == 29.0
+    assert 28.0 in calls and 29.0 in calls
+    assert len(calls) <= 10
+    assert stateye.lowest_passing(margin_at, 200.0, 2.0) == 30.0
+
+
+def test_bisection_fails_without_a_crossing():
+    with pytest.raises(ValueError, match="already under"):
+        stateye.lowest_passing(lambda amplitude: 0.149 * UI, 200.0, 1.0)
+    with pytest.raises(ValueError, match="no crossing"):
+        stateye.lowest_passing(lambda amplitude: 0.2 * UI, 200.0, 1.0)
+    with pytest.raises(ValueError, match="already under"):
+        stateye.lowest_passing(lambda amplitude: float("nan"), 200.0, 1.0)
+    with pytest.raises(ValueError, match="not a search"):
+        stateye.lowest_passing(lambda amplitude: 0.2 * UI, 200.0, -1.0)
+
+
+def test_sensitivity_of_a_slow_trapezoid():
+    # 300 ps ramps and 5 mV on every comparator. At amplitude A the ramp is A / 600 mV/ps, so the data
+    # thresholds take 3000 / A ps off each side of the eye and the edge thresholds move the lock as much.
+    # The margin 250 ps - reach - 6000 / A ps reaches 75 ps at A = 42.6 mVppd.
+    time, pulse = trapezoid(300 * PS, 6000)
+    phases = np.arange(DELAY - 20 * PS, DELAY + 1.5 * UI + 21 * PS, 2 * PS)
+    jitter = stateye.Jitter(falling_late=0.0, step=1 * PS)
+
+    def make_eye(scale):
+        return stateye.StatEye(scale * pulse, time, phases, jitter, 0.0, near=2, bins=1024)
+
+    steps = {name: 5e-3 for name in stateye.SAMPLERS}
+    reach = 5 * q_inverse(4 * stateye.BER_TARGET)
+    crossing = 6000 / (250 - reach - 75)
+    assert 42.5 < crossing < 42.7
+    amplitude, (margin, signs, placement) = stateye.sensitivity(make_eye, IdealClocks(), steps, 16, (0.0, 0.0))
+    assert amplitude == 43.0
+    assert margin == pytest.approx((250 - reach - 6000 / 43) * PS, abs=1 * PS)
+    shift = placement.lock(0) - (DELAY + UI)
+    assert abs(shift) == pytest.approx(3000 / 43 * PS, abs=0.5 * PS)
+    assert np.sign(shift) == signs["E0"] == signs["E1"]
