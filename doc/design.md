@@ -220,9 +220,9 @@ The Python model builds the channel from the same RLGC file as the SPICE ladder,
 
 ### Statistical eye
 
-The eye is the distribution of the sampler input at every phase, on a 2 ps grid over two UI, for random data. The four bits either side of the cursor are enumerated, and every boundary between them carries the stated jitter: each falling edge is late by a delay drawn uniformly from 0 to 0.1 UI, and each edge, rising or falling, has 0.01 UI rms of Gaussian jitter. Because a boundary's jitter only matters where there is a transition, the transitions are summed as step responses, and the patterns are summed as a chain over the bits, so the cost grows with the number of bits and not with the number of patterns. Farther bits add ISI without jitter. Terms above 1 mV are convolved exactly, and the many small terms of the coupling tail enter as one Gaussian of their variance (3.6 mV rms at tt). The front end's output noise from a `.noise` run at the corner (`bench/frontend_noise.sp`, channel and source included, 0.40 mV rms at tt) is added as a Gaussian. The distributions live on a 4096-bin voltage grid and are convolved through the FFT, which leaves a floor near 1e-15, three decades below the 1e-12 that the margin is taken at.
+The eye is the distribution of the sampler input at every phase, on a 2 ps grid over two UI, for random data. The four bits either side of the cursor are enumerated, and every boundary between them carries the stated jitter: each falling edge is late by a delay drawn uniformly from 0 to 0.1 UI, and each edge, rising or falling, has 0.01 UI rms of Gaussian jitter. Because a boundary's jitter only matters where there is a transition, the transitions are summed as step responses, and the patterns are summed as a chain over the bits, so the cost grows with the number of bits and not with the number of patterns. Farther bits add ISI without jitter. Terms above 1 mV are convolved exactly, and the many small terms of the coupling tail enter as one Gaussian of their variance (3.1 mV rms at tt). The front end's output noise from a `.noise` run at the corner (`bench/frontend_noise.sp`, channel and source included, 0.37 mV rms at tt) is added as a Gaussian. The distributions live on a 4096-bin voltage grid and are convolved through the FFT, which leaves a floor near 1e-15, three decades below the 1e-12 that the margin is taken at.
 
-Each sampler decides against its own threshold, which is its untrimmed offset plus its trim times its trim step, both from `bench/sampler.sp` at the corner. The trims are those that the product calibration leaves when the start-up runs on the model (`tclsh tb/logic.tcl startup`), so the residual offsets are the calibration's own.
+Each sampler decides against its own threshold. Calibration leaves every comparator somewhere within one trim step of its zero, because the search keeps the first code above zero, so the margin is taken with each of the four thresholds exactly one trim step off zero, at the signs that hurt most (see below). The step is the mean step that `bench/sampler.sp` measures at the corner in the same run (`lsb_data_mv`, `lsb_edge_mv`). The trims that the product calibration leaves on the model (`tclsh tb/logic.tcl startup`) still choose the edge offset, and the margin at those calibrated thresholds is printed beside the other as `margin_calibrated_ui`.
 
 ### Lock point, edge offset and margin
 
@@ -232,27 +232,50 @@ Late falling edges close the eye from the left only, so the eye centre lies late
 
 Tracking comes from the product logic on the model as well (`tclsh tb/logic.tcl track` at +200 and -200 ppm). Its data phase moves by the peak-to-peak dither about a mean that lags the 0 ppm lock. We take the dither as symmetric about that mean, so the data instant spreads from the lag less half the dither to the lag plus half of it, over both signs of the offset.
 
-`margin_ui` is the distance from that spread of the data instant to the nearer edge of the eye where the error rate of the data sampler, at its own threshold, reaches 1e-12. It is the worst over the 64 codes and the two halves. For comparison the model also places the lock of a detector that votes on both edges, and prints how far the late falling edges move it and what margin it would leave at an offset of 16.
+`margin_ui` is the distance from that spread of the data instant to the nearer edge of the eye where the error rate of the data sampler, at its own threshold, reaches 1e-12. It is the worst over the 64 codes and the two halves, with one trim step of residual at the worse sign on every comparator. For comparison the model also places the lock of a detector that votes on both edges, and prints how far the late falling edges move it and what margin it would leave at an offset of 16.
 
-| Figure (model bench, model on schematic blocks) | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c |
+### Residual offsets and sensitivity
+
+A data threshold off zero narrows its own half's eye. Because falling edges are only ever late, the eye is not symmetric in voltage, and a negative data threshold costs more than a positive one: it leaves the left edge of the eye to the zeros that follow a late falling edge. An edge threshold moves the lock of the rising-edge detector by the threshold over the slope of the rising crossing, and both halves' data instants move with it. Whether a later or an earlier lock hurts depends on where the whole-code edge offset and the tracking spread leave the data instant, and that changes with the amplitude.
+
+We therefore do not assume the signs. The model evaluates all 16 combinations of two signs on the four comparators at the edge offset and tracking spread in use, and keeps the one with the smallest margin. Sixteen is every combination, so no interaction between the comparators is left out (E0 and E1 pull the same lock, and D0 and D1 share it), and each costs only a placement of the lock at the 64 codes, a fraction of a second beside the eye. Where one half sets the margin whatever the other half's data sign, the combination that leaves the other half less is kept, so each printed data sign is the worse one for its own half. The bench prints the residuals used (`residual_d0_mv` and so on) and the signs (`residual_sign_d0` and so on).
+
+The edge offset is still chosen at the calibrated thresholds, because the residual signs of a part are not known when its offset register is loaded.
+
+`sensitivity_mvppd` is the lowest launch amplitude, in mVppd into a matched 100 ohm load as the lane's `launch_mvppd`, at which the margin is still 0.15 UI. Only the pulse response scales with the amplitude. The front-end noise from the `.noise` run, the jitter, the clock delays and INL, the trim steps, the edge offset and the tracking spread in codes are held, and the lock is placed again at every amplitude, so the shift from the edge residuals grows as the crossing slope falls. The worst of the 16 sign combinations is taken again at each amplitude. A closed eye, or edge votes that never balance, count as a margin under the limit.
+
+The search is a bisection over whole multiples of 1 mVppd from 1 to 200 mVppd. It fails with a message if the margin at 200 mVppd is already under 0.15 UI or if it still holds at 1 mVppd. The figures at 200 mVppd are printed before the search starts, so a failed search still shows the margin that stopped it. The result holds the limit and the step below it does not, both evaluated, and the search assumes that the margin rises with amplitude in between. It takes about 10 amplitudes and 15 s.
+
+| Figure (model bench, model on the schematic blocks with the extracted sampler pair) | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c |
 |---|---|---|---|
-| Sampling margin, worst code and half (UI) | 0.318 | 0.308 | 0.309 |
-| Margin without the tracking spread (UI) | 0.334 | 0.326 | 0.337 |
-| Edge offset chosen (codes) | 15 | 15 | 15 |
-| Lock point of E0 after the eye centre (UI) | 0.456 | 0.456 | 0.456 |
-| Lock shift from the edge samplers' residual offsets (ps) | -0.2 | 0.3 | 0.8 |
-| Dither peak to peak at +200 / -200 ppm (codes) | 1.45 / 1.49 | 1.38 / 1.30 | 1.83 / 1.74 |
-| Lag at +200 / -200 ppm (codes) | 0.21 / 0.22 | 0.24 / 0.25 | 0.04 / 0.04 |
-| 1e-12 eye width at zero threshold (UI) | 0.713 | 0.696 | 0.720 |
-| Both-edge detector: lock shift under falling jitter (UI) | 0.022 | 0.025 | 0.019 |
-| Both-edge detector: margin at offset 16 (UI) | 0.311 | 0.303 | 0.303 |
-| Front-end noise at the sampler input (mV rms) | 0.40 | 0.45 | 0.37 |
-| Coupling-tail ISI taken as Gaussian (mV rms) | 3.6 | 3.7 | 3.6 |
-| Trims D0, E0 (signed codes) | 0, 0 | 0, 0 | 0, 0 |
-| Residual thresholds D0, E0 (mV) | -0.46, -0.31 | 0.25, 0.25 | 0.48, 0.68 |
-| Bench wall time (s) | 243 | 238 | 247 |
+| Sampling margin, one trim step of residual, worst code and half (UI) | 0.291 | 0.297 | 0.281 |
+| Sampling margin at the calibrated thresholds (UI) | 0.306 | 0.308 | 0.307 |
+| Margin without the tracking spread, one trim step of residual (UI) | 0.320 | 0.312 | 0.311 |
+| Sensitivity, launch amplitude for 0.15 UI (mVppd) | 24 | 21 | 38 |
+| Margin at the sensitivity (UI) | 0.153 | 0.156 | 0.150 |
+| Trim step, data and edge comparators (mV) | 4.41, 4.49 | 3.13, 3.20 | 5.87, 5.95 |
+| Worse signs D0, E0, D1, E1 at 200 mVppd | -, +, -, + | -, +, -, + | -, -, -, - |
+| Worse signs at the sensitivity | -, +, -, + | -, -, -, - | -, -, -, - |
+| Lock shift from the edge residuals at 200 mVppd (ps) | 4.4 | 3.1 | -5.6 |
+| Lock shift from the edge residuals at the sensitivity (ps) | 41.3 | -25.9 | -28.4 |
+| Edge offset chosen (codes) | 14 | 15 | 15 |
+| Lock point of E0 after the eye centre (UI) | 0.466 | 0.462 | 0.444 |
+| Dither peak to peak at +200 / -200 ppm (codes) | 1.47 / 1.42 | 1.39 / 1.36 | 2.18 / 1.57 |
+| Lag at +200 / -200 ppm (codes) | 0.22 / 0.23 | 0.26 / 0.28 | 0.12 / 0.14 |
+| 1e-12 eye width at zero threshold (UI) | 0.716 | 0.699 | 0.727 |
+| 1e-12 eye width of D0 at its residual (UI) | 0.700 | 0.687 | 0.702 |
+| Both-edge detector: lock shift under falling jitter (UI) | 0.025 | 0.027 | 0.014 |
+| Both-edge detector: margin at offset 16 (UI) | 0.301 | 0.299 | 0.282 |
+| Front-end noise at the sampler input (mV rms) | 0.37 | 0.42 | 0.35 |
+| Coupling-tail ISI taken as Gaussian (mV rms) | 3.1 | 3.2 | 3.0 |
+| Calibrated thresholds D0, E0 (mV, all trims at 0) | 0.40, 0.40 | 0.04, 0.04 | 0.07, 0.07 |
+| Bench wall time (s) | 414 | 269 | 441 |
 
-These figures come from `signoff sim signoff/kudra.toml model --corner C` at each corner, the model on the schematic blocks with estimated wire loads. No trim moved from zero because the samplers have no mismatch in these runs, so their untrimmed thresholds are already within half a step. The rising-edge lock moves by less than 0.002 UI under the falling-edge jitter, while a both-edge detector moves 0.019 to 0.025 UI late. The data instant lands 0.02 to 0.03 UI from the eye centre at the chosen offset of 15, against 0.05 UI at 16. The eye and the bathtub at tt, with the range of the data instant in red (`doc/plots/stat_eye_tt_1v20_27c.png` and `bathtub_tt_1v20_27c.png`, written by `make model`):
+These figures come from `KUDRA_SPICE_JOBS=2 signoff sim signoff/kudra.toml model --corner C -j 2`, one corner at a time, on the tree with the residual and the sensitivity search. They are model figures, with the model built from the schematic blocks and the extracted sampler pair at each corner. No trim moved from zero because the samplers have no mismatch in these runs. The wall times were taken while other benches shared the machine. One trim step costs 0.011 to 0.026 UI of margin at 200 mVppd, most at ff where the step is largest, and the row `sampling_margin` (at least 0.15 UI) holds at every corner with 0.13 UI to spare. Near the sensitivity the edge residuals dominate, because the lock shift grows to 26 to 41 ps as the crossing slope falls. The rising-edge lock moves by less than 0.003 UI under the falling-edge jitter, while a both-edge detector moves 0.014 to 0.027 UI late.
+
+The provisional assert level of loss of signal, 40 mVppd, lies above these sensitivities. It does so with little room at ff, and the step used here is the mean step over the trim range. With mismatch the drawn pair left up to 6.28 mV at ff, and with that residual on every comparator the ff run's own files give a sensitivity of 41 mVppd (`doc/notes/model-trim-residual.md`).
+
+The eye and the bathtub at tt, with the range of the data instant in red, are those of the clean-clone CI run, drawn at the calibrated threshold (`doc/plots/stat_eye_tt_1v20_27c.png` and `bathtub_tt_1v20_27c.png`, written by `make model`):
 
 ![Statistical eye at tt](plots/stat_eye_tt_1v20_27c.png)
 
@@ -260,8 +283,8 @@ These figures come from `signoff sim signoff/kudra.toml model --corner C` at eac
 
 ### Benches
 
-The `model` bench simulates the blocks at the corner (front-end AC and noise, `pi`, aperture, sampler, `rx_term`), each in its own folder on one ngspice thread and at most three at once, writes the loop table, runs the product start-up and tracking on it, and prints the figures above. The far-end leak with `CAL` asserted comes from the `rx_term` deck's `cal_rejection_db`. The bench takes 4 to 5 minutes a corner, most of it in the `pi` run, and the `lane` bench 8.5 minutes at tt, 5 of them in the transistor deck (one `signoff sim` run each).
+The `model` bench simulates the blocks at the corner (front-end AC and noise, `pi`, aperture, sampler, `rx_term`), each in its own folder on one ngspice thread and at most three at once, writes the loop table, runs the product start-up and tracking on it, and prints the figures above. The far-end leak with `CAL` asserted comes from the `rx_term` deck's `cal_rejection_db`. The bench took 4.5 to 7.5 minutes a corner in the runs above, with the machine shared, most of it in the block simulations, and the `lane` bench 8.5 minutes at tt, 5 of them in the transistor deck (one `signoff sim` run each).
 
-The planted fault `ctle_degeneration_cap_multiplier` (`tests/faults/`) gives the CTLE's degeneration capacitor the multiplier of the tail devices beside it, which moves the equalizer's zero from 354 MHz to 14 MHz. The front end then boosts the long tail of every pulse, the 1e-12 eye shrinks to about 0.31 UI, and `sampling_margin` falls to 0.096, 0.103 and 0.077 UI at tt, ss and ff (model bench on the patched schematic, against the limit of 0.15).
+The planted fault `ctle_degeneration_cap_multiplier` (`tests/faults/`) gives the CTLE's degeneration capacitor the multiplier of the tail devices beside it, which moves the equalizer's zero from 354 MHz to 14 MHz. The front end then boosts the long tail of every pulse, the 1e-12 eye shrinks to about 0.31 UI, and `sampling_margin` falls to 0.096, 0.103 and 0.077 UI at tt, ss and ff (model bench on the patched schematic, against the limit of 0.15). Those runs came before the trim-step residual. With the fault the bench now prints the margin and then stops with the search's message, because the margin at 200 mVppd is already under the limit. The fault has not been rerun since.
 
 The `lane` bench runs the same block simulations and the start-up on the model, and then the whole transistor deck with the codes, the trims and the edge offset that the logic found: 40 preamble bits and 170 bits of PRBS7 from the bench source through the channel and the package. During the PRBS the edge code steps from two codes below the model's lock to two above, through the states that the product slew limiter produces. Two codes (31 ps) clear the spread of the rising crossings, which reaches about 30 ps at ss. The bench compares the words with the bits sent and counts an edge bit as an error wherever it differs from two equal data bits around it. The rising-edge votes of the transistor edge samples must be mostly early at the lower code and mostly late at the upper one, which places the transistor crossings within two codes of the model's lock and exposes an edge stream delivered a bit early or late. The data sampling clock must also lie within half a code of the model's instant.
