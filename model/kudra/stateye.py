@@ -630,7 +630,12 @@ def main(argv=None):
         # The figures at the nominal launch go out before the search, so that a margin already under the
         # limit still shows as a figure when the search then fails.
         print_figures(result)
-        if args.sensitivity:
+        if args.sensitivity and not result["margin_ui"] * UI >= MARGIN_LIMIT:
+            # The design already misses the margin at the nominal launch, which its own row judges, so
+            # there is no sensitivity to search for and the bench goes on to print its other figures.
+            print(f"sensitivity not searched: the margin at {NOMINAL_LAUNCH_MVPPD:g} mVppd is "
+                  f"{result['margin_ui']:.4f} UI, under {MARGIN_LIMIT / UI:g} UI")
+        elif args.sensitivity:
             print_figures(sensitivity_figures(model, table_data, offset, spread, args.resolution_mvppd))
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)

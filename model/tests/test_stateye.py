@@ -280,20 +280,18 @@ def test_command_line_fails_on_bad_input(synthetic_table, capsys, change):
     assert "error" in capsys.readouterr().err
 
 
-def test_command_line_prints_the_margin_before_a_failed_search(synthetic_table, capsys, monkeypatch):
+def test_command_line_skips_the_search_when_the_margin_is_already_missed(synthetic_table, capsys, monkeypatch):
     # A limit of 0.5 UI puts the synthetic case's margin under it already at 200 mVppd
-    search = stateye.lowest_passing
-    monkeypatch.setattr(stateye, "lowest_passing",
-                        lambda margin_at, high, resolution: search(margin_at, high, resolution, 0.5 * UI))
+    monkeypatch.setattr(stateye, "MARGIN_LIMIT", 0.5 * UI)
     arguments = ["--frontend", str(CASES / "frontend_synthetic.txt"), "--pi", str(CASES / "pi_synthetic.txt"),
                  "--aperture-ps", "20", "--aperture-edge-ps", "22", "--table", str(synthetic_table),
                  "--trims", "0", "0", "0", "0", "--spread-codes", "0", "0", "--sensitivity"]
-    assert stateye.main(arguments) == 1
+    assert stateye.main(arguments) == 0
     captured = capsys.readouterr()
-    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    figures = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
     assert 0.15 < float(figures["margin_ui"]) < 0.5
     assert "sensitivity_mvppd" not in figures
-    assert "already under 0.5 UI" in captured.err
+    assert "sensitivity not searched" in captured.out
 
 
 def test_command_line_fails_on_a_garbled_trim_step(synthetic_table, tmp_path, capsys):
