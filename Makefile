@@ -11,7 +11,7 @@ PAIR_JOBS ?= 2
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all venv netlists layout extract layout-plot test test-python lint logic lane model pi channel crossed pair-compare eyescan training flow signoff check datasheet-table clean
+.PHONY: all venv netlists layout extract layout-plot test test-python lint logic lane lane-mismatch model pi channel crossed pair-compare eyescan training flow signoff check datasheet-table clean
 
 all: netlists
 
@@ -74,6 +74,10 @@ lane: venv netlists extract
 	# The lane's statistical eye has no tracking spread, so it must not replace the model bench's plots.
 	cp build/signoff/kudra.sim.lane/spec/lane/$(CORNER)/stat_eye.png doc/plots/stat_eye_lane_$(CORNER).png
 	cp build/signoff/kudra.sim.lane/spec/lane/$(CORNER)/bathtub.png doc/plots/bathtub_lane_$(CORNER).png
+
+# Outside CI: the lane at two fixed mismatch samples at tt, each finding its own trims first
+lane-mismatch: venv netlists extract
+	KUDRA_SPICE_JOBS=$${KUDRA_SPICE_JOBS:-2} tclsh bench/lane_mismatch.tcl
 
 model: venv netlists extract
 	signoff sim signoff/kudra.toml model --corner $(CORNER)

@@ -1,6 +1,7 @@
 """Figures of a transistor lane run: bit compare, eye, energy and the model's placement."""
 
 import argparse
+import re
 import sys
 
 import numpy as np
@@ -168,6 +169,83 @@ def model_instant_error(waves, vdd, pi_path, data_code):
     return float(np.mean(rises - nearest)) * 1e12
 
 
+CALIBRATION_STEP = re.compile(r"^calibration step (\S+) (d0|e0|d1|e1) code (\S+) ones (\S+) of (\S+)\s*$")
+CALIBRATION_TRIM = re.compile(r"^trim_(d0|e0|d1|e1) = (\S+)\s*$")
+
+
+def whole_number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{what} is {text!r}, not a number") from None
+    if value != round(value):
+        raise ValueError(f"{what} is {text}, not a whole number")
+    return int(round(value))
+
+
+def read_calibration(text):
+    """Bisection reads and trims that the mismatch lane deck printed, checked against the logic's rule.
+
+    Returns {comparator: (trim, [(code, ones, decisions), ...])}. The bisection is replayed from its reads,
+    so a trim that is not the lowest code read as zero, a step out of order or a missing line fails.
+    """
+    steps = {name: [] for name in lane_deck.COMPARATOR_NAMES}
+    trims = {}
+    for line in text.splitlines():
+        line = line.strip()
+        match = CALIBRATION_STEP.match(line)
+        if match:
+            number = whole_number(match[1], "a step number")
+            name = match[2]
+            if number != len(steps[name]) + 1:
+                raise ValueError(f"calibration step {number} of {name} is out of order")
+            reading = tuple(whole_number(match[index], f"step {number} of {name}") for index in (3, 4, 5))
+            steps[name].append(reading)
+            continue
+        match = CALIBRATION_TRIM.match(line)
+        if match:
+            trims[match[1]] = whole_number(match[2], f"trim_{match[1]}")
+
+    result = {}
+    for name in lane_deck.COMPARATOR_NAMES:
+        if len(steps[name]) != lane_deck.CALIBRATION_STEPS:
+            raise ValueError(f"{len(steps[name])} calibration steps of {name}, expected {lane_deck.CALIBRATION_STEPS}")
+        if name not in trims:
+            raise ValueError(f"no trim of {name} in the log")
+        low, high = -64, 64
+        for code, ones, decisions in steps[name]:
+            if code != (low + high) // 2:
+                raise ValueError(f"{name} was tried at code {code} where the bisection stood at {(low + high) // 2}")
+            if decisions < 2 or not 0 <= ones <= decisions:
+                raise ValueError(f"{name} at code {code}: {ones} ones of {decisions} decisions")
+            if 2 * ones >= decisions:
+                low = code
+            else:
+                high = code
+        if high == 64 or high == -63:
+            level = 1 if high == 64 else 0
+            raise ValueError(f"the {name} comparator read {level} at every code of the bisection")
+        if trims[name] != high:
+            raise ValueError(f"trim_{name} = {trims[name]}, but the lowest code read as zero is {high}")
+        result[name] = (high, steps[name])
+    return result
+
+
+def calibration_lines(calibration):
+    """Report lines of the trims found, with a plain word when every trim is zero."""
+    lines = []
+    for name, (trim, steps) in calibration.items():
+        lines.append(f"trim_{name} = {trim}")
+        reads = " ".join(f"{code}:{ones}/{decisions}" for code, ones, decisions in steps)
+        lines.append(f"calibration_reads_{name} = {reads}")
+    zero = all(trim == 0 for trim, _ in calibration.values())
+    lines.append(f"trims_all_zero = {int(zero)}")
+    if zero:
+        lines.append("every trim came out 0: each comparator read one at code -1 and zero at code 0, so every "
+                     "untrimmed offset lies within one trim step")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--waves", required=True)
@@ -180,6 +258,7 @@ def main(argv=None):
     parser.add_argument("--bracket-states", type=int, required=True, help="states of the edge code step")
     parser.add_argument("--plot")
     parser.add_argument("--title")
+    parser.add_argument("--calibration-log", help="log of a mismatch lane deck, whose trims are read and checked")
     args = parser.parse_args(argv)
     try:
         report(args)
@@ -190,6 +269,14 @@ def main(argv=None):
 
 
 def report(args):
+    if args.calibration_log:
+        try:
+            with open(args.calibration_log) as handle:
+                text = handle.read()
+        except OSError as error:
+            raise ValueError(f"can't read {args.calibration_log}: {error}") from None
+        for line in calibration_lines(read_calibration(text)):
+            print(line)
     waves = measure.read_wrdata(args.waves)
     sent, prbs_start = read_sent(args.bits)
     data, edge, _ = sample_words(waves, args.vdd)

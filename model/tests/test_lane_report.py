@@ -113,13 +113,34 @@ def test_read_sent_round_trip_and_garbled(tmp_path):
 
 def test_deck_codes_are_written_msb_first():
     text = lane_deck.deck_lines("01", "0000000000000011", [("10", "1" * 16), ("10", "1" * 16)], trims=(-3, 0, 5, 0))
-    assert "vpid_pol_0 pid_pol_0 0 {vdd}" in text
-    assert "vpid_pol_1 pid_pol_1 0 0" in text
-    assert "vpid_wt_1 pid_wt_1 0 {vdd}" in text and "vpid_wt_2 pid_wt_2 0 0" in text
-    assert "vtrim_d0_6 trim_d0_6 0 {vdd}" in text and "vtrim_d0_0 trim_d0_0 0 {vdd}" in text
-    assert "vtrim_d0_5 trim_d0_5 0 0" in text
-    assert "vtrim_d1_6 trim_d1_6 0 0" in text and "vtrim_d1_2 trim_d1_2 0 {vdd}" in text
+    assert "vpid_pol_0 pid_pol_0_register 0 dc {vdd}" in text
+    assert "vpid_pol_1 pid_pol_1_register 0 dc 0" in text
+    assert "vpid_wt_1 pid_wt_1_register 0 dc {vdd}" in text and "vpid_wt_2 pid_wt_2_register 0 dc 0" in text
+    assert "vtrim_d0_6 trim_d0_6_register 0 dc {vdd}" in text and "vtrim_d0_0 trim_d0_0_register 0 dc {vdd}" in text
+    assert "vtrim_d0_5 trim_d0_5_register 0 dc 0" in text
+    assert "vtrim_d1_6 trim_d1_6_register 0 dc 0" in text and "vtrim_d1_2 trim_d1_2_register 0 dc {vdd}" in text
     assert "vtrim_e0_7" not in text
+
+
+CONTROL_NETS = (["cal", "pid_pol_1", "pid_pol_0", "pie_pol_1", "pie_pol_0"]
+                + [f"{bus}_{index}" for bus in ("pid_wt", "pie_wt") for index in range(16)]
+                + [f"{trim}_{index}" for trim in ("trim_d0", "trim_e0", "trim_d1", "trim_e1") for index in range(7)])
+
+
+@pytest.mark.parametrize("calibrate", [False, True])
+def test_every_control_bit_leaves_through_its_driver(calibrate):
+    states = [("00", "0" * 16), ("01", "1" * 16)]
+    if calibrate:
+        text = lane_deck.mismatch_deck_lines("10", "0" * 15 + "1", states)
+    else:
+        text = lane_deck.deck_lines("10", "0" * 15 + "1", states, trims=(1, -2, 3, -4))
+    elements = [line.split() for line in text.splitlines() if line[:1] in ("v", "x")]
+    assert len(CONTROL_NETS) == 65
+    for net in CONTROL_NETS:
+        drivers = [words for words in elements if net in words[1:3]]
+        assert drivers == [[f"x{net}", f"{net}_register", net, "vdd_load", "0", "control_bit"]], net
+        sources = [words for words in elements if f"{net}_register" in words[1:3] and words[0][0] == "v"]
+        assert len(sources) == 1 and sources[0][0] == f"v{net}", net
 
 
 @pytest.mark.parametrize("code, bits", [(0, "0000000"), (1, "0000001"), (-1, "1000001"), (40, "0101000"),
@@ -148,11 +169,12 @@ def test_edge_states_step_in_order():
     states = lane_deck.parse_states("00:0111111111111111,00:1111111111111111,01:1111111111111111")
     lines = lane_deck.stepped_sources("pie_pol", [pol for pol, _ in states], 60e-9, 4e-9)
     # POL[0] rises at the second change only, POL[1] never moves
-    assert lines[1] == "vpie_pol_0 pie_pol_0 0 pwl(0 0 6.4e-08 0 6.402e-08 {vdd})"
-    assert lines[0] == "vpie_pol_1 pie_pol_1 0 pwl(0 0)"
+    assert lines[2] == "vpie_pol_0 pie_pol_0_register 0 pwl(0 0 6.4e-08 0 6.402e-08 {vdd})"
+    assert lines[3] == "xpie_pol_0 pie_pol_0_register pie_pol_0 vdd_load 0 control_bit"
+    assert lines[0] == "vpie_pol_1 pie_pol_1_register 0 pwl(0 0)"
     weights = lane_deck.stepped_sources("pie_wt", [wt for _, wt in states], 60e-9, 4e-9)
-    assert weights[0] == "vpie_wt_15 pie_wt_15 0 pwl(0 0 6e-08 0 6.002e-08 {vdd})"
-    assert weights[15] == "vpie_wt_0 pie_wt_0 0 pwl(0 {vdd})"
+    assert weights[0] == "vpie_wt_15 pie_wt_15_register 0 pwl(0 0 6e-08 0 6.002e-08 {vdd})"
+    assert weights[30] == "vpie_wt_0 pie_wt_0_register 0 pwl(0 {vdd})"
 
 
 def test_votes_split_at_the_edge_code_step():
@@ -241,3 +263,121 @@ def test_crossing_offset_needs_matching_crossings():
     time, model = distorted_eye(bits, 0.0)
     with pytest.raises(ValueError):
         lane_report.crossing_offset(time, np.full(time.size, 0.1), model, 1e-9, 29e-9)
+
+
+# Mismatch lane: trims found in the deck
+
+def run_trim_alters(lines, code, vsup=1.2):
+    """Evaluates the control lines of trim_alters as ngspice would, returning {source: level}."""
+    values = {"vsup": vsup, "codes": [code], "floor": np.floor, "abs": abs}
+    levels = {}
+    for line in lines:
+        if line.startswith("let "):
+            name, expression = line[4:].split(" = ")
+            values[name] = eval(expression.replace(" lt ", " < "), {}, values)
+        else:
+            words = line.split()
+            assert words[0] == "alter" and words[-1] == "$&bit"
+            levels[words[1]] = values["bit"]
+    return levels
+
+
+@pytest.mark.parametrize("code", [0, 1, -1, 40, -33, 63, -63])
+def test_trim_alters_set_the_sign_magnitude_bits(code):
+    levels = run_trim_alters(lane_deck.trim_alters(0, "trim_e1"), code)
+    bits = "".join("1" if levels[f"vtrim_e1_{index}"] == pytest.approx(1.2) else "0" for index in range(6, -1, -1))
+    assert bits == lane_deck.trim_bits(code)
+    assert all(level in (0, pytest.approx(1.2)) for level in levels.values())
+
+
+def test_mismatch_deck_calibrates_with_cal_asserted_then_releases_it():
+    states = [("00", "0" * 16), ("01", "1" * 16)]
+    text = lane_deck.mismatch_deck_lines("10", "0" * 15 + "1", states)
+    lines = text.splitlines()
+    assert "vcal cal_register 0 dc {vdd}" in lines
+    assert "while step lt 7" in lines
+    transients = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert [lines[index] for index in transients] == ["tran 2p 6.2e-09 0 25p", f"tran 2p {lane_deck.stop_time():.6g} 0 25p"]
+    release = lines.index("alter vcal dc = 0")
+    assert transients[0] < release < transients[1]
+    assert lines.index("let codes = code_hi") < release
+    assert text.count("alter vtrim_") == 2 * 28
+    assert lines[-1] == ".endc" and "wrdata lane_waves.txt" in text
+
+
+def test_mismatch_deck_reads_each_comparator_on_its_own_clock():
+    text = "\n".join(lane_deck.calibration_lines())
+    assert "meas tran rise_d1_2 when v(xafe.dsckb)=$&half rise=2" in text
+    assert "meas tran high_d1_2 find v(xafe.d1) when v(xafe.dsckb)=$&half rise=3" in text
+    assert "meas tran low_e0_3 find v(xafe.e0b) when v(xafe.esck)=$&half rise=4" in text
+    assert "if rise_e1_1 lt 3.95e-09" in text
+    for comparator, clock in lane_deck.COMPARATORS:
+        assert text.count(f"v(xafe.{clock})=") == 3 * lane_deck.CALIBRATION_DECISIONS
+
+
+def calibration_log(thresholds, decisions=3, trims=None, skip=None):
+    """Log lines of a bisection in which each comparator reads zero from its threshold code up."""
+    lines = []
+    found = {}
+    for name, threshold in thresholds.items():
+        low, high = -64, 64
+        for step in range(1, 8):
+            code = (low + high) // 2
+            ones = decisions if code < threshold else 0
+            if (name, step) != skip:
+                lines.append(f"calibration step {step} {name} code {code} ones {ones} of {decisions}")
+            if code < threshold:
+                low = code
+            else:
+                high = code
+        found[name] = high
+    for name, trim in (trims or found).items():
+        lines.append(f"trim_{name} = {trim}")
+    return "\n".join(lines) + "\n"
+
+
+def test_calibration_finds_the_threshold_codes():
+    thresholds = {"d0": 5, "e0": -17, "d1": 0, "e1": 63}
+    result = lane_report.read_calibration(calibration_log(thresholds))
+    assert {name: trim for name, (trim, _) in result.items()} == thresholds
+    assert [code for code, _, _ in result["e0"][1]] == [0, -32, -16, -24, -20, -18, -17]
+    lines = lane_report.calibration_lines(result)
+    assert "trims_all_zero = 0" in lines and "trim_e0 = -17" in lines
+
+
+def test_calibration_reads_the_majority_of_decisions():
+    text = calibration_log({"d0": 1, "e0": 1, "d1": 1, "e1": 1}).replace("code 0 ones 3 of 3", "code 0 ones 2 of 3")
+    assert lane_report.read_calibration(text)["d0"][0] == 1
+    text = text.replace("code 0 ones 2 of 3", "code 0 ones 1 of 3")
+    with pytest.raises(ValueError):
+        lane_report.read_calibration(text)
+
+
+def test_calibration_says_when_every_trim_is_zero():
+    result = lane_report.read_calibration(calibration_log({"d0": 0, "e0": 0, "d1": 0, "e1": 0}, decisions=2))
+    lines = lane_report.calibration_lines(result)
+    assert "trims_all_zero = 1" in lines
+    assert any(line.startswith("every trim came out 0") for line in lines)
+
+
+@pytest.mark.parametrize("threshold", [64, -63])
+def test_calibration_whose_read_never_changes_fails(threshold):
+    with pytest.raises(ValueError, match="every code"):
+        lane_report.read_calibration(calibration_log({"d0": 3, "e0": threshold, "d1": 0, "e1": 0}))
+
+
+@pytest.mark.parametrize("damage", ["trim", "step", "missing trim", "garbled", "one decision"])
+def test_calibration_log_damage_fails(damage):
+    thresholds = {"d0": 3, "e0": -2, "d1": 0, "e1": 9}
+    if damage == "trim":
+        text = calibration_log(thresholds, trims={"d0": 3, "e0": -1, "d1": 0, "e1": 9})
+    elif damage == "step":
+        text = calibration_log(thresholds, skip=("d1", 4))
+    elif damage == "missing trim":
+        text = calibration_log(thresholds, trims={"d0": 3, "e0": -2, "d1": 0})
+    elif damage == "garbled":
+        text = calibration_log(thresholds).replace("trim_e1 = 9", "trim_e1 = 9.5")
+    else:
+        text = calibration_log(thresholds, decisions=1)
+    with pytest.raises(ValueError):
+        lane_report.read_calibration(text)
