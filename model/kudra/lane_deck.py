@@ -239,7 +239,10 @@ def calibration_lines():
 def mismatch_deck_lines(pid_pol, pid_wt, edge_states):
     """The lane deck that first finds its own trims with CAL asserted, then runs the PRBS with CAL released."""
     lines = source_lines(pid_pol, pid_wt, edge_states, cal="{vdd}")
-    lines += [".control", "set num_threads=1", "save " + " ".join(LANE_SAVED + CALIBRATION_SAVED)]
+    # With mismatch seed 2 and its trims the operating point with CAL released found no solution by gmin,
+    # source or transient stepping, though a DC sweep of CAL reaches it. A 1 Tohm shunt on every node
+    # lets it converge, and the whole run carries it so the trims and the PRBS see one circuit.
+    lines += [".control", "set num_threads=1", "option rshunt=1e12", "save " + " ".join(LANE_SAVED + CALIBRATION_SAVED)]
     lines += calibration_lines()
     for slot, name in enumerate(TRIMS):
         lines += trim_alters(slot, name)

@@ -296,6 +296,7 @@ def test_mismatch_deck_calibrates_with_cal_asserted_then_releases_it():
     lines = text.splitlines()
     assert "vcal cal_register 0 dc {vdd}" in lines
     assert "while step lt 7" in lines
+    assert lines.index("option rshunt=1e12") < lines.index("while step lt 7")
     transients = [index for index, line in enumerate(lines) if line.startswith("tran ")]
     assert [lines[index] for index in transients] == ["tran 2p 6.2e-09 0 25p", f"tran 2p {lane_deck.stop_time():.6g} 0 25p"]
     release = lines.index("alter vcal dc = 0")
