@@ -279,6 +279,17 @@ The trims are 0 at every corner because the samplers in the lane carry no mismat
 
 At each corner the transistor lane simulates 254 UI from the bench source through the channel and the package, with every block of `kudra_afe` on transistors. The source holds both legs at the common mode through the operating point, sends a 40-bit 1010 preamble and then PRBS7. The lane compares 170 PRBS7 data bits a corner with the bits sent, and checks 90 edge bits that lie between equal data bits. ngspice adds no device noise in a transient, so these 170 bits show that the slice works at each corner and prove no low error rate.
 
+### Lane with mismatch
+
+The lane bench carries no mismatch, so its trims stay at 0. `make lane-mismatch` runs the same transistor lane at tt_1v20_27c with two fixed mismatch samples of the kit (`.option seed=1` and `.option seed=2` on the `_mismatch` model sections), outside CI. The interpolator codes come from the product start-up on the model at tt, as in the lane bench (data code 61, edge code 11). In each sample one ngspice run first finds the four trims with `CAL` asserted through its driver and the far end idle. It bisects the codes -63 to 63 in seven short transients of the whole lane and keeps, for each comparator, the lowest code at which most of its decisions read zero. It then releases `CAL` and sends the 40-bit preamble and 170 bits of PRBS7 with those trims. `doc/notes/lane-mismatch.md` describes the search and the one failure met.
+
+| Sample | Trims found (D0, E0, D1, E1) | Errors | Bits compared | Eye height (mV) | Energy (pJ/bit) | Wall time (s) |
+|---|---|---|---|---|---|---|
+| seed 1 | 2, 2, 2, 2 | 0 | 170 | 176.6 | 4.23 | 1097 |
+| seed 2 | 3, 1, 3, 1 | 0 | 170 | 173.8 | 4.21 | 1121 |
+
+These figures come from `make lane-mismatch` on commit b8cbbd7, on the schematic netlists with the extracted sampler pair. Each sample ran with one ngspice thread, the two side by side, and the wall time covers its search and its PRBS run. The block simulations and the start-up on the model before them took 310 s. Every trim is non-zero, so the trim DAC carried data on transistors in both samples. In sample 2 the CTLE outputs stand 8.6 mV apart at the operating point with `CAL` released and the trims at 0 (the same deck, run by hand to its operating point), about two mean trim steps, so most of what the trims take out is the CTLE's offset, which the four comparators share. The edge votes still turn from early to late across the edge code step in both samples (11/0 and 8/12 with seed 1, 11/0 and 0/20 with seed 2).
+
 ### Error rate from the model
 
 The sampling margin is an estimate of the statistical model, at an error rate of 1e-12. In the clean-clone CI run of the drawn pair the model assumes:
