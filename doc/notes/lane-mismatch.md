@@ -15,3 +15,17 @@ Two aids were tried on that deck. A transient operating point with 10 ps steps o
 ## Control bits from standard cells
 
 The same change drives every control bit of the lane deck (both interpolators' `POL` and `WT`, the four trims and `CAL`) through `control_bit`, a kit `sg13g2_buf_1` with its estimated route, from the logic's supply. The DC or PWL source that stood for the logic's register now feeds the driver's input. The edge code step keeps its times at the register, and each change reaches the slice after the driver's own delay.
+
+The lane bench with the drivers was run once at tt (`KUDRA_SPICE_JOBS=2 signoff sim signoff/kudra.toml lane --corner tt_1v20_27c -j 2`, commit b8cbbd7, schematic with the extracted sampler pair) and compared with the last clean-clone CI run.
+
+| Figure at tt_1v20_27c | Clean-clone CI run | With the drivers |
+|---|---|---|
+| PRBS7 errors over bits compared | 0 over 170 | 0 over 170 |
+| Eye height at the sampler input (mV) | 176.9 | 176.86 |
+| Energy (pJ/bit) | 4.22 | 4.215 |
+| Model eye height against the transistor eye (%) | 1.4 | 1.42 |
+| Model eye width against the transistor eye (%) | 0.24 | 0.28 |
+| Edge votes below / above the lock (early/late) | 11/0, 0/20 | 11/0, 0/20 |
+| Data sampling clock against the model's instant (ps) | 0.1 | 0.3 |
+
+Two figures moved by more than 10 %, both far inside their limits. The width agreement went from 0.24 to 0.28 % (limit 20 %) and the sampling clock's distance from the model's instant from 0.1 to 0.3 ps (limit 7.8 ps). The cause of these two small moves was not looked into further.
