@@ -188,7 +188,7 @@ def calibration_lines():
              "let code = 0", "let magnitude = 0", "let bit = 0", "let value = 0", "let total = 0",
              "let failed = 0", "let step = 0"]
 
-    # Codes -64 and 64 are never applied, so code_hi at either end means the read never changed.
+    # Codes -64 and 64 are never applied, so code_hi at 64 or -63 means the read never changed.
     lines += [f"while step lt {CALIBRATION_STEPS}",
               "let codes = floor((code_lo + code_hi) / 2)",
               "let ones = vector(4) * 0", "let counted = vector(4) * 0", "let unresolved = vector(4) * 0"]
@@ -206,7 +206,7 @@ def calibration_lines():
                   f'echo "calibration step $&step {comparator} code $&code ones $&value of $&total"',
                   f"if counted[{slot}] lt 2",
                   f'  echo "error: lane calibration: the {comparator} comparator made fewer than two decisions'
-                  f' before the far end\'s first bit at code $&code"',
+                  f' before the far end starts, at code $&code"',
                   "  let failed = 1",
                   "end",
                   f"if unresolved[{slot}] gt 0",
