@@ -9,7 +9,8 @@ iref vdd iref 50u
 xbias iref vbn vcm vdd 0 bias
 xterm rxp rxn inp inn vcm cal vdd 0 rx_term
 xdut inp inn outp outn vbn vdd_ctle 0 ctle
-vcal cal 0 0
+vcal cal_in 0 0
+xcal cal_in cal vdd 0 control_bit
 
 * each output: two sampler pairs, clocks held low, and 20 fF of wire
 xhalf0 outp outn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd 0 sampler_pair

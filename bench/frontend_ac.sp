@@ -5,7 +5,8 @@ iref vdd iref 50u
 xbias iref vbn vcm vdd 0 bias
 xterm rxp rxn inp inn vcm cal vdd 0 rx_term
 xctle inp inn outp outn vbn vdd 0 ctle
-vcal cal 0 0
+vcal cal_in 0 0
+xcal cal_in cal vdd 0 control_bit
 
 * package: pad and ESD at each pin
 cpad_p rxp 0 200f

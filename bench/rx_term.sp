@@ -7,7 +7,8 @@ iref_a vdd iref_a 50u
 xbias_a iref_a vbn_a vcm_a vdd 0 bias
 xdut_a rxp_a rxn_a inp_a inn_a vcm_a cal_a vdd 0 rx_term
 xctle_a inp_a inn_a outp_a outn_a vbn_a vdd 0 ctle
-vcal_a cal_a 0 0
+vcal_a cal_in_a 0 0
+xcal_a cal_in_a cal_a vdd 0 control_bit
 * each output: two sampler pairs, clocks held low, and 20 fF of wire
 xhalf0_a outp_a outn_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0_a d0b_a e0_a e0b_a vdd 0 sampler_pair
 xhalf1_a outp_a outn_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1_a d1b_a e1_a e1b_a vdd 0 sampler_pair
@@ -25,7 +26,8 @@ iref_b vdd iref_b 50u
 xbias_b iref_b vbn_b vcm_b vdd 0 bias
 xdut_b rxp_b rxn_b inp_b inn_b vcm_b cal_b vdd 0 rx_term
 xctle_b inp_b inn_b outp_b outn_b vbn_b vdd 0 ctle
-vcal_b cal_b 0 {vdd}
+vcal_b cal_in_b 0 {vdd}
+xcal_b cal_in_b cal_b vdd 0 control_bit
 * each output: two sampler pairs, clocks held low, and 20 fF of wire
 xhalf0_b outp_b outn_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0_b d0b_b e0_b e0b_b vdd 0 sampler_pair
 xhalf1_b outp_b outn_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1_b d1b_b e1_b e1b_b vdd 0 sampler_pair
