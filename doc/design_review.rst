@@ -1,7 +1,7 @@
 Design review
 =============
 
-The Kudra plan was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. A second reading of the plan added four more cases (S1 to S4). Once the lane was built, the design as built (``doc/design.md``) was reviewed again in the same way by a reviewer who read only the specification and that note, which gave D1 to D3. After the lane landed it was read again as built, and one fresh reviewer read the specification, the plan and this note and hunted faults between the parts still to come. That gave V1 to V6 and L1 to L5; only V6 was a simulation (one lane run at tt with a second PRBS7 seed and the inverted pattern, 0 errors, nothing to repair). The crossed corners (X1) are runs of every block's shortest bench at the corner crossings that the supply and temperature ranges allow. When the eye scan, the core-clock register on the words and the logic's constraints for the OpenROAD flow were added, a fresh reviewer read only the specification, the design note, the datasheet's start-up, register and eye-scan sections and the flow's SDC and configuration, and hunted faults in them by hand, which gave E1 to E10. Every other case below was worked by hand, with no circuit simulation. The fix went into the design, and the last column names the test or run that now covers it. Where that part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The Kudra plan was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. A second reading of the plan added four more cases (S1 to S4). Once the lane was built, the design as built (``doc/design.md``) was reviewed again in the same way by a reviewer who read only the specification and that note, which gave D1 to D3. After the lane landed it was read again as built, and one fresh reviewer read the specification, the plan and this note and hunted faults between the parts still to come. That gave V1 to V6 and L1 to L5; only V6 was a simulation (one lane run at tt with a second PRBS7 seed and the inverted pattern, 0 errors, nothing to repair). The crossed corners (X1) are runs of every block's shortest bench at the corner crossings that the supply and temperature ranges allow. When the eye scan, the core-clock register on the words and the logic's constraints for the OpenROAD flow were added, a fresh reviewer read only the specification, the design note, the datasheet's start-up, register and eye-scan sections and the flow's SDC and configuration, and hunted faults in them by hand, which gave E1 to E10. The slice as built was then read by three fresh readers on each side, with a clean-clone CI run, and a fresh reviewer read the specification and the plan for loss of signal, which gave T1 to T10, P1 to P5, H1 and H2; the rows that are covered stand below, and the others stand in ``signoff/pending``. Every other case below was worked by hand, with no circuit simulation. The fix went into the design, and the last column names the test or run that now covers it. Where that part is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,33 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - low
      - The datasheet gives both.
      - ``sampler`` rows ``trim_range_up`` and ``trim_range_down``.
+   * - T1
+     - The lane, model and pi benches shared block simulations through a store in the run folder, so one simulation served three benches' figures.
+     - breaks the rule that every bench simulates what it judges
+     - The store, its tests and its note are gone. The lane, model and pi benches each run the block simulations that they read, side by side, each in its own folder with one ngspice thread.
+     - CI with each bench's wall time (README, Run time).
+   * - T2
+     - The sampler, aperture and retimer decks held the pair's inputs at an ideal 0.85 V, while the CTLE's output sits near 0.76 V at ss and 0.93 V at ff, so offset, trim step, aperture and clock-to-output were judged up to 90 mV from the real operating point.
+     - the offset and trim rows were unproven at ss and ff
+     - The three decks feed the pair from ``rx_term`` and ``ctle`` on ``bias``, with ``CAL`` asserted as during calibration, so the pair sees the CTLE's own output level and source impedance at the corner.
+     - ``sampler`` rows at every corner, and the aperture deck inside the ``lane`` and ``model`` benches. The figures that moved are in ``doc/notes/operating-point.md``.
+   * - T3
+     - The pi bench biased the interpolators from an ideal 50 uA into a bench diode, and trims, weights and ``CAL`` came from ideal sources everywhere. The weight-32 trim line carries 64 gates.
+     - an IP block stood in for, trim reach unproven
+     - The pi bench takes its tail bias from ``bias`` on ``IREF``. Every control bit in the sampler, pi, lane and front-end decks is driven by a kit ``sg13g2_buf_1`` behind an estimated 300 um route (``bench/control_bit.sp``). With that driver the heavy trim lines dipped by up to 254 mV while the comparator evaluated and the trim ran backwards at code 32, so each magnitude bit now has a kit buffer inside the cell, sized with its weight, in the schematic and in the drawn pair (``doc/notes/sampler-trim-line-drive.md``).
+     - ``pi`` rows and ``sampler`` rows at every corner, ``signoff/sampler_pair.toml`` (DRC, LVS, the mismatch row).
+   * - T4
+     - The lane had no mismatch, so the logic found zero trims at every corner and the trim DAC never carried data on transistors.
+     - the trim path was unproven end to end
+     - ``make lane-mismatch`` runs the lane at tt with two fixed mismatch samples. In one ngspice run each sample finds its four trims by the logic's rule, in short transients of the whole deck with ``CAL`` asserted, then carries PRBS7 with them.
+     - The recorded run in the datasheet (Lane with mismatch): trims 2, 2, 2, 2 and 3, 1, 3, 1, 0 errors over 170 bits in each sample.
+   * - H1
+     - Transistor lanes at ss ran error-free at 50 and 30 mVppd launch, while the plan's sensitivity sat at the LOS clear level, so a link between the two could carry errors with LOS clear.
+     - LOS could hide errors
+     - The ``model`` bench prints ``sensitivity_mvppd``, the lowest launch at which the margin is still 0.15 UI with one trim step of residual on every comparator. The LOS thresholds are set against it when LOS is built.
+     - ``model`` bench at every corner. The LOS rows are not built yet (``signoff/pending``).
+   * - H2
+     - The model's residual offsets came from comparators without mismatch (0.04 mV at ss), while calibration leaves up to one trim step.
+     - overstated the margin at low amplitude
+     - The statistical eye puts every comparator one trim step off zero, at the worst of the 16 sign combinations, with the step measured at the corner in the same bench.
+     - ``model`` bench margin and sensitivity at every corner (``doc/notes/model-trim-residual.md``).
