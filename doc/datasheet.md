@@ -288,7 +288,7 @@ The lane bench carries no mismatch, so its trims stay at 0. `make lane-mismatch`
 | seed 1 | 2, 2, 2, 2 | 0 | 170 | 176.6 | 4.23 | 1097 |
 | seed 2 | 3, 1, 3, 1 | 0 | 170 | 173.8 | 4.21 | 1121 |
 
-These figures come from `make lane-mismatch` on commit b8cbbd7, on the schematic netlists with the extracted sampler pair. Each sample ran with one ngspice thread, the two side by side, and the wall time covers its search and its PRBS run. The block simulations and the start-up on the model before them took 310 s. Every trim is non-zero, so the trim DAC carried data on transistors in both samples. In sample 2 the CTLE outputs stand 8.6 mV apart at the operating point with `CAL` released and the trims at 0 (the same deck, run by hand to its operating point), about two mean trim steps, so most of what the trims take out is the CTLE's offset, which the four comparators share. The edge votes still turn from early to late across the edge code step in both samples (11/0 and 8/12 with seed 1, 11/0 and 0/20 with seed 2).
+These figures come from `make lane-mismatch` on commit b8cbbd7, on the schematic netlists with the extracted sampler pair. Each sample ran with one ngspice thread, the two side by side, and the wall time covers its search and its PRBS run. The block simulations and the start-up on the model before them took 310 s. Every trim is non-zero, so the trim DAC carried data on transistors in both samples. In sample 2 the CTLE outputs stand 8.6 mV apart at the operating point with `CAL` released and the trims at 0 (the same deck, run alone to its operating point), about two mean trim steps, so most of what the trims take out is the CTLE's offset, which the four comparators share. The edge votes still turn from early to late across the edge code step in both samples (11/0 and 8/12 with seed 1, 11/0 and 0/20 with seed 2).
 
 ### Error rate from the model
 
