@@ -6,7 +6,11 @@ source [file join $root bench/spice_run.tcl]
 
 # Settling per code, in 1 ns clock periods. The report measures the last two periods.
 set periods_per_step 4
-set settle_ns 15
+
+# Wait before the first step. The clocks' start kicks VBN by several mV, and the bias cell's
+# filter lets it back with a time constant near 28 ns at ss_1v14_105c, so the kick needs about
+# 100 ns to fall under 0.2 mV.
+set settle_ns 100
 set edge_ns 0.05
 set period_ns 1.0
 
@@ -73,7 +77,7 @@ proc header_vdd {header} {
     return $vdd
 }
 
-# One PWL per control bit; levels change at the start of each step
+# One PWL per control register; levels change at the start of each step
 proc control_source {name node values vdd step_ns settle_ns edge_ns} {
     set points [list 0 [expr {[lindex $values 0] * $vdd}]]
     set level [lindex $values 0]
@@ -98,6 +102,27 @@ proc pins {prefix} {
     return $names
 }
 
+# trim pins of one sampler pair, data then edge, in its port order
+proc trim_pins {half} {
+    set names {}
+    foreach kind {d e} {
+        for {set bit 6} {$bit >= 0} {incr bit -1} {
+            lappend names "trim_${kind}${half}_$bit"
+        }
+    }
+    return $names
+}
+
+# pin name as a plain lower-case tag for instance and node names
+proc tag {name} {
+    return [string tolower [string map {\[ "" \] ""} $name]]
+}
+
+# The logic's driver of one control pin, fed from the register node
+proc control_driver {register pin} {
+    return "xdrive_[tag $pin] $register $pin vdd_load 0 control_bit"
+}
+
 # level of a control pin in one step's (POL[1], POL[0], weight)
 proc pin_level {name setting} {
     lassign $setting pol1 pol0 weight
@@ -110,7 +135,7 @@ proc pin_level {name setting} {
     return [expr {$weight > $bit}]
 }
 
-# PWL sources of every control pin over the given steps
+# Register PWLs and drivers of every interpolator control pin over the given steps
 proc step_controls {steps vdd} {
     global periods_per_step period_ns settle_ns edge_ns
     set step_ns [expr {$periods_per_step * $period_ns}]
@@ -121,8 +146,9 @@ proc step_controls {steps vdd} {
             foreach step $steps {
                 lappend values [pin_level $name [lindex $step $column]]
             }
-            set source v[string tolower [string map {\[ "" \] ""} $name]]
-            lappend controls [control_source $source $name $values $vdd $step_ns $settle_ns $edge_ns]
+            set register register_[tag $name]
+            lappend controls [control_source v[tag $name] $register $values $vdd $step_ns $settle_ns $edge_ns]
+            lappend controls [control_driver $register $name]
         }
     }
     return $controls
@@ -132,6 +158,12 @@ proc step_controls {steps vdd} {
 proc write_pi_deck {path header netlist steps vdd from_ns} {
     global root periods_per_step period_ns settle_ns
     set stop_ns [expr {$settle_ns + [llength $steps] * $periods_per_step * $period_ns}]
+    set trims {}
+    foreach half {0 1} {
+        foreach pin [trim_pins $half] {
+            lappend trims [control_driver register_low $pin]
+        }
+    }
     set deck [open $path w]
     puts $deck "* pi bench: clock receiver and both interpolators stepped through 64 codes"
     puts $deck ".include \"$header\""
@@ -141,15 +173,16 @@ proc write_pi_deck {path header netlist steps vdd from_ns} {
 vdd_clocks vdd 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 
-* reference current into a unit mirror for VBN
-iref vdd_load vbn 50u
-xref vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+* chip bias reference into the slice's bias cell, which also biases the CTLE
+iref vdd_load iref 50u
+xbias iref vbn vcm vdd_load 0 bias
 
-* bench clocks: 50 ohm, 60 ps 20-80 % edges (100 ps full ramp)
+* Bench clocks: 50 ohm, 60 ps 20-80 % edges (100 ps full ramp). The complements start high, so
+* the operating point already sees two valid differential clocks and VBN takes a smaller kick.
 vcki cki_src 0 pulse(0 {vdd} 0 100p 100p 400p 1n)
-vckib ckib_src 0 pulse(0 {vdd} 500p 100p 100p 400p 1n)
+vckib ckib_src 0 pulse({vdd} 0 0 100p 100p 400p 1n)
 vckq ckq_src 0 pulse(0 {vdd} 250p 100p 100p 400p 1n)
-vckqb ckqb_src 0 pulse(0 {vdd} 750p 100p 100p 400p 1n)
+vckqb ckqb_src 0 pulse({vdd} 0 250p 100p 100p 400p 1n)
 rcki cki_src cki 50
 rckib ckib_src ckib 50
 rckq ckq_src ckq 50
@@ -158,14 +191,33 @@ rckqb ckqb_src ckqb 50
 xclocks cki ckib ckq ckqb vbn [join [concat [pins PID] [pins PIE]] " "]
 + dsck dsckb dlck dlckb esck esckb elck elckb vdd 0 kudra_clocks
 "
-    puts $deck "* interpolator codes"
+    puts $deck "* interpolator codes from the logic's registers"
     puts $deck [join [step_controls $steps $vdd] "\n"]
     puts $deck "
+* Front end held in calibration: the far end idles at mid-rail behind its 50 ohm legs and the
+* package, CAL is asserted, and the CTLE gives the samplers its output level at the corner.
+vfar_p far_p 0 {vdd/2}
+vfar_n far_n 0 {vdd/2}
+rfar_p far_p rxp 50
+rfar_n far_n rxn 50
+cpad_p rxp 0 200f
+cpad_n rxn 0 200f
+xterm rxp rxn inp inn vcm cal vdd_load 0 rx_term
+xctle inp inn outp outn vbn vdd_load 0 ctle
+xw_inp inp 0 cparasitic c=5f
+xw_inn inn 0 cparasitic c=5f
+xw_outp outp 0 cparasitic c=20f
+xw_outn outn 0 cparasitic c=20f
+
+* registers: CAL set, sampler trims at code 0
+vregister_cal register_cal 0 {vdd}
+vregister_low register_low 0 0
+[control_driver register_cal cal]
+[join $trims "\n"]
+
 * samplers as in the lane: half 0 on the true clocks, half 1 on the complements
-vinp inp 0 0.855
-vinn inn 0 0.845
-xhalf0 inp inn dsck esck 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd_load 0 sampler_pair
-xhalf1 inp inn dsckb esckb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd_load 0 sampler_pair
+xhalf0 outp outn dsck esck [join [trim_pins 0] " "] d0 d0b e0 e0b vdd_load 0 sampler_pair
+xhalf1 outp outn dsckb esckb [join [trim_pins 1] " "] d1 d1b e1 e1b vdd_load 0 sampler_pair
 
 * Logic clock pins. Every drawn retimer, demux5 and div5 clock input is one 0.5u/1u inverter,
 * so the pins are modelled by those gates: six on DLCK (retimer, four demux5, div5), one on the

@@ -1,5 +1,9 @@
 """Interpolator report on synthetic clock waveforms with known delays."""
 
+import shutil
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -217,3 +221,110 @@ def test_complement_follows_its_true_clock():
         spacing = by_code[prefix + "sckb"] - by_code[prefix + "sck"]
         assert np.all(np.abs(spacing - 500.0) < 0.5)
     assert by_code["dsckb"][0] == pytest.approx(1200.0, abs=0.5)
+
+
+# pi bench deck, written by bench/pi.tcl over the first steps of the sweep
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def tcl(script, folder):
+    if shutil.which("tclsh") is None:
+        raise RuntimeError("tclsh is not on PATH")
+    path = folder / "script.tcl"
+    path.write_text(f"source {ROOT / 'bench/pi.tcl'}\n{script}\n")
+    return subprocess.run(["tclsh", str(path)], capture_output=True, text=True, timeout=60)
+
+
+def bench_deck(folder, steps=19):
+    deck = folder / "pi_bench.sp"
+    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 0 {steps - 1}] 1.2 15\n"
+               "puts \"$settle_ns $periods_per_step\"", folder)
+    assert done.returncode == 0, done.stderr
+    settle_ns, step_periods = (float(value) for value in done.stdout.split())
+    elements = {}
+    lines = []
+    for line in deck.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        if line.startswith(".control"):
+            break
+        words = line.split()
+        if words and words[0][0] in "virx":
+            assert words[0] not in elements, f"{words[0]} twice"
+            elements[words[0]] = words[1:]
+    return elements, settle_ns, step_periods
+
+
+def pwl_level(words, time_ns):
+    text = " ".join(words[2:])
+    points = [float(value.rstrip("n")) for value in text[text.index("(") + 1:text.rindex(")")].split()]
+    times, levels = points[0::2], points[1::2]
+    return float(np.interp(time_ns, times, levels))
+
+
+def test_deck_drives_every_control_pin_through_its_own_buffer(tmp_path):
+    elements, _, _ = bench_deck(tmp_path)
+    pins = elements["xclocks"][5:41] + elements["xhalf0"][4:18] + elements["xhalf1"][4:18] + [elements["xterm"][5]]
+    assert len(set(pins)) == 65
+    for pin in pins:
+        users = [name for name, words in elements.items() if pin in words]
+        drivers = [name for name in users if elements[name][-1] == "control_bit" and elements[name][1] == pin]
+        assert len(drivers) == 1, pin
+        assert not any(name[0] in "vir" for name in users), pin
+        register = elements[drivers[0]][0]
+        sources = [name for name, words in elements.items() if name[0] == "v" and words[0] == register]
+        assert len(sources) == 1, pin
+
+
+def test_deck_registers_follow_the_slew_limiter(tmp_path):
+    elements, settle_ns, step_periods = bench_deck(tmp_path)
+
+    def level(pin, step, offset_ns):
+        register = elements[f"xdrive_{pin}"][0]
+        source = next(words for name, words in elements.items() if name[0] == "v" and words[0] == register)
+        return pwl_level(source, settle_ns + step * step_periods + offset_ns)
+
+    # data code 15 to 16: the I weight leaves in step 16, POL[0] flips in step 17
+    assert level("pid_wt15", 16, -1) == 0.0 and level("pid_wt15", 16, 1) == 1.2
+    assert level("pid_pol0", 17, -1) == 0.0 and level("pid_pol0", 17, 1) == 1.2
+    assert level("pid_wt0", 1, -1) == 0.0 and level("pid_wt0", 1, 1) == 1.2
+    assert level("pid_wt1", 2, -1) == 0.0 and level("pid_wt1", 2, 1) == 1.2
+
+    # edge code 31 to 32: the weight falls to zero first, then POL[1] flips
+    assert level("pie_wt0", 16, -1) == 1.2 and level("pie_wt0", 16, 1) == 0.0
+    assert level("pie_pol1", 17, -1) == 0.0 and level("pie_pol1", 17, 1) == 1.2
+    assert level("pie_pol0", 0, -settle_ns) == 1.2
+
+
+def test_deck_biases_from_the_bias_cell_and_feeds_the_samplers_from_the_ctle(tmp_path):
+    elements, _, _ = bench_deck(tmp_path)
+    iref, vbn, vcm = elements["xbias"][:3]
+    assert elements["iref"][1:] == [iref, "50u"]
+    assert elements["xclocks"][4] == vbn
+    assert elements["xctle"][4] == vbn
+    assert elements["xterm"][4] == vcm
+    assert not any(name[0] == "v" and vbn in words for name, words in elements.items())
+    assert [name for name, words in elements.items() if name[0] in "xm" and words[-1].startswith("sg13_") and vbn in words] == []
+
+    outputs = elements["xctle"][2:4]
+    for half in ("xhalf0", "xhalf1"):
+        assert elements[half][:2] == outputs
+    assert not any(name[0] in "vr" and set(outputs) & set(words[:2]) for name, words in elements.items())
+    assert elements["xdrive_cal"][0] == "register_cal"
+
+    # both differential bench clocks are valid at the operating point
+    starts = {name: elements[name][2].split("(")[1] for name in ("vcki", "vckib", "vckq", "vckqb")}
+    assert starts == {"vcki": "0", "vckib": "{vdd}", "vckq": "0", "vckqb": "{vdd}"}
+    assert elements["vregister_cal"][1:] == ["0", "{vdd}"]
+
+
+def test_polarity_flip_under_weight_fails(tmp_path):
+    done = tcl("moves {0 0 5} {0 1 5}", tmp_path)
+    assert done.returncode != 0
+    assert "polarity flip at weight 5" in done.stderr
+    done = tcl("pin_level PID_XX\\[1\\] {0 0 3}", tmp_path)
+    assert done.returncode != 0
