@@ -1,14 +1,16 @@
 * sampler_pair stand-in with known apertures, thresholds and trim steps
 .model standin_switch sw vt=0.6 vh=0.001 ron=1 roff=1e12
 
-* One sampler samples delay after CK crosses 0.6 V, and its outputs follow output_delay later.
-* Keep output_delay above about 10 ps: sampler_aperture.sp ends its runs 44 ps after a third
-* DCK edge and reads D there. The clock is copied by a B-source so that the delay line does not
-* load the bench's driver.
+* One sampler samples delay after CK rises through 0.6 V, and its outputs follow output_delay
+* later. Both delays come from a ramp that rises 1 V a nanosecond while CK is high. ngspice's
+* lossless line (tline) reads freed memory in every transient after the first, so it is not used.
+* The ramp's gate follows CK linearly from 0.2 to 1.0 V, which 5 ps time steps integrate exactly.
+* A sharp gate moved the sampling instant by up to 3 ps with where the time points fell.
 .subckt standin_half IN CK Q QB VSS delay=40p output_delay=60p stuck=0
-bcopy ck_copy VSS v=v(CK)
-tline ck_copy VSS late VSS z0=1k td={delay}
-rline late VSS 1k
+bgate gate VSS v=min(max((v(CK) - 0.2) / 0.8, 0), 1)
+bramp VSS ramp i=1m * v(gate) - 0.1 * v(ramp) * (1 - v(gate))
+cramp ramp VSS 1p
+blate late VSS v=0.6 + 0.6 * tanh((v(ramp) - {delay} * 1e9) * 100)
 blate_n late_n VSS v=1.2 - v(late)
 smaster IN master late_n VSS standin_switch
 cmaster master VSS 10f
@@ -16,10 +18,11 @@ bmaster master_copy VSS v=v(master)
 sslave master_copy slave late VSS standin_switch
 cslave slave VSS 10f
 bdecision decision VSS v={stuck} > 0 ? 0 : 0.6 + 0.6 * tanh(v(slave) * 2000)
-tout decision VSS decision_late VSS z0=1k td={output_delay}
-rout decision_late VSS 1k
-bq Q VSS v=v(decision_late)
-bqb QB VSS v=1.2 - v(decision_late)
+bshow show VSS v=0.6 + 0.6 * tanh((v(ramp) - ({delay} + {output_delay}) * 1e9) * 100)
+sshow decision held show VSS standin_switch
+cheld held VSS 10f
+bq Q VSS v=v(held)
+bqb QB VSS v=1.2 - v(held)
 .ends
 
 * threshold = offset + code x up for positive codes, offset + code x down for negative ones,
