@@ -125,6 +125,80 @@ set select_trunk_x 8.3
 set guard_x 7.8
 set edge_x 9.3
 
+# Bit line drivers
+#
+# Each magnitude bit reaches its gates through a kit buffer, in a column of kit cells outside
+# the ring on the comparator's outer side. The cells are turned a quarter (270), so the row runs
+# up the column, VSS faces the ring and VDD the outer edge. Inputs leave on Metal2 to the port
+# edge, and each output rises to Metal3, runs to its bit line's height and joins the Metal4 line
+# at the ring.
+#
+# The column keeps 0.6 um from the ring and reaches it on Metal1 only. Where the cells' own
+# substrate contacts overlapped the ring's, Magic wrote contacts that parent and child disagreed on.
+
+set column_x [expr {-$edge_x - 0.6 - 3.78}]
+set outer_x [expr {$column_x - 0.52}]
+
+# weight, kit cell, bottom of the cell, A and X pin rectangles of the cell as the kit draws it
+set drivers {
+    5 sg13g2_buf_8 0.3   {0.57 1.5 1.51 1.865}  {5.26 1.55 5.95 1.815}
+    4 sg13g2_buf_4 6.54  {2.7 1.475 3.15 1.885} {0.32 1.525 1.005 1.84}
+    3 sg13g2_buf_2 10.38 {1.755 1.49 2.14 1.87} {0.67 1.52 1.235 1.85}
+    2 sg13g2_buf_1 12.78 {0.285 1.93 0.68 2.26} {1.3 2.02 1.6 3.18}
+    1 sg13g2_buf_1 14.70 {0.285 1.93 0.68 2.26} {1.3 2.02 1.6 3.18}
+    0 sg13g2_buf_1 16.62 {0.285 1.93 0.68 2.26} {1.3 2.02 1.6 3.18}
+}
+# Metal3 tracks of the buf_1 outputs from the column's edge, so that they pass each other
+array set driver_track {2 1.6 1 1.155 0 0.71}
+# port height of each bit, set in draw_drivers
+array set driver_port_y {}
+
+# Centre of a kit cell pin rectangle after the quarter turn at the column, on a 0.01 um grid.
+# A via centred on the 0.005 um grid can snap to 0.205 um, and Magic then writes no cut.
+proc turned_centre {bottom rectangle} {
+    lassign $rectangle x1 y1 x2 y2
+    set x [expr {$::column_x + 3.78 - ($y1 + $y2) / 2.0}]
+    set y [expr {$bottom + ($x1 + $x2) / 2.0}]
+    return [list [expr {round($x * 100) / 100.0}] [expr {round($y * 100) / 100.0}]]
+}
+
+proc draw_drivers {} {
+    foreach {weight cell bottom a_pin x_pin} $::drivers {
+        box values [snap $::column_x] [snap $bottom] [snap $::column_x] [snap $bottom]
+        getcell $cell 270
+        identify xbuf$weight
+
+        # input to the port edge
+        lassign [turned_centre $bottom $a_pin] x y
+        via 1 $x $y v h
+        hwire metal2 $::outer_x $x $y 0.2
+        set ::driver_port_y($weight) $y
+
+        # Output up to Metal3, along its track to the line, across on Metal4 to the ring. The
+        # buf_1 output is a bar across the column, so its track can sit anywhere along it.
+        lassign [turned_centre $bottom $x_pin] x y
+        if {[string match *buf_1 $cell]} {
+            set x [expr {$::column_x + $::driver_track($weight)}]
+        }
+        via 1 $x $y v V
+        via 2 $x $y V v
+        set line_y $::bit_line_y($weight)
+        vwire metal3 $x [expr {min($y, $line_y) - 0.145}] [expr {max($y, $line_y) + 0.145}] 0.2
+        via 3 $x $line_y v h
+        hwire metal4 [expr {$x - 0.1}] [expr {-$::edge_x}] $line_y 0.2
+    }
+
+    # sign line on to the port edge
+    hwire metal4 $::outer_x [expr {-$::edge_x}] $::bit_line_y(6) 0.2
+
+    # VSS rail of the column across to the ring
+    rect metal1 [expr {$::column_x + 3.78}] 0.3 [expr {-$::edge_x}] 18.54
+
+    # VDD rail of the column up to the VDD strap
+    vwire metal1 $::column_x 18.0 [expr {$::vdd_rail + 0.3}] 0.44
+    stack $::column_x $::vdd_rail 1 5 {h S S S h}
+}
+
 proc trim_device {name side row j0 n} {
     foreach {pair select bit groups} $::row_pairs {
         if {$pair == $row} break
@@ -636,6 +710,7 @@ proc draw_strongarm {} {
     }
     trim_axis
     core_axis
+    draw_drivers
 }
 
 # Top cell: xdata as drawn and xedge mirrored, so that the B sides meet at the centre where
@@ -643,7 +718,8 @@ proc draw_strongarm {} {
 proc draw_top {} {
     load sampler_pair
     drc off
-    set width [expr {2 * $::edge_x}]
+    set origin [expr {-$::outer_x}]
+    set width [expr {$::edge_x - $::outer_x}]
     set middle $width
     set right [expr {2 * $width}]
 
@@ -663,18 +739,20 @@ proc draw_top {} {
     set pins [list \
         INP metal2 $middle 14.82 \
         INN metal2 $middle 14.40 \
-        DCK metal3 [expr {$::edge_x - 3.375}] $pin_y \
-        ECK metal3 [expr {$right - $::edge_x + 3.375}] $pin_y]
-    foreach bit {6 5 4 3 2 1 0} {
-        lappend pins TD\[$bit\] metal4 0.2 $::bit_line_y($bit)
+        DCK metal3 [expr {$origin - 3.375}] $pin_y \
+        ECK metal3 [expr {$right - $origin + 3.375}] $pin_y]
+    lappend pins TD\[6\] metal4 0.2 $::bit_line_y(6)
+    foreach bit {5 4 3 2 1 0} {
+        lappend pins TD\[$bit\] metal2 0.2 $::driver_port_y($bit)
     }
-    foreach bit {6 5 4 3 2 1 0} {
-        lappend pins TE\[$bit\] metal4 [expr {$right - 0.2}] $::bit_line_y($bit)
+    lappend pins TE\[6\] metal4 [expr {$right - 0.2}] $::bit_line_y(6)
+    foreach bit {5 4 3 2 1 0} {
+        lappend pins TE\[$bit\] metal2 [expr {$right - 0.2}] $::driver_port_y($bit)
     }
-    lappend pins D metal3 [expr {$::edge_x - 5.67}] $pin_y \
-        DB metal3 [expr {$::edge_x + 5.67}] $pin_y \
-        E metal3 [expr {$right - $::edge_x + 5.67}] $pin_y \
-        EB metal3 [expr {$right - $::edge_x - 5.67}] $pin_y \
+    lappend pins D metal3 [expr {$origin - 5.67}] $pin_y \
+        DB metal3 [expr {$origin + 5.67}] $pin_y \
+        E metal3 [expr {$right - $origin + 5.67}] $pin_y \
+        EB metal3 [expr {$right - $origin - 5.67}] $pin_y \
         VDD metal5 1.0 $::vdd_rail \
         VSS metal5 1.0 $::vss_rail
     set index 0
@@ -703,7 +781,14 @@ proc check_ports {} {
     }
 }
 
+# kit standard cells for the bit line drivers, kept as the kit drew them
+proc read_kit_cells {} {
+    gds readonly true
+    gds read [file join $::env(PDK_ROOT) ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds]
+}
+
 proc main {} {
+    read_kit_cells
     draw_strongarm
     draw_top
     check_ports

@@ -128,31 +128,31 @@ T {tail, wide so the input pair integrates fast at ss} 0 260 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MTA0 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 2 0 {name=l53 lab=xa}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l54 lab=T[0]}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l54 lab=bit0}
 C {devices/lab_pin.sym} 1020 -170 2 0 {name=l55 lab=ma0}
 C {devices/lab_pin.sym} 1020 -200 2 0 {name=l56 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MTA1 l=0.4u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 2 0 {name=l57 lab=xa}
-C {devices/lab_pin.sym} 1180 -200 0 0 {name=l58 lab=T[1]}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l58 lab=bit1}
 C {devices/lab_pin.sym} 1220 -170 2 0 {name=l59 lab=ma1}
 C {devices/lab_pin.sym} 1220 -200 2 0 {name=l60 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -200 0 0 {name=MTA2 l=0.4u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 2 0 {name=l61 lab=xa}
-C {devices/lab_pin.sym} 1380 -200 0 0 {name=l62 lab=T[2]}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l62 lab=bit2}
 C {devices/lab_pin.sym} 1420 -170 2 0 {name=l63 lab=ma2}
 C {devices/lab_pin.sym} 1420 -200 2 0 {name=l64 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=MTA3 l=0.4u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -230 2 0 {name=l65 lab=xa}
-C {devices/lab_pin.sym} 1580 -200 0 0 {name=l66 lab=T[3]}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l66 lab=bit3}
 C {devices/lab_pin.sym} 1620 -170 2 0 {name=l67 lab=ma3}
 C {devices/lab_pin.sym} 1620 -200 2 0 {name=l68 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MTA4 l=0.4u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -230 2 0 {name=l69 lab=xa}
-C {devices/lab_pin.sym} 1780 -200 0 0 {name=l70 lab=T[4]}
+C {devices/lab_pin.sym} 1780 -200 0 0 {name=l70 lab=bit4}
 C {devices/lab_pin.sym} 1820 -170 2 0 {name=l71 lab=ma4}
 C {devices/lab_pin.sym} 1820 -200 2 0 {name=l72 lab=VSS}
 T {trim unit, minimum width and L=0.4u for an LSB near 3 mV at tt} 1000 -280 0 0 0.2 0.2 {}
@@ -189,31 +189,31 @@ C {devices/lab_pin.sym} 1820 0 2 0 {name=l92 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MTB0 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 2 0 {name=l93 lab=xb}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l94 lab=T[0]}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l94 lab=bit0}
 C {devices/lab_pin.sym} 1020 230 2 0 {name=l95 lab=mb0}
 C {devices/lab_pin.sym} 1020 200 2 0 {name=l96 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MTB1 l=0.4u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 2 0 {name=l97 lab=xb}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l98 lab=T[1]}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l98 lab=bit1}
 C {devices/lab_pin.sym} 1220 230 2 0 {name=l99 lab=mb1}
 C {devices/lab_pin.sym} 1220 200 2 0 {name=l100 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MTB2 l=0.4u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 170 2 0 {name=l101 lab=xb}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l102 lab=T[2]}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l102 lab=bit2}
 C {devices/lab_pin.sym} 1420 230 2 0 {name=l103 lab=mb2}
 C {devices/lab_pin.sym} 1420 200 2 0 {name=l104 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MTB3 l=0.4u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 2 0 {name=l105 lab=xb}
-C {devices/lab_pin.sym} 1580 200 0 0 {name=l106 lab=T[3]}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l106 lab=bit3}
 C {devices/lab_pin.sym} 1620 230 2 0 {name=l107 lab=mb3}
 C {devices/lab_pin.sym} 1620 200 2 0 {name=l108 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MTB4 l=0.4u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 2 0 {name=l109 lab=xb}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l110 lab=T[4]}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l110 lab=bit4}
 C {devices/lab_pin.sym} 1820 230 2 0 {name=l111 lab=mb4}
 C {devices/lab_pin.sym} 1820 200 2 0 {name=l112 lab=VSS}
 
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 1820 400 2 0 {name=l132 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MTA5 l=0.4u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -230 2 0 {name=l192 lab=xa}
-C {devices/lab_pin.sym} 1980 -200 0 0 {name=l193 lab=T[5]}
+C {devices/lab_pin.sym} 1980 -200 0 0 {name=l193 lab=bit5}
 C {devices/lab_pin.sym} 2020 -170 2 0 {name=l194 lab=ma5}
 C {devices/lab_pin.sym} 2020 -200 2 0 {name=l195 lab=VSS}
 
@@ -261,7 +261,7 @@ C {devices/lab_pin.sym} 2020 0 2 0 {name=l199 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MTB5 l=0.4u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 170 2 0 {name=l200 lab=xb}
-C {devices/lab_pin.sym} 1980 200 0 0 {name=l201 lab=T[5]}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l201 lab=bit5}
 C {devices/lab_pin.sym} 2020 230 2 0 {name=l202 lab=mb5}
 C {devices/lab_pin.sym} 2020 200 2 0 {name=l203 lab=VSS}
 
@@ -295,6 +295,27 @@ C {devices/lab_pin.sym} 2380 0 0 0 {name=l146 lab=sb}
 C {devices/lab_pin.sym} 2420 30 2 0 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 2420 0 2 0 {name=l148 lab=VSS}
 T {sign select drivers, equal on both sides, sized for the 63 select gates of a line} 2180 -280 0 0 0.2 0.2 {}
+
+T {Each magnitude bit drives its gates through a kit buffer sized with its weight. Driven from
+outside, the weight-32 line sagged by 200 mV when the tail fell, and codes 31 and 32 swapped order.} 1000 520 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1000 600 0 0 {name=xbuf0 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {devices/lab_pin.sym} 960 600 0 0 {name=l300 lab=T[0]}
+C {devices/lab_pin.sym} 1040 600 2 0 {name=l301 lab=bit0}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1200 600 0 0 {name=xbuf1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {devices/lab_pin.sym} 1160 600 0 0 {name=l302 lab=T[1]}
+C {devices/lab_pin.sym} 1240 600 2 0 {name=l303 lab=bit1}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1400 600 0 0 {name=xbuf2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {devices/lab_pin.sym} 1360 600 0 0 {name=l304 lab=T[2]}
+C {devices/lab_pin.sym} 1440 600 2 0 {name=l305 lab=bit2}
+C {sg13g2_stdcells/sg13g2_buf_2.sym} 1600 600 0 0 {name=xbuf3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {devices/lab_pin.sym} 1560 600 0 0 {name=l306 lab=T[3]}
+C {devices/lab_pin.sym} 1640 600 2 0 {name=l307 lab=bit3}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} 1800 600 0 0 {name=xbuf4 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {devices/lab_pin.sym} 1760 600 0 0 {name=l308 lab=T[4]}
+C {devices/lab_pin.sym} 1840 600 2 0 {name=l309 lab=bit4}
+C {sg13g2_stdcells/sg13g2_buf_8.sym} 2000 600 0 0 {name=xbuf5 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {devices/lab_pin.sym} 1960 600 0 0 {name=l310 lab=T[5]}
+C {devices/lab_pin.sym} 2040 600 2 0 {name=l311 lab=bit5}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=MP1A l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -230 2 0 {name=l149 lab=VDD}
