@@ -2,6 +2,7 @@
 * Cells and corner models are supplied by the sign-off tool.
 
 vsup vdd 0 {vdd}
+iref vdd iref 50u
 
 * four clock phases at 1 GHz, 50 ohm sources into CMOS drivers
 * each phase has a sampler branch and a logic branch, as the interpolator does
@@ -47,46 +48,97 @@ xwdlckb dlckb 0 cparasitic c=10f
 xwelck elck 0 cparasitic c=35f
 xwelckb elckb 0 cparasitic c=10f
 
-* differential input around 0.85 V from the CTLE's load impedance (about 540 ohm each side)
-* Case A: 1 mV differential, each sampler sees the opposite sign from its previous decision.
-* Case B from 22.5 ns: 200 mV differential, a fixed 64-slot pattern.
-* Slots are 250 ps wide, centred on 0.66 ns + k x 250 ps, which lies between the first
-* sampling edge at the fast corner (about 0.58 ns) and at the slow corner (about 0.69 ns).
-vcm cm 0 0.85
-vap a_p cm pwl(0 0.5m 0.555n 0.5m 1.015n 0.5m 1.055n -0.5m 1.265n -0.5m 1.305n 0.5m 1.515n 0.5m
-+ 1.555n -0.5m 2.015n -0.5m 2.055n 0.5m 2.265n 0.5m 2.305n -0.5m 2.515n -0.5m 2.555n 0.5m) r=0.555n
-van cm a_n pwl(0 0.5m 0.555n 0.5m 1.015n 0.5m 1.055n -0.5m 1.265n -0.5m 1.305n 0.5m 1.515n 0.5m
-+ 1.555n -0.5m 2.015n -0.5m 2.055n 0.5m 2.265n 0.5m 2.305n -0.5m 2.515n -0.5m 2.555n 0.5m) r=0.555n
-vbp sp a_p pwl(0 0 22.515n 0 22.555n 0.1 22.765n 0.1 22.805n -0.1 23.015n -0.1 23.055n 0.1
-+ 23.515n 0.1 23.555n -0.1 24.015n -0.1 24.055n 0.1 24.265n 0.1 24.305n -0.1 24.515n -0.1
-+ 24.555n 0.1 25.265n 0.1 25.305n -0.1 26.015n -0.1 26.055n 0.1 26.515n 0.1 26.555n -0.1
-+ 26.765n -0.1 26.805n 0.1 27.015n 0.1 27.055n -0.1 27.265n -0.1 27.305n 0.1 27.765n 0.1
-+ 27.805n -0.1 28.515n -0.1 28.555n 0.1 28.765n 0.1 28.805n -0.1 29.265n -0.1 29.305n 0.1
-+ 30.265n 0.1 30.305n -0.1 30.515n -0.1 30.555n 0.1 31.015n 0.1 31.055n -0.1 31.265n -0.1
-+ 31.305n 0.1 31.515n 0.1 31.555n -0.1 32.265n -0.1 32.305n 0.1 32.515n 0.1 32.555n -0.1
-+ 32.765n -0.1 32.805n 0.1 33.265n 0.1 33.305n -0.1 33.765n -0.1 33.805n 0.1 34.515n 0.1
-+ 34.555n -0.1 35.015n -0.1 35.055n 0.1 35.265n 0.1 35.305n -0.1 35.515n -0.1 35.555n 0.1
-+ 35.765n 0.1 35.805n -0.1 36.015n -0.1 36.055n 0.1 36.265n 0.1 36.305n -0.1 36.765n -0.1
-+ 36.805n 0.1 37.015n 0.1 37.055n -0.1 37.515n -0.1 37.555n 0.1)
-vbn a_n sn pwl(0 0 22.515n 0 22.555n 0.1 22.765n 0.1 22.805n -0.1 23.015n -0.1 23.055n 0.1
-+ 23.515n 0.1 23.555n -0.1 24.015n -0.1 24.055n 0.1 24.265n 0.1 24.305n -0.1 24.515n -0.1
-+ 24.555n 0.1 25.265n 0.1 25.305n -0.1 26.015n -0.1 26.055n 0.1 26.515n 0.1 26.555n -0.1
-+ 26.765n -0.1 26.805n 0.1 27.015n 0.1 27.055n -0.1 27.265n -0.1 27.305n 0.1 27.765n 0.1
-+ 27.805n -0.1 28.515n -0.1 28.555n 0.1 28.765n 0.1 28.805n -0.1 29.265n -0.1 29.305n 0.1
-+ 30.265n 0.1 30.305n -0.1 30.515n -0.1 30.555n 0.1 31.015n 0.1 31.055n -0.1 31.265n -0.1
-+ 31.305n 0.1 31.515n 0.1 31.555n -0.1 32.265n -0.1 32.305n 0.1 32.515n 0.1 32.555n -0.1
-+ 32.765n -0.1 32.805n 0.1 33.265n 0.1 33.305n -0.1 33.765n -0.1 33.805n 0.1 34.515n 0.1
-+ 34.555n -0.1 35.015n -0.1 35.055n 0.1 35.265n 0.1 35.305n -0.1 35.515n -0.1 35.555n 0.1
-+ 35.765n 0.1 35.805n -0.1 36.015n -0.1 36.055n 0.1 36.265n 0.1 36.305n -0.1 36.765n -0.1
-+ 36.805n 0.1 37.015n 0.1 37.055n -0.1 37.515n -0.1 37.555n 0.1)
-xrinp sp inp 0 rppd w=1u l=1.8u
-xrinn sn inn 0 rppd w=1u l=1.8u
+* front end as in the slice, with CAL asserted as in the sampler bench
+xbias iref vbn vcm vdd 0 bias
+xterm rxp rxn ctlep ctlen vcm cal vdd 0 rx_term
+xctle ctlep ctlen inp inn vbn vdd 0 ctle
+xwctlep ctlep 0 cparasitic c=5f
+xwctlen ctlen 0 cparasitic c=5f
 xwinp inp 0 cparasitic c=20f
 xwinn inn 0 cparasitic c=20f
+vcalset calset 0 {vdd}
+xcal calset cal vdd 0 control_bit
+vfar far 0 {vdd/2}
+rfarp far rxp 50
+rfarn far rxn 50
+cpadp rxp 0 200f
+cpadn rxn 0 200f
 
-* samplers, trims at code 0
-xhalf0 inp inn dsck esck 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0 d0b e0 e0b vdd 0 sampler_pair
-xhalf1 inp inn dsckb esckb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1 d1b e1 e1b vdd 0 sampler_pair
+* Differential test currents into the CTLE outputs, as in the sampler bench. Each pattern is
+* written as half the differential at the pins in volts, and m, set to 2 / transimpedance once
+* the operating point has given it, turns it into current.
+* Case A: 1 mV differential, each sampler sees the opposite sign from its previous decision.
+* Case B from 22.55 ns: 200 mV differential, a fixed 64-slot pattern.
+* Slots are 250 ps wide, centred on 0.71 ns + k x 250 ps, which lies between the first
+* sampling instant at the fast corner (about 0.64 ns, clock edge and aperture) and at the slow
+* corner (about 0.78 ns). The CTLE output follows a step within about 60 ps, so a slot that
+* ended at the slow corner's instant handed its sampler the next slot's sign.
+iap inn inp pwl(0 0.5m 0.605n 0.5m 1.065n 0.5m 1.105n -0.5m 1.315n -0.5m 1.355n 0.5m 1.565n 0.5m
++ 1.605n -0.5m 2.065n -0.5m 2.105n 0.5m 2.315n 0.5m 2.355n -0.5m 2.565n -0.5m 2.605n 0.5m
++ 3.065n 0.5m 3.105n -0.5m 3.315n -0.5m 3.355n 0.5m 3.565n 0.5m 3.605n -0.5m 4.065n -0.5m
++ 4.105n 0.5m 4.315n 0.5m 4.355n -0.5m 4.565n -0.5m 4.605n 0.5m 5.065n 0.5m 5.105n -0.5m
++ 5.315n -0.5m 5.355n 0.5m 5.565n 0.5m 5.605n -0.5m 6.065n -0.5m 6.105n 0.5m 6.315n 0.5m
++ 6.355n -0.5m 6.565n -0.5m 6.605n 0.5m 7.065n 0.5m 7.105n -0.5m 7.315n -0.5m 7.355n 0.5m
++ 7.565n 0.5m 7.605n -0.5m 8.065n -0.5m 8.105n 0.5m 8.315n 0.5m 8.355n -0.5m 8.565n -0.5m
++ 8.605n 0.5m 9.065n 0.5m 9.105n -0.5m 9.315n -0.5m 9.355n 0.5m 9.565n 0.5m 9.605n -0.5m
++ 10.065n -0.5m 10.105n 0.5m 10.315n 0.5m 10.355n -0.5m 10.565n -0.5m 10.605n 0.5m 11.065n 0.5m
++ 11.105n -0.5m 11.315n -0.5m 11.355n 0.5m 11.565n 0.5m 11.605n -0.5m 12.065n -0.5m 12.105n 0.5m
++ 12.315n 0.5m 12.355n -0.5m 12.565n -0.5m 12.605n 0.5m 13.065n 0.5m 13.105n -0.5m 13.315n -0.5m
++ 13.355n 0.5m 13.565n 0.5m 13.605n -0.5m 14.065n -0.5m 14.105n 0.5m 14.315n 0.5m 14.355n -0.5m
++ 14.565n -0.5m 14.605n 0.5m 15.065n 0.5m 15.105n -0.5m 15.315n -0.5m 15.355n 0.5m 15.565n 0.5m
++ 15.605n -0.5m 16.065n -0.5m 16.105n 0.5m 16.315n 0.5m 16.355n -0.5m 16.565n -0.5m 16.605n 0.5m
++ 17.065n 0.5m 17.105n -0.5m 17.315n -0.5m 17.355n 0.5m 17.565n 0.5m 17.605n -0.5m 18.065n -0.5m
++ 18.105n 0.5m 18.315n 0.5m 18.355n -0.5m 18.565n -0.5m 18.605n 0.5m 19.065n 0.5m 19.105n -0.5m
++ 19.315n -0.5m 19.355n 0.5m 19.565n 0.5m 19.605n -0.5m 20.065n -0.5m 20.105n 0.5m 20.315n 0.5m
++ 20.355n -0.5m 20.565n -0.5m 20.605n 0.5m 21.065n 0.5m 21.105n -0.5m 21.315n -0.5m 21.355n 0.5m
++ 21.565n 0.5m 21.605n -0.5m 22.065n -0.5m 22.105n 0.5m 22.315n 0.5m 22.355n -0.5m 22.565n -0.5m
++ 22.605n 0.5m) m=1
+ibp inn inp pwl(0 0 22.565n 0 22.605n 0.1 22.815n 0.1 22.855n -0.1 23.065n -0.1 23.105n 0.1
++ 23.565n 0.1 23.605n -0.1 24.065n -0.1 24.105n 0.1 24.315n 0.1 24.355n -0.1 24.565n -0.1
++ 24.605n 0.1 25.315n 0.1 25.355n -0.1 26.065n -0.1 26.105n 0.1 26.565n 0.1 26.605n -0.1
++ 26.815n -0.1 26.855n 0.1 27.065n 0.1 27.105n -0.1 27.315n -0.1 27.355n 0.1 27.815n 0.1
++ 27.855n -0.1 28.565n -0.1 28.605n 0.1 28.815n 0.1 28.855n -0.1 29.315n -0.1 29.355n 0.1
++ 30.315n 0.1 30.355n -0.1 30.565n -0.1 30.605n 0.1 31.065n 0.1 31.105n -0.1 31.315n -0.1
++ 31.355n 0.1 31.565n 0.1 31.605n -0.1 32.315n -0.1 32.355n 0.1 32.565n 0.1 32.605n -0.1
++ 32.815n -0.1 32.855n 0.1 33.315n 0.1 33.355n -0.1 33.815n -0.1 33.855n 0.1 34.565n 0.1
++ 34.605n -0.1 35.065n -0.1 35.105n 0.1 35.315n 0.1 35.355n -0.1 35.565n -0.1 35.605n 0.1
++ 35.815n 0.1 35.855n -0.1 36.065n -0.1 36.105n 0.1 36.315n 0.1 36.355n -0.1 36.815n -0.1
++ 36.855n 0.1 37.065n 0.1 37.105n -0.1 37.565n -0.1 37.605n 0.1) m=1
+
+* samplers, trims at code 0 through the logic's bit drivers
+vtrim trimset 0 dc 0
+xtrim0 trimset trim0 vdd 0 control_bit
+xtrim1 trimset trim1 vdd 0 control_bit
+xtrim2 trimset trim2 vdd 0 control_bit
+xtrim3 trimset trim3 vdd 0 control_bit
+xtrim4 trimset trim4 vdd 0 control_bit
+xtrim5 trimset trim5 vdd 0 control_bit
+xtrim6 trimset trim6 vdd 0 control_bit
+xtrim7 trimset trim7 vdd 0 control_bit
+xtrim8 trimset trim8 vdd 0 control_bit
+xtrim9 trimset trim9 vdd 0 control_bit
+xtrim10 trimset trim10 vdd 0 control_bit
+xtrim11 trimset trim11 vdd 0 control_bit
+xtrim12 trimset trim12 vdd 0 control_bit
+xtrim13 trimset trim13 vdd 0 control_bit
+xtrim14 trimset trim14 vdd 0 control_bit
+xtrim15 trimset trim15 vdd 0 control_bit
+xtrim16 trimset trim16 vdd 0 control_bit
+xtrim17 trimset trim17 vdd 0 control_bit
+xtrim18 trimset trim18 vdd 0 control_bit
+xtrim19 trimset trim19 vdd 0 control_bit
+xtrim20 trimset trim20 vdd 0 control_bit
+xtrim21 trimset trim21 vdd 0 control_bit
+xtrim22 trimset trim22 vdd 0 control_bit
+xtrim23 trimset trim23 vdd 0 control_bit
+xtrim24 trimset trim24 vdd 0 control_bit
+xtrim25 trimset trim25 vdd 0 control_bit
+xtrim26 trimset trim26 vdd 0 control_bit
+xtrim27 trimset trim27 vdd 0 control_bit
+xhalf0 inp inn dsck esck trim0 trim1 trim2 trim3 trim4 trim5 trim6
++ trim7 trim8 trim9 trim10 trim11 trim12 trim13 d0 d0b e0 e0b vdd 0 sampler_pair
+xhalf1 inp inn dsckb esckb trim14 trim15 trim16 trim17 trim18 trim19 trim20
++ trim21 trim22 trim23 trim24 trim25 trim26 trim27 d1 d1b e1 e1b vdd 0 sampler_pair
 xwd0 d0 0 cparasitic c=5f
 xwd1 d1 0 cparasitic c=5f
 xwe0 e0 0 cparasitic c=5f
@@ -164,6 +216,31 @@ xhold hdin hck 0 hq4 hq3 hq2 hq1 hq0 vdd 0 demux5
 
 .control
 set num_threads=1
+let current = 0
+let scale = 0
+let ctle_offset = 0
+let input_cm = 0
+let transimpedance = 0
+
+* CTLE output at rest, then case A's first level at m = 0.4 (200 uA) for the transimpedance
+alter @iap[m] = 0
+op
+let ctle_offset = v(inp) - v(inn)
+let input_cm = (v(inp) + v(inn)) / 2
+destroy all
+alter @iap[m] = 0.4
+op
+let transimpedance = (v(inp) - v(inn) - ctle_offset) / 200e-6
+destroy all
+if transimpedance lt 50
+  echo "retimer: 200 uA into the CTLE outputs moves the pins by too little"
+  quit 1
+end
+let scale = 2 / transimpedance
+alter @iap[m] = $&scale
+alter @ibp[m] = $&scale
+
+save all @iap[current] @ibp[current]
 tran 20p 42n
 let half = v(vdd)[0]/2
 let failures = 0
@@ -182,8 +259,9 @@ end
 * words: DATA[k] is the sample at slot 2k of the word, EDGE[k] at slot 2k + 1,
 * with D0 of the word taken at DLCK edge L - 7 when the word loads at edge L.
 * Each word bit is compared with the decision its sampler held just before its next
-* clock edge (retimer_errors), and each decision with the source at the centre of
-* the slot it sampled (decision_errors, and large_decision_errors for case B alone).
+* clock edge (retimer_errors), and each decision with the sign of the test current at
+* the centre of the slot it sampled (decision_errors, and large_decision_errors for case B
+* alone).
 let errors = 0
 let decision_errors = 0
 let large_decision_errors = 0
@@ -205,27 +283,27 @@ while k <= 38
         set enode = e1
       end
       let ta = ts1 + (k - 8)*1n + $b*0.5n
-      let td = 0.66n + 0.25n*floor((ta - 0.66n)/0.25n + 0.5)
+      let td = 0.71n + 0.25n*floor((ta - 0.66n)/0.25n + 0.5)
       let te = td + 0.25n
       let thd = ta + 0.95n
       let the = ta + 1.2n
-      let vpd = -9
-      let vnd = -9
-      let vpe = -9
-      let vne = -9
+      let iad = -9
+      let ibd = -9
+      let iae = -9
+      let ibe = -9
       let vsd = -9
       let vse = -9
       let vqd = -9
       let vqe = -9
-      meas tran vpd find v(sp) at=$&td
-      meas tran vnd find v(sn) at=$&td
-      meas tran vpe find v(sp) at=$&te
-      meas tran vne find v(sn) at=$&te
+      meas tran iad find @iap[current] at=$&td
+      meas tran ibd find @ibp[current] at=$&td
+      meas tran iae find @iap[current] at=$&te
+      meas tran ibe find @ibp[current] at=$&te
       meas tran vsd find v($dnode) at=$&thd
       meas tran vse find v($enode) at=$&the
       meas tran vqd find v(data$b) at=$&tq
       meas tran vqe find v(edge$b) at=$&tq
-      if (vpd < -1) or (vnd < -1) or (vpe < -1) or (vne < -1) or (vsd < -1) or (vse < -1) or (vqd < -1) or (vqe < -1)
+      if (iad < -1) or (ibd < -1) or (iae < -1) or (ibe < -1) or (vsd < -1) or (vse < -1) or (vqd < -1) or (vqe < -1)
         let failures = failures + 1
       end
       let checked = checked + 2
@@ -235,15 +313,15 @@ while k <= 38
       if (vse > half) ne (vqe > half)
         let errors = errors + 1
       end
-      if (vpd > vnd) ne (vsd > half)
+      if (iad + ibd gt 0) ne (vsd > half)
         let decision_errors = decision_errors + 1
-        if td > 22.6n
+        if td > 22.65n
           let large_decision_errors = large_decision_errors + 1
         end
       end
-      if (vpe > vne) ne (vse > half)
+      if (iae + ibe gt 0) ne (vse > half)
         let decision_errors = decision_errors + 1
-        if te > 22.6n
+        if te > 22.65n
           let large_decision_errors = large_decision_errors + 1
         end
       end
@@ -465,6 +543,12 @@ echo "hold_retimer_margin_ps = $&hold_retimer_margin_ps"
 echo "hold_load_interval_ps = $&hold_load_interval_ps"
 echo "hold_load_margin_ps = $&hold_load_margin_ps"
 echo "measure_failures = $&failures"
+let report = ctle_offset * 1000
+echo "ctle_offset_mv = $&report"
+let report = input_cm
+echo "input_cm_v = $&report"
+let report = transimpedance
+echo "transimpedance_ohm = $&report"
 
 * The figures above read as a pass when nothing was checked, so a failure voids the run.
 if failures > 0

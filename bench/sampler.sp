@@ -1,10 +1,11 @@
-* sampler_pair offset, calibration search and trim transfer
+* sampler_pair offset, calibration search and trim transfer at the front end's operating point
 * One run is one mismatch sample. Each decision is one short transient from the operating
-* point, and the trim codes and the input are changed by alter, which keeps the draw.
+* point, and the trim codes and the test current are changed by alter, which keeps the draw.
 * The latches are read 0.85 ns after the edge clock. An unresolved comparator leaves its
 * latch in the operating-point state, and at ss 0.55 ns biased the edge thresholds.
 
 vdd vdd 0 {vdd}
+iref vdd iref 50u
 
 * clocks from CMOS drivers behind 50 ohm sources, edge a quarter period after data
 vckd ckd_s 0 pulse(0 {vdd} 0.08n 30p 30p 470p 1n)
@@ -22,30 +23,60 @@ xcke2n eck cke_m 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xwdck dck 0 cparasitic c=5f
 xweck eck 0 cparasitic c=5f
 
-* input: CTLE output resistance and wire, differential part set by alter
-vcm cm 0 dc 0.85
-vip inp_s cm dc 0
-vin inn_s cm dc 0
-rsp inp_s inp 400
-rsn inn_s inn 400
+* front end as in the slice, with CAL asserted as calibration asserts it
+xbias iref vbn vcm vdd 0 bias
+xterm rxp rxn ctlep ctlen vcm cal vdd 0 rx_term
+xctle ctlep ctlen inp inn vbn vdd 0 ctle
+xwctlep ctlep 0 cparasitic c=5f
+xwctlen ctlen 0 cparasitic c=5f
 xwinp inp 0 cparasitic c=20f
 xwinn inn 0 cparasitic c=20f
+vcalset calset 0 {vdd}
+xcal calset cal vdd 0 control_bit
 
-* trim codes of the measured pair, set by alter
-vtd6 td6 0 dc 0
-vtd5 td5 0 dc 0
-vtd4 td4 0 dc 0
-vtd3 td3 0 dc 0
-vtd2 td2 0 dc 0
-vtd1 td1 0 dc 0
-vtd0 td0 0 dc 0
-vte6 te6 0 dc 0
-vte5 te5 0 dc 0
-vte4 te4 0 dc 0
-vte3 te3 0 dc 0
-vte2 te2 0 dc 0
-vte1 te1 0 dc 0
-vte0 te0 0 dc 0
+* far end at rest behind its 50 ohm legs, with the package's pad capacitance
+vfar far 0 {vdd/2}
+rfarp far rxp 50
+rfarn far rxn 50
+cpadp rxp 0 200f
+cpadn rxn 0 200f
+
+* The test input is a differential current into the CTLE outputs, set by alter. CAL holds the
+* CTLE's gates together and the coupling passes no DC, so no input at the pads could reach the
+* pair. The current source adds no admittance, so the pair keeps the CTLE's own common mode,
+* output resistance and kickback load, and the differential at its pins is read back from every
+* run's operating point instead of being computed from a resistance.
+iinj inn inp dc 0
+
+* trim codes of the measured pair, set by alter, each through the logic's bit driver
+vtd6 td6set 0 dc 0
+vtd5 td5set 0 dc 0
+vtd4 td4set 0 dc 0
+vtd3 td3set 0 dc 0
+vtd2 td2set 0 dc 0
+vtd1 td1set 0 dc 0
+vtd0 td0set 0 dc 0
+vte6 te6set 0 dc 0
+vte5 te5set 0 dc 0
+vte4 te4set 0 dc 0
+vte3 te3set 0 dc 0
+vte2 te2set 0 dc 0
+vte1 te1set 0 dc 0
+vte0 te0set 0 dc 0
+xtd6 td6set td6 vdd 0 control_bit
+xtd5 td5set td5 vdd 0 control_bit
+xtd4 td4set td4 vdd 0 control_bit
+xtd3 td3set td3 vdd 0 control_bit
+xtd2 td2set td2 vdd 0 control_bit
+xtd1 td1set td1 vdd 0 control_bit
+xtd0 td0set td0 vdd 0 control_bit
+xte6 te6set te6 vdd 0 control_bit
+xte5 te5set te5 vdd 0 control_bit
+xte4 te4set te4 vdd 0 control_bit
+xte3 te3set te3 vdd 0 control_bit
+xte2 te2set te2 vdd 0 control_bit
+xte1 te1set te1 vdd 0 control_bit
+xte0 te0set te0 vdd 0 control_bit
 
 * The second pair on the same CTLE outputs stands as a capacitor on each input to
 * halve the run time, so its kickback is not in this bench.
@@ -95,6 +126,29 @@ let near = vector(10) * 0
 let present = vector(10) * 0
 let step_max = 0
 let index = 0
+let current = 0
+let pins = 0
+let pins_lo = 0
+let pins_hi = 0
+let ctle_offset = 0
+let input_cm = 0
+let transimpedance = 0
+
+* CTLE output at rest, and the differential that a known test current gives at the pins
+op
+let ctle_offset = v(inp) - v(inn)
+let input_cm = (v(inp) + v(inn)) / 2
+destroy all
+let current = 200e-6
+alter iinj dc = $&current
+op
+let transimpedance = (v(inp) - v(inn) - ctle_offset) / current
+destroy all
+if transimpedance lt 50
+  let report = transimpedance
+  echo "sampler: 200 uA into the CTLE outputs moves the pins by $&report ohm only"
+  quit 1
+end
 
 * Calibration as the logic runs it: with zero input, halve the codes -64 to 64 for both
 * comparators at once and keep code_hi, the lowest code that reads 0. Code -64 and 64 are
@@ -137,9 +191,8 @@ while step lt steps
   alter vte1 dc = $&bit
   let bit = (magnitude - 2 * floor(magnitude / 2)) * vsup
   alter vte0 dc = $&bit
-  let level = 0
-  alter vip dc = $&level
-  alter vin dc = $&level
+  let current = 0
+  alter iinj dc = $&current
   tran 10p 1.2n
   let last = length(v(d)) - 1
   let decision[0] = v(d)[last] gt vsup / 2
@@ -234,6 +287,8 @@ while slot lt 2
       let codes[slot] = target
       let lo = bottom
       let hi = top
+      let pins_lo = bottom
+      let pins_hi = top
       let step = 0
       while step lt steps
         let mid = (lo + hi) / 2
@@ -271,20 +326,21 @@ while slot lt 2
         alter vte1 dc = $&bit
         let bit = (magnitude - 2 * floor(magnitude / 2)) * vsup
         alter vte0 dc = $&bit
-        let level = mid / 2
-        alter vip dc = $&level
-        let level = -mid / 2
-        alter vin dc = $&level
+        let current = mid / transimpedance
+        alter iinj dc = $&current
         tran 10p 1.2n
         let last = length(v(d)) - 1
         let decision[0] = v(d)[last] gt vsup / 2
         let decision[1] = v(e)[last] gt vsup / 2
+        let pins = v(inp)[0] - v(inn)[0] - ctle_offset
         destroy all
 
         if decision[slot] = 1
           let hi = mid
+          let pins_hi = pins
         else
           let lo = mid
+          let pins_lo = pins
         end
         let step = step + 1
       end
@@ -295,7 +351,7 @@ while slot lt 2
         echo "sampler: the $name comparator has its threshold at code $&report outside the search span"
         let failed = 1
       end
-      let level = (lo + hi) / 2
+      let level = (pins_lo + pins_hi) / 2
       if job = 0
         let reach_up[slot] = level
       end
@@ -368,5 +424,11 @@ let report = near[2] * 1000
 echo "residual_data_mv = $&report"
 let report = near[7] * 1000
 echo "residual_edge_mv = $&report"
+let report = ctle_offset * 1000
+echo "ctle_offset_mv = $&report"
+let report = input_cm
+echo "input_cm_v = $&report"
+let report = transimpedance
+echo "transimpedance_ohm = $&report"
 .endc
 .end

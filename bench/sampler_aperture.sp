@@ -1,8 +1,9 @@
-* sampler_pair aperture and clock-to-output delay
+* sampler_pair aperture and clock-to-output delay at the front end's operating point
 * Every step is centred on the comparator's own untrimmed threshold, found first, so that the
 * 1 mV case is 1 mV beyond the threshold of a drawn pair too.
 
 vdd vdd 0 {vdd}
+iref vdd iref 50u
 
 * clocks from CMOS drivers behind 50 ohm sources
 vckd ckd_s 0 pulse(0 {vdd} 0.48n 30p 30p 470p 1n)
@@ -20,17 +21,48 @@ xcke2n eck cke_m 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xwdck dck 0 cparasitic c=5f
 xweck eck 0 cparasitic c=5f
 
-* input: CTLE output resistance and wire, a differential step moved by alter
-vcm cm 0 dc 0.85
-vip inp_s cm pulse(-5m 5m 1.2n 30p 30p 5n 10n)
-vin inn_s cm pulse(5m -5m 1.2n 30p 30p 5n 10n)
-rsp inp_s inp 400
-rsn inn_s inn 400
+* front end as in the slice, with CAL asserted as in the sampler bench
+xbias iref vbn vcm vdd 0 bias
+xterm rxp rxn ctlep ctlen vcm cal vdd 0 rx_term
+xctle ctlep ctlen inp inn vbn vdd 0 ctle
+xwctlep ctlep 0 cparasitic c=5f
+xwctlen ctlen 0 cparasitic c=5f
 xwinp inp 0 cparasitic c=20f
 xwinn inn 0 cparasitic c=20f
+vcalset calset 0 {vdd}
+xcal calset cal vdd 0 control_bit
+
+* far end at rest behind its 50 ohm legs, with the package's pad capacitance
+vfar far 0 {vdd/2}
+rfarp far rxp 50
+rfarn far rxn 50
+cpadp rxp 0 200f
+cpadn rxn 0 200f
+
+* The test input is a differential current step into the CTLE outputs, moved by alter, for the
+* reasons given in the sampler bench. The step reaches the pins through the CTLE's own output
+* pole, and the instant is taken where the pins' differential crosses the threshold.
+iinj inn inp pulse(0 0 1.2n 30p 30p 5n 10n)
+
+* trims at code 0, each line through the logic's bit driver
+vtrim trimset 0 dc 0
+xtd6 trimset td6 vdd 0 control_bit
+xtd5 trimset td5 vdd 0 control_bit
+xtd4 trimset td4 vdd 0 control_bit
+xtd3 trimset td3 vdd 0 control_bit
+xtd2 trimset td2 vdd 0 control_bit
+xtd1 trimset td1 vdd 0 control_bit
+xtd0 trimset td0 vdd 0 control_bit
+xte6 trimset te6 vdd 0 control_bit
+xte5 trimset te5 vdd 0 control_bit
+xte4 trimset te4 vdd 0 control_bit
+xte3 trimset te3 vdd 0 control_bit
+xte2 trimset te2 vdd 0 control_bit
+xte1 trimset te1 vdd 0 control_bit
+xte0 trimset te0 vdd 0 control_bit
 
 * measured pair and the second pair's gate load
-xdut inp inn dck eck 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d db e eb vdd 0 sampler_pair
+xdut inp inn dck eck td6 td5 td4 td3 td2 td1 td0 te6 te5 te4 te3 te2 te1 te0 d db e eb vdd 0 sampler_pair
 xpair1p inp 0 cparasitic c=25f
 xpair1n inn 0 cparasitic c=25f
 
@@ -53,22 +85,47 @@ let step = 0
 let slot = 0
 let found = 0
 let last = 0
-let amplitude = 0
 let report = 0
 let failed = 0
 let aperture = vector(2)
 let delay = vector(4)
 let threshold = vector(2)
-let centre = 0
+let change = vector(2)
+let first = 0
 let low = 0
 let high = 0
-let minus_low = 0
-let minus_high = 0
+let current = 0
+let current_low = 0
+let current_high = 0
+let pins = 0
+let pins_lo = 0
+let pins_hi = 0
+let ctle_offset = 0
+let input_cm = 0
+let transimpedance = 0
 
 let vsup = @vdd[dc]
 let half = vsup / 2
 
+* CTLE output at rest, and the differential that a known test current gives at the pins
+op
+let ctle_offset = v(inp) - v(inn)
+let input_cm = (v(inp) + v(inn)) / 2
+destroy all
+let current = 200e-6
+alter @iinj[pulse] = [ $&current $&current 0 30p 30p 5n 10n ]
+op
+let transimpedance = (v(inp) - v(inn) - ctle_offset) / current
+destroy all
+if transimpedance lt 50
+  let report = transimpedance
+  echo "sampler_aperture: 200 uA into the CTLE outputs moves the pins by $&report ohm only"
+  quit 1
+end
+
 * clock crossings of the second cycle, where every decision below is taken
+let current = 0
+alter @iinj[pulse] = [ $&current $&current 0 30p 30p 5n 10n ]
 tran 5p 2.6n
 let tdck = -1
 let teck = -1
@@ -81,52 +138,53 @@ let tclock[0] = tdck
 let tclock[1] = teck
 destroy all
 
-* untrimmed thresholds: bisection on a steady input over +-32 mV, data then edge
+* Untrimmed thresholds: bisection on a steady input over +-32 mV, data then edge. Each
+* threshold is the pins' differential read back from the two runs that bracket it.
 while slot lt 2
-  let lo = -32m
-  let hi = 32m
+  let lo = -32e-3
+  let hi = 32e-3
+  let pins_lo = lo
+  let pins_hi = hi
   let step = 0
   while step lt 8
     let mid = (lo + hi) / 2
-    let high = mid / 2
-    let minus_high = -mid / 2
-    alter @vip[pulse] = [ $&high $&high 0 30p 30p 5n 10n ]
-    alter @vin[pulse] = [ $&minus_high $&minus_high 0 30p 30p 5n 10n ]
+    let current = mid / transimpedance
+    alter @iinj[pulse] = [ $&current $&current 0 30p 30p 5n 10n ]
     tran 5p 2.6n
     let last = length(v(d)) - 1
     let found = v(d)[last] gt half
     if slot = 1
       let found = v(e)[last] gt half
     end
+    let pins = v(inp)[0] - v(inn)[0] - ctle_offset
     destroy all
     if found = 1
       let hi = mid
+      let pins_hi = pins
     else
       let lo = mid
+      let pins_lo = pins
     end
     let step = step + 1
   end
-  if hi gt 31m or lo lt -31m
+  if hi gt 31e-3 or lo lt -31e-3
     let failed = 1
   end
-  let threshold[slot] = (lo + hi) / 2
+  let threshold[slot] = (pins_lo + pins_hi) / 2
   let slot = slot + 1
 end
-* aperture: bisection on the time of a 10 mV step about the threshold, data then edge
+
+* aperture: bisection on the time of a 20 mV step about the threshold, data then edge
 let slot = 0
 while slot lt 2
-  let centre = threshold[slot] / 2
-  let low = centre - 5m
-  let high = centre + 5m
-  let minus_low = -low
-  let minus_high = -high
-  let lo = tclock[slot] - 200p
-  let hi = tclock[slot] + 200p
+  let current_low = (threshold[slot] - 10e-3) / transimpedance
+  let current_high = (threshold[slot] + 10e-3) / transimpedance
+  let lo = tclock[slot] - 200e-12
+  let hi = tclock[slot] + 200e-12
   let step = 0
   while step lt 10
     let mid = (lo + hi) / 2
-    alter @vip[pulse] = [ $&low $&high $&mid 30p 30p 5n 10n ]
-    alter @vin[pulse] = [ $&minus_low $&minus_high $&mid 30p 30p 5n 10n ]
+    alter @iinj[pulse] = [ $&current_low $&current_high $&mid 30p 30p 5n 10n ]
     tran 5p 2.6n
     let last = length(v(d)) - 1
     let found = v(d)[last] gt half
@@ -141,19 +199,18 @@ while slot lt 2
     end
     let step = step + 1
   end
-  if hi gt tclock[slot] + 190p
+  if hi gt tclock[slot] + 190e-12
     let failed = 1
   end
-  if lo lt tclock[slot] - 190p
+  if lo lt tclock[slot] - 190e-12
     let failed = 1
   end
 
   * the instant is where the step crosses the threshold at the sampler pins
   let mid = (lo + hi) / 2
-  alter @vip[pulse] = [ $&low $&high $&mid 30p 30p 5n 10n ]
-  alter @vin[pulse] = [ $&minus_low $&minus_high $&mid 30p 30p 5n 10n ]
+  alter @iinj[pulse] = [ $&current_low $&current_high $&mid 30p 30p 5n 10n ]
   tran 1p 2.6n
-  let vdiff = v(inp) - v(inn) - threshold[slot]
+  let vdiff = v(inp) - v(inn) - ctle_offset - threshold[slot]
   let tstep = -1
   meas tran tstep when vdiff=0 rise=1
   if tstep lt 0
@@ -164,30 +221,61 @@ while slot lt 2
   let slot = slot + 1
 end
 
-* clock to output: 10 mV and 1 mV beyond the data threshold, D rising and falling
-* The cycle before the step always decides the other way with 10 mV, because a first decision
-* from the operating point with 1 mV can still be resolving at the step, and D then never crosses.
+* Thresholds of a change of the data decision, D rising after a 0 and falling after a 1: the
+* cycle before the step decides the other way with 10 mV, and the level after the step is halved
+* over 12 mV about the threshold. At the slow corner's common mode the comparator keeps about
+* 0.75 mV of its last decision, so 1 mV beyond the threshold from the operating point never
+* changed it.
 let slot = 0
-let centre = threshold[0] / 2
+while slot lt 2
+  let first = threshold[0] - 10e-3
+  if slot = 1
+    let first = threshold[0] + 10e-3
+  end
+  let current_low = first / transimpedance
+  let lo = threshold[0] - 6e-3
+  let hi = threshold[0] + 6e-3
+  let step = 0
+  while step lt 8
+    let mid = (lo + hi) / 2
+    let current_high = mid / transimpedance
+    alter @iinj[pulse] = [ $&current_low $&current_high 1.2n 30p 30p 5n 10n ]
+    tran 5p 2.6n
+    let last = length(v(d)) - 1
+    let found = v(d)[last] gt half
+    destroy all
+    if found = 1
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
+  end
+  if hi gt threshold[0] + 5.9e-3 or lo lt threshold[0] - 5.9e-3
+    let failed = 1
+  end
+  let change[slot] = (lo + hi) / 2
+  let slot = slot + 1
+end
+
+* clock to output: 10 mV beyond the data threshold and 1 mV beyond the threshold of the change,
+* D rising and falling, each after a cycle that decided the other way with 10 mV
+let slot = 0
 while slot lt 4
-  let amplitude = 5m
-  if slot gt 1
-    let amplitude = 0.5m
+  let low = threshold[0] - 10e-3
+  let high = threshold[0] + 10e-3
+  if slot = 2
+    let high = change[0] + 1e-3
   end
-  let low = centre - 5m
-  let high = centre + amplitude
-  if slot = 1 or slot = 3
-    let low = centre - amplitude
-    let high = centre + 5m
+  if slot = 3
+    let low = change[1] - 1e-3
   end
-  let minus_low = -low
-  let minus_high = -high
+  let current_low = low / transimpedance
+  let current_high = high / transimpedance
   if slot = 0 or slot = 2
-    alter @vip[pulse] = [ $&low $&high 1.2n 30p 30p 5n 10n ]
-    alter @vin[pulse] = [ $&minus_low $&minus_high 1.2n 30p 30p 5n 10n ]
+    alter @iinj[pulse] = [ $&current_low $&current_high 1.2n 30p 30p 5n 10n ]
   else
-    alter @vip[pulse] = [ $&high $&low 1.2n 30p 30p 5n 10n ]
-    alter @vin[pulse] = [ $&minus_high $&minus_low 1.2n 30p 30p 5n 10n ]
+    alter @iinj[pulse] = [ $&current_high $&current_low 1.2n 30p 30p 5n 10n ]
   end
   tran 1p 2.6n
   let tq = -1
@@ -221,5 +309,17 @@ let report = threshold[0] * 1000
 echo "threshold_data_mv = $&report"
 let report = threshold[1] * 1000
 echo "threshold_edge_mv = $&report"
+let report = change[0] * 1000
+echo "threshold_rise_mv = $&report"
+let report = change[1] * 1000
+echo "threshold_fall_mv = $&report"
+let report = (change[0] - change[1]) * 1000
+echo "hysteresis_mv = $&report"
+let report = ctle_offset * 1000
+echo "ctle_offset_mv = $&report"
+let report = input_cm
+echo "input_cm_v = $&report"
+let report = transimpedance
+echo "transimpedance_ohm = $&report"
 .endc
 .end

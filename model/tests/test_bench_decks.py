@@ -21,6 +21,9 @@ HEADER = """.lib cornerMOSlv.lib mos_tt
 .temp 27
 .param vdd=1.2
 """
+# The kit standard cells of the [spice] includes of signoff/kudra.toml, which the drawn pair uses, and
+# a stand-in for the control-bit driver, whose kit buffers would make every run several times slower
+INCLUDES = [KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", CASES / "control_bit/standin.spice"]
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
@@ -41,13 +44,12 @@ def run_deck(tmp_path, bench, standins, instances=None, cells=()):
 
     body = (ROOT / "bench" / bench).read_text().split("\n", 1)[1]
     for name, params in (instances or {}).items():
-        body, count = re.subn(rf"(?m)^({name} .*)$", rf"\1 {params}", body)
+        body, count = re.subn(rf"(?m)^({name} .*(?:\n\+.*)*)$", rf"\1 {params}", body)
         assert count == 1, f"{bench} has no single instance line {name}"
 
-    # Files are copied beside the deck and included by name. This ngspice reads freed memory in some
-    # runs, and with absolute paths whether it aborts depended on where the clone lies.
+    # files are copied beside the deck and included by name
     includes = []
-    for path in [CASES / standin for standin in standins] + [NETLISTS / f"{cell}.spice" for cell in cells]:
+    for path in INCLUDES + [CASES / standin for standin in standins] + [NETLISTS / f"{cell}.spice" for cell in cells]:
         name = f"{path.parent.name}_{path.name}"
         shutil.copy(path, tmp_path / name)
         includes.append(f'.include "{name}"')
@@ -81,6 +83,17 @@ def deck_text(bench):
     return re.sub(r"\n\+", " ", (ROOT / "bench" / bench).read_text())
 
 
+# The sampler, aperture and retimer decks take their input from the front end: here the CTLE
+# stand-in behind rout, the rx_term stand-in and the real bias cell.
+FRONT = ["ctle/standin.spice", "rx_term/standin.spice"]
+
+
+def front_deck(tmp_path, bench, standins, instances=None, rout=250, ctle_offset=0.0):
+    """Run a deck fed from the front end, with the CTLE stand-in's output resistance and offset."""
+    instances = {"xctle": f"rout={rout} offset={ctle_offset}", **(instances or {})}
+    return run_deck(tmp_path, bench, standins + FRONT, instances, ["bias"])
+
+
 # Sampler aperture
 
 SAMPLER = ["sampler/standin.spice"]
@@ -88,7 +101,7 @@ SAMPLER = ["sampler/standin.spice"]
 
 @pytest.mark.parametrize("data_ps, edge_ps", [(40, 80), (80, 40)])
 def test_aperture_finds_each_sampler_delay(tmp_path, data_ps, edge_ps):
-    code, text = run_deck(tmp_path, "sampler_aperture.sp", SAMPLER,
+    code, text = front_deck(tmp_path, "sampler_aperture.sp", SAMPLER,
                           {"xdut": f"data_delay={data_ps}p edge_delay={edge_ps}p"})
     assert code == 0, text[-2000:]
     found = figures(text)
@@ -99,26 +112,44 @@ def test_aperture_finds_each_sampler_delay(tmp_path, data_ps, edge_ps):
 
 
 def test_aperture_fails_on_a_dead_sampler(tmp_path):
-    code, text = run_deck(tmp_path, "sampler_aperture.sp", SAMPLER, {"xdut": "stuck=1"})
+    code, text = front_deck(tmp_path, "sampler_aperture.sp", SAMPLER, {"xdut": "stuck=1"})
     assert code != 0 or "aperture_ps" not in figures(text)
 
 
-@pytest.mark.parametrize("data_mv, edge_mv", [(9, -6), (-6, 9)])
-def test_aperture_steps_about_each_threshold(tmp_path, data_mv, edge_mv):
-    # untrimmed thresholds far beyond the 1 mV step, as a drawn pair can have
-    code, text = run_deck(tmp_path, "sampler_aperture.sp", SAMPLER,
-                          {"xdut": f"data_offset={data_mv}m edge_offset={edge_mv}m"})
+@pytest.mark.parametrize("data_mv, edge_mv, rout, ctle_mv", [(9, -6, 250, 0), (-6, 9, 600, 3)])
+def test_aperture_steps_about_each_threshold(tmp_path, data_mv, edge_mv, rout, ctle_mv):
+    # Untrimmed thresholds far beyond the 1 mV step, as a drawn pair can have. They are read at the
+    # pins against the CTLE's output at rest, whatever its output resistance.
+    code, text = front_deck(tmp_path, "sampler_aperture.sp", SAMPLER,
+                            {"xdut": f"data_offset={data_mv}m edge_offset={edge_mv}m"}, rout, ctle_mv * 1e-3)
     assert code == 0, text[-2000:]
     found = figures(text)
-    assert found["threshold_data_mv"] == pytest.approx(data_mv, abs=0.3)
-    assert found["threshold_edge_mv"] == pytest.approx(edge_mv, abs=0.3)
+    assert found["transimpedance_ohm"] == pytest.approx(2 * rout, rel=0.01)
+    assert found["ctle_offset_mv"] == pytest.approx(ctle_mv, abs=0.01)
+    assert found["threshold_data_mv"] == pytest.approx(data_mv - ctle_mv, abs=0.3)
+    assert found["threshold_edge_mv"] == pytest.approx(edge_mv - ctle_mv, abs=0.3)
     assert found["aperture_ps"] == pytest.approx(40, abs=3)
     assert found["aperture_edge_ps"] == pytest.approx(80, abs=3)
     assert found["clk_to_q_1mv_ps"] == pytest.approx(100, abs=6)
 
 
+@pytest.mark.parametrize("hysteresis_mv", [2.0, 0.8])
+def test_aperture_steps_beyond_the_threshold_of_a_change(tmp_path, hysteresis_mv):
+    # A comparator that keeps 1 mV of its last decision either way changes it 1 mV above and below
+    # its threshold, and the 1 mV case steps 1 mV beyond those.
+    code, text = front_deck(tmp_path, "sampler_aperture.sp", SAMPLER,
+                            {"xdut": f"data_offset=3m data_hysteresis={hysteresis_mv}m"})
+    assert code == 0, text[-2000:]
+    found = figures(text)
+    assert found["threshold_data_mv"] == pytest.approx(3.0, abs=0.3)
+    assert found["threshold_rise_mv"] == pytest.approx(3.0 + hysteresis_mv / 2, abs=0.1)
+    assert found["threshold_fall_mv"] == pytest.approx(3.0 - hysteresis_mv / 2, abs=0.1)
+    assert found["hysteresis_mv"] == pytest.approx(hysteresis_mv, abs=0.15)
+    assert found["clk_to_q_1mv_ps"] == pytest.approx(100, abs=6)
+
+
 def test_aperture_fails_on_a_threshold_beyond_its_search(tmp_path):
-    code, text = run_deck(tmp_path, "sampler_aperture.sp", SAMPLER, {"xdut": "edge_offset=40m"})
+    code, text = front_deck(tmp_path, "sampler_aperture.sp", SAMPLER, {"xdut": "edge_offset=40m"})
     assert code != 0 or "aperture_ps" not in figures(text)
 
 
@@ -152,7 +183,7 @@ def lsb(sampler, gap=(0, 0)):
 
 @pytest.mark.parametrize("data, edge", [(LOW_RESIDUAL, HIGH_RESIDUAL), (HIGH_RESIDUAL, LOW_RESIDUAL)])
 def test_sampler_figures_pick_the_worse_sampler(tmp_path, data, edge):
-    code, text = run_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": sampler_params(data, edge)})
+    code, text = front_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": sampler_params(data, edge)})
     assert code == 0, text[-2000:]
     found = figures(text)
     assert re.search(rf"(?m)^sampler calibration codes {CODES[data]} {CODES[edge]}$", text)
@@ -181,7 +212,7 @@ def test_sampler_step_figure_finds_a_wide_step_near_the_chosen_code(tmp_path, ga
         params = sampler_params(LOW_RESIDUAL, HIGH_RESIDUAL, data_gap=gap)
     else:
         params = sampler_params(HIGH_RESIDUAL, LOW_RESIDUAL, edge_gap=gap)
-    code, text = run_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": params})
+    code, text = front_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": params})
     assert code == 0, text[-2000:]
     found = figures(text)
     assert found["trim_step_max_mv"] == pytest.approx(8.0, abs=0.15)
@@ -191,7 +222,7 @@ def test_sampler_step_figure_finds_a_wide_step_near_the_chosen_code(tmp_path, ga
 def test_sampler_step_figure_ignores_a_wide_step_further_away(tmp_path):
     # the same gap below code 10 lies three codes above the chosen code 7
     params = sampler_params(LOW_RESIDUAL, HIGH_RESIDUAL, data_gap=(5.0, 10))
-    code, text = run_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": params})
+    code, text = front_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": params})
     assert code == 0, text[-2000:]
     assert figures(text)["trim_step_max_mv"] == pytest.approx(3.0, abs=0.15)
 
@@ -201,7 +232,7 @@ def test_sampler_calibration_near_the_last_code(tmp_path):
     # codes 63 and 64 above it are partly past the range.
     data = (-185.0, 3.0, 3.0)
     edge = (1.2, 3.0, 3.0)
-    code, text = run_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": sampler_params(data, edge)})
+    code, text = front_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": sampler_params(data, edge)})
     assert code == 0, text[-2000:]
     assert re.search(r"(?m)^sampler calibration codes 62 0$", text)
     found = figures(text)
@@ -216,15 +247,53 @@ def test_sampler_calibration_near_the_last_code(tmp_path):
     ((1.2, 3.0, 3.0), (200.0, 3.0, 3.0), "edge comparator reads 0 already at code -63"),
 ])
 def test_sampler_fails_when_the_crossing_is_past_an_end(tmp_path, data, edge, message):
-    code, text = run_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": sampler_params(data, edge)})
+    code, text = front_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": sampler_params(data, edge)})
     assert code != 0
     assert message in text
     assert "offset_mv" not in figures(text)
 
 
 def test_sampler_fails_on_a_stuck_sampler(tmp_path):
-    code, text = run_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": "stuck=1"})
+    code, text = front_deck(tmp_path, "sampler.sp", SAMPLER, {"xdut": "stuck=1"})
     assert code != 0
+    assert "offset_mv" not in figures(text)
+
+
+@pytest.mark.parametrize("rout", [150, 600])
+def test_sampler_reads_its_thresholds_at_the_pins(tmp_path, rout):
+    # The CTLE's output resistance sets the test current, and the thresholds stay where they are.
+    code, text = front_deck(tmp_path, "sampler.sp", SAMPLER,
+                            {"xdut": sampler_params(LOW_RESIDUAL, HIGH_RESIDUAL)}, rout)
+    assert code == 0, text[-2000:]
+    found = figures(text)
+    assert found["transimpedance_ohm"] == pytest.approx(2 * rout, rel=0.01)
+    assert found["residual_data_mv"] == pytest.approx(threshold(LOW_RESIDUAL, 7), abs=0.1)
+    assert found["offset_edge_mv"] == pytest.approx(HIGH_RESIDUAL[0], abs=0.1)
+    pair = (LOW_RESIDUAL, HIGH_RESIDUAL)
+    assert found["trim_up_mv"] == pytest.approx(min(threshold(s, 63) - threshold(s, 0) for s in pair), abs=1.1)
+
+
+def test_sampler_refers_thresholds_to_the_ctle_output_at_rest(tmp_path):
+    # With 4 mV at the CTLE output, calibration keeps the first codes above 4 mV: data code 9
+    # (6.5 mV at the pins) and edge code -3 (5.0 mV), so 2.5 and 1.0 mV are left.
+    code, text = front_deck(tmp_path, "sampler.sp", SAMPLER,
+                            {"xdut": sampler_params(LOW_RESIDUAL, HIGH_RESIDUAL)}, ctle_offset=4e-3)
+    assert code == 0, text[-2000:]
+    found = figures(text)
+    assert re.search(r"(?m)^sampler calibration codes 9 -3$", text)
+    assert found["ctle_offset_mv"] == pytest.approx(4.0, abs=0.01)
+    assert found["residual_data_mv"] == pytest.approx(2.5, abs=0.1)
+    assert found["residual_edge_mv"] == pytest.approx(1.0, abs=0.1)
+    assert found["offset_mv"] == pytest.approx(2.5, abs=0.1)
+    assert found["offset_data_mv"] == pytest.approx(LOW_RESIDUAL[0] - 4.0, abs=0.1)
+    assert found["offset_edge_mv"] == pytest.approx(HIGH_RESIDUAL[0] - 4.0, abs=0.1)
+
+
+def test_sampler_fails_when_the_test_current_moves_nothing(tmp_path):
+    code, text = front_deck(tmp_path, "sampler.sp", SAMPLER,
+                            {"xdut": sampler_params(LOW_RESIDUAL, HIGH_RESIDUAL)}, rout=1)
+    assert code != 0
+    assert "moves the pins by" in text
     assert "offset_mv" not in figures(text)
 
 
@@ -358,7 +427,7 @@ def retimer_decisions():
     """Sign of the bench source at the centre of each 250 ps slot, one entry per slot."""
     deck = deck_text("retimer.sp")
     sources = []
-    for name in ("vap", "vbp"):
+    for name in ("iap", "ibp"):
         match = re.search(rf"(?m)^{name}\s+\S+\s+\S+\s+pwl\(([^)]*)\)\s*(?:r=(\S+))?", deck)
         numbers = [spice_number(field) for field in match.group(1).split()]
         repeat = spice_number(match.group(2)) if match.group(2) else None
@@ -374,7 +443,7 @@ def retimer_decisions():
             total += np.interp(time_in, times, values)
         return total
 
-    return [source(0.66e-9 + 0.25e-9 * slot) > 0 for slot in range(170)]
+    return [source(0.71e-9 + 0.25e-9 * slot) > 0 for slot in range(170)]
 
 
 def retimer_stream(decisions, name, edge):
@@ -384,13 +453,14 @@ def retimer_stream(decisions, name, edge):
 
 def test_retimer_passes_a_correct_retimer(tmp_path):
     delays = {"d0a_delay": 150e-12, "e0a_delay": 300e-12, "d1a_delay": 120e-12, "e1a_delay": 60e-12}
-    code, text = run_deck(tmp_path, "retimer.sp", RETIMER, {"xrt": instance_values(delays)})
+    code, text = front_deck(tmp_path, "retimer.sp", RETIMER, {"xrt": instance_values(delays)})
     assert code == 0, text[-2000:]
     found = figures(text)
     assert found["retimer_errors"] == 0
     assert found["bits_checked"] == 120
     assert found["decision_errors"] == 0
     assert found["measure_failures"] == 0
+    assert found["transimpedance_ohm"] == pytest.approx(500, rel=0.01)
 
     # Setup to the next DLCK edge is a cycle less the delay from DLCK or DLCKB, and 750 ps less
     # it from ELCK or ELCKB. D0 follows DCK by the stand-in sampler's 40 ps and 60 ps.
@@ -404,7 +474,7 @@ def test_retimer_passes_a_correct_retimer(tmp_path):
 
 def test_retimer_setup_picks_the_worst_node(tmp_path):
     delays = {"d0a_delay": 150e-12, "e0a_delay": 60e-12, "d1a_delay": 600e-12, "e1a_delay": 60e-12}
-    code, text = run_deck(tmp_path, "retimer.sp", RETIMER, {"xrt": instance_values(delays)})
+    code, text = front_deck(tmp_path, "retimer.sp", RETIMER, {"xrt": instance_values(delays)})
     assert code == 0, text[-2000:]
     found = figures(text)
     assert found["retimer_errors"] == 0
@@ -417,7 +487,7 @@ def test_retimer_counts_a_stream_one_cycle_late(tmp_path):
     decisions = retimer_decisions()
     expected = sum(retimer_stream(decisions, "D0", load - 8 + i) != retimer_stream(decisions, "D0", load - 7 + i)
                    for load in RETIMER_LOADS for i in range(5))
-    code, text = run_deck(tmp_path, "retimer.sp", RETIMER, {"xrt": "late=1"})
+    code, text = front_deck(tmp_path, "retimer.sp", RETIMER, {"xrt": "late=1"})
     assert code == 0, text[-2000:]
     found = figures(text)
     assert found["bits_checked"] == 120
@@ -430,7 +500,7 @@ def test_retimer_counts_swapped_d1_and_e1(tmp_path):
     decisions = retimer_decisions()
     expected = 2 * sum(retimer_stream(decisions, "D1", load - 7 + i) != retimer_stream(decisions, "E1", load - 7 + i)
                        for load in RETIMER_LOADS for i in range(5))
-    code, text = run_deck(tmp_path, "retimer.sp", RETIMER, {"xrt": "swap=1"})
+    code, text = front_deck(tmp_path, "retimer.sp", RETIMER, {"xrt": "swap=1"})
     assert code == 0, text[-2000:]
     found = figures(text)
     assert expected > 10
@@ -441,8 +511,8 @@ def test_retimer_counts_wrong_decisions_of_one_sampler(tmp_path):
     # A 250 mV threshold holds D1 low through the 1 mV part and the 200 mV part alike.
     decisions = retimer_decisions()
     wrong = [(load, i) for load in RETIMER_LOADS for i in range(5) if retimer_stream(decisions, "D1", load - 7 + i)]
-    large = [(load, i) for load, i in wrong if 0.66 + 0.25 * (4 * (load - 8 + i) + 2) > 22.6]
-    code, text = run_deck(tmp_path, "retimer.sp", RETIMER, {"xhalf1": "data_offset=250m"})
+    large = [(load, i) for load, i in wrong if 0.71 + 0.25 * (4 * (load - 8 + i) + 2) > 22.65]
+    code, text = front_deck(tmp_path, "retimer.sp", RETIMER, {"xhalf1": "data_offset=250m"})
     assert code == 0, text[-2000:]
     found = figures(text)
     assert found["retimer_errors"] == 0
@@ -452,7 +522,7 @@ def test_retimer_counts_wrong_decisions_of_one_sampler(tmp_path):
 
 
 def test_retimer_fails_when_no_word_is_loaded(tmp_path):
-    code, text = run_deck(tmp_path, "retimer.sp", RETIMER, {"xdiv": "dead=1"})
+    code, text = front_deck(tmp_path, "retimer.sp", RETIMER, {"xdiv": "dead=1"})
     assert code != 0
 
 
@@ -465,7 +535,7 @@ def test_retimer_hold_picks_the_worst_demux(tmp_path, early, late):
     instances = {name: "shift_delay=150p probe_delay=20p" for name in ("xdmd0", "xdmd1", "xdme0", "xdme1")}
     instances[late] = "shift_delay=150p probe_delay=60p"
     instances.update({"xrt": "out_delay=200p", "xdiv": "load_delay=400p", "xhold": "probe_delay=50p"})
-    code, text = run_deck(tmp_path, "retimer.sp", RETIMER, instances)
+    code, text = front_deck(tmp_path, "retimer.sp", RETIMER, instances)
     assert code == 0, text[-2000:]
     found = figures(text)
     assert found["retimer_errors"] == 0
@@ -481,7 +551,7 @@ def test_retimer_hold_picks_the_worst_demux(tmp_path, early, late):
 
 
 def test_retimer_fails_without_a_demux_clock_pin(tmp_path):
-    code, text = run_deck(tmp_path, "retimer.sp", RETIMER, {"xdme0": "probe_dead=1"})
+    code, text = front_deck(tmp_path, "retimer.sp", RETIMER, {"xdme0": "probe_dead=1"})
     assert code != 0
     found = figures(text)
     assert found["retimer_errors"] == 0

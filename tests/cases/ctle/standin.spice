@@ -1,6 +1,8 @@
 * ctle stand-in with gain (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)) and a known supply current
-* Ideal sources drive the outputs, so the bench's loads do not move the poles.
+* Ideal sources drive the outputs through rout, 1 ohm unless a test gives it, so the bench's loads
+* do not move the poles. offset is a differential added at the outputs.
 .subckt ctle INP INN OUTP OUTN VBN VDD VSS gain=1.5 fz=500meg fp1=2g fp2=4g supply=2.5m common=0.85
++ rout=1 offset=0
 
 * zero at fz and pole at fp1; eout makes up the divider's loss of fz/fp1
 ein lead_in VSS INP INN 1
@@ -14,8 +16,10 @@ rpole pole_in pole 1k
 cpole pole VSS {1 / (6.283185307 * 1k * fp2)}
 
 * outputs and supply
-bp OUTP VSS v={common} + v(pole) / 2
-bn OUTN VSS v={common} - v(pole) / 2
+bp drivep VSS v={common} + ({offset} + v(pole)) / 2
+bn driven VSS v={common} - ({offset} + v(pole)) / 2
+routp drivep OUTP {rout}
+routn driven OUTN {rout}
 isupply VDD VSS {supply}
 
 * Named as in the real cell so that the bench's operating-point probes resolve. They are fed

@@ -34,17 +34,20 @@ bthreshold THRESHOLD VSS v={offset} + (v(T6) > 0.6 ? -{down} : {up}) * (32 * (v(
 + + 8 * (v(T3) > 0.6) + 4 * (v(T2) > 0.6) + 2 * (v(T1) > 0.6) + (v(T0) > 0.6)) > {gap_code} - 0.5)
 .ends
 
-* stuck=1 holds D and E low
+* stuck=1 holds D and E low. In a transient, data_hysteresis moves the data threshold by half
+* its value towards the last decision, so a change needs that much more input. It is off in
+* the operating point, where it would close a loop through D.
 .subckt sampler_pair INP INN DCK ECK TD[6] TD[5] TD[4] TD[3] TD[2] TD[1] TD[0]
 + TE[6] TE[5] TE[4] TE[3] TE[2] TE[1] TE[0]
 + D DB E EB VDD VSS data_delay=40p edge_delay=80p output_delay=60p stuck=0
 + data_offset=0 data_up=3m data_down=3m data_gap=0 data_gap_code=0
-+ edge_offset=0 edge_up=3m edge_down=3m edge_gap=0 edge_gap_code=0
++ edge_offset=0 edge_up=3m edge_down=3m edge_gap=0 edge_gap_code=0 data_hysteresis=0
 xdata_trim TD[6] TD[5] TD[4] TD[3] TD[2] TD[1] TD[0] data_threshold VSS standin_trim
 + offset={data_offset} up={data_up} down={data_down} gap={data_gap} gap_code={data_gap_code}
 xedge_trim TE[6] TE[5] TE[4] TE[3] TE[2] TE[1] TE[0] edge_threshold VSS standin_trim
 + offset={edge_offset} up={edge_up} down={edge_down} gap={edge_gap} gap_code={edge_gap_code}
 bdata_diff data_diff VSS v=v(INP) - v(INN) - v(data_threshold)
++ + (time > 0 ? {data_hysteresis} * (v(D) > 0.6 ? 0.5 : -0.5) : 0)
 bedge_diff edge_diff VSS v=v(INP) - v(INN) - v(edge_threshold)
 xdata data_diff DCK D DB VSS standin_half delay={data_delay} output_delay={output_delay} stuck={stuck}
 xedge edge_diff ECK E EB VSS standin_half delay={edge_delay} output_delay={output_delay} stuck={stuck}
