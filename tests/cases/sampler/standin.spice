@@ -4,10 +4,11 @@
 * One sampler samples delay after CK rises through 0.6 V, and its outputs follow output_delay
 * later. Both delays come from a ramp that rises 1 V a nanosecond while CK is high. ngspice's
 * lossless line (tline) reads freed memory in every transient after the first, so it is not used.
-* The ramp's gate follows CK linearly from 0.2 to 1.0 V, which 5 ps time steps integrate exactly.
-* A sharp gate moved the sampling instant by up to 3 ps with where the time points fell.
+* The ramp's gate opens smoothly over about 0.5 V of CK. A sharp gate moved the sampling instant
+* by up to 3 ps with where the 5 ps time steps fell, and a gate clamped at its ends stalled the
+* time step of the retimer deck.
 .subckt standin_half IN CK Q QB VSS delay=40p output_delay=60p stuck=0
-bgate gate VSS v=min(max((v(CK) - 0.2) / 0.8, 0), 1)
+bgate gate VSS v=0.5 + 0.5 * tanh((v(CK) - 0.6) * 8)
 bramp VSS ramp i=1m * v(gate) - 0.1 * v(ramp) * (1 - v(gate))
 cramp ramp VSS 1p
 blate late VSS v=0.6 + 0.6 * tanh((v(ramp) - {delay} * 1e9) * 100)
