@@ -18,11 +18,25 @@ Every block of the data path is a transistor-level leaf cell drawn in xschem (`x
 
 ## Results
 
-The last clean-clone `.ci/run`, on the commit that added the eye scan, the flow bench and the shared block simulations, failed (exit 1, 4096 s) for two reasons. One Python test crashed ngspice with an empty HOME (`doc/notes/tests-aperture-crash.md`), and the flow bench stopped in its own report reader on a slack group named `path delay`, so the nine flow rows gave no value. Every other row of `signoff/kudra.toml` was met there, with the lane at 0 errors over 170 bits at each corner, a sampling margin of 0.306, 0.308 and 0.317 UI and a shortest logic clock pulse of 392.8 ps at ss, 1.14 V and -5 C, and `signoff/sampler_pair.toml` gave SIGNOFF PASS. All four planted faults were caught. Read with the mended reader, that run's routed logic had no routing or antenna violation and met hold at both corners and setup at the fast corner, but missed setup at the slow corner by 0.130 ns on the register bus decode, which stands in `signoff/pending`. The register file now registers the bus before decoding it. `signoff run --release signoff/sampler_pair.toml`, run on the tree before the eye scan, gave SIGNOFF PASS with nothing open, while the release run of `signoff/kudra.toml` has not been run to its end. The tables below come from the clean-clone CI run of the drawn pair, before these parts.
+Since the last finished clean-clone run, every bench judges its block at the slice's own operating point. The lane, model and pi benches each run the block simulations that they read, and nothing is shared between benches. The sampler, aperture and retimer decks feed the pair from `rx_term` and `ctle` on `bias` with `CAL` asserted, the pi bench biases the interpolators from `bias`, and every trim, interpolator weight and `CAL` bit reaches the slice through a kit `sg13g2_buf_1` behind an estimated route (`bench/control_bit.sp`). With that driver the heavy trim lines dipped during each decision and the trim ran backwards at code 32, so each magnitude bit now drives its gates through a kit buffer inside the drawn pair (`doc/notes/sampler-trim-line-drive.md`). The model puts every comparator one trim step off zero at the worst of the 16 sign combinations and prints the sensitivity, and `make lane-mismatch` carries PRBS7 through non-zero trims on transistors.
 
-Every figure below comes from one `.ci/run` of this tree in a fresh clone, which runs `signoff run` on `signoff/kudra.toml` and `signoff/sampler_pair.toml`. Both sampler pairs are the extracted layout (`layout/sampler_pair.tcl`) in every bench that holds a sampler. Every other block is its xschem schematic netlist with estimated wire loads and the kit's junction areas. Rows marked "model" are estimates of the statistical model, built from block simulations of the same run.
+These changes were run bench by bench, one corner at a time, on this tree or the branch that made them, and not yet in one clean-clone run. What those runs gave:
 
-The lane starts itself as the product would: at each corner the `kudra_logic` RTL runs its whole start-up in Icarus around the model (calibration of the four samplers through `CAL`, lock, PRBS check), and the transistor lane then gets the trims and codes that the logic found. Those trims are 0 at every corner, because the extracted samplers in the lane have no mismatch and their offsets are under one trim step. Mismatch is judged in the `sampler` bench instead, on the same extracted pair.
+| Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Limit | Run |
+|---|---|---|---|---|---|
+| Sampling margin with one trim step of residual on every comparator (UI) | 0.291 | 0.297 | 0.281 | at least 0.15 | `signoff sim ... model` with the sampler deck still at 0.85 V, model |
+| Sensitivity: lowest launch with 0.15 UI of margin (mVppd) | 24 | 21 | 38 | | the same runs, model |
+| Interpolator INL (deg) | 2.23 | 4.92 | 5.21 | at most 18 | `signoff sim ... pi`, schematic with the extracted pair |
+| Shortest logic clock pulse (ps) | 495.8 | 394.7 (352.1 at -5 C) | 485.6 | at least 350 | the same runs |
+| Half skew (ps) | 0.22 | 0.91 | 0.13 | at most 7.5 | the same runs |
+| Lane: errors over bits, eye height (mV), energy (pJ/bit) | 0 / 170, 176.9, 4.22 | | | 0, 50 at ss, 14 at tt | `signoff sim ... lane`, before the trim-line buffers |
+| Lane with mismatch, seeds 1 and 2: trims (D0 E0 D1 E1), errors over bits | 2 2 2 2, 0 / 170; 3 1 3 1, 0 / 170 | | | | `make lane-mismatch`, before the trim-line buffers |
+
+`doc/notes/model-trim-residual.md`, `doc/notes/pi-bias-drivers.md`, `doc/notes/lane-mismatch.md` and `doc/notes/sampler-trim-line-drive.md` give the runs and what moved. The tables below still come from the clean-clone CI run of the drawn pair, before these changes and before the eye scan and the flow, and they name the benches as they were then. That run was exit 0. The run after it, on the commit that added the eye scan and the flow, failed on a Python test that crashed ngspice with an empty HOME and on the flow's report reader, both mended since, and its routed logic missed setup at the slow corner by 0.130 ns, which stands in `signoff/pending`.
+
+Every figure in the tables below comes from one `.ci/run` of the tree of the drawn pair in a fresh clone, which runs `signoff run` on `signoff/kudra.toml` and `signoff/sampler_pair.toml`. Both sampler pairs are the extracted layout (`layout/sampler_pair.tcl`) in every bench that holds a sampler. Every other block is its xschem schematic netlist with estimated wire loads and the kit's junction areas. Rows marked "model" are estimates of the statistical model, built from block simulations of the same run.
+
+The lane starts itself as the product would: at each corner the `kudra_logic` RTL runs its whole start-up in Icarus around the model (calibration of the four samplers through `CAL`, lock, PRBS check), and the transistor lane then gets the trims and codes that the logic found. Those trims are 0 at every corner, because the extracted samplers in the lane have no mismatch and their offsets are under one trim step. Mismatch is judged in the `sampler` bench and in `make lane-mismatch`.
 
 | Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Limit | Bench |
 |---|---|---|---|---|---|
@@ -89,7 +103,7 @@ The transistor eye at tt from the same run (`doc/plots/lane_eye_tt_1v20_27c.png`
 
 ![Bathtub at tt](doc/plots/bathtub_tt_1v20_27c.png)
 
-Not built yet, and listed in `signoff/pending`: the eye scan, the OpenROAD flow, and the datasheet.
+The eye scan, the OpenROAD flow and the datasheet (`doc/datasheet.md`) are built. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Running it
 
@@ -102,6 +116,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 | `make logic` | runs the logic bench in Icarus (`tclsh tb/logic.tcl all`), which sign-off also runs as its `logic` bench. |
 | `make lane` | builds the netlists and runs the lane bench at typical (`CORNER=...` for another corner). It prints the figures and writes the transistor eye, and the statistical eye and bathtub without the tracking spread (`stat_eye_lane_*`, `bathtub_lane_*`). |
 | `make model` | runs the model bench at typical (`CORNER=...` for another corner): the block simulations, the product start-up and tracking on the model, and the statistical eye. It prints the sampling margin and writes the statistical eye and bathtub plots. |
+| `make lane-mismatch` | runs the lane at tt with two fixed mismatch samples, outside CI: in one ngspice run a sample finds its four trims by the logic's rule with `CAL` asserted, then carries PRBS7 with them (`bench/lane_mismatch.tcl`, results in `build/lane_mismatch`). |
 | `make crossed` | runs the short block benches at the crossed corners, outside CI (`doc/notes/crossed-corners.md`). |
 | `make layout` | draws the sampler pair with Magic (`layout/sampler_pair.tcl`) into `build/layout/sampler_pair.gds`. |
 | `make extract` | extracts the drawn pair through `signoff extract` and merges its parallel fingers (`layout/merge_parallel.tcl`) into `build/extracted/sampler_pair.merged.spice`, the netlist that every bench simulates. |
