@@ -273,7 +273,7 @@ These figures come from the same clean-clone CI run of the drawn pair. The `lane
 | Mean trim step, data / edge comparator (mV) | 4.41 / 4.49 | 3.13 / 3.20 | 5.87 / 5.95 | extracted layout (`sampler` deck of the `model` bench, no mismatch) |
 | Drawn pair area and wiring capacitance | 1120 um², 359 fF | | | extracted layout (`signoff/sampler_pair.toml`) |
 
-The trims are 0 at every corner because the samplers in the lane carry no mismatch and their offsets are below one step. The offset with mismatch is judged by the `sampler` rows instead. In the same run the drawn pair passed DRC with no violation and LVS with 102 devices and 24 ports matched, and each of the four planted faults failed its check: a small coupling capacitor, a CTLE degeneration capacitor with the wrong multiplier, a phase detector voting on both edges, and a trim gate bar on the wrong bit line of the layout.
+The trims are 0 at every corner because the samplers in the lane carry no mismatch and their offsets are below one step. The offset with mismatch is judged by the `sampler` rows and carried through the lane by `make lane-mismatch` (Lane with mismatch, below). In the same run the drawn pair passed DRC with no violation and LVS with 102 devices and 24 ports matched, and each of the four planted faults failed its check: a small coupling capacitor, a CTLE degeneration capacitor with the wrong multiplier, a phase detector voting on both edges, and a trim gate bar on the wrong bit line of the layout.
 
 ### Bits simulated on transistors
 
@@ -300,7 +300,7 @@ The sampling margin is an estimate of the statistical model, at an error rate of
 - the dither and lag of the product loop tracking +200 and -200 ppm on the model (1.4 to 1.7 codes peak to peak),
 - the front end's output noise from a `.noise` run of the schematic front end with the channel and source (0.37, 0.42 and 0.35 mV rms at the sampler input),
 - the ISI of the coupling tail beyond the enumerated bits as a Gaussian (3.1, 3.2 and 3.0 mV rms),
-- the residual offsets that the product calibration leaves on the model (at most 0.41 mV).
+- the residual offsets that the product calibration leaves on the model (at most 0.41 mV). Since that run the model puts every comparator one trim step off zero instead, at the worst of the 16 sign combinations, which gave 0.291, 0.297 and 0.281 UI at tt, ss and ff and a sensitivity of 24, 21 and 38 mVppd (`signoff sim signoff/kudra.toml model` one corner at a time, with the sampler deck still at 0.85 V; `doc/notes/model-trim-residual.md`).
 
 The noise-free model eye agrees with the transistor eye of the same run within 1.4 % in height and 0.3 % in width at every corner.
 
