@@ -243,23 +243,11 @@ if {![info exists env(PDK_ROOT)]} {
 }
 set kit [file join $env(PDK_ROOT) ihp-sg13g2/libs.tech/ngspice]
 file mkdir [file join $root build/crossed/spice]
-set netlist [file join $root build/crossed/cells.spice]
-set handle [open $netlist w]
 # The drawn pair is simulated as extracted, as in every sign-off bench.
-foreach cell $cells {
-    set path [file join $root build/netlist/$cell.spice]
-    if {$cell eq "sampler_pair"} {
-        set path [file join $root build/extracted/sampler_pair.merged.spice]
-    }
-    if {![file readable $path]} {
-        puts stderr "$path is missing; run make netlists extract first"
-        exit 1
-    }
-    set source [open $path]
-    puts $handle [read $source]
-    close $source
+if {[catch {write_cells_netlist [file join $root build/crossed/cells.spice] $cells} netlist]} {
+    puts stderr $netlist
+    exit 1
 }
-close $handle
 set handle [open [file join $root build/crossed/spice/.spiceinit] w]
 puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
 foreach path [lsort [glob [file join $kit osdi *.osdi]]] {

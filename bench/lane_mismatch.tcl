@@ -53,22 +53,10 @@ set env(SPICE_USERINIT_DIR) [file join $dir spice]
 set env(PDK) ihp-sg13g2
 
 # The drawn pair is simulated as extracted, as in the lane bench.
-set netlist [file join $dir cells.spice]
-set handle [open $netlist w]
-foreach cell $cells {
-    set path [file join $root build/netlist/$cell.spice]
-    if {$cell eq "sampler_pair"} {
-        set path [file join $root build/extracted/sampler_pair.merged.spice]
-    }
-    if {![file readable $path]} {
-        puts stderr "$path is missing; run make netlists extract first"
-        exit 1
-    }
-    set source [open $path]
-    puts $handle [read $source]
-    close $source
+if {[catch {write_cells_netlist [file join $dir cells.spice] $cells} netlist]} {
+    puts stderr $netlist
+    exit 1
 }
-close $handle
 
 set header [write_header [file join $dir header.sp] ""]
 foreach seed $seeds {

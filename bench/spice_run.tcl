@@ -215,6 +215,27 @@ proc run_entries {entries limit} {
     }
 }
 
+# Netlist of the slice's cells for a bench run outside sign-off, the drawn pair as extracted
+proc write_cells_netlist {path cells} {
+    global root
+    set handle [open $path w]
+    foreach cell $cells {
+        set source_path [file join $root build/netlist/$cell.spice]
+        if {$cell eq "sampler_pair"} {
+            set source_path [file join $root build/extracted/sampler_pair.merged.spice]
+        }
+        if {![file readable $source_path]} {
+            close $handle
+            error "$source_path is missing; run make netlists extract first"
+        }
+        set source [open $source_path]
+        puts $handle [read $source]
+        close $source
+    }
+    close $handle
+    return $path
+}
+
 proc write_text {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
