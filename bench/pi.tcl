@@ -114,13 +114,13 @@ proc trim_pins {half} {
 }
 
 # pin name as a plain lower-case tag for instance and node names
-proc tag {name} {
+proc pin_tag {name} {
     return [string tolower [string map {\[ "" \] ""} $name]]
 }
 
 # The logic's driver of one control pin, fed from the register node
 proc control_driver {register pin} {
-    return "xdrive_[tag $pin] $register $pin vdd_load 0 control_bit"
+    return "xdrive_[pin_tag $pin] $register $pin vdd_load 0 control_bit"
 }
 
 # level of a control pin in one step's (POL[1], POL[0], weight)
@@ -146,8 +146,8 @@ proc step_controls {steps vdd} {
             foreach step $steps {
                 lappend values [pin_level $name [lindex $step $column]]
             }
-            set register register_[tag $name]
-            lappend controls [control_source v[tag $name] $register $values $vdd $step_ns $settle_ns $edge_ns]
+            set register register_[pin_tag $name]
+            lappend controls [control_source v[pin_tag $name] $register $values $vdd $step_ns $settle_ns $edge_ns]
             lappend controls [control_driver $register $name]
         }
     }
