@@ -42,12 +42,12 @@ to 0.1 ps here, and its own results table gives 0.275, 1.054 and 0.131 ps for th
 
 | corner | figure | clean-clone CI run | bench as it was | this bench |
 |---|---|---|---|---|
-| tt_1v20_27c | codes | 64 | | 64 |
-| | inl_deg | 2.1 | | 2.23 |
-| | min_pulse_ps | 487 | | 495.8 |
-| | skew_data_edge_ps | 0.0 | | -0.02 |
-| | skew_half_ps | 0.3 | | 0.22 (moved) |
-| | sweep wall time (s) | 340 | | 688 (moved) |
+| tt_1v20_27c | codes | 64 | 64 | 64 |
+| | inl_deg | 2.1 | 2.07 | 2.23 |
+| | min_pulse_ps | 487 | 493.8 | 495.8 |
+| | skew_data_edge_ps | 0.0 | -0.01 | -0.02 |
+| | skew_half_ps | 0.3 | 0.23 | 0.22 (moved) |
+| | sweep wall time (s) | 340 | 210 | 688 (moved) |
 | ss_1v14_105c | codes | 64 | 64 | 64 |
 | | inl_deg | 5.1 | 4.28 | 4.92 |
 | | min_pulse_ps | 381 | 412.9 | 394.7 |
@@ -56,33 +56,37 @@ to 0.1 ps here, and its own results table gives 0.275, 1.054 and 0.131 ps for th
 | | sweep wall time (s) | 305 | 229 | 595 (moved) |
 | ss_1v14_105c at -5 C | min_pulse_ps | 392.8 | 392.8 | 352.1 (moved) |
 | | sweep wall time (s) | 330 | 243 | 619 (moved) |
-| ff_1v26_m5c | codes | 64 | | 64 |
-| | inl_deg | 5.5 | | 5.21 |
-| | min_pulse_ps | 491 | | 485.6 |
-| | skew_data_edge_ps | 0.0 | | -0.01 |
-| | skew_half_ps | 0.1 | | 0.13 (moved against the rounded 0.1, not against 0.131) |
-| | sweep wall time (s) | 401 | | 803 (moved) |
+| ff_1v26_m5c | codes | 64 | 64 | 64 |
+| | inl_deg | 5.5 | 5.55 | 5.21 |
+| | min_pulse_ps | 491 | 486.1 | 485.6 |
+| | skew_data_edge_ps | 0.0 | 0.00 | -0.01 |
+| | skew_half_ps | 0.1 | 0.17 | 0.13 (moved against the rounded 0.1, not against 0.131) |
+| | sweep wall time (s) | 401 | 266 | 803 (moved) |
 
 Every row still holds. The shortest pulse at ss and -5 C keeps only 2.1 ps above its 350 ps. The
 data-to-edge skew stays within 0.03 ps of zero at every corner, where a share of change means nothing.
 
-The clean-clone run predates the third attempt on the converter (`doc/notes/pi-duty-crossed.md`), so
+The clean-clone run predates the third attempt on the converter (the note "Logic clock duty cycle at the slow crossings"), so
 its pulse and INL figures at ss are not this circuit's. The bench as it was gives this circuit's
-figures. Against it, the figures of the bench that no row holds also moved at ss and -5 C:
+figures. Against it, the INL at ss_1v14_105c rose by 15 %, the half skew at ff_1v26_m5c fell by 24 %
+and the shortest pulse at ss and -5 C fell by 10.4 %. The figures that the bench prints and no row
+holds moved as follows (bench as it was, then this bench).
 
-| figure | bench as it was | this bench |
-|---|---|---|
-| dnl_deg | 5.58 | 8.07 |
-| wrap_error_ps | 2.26 | 9.66 |
-| skew_half_max_ps | 11.88 | 15.41 |
-| skew_data_edge_max_ps | 6.13 | 11.98 |
+| figure | tt_1v20_27c | ss_1v14_105c | ss_1v14_105c at -5 C | ff_1v26_m5c |
+|---|---|---|---|---|
+| dnl_deg | 1.82, 2.11 | 5.15, 4.67 | 5.58, 8.07 | 2.59, 2.33 |
+| wrap_error_ps | 0.53, 1.93 | 1.84, 4.98 | 2.26, 9.66 | 0.06, 1.29 |
+| skew_half_max_ps | 1.36, 1.67 | 7.17, 7.44 | 11.88, 15.41 | 1.67, 1.59 |
+| skew_data_edge_max_ps | 2.13, 2.09 | 3.94, 5.92 | 6.13, 11.98 | 3.12, 2.21 |
 
 The wall times of both benches were taken on the shared 8-core machine with other work running, so
 they compare more closely with each other than with the CI run. Each chunk now simulates 192 to 204 ns
 instead of 107 to 119 ns. Each nanosecond also costs about 1.7 times as much: in a 27 ns deck run side
 by side with the old one, the 36 interpolator drivers added about 40 % and the 28 trim drivers about
 20 %, while the front end cost next to nothing. With one chunk at a time the sweep at ff_1v26_m5c did
-not finish within the bench's 20 minutes, so the bench now has 30.
+not finish within the bench's 20 minutes in one run and took 1242 s in another, with the machine fully
+loaded, so the bench now has 30. The 803 s at ff_1v26_m5c come from the point at -5 C of the same run,
+which is the corner's own temperature and gave the same figures.
 
 ## Shortest pulse and the time of the code change
 
@@ -107,7 +111,6 @@ time too, by up to 23 ps on `DSCK`, and the polarity step by up to 7 ps. The ben
 same large steps at each crossing, so the sensitivity is the interpolator's own. It is the likely source
 of the larger DNL and wrap error, which were not separated further. The row therefore holds one sample
 of a figure that depends on the phase of the code change, and at one of the four phases tried it is
-0.8 ps short.
-In the lane the logic's registers switch on the core clock, which `div5` derives from `DLCK`, so the
+0.8 ps short. In the lane the logic's registers switch on the core clock, which `div5` derives from `DLCK`, so the
 phase of the change follows the code. The bench still steps its registers on whole nanoseconds of the
 bench clock, and sweeping or locking that phase to `DLCK` is left open.
