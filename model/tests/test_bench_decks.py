@@ -84,14 +84,12 @@ def deck_text(bench):
 
 
 # The sampler, aperture and retimer decks take their input from the front end: here the CTLE
-# stand-in behind rout, the rx_term stand-in and the real bias cell.
-FRONT = ["ctle/standin.spice", "rx_term/standin.spice"]
-
-
+# stand-in behind rout, and the real bias and rx_term cells. The rx_term stand-in's 1 F coupling of
+# its CAL switch stalled the time step of a retimer run.
 def front_deck(tmp_path, bench, standins, instances=None, rout=250, ctle_offset=0.0):
     """Run a deck fed from the front end, with the CTLE stand-in's output resistance and offset."""
     instances = {"xctle": f"rout={rout} offset={ctle_offset}", **(instances or {})}
-    return run_deck(tmp_path, bench, standins + FRONT, instances, ["bias"])
+    return run_deck(tmp_path, bench, standins + ["ctle/standin.spice"], instances, ["bias", "rx_term"])
 
 
 # Sampler aperture
@@ -417,7 +415,7 @@ def test_frontend_file_with_a_dead_ctle_is_refused(tmp_path):
 
 # Retimer
 
-RETIMER = ["sampler/standin.spice", "retimer/standin.spice", "demux/standin.spice"]
+RETIMER = ["retimer/sampler_standin.spice", "retimer/standin.spice", "demux/standin.spice"]
 
 # The stand-in divider starts in 111, so LOAD is high before every fifth DLCK edge from edge 5.
 RETIMER_LOADS = range(10, 39, 5)
