@@ -20,12 +20,13 @@ Every block of the data path is a transistor-level leaf cell drawn in xschem (`x
 
 Since the last finished clean-clone run, every bench judges its block at the slice's own operating point. The lane, model and pi benches each run the block simulations that they read, and nothing is shared between benches. The sampler, aperture and retimer decks feed the pair from `rx_term` and `ctle` on `bias` with `CAL` asserted, the pi bench biases the interpolators from `bias`, and every trim, interpolator weight and `CAL` bit reaches the slice through a kit `sg13g2_buf_1` behind an estimated route (`bench/control_bit.sp`). With that driver the heavy trim lines dipped during each decision and the trim ran backwards at code 32, so each magnitude bit now drives its gates through a kit buffer inside the drawn pair (`doc/notes/sampler-trim-line-drive.md`). The model puts every comparator one trim step off zero at the worst of the 16 sign combinations and prints the sensitivity, and `make lane-mismatch` carries PRBS7 through non-zero trims on transistors.
 
-These changes were run bench by bench, one corner at a time, on this tree or the branch that made them, and not yet in one clean-clone run. What those runs gave:
+These changes were run bench by bench, one corner at a time, on this tree or the branch that made them, and then in one clean-clone `.ci/run` of commit 59a7740, which differs from this tree in documents, tests and the pending list only and had not finished when this was written (its model benches had, with 40 to 43 minutes each, and its Python tests took 2720 s with 6 failures in the retimer stand-in tests, two of which stay as listed misses). What those runs gave:
 
 | Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Limit | Run |
 |---|---|---|---|---|---|
-| Sampling margin with one trim step of residual on every comparator (UI) | 0.291 | 0.297 | 0.281 | at least 0.15 | `signoff sim ... model` with the sampler deck still at 0.85 V, model |
-| Sensitivity: lowest launch with 0.15 UI of margin (mVppd) | 24 | 21 | 38 | | the same runs, model |
+| Sampling margin with one trim step of residual on every comparator (UI) | 0.302 | 0.287 | 0.293 | at least 0.15 | clean-clone `.ci/run` of commit 59a7740 (`model` bench, unfinished run), model |
+| Sensitivity: lowest launch with 0.15 UI of margin (mVppd) | 23 | 26 | 26 | | the same run, model |
+| Sampler offset after trim, first 5 of 10 mismatch samples (mV) | 4.28 | | | at most 12 | the same run (`sampler` bench), extracted pair |
 | Interpolator INL (deg) | 2.23 | 4.92 | 5.21 | at most 18 | `signoff sim ... pi`, schematic with the extracted pair |
 | Shortest logic clock pulse (ps) | 495.8 | 394.7 (352.1 at -5 C) | 485.6 | at least 350 | the same runs |
 | Half skew (ps) | 0.22 | 0.91 | 0.13 | at most 7.5 | the same runs |

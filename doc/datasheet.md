@@ -300,7 +300,7 @@ The sampling margin is an estimate of the statistical model, at an error rate of
 - the dither and lag of the product loop tracking +200 and -200 ppm on the model (1.4 to 1.7 codes peak to peak),
 - the front end's output noise from a `.noise` run of the schematic front end with the channel and source (0.37, 0.42 and 0.35 mV rms at the sampler input),
 - the ISI of the coupling tail beyond the enumerated bits as a Gaussian (3.1, 3.2 and 3.0 mV rms),
-- the residual offsets that the product calibration leaves on the model (at most 0.41 mV). Since that run the model puts every comparator one trim step off zero instead, at the worst of the 16 sign combinations, which gave 0.291, 0.297 and 0.281 UI at tt, ss and ff and a sensitivity of 24, 21 and 38 mVppd (`signoff sim signoff/kudra.toml model` one corner at a time, with the sampler deck still at 0.85 V; `doc/notes/model-trim-residual.md`).
+- the residual offsets that the product calibration leaves on the model (at most 0.41 mV). Since that run the model puts every comparator one trim step off zero instead, at the worst of the 16 sign combinations, which gave 0.302, 0.287 and 0.293 UI at tt, ss and ff and a sensitivity of 23, 26 and 26 mVppd in the clean-clone CI run of commit 59a7740, with the sampler deck at the CTLE's own output (`doc/notes/model-trim-residual.md` has the runs before that).
 
 The noise-free model eye agrees with the transistor eye of the same run within 1.4 % in height and 0.3 % in width at every corner.
 
