@@ -132,6 +132,8 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 
 ## Run time
 
+The clean-clone run of commit 59a7740, the benches of this tree, had not finished when this was written. In it the model bench took 2396, 2260 and 2552 s at tt, ss and ff, of which its block simulations took 2270, 2087 and 2399 s, and the Python tests took 2720 s, while other work shared the machine. The table below is from the earlier run of the drawn pair.
+
 Wall times from the last `.ci/run` in a fresh clone on the 8-core machine (exit 0, the run of the drawn pair), with everything running side by side: `signoff/kudra.toml` on six cores, `signoff/sampler_pair.toml` on two, and the Python tests at low priority. Each ngspice run has one thread, and the lane and model benches run their block simulations (front-end AC and noise, `rx_term`, `pi`, aperture and sampler) in parallel, each in its own folder. Times are measured from each run folder's first and last file.
 
 | Bench | tt_1v20_27c (s) | ss_1v14_105c (s) | ff_1v26_m5c (s) | What runs |
