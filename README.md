@@ -20,7 +20,7 @@ Every block of the data path is a transistor-level leaf cell drawn in xschem (`x
 
 Since the last finished clean-clone run, every bench judges its block at the slice's own operating point. The lane, model and pi benches each run the block simulations that they read, and nothing is shared between benches. The sampler, aperture and retimer decks feed the pair from `rx_term` and `ctle` on `bias` with `CAL` asserted, the pi bench biases the interpolators from `bias`, and every trim, interpolator weight and `CAL` bit reaches the slice through a kit `sg13g2_buf_1` behind an estimated route (`bench/control_bit.sp`). With that driver the heavy trim lines dipped during each decision and the trim ran backwards at code 32, so each magnitude bit now drives its gates through a kit buffer inside the drawn pair (`doc/notes/sampler-trim-line-drive.md`). The model puts every comparator one trim step off zero at the worst of the 16 sign combinations and prints the sensitivity, and `make lane-mismatch` carries PRBS7 through non-zero trims on transistors.
 
-These changes were run bench by bench, one corner at a time, on this tree or the branch that made them, and then in one clean-clone `.ci/run` of commit 59a7740, which differs from this tree in documents, tests and the pending list only and had not finished when this was written (its model benches had, with 40 to 43 minutes each, and its Python tests took 2720 s with 6 failures in the retimer stand-in tests, two of which stay as listed misses). What those runs gave:
+These changes were run bench by bench, one corner at a time, on this tree or the branch that made them, and then in one clean-clone `.ci/run` of commit 59a7740, which differs from this tree in documents, tests and the pending list, a renamed procedure of `bench/pi.tcl` and one netlist writer shared by the benches outside sign-off, and had not finished when this was written (its model benches had, with 40 to 43 minutes each, and its Python tests took 2720 s with 6 failures in the retimer stand-in tests, two of which stay as listed misses). What those runs gave:
 
 | Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Limit | Run |
 |---|---|---|---|---|---|
