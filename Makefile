@@ -103,7 +103,7 @@ SCAN_CORNERS := tt_1v20_27c ss_1v14_105c ff_1v26_m5c
 eyescan: venv
 	tclsh tb/logic.tcl eyescan build/eyescan $(SCAN_CORNERS:%=tests/cases/logic/table_%.txt)
 	for corner in $(SCAN_CORNERS); do \
-		$(PYTHON) -m kudra.eyescan plot build/eyescan/$$corner/eyescan.log tests/cases/logic/table_$$corner.txt \
+		$(PYTHON) -m kudra.plots eye-scan build/eyescan/$$corner/eyescan.log tests/cases/logic/table_$$corner.txt \
 			--out doc/plots/eye_scan_$$corner.png || exit 1; \
 	done
 

@@ -120,9 +120,11 @@ proc trims_of {startup} {
 # Statistical eye at the trims and phase error range given, with one trim step of residual on every
 # comparator; the edge offset is chosen when none is, and a resolution in mVppd adds the sensitivity search
 proc statistical_eye {python dir blocks table trims spread log {offset {}} {plots {}} {title {}} {resolution {}}} {
-    set command [list $python -m kudra.stateye --frontend frontend_ac/frontend_ac.txt --pi pi/pi_delays.txt \
+    # the plotting command prints the same figures and draws the eye and bathtub as well
+    set command [expr {$plots eq "" ? [list $python -m kudra.stateye] : [list $python -m kudra.plots stat-eye]}]
+    lappend command --frontend frontend_ac/frontend_ac.txt --pi pi/pi_delays.txt \
         --aperture-ps [dict get $blocks aperture_ps] --aperture-edge-ps [dict get $blocks aperture_edge_ps] \
-        --table $table --trims {*}$trims --spread-codes {*}$spread]
+        --table $table --trims {*}$trims --spread-codes {*}$spread
     if {$offset ne ""} {
         lappend command --edge-offset $offset
     }

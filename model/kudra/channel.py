@@ -284,8 +284,6 @@ def main(argv=None):
     check = commands.add_parser("check", help="compare ngspice runs with the network")
     check.add_argument("--tran", required=True)
     check.add_argument("--ac", required=True)
-    plot = commands.add_parser("plot", help="draw the loss plot")
-    plot.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
     try:
@@ -296,12 +294,9 @@ def main(argv=None):
         if args.command == "loss":
             print(f"channel_loss_db = {differential_loss_db([args.frequency], params)[0]:.4f}")
             print(f"section_delay_ps = {section_delay(params) * 1e12:.3f}")
-        elif args.command == "check":
+        else:
             for name, value in compare_pulse(args.tran, args.ac, params).items():
                 print(f"{name} = {value:.4f}")
-        else:
-            from kudra.plots import channel_loss_plot
-            channel_loss_plot(args.out, params)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -390,28 +390,13 @@ def main(argv=None):
     reference.add_argument("--hold-words", type=int, required=True)
     reference.add_argument("--trims", type=int, nargs=4, default=[0, 0, 0, 0], metavar=("D0", "E0", "D1", "E1"))
     reference.add_argument("--out", required=True)
-    plot = commands.add_parser("plot", help="the scanned eye of a tb_logic log")
-    plot.add_argument("log")
-    plot.add_argument("table")
-    plot.add_argument("--scan", default="a")
-    plot.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
     try:
-        if args.command == "reference":
-            if args.bits < 1:
-                raise ValueError("bits per point must be positive")
-            write_reference(args.out, args.table, args.corner, args.bits,
-                            dict(zip(loop_table.SAMPLERS, args.trims)), args.hold_words)
-        else:
-            from kudra import plots
-            table = loop_table.read_table(args.table)
-            points = read_scan_log(args.log, args.scan)
-            names = [f"trim_{name.lower()}" for name in loop_table.SAMPLERS] + ["scan_bits_per_point"]
-            figures = read_run_figures(args.log, names)
-            trims = {name: figures[f"trim_{name.lower()}"] for name in loop_table.SAMPLERS}
-            plots.eye_scan_plot(args.out, points, table, trims, centre_ratio(*TRIM_STEPS_MV[table["corner"]]),
-                                figures["scan_bits_per_point"], lock_code(points), table["corner"])
+        if args.bits < 1:
+            raise ValueError("bits per point must be positive")
+        write_reference(args.out, args.table, args.corner, args.bits,
+                        dict(zip(loop_table.SAMPLERS, args.trims)), args.hold_words)
     except (ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -582,8 +582,8 @@ def print_figures(result):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m kudra.stateye", description="Statistical eye and sampling margin")
+def argument_parser(prog="python -m kudra.stateye", add_help=True):
+    parser = argparse.ArgumentParser(prog=prog, description="Statistical eye and sampling margin", add_help=add_help)
     parser.add_argument("--frontend", required=True)
     parser.add_argument("--pi", required=True)
     parser.add_argument("--aperture-ps", required=True, type=float)
@@ -598,11 +598,12 @@ def main(argv=None):
                         help="also search the lowest launch amplitude that keeps the margin")
     parser.add_argument("--resolution-mvppd", type=float, default=1.0, help="step of the sensitivity search")
     parser.add_argument("--params", default=str(channel.PARAM_FILE))
-    parser.add_argument("--plot-eye")
-    parser.add_argument("--plot-bathtub")
-    parser.add_argument("--title", default="")
-    args = parser.parse_args(argv)
+    return parser
 
+
+def run(args, draw=None):
+    """Print the figures of the parsed command line; draw(eye, placement, instants) is called before
+    they go out, for the plotting command that sits above this module."""
     try:
         if args.edge_offset is not None and not 0 <= args.edge_offset < CODES:
             raise ValueError(f"edge offset {args.edge_offset} outside 0 to {CODES - 1}")
@@ -616,16 +617,9 @@ def main(argv=None):
                                args.aperture_ps * 1e-12, params, edge_aperture=args.aperture_edge_ps * 1e-12)
         result, eye, placement, offset, spread = figures(model, table_data, trims, args.spread_codes, args.edge_offset)
         result["channel_loss_db"] = float(channel.differential_loss_db([1e9], params)[0])
-        if args.plot_eye or args.plot_bathtub:
-            from kudra import plots
+        if draw is not None:
             positions = [placement.data_positions(code, offset)[1]["D0"] for code in range(CODES)]
-            instants = (min(positions) + spread[0], max(positions) + spread[1])
-            if args.plot_eye:
-                plots.stat_eye_plot(args.plot_eye, eye, placement.thresholds["D0"], placement.centre, instants,
-                                    args.title)
-            if args.plot_bathtub:
-                plots.bathtub_plot(args.plot_bathtub, eye, placement.thresholds["D0"], placement.centre, instants,
-                                   args.title)
+            draw(eye, placement, (min(positions) + spread[0], max(positions) + spread[1]))
 
         # The figures at the nominal launch go out before the search, so that a margin already under the
         # limit still shows as a figure when the search then fails.
@@ -641,6 +635,10 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return run(argument_parser().parse_args(argv))
 
 
 if __name__ == "__main__":

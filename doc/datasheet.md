@@ -306,7 +306,7 @@ The noise-free model eye agrees with the transistor eye of the same run within 1
 
 ### Plots
 
-The channel's differential loss comes from the scikit-rf model of the ladder (`python -m kudra.channel plot`).
+The channel's differential loss comes from the scikit-rf model of the ladder (`python -m kudra.plots channel-loss`).
 
 ![Channel loss](plots/channel_loss.png)
 
