@@ -40,9 +40,10 @@ proc write_text {path text} {
     close $channel
 }
 
+# Tcl reads NaN and Inf as doubles, and a worst slack of NaN would compare as passing
 proc number {text what} {
-    if {![string is double -strict $text]} {
-        error "$what is not a number: '$text'"
+    if {![string is double -strict $text] || [regexp -nocase {nan|inf} $text]} {
+        error "$what is not a finite number: '$text'"
     }
     return $text
 }

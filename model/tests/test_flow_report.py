@@ -110,6 +110,19 @@ def test_missing_report_fails(tmp_path, name):
     ("setup_fast.txt", "Group                                  Slack\n"
                        "--------------------------------------------\n"
                        "clk_core   -0.2 (VIOLATED)\n\n"),
+    ("setup_slow.txt", "Group                                  Slack\n"
+                       "--------------------------------------------\n"
+                       "clk_core                                NaN\n"
+                       "CLK200                                 1.71\n\n"),
+    ("hold_fast.txt", "Group                                  Slack\n"
+                      "--------------------------------------------\n"
+                      "clk_core                                0.09\n"
+                      "CLK200                                  inf\n\n"),
+    ("hold_slow.txt", "Group                                  Slack\n"
+                      "--------------------------------------------\n"
+                      "clk_core                               -Inf\n"
+                      "CLK200                                 0.30\n\n"),
+
     ("clocks.txt", "clock CLK200 period 5.000000\nclock clk_core period 0.000000\n"),
     ("clocks.txt", "clock CLK200 period 5.000000\n"),
     ("timing_slow.sdc", "set_timing_derate -early 0.9500\n"),
