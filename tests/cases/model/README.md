@@ -1,6 +1,6 @@
 # Model test inputs
 
-Synthetic inputs for the model tests, written for this project. None comes from a simulation.
+Synthetic inputs for the model tests, written for this project. None comes from a simulation. The front-end files other than `frontend_garbled.txt`, and `pi_synthetic.txt`, are generated files, written by `synthetic.py` in this folder (`python tests/cases/model/synthetic.py`). `frontend_garbled.txt` is `frontend_synthetic.txt` with one number made unreadable, and the other files were written as text.
 
 | File | Content |
 |---|---|
