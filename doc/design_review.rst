@@ -1,7 +1,7 @@
 Design review
 =============
 
-The Kudra plan was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. A second reading of the plan added four more cases (S1 to S4). Once the lane was built, the design as built (``doc/design.md``) was reviewed again in the same way by a reviewer who read only the specification and that note, which gave D1 to D3. After the lane landed it was read again as built, and one fresh reviewer read the specification, the plan and this note and hunted faults between the parts still to come. That gave V1 to V6 and L1 to L5; only V6 was a simulation (one lane run at tt with a second PRBS7 seed and the inverted pattern, 0 errors, nothing to repair). The crossed corners (X1) are runs of every block's shortest bench at the corner crossings that the supply and temperature ranges allow. When the eye scan, the core-clock register on the words and the logic's constraints for the OpenROAD flow were added, a fresh reviewer read only the specification, the design note, the datasheet's start-up, register and eye-scan sections and the flow's SDC and configuration, and hunted faults in them by hand, which gave E1 to E10. The slice as built was then read by three fresh readers on each side, with a clean-clone CI run, and a fresh reviewer read the specification and the plan for loss of signal, which gave T1 to T10, P1 to P5, H1 and H2; the rows that are covered stand below, and the others stand in ``signoff/pending``. Every other case below was worked by hand, with no circuit simulation. The fix went into the design, and the last column names the test or run that now covers it. Where that part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The Kudra plan was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. A second reading of the plan added four more cases (S1 to S4). Once the lane was built, the design as built (``doc/design.md``) was reviewed again in the same way by a reviewer who read only the specification and that note, which gave D1 to D3. After the lane landed it was read again as built, and one fresh reviewer read the specification, the plan and this note and hunted faults between the parts still to come. That gave V1 to V6 and L1 to L5; only V6 was a simulation (one lane run at tt with a second PRBS7 seed and the inverted pattern, 0 errors, nothing to repair). The crossed corners (X1) are runs of every block's shortest bench at the corner crossings that the supply and temperature ranges allow. When the eye scan, the core-clock register on the words and the logic's constraints for the OpenROAD flow were added, a fresh reviewer read only the specification, the design note, the datasheet's start-up, register and eye-scan sections and the flow's SDC and configuration, and hunted faults in them by reading and recomputing, which gave E1 to E10. The slice as built was then read by three fresh readers on each side, with a clean-clone CI run, and a fresh reviewer read the specification and the plan for loss of signal, which gave T1 to T10, P1 to P5, H1 and H2; the rows that are covered stand below, and the others stand in ``signoff/pending``. Every other case below was worked out from the figures, with no circuit simulation. The fix went into the design, and the last column names the test or run that now covers it. Where that part is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -21,7 +21,7 @@ def sample(points, times):
 # PRBS7
 
 def test_prbs7_first_bits_from_seed():
-    # a(n) = a(n-6) xor a(n-7) worked by hand from seven ones
+    # a(n) = a(n-6) xor a(n-7) worked out from seven ones
     expected = "1111111000000100000110"
     assert "".join(map(str, stimulus.prbs7(len(expected)))) == expected
 

@@ -89,7 +89,7 @@ The data and edge comparators of one half, each with its StrongARM, latch and tr
 | Wiring capacitance (fF) | none | 359 | | | | |
 | Area (um²) | | 1120 | | | | |
 
-Figures in bold moved by more than 10 % against the schematic. The extracted figures come from the clean-clone CI run of this tree (the aperture deck inside its lane bench, and the mismatch bench of `signoff/sampler_pair.toml`). The schematic figures come from `signoff sim signoff/sampler_pair.toml sampler|aperture --schematic` on the same tree, run by hand (`make pair-compare VIEW=schematic` runs the same).
+Figures in bold moved by more than 10 % against the schematic. The extracted figures come from the clean-clone CI run of this tree (the aperture deck inside its lane bench, and the mismatch bench of `signoff/sampler_pair.toml`). The schematic figures come from `signoff sim signoff/sampler_pair.toml sampler|aperture --schematic` on the same tree (`make pair-compare VIEW=schematic` runs the same).
 
 The extracted pair decides later than its schematic. The integrating nodes carry about 23 fF of wiring each and the tail about 40 fF, where the schematic's estimates had 2 fF, so the aperture moves 15 to 27 ps later and the 1 mV clock-to-output grows by 20 to 35 %. The lane's timing takes both from the same extracted pair, and the lane still has no error at any corner. The trim reach grows by 8 to 19 %, because the trim units now pull against larger integrating-node capacitance. The offset after trim is bounded by one trim step, since calibration keeps the first code whose threshold is above zero. Its worst case over 10 samples therefore moves with where each sample's threshold falls inside a step, and the larger steps of the drawn pair (4.4 against 3.9 mV at tt) add to that. It stays within half the specification's 12 mV at every corner. At ff it is 6.3 mV, so the 6 mV stretch row is missed there. `doc/design.md` describes the layout, and `doc/notes/sampler-pair-layout.md` and `doc/notes/sampler-precharge.md` the failures met while drawing it.
 

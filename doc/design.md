@@ -33,7 +33,7 @@ The transfer is monotonic but not straight. The step is smallest near code 0 and
 
 Against a straight line through the ends, the threshold at code 31 lies 9.6 mV (3.4 mean steps) low at ss. The loop table's single `lsb_mv` per sampler is the mean step over the whole range, so a threshold taken from it is that far off in mid-range. Calibration does not care, because it only looks for the crossing near zero, but the eye scan does.
 
-The aperture, measured by sliding a step across the input against the real clock, is 43 ps after the clock's mid-rail crossing at tt, 53 ps at ss and 37 ps at ff. A 1 mV input reaches the latch output 329, 408 and 238 ps after the clock. These come from `bench/sampler_aperture.sp` run by hand on the schematic with nominal models, the way the lane bench runs it. The aperture is 8 to 10 ps later than with the 6-bit trim. The 32-unit weights account for up to 4 ps of it, and the neutralization devices with the larger load of the second pair for the rest.
+The aperture, measured by sliding a step across the input against the real clock, is 43 ps after the clock's mid-rail crossing at tt, 53 ps at ss and 37 ps at ff. A 1 mV input reaches the latch output 329, 408 and 238 ps after the clock. These come from `bench/sampler_aperture.sp` run on its own on the schematic with nominal models, the way the lane bench runs it. The aperture is 8 to 10 ps later than with the 6-bit trim. The 32-unit weights account for up to 4 ps of it, and the neutralization devices with the larger load of the second pair for the rest.
 
 ### Offset and trim range with mismatch
 
@@ -88,7 +88,7 @@ The extracted pair against its schematic, from the same runs as the README's tab
 | Wiring capacitance (fF) | none | 359 | | | | |
 | Area (um²) | | 1120 | | | | |
 
-Figures in bold moved by more than 10 % against the schematic. The extracted figures come from the clean-clone CI run of this tree (the aperture deck inside its lane bench, and the mismatch bench of `signoff/sampler_pair.toml`). The schematic figures come from `signoff sim signoff/sampler_pair.toml sampler|aperture --schematic` on the same tree, run by hand (`make pair-compare VIEW=schematic` runs the same).
+Figures in bold moved by more than 10 % against the schematic. The extracted figures come from the clean-clone CI run of this tree (the aperture deck inside its lane bench, and the mismatch bench of `signoff/sampler_pair.toml`). The schematic figures come from `signoff sim signoff/sampler_pair.toml sampler|aperture --schematic` on the same tree (`make pair-compare VIEW=schematic` runs the same).
 
 ## Clocks
 

@@ -10,6 +10,6 @@ The first deck named its top-level nets as the ports do (`data[0]`, `pid_wt[15]`
 
 The source module first generated clock edges only up to the last data bit. The deck runs 25 ns longer so the last words can leave the demultiplexers, and in that time `CLK200` stopped, so only 129 of the 150 PRBS bits were compared. The clocks now run to the end of the transient (`source_lines(stop=...)`), and every PRBS bit is compared.
 
-## Edge phase set wrong by hand
+## Edge phase set wrong in the deck
 
 With the edge interpolator at 270 degrees instead of 90, the data compare still read 0 errors, while 14 of 64 checked edge bits disagreed with the steady data around them. That is the misaligned-edge case of the second plan review, caught by the edge check in `lane.errors`. The codes are now taken from the logic's own decode.

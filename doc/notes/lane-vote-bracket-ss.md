@@ -9,7 +9,7 @@ The transistor waveform agrees with the model: the rising crossings at the sampl
 ## What was tried
 
 - The pair without the kickback neutralization (the cell before that change) gives the same split at ss (20 early, 0 late above the lock), so the neutralizing devices are not the cause.
-- The aperture deck drives the sampler at a common mode of 0.85 V, while the CTLE's output sits at 0.761 V at ss (`ctle` bench). Run by hand at ss with 0.76 V, the deck gives 66.6 ps for the edge comparator instead of 53.9 ps, and 77.4 ps at 0.70 V. That moves the model's edge instant in the right direction, by about 13 ps, which is not enough on its own.
+- The aperture deck drives the sampler at a common mode of 0.85 V, while the CTLE's output sits at 0.761 V at ss (`ctle` bench). Run on its own at ss with 0.76 V, the deck gives 66.6 ps for the edge comparator instead of 53.9 ps, and 77.4 ps at 0.70 V. That moves the model's edge instant in the right direction, by about 13 ps, which is not enough on its own.
 
 ## State
 

@@ -25,7 +25,7 @@ The pulse response is computed on a 1 ps grid over 524 ns (about 1000 UI), with 
 
 The sampling instant of sampler X at code c in 1 GHz cycle m is the CKI crossing m plus the clock delay of X at c from `pi_delays.txt` plus the sampler aperture delay. D0 uses `t_dsck`, D1 `t_dsckb`, E0 `t_esck` and E1 `t_esckb`, where the E samplers take the edge interpolator's own code. The delays file has one row a code, `code t_dsck t_dsckb t_esck t_esckb` in ps, with an optional header of those names and `#` comments. Delays are absolute (they may exceed one clock period), because the cycle in which a sampler decides depends on it.
 
-We checked the source and the superposition against ngspice by hand with a deck made from `source_lines()`: the lane source through `kudra_channel` and `kudra_package` into 100 ohm differential, 1 ps steps over the whole 99 ns stimulus, ideal bench elements only, so no corner applies. The model (front end of 100 ohm with 200 fF at each pin, h = 1) followed the ngspice pad voltage within 0.24 mV peak and 0.05 mV rms of a 93.6 mV peak, and the CKI and CKQ crossings landed on `clock_rising_times()` to within 1 fs. That run took 11 s of CPU, so the channel adds little to a lane run.
+We checked the source and the superposition against ngspice with a deck made from `source_lines()`: the lane source through `kudra_channel` and `kudra_package` into 100 ohm differential, 1 ps steps over the whole 99 ns stimulus, ideal bench elements only, so no corner applies. The model (front end of 100 ohm with 200 fF at each pin, h = 1) followed the ngspice pad voltage within 0.24 mV peak and 0.05 mV rms of a 93.6 mV peak, and the CKI and CKQ crossings landed on `clock_rising_times()` to within 1 fs. That run took 11 s of CPU, so the channel adds little to a lane run.
 
 ## Loop table
 

@@ -25,7 +25,7 @@ Attempt 2: MLA1P and MLB1P 1u to 2u alone. At ss_1v14_105c_rcbcs the shortest pu
 
 Attempt 3: the first logic stage is left as it was, so XA's load and the first trip point do not move, and the duty cycle is corrected in the second and third stages of both logic chains. MLA2P and MLB2P go from 3u to 2u, which lowers the second stage's trip point, so the rising LA1 switches it sooner and LCK falls earlier. That stage also pulls LA2 up more slowly and switches later on the falling LA1, which would delay LCK's rising edge, the one the retimer captures on. MLA3P and MLB3P (8u to 7u) and MLA3N and MLB3N (4u to 5u) lower the third stage's trip point and give that delay back. The input capacitance of the third stage stays at 12u of gate.
 
-We sized it with single-code runs of the `pi` bench deck (data code 8, edge code 24, 14 ns, kit corner sections written by hand as sign-off writes them). Moving the fall edge by more than about 20 ps at ss and -5 C always moved the rising edge too, for example 2u PMOS in the second stage alone gave a 45 ps longer low time but a rising edge 15 ps later. The chosen sizes moved the edges of `DLCK` as follows:
+We sized it with single-code runs of the `pi` bench deck (data code 8, edge code 24, 14 ns, kit corner sections written into the deck as sign-off writes them). Moving the fall edge by more than about 20 ps at ss and -5 C always moved the rising edge too, for example 2u PMOS in the second stage alone gave a 45 ps longer low time but a rising edge 15 ps later. The chosen sizes moved the edges of `DLCK` as follows:
 
 | corner | rising edge (ps) | falling edge (ps) | high time, before and after (ps) |
 |---|---|---|---|

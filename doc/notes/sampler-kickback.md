@@ -16,7 +16,7 @@ Each comparator got two NMOS of half the input device's width (3u x 0.2u), gate 
 
 The rerun with the same seeds (the draws differ, because the new devices take their own) met every row at every corner, the stretch row included. The sampler section of the design note gives its figures, and the worst residual is 4.65 mV at ff_1v26_m5c. The largest step near the chosen code fell to 3.6 to 4.5 mV at tt.
 
-The price is input capacitance and some speed. One pair's input capacitance, taken from an `.ac` run at tt, rose from 13.5 to 21.2 fF a side with the clocks low and from 31.2 to 47.9 fF with them high, so the sampler benches now stand in for the second pair with 25 fF a side. In `bench/ctle.sp`, run by hand with the four sampler loads, the CTLE's gain at 1 GHz fell by 0.05 dB and its peak moved from 2.40 to 2.29 GHz at tt and from 2.09 to 1.91 GHz at ss. With the dummies and the 25 fF second-pair load together, the aperture is 4 to 10 ps later, and a 1 mV decision takes 25 ps longer at tt and 9 ps longer at ff, but 19 ps less at ss (`bench/sampler_aperture.sp` by hand, nominal models).
+The price is input capacitance and some speed. One pair's input capacitance, taken from an `.ac` run at tt, rose from 13.5 to 21.2 fF a side with the clocks low and from 31.2 to 47.9 fF with them high, so the sampler benches now stand in for the second pair with 25 fF a side. In `bench/ctle.sp`, run on its own with the four sampler loads, the CTLE's gain at 1 GHz fell by 0.05 dB and its peak moved from 2.40 to 2.29 GHz at tt and from 2.09 to 1.91 GHz at ss. With the dummies and the 25 fF second-pair load together, the aperture is 4 to 10 ps later, and a 1 mV decision takes 25 ps longer at tt and 9 ps longer at ff, but 19 ps less at ss (`bench/sampler_aperture.sp` on its own, nominal models).
 
 ## Still open
 

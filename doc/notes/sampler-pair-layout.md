@@ -2,7 +2,7 @@
 
 ## Systematic offset of the first extracted pair
 
-The first layout that passed DRC and LVS had its threshold at +34 mV with every trim code at zero, against about -1 mV for the schematic. This came from a stepped-input transient of the extracted pair at tt, run by hand with one ngspice. Three asymmetries on side A added up.
+The first layout that passed DRC and LVS had its threshold at +34 mV with every trim code at zero, against about -1 mV for the schematic. This came from a stepped-input transient of the extracted pair at tt, run on its own with one ngspice. Three asymmetries on side A added up.
 
 - The input row was MINA and MINB as A B B A in 3 um fingers. xa got both end diffusions and xb the single shared one in the middle, so xa carried 15.3 um² of drain junction against 13.6 um² on xb.
 - The clock line came down from the top edge on side A only, and coupled 2.1 fF into oa but 0.6 fF into ob.

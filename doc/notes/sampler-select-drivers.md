@@ -14,7 +14,7 @@ Both sign-select inverters are twice as wide (2u and 1u), which gives the line t
 
 ## Speed
 
-The 32-unit weights add drain capacitance on the integrating nodes and the tail. `bench/sampler_aperture.sp`, run by hand on the schematic with nominal models, gives the following against the 6-bit cell:
+The 32-unit weights add drain capacitance on the integrating nodes and the tail. `bench/sampler_aperture.sp`, run on its own on the schematic with nominal models, gives the following against the 6-bit cell:
 
 | Corner | Aperture (ps) | Clock to output, 10 mV (ps) | Clock to output, 1 mV (ps) |
 |---|---|---|---|

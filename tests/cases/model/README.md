@@ -9,5 +9,5 @@ Synthetic inputs for the model tests, written for this project. None comes from 
 | `frontend_no_h_im.txt`, `frontend_garbled.txt`, `frontend_high_start.txt` | the synthetic front end without its `h_im` column, with one unreadable number, and starting at 10 MHz |
 | `pi_synthetic.txt` | interpolator delays of 550 ps plus 15.625 ps a code with a 4 ps sine INL, the edge clocks 3 ps later and each complement 500 ps later |
 | `pi_missing_code.txt`, `pi_garbled.txt` | the same without code 37, and with a row one field short |
-| `channel_one_section.param` | one section of the lane channel, for the hand check |
+| `channel_one_section.param` | one section of the lane channel, for the check worked from its formula |
 | `channel_unparsed.param`, `channel_no_cdiel.param` | the same with an unreadable line, and without `ch_cdiel` |
