@@ -216,7 +216,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - The lane had no mismatch, so the logic found zero trims at every corner and the trim DAC never carried data on transistors.
      - the trim path was unproven end to end
      - ``make lane-mismatch`` runs the lane at tt with two fixed mismatch samples. In one ngspice run each sample finds its four trims by the logic's rule, in short transients of the whole deck with ``CAL`` asserted, then carries PRBS7 with them.
-     - The recorded run in the datasheet (Lane with mismatch): trims 2, 2, 2, 2 and 3, 1, 3, 1, 0 errors over 170 bits in each sample.
+     - The recorded run in the datasheet (Lane with mismatch), on the pair with its trim-line buffers: trims 0, 2, 1, 2 and 3, 0, 2, 2, 0 errors over 170 bits in each sample.
    * - H1
      - Transistor lanes at ss ran error-free at 50 and 30 mVppd launch, while the plan's sensitivity sat at the LOS clear level, so a link between the two could carry errors with LOS clear.
      - LOS could hide errors

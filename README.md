@@ -32,7 +32,7 @@ These changes were run bench by bench, one corner at a time, on this tree or the
 | Half skew (ps) | 0.22 | 0.91 | 0.13 | at most 7.5 | the same runs |
 | Lane: errors over bits, eye height (mV), energy (pJ/bit) | 0 / 170, 176.9, 4.22 | 0 / 170, 188.7, 3.59 | 0 / 170, 161.1, 4.87 | 0, 50 at ss, 14 at tt | the clean-clone run of commit 59a7740 (`lane` bench), schematic with the extracted pair |
 | Lane: vote bracket held, model height error (%), lane deck (s a simulated bit) | yes, 1.43, 4.55 | yes, 1.26, 4.30 | yes, 1.23, 4.45 | bracket held, at most 20 % | the same run |
-| Lane with mismatch, seeds 1 and 2: trims (D0 E0 D1 E1), errors over bits | 2 2 2 2, 0 / 170; 3 1 3 1, 0 / 170 | | | | `make lane-mismatch`, before the trim-line buffers |
+| Lane with mismatch, seeds 1 and 2: trims (D0 E0 D1 E1), errors over bits | 0 2 1 2, 0 / 170; 3 0 2 2, 0 / 170 | | | | `make lane-mismatch` on commit a767b6b, schematic with the extracted pair |
 
 `doc/notes/model-trim-residual.md`, `doc/notes/pi-bias-drivers.md`, `doc/notes/lane-mismatch.md` and `doc/notes/sampler-trim-line-drive.md` give the runs and what moved. The tables below still come from the clean-clone CI run of the drawn pair, before these changes and before the eye scan and the flow, and they name the benches as they were then. That run was exit 0. The run after it, on the commit that added the eye scan and the flow, failed on a Python test that crashed ngspice with an empty HOME and on the flow's report reader, both mended since, and its routed logic missed setup at the slow corner by 0.130 ns, which stands in `signoff/pending`.
 

@@ -281,14 +281,14 @@ At each corner the transistor lane simulates 254 UI from the bench source throug
 
 ### Lane with mismatch
 
-The lane bench carries no mismatch, so its trims stay at 0. `make lane-mismatch` runs the same transistor lane at tt_1v20_27c with two fixed mismatch samples of the kit (`.option seed=1` and `.option seed=2` on the `_mismatch` model sections), outside CI. The interpolator codes come from the product start-up on the model at tt, as in the lane bench (data code 61, edge code 11). In each sample one ngspice run first finds the four trims with `CAL` asserted through its driver and the far end idle. It bisects the codes -63 to 63 in seven short transients of the whole lane and keeps, for each comparator, the lowest code at which most of its decisions read zero. It then releases `CAL` and sends the 40-bit preamble and 170 bits of PRBS7 with those trims. `doc/notes/lane-mismatch.md` describes the search and the one failure met.
+The lane bench carries no mismatch, so its trims stay at 0. `make lane-mismatch` runs the same transistor lane at tt_1v20_27c with two fixed mismatch samples of the kit (`.option seed=1` and `.option seed=2` on the `_mismatch` model sections), outside CI. The interpolator codes come from the product start-up on the model at tt, as in the lane bench (data code 60, edge code 11 in the run below). In each sample one ngspice run first finds the four trims with `CAL` asserted through its driver and the far end idle. It bisects the codes -63 to 63 in seven short transients of the whole lane and keeps, for each comparator, the lowest code at which most of its decisions read zero. It then releases `CAL` and sends the 40-bit preamble and 170 bits of PRBS7 with those trims. `doc/notes/lane-mismatch.md` describes the search and the one failure met.
 
 | Sample | Trims found (D0, E0, D1, E1) | Errors | Bits compared | Eye height (mV) | Energy (pJ/bit) | Wall time (s) |
 |---|---|---|---|---|---|---|
-| seed 1 | 2, 2, 2, 2 | 0 | 170 | 176.6 | 4.23 | 1097 |
-| seed 2 | 3, 1, 3, 1 | 0 | 170 | 173.8 | 4.21 | 1121 |
+| seed 1 | 0, 2, 1, 2 | 0 | 170 | 176.6 | 4.23 | 586 |
+| seed 2 | 3, 0, 2, 2 | 0 | 170 | 173.9 | 4.21 | 594 |
 
-These figures come from `make lane-mismatch` on commit b8cbbd7, on the schematic netlists with the extracted sampler pair. Each sample ran with one ngspice thread, the two side by side, and the wall time covers its search and its PRBS run. The block simulations and the start-up on the model before them took 310 s. Every trim is non-zero, so the trim DAC carried data on transistors in both samples. In sample 2 the CTLE outputs stand 8.6 mV apart at the operating point with `CAL` released and the trims at 0 (the same deck, run alone to its operating point), about two mean trim steps, so most of what the trims take out is the CTLE's offset, which the four comparators share. The edge votes still turn from early to late across the edge code step in both samples (11/0 and 8/12 with seed 1, 11/0 and 0/20 with seed 2).
+These figures come from `make lane-mismatch` on commit a767b6b, on the schematic netlists with the extracted sampler pair as drawn now, with a kit buffer on each trim magnitude bit inside the pair. Each sample ran with one ngspice thread, the two side by side, and the wall time covers its search and its PRBS run. The block simulations and the start-up on the model before them took 521 s. Six of the eight trims are non-zero, so the trim DAC carried data on transistors in both samples. Before the buffers were added, the same two seeds gave 2, 2, 2, 2 and 3, 1, 3, 1 (commit b8cbbd7), also with 0 errors. In sample 2 the CTLE outputs stand 8.6 mV apart at the operating point with `CAL` released and the trims at 0, about two mean trim steps, so much of what the trims take out is the CTLE's offset, which the four comparators share. The edge votes still turn from early to late across the edge code step in both samples (11/0 and 8/12 with seed 1, 11/0 and 0/20 with seed 2). The data sampling clock lies 13.0 ps (seed 1) and 5.4 ps (seed 2) from the instant of the model without mismatch, which this run does not judge.
 
 ### Error rate from the model
 

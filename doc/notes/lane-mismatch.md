@@ -29,3 +29,14 @@ The lane bench with the drivers was run once at tt (`KUDRA_SPICE_JOBS=2 signoff 
 | Data sampling clock against the model's instant (ps) | 0.1 | 0.3 |
 
 Two figures moved by more than 10 %, both far inside their limits. The width agreement went from 0.24 to 0.28 % (limit 20 %) and the sampling clock's distance from the model's instant from 0.1 to 0.3 ps (limit 7.8 ps). The cause of these two small moves was not looked into further.
+
+## Run on the pair with its trim-line buffers
+
+After each trim magnitude bit got a kit buffer inside the pair (`doc/notes/sampler-trim-line-drive.md`), `make lane-mismatch` ran again on commit a767b6b. The trims moved by up to two codes, and both samples still carried PRBS7 with no error.
+
+| Sample | Trims before the buffers | Trims with the buffers | Errors over bits |
+|---|---|---|---|
+| seed 1 | 2, 2, 2, 2 | 0, 2, 1, 2 | 0 over 170 |
+| seed 2 | 3, 1, 3, 1 | 3, 0, 2, 2 | 0 over 170 |
+
+A buffer adds its own input pair to each bit line's driver and changes the order of the devices in the netlist, so each mismatch sample draws a different set of offsets than before, and the trims are not expected to repeat.
