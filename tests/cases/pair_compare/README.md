@@ -6,4 +6,4 @@ These are the run folders and logs that `bench/pair_compare.tcl` reads, cut down
 
 `aperture/` holds the end of an `aperture` run log at tt_1v20_27c on the schematic, and the `values.csv` that `signoff sim` writes for it, which is empty because no row reads that bench.
 
-`layout_missing.log` is the output of `signoff run signoff/sampler_pair.toml --only lvs,pex -v` before the pair was drawn. `layout_passed.log` is written by hand in the same format for a pair that passes both checks, with figures chosen for the test.
+`layout_passed.log` is written in the format of `signoff run signoff/sampler_pair.toml --only lvs,pex -v` for a pair that passes both checks, with figures chosen for the test.
