@@ -2,7 +2,7 @@
 * Ideal sources drive the outputs through rout, 1 ohm unless a test gives it, so the bench's loads
 * do not move the poles. offset is a differential added at the outputs.
 .subckt ctle INP INN OUTP OUTN VBN VDD VSS gain=1.5 fz=500meg fp1=2g fp2=4g supply=2.5m common=0.85
-+ rout=1 offset=0
++ rout=1 offset=0 tail=0.3
 
 * zero at fz and pole at fp1; eout makes up the divider's loss of fz/fp1
 ein lead_in VSS INP INN 1
@@ -22,10 +22,11 @@ routp drivep OUTP {rout}
 routn driven OUTN {rout}
 isupply VDD VSS {supply}
 
-* Named as in the real cell so that the bench's operating-point probes resolve. They are fed
-* from an internal source, not from VDD.
-vprobe probe_supply VSS 0.6
-rprobe probe_supply sp 10k
+* Named as in the real cell so that the bench's operating-point probes resolve: the tail device
+* xm3 with its drain sp held at tail, and the pair device xm1 from sp to a drain at the rest level
+* of OUTN, its gate at VDD. They are fed from internal sources, not from VDD.
+vtail sp VSS {tail}
+vdrain pair_drain VSS {common - offset / 2}
 xm3 sp VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
-xm1 probe_supply VBN sp VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+xm1 pair_drain VDD sp VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 .ends

@@ -6,8 +6,8 @@
 * lossless line (tline) reads freed memory in every transient after the first, so it is not used.
 * The ramp's gate opens smoothly over about 0.5 V of CK. A sharp gate moved the sampling instant
 * by up to 3 ps with where the 5 ps time steps fell, and a gate clamped at its ends stalled the
-* time step of the retimer deck.
-.subckt standin_half IN CK Q QB VSS delay=40p output_delay=60p stuck=0
+* time step of the retimer deck. A falling output comes fall_extra later than a rising one.
+.subckt standin_half IN CK Q QB VSS delay=40p output_delay=60p fall_extra=0 stuck=0
 bgate gate VSS v=0.5 + 0.5 * tanh((v(CK) - 0.6) * 8)
 bramp VSS ramp i=1m * v(gate) - 0.1 * v(ramp) * (1 - v(gate))
 cramp ramp VSS 1p
@@ -19,7 +19,7 @@ bmaster master_copy VSS v=v(master)
 sslave master_copy slave late VSS standin_switch
 cslave slave VSS 10f
 bdecision decision VSS v={stuck} > 0 ? 0 : 0.6 + 0.6 * tanh(v(slave) * 2000)
-bshow show VSS v=0.6 + 0.6 * tanh((v(ramp) - ({delay} + {output_delay}) * 1e9) * 100)
+bshow show VSS v=0.6 + 0.6 * tanh((v(ramp) - ({delay} + {output_delay} + (v(decision) > 0.6 ? 0 : {fall_extra})) * 1e9) * 100)
 sshow decision held show VSS standin_switch
 cheld held VSS 10f
 bq Q VSS v=v(held)
@@ -40,7 +40,7 @@ bthreshold THRESHOLD VSS v={offset} + (v(T6) > 0.6 ? -{down} : {up}) * (32 * (v(
 * the operating point, where it would close a loop through D.
 .subckt sampler_pair INP INN DCK ECK TD[6] TD[5] TD[4] TD[3] TD[2] TD[1] TD[0]
 + TE[6] TE[5] TE[4] TE[3] TE[2] TE[1] TE[0]
-+ D DB E EB VDD VSS data_delay=40p edge_delay=80p output_delay=60p stuck=0
++ D DB E EB VDD VSS data_delay=40p edge_delay=80p output_delay=60p data_fall_extra=0 stuck=0
 + data_offset=0 data_up=3m data_down=3m data_gap=0 data_gap_code=0
 + edge_offset=0 edge_up=3m edge_down=3m edge_gap=0 edge_gap_code=0 data_hysteresis=0
 xdata_trim TD[6] TD[5] TD[4] TD[3] TD[2] TD[1] TD[0] data_threshold VSS standin_trim
@@ -50,7 +50,8 @@ xedge_trim TE[6] TE[5] TE[4] TE[3] TE[2] TE[1] TE[0] edge_threshold VSS standin_
 bdata_diff data_diff VSS v=v(INP) - v(INN) - v(data_threshold)
 + + (time > 0 ? {data_hysteresis} * (v(D) > 0.6 ? 0.5 : -0.5) : 0)
 bedge_diff edge_diff VSS v=v(INP) - v(INN) - v(edge_threshold)
-xdata data_diff DCK D DB VSS standin_half delay={data_delay} output_delay={output_delay} stuck={stuck}
+xdata data_diff DCK D DB VSS standin_half delay={data_delay} output_delay={output_delay}
++ fall_extra={data_fall_extra} stuck={stuck}
 xedge edge_diff ECK E EB VSS standin_half delay={edge_delay} output_delay={output_delay} stuck={stuck}
 cinp INP VSS 20f
 cinn INN VSS 20f

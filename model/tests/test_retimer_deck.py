@@ -1,0 +1,339 @@
+"""Word, decision, setup, hold, current and pin figures of bench/retimer.sp on logic waveforms.
+
+The circuit holds the deck's own test sources and, for every node that the measurement reads, a
+source with a known waveform: the samplers' decisions, the retimer's inner nodes and outputs, the
+words, LOAD, the clocks and the spare flip-flop of the hold sweep.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+import pytest
+
+from deck_runs import HoldSweep, clock, deck_lines, figures, levels, logic, run_control, spice_number
+
+FIRST = 0.56e-9
+CYCLE = 1e-9
+CYCLES = 42
+SLOT = 0.25e-9
+SAMPLERS = ("D0", "E0", "D1", "E1")
+DEMUXES = ("xdmd0", "xdmd1", "xdme0", "xdme1")
+
+
+def slot_signs():
+    """Sign of the deck's test current at the centre of each 250 ps slot, True for positive."""
+    sources = []
+    for name in ("iap", "ibp"):
+        line = deck_lines("retimer.sp", name).replace("\n+", " ")
+        numbers = [spice_number(field) for field in line.split("pwl(", 1)[1].split(")", 1)[0].split()]
+        sources.append((np.array(numbers[0::2]), np.array(numbers[1::2])))
+    centres = 0.71e-9 + SLOT * np.arange(4 * CYCLES)
+    total = sum(np.interp(centres, times, values) for times, values in sources)
+    return [bool(value > 0) for value in total], centres
+
+
+@dataclass
+class Retimer:
+    """Known waveforms of the bench's nodes. Delays are in seconds after the clock that launches."""
+    sampler_delay: float = 100e-12
+    forced: dict = field(default_factory=dict)          # sampler name: decision it always gives
+    inner_delays: dict = field(default_factory=lambda: {"d0a": 150e-12, "e0a": 300e-12,
+                                                        "d1a": 120e-12, "e1a": 60e-12})
+    glitched: tuple = ()                                # inner nodes that glitch before each change
+    loads: tuple = (10, 15, 20, 25, 30, 35)             # DLCK edges (from 1) with LOAD high before them
+    word_fault: str = ""                                # "swap" RD1 with RE1, or "late" D0 by a cycle
+    probe_delays: dict = field(default_factory=lambda: dict.fromkeys(DEMUXES, 20e-12))
+    output_delays: dict = field(default_factory=lambda: dict.fromkeys(DEMUXES, 200e-12))
+    steer_delays: dict = field(default_factory=lambda: dict.fromkeys(DEMUXES, 150e-12))
+    dead_probe: str = ""
+    hold: HoldSweep = field(default_factory=lambda: HoldSweep(-50e-12, -100e-12, cycles=CYCLES - 1))
+    current: float = 180e-6
+    pins: dict = field(default_factory=lambda: {"dl": 12e-15, "dlb": 7e-15, "el": 20e-15, "elb": 4e-15})
+
+    def __post_init__(self):
+        self.signs, self.centres = slot_signs()
+
+    def decision(self, slot):
+        """What the sampler of a slot decides there; slot 4 m + q belongs to sampler q."""
+        name = SAMPLERS[slot % 4]
+        return self.forced.get(name, self.signs[slot])
+
+    def sampler_wave(self, sampler):
+        changes = [(0.0, 0)]
+        for cycle in range(CYCLES - 1):
+            slot = 4 * cycle + sampler
+            changes.append((FIRST + cycle * CYCLE + sampler * SLOT + self.sampler_delay, int(self.decision(slot))))
+        return levels(changes)
+
+    def inner_wave(self, name):
+        # d0a and d1a follow DLCK, e0a and e1a ELCK, each with the value its sampler holds then. A
+        # node in glitched changes 300 ps early and back 50 ps later before each change.
+        sampler = {"d0a": 0, "e0a": 1, "d1a": 2, "e1a": 3}[name]
+        launch = 0 if name[0] == "d" else SLOT
+        level, crossings = 0, []
+        for cycle in range(1, CYCLES - 1):
+            value = int(self.decision(4 * (cycle - 1) + sampler))
+            if value != level:
+                time = FIRST + cycle * CYCLE + launch + self.inner_delays[name]
+                if name in self.glitched:
+                    crossings += [time - 0.3e-9, time - 0.25e-9]
+                crossings.append(time)
+                level = value
+        return logic(crossings)
+
+    def word(self, load):
+        """DATA and EDGE of the word that loads at DLCK edge load: slots 4 (load - 8) on, even slots
+        to DATA and odd ones to EDGE, as the retimer's latency places them."""
+        base = 4 * (load - 8)
+        data = [self.decision(base + 2 * bit) for bit in range(10)]
+        edge = [self.decision(base + 2 * bit + 1) for bit in range(10)]
+        if self.word_fault == "swap":
+            for bit in range(1, 10, 2):
+                data[bit], edge[bit] = edge[bit], data[bit]
+        if self.word_fault == "late":
+            data[0::2] = [self.decision(base + 2 * bit - 4) for bit in range(0, 10, 2)]
+        return data, edge
+
+    def edge_time(self, edge):
+        return FIRST + (edge - 1) * CYCLE
+
+    def word_sources(self):
+        lines = []
+        words = {load: self.word(load) for load in self.loads}
+        for kind, index in (("data", 0), ("edge", 1)):
+            for bit in range(10):
+                changes = [(0.0, 0)] + [(self.edge_time(load) + 0.4e-9, int(words[load][index][bit]))
+                                        for load in self.loads]
+                lines.append(f"v{kind}{bit} {kind}{bit} 0 {levels(changes)}")
+        crossings = []
+        for load in self.loads:
+            crossings += [self.edge_time(load) - 0.9e-9, self.edge_time(load) + 0.1e-9]
+        lines.append(f"vload load 0 {logic(crossings)}")
+        return lines
+
+    def clock_sources(self):
+        lines = []
+        for name, shift in (("dsck", 0), ("dlck", 0), ("elck", SLOT), ("dlckb", 2 * SLOT), ("elckb", 3 * SLOT)):
+            lines.append(f"v{name} {name} 0 {clock(FIRST + shift, CYCLES)}")
+        return lines
+
+    def demux_sources(self):
+        lines = []
+        for index, (cell, din) in enumerate(zip(DEMUXES, ("rd0", "rd1", "re0", "re1"))):
+            probe = "0" if cell == self.dead_probe else clock(FIRST + self.probe_delays[cell], CYCLES - 1)
+            lines.append(f"v{cell}_ck_p {cell}.ck_p 0 {probe}")
+            toggles = [FIRST + cycle * CYCLE + self.output_delays[cell] for cycle in range(1, CYCLES - 1)]
+            lines.append(f"v{din} {din} 0 {logic(toggles, index % 2)}")
+            for node in range(5):
+                toggles = [FIRST + cycle * CYCLE + self.steer_delays[cell] for cycle in range(1, CYCLES - 1)]
+                lines.append(f"v{cell}_mx{node} {cell}.mx{node} 0 {logic(toggles, node % 2)}")
+        return lines
+
+    def circuit(self):
+        lines = ["vsup vdd 0 1.2",
+                 "vrestp restp 0 0.851", "vrestn restn 0 0.849", "rp restp inp 250", "rn restn inn 250",
+                 deck_lines("retimer.sp", "iap"), deck_lines("retimer.sp", "ibp")]
+        lines += self.clock_sources()
+        for index, name in enumerate(("d0", "e0", "d1", "e1")):
+            lines.append(f"v{name} {name} 0 {self.sampler_wave(index)}")
+        for name in ("d0a", "e0a", "d1a", "e1a"):
+            lines.append(f"v{name} xrt.{name} 0 {self.inner_wave(name)}")
+        lines += self.word_sources() + self.demux_sources() + self.hold.sources()
+        lines += ["virt vdd vdd_rt 0", f"irt vdd_rt 0 dc {self.current:g}"]
+        for pin, node in (("dl", "dlck"), ("dlb", "dlckb"), ("el", "elck"), ("elb", "elckb")):
+            lines += [f"vp{pin} {node} {node}_rt 0", f"rpin_{pin} {node}_rt {node}_pin 500",
+                      f"cpin_{pin} {node}_pin 0 {self.pins[pin]:g}"]
+        return "\n".join(lines) + "\n"
+
+    def checked_slots(self):
+        """(slot, word bit differs from its decision) of every bit the words hold."""
+        found = []
+        for load in self.loads:
+            data, edge = self.word(load)
+            for bit in range(10):
+                for slot, value in ((4 * (load - 8) + 2 * bit, data[bit]), (4 * (load - 8) + 2 * bit + 1, edge[bit])):
+                    found.append((slot, value != self.decision(slot)))
+        return found
+
+
+def run_retimer(folder, retimer):
+    return run_control(folder, "retimer.sp", retimer.circuit())
+
+
+def test_passes_a_correct_retimer(tmp_path):
+    retimer = Retimer()
+    code, text = run_retimer(tmp_path, retimer)
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found["retimer_errors"] == 0
+    assert found["bits_checked"] == 120
+    assert found["decision_errors"] == 0
+    assert found["large_decision_errors"] == 0
+    assert found["measure_failures"] == 0
+    assert found["transimpedance_ohm"] == pytest.approx(500, rel=1e-3)
+    assert found["ctle_offset_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert found["input_cm_v"] == pytest.approx(0.85, abs=1e-6)
+
+    # Setup to the next DLCK edge is a cycle less the delay from DLCK, and 750 ps less it from ELCK.
+    assert found["setup_d0_ps"] == pytest.approx(1000 - 100, abs=1)
+    assert found["setup_d0a_ps"] == pytest.approx(1000 - 150, abs=1)
+    assert found["setup_e0a_ps"] == pytest.approx(750 - 300, abs=1)
+    assert found["setup_d1a_ps"] == pytest.approx(1000 - 120, abs=1)
+    assert found["setup_e1a_ps"] == pytest.approx(750 - 60, abs=1)
+    assert found["setup_slack_ps"] == pytest.approx(750 - 300, abs=1)
+
+    # The sampled current of a 20 ps clock edge into a pin integrates about 1 % short.
+    assert found["retimer_current_ua"] == pytest.approx(180, rel=1e-4)
+    assert found["retimer_dlck_pin_ff"] == pytest.approx(12, rel=0.02)
+    assert found["retimer_dlckb_pin_ff"] == pytest.approx(7, rel=0.02)
+    assert found["retimer_elck_pin_ff"] == pytest.approx(20, rel=0.02)
+    assert found["retimer_elckb_pin_ff"] == pytest.approx(4, rel=0.02)
+
+
+# The worst setup is on D1A in the first case and on E0A in the second.
+@pytest.mark.parametrize("delays, worst", [
+    ({"d0a": 150e-12, "e0a": 60e-12, "d1a": 600e-12, "e1a": 60e-12}, "d1a"),
+    ({"d0a": 150e-12, "e0a": 500e-12, "d1a": 600e-12, "e1a": 60e-12}, "e0a"),
+])
+def test_setup_picks_the_worst_node(tmp_path, delays, worst):
+    code, text = run_retimer(tmp_path, Retimer(inner_delays=delays))
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    expected = {name: (1000 if name[0] == "d" else 750) - delay * 1e12 for name, delay in delays.items()}
+    for name, value in expected.items():
+        assert found[f"setup_{name}_ps"] == pytest.approx(value, abs=1)
+    assert found["setup_slack_ps"] == pytest.approx(expected[worst], abs=1)
+    assert min(expected, key=expected.get) == worst
+
+
+def test_setup_takes_the_last_change_before_the_edge(tmp_path):
+    # D1A changes 600 ps after DLCK and, before that, glitches at 300 ps
+    delays = {"d0a": 150e-12, "e0a": 60e-12, "d1a": 600e-12, "e1a": 60e-12}
+    code, text = run_retimer(tmp_path, Retimer(inner_delays=delays, glitched=("d1a",)))
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found["setup_d1a_ps"] == pytest.approx(400, abs=1)
+    assert found["setup_slack_ps"] == pytest.approx(400, abs=1)
+
+
+def test_counts_a_stream_one_cycle_late(tmp_path):
+    retimer = Retimer(word_fault="late")
+    expected = sum(wrong for _, wrong in retimer.checked_slots())
+    assert expected > 10
+    code, text = run_retimer(tmp_path, retimer)
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found["bits_checked"] == 120
+    assert found["decision_errors"] == 0
+    assert found["retimer_errors"] == expected
+
+
+def test_counts_swapped_d1_and_e1(tmp_path):
+    retimer = Retimer(word_fault="swap")
+    expected = sum(wrong for _, wrong in retimer.checked_slots())
+    assert expected > 10 and expected % 2 == 0
+    code, text = run_retimer(tmp_path, retimer)
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found["decision_errors"] == 0
+    assert found["retimer_errors"] == expected
+
+
+@pytest.mark.parametrize("sampler, decision", [("D1", False), ("E0", True)])
+def test_counts_wrong_decisions_of_one_sampler(tmp_path, sampler, decision):
+    # A sampler that always decides one way is wrong wherever the current has the other sign, in
+    # the 1 mV part and in the 200 mV part after 22.65 ns alike. The retimer passes it on unchanged.
+    retimer = Retimer(forced={sampler: decision})
+    index = SAMPLERS.index(sampler)
+    wrong = [slot for slot, _ in retimer.checked_slots() if slot % 4 == index and retimer.signs[slot] != decision]
+    large = [slot for slot in wrong if retimer.centres[slot] > 22.65e-9]
+    assert 0 < len(large) < len(wrong)
+    code, text = run_retimer(tmp_path, retimer)
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found["retimer_errors"] == 0
+    assert found["decision_errors"] == len(wrong)
+    assert found["large_decision_errors"] == len(large)
+
+
+def test_fails_when_no_word_is_loaded(tmp_path):
+    code, text = run_retimer(tmp_path, Retimer(loads=()))
+    assert code != 0
+    found = figures(text)
+    assert found["bits_checked"] == 0
+    assert found["measure_failures"] >= 1
+
+
+# Hold of the same-edge transfers into demux5: the latest clock pin against the earliest change.
+@pytest.mark.parametrize("late", ["xdme1", "xdmd0"])
+def test_hold_picks_the_worst_demux(tmp_path, late):
+    # RD0 to RE1 change 200 ps after DLCK and the word flip-flops' D 150 ps after it, so against a
+    # 60 ps clock pin the intervals are 140 ps and 90 ps, and 180 ps and 130 ps against a 20 ps one.
+    probes = dict.fromkeys(DEMUXES, 20e-12)
+    probes[late] = 60e-12
+    code, text = run_retimer(tmp_path, Retimer(probe_delays=probes))
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found["hold_retimer_interval_ps"] == pytest.approx(140, abs=1)
+    assert found["hold_load_interval_ps"] == pytest.approx(90, abs=1)
+
+
+@pytest.mark.parametrize("early", ["xdmd1", "xdme0"])
+def test_hold_picks_the_earliest_change(tmp_path, early):
+    outputs = dict.fromkeys(DEMUXES, 200e-12)
+    outputs[early] = 90e-12
+    steers = dict.fromkeys(DEMUXES, 150e-12)
+    steers[DEMUXES[3 - DEMUXES.index(early)]] = 40e-12
+    code, text = run_retimer(tmp_path, Retimer(output_delays=outputs, steer_delays=steers))
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found["hold_retimer_interval_ps"] == pytest.approx(90 - 20, abs=1)
+    assert found["hold_load_interval_ps"] == pytest.approx(40 - 20, abs=1)
+
+
+# Rising edges are kept from 50 ps before the clock and falling ones from 100 ps before it, then
+# the other way round. Rising edges lie at -215, -195 ... -35 ps, falling ones at -205 ... -25 ps.
+@pytest.mark.parametrize("rise, fall, expected", [(-50e-12, -100e-12, -35e-12), (-100e-12, -50e-12, -45e-12)])
+def test_flop_hold_takes_the_later_sign(tmp_path, rise, fall, expected):
+    hold = HoldSweep(rise, fall, cycles=CYCLES - 1)
+    need = hold.need()
+    assert need == pytest.approx(expected, abs=1e-15)
+    code, text = run_retimer(tmp_path, Retimer(hold=hold))
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found["flop_hold_ps"] == pytest.approx(need * 1e12, abs=0.5)
+    assert found["hold_retimer_margin_ps"] == pytest.approx(180 - need * 1e12, abs=1)
+    assert found["hold_load_margin_ps"] == pytest.approx(130 - need * 1e12, abs=1)
+
+
+def test_flop_hold_below_the_sweep_takes_the_first_kept_edge(tmp_path):
+    # No edge is taken, so each sign's need is its earliest edge, and falling edges start later.
+    hold = HoldSweep(-400e-12, -300e-12, cycles=CYCLES - 1)
+    assert hold.need() == pytest.approx(-205e-12, abs=1e-15)
+    code, text = run_retimer(tmp_path, Retimer(hold=hold))
+    assert code == 0, text[-3000:]
+    assert figures(text)["flop_hold_ps"] == pytest.approx(-205, abs=0.5)
+
+
+def test_flop_hold_ignores_a_kept_edge_before_a_taken_one(tmp_path):
+    # The rising edge at -115 ps is kept, but those at -95 to -55 ps are taken again.
+    hold = HoldSweep(-50e-12, -100e-12, cycles=CYCLES - 1, stray=(10,))
+    assert hold.edges()[10] == (pytest.approx(-115e-12), True, True)
+    assert hold.need() == pytest.approx(-35e-12, abs=1e-15)
+    code, text = run_retimer(tmp_path, Retimer(hold=hold))
+    assert code == 0, text[-3000:]
+    assert figures(text)["flop_hold_ps"] == pytest.approx(-35, abs=0.5)
+
+
+def test_fails_when_the_flop_takes_every_edge(tmp_path):
+    code, text = run_retimer(tmp_path, Retimer(hold=HoldSweep(-50e-12, 100e-12, cycles=CYCLES - 1)))
+    assert code != 0
+    assert figures(text)["measure_failures"] >= 1
+
+
+def test_fails_without_a_demux_clock_pin(tmp_path):
+    code, text = run_retimer(tmp_path, Retimer(dead_probe="xdme0"))
+    assert code != 0
+    found = figures(text)
+    assert found["retimer_errors"] == 0
+    assert found["measure_failures"] >= 1
