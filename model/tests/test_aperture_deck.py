@@ -7,7 +7,7 @@ from deck_runs import CASES, figures, include, run_control
 TRIMS = " ".join(["trim"] * 14)
 
 
-def run_aperture(folder, params, rout=250, rest_mv=0.0):
+def run_aperture(folder, params, rout=250, rest_mv=0.0, clock="pulse(0 1.2 0.54n 30p 30p 470p 1n)"):
     """The deck's searches on the stand-in pair, fed from rest levels through rout on each side.
 
     The clocks cross 60 ps later than the deck's sources, as its drivers delay them. The deck reads D
@@ -20,7 +20,7 @@ vrestn restn 0 {0.85 - rest_mv / 2e3:.6g}
 rp restp inp {rout}
 rn restn inn {rout}
 iinj inn inp pulse(0 0 1.2n 30p 30p 5n 10n)
-vckd dck 0 pulse(0 1.2 0.54n 30p 30p 470p 1n)
+vckd dck 0 {clock}
 vcke eck 0 pulse(0 1.2 0.79n 30p 30p 470p 1n)
 vtrim trim 0 dc 0
 xdut inp inn dck eck {TRIMS} d db e eb vdd 0 sampler_pair {params}
@@ -100,4 +100,11 @@ def test_fails_when_the_test_current_moves_nothing(tmp_path):
     code, text = run_aperture(tmp_path, "", rout=1)
     assert code != 0
     assert "moves the pins by" in text
+    assert "aperture_ps" not in figures(text)
+
+
+def test_fails_without_a_data_clock(tmp_path):
+    code, text = run_aperture(tmp_path, "", clock="0")
+    assert code != 0
+    assert "a crossing or the step search failed" in text
     assert "aperture_ps" not in figures(text)

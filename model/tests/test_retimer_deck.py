@@ -48,6 +48,7 @@ class Retimer:
     dead_probe: str = ""
     hold: HoldSweep = field(default_factory=lambda: HoldSweep(-50e-12, -100e-12, cycles=CYCLES - 1))
     current: float = 180e-6
+    source_resistance: float = 250
     pins: dict = field(default_factory=lambda: {"dl": 12e-15, "dlb": 7e-15, "el": 20e-15, "elb": 4e-15})
 
     def __post_init__(self):
@@ -131,7 +132,8 @@ class Retimer:
 
     def circuit(self):
         lines = ["vsup vdd 0 1.2",
-                 "vrestp restp 0 0.851", "vrestn restn 0 0.849", "rp restp inp 250", "rn restn inn 250",
+                 "vrestp restp 0 0.851", "vrestn restn 0 0.849",
+                 f"rp restp inp {self.source_resistance}", f"rn restn inn {self.source_resistance}",
                  deck_lines("retimer.sp", "iap"), deck_lines("retimer.sp", "ibp")]
         lines += self.clock_sources()
         for index, name in enumerate(("d0", "e0", "d1", "e1")):
@@ -329,6 +331,13 @@ def test_fails_when_the_flop_takes_every_edge(tmp_path):
     code, text = run_retimer(tmp_path, Retimer(hold=HoldSweep(-50e-12, 100e-12, cycles=CYCLES - 1)))
     assert code != 0
     assert figures(text)["measure_failures"] >= 1
+
+
+def test_fails_when_the_test_current_moves_nothing(tmp_path):
+    code, text = run_retimer(tmp_path, Retimer(source_resistance=1))
+    assert code != 0
+    assert "moves the pins by too little" in text
+    assert "retimer_errors" not in figures(text)
 
 
 def test_fails_without_a_demux_clock_pin(tmp_path):

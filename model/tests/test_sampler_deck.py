@@ -166,3 +166,12 @@ def test_fails_when_the_test_current_moves_nothing(tmp_path):
     assert code != 0
     assert "moves the pins by" in text
     assert "offset_mv" not in figures(text)
+
+
+def test_fails_when_a_threshold_lies_outside_its_span(tmp_path):
+    # A 30 mV gap below code 8 puts code 8's threshold beyond the 8 LSB above code 7 that its
+    # search spans.
+    code, text = run_sampler(tmp_path, sampler_params(LOW_RESIDUAL, HIGH_RESIDUAL, data_gap=(30.0, 8)))
+    assert code != 0
+    assert "data comparator has its threshold at code 8 outside the search span" in text
+    assert "offset_mv" not in figures(text)
