@@ -19,4 +19,4 @@ The next five are demultiplexer tests of 14 to 16 s each. Every one of them runs
 
 The retimer deck is one 42 ns transient. With `rusage everything` it took 29 s, of which 21.5 s went into loading the devices, over 21288 accepted and 2109 rejected time points (about 2 ps apart on average). The time would come down only with cheaper stand-ins or a shorter deck, and either would change what the tests check against, so we left both as they are.
 
-The tests no longer run whole decks. They take each deck's `.control` block and run it on a small circuit of known waveforms (see the note on each deck's .control block on a small circuit), and `taskset -c 0 make test` then took 70 s.
+The tests no longer run whole decks. They take each deck's `.control` block and run it on a small circuit of known waveforms (see the note on each deck's .control block on a small circuit), and `taskset -c 0 make test` then took 70 to 76 s.
