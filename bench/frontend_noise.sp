@@ -30,6 +30,18 @@ xchannel chp chn rxp rxn 0 kudra_channel
 
 .control
 set num_threads=1
+
+* ngspice takes a noise output node that is not in the circuit as ground, without an error,
+* so both nodes are read at the operating point first
+op
+let outputs = 0
+let outputs = 1 + 0 * (v(outp) + v(outn))
+if outputs = 0
+  echo "error: frontend_noise: no node outp or outn in the circuit"
+  quit 1
+end
+destroy all
+
 noise v(outp,outn) vsrc_p dec 40 1e4 20e9
 setplot noise2
 let noise_rms_mv = 1000 * onoise_total

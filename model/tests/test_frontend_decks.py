@@ -78,9 +78,8 @@ def test_noise_fails_without_its_input_source(tmp_path):
     assert code != 0 or "noise_rms_mv" not in figures(text)
 
 
-# Listed miss: ngspice takes a node of the noise output that is not in the circuit as ground and
-# prints the single-ended noise of the other one, with no error.
-@pytest.mark.xfail(reason="noise v(outp,outn) reads a missing outn as ground, without an error", strict=True)
+# ngspice takes a node of the noise output that is not in the circuit as ground, so the deck reads
+# both nodes first
 def test_noise_fails_without_the_negative_output(tmp_path):
     code, text = run_frontend_noise(tmp_path, 1e-12, negative=False)
     assert "error" in text.lower()
