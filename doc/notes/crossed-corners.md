@@ -65,3 +65,15 @@ Rows that hold at the locked corners only (`coupling_time_constant_typical` at t
 Sign-off can hold a crossing of supply and temperature with `at` on a locked corner, but takes res and cap only from a corner, so the passives crossings can't be rows. Two rows were added to `signoff/kudra.toml`: `coupling_time_constant_hot_fast` (ff_1v26_m5c at 1.14 V and 105 C) and `pi_shortest_pulse_cold_slow` (ss_1v14_105c at -5 C). Sign-off's own run of that row with the 7-bit pair gave 344.7 ps before the third converter attempt and 392.8 ps after it.
 
 After the changes, one lane at tt_1v20_27c (`signoff sim signoff/kudra.toml lane --corner tt_1v20_27c`, schematic, 7-bit pair, 166 kohm bias resistors) met every lane row: 0 errors in 170 bits, eye height 170.2 mV, 4.02 pJ/bit, model agreement 5.4 % in height and 0.4 % in width. The lane was not run at ss or ff.
+
+## The interpolators on the bias cell
+
+Since the pi bench biases the interpolators from the `bias` cell instead of an ideal 50 uA (`doc/notes/pi-bias-drivers.md`), the pi bench was run again at two crossings (`KUDRA_SPICE_JOBS=2 tclsh bench/crossed.tcl -crossing ss_1v14_105c_rcbcs -crossing ss_1v14_m5c -bench pi`, commit a767b6b, schematic with the extracted pair as the load).
+
+| Crossing | Shortest logic clock pulse (ps) | INL (deg) | Before, with the ideal bias (ps) |
+|---|---|---|---|
+| ss_1v14_m5c | 352.1 | 6.8 | 392.8 |
+| ss_1v14_105c_rcbcs | 333.1 | 5.6 | 367.8 |
+
+At ss with best-case passives the pulse now misses the 350 ps of `pi_shortest_pulse` again. The converter's three recorded attempts (`doc/notes/pi-duty-crossed.md`) were made with the ideal bias, and the bias cell moves the CML stage's tail current with the passive corner, which the ideal source did not. The miss stays in `signoff/pending` (crossed_pi_pulse_ss_bcs). The other crossings were not rerun.
+
