@@ -112,6 +112,36 @@ proc logic_startup {table folder offset} {
     return $result
 }
 
+# Start-up at the default edge offset, then again at the offset the model chooses if that differs.
+# Returns the start-up figures and the offset.
+proc chosen_startup {python dir blocks table} {
+    set startup [logic_startup $table [file join $dir startup16] 16]
+    set text [statistical_eye $python $dir $blocks $table [trims_of $startup] {0 0} choose.log]
+    set offset [figure $text edge_offset_chosen]
+    if {$offset != 16} {
+        set startup [logic_startup $table [file join $dir startup$offset] $offset]
+    }
+    return [list $startup $offset]
+}
+
+# Interpolator states of the edge code stepping from two codes below the lock to two above,
+# through the product slew limiter. Two codes (31 ps) clear the spread of the rising crossings,
+# which reaches about 30 ps at ss.
+proc bracket_states {dir edge_code} {
+    global root
+    set below [expr {($edge_code + 62) % 64}]
+    set above [expr {($edge_code + 2) % 64}]
+    set text [exec_logged sequence.log tclsh [file join $root tb/logic.tcl] sequence $below $above [file join $dir logic]]
+    set states {}
+    foreach {match index pol wt} [regexp -all -inline -line {^state (\d+) pol=([01]+) wt=([01]+)$} $text] {
+        lappend states $pol:$wt
+    }
+    if {[llength $states] < 2} {
+        error "no slew sequence from edge code $below to $above"
+    }
+    return $states
+}
+
 proc trims_of {startup} {
     return [list [dict get $startup trim_d0] [dict get $startup trim_e0] [dict get $startup trim_d1] \
         [dict get $startup trim_e1]]

@@ -19,31 +19,16 @@ set aperture [dict get $blocks aperture_ps]
 write_table $python $dir $blocks $corner cdr_table.txt
 
 # Product start-up on the model finds the trims and codes, at the edge offset the model chooses
-set startup [logic_startup cdr_table.txt [file join $dir startup16] 16]
-set text [statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] {0 0} choose.log]
-set offset [figure $text edge_offset_chosen]
-if {$offset != 16} {
-    set startup [logic_startup cdr_table.txt [file join $dir startup$offset] $offset]
-}
+lassign [chosen_startup $python $dir $blocks cdr_table.txt] startup offset
 set eye [statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] {0 0} eye.log $offset \
     {stat_eye.png bathtub.png} "$corner, model on schematic blocks and the extracted sampler pair"]
 foreach name {data_code edge_code pid_pol pid_wt pie_pol pie_wt} {
     set code($name) [dict get $startup $name]
 }
 
-# The edge code steps from two below the lock to two above, through the product slew limiter, so
-# the transistor edge votes must turn from early to late if the model placed the crossing right.
-# Two codes (31 ps) clear the spread of the rising crossings, which reaches about 30 ps at ss.
-set below [expr {($code(edge_code) + 62) % 64}]
-set above [expr {($code(edge_code) + 2) % 64}]
-set text [exec_logged sequence.log tclsh [file join $root tb/logic.tcl] sequence $below $above [file join $dir logic]]
-set states {}
-foreach {match index pol wt} [regexp -all -inline -line {^state (\d+) pol=([01]+) wt=([01]+)$} $text] {
-    lappend states $pol:$wt
-}
-if {[llength $states] < 2} {
-    error "no slew sequence from edge code $below to $above"
-}
+# The edge code steps across the lock, so the transistor edge votes must turn from early to late
+# if the model placed the crossing right.
+set states [bracket_states $dir $code(edge_code)]
 
 # transistor lane
 exec_logged stimulus.log $python -m kudra.lane_deck --out lane_sources.sp \

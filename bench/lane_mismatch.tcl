@@ -71,27 +71,13 @@ set started [clock milliseconds]
 set blocks [run_blocks $dir $header $netlist $corner]
 set aperture [dict get $blocks aperture_ps]
 write_table $python $dir $blocks $corner cdr_table.txt
-set startup [logic_startup cdr_table.txt [file join $dir startup16] 16]
-set text [statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] {0 0} choose.log]
-set offset [figure $text edge_offset_chosen]
-if {$offset != 16} {
-    set startup [logic_startup cdr_table.txt [file join $dir startup$offset] $offset]
-}
+lassign [chosen_startup $python $dir $blocks cdr_table.txt] startup offset
 foreach name {data_code edge_code pid_pol pid_wt} {
     set code($name) [dict get $startup $name]
 }
 
 # edge code step, two codes either side of the lock
-set below [expr {($code(edge_code) + 62) % 64}]
-set above [expr {($code(edge_code) + 2) % 64}]
-set text [exec_logged sequence.log tclsh [file join $root tb/logic.tcl] sequence $below $above [file join $dir logic]]
-set states {}
-foreach {match index pol wt} [regexp -all -inline -line {^state (\d+) pol=([01]+) wt=([01]+)$} $text] {
-    lappend states $pol:$wt
-}
-if {[llength $states] < 2} {
-    error "no slew sequence from edge code $below to $above"
-}
+set states [bracket_states $dir $code(edge_code)]
 set prepared [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # one ngspice run a sample, side by side

@@ -20,12 +20,7 @@ set blocks [run_blocks $dir $header $netlist $corner]
 set sampler [write_table $python $dir $blocks $corner cdr_table.txt]
 
 # Calibration at the default offset, then again if the model centres the data instant at another
-set startup [logic_startup cdr_table.txt [file join $dir startup16] 16]
-set text [statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] {0 0} choose.log]
-set offset [figure $text edge_offset_chosen]
-if {$offset != 16} {
-    set startup [logic_startup cdr_table.txt [file join $dir startup$offset] $offset]
-}
+lassign [chosen_startup $python $dir $blocks cdr_table.txt] startup offset
 
 set tracking [tracking_spread $dir cdr_table.txt $tracking_ppm $offset]
 # A failed sensitivity search still shows the margin that made it fail
