@@ -237,6 +237,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* Only the clocks and the supply are kept, which saves about 400 MB a chunk.
+save v(cki) v(dsck) v(dsckb) v(esck) v(esckb) v(dlck) v(dlckb) v(elck) v(elckb) vdd_clocks#branch
 tran 2p ${stop_ns}n 0 20p
 if length(time) < 10
   echo \"error: transient did not run\"

@@ -107,7 +107,7 @@ proc check_ngspice_log {deck log} {
         }
     }
     if {[llength $bad] > 0} {
-        error "ngspice $deck failed: [lindex $bad 0] (see [pwd]/$log)"
+        error "ngspice $deck failed: [lindex $bad 0] (see [file join [pwd] $log])"
     }
     return $text
 }
