@@ -3,6 +3,9 @@
 * point, and the trim codes and the test current are changed by alter, which keeps the draw.
 * The latches are read 0.85 ns after the edge clock. An unresolved comparator leaves its
 * latch in the operating-point state, and at ss 0.55 ns biased the edge thresholds.
+* That state is whatever the gmin stepping ends in, and a decision near a threshold depends on
+* it, so any change to the solver's options, time step or search order moves the figures. The
+* 10 ps step cap is also what holds a threshold to about 10 uV.
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
