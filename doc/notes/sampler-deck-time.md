@@ -39,7 +39,7 @@ A shorter transient is unsafe at ss. There a latch that the comparator flips at 
 
 ## Cause
 
-The set-reset latches are left in whatever state the operating point's gmin stepping ends in. Of the 1244 operating points of the tt run, 153 had a latch output between 0.1 and 1.0 V, balanced on the latch's unstable point. The state changes with any change to the numerical path, the end of the previous transient included, and a decision near a threshold depends on it. With both latches held low or both held high in the operating point by `.ic` (a copy of the sample 1 deck of the run with a 20-step bisection), the data comparator of sample 1 at code 0 has its threshold at -8.12 mV from the low state and -7.67 mV from the high state at tt, and at -6.40 and -8.70 mV at ss. The printed figures show the same effect. At tt sample 6 calibration kept edge code 0 because the comparator read 0 at zero input, and the threshold search then put that code at -0.26 mV. At ss one sample has a residual of -2.13 mV against a trim step of about 4 mV. That is as much as the margin to the 6 mV stretch row, which the ss run misses with 6.18 mV at sample 4.
+The set-reset latches are left in whatever state the operating point's gmin stepping ends in. Of the 1244 operating points of the tt run, 153 had a latch output between 0.1 and 1.0 V, balanced on the latch's unstable point. The state changes with any change to the numerical path, the end of the previous transient included, and a decision near a threshold depends on it. With both latches held low or both held high in the operating point by `.ic` (a copy of the sample 1 deck of the run with a 20-step bisection), the data comparator of sample 1 at code 0 has its threshold at -8.12 mV from the low state and -7.67 mV from the high state at tt, and at -6.40 and -8.70 mV at ss. The printed figures show the same effect. At tt sample 6 calibration kept edge code 0 because the comparator read 0 at zero input, and the threshold search then put that code at -0.26 mV. Five of the 30 samples of the three runs end with a residual below zero, down to -2.13 mV at ss sample 7 against a trim step of about 4 mV. That is as much as the margin to the 6 mV stretch row, which the ss run misses with 6.18 mV at sample 4.
 
 The step cap is needed as well. With the latch state held, the same threshold at tt is -8.110, -8.123, -8.184 and -8.376 mV with caps of 5, 10, 20 and 40 ps. The truncation error control alone works to the relative tolerance of 1e-3 of each node voltage, about a millivolt, far above the microvolts that decide a comparator.
 
