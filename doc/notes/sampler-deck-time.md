@@ -45,7 +45,7 @@ The step cap is needed as well. With the latch state held, the same threshold at
 
 ## Fix not made
 
-Holding the latches in a stated state for each decision (`.ic` on D, DB, E and EB held every operating point in that state in the test above) makes the operating point unique. With the state held, `option noopiter` left the threshold unchanged to ten digits and saved 15 % of the iterations. The figures would move once, by up to about 2 mV at ss, and the bench would have to say which prior state a threshold is taken from, or take both and double the decisions. That changes what the sampler rows judge, so it was not made here. Even then a decision costs about 0.6 s at the 10 ps cap, so 30 s a sample would need fewer than about 50 decisions, a smaller search than the one the figures are defined on.
+Holding the latches in a stated state for each decision (`.ic` on D, DB, E and EB held every operating point in that state in the test above) makes the operating point unique. With the state held, `option noopiter` left the threshold unchanged to ten digits and saved 15 % of the iterations. The figures would move once, by up to about 2 mV at ss, and the bench would have to say which prior state a threshold is taken from, or take both and double the decisions. That changes what the sampler rows judge, so it was not made here. Even then a decision costs about 0.65 s at the 10 ps cap, so 30 s a sample would allow about 45 decisions, a much smaller search than the one the figures are defined on.
 
 ## Aperture deck
 
