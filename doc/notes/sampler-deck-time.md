@@ -1,6 +1,6 @@
 # Sampler deck run time over its allowance
 
-The sampler bench (`bench/sampler.sp`) takes 92 to 158 CPU seconds a mismatch sample on the extracted pair, against the 30 s that the plan's Verification budget allows. We looked for time that could be cut with every figure kept and found none. Every cut we tried moved the figures, and a calibrated code with them, so the deck is unchanged apart from a comment on the hazard.
+The sampler bench (`bench/sampler.sp`) takes 92 to 158 CPU seconds a mismatch sample on the extracted pair, against the 30 s that Kudra architecture (section Verification budget) allows. We looked for time that could be cut with every figure kept and found none. Every cut we tried moved the figures, and a calibrated code with them, so the deck is unchanged apart from a comment on the hazard.
 
 ## Runs
 
