@@ -227,3 +227,18 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - overstated the margin at low amplitude
      - The statistical eye puts every comparator one trim step off zero, at the worst of the 16 sign combinations, with the step measured at the corner in the same bench.
      - ``model`` bench margin and sensitivity at every corner (``doc/notes/model-trim-residual.md``).
+   * - T7
+     - The README called the eye scan, the flow and the datasheet unbuilt, the datasheet's table marked met rows pending and left a missed stretch row unmarked, several figures named no run or an older one, and the aperture test that failed under an empty HOME and design-review cases E2 and E4 to E8 were on no list.
+     - false statements
+     - The README and the datasheet take every figure from the clean-clone CI run named in them, the datasheet's table is generated from that run's values and ``signoff/pending``, and every unmet item, E2 and E4 to E8 among them, stands in ``signoff/pending``.
+     - The README and datasheet read against the clean-clone CI run that they name.
+   * - T8
+     - The flow's slack reader took ``NaN`` and ``inf`` as numbers, a test checked sign-off's own LVS and extraction verdicts, and 41 tests reran whole sign-off decks (14 to 42 s each), so ``make test`` took 2720 s.
+     - a check that passes on garbage, forbidden tests, CI time
+     - The reader refuses a slack that is not a finite number. The verdict tests are gone. Each deck's own ``.control`` block now runs on a small circuit with a known answer (``model/tests/deck_runs.py``), so no test reruns a deck. A missing noise output node now stops the noise deck.
+     - ``model/tests/test_flow_report.py`` and the deck tests; ``make test`` took 70 to 83 s on one core.
+   * - P4
+     - The Verification budget summed to more than 30 minutes along sign-off's own chain (corner phase, then the flow, then the slowest fault).
+     - breaks the CI aim
+     - The runs were timed against their allowances and every cut that kept the figures was taken (``doc/notes/bench-time.md``, ``doc/notes/sampler-deck-time.md``). The pi sweep, the model bench's block simulations, the lane deck, the sampler sample and the retimer bench stay over their allowances, since every further cut moved a figure, and the cores are split so that sign-off's benches, the runs inside them and the tests add up to eight.
+     - CI wall time in the README; the misses stand in ``signoff/pending``.

@@ -66,14 +66,34 @@ Sign-off can hold a crossing of supply and temperature with `at` on a locked cor
 
 After the changes, one lane at tt_1v20_27c (`signoff sim signoff/kudra.toml lane --corner tt_1v20_27c`, schematic, 7-bit pair, 166 kohm bias resistors) met every lane row: 0 errors in 170 bits, eye height 170.2 mV, 4.02 pJ/bit, model agreement 5.4 % in height and 0.4 % in width. The lane was not run at ss or ff.
 
-## The interpolators on the bias cell
+## Every bench at the operating point
 
-Since the pi bench biases the interpolators from the `bias` cell instead of an ideal 50 uA (`doc/notes/pi-bias-drivers.md`), the pi bench was run again at two crossings (`KUDRA_SPICE_JOBS=2 tclsh bench/crossed.tcl -crossing ss_1v14_105c_rcbcs -crossing ss_1v14_m5c -bench pi`, commit a767b6b, schematic with the extracted pair as the load).
+Since the benches were brought to the slice's operating point (the sampler, aperture and retimer decks fed from `rx_term` and `ctle` with `CAL` asserted, the interpolators biased from the `bias` cell, every control bit through a kit buffer, and a kit buffer on each trim magnitude bit inside the drawn pair), `make crossed` ran again on commit 55e9275 (`KUDRA_SPICE_JOBS=2 tclsh bench/crossed.tcl`, schematic netlists with the extracted sampler pair, one nominal sample without mismatch in the sampler bench).
 
-| Crossing | Shortest logic clock pulse (ps) | INL (deg) | Before, with the ideal bias (ps) |
-|---|---|---|---|
-| ss_1v14_m5c | 352.1 | 6.8 | 392.8 |
-| ss_1v14_105c_rcbcs | 333.1 | 5.6 | 367.8 |
+| bench | figure | ss_1v14_m5c | ff_1v14_105c | ss_1v14_105c_rcbcs | ff_1v26_m5c_rcwcs | limit |
+|---|---|---|---|---|---|---|
+| rx_term | coupling time constant (ns) | 471.1 | 118.0 | 182.7 | 470.8 | at least 100 |
+| rx_term | CAL rejection (dB) | 23.6 | 27.9 | 24.5 | 28.2 | at least 20 |
+| ctle | CTLE boost at 1 GHz (dB) | 6.25 | 4.45 | 4.53 | 6.15 |  |
+| ctle | CTLE tail headroom (V) | 0.101 | 0.147 | 0.053 | 0.298 |  |
+| ctle | CTLE pair headroom (V) | 0.206 | 0.061 | 0.174 | 0.097 |  |
+| aperture | data / edge aperture after the clock (ps) | 82.5 / 86.9 | 55.9 / 55.1 | 86.6 / 88.7 | 47.7 / 48.6 |  |
+| aperture | clock to output at 1 mV (ps) | 600 | 367 | 573 | 293 |  |
+| pi | interpolator codes | 64 | 64 | 64 | 64 | 64 |
+| pi | INL (deg) | 6.8 | 2.1 | 5.6 | 4.5 | at most 18 |
+| pi | data-to-edge skew (ps) | 0.02 | -0.02 | 0.03 | 0.03 | at most 7.5 |
+| pi | half skew (ps) | 2.05 | 0.10 | 0.71 | -0.09 | at most 7.5 |
+| pi | shortest logic clock pulse (ps) | 352.1 | 480.7 | **333.1** | 485.8 | at least 350 |
+| retimer | retimed bit errors | 0 | 0 | 0 | 0 | 0 |
+| retimer | setup into DLCK (ps) | 487 | 596 | 359 | 618 |  |
+| retimer | hold margin retimer to demux5 (ps) | 191.5 | 106.6 | 181.9 | 83.0 | at least 0 |
+| retimer | hold margin into the word flip-flops (ps) | 276.8 | 138.3 | 246.2 | 110.2 | at least 0 |
+| demux | earliest / latest word change after CLK200 (ns) | 2.81 / 2.87 | 2.89 / 2.92 | 2.82 / 2.87 | 2.90 / 2.93 | 1.5 to 3.5 |
+| demux | hold margin, divider bench (ps) | 275.5 | 149.6 | 259.2 | 117.3 | at least 0 |
+| sampler | offset after trim (mV) | 3.01 | 0.50 | 0.63 | 0.64 | at most 12 |
+| sampler | trim reach up / down (mV) | 270.5 / 269.5 | 241.9 / 246.8 | 187.9 / 192.2 | 308.2 / 309.4 | at least 45 |
 
-At ss with best-case passives the pulse now misses the 350 ps of `pi_shortest_pulse` again. The converter's three recorded attempts (`doc/notes/pi-duty-crossed.md`) were made with the ideal bias, and the bias cell moves the CML stage's tail current with the passive corner, which the ideal source did not. The miss stays in `signoff/pending` (crossed_pi_pulse_ss_bcs). The other crossings were not rerun.
+Every row passed except the shortest logic clock pulse at ss with best-case passives (bold). The coupling time constant at ff_1v14_105c, 118.0 ns, meets the 100 ns that holds there (`coupling_time_constant_hot_fast`); the script also prints it against the 140 ns of the typical row, which holds at tt only. The aperture and the 1 mV clock-to-output are later than in the table above, since the pair now sits at the CTLE's own output level and is the drawn layout.
+
+At ss with best-case passives the pulse misses the 350 ps of `pi_shortest_pulse` again (367.8 ps before, with the ideal 50 uA bias). The converter's three recorded attempts (`doc/notes/pi-duty-crossed.md`) were made with the ideal bias, and the bias cell moves the CML stage's tail current with the passive corner, which the ideal source did not. The miss stays in `signoff/pending` (crossed_pi_pulse_ss_bcs).
 
