@@ -37,7 +37,7 @@ The aperture, measured by sliding a step across the input against the real clock
 
 ### Offset and trim range with mismatch
 
-The `sampler` bench (`bench/sampler.sp`) runs one mismatch sample a run. It drives one `sampler_pair` from the CTLE's source resistance, with the other pair's input capacitance and the retimer inputs as loads, and clocks it from CMOS drivers a quarter period apart, as in the lane. It first calibrates as the logic does: with zero differential input it halves the codes from -64 to 64 for both comparators at once and keeps the lowest code that reads 0. A comparator that still reads 1 at code 63, or reads 0 already at code -63, fails the run with a message. It then finds each comparator's threshold by bisection at codes +63 and -63, at the chosen code and two codes either side of it, and at code 0, while the other comparator holds its chosen code. Each decision is one transient from the operating point, read from the latches 0.85 ns after the edge clock.
+The `sampler` bench (`bench/sampler.sp`) runs one mismatch sample a run. It feeds one `sampler_pair` from `rx_term` and `ctle` on `bias`, with `CAL` asserted as during calibration, so the pair sits at the CTLE's own output level and source impedance at the corner. The other pair's input capacitance and the retimer inputs are its loads, every trim bit comes through a kit buffer and its route, and the pair is clocked from CMOS drivers a quarter period apart, as in the lane. It first calibrates as the logic does: with zero differential input it halves the codes from -64 to 64 for both comparators at once and keeps the lowest code that reads 0. A comparator that still reads 1 at code 63, or reads 0 already at code -63, fails the run with a message. It then finds each comparator's threshold by bisection at codes +63 and -63, at the chosen code and two codes either side of it, and at code 0, while the other comparator holds its chosen code. Each decision is one transient from the operating point, read from the latches 0.85 ns after the edge clock.
 
 | Figure | Meaning |
 |---|---|
@@ -51,7 +51,7 @@ The `sampler` bench (`bench/sampler.sp`) runs one mismatch sample a run. It driv
 
 The search keeps the first code whose threshold is above zero, so the residual can reach a whole step, not half of one.
 
-Results of `signoff sim signoff/kudra.toml sampler -j 3` on the schematic, 10 samples at each corner (run started Sun Dec 20 05:03:21 UTC 2026):
+Results of `signoff sim signoff/kudra.toml sampler -j 3` on the schematic, 10 samples at each corner (run started Sun Dec 20 05:03:21 UTC 2026), before the deck was fed from the front end and before the pair was drawn. The datasheet gives the figures of the drawn pair at its operating point from the last clean-clone CI run, and `doc/notes/sampler-deck-time.md` the time a sample takes now and the spread that the latches' starting state adds:
 
 | Corner | `offset_mv` worst | `trim_up_mv` least | `trim_down_mv` least | `trim_step_max_mv` worst | `lsb_data_mv`, `lsb_edge_mv` | Untrimmed offsets | Time a sample |
 |---|---|---|---|---|---|---|---|
