@@ -225,6 +225,11 @@ def source(row, views, extracted):
     return " and ".join(dict.fromkeys(words))
 
 
+# A stretch row gates nothing, so sign-off leaves its miss off the pending list and the table marks it
+def within(value, row):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
 def table(config, values, views, pending=()):
     """Markdown table of every row of a configuration, a column for each corner."""
     corners = config["corners"]
@@ -241,7 +246,9 @@ def table(config, values, views, pending=()):
                 cells.append("")
             elif corner in by_corner:
                 value, _, conditions = worst(by_corner[corner], row)
-                cells.append(number(value) + (f" at {condition_text(conditions)}" if conditions else ""))
+                missed = row.get("stretch") and not within(value, row)
+                cells.append(number(value) + (f" at {condition_text(conditions)}" if conditions else "")
+                             + (" (missed)" if missed else ""))
             elif open_row:
                 cells.append("not run")
             else:

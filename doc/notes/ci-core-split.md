@@ -3,3 +3,5 @@
 With `make test` down to about 80 s, we first split the eight cores exactly: three benches of `signoff/kudra.toml` at once with two ngspice runs inside each command bench, one mismatch sample of `signoff/sampler_pair.toml` at a time, and one core for the tests. A clean-clone `.ci/run` of commit e096248 with that split was stopped after 57 minutes. Its three lane benches had taken 34 to 41 minutes (lane deck 3.4 to 4.3 s a simulated bit) and its three model benches 15 minutes, and the slice's sampler bench had just started. The sampler bench's 30 mismatch samples each take one core, so three slots kept only three cores busy for about 25 minutes, and the drawn pair's 30 samples on one core would have taken about 90 minutes. The flow and the slowest fault come after that, so the run would have passed two hours.
 
 `.ci/run` now gives the slice five slots and the drawn pair two, beside the tests. The lane, model and pi benches still run two ngspice at once inside a slot, so while they run the machine is oversubscribed, and the deck benches fill the slots one core each. The flow gets four threads.
+
+The next clean-clone run, of commit cf735cb, gave the slice five slots, the drawn pair two and the flow four threads. It passed, and took about 111 minutes: the lane benches 33 to 39 minutes each, the slice's corner phase about 80 minutes with the flow beside its last part (31 minutes), and the fault that reruns the model bench at every corner about 27 minutes, since sign-off ran two of its corners at once and the third after them. `.ci/run` now gives the slice six slots and the flow six threads, the split of the earlier landing run that took 4703 s. This split has not yet been timed on the final benches.

@@ -8,7 +8,7 @@ Rows of `tests/cases/datasheet/small.toml`, from a test run:
 | Eye height at the sampler input |  | 188.7 |  | at least 50 | mV | lane | schematic (drawn cells extracted) |
 | Sampling margin to the 1e-12 eye | 0.3052 | 0.3084 | 0.1455 | at least 0.15 | UI | model | model |
 | Offset after trim, worst of 3 samples | 5.348 | 2.687 | 6.28 | at most 12 | mV | sampler | extracted layout |
-| Offset after trim, worst of 3 samples (stretch) | 5.348 | 2.687 | 6.28 | at most 6 | mV | sampler | extracted layout |
+| Offset after trim, worst of 3 samples (stretch) | 5.348 | 2.687 | 6.28 (missed) | at most 6 | mV | sampler | extracted layout |
 | Trim reach above the untrimmed offset, worst of 3 samples | 261.2 | 185.7 | 350.4 | at least 45 | mV | sampler | extracted layout |
 | Interpolator codes | 64 | 63 | 64 | exactly 64 |  | pi | schematic (drawn cells extracted) |
 | Failed checks of the logic bench | 0 |  |  | at most 0 |  | logic | RTL |
