@@ -161,16 +161,19 @@ def read_values(path, config):
     return values, views
 
 
+def headroom(value, row):
+    """Distance inside the row's limits, negative beyond them."""
+    room = []
+    if "min" in row:
+        room.append(value - row["min"])
+    if "max" in row:
+        room.append(row["max"] - value)
+    return min(room)
+
+
 def worst(entries, row):
     """The entry nearest to, or furthest beyond, the row's limits."""
-    def headroom(entry):
-        room = []
-        if "min" in row:
-            room.append(entry[0] - row["min"])
-        if "max" in row:
-            room.append(row["max"] - entry[0])
-        return min(room)
-    return min(entries, key=headroom)
+    return min(entries, key=lambda entry: headroom(entry[0], row))
 
 
 def number(value):
@@ -225,11 +228,6 @@ def source(row, views, extracted):
     return " and ".join(dict.fromkeys(words))
 
 
-# A stretch row gates nothing, so sign-off leaves its miss off the pending list and the table marks it
-def within(value, row):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-
-
 def table(config, values, views, pending=()):
     """Markdown table of every row of a configuration, a column for each corner."""
     corners = config["corners"]
@@ -246,7 +244,8 @@ def table(config, values, views, pending=()):
                 cells.append("")
             elif corner in by_corner:
                 value, _, conditions = worst(by_corner[corner], row)
-                missed = row.get("stretch") and not within(value, row)
+                # a stretch row gates nothing, so its miss is on no pending list and is marked here
+                missed = row.get("stretch") and headroom(value, row) < 0
                 cells.append(number(value) + (f" at {condition_text(conditions)}" if conditions else "")
                              + (" (missed)" if missed else ""))
             elif open_row:
