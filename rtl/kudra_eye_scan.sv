@@ -47,7 +47,8 @@ module kudra_eye_scan (
   output logic signed [5:0] point_phase,
   output logic signed [11:0] point_threshold,
   output logic [5:0]        point_code,
-  output logic [31:0]       point_errors
+  // 255 intervals of 4095 words reach 20,884,500 errors
+  output logic [24:0]       point_errors
 );
 
   localparam logic [3:0] IDLE          = 4'd0;
@@ -189,10 +190,10 @@ module kudra_eye_scan (
         end
 
         COUNT: begin
-          if (seeded && point_errors <= 32'hffff_ffff - 32'(word_errors))
-            point_errors <= point_errors + 32'(word_errors);
+          if (seeded && point_errors <= 25'h1ff_ffff - 25'(word_errors))
+            point_errors <= point_errors + 25'(word_errors);
           else if (seeded)
-            point_errors <= 32'hffff_ffff;
+            point_errors <= 25'h1ff_ffff;
           words <= words + 12'd1;
           if (words == hold_words - 12'd1) begin
             words        <= '0;

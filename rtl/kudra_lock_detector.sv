@@ -15,45 +15,51 @@ module kudra_lock_detector (
   output logic       locked
 );
 
-  logic [15:0] word_count;
-  logic [20:0] early_sum;
-  logic [20:0] late_sum;
-  logic [20:0] total;
-  logic [20:0] imbalance;
-  logic [15:0] window_words;
-  logic        balanced;
-  logic        last_balanced;
+  // A word holds at most 10 rising pairs, so a window of up to 2^15 words
+  // holds at most 327,670 votes. We keep the total and the early-late
+  // difference, which gives the same test as separate early and late sums.
+  logic [15:0]        word_count;
+  logic [18:0]        total;
+  logic signed [19:0] difference;
+  logic [18:0]        folded;
+  logic               even_enough;
+  logic [15:0]        window_words;
+  logic               balanced;
+  logic               last_balanced;
 
   assign window_words = 16'd1 << window_log2;
-  assign total        = early_sum + late_sum;
-  assign imbalance    = early_sum > late_sum ? early_sum - late_sum : late_sum - early_sum;
-  assign balanced     = total >= 21'(window_words >> 2) && (imbalance << 2) <= total;
+
+  // 4 |difference| <= total on whole votes. The folded difference is |d| for
+  // d >= 0 and |d| - 1 below, so one comparison covers both signs.
+  assign folded       = difference[18:0] ^ {19{difference[19]}};
+  assign even_enough  = {folded, difference[19]} < {2'b00, total[18:2], 1'b1};
+  assign balanced     = total >= 19'(window_words >> 2) && even_enough;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       word_count    <= '0;
-      early_sum     <= '0;
-      late_sum      <= '0;
+      total         <= '0;
+      difference    <= '0;
       last_balanced <= 1'b0;
       locked        <= 1'b0;
     end else if (!enable) begin
       word_count    <= '0;
-      early_sum     <= '0;
-      late_sum      <= '0;
+      total         <= '0;
+      difference    <= '0;
       last_balanced <= 1'b0;
       locked        <= 1'b0;
     end else if (hold) begin
       locked <= locked;
     end else if (word_count == window_words - 16'd1) begin
       word_count    <= '0;
-      early_sum     <= '0;
-      late_sum      <= '0;
+      total         <= '0;
+      difference    <= '0;
       last_balanced <= balanced;
       locked        <= balanced && last_balanced;
     end else begin
       word_count <= word_count + 16'd1;
-      early_sum  <= early_sum + 21'(early_count);
-      late_sum   <= late_sum + 21'(late_count);
+      total      <= total + 19'(early_count) + 19'(late_count);
+      difference <= difference + 20'(early_count) - 20'(late_count);
     end
   end
 

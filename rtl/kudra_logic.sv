@@ -40,9 +40,9 @@ module kudra_logic (
   logic [2:0]  cal_dwell_log2;
   logic [3:0]  cal_settle_words;
   logic [7:0]  sync_words;
-  logic [19:0] bias_settle, cal_settle, coupling_settle;
-  logic [19:0] limit_reset, limit_bias, limit_cal_settle, limit_calibrate;
-  logic [19:0] limit_coupling, limit_acquire, limit_lock;
+  logic [11:0] bias_settle, cal_settle, coupling_settle;
+  logic [15:0] limit_reset, limit_bias, limit_cal_settle, limit_calibrate;
+  logic [15:0] limit_coupling, limit_acquire, limit_lock;
 
   // status
   logic [3:0]  state, timeout_state;
@@ -62,7 +62,7 @@ module kudra_logic (
   logic [19:0]        loopback_word, checked_word;
   logic [4:0]         word_errors;
   logic [31:0]        prbs_errors;
-  logic [47:0]        prbs_bits;
+  logic [43:0]        prbs_words;
   logic [6:0]         base_trim_d0, base_trim_d1, base_trim_e0, base_trim_e1;
   logic               data_on_target;
 
@@ -96,7 +96,7 @@ module kudra_logic (
   logic [6:0]         scan_phase_index, scan_threshold_index;
   logic [5:0]         scan_point_phase;
   logic [11:0]        scan_point_threshold;
-  logic [31:0]        scan_point_errors;
+  logic [24:0]        scan_point_errors;
   logic [5:0]         scan_point_code;
 
   // the second calibration sweep sits 32 codes (one UI) later
@@ -114,8 +114,8 @@ module kudra_logic (
   kudra_sequencer sequencer (
     .clk(clk_core), .rst_n(reset_n), .enable, .restart, .codes_settled(settled), .data_word,
     .calibration_done(calibrated), .locked, .prbs_seeded, .word_errors,
-    .bias_settle, .cal_settle, .coupling_settle, .sync_words,
-    .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,
+    .bias_settle(16'(bias_settle)), .cal_settle(16'(cal_settle)), .coupling_settle(16'(coupling_settle)),
+    .sync_words, .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,
     .limit_acquire, .limit_lock,
     .state, .timeout_state, .cal, .loop_load, .calibration_start, .lock_enable,
     .prbs_reseed(sequencer_reseed), .prbs_clear(sequencer_clear), .prbs_count
@@ -158,13 +158,13 @@ module kudra_logic (
 
   assign checked_word = prbs_loopback ? loopback_word : data_word;
 
-  kudra_prbs_checker #(.BITS_W(48), .ERROR_W(32)) prbs_checker (
+  kudra_prbs_checker #(.WORDS_W(44), .ERROR_W(32)) prbs_checker (
     .clk(clk_core), .rst_n(reset_n), .word(checked_word),
     .reseed(sequencer_reseed || prbs_clear || scan_reseed),
     .count_enable((prbs_count && !scan_active) || prbs_loopback),
     .clear(sequencer_clear || prbs_clear),
     .seeded(prbs_seeded), .seed_refused, .word_errors,
-    .bit_count(prbs_bits), .error_count(prbs_errors)
+    .word_count(prbs_words), .error_count(prbs_errors)
   );
 
   kudra_eye_scan eye_scan (
@@ -196,7 +196,7 @@ module kudra_logic (
     .limit_acquire, .limit_lock,
     .state, .timeout_state, .locked, .calibrated, .prbs_seeded, .seed_refused, .cal_flags,
     .data_code, .edge_code, .pid_code, .pie_code,
-    .trims({trim_e1, trim_d1, trim_e0, trim_d0}), .freq, .prbs_errors, .prbs_bits,
+    .trims({trim_e1, trim_d1, trim_e0, trim_d0}), .freq, .prbs_errors, .prbs_words,
     .scan_start, .scan_next, .scan_stop, .scan_phase_start, .scan_phase_step, .scan_phase_count,
     .scan_threshold_start, .scan_threshold_step, .scan_threshold_count, .scan_hold_words,
     .scan_intervals, .scan_relock_words,

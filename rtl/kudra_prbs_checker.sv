@@ -1,10 +1,10 @@
 // PRBS7 checker with a free-running reference. A seed request takes the last
 // seven bits of the next received word as the reference's history, unless they
 // are all zero, and from then on the reference never looks at the data again,
-// so a stuck stream counts as errors instead of resynchronising. Bit and error
-// counts saturate.
+// so a stuck stream counts as errors instead of resynchronising. The word and
+// error counts saturate.
 module kudra_prbs_checker #(
-  parameter int BITS_W  = 48,
+  parameter int WORDS_W = 44,
   parameter int ERROR_W = 32
 ) (
   input  logic               clk,
@@ -16,14 +16,12 @@ module kudra_prbs_checker #(
   output logic               seeded,
   output logic               seed_refused,
   output logic [4:0]         word_errors,
-  output logic [BITS_W-1:0]  bit_count,
+  output logic [WORDS_W-1:0] word_count,
   output logic [ERROR_W-1:0] error_count
 );
 
-  localparam logic [BITS_W-1:0]  BITS_FULL  = '1;
-  localparam logic [ERROR_W-1:0] ERROR_FULL = '1;
-
-  logic [19:0] reference;
+  logic [19:0]      reference;
+  logic [ERROR_W:0] error_sum;
   logic [19:0] difference;
   logic        take_seed;
 
@@ -54,23 +52,21 @@ module kudra_prbs_checker #(
     end
   end
 
+  // the carry out of the error sum saturates it
+  assign error_sum = {1'b0, error_count} + (ERROR_W + 1)'(word_errors);
+
   // saturating counters
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      bit_count   <= '0;
+      word_count  <= '0;
       error_count <= '0;
     end else if (clear) begin
-      bit_count   <= '0;
+      word_count  <= '0;
       error_count <= '0;
     end else if (count_enable && seeded) begin
-      if (bit_count > BITS_FULL - BITS_W'(20))
-        bit_count <= BITS_FULL;
-      else
-        bit_count <= bit_count + BITS_W'(20);
-      if (error_count > ERROR_FULL - ERROR_W'(word_errors))
-        error_count <= ERROR_FULL;
-      else
-        error_count <= error_count + ERROR_W'(word_errors);
+      if (word_count != '1)
+        word_count <= word_count + 1'b1;
+      error_count <= error_sum[ERROR_W] ? '1 : error_sum[ERROR_W-1:0];
     end
   end
 

@@ -33,16 +33,16 @@ module kudra_registers (
   output logic [3:0]  cal_settle_words,
   output logic [3:0]  lock_window_log2,
   output logic [7:0]  sync_words,
-  output logic [19:0] bias_settle,
-  output logic [19:0] cal_settle,
-  output logic [19:0] coupling_settle,
-  output logic [19:0] limit_reset,
-  output logic [19:0] limit_bias,
-  output logic [19:0] limit_cal_settle,
-  output logic [19:0] limit_calibrate,
-  output logic [19:0] limit_coupling,
-  output logic [19:0] limit_acquire,
-  output logic [19:0] limit_lock,
+  output logic [11:0] bias_settle,
+  output logic [11:0] cal_settle,
+  output logic [11:0] coupling_settle,
+  output logic [15:0] limit_reset,
+  output logic [15:0] limit_bias,
+  output logic [15:0] limit_cal_settle,
+  output logic [15:0] limit_calibrate,
+  output logic [15:0] limit_coupling,
+  output logic [15:0] limit_acquire,
+  output logic [15:0] limit_lock,
   output logic        scan_start,
   output logic        scan_next,
   output logic        scan_stop,
@@ -71,7 +71,7 @@ module kudra_registers (
   input  logic [27:0] trims,
   input  logic signed [18:0] freq,
   input  logic [31:0] prbs_errors,
-  input  logic [47:0] prbs_bits,
+  input  logic [43:0] prbs_words,
   input  logic [3:0]  scan_status,
   input  logic        scan_point_unreached,
   input  logic        scan_any_unreached,
@@ -79,14 +79,17 @@ module kudra_registers (
   input  logic [6:0]  scan_threshold_index,
   input  logic [5:0]  scan_point_phase,
   input  logic [11:0] scan_point_threshold,
-  input  logic [31:0] scan_point_errors,
+  input  logic [24:0] scan_point_errors,
   input  logic [5:0]  scan_point_code
 );
 
   // The bus is taken into a register before it is decoded, so the decode and
   // the read multiplexer have a whole core period whatever the host's delay.
   logic [7:0]  bus_address;
+  // bit 31 belongs to no field
+  /* verilator lint_off UNUSEDSIGNAL */
   logic [31:0] bus_write_data;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic        bus_write;
   logic        bus_read;
 
@@ -126,8 +129,8 @@ module kudra_registers (
   localparam logic [7:0] TRIMS           = 8'h21;
   localparam logic [7:0] FREQUENCY       = 8'h22;
   localparam logic [7:0] PRBS_ERRORS     = 8'h23;
-  localparam logic [7:0] PRBS_BITS_LOW   = 8'h24;
-  localparam logic [7:0] PRBS_BITS_HIGH  = 8'h25;
+  localparam logic [7:0] PRBS_WORDS_LOW  = 8'h24;
+  localparam logic [7:0] PRBS_WORDS_HIGH = 8'h25;
   localparam logic [7:0] SCAN_CONTROL    = 8'h40;
   localparam logic [7:0] SCAN_PHASE      = 8'h41;
   localparam logic [7:0] SCAN_THRESHOLD  = 8'h42;
@@ -138,79 +141,60 @@ module kudra_registers (
   localparam logic [7:0] SCAN_ERRORS     = 8'h4a;
   localparam logic [7:0] SCAN_OFFSETS    = 8'h4b;
 
-  logic [31:0] control;
-  logic [31:0] loop;
-  logic [31:0] codes_forced;
-  logic [31:0] trims_forced;
-  logic [31:0] cal_config;
-  logic [31:0] lock_config;
+  // Each field keeps only its own bits, and the bits above read as zero.
+  logic [6:0]  control;
   logic [2:0]  scan_control;
-  logic [31:0] scan_phase;
-  logic [31:0] scan_threshold;
-  logic [31:0] scan_hold;
-  logic [31:0] scan_relock;
-  logic [19:0] settles [3];
-  logic [19:0] limits [7];
+  logic [3:0][6:0] forced_trim;
+  logic [11:0] settles [3];
+  logic [15:0] limits [7];
+
   logic [31:0] value;
   logic        mapped;
   logic        writable;
-  logic [31:0] trims_word;
-  logic [31:0] bits_low;
-  logic [31:0] bits_high;
-  logic [31:0] scan_offsets;
-
-  // read-only words, one byte lane a trim
-  assign trims_word = {1'b0, trims[27:21], 1'b0, trims[20:14], 1'b0, trims[13:7], 1'b0, trims[6:0]};
-  assign bits_low   = prbs_bits[31:0];
-  assign bits_high  = {16'd0, prbs_bits[47:32]};
-
-  // point offsets, each sign-extended to 16 bits
-  assign scan_offsets = {{4{scan_point_threshold[11]}}, scan_point_threshold,
-                         {10{scan_point_phase[5]}}, scan_point_phase};
 
   always_comb begin
     value    = '0;
     mapped   = 1'b1;
     writable = 1'b1;
     case (bus_address)
-      CONTROL:         value = control;
+      CONTROL:         value = {25'd0, control};
       STATUS:          begin
                          value = {12'd0, cal_flags, 3'd0, seed_refused, prbs_seeded, calibrated,
                                   locked, timeout_state != 4'd0, timeout_state, state};
                          writable = 1'b0;
                        end
-      LOOP:            value = loop;
-      FORCED_CODES:    value = codes_forced;
-      FORCED_TRIMS:    value = trims_forced;
-      CAL_CONFIG:      value = cal_config;
-      LOCK_CONFIG:     value = lock_config;
-      BIAS_SETTLE:     value = {12'd0, settles[0]};
-      CAL_SETTLE:      value = {12'd0, settles[1]};
-      COUPLING_SETTLE: value = {12'd0, settles[2]};
-      LIMIT_RESET:     value = {12'd0, limits[0]};
-      LIMIT_BIAS:      value = {12'd0, limits[1]};
-      LIMIT_CAL:       value = {12'd0, limits[2]};
-      LIMIT_CALIBRATE: value = {12'd0, limits[3]};
-      LIMIT_COUPLING:  value = {12'd0, limits[4]};
-      LIMIT_ACQUIRE:   value = {12'd0, limits[5]};
-      LIMIT_LOCK:      value = {12'd0, limits[6]};
+      LOOP:            value = {10'd0, start_code, 2'd0, edge_offset, ki_shift, kp_shift};
+      FORCED_CODES:    value = {18'd0, forced_edge_code, 2'd0, forced_data_code};
+      FORCED_TRIMS:    value = {1'b0, forced_trim[3], 1'b0, forced_trim[2], 1'b0, forced_trim[1], 1'b0, forced_trim[0]};
+      CAL_CONFIG:      value = {16'd0, cal_settle_words, 1'b0, cal_dwell_log2, 1'b0, cal_window};
+      LOCK_CONFIG:     value = {16'd0, sync_words, 4'd0, lock_window_log2};
+      BIAS_SETTLE:     value = {20'd0, settles[0]};
+      CAL_SETTLE:      value = {20'd0, settles[1]};
+      COUPLING_SETTLE: value = {20'd0, settles[2]};
+      LIMIT_RESET:     value = {16'd0, limits[0]};
+      LIMIT_BIAS:      value = {16'd0, limits[1]};
+      LIMIT_CAL:       value = {16'd0, limits[2]};
+      LIMIT_CALIBRATE: value = {16'd0, limits[3]};
+      LIMIT_COUPLING:  value = {16'd0, limits[4]};
+      LIMIT_ACQUIRE:   value = {16'd0, limits[5]};
+      LIMIT_LOCK:      value = {16'd0, limits[6]};
       CODES:           begin
                          value = {2'd0, pie_code, 2'd0, pid_code, 2'd0, edge_code, 2'd0, data_code};
                          writable = 1'b0;
                        end
       TRIMS:           begin
-                         value = trims_word;
+                         value = {1'b0, trims[27:21], 1'b0, trims[20:14], 1'b0, trims[13:7], 1'b0, trims[6:0]};
                          writable = 1'b0;
                        end
       FREQUENCY:       begin value = 32'(freq); writable = 1'b0; end
       PRBS_ERRORS:     begin value = prbs_errors; writable = 1'b0; end
-      PRBS_BITS_LOW:   begin value = bits_low; writable = 1'b0; end
-      PRBS_BITS_HIGH:  begin value = bits_high; writable = 1'b0; end
+      PRBS_WORDS_LOW:  begin value = prbs_words[31:0]; writable = 1'b0; end
+      PRBS_WORDS_HIGH: begin value = {20'd0, prbs_words[43:32]}; writable = 1'b0; end
       SCAN_CONTROL:    value = '0;
-      SCAN_PHASE:      value = scan_phase;
-      SCAN_THRESHOLD:  value = scan_threshold;
-      SCAN_HOLD:       value = scan_hold;
-      SCAN_RELOCK:     value = scan_relock;
+      SCAN_PHASE:      value = {9'd0, scan_phase_count, 4'd0, scan_phase_step, 2'd0, scan_phase_start};
+      SCAN_THRESHOLD:  value = {9'd0, scan_threshold_count, 4'd0, scan_threshold_step, scan_threshold_start};
+      SCAN_HOLD:       value = {8'd0, scan_intervals, 4'd0, scan_hold_words};
+      SCAN_RELOCK:     value = {20'd0, scan_relock_words};
       SCAN_STATUS:     begin
                          value = {26'd0, scan_any_unreached, scan_point_unreached, scan_status};
                          writable = 1'b0;
@@ -219,40 +203,57 @@ module kudra_registers (
                          value = {10'd0, scan_point_code, 1'b0, scan_threshold_index, 1'b0, scan_phase_index};
                          writable = 1'b0;
                        end
-      SCAN_ERRORS:     begin value = scan_point_errors; writable = 1'b0; end
-      SCAN_OFFSETS:    begin value = scan_offsets; writable = 1'b0; end
+      SCAN_ERRORS:     begin value = {7'd0, scan_point_errors}; writable = 1'b0; end
+      // point offsets, each sign-extended to 16 bits
+      SCAN_OFFSETS:    begin
+                         value = {{4{scan_point_threshold[11]}}, scan_point_threshold,
+                                  {10{scan_point_phase[5]}}, scan_point_phase};
+                         writable = 1'b0;
+                       end
       default:         begin mapped = 1'b0; writable = 1'b0; end
     endcase
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      control      <= 32'h0000_0001;
-      loop         <= {10'd0, 6'd0, 2'd0, 6'd16, 4'd13, 4'd5};
-      codes_forced <= {18'd0, 6'd16, 2'd0, 6'd0};
-      trims_forced <= '0;
-      cal_config   <= {16'd0, 4'd4, 1'b0, 3'd3, 1'b0, 7'd12};
-      lock_config  <= {16'd0, 8'd16, 4'd0, 4'd8};
-      settles[0]   <= 20'd1000;
-      settles[1]   <= 20'd100;
-      settles[2]   <= 20'd100;
-      limits[0]    <= 20'd1000;
-      limits[1]    <= 20'd5000;
-      limits[2]    <= 20'd1000;
-      limits[3]    <= 20'd20000;
-      limits[4]    <= 20'd1000;
-      limits[5]    <= 20'd50000;
-      limits[6]    <= 20'd5000;
-      scan_control   <= '0;
-      scan_phase     <= {9'd0, 7'd33, 4'd0, 4'd1, 2'd0, 6'h30};
-      scan_threshold <= {9'd0, 7'd17, 4'd0, 4'd8, 8'hc0};
+      control              <= 7'h01;
+      kp_shift             <= 4'd5;
+      ki_shift             <= 4'd13;
+      edge_offset          <= 6'd16;
+      start_code           <= 6'd0;
+      forced_data_code     <= 6'd0;
+      forced_edge_code     <= 6'd16;
+      forced_trim          <= '0;
+      cal_window           <= 7'd12;
+      cal_dwell_log2       <= 3'd3;
+      cal_settle_words     <= 4'd4;
+      lock_window_log2     <= 4'd8;
+      sync_words           <= 8'd16;
+      settles[0]           <= 12'd1000;
+      settles[1]           <= 12'd100;
+      settles[2]           <= 12'd100;
+      limits[0]            <= 16'd1000;
+      limits[1]            <= 16'd5000;
+      limits[2]            <= 16'd1000;
+      limits[3]            <= 16'd20000;
+      limits[4]            <= 16'd1000;
+      limits[5]            <= 16'd50000;
+      limits[6]            <= 16'd5000;
+      scan_control         <= '0;
+      scan_phase_start     <= 6'h30;
+      scan_phase_step      <= 4'd1;
+      scan_phase_count     <= 7'd33;
+      scan_threshold_start <= 8'hc0;
+      scan_threshold_step  <= 4'd8;
+      scan_threshold_count <= 7'd17;
       // The frequency register stays within 181 units (2^-16 code a word) of
       // the true offset at +-200 ppm, so 128 held words move the phase by at
       // most 128 * 181 / 65536 = 0.35 code. Two intervals keep 5120 bits a point.
-      scan_hold      <= {8'd0, 8'd2, 4'd0, 12'd128};
-      scan_relock    <= {20'd0, 12'd64};
-      read_data    <= '0;
-      error        <= 1'b0;
+      scan_hold_words      <= 12'd128;
+      scan_intervals       <= 8'd2;
+      scan_relock_words    <= 12'd64;
+      read_data            <= '0;
+      error                <= 1'b0;
     end else begin
       // pulses last one cycle
       control[1] <= 1'b0;
@@ -266,27 +267,58 @@ module kudra_registers (
 
       if (bus_write && writable) begin
         case (bus_address)
-          CONTROL:         control      <= {25'd0, bus_write_data[6:0]};
-          LOOP:            loop         <= {10'd0, bus_write_data[21:16], 2'd0, bus_write_data[13:0]};
-          FORCED_CODES:    codes_forced <= {18'd0, bus_write_data[13:8], 2'd0, bus_write_data[5:0]};
-          FORCED_TRIMS:    trims_forced <= bus_write_data & 32'h7f7f_7f7f;
-          CAL_CONFIG:      cal_config   <= {16'd0, bus_write_data[15:12], 1'b0, bus_write_data[10:8], 1'b0, bus_write_data[6:0]};
-          LOCK_CONFIG:     lock_config  <= {16'd0, bus_write_data[15:8], 4'd0, bus_write_data[3:0]};
-          BIAS_SETTLE:     settles[0]   <= bus_write_data[19:0];
-          CAL_SETTLE:      settles[1]   <= bus_write_data[19:0];
-          COUPLING_SETTLE: settles[2]   <= bus_write_data[19:0];
-          LIMIT_RESET:     limits[0]    <= bus_write_data[19:0];
-          LIMIT_BIAS:      limits[1]    <= bus_write_data[19:0];
-          LIMIT_CAL:       limits[2]    <= bus_write_data[19:0];
-          LIMIT_CALIBRATE: limits[3]    <= bus_write_data[19:0];
-          LIMIT_COUPLING:  limits[4]    <= bus_write_data[19:0];
-          LIMIT_ACQUIRE:   limits[5]    <= bus_write_data[19:0];
-          LIMIT_LOCK:      limits[6]    <= bus_write_data[19:0];
+          CONTROL:         control <= bus_write_data[6:0];
+          LOOP:            begin
+                             kp_shift    <= bus_write_data[3:0];
+                             ki_shift    <= bus_write_data[7:4];
+                             edge_offset <= bus_write_data[13:8];
+                             start_code  <= bus_write_data[21:16];
+                           end
+          FORCED_CODES:    begin
+                             forced_data_code <= bus_write_data[5:0];
+                             forced_edge_code <= bus_write_data[13:8];
+                           end
+          FORCED_TRIMS:    begin
+                             forced_trim[0] <= bus_write_data[6:0];
+                             forced_trim[1] <= bus_write_data[14:8];
+                             forced_trim[2] <= bus_write_data[22:16];
+                             forced_trim[3] <= bus_write_data[30:24];
+                           end
+          CAL_CONFIG:      begin
+                             cal_window       <= bus_write_data[6:0];
+                             cal_dwell_log2   <= bus_write_data[10:8];
+                             cal_settle_words <= bus_write_data[15:12];
+                           end
+          LOCK_CONFIG:     begin
+                             lock_window_log2 <= bus_write_data[3:0];
+                             sync_words       <= bus_write_data[15:8];
+                           end
+          BIAS_SETTLE:     settles[0] <= bus_write_data[11:0];
+          CAL_SETTLE:      settles[1] <= bus_write_data[11:0];
+          COUPLING_SETTLE: settles[2] <= bus_write_data[11:0];
+          LIMIT_RESET:     limits[0]  <= bus_write_data[15:0];
+          LIMIT_BIAS:      limits[1]  <= bus_write_data[15:0];
+          LIMIT_CAL:       limits[2]  <= bus_write_data[15:0];
+          LIMIT_CALIBRATE: limits[3]  <= bus_write_data[15:0];
+          LIMIT_COUPLING:  limits[4]  <= bus_write_data[15:0];
+          LIMIT_ACQUIRE:   limits[5]  <= bus_write_data[15:0];
+          LIMIT_LOCK:      limits[6]  <= bus_write_data[15:0];
           SCAN_CONTROL:    scan_control <= bus_write_data[2:0];
-          SCAN_PHASE:      scan_phase     <= {9'd0, bus_write_data[22:16], 4'd0, bus_write_data[11:8], 2'd0, bus_write_data[5:0]};
-          SCAN_THRESHOLD:  scan_threshold <= {9'd0, bus_write_data[22:16], 4'd0, bus_write_data[11:0]};
-          SCAN_HOLD:       scan_hold      <= {8'd0, bus_write_data[23:16], 4'd0, bus_write_data[11:0]};
-          SCAN_RELOCK:     scan_relock    <= {20'd0, bus_write_data[11:0]};
+          SCAN_PHASE:      begin
+                             scan_phase_start <= bus_write_data[5:0];
+                             scan_phase_step  <= bus_write_data[11:8];
+                             scan_phase_count <= bus_write_data[22:16];
+                           end
+          SCAN_THRESHOLD:  begin
+                             scan_threshold_start <= bus_write_data[7:0];
+                             scan_threshold_step  <= bus_write_data[11:8];
+                             scan_threshold_count <= bus_write_data[22:16];
+                           end
+          SCAN_HOLD:       begin
+                             scan_hold_words <= bus_write_data[11:0];
+                             scan_intervals  <= bus_write_data[23:16];
+                           end
+          SCAN_RELOCK:     scan_relock_words <= bus_write_data[11:0];
           default: ;
         endcase
       end
@@ -300,18 +332,7 @@ module kudra_registers (
   assign prbs_loopback    = control[4];
   assign inject_error     = control[5];
   assign prbs_clear       = control[6];
-  assign kp_shift         = loop[3:0];
-  assign ki_shift         = loop[7:4];
-  assign edge_offset      = loop[13:8];
-  assign start_code       = loop[21:16];
-  assign forced_data_code = codes_forced[5:0];
-  assign forced_edge_code = codes_forced[13:8];
-  assign forced_trims     = {trims_forced[30:24], trims_forced[22:16], trims_forced[14:8], trims_forced[6:0]};
-  assign cal_window       = cal_config[6:0];
-  assign cal_dwell_log2   = cal_config[10:8];
-  assign cal_settle_words = cal_config[15:12];
-  assign lock_window_log2 = lock_config[3:0];
-  assign sync_words       = lock_config[15:8];
+  assign forced_trims     = forced_trim;
   assign bias_settle      = settles[0];
   assign cal_settle       = settles[1];
   assign coupling_settle  = settles[2];
@@ -322,17 +343,8 @@ module kudra_registers (
   assign limit_coupling   = limits[4];
   assign limit_acquire    = limits[5];
   assign limit_lock       = limits[6];
-  assign scan_start           = scan_control[0];
-  assign scan_next            = scan_control[1];
-  assign scan_stop            = scan_control[2];
-  assign scan_phase_start     = scan_phase[5:0];
-  assign scan_phase_step      = scan_phase[11:8];
-  assign scan_phase_count     = scan_phase[22:16];
-  assign scan_threshold_start = scan_threshold[7:0];
-  assign scan_threshold_step  = scan_threshold[11:8];
-  assign scan_threshold_count = scan_threshold[22:16];
-  assign scan_hold_words      = scan_hold[11:0];
-  assign scan_intervals       = scan_hold[23:16];
-  assign scan_relock_words    = scan_relock[11:0];
+  assign scan_start       = scan_control[0];
+  assign scan_next        = scan_control[1];
+  assign scan_stop        = scan_control[2];
 
 endmodule

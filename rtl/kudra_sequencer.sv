@@ -16,17 +16,17 @@ module kudra_sequencer (
   input  logic        locked,
   input  logic        prbs_seeded,
   input  logic [4:0]  word_errors,
-  input  logic [19:0] bias_settle,
-  input  logic [19:0] cal_settle,
-  input  logic [19:0] coupling_settle,
+  input  logic [15:0] bias_settle,
+  input  logic [15:0] cal_settle,
+  input  logic [15:0] coupling_settle,
   input  logic [7:0]  sync_words,
-  input  logic [19:0] limit_reset,
-  input  logic [19:0] limit_bias,
-  input  logic [19:0] limit_cal_settle,
-  input  logic [19:0] limit_calibrate,
-  input  logic [19:0] limit_coupling,
-  input  logic [19:0] limit_acquire,
-  input  logic [19:0] limit_lock,
+  input  logic [15:0] limit_reset,
+  input  logic [15:0] limit_bias,
+  input  logic [15:0] limit_cal_settle,
+  input  logic [15:0] limit_calibrate,
+  input  logic [15:0] limit_coupling,
+  input  logic [15:0] limit_acquire,
+  input  logic [15:0] limit_lock,
   output logic [3:0]  state,
   output logic [3:0]  timeout_state,
   output logic        cal,
@@ -49,8 +49,8 @@ module kudra_sequencer (
   localparam logic [3:0] SERVICE    = 4'd8;
   localparam logic [3:0] FAULT      = 4'd15;
 
-  logic [19:0] cycles;
-  logic [19:0] limit;
+  logic [15:0] cycles;
+  logic [15:0] limit;
   logic        condition;
   logic [3:0]  next_state;
   logic        seen_one;
@@ -113,7 +113,7 @@ module kudra_sequencer (
       if (next_state != state || restart)
         cycles <= '0;
       else if (cycles != '1)
-        cycles <= cycles + 20'd1;
+        cycles <= cycles + 16'd1;
 
       if (next_state == FAULT && state != FAULT)
         timeout_state <= state;

@@ -1155,7 +1155,7 @@ proc run_cases {} {
     }
     run_case prbs_checker {
         lassign [other_case $synthetic [file join $work prbs] prbs {+case=prbs}] ok figures
-        print_figures $figures {prbs_counted prbs_stuck_error_ratio prbs_zero_seed_refused loopback_counted saturated_bits saturated_errors}
+        print_figures $figures {prbs_counted prbs_stuck_error_ratio prbs_zero_seed_refused loopback_counted saturated_words saturated_errors}
         set ok
     }
     run_case known_lock_8 {case_known 15 8 9 [file join $work known 8]}

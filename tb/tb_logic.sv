@@ -23,8 +23,8 @@ module tb_logic;
   localparam logic [7:0] TRIMS           = 8'h21;
   localparam logic [7:0] FREQUENCY       = 8'h22;
   localparam logic [7:0] PRBS_ERRORS     = 8'h23;
-  localparam logic [7:0] PRBS_BITS_LOW   = 8'h24;
-  localparam logic [7:0] PRBS_BITS_HIGH  = 8'h25;
+  localparam logic [7:0] PRBS_WORDS_LOW  = 8'h24;
+  localparam logic [7:0] PRBS_WORDS_HIGH = 8'h25;
   localparam logic [7:0] SCAN_CONTROL    = 8'h40;
   localparam logic [7:0] SCAN_PHASE      = 8'h41;
   localparam logic [7:0] SCAN_THRESHOLD  = 8'h42;
@@ -479,10 +479,11 @@ module tb_logic;
 
   task automatic read_prbs(output longint bits, output longint errors);
     logic [31:0] low, high, count;
-    reg_read_word(PRBS_BITS_LOW, low);
-    reg_read_word(PRBS_BITS_HIGH, high);
+    reg_read_word(PRBS_WORDS_LOW, low);
+    reg_read_word(PRBS_WORDS_HIGH, high);
     reg_read_word(PRBS_ERRORS, count);
-    bits = {16'd0, high[15:0], low};
+    check(high[31:12] == '0, "the word count reads zeros above its 44 bits");
+    bits = 20 * longint'({high[11:0], low});
     errors = count;
   endtask
 
@@ -642,13 +643,13 @@ module tb_logic;
   logic        small_reseed = 1'b0;
   logic        small_seeded, small_refused;
   logic [4:0]  small_word_errors;
-  logic [7:0]  small_bits;
+  logic [3:0]  small_words;
   logic [3:0]  small_errors;
 
-  kudra_prbs_checker #(.BITS_W(8), .ERROR_W(4)) small_checker (
+  kudra_prbs_checker #(.WORDS_W(4), .ERROR_W(4)) small_checker (
     .clk(clk_core), .rst_n, .word(small_word), .reseed(small_reseed), .count_enable(1'b1),
     .clear(1'b0), .seeded(small_seeded), .seed_refused(small_refused), .word_errors(small_word_errors),
-    .bit_count(small_bits), .error_count(small_errors)
+    .word_count(small_words), .error_count(small_errors)
   );
 
   task automatic case_prbs();
@@ -714,13 +715,13 @@ module tb_logic;
     $display("loopback_counted = %0d", errors - errors_start);
     check(errors_start == 0 && errors - errors_start == 5, "loopback counts 5 register-injected errors exactly");
 
-    // saturation on a narrow instance: 8-bit bit count, 4-bit error count
+    // saturation on a narrow instance: 4-bit word and error counts
     @(negedge clk_core) begin small_word = 20'hfe000; small_reseed = 1'b0; end
     repeat (3) @(negedge clk_core) small_word = 20'h00000;
     repeat (30) @(negedge clk_core);
-    $display("saturated_bits = %0d", small_bits);
+    $display("saturated_words = %0d", small_words);
     $display("saturated_errors = %0d", small_errors);
-    check(small_seeded && small_bits == 8'hff && small_errors == 4'hf, "bit and error counts saturate");
+    check(small_seeded && small_words == 4'hf && small_errors == 4'hf, "word and error counts saturate");
   endtask
 
   task automatic case_registers();
@@ -740,7 +741,15 @@ module tb_logic;
     reg_write_word(LIMIT_BASE + 8'd5, 32'h000a_bcde);
     check(!last_error, "mapped write not flagged");
     reg_read_word(LIMIT_BASE + 8'd5, value);
-    check(!last_error && value == 32'h000a_bcde, "limit reads back its 20 bits");
+    check(!last_error && value == 32'h0000_bcde, $sformatf("a limit keeps its 16 bits and reads zeros above (%h)", value));
+    reg_write_word(BIAS_SETTLE, 32'hffff_ffff);
+    reg_read_word(BIAS_SETTLE, value);
+    check(!last_error && value == 32'h0000_0fff, $sformatf("a settle keeps its 12 bits and reads zeros above (%h)", value));
+    reg_write_word(BIAS_SETTLE, 32'd1000);
+    reg_write_word(FORCED_TRIMS, 32'hffff_ffff);
+    reg_read_word(FORCED_TRIMS, value);
+    check(!last_error && value == 32'h7f7f_7f7f, $sformatf("forced trims keep their 7-bit fields (%h)", value));
+    reg_write_word(FORCED_TRIMS, 32'd0);
 
     // outside the map, both ways
     reg_read_word(8'h07, value);
