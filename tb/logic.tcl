@@ -2,13 +2,14 @@
 # Logic testbenches in Icarus Verilog
 # Usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET
 #        | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures
-#        | eyescan OUTDIR TABLE ?TABLE ...? | training TABLE OUTDIR
+#        | eyescan OUTDIR TABLE ?TABLE ...? | training TABLE OUTDIR | cases OUTDIR NAME ?NAME ...?
+# all and figures run the cases side by side, KUDRA_LOGIC_JOBS at a time (4 unless set)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build work logic]
 
 proc usage {} {
-    puts stderr "usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures | eyescan OUTDIR TABLE ?TABLE ...? | training TABLE OUTDIR"
+    puts stderr "usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures | eyescan OUTDIR TABLE ?TABLE ...? | training TABLE OUTDIR | cases OUTDIR NAME ?NAME ...?"
     exit 2
 }
 
@@ -364,6 +365,12 @@ set failure_count 0
 set misses {}
 set unknown_total {}
 
+# The parent lists the cases (mode list) and runs each in a child process
+# (mode child) that runs only the cases it was given.
+set case_mode list
+set case_names {}
+set case_selection {}
+
 proc corner_table {corner} {
     global root
     set path [file join $root tests cases logic table_$corner.txt]
@@ -385,18 +392,42 @@ proc record {name ok} {
     }
 }
 
-# Runs a case body that returns 1 or 0; an error inside fails the case
+# Runs a case body that returns 1 or 0; an error inside fails the case.
+# Listing only notes the name. A child marks where each case's output begins
+# and ends on both streams, with the case's unknown outputs and flag state.
 proc run_case {name body} {
-    global case_filter
+    global case_filter case_mode case_names unknown_total flagged_everywhere
     if {![string match $case_filter $name]} {
         return
     }
+    if {$case_mode eq "list"} {
+        lappend case_names $name
+        return
+    }
+    if {![case_runs $name]} {
+        return
+    }
+    set unknown_total {}
+    set flagged_everywhere 1
+    puts "kudra_case_begin $name"
+    puts stderr "kudra_case_begin $name"
     if {[catch {uplevel 1 $body} result]} {
         puts stderr "logic: case $name: $result"
         record $name 0
     } else {
         record $name [expr {$result ? 1 : 0}]
     }
+    puts "kudra_case_end $name [expr {$unknown_total eq "" ? "-" : $unknown_total}] $flagged_everywhere"
+    puts stderr "kudra_case_end $name"
+    flush stdout
+    flush stderr
+}
+
+# Whether this process runs the named case's body
+proc case_runs {name} {
+    global case_filter case_mode case_selection
+    return [expr {$case_mode eq "child" && [string match $case_filter $name] &&
+                  [lsearch -exact $case_selection $name] >= 0}]
 }
 
 proc note_unknowns {figures} {
@@ -514,6 +545,9 @@ proc case_leak {table directory pattern} {
 set flagged_everywhere 1
 proc case_calibration_failure {table directory corner} {
     global flagged_everywhere
+    # not flagged until both runs have shown their flags, so an error on the way counts against it
+    set flagged_before $flagged_everywhere
+    set flagged_everywhere 0
     set data [read_table $table]
     set lsb [lindex [dict get $data lsb_mv] 2]
     set offset [lindex [dict get $data offset_mv] 2]
@@ -536,8 +570,8 @@ proc case_calibration_failure {table directory corner} {
             set stuck_ok 0
         }
     }
-    if {!($reach_ok && $stuck_ok)} {
-        set flagged_everywhere 0
+    if {$reach_ok && $stuck_ok} {
+        set flagged_everywhere $flagged_before
     }
     return [complain [expr {$reach_ok && $stuck_ok}] "calibration failure at $corner: reach [figure $reach cal_flags], stuck [figure $stuck cal_flags]"]
 }
@@ -1113,7 +1147,7 @@ proc case_eyescan_edges {directory} {
 }
 
 proc run_cases {} {
-    global root work corners case_count failure_count misses unknown_total flagged_everywhere case_filter
+    global root work corners case_count failure_count misses unknown_total flagged_everywhere case_filter case_mode case_names
     file delete -force {*}[glob -nocomplain -directory $work *]
     file mkdir $work
     set synthetic [file join $work synthetic.txt]
@@ -1170,11 +1204,11 @@ proc run_cases {} {
     }
     set jobs {}
     foreach corner $corners {
-        if {[string match $case_filter eyescan_opening_$corner] || [string match $case_filter eyescan_beyond_signal_$corner] ||
-            [string match $case_filter eyescan_service_$corner]} {
+        if {[case_runs eyescan_opening_$corner] || [case_runs eyescan_beyond_signal_$corner] ||
+            [case_runs eyescan_service_$corner]} {
             lappend jobs [opening_job $corner [file join $work eyescan $corner]]
         }
-        if {[string match $case_filter eyescan_200ppm_$corner]} {
+        if {[case_runs eyescan_200ppm_$corner]} {
             lappend jobs [tracking_job $corner [file join $work eyescan track $corner]]
         }
     }
@@ -1224,6 +1258,14 @@ proc run_cases {} {
               [string match {cannot open mismatch offsets*} $missing]}
     }
 
+    if {$case_mode eq "list"} {
+        return $case_names
+    }
+    return [expr {$failure_count == 0}]
+}
+
+proc print_totals {} {
+    global case_count failure_count misses unknown_total flagged_everywhere
     puts "cases = $case_count"
     puts "failures = $failure_count"
     puts "calibration_failure_flagged = $flagged_everywhere"
@@ -1233,7 +1275,175 @@ proc run_cases {} {
     if {[llength $misses] > 0} {
         puts stderr "logic: failed cases: [join $misses {, }]"
     }
-    return [expr {$failure_count == 0}]
+}
+
+# Parallel runs from KUDRA_LOGIC_JOBS, 4 unless set
+proc job_count {} {
+    if {![info exists ::env(KUDRA_LOGIC_JOBS)]} {
+        return 4
+    }
+    set jobs $::env(KUDRA_LOGIC_JOBS)
+    if {![regexp {^[0-9]+$} $jobs] || [scan $jobs %d] < 1} {
+        error "KUDRA_LOGIC_JOBS must be a positive whole number, got \"$jobs\""
+    }
+    return [scan $jobs %d]
+}
+
+# The opening, beyond-signal and service cases of a corner read one scan run, so they share a child
+proc case_group {name} {
+    if {[regexp {^eyescan_(?:opening|beyond_signal|service)_(.+)$} $name -> corner]} {
+        return eyescan_$corner
+    }
+    return $name
+}
+
+# Every case in its own child and folder, JOBS at a time, then the output in case order
+proc run_parallel {} {
+    global work case_mode child_pending child_output child_status
+    set jobs [job_count]
+    set case_mode list
+    set names [run_cases]
+
+    set groups {}
+    foreach name $names {
+        dict lappend groups [case_group $name] $name
+    }
+    set queue [dict keys $groups]
+    set started [dict create]
+    set child_pending 0
+    file mkdir [file join $work cases]
+    while {[llength $queue] > 0 || $child_pending > 0} {
+        while {$child_pending < $jobs && [llength $queue] > 0} {
+            set queue [lassign $queue group]
+            set directory [file join $work cases $group]
+            file mkdir $directory
+            set errors [file join $work cases $group.stderr]
+            set command [list [info nameofexecutable] [file normalize [info script]] cases $directory {*}[dict get $groups $group]]
+            set channel [open |[list {*}$command 2> $errors] r]
+            fconfigure $channel -blocking 0
+            set child_output($channel) {}
+            dict set started $group [clock milliseconds]
+            fileevent $channel readable [list child_read $channel $group]
+            incr child_pending
+        }
+        vwait child_pending
+    }
+
+    # wall time of each child, for the record
+    set times [open [file join $work case_times.txt] w]
+    foreach group [dict keys $groups] {
+        lassign $child_status($group) code - - finished
+        puts $times "$group [format %.1f [expr {($finished - [dict get $started $group]) / 1000.0}]] [dict get $groups $group]"
+    }
+    close $times
+
+    foreach group [dict keys $groups] {
+        report_group $group [dict get $groups $group]
+    }
+    print_totals
+}
+
+proc child_read {channel group} {
+    global child_pending child_output child_status
+    append child_output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set code 0
+    if {[catch {close $channel} message options]} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : "($message)"}]
+    }
+    set child_status($group) [list $code $child_output($channel) {} [clock milliseconds]]
+    unset child_output($channel)
+    incr child_pending -1
+}
+
+# Splits a child's stream at its case markers: a dict of case name to lines,
+# with "" for lines before the first case and after the last
+proc split_stream {text} {
+    set parts [dict create {} {}]
+    set current {}
+    foreach line [split [string trimright $text "\n"] "\n"] {
+        if {[regexp {^kudra_case_begin (\S+)$} $line -> name]} {
+            set current $name
+            dict set parts $name {}
+        } elseif {[regexp {^kudra_case_end (\S+)} $line]} {
+            dict lappend parts $current $line
+            set current {}
+        } else {
+            dict lappend parts $current $line
+        }
+    }
+    return $parts
+}
+
+# Prints a child's cases in order. A case without its verdict and end marker,
+# or any case of a child that did not exit cleanly, fails.
+proc report_group {group names} {
+    global work child_status unknown_total flagged_everywhere
+    lassign $child_status($group) code output
+    write_log [file join $work cases $group.stdout] $output
+    set errors {}
+    catch {set errors [read_text [file join $work cases $group.stderr]]}
+    set out_parts [split_stream $output]
+    set error_parts [split_stream $errors]
+    set first 1
+    foreach name $names {
+        if {$first} {
+            foreach line [dict get $out_parts {}] {
+                if {![regexp {^(cases|failures|calibration_failure_flagged|unknown_outputs) = } $line]} {
+                    puts $line
+                }
+            }
+            foreach line [dict get $error_parts {}] {
+                if {![string match "logic: failed cases:*" $line]} {
+                    puts stderr $line
+                }
+            }
+            set first 0
+        }
+        set verdict {}
+        set ended 0
+        if {[dict exists $out_parts $name]} {
+            foreach line [dict get $out_parts $name] {
+                if {$line eq "case $name: passed" || $line eq "case $name: failed"} {
+                    set verdict [lindex $line end]
+                    continue
+                }
+                if {[regexp {^kudra_case_end \S+ (\S+) ([01])$} $line -> unknowns flagged]} {
+                    set ended 1
+                    if {$unknowns ne "-"} {
+                        if {$unknown_total eq ""} {
+                            set unknown_total 0
+                        }
+                        incr unknown_total $unknowns
+                    }
+                    if {!$flagged} {
+                        set flagged_everywhere 0
+                    }
+                    continue
+                }
+                puts $line
+            }
+        }
+        if {[dict exists $error_parts $name]} {
+            foreach line [dict get $error_parts $name] {
+                if {![string match "kudra_case_end *" $line]} {
+                    puts stderr $line
+                }
+            }
+        }
+        set ok [expr {$verdict eq "passed" && $ended && $code eq "0"}]
+        if {$code ne "0" || !$ended || $verdict eq ""} {
+            puts stderr "logic: case $name: its child run gave no clean verdict (exit $code, logs in [file join $work cases])"
+            if {[string match calibration_failure_* $name]} {
+                set flagged_everywhere 0
+            }
+        }
+        record $name $ok
+    }
 }
 
 # Whole-grid scan on each table for the plots, two runs at a time, each in OUTDIR/CORNER
@@ -1317,7 +1527,17 @@ set status [catch {
             } elseif {[llength $argv] != 1} {
                 usage
             }
-            set ok [run_cases]
+            run_parallel
+            set ok [expr {$failure_count == 0}]
+        }
+        cases {
+            if {[llength $argv] < 3} usage
+            set work [file normalize [lindex $argv 1]]
+            set case_mode child
+            set case_selection [lrange $argv 2 end]
+            run_cases
+            print_totals
+            set ok 1
         }
         default usage
     }

@@ -108,7 +108,7 @@ The far end may send live data during calibration. The logic bench and the model
 
 ## Registers
 
-Addresses are word addresses on the `kudra_logic` bus. A read or a write outside the map, and a write to a read-only register, asserts `reg_error` for one cycle and changes nothing. A read outside the map returns zero. Pulse bits clear themselves after one cycle and read back as zero.
+Addresses are word addresses on the `kudra_logic` bus. A read or a write outside the map, and a write to a read-only register, asserts `reg_error` for one cycle and changes nothing. A read outside the map returns zero. Pulse bits clear themselves after one cycle and read back as zero. Each field holds only the bits listed, and the other bits of a word read as zero, so a time-out reaches 65535 cycles (655 us) and a settle time 4095 cycles (41 us).
 
 | Address | Name | Fields | Reset | Access |
 |---|---|---|---|---|
@@ -119,24 +119,24 @@ Addresses are word addresses on the `kudra_logic` bus. A read or a write outside
 | 0x04 | FORCED_TRIMS | 6:0 D0, 14:8 E0, 22:16 D1, 30:24 E1 | 0x00000000 | rw |
 | 0x05 | CAL_CONFIG | 6:0 window in codes, 10:8 log2 of the words counted at each code, 15:12 settling words after each change | 0x0000430c | rw |
 | 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words, 15:8 error-free words before SERVICE | 0x00001008 | rw |
-| 0x08 | BIAS_SETTLE | 19:0 settle time of BIAS in core cycles | 1000 | rw |
-| 0x09 | CAL_SETTLE | 19:0 settle time of CAL_SETTLE | 100 | rw |
-| 0x0a | COUPLING_SETTLE | 19:0 settle time of COUPLING | 100 | rw |
-| 0x11 | LIMIT_RESET | 19:0 time-out of RESET in core cycles | 1000 | rw |
-| 0x12 | LIMIT_BIAS | 19:0 time-out of BIAS | 5000 | rw |
-| 0x13 | LIMIT_CAL_SETTLE | 19:0 time-out of CAL_SETTLE | 1000 | rw |
-| 0x14 | LIMIT_CALIBRATE | 19:0 time-out of CALIBRATE | 20000 | rw |
-| 0x15 | LIMIT_COUPLING | 19:0 time-out of COUPLING | 1000 | rw |
-| 0x16 | LIMIT_ACQUIRE | 19:0 time-out of ACQUIRE | 50000 | rw |
-| 0x17 | LIMIT_LOCK | 19:0 time-out of LOCK | 5000 | rw |
+| 0x08 | BIAS_SETTLE | 11:0 settle time of BIAS in core cycles | 1000 | rw |
+| 0x09 | CAL_SETTLE | 11:0 settle time of CAL_SETTLE | 100 | rw |
+| 0x0a | COUPLING_SETTLE | 11:0 settle time of COUPLING | 100 | rw |
+| 0x11 | LIMIT_RESET | 15:0 time-out of RESET in core cycles | 1000 | rw |
+| 0x12 | LIMIT_BIAS | 15:0 time-out of BIAS | 5000 | rw |
+| 0x13 | LIMIT_CAL_SETTLE | 15:0 time-out of CAL_SETTLE | 1000 | rw |
+| 0x14 | LIMIT_CALIBRATE | 15:0 time-out of CALIBRATE | 20000 | rw |
+| 0x15 | LIMIT_COUPLING | 15:0 time-out of COUPLING | 1000 | rw |
+| 0x16 | LIMIT_ACQUIRE | 15:0 time-out of ACQUIRE | 50000 | rw |
+| 0x17 | LIMIT_LOCK | 15:0 time-out of LOCK | 5000 | rw |
 | 0x20 | CODES | 5:0 loop data code, 13:8 loop edge code, 21:16 data interpolator code, 29:24 edge interpolator code | 0x10001000 after reset | ro |
 | 0x21 | TRIMS | trims in use, laid out as FORCED_TRIMS | 0x00000000 | ro |
 | 0x22 | FREQUENCY | frequency register, signed, in 2^-16 code a word | 0x00000000 | ro |
 | 0x23 | PRBS_ERRORS | 31:0 error count, saturating | 0x00000000 | ro |
-| 0x24 | PRBS_BITS_LOW | 31:0 of the 48-bit bit count, saturating | 0x00000000 | ro |
-| 0x25 | PRBS_BITS_HIGH | 15:0 hold bits 47:32 of the bit count | 0x00000000 | ro |
+| 0x24 | PRBS_WORDS_LOW | 31:0 of the 44-bit count of checked words, saturating | 0x00000000 | ro |
+| 0x25 | PRBS_WORDS_HIGH | 11:0 hold bits 43:32 of the word count | 0x00000000 | ro |
 
-The edge offset resets to 16 codes (90 degrees, half a UI). Start-up loads the value that the model chooses for the corner, which was 14 at tt and 15 at ss and ff in the run of the results table. Forced codes pass through the same slew limiters as the loop's codes, which move one code a core cycle and flip a polarity only while that branch carries no weight. `prbs_loopback` feeds the checker from the internal generator, and `inject_error` flips one bit of its next word, so the checker can be tested in place.
+The edge offset resets to 16 codes (90 degrees, half a UI). Start-up loads the value that the model chooses for the corner, which was 14 at tt and 15 at ss and ff in the run of the results table. Forced codes pass through the same slew limiters as the loop's codes, which move one code a core cycle and flip a polarity only while that branch carries no weight. `prbs_loopback` feeds the checker from the internal generator, and `inject_error` flips one bit of its next word, so the checker can be tested in place. The checker counts words of 20 bits, so the number of checked bits is 20 times the word count, which saturates after about 49 hours at 100 MHz.
 
 ## Eye scan
 
@@ -157,10 +157,10 @@ After each point the scan waits, in service, for `next` (or `stop`), so software
 | 0x44 | SCAN_RELOCK | 11:0 voting words after each held interval | 0x00000040 | rw |
 | 0x48 | SCAN_STATUS | 3:0 status (0 idle, 1 busy, 2 point ready, 3 done, 4 seed refused, 5 refused, 6 stopped), 4 this point unreached, 5 some point unreached | 0x00000000 | ro |
 | 0x49 | SCAN_POINT | 6:0 phase index, 14:8 threshold index, 21:16 loop data code when the count began | 0x00000000 | ro |
-| 0x4a | SCAN_ERRORS | 31:0 errors of the point, saturating | 0x00000000 | ro |
+| 0x4a | SCAN_ERRORS | 24:0 errors of the point | 0x00000000 | ro |
 | 0x4b | SCAN_OFFSETS | 15:0 phase offset, 31:16 threshold offset (both signed) | 0x00000000 | ro |
 
-A point counts 20 bits a word, so the default of two intervals of 128 words is 5120 bits and the smallest rate it can show is about 2e-4. For example, the default grid of 33 phases and 17 thresholds takes about 561 x 2 x (128 + 64 + settling + slew) words, a little over 2 ms at 100 MHz.
+A point counts 20 bits a word, so the default of two intervals of 128 words is 5120 bits and the smallest rate it can show is about 2e-4. Its error count can't overflow, since the largest point (255 intervals of 4095 words) holds at most 20,884,500 errors. For example, the default grid of 33 phases and 17 thresholds takes about 561 x 2 x (128 + 64 + settling + slew) words, a little over 2 ms at 100 MHz.
 
 The logic bench runs the scan on the model's tables of every corner (RTL in Icarus, `tclsh tb/logic.tcl all`, with 128 held words, 2560 bits a point). Its horizontal edges lie within 1 code and its vertical edges within 2.5 trim codes of the model's statistical eye of the same table at the same rate, which is half a scan step plus one code for whole-code interpolator steps and the loop's dither. At ss both vertical edges are reached inside the trim range. Thresholds beyond the signal count at least 40 % errors, the +200 ppm case (256 held words) keeps the loop's phase within one code of the lock, and the PRBS checker counts zero errors once the lane is back in service.
 

@@ -169,7 +169,7 @@ A sampler is accepted only when, in both sweeps, its count falls from over 90 % 
 
 ### PRBS7
 
-The checker compares the data words with a PRBS7 (x^7 + x^6 + 1) reference. In LOCK it is seeded with the last seven bits of a received word at the locked centre, and from then on its reference runs freely, so a stuck data stream counts as errors (about half the bits) instead of resynchronising. An all-zero seed is refused and `STATUS.seed_refused` is set until a non-zero seed is taken. The bit count (48 bits) and the error count (32 bits) saturate. Setting `prbs_loopback` feeds the checker from an internal PRBS7 generator instead of the data, and `inject_error` flips one bit of the generator's next word, so the checker can be checked in place. `prbs_clear` clears both counts and reseeds the checker from its input.
+The checker compares the data words with a PRBS7 (x^7 + x^6 + 1) reference. In LOCK it is seeded with the last seven bits of a received word at the locked centre, and from then on its reference runs freely, so a stuck data stream counts as errors (about half the bits) instead of resynchronising. An all-zero seed is refused and `STATUS.seed_refused` is set until a non-zero seed is taken. The checker counts checked words (44 bits, 20 bits a word) and wrong bits (32 bits), and both counts saturate. The word count lasts about 49 hours at 100 MHz, so software multiplies it by 20 to get the bit count. Setting `prbs_loopback` feeds the checker from an internal PRBS7 generator instead of the data, and `inject_error` flips one bit of the generator's next word, so the checker can be checked in place. `prbs_clear` clears both counts and reseeds the checker from its input.
 
 ### Eye scan
 
@@ -179,7 +179,7 @@ We bound a held interval by the worst error of the frequency register. At 200 pp
 
 ### Registers
 
-Addresses are word addresses. A read or write outside the map, and a write to a read-only register, asserts `reg_error` for one cycle and changes nothing. A read outside the map returns zero. Pulse bits read back as zero.
+Addresses are word addresses. A read or write outside the map, and a write to a read-only register, asserts `reg_error` for one cycle and changes nothing. A read outside the map returns zero. Pulse bits read back as zero. Each field holds only the bits listed, and every other bit of a word reads as zero.
 
 | Address | Name | Fields | Reset | Access |
 |---|---|---|---|---|
@@ -190,23 +190,23 @@ Addresses are word addresses. A read or write outside the map, and a write to a 
 | 0x04 | FORCED_TRIMS | 6:0 D0, 14:8 E0, 22:16 D1, 30:24 E1 | 0x00000000 | rw |
 | 0x05 | CAL_CONFIG | 6:0 window in codes, 10:8 log2 of the words counted at each trim, 15:12 settling words after each change | 0x0000430c | rw |
 | 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words, 15:8 error-free words before service | 0x00001008 | rw |
-| 0x08 | BIAS_SETTLE | 19:0 core cycles | 1000 | rw |
-| 0x09 | CAL_SETTLE | 19:0 core cycles | 100 | rw |
-| 0x0a | COUPLING_SETTLE | 19:0 core cycles | 100 | rw |
-| 0x11 to 0x17 | LIMIT_RESET, LIMIT_BIAS, LIMIT_CAL_SETTLE, LIMIT_CALIBRATE, LIMIT_COUPLING, LIMIT_ACQUIRE, LIMIT_LOCK | 19:0 time-out of state 1 to 7 in core cycles | 1000, 5000, 1000, 20000, 1000, 50000, 5000 | rw |
+| 0x08 | BIAS_SETTLE | 11:0 core cycles | 1000 | rw |
+| 0x09 | CAL_SETTLE | 11:0 core cycles | 100 | rw |
+| 0x0a | COUPLING_SETTLE | 11:0 core cycles | 100 | rw |
+| 0x11 to 0x17 | LIMIT_RESET, LIMIT_BIAS, LIMIT_CAL_SETTLE, LIMIT_CALIBRATE, LIMIT_COUPLING, LIMIT_ACQUIRE, LIMIT_LOCK | 15:0 time-out of state 1 to 7 in core cycles | 1000, 5000, 1000, 20000, 1000, 50000, 5000 | rw |
 | 0x20 | CODES | 5:0 loop data code, 13:8 loop edge code, 21:16 data interpolator code, 29:24 edge interpolator code | 0x10001000 | ro |
 | 0x21 | TRIMS | trims in use, laid out as FORCED_TRIMS | 0x00000000 | ro |
 | 0x22 | FREQUENCY | frequency register, signed, in 2^-16 code a word | 0x00000000 | ro |
-| 0x23 | PRBS_ERRORS | 31:0 errors | 0x00000000 | ro |
-| 0x24 | PRBS_BITS_LOW | 31:0 of the bit count | 0x00000000 | ro |
-| 0x25 | PRBS_BITS_HIGH | 15:0 holds bits 47:32 of the bit count | 0x00000000 | ro |
+| 0x23 | PRBS_ERRORS | 31:0 wrong bits | 0x00000000 | ro |
+| 0x24 | PRBS_WORDS_LOW | 31:0 of the word count | 0x00000000 | ro |
+| 0x25 | PRBS_WORDS_HIGH | 11:0 holds bits 43:32 of the word count | 0x00000000 | ro |
 | 0x40 to 0x4b | SCAN_* | eye scan, listed in the datasheet | | |
 
-The CALIBRATE time-out covers the default sweep (about 3600 cycles). A longer count at each trim needs a larger `LIMIT_CALIBRATE`, since at 128 words a trim the two sweeps take about 34000 cycles.
+The CALIBRATE time-out covers the default sweep (about 3600 cycles). A longer count at each trim needs a larger `LIMIT_CALIBRATE`, since at 128 words a trim the two sweeps take about 34000 cycles. That still fits the 16-bit limit, which reaches 65535 cycles (655 us). A settle count reaches 4095 cycles (41 us).
 
 ### Logic bench
 
-`tclsh tb/logic.tcl all` runs every case in Icarus and `tclsh tb/logic.tcl figures` prints the figures for sign-off. The bench closes the loop around the model's version-2 loop table of each corner. It applies the table's offsets, the trims, the CAL leak and seeded Gaussian noise itself, and for a frequency offset it moves the data phase against the clocks by interpolating between codes, wrapping into the next or previous cycle past code 63 or 0. Every run of `tb/tb_logic.sv` also counts unknown outputs of `kudra_logic` after reset. The falling-edge case (`tb/tb_jitter.sv`) delays every falling edge by 0 to 0.1 UI, uniform and never early, with 0.01 UI rms on every edge, and checks that the lock code stays put while a detector voting on both edges, built in the testbench only, is pulled by the expected amount. The `startup` and `track` modes run the same bench on a table for the lane and the model.
+`tclsh tb/logic.tcl all` runs every case in Icarus and `tclsh tb/logic.tcl figures` prints the figures for sign-off. The cases run side by side, each in its own child process and folder under `build/work/logic/cases`, `KUDRA_LOGIC_JOBS` at a time (4 unless set). The three eye-scan cases of a corner that read one scan run share a child. The parent prints every case's output and verdict in the fixed order of the list, and a child that crashes or gives no verdict fails its cases. The bench closes the loop around the model's version-2 loop table of each corner. It applies the table's offsets, the trims, the CAL leak and seeded Gaussian noise itself, and for a frequency offset it moves the data phase against the clocks by interpolating between codes, wrapping into the next or previous cycle past code 63 or 0. Every run of `tb/tb_logic.sv` also counts unknown outputs of `kudra_logic` after reset. The falling-edge case (`tb/tb_jitter.sv`) delays every falling edge by 0 to 0.1 UI, uniform and never early, with 0.01 UI rms on every edge, and checks that the lock code stays put while a detector voting on both edges, built in the testbench only, is pulled by the expected amount. The `startup` and `track` modes run the same bench on a table for the lane and the model.
 
 ### Implementation through the OpenROAD flow
 

@@ -1,0 +1,15 @@
+# Logic bench cases side by side
+
+`tclsh tb/logic.tcl all` and `figures` used to run the 57 cases one after another, and the brief's figure for that was 634 s. They now list the cases from `run_cases` without running them, then start one child (`tclsh tb/logic.tcl cases DIR NAME ...`) for each case, `KUDRA_LOGIC_JOBS` at a time (4 unless set, and anything but a positive whole number is refused). Each child runs its case in its own folder under `build/work/logic/cases` and marks where the case's output begins and ends, with its count of unknown outputs and its calibration flag state. The parent prints every case's lines and verdict in the order of the list, and adds up the figures. The three eye-scan cases of a corner that read one scan run share a child, so that run is not made three times. A child that crashes, or a case whose verdict or end marker is missing, fails.
+
+On the same tree (commit b93e7bc's RTL and benches), the old serial runner printed exactly the same standard output as the new one at 2 and at 4 jobs, 57 cases and no failure each time. The machine was shared with other work throughout.
+
+| Run | Wall time |
+|---|---|
+| serial runner | 309 s |
+| `KUDRA_LOGIC_JOBS=2` | 190 s |
+| `KUDRA_LOGIC_JOBS=4` | 103 s |
+
+The children's own times add up to about 380 s. The longest are `jitter` (53 to 57 s), the eye-scan run of each corner with its three cases (23 s each), `timeout_state_4` (19 s) and the tracking cases (16 s each). Each child's time is written to `build/work/logic/case_times.txt`.
+
+Splitting the cases showed one fault in the bench. `calibration_failure_flagged` was cleared only when a calibration-failure case read its flags and found them wrong, so an error that stopped the case before that (a failed compile, say) left the figure at 1. The case now clears the figure first and sets it back only once both runs have shown the right flags.
