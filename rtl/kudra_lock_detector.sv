@@ -23,6 +23,8 @@ module kudra_lock_detector (
   logic signed [19:0] difference;
   logic [18:0]        folded;
   logic               even_enough;
+  logic [18:0]        from_quarter;
+  logic               voted_enough;
   logic [15:0]        window_words;
   logic               balanced;
   logic               last_balanced;
@@ -33,7 +35,16 @@ module kudra_lock_detector (
   // d >= 0 and |d| - 1 below, so one comparison covers both signs.
   assign folded       = difference[18:0] ^ {19{difference[19]}};
   assign even_enough  = {folded, difference[19]} < {2'b00, total[18:2], 1'b1};
-  assign balanced     = total >= 19'(window_words >> 2) && even_enough;
+
+  // At least one vote every four words: total reaches 2^(window_log2 - 2)
+  // when any of its bits from that one up is set.
+  always_comb begin
+    for (int i = 0; i < 19; i++)
+      from_quarter[i] = 5'(i) + 5'd2 >= 5'(window_log2);
+  end
+
+  assign voted_enough = window_log2 < 4'd2 || (total & from_quarter) != '0;
+  assign balanced     = voted_enough && even_enough;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -14,8 +14,8 @@ The logic synthesised to 10,492 cells and 1,202 flip-flops (Yosys `synth -top ku
 
 The startup cases on the tt, ss and ff tables still reach SERVICE in 5341 core cycles with the 16-bit defaults.
 
-Two ways that looked smaller were not. Reading the register words through a table indexed by the address, or through an explicit tree of 2:1 selects on the address bits, gave 1,785 cells in the register file against 1,582 for the case decode, because ABC turns the select tree into NAND gates. The lock detector's early-late test as two running sums (5L - 3E and 5E - 3L, whose signs give the test) gave 824 cells against 654 for the total and difference. What helped there was testing `4 |d| <= total` without forming |d|: the difference with its bits inverted when negative is |d| for d >= 0 and |d| - 1 below zero, so one comparison with the sign as its lowest bit covers both signs (601 cells).
+Two ways that looked smaller were not. Reading the register words through a table indexed by the address, or through an explicit tree of 2:1 selects on the address bits, gave 1,785 cells in the register file against 1,582 for the case decode, because ABC turns the select tree into NAND gates. The lock detector's early-late test as two running sums (5L - 3E and 5E - 3L, whose signs give the test) gave 824 cells against 654 for the total and difference. What helped there was testing `4 |d| <= total` without forming |d|: the difference with its bits inverted when negative is |d| for d >= 0 and |d| - 1 below zero, so one comparison with the sign as its lowest bit covers both signs (601 cells). Testing the total against a quarter of the window as a mask of its upper bits, since the quarter is a power of two, took it to 565 cells.
 
 Icarus rejects `'{default: '0}` as the reset of an unpacked array inside `always_ff` (a syntax error), so the forced trims are a packed array of four 7-bit fields.
 
-After the change the logic synthesises to 9,687 cells and 1,133 flip-flops by the same command, and to 8,657 cells mapped onto the typical SG13G2 Liberty (`dfflibmap` and `abc -D 10000`), against 9,367 before. By module the largest parts are now calibration (3,225 cells), the register file (1,582, of which about 1,130 are the read multiplexer over 570 readable bits), the eye scan (1,158) and the sequencer (804).
+After the change the logic synthesises to 9,649 cells and 1,133 flip-flops by the same command, and to 8,675 cells mapped onto the typical SG13G2 Liberty (`dfflibmap` and `abc -D 10000`), against 9,367 before. ABC moves the mapped count by a few tens of cells between equivalent netlists. By module the largest parts are now calibration (3,225 cells), the register file (1,582, of which about 1,130 are the read multiplexer over 570 readable bits), the eye scan (1,158) and the sequencer (804). The rest of the way to 6,000 cells lies mostly in those four.
