@@ -18,4 +18,4 @@ Two ways that looked smaller were not. Reading the register words through a tabl
 
 Icarus rejects `'{default: '0}` as the reset of an unpacked array inside `always_ff` (a syntax error), so the forced trims are a packed array of four 7-bit fields.
 
-After the change the logic synthesises to 9,649 cells and 1,133 flip-flops by the same command, and to 8,675 cells mapped onto the typical SG13G2 Liberty (`dfflibmap` and `abc -D 10000`), against 9,367 before. ABC moves the mapped count by a few tens of cells between equivalent netlists. By module the largest parts are now calibration (3,225 cells), the register file (1,582, of which about 1,130 are the read multiplexer over 570 readable bits), the eye scan (1,158) and the sequencer (804). The rest of the way to 6,000 cells lies mostly in those four.
+After the change the logic synthesises to 9,649 cells and 1,133 flip-flops by the same command, and to 8,675 cells mapped onto the typical SG13G2 Liberty (`dfflibmap` and `abc -D 10000`), against 9,367 before. ABC moves the mapped count by a few tens of cells between equivalent netlists. The kit's own flow synthesis (the `synth` step of the OpenROAD flow with our `flow/config.mk`) gave 13,589 cells before and 12,225 after, with the same flip-flop counts. About 2,100 and 1,900 of those are buffers that ABC adds for its 3 ns target. By module the largest parts are now calibration (3,225 cells), the register file (1,582, of which about 1,130 are the read multiplexer over 570 readable bits), the eye scan (1,158) and the sequencer (804). The rest of the way to 6,000 cells lies mostly in those four.
