@@ -1332,7 +1332,7 @@ proc run_parallel {} {
     # wall time of each child, for the record
     set times [open [file join $work case_times.txt] w]
     foreach group [dict keys $groups] {
-        lassign $child_status($group) code - - finished
+        lassign $child_status($group) - - finished
         puts $times "$group [format %.1f [expr {($finished - [dict get $started $group]) / 1000.0}]] [dict get $groups $group]"
     }
     close $times
@@ -1355,7 +1355,7 @@ proc child_read {channel group} {
         set status [dict get $options -errorcode]
         set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : "($message)"}]
     }
-    set child_status($group) [list $code $child_output($channel) {} [clock milliseconds]]
+    set child_status($group) [list $code $child_output($channel) [clock milliseconds]]
     unset child_output($channel)
     incr child_pending -1
 }
