@@ -6,7 +6,9 @@
 // data interpolator code, and the edge code sits edge_offset codes above it.
 // A late vote lowers the code, which samples earlier. While hold_votes is
 // asserted the votes count for nothing, and the phase moves by the frequency
-// register alone.
+// register alone. While follow is asserted the accumulator sits on
+// follow_code and the frequency register keeps its value, so the loop takes
+// over from that code when follow is released.
 module kudra_cdr #(
   parameter int FRAC = 16
 ) (
@@ -20,6 +22,8 @@ module kudra_cdr #(
   input  logic                load,
   input  logic [5:0]          load_code,
   input  logic                hold_votes,
+  input  logic                follow,
+  input  logic [5:0]          follow_code,
   output logic [5:0]          data_code,
   output logic [5:0]          edge_code,
   output logic signed [FRAC+2:0] freq
@@ -27,7 +31,8 @@ module kudra_cdr #(
 
   localparam int PHASE_W = 6 + FRAC;
   localparam int FREQ_W  = FRAC + 3;
-  localparam logic signed [FREQ_W:0] FREQ_MAX = (FREQ_W + 1)'((1 << (FREQ_W - 1)) - 1);
+  // half a code a word, so the slew limiter (16 codes in 17 words) can follow it with the proportional steps on top
+  localparam logic signed [FREQ_W:0] FREQ_MAX = (FREQ_W + 1)'((1 << (FRAC - 1)) - 1);
   localparam logic signed [FREQ_W:0] FREQ_MIN = -FREQ_MAX;
 
   logic signed [5:0]         vote;
@@ -56,6 +61,9 @@ module kudra_cdr #(
     end else if (load) begin
       freq  <= '0;
       phase <= {load_code, {FRAC{1'b0}}};
+    end else if (follow) begin
+      // mid-code, so the first votes after release move the code neither way at once
+      phase <= {follow_code, 1'b1, {(FRAC - 1){1'b0}}};
     end else begin
       if (freq_sum > FREQ_MAX)
         freq <= FREQ_MAX[FREQ_W-1:0];

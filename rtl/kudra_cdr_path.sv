@@ -2,7 +2,8 @@
 // one slew limiter for each interpolator. While load is asserted the loop is
 // held at load_code with its frequency cleared. Forced codes replace the
 // loop's codes ahead of the slew limiters, so every code still moves one step
-// a cycle. Settled says that both interpolators sit on the control words of
+// a cycle, and the loop follows the forced data code with its frequency held,
+// so their release hands the interpolators back without a jump. Settled says that both interpolators sit on the control words of
 // the loop's own codes, which forced codes elsewhere keep from happening. The
 // eye scan's phase offset is added to the data code ahead of its limiter.
 module kudra_cdr_path #(
@@ -74,7 +75,8 @@ module kudra_cdr_path #(
 
   kudra_cdr #(.FRAC(FRAC)) loop_filter (
     .clk(clk_core), .rst_n, .early_count, .late_count, .kp_shift, .ki_shift,
-    .edge_offset, .load, .load_code, .hold_votes, .data_code, .edge_code, .freq
+    .edge_offset, .load, .load_code, .hold_votes, .follow(force_codes), .follow_code(forced_data_code),
+    .data_code, .edge_code, .freq
   );
 
   assign data_target = (force_codes ? forced_data_code : data_code) + phase_offset;

@@ -3,7 +3,9 @@
 // with the checker seeded at the locked centre. While a point is counted the
 // loop's votes are held and only its frequency register moves the phase; after
 // each point both offsets return to zero and the votes run again for
-// relock_words before the point is reported. The scan then waits for next.
+// relock_words before the point is reported. The scan then waits for next. A
+// stop or an abort always brings the offsets home through the slew limiters,
+// with the votes held, before the scan reads idle and PRBS counting resumes.
 module kudra_eye_scan (
   input  logic              clk,
   input  logic              rst_n,
@@ -61,7 +63,7 @@ module kudra_eye_scan (
   // A seed is retried on every word; this many all-zero words refuse it.
   localparam logic [4:0] SEED_WORDS = 5'd16;
 
-  typedef enum logic [2:0] {WAIT, SEED, MOVE, SETTLE, COUNT, RETURN, RELOCK, READY} step_t;
+  typedef enum logic [3:0] {WAIT, SEED, MOVE, SETTLE, COUNT, RETURN, RELOCK, READY, HOME} step_t;
 
   step_t              step;
   logic [11:0]        words;
@@ -181,7 +183,7 @@ module kudra_eye_scan (
           words <= words + 12'd1;
           if (!offsets_placed)
             words <= '0;
-          else if (words == 12'(settle_words)) begin
+          else if (words >= 12'(settle_words)) begin
             words      <= '0;
             point_code <= loop_code;
             step       <= COUNT;
@@ -194,7 +196,7 @@ module kudra_eye_scan (
           else if (seeded)
             point_errors <= 32'hffff_ffff;
           words <= words + 12'd1;
-          if (words == hold_words - 12'd1) begin
+          if (13'(words) + 13'd1 >= 13'(hold_words)) begin
             words        <= '0;
             phase_offset <= '0;
             step         <= RETURN;
@@ -205,10 +207,22 @@ module kudra_eye_scan (
           words <= words + 12'd1;
           if (!offsets_home)
             words <= '0;
-          else if (words == 12'(settle_words)) begin
+          else if (words >= 12'(settle_words)) begin
             words      <= '0;
             hold_votes <= 1'b0;
             step       <= RELOCK;
+          end
+        end
+
+        // aborted: no relock, the loop has left service or lost its codes
+        HOME: begin
+          words <= words + 12'd1;
+          if (!offsets_home)
+            words <= '0;
+          else if (words >= 12'(settle_words)) begin
+            hold_votes <= 1'b0;
+            status     <= STOPPED;
+            step       <= WAIT;
           end
         end
 
@@ -217,7 +231,7 @@ module kudra_eye_scan (
           if (words >= relock_words) begin
             words    <= '0;
             interval <= interval + 8'd1;
-            if (stopping) begin
+            if (stopping || stop) begin
               status <= STOPPED;
               step   <= WAIT;
             end else if (interval + 8'd1 < intervals)
@@ -253,16 +267,18 @@ module kudra_eye_scan (
         default: step <= WAIT;
       endcase
 
-      // A stop while offsets are applied waits for them to come home and the
-      // loop to relock; otherwise it ends the scan at once.
-      if (stop && step != WAIT) begin
-        if (step == SEED || step == READY || (step == MOVE && !hold_votes)) begin
+      // A stop from the first cycle of MOVE on, when the offsets may already
+      // be on their way, waits for them to come home and the loop to relock.
+      // Before MOVE and after RELOCK they are home and the scan ends at once.
+      if (stop && step != WAIT && step != HOME) begin
+        if (step == SEED || step == READY) begin
           status <= STOPPED;
           step   <= WAIT;
         end else begin
           stopping <= 1'b1;
           if (step == MOVE || step == SETTLE || step == COUNT) begin
             words        <= '0;
+            status       <= BUSY;
             phase_offset <= '0;
             step         <= RETURN;
           end
@@ -271,11 +287,11 @@ module kudra_eye_scan (
 
       // the link left service or lost lock, or a write took the checker or
       // the codes and trims from under the scan
-      if ((!in_service || interrupt) && step != WAIT) begin
-        hold_votes   <= 1'b0;
+      if ((!in_service || interrupt) && step != WAIT && step != HOME) begin
+        words        <= '0;
+        status       <= BUSY;
         phase_offset <= '0;
-        status       <= STOPPED;
-        step         <= WAIT;
+        step         <= HOME;
       end
     end
   end

@@ -45,7 +45,7 @@ module kudra_logic (
   logic [19:0] limit_coupling, limit_acquire, limit_lock;
 
   // status
-  logic [3:0]  state, timeout_state;
+  logic [3:0]  state, timeout_state, lock_losses;
   logic        locked, calibrated, prbs_seeded, seed_refused;
   logic [3:0]  cal_flags;
 
@@ -112,12 +112,12 @@ module kudra_logic (
   );
 
   kudra_sequencer sequencer (
-    .clk(clk_core), .rst_n(reset_n), .enable, .restart, .codes_settled(settled), .data_word,
+    .clk(clk_core), .rst_n(reset_n), .enable, .restart, .count_clear(prbs_clear), .codes_settled(settled), .data_word,
     .calibration_done(calibrated), .locked, .prbs_seeded, .word_errors,
     .bias_settle, .cal_settle, .coupling_settle, .sync_words,
     .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,
     .limit_acquire, .limit_lock,
-    .state, .timeout_state, .cal, .loop_load, .calibration_start, .lock_enable,
+    .state, .timeout_state, .lock_losses, .cal, .loop_load, .calibration_start, .lock_enable,
     .prbs_reseed(sequencer_reseed), .prbs_clear(sequencer_clear), .prbs_count
   );
 
@@ -145,8 +145,9 @@ module kudra_logic (
   assign trim_e0 = base_trim_e0;
   assign trim_e1 = base_trim_e1;
 
+  // forced codes say nothing about the loop's own lock
   kudra_lock_detector lock_detector (
-    .clk(clk_core), .rst_n(reset_n), .enable(lock_enable), .hold(scan_hold), .window_log2(lock_window_log2),
+    .clk(clk_core), .rst_n(reset_n), .enable(lock_enable), .hold(scan_hold || force_codes), .window_log2(lock_window_log2),
     .early_count, .late_count, .locked
   );
 
@@ -194,7 +195,7 @@ module kudra_logic (
     .bias_settle, .cal_settle, .coupling_settle,
     .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,
     .limit_acquire, .limit_lock,
-    .state, .timeout_state, .locked, .calibrated, .prbs_seeded, .seed_refused, .cal_flags,
+    .state, .timeout_state, .lock_losses, .locked, .calibrated, .prbs_seeded, .seed_refused, .cal_flags,
     .data_code, .edge_code, .pid_code, .pie_code,
     .trims({trim_e1, trim_d1, trim_e0, trim_d0}), .freq, .prbs_errors, .prbs_bits,
     .scan_start, .scan_next, .scan_stop, .scan_phase_start, .scan_phase_step, .scan_phase_count,

@@ -59,6 +59,7 @@ module kudra_registers (
   // status
   input  logic [3:0]  state,
   input  logic [3:0]  timeout_state,
+  input  logic [3:0]  lock_losses,
   input  logic        locked,
   input  logic        calibrated,
   input  logic        prbs_seeded,
@@ -175,7 +176,7 @@ module kudra_registers (
     case (bus_address)
       CONTROL:         value = control;
       STATUS:          begin
-                         value = {12'd0, cal_flags, 3'd0, seed_refused, prbs_seeded, calibrated,
+                         value = {8'd0, lock_losses, cal_flags, 3'd0, seed_refused, prbs_seeded, calibrated,
                                   locked, timeout_state != 4'd0, timeout_state, state};
                          writable = 1'b0;
                        end

@@ -4,12 +4,14 @@
 // runs the loop until it locks and the PRBS checker has run error-free for
 // sync_words words. Every state up to service has its own time-out; one that
 // expires stops the sequence in FAULT with its state as the time-out code,
-// until a restart.
+// until a restart. A loss of lock in service starts a fresh acquisition and
+// counts one in lock_losses, which a restart or count_clear clears.
 module kudra_sequencer (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        enable,
   input  logic        restart,
+  input  logic        count_clear,
   input  logic        codes_settled,
   input  logic [19:0] data_word,
   input  logic        calibration_done,
@@ -29,6 +31,7 @@ module kudra_sequencer (
   input  logic [19:0] limit_lock,
   output logic [3:0]  state,
   output logic [3:0]  timeout_state,
+  output logic [3:0]  lock_losses,
   output logic        cal,
   output logic        loop_load,
   output logic        calibration_start,
@@ -92,7 +95,9 @@ module kudra_sequencer (
       next_state = IDLE;
     else if (state == IDLE)
       next_state = RESET;
-    else if (state == SERVICE || state == FAULT)
+    else if (state == SERVICE)
+      next_state = locked ? SERVICE : ACQUIRE;
+    else if (state == FAULT)
       next_state = state;
     else if (condition)
       next_state = state + 4'd1;
@@ -104,6 +109,7 @@ module kudra_sequencer (
     if (!rst_n) begin
       state         <= IDLE;
       timeout_state <= '0;
+      lock_losses   <= '0;
       cycles        <= '0;
       seen_one      <= '0;
       seen_zero     <= '0;
@@ -119,6 +125,12 @@ module kudra_sequencer (
         timeout_state <= state;
       else if (next_state == RESET)
         timeout_state <= '0;
+
+      // saturating
+      if (restart || count_clear)
+        lock_losses <= '0;
+      else if (state == SERVICE && next_state == ACQUIRE && lock_losses != '1)
+        lock_losses <= lock_losses + 4'd1;
 
       // Data activity once the bias has had its time. One sampler offset
       // beyond the trim's reach must not stop the sequence here, so any data

@@ -295,7 +295,7 @@ module tb_jitter;
   kudra_cdr #(.FRAC(FRAC)) reference_filter (
     .clk(reference_clk), .rst_n, .early_count(reference_early_count),
     .late_count(reference_late_count), .kp_shift(4'(KP_SHIFT)), .ki_shift(4'(KI_SHIFT)),
-    .edge_offset(6'd16), .load(1'b0), .load_code(6'd0), .hold_votes(1'b0),
+    .edge_offset(6'd16), .load(1'b0), .load_code(6'd0), .hold_votes(1'b0), .follow(1'b0), .follow_code(6'd0),
     .data_code(reference_data_code), .edge_code(reference_edge_code), .freq(reference_freq)
   );
 
@@ -360,7 +360,7 @@ module tb_jitter;
   kudra_cdr #(.FRAC(FRAC)) unit_filter (
     .clk(unit_clk), .rst_n(unit_rst_n), .early_count(filter_early), .late_count(filter_late),
     .kp_shift(4'(KP_SHIFT)), .ki_shift(4'(KI_SHIFT)), .edge_offset(6'd16), .load(1'b0), .load_code(6'd0), .hold_votes(1'b0),
-    .data_code(filter_data_code), .edge_code(filter_edge_code), .freq(filter_freq)
+    .follow(1'b0), .follow_code(6'd0), .data_code(filter_data_code), .edge_code(filter_edge_code), .freq(filter_freq)
   );
 
   kudra_pi_slew #(.RESET_CODE(6'd0)) unit_slew (
