@@ -1068,6 +1068,30 @@ proc case_eyescan_tracking {corner directory} {
         "eye scan at +200 ppm on $corner: centre moved $move codes"]
 }
 
+# The same short scan at -200 ppm, run on its own, with the same check: within a held interval the
+# loop's centre moves by less than a code
+proc case_eyescan_minus_tracking {corner directory} {
+    lassign [tracking_job $corner $directory] key table directory name arguments
+    set arguments [lmap argument $arguments {expr {$argument eq "+ppm=200" ? "+ppm=-200" : $argument}}]
+    scan_pool [list [list minus_tracking_$corner $table $directory scan_minus_tracking $arguments]]
+    lassign [scan_results_of minus_tracking_$corner] ok figures output
+    set move [figure $figures scan_centre_move_codes]
+    set from_lock [figure $figures scan_centre_from_lock_codes]
+    puts "eyescan_${corner}_minus_200ppm_centre_move_codes = $move"
+    puts "eyescan_${corner}_minus_200ppm_centre_from_lock_codes = $from_lock"
+    puts "eyescan_${corner}_minus_200ppm_service_errors = [figure $figures scan_service_errors]"
+    return [complain [expr {$ok && $move < 1.0 && [figure $figures scan_service_errors] == 0}] \
+        "eye scan at -200 ppm on $corner: centre moved $move codes, $from_lock from the lock"]
+}
+
+# A service case of tb_logic on the typical table, in its own folder
+proc service_case {name names} {
+    global work
+    lassign [other_case [corner_table tt_1v20_27c] [file join $work service $name] $name [list +case=$name]] ok figures
+    print_figures $figures $names
+    return $ok
+}
+
 # Known answers of the edge finder and refused inputs
 proc case_eyescan_edges {directory} {
     set ok 1
@@ -1188,6 +1212,20 @@ proc run_cases {} {
         run_case eyescan_service_$corner {case_eyescan_service $corner $directory}
         run_case eyescan_200ppm_$corner {case_eyescan_tracking $corner [file join $work eyescan track $corner]}
     }
+
+    foreach corner $corners {
+        run_case eyescan_minus_200ppm_$corner {case_eyescan_minus_tracking $corner [file join $work eyescan minus $corner]}
+    }
+
+    # service, scan stops and aborts, reset release
+    run_case scan_stop_sweep {service_case scan_stop {scan_stop_point_cycles scan_stop_stops scan_stop_misses scan_stop_worst_cycles}}
+    run_case force_codes_release {service_case force_release {force_largest_code_step force_release_mean_offset_codes}}
+    run_case lock_loss_reacquire {service_case lock_loss {lock_loss_loss_cycles lock_loss_reacquire_cycles lock_loss_status_word}}
+    run_case scan_far_end_removed {service_case scan_far_end {far_end_points far_end_status_word}}
+    run_case scan_registers_written {service_case scan_writes {write_settings_count_overrun_words write_settings_points}}
+    run_case scan_empty_refused {service_case scan_empty {}}
+    run_case scan_point_minus_32 {service_case scan_half_period {half_period_points half_period_interpolator_reach_codes}}
+    run_case reset_offsets {service_case reset_offsets {reset_offsets reset_offsets_same reset_unknown_edges reset_startup_cycles}}
 
     # broken tables
     set directory [file join $work refused]

@@ -162,13 +162,21 @@ module tb_logic;
   int    trim_pipe [LATENCY][4];
   bit    cal_pipe [LATENCY];
 
-  always @(negedge clk200 or negedge rst_n) begin
+  // The bench's front end and far end restart with rst_n. The reset-offset
+  // case restarts them on the logic's own synchronised release instead, so
+  // that every offset meets the same stream and the same noise.
+  bit   afe_follows_logic = 0;
+  logic afe_rst_n;
+
+  assign afe_rst_n = afe_follows_logic ? dut.reset_n : rst_n;
+
+  always @(negedge clk200 or negedge afe_rst_n) begin
     int     data_now, edge_now, edge_relative, code, next_code, sampler;
     longint whole, cycle, next_cycle;
     real    position, phase_in_cycle, fraction, low, high, value, threshold;
     bit     sample, cal_now, alternating;
     logic [9:0] data_bits, edge_bits;
-    if (!rst_n) begin
+    if (!afe_rst_n) begin
       word = 0;
       data_phase = 0;
       last_data_code = 0;
@@ -519,6 +527,7 @@ module tb_logic;
     collect_window(prbs_words);
     read_prbs(bits, errors);
     reg_read_word(STATUS, status);
+    $display("status_word = 0x%08h", status);
     $display("locked = %0d", status[9] && status[3:0] == SERVICE);
     $display("data_code = %0d", data_mode);
     $display("edge_code = %0d", edge_mode);
@@ -621,6 +630,7 @@ module tb_logic;
     reg_read_word(STATUS, status);
     $display("timeout_state_%0d_state = %0d", target, status[3:0]);
     $display("timeout_state_%0d_code = %0d", target, status[7:4]);
+    $display("timeout_state_%0d_status_word = 0x%08h", target, status);
     check(status[3:0] == 4'(FAULT) && status[7:4] == 4'(target) && status[8],
           $sformatf("state %0d times out into FAULT with its code (state %0d, code %0d)",
                     target, status[3:0], status[7:4]));
@@ -931,6 +941,657 @@ module tb_logic;
     check(bad_controls == 0, "interpolator controls are legal through the scan");
   endtask
 
+  // Service cases: scan, forced codes, loss of lock and reset offsets
+
+  localparam int SCAN_STOPPED = 6;
+  localparam int STEP_COUNT   = 4;
+  localparam int STEP_READY   = 7;
+
+  function automatic int code_distance(logic [5:0] first, logic [5:0] second);
+    int difference;
+    difference = wrap_signed(int'(first), int'(second));
+    return difference < 0 ? -difference : difference;
+  endfunction
+
+  // PRBS counting in service while a scan offset is still out or the data
+  // interpolator is more than two codes from the loop's own code, votes held
+  // with the scan idle, and the farthest the data interpolator went
+  bit watch_service = 0;
+  int counted_away = 0;
+  int held_idle = 0;
+  int scan_seen_active = 0;
+  int phase_offset_at_32 = 0;
+  int interpolator_reach = 0;
+
+  always @(negedge clk_core) begin
+    if (watch_service && rst_n === 1'b1) begin
+      if (dut.prbs_count && !dut.scan_active && !dut.prbs_loopback &&
+          (dut.scan_phase_offset != 6'd0 || dut.scan_threshold_offset != 8'sd0 ||
+           (!dut.force_codes && code_distance(dut.pid_code, dut.data_code) > 2)))
+        counted_away++;
+      if (dut.scan_hold && !dut.scan_active) held_idle++;
+      if (dut.scan_active) scan_seen_active++;
+      if (dut.scan_phase_offset == 6'b100000) phase_offset_at_32++;
+      if (!dut.force_codes && code_distance(dut.pid_code, dut.data_code) > interpolator_reach)
+        interpolator_reach = code_distance(dut.pid_code, dut.data_code);
+    end
+  end
+
+  // every point as it is reported: phase offset, errors, unreached
+  int reported_phase [$];
+  int reported_errors [$];
+  int reported_unreached [$];
+  bit last_point_ready = 0;
+
+  always @(negedge clk_core) begin
+    if (rst_n === 1'b1 && dut.scan_status == 4'(SCAN_POINT_READY) && !last_point_ready) begin
+      reported_phase.push_back($signed(dut.scan_point_phase));
+      reported_errors.push_back(int'(dut.scan_point_errors));
+      reported_unreached.push_back(int'(dut.scan_point_unreached));
+    end
+    last_point_ready = rst_n === 1'b1 && dut.scan_status == 4'(SCAN_POINT_READY);
+  end
+
+  task automatic write_scan_settings(input int phase_start, input int phase_step, input int phase_count,
+                                     input int threshold_start, input int threshold_step,
+                                     input int threshold_count, input int hold, input int intervals,
+                                     input int relock);
+    reg_write_word(SCAN_PHASE, {9'd0, 7'(phase_count), 4'd0, 4'(phase_step), 2'd0, 6'(phase_start)});
+    reg_write_word(SCAN_THRESHOLD, {9'd0, 7'(threshold_count), 4'd0, 4'(threshold_step), 8'(threshold_start)});
+    reg_write_word(SCAN_HOLD, {8'd0, 8'(intervals), 4'd0, 12'(hold)});
+    reg_write_word(SCAN_RELOCK, {20'd0, 12'(relock)});
+  endtask
+
+  // polls SCAN_STATUS until it leaves busy
+  task automatic wait_scan_status(output logic [31:0] status);
+    int polls;
+    polls = 0;
+    do begin
+      reg_read_word(SCAN_STATUS, status);
+      polls++;
+    end while (status[3:0] == 4'(SCAN_BUSY) && polls < 20000);
+  endtask
+
+  task automatic wait_scan_idle(input int limit, output int cycles);
+    cycles = 0;
+    while (dut.scan_active && cycles < limit) begin
+      @(negedge clk_core);
+      cycles++;
+    end
+  endtask
+
+  task automatic wait_scan_step(input int step, input int limit);
+    int cycles;
+    cycles = 0;
+    while (int'(dut.eye_scan.step) != step && cycles < limit) begin
+      @(negedge clk_core);
+      cycles++;
+    end
+  endtask
+
+  // next and stop written gap core cycles apart, in one write for a gap of 0
+  task automatic next_then_stop(input int gap);
+    @(negedge clk_core);
+    reg_address    = SCAN_CONTROL;
+    reg_write_data = gap == 0 ? 32'd6 : 32'd2;
+    reg_write      = 1'b1;
+    for (int c = 1; c <= gap; c++) begin
+      @(negedge clk_core);
+      reg_write      = c == gap;
+      reg_write_data = 32'd4;
+    end
+    @(negedge clk_core);
+    reg_write = 1'b0;
+  endtask
+
+  // the scan idle, its offsets home, the interpolator on the loop's code, the lane locked in service
+  function automatic bit scan_released();
+    return !dut.scan_active && !dut.scan_hold && dut.scan_phase_offset == 6'd0 &&
+           dut.scan_threshold_offset == 8'sd0 && code_distance(dut.pid_code, dut.data_code) <= 2 &&
+           dut.locked && dut.state == 4'(SERVICE);
+  endfunction
+
+  task automatic reach_service(output bit ok);
+    int reached;
+    configure_and_restart();
+    wait_for_state(SERVICE, FAULT, 200000, reached);
+    ok = reached == SERVICE;
+    check(ok, "start-up reaches service");
+    if (ok) repeat (500) @(posedge clk_core);
+  endtask
+
+  task automatic check_service_after(input string what, input longint errors_before, input int words);
+    longint bits, errors;
+    logic [31:0] status;
+    repeat (words) @(posedge clk_core);
+    read_prbs(bits, errors);
+    reg_read_word(STATUS, status);
+    $display("%s_service_errors = %0d", what, errors - errors_before);
+    $display("%s_counted_away = %0d", what, counted_away);
+    $display("%s_held_idle = %0d", what, held_idle);
+    check(status[3:0] == 4'(SERVICE) && status[9], $sformatf("%s: locked in service at the end (STATUS %h)", what, status));
+    check(errors == errors_before, $sformatf("%s: no PRBS error counted (%0d)", what, errors - errors_before));
+    check(counted_away == 0, $sformatf("%s: no word counted with an offset out (%0d cycles)", what, counted_away));
+    check(held_idle == 0, $sformatf("%s: votes never held with the scan idle (%0d cycles)", what, held_idle));
+    check(data_monitor.violations == 0 && edge_monitor.violations == 0, $sformatf("%s: slew rules hold", what));
+    check(bad_controls == 0, $sformatf("%s: interpolator controls stay legal", what));
+  endtask
+
+  // Design review T5. Expected: wherever the stop falls, from the cycle of
+  // the next that starts the point to past the point's report, the scan ends
+  // with status 6 within 300 cycles, with the votes released, both offsets at
+  // zero, the data interpolator on the loop's code, the lane locked in
+  // service, and no PRBS error counted.
+  task automatic case_scan_stop();
+    int point_cycles, stops, misses, worst, cycles;
+    bit ok;
+    logic [31:0] status;
+    longint bits_before, errors_before;
+
+    reach_service(ok);
+    if (!ok) return;
+    read_prbs(bits_before, errors_before);
+    watch_service = 1;
+    write_scan_settings(6, 2, 2, -6, 1, 1, 16, 1, 16);
+
+    // length of the second point, from the cycle that takes next to its report
+    reg_write_word(SCAN_CONTROL, 32'd1);
+    wait_scan_status(status);
+    check(status[3:0] == 4'(SCAN_POINT_READY), $sformatf("first point reported (status %0d)", status[3:0]));
+    @(negedge clk_core);
+    reg_address    = SCAN_CONTROL;
+    reg_write_data = 32'd2;
+    reg_write      = 1'b1;
+    @(negedge clk_core);
+    reg_write = 1'b0;
+    while (!dut.scan_next) @(negedge clk_core);
+    point_cycles = 0;
+    do begin
+      @(negedge clk_core);
+      point_cycles++;
+    end while (int'(dut.eye_scan.step) != STEP_READY && point_cycles < 2000);
+    reg_write_word(SCAN_CONTROL, 32'd2);
+    wait_scan_status(status);
+    check(status[3:0] == 4'(SCAN_DONE), $sformatf("the unstopped scan ends (status %0d)", status[3:0]));
+
+    stops = 0;
+    misses = 0;
+    worst = 0;
+    for (int gap = 0; gap <= point_cycles + 2; gap++) begin
+      reg_write_word(SCAN_CONTROL, 32'd1);
+      wait_scan_status(status);
+      if (status[3:0] != 4'(SCAN_POINT_READY)) begin
+        misses++;
+        $display("scan_stop_miss gap %0d: first point not reported (status %0d)", gap, status[3:0]);
+        continue;
+      end
+      next_then_stop(gap);
+      wait_scan_idle(300, cycles);
+      reg_read_word(SCAN_STATUS, status);
+      stops++;
+      if (cycles > worst) worst = cycles;
+      if (status[3:0] != 4'(SCAN_STOPPED) || !scan_released()) begin
+        misses++;
+        $display("scan_stop_miss gap %0d: status %0d hold %0d phase offset %0d trim offset %0d data code %0d interpolator %0d",
+                 gap, status[3:0], dut.scan_hold, dut.scan_phase_offset, dut.scan_threshold_offset,
+                 dut.data_code, dut.pid_code);
+      end
+    end
+    $display("scan_stop_point_cycles = %0d", point_cycles);
+    $display("scan_stop_stops = %0d", stops);
+    $display("scan_stop_misses = %0d", misses);
+    $display("scan_stop_worst_cycles = %0d", worst);
+    check(stops == point_cycles + 3 && misses == 0,
+          $sformatf("a stop at every cycle of the point releases the loop (%0d of %0d missed)", misses, point_cycles + 3));
+    check_service_after("scan_stop", errors_before, 500);
+  endtask
+
+  // Expected: while forced 4 codes above the lock, the loop's data code is
+  // the forced code and the frequency register keeps its value, and the lane
+  // stays locked in service. After the release the loop code starts from the
+  // forced code and moves at most one code a word, is back within one code of
+  // its lock on average, with no loss of lock and no PRBS error.
+  bit         watch_steps = 0;
+  int         code_step_max = 0;
+  logic [5:0] last_loop_code;
+
+  always @(negedge clk_core) begin
+    if (watch_steps) begin
+      if (code_distance(dut.data_code, last_loop_code) > code_step_max)
+        code_step_max = code_distance(dut.data_code, last_loop_code);
+      last_loop_code = dut.data_code;
+    end
+  end
+
+  task automatic case_force_release();
+    bit ok;
+    int lock_code, forced, follow_misses, frequency_moves, first_free_code;
+    real mean_offset;
+    logic signed [18:0] frequency;
+    logic [31:0] status;
+    longint bits_before, errors_before;
+
+    reach_service(ok);
+    if (!ok) return;
+    read_prbs(bits_before, errors_before);
+    watch_service = 1;
+    mean_offset = 0.0;
+    @(negedge clk_core);
+    lock_code = dut.data_code;
+    forced = (lock_code + 4) % 64;
+    reg_write_word(FORCED_CODES, {18'd0, 6'(forced + edge_offset), 2'd0, 6'(forced)});
+    reg_write_word(CONTROL, 32'h0000_0005);
+    repeat (40) @(negedge clk_core);
+    frequency = dut.freq;
+    follow_misses = 0;
+    frequency_moves = 0;
+    repeat (1000) begin
+      @(negedge clk_core);
+      if (dut.data_code != 6'(forced)) follow_misses++;
+      if (dut.freq != frequency) frequency_moves++;
+    end
+    reg_read_word(STATUS, status);
+    $display("force_follow_misses = %0d", follow_misses);
+    $display("force_frequency_moves = %0d", frequency_moves);
+    check(follow_misses == 0, $sformatf("the loop sits on the forced code (%0d cycles off)", follow_misses));
+    check(frequency_moves == 0, "the frequency register keeps its value while forced");
+    check(code_distance(dut.pid_code, 6'(forced)) == 0, "the data interpolator is on the forced code");
+    check(status[3:0] == 4'(SERVICE) && status[9], $sformatf("locked in service while forced (STATUS %h)", status));
+
+    // release, and the first loop code that the votes give
+    last_loop_code = dut.data_code;
+    watch_steps = 1;
+    reg_write_word(CONTROL, 32'h0000_0001);
+    first_free_code = dut.data_code;
+    repeat (1500) @(negedge clk_core);
+    repeat (500) begin
+      @(negedge clk_core);
+      mean_offset += wrap_signed(int'(dut.data_code), lock_code) / 500.0;
+    end
+    watch_steps = 0;
+    reg_read_word(STATUS, status);
+    $display("force_release_first_code_offset = %0d", wrap_signed(first_free_code, forced));
+    $display("force_largest_code_step = %0d", code_step_max);
+    $display("force_release_mean_offset_codes = %.3f", mean_offset);
+    $display("force_lock_losses = %0d", status[23:20]);
+    check(code_distance(6'(first_free_code), 6'(forced)) <= 1, "the loop takes over from the forced code");
+    check(code_step_max <= 1, $sformatf("the loop code never moves more than one code a word (%0d)", code_step_max));
+    check(mean_offset < 1.0 && mean_offset > -1.0,
+          $sformatf("the loop returns to within one code of its lock (%.3f)", mean_offset));
+    check(status[23:20] == 4'd0, "no loss of lock");
+    check_service_after("force", errors_before, 300);
+  endtask
+
+  // Expected: with the far end removed in service, lock falls within two lock
+  // windows and the sequencer returns to ACQUIRE; once it is back the lane
+  // reacquires without a time-out, STATUS counts one loss, and the PRBS check
+  // in service is clean. A PRBS clear and a restart each clear the count.
+  task automatic lose_lock(input string what, input int dead_words, output bit ok);
+    int reached, lost_cycles, back_cycles;
+    afe_dead = 1;
+    wait_for_state(ACQUIRE, FAULT, 2000, reached);
+    lost_cycles = state_cycles;
+    repeat (dead_words) @(posedge clk_core);
+    afe_dead = 0;
+    wait_for_state(SERVICE, FAULT, 60000, reached);
+    back_cycles = state_cycles;
+    $display("%s_loss_cycles = %0d", what, lost_cycles);
+    $display("%s_reacquire_cycles = %0d", what, back_cycles);
+    ok = reached == SERVICE;
+    check(lost_cycles < 2000, $sformatf("%s: lock lost and ACQUIRE entered within 2000 words", what));
+    check(ok, $sformatf("%s: back in service after the far end returns", what));
+  endtask
+
+  task automatic case_lock_loss();
+    bit ok;
+    logic [31:0] status;
+    longint bits, errors;
+
+    reach_service(ok);
+    if (!ok) return;
+    reg_read_word(STATUS, status);
+    check(status[23:20] == 4'd0, "no loss of lock counted after start-up");
+
+    lose_lock("lock_loss", 1000, ok);
+    if (!ok) return;
+    reg_read_word(STATUS, status);
+    $display("lock_loss_status_word = 0x%08h", status);
+    check(status[3:0] == 4'(SERVICE) && status[9] && status[7:4] == 4'd0 && status[23:20] == 4'd1,
+          $sformatf("STATUS reads service, locked, no time-out and one loss of lock (%h)", status));
+    repeat (1000) @(posedge clk_core);
+    read_prbs(bits, errors);
+    $display("lock_loss_service_bits = %0d", bits);
+    $display("lock_loss_service_errors = %0d", errors);
+    check(errors == 0 && bits >= 20 * 1000, "the PRBS check is clean after the reacquisition");
+
+    reg_write_word(CONTROL, 32'h0000_0041);
+    reg_read_word(STATUS, status);
+    check(status[23:20] == 4'd0, $sformatf("a PRBS clear clears the count (%h)", status));
+
+    lose_lock("lock_loss_again", 500, ok);
+    if (!ok) return;
+    reg_read_word(STATUS, status);
+    check(status[23:20] == 4'd1, $sformatf("the second loss is counted from zero (%h)", status));
+    reg_write_word(CONTROL, 32'h0000_0003);
+    reg_read_word(STATUS, status);
+    check(status[23:20] == 4'd0, $sformatf("a restart clears the count (%h)", status));
+    check(data_monitor.violations == 0 && edge_monitor.violations == 0, "slew rules hold");
+    check(bad_controls == 0, "interpolator controls stay legal");
+  endtask
+
+  // Design review E4. Expected: with the far end removed during the first
+  // point's count, every point reported counts errors, the scan ends with
+  // status 6 before the end of its grid once lock falls, its offsets come
+  // home before any PRBS counting, and once the far end is back the lane
+  // reacquires with one loss of lock in STATUS and a clean PRBS check.
+  task automatic case_scan_far_end();
+    bit ok;
+    int final_status, reached;
+    logic [31:0] status;
+    longint bits, errors;
+
+    reach_service(ok);
+    if (!ok) return;
+    watch_service = 1;
+    fork
+      run_scan("far_end", 0, 0, 16, 0, 0, 1, 64, 1, 64, final_status);
+      begin
+        wait_scan_step(STEP_COUNT, 5000);
+        repeat (10) @(posedge clk_core);
+        afe_dead = 1;
+        repeat (3000) @(posedge clk_core);
+        afe_dead = 0;
+      end
+    join
+    $display("far_end_points = %0d", reported_errors.size());
+    check(final_status == SCAN_STOPPED, $sformatf("the scan ends stopped (status %0d)", final_status));
+    check(reported_errors.size() >= 1 && reported_errors.size() < 16, "the scan ends before its last point");
+    foreach (reported_errors[n])
+      check(reported_errors[n] > 0, $sformatf("point %0d with the far end removed counts errors (%0d)", n, reported_errors[n]));
+    check(counted_away == 0, $sformatf("no word counted with an offset out (%0d cycles)", counted_away));
+    check(held_idle == 0, $sformatf("votes never held with the scan idle (%0d cycles)", held_idle));
+
+    wait_for_state(SERVICE, FAULT, 60000, reached);
+    check(reached == SERVICE, "back in service after the far end returns");
+    repeat (1000) @(posedge clk_core);
+    read_prbs(bits, errors);
+    reg_read_word(STATUS, status);
+    $display("far_end_status_word = 0x%08h", status);
+    $display("far_end_service_errors = %0d", errors);
+    check(status[3:0] == 4'(SERVICE) && status[9] && status[23:20] == 4'd1,
+          $sformatf("locked in service with one loss of lock (%h)", status));
+    check(errors == 0 && bits >= 20 * 1000, "the PRBS check is clean after the reacquisition");
+    check(data_monitor.violations == 0 && edge_monitor.violations == 0, "slew rules hold");
+    check(bad_controls == 0, "interpolator controls stay legal");
+  endtask
+
+  // Design review E5. Expected: forced trims, forced codes, a PRBS clear or
+  // the loopback written during a point's count each end the scan with status
+  // 6 once its offsets are home, with no word counted before that. Scan
+  // settings and settling words written during a count take effect without
+  // an overrun: the count stops within four words of a shorter hold, and the
+  // scan ends with status 3 on the new grid. The lane stays locked in service
+  // with no PRBS error throughout (the PRBS clear and the loopback restart
+  // the count).
+  task automatic case_scan_writes();
+    bit ok;
+    int cycles, count_left, points;
+    logic [31:0] status, trims, control;
+    longint bits, errors, bits_before, errors_before;
+
+    reach_service(ok);
+    if (!ok) return;
+    read_prbs(bits_before, errors_before);
+    watch_service = 1;
+    reg_read_word(TRIMS, trims);
+
+    // forced trims at the calibrated trims, then forced codes at the loop's codes
+    write_scan_settings(4, 0, 4, -8, 0, 1, 64, 1, 32);
+    reg_write_word(SCAN_CONTROL, 32'd1);
+    wait_scan_step(STEP_COUNT, 5000);
+    repeat (8) @(negedge clk_core);
+    reg_write_word(FORCED_TRIMS, trims);
+    reg_write_word(CONTROL, 32'h0000_0009);
+    wait_scan_idle(500, cycles);
+    reg_read_word(SCAN_STATUS, status);
+    $display("write_force_trims_return_cycles = %0d", cycles);
+    check(status[3:0] == 4'(SCAN_STOPPED), $sformatf("forced trims during a point end the scan (status %0d)", status[3:0]));
+    check(scan_released(), "forced trims: votes released, offsets home, locked in service");
+    reg_write_word(CONTROL, 32'h0000_0001);
+    repeat (300) @(posedge clk_core);
+
+    reg_write_word(SCAN_CONTROL, 32'd1);
+    wait_scan_step(STEP_COUNT, 5000);
+    repeat (8) @(negedge clk_core);
+    reg_write_word(FORCED_CODES, {18'd0, 2'd0, dut.edge_code, 2'd0, dut.data_code});
+    reg_write_word(CONTROL, 32'h0000_0005);
+    wait_scan_idle(500, cycles);
+    reg_read_word(SCAN_STATUS, status);
+    $display("write_force_codes_return_cycles = %0d", cycles);
+    check(status[3:0] == 4'(SCAN_STOPPED), $sformatf("forced codes during a point end the scan (status %0d)", status[3:0]));
+    check(!dut.scan_hold && dut.scan_phase_offset == 6'd0 && dut.scan_threshold_offset == 8'sd0,
+          "forced codes: votes released and offsets home");
+    reg_write_word(CONTROL, 32'h0000_0001);
+    repeat (300) @(posedge clk_core);
+
+    // scan settings and settling words rewritten during a count
+    reg_write_word(SCAN_CONTROL, 32'd1);
+    wait_scan_step(STEP_COUNT, 5000);
+    while (dut.eye_scan.words < 12'd24) @(negedge clk_core);
+    reg_write_word(SCAN_PHASE, {9'd0, 7'd2, 4'd0, 4'd8, 2'd0, 6'd4});
+    reg_write_word(SCAN_THRESHOLD, {9'd0, 7'd1, 4'd0, 4'd0, 8'd8});
+    reg_write_word(SCAN_RELOCK, 32'd8);
+    reg_read_word(CAL_CONFIG, control);
+    reg_write_word(CAL_CONFIG, {control[31:16], 4'd1, control[11:0]});
+    reg_write_word(SCAN_HOLD, {8'd0, 8'd1, 4'd0, 12'd8});
+    count_left = 0;
+    while (int'(dut.eye_scan.step) == STEP_COUNT && count_left < 5000) begin
+      @(negedge clk_core);
+      count_left++;
+    end
+    $display("write_settings_count_overrun_words = %0d", count_left);
+    check(count_left <= 4, $sformatf("a shorter hold ends the count at once (%0d more words)", count_left));
+    points = 0;
+    forever begin
+      wait_scan_status(status);
+      if (status[3:0] != 4'(SCAN_POINT_READY)) break;
+      points++;
+      reg_write_word(SCAN_CONTROL, 32'd2);
+    end
+    $display("write_settings_points = %0d", points);
+    $display("write_settings_status = %0d", status[3:0]);
+    check(status[3:0] == 4'(SCAN_DONE) && points == 2,
+          $sformatf("the scan ends on the new grid (status %0d, %0d points)", status[3:0], points));
+    check(scan_released(), "settings: votes released, offsets home, locked in service");
+    reg_write_word(CAL_CONFIG, control);
+    repeat (300) @(posedge clk_core);
+    read_prbs(bits, errors);
+    $display("write_force_settings_service_errors = %0d", errors - errors_before);
+    check(errors == errors_before, $sformatf("no PRBS error through forced trims, forced codes and settings (%0d)",
+                                             errors - errors_before));
+
+    // PRBS clear, then the loopback, each followed by a clear from the line
+    write_scan_settings(4, 0, 4, -8, 0, 1, 64, 1, 32);
+    reg_write_word(SCAN_CONTROL, 32'd1);
+    wait_scan_step(STEP_COUNT, 5000);
+    repeat (8) @(negedge clk_core);
+    reg_write_word(CONTROL, 32'h0000_0041);
+    wait_scan_idle(500, cycles);
+    reg_read_word(SCAN_STATUS, status);
+    $display("write_prbs_clear_return_cycles = %0d", cycles);
+    check(status[3:0] == 4'(SCAN_STOPPED), $sformatf("a PRBS clear during a point ends the scan (status %0d)", status[3:0]));
+    check(scan_released(), "PRBS clear: votes released, offsets home, locked in service");
+    repeat (300) @(posedge clk_core);
+    read_prbs(bits, errors);
+    check(errors == 0 && bits > 0, $sformatf("counting from the clear, no error (%0d in %0d bits)", errors, bits));
+
+    reg_write_word(SCAN_CONTROL, 32'd1);
+    wait_scan_step(STEP_COUNT, 5000);
+    repeat (8) @(negedge clk_core);
+    reg_write_word(CONTROL, 32'h0000_0011);
+    wait_scan_idle(500, cycles);
+    reg_read_word(SCAN_STATUS, status);
+    $display("write_loopback_return_cycles = %0d", cycles);
+    check(status[3:0] == 4'(SCAN_STOPPED), $sformatf("the loopback during a point ends the scan (status %0d)", status[3:0]));
+    check(scan_released(), "loopback: votes released, offsets home, locked in service");
+    reg_write_word(CONTROL, 32'h0000_0001);
+    reg_write_word(CONTROL, 32'h0000_0041);
+    read_prbs(bits_before, errors_before);
+    check_service_after("scan_writes", errors_before, 500);
+  endtask
+
+  // Design review E6. Expected: a start with 0 held words, 0 intervals, 0
+  // phase points or 0 threshold points reads status 5 and never leaves idle,
+  // and the next valid scan runs to status 3, with no PRBS error.
+  task automatic case_scan_empty();
+    bit ok;
+    int settings [4][4];
+    logic [31:0] status;
+    longint bits_before, errors_before;
+
+    reach_service(ok);
+    if (!ok) return;
+    read_prbs(bits_before, errors_before);
+    watch_service = 1;
+    // phase points, threshold points, held words, intervals
+    settings = '{'{1, 1, 0, 2}, '{1, 1, 128, 0}, '{0, 1, 128, 2}, '{1, 0, 128, 2}};
+    foreach (settings[n]) begin
+      write_scan_settings(0, 1, settings[n][0], 0, 1, settings[n][1], settings[n][2], settings[n][3], 16);
+      reg_write_word(SCAN_CONTROL, 32'd1);
+      reg_read_word(SCAN_STATUS, status);
+      $display("scan_empty_%0d_status = %0d", n, status[3:0]);
+      check(status[3:0] == 4'(SCAN_REFUSED),
+            $sformatf("a scan of %0d phases, %0d thresholds, %0d words, %0d intervals is refused (status %0d)",
+                      settings[n][0], settings[n][1], settings[n][2], settings[n][3], status[3:0]));
+    end
+    check(scan_seen_active == 0, $sformatf("no refused scan left idle (%0d cycles active)", scan_seen_active));
+    write_scan_settings(0, 1, 1, 0, 1, 1, 16, 1, 16);
+    reg_write_word(SCAN_CONTROL, 32'd1);
+    wait_scan_status(status);
+    check(status[3:0] == 4'(SCAN_POINT_READY), "a valid scan after the refusals runs");
+    reg_write_word(SCAN_CONTROL, 32'd2);
+    wait_scan_status(status);
+    check(status[3:0] == 4'(SCAN_DONE), $sformatf("and ends (status %0d)", status[3:0]));
+    check_service_after("scan_empty", errors_before, 300);
+  endtask
+
+  // Design review E7. Expected: a grid of +30, +31, -32 (the 6-bit phase
+  // wraps) and -31 codes reports the -32 point unreached with no error count
+  // and never applies it, so the data interpolator stays within 31 codes of
+  // the loop's code. The other three points sample the neighbouring bits and
+  // count at least 40 % errors. The scan ends with status 3 and the
+  // some-unreached bit, and the lane goes back to service with no word slip
+  // (no PRBS error).
+  task automatic case_scan_half_period();
+    bit ok;
+    int final_status;
+    logic [31:0] status;
+    longint bits_before, errors_before;
+
+    reach_service(ok);
+    if (!ok) return;
+    read_prbs(bits_before, errors_before);
+    watch_service = 1;
+    interpolator_reach = 0;
+    run_scan("half_period", 30, 1, 4, 0, 1, 1, 64, 1, 32, final_status);
+    reg_read_word(SCAN_STATUS, status);
+    $display("half_period_points = %0d", reported_phase.size());
+    $display("half_period_offset_at_32_cycles = %0d", phase_offset_at_32);
+    $display("half_period_interpolator_reach_codes = %0d", interpolator_reach);
+    check(final_status == SCAN_DONE && status[5], $sformatf("the scan ends with a point unreached (status %h)", status));
+    check(reported_phase.size() == 4, $sformatf("four points reported (%0d)", reported_phase.size()));
+    foreach (reported_phase[n]) begin
+      $display("half_period_point_%0d = %0d %0d %0d", n, reported_phase[n], reported_errors[n], reported_unreached[n]);
+      if (reported_phase[n] == -32)
+        check(reported_unreached[n] == 1 && reported_errors[n] == 0, "the point at -32 codes is unreached, no count");
+      else
+        check(reported_unreached[n] == 0 && reported_errors[n] >= 0.4 * 64 * 20,
+              $sformatf("the point at %0d codes counts the neighbouring bits (%0d errors)", reported_phase[n], reported_errors[n]));
+    end
+    check(phase_offset_at_32 == 0, "a phase offset of 32 codes is never applied");
+    check(interpolator_reach <= 31, $sformatf("the data interpolator stays within 31 codes of the loop (%0d)", interpolator_reach));
+    check_service_after("half_period", errors_before, 500);
+  endtask
+
+  // Design review E8. Expected: with rst_n asserted in mid-run and released
+  // at offsets spread over a CLK200 period (on and next to both edges), no
+  // output is unknown at any CLK200 edge, and each start-up is the same
+  // cycle for cycle: the same cycles to service, trims, codes and a
+  // signature of every control output in every core cycle.
+  bit             sign_on = 0;
+  longint unsigned signature;
+  int             unknown_edges = 0;
+  bit             watch_unknown = 0;
+
+  always @(posedge clk_core) begin
+    if (sign_on)
+      signature = signature * 64'd1000003 + {cal, pid_pol, pid_wt, pie_pol, pie_wt, trim_d0, trim_e0, trim_d1,
+                                              trim_e1, dut.state};
+  end
+
+  always @(posedge clk200 or negedge clk200) begin
+    if (watch_unknown && unknown_outputs() != 0) unknown_edges++;
+  end
+
+  task automatic case_reset_offsets();
+    real offsets [8];
+    int  seed, reached, first_cycles, same;
+    int  result [6], first_result [6];
+    longint unsigned first_signature;
+    bit  match;
+
+    offsets = '{0.0, 0.001, 1.25, 2.499, 2.5, 2.501, 3.75, 4.999};
+    seed = noise_seed;
+    afe_follows_logic = 1;
+    same = 0;
+    foreach (offsets[n]) begin
+      @(posedge clk200);
+      #1.3 rst_n = 1'b0;
+      watch_unknown = 1;
+      repeat (4) @(posedge clk200);
+      noise_seed = seed;
+      bad_controls = 0;
+      data_monitor.clear();
+      edge_monitor.clear();
+      signature = 0;
+      #(offsets[n]);
+      rst_n = 1'b1;
+      sign_on = 1;
+      wait_for_state(SERVICE, FAULT, 20000, reached);
+      sign_on = 0;
+      // trims, then the loop's codes
+      result[0] = trim_value(trim_d0);
+      result[1] = trim_value(trim_e0);
+      result[2] = trim_value(trim_d1);
+      result[3] = trim_value(trim_e1);
+      result[4] = int'(dut.data_code);
+      result[5] = int'(dut.edge_code);
+      $display("reset_offset_%0d = %.3f ns %0d cycles, trims %0d %0d %0d %0d, codes %0d %0d, signature %h",
+               n, offsets[n], state_cycles, result[0], result[1], result[2], result[3], result[4], result[5], signature);
+      check(reached == SERVICE, $sformatf("start-up from a release at %.3f ns reaches service", offsets[n]));
+      match = state_cycles == first_cycles && signature == first_signature;
+      for (int i = 0; i < 6; i++) begin
+        if (n == 0) first_result[i] = result[i];
+        match = match && result[i] == first_result[i];
+      end
+      if (n == 0) begin
+        first_cycles    = state_cycles;
+        first_signature = signature;
+      end else if (match)
+        same++;
+      else
+        check(0, $sformatf("the start-up from a release at %.3f ns differs from the first", offsets[n]));
+    end
+    watch_unknown = 0;
+    $display("reset_offsets = %0d", $size(offsets));
+    $display("reset_offsets_same = %0d", same + 1);
+    $display("reset_unknown_edges = %0d", unknown_edges);
+    $display("reset_startup_cycles = %0d", first_cycles);
+    check(unknown_edges == 0, $sformatf("no output unknown at any CLK200 edge (%0d edges)", unknown_edges));
+    check(data_monitor.violations == 0 && edge_monitor.violations == 0, "slew rules hold");
+    check(bad_controls == 0, "interpolator controls stay legal");
+  endtask
+
   // Start-up trace for the training plot: the controls every four core
   // cycles, and each calibration count as the sweep takes it
   bit trace = 0;
@@ -987,6 +1648,14 @@ module tb_logic;
     else if (case_name == "prbs") case_prbs();
     else if (case_name == "registers") case_registers();
     else if (case_name == "scan") case_scan();
+    else if (case_name == "scan_stop") case_scan_stop();
+    else if (case_name == "force_release") case_force_release();
+    else if (case_name == "lock_loss") case_lock_loss();
+    else if (case_name == "scan_far_end") case_scan_far_end();
+    else if (case_name == "scan_writes") case_scan_writes();
+    else if (case_name == "scan_empty") case_scan_empty();
+    else if (case_name == "scan_half_period") case_scan_half_period();
+    else if (case_name == "reset_offsets") case_reset_offsets();
     else give_up($sformatf("unknown case %s", case_name));
     finish();
   end
