@@ -83,7 +83,7 @@ The register bus runs on `clk_core`, which is `CLK200` divided by two. Reset is 
 
 ## Start-up and calibration
 
-After reset the sequencer starts by itself, because `enable` resets to 1. It walks through the states below, each with its own time-out in core cycles of 10 ns. If a time-out runs out first, the sequencer stops in FAULT and keeps that state's code in `STATUS` until a `restart` is written. A `restart` starts the sequence again from RESET in any state, and clearing `enable` sends it to IDLE.
+After reset the sequencer starts by itself, because `enable` resets to 1. It walks through the states below, each with its own time-out in core cycles of 10 ns. If a time-out runs out first, the sequencer stops in FAULT and keeps that state's code in `STATUS` until a `restart` is written. A `restart` starts the sequence again from RESET in any state, and clearing `enable` sends it to IDLE. If lock is lost in SERVICE, the sequencer goes back to ACQUIRE and acquires afresh, with the time-outs of ACQUIRE and LOCK, and `STATUS` counts the event.
 
 | Code | State | Waits for | Settle (default) | Time-out (default) |
 |---|---|---|---|---|
@@ -95,16 +95,18 @@ After reset the sequencer starts by itself, because `enable` resets to 1. It wal
 | 5 | COUPLING | `CAL` released for the settle time, so the coupling capacitors settle | 100 (1 us) | 1000 (10 us) |
 | 6 | ACQUIRE | lock | | 50000 (500 us) |
 | 7 | LOCK | the PRBS checker seeded and then error-free for 16 words | | 5000 (50 us) |
-| 8 | SERVICE | stays here, counting PRBS bits and errors | | |
+| 8 | SERVICE | stays here while locked, counting PRBS bits and errors from zero, and goes back to ACQUIRE if lock is lost | | |
 | 15 | FAULT | a `restart` | | |
 
-On the typical corner's model table the whole start-up, calibration included, takes 5341 core cycles (53 us), in the logic bench run that `doc/design.md` describes.
+On the typical corner's model table the whole start-up, calibration included, takes STARTUP_CYCLES core cycles (STARTUP_US us), in the run `tclsh tb/logic.tcl startup tests/cases/logic/table_tt_1v20_27c.txt build/startup/tt_1v20_27c 16` on the RTL of this revision.
 
 Calibration runs through the whole path. While `CAL` ties the CTLE gates together, all four trims sweep together from -63 to +63, and at each code the logic waits 4 words and then counts each comparator's ones over 8 words. The sweep runs twice, with the data code at the start code and then 32 codes (one UI) later. What the far end leaks through `CAL` shifts the count curves, and a 1010 pattern shifts the two sweeps in opposite directions, so we take the half-way code of each sweep and use their mean. A comparator is accepted only if, in both sweeps, its count falls from over 90 % to under 10 % within the calibration window (12 codes by default) and away from the ends of the range. A comparator that fails keeps a zero trim and is flagged in `STATUS`, and the sequence goes on. With the default count the two sweeps take about 3600 core cycles. A longer count at each code needs a larger `LIMIT_CALIBRATE`.
 
 The far end may send live data during calibration. The logic bench and the model feed it PRBS7 there, through the leak that `CAL` leaves at the corner.
 
-`STATUS` shows where the sequence is and how it ended. For example, a clean start-up reads 0x00000e08 (SERVICE, locked, calibrated, PRBS seeded). A time-out in CALIBRATE reads 0x0000014f (FAULT, time-out code 4, fault). A flagged D0 comparator sets bit 16 in either case. `locked` follows the lock detector in ACQUIRE, LOCK and SERVICE, so it falls if the vote balance is lost in service.
+`STATUS` shows where the sequence is and how it ended. For example, a clean start-up reads 0x00000e08 (SERVICE, locked, calibrated, PRBS seeded). A time-out in CALIBRATE reads 0x0000014f (FAULT, time-out code 4, fault). A flagged D0 comparator sets bit 16 in either case. `locked` follows the lock detector in ACQUIRE, LOCK and SERVICE. The detector is frozen while the eye scan holds the votes and while codes are forced, because neither says anything about the loop's own lock.
+
+When lock is lost in SERVICE, for example because the far end stopped sending, the sequencer returns to ACQUIRE and adds one to the count of losses in bits 23:20, which saturates at 15. The lane then acquires again as at start-up, reseeds the checker in LOCK and clears the PRBS counts as it enters SERVICE. A lane that has lost lock once and acquired again reads 0x00100e08. A `restart` or a `prbs_clear` clears the count. In the logic bench on the typical table, with the far end's data removed for 1000 words, lock fell and ACQUIRE was entered 249 words after the removal, and the lane was back in SERVICE 297 words after the data returned.
 
 ## Registers
 
@@ -113,7 +115,7 @@ Addresses are word addresses on the `kudra_logic` bus. A read or a write outside
 | Address | Name | Fields | Reset | Access |
 |---|---|---|---|---|
 | 0x00 | CONTROL | 0 `enable`, 1 `restart` (pulse), 2 `force_codes`, 3 `force_trims`, 4 `prbs_loopback`, 5 `inject_error` (pulse), 6 `prbs_clear` (pulse) | 0x00000001 | rw |
-| 0x01 | STATUS | 3:0 state, 7:4 time-out code (0 for none), 8 fault, 9 locked, 10 calibrated, 11 PRBS seeded, 12 seed refused, 19:16 calibration flags of D0, E0, D1, E1 | 0x00000000 | ro |
+| 0x01 | STATUS | 3:0 state, 7:4 time-out code (0 for none), 8 fault, 9 locked, 10 calibrated, 11 PRBS seeded, 12 seed refused, 19:16 calibration flags of D0, E0, D1, E1, 23:20 losses of lock in SERVICE (saturating, cleared by `restart` or `prbs_clear`) | 0x00000000 | ro |
 | 0x02 | LOOP | 3:0 proportional shift, 7:4 integral shift, 13:8 edge offset, 21:16 start code | 0x000010d5 | rw |
 | 0x03 | FORCED_CODES | 5:0 data code, 13:8 edge code | 0x00001000 | rw |
 | 0x04 | FORCED_TRIMS | 6:0 D0, 14:8 E0, 22:16 D1, 30:24 E1 | 0x00000000 | rw |
@@ -136,7 +138,7 @@ Addresses are word addresses on the `kudra_logic` bus. A read or a write outside
 | 0x24 | PRBS_BITS_LOW | 31:0 of the 48-bit bit count, saturating | 0x00000000 | ro |
 | 0x25 | PRBS_BITS_HIGH | 15:0 hold bits 47:32 of the bit count | 0x00000000 | ro |
 
-The edge offset resets to 16 codes (90 degrees, half a UI). Start-up loads the value that the model chooses for the corner, which was 14 at tt and 15 at ss and ff in the run of the results table. Forced codes pass through the same slew limiters as the loop's codes, which move one code a core cycle and flip a polarity only while that branch carries no weight. `prbs_loopback` feeds the checker from the internal generator, and `inject_error` flips one bit of its next word, so the checker can be tested in place.
+The edge offset resets to 16 codes (90 degrees, half a UI). Start-up loads the value that the model chooses for the corner, which was 14 at tt and 15 at ss and ff in the run of the results table. Forced codes pass through the same slew limiters as the loop's codes, which move one code a core cycle and flip a polarity only while that branch carries no weight. While `force_codes` is set the loop sits on the forced data code with its votes and its frequency register held, so when it is cleared the loop takes over from that code without a jump and pulls back to its lock at most one code a word. `prbs_loopback` feeds the checker from the internal generator, and `inject_error` flips one bit of its next word, so the checker can be tested in place.
 
 ## Eye scan
 
@@ -146,7 +148,7 @@ First the PRBS checker is seeded from the data stream at the locked centre, and 
 
 A held interval is 128 words by default, and a point takes two. At 200 ppm the frequency register stays within 181 units (2^-16 code a word) of the true offset, so an interval moves the phase by at most 128 x 181 / 65536 = 0.35 code. A point whose phase offset would be exactly half the period (-32 codes) is reported unreached, because the slew limiter could take it out one way and back the other. A trim beyond plus or minus 63 codes cannot be reached. Such a point is marked unreached and never counted, so an eye edge beyond the trim's reach shows as unreached and not as an opening. The trim reaches at least 185 mV either way from the untrimmed threshold at ss on the drawn pair (`trim_range_up` and `trim_range_down` in the results). The scan counts from the calibrated trim, so from the centre it reaches about 172 mV up and 178 mV down at ss, still past the inner eye levels near 95 mV. The trim step is smallest near code 0 and about 1.4 times larger at the ends of the range, so thresholds in millivolts come from the measured trim transfer, not from a mean step.
 
-After each point the scan waits, in service, for `next` (or `stop`), so software can read the point's count. The scan ends at once with status 6, its offsets back at zero, when the lane leaves SERVICE or loses lock, or when `prbs_loopback`, `prbs_clear`, `force_codes` or `force_trims` is written. The scan registers are read at each point, so they must not be written while a scan is busy.
+After each point the scan waits, in service, for `next` (or `stop`), so software can read the point's count. A `stop` during a point brings both offsets home with the votes held and lets the loop relock before the status reads 6. The scan also ends with status 6 when the lane leaves SERVICE or loses lock, or when `prbs_loopback`, `prbs_clear`, `force_codes` or `force_trims` is written. Its offsets then return to zero through the slew limiters with the votes held, which takes at most about 140 core cycles (126 trim codes and the settling words), and the status reads busy until they are home, so PRBS counting in service never takes a word sampled at an offset. The scan registers are read at each point, so they must not be written while a scan is busy.
 
 | Address | Name | Fields | Reset | Access |
 |---|---|---|---|---|

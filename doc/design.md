@@ -136,9 +136,11 @@ These come from the clean-clone CI run of the drawn pair, on the schematic with 
 
 ### Loop
 
-The phase detector looks at every pair of data bits that goes from 0 to 1, including the pair across the word boundary, and reads the edge sample between them: 0 means the clock is early, 1 that it is late. Falling transitions never vote. The loop adds the votes of each word into a phase accumulator with 16 fraction bits (proportional gain 2^-5 code a vote by default) and into a frequency register (integral gain 2^-13 code a word a vote), and the integer part of the accumulator is the data code. The edge code is the data code plus the edge-offset register, whose value the model chooses for the corner. Both interpolator codes always pass through slew limiters that move one code a core cycle, the shorter way round, and flip a polarity only in a cycle of its own while that branch's weight is zero. Forced codes are applied ahead of the limiters, so they obey the same rules.
+The phase detector looks at every pair of data bits that goes from 0 to 1, including the pair across the word boundary, and reads the edge sample between them: 0 means the clock is early, 1 that it is late. Falling transitions never vote. The loop adds the votes of each word into a phase accumulator with 16 fraction bits (proportional gain 2^-5 code a vote by default) and into a frequency register (integral gain 2^-13 code a word a vote), and the integer part of the accumulator is the data code. The edge code is the data code plus the edge-offset register, whose value the model chooses for the corner. Both interpolator codes always pass through slew limiters that move one code a core cycle, the shorter way round, and flip a polarity only in a cycle of its own while that branch's weight is zero. The frequency register saturates at half a code a word (about 780 ppm), so that the limiter, which crosses a quadrant in 17 words for 16 codes, can always follow the frequency and the proportional steps together. A loop wound up beyond that would run ahead of its interpolator, and its votes would no longer describe the code it holds.
 
-The lock detector counts votes over windows of 256 words. A window is balanced when it holds at least one vote for every four words and early and late votes differ by at most a quarter of their sum. Two balanced windows in a row mean lock. A loop still slewing towards its phase votes one way, while a loop that tracks, at 0 or 200 ppm, dithers with balanced votes.
+Forced codes are applied ahead of the limiters, so they obey the same rules. While `force_codes` is set the phase accumulator sits on the forced data code, at mid-code, and the frequency register keeps its value, so the loop does not wind up against a phase it does not control. When `force_codes` is cleared the loop starts from the code the interpolator already holds, with its old frequency, and the votes bring it back to the lock at most one code a word. In the logic bench, forced 4 codes above the lock for 1000 words and released, the loop came back to within 0.3 code of the lock on average with no loss of lock and no PRBS error (note "Forced codes and the loop").
+
+The lock detector counts votes over windows of 256 words. A window is balanced when it holds at least one vote for every four words and early and late votes differ by at most a quarter of their sum. Two balanced windows in a row mean lock. A loop still slewing towards its phase votes one way, while a loop that tracks, at 0 or 200 ppm, dithers with balanced votes. The detector is frozen while the eye scan holds the votes and while codes are forced.
 
 ### Start-up
 
@@ -154,10 +156,12 @@ After reset the sequencer starts by itself (`enable` resets to 1), and a write o
 | 5 | COUPLING | `CAL` released for `COUPLING_SETTLE` cycles, so the coupling capacitors settle | 100 (1 us) | 1000 |
 | 6 | ACQUIRE | lock | | 50000 |
 | 7 | LOCK | the PRBS checker seeded from the data and then error-free for 16 words | | 5000 |
-| 8 | SERVICE | stays, counting PRBS bits and errors | | |
+| 8 | SERVICE | a loss of lock, which sends it back to ACQUIRE, counting PRBS bits and errors meanwhile | | |
 | 15 | FAULT | a restart | | |
 
-Forced codes that hold the interpolators away from the loop's codes keep RESET and CALIBRATE from finishing. The BIAS check accepts any data bit on purpose: a single sampler whose offset is beyond the trim's reach must reach calibration and be flagged there, not stop the sequence. The three settling states can only time out if their limit is set below their settle count. On the typical corner's table the whole start-up, calibration included, takes 5341 core cycles (53 us) in the logic bench.
+Forced codes that hold the interpolators away from the loop's codes keep RESET and CALIBRATE from finishing, and since they freeze the lock detector, ACQUIRE can't finish while they are set either. The BIAS check accepts any data bit on purpose: a single sampler whose offset is beyond the trim's reach must reach calibration and be flagged there, not stop the sequence. The three settling states can only time out if their limit is set below their settle count. On the typical corner's table the whole start-up, calibration included, takes STARTUP_CYCLES core cycles (STARTUP_US us) in the logic bench's `startup` mode at edge offset 16, and released at eight offsets across a `CLK200` period (on and next to both edges) it gives the same start-up cycle for cycle, with no output unknown at any `CLK200` edge (case `reset_offsets`).
+
+A loss of lock in SERVICE, which the lock detector reports within two windows, sends the sequencer back to ACQUIRE. The lane then acquires as at start-up under the time-outs of ACQUIRE and LOCK, the checker is reseeded in LOCK, and the PRBS counts start from zero when SERVICE is entered again. STATUS bits 23:20 count these losses, saturating at 15, and a `restart` or a `prbs_clear` clears them. With the far end removed for 1000 words on the typical table, ACQUIRE was entered 249 words after the removal and SERVICE 297 words after the data came back (note "Loss of lock in service").
 
 ### Offset calibration
 
@@ -173,7 +177,7 @@ The checker compares the data words with a PRBS7 (x^7 + x^6 + 1) reference. In L
 
 ### Eye scan
 
-The eye scan runs out of service on a locked lane and is started through `SCAN_CONTROL`. It needs a locked lane in SERVICE. It reseeds the PRBS checker at the locked centre, and then for each point of a grid of phase offsets and threshold offsets it holds the detector's votes, moves the data interpolator and the D0 and D1 trims by the point's offsets through the slew limiters, waits until both have arrived, counts errors over the held words, returns both offsets to zero and waits for them again, and lets the loop vote for the relock words. Leaving SERVICE, a loss of lock, or a write of the loopback, a PRBS clear or forced codes or trims ends the scan with its offsets at zero. The frequency register keeps integrating throughout, so the lane keeps tracking. A point whose trim would pass plus or minus 63 codes is reported unreached and is never counted. After each point the scan waits in service for `next`, so the count can be read. The datasheet gives its registers (0x40 to 0x4b) and its figures on the model's tables.
+The eye scan runs out of service on a locked lane and is started through `SCAN_CONTROL`. It needs a locked lane in SERVICE. It reseeds the PRBS checker at the locked centre, and then for each point of a grid of phase offsets and threshold offsets it holds the detector's votes, moves the data interpolator and the D0 and D1 trims by the point's offsets through the slew limiters, waits until both have arrived, counts errors over the held words, returns both offsets to zero and waits for them again, and lets the loop vote for the relock words. Leaving SERVICE, a loss of lock, or a write of the loopback, a PRBS clear or forced codes or trims ends the scan. A `stop` at any cycle of a point, or one of these aborts, brings both offsets home through the slew limiters with the votes held before the scan reads idle, so in-service PRBS counting never takes a word sampled at an offset (note "Eye scan: stops and aborts in the middle of a point"). The frequency register keeps integrating throughout, so the lane keeps tracking. A point whose trim would pass plus or minus 63 codes is reported unreached and is never counted. After each point the scan waits in service for `next`, so the count can be read. The datasheet gives its registers (0x40 to 0x4b) and its figures on the model's tables.
 
 We bound a held interval by the worst error of the frequency register. At 200 ppm the logic bench saw it within 181 units of the true offset (2^-16 code a word, at ff), so the default interval of 128 words moves the phase by at most 0.35 code, and a point takes two intervals. The bench's own case at +200 ppm holds 256 words and saw the phase move by at most 0.47 code. The scan compares its count with the model's statistical eye of the same loop table. That eye is built from the table's own pulse, with the far coupling tail taken as a threshold shift because the table repeats PRBS7 (`doc/notes/eyescan-periodic-pulse.md`).
 
@@ -184,7 +188,7 @@ Addresses are word addresses. A read or write outside the map, and a write to a 
 | Address | Name | Fields | Reset | Access |
 |---|---|---|---|---|
 | 0x00 | CONTROL | 0 `enable`, 1 `restart` (pulse), 2 `force_codes`, 3 `force_trims`, 4 `prbs_loopback`, 5 `inject_error` (pulse), 6 `prbs_clear` (pulse) | 0x00000001 | rw |
-| 0x01 | STATUS | 3:0 state, 7:4 time-out code (0 for none), 8 fault, 9 locked, 10 calibrated, 11 PRBS seeded, 12 seed refused, 19:16 calibration flags (D0, E0, D1, E1 from bit 16) | 0x00000000 | ro |
+| 0x01 | STATUS | 3:0 state, 7:4 time-out code (0 for none), 8 fault, 9 locked, 10 calibrated, 11 PRBS seeded, 12 seed refused, 19:16 calibration flags (D0, E0, D1, E1 from bit 16), 23:20 losses of lock in SERVICE | 0x00000000 | ro |
 | 0x02 | LOOP | 3:0 proportional shift, 7:4 integral shift, 13:8 edge offset, 21:16 start code | 0x000010d5 | rw |
 | 0x03 | FORCED_CODES | 5:0 data code, 13:8 edge code | 0x00001000 | rw |
 | 0x04 | FORCED_TRIMS | 6:0 D0, 14:8 E0, 22:16 D1, 30:24 E1 | 0x00000000 | rw |
