@@ -279,7 +279,7 @@ proc startup {table directory edge_offset {plusargs {}}} {
 
 set startup_names {locked state data_code edge_code edge_offset pid_pol pid_wt pie_pol pie_wt
     trim_d0 trim_e0 trim_d1 trim_e1 cal_flags residual_d0_mv residual_e0_mv residual_d1_mv residual_e1_mv
-    prbs_bits prbs_errors}
+    prbs_bits prbs_errors startup_cycles status_word}
 set track_names {tracking_ppm locked prbs_errors dither_codes_pp lag_codes phase_error_rms_codes track_cycles}
 
 proc startup_mode {table directory edge_offset} {
@@ -1223,7 +1223,7 @@ proc run_cases {} {
     run_case lock_loss_reacquire {service_case lock_loss {lock_loss_loss_cycles lock_loss_reacquire_cycles lock_loss_status_word}}
     run_case scan_far_end_removed {service_case scan_far_end {far_end_points far_end_status_word}}
     run_case scan_registers_written {service_case scan_writes {write_settings_count_overrun_words write_settings_points}}
-    run_case scan_empty_refused {service_case scan_empty {}}
+    run_case scan_empty_refused {service_case scan_empty {scan_empty_0_status scan_empty_1_status scan_empty_2_status scan_empty_3_status}}
     run_case scan_point_minus_32 {service_case scan_half_period {half_period_points half_period_interpolator_reach_codes}}
     run_case reset_offsets {service_case reset_offsets {reset_offsets reset_offsets_same reset_unknown_edges reset_startup_cycles}}
 

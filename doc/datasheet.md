@@ -98,13 +98,13 @@ After reset the sequencer starts by itself, because `enable` resets to 1. It wal
 | 8 | SERVICE | stays here while locked, counting PRBS bits and errors from zero, and goes back to ACQUIRE if lock is lost | | |
 | 15 | FAULT | a `restart` | | |
 
-On the typical corner's model table the whole start-up, calibration included, takes STARTUP_CYCLES core cycles (STARTUP_US us), in the run `tclsh tb/logic.tcl startup tests/cases/logic/table_tt_1v20_27c.txt build/startup/tt_1v20_27c 16` on the RTL of this revision.
+On the typical corner's model table the whole start-up, calibration included, takes 5341 core cycles (53 us) and ends with `STATUS` at 0x00000e08, in the run `tclsh tb/logic.tcl startup tests/cases/logic/table_tt_1v20_27c.txt build/startup/tt_1v20_27c 16` on the RTL of commit 20a3f14. The ss and ff tables give the same count and the same `STATUS` in the logic bench (`tclsh tb/logic.tcl all`, cases `startup_<corner>`).
 
 Calibration runs through the whole path. While `CAL` ties the CTLE gates together, all four trims sweep together from -63 to +63, and at each code the logic waits 4 words and then counts each comparator's ones over 8 words. The sweep runs twice, with the data code at the start code and then 32 codes (one UI) later. What the far end leaks through `CAL` shifts the count curves, and a 1010 pattern shifts the two sweeps in opposite directions, so we take the half-way code of each sweep and use their mean. A comparator is accepted only if, in both sweeps, its count falls from over 90 % to under 10 % within the calibration window (12 codes by default) and away from the ends of the range. A comparator that fails keeps a zero trim and is flagged in `STATUS`, and the sequence goes on. With the default count the two sweeps take about 3600 core cycles. A longer count at each code needs a larger `LIMIT_CALIBRATE`.
 
 The far end may send live data during calibration. The logic bench and the model feed it PRBS7 there, through the leak that `CAL` leaves at the corner.
 
-`STATUS` shows where the sequence is and how it ended. For example, a clean start-up reads 0x00000e08 (SERVICE, locked, calibrated, PRBS seeded). A time-out in CALIBRATE reads 0x0000014f (FAULT, time-out code 4, fault). A flagged D0 comparator sets bit 16 in either case. `locked` follows the lock detector in ACQUIRE, LOCK and SERVICE. The detector is frozen while the eye scan holds the votes and while codes are forced, because neither says anything about the loop's own lock.
+`STATUS` shows where the sequence is and how it ended. For example, a clean start-up reads 0x00000e08 (SERVICE, locked, calibrated, PRBS seeded). A time-out in CALIBRATE reads 0x0000094f (FAULT, time-out code 4, fault, PRBS seeded), as in the logic bench's case `timeout_state_4`. The checker seeds itself from the first word with a one in its last seven bits, so the seeded bit is set whenever data has reached it since reset, even through the leak of `CAL`. A flagged D0 comparator sets bit 16 in either case. `locked` follows the lock detector in ACQUIRE, LOCK and SERVICE. The detector is frozen while the eye scan holds the votes and while codes are forced, because neither says anything about the loop's own lock.
 
 When lock is lost in SERVICE, for example because the far end stopped sending, the sequencer returns to ACQUIRE and adds one to the count of losses in bits 23:20, which saturates at 15. The lane then acquires again as at start-up, reseeds the checker in LOCK and clears the PRBS counts as it enters SERVICE. A lane that has lost lock once and acquired again reads 0x00100e08. A `restart` or a `prbs_clear` clears the count. In the logic bench on the typical table, with the far end's data removed for 1000 words, lock fell and ACQUIRE was entered 249 words after the removal, and the lane was back in SERVICE 297 words after the data returned.
 
