@@ -1027,6 +1027,7 @@ module tb_logic;
       @(negedge clk_core);
       cycles++;
     end
+    check(cycles < limit, $sformatf("the scan reaches step %0d within %0d cycles", step, limit));
   endtask
 
   // next and stop written gap core cycles apart, in one write for a gap of 0
@@ -1104,7 +1105,12 @@ module tb_logic;
     reg_write      = 1'b1;
     @(negedge clk_core);
     reg_write = 1'b0;
-    while (!dut.scan_next) @(negedge clk_core);
+    point_cycles = 0;
+    while (!dut.scan_next && point_cycles < 10) begin
+      @(negedge clk_core);
+      point_cycles++;
+    end
+    check(point_cycles < 10, "the next pulse reaches the scan");
     point_cycles = 0;
     do begin
       @(negedge clk_core);
@@ -1146,11 +1152,7 @@ module tb_logic;
     check_service_after("scan_stop", errors_before, 500);
   endtask
 
-  // Expected: while forced 4 codes above the lock, the loop's data code is
-  // the forced code and the frequency register keeps its value, and the lane
-  // stays locked in service. After the release the loop code starts from the
-  // forced code and moves at most one code a word, is back within one code of
-  // its lock on average, with no loss of lock and no PRBS error.
+  // largest step of the loop code from one word to the next
   bit         watch_steps = 0;
   int         code_step_max = 0;
   logic [5:0] last_loop_code;
@@ -1163,6 +1165,11 @@ module tb_logic;
     end
   end
 
+  // Expected: while forced 4 codes above the lock, the loop's data code is
+  // the forced code and the frequency register keeps its value, and the lane
+  // stays locked in service. After the release the loop code starts from the
+  // forced code and moves at most one code a word, is back within one code of
+  // its lock on average, with no loss of lock and no PRBS error.
   task automatic case_force_release();
     bit ok;
     int lock_code, forced, follow_misses, frequency_moves, first_free_code;
@@ -1222,10 +1229,7 @@ module tb_logic;
     check_service_after("force", errors_before, 300);
   endtask
 
-  // Expected: with the far end removed in service, lock falls within two lock
-  // windows and the sequencer returns to ACQUIRE; once it is back the lane
-  // reacquires without a time-out, STATUS counts one loss, and the PRBS check
-  // in service is clean. A PRBS clear and a restart each clear the count.
+  // far end removed until ACQUIRE, and for dead_words more
   task automatic lose_lock(input string what, input int dead_words, output bit ok);
     int reached, lost_cycles, back_cycles;
     afe_dead = 1;
@@ -1242,6 +1246,10 @@ module tb_logic;
     check(ok, $sformatf("%s: back in service after the far end returns", what));
   endtask
 
+  // Expected: with the far end removed in service, lock falls within two lock
+  // windows and the sequencer returns to ACQUIRE. Once it is back the lane
+  // reacquires without a time-out, STATUS counts one loss, and the PRBS check
+  // in service is clean. A PRBS clear and a restart each clear the count.
   task automatic case_lock_loss();
     bit ok;
     logic [31:0] status;
@@ -1363,7 +1371,7 @@ module tb_logic;
     reg_write_word(SCAN_CONTROL, 32'd1);
     wait_scan_step(STEP_COUNT, 5000);
     repeat (8) @(negedge clk_core);
-    reg_write_word(FORCED_CODES, {18'd0, 2'd0, dut.edge_code, 2'd0, dut.data_code});
+    reg_write_word(FORCED_CODES, {18'd0, dut.edge_code, 2'd0, dut.data_code});
     reg_write_word(CONTROL, 32'h0000_0005);
     wait_scan_idle(500, cycles);
     reg_read_word(SCAN_STATUS, status);
@@ -1377,7 +1385,11 @@ module tb_logic;
     // scan settings and settling words rewritten during a count
     reg_write_word(SCAN_CONTROL, 32'd1);
     wait_scan_step(STEP_COUNT, 5000);
-    while (dut.eye_scan.words < 12'd24) @(negedge clk_core);
+    cycles = 0;
+    while (dut.eye_scan.words < 12'd24 && cycles < 100) begin
+      @(negedge clk_core);
+      cycles++;
+    end
     reg_write_word(SCAN_PHASE, {9'd0, 7'd2, 4'd0, 4'd8, 2'd0, 6'd4});
     reg_write_word(SCAN_THRESHOLD, {9'd0, 7'd1, 4'd0, 4'd0, 8'd8});
     reg_write_word(SCAN_RELOCK, 32'd8);
@@ -1513,26 +1525,28 @@ module tb_logic;
     check_service_after("half_period", errors_before, 500);
   endtask
 
-  // Design review E8. Expected: with rst_n asserted in mid-run and released
-  // at offsets spread over a CLK200 period (on and next to both edges), no
-  // output is unknown at any CLK200 edge, and each start-up is the same
-  // cycle for cycle: the same cycles to service, trims, codes and a
-  // signature of every control output in every core cycle.
+  // signature of the control outputs, and unknown outputs at every CLK200 edge
   bit             sign_on = 0;
   longint unsigned signature;
   int             unknown_edges = 0;
   bit             watch_unknown = 0;
 
   always @(posedge clk_core) begin
-    if (sign_on)
-      signature = signature * 64'd1000003 + {cal, pid_pol, pid_wt, pie_pol, pie_wt, trim_d0, trim_e0, trim_d1,
-                                              trim_e1, dut.state};
+    if (sign_on) begin
+      signature = signature * 64'd1000003 + {cal, pid_pol, pid_wt, pie_pol, pie_wt, dut.state};
+      signature = signature * 64'd1000003 + {trim_d0, trim_e0, trim_d1, trim_e1};
+    end
   end
 
   always @(posedge clk200 or negedge clk200) begin
     if (watch_unknown && unknown_outputs() != 0) unknown_edges++;
   end
 
+  // Design review E8. Expected: with rst_n asserted in mid-run and released
+  // at offsets spread over a CLK200 period (on and next to both edges), no
+  // output is unknown at any CLK200 edge, and each start-up is the same
+  // cycle for cycle: the same cycles to service, trims, codes and a
+  // signature of every control output in every core cycle.
   task automatic case_reset_offsets();
     real offsets [8];
     int  seed, reached, first_cycles, same;
