@@ -142,7 +142,7 @@ The edge offset resets to 16 codes (90 degrees, half a UI). Start-up loads the v
 
 ## Eye scan
 
-The eye scan measures the eye the data comparators see, out of service, with the lane's own PRBS7. It is started by a write of `start` to SCAN_CONTROL on a locked lane in SERVICE, and is refused (status 5) otherwise, with the PRBS loopback on, or with an empty grid or a held interval of zero words.
+The eye scan measures the eye the data comparators see, out of service, with the lane's own PRBS7. It is started by a write of `start` to SCAN_CONTROL on a locked lane in SERVICE, and is refused (status 5) otherwise, with the PRBS loopback on, or with an empty grid, a held interval of zero words or zero intervals a point (case `scan_empty_refused`).
 
 First the PRBS checker is seeded from the data stream at the locked centre, and from then on its reference runs freely. A stuck data stream therefore counts as errors, never as an open eye, and an all-zero seed is refused (status 4) after 16 words. At each point of the grid the scan holds the phase detector's votes while the frequency register keeps adding into the phase accumulator, so the lane goes on tracking a frequency offset during the point. It adds the point's phase offset to the data interpolator's code and the threshold offset to the trims of D0 and D1. Both move through the slew limiters, one code a core cycle. Once both have arrived and the settling words of CAL_CONFIG have passed, the errors are counted over the held words. Both offsets then return to zero, the votes stay held until they are home and the settling words have passed again, and the votes run for the relock words before the next point.
 
