@@ -1249,9 +1249,12 @@ module tb_logic;
   // Expected: with the far end removed in service, lock falls within two lock
   // windows and the sequencer returns to ACQUIRE. Once it is back the lane
   // reacquires without a time-out, STATUS counts one loss, and the PRBS check
-  // in service is clean. A PRBS clear and a restart each clear the count.
+  // in service is clean. A PRBS clear clears the count. With the far end
+  // kept away, ACQUIRE's own time-out (set to 2000 cycles) ends in FAULT with
+  // code 6 and the count of two losses, and a restart clears the count.
   task automatic case_lock_loss();
     bit ok;
+    int reached;
     logic [31:0] status;
     longint bits, errors;
 
@@ -1280,6 +1283,15 @@ module tb_logic;
     if (!ok) return;
     reg_read_word(STATUS, status);
     check(status[23:20] == 4'd1, $sformatf("the second loss is counted from zero (%h)", status));
+
+    reg_write_word(LIMIT_BASE + 8'd6, 32'd2000);
+    afe_dead = 1;
+    wait_for_state(FAULT, FAULT, 5000, reached);
+    reg_read_word(STATUS, status);
+    $display("lock_loss_timeout_status_word = 0x%08h", status);
+    check(status[3:0] == 4'(FAULT) && status[7:4] == 4'(ACQUIRE) && status[8] && status[23:20] == 4'd2,
+          $sformatf("with the far end kept away ACQUIRE times out, two losses counted (%h)", status));
+    afe_dead = 0;
     reg_write_word(CONTROL, 32'h0000_0003);
     reg_read_word(STATUS, status);
     check(status[23:20] == 4'd0, $sformatf("a restart clears the count (%h)", status));

@@ -106,7 +106,7 @@ The far end may send live data during calibration. The logic bench and the model
 
 `STATUS` shows where the sequence is and how it ended. For example, a clean start-up reads 0x00000e08 (SERVICE, locked, calibrated, PRBS seeded). A time-out in CALIBRATE reads 0x0000094f (FAULT, time-out code 4, fault, PRBS seeded), as in the logic bench's case `timeout_state_4`. The checker seeds itself from the first word with a one in its last seven bits, so the seeded bit is set whenever data has reached it since reset, even through the leak of `CAL`. A flagged D0 comparator sets bit 16 in either case. `locked` follows the lock detector in ACQUIRE, LOCK and SERVICE. The detector is frozen while the eye scan holds the votes and while codes are forced, because neither says anything about the loop's own lock.
 
-When lock is lost in SERVICE, for example because the far end stopped sending, the sequencer returns to ACQUIRE and adds one to the count of losses in bits 23:20, which saturates at 15. The lane then acquires again as at start-up, reseeds the checker in LOCK and clears the PRBS counts as it enters SERVICE. A lane that has lost lock once and acquired again reads 0x00100e08. A `restart` or a `prbs_clear` clears the count. In the logic bench on the typical table, with the far end's data removed for 1000 words, lock fell and ACQUIRE was entered 249 words after the removal, and the lane was back in SERVICE 297 words after the data returned.
+When lock is lost in SERVICE, for example because the far end stopped sending, the sequencer returns to ACQUIRE and adds one to the count of losses in bits 23:20, which saturates at 15. The lane then acquires again as at start-up, reseeds the checker in LOCK and clears the PRBS counts as it enters SERVICE. A lane that has lost lock once and acquired again reads 0x00100e08. If the far end stays away, ACQUIRE times out into FAULT, and after a second loss that reads 0x00200d6f (FAULT, time-out code 6, fault, calibrated, PRBS seeded, two losses). A `restart` or a `prbs_clear` clears the count. In the logic bench on the typical table, with the far end's data removed for 1000 words, lock fell and ACQUIRE was entered 249 words after the removal, and the lane was back in SERVICE 297 words after the data returned.
 
 ## Registers
 
