@@ -1,12 +1,14 @@
 // Offset calibration of the four samplers while CAL holds the CTLE gates together.
-// All four trims sweep together from -63 to +63, and at every trim the ones
-// of each sampler are counted over 2^dwell_log2 words. The sweep runs twice,
-// at the start code and 32 codes later (second_code asserted), so that a
-// constant leak of the far end's data flips sign between the two. The half-way
-// code of each sweep is the area under its count curve, and the trim is the
-// mean of the two. A sampler whose count does not fall from over 90 % to under
-// 10 % within window codes, with both points inside the range, is flagged and
-// keeps a zero trim.
+// All four trims sweep together from -63 to +63, and at every trim the ones of
+// each sampler are counted over one whole turn of the interpolators, which
+// rotate one code a cycle while the calibration runs (rotate asserted), the
+// other way round at every trim (downward asserted). Every phase is then
+// counted as often as the phase one UI later, so a periodic leak of the far
+// end's data averages out, and the turn that a frequency offset adds to one
+// count it takes from the next. The half-way code is the area under the count
+// curve, found by one divider shared by the four samplers. A sampler whose
+// count does not fall from over 90 % to under 10 % within window codes, with
+// both points inside the range, is flagged and keeps a zero trim.
 module kudra_calibration (
   input  logic        clk,
   input  logic        rst_n,
@@ -14,12 +16,11 @@ module kudra_calibration (
   input  logic        abort,
   input  logic [19:0] data_word,
   input  logic [19:0] edge_word,
-  input  logic        codes_settled,
   input  logic [6:0]  window,
-  input  logic [2:0]  dwell_log2,
   input  logic [3:0]  settle,
   output logic        done,
-  output logic        second_code,
+  output logic        rotate,
+  output logic        downward,
   output logic [6:0]  trim_d0,
   output logic [6:0]  trim_e0,
   output logic [6:0]  trim_d1,
@@ -27,33 +28,37 @@ module kudra_calibration (
   output logic [3:0]  flags
 );
 
-  typedef enum logic [2:0] {IDLE, PLACE, SETTLE, COUNT, RESULT, FINISHED} step_t;
+  typedef enum logic [2:0] {IDLE, PLACE, SETTLE, COUNT, RESULT, DIVIDE} step_t;
 
-  localparam logic signed [7:0] TRIM_LOW  = -8'sd63;
-  localparam logic signed [7:0] TRIM_HIGH = 8'sd63;
+  localparam logic signed [6:0] TRIM_LOW  = -7'sd63;
+  localparam logic signed [6:0] TRIM_HIGH = 7'sd63;
+
+  // A turn is 64 codes plus one cycle at each of the four polarity flips,
+  // which the slew limiter takes in cycles of their own.
+  localparam logic [6:0]  TURN_WORDS   = 7'd68;
+  localparam logic [9:0]  TURN_SAMPLES = 10'd680;
+  localparam logic [9:0]  LOW_LIMIT    = 10'd68;
+  localparam logic [9:0]  HIGH_LIMIT   = 10'd612;
 
   step_t              step;
-  logic               busy;
-  logic signed [7:0]  trim;
+  logic signed [6:0]  trim;
   logic [3:0]         wait_count;
-  logic [7:0]         word_count;
+  logic [6:0]         word_count;
   logic [3:0]         sampler_bits [4];
-  logic [10:0]        ones [4];
-  logic [18:0]        area [4];
-  logic signed [7:0]  last_high [4];
-  logic signed [7:0]  first_low [4];
+  logic [9:0]         ones [4];
+  logic [16:0]        area [4];
+  logic signed [6:0]  last_high [4];
+  logic signed [6:0]  first_low [4];
   logic [3:0]         seen_high;
   logic [3:0]         seen_low;
-  logic [3:0]         failed;
-  logic signed [7:0]  result [4];
-  logic [10:0]        low_limit;
-  logic [10:0]        high_limit;
-  logic [7:0]         dwell_words;
-
-  // 10 % and 90 % of 10 * 2^dwell_log2 samples
-  assign dwell_words = 8'd1 << dwell_log2;
-  assign low_limit   = 11'(dwell_words);
-  assign high_limit  = 11'(dwell_words) * 11'd9;
+  logic signed [6:0]  result [4];
+  logic [1:0]         divided;
+  logic [2:0]         quotient_bit;
+  logic [5:0]         quotient;
+  logic [16:0]        divisor;
+  logic               quotient_one;
+  logic [6:0]         half_way;
+  logic               finished;
 
   // ones of each sampler in this word: even bits are half 0
   always_comb begin
@@ -66,43 +71,42 @@ module kudra_calibration (
     end
   end
 
-  // pass verdict of one sampler at the end of a sweep
+  // pass verdict of one sampler at the end of the sweep
   function automatic logic sweep_failed(input logic high, input logic low,
-                                        input logic signed [7:0] high_code,
-                                        input logic signed [7:0] low_code,
+                                        input logic signed [6:0] high_code,
+                                        input logic signed [6:0] low_code,
                                         input logic [6:0] limit);
-    logic signed [8:0] span;
-    span = 9'(low_code) - 9'(high_code);
-    return !high || !low || span <= 0 || span > $signed({2'b00, limit}) ||
+    logic signed [7:0] span;
+    span = 8'(low_code) - 8'(high_code);
+    return !high || !low || span <= 0 || span > $signed({1'b0, limit}) ||
            high_code == TRIM_LOW || low_code == TRIM_HIGH;
   endfunction
 
-  // Mean of both half-way codes, rounded: floor(area / (20 * 2^dwell_log2)) - 63.
-  // The scaled area is at most 635, where x * 205 >> 10 equals x / 5 exactly,
-  // so no divider is built.
-  function automatic logic signed [7:0] mean_code(input logic [18:0] total, input logic [2:0] shift);
-    logic [9:0]  scaled;
-    logic [7:0]  quotient;
-    scaled   = 10'((total >> shift) >> 2);
-    quotient = 8'((18'(scaled) * 18'd205) >> 10);
-    return quotient > 8'd126 ? TRIM_HIGH : $signed(quotient) - 8'sd63;
-  endfunction
-
-  function automatic logic [6:0] sign_magnitude(input logic signed [7:0] value);
+  function automatic logic [6:0] sign_magnitude(input logic signed [6:0] value);
     return value < 0 ? {1'b1, 6'(-value)} : {1'b0, 6'(value)};
   endfunction
 
+  // Shared divider: floor(area / TURN_SAMPLES), one quotient bit a cycle from
+  // bit 6 down, worked on area[0] in place. The areas and results shift down
+  // after each sampler, so no sampler is ever selected by index.
+  assign divisor      = 17'(TURN_SAMPLES) << quotient_bit;
+  assign quotient_one = area[0] >= divisor;
+  assign half_way     = {quotient, quotient_one};
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      step        <= IDLE;
-      trim        <= '0;
-      wait_count  <= '0;
-      word_count  <= '0;
-      second_code <= 1'b0;
-      seen_high   <= '0;
-      seen_low    <= '0;
-      failed      <= '0;
-      flags       <= '0;
+      step         <= IDLE;
+      trim         <= '0;
+      downward     <= 1'b0;
+      wait_count   <= '0;
+      word_count   <= '0;
+      seen_high    <= '0;
+      seen_low     <= '0;
+      flags        <= '0;
+      divided      <= '0;
+      quotient_bit <= '0;
+      quotient     <= '0;
+      finished     <= 1'b0;
       for (int s = 0; s < 4; s++) begin
         ones[s]      <= '0;
         area[s]      <= '0;
@@ -114,11 +118,9 @@ module kudra_calibration (
       case (step)
         IDLE: ;
 
-        // codes move through the slew limiters, then the words catch up
+        // the rotation reaches the words
         PLACE: begin
-          if (!codes_settled)
-            wait_count <= '0;
-          else if (wait_count == settle) begin
+          if (wait_count == settle) begin
             wait_count <= '0;
             step       <= SETTLE;
           end else
@@ -136,72 +138,79 @@ module kudra_calibration (
         end
 
         COUNT: begin
-          for (int s = 0; s < 4; s++) ones[s] <= ones[s] + 11'(sampler_bits[s]);
-          if (word_count == dwell_words - 8'd1)
+          for (int s = 0; s < 4; s++) ones[s] <= ones[s] + 10'(sampler_bits[s]);
+          if (word_count == TURN_WORDS - 7'd1)
             step <= RESULT;
           else
-            word_count <= word_count + 8'd1;
+            word_count <= word_count + 7'd1;
         end
 
         // one trim code done
         RESULT: begin
           for (int s = 0; s < 4; s++) begin
-            area[s] <= area[s] + 19'(ones[s]);
-            if (ones[s] > high_limit) begin
+            area[s] <= area[s] + 17'(ones[s]);
+            if (ones[s] > HIGH_LIMIT) begin
               seen_high[s] <= 1'b1;
               last_high[s] <= trim;
             end
-            if (ones[s] < low_limit && !seen_low[s]) begin
+            if (ones[s] < LOW_LIMIT && !seen_low[s]) begin
               seen_low[s]  <= 1'b1;
               first_low[s] <= trim;
             end
           end
           if (trim != TRIM_HIGH) begin
-            trim <= trim + 8'sd1;
-            step <= SETTLE;
+            trim     <= trim + 7'sd1;
+            downward <= !downward;
+            step     <= SETTLE;
           end else begin
-            // the last code's own points are judged with the next state's values
-            step <= FINISHED;
+            divided      <= '0;
+            quotient_bit <= 3'd6;
+            quotient     <= '0;
+            step         <= DIVIDE;
           end
         end
 
-        FINISHED: begin
-          for (int s = 0; s < 4; s++)
-            if (sweep_failed(seen_high[s], seen_low[s], last_high[s], first_low[s], window))
-              failed[s] <= 1'b1;
-          seen_high <= '0;
-          seen_low  <= '0;
-          trim      <= TRIM_LOW;
-          if (!second_code) begin
-            second_code <= 1'b1;
-            step        <= PLACE;
+        DIVIDE: begin
+          if (quotient_one)
+            area[0] <= area[0] - divisor;
+          if (quotient_bit != 3'd0) begin
+            quotient     <= half_way[5:0];
+            quotient_bit <= quotient_bit - 3'd1;
           end else begin
-            for (int s = 0; s < 4; s++) begin
-              flags[s]  <= failed[s] || sweep_failed(seen_high[s], seen_low[s], last_high[s], first_low[s], window);
-              result[s] <= mean_code(area[s], dwell_log2);
+            // next sampler; a quotient of 127 is one past the range
+            for (int s = 0; s < 3; s++) begin
+              area[s]   <= area[s+1];
+              result[s] <= result[s+1];
             end
-            second_code <= 1'b0;
-            step        <= IDLE;
+            result[3]    <= half_way == 7'd127 ? TRIM_HIGH : $signed(half_way - 7'd63);
+            quotient     <= '0;
+            quotient_bit <= 3'd6;
+            divided      <= divided + 2'd1;
+            if (divided == 2'd3) begin
+              for (int s = 0; s < 4; s++)
+                flags[s] <= sweep_failed(seen_high[s], seen_low[s], last_high[s], first_low[s], window);
+              finished <= 1'b1;
+              step     <= IDLE;
+            end
           end
         end
 
         default: step <= IDLE;
       endcase
 
-      if (abort && step != IDLE && !start) begin
-        step        <= IDLE;
-        second_code <= 1'b0;
-      end
+      if (abort && step != IDLE && !start)
+        step <= IDLE;
 
+      // done stays asserted from the end of the sweep until the next start
       if (start) begin
-        step        <= PLACE;
-        trim        <= TRIM_LOW;
-        wait_count  <= '0;
-        second_code <= 1'b0;
-        seen_high   <= '0;
-        seen_low    <= '0;
-        failed      <= '0;
-        flags       <= '0;
+        step       <= PLACE;
+        trim       <= TRIM_LOW;
+        downward   <= 1'b0;
+        wait_count <= '0;
+        seen_high  <= '0;
+        seen_low   <= '0;
+        flags      <= '0;
+        finished   <= 1'b0;
         for (int s = 0; s < 4; s++) begin
           area[s]   <= '0;
           result[s] <= '0;
@@ -210,30 +219,19 @@ module kudra_calibration (
     end
   end
 
-  assign busy = step != IDLE;
-
-  // done stays asserted from the end of the second sweep until the next start
-  logic finished;
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      finished <= 1'b0;
-    else if (start || (abort && step != IDLE))
-      finished <= 1'b0;
-    else if (step == FINISHED && second_code)
-      finished <= 1'b1;
-  end
-  assign done = finished;
+  assign done   = finished;
+  assign rotate = step != IDLE;
 
   // sweep trims while busy, results after, zero when flagged
   function automatic logic [6:0] trim_out(input logic sweeping, input logic flagged,
-                                          input logic signed [7:0] sweep,
-                                          input logic signed [7:0] found);
-    return sign_magnitude(sweeping ? sweep : (flagged ? 8'sd0 : found));
+                                          input logic signed [6:0] sweep,
+                                          input logic signed [6:0] found);
+    return sign_magnitude(sweeping ? sweep : (flagged ? 7'sd0 : found));
   endfunction
 
-  assign trim_d0 = trim_out(busy, flags[0], trim, result[0]);
-  assign trim_e0 = trim_out(busy, flags[1], trim, result[1]);
-  assign trim_d1 = trim_out(busy, flags[2], trim, result[2]);
-  assign trim_e1 = trim_out(busy, flags[3], trim, result[3]);
+  assign trim_d0 = trim_out(rotate, flags[0], trim, result[0]);
+  assign trim_e0 = trim_out(rotate, flags[1], trim, result[1]);
+  assign trim_d1 = trim_out(rotate, flags[2], trim, result[2]);
+  assign trim_e1 = trim_out(rotate, flags[3], trim, result[3]);
 
 endmodule

@@ -3,7 +3,7 @@
 // eye scan and the register file. Everything runs on the core clock, CLK200
 // divided by two, which is also the register bus clock. Trims come from the
 // calibration unless forced, the eye scan offsets both data trims, and CAL is
-// asserted by the sequencer alone.
+// asserted by the sequencer alone. CAL and the trims leave from registers.
 module kudra_logic (
   input  logic        clk200,
   input  logic        rst_n,
@@ -37,7 +37,6 @@ module kudra_logic (
   logic [5:0]  edge_offset, start_code, forced_data_code, forced_edge_code;
   logic [27:0] forced_trims;
   logic [6:0]  cal_window;
-  logic [2:0]  cal_dwell_log2;
   logic [3:0]  cal_settle_words;
   logic [7:0]  sync_words;
   logic [19:0] bias_settle, cal_settle, coupling_settle;
@@ -55,7 +54,7 @@ module kudra_logic (
   logic [5:0]         data_code, edge_code, pid_code, pie_code, load_code;
   logic signed [18:0] freq;
   logic               settled, loop_load;
-  logic               calibration_start, second_code;
+  logic               calibration_start, calibration_rotate, calibration_downward, sequencer_cal;
   logic [6:0]         cal_trim_d0, cal_trim_e0, cal_trim_d1, cal_trim_e1;
   logic               lock_enable;
   logic               sequencer_reseed, sequencer_clear, prbs_count;
@@ -99,8 +98,11 @@ module kudra_logic (
   logic [31:0]        scan_point_errors;
   logic [5:0]         scan_point_code;
 
-  // the second calibration sweep sits 32 codes (one UI) later
-  assign load_code = start_code + (second_code ? 6'd32 : 6'd0);
+  // Calibration turns both interpolators one code a cycle. The loaded code
+  // keeps four codes ahead of the data interpolator, so the slew limiters
+  // never stop, including the edge's around its own polarity flips.
+  assign load_code = !calibration_rotate  ? start_code :
+                     calibration_downward ? pid_code - 6'd4 : pid_code + 6'd4;
 
   kudra_cdr_path cdr (
     .clk200, .rst_n(reset_n), .data_in, .edge_in, .kp_shift, .ki_shift, .edge_offset,
@@ -117,15 +119,14 @@ module kudra_logic (
     .bias_settle, .cal_settle, .coupling_settle, .sync_words,
     .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,
     .limit_acquire, .limit_lock,
-    .state, .timeout_state, .cal, .loop_load, .calibration_start, .lock_enable,
+    .state, .timeout_state, .cal(sequencer_cal), .loop_load, .calibration_start, .lock_enable,
     .prbs_reseed(sequencer_reseed), .prbs_clear(sequencer_clear), .prbs_count
   );
 
   kudra_calibration calibration (
     .clk(clk_core), .rst_n(reset_n), .start(calibration_start), .abort(state != 4'd4),
-    .data_word, .edge_word, .codes_settled(settled),
-    .window(cal_window), .dwell_log2(cal_dwell_log2), .settle(cal_settle_words),
-    .done(calibrated), .second_code,
+    .data_word, .edge_word, .window(cal_window), .settle(cal_settle_words),
+    .done(calibrated), .rotate(calibration_rotate), .downward(calibration_downward),
     .trim_d0(cal_trim_d0), .trim_e0(cal_trim_e0), .trim_d1(cal_trim_d1), .trim_e1(cal_trim_e1),
     .flags(cal_flags)
   );
@@ -140,10 +141,22 @@ module kudra_logic (
     return sum < 0 ? {1'b1, 6'(-sum)} : {1'b0, 6'(sum)};
   endfunction
 
-  assign trim_d0 = offset_trim(base_trim_d0, scan_threshold_offset);
-  assign trim_d1 = offset_trim(base_trim_d1, scan_threshold_offset);
-  assign trim_e0 = base_trim_e0;
-  assign trim_e1 = base_trim_e1;
+  // analog controls
+  always_ff @(posedge clk_core or negedge reset_n) begin
+    if (!reset_n) begin
+      cal     <= 1'b0;
+      trim_d0 <= '0;
+      trim_e0 <= '0;
+      trim_d1 <= '0;
+      trim_e1 <= '0;
+    end else begin
+      cal     <= sequencer_cal;
+      trim_d0 <= offset_trim(base_trim_d0, scan_threshold_offset);
+      trim_d1 <= offset_trim(base_trim_d1, scan_threshold_offset);
+      trim_e0 <= base_trim_e0;
+      trim_e1 <= base_trim_e1;
+    end
+  end
 
   kudra_lock_detector lock_detector (
     .clk(clk_core), .rst_n(reset_n), .enable(lock_enable), .hold(scan_hold), .window_log2(lock_window_log2),
@@ -190,7 +203,7 @@ module kudra_logic (
     .read_data(reg_read_data), .error(reg_error),
     .enable, .restart, .force_codes, .force_trims, .prbs_loopback, .inject_error, .prbs_clear,
     .kp_shift, .ki_shift, .edge_offset, .start_code, .forced_data_code, .forced_edge_code,
-    .forced_trims, .cal_window, .cal_dwell_log2, .cal_settle_words, .lock_window_log2, .sync_words,
+    .forced_trims, .cal_window, .cal_settle_words, .lock_window_log2, .sync_words,
     .bias_settle, .cal_settle, .coupling_settle,
     .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,
     .limit_acquire, .limit_lock,

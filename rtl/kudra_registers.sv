@@ -29,7 +29,6 @@ module kudra_registers (
   output logic [5:0]  forced_edge_code,
   output logic [27:0] forced_trims,
   output logic [6:0]  cal_window,
-  output logic [2:0]  cal_dwell_log2,
   output logic [3:0]  cal_settle_words,
   output logic [3:0]  lock_window_log2,
   output logic [7:0]  sync_words,
@@ -231,7 +230,7 @@ module kudra_registers (
       loop         <= {10'd0, 6'd0, 2'd0, 6'd16, 4'd13, 4'd5};
       codes_forced <= {18'd0, 6'd16, 2'd0, 6'd0};
       trims_forced <= '0;
-      cal_config   <= {16'd0, 4'd4, 1'b0, 3'd3, 1'b0, 7'd12};
+      cal_config   <= {16'd0, 4'd4, 5'd0, 7'd12};
       lock_config  <= {16'd0, 8'd16, 4'd0, 4'd8};
       settles[0]   <= 20'd1000;
       settles[1]   <= 20'd100;
@@ -270,7 +269,7 @@ module kudra_registers (
           LOOP:            loop         <= {10'd0, bus_write_data[21:16], 2'd0, bus_write_data[13:0]};
           FORCED_CODES:    codes_forced <= {18'd0, bus_write_data[13:8], 2'd0, bus_write_data[5:0]};
           FORCED_TRIMS:    trims_forced <= bus_write_data & 32'h7f7f_7f7f;
-          CAL_CONFIG:      cal_config   <= {16'd0, bus_write_data[15:12], 1'b0, bus_write_data[10:8], 1'b0, bus_write_data[6:0]};
+          CAL_CONFIG:      cal_config   <= {16'd0, bus_write_data[15:12], 5'd0, bus_write_data[6:0]};
           LOCK_CONFIG:     lock_config  <= {16'd0, bus_write_data[15:8], 4'd0, bus_write_data[3:0]};
           BIAS_SETTLE:     settles[0]   <= bus_write_data[19:0];
           CAL_SETTLE:      settles[1]   <= bus_write_data[19:0];
@@ -308,7 +307,6 @@ module kudra_registers (
   assign forced_edge_code = codes_forced[13:8];
   assign forced_trims     = {trims_forced[30:24], trims_forced[22:16], trims_forced[14:8], trims_forced[6:0]};
   assign cal_window       = cal_config[6:0];
-  assign cal_dwell_log2   = cal_config[10:8];
   assign cal_settle_words = cal_config[15:12];
   assign lock_window_log2 = lock_config[3:0];
   assign sync_words       = lock_config[15:8];

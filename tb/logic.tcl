@@ -450,7 +450,7 @@ proc residuals {figures} {
 # Start-up through lock and the PRBS check
 proc case_startup {table directory} {
     lassign [bench_run $table $directory startup {}] ok figures
-    print_figures $figures {data_code edge_code cal_flags prbs_bits prbs_errors}
+    print_figures $figures {data_code edge_code cal_flags calibrate_cycles startup_cycles prbs_bits prbs_errors}
     return [expr {$ok && [figure $figures locked] == 1 && [figure $figures prbs_errors] == 0 &&
                   [figure $figures prbs_bits] > 0}]
 }
@@ -486,11 +486,17 @@ proc case_known_track {directory ppm} {
         "known-answer tracking at $ppm ppm: reference $reference, drift $drift against $expected"]
 }
 
-# Calibration with and without the table's leak: the residuals may differ by one trim step at most
-proc case_leak {table directory pattern} {
+# Calibration with and without the table's leak, the far end PPM off frequency
+# from the start: the residuals may differ by one trim step at most
+proc case_leak {table directory pattern {ppm 0}} {
     set arguments [list +stop_state=5]
+    set name leak_$pattern
     if {$pattern eq "1010"} {
         lappend arguments +cal_alternating
+    }
+    if {$ppm != 0} {
+        lappend arguments +far_ppm=$ppm
+        append name _[expr {$ppm < 0 ? "minus" : "plus"}]_[expr {abs(int($ppm))}]ppm
     }
     lassign [bench_run $table [file join $directory leak] leak $arguments] ok_leak with_leak
     lassign [bench_run $table [file join $directory no_leak] no_leak [list {*}$arguments +leak_scale=0]] ok_clean without_leak
@@ -504,10 +510,10 @@ proc case_leak {table directory pattern} {
             set worst $steps
         }
     }
-    puts "leak_${pattern}_residuals_mv = [join [residuals $with_leak] ,]"
-    puts "leak_${pattern}_reference_residuals_mv = [join [residuals $without_leak] ,]"
-    puts "leak_${pattern}_shift_steps = [format %.3f $worst]"
-    return [complain [expr {$ok && $worst <= 1.0}] "leak case $pattern: shift of $worst steps, flags [figure $with_leak cal_flags]"]
+    puts "${name}_residuals_mv = [join [residuals $with_leak] ,]"
+    puts "${name}_reference_residuals_mv = [join [residuals $without_leak] ,]"
+    puts "${name}_shift_steps = [format %.3f $worst]"
+    return [complain [expr {$ok && $worst <= 1.0}] "leak case $name: shift of $worst steps, flags [figure $with_leak cal_flags]"]
 }
 
 # An offset beyond the trim's reach on D1, then CAL stuck low: flagged, zero trims, no hang
@@ -1140,6 +1146,9 @@ proc run_cases {} {
     }
     foreach pattern {1010 prbs} {
         run_case calibration_leak_$pattern {case_leak [corner_table ss_1v14_105c] [file join $work leak $pattern] $pattern}
+    }
+    foreach ppm {200 -200} {
+        run_case calibration_leak_1010_${ppm}ppm {case_leak [corner_table ss_1v14_105c] [file join $work leak 1010_$ppm] 1010 $ppm}
     }
     foreach corner $corners {
         if {[catch {corner_table $corner} message]} {

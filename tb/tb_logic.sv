@@ -385,6 +385,10 @@ module tb_logic;
   // Start-up helpers
   int edge_offset;
   int state_cycles;
+  int calibrate_cycles = 0;
+
+  always @(posedge clk_core)
+    if (rst_n === 1'b1 && dut.state == 4'd4) calibrate_cycles++;
 
   task automatic configure_and_restart();
     logic [31:0] value;
@@ -508,6 +512,7 @@ module tb_logic;
     $display("timeout_state = %0d", status[7:4]);
     $display("cal_flags = %b", status[19:16]);
     $display("startup_cycles = %0d", state_cycles);
+    $display("calibrate_cycles = %0d", calibrate_cycles);
     check(reached == stop_state, $sformatf("start-up reaches state %0d (stopped in %0d, time-out code %0d)",
                                            stop_state, status[3:0], status[7:4]));
     check(status[7:4] == 0, "no time-out during start-up");
@@ -940,7 +945,7 @@ module tb_logic;
     if (trace && rst_n === 1'b1) begin
       trace_cycle++;
       if (dut.calibration.step == 3'd4)
-        $display("trace_count %0t %0d %0d %0d %0d %0d %0d", $time, dut.calibration.second_code,
+        $display("trace_count %0t 0 %0d %0d %0d %0d %0d", $time,
                  $signed(dut.calibration.trim), dut.calibration.ones[0], dut.calibration.ones[1],
                  dut.calibration.ones[2], dut.calibration.ones[3]);
       if (trace_cycle % 4 == 0)
@@ -952,6 +957,7 @@ module tb_logic;
 
   string bench_path, case_name;
   real   mismatch_value;
+  real   far_ppm;
 
   initial begin
     rst_n = 1'bx;
@@ -959,6 +965,8 @@ module tb_logic;
     if (!$value$plusargs("edge_offset=%d", edge_offset)) edge_offset = 16;
     if (!$value$plusargs("seed=%d", noise_seed)) noise_seed = 1;
     if (!$value$plusargs("leak_scale=%f", leak_scale)) leak_scale = 1.0;
+    // far end off frequency from the start, through calibration
+    if ($value$plusargs("far_ppm=%f", far_ppm)) drift_rate = far_ppm * 1.0e-6 * 64.0;
     if (!$value$plusargs("trim_centre_ratio=%f", trim_centre_ratio)) trim_centre_ratio = 1.0;
     for (int s = 0; s < 4; s++) mismatch_mv[s] = 0.0;
     if ($value$plusargs("mismatch_d0=%f", mismatch_value)) mismatch_mv[0] = mismatch_value;
