@@ -8,12 +8,14 @@
 // count it takes from the next. The half-way code is the area under the count
 // curve, found by one divider shared by the four samplers. A sampler whose
 // count does not fall from over 90 % to under 10 % within window codes, with
-// both points inside the range, is flagged and keeps a zero trim.
+// both points inside the range, is flagged and keeps a zero trim. Forced codes
+// keep the interpolators from turning, so they hold the sweep at its start.
 module kudra_calibration (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
   input  logic        abort,
+  input  logic        codes_forced,
   input  logic [19:0] data_word,
   input  logic [19:0] edge_word,
   input  logic [6:0]  window,
@@ -201,8 +203,8 @@ module kudra_calibration (
       if (abort && step != IDLE && !start)
         step <= IDLE;
 
-      // done stays asserted from the end of the sweep until the next start
-      if (start) begin
+      // a new sweep; done stays asserted from the end of the last one until here
+      if (start || (codes_forced && step != IDLE && !abort)) begin
         step       <= PLACE;
         trim       <= TRIM_LOW;
         downward   <= 1'b0;

@@ -125,6 +125,7 @@ module kudra_logic (
 
   kudra_calibration calibration (
     .clk(clk_core), .rst_n(reset_n), .start(calibration_start), .abort(state != 4'd4),
+    .codes_forced(force_codes),
     .data_word, .edge_word, .window(cal_window), .settle(cal_settle_words),
     .done(calibrated), .rotate(calibration_rotate), .downward(calibration_downward),
     .trim_d0(cal_trim_d0), .trim_e0(cal_trim_e0), .trim_d1(cal_trim_d1), .trim_e1(cal_trim_e1),

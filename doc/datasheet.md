@@ -91,16 +91,16 @@ After reset the sequencer starts by itself, because `enable` resets to 1. It wal
 | 1 | RESET | both interpolators on the start code and on start code plus edge offset | | 1000 (10 us) |
 | 2 | BIAS | the settle time, then a 0 and a 1 anywhere in the data words | 1000 (10 us) | 5000 (50 us) |
 | 3 | CAL_SETTLE | `CAL` asserted for the settle time | 100 (1 us) | 1000 (10 us) |
-| 4 | CALIBRATE | both calibration sweeps | | 20000 (200 us) |
+| 4 | CALIBRATE | the calibration sweep | | 20000 (200 us) |
 | 5 | COUPLING | `CAL` released for the settle time, so the coupling capacitors settle | 100 (1 us) | 1000 (10 us) |
 | 6 | ACQUIRE | lock | | 50000 (500 us) |
 | 7 | LOCK | the PRBS checker seeded and then error-free for 16 words | | 5000 (50 us) |
 | 8 | SERVICE | stays here, counting PRBS bits and errors | | |
 | 15 | FAULT | a `restart` | | |
 
-On the typical corner's model table the whole start-up, calibration included, takes 5341 core cycles (53 us), in the logic bench run that `doc/design.md` describes.
+On the typical corner's model table the whole start-up, calibration included, takes 11169 core cycles (112 us), in the logic bench run that `doc/design.md` describes. CALIBRATE takes 9432 of them, on every corner's table. `CAL` leaves the logic from a register, so it rises and falls one core cycle after the state changes.
 
-Calibration runs through the whole path. While `CAL` ties the CTLE gates together, all four trims sweep together from -63 to +63, and at each code the logic waits 4 words and then counts each comparator's ones over 8 words. The sweep runs twice, with the data code at the start code and then 32 codes (one UI) later. What the far end leaks through `CAL` shifts the count curves, and a 1010 pattern shifts the two sweeps in opposite directions, so we take the half-way code of each sweep and use their mean. A comparator is accepted only if, in both sweeps, its count falls from over 90 % to under 10 % within the calibration window (12 codes by default) and away from the ends of the range. A comparator that fails keeps a zero trim and is flagged in `STATUS`, and the sequence goes on. With the default count the two sweeps take about 3600 core cycles. A longer count at each code needs a larger `LIMIT_CALIBRATE`.
+Calibration runs through the whole path. While `CAL` ties the CTLE gates together, all four trims sweep together from -63 to +63, and both interpolators turn one code a core cycle, the other way round at each code. At each code the logic waits 4 words and then counts each comparator's ones over one whole turn (68 words). What the far end leaks through `CAL` shifts a comparator's threshold by an amount that depends on the sampling phase, and a 1010 pattern gives the opposite shift one UI later. Over a turn every phase is counted as often as the phase one UI later, so the leak widens the count curve without moving its middle, also when the far end is 200 ppm off. We take the half-way code from the area under the count curve. A comparator is accepted only if its count falls from over 90 % to under 10 % within the calibration window (12 codes by default) and away from the ends of the range. A comparator that fails keeps a zero trim and is flagged in `STATUS`, and the sequence goes on. The sweep starts again from its first code while `force_codes` is set. The default time-out covers the sweep at every setting of `CAL_CONFIG` (10839 cycles with 15 settling words).
 
 The far end may send live data during calibration. The logic bench and the model feed it PRBS7 there, through the leak that `CAL` leaves at the corner.
 
@@ -117,7 +117,7 @@ Addresses are word addresses on the `kudra_logic` bus. A read or a write outside
 | 0x02 | LOOP | 3:0 proportional shift, 7:4 integral shift, 13:8 edge offset, 21:16 start code | 0x000010d5 | rw |
 | 0x03 | FORCED_CODES | 5:0 data code, 13:8 edge code | 0x00001000 | rw |
 | 0x04 | FORCED_TRIMS | 6:0 D0, 14:8 E0, 22:16 D1, 30:24 E1 | 0x00000000 | rw |
-| 0x05 | CAL_CONFIG | 6:0 window in codes, 10:8 log2 of the words counted at each code, 15:12 settling words after each change | 0x0000430c | rw |
+| 0x05 | CAL_CONFIG | 6:0 window in codes, 15:12 settling words after each change | 0x0000400c | rw |
 | 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words, 15:8 error-free words before SERVICE | 0x00001008 | rw |
 | 0x08 | BIAS_SETTLE | 19:0 settle time of BIAS in core cycles | 1000 | rw |
 | 0x09 | CAL_SETTLE | 19:0 settle time of CAL_SETTLE | 100 | rw |

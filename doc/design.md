@@ -150,7 +150,7 @@ After reset the sequencer starts by itself (`enable` resets to 1), and a write o
 | 1 | RESET | both interpolators on the control words of the start code and of start code plus edge offset | | 1000 |
 | 2 | BIAS | `BIAS_SETTLE` cycles, then a 0 and a 1 anywhere in the data words | 1000 (10 us) | 5000 |
 | 3 | CAL_SETTLE | `CAL` asserted for `CAL_SETTLE` cycles | 100 (1 us) | 1000 |
-| 4 | CALIBRATE | both calibration sweeps | | 20000 |
+| 4 | CALIBRATE | the calibration sweep | | 20000 |
 | 5 | COUPLING | `CAL` released for `COUPLING_SETTLE` cycles, so the coupling capacitors settle | 100 (1 us) | 1000 |
 | 6 | ACQUIRE | lock | | 50000 |
 | 7 | LOCK | the PRBS checker seeded from the data and then error-free for 16 words | | 5000 |
@@ -161,11 +161,15 @@ Forced codes that hold the interpolators away from the loop's codes keep RESET a
 
 ### Offset calibration
 
-Calibration runs through the whole path while `CAL` ties the CTLE gates together, so the trim cancels the CTLE's offset along with the sampler's. All four trims sweep together from -63 to +63. At each trim the sequencer waits 4 words for the trim to reach the words, then counts the ones of each sampler over 8 words (80 decisions). The sweep is run twice, with the data code at the start code and then 32 codes (one UI) later, both reached through the slew limiters. A 1010 far end that leaks through `CAL` is a constant of one sign at a half-rate sampler, and one UI later it has the other sign, so it shifts the two count curves by equal amounts in opposite directions.
+Calibration runs through the whole path while `CAL` ties the CTLE gates together, so the trim cancels the CTLE's offset along with the sampler's. All four trims sweep together from -63 to +63, once. While the sweep runs, the loop's code is held four codes ahead of the data interpolator, so both interpolators turn one code a cycle through the slew limiters. A turn takes 68 cycles (64 codes and a cycle of its own for each of the four polarity flips), and the direction of the turn changes at every trim. At each trim the logic waits 4 words for the trim to reach the words, then counts the ones of each sampler over exactly one turn (68 words, 680 decisions).
 
-The half-way code of each sweep is taken from the area under its count curve. For a count that falls from all ones to all zeros at trim x, the sum of the fractions of ones over the 127 codes is x + 63.5, and noise that is symmetric about the threshold leaves that sum unchanged. The trim is the mean of the two half-way codes, rounded, which is floor((A1 + A2) / 2) - 63 with A1 and A2 the two areas in codes. Note that this is not the crossing of the summed count curves. Against 1010 the summed curve sits at exactly one half over the whole stretch between the two shifted steps, and its half-way point lands at one end of it.
+The turning is there for the far end, which keeps sending while `CAL` is asserted and leaks through it. At a half-rate sampler a 1010 pattern adds a threshold shift whose sign depends on the sampling phase, and one UI (32 codes) later the shift has the other sign. Within one turn every phase is counted as often as the phase one UI later, so the leak widens the count curve but leaves its middle where it was, whatever the far end sends. A frequency offset adds or takes a little of the far end's period: at 200 ppm the far end drifts by 0.128 code a cycle, so a turn covers about 8.7 codes more or less than a whole period of the far end's phase. Because the next trim turns the other way, it covers about as much less or more, and the two errors largely cancel in the area below. Earlier the logic counted 8 words at a fixed phase and ran the sweep twice, at the start code and 32 codes later. Those sweeps were 18 us apart, so a 1010 far end at 200 ppm turned by about 230 degrees between them and left up to three trim steps of error at ss (`doc/notes/calibration-leak-ppm.md`).
 
-A sampler is accepted only when, in both sweeps, its count falls from over 90 % to under 10 % within the calibration window (12 codes by default), and neither point is at an end of the range. The window is set by the largest leak through `CAL` plus noise at any corner. At ss the model's table gives a leak of 0.071 (23 dB) and PRBS7 of up to 138 mV at the samplers, so the leak stays within 10 mV either way and spreads the count over about 5 to 7 codes of 2.7 mV, with 0.5 mV rms of noise adding less than a code. Full-swing data from a `CAL` stuck low spreads it over 30 codes or more (inner levels near 76 mV against 5.2 mV steps at ff), and an offset beyond the trim's reach never crosses half. A sampler that fails is flagged in `STATUS`, keeps a zero trim, and the others still calibrate. The sequence then goes on, since a flagged sampler is a fault to report and not a reason to hang.
+The half-way code is taken from the area under the count curve. For a count that falls from all ones to all zeros at trim x, the sum of the fractions of ones over the 127 codes is x + 63.5, and noise or leak that is symmetric about the threshold leaves that sum unchanged. The trim is floor(A) - 63 with A that sum, which rounds x to the nearest code. Against 1010 the count curve sits near one half over the whole stretch between the two levels of the leak, so its crossing of one half is poorly defined there, while the area puts the trim in the middle of the stretch. At the end of the sweep one divider, shared by the four samplers, divides their areas by 680 in turn, one quotient bit a cycle (28 cycles in all).
+
+A sampler is accepted only when its count falls from over 90 % to under 10 % within the calibration window (12 codes by default), and neither point is at an end of the range. The window is set by the largest leak through `CAL` plus noise at any corner. At ss the model's table gives a leak of 0.071 (23 dB) and PRBS7 of up to 138 mV at the samplers, so the leak stays within 10 mV either way and spreads the count over about 5 to 7 codes of 2.7 mV, with 0.5 mV rms of noise adding less than a code. A turning 1010 pattern spreads it over the same stretch, since it reaches the same levels. Full-swing data from a `CAL` stuck low spreads it over 30 codes or more (inner levels near 76 mV against 5.2 mV steps at ff), and an offset beyond the trim's reach never crosses half. A sampler that fails is flagged in `STATUS`, keeps a zero trim, and the others still calibrate. The sequence then goes on, since a flagged sampler is a fault to report and not a reason to hang.
+
+Forced codes stop the interpolators from turning, so while `force_codes` is set the sweep starts again from its first trim and cannot finish. The sweep takes 9,431 core cycles (94 us) with the default 4 settling words, and each further settling word adds 128 cycles.
 
 ### PRBS7
 
@@ -188,7 +192,7 @@ Addresses are word addresses. A read or write outside the map, and a write to a 
 | 0x02 | LOOP | 3:0 proportional shift, 7:4 integral shift, 13:8 edge offset, 21:16 start code | 0x000010d5 | rw |
 | 0x03 | FORCED_CODES | 5:0 data code, 13:8 edge code | 0x00001000 | rw |
 | 0x04 | FORCED_TRIMS | 6:0 D0, 14:8 E0, 22:16 D1, 30:24 E1 | 0x00000000 | rw |
-| 0x05 | CAL_CONFIG | 6:0 window in codes, 10:8 log2 of the words counted at each trim, 15:12 settling words after each change | 0x0000430c | rw |
+| 0x05 | CAL_CONFIG | 6:0 window in codes, 15:12 settling words after each change | 0x0000400c | rw |
 | 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words, 15:8 error-free words before service | 0x00001008 | rw |
 | 0x08 | BIAS_SETTLE | 19:0 core cycles | 1000 | rw |
 | 0x09 | CAL_SETTLE | 19:0 core cycles | 100 | rw |
@@ -202,7 +206,7 @@ Addresses are word addresses. A read or write outside the map, and a write to a 
 | 0x25 | PRBS_BITS_HIGH | 15:0 holds bits 47:32 of the bit count | 0x00000000 | ro |
 | 0x40 to 0x4b | SCAN_* | eye scan, listed in the datasheet | | |
 
-The CALIBRATE time-out covers the default sweep (about 3600 cycles). A longer count at each trim needs a larger `LIMIT_CALIBRATE`, since at 128 words a trim the two sweeps take about 34000 cycles.
+The CALIBRATE time-out covers the sweep at every setting of `CAL_CONFIG`, since even 15 settling words make it 10,839 cycles.
 
 ### Logic bench
 
