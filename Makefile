@@ -112,7 +112,7 @@ TRAINING_CORNERS ?= tt_1v20_27c
 training: venv
 	for corner in $(TRAINING_CORNERS); do \
 		tclsh tb/logic.tcl training tests/cases/logic/table_$$corner.txt build/training/$$corner || exit 1; \
-		$(PYTHON) -m kudra.training build/training/$$corner/training.log --title $$corner \
+		$(PYTHON) -m kudra.training build/training/$$corner/training.log --title $$corner --words 68 \
 			--out doc/plots/training_$$corner.png || exit 1; \
 	done
 

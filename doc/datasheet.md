@@ -100,7 +100,7 @@ After reset the sequencer starts by itself, because `enable` resets to 1. It wal
 
 On the typical corner's model table the whole start-up, calibration included, takes 11169 core cycles (112 us), in the logic bench run that `doc/design.md` describes. CALIBRATE takes 9432 of them, on every corner's table. `CAL` leaves the logic from a register, so it rises and falls one core cycle after the state changes.
 
-Calibration runs through the whole path. While `CAL` ties the CTLE gates together, all four trims sweep together from -63 to +63, and both interpolators turn one code a core cycle, the other way round at each code. At each code the logic waits 4 words and then counts each comparator's ones over one whole turn (68 words). What the far end leaks through `CAL` shifts a comparator's threshold by an amount that depends on the sampling phase, and a 1010 pattern gives the opposite shift one UI later. Over a turn every phase is counted as often as the phase one UI later, so the leak widens the count curve without moving its middle, also when the far end is 200 ppm off. We take the half-way code from the area under the count curve. A comparator is accepted only if its count falls from over 90 % to under 10 % within the calibration window (12 codes by default) and away from the ends of the range. A comparator that fails keeps a zero trim and is flagged in `STATUS`, and the sequence goes on. The sweep starts again from its first code while `force_codes` is set. The default time-out covers the sweep at every setting of `CAL_CONFIG` (10839 cycles with 15 settling words).
+Calibration runs through the whole path. While `CAL` ties the CTLE gates together, all four trims sweep together from -63 to +63, and both interpolators turn one code a core cycle, the other way round at each code. At each code the logic waits 4 words and then counts each comparator's ones over one whole turn (68 words). What the far end leaks through `CAL` shifts a comparator's threshold by an amount that depends on the sampling phase, and a 1010 pattern gives the opposite shift one UI later. Over a turn every phase is counted as often as the phase one UI later, so the leak widens the count curve without moving its middle, also when the far end is 200 ppm off. We take the half-way code from the area under the count curve. A comparator is accepted only if its count falls from over 90 % to under 10 % within the calibration window (12 codes by default) and away from the ends of the range. A comparator that fails keeps a zero trim and is flagged in `STATUS`, and the sequence goes on. The sweep starts again from its first code while `force_codes` is set. The default time-out covers the sweep at every setting of `CAL_CONFIG` (9432 + 11 x 128 = 10840 cycles with 15 settling words, each word adding 128).
 
 The far end may send live data during calibration. The logic bench and the model feed it PRBS7 there, through the leak that `CAL` leaves at the corner.
 

@@ -123,6 +123,8 @@ These come from the clean-clone CI run of the drawn pair, on the schematic with 
 
 `kudra_logic` is the one top of the logic. It drives every control input of `kudra_afe` (`CAL`, `PID_POL`, `PID_WT`, `PIE_POL`, `PIE_WT` and the four `TRIM` words) and takes `DATA`, `EDGE` and `CLK200` from it. The gearbox takes the 10-bit words on `CLK200` and forms 20-bit words on the core clock, which is `CLK200` divided by two. Everything else runs on the core clock, and so does the register bus, so the top gives the core clock out as `clk_core`. The gearbox loads its 20-bit words on the `CLK200` edge where the core clock falls, and a core-clock register takes them from there, so the detector, the calibration counters and the PRBS checker behind it have a whole core period. The first OpenROAD runs showed why: with the words read straight from the gearbox, the checker's count of wrong bits and its saturating counter had only half a core period, and once the eye scan was added the flow's timing repair saw them miss setup by up to 2.7 ns. Reset (`rst_n`) is active low. It is asserted at once and released on a `CLK200` edge through two synchroniser registers, so it may be released at any time, and `clk_core` runs only after the release.
 
+Every control of the AFE leaves the logic from a core-clock register, so no adder or multiplexer drives an analog pin and no pin glitches while its inputs settle. For `CAL` and the trims this adds one cycle of latency: `CAL` follows the sequencer's state one cycle late, and the eye scan's threshold offset reaches the D0 and D1 trims one cycle after it moves, which the scan's settling words cover.
+
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
 | `clk200`, `rst_n` | in | 1 | `CLK200` from the AFE, reset |
@@ -157,7 +159,7 @@ After reset the sequencer starts by itself (`enable` resets to 1), and a write o
 | 8 | SERVICE | stays, counting PRBS bits and errors | | |
 | 15 | FAULT | a restart | | |
 
-Forced codes that hold the interpolators away from the loop's codes keep RESET and CALIBRATE from finishing. The BIAS check accepts any data bit on purpose: a single sampler whose offset is beyond the trim's reach must reach calibration and be flagged there, not stop the sequence. The three settling states can only time out if their limit is set below their settle count. On the typical corner's table the whole start-up, calibration included, takes 5341 core cycles (53 us) in the logic bench.
+Forced codes that hold the interpolators away from the loop's codes keep RESET and CALIBRATE from finishing. The BIAS check accepts any data bit on purpose: a single sampler whose offset is beyond the trim's reach must reach calibration and be flagged there, not stop the sequence. The three settling states can only time out if their limit is set below their settle count. On the typical corner's table the whole start-up, calibration included, takes 11169 core cycles (112 us) in the logic bench, 9432 of them in CALIBRATE.
 
 ### Offset calibration
 
@@ -169,7 +171,7 @@ The half-way code is taken from the area under the count curve. For a count that
 
 A sampler is accepted only when its count falls from over 90 % to under 10 % within the calibration window (12 codes by default), and neither point is at an end of the range. The window is set by the largest leak through `CAL` plus noise at any corner. At ss the model's table gives a leak of 0.071 (23 dB) and PRBS7 of up to 138 mV at the samplers, so the leak stays within 10 mV either way and spreads the count over about 5 to 7 codes of 2.7 mV, with 0.5 mV rms of noise adding less than a code. A turning 1010 pattern spreads it over the same stretch, since it reaches the same levels. Full-swing data from a `CAL` stuck low spreads it over 30 codes or more (inner levels near 76 mV against 5.2 mV steps at ff), and an offset beyond the trim's reach never crosses half. A sampler that fails is flagged in `STATUS`, keeps a zero trim, and the others still calibrate. The sequence then goes on, since a flagged sampler is a fault to report and not a reason to hang.
 
-Forced codes stop the interpolators from turning, so while `force_codes` is set the sweep starts again from its first trim and cannot finish. The sweep takes 9,431 core cycles (94 us) with the default 4 settling words, and each further settling word adds 128 cycles.
+Forced codes stop the interpolators from turning, so while `force_codes` is set the sweep starts again from its first trim and cannot finish. With the default 4 settling words CALIBRATE lasts 9432 core cycles (94 us), and each further settling word adds 128 cycles.
 
 ### PRBS7
 
@@ -206,7 +208,7 @@ Addresses are word addresses. A read or write outside the map, and a write to a 
 | 0x25 | PRBS_BITS_HIGH | 15:0 holds bits 47:32 of the bit count | 0x00000000 | ro |
 | 0x40 to 0x4b | SCAN_* | eye scan, listed in the datasheet | | |
 
-The CALIBRATE time-out covers the sweep at every setting of `CAL_CONFIG`, since even 15 settling words make it 10,839 cycles.
+The CALIBRATE time-out covers the sweep at every setting of `CAL_CONFIG`, since even 15 settling words make it 9432 + 11 x 128 = 10840 cycles.
 
 ### Logic bench
 
