@@ -316,7 +316,7 @@ The transistor eye at tt (schematic with the extracted pair), and the statistica
 
 ![Bathtub at tt](plots/bathtub_tt_1v20_27c.png)
 
-The training trace at tt shows the start-up on the model's table (`make training`): the comparators' share of ones and their trims during calibration, and both interpolator codes, against time.
+The training trace at tt shows the start-up on the model's table (`make training`): the comparators' share of ones and their trims during calibration, and both interpolator codes, against time. During CALIBRATE the interpolators turn through every code at each trim, which the trace, taken every fourth core cycle, shows as a solid band.
 
 ![Training trace at tt](plots/training_tt_1v20_27c.png)
 
