@@ -1,15 +1,11 @@
 // Offset calibration of the four samplers while CAL holds the CTLE gates together.
-// All four trims sweep together from -63 to +63, and at every trim the ones of
-// each sampler are counted over one whole turn of the interpolators, which
-// rotate one code a cycle while the calibration runs (rotate asserted), the
-// other way round at every trim (downward asserted). Every phase is then
-// counted as often as the phase one UI later, so a periodic leak of the far
-// end's data averages out, and the turn that a frequency offset adds to one
-// count it takes from the next. The half-way code is the area under the count
-// curve, found by one divider shared by the four samplers. A sampler whose
-// count does not fall from over 90 % to under 10 % within window codes, with
-// both points inside the range, is flagged and keeps a zero trim. Forced codes
-// keep the interpolators from turning, so they hold the sweep at its start.
+// The trims sweep together from -63 to +63, and at every trim the ones of each
+// sampler are counted over one whole turn of the interpolators, which turn one
+// code a cycle and change direction at each trim, so a periodic leak of the far
+// end averages out at any frequency offset. The half-way code is the area under
+// the count curve, and a sampler whose count does not fall from over 90 % to
+// under 10 % within window codes, away from the ends of the range, is flagged
+// and keeps a zero trim.
 module kudra_calibration (
   input  logic        clk,
   input  logic        rst_n,
@@ -203,7 +199,8 @@ module kudra_calibration (
       if (abort && step != IDLE && !start)
         step <= IDLE;
 
-      // a new sweep; done stays asserted from the end of the last one until here
+      // A new sweep. Forced codes stop the turning, so they hold the sweep at
+      // its first trim. Done stays asserted from the end of the last sweep.
       if (start || (codes_forced && step != IDLE && !abort)) begin
         step       <= PLACE;
         trim       <= TRIM_LOW;
