@@ -171,7 +171,7 @@ The half-way code is taken from the area under the count curve. For a count that
 
 A sampler is accepted only when its count falls from over 90 % to under 10 % within the calibration window (12 codes by default), and neither point is at an end of the range. The window is set by the largest leak through `CAL` plus noise at any corner. At ss the model's table gives a leak of 0.071 (23 dB) and PRBS7 of up to 138 mV at the samplers, so the leak stays within 10 mV either way and spreads the count over about 5 to 7 codes of 2.7 mV, with 0.5 mV rms of noise adding less than a code. A turning 1010 pattern spreads it over the same stretch, since it reaches the same levels. Full-swing data from a `CAL` stuck low spreads it over 30 codes or more (inner levels near 76 mV against 5.2 mV steps at ff), and an offset beyond the trim's reach never crosses half. A sampler that fails is flagged in `STATUS`, keeps a zero trim, and the others still calibrate. The sequence then goes on, since a flagged sampler is a fault to report and not a reason to hang.
 
-Forced codes stop the interpolators from turning, so while `force_codes` is set the sweep starts again from its first trim and cannot finish. With the default 4 settling words CALIBRATE lasts 9432 core cycles (94 us), and each further settling word adds 128 cycles.
+Note that `CLK200` comes from the data interpolator through `div5`, so each code step moves its edges by 1/64 of the 1 GHz period (15.6 ps). While the interpolators turn down, one `CLK200` period in every two is that much shorter, as it already was for a single step of the loop or of the eye scan, only now for 68 cycles at a time. Forced codes stop the interpolators from turning, so while `force_codes` is set the sweep starts again from its first trim and cannot finish. With the default 4 settling words CALIBRATE lasts 9432 core cycles (94 us), and each further settling word adds 128 cycles.
 
 ### PRBS7
 
