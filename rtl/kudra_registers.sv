@@ -29,7 +29,6 @@ module kudra_registers (
   output logic [5:0]  forced_edge_code,
   output logic [27:0] forced_trims,
   output logic [6:0]  cal_window,
-  output logic [2:0]  cal_dwell_log2,
   output logic [3:0]  cal_settle_words,
   output logic [3:0]  lock_window_log2,
   output logic [7:0]  sync_words,
@@ -167,7 +166,7 @@ module kudra_registers (
       LOOP:            value = {10'd0, start_code, 2'd0, edge_offset, ki_shift, kp_shift};
       FORCED_CODES:    value = {18'd0, forced_edge_code, 2'd0, forced_data_code};
       FORCED_TRIMS:    value = {1'b0, forced_trim[3], 1'b0, forced_trim[2], 1'b0, forced_trim[1], 1'b0, forced_trim[0]};
-      CAL_CONFIG:      value = {16'd0, cal_settle_words, 1'b0, cal_dwell_log2, 1'b0, cal_window};
+      CAL_CONFIG:      value = {16'd0, cal_settle_words, 5'd0, cal_window};
       LOCK_CONFIG:     value = {16'd0, sync_words, 4'd0, lock_window_log2};
       BIAS_SETTLE:     value = {20'd0, settles[0]};
       CAL_SETTLE:      value = {20'd0, settles[1]};
@@ -226,7 +225,6 @@ module kudra_registers (
       forced_edge_code     <= 6'd16;
       forced_trim          <= '0;
       cal_window           <= 7'd12;
-      cal_dwell_log2       <= 3'd3;
       cal_settle_words     <= 4'd4;
       lock_window_log2     <= 4'd8;
       sync_words           <= 8'd16;
@@ -287,7 +285,6 @@ module kudra_registers (
                            end
           CAL_CONFIG:      begin
                              cal_window       <= bus_write_data[6:0];
-                             cal_dwell_log2   <= bus_write_data[10:8];
                              cal_settle_words <= bus_write_data[15:12];
                            end
           LOCK_CONFIG:     begin

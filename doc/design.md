@@ -123,6 +123,8 @@ These come from the clean-clone CI run of the drawn pair, on the schematic with 
 
 `kudra_logic` is the one top of the logic. It drives every control input of `kudra_afe` (`CAL`, `PID_POL`, `PID_WT`, `PIE_POL`, `PIE_WT` and the four `TRIM` words) and takes `DATA`, `EDGE` and `CLK200` from it. The gearbox takes the 10-bit words on `CLK200` and forms 20-bit words on the core clock, which is `CLK200` divided by two. Everything else runs on the core clock, and so does the register bus, so the top gives the core clock out as `clk_core`. The gearbox loads its 20-bit words on the `CLK200` edge where the core clock falls, and a core-clock register takes them from there, so the detector, the calibration counters and the PRBS checker behind it have a whole core period. The first OpenROAD runs showed why: with the words read straight from the gearbox, the checker's count of wrong bits and its saturating counter had only half a core period, and once the eye scan was added the flow's timing repair saw them miss setup by up to 2.7 ns. Reset (`rst_n`) is active low. It is asserted at once and released on a `CLK200` edge through two synchroniser registers, so it may be released at any time, and `clk_core` runs only after the release.
 
+Every control of the AFE leaves the logic from a core-clock register, so no adder or multiplexer drives an analog pin and no pin glitches while its inputs settle. For `CAL` and the trims this adds one cycle of latency: `CAL` follows the sequencer's state one cycle late, and the eye scan's threshold offset reaches the D0 and D1 trims one cycle after it moves, which the scan's settling words cover.
+
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
 | `clk200`, `rst_n` | in | 1 | `CLK200` from the AFE, reset |
@@ -152,24 +154,28 @@ After reset the sequencer starts by itself (`enable` resets to 1), and a write o
 | 1 | RESET | both interpolators on the control words of the start code and of start code plus edge offset | | 1000 |
 | 2 | BIAS | `BIAS_SETTLE` cycles, then a 0 and a 1 anywhere in the data words | 1000 (10 us) | 5000 |
 | 3 | CAL_SETTLE | `CAL` asserted for `CAL_SETTLE` cycles | 100 (1 us) | 1000 |
-| 4 | CALIBRATE | both calibration sweeps | | 20000 |
+| 4 | CALIBRATE | the calibration sweep | | 20000 |
 | 5 | COUPLING | `CAL` released for `COUPLING_SETTLE` cycles, so the coupling capacitors settle | 100 (1 us) | 1000 |
 | 6 | ACQUIRE | lock | | 50000 |
 | 7 | LOCK | the PRBS checker seeded from the data and then error-free for 16 words | | 5000 |
 | 8 | SERVICE | a loss of lock, which sends it back to ACQUIRE, counting PRBS bits and errors meanwhile | | |
 | 15 | FAULT | a restart | | |
 
-Forced codes that hold the interpolators away from the loop's codes keep RESET and CALIBRATE from finishing, and since they freeze the lock detector, ACQUIRE can't finish while they are set either. The BIAS check accepts any data bit on purpose: a single sampler whose offset is beyond the trim's reach must reach calibration and be flagged there, not stop the sequence. The three settling states can only time out if their limit is set below their settle count. On the typical corner's table the whole start-up, calibration included, takes 5341 core cycles (53 us) in the logic bench's `startup` mode at edge offset 16, and released at eight offsets across a `CLK200` period (on and next to both edges) it gives the same start-up cycle for cycle, with no output unknown at any `CLK200` edge (case `reset_offsets`).
+Forced codes that hold the interpolators away from the loop's codes keep RESET and CALIBRATE from finishing, and since they freeze the lock detector, ACQUIRE can't finish while they are set either. The BIAS check accepts any data bit on purpose: a single sampler whose offset is beyond the trim's reach must reach calibration and be flagged there, not stop the sequence. The three settling states can only time out if their limit is set below their settle count. On the typical corner's table the whole start-up, calibration included, takes 11169 core cycles (112 us) in the logic bench's `startup` mode at edge offset 16, 9432 of them in CALIBRATE, and released at eight offsets across a `CLK200` period (on and next to both edges) it gives the same start-up cycle for cycle, with no output unknown at any `CLK200` edge (case `reset_offsets`).
 
 A loss of lock in SERVICE, which the lock detector reports within two windows, sends the sequencer back to ACQUIRE. The lane then acquires as at start-up under the time-outs of ACQUIRE and LOCK, the checker is reseeded in LOCK, and the PRBS counts start from zero when SERVICE is entered again. STATUS bits 23:20 count these losses, saturating at 15, and a `restart` or a `prbs_clear` clears them. With the far end removed for 1000 words on the typical table, ACQUIRE was entered 249 words after the removal and SERVICE 297 words after the data came back (note "Loss of lock in service").
 
 ### Offset calibration
 
-Calibration runs through the whole path while `CAL` ties the CTLE gates together, so the trim cancels the CTLE's offset along with the sampler's. All four trims sweep together from -63 to +63. At each trim the sequencer waits 4 words for the trim to reach the words, then counts the ones of each sampler over 8 words (80 decisions). The sweep is run twice, with the data code at the start code and then 32 codes (one UI) later, both reached through the slew limiters. A 1010 far end that leaks through `CAL` is a constant of one sign at a half-rate sampler, and one UI later it has the other sign, so it shifts the two count curves by equal amounts in opposite directions.
+Calibration runs through the whole path while `CAL` ties the CTLE gates together, so the trim cancels the CTLE's offset along with the sampler's. All four trims sweep together from -63 to +63, once. While the sweep runs, the loop's code is held four codes ahead of the data interpolator, so both interpolators turn one code a cycle through the slew limiters. A turn takes 68 cycles (64 codes and a cycle of its own for each of the four polarity flips), and the direction of the turn changes at every trim. At each trim the logic waits 4 words for the trim to reach the words, then counts the ones of each sampler over exactly one turn (68 words, 680 decisions).
 
-The half-way code of each sweep is taken from the area under its count curve. For a count that falls from all ones to all zeros at trim x, the sum of the fractions of ones over the 127 codes is x + 63.5, and noise that is symmetric about the threshold leaves that sum unchanged. The trim is the mean of the two half-way codes, rounded, which is floor((A1 + A2) / 2) - 63 with A1 and A2 the two areas in codes. Note that this is not the crossing of the summed count curves. Against 1010 the summed curve sits at exactly one half over the whole stretch between the two shifted steps, and its half-way point lands at one end of it.
+The turning is there for the far end, which keeps sending while `CAL` is asserted and leaks through it. At a half-rate sampler a 1010 pattern adds a threshold shift whose sign depends on the sampling phase, and one UI (32 codes) later the shift has the other sign. Within one turn every phase is counted as often as the phase one UI later, so the leak widens the count curve but leaves its middle where it was, whatever the far end sends. A frequency offset adds or takes a little of the far end's period: at 200 ppm the far end drifts by 0.128 code a cycle, so a turn covers about 8.7 codes more or less than a whole period of the far end's phase. Because the next trim turns the other way, it covers about as much less or more, and the two errors largely cancel in the area below. Earlier the logic counted 8 words at a fixed phase and ran the sweep twice, at the start code and 32 codes later. Those sweeps were 18 us apart, so a 1010 far end at 200 ppm turned by about 230 degrees between them and left up to three trim steps of error at ss (`doc/notes/calibration-leak-ppm.md`).
 
-A sampler is accepted only when, in both sweeps, its count falls from over 90 % to under 10 % within the calibration window (12 codes by default), and neither point is at an end of the range. The window is set by the largest leak through `CAL` plus noise at any corner. At ss the model's table gives a leak of 0.071 (23 dB) and PRBS7 of up to 138 mV at the samplers, so the leak stays within 10 mV either way and spreads the count over about 5 to 7 codes of 2.7 mV, with 0.5 mV rms of noise adding less than a code. Full-swing data from a `CAL` stuck low spreads it over 30 codes or more (inner levels near 76 mV against 5.2 mV steps at ff), and an offset beyond the trim's reach never crosses half. A sampler that fails is flagged in `STATUS`, keeps a zero trim, and the others still calibrate. The sequence then goes on, since a flagged sampler is a fault to report and not a reason to hang.
+The half-way code is taken from the area under the count curve. For a count that falls from all ones to all zeros at trim x, the sum of the fractions of ones over the 127 codes is x + 63.5, and noise or leak that is symmetric about the threshold leaves that sum unchanged. The trim is floor(A) - 63 with A that sum, which rounds x to the nearest code. Against 1010 the count curve sits near one half over the whole stretch between the two levels of the leak, so its crossing of one half is poorly defined there, while the area puts the trim in the middle of the stretch. At the end of the sweep one divider, shared by the four samplers, divides their areas by 680 in turn, one quotient bit a cycle (28 cycles in all).
+
+A sampler is accepted only when its count falls from over 90 % to under 10 % within the calibration window (12 codes by default), and neither point is at an end of the range. The window is set by the largest leak through `CAL` plus noise at any corner. At ss the model's table gives a leak of 0.071 (23 dB) and PRBS7 of up to 138 mV at the samplers, so the leak stays within 10 mV either way and spreads the count over about 5 to 7 codes of 2.7 mV, with 0.5 mV rms of noise adding less than a code. A turning 1010 pattern spreads it over the same stretch, since it reaches the same levels. Full-swing data from a `CAL` stuck low spreads it over 30 codes or more (inner levels near 76 mV against 5.2 mV steps at ff), and an offset beyond the trim's reach never crosses half. A sampler that fails is flagged in `STATUS`, keeps a zero trim, and the others still calibrate. The sequence then goes on, since a flagged sampler is a fault to report and not a reason to hang.
+
+Note that `CLK200` comes from the data interpolator through `div5`, so each code step moves its edges by 1/64 of the 1 GHz period (15.6 ps). While the interpolators turn down, one `CLK200` period in every two is that much shorter, as it already was for a single step of the loop or of the eye scan, only now for 68 cycles at a time. Forced codes stop the interpolators from turning, so while `force_codes` is set the sweep starts again from its first trim and cannot finish. With the default 4 settling words CALIBRATE lasts 9432 core cycles (94 us), and each further settling word adds 128 cycles.
 
 ### PRBS7
 
@@ -192,7 +198,7 @@ Addresses are word addresses. A read or write outside the map, and a write to a 
 | 0x02 | LOOP | 3:0 proportional shift, 7:4 integral shift, 13:8 edge offset, 21:16 start code | 0x000010d5 | rw |
 | 0x03 | FORCED_CODES | 5:0 data code, 13:8 edge code | 0x00001000 | rw |
 | 0x04 | FORCED_TRIMS | 6:0 D0, 14:8 E0, 22:16 D1, 30:24 E1 | 0x00000000 | rw |
-| 0x05 | CAL_CONFIG | 6:0 window in codes, 10:8 log2 of the words counted at each trim, 15:12 settling words after each change | 0x0000430c | rw |
+| 0x05 | CAL_CONFIG | 6:0 window in codes, 15:12 settling words after each change | 0x0000400c | rw |
 | 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words, 15:8 error-free words before service | 0x00001008 | rw |
 | 0x08 | BIAS_SETTLE | 11:0 core cycles | 1000 | rw |
 | 0x09 | CAL_SETTLE | 11:0 core cycles | 100 | rw |
@@ -206,7 +212,7 @@ Addresses are word addresses. A read or write outside the map, and a write to a 
 | 0x25 | PRBS_WORDS_HIGH | 11:0 holds bits 43:32 of the word count | 0x00000000 | ro |
 | 0x40 to 0x4b | SCAN_* | eye scan, listed in the datasheet | | |
 
-The CALIBRATE time-out covers the default sweep (about 3600 cycles). A longer count at each trim needs a larger `LIMIT_CALIBRATE`, since at 128 words a trim the two sweeps take about 34000 cycles. That still fits the 16-bit limit, which reaches 65535 cycles (655 us). A settle count reaches 4095 cycles (41 us).
+The CALIBRATE time-out covers the sweep at every setting of `CAL_CONFIG`, since even 15 settling words make it 9432 + 11 x 128 = 10840 cycles. The 16-bit limit reaches 65535 cycles (655 us), and a settle count reaches 4095 cycles (41 us).
 
 ### Logic bench
 
