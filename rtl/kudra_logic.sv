@@ -119,7 +119,7 @@ module kudra_logic (
     .bias_settle(16'(bias_settle)), .cal_settle(16'(cal_settle)), .coupling_settle(16'(coupling_settle)),
     .sync_words, .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,
     .limit_acquire, .limit_lock,
-    .state, .timeout_state, .lock_losses, .cal, .loop_load, .calibration_start, .lock_enable,
+    .state, .timeout_state, .lock_losses, .cal(sequencer_cal), .loop_load, .calibration_start, .lock_enable,
     .prbs_reseed(sequencer_reseed), .prbs_clear(sequencer_clear), .prbs_count
   );
 
