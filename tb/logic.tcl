@@ -1355,7 +1355,13 @@ proc run_parallel {} {
     foreach name $names {
         dict lappend groups [case_group $name] $name
     }
+    # The two longest children start first, so neither runs alone at the end.
     set queue [dict keys $groups]
+    foreach group {jitter reset_offsets} {
+        if {[dict exists $groups $group]} {
+            set queue [linsert [lsearch -all -inline -not -exact $queue $group] 0 $group]
+        }
+    }
     set started [dict create]
     set child_pending 0
     file mkdir [file join $work cases]
