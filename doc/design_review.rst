@@ -155,8 +155,8 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
    * - E2
      - The held interval's bound (256 words, 0.71 code) was close to the 0.64 code that the bench saw at ff and +200 ppm, and no -200 ppm scan was run.
      - medium, the stated bound had little room at ff
-     - ``SCAN_HOLD`` resets to 128 words and two intervals a point, which keeps 5120 bits a point and bounds the drift at 0.35 code. A scan at -200 ppm is not run yet.
-     - Logic bench case ``eyescan_200ppm_<corner>`` (256 held words, at most 0.47 code at every corner) and the reset value in case ``registers``.
+     - ``SCAN_HOLD`` resets to 128 words and two intervals a point, which keeps 5120 bits a point and bounds the drift at 0.35 code.
+     - Logic bench cases ``eyescan_200ppm_<corner>`` and ``eyescan_minus_200ppm_<corner>`` (256 held words, at +200 and -200 ppm on every corner's table, the move within an interval below one code), and the reset value in case ``registers``.
    * - E3
      - The reset phase grid ran from -16 to +15 codes, so at tt and ff the right edge of the eye (+15.06 codes) had no closed point beyond it.
      - low
@@ -165,28 +165,28 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
    * - E4
      - Held votes would unbalance the lock detector's windows, and a lane that had lost lock stayed in SERVICE and could be scanned.
      - medium
-     - The lock detector freezes while the votes are held. A scan now needs SERVICE and ``locked``, and ends with status 6 when either falls. No bench case removes the far end's data during a point yet.
-     - Logic bench scan cases run to the end with the lane locked.
+     - The lock detector freezes while the votes are held. A scan now needs SERVICE and ``locked``, and ends with status 6 when either falls, with the offsets brought home first.
+     - Logic bench case ``scan_far_end_removed``: the far end's data removed during a point, every point counts errors, the scan ends with status 6, the lane reacquires and PRBS is clean after.
    * - E5
      - Setting ``prbs_loopback``, ``prbs_clear``, ``force_codes`` or ``force_trims`` during a scan would give a false map or a start-up with offset trims.
      - medium
-     - Any of these ends the scan at once with status 6, offsets back to zero and the votes released. The scan's own settings are read at each point and are not latched, so they must not be written while it is busy, which the datasheet states. No bench case writes them during a point yet.
-     - Logic bench cases ``registers`` and the scan cases.
+     - Any of these ends the scan at once with status 6, offsets back to zero and the votes released. The scan's own settings are read at each point and are not latched, so they must not be written while it is busy, which the datasheet states.
+     - Logic bench case ``scan_registers_written``: forced trims, forced codes, a PRBS clear and loopback written during a point each end the scan with status 6, and new scan settings written during a point take effect at the next count without overrun.
    * - E6
      - ``SCAN_HOLD`` with 0 words or 0 intervals would give every point zero errors.
      - low
      - The logic already refuses such a start with status 5.
-     - Read in the RTL. No bench case yet.
+     - Logic bench case ``scan_empty_refused`` (four empty settings, each read as status 5).
    * - E7
      - A phase offset of exactly 32 codes is a tie for the shorter-way slew limiter, which could go out one way and back the other and slip the word by 2 UI, so every later count would read about 50 %.
      - medium
      - A point at -32 codes is reported unreached and never applied. The grid's 6-bit phase wraps from +31 to -32, so +32 can't be reached either.
-     - Read in the RTL. No bench case with a point at -32 yet.
+     - Logic bench case ``scan_point_minus_32``: the point at -32 is reported unreached and never applied, and the interpolator stays within 31 codes of the loop.
    * - E8
      - The divider stops in reset, so no logic on the core clock can release ``rst_n``, while the SDC timed its release against the core clock.
      - high for the integrator
      - ``rst_n`` is asserted at once and released through two ``CLK200`` registers, which feed every register of the logic. The SDC treats the port as asynchronous (``set_max_delay -ignore_clock_latency`` and no hold check), and the release from the synchroniser is timed as a normal path.
-     - The logic bench's reset test (no unknown output) and the flow's recovery and removal checks at the slow and fast corners. No case releases ``rst_n`` at many offsets yet.
+     - The logic bench's reset test (no unknown output) and the flow's recovery and removal checks at the slow and fast corners. Logic bench case ``reset_offsets`` releases ``rst_n`` at eight offsets across a ``CLK200`` period and gets the same start-up cycle for cycle with no unknown output.
    * - E9
      - The bus host is clocked from the ``clk_core`` port, but the bus budgets count from the core clock's mean arrival at the internal registers, and the port's latency against them is neither constrained nor reported.
      - medium for the integrator
@@ -242,3 +242,13 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - breaks the CI aim
      - The runs were timed against their allowances and every cut that kept the figures was taken (``doc/notes/bench-time.md``, ``doc/notes/sampler-deck-time.md``). The pi sweep, the model bench's block simulations, the lane deck, the sampler sample and the retimer bench stay over their allowances, since every further cut moved a figure, and the cores are split so that sign-off's benches, the runs inside them and the tests add up to eight.
      - CI wall time in the README; the misses stand in ``signoff/pending``.
+   * - T5
+     - A ``stop`` in the first cycle of an eye-scan point (a ``next`` and a ``stop`` written back to back) sent the scan to WAIT with the votes held and the phase offset applied, so the CDR ran open loop while ``STATUS`` read locked, and only ``rst_n`` recovered it.
+     - broke service after a scan
+     - A ``stop`` at any cycle of a point, or an abort (leaving SERVICE, a loss of lock, forced codes or trims, loopback, a PRBS clear), brings both offsets home through the slew limiters with the votes held, and the scan reads busy until they are home and the settling words have passed. ``force_codes`` now holds the votes and the frequency register, the frequency register saturates at half a code a word so the limiter can follow it, and a loss of lock in SERVICE sends the sequencer back to ACQUIRE and is counted in ``STATUS``.
+     - Logic bench cases ``scan_stop_sweep`` (a stop at each of the 67 cycles of a point, the first of MOVE included, with no miss), ``force_codes_release`` and ``lock_loss_reacquire``. On the RTL before the repair the stop sweep missed the first cycle and two cycles at the end of the point.
+   * - T6
+     - Calibration's two sweeps were 18 us apart, so at 200 ppm a 1010 far end turned through about 230 degrees between them and the leak no longer cancelled (up to three trim steps at ss on all four samplers).
+     - ate the offset and lock budgets
+     - Calibration now sweeps once, and at each trim both interpolators turn through a whole period (68 core cycles, the direction reversed at every trim) while the ones are counted, so every phase is counted as often as the phase one UI later and a periodic leak leaves the middle of the count curve in place. The half-way code comes from the area under the curve. CALIBRATE takes 9432 core cycles against 3604 before.
+     - Logic bench cases ``calibration_leak_1010_200ppm`` and ``calibration_leak_1010_-200ppm`` on the ss table (no shift of the trims, flags clear), beside the cases at 0 ppm with 1010 and PRBS7.
