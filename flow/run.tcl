@@ -4,7 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set build [file join $root build flow]
-set cores 2
+set cores 3
 if {[info exists ::env(KUDRA_FLOW_JOBS)]} {
     if {![string is integer -strict $::env(KUDRA_FLOW_JOBS)] || $::env(KUDRA_FLOW_JOBS) < 1} {
         puts stderr "flow: KUDRA_FLOW_JOBS must be a positive whole number, not '$::env(KUDRA_FLOW_JOBS)'"
@@ -16,6 +16,7 @@ if {[info exists ::env(KUDRA_FLOW_JOBS)]} {
 set figure_names {
     core_period_ns word_period_ns derate_percent setup_slack_slow_ns hold_slack_slow_ns
     setup_slack_fast_ns hold_slack_fast_ns route_violations antenna_violations
+    synth_cells synth_flip_flops
 }
 
 proc fail {message} {
@@ -50,10 +51,11 @@ proc number {text what} {
 
 # Reading the reports
 
-# Worst slack over the groups of report_check_types -format slack_only
-proc worst_slack {path} {
+# Worst slack over the groups of report_check_types -format slack_only, each of
+# the named groups present
+proc worst_slack {path groups} {
     set worst ""
-    set rows 0
+    set found {}
     set in_table 0
     foreach line [split [read_text $path] \n] {
         set line [string trim $line]
@@ -71,28 +73,44 @@ proc worst_slack {path} {
             error "unparsed line in $path: '$line'"
         }
         number $slack "slack of group $group in $path"
-        incr rows
+        lappend found $group
         if {$worst eq "" || $slack < $worst} {
             set worst $slack
         }
     }
-    if {$rows == 0} {
+    if {![llength $found]} {
         error "no slack in $path"
+    }
+    foreach group $groups {
+        if {$group ni $found} {
+            error "no group $group in $path"
+        }
     }
     return $worst
 }
 
-# The clock periods as the timing session printed them: CLOCK PERIOD per line
-proc clock_period {path clock} {
+# The clock periods as the timing session printed them, one "clock NAME period VALUE" a line
+proc clock_periods {path} {
+    set periods {}
     foreach line [split [read_text $path] \n] {
-        if {[regexp {^clock\s+(\S+)\s+period\s+(\S+)$} [string trim $line] -> name period] && $name eq $clock} {
-            if {[number $period "period of $clock in $path"] <= 0} {
-                error "period of $clock in $path is not positive: $period"
-            }
-            return [format %.4g $period]
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {![regexp {^clock\s+(\S+)\s+period\s+(\S+)$} $line -> name period]} {
+            error "unparsed line in $path: '$line'"
         }
+        if {[number $period "period of $name in $path"] <= 0} {
+            error "period of $name in $path is not positive: $period"
+        }
+        dict set periods $name [format %.4g $period]
     }
-    error "no period of $clock in $path"
+    return $periods
+}
+
+proc clock_period {periods path clock} {
+    if {![dict exists $periods $clock]} {
+        error "no period of $clock in $path"
+    }
+    return [dict get $periods $clock]
 }
 
 # Smallest early or late derate on cells and nets, from the SDC that the session wrote,
@@ -164,19 +182,63 @@ proc antenna_violations {path} {
     return $total
 }
 
+# Cells and flip-flops of the netlist in Yosys's statistics, one cell type a line
+# below the total. The flip-flops are the kit's D and scan flip-flops (sg13g2_df*, sg13g2_sdf*).
+proc synth_counts {path} {
+    set total ""
+    set counted 0
+    set flip_flops 0
+    set in_cells 0
+    foreach line [split [read_text $path] \n] {
+        set line [string trim $line]
+        if {[regexp {^(\d+)\s+\S+\s+cells$} $line -> count]} {
+            if {$total ne ""} {
+                error "more than one cell total in $path"
+            }
+            set total $count
+            set in_cells 1
+            continue
+        }
+        if {!$in_cells} continue
+        if {$line eq ""} {
+            set in_cells 0
+            continue
+        }
+        if {![regexp {^(\d+)\s+(\S+)\s+(sg13g2_\w+)$} $line -> count area cell] || ![string is double -strict $area]} {
+            error "unparsed line in $path: '$line'"
+        }
+        incr counted $count
+        if {[regexp {^sg13g2_s?df} $cell]} {
+            incr flip_flops $count
+        }
+    }
+    if {$total eq ""} {
+        error "no cell count in $path"
+    }
+    if {$counted != $total} {
+        error "cell types in $path add up to $counted, not $total"
+    }
+    return [list $total $flip_flops]
+}
+
 # Figures from the reports of one run, all in one folder
 proc figures {directory} {
     set clocks [file join $directory clocks.txt]
+    set periods [clock_periods $clocks]
     set result [dict create \
-        core_period_ns [clock_period $clocks clk_core] \
-        word_period_ns [clock_period $clocks CLK200] \
+        core_period_ns [clock_period $periods $clocks clk_core] \
+        word_period_ns [clock_period $periods $clocks CLK200] \
         derate_percent [derate_percent [file join $directory timing_slow.sdc]]]
+    set groups [dict keys $periods]
     foreach corner {slow fast} {
-        dict set result setup_slack_${corner}_ns [worst_slack [file join $directory setup_$corner.txt]]
-        dict set result hold_slack_${corner}_ns [worst_slack [file join $directory hold_$corner.txt]]
+        dict set result setup_slack_${corner}_ns [worst_slack [file join $directory setup_$corner.txt] $groups]
+        dict set result hold_slack_${corner}_ns [worst_slack [file join $directory hold_$corner.txt] $groups]
     }
     dict set result route_violations [route_violations [file join $directory route_drc.rpt]]
     dict set result antenna_violations [antenna_violations [file join $directory timing_slow.log]]
+    lassign [synth_counts [file join $directory synth_stat.txt]] cells flip_flops
+    dict set result synth_cells $cells
+    dict set result synth_flip_flops $flip_flops
     return $result
 }
 
@@ -277,10 +339,25 @@ if {$corner eq "slow"} {
 
 # Running the flow
 
+# A failed step names the first error in its log and, for make, the target it stopped on
 proc run_logged {log args} {
-    if {[catch {exec {*}$args >& $log}]} {
-        error "[lindex $args 0] failed (see $log)"
+    if {![catch {exec {*}$args >& $log}]} return
+    set cause ""
+    set target ""
+    if {[file isfile $log]} {
+        foreach line [split [read_text $log] \n] {
+            if {$cause eq "" && [regexp {^(?:\[ERROR [^\]]+\]|Error:|ERROR:).*} $line cause]} continue
+            if {$target eq "" && [regexp {\*\*\* \[(?:[^\]:]+:\d+: )?([^\]]+)\] Error} $line -> target]} continue
+        }
     }
+    set message "[lindex $args 0] failed"
+    if {$target ne ""} {
+        append message " at [file tail $target]"
+    }
+    if {$cause ne ""} {
+        append message ": $cause"
+    }
+    error "$message (see $log)"
 }
 
 proc run_flow {} {
@@ -311,7 +388,13 @@ proc run_flow {} {
     if {![file isfile $odb]} {
         error "the flow wrote no $odb"
     }
-    file copy -force [file join $build reports ihp-sg13g2 kudra_logic base 5_route_drc.rpt] [file join $reports route_drc.rpt]
+    foreach {report copy} {5_route_drc.rpt route_drc.rpt synth_stat.txt synth_stat.txt} {
+        set path [file join $build reports ihp-sg13g2 kudra_logic base $report]
+        if {![file isfile $path]} {
+            error "the flow wrote no $path"
+        }
+        file copy -force $path [file join $reports $copy]
+    }
     set flow_seconds [expr {[clock seconds] - $started}]
 
     set ::env(TIMING_ODB) $odb

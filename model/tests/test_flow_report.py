@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "flow"
 REPORTS = ["clocks.txt", "timing_slow.sdc", "setup_slow.txt", "hold_slow.txt", "setup_fast.txt",
-           "hold_fast.txt", "route_drc.rpt", "timing_slow.log"]
+           "hold_fast.txt", "route_drc.rpt", "timing_slow.log", "synth_stat.txt"]
 
 KNOWN = {
     "core_period_ns": 10.0,
@@ -21,6 +21,8 @@ KNOWN = {
     "hold_slack_fast_ns": 0.06,
     "route_violations": 2,
     "antenna_violations": 1,
+    "synth_cells": 396,
+    "synth_flip_flops": 54,
 }
 
 
@@ -125,9 +127,17 @@ def test_missing_report_fails(tmp_path, name):
 
     ("clocks.txt", "clock CLK200 period 5.000000\nclock clk_core period 0.000000\n"),
     ("clocks.txt", "clock CLK200 period 5.000000\n"),
+    ("clocks.txt", "clock CLK200 period 5.000000\nclock clk_core period 10.000000\nclock clk_core_port\n"),
     ("timing_slow.sdc", "set_timing_derate -early 0.9500\n"),
     ("timing_slow.log", "[INFO ANT-0002] Found 0 net violations.\n"),
     ("timing_slow.log", "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found some pin violations.\n"),
+    ("synth_stat.txt", ""),
+    ("synth_stat.txt", "=== kudra_logic ===\n\n      396 5.02E+03 cells\n       31  281.232   sg13g2_a21oi_1\n"
+                       "      365  many   sg13g2_nor2_1\n\n"),
+    ("synth_stat.txt", "=== kudra_logic ===\n\n      396 5.02E+03 cells\n       31  281.232   sg13g2_a21oi_1\n"
+                       "      364 3000.0   sg13g2_nor2_1\n\n"),
+    ("synth_stat.txt", "=== kudra_logic ===\n\n      396 5.02E+03 cells\n      396 5020.0   sg13g2_nor2_1\n\n"
+                       "=== kudra_gearbox ===\n\n       12  581.0 cells\n       12  581.0   sg13g2_dfrbp_1\n\n"),
 ])
 def test_garbled_report_fails(tmp_path, name, text):
     directory = copy_known(tmp_path)
@@ -141,7 +151,8 @@ def test_garbled_report_fails(tmp_path, name, text):
 @pytest.mark.parametrize("rows, worst", [
     (["clk_core                                0.50", "path delay                             -0.40",
       "CLK200                                  1.00"], -0.40),
-    (["path delay                              4.63", "clk_core                               -0.27"], -0.27),
+    (["path delay                              4.63", "clk_core                               -0.27",
+      "CLK200                                  1.71"], -0.27),
 ])
 def test_group_name_with_a_space(tmp_path, rows, worst):
     # a set_max_delay puts a group called "path delay" in the table
@@ -152,3 +163,41 @@ def test_group_name_with_a_space(tmp_path, rows, worst):
     result = run_figures(directory)
     assert result.returncode == 0, result.stderr
     assert parse(result.stdout)["setup_slack_slow_ns"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("name", ["setup_slow.txt", "hold_slow.txt", "setup_fast.txt", "hold_fast.txt"])
+@pytest.mark.parametrize("group", ["CLK200", "clk_core"])
+def test_missing_group_fails(tmp_path, name, group):
+    directory = copy_known(tmp_path)
+    lines = (directory / name).read_text().splitlines()
+    (directory / name).write_text("\n".join(line for line in lines if not line.startswith(group + " ")) + "\n\n")
+    result = run_figures(directory)
+    assert result.returncode == 1
+    assert f"no group {group} in" in result.stderr
+    assert name in result.stderr
+    assert result.stdout == ""
+
+
+def test_every_clock_needs_its_group(tmp_path):
+    # a clock on the clk_core port brings a group of its own
+    directory = copy_known(tmp_path)
+    with open(directory / "clocks.txt", "a") as clocks:
+        clocks.write("clock clk_core_port period 10.000000\n")
+    result = run_figures(directory)
+    assert result.returncode == 1
+    assert "no group clk_core_port in" in result.stderr
+
+
+def test_flip_flops_of_every_kind(tmp_path):
+    directory = copy_known(tmp_path)
+    text = (directory / "synth_stat.txt").read_text()
+    text = text.replace("396 5.02E+03 cells", "401 5.09E+03 cells")
+    text = text.replace("       96  696.730   sg13g2_nand2_1\n",
+                        "       96  696.730   sg13g2_nand2_1\n        3  43.546   sg13g2_dlygate4sd3_1\n"
+                        "        2  81.648   sg13g2_dfrbp_2\n")
+    (directory / "synth_stat.txt").write_text(text)
+    result = run_figures(directory)
+    assert result.returncode == 0, result.stderr
+    values = parse(result.stdout)
+    assert values["synth_cells"] == 401
+    assert values["synth_flip_flops"] == 56
