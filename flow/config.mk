@@ -11,8 +11,10 @@ export PLATFORM = ihp-sg13g2
 # design
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
-# ABC maps with the typical Liberty, so it is asked for CLK200 with the slow corner's margin.
-export ABC_CLOCK_PERIOD_IN_PS = 3000
+# ABC is timed at the core period, since only the gearbox runs on CLK200. The
+# platform would read the first -period of SDC_FILE, which is empty here.
+export ABC_CLOCK_PERIOD_IN_PS = 10000
+export ABC_AREA = 1
 
 # The SDC names the core clock's root buffer, which the synthesis hook adds. The
 # flow starts from an empty SDC, and the hook reads ours once the buffer is in.
@@ -29,8 +31,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 
 # floorplan
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # The timer aborts in timing-driven global placement on this design (RequiredCmp assertion).
 export GPL_TIMING_DRIVEN = 0
 export MAKE_TRACKS = $(HOOKS)/make_tracks.tcl
