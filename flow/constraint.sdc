@@ -8,6 +8,15 @@ create_clock -name CLK200 -period 5 [get_ports clk200]
 # builder crashes on a generated clock at the register's own output.
 create_generated_clock -name clk_core -source [get_ports clk200] -divide_by 2 [get_pins clk_core_root/X]
 
+# The register bus host is clocked from the clk_core port, so the bus is timed
+# against a clock on that port. It is created once the tree is built, since the
+# tree builder would take the port for a root of its own. Before that the bus
+# counts from the core registers.
+set tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
+if {$tree_built} {
+    create_generated_clock -name clk_core_port -source [get_ports clk200] -divide_by 2 [get_ports clk_core]
+}
+
 # The gearbox changes its words only on the CLK200 edge where clk_core falls,
 # never on the one where the core registers capture, so the next change after a
 # capture edge comes a CLK200 period later.
@@ -40,13 +49,15 @@ set words [get_ports {data_in[*] edge_in[*]}]
 set_input_delay {*}$word_clock -max 2.94 $words
 set_input_delay {*}$word_clock -min 2.80 $words
 
-# The register bus comes from logic on the core clock, which gets 40 % of the
-# period on either side of the port.
+# The bus host gets 40 % of the period on either side of the port. Its hold
+# budget is zero from the port's own edge, which comes before the core registers'.
+set bus_clock [expr {$tree_built ? {-clock clk_core_port} : $core_clock}]
 set bus_inputs [get_ports {reg_address[*] reg_write_data[*] reg_write reg_read}]
-set_input_delay {*}$core_clock -max 4.0 $bus_inputs
-set_input_delay {*}$core_clock -min 0.0 $bus_inputs
-set_output_delay {*}$core_clock -max 4.0 [get_ports {reg_read_data[*] reg_error}]
-set_output_delay {*}$core_clock -min 0.0 [get_ports {reg_read_data[*] reg_error}]
+set bus_outputs [get_ports {reg_read_data[*] reg_error}]
+set_input_delay {*}$bus_clock -max 4.0 $bus_inputs
+set_input_delay {*}$bus_clock -min 0.0 $bus_inputs
+set_output_delay {*}$bus_clock -max 4.0 $bus_outputs
+set_output_delay {*}$bus_clock -min 0.0 $bus_outputs
 
 # The reset is asynchronous and reaches only the two synchroniser registers,
 # which release it on a CLK200 edge; that release is timed as a normal path.
