@@ -32,6 +32,10 @@ export SETUP_SLACK_MARGIN = 0.2
 
 # floorplan
 export CORE_UTILIZATION = 35
+# The power ring's via stacks reach down to Metal1 at every row. With the
+# platform's 17.5 um margin the outer ring lies 1.3 um inside the die edge,
+# beside the pins, and the router spent a dozen passes on one pin next to a stack.
+export CORE_MARGIN = 25
 export PLACE_DENSITY = 0.6
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
@@ -39,6 +43,7 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export GPL_TIMING_DRIVEN = 0
 export MAKE_TRACKS = $(HOOKS)/make_tracks.tcl
 export FASTROUTE_TCL = $(HOOKS)/fastroute.tcl
+export POST_GLOBAL_ROUTE_TCL = $(HOOKS)/antenna_margin.tcl
 
 # clock tree, with timing repaired once the port budgets follow the tree
 export CTS_CLUSTER_SIZE = 8

@@ -294,6 +294,13 @@ set_global_routing_layer_adjustment Metal2 0.65
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 }
 
+    # Diodes for nets near the antenna limit after global routing, so that the
+    # detailed router leaves no violation for a repair and a second route after it.
+    write_text [file join $directory antenna_margin.tcl] {
+repair_antennas -iterations 5 -ratio_margin 20
+check_placement -verbose
+}
+
     # Port budgets follow the tree, so timing is repaired after the SDC is read again.
     write_text [file join $directory post_cts.tcl] {
 set ::clock_tree_built 1
