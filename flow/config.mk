@@ -28,7 +28,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # A small setup margin, since the flow times both corners in one session and
 # run.tcl then times each corner alone (doc/notes/flow-word-setup.md).
-export SETUP_SLACK_MARGIN = 0.2
+export SETUP_SLACK_MARGIN = 0.1
 
 # floorplan
 export CORE_UTILIZATION = 35
