@@ -15,3 +15,7 @@ With the reset synchroniser and the scan's aborts in the RTL and the margin at 0
 That run also stopped in our own report reader, which did not accept the group `path delay` that the reset port's `set_max_delay` adds to the slack table. The reader now takes group names with spaces, with a test.
 
 The register file now takes the bus into a core-clock register before decoding it, and the testbench's bus tasks wait one more cycle for the read data and the error flag. The logic bench passed all 57 cases with it (`tclsh tb/logic.tcl all`). A flow run on it was started at the end of this work and its figures are recorded in `signoff/pending` once it has finished.
+
+## Closed
+
+The last CI run (commit cf735cb, with the bus register in) still ended at -0.006 ns. That run had ABC at 3 ns, the denser floorplan and a repair after global routing that ran to its pass limit (flow-runtime.md). With the floorplan and the repair settings of flow-runtime.md, the RTL with sized registers and the bus timed from the `clk_core` port (flow-bus-clock.md), run 5 ended at `setup_slack_slow_ns = 0.500`. Its worst setup path at the slow corner runs from the calibration's step register through the trim arithmetic into the `trim_d0` output towards the AFE, and the bus inputs into their register kept 1.48 ns.
