@@ -18,4 +18,4 @@ The register file now takes the bus into a core-clock register before decoding i
 
 ## Closed
 
-The last CI run (commit cf735cb, with the bus register in) still ended at -0.006 ns. That run had ABC at 3 ns, the denser floorplan and a repair after global routing that ran to its pass limit (flow-runtime.md). With the floorplan and the repair settings of flow-runtime.md, the RTL with sized registers and the bus timed from the `clk_core` port (flow-bus-clock.md), run 5 ended at `setup_slack_slow_ns = 0.500`. Its worst setup path at the slow corner runs from the calibration's step register through the trim arithmetic into the `trim_d0` output towards the AFE, and the bus inputs into their register kept 1.48 ns.
+The last CI run (commit cf735cb, with the bus register in) still ended at -0.006 ns. That run had ABC at 3 ns, the denser floorplan and a repair after global routing that ran to its pass limit. With the floorplan and the repair settings of the note on flow run time, the RTL with sized registers and the bus timed from the `clk_core` port (note "Register bus timed from the clk_core port"), run 5 ended at `setup_slack_slow_ns = 0.500`. Its worst setup path at the slow corner runs from the calibration's step register through the trim arithmetic into the `trim_d0` output towards the AFE, and the bus inputs into their register kept 1.48 ns.

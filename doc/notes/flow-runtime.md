@@ -36,7 +36,7 @@ In run 3 the router spent 14 passes on a single spacing error between the `clk20
 
 Both runs 2 and 3 finished the detailed router with one antenna violation. The flow's repair then added diodes and routed again (54 s in run 3). Repairing the global routes with a 20 % margin on the antenna ratio found nothing more in run 4, and its detailed route left no antenna violation.
 
-The setup margin of the flow's own repair came down from 0.2 ns to 0.1 ns in run 5, because our timing had kept 0.6 ns of setup slack at the slow corner. The repair after the clock tree then took 16 s instead of 19 s and the one after global routing 29 s instead of 34 s. Both reach their target now (0.113 ns and 0.102 ns in run 5), so neither runs to its pass limit. Hold repair stops at -0.03 to -0.07 ns on the bus inputs in the flow's view. That view loads both corners in one session and gives the port clock the slow corner's latency at the fast one too, so it sees hold misses that our timing, one corner a session, does not (see flow-bus-clock.md).
+The setup margin of the flow's own repair came down from 0.2 ns to 0.1 ns in run 5, because our timing had kept 0.6 ns of setup slack at the slow corner. The repair after the clock tree then took 16 s instead of 19 s and the one after global routing 29 s instead of 34 s. Both reach their target now (0.113 ns and 0.102 ns in run 5), so neither runs to its pass limit. Hold repair stops at -0.03 to -0.07 ns on the bus inputs in the flow's view. That view loads both corners in one session and gives the port clock the slow corner's latency at the fast one too, so it sees hold misses that our timing, one corner a session, does not (see the note "Register bus timed from the clk_core port").
 
 A run of the same commit takes the same steps, since the router and the placer have fixed seeds, but its wall time follows the machine's load.
 
