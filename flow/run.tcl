@@ -290,7 +290,7 @@ make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
     # violation of the detailed router, so the global router gets less of it.
     write_text [file join $directory fastroute.tcl] {
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
-set_global_routing_layer_adjustment Metal2 0.75
+set_global_routing_layer_adjustment Metal2 0.85
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 }
 
