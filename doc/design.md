@@ -212,16 +212,16 @@ The CALIBRATE time-out covers the default sweep (about 3600 cycles). A longer co
 
 `flow/run.tcl` takes every file in `rtl/` through the kit's stock OpenROAD flow for `ihp-sg13g2` (`flow/config.mk`), from Yosys with the slang front end to a routed and filled design in `build/flow`, and then times the routed design at the kit's slow and fast Liberty corners, one corner to an OpenROAD session, with the parasitics extracted by the flow's rules and scaled by 11 % for the corner. The flow itself times both corners in one session, which judges a divided clock's latency at a mix of the two, so its setup repair aims 0.1 ns past zero and our own timing decides. Besides the timing figures, the bench prints the cell and flip-flop counts of the synthesised netlist (`synth_cells`, `synth_flip_flops`) from Yosys's statistics.
 
-The whole run must finish in 400 s on three threads, and the detailed router takes more than half of that. ABC maps with its area script at the core period (10 ns), since only the gearbox runs on `CLK200`. The core is 35 % full, every cell is placed with one site free on either side, the core margin is 25 um, and the global router's Metal2 capacity is cut by 75 % (30 % on the other layers) to leave Metal2 for the pin vias. Diodes go in after global routing for every net within 20 % of its antenna ratio. With these the router converges in four or five passes (the note on flow run time gives each change with its run).
+The whole run must finish in 400 s on three threads, and the detailed router takes more than half of that. ABC maps with its area script at the core period (10 ns), since only the gearbox runs on `CLK200`. The core is 35 % full, every cell is placed with one site free on either side, the core margin is 25 um, and the global router's Metal2 capacity is cut by 85 % (30 % on the other layers) to leave Metal2 for the pin vias. Diodes go in after global routing for every net within 20 % of its antenna ratio. With these the router converges in four passes (the note on flow run time gives each change with its run).
 
 The SDC (`flow/constraint.sdc`) defines `CLK200` at 5 ns on `clk200` and the core clock as a clock generated from it by two on a delay cell after the divider register, because the tree builder fails on a generated clock at the register's own output. The words change 2.80 to 2.94 ns after `CLK200` rises (the `demux` bench at ss and ff) and are captured on the next rising edge. The gearbox changes its 20-bit words only on the `CLK200` edge where the core clock falls, so a hold multicycle of one `CLK200` period from them to the core clock says so, and setup is timed in full. The register bus host is clocked from the `clk_core` port, whose edge comes about 1.7 ns before the register file's at the slow corner, so once the tree is built the SDC puts a generated clock `clk_core_port` on the port and times the bus against it. The bus gets 4 ns of the core period on either side of the port with a hold budget of zero, and the outputs to the AFE get 4 ns against the core registers' mean clock arrival. The reset port is asynchronous, and every cell and net carries a 5 % derate, early and late.
 
-| Figure | Run 5 (commit 570186b) |
+| Figure | Flow of commit 9bcd9d4 |
 |---|---|
-| Wall time on 3 threads | 365 s |
+| Wall time on 3 threads | 361 s |
 | Cells, flip-flops after synthesis | 11,655, 1133 |
-| Setup slack, slow and fast | 0.500 ns, 1.699 ns |
-| Hold slack, slow and fast | 0.327 ns, 0.105 ns |
+| Setup slack, slow and fast | 0.511 ns, 1.692 ns |
+| Hold slack, slow and fast | 0.333 ns, 0.107 ns |
 | Route and antenna violations | 0, 0 |
 
 ## Model
