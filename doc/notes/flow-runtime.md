@@ -30,11 +30,11 @@ Every run below is a clean `KUDRA_FLOW_JOBS=3 tclsh flow/run.tcl` on this machin
 | 6 | none, run 5 again | 371 s | 53 s | 209 s (4, 2026), no antenna repair |
 | 7 | Metal2 adjustment 0.85 | 361 s | 53 s | 197 s (4, 1854), no antenna repair |
 
-The padding did most for pin access, which fell from 68 s to 6 s, since the access points of neighbouring cells no longer interfere. The area script gave 12,362 cells against 13,589 and took synthesis from 33 s to 11 s. ABC's target made no difference to the speed script's count (13,589 cells at 3 ns and at 10 ns).
+Pin access fell from 68 s to 6 s in run 2. That is most likely the padding, since the access points of neighbouring cells no longer interfere, but run 2 did not separate its three changes. The area script gave 12,362 cells against 13,589 and took synthesis from 33 s to 11 s. ABC's target made no difference to the speed script's count (13,589 cells at 3 ns and at 10 ns).
 
 After run 2, nearly every violation left by the detailed router was a short or a spacing error on Metal2 (1723 of 1774 after its second pass). Metal2 is the first routing layer above the pins, so it also carries every pin via. The global router had put 40 % of its Metal2 capacity to use and under 8 % of Metal4's. With the Metal2 adjustment at 0.65 its demand fell from 34,196 to 21,475 and Metal4's rose from 6473 to 13,969. The first pass then left 2334 violations instead of 4587 and took 82 s instead of 176 s. At 0.75 the demand moved on to 15,072 on Metal2 and 19,982 on Metal4, and the router needed four passes (2026, 238, 132 and 0 violations). At 0.85 it was 10,536 on Metal2 and 24,232 on Metal4, with 1854, 173, 86 and 0 violations. That gain is small, 8 to 12 s of routing against runs 5 and 6, but it was kept.
 
-In run 3 the router spent 14 passes on a single spacing error between the `clk200` pin and a via stack of the power ring. The platform's 17.5 um core margin puts the outer ring 1.26 um inside the die edge, and at every row the ring's stack reaches down to Metal1 beside the pins, which sit on the edge. With a 25 um margin the ring lies about 8.7 um inside the edge, and the router can leave a pin before it meets a stack.
+In run 3 the router spent 14 passes on a single spacing error between the `clk200` pin and a via stack of the power ring. The platform's 17.5 um core margin puts the outer ring 1.26 um inside the die edge, and at every row the ring's stack reaches down to Metal1 beside the pins, which sit on the edge. With a 25 um margin the ring lies 8.94 um inside the edge, and the router can leave a pin before it meets a stack.
 
 Both runs 2 and 3 finished the detailed router with one antenna violation. The flow's repair then added diodes and routed again (54 s in run 3). Repairing the global routes with a 20 % margin on the antenna ratio found nothing more in run 4, and its detailed route left no antenna violation.
 
