@@ -42,6 +42,8 @@ The setup margin of the flow's own repair came down from 0.2 ns to 0.1 ns in run
 
 Runs 5 and 6 of the same flow gave the same figures and violation counts, since the tools run with fixed seeds, and their wall times differed by 6 s.
 
+The kit's one stock design for this platform, `gcd`, uses 20 % utilisation with a placement density of 0.88 and the platform's tracks, which swap the 0.42 um and 0.48 um pitches of the horizontal and vertical layers against the LEF. We keep our own tracks (0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the sites' grid) and the layer adjustment of 0.3 on the other layers, as the sign-off tool's closing notes give them for this kit.
+
 ## Figures
 
 | Figure | Run 2 | Run 3 | Run 4 | Runs 5 and 6 | Run 7 |
