@@ -11,8 +11,10 @@ export PLATFORM = ihp-sg13g2
 # design
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
-# ABC maps with the typical Liberty, so it is asked for CLK200 with the slow corner's margin.
-export ABC_CLOCK_PERIOD_IN_PS = 3000
+# ABC is timed at the core period, since only the gearbox runs on CLK200. The
+# platform would read the first -period of SDC_FILE, which is empty here.
+export ABC_CLOCK_PERIOD_IN_PS = 10000
+export ABC_AREA = 1
 
 # The SDC names the core clock's root buffer, which the synthesis hook adds. The
 # flow starts from an empty SDC, and the hook reads ours once the buffer is in.
@@ -26,15 +28,22 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # A small setup margin, since the flow times both corners in one session and
 # run.tcl then times each corner alone (doc/notes/flow-word-setup.md).
-export SETUP_SLACK_MARGIN = 0.2
+export SETUP_SLACK_MARGIN = 0.1
 
 # floorplan
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 35
+# The power ring's via stacks reach down to Metal1 at every row. With the
+# platform's 17.5 um margin the outer ring lies 1.3 um inside the die edge,
+# beside the pins, and the router spent a dozen passes on one pin next to a stack.
+export CORE_MARGIN = 25
 export PLACE_DENSITY = 0.6
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # The timer aborts in timing-driven global placement on this design (RequiredCmp assertion).
 export GPL_TIMING_DRIVEN = 0
 export MAKE_TRACKS = $(HOOKS)/make_tracks.tcl
 export FASTROUTE_TCL = $(HOOKS)/fastroute.tcl
+export POST_GLOBAL_ROUTE_TCL = $(HOOKS)/antenna_margin.tcl
 
 # clock tree, with timing repaired once the port budgets follow the tree
 export CTS_CLUSTER_SIZE = 8
