@@ -22,6 +22,9 @@ if {$tree_built} {
 # capture edge comes a CLK200 period later.
 set_multicycle_path -hold 1 -start -from [get_cells {cdr.gearbox.data_word* cdr.gearbox.edge_word*}] -to [get_clocks clk_core]
 
+# The setup uncertainty also covers the 15.6 ps by which one step of the data
+# interpolator shortens a CLK200 and a core period, as happens every core cycle
+# while calibration turns the interpolators.
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
