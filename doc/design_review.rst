@@ -190,8 +190,8 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
    * - E9
      - The bus host is clocked from the ``clk_core`` port, but the bus budgets count from the core clock's mean arrival at the internal registers, and the port's latency against them is neither constrained nor reported.
      - medium for the integrator
-     - Not fixed. The port should carry a forwarded clock, with the bus budgets against it. It stands in ``signoff/pending``.
-     - None yet.
+     - Once the clock tree is built, the SDC puts a generated clock on the ``clk_core`` port and takes the bus budgets (4 ns either side, zero hold) against it (``doc/notes/flow-bus-clock.md``). At the slow corner the port's edge comes about 1.7 ns before the register file's clock.
+     - The ``flow`` bench's setup and hold rows at the slow and fast corners, which now include the bus paths against the port's clock.
    * - E10
      - The datasheet gave the trim's reach from the untrimmed threshold. The scan counts from the calibrated trim, so at ss it reaches about 172 mV up and 178 mV down from the centre.
      - low
@@ -252,3 +252,8 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - ate the offset and lock budgets
      - Calibration now sweeps once, and at each trim both interpolators turn through a whole period (68 core cycles, the direction reversed at every trim) while the ones are counted, so every phase is counted as often as the phase one UI later and a periodic leak leaves the middle of the count curve in place. The half-way code comes from the area under the curve. CALIBRATE takes 9432 core cycles against 3604 before.
      - Logic bench cases ``calibration_leak_1010_200ppm`` and ``calibration_leak_1010_-200ppm`` on the ss table (no shift of the trims, flags clear), beside the cases at 0 ppm with 1010 and PRBS7.
+   * - T9
+     - The logic synthesised to about 11,000 cells for 1,200 flip-flops and the route took 36 minutes, half of CI. Time-out registers were 20 bits, the calibration turned four areas into trims in parallel, and ABC was timed at 3 ns.
+     - broke the CI aim
+     - Every register is sized to its function (16-bit time-outs, 12-bit settles, the PRBS count in words, the scan's error count at its reach, the lock detector's sums at the window's reach, register storage only for a field's bits), one divider shared by the four samplers turns the areas into trims, and ABC is timed at the core period with its area script. The floorplan has 35 % utilisation, a site of padding on each side of every cell, a 25 um core margin and less Metal2 for the global router, so setup repair reaches its target and the detailed route converges in four passes. The cell count is still about twice the 6,000 aimed at, which stands in ``signoff/pending``.
+     - The ``flow`` bench prints the cell and flip-flop counts from synthesis: 10,324 cells and 1,146 flip-flops, routed in 361 s on three threads with every flow row met (``tclsh flow/run.tcl`` on commit 2e69602). ``doc/notes/flow-runtime.md`` has the run of each change.
