@@ -1367,6 +1367,22 @@ module tb_logic;
   // scan ends with status 3 on the new grid. The lane stays locked in service
   // with no PRBS error throughout (the PRBS clear and the loopback restart
   // the count).
+  // a scan brought to the count of its first point
+  task automatic enter_point();
+    reg_write_word(SCAN_CONTROL, 32'd1);
+    wait_scan_step(STEP_COUNT, 5000);
+    repeat (8) @(negedge clk_core);
+  endtask
+
+  task automatic expect_scan_stopped(input string name, input string what);
+    int cycles;
+    logic [31:0] status;
+    wait_scan_idle(500, cycles);
+    reg_read_word(SCAN_STATUS, status);
+    $display("write_%s_return_cycles = %0d", name, cycles);
+    check(status[3:0] == 4'(SCAN_STOPPED), $sformatf("%s during a point ends the scan (status %0d)", what, status[3:0]));
+  endtask
+
   task automatic case_scan_writes();
     bit ok;
     int cycles, count_left, points;
@@ -1381,28 +1397,18 @@ module tb_logic;
 
     // forced trims at the calibrated trims, then forced codes at the loop's codes
     write_scan_settings(4, 0, 4, -8, 0, 1, 64, 1, 32);
-    reg_write_word(SCAN_CONTROL, 32'd1);
-    wait_scan_step(STEP_COUNT, 5000);
-    repeat (8) @(negedge clk_core);
+    enter_point();
     reg_write_word(FORCED_TRIMS, trims);
     reg_write_word(CONTROL, 32'h0000_0009);
-    wait_scan_idle(500, cycles);
-    reg_read_word(SCAN_STATUS, status);
-    $display("write_force_trims_return_cycles = %0d", cycles);
-    check(status[3:0] == 4'(SCAN_STOPPED), $sformatf("forced trims during a point end the scan (status %0d)", status[3:0]));
+    expect_scan_stopped("force_trims", "forced trims");
     check(scan_released(), "forced trims: votes released, offsets home, locked in service");
     reg_write_word(CONTROL, 32'h0000_0001);
     repeat (300) @(posedge clk_core);
 
-    reg_write_word(SCAN_CONTROL, 32'd1);
-    wait_scan_step(STEP_COUNT, 5000);
-    repeat (8) @(negedge clk_core);
+    enter_point();
     reg_write_word(FORCED_CODES, {18'd0, dut.edge_code, 2'd0, dut.data_code});
     reg_write_word(CONTROL, 32'h0000_0005);
-    wait_scan_idle(500, cycles);
-    reg_read_word(SCAN_STATUS, status);
-    $display("write_force_codes_return_cycles = %0d", cycles);
-    check(status[3:0] == 4'(SCAN_STOPPED), $sformatf("forced codes during a point end the scan (status %0d)", status[3:0]));
+    expect_scan_stopped("force_codes", "forced codes");
     check(!dut.scan_hold && dut.scan_phase_offset == 6'd0 && dut.scan_threshold_offset == 8'sd0,
           "forced codes: votes released and offsets home");
     reg_write_word(CONTROL, 32'h0000_0001);
@@ -1450,27 +1456,17 @@ module tb_logic;
 
     // PRBS clear, then the loopback, each followed by a clear from the line
     write_scan_settings(4, 0, 4, -8, 0, 1, 64, 1, 32);
-    reg_write_word(SCAN_CONTROL, 32'd1);
-    wait_scan_step(STEP_COUNT, 5000);
-    repeat (8) @(negedge clk_core);
+    enter_point();
     reg_write_word(CONTROL, 32'h0000_0041);
-    wait_scan_idle(500, cycles);
-    reg_read_word(SCAN_STATUS, status);
-    $display("write_prbs_clear_return_cycles = %0d", cycles);
-    check(status[3:0] == 4'(SCAN_STOPPED), $sformatf("a PRBS clear during a point ends the scan (status %0d)", status[3:0]));
+    expect_scan_stopped("prbs_clear", "a PRBS clear");
     check(scan_released(), "PRBS clear: votes released, offsets home, locked in service");
     repeat (300) @(posedge clk_core);
     read_prbs(bits, errors);
     check(errors == 0 && bits > 0, $sformatf("counting from the clear, no error (%0d in %0d bits)", errors, bits));
 
-    reg_write_word(SCAN_CONTROL, 32'd1);
-    wait_scan_step(STEP_COUNT, 5000);
-    repeat (8) @(negedge clk_core);
+    enter_point();
     reg_write_word(CONTROL, 32'h0000_0011);
-    wait_scan_idle(500, cycles);
-    reg_read_word(SCAN_STATUS, status);
-    $display("write_loopback_return_cycles = %0d", cycles);
-    check(status[3:0] == 4'(SCAN_STOPPED), $sformatf("the loopback during a point ends the scan (status %0d)", status[3:0]));
+    expect_scan_stopped("loopback", "the loopback");
     check(scan_released(), "loopback: votes released, offsets home, locked in service");
     reg_write_word(CONTROL, 32'h0000_0001);
     reg_write_word(CONTROL, 32'h0000_0041);
