@@ -87,7 +87,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 |---|---|
 | `make test` | runs the Python tests (`pytest model/tests`) and the lint and synthesis check of the logic. This is the test command. |
 | `make check` | runs `.ci/run`: the tests, and `signoff run` on every configuration in `signoff/` side by side. |
-| `make logic` | runs the logic bench in Icarus (`tclsh tb/logic.tcl all`), which sign-off also runs as its `logic` bench. |
+| `make logic` | runs the logic bench in Icarus (`tclsh tb/logic.tcl all`), which sign-off also runs as its `logic` bench. Each case runs in its own child process and folder, `KUDRA_LOGIC_JOBS` at a time (4 by default). |
 | `make lane` | builds the netlists and runs the lane bench at typical (`CORNER=...` for another corner). It prints the figures and writes the transistor eye, and the statistical eye and bathtub without the tracking spread (`stat_eye_lane_*`, `bathtub_lane_*`). |
 | `make model` | runs the model bench at typical (`CORNER=...` for another corner): the block simulations, the product start-up and tracking on the model, and the statistical eye. It prints the sampling margin and writes the statistical eye and bathtub plots. |
 | `make lane-mismatch` | runs the lane at tt with two fixed mismatch samples, outside CI: in one ngspice run a sample finds its four trims by the logic's rule with `CAL` asserted, then carries PRBS7 with them (`bench/lane_mismatch.tcl`, results in `build/lane_mismatch`). |
@@ -96,7 +96,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 | `make extract` | extracts the drawn pair through `signoff extract` and merges its parallel fingers (`layout/merge_parallel.tcl`) into `build/extracted/sampler_pair.merged.spice`, the netlist that every bench simulates. |
 | `make layout-plot` | draws `doc/plots/sampler_pair_layout.png` from the GDS with KLayout. |
 | `make pair-compare` | runs the sampler and aperture benches on the extracted pair and on its schematic at every corner (`VIEW=`, `CORNER=` to narrow it) and writes `build/pair_compare/table.md`. |
-| `make flow` | takes `kudra_logic` through the kit's stock OpenROAD flow (`flow/run.tcl`, `flow/config.mk`, `flow/constraint.sdc`) into `build/flow`, times the routed design at the slow and the fast corner, and prints the figures that sign-off reads as its `flow` bench (`KUDRA_FLOW_JOBS` threads, 2 by default). |
+| `make flow` | takes `kudra_logic` through the kit's stock OpenROAD flow (`flow/run.tcl`, `flow/config.mk`, `flow/constraint.sdc`) into `build/flow`, times the routed design at the slow and the fast corner, and prints the figures that sign-off reads as its `flow` bench (`KUDRA_FLOW_JOBS` threads, 3 by default). |
 | `make eyescan` | runs the logic's eye scan on the model's table of each corner in Icarus and draws `doc/plots/eye_scan_<corner>.png`. |
 | `make training` | runs the start-up on the model's table at tt with a trace and draws `doc/plots/training_tt_1v20_27c.png`. |
 | `make datasheet-table` | writes the results table of `doc/datasheet.md` from a finished sign-off run (`RESULTS=` its `build/signoff` folder, `RUN_NAME=` the words that name the run). |
