@@ -11,7 +11,7 @@ module kudra_calibration (
   input  logic        rst_n,
   input  logic        start,
   input  logic        abort,
-  input  logic        codes_forced,
+  input  logic        hold,
   input  logic [19:0] data_word,
   input  logic [19:0] edge_word,
   input  logic [6:0]  window,
@@ -199,9 +199,11 @@ module kudra_calibration (
       if (abort && step != IDLE && !start)
         step <= IDLE;
 
-      // A new sweep. Forced codes stop the turning, so they hold the sweep at
-      // its first trim. Done stays asserted from the end of the last sweep.
-      if (start || (codes_forced && step != IDLE && !abort)) begin
+      // A new sweep. Forced codes stop the turning and forced trims replace
+      // the swept ones, so either holds the sweep at its first trim and no
+      // trim is taken from it. Done stays asserted from the end of the last
+      // sweep.
+      if (start || (hold && step != IDLE && !abort)) begin
         step       <= PLACE;
         trim       <= TRIM_LOW;
         downward   <= 1'b0;

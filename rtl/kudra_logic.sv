@@ -114,7 +114,7 @@ module kudra_logic (
   );
 
   kudra_sequencer sequencer (
-    .clk(clk_core), .rst_n(reset_n), .enable, .restart, .count_clear(prbs_clear), .codes_settled(settled), .data_word,
+    .clk(clk_core), .rst_n(reset_n), .enable, .restart, .count_clear(prbs_clear), .codes_forced(force_codes), .codes_settled(settled), .data_word,
     .calibration_done(calibrated), .locked, .prbs_seeded, .word_errors,
     .bias_settle(16'(bias_settle)), .cal_settle(16'(cal_settle)), .coupling_settle(16'(coupling_settle)),
     .sync_words, .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,
@@ -125,7 +125,7 @@ module kudra_logic (
 
   kudra_calibration calibration (
     .clk(clk_core), .rst_n(reset_n), .start(calibration_start), .abort(state != 4'd4),
-    .codes_forced(force_codes),
+    .hold(force_codes || force_trims),
     .data_word, .edge_word, .window(cal_window), .settle(cal_settle_words),
     .done(calibrated), .rotate(calibration_rotate), .downward(calibration_downward),
     .trim_d0(cal_trim_d0), .trim_e0(cal_trim_e0), .trim_d1(cal_trim_d1), .trim_e1(cal_trim_e1),
@@ -176,7 +176,7 @@ module kudra_logic (
   kudra_prbs_checker #(.WORDS_W(44), .ERROR_W(32)) prbs_checker (
     .clk(clk_core), .rst_n(reset_n), .word(checked_word),
     .reseed(sequencer_reseed || prbs_clear || scan_reseed),
-    .count_enable((prbs_count && !scan_active) || prbs_loopback),
+    .count_enable((prbs_count && !scan_active && !force_codes) || prbs_loopback),
     .clear(sequencer_clear || prbs_clear),
     .seeded(prbs_seeded), .seed_refused, .word_errors,
     .word_count(prbs_words), .error_count(prbs_errors)

@@ -1,6 +1,9 @@
 // Register file on the core clock. A read returns its data two cycles after the
-// strobe. Reading or writing an address outside the map, or writing a
-// read-only register, raises error for that one cycle and changes nothing.
+// strobe. Reading or writing an address outside the map, writing a read-only
+// register, or writing a lock window above 2^9 words raises error for that one
+// cycle and changes nothing. A read of PRBS_WORDS_LOW takes a copy of the
+// word count's high bits and of the error count, which PRBS_WORDS_HIGH and
+// PRBS_ERRORS then return, so the three reads never tear.
 module kudra_registers (
   input  logic        clk,
   input  logic        rst_n,
@@ -148,6 +151,9 @@ module kudra_registers (
   logic [11:0] settles [3];
   logic [15:0] limits [7];
 
+  logic [11:0] words_high_copy;
+  logic [31:0] errors_copy;
+
   logic [31:0] value;
   logic        mapped;
   logic        writable;
@@ -167,7 +173,12 @@ module kudra_registers (
       FORCED_CODES:    value = {18'd0, forced_edge_code, 2'd0, forced_data_code};
       FORCED_TRIMS:    value = {1'b0, forced_trim[3], 1'b0, forced_trim[2], 1'b0, forced_trim[1], 1'b0, forced_trim[0]};
       CAL_CONFIG:      value = {16'd0, cal_settle_words, 5'd0, cal_window};
-      LOCK_CONFIG:     value = {16'd0, sync_words, 4'd0, lock_window_log2};
+      // Two windows must fit in ACQUIRE's largest time-out, and above 2^9
+      // words a one-UI slip no longer unbalances a window.
+      LOCK_CONFIG:     begin
+                         value = {16'd0, sync_words, 4'd0, lock_window_log2};
+                         writable = bus_write_data[3:0] <= 4'd9;
+                       end
       BIAS_SETTLE:     value = {20'd0, settles[0]};
       CAL_SETTLE:      value = {20'd0, settles[1]};
       COUPLING_SETTLE: value = {20'd0, settles[2]};
@@ -187,9 +198,9 @@ module kudra_registers (
                          writable = 1'b0;
                        end
       FREQUENCY:       begin value = 32'(freq); writable = 1'b0; end
-      PRBS_ERRORS:     begin value = prbs_errors; writable = 1'b0; end
+      PRBS_ERRORS:     begin value = errors_copy; writable = 1'b0; end
       PRBS_WORDS_LOW:  begin value = prbs_words[31:0]; writable = 1'b0; end
-      PRBS_WORDS_HIGH: begin value = {20'd0, prbs_words[43:32]}; writable = 1'b0; end
+      PRBS_WORDS_HIGH: begin value = {20'd0, words_high_copy}; writable = 1'b0; end
       SCAN_CONTROL:    value = '0;
       SCAN_PHASE:      value = {9'd0, scan_phase_count, 4'd0, scan_phase_step, 2'd0, scan_phase_start};
       SCAN_THRESHOLD:  value = {9'd0, scan_threshold_count, 4'd0, scan_threshold_step, scan_threshold_start};
@@ -253,6 +264,8 @@ module kudra_registers (
       scan_relock_words    <= 12'd64;
       read_data            <= '0;
       error                <= 1'b0;
+      words_high_copy      <= '0;
+      errors_copy          <= '0;
     end else begin
       // pulses last one cycle
       control[1] <= 1'b0;
@@ -263,6 +276,11 @@ module kudra_registers (
       error <= (bus_read || bus_write) && (!mapped || (bus_write && !writable));
       if (bus_read)
         read_data <= mapped ? value : '0;
+
+      if (bus_read && bus_address == PRBS_WORDS_LOW) begin
+        words_high_copy <= prbs_words[43:32];
+        errors_copy     <= prbs_errors;
+      end
 
       if (bus_write && writable) begin
         case (bus_address)

@@ -5,13 +5,16 @@
 // sync_words words. Every state up to service has its own time-out; one that
 // expires stops the sequence in FAULT with its state as the time-out code,
 // until a restart. A loss of lock in service starts a fresh acquisition and
-// counts one in lock_losses, which a restart or count_clear clears.
+// counts one in lock_losses, which a restart or count_clear clears. Releasing
+// forced codes in service counts as such a loss, because the far end may have
+// slipped whole bits against the held clock.
 module kudra_sequencer (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        enable,
   input  logic        restart,
   input  logic        count_clear,
+  input  logic        codes_forced,
   input  logic        codes_settled,
   input  logic [19:0] data_word,
   input  logic        calibration_done,
@@ -59,6 +62,10 @@ module kudra_sequencer (
   logic        seen_one;
   logic        seen_zero;
   logic [7:0]  clean_words;
+  logic        codes_were_forced;
+  logic        codes_released;
+
+  assign codes_released = codes_were_forced && !codes_forced;
 
   always_comb begin
     case (state)
@@ -96,7 +103,7 @@ module kudra_sequencer (
     else if (state == IDLE)
       next_state = RESET;
     else if (state == SERVICE)
-      next_state = locked ? SERVICE : ACQUIRE;
+      next_state = locked && !codes_released ? SERVICE : ACQUIRE;
     else if (state == FAULT)
       next_state = state;
     else if (condition)
@@ -114,8 +121,10 @@ module kudra_sequencer (
       seen_one      <= '0;
       seen_zero     <= '0;
       clean_words   <= '0;
+      codes_were_forced <= 1'b0;
     end else begin
       state <= next_state;
+      codes_were_forced <= codes_forced;
       if (next_state != state || restart)
         cycles <= '0;
       else if (cycles != '1)
@@ -154,7 +163,9 @@ module kudra_sequencer (
   assign cal               = state == CAL_SETTLE || state == CALIBRATE;
   assign loop_load         = state < ACQUIRE || state == FAULT;
   assign calibration_start = state == CAL_SETTLE && next_state == CALIBRATE;
-  assign lock_enable       = state == ACQUIRE || state == LOCK || state == SERVICE;
+  // the detector starts afresh on every return to ACQUIRE
+  assign lock_enable       = (state == ACQUIRE || state == LOCK || state == SERVICE) &&
+                             !(state == SERVICE && next_state == ACQUIRE);
   assign prbs_reseed       = (state != LOCK && next_state == LOCK) ||
                              (state == LOCK && prbs_seeded && word_errors != '0);
   assign prbs_clear        = state != SERVICE && next_state == SERVICE;

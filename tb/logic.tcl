@@ -1125,9 +1125,12 @@ proc case_eyescan_minus_tracking {corner directory} {
 }
 
 # A service case of tb_logic on the typical table, in its own folder
-proc service_case {name names} {
+proc service_case {name names {arguments {}} {folder {}}} {
     global work
-    lassign [other_case [corner_table tt_1v20_27c] [file join $work service $name] $name [list +case=$name]] ok figures
+    if {$folder eq ""} {
+        set folder $name
+    }
+    lassign [other_case [corner_table tt_1v20_27c] [file join $work service $folder] $name [list +case=$name {*}$arguments]] ok figures
     print_figures $figures $names
     return $ok
 }
@@ -1189,6 +1192,7 @@ proc run_cases {} {
     run_case lint {lint}
     run_case registers {
         lassign [other_case $synthetic [file join $work registers] registers {+case=registers}] ok figures
+        print_figures $figures {lock_window_above_9_refused word_pair_torn_reads}
         set ok
     }
     run_case jitter {jitter}
@@ -1262,7 +1266,25 @@ proc run_cases {} {
 
     # service, scan stops and aborts, reset release
     run_case scan_stop_sweep {service_case scan_stop {scan_stop_point_cycles scan_stop_stops scan_stop_misses scan_stop_worst_cycles}}
-    run_case force_codes_release {service_case force_release {force_largest_code_step force_release_mean_offset_codes}}
+    run_case force_codes_release {service_case force_release {force_largest_code_step force_release_mean_offset_codes force_lock_losses force_release_service_errors}}
+    foreach ppm {200 -200} {
+        foreach hold {1000 160} {
+            set label [string map {- minus_} $ppm]
+            run_case force_codes_release_${label}ppm_$hold {
+                service_case force_release {force_release_to_acquire force_words_counted_forced force_lock_losses force_release_service_errors} \
+                    [list +far_ppm=$ppm +hold_words=$hold] force_release_${label}_$hold
+            }
+        }
+    }
+    run_case force_trims_calibrate {service_case force_trims {force_trims_sweep_trim_at_write force_trims_held_misses force_trims_largest_trim_change}}
+    foreach ppm {200 -200} {
+        set label [string map {- minus_} $ppm]
+        run_case frequency_${label}ppm {
+            service_case frequency_sign {frequency_expected_units frequency_mean_units frequency_worst_units frequency_sign_extended} \
+                [list +far_ppm=$ppm] frequency_$label
+        }
+    }
+    run_case lock_window_largest_200ppm {service_case window_largest {window_largest_status_word} {+far_ppm=200}}
     run_case lock_loss_reacquire {service_case lock_loss {lock_loss_loss_cycles lock_loss_reacquire_cycles lock_loss_status_word}}
     run_case scan_far_end_removed {service_case scan_far_end {far_end_points far_end_status_word}}
     run_case scan_registers_written {service_case scan_writes {write_settings_count_overrun_words write_settings_points}}

@@ -739,6 +739,33 @@ module tb_logic;
     check(small_seeded && small_words == 4'hf && small_errors == 4'hf, "word and error counts saturate");
   endtask
 
+  task automatic check_word_pairs();
+    logic [31:0] low, high, count;
+    longint pair, start;
+    int torn;
+    // loopback with a clear, so the checker seeds on the generator
+    reg_write_word(CONTROL, 32'h0000_0050);
+    repeat (4) @(posedge clk_core);
+    torn = 0;
+    for (int k = 1; k <= 8; k++) begin
+      @(negedge clk_core);
+      start = 64'h1_0000_0000 - k;
+      dut.prbs_checker.word_count = 44'(start);
+      dut.prbs_checker.error_count = 32'(1000 + k);
+      reg_read_word(PRBS_WORDS_LOW, low);
+      reg_read_word(PRBS_WORDS_HIGH, high);
+      reg_read_word(PRBS_ERRORS, count);
+      pair = longint'({high[11:0], low});
+      if (pair < start || pair > start + 8 || count != 32'(1000 + k)) begin
+        torn++;
+        $display("word_pair_miss %0d: %h %h errors %0d", k, high, low, count);
+      end
+    end
+    $display("word_pair_torn_reads = %0d", torn);
+    check(torn == 0, $sformatf("the word count and the error count read whole across the carry (%0d of 8 torn)", torn));
+    reg_write_word(CONTROL, 32'h0000_0041);
+  endtask
+
   task automatic case_registers();
     logic [31:0] value;
     bit error_seen;
@@ -780,6 +807,25 @@ module tb_logic;
     check(last_error, "write to the read-only status flagged");
     reg_read_word(CODES, value);
     check(!last_error, "flag clears on the next mapped access");
+
+    // Design review C7: lock windows above 2^9 words are refused whole
+    reg_read_word(LOCK_CONFIG, value);
+    check(!last_error && value == 32'h0000_1008, $sformatf("lock configuration resets to 0x1008 (%h)", value));
+    reg_write_word(LOCK_CONFIG, 32'h0000_200f);
+    error_seen = last_error;
+    reg_write_word(LOCK_CONFIG, 32'h0000_200a);
+    error_seen = error_seen && last_error;
+    reg_read_word(LOCK_CONFIG, value);
+    $display("lock_window_above_9_refused = %0d", error_seen && value == 32'h0000_1008);
+    check(error_seen && value == 32'h0000_1008, $sformatf("windows of 2^15 and 2^10 words flagged and not taken (%h)", value));
+    reg_write_word(LOCK_CONFIG, 32'h0000_2009);
+    reg_read_word(LOCK_CONFIG, value);
+    check(!last_error && value == 32'h0000_2009, $sformatf("a window of 2^9 words is taken (%h)", value));
+    reg_write_word(LOCK_CONFIG, 32'h0000_1008);
+
+    // Design review C5: the word count read across the carry of its low word,
+    // counting in loopback, at every offset of the carry from the low read
+    check_word_pairs();
 
     // eye scan registers: holes stay errors, results are read-only, a start outside service is refused
     reg_read_word(8'h45, value);
@@ -1179,22 +1225,26 @@ module tb_logic;
     end
   end
 
-  // Expected: while forced 4 codes above the lock, the loop's data code is
-  // the forced code and the frequency register keeps its value, and the lane
-  // stays locked in service. After the release the loop code starts from the
-  // forced code and moves at most one code a word, is back within one code of
-  // its lock on average, with no loss of lock and no PRBS error.
+  // Design review C1. Expected: while forced 4 codes above the lock for
+  // hold_words words, the loop's data code is the forced code, the frequency
+  // register keeps its value, no PRBS word is counted and the lane stays
+  // locked in service. The release counts as one loss of lock: the sequencer
+  // returns to ACQUIRE at once and the lane comes back to service with a clean
+  // PRBS check. The loop code starts from the forced code and moves at most one
+  // code a word, and with the far end on frequency it settles within one code
+  // of its old lock.
   task automatic case_force_release();
     bit ok;
-    int lock_code, forced, follow_misses, frequency_moves, first_free_code;
+    int reached, lock_code, forced, follow_misses, frequency_moves, first_free_code, hold_words;
     real mean_offset;
     logic signed [18:0] frequency;
+    logic [43:0] words_forced;
     logic [31:0] status;
-    longint bits_before, errors_before;
+    longint bits, errors;
 
+    if (!$value$plusargs("hold_words=%d", hold_words)) hold_words = 1000;
     reach_service(ok);
     if (!ok) return;
-    read_prbs(bits_before, errors_before);
     watch_service = 1;
     mean_offset = 0.0;
     @(negedge clk_core);
@@ -1204,9 +1254,10 @@ module tb_logic;
     reg_write_word(CONTROL, 32'h0000_0005);
     repeat (40) @(negedge clk_core);
     frequency = dut.freq;
+    words_forced = dut.prbs_words;
     follow_misses = 0;
     frequency_moves = 0;
-    repeat (1000) begin
+    repeat (hold_words) begin
       @(negedge clk_core);
       if (dut.data_code != 6'(forced)) follow_misses++;
       if (dut.freq != frequency) frequency_moves++;
@@ -1214,8 +1265,10 @@ module tb_logic;
     reg_read_word(STATUS, status);
     $display("force_follow_misses = %0d", follow_misses);
     $display("force_frequency_moves = %0d", frequency_moves);
+    $display("force_words_counted_forced = %0d", dut.prbs_words - words_forced);
     check(follow_misses == 0, $sformatf("the loop sits on the forced code (%0d cycles off)", follow_misses));
     check(frequency_moves == 0, "the frequency register keeps its value while forced");
+    check(dut.prbs_words == words_forced, "no PRBS word counted while the codes are forced");
     check(code_distance(dut.pid_code, 6'(forced)) == 0, "the data interpolator is on the forced code");
     check(status[3:0] == 4'(SERVICE) && status[9], $sformatf("locked in service while forced (STATUS %h)", status));
 
@@ -1224,23 +1277,152 @@ module tb_logic;
     watch_steps = 1;
     reg_write_word(CONTROL, 32'h0000_0001);
     first_free_code = dut.data_code;
-    repeat (1500) @(negedge clk_core);
+    wait_for_state(ACQUIRE, FAULT, 8, reached);
+    $display("force_release_to_acquire = %0d", reached == ACQUIRE);
+    check(reached == ACQUIRE, $sformatf("the release returns the sequencer to ACQUIRE (state %0d)", dut.state));
+    wait_for_state(SERVICE, FAULT, 60000, reached);
+    $display("force_release_reacquire_cycles = %0d", state_cycles);
+    check(reached == SERVICE, "back in service after the release");
+    if (reached != SERVICE) return;
+    repeat (1000) @(negedge clk_core);
     repeat (500) begin
       @(negedge clk_core);
       mean_offset += wrap_signed(int'(dut.data_code), lock_code) / 500.0;
     end
     watch_steps = 0;
     reg_read_word(STATUS, status);
+    read_prbs(bits, errors);
     $display("force_release_first_code_offset = %0d", wrap_signed(first_free_code, forced));
     $display("force_largest_code_step = %0d", code_step_max);
     $display("force_release_mean_offset_codes = %.3f", mean_offset);
     $display("force_lock_losses = %0d", status[23:20]);
+    $display("force_release_service_bits = %0d", bits);
+    $display("force_release_service_errors = %0d", errors);
     check(code_distance(6'(first_free_code), 6'(forced)) <= 1, "the loop takes over from the forced code");
     check(code_step_max <= 1, $sformatf("the loop code never moves more than one code a word (%0d)", code_step_max));
-    check(mean_offset < 1.0 && mean_offset > -1.0,
-          $sformatf("the loop returns to within one code of its lock (%.3f)", mean_offset));
-    check(status[23:20] == 4'd0, "no loss of lock");
-    check_service_after("force", errors_before, 300);
+    if (drift_rate == 0.0)
+      check(mean_offset < 1.0 && mean_offset > -1.0,
+            $sformatf("the loop returns to within one code of its lock (%.3f)", mean_offset));
+    check(status[23:20] == 4'd1, $sformatf("the release counts one loss of lock (%0d)", status[23:20]));
+    check(errors == 0 && bits >= 20 * 1500, $sformatf("the PRBS check is clean since service was entered again (%0d errors)", errors));
+    check_service_after("force", errors, 300);
+  endtask
+
+  // Design review C4. Expected: forced trims written part of the way through
+  // CALIBRATE (D0 at -63, the others at 0) restart the sweep and hold it at
+  // its first trim while set, so CALIBRATE neither ends nor takes a trim. Once
+  // cleared, the sweep runs again and gives the trims and flags of a clean
+  // calibration, within one code.
+  task automatic case_force_trims();
+    int reached, first_trims [4], held_misses, held_cycles, worst_step;
+    logic [3:0] first_flags;
+    logic [31:0] status;
+
+    configure_and_restart();
+    wait_for_state(SERVICE, FAULT, 200000, reached);
+    check(reached == SERVICE, "the first start-up reaches service");
+    if (reached != SERVICE) return;
+    first_trims[0] = trim_value(trim_d0);
+    first_trims[1] = trim_value(trim_e0);
+    first_trims[2] = trim_value(trim_d1);
+    first_trims[3] = trim_value(trim_e1);
+    first_flags = dut.cal_flags;
+
+    // restart, and force the trims near sweep trim +10
+    reg_write_word(LIMIT_BASE + 8'd4, 32'd30000);
+    reg_write_word(CONTROL, 32'h0000_0003);
+    wait_for_state(CALIBRATE, FAULT, 20000, reached);
+    check(reached == CALIBRATE, "the restart reaches CALIBRATE");
+    if (reached != CALIBRATE) return;
+    repeat (5300) @(posedge clk_core);
+    $display("force_trims_sweep_trim_at_write = %0d", $signed(dut.calibration.trim));
+    reg_write_word(FORCED_TRIMS, 32'h0000_007f);
+    reg_write_word(CONTROL, 32'h0000_0009);
+    repeat (2) @(posedge clk_core);
+    held_misses = 0;
+    held_cycles = 0;
+    repeat (4500) begin
+      @(posedge clk_core);
+      held_cycles++;
+      if (dut.state != 4'(CALIBRATE) || dut.calibrated || $signed(dut.calibration.trim) != -63) held_misses++;
+    end
+    $display("force_trims_held_misses = %0d", held_misses);
+    check(held_misses == 0,
+          $sformatf("the sweep stays at its first trim and CALIBRATE goes on while forced (%0d of %0d cycles not)",
+                    held_misses, held_cycles));
+
+    reg_write_word(CONTROL, 32'h0000_0001);
+    wait_for_state(SERVICE, FAULT, 200000, reached);
+    check(reached == SERVICE, "the start-up reaches service after the release");
+    if (reached != SERVICE) return;
+    worst_step = 0;
+    if (trim_value(trim_d0) - first_trims[0] > worst_step) worst_step = trim_value(trim_d0) - first_trims[0];
+    if (first_trims[0] - trim_value(trim_d0) > worst_step) worst_step = first_trims[0] - trim_value(trim_d0);
+    if (trim_value(trim_e0) - first_trims[1] > worst_step) worst_step = trim_value(trim_e0) - first_trims[1];
+    if (first_trims[1] - trim_value(trim_e0) > worst_step) worst_step = first_trims[1] - trim_value(trim_e0);
+    if (trim_value(trim_d1) - first_trims[2] > worst_step) worst_step = trim_value(trim_d1) - first_trims[2];
+    if (first_trims[2] - trim_value(trim_d1) > worst_step) worst_step = first_trims[2] - trim_value(trim_d1);
+    if (trim_value(trim_e1) - first_trims[3] > worst_step) worst_step = trim_value(trim_e1) - first_trims[3];
+    if (first_trims[3] - trim_value(trim_e1) > worst_step) worst_step = first_trims[3] - trim_value(trim_e1);
+    reg_read_word(STATUS, status);
+    print_trims_and_residuals();
+    $display("force_trims_largest_trim_change = %0d", worst_step);
+    check(worst_step <= 1, $sformatf("the trims match a clean calibration within one code (%0d)", worst_step));
+    check(dut.cal_flags == first_flags, $sformatf("the flags match a clean calibration (%b, %b)", dut.cal_flags, first_flags));
+    check(status[10], "STATUS reads calibrated");
+  endtask
+
+  // Design review C9. Expected: FREQUENCY read as a signed word settles
+  // within 181 units of the far end's offset, 8389 units for 200 ppm, with
+  // bits 31:17 copies of bit 16. The bench's far end at +far_ppm reads
+  // negative.
+  task automatic case_frequency_sign();
+    bit ok, extended;
+    logic [31:0] value;
+    real mean, expected;
+    int worst;
+
+    expected = -drift_rate * 10.0 * 65536.0;
+    $display("frequency_expected_units = %.1f", expected);
+    reach_service(ok);
+    if (!ok) return;
+    repeat (2000) @(posedge clk_core);
+    mean = 0.0;
+    worst = 0;
+    extended = 1;
+    for (int r = 0; r < 32; r++) begin
+      reg_read_word(FREQUENCY, value);
+      if (value[31:17] != {15{value[16]}}) extended = 0;
+      mean += $signed(value) / 32.0;
+      if ($signed(value) - expected > worst) worst = int'($signed(value) - expected);
+      if (expected - $signed(value) > worst) worst = int'(expected - $signed(value));
+      repeat (61) @(posedge clk_core);
+    end
+    $display("frequency_mean_units = %.1f", mean);
+    $display("frequency_worst_units = %0d", worst);
+    $display("frequency_sign_extended = %0d", extended);
+    check(extended, "FREQUENCY reads sign-extended above bit 16");
+    check(mean > expected - 181.0 && mean < expected + 181.0,
+          $sformatf("FREQUENCY read as a signed word is within 181 of %.1f on average (%.1f)", expected, mean));
+  endtask
+
+  // Design review C7. Expected: with a lock window of 2^9 words, the largest
+  // the register takes, the start-up at +200 ppm reaches service and stays
+  // locked.
+  task automatic case_window_largest();
+    bit ok;
+    logic [31:0] value, status;
+
+    reg_read_word(LOCK_CONFIG, value);
+    reg_write_word(LOCK_CONFIG, {value[31:4], 4'd9});
+    check(!last_error, "a lock window of 2^9 words is accepted");
+    reach_service(ok);
+    if (!ok) return;
+    repeat (3000) @(posedge clk_core);
+    reg_read_word(STATUS, status);
+    $display("window_largest_status_word = 0x%08h", status);
+    check(status[3:0] == 4'(SERVICE) && status[9] && status[23:20] == 4'd0,
+          $sformatf("still locked in service with no loss (%h)", status));
   endtask
 
   // far end removed until ACQUIRE, and for dead_words more
@@ -1693,6 +1875,9 @@ module tb_logic;
     else if (case_name == "scan") case_scan();
     else if (case_name == "scan_stop") case_scan_stop();
     else if (case_name == "force_release") case_force_release();
+    else if (case_name == "force_trims") case_force_trims();
+    else if (case_name == "frequency_sign") case_frequency_sign();
+    else if (case_name == "window_largest") case_window_largest();
     else if (case_name == "lock_loss") case_lock_loss();
     else if (case_name == "scan_far_end") case_scan_far_end();
     else if (case_name == "scan_writes") case_scan_writes();

@@ -100,17 +100,17 @@ After reset the sequencer starts by itself, because `enable` resets to 1. It wal
 
 On the typical corner's model table the whole start-up, calibration included, takes 11169 core cycles (112 us) and ends with `STATUS` at 0x00000e08, in the run `tclsh tb/logic.tcl startup tests/cases/logic/table_tt_1v20_27c.txt build/startup/tt_1v20_27c 16` on the RTL of commit MERGECOMMIT. CALIBRATE takes 9432 of them, on every corner's table. The ss and ff tables give the same count and the same `STATUS` in the logic bench (`tclsh tb/logic.tcl all`, cases `startup_<corner>`). `CAL` leaves the logic from a register, so it rises and falls one core cycle after the state changes.
 
-Calibration runs through the whole path. While `CAL` ties the CTLE gates together, all four trims sweep together from -63 to +63, and both interpolators turn one code a core cycle, the other way round at each code. At each code the logic waits 4 words and then counts each comparator's ones over one whole turn (68 words). What the far end leaks through `CAL` shifts a comparator's threshold by an amount that depends on the sampling phase, and a 1010 pattern gives the opposite shift one UI later. Over a turn every phase is counted as often as the phase one UI later, so the leak widens the count curve without moving its middle, also when the far end is 200 ppm off. We take the half-way code from the area under the count curve. A comparator is accepted only if its count falls from over 90 % to under 10 % within the calibration window (12 codes by default) and away from the ends of the range. A comparator that fails keeps a zero trim and is flagged in `STATUS`, and the sequence goes on. The sweep starts again from its first code while `force_codes` is set. The default time-out covers the sweep at every setting of `CAL_CONFIG` (9432 + 11 x 128 = 10840 cycles with 15 settling words, each word adding 128).
+Calibration runs through the whole path. While `CAL` ties the CTLE gates together, all four trims sweep together from -63 to +63, and both interpolators turn one code a core cycle, the other way round at each code. At each code the logic waits 4 words and then counts each comparator's ones over one whole turn (68 words). What the far end leaks through `CAL` shifts a comparator's threshold by an amount that depends on the sampling phase, and a 1010 pattern gives the opposite shift one UI later. Over a turn every phase is counted as often as the phase one UI later, so the leak widens the count curve without moving its middle, also when the far end is 200 ppm off. We take the half-way code from the area under the count curve. A comparator is accepted only if its count falls from over 90 % to under 10 % within the calibration window (12 codes by default) and away from the ends of the range. A comparator that fails keeps a zero trim and is flagged in `STATUS`, and the sequence goes on. The sweep starts again from its first code while `force_codes` or `force_trims` is set, so no trim is ever taken from forced thresholds. The default time-out covers the sweep at every setting of `CAL_CONFIG` (9432 + 11 x 128 = 10840 cycles with 15 settling words, each word adding 128).
 
 The far end may send live data during calibration. The logic bench and the model feed it PRBS7 there, through the leak that `CAL` leaves at the corner.
 
 `STATUS` shows where the sequence is and how it ended. For example, a clean start-up reads 0x00000e08 (SERVICE, locked, calibrated, PRBS seeded). A time-out in CALIBRATE reads 0x0000094f (FAULT, time-out code 4, fault, PRBS seeded), as in the logic bench's case `timeout_state_4`. The checker seeds itself from the first word with a one in its last seven bits, so the seeded bit is set whenever data has reached it since reset, even through the leak of `CAL`. A flagged D0 comparator sets bit 16 in either case. `locked` follows the lock detector in ACQUIRE, LOCK and SERVICE. The detector is frozen while the eye scan holds the votes and while codes are forced, because neither says anything about the loop's own lock.
 
-When lock is lost in SERVICE, for example because the far end stopped sending, the sequencer returns to ACQUIRE and adds one to the count of losses in bits 23:20, which saturates at 15. The lane then acquires again as at start-up, reseeds the checker in LOCK and clears the PRBS counts as it enters SERVICE. A lane that has lost lock once and acquired again reads 0x00100e08. If the far end stays away, ACQUIRE times out into FAULT, and after a second loss that reads 0x00200d6f (FAULT, time-out code 6, fault, calibrated, PRBS seeded, two losses). A `restart` or a `prbs_clear` clears the count. In the logic bench on the typical table, with the far end's data removed for 1000 words, lock fell and ACQUIRE was entered 249 words after the removal, and the lane was back in SERVICE 297 words after the data returned.
+When lock is lost in SERVICE, for example because the far end stopped sending, the sequencer returns to ACQUIRE and adds one to the count of losses in bits 23:20, which saturates at 15. The lane then acquires again as at start-up, reseeds the checker in LOCK and clears the PRBS counts as it enters SERVICE. A lane that has lost lock once and acquired again reads 0x00100e08. If the far end stays away, ACQUIRE times out into FAULT, and after a second loss that reads 0x00200d6f (FAULT, time-out code 6, fault, calibrated, PRBS seeded, two losses). Clearing `force_codes` in SERVICE counts as a loss of lock in the same way, because a far end off frequency slips against the held clock (4 UI in 1000 words at 200 ppm) and the loop would come back to a lock point whole bits away from the checker's seed. A `restart` or a `prbs_clear` clears the count. In the logic bench on the typical table, with the far end's data removed for 1000 words, lock fell and ACQUIRE was entered 249 words after the removal, and the lane was back in SERVICE 297 words after the data returned.
 
 ## Registers
 
-Addresses are word addresses on the `kudra_logic` bus. A read or a write outside the map, and a write to a read-only register, asserts `reg_error` for one cycle and changes nothing. A read outside the map returns zero. Pulse bits clear themselves after one cycle and read back as zero. Each field holds only the bits listed, and the other bits of a word read as zero, so a time-out reaches 65535 cycles (655 us) and a settle time 4095 cycles (41 us).
+Addresses are word addresses on the `kudra_logic` bus. A read or a write outside the map, a write to a read-only register, and a write of a lock window above 9 to LOCK_CONFIG assert `reg_error` for one cycle and change nothing. A read outside the map returns zero. Pulse bits clear themselves after one cycle and read back as zero. Each field holds only the bits listed, and the other bits of a word read as zero, so a time-out reaches 65535 cycles (655 us) and a settle time 4095 cycles (41 us).
 
 | Address | Name | Fields | Reset | Access |
 |---|---|---|---|---|
@@ -120,7 +120,7 @@ Addresses are word addresses on the `kudra_logic` bus. A read or a write outside
 | 0x03 | FORCED_CODES | 5:0 data code, 13:8 edge code | 0x00001000 | rw |
 | 0x04 | FORCED_TRIMS | 6:0 D0, 14:8 E0, 22:16 D1, 30:24 E1 | 0x00000000 | rw |
 | 0x05 | CAL_CONFIG | 6:0 window in codes, 15:12 settling words after each change | 0x0000400c | rw |
-| 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words, 15:8 error-free words before SERVICE | 0x00001008 | rw |
+| 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words (0 to 9), 15:8 error-free words before SERVICE | 0x00001008 | rw |
 | 0x08 | BIAS_SETTLE | 11:0 settle time of BIAS in core cycles | 1000 | rw |
 | 0x09 | CAL_SETTLE | 11:0 settle time of CAL_SETTLE | 100 | rw |
 | 0x0a | COUPLING_SETTLE | 11:0 settle time of COUPLING | 100 | rw |
@@ -133,12 +133,14 @@ Addresses are word addresses on the `kudra_logic` bus. A read or a write outside
 | 0x17 | LIMIT_LOCK | 15:0 time-out of LOCK | 5000 | rw |
 | 0x20 | CODES | 5:0 loop data code, 13:8 loop edge code, 21:16 data interpolator code, 29:24 edge interpolator code | 0x10001000 after reset | ro |
 | 0x21 | TRIMS | trims in use, laid out as FORCED_TRIMS | 0x00000000 | ro |
-| 0x22 | FREQUENCY | frequency register, signed, in 2^-16 code a word | 0x00000000 | ro |
-| 0x23 | PRBS_ERRORS | 31:0 error count, saturating | 0x00000000 | ro |
-| 0x24 | PRBS_WORDS_LOW | 31:0 of the 44-bit count of checked words, saturating | 0x00000000 | ro |
-| 0x25 | PRBS_WORDS_HIGH | 11:0 hold bits 43:32 of the word count | 0x00000000 | ro |
+| 0x22 | FREQUENCY | 31:0 frequency register in 2^-16 code a word, two's complement, sign-extended | 0x00000000 | ro |
+| 0x23 | PRBS_ERRORS | 31:0 error count, saturating, as copied at the last read of PRBS_WORDS_LOW | 0x00000000 | ro |
+| 0x24 | PRBS_WORDS_LOW | 31:0 of the 44-bit count of checked words, saturating. A read copies bits 43:32 and PRBS_ERRORS | 0x00000000 | ro |
+| 0x25 | PRBS_WORDS_HIGH | 11:0 bits 43:32 of the word count, as copied at the last read of PRBS_WORDS_LOW | 0x00000000 | ro |
 
-The edge offset resets to 16 codes (90 degrees, half a UI). Start-up loads the value that the model chooses for the corner, which was 14 at tt and 15 at ss and ff in the run of the results table. Forced codes pass through the same slew limiters as the loop's codes, which move one code a core cycle and flip a polarity only while that branch carries no weight. While `force_codes` is set the loop sits on the forced data code with its votes and its frequency register held, so when it is cleared the loop takes over from that code without a jump and pulls back to its lock at most one code a word. `prbs_loopback` feeds the checker from the internal generator, and `inject_error` flips one bit of its next word, so the checker can be tested in place. The checker counts words of 20 bits, so the number of checked bits is 20 times the word count, which saturates after about 49 hours at 100 MHz.
+The edge offset resets to 16 codes (90 degrees, half a UI). Start-up loads the value that the model chooses for the corner, which was 14 at tt and 15 at ss and ff in the run of the results table. Forced codes pass through the same slew limiters as the loop's codes, which move one code a core cycle and flip a polarity only while that branch carries no weight. While `force_codes` is set the loop sits on the forced data code with its votes and its frequency register held, so when it is cleared the loop takes over from that code without a jump and pulls back to its lock at most one code a word. `prbs_loopback` feeds the checker from the internal generator, and `inject_error` flips one bit of its next word, so the checker can be tested in place. The checker counts words of 20 bits, so the number of checked bits is 20 times the word count, which saturates after about 49 hours at 100 MHz. Read PRBS_WORDS_LOW first, then PRBS_WORDS_HIGH and PRBS_ERRORS, so the three values belong to the same cycle even when the low word carries between the reads.
+
+FREQUENCY is a signed word, so at -200 ppm it reads close to 0xFFFFDF3B (-8389 units, 0.128 code a word). The lock window in LOCK_CONFIG goes up to 2^9 words. Two windows must fit in ACQUIRE's time-out, and at 2^9 words a slip of one UI still unbalances a window (0.40 of its votes against a limit of 0.25), which it would not at 2^10.
 
 ## Eye scan
 

@@ -140,9 +140,13 @@ Every control of the AFE leaves the logic from a core-clock register, so no adde
 
 The phase detector looks at every pair of data bits that goes from 0 to 1, including the pair across the word boundary, and reads the edge sample between them: 0 means the clock is early, 1 that it is late. Falling transitions never vote. The loop adds the votes of each word into a phase accumulator with 16 fraction bits (proportional gain 2^-5 code a vote by default) and into a frequency register (integral gain 2^-13 code a word a vote), and the integer part of the accumulator is the data code. The edge code is the data code plus the edge-offset register, whose value the model chooses for the corner. Both interpolator codes always pass through slew limiters that move one code a core cycle, the shorter way round, and flip a polarity only in a cycle of its own while that branch's weight is zero. The frequency register saturates at half a code a word (about 780 ppm), so that the limiter, which crosses a quadrant in 17 words for 16 codes, can always follow the frequency and the proportional steps together. A loop wound up beyond that would run ahead of its interpolator, and its votes would no longer describe the code it holds.
 
-Forced codes are applied ahead of the limiters, so they obey the same rules. While `force_codes` is set the phase accumulator sits on the forced data code, at mid-code, and the frequency register keeps its value, so the loop does not wind up against a phase it does not control. When `force_codes` is cleared the loop starts from the code the interpolator already holds, with its old frequency, and the votes bring it back to the lock at most one code a word. In the logic bench, forced 4 codes above the lock for 1000 words and released, the loop came back to within 0.3 code of the lock on average with no loss of lock and no PRBS error (note "Forced codes and the loop").
+Forced codes are applied ahead of the limiters, so they obey the same rules. While `force_codes` is set the phase accumulator sits on the forced data code, at mid-code, and the frequency register keeps its value, so the loop does not wind up against a phase it does not control. When `force_codes` is cleared the loop starts from the code the interpolator already holds, with its old frequency, and the votes bring it back to the lock at most one code a word. In the logic bench, forced 4 codes above the lock for 1000 words and released, the loop came back to within 0.3 code of the lock on average (note "Forced codes and the loop").
 
-The lock detector counts votes over windows of 256 words. A window is balanced when it holds at least one vote for every four words and early and late votes differ by at most a quarter of their sum. Two balanced windows in a row mean lock. A loop still slewing towards its phase votes one way, while a loop that tracks, at 0 or 200 ppm, dithers with balanced votes. The detector is frozen while the eye scan holds the votes and while codes are forced.
+A far end off frequency keeps moving while the codes are forced, by 0.128 code a word at 200 ppm, so a hold of 1000 words lets it slip 4 UI. The loop then comes back to a lock point whole bits away from where the checker was seeded, and its windows stay balanced, so the lock detector has nothing to report. The release of `force_codes` in SERVICE is therefore taken as a loss of lock. The sequencer returns to ACQUIRE with a fresh lock detector, LOCK reseeds the checker, and the loss is counted in STATUS. No PRBS word is counted while the codes are forced (note "Releasing forced codes in service").
+
+The lock detector counts votes over windows of 256 words by default (2^0 to 2^9 words through LOCK_CONFIG). A window is balanced when it holds at least one vote for every four words and early and late votes differ by at most a quarter of their sum. Two balanced windows in a row mean lock. A loop still slewing towards its phase votes one way, while a loop that tracks, at 0 or 200 ppm, dithers with balanced votes. The detector is frozen while the eye scan holds the votes and while codes are forced.
+
+The window is limited to 2^9 words for two reasons. ACQUIRE needs two windows, and two windows of 2^15 words (65536) would outlast the largest time-out of ACQUIRE (65535). A slip of one UI through the proportional path also takes about 1024 net votes, which is 0.40 of the votes in a window of 512 words but only 0.20 in one of 1024 words, below the quarter that marks a window as unbalanced. A write of a larger window to LOCK_CONFIG is refused with `reg_error`.
 
 ### Start-up
 
@@ -163,7 +167,7 @@ After reset the sequencer starts by itself (`enable` resets to 1), and a write o
 
 Forced codes that hold the interpolators away from the loop's codes keep RESET and CALIBRATE from finishing, and since they freeze the lock detector, ACQUIRE can't finish while they are set either. The BIAS check accepts any data bit on purpose: a single sampler whose offset is beyond the trim's reach must reach calibration and be flagged there, not stop the sequence. The three settling states can only time out if their limit is set below their settle count. On the typical corner's table the whole start-up, calibration included, takes 11169 core cycles (112 us) in the logic bench's `startup` mode at edge offset 16, 9432 of them in CALIBRATE, and released at eight offsets across a `CLK200` period (on and next to both edges) it gives the same start-up cycle for cycle, with no output unknown at any `CLK200` edge (case `reset_offsets`).
 
-A loss of lock in SERVICE, which the lock detector reports within two windows, sends the sequencer back to ACQUIRE. The lane then acquires as at start-up under the time-outs of ACQUIRE and LOCK, the checker is reseeded in LOCK, and the PRBS counts start from zero when SERVICE is entered again. STATUS bits 23:20 count these losses, saturating at 15, and a `restart` or a `prbs_clear` clears them. With the far end removed for 1000 words on the typical table, ACQUIRE was entered 249 words after the removal and SERVICE 297 words after the data came back (note "Loss of lock in service").
+A loss of lock in SERVICE, which the lock detector reports within two windows, sends the sequencer back to ACQUIRE. The lane then acquires as at start-up under the time-outs of ACQUIRE and LOCK, the checker is reseeded in LOCK, and the PRBS counts start from zero when SERVICE is entered again. The release of `force_codes` in SERVICE takes the same way. STATUS bits 23:20 count these losses, saturating at 15, and a `restart` or a `prbs_clear` clears them. With the far end removed for 1000 words on the typical table, ACQUIRE was entered 249 words after the removal and SERVICE 297 words after the data came back (note "Loss of lock in service").
 
 ### Offset calibration
 
@@ -175,7 +179,7 @@ The half-way code is taken from the area under the count curve. For a count that
 
 A sampler is accepted only when its count falls from over 90 % to under 10 % within the calibration window (12 codes by default), and neither point is at an end of the range. The window is set by the largest leak through `CAL` plus noise at any corner. At ss the model's table gives a leak of 0.071 (23 dB) and PRBS7 of up to 138 mV at the samplers, so the leak stays within 10 mV either way and spreads the count over about 5 to 7 codes of 2.7 mV, with 0.5 mV rms of noise adding less than a code. A turning 1010 pattern spreads it over the same stretch, since it reaches the same levels. Full-swing data from a `CAL` stuck low spreads it over 30 codes or more (inner levels near 76 mV against 5.2 mV steps at ff), and an offset beyond the trim's reach never crosses half. A sampler that fails is flagged in `STATUS`, keeps a zero trim, and the others still calibrate. The sequence then goes on, since a flagged sampler is a fault to report and not a reason to hang.
 
-Note that `CLK200` comes from the data interpolator through `div5`, so each code step moves its edges by 1/64 of the 1 GHz period (15.6 ps). While the interpolators turn down, one `CLK200` period in every two is that much shorter, as it already was for a single step of the loop or of the eye scan, only now for 68 cycles at a time. Forced codes stop the interpolators from turning, so while `force_codes` is set the sweep starts again from its first trim and cannot finish. With the default 4 settling words CALIBRATE lasts 9432 core cycles (94 us), and each further settling word adds 128 cycles.
+Note that `CLK200` comes from the data interpolator through `div5`, so each code step moves its edges by 1/64 of the 1 GHz period (15.6 ps). While the interpolators turn down, one `CLK200` period in every two is that much shorter, as it already was for a single step of the loop or of the eye scan, only now for 68 cycles at a time. Forced codes stop the interpolators from turning, and forced trims replace the swept ones, so while `force_codes` or `force_trims` is set the sweep starts again from its first trim and cannot finish, and no trim is taken from forced thresholds. With the default 4 settling words CALIBRATE lasts 9432 core cycles (94 us), and each further settling word adds 128 cycles.
 
 ### PRBS7
 
@@ -189,7 +193,7 @@ We bound a held interval by the worst error of the frequency register. At 200 pp
 
 ### Registers
 
-Addresses are word addresses. A read or write outside the map, and a write to a read-only register, asserts `reg_error` for one cycle and changes nothing. A read outside the map returns zero. Pulse bits read back as zero. Each field holds only the bits listed, and every other bit of a word reads as zero.
+Addresses are word addresses. A read or write outside the map, a write to a read-only register, and a write of a lock window above 9 to LOCK_CONFIG assert `reg_error` for one cycle and change nothing. A read outside the map returns zero. Pulse bits read back as zero. Each field holds only the bits listed, and every other bit of a word reads as zero.
 
 | Address | Name | Fields | Reset | Access |
 |---|---|---|---|---|
@@ -199,18 +203,20 @@ Addresses are word addresses. A read or write outside the map, and a write to a 
 | 0x03 | FORCED_CODES | 5:0 data code, 13:8 edge code | 0x00001000 | rw |
 | 0x04 | FORCED_TRIMS | 6:0 D0, 14:8 E0, 22:16 D1, 30:24 E1 | 0x00000000 | rw |
 | 0x05 | CAL_CONFIG | 6:0 window in codes, 15:12 settling words after each change | 0x0000400c | rw |
-| 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words, 15:8 error-free words before service | 0x00001008 | rw |
+| 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words (0 to 9), 15:8 error-free words before service | 0x00001008 | rw |
 | 0x08 | BIAS_SETTLE | 11:0 core cycles | 1000 | rw |
 | 0x09 | CAL_SETTLE | 11:0 core cycles | 100 | rw |
 | 0x0a | COUPLING_SETTLE | 11:0 core cycles | 100 | rw |
 | 0x11 to 0x17 | LIMIT_RESET, LIMIT_BIAS, LIMIT_CAL_SETTLE, LIMIT_CALIBRATE, LIMIT_COUPLING, LIMIT_ACQUIRE, LIMIT_LOCK | 15:0 time-out of state 1 to 7 in core cycles | 1000, 5000, 1000, 20000, 1000, 50000, 5000 | rw |
 | 0x20 | CODES | 5:0 loop data code, 13:8 loop edge code, 21:16 data interpolator code, 29:24 edge interpolator code | 0x10001000 | ro |
 | 0x21 | TRIMS | trims in use, laid out as FORCED_TRIMS | 0x00000000 | ro |
-| 0x22 | FREQUENCY | frequency register, signed, in 2^-16 code a word | 0x00000000 | ro |
-| 0x23 | PRBS_ERRORS | 31:0 wrong bits | 0x00000000 | ro |
-| 0x24 | PRBS_WORDS_LOW | 31:0 of the word count | 0x00000000 | ro |
-| 0x25 | PRBS_WORDS_HIGH | 11:0 holds bits 43:32 of the word count | 0x00000000 | ro |
+| 0x22 | FREQUENCY | 31:0 frequency register in 2^-16 code a word, two's complement, sign-extended from the register's 19 bits | 0x00000000 | ro |
+| 0x23 | PRBS_ERRORS | 31:0 wrong bits, as copied at the last read of PRBS_WORDS_LOW | 0x00000000 | ro |
+| 0x24 | PRBS_WORDS_LOW | 31:0 of the word count. A read copies bits 43:32 and PRBS_ERRORS for the reads that follow | 0x00000000 | ro |
+| 0x25 | PRBS_WORDS_HIGH | 11:0 bits 43:32 of the word count, as copied at the last read of PRBS_WORDS_LOW | 0x00000000 | ro |
 | 0x40 to 0x4b | SCAN_* | eye scan, listed in the datasheet | | |
+
+The PRBS counts are read in the order PRBS_WORDS_LOW, PRBS_WORDS_HIGH, PRBS_ERRORS. The low word carries into the high word every 43 s while the count runs, and the copy keeps a pair read across the carry from being off by 2^32 words. As an example, FREQUENCY at -200 ppm reads close to 0xFFFFDF3B (-8389).
 
 The CALIBRATE time-out covers the sweep at every setting of `CAL_CONFIG`, since even 15 settling words make it 9432 + 11 x 128 = 10840 cycles. The 16-bit limit reaches 65535 cycles (655 us), and a settle count reaches 4095 cycles (41 us).
 
