@@ -39,6 +39,7 @@ module kudra_logic (
   logic [6:0]  cal_window;
   logic [3:0]  cal_settle_words;
   logic [7:0]  sync_words;
+  logic        lock_without_prbs;
   logic [11:0] bias_settle, cal_settle, coupling_settle;
   logic [15:0] limit_reset, limit_bias, limit_cal_settle, limit_calibrate;
   logic [15:0] limit_coupling, limit_acquire, limit_lock;
@@ -117,7 +118,7 @@ module kudra_logic (
     .clk(clk_core), .rst_n(reset_n), .enable, .restart, .count_clear(prbs_clear), .codes_forced(force_codes), .codes_settled(settled), .data_word,
     .calibration_done(calibrated), .locked, .prbs_seeded, .word_errors,
     .bias_settle(16'(bias_settle)), .cal_settle(16'(cal_settle)), .coupling_settle(16'(coupling_settle)),
-    .sync_words, .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,
+    .sync_words, .lock_without_prbs, .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,
     .limit_acquire, .limit_lock,
     .state, .timeout_state, .lock_losses, .cal(sequencer_cal), .loop_load, .calibration_start, .lock_enable,
     .prbs_reseed(sequencer_reseed), .prbs_clear(sequencer_clear), .prbs_count
@@ -205,7 +206,7 @@ module kudra_logic (
     .read_data(reg_read_data), .error(reg_error),
     .enable, .restart, .force_codes, .force_trims, .prbs_loopback, .inject_error, .prbs_clear,
     .kp_shift, .ki_shift, .edge_offset, .start_code, .forced_data_code, .forced_edge_code,
-    .forced_trims, .cal_window, .cal_settle_words, .lock_window_log2, .sync_words,
+    .forced_trims, .cal_window, .cal_settle_words, .lock_window_log2, .sync_words, .lock_without_prbs,
     .bias_settle, .cal_settle, .coupling_settle,
     .limit_reset, .limit_bias, .limit_cal_settle, .limit_calibrate, .limit_coupling,
     .limit_acquire, .limit_lock,

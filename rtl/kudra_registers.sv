@@ -35,6 +35,7 @@ module kudra_registers (
   output logic [3:0]  cal_settle_words,
   output logic [3:0]  lock_window_log2,
   output logic [7:0]  sync_words,
+  output logic        lock_without_prbs,
   output logic [11:0] bias_settle,
   output logic [11:0] cal_settle,
   output logic [11:0] coupling_settle,
@@ -176,7 +177,7 @@ module kudra_registers (
       // Two windows must fit in ACQUIRE's largest time-out, and above 2^9
       // words a one-UI slip no longer unbalances a window.
       LOCK_CONFIG:     begin
-                         value = {16'd0, sync_words, 4'd0, lock_window_log2};
+                         value = {15'd0, lock_without_prbs, sync_words, 4'd0, lock_window_log2};
                          writable = bus_write_data[3:0] <= 4'd9;
                        end
       BIAS_SETTLE:     value = {20'd0, settles[0]};
@@ -239,6 +240,7 @@ module kudra_registers (
       cal_settle_words     <= 4'd4;
       lock_window_log2     <= 4'd8;
       sync_words           <= 8'd16;
+      lock_without_prbs    <= 1'b0;
       settles[0]           <= 12'd1000;
       settles[1]           <= 12'd100;
       settles[2]           <= 12'd100;
@@ -308,6 +310,7 @@ module kudra_registers (
           LOCK_CONFIG:     begin
                              lock_window_log2 <= bus_write_data[3:0];
                              sync_words       <= bus_write_data[15:8];
+                             lock_without_prbs <= bus_write_data[16];
                            end
           BIAS_SETTLE:     settles[0] <= bus_write_data[11:0];
           CAL_SETTLE:      settles[1] <= bus_write_data[11:0];

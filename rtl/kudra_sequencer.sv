@@ -25,6 +25,7 @@ module kudra_sequencer (
   input  logic [15:0] cal_settle,
   input  logic [15:0] coupling_settle,
   input  logic [7:0]  sync_words,
+  input  logic        lock_without_prbs,
   input  logic [15:0] limit_reset,
   input  logic [15:0] limit_bias,
   input  logic [15:0] limit_cal_settle,
@@ -89,7 +90,9 @@ module kudra_sequencer (
       CALIBRATE:  condition = calibration_done && cycles != '0;
       COUPLING:   condition = cycles >= coupling_settle;
       ACQUIRE:    condition = locked;
-      LOCK:       condition = prbs_seeded && word_errors == '0 && clean_words == sync_words - 8'd1;
+      // traffic other than PRBS7 can pass on lock alone
+      LOCK:       condition = lock_without_prbs ||
+                              (prbs_seeded && word_errors == '0 && clean_words == sync_words - 8'd1);
       default:    condition = 1'b0;
     endcase
   end

@@ -1284,6 +1284,7 @@ proc run_cases {} {
                 [list +far_ppm=$ppm] frequency_$label
         }
     }
+    run_case lock_without_prbs {service_case lock_without_prbs {without_prbs_default_status_word without_prbs_status_word}}
     run_case lock_window_largest_200ppm {service_case window_largest {window_largest_status_word} {+far_ppm=200}}
     run_case lock_loss_reacquire {service_case lock_loss {lock_loss_loss_cycles lock_loss_reacquire_cycles lock_loss_status_word}}
     run_case scan_far_end_removed {service_case scan_far_end {far_end_points far_end_status_word}}

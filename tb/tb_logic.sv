@@ -153,6 +153,7 @@ module tb_logic;
   real   drift = 0.0;
   int    noise_seed = 1;
   int    flip_bits = 0;         // data bits still to invert, one a word
+  bit    garble_after_calibration = 0; // one data bit of every ten inverted from ACQUIRE on
   int    bad_controls = 0;
   longint word = 0;
   int    data_phase = 0;
@@ -256,6 +257,8 @@ module tb_logic;
           end
         end
       end
+      if (garble_after_calibration && dut.state >= 4'd6)
+        data_bits[3] = !data_bits[3];
       if (flip_bits > 0) begin
         data_bits[3] = !data_bits[3];
         flip_bits--;
@@ -1406,6 +1409,40 @@ module tb_logic;
           $sformatf("FREQUENCY read as a signed word is within 181 of %.1f on average (%.1f)", expected, mean));
   endtask
 
+  // Design review C8. Expected: with one data bit in every ten inverted from
+  // ACQUIRE on, so the checker never sees a clean word, LOCK times out into FAULT with code 7
+  // at the default setting, and with LOCK_CONFIG bit 16 set the lane passes
+  // LOCK on lock alone and stays locked in SERVICE.
+  task automatic case_lock_without_prbs();
+    int reached;
+    logic [31:0] value, status;
+
+    garble_after_calibration = 1;
+    configure_and_restart();
+    wait_for_state(SERVICE, FAULT, 200000, reached);
+    reg_read_word(STATUS, status);
+    $display("without_prbs_default_status_word = 0x%08h", status);
+    check(reached == FAULT && status[7:4] == 4'(LOCK),
+          $sformatf("at the default setting LOCK times out into FAULT (%h)", status));
+
+    reg_read_word(LOCK_CONFIG, value);
+    reg_write_word(LOCK_CONFIG, value | 32'h0001_0000);
+    reg_read_word(LOCK_CONFIG, value);
+    check(!last_error && value == 32'h0001_1008, $sformatf("LOCK_CONFIG takes bit 16 (%h)", value));
+    reg_write_word(CONTROL, 32'h0000_0003);
+    repeat (4) @(posedge clk_core);
+    wait_for_state(SERVICE, FAULT, 200000, reached);
+    reg_read_word(STATUS, status);
+    check(reached == SERVICE, $sformatf("with bit 16 set the lane reaches service (%h)", status));
+    if (reached != SERVICE) return;
+    repeat (2000) @(posedge clk_core);
+    reg_read_word(STATUS, status);
+    $display("without_prbs_status_word = 0x%08h", status);
+    check(status[3:0] == 4'(SERVICE) && status[9] && status[23:20] == 4'd0,
+          $sformatf("locked in service with no loss (%h)", status));
+    garble_after_calibration = 0;
+  endtask
+
   // Design review C7. Expected: with a lock window of 2^9 words, the largest
   // the register takes, the start-up at +200 ppm reaches service and stays
   // locked.
@@ -1878,6 +1915,7 @@ module tb_logic;
     else if (case_name == "force_trims") case_force_trims();
     else if (case_name == "frequency_sign") case_frequency_sign();
     else if (case_name == "window_largest") case_window_largest();
+    else if (case_name == "lock_without_prbs") case_lock_without_prbs();
     else if (case_name == "lock_loss") case_lock_loss();
     else if (case_name == "scan_far_end") case_scan_far_end();
     else if (case_name == "scan_writes") case_scan_writes();

@@ -120,7 +120,7 @@ Addresses are word addresses on the `kudra_logic` bus. A read or a write outside
 | 0x03 | FORCED_CODES | 5:0 data code, 13:8 edge code | 0x00001000 | rw |
 | 0x04 | FORCED_TRIMS | 6:0 D0, 14:8 E0, 22:16 D1, 30:24 E1 | 0x00000000 | rw |
 | 0x05 | CAL_CONFIG | 6:0 window in codes, 15:12 settling words after each change | 0x0000400c | rw |
-| 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words (0 to 9), 15:8 error-free words before SERVICE | 0x00001008 | rw |
+| 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words (0 to 9), 15:8 error-free words before SERVICE, 16 pass LOCK on lock alone, without the PRBS7 check | 0x00001008 | rw |
 | 0x08 | BIAS_SETTLE | 11:0 settle time of BIAS in core cycles | 1000 | rw |
 | 0x09 | CAL_SETTLE | 11:0 settle time of CAL_SETTLE | 100 | rw |
 | 0x0a | COUPLING_SETTLE | 11:0 settle time of COUPLING | 100 | rw |
@@ -138,13 +138,13 @@ Addresses are word addresses on the `kudra_logic` bus. A read or a write outside
 | 0x24 | PRBS_WORDS_LOW | 31:0 of the 44-bit count of checked words, saturating. A read copies bits 43:32 and PRBS_ERRORS | 0x00000000 | ro |
 | 0x25 | PRBS_WORDS_HIGH | 11:0 bits 43:32 of the word count, as copied at the last read of PRBS_WORDS_LOW | 0x00000000 | ro |
 
-The edge offset resets to 16 codes (90 degrees, half a UI). Start-up loads the value that the model chooses for the corner, which was 14 at tt and 15 at ss and ff in the run of the results table. Forced codes pass through the same slew limiters as the loop's codes, which move one code a core cycle and flip a polarity only while that branch carries no weight. While `force_codes` is set the loop sits on the forced data code with its votes and its frequency register held, so when it is cleared the loop takes over from that code without a jump and pulls back to its lock at most one code a word. `prbs_loopback` feeds the checker from the internal generator, and `inject_error` flips one bit of its next word, so the checker can be tested in place. The checker counts words of 20 bits, so the number of checked bits is 20 times the word count, which saturates after about 49 hours at 100 MHz. Read PRBS_WORDS_LOW first, then PRBS_WORDS_HIGH and PRBS_ERRORS, so the three values belong to the same cycle even when the low word carries between the reads.
+The edge offset resets to 16 codes (90 degrees, half a UI). Start-up loads the value that the model chooses for the corner, which was 14 at tt and 15 at ss and ff in the run of the results table. Forced codes pass through the same slew limiters as the loop's codes, which move one code a core cycle and flip a polarity only while that branch carries no weight. While `force_codes` is set the loop sits on the forced data code with its votes and its frequency register held, so when it is cleared the loop takes over from that code without a jump and pulls back to its lock at most one code a word. In SERVICE the release also counts as a loss of lock, and no PRBS word is counted while the codes are forced. `prbs_loopback` feeds the checker from the internal generator, and `inject_error` flips one bit of its next word, so the checker can be tested in place. The checker counts words of 20 bits, so the number of checked bits is 20 times the word count, which saturates after about 49 hours at 100 MHz. Read PRBS_WORDS_LOW first, then PRBS_WORDS_HIGH and PRBS_ERRORS, so the three values belong to the same cycle even when the low word carries between the reads.
 
-FREQUENCY is a signed word, so at -200 ppm it reads close to 0xFFFFDF3B (-8389 units, 0.128 code a word). The lock window in LOCK_CONFIG goes up to 2^9 words. Two windows must fit in ACQUIRE's time-out, and at 2^9 words a slip of one UI still unbalances a window (0.40 of its votes against a limit of 0.25), which it would not at 2^10.
+FREQUENCY is a signed word, so at -200 ppm it reads close to 0xFFFFDF3B (-8389 units, 0.128 code a word). A far end that sends anything but PRBS7 never passes the PRBS step of LOCK and ends in FAULT with code 7, unless LOCK_CONFIG bit 16 is set, which lets LOCK pass on lock alone. The lock window in LOCK_CONFIG goes up to 2^9 words. Two windows must fit in ACQUIRE's time-out, and at 2^9 words a slip of one UI still unbalances a window (0.40 of its votes against a limit of 0.25), which it would not at 2^10.
 
 ## Eye scan
 
-The eye scan measures the eye the data comparators see, out of service, with the lane's own PRBS7. It is started by a write of `start` to SCAN_CONTROL on a locked lane in SERVICE, and is refused (status 5) otherwise, with the PRBS loopback on, or with an empty grid, a held interval of zero words or zero intervals a point (case `scan_empty_refused`).
+The eye scan measures the eye the data comparators see, out of service, with the lane's own PRBS7. It is started by a write of `start` to SCAN_CONTROL on a locked lane in SERVICE, and is refused (status 5) otherwise, with the PRBS loopback on, or with an empty grid, a held interval of zero words or zero intervals a point (case `scan_empty_refused`). Start a scan no sooner than 1024 words (10 us) after SERVICE is entered. Until then the frequency register may still be settling, and a held interval can move the phase by up to about 1.0 code instead of 0.35. The logic does not enforce this wait.
 
 First the PRBS checker is seeded from the data stream at the locked centre, and from then on its reference runs freely. A stuck data stream therefore counts as errors, never as an open eye, and an all-zero seed is refused (status 4) after 16 words. At each point of the grid the scan holds the phase detector's votes while the frequency register keeps adding into the phase accumulator, so the lane goes on tracking a frequency offset during the point. It adds the point's phase offset to the data interpolator's code and the threshold offset to the trims of D0 and D1. Both move through the slew limiters, one code a core cycle. Once both have arrived and the settling words of CAL_CONFIG have passed, the errors are counted over the held words. Both offsets then return to zero, the votes stay held until they are home and the settling words have passed again, and the votes run for the relock words before the next point.
 

@@ -167,7 +167,9 @@ After reset the sequencer starts by itself (`enable` resets to 1), and a write o
 
 Forced codes that hold the interpolators away from the loop's codes keep RESET and CALIBRATE from finishing, and since they freeze the lock detector, ACQUIRE can't finish while they are set either. The BIAS check accepts any data bit on purpose: a single sampler whose offset is beyond the trim's reach must reach calibration and be flagged there, not stop the sequence. The three settling states can only time out if their limit is set below their settle count. On the typical corner's table the whole start-up, calibration included, takes 11169 core cycles (112 us) in the logic bench's `startup` mode at edge offset 16, 9432 of them in CALIBRATE, and released at eight offsets across a `CLK200` period (on and next to both edges) it gives the same start-up cycle for cycle, with no output unknown at any `CLK200` edge (case `reset_offsets`).
 
-A loss of lock in SERVICE, which the lock detector reports within two windows, sends the sequencer back to ACQUIRE. The lane then acquires as at start-up under the time-outs of ACQUIRE and LOCK, the checker is reseeded in LOCK, and the PRBS counts start from zero when SERVICE is entered again. The release of `force_codes` in SERVICE takes the same way. STATUS bits 23:20 count these losses, saturating at 15, and a `restart` or a `prbs_clear` clears them. With the far end removed for 1000 words on the typical table, ACQUIRE was entered 249 words after the removal and SERVICE 297 words after the data came back (note "Loss of lock in service").
+A loss of lock in SERVICE, which the lock detector reports within two windows, sends the sequencer back to ACQUIRE. The lane then acquires as at start-up under the time-outs of ACQUIRE and LOCK, the checker is reseeded in LOCK, and the PRBS counts start from zero when SERVICE is entered again. The release of `force_codes` in SERVICE takes the same way.
+
+The PRBS step of LOCK assumes the far end sends PRBS7. Other traffic, for example PRBS15, matches the seeded reference on only about half its bits, so LOCK times out into FAULT with code 7. Setting LOCK_CONFIG bit 16 lets LOCK pass on lock alone (case `lock_without_prbs`), and the PRBS counts in SERVICE then mean nothing. The bit resets to 0. STATUS bits 23:20 count these losses, saturating at 15, and a `restart` or a `prbs_clear` clears them. With the far end removed for 1000 words on the typical table, ACQUIRE was entered 249 words after the removal and SERVICE 297 words after the data came back (note "Loss of lock in service").
 
 ### Offset calibration
 
@@ -189,7 +191,9 @@ The checker compares the data words with a PRBS7 (x^7 + x^6 + 1) reference. In L
 
 The eye scan runs out of service on a locked lane and is started through `SCAN_CONTROL`. It needs a locked lane in SERVICE. It reseeds the PRBS checker at the locked centre, and then for each point of a grid of phase offsets and threshold offsets it holds the detector's votes, moves the data interpolator and the D0 and D1 trims by the point's offsets through the slew limiters, waits until both have arrived, counts errors over the held words, returns both offsets to zero and waits for them again, and lets the loop vote for the relock words. Leaving SERVICE, a loss of lock, or a write of the loopback, a PRBS clear or forced codes or trims ends the scan. A `stop` at any cycle of a point, or one of these aborts, brings both offsets home through the slew limiters with the votes held before the scan reads idle, so in-service PRBS counting never takes a word sampled at an offset (note "Eye scan: stops and aborts in the middle of a point"). The frequency register keeps integrating throughout, so the lane keeps tracking. A point whose trim would pass plus or minus 63 codes is reported unreached and is never counted. After each point the scan waits in service for `next`, so the count can be read. The datasheet gives its registers (0x40 to 0x4b) and its figures on the model's tables.
 
-We bound a held interval by the worst error of the frequency register. At 200 ppm the logic bench saw it within 181 units of the true offset (2^-16 code a word, at ff), so the default interval of 128 words moves the phase by at most 0.35 code, and a point takes two intervals. The bench's own case at +200 ppm holds 256 words and saw the phase move by at most 0.47 code. The scan compares its count with the model's statistical eye of the same loop table. That eye is built from the table's own pulse, with the far coupling tail taken as a threshold shift because the table repeats PRBS7 (`doc/notes/eyescan-periodic-pulse.md`).
+We bound a held interval by the worst error of the frequency register. At 200 ppm the logic bench saw it within 181 units of the true offset (2^-16 code a word, at ff), so the default interval of 128 words moves the phase by at most 0.35 code, and a point takes two intervals. The bench's own case at +200 ppm holds 256 words and saw the phase move by at most 0.47 code.
+
+That bound holds only once the frequency register has settled. The loop's time constant is 256 words, and the lock test passes while the register can still be about 520 units from the offset at 200 ppm, which moves the phase by about 1.0 code in a held interval of 128 words (design review, row C6). The logic does not delay or refuse a scan on this account, so software must wait at least 1024 words (10 us, four time constants) after SERVICE is entered before it starts a scan. The scan compares its count with the model's statistical eye of the same loop table. That eye is built from the table's own pulse, with the far coupling tail taken as a threshold shift because the table repeats PRBS7 (`doc/notes/eyescan-periodic-pulse.md`).
 
 ### Registers
 
@@ -203,7 +207,7 @@ Addresses are word addresses. A read or write outside the map, a write to a read
 | 0x03 | FORCED_CODES | 5:0 data code, 13:8 edge code | 0x00001000 | rw |
 | 0x04 | FORCED_TRIMS | 6:0 D0, 14:8 E0, 22:16 D1, 30:24 E1 | 0x00000000 | rw |
 | 0x05 | CAL_CONFIG | 6:0 window in codes, 15:12 settling words after each change | 0x0000400c | rw |
-| 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words (0 to 9), 15:8 error-free words before service | 0x00001008 | rw |
+| 0x06 | LOCK_CONFIG | 3:0 log2 of the lock window in words (0 to 9), 15:8 error-free words before service, 16 pass LOCK on lock alone | 0x00001008 | rw |
 | 0x08 | BIAS_SETTLE | 11:0 core cycles | 1000 | rw |
 | 0x09 | CAL_SETTLE | 11:0 core cycles | 100 | rw |
 | 0x0a | COUPLING_SETTLE | 11:0 core cycles | 100 | rw |

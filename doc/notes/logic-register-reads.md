@@ -6,7 +6,7 @@ PRBS_WORDS_LOW and PRBS_WORDS_HIGH were read live, so a pair read while the low 
 
 ## Lock window
 
-Windows above 2^9 words were accepted, although two windows of 2^15 words outlast ACQUIRE's largest time-out, and from 2^10 words a one-UI slip no longer unbalances a window (design review, row C7). A write of LOCK_CONFIG with a window above 9 now raises `reg_error` and changes nothing. The `registers` case writes 15 and 10 (both refused, and refused on the RTL before the fix) and 9 (taken), and the case `lock_window_largest_200ppm` reaches SERVICE at 2^9 words and +200 ppm.
+Windows above 2^9 words were accepted, although two windows of 2^15 words outlast ACQUIRE's largest time-out, and from 2^10 words a one-UI slip no longer unbalances a window (design review, row C7). A write of LOCK_CONFIG with a window above 9 now raises `reg_error` and changes nothing. The `registers` case writes 15 and 10 (both refused now, both taken on the RTL before the fix) and 9 (taken), and the case `lock_window_largest_200ppm` reaches SERVICE at 2^9 words and +200 ppm.
 
 ## FREQUENCY
 
