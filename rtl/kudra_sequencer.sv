@@ -166,9 +166,10 @@ module kudra_sequencer (
   assign cal               = state == CAL_SETTLE || state == CALIBRATE;
   assign loop_load         = state < ACQUIRE || state == FAULT;
   assign calibration_start = state == CAL_SETTLE && next_state == CALIBRATE;
-  // the detector starts afresh on every return to ACQUIRE
+  // A release of forced codes finds the detector frozen with locked still
+  // set, so it starts afresh for ACQUIRE.
   assign lock_enable       = (state == ACQUIRE || state == LOCK || state == SERVICE) &&
-                             !(state == SERVICE && next_state == ACQUIRE);
+                             !(state == SERVICE && codes_released);
   assign prbs_reseed       = (state != LOCK && next_state == LOCK) ||
                              (state == LOCK && prbs_seeded && word_errors != '0);
   assign prbs_clear        = state != SERVICE && next_state == SERVICE;
