@@ -2,7 +2,7 @@
 // codes, lets the bias settle until the data samplers' words toggle, asserts
 // CAL and calibrates, releases CAL and waits for the coupling capacitors, then
 // runs the loop until it locks and the PRBS checker has run error-free for
-// sync_words words. Every state up to service has its own time-out; one that
+// sync_words words (or on lock alone with lock_without_prbs). Every state up to service has its own time-out; one that
 // expires stops the sequence in FAULT with its state as the time-out code,
 // until a restart. A loss of lock in service starts a fresh acquisition and
 // counts one in lock_losses, which a restart or count_clear clears. Releasing

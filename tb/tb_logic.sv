@@ -1624,7 +1624,12 @@ module tb_logic;
     check(status[3:0] == 4'(SCAN_STOPPED), $sformatf("forced codes during a point end the scan (status %0d)", status[3:0]));
     check(!dut.scan_hold && dut.scan_phase_offset == 6'd0 && dut.scan_threshold_offset == 8'sd0,
           "forced codes: votes released and offsets home");
+
+    // the release reacquires (design review, row C1)
     reg_write_word(CONTROL, 32'h0000_0001);
+    wait_for_state(ACQUIRE, FAULT, 8, cycles);
+    wait_for_state(SERVICE, FAULT, 60000, cycles);
+    check(cycles == SERVICE, "back in service after the forced codes are released");
     repeat (300) @(posedge clk_core);
 
     // scan settings and settling words rewritten during a count
