@@ -95,7 +95,7 @@ After reset the sequencer starts by itself, because `enable` resets to 1. It wal
 | 5 | COUPLING | `CAL` released for the settle time, so the coupling capacitors settle | 100 (1 us) | 1000 (10 us) |
 | 6 | ACQUIRE | lock | | 50000 (500 us) |
 | 7 | LOCK | the PRBS checker seeded and then error-free for 16 words | | 5000 (50 us) |
-| 8 | SERVICE | stays here while locked, counting PRBS bits and errors from zero, and goes back to ACQUIRE if lock is lost | | |
+| 8 | SERVICE | stays here while locked, counting PRBS bits and errors from zero, and goes back to ACQUIRE if lock is lost or `force_codes` is released | | |
 | 15 | FAULT | a `restart` | | |
 
 On the typical corner's model table the whole start-up, calibration included, takes 11169 core cycles (112 us) and ends with `STATUS` at 0x00000e08, in the run `tclsh tb/logic.tcl startup tests/cases/logic/table_tt_1v20_27c.txt build/startup/tt_1v20_27c 16` on the RTL of commit MERGECOMMIT. CALIBRATE takes 9432 of them, on every corner's table. The ss and ff tables give the same count and the same `STATUS` in the logic bench (`tclsh tb/logic.tcl all`, cases `startup_<corner>`). `CAL` leaves the logic from a register, so it rises and falls one core cycle after the state changes.

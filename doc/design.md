@@ -162,7 +162,7 @@ After reset the sequencer starts by itself (`enable` resets to 1), and a write o
 | 5 | COUPLING | `CAL` released for `COUPLING_SETTLE` cycles, so the coupling capacitors settle | 100 (1 us) | 1000 |
 | 6 | ACQUIRE | lock | | 50000 |
 | 7 | LOCK | the PRBS checker seeded from the data and then error-free for 16 words | | 5000 |
-| 8 | SERVICE | a loss of lock, which sends it back to ACQUIRE, counting PRBS bits and errors meanwhile | | |
+| 8 | SERVICE | a loss of lock or the release of `force_codes`, either of which sends it back to ACQUIRE, counting PRBS bits and errors meanwhile | | |
 | 15 | FAULT | a restart | | |
 
 Forced codes that hold the interpolators away from the loop's codes keep RESET and CALIBRATE from finishing, and since they freeze the lock detector, ACQUIRE can't finish while they are set either. The BIAS check accepts any data bit on purpose: a single sampler whose offset is beyond the trim's reach must reach calibration and be flagged there, not stop the sequence. The three settling states can only time out if their limit is set below their settle count. On the typical corner's table the whole start-up, calibration included, takes 11169 core cycles (112 us) in the logic bench's `startup` mode at edge offset 16, 9432 of them in CALIBRATE, and released at eight offsets across a `CLK200` period (on and next to both edges) it gives the same start-up cycle for cycle, with no output unknown at any `CLK200` edge (case `reset_offsets`).
