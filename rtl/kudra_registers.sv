@@ -1,6 +1,9 @@
 // Register file on the core clock. A read returns its data two cycles after the
-// strobe. Reading or writing an address outside the map, or writing a
-// read-only register, raises error for that one cycle and changes nothing.
+// strobe. Reading or writing an address outside the map, writing a read-only
+// register, or writing a lock window above 2^9 words raises error for that one
+// cycle and changes nothing. A read of PRBS_WORDS_LOW takes a copy of the
+// word count's high bits and of the error count, which PRBS_WORDS_HIGH and
+// PRBS_ERRORS then return, so the three reads never tear.
 module kudra_registers (
   input  logic        clk,
   input  logic        rst_n,
@@ -32,6 +35,7 @@ module kudra_registers (
   output logic [3:0]  cal_settle_words,
   output logic [3:0]  lock_window_log2,
   output logic [7:0]  sync_words,
+  output logic        lock_without_prbs,
   output logic [11:0] bias_settle,
   output logic [11:0] cal_settle,
   output logic [11:0] coupling_settle,
@@ -148,6 +152,9 @@ module kudra_registers (
   logic [11:0] settles [3];
   logic [15:0] limits [7];
 
+  logic [11:0] words_high_copy;
+  logic [31:0] errors_copy;
+
   logic [31:0] value;
   logic        mapped;
   logic        writable;
@@ -167,7 +174,12 @@ module kudra_registers (
       FORCED_CODES:    value = {18'd0, forced_edge_code, 2'd0, forced_data_code};
       FORCED_TRIMS:    value = {1'b0, forced_trim[3], 1'b0, forced_trim[2], 1'b0, forced_trim[1], 1'b0, forced_trim[0]};
       CAL_CONFIG:      value = {16'd0, cal_settle_words, 5'd0, cal_window};
-      LOCK_CONFIG:     value = {16'd0, sync_words, 4'd0, lock_window_log2};
+      // Two windows must fit in ACQUIRE's largest time-out, and above 2^9
+      // words a one-UI slip no longer unbalances a window.
+      LOCK_CONFIG:     begin
+                         value = {15'd0, lock_without_prbs, sync_words, 4'd0, lock_window_log2};
+                         writable = bus_write_data[3:0] <= 4'd9;
+                       end
       BIAS_SETTLE:     value = {20'd0, settles[0]};
       CAL_SETTLE:      value = {20'd0, settles[1]};
       COUPLING_SETTLE: value = {20'd0, settles[2]};
@@ -187,9 +199,9 @@ module kudra_registers (
                          writable = 1'b0;
                        end
       FREQUENCY:       begin value = 32'(freq); writable = 1'b0; end
-      PRBS_ERRORS:     begin value = prbs_errors; writable = 1'b0; end
+      PRBS_ERRORS:     begin value = errors_copy; writable = 1'b0; end
       PRBS_WORDS_LOW:  begin value = prbs_words[31:0]; writable = 1'b0; end
-      PRBS_WORDS_HIGH: begin value = {20'd0, prbs_words[43:32]}; writable = 1'b0; end
+      PRBS_WORDS_HIGH: begin value = {20'd0, words_high_copy}; writable = 1'b0; end
       SCAN_CONTROL:    value = '0;
       SCAN_PHASE:      value = {9'd0, scan_phase_count, 4'd0, scan_phase_step, 2'd0, scan_phase_start};
       SCAN_THRESHOLD:  value = {9'd0, scan_threshold_count, 4'd0, scan_threshold_step, scan_threshold_start};
@@ -228,6 +240,7 @@ module kudra_registers (
       cal_settle_words     <= 4'd4;
       lock_window_log2     <= 4'd8;
       sync_words           <= 8'd16;
+      lock_without_prbs    <= 1'b0;
       settles[0]           <= 12'd1000;
       settles[1]           <= 12'd100;
       settles[2]           <= 12'd100;
@@ -253,6 +266,8 @@ module kudra_registers (
       scan_relock_words    <= 12'd64;
       read_data            <= '0;
       error                <= 1'b0;
+      words_high_copy      <= '0;
+      errors_copy          <= '0;
     end else begin
       // pulses last one cycle
       control[1] <= 1'b0;
@@ -263,6 +278,11 @@ module kudra_registers (
       error <= (bus_read || bus_write) && (!mapped || (bus_write && !writable));
       if (bus_read)
         read_data <= mapped ? value : '0;
+
+      if (bus_read && bus_address == PRBS_WORDS_LOW) begin
+        words_high_copy <= prbs_words[43:32];
+        errors_copy     <= prbs_errors;
+      end
 
       if (bus_write && writable) begin
         case (bus_address)
@@ -290,6 +310,7 @@ module kudra_registers (
           LOCK_CONFIG:     begin
                              lock_window_log2 <= bus_write_data[3:0];
                              sync_words       <= bus_write_data[15:8];
+                             lock_without_prbs <= bus_write_data[16];
                            end
           BIAS_SETTLE:     settles[0] <= bus_write_data[11:0];
           CAL_SETTLE:      settles[1] <= bus_write_data[11:0];
