@@ -1,7 +1,7 @@
 Design review
 =============
 
-The Kudra plan was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. A second reading of the plan added four more cases (S1 to S4). Once the lane was built, the design as built (``doc/design.md``) was reviewed again in the same way by a reviewer who read only the specification and that note, which gave D1 to D3. After the lane landed it was read again as built, and one fresh reviewer read the specification, the plan and this note and hunted faults between the parts still to come. That gave V1 to V6 and L1 to L5; only V6 was a simulation (one lane run at tt with a second PRBS7 seed and the inverted pattern, 0 errors, nothing to repair). The crossed corners (X1) are runs of every block's shortest bench at the corner crossings that the supply and temperature ranges allow. When the eye scan, the core-clock register on the words and the logic's constraints for the OpenROAD flow were added, a fresh reviewer read only the specification, the design note, the datasheet's start-up, register and eye-scan sections and the flow's SDC and configuration, and hunted faults in them by reading and recomputing, which gave E1 to E10. The slice as built was then read by three fresh readers on each side, with a clean-clone CI run, and a fresh reviewer read the specification and the plan for loss of signal, which gave T1 to T10, P1 to P5, H1 and H2; the rows that are covered stand below, and the others stand in ``signoff/pending``. Every other case below was worked out from the figures, with no circuit simulation. The fix went into the design, and the last column names the test or run that now covers it. Where that part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The Kudra plan was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. A second reading of the plan added four more cases (S1 to S4). Once the lane was built, the design as built (``doc/design.md``) was reviewed again in the same way by a reviewer who read only the specification and that note, which gave D1 to D3. After the lane landed it was read again as built, and one fresh reviewer read the specification, the plan and this note and hunted faults between the parts still to come. That gave V1 to V6 and L1 to L5; only V6 was a simulation (one lane run at tt with a second PRBS7 seed and the inverted pattern, 0 errors, nothing to repair). The crossed corners (X1) are runs of every block's shortest bench at the corner crossings that the supply and temperature ranges allow. When the eye scan, the core-clock register on the words and the logic's constraints for the OpenROAD flow were added, a fresh reviewer read only the specification, the design note, the datasheet's start-up, register and eye-scan sections and the flow's SDC and configuration, and hunted faults in them by reading and recomputing, which gave E1 to E10. The slice as built was then read by three fresh readers on each side, with a clean-clone CI run, and a fresh reviewer read the specification and the plan for loss of signal, which gave T1 to T10, P1 to P5, H1 and H2; the rows that are covered stand below, and the others stand in ``signoff/pending``. When calibration was changed to turn the interpolators through a whole period at each trim, and the loop, start-up, eye scan and registers were repaired and sized, a fresh reviewer read only the specification and the changed plan of the logic and hunted faults in it by recomputing its cases, with two small behavioural models of the sweep and the loop outside the project, which gave C1 to C9. Every other case below was worked out from the figures, with no circuit simulation. The fix went into the design, and the last column names the test or run that now covers it. Where that part is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +257,48 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - broke the CI aim
      - Every register is sized to its function (16-bit time-outs, 12-bit settles, the PRBS count in words, the scan's error count at its reach, the lock detector's sums at the window's reach, register storage only for a field's bits), one divider shared by the four samplers turns the areas into trims, and ABC is timed at the core period with its area script. The floorplan has 35 % utilisation, a site of padding on each side of every cell, a 25 um core margin and less Metal2 for the global router, so setup repair reaches its target and the detailed route converges in four passes. The cell count is still about twice the 6,000 aimed at, which stands in ``signoff/pending``.
      - The ``flow`` bench prints the cell and flip-flop counts from synthesis: 10,324 cells and 1,146 flip-flops, routed in 361 s on three threads with every flow row met (``tclsh flow/run.tcl`` on commit 2e69602). ``doc/notes/flow-runtime.md`` has the run of each change.
+   * - C1
+     - In SERVICE at +200 or -200 ppm the codes are forced 4 codes off the lock for 1000 words and released. The far end moves 128 codes (4 UI) against the held clock, the loop comes back to a lock 4 bits away, no loss of lock is seen, and the free-running checker counts 64 of every 127 bits wrong with ``locked`` set.
+     - medium
+     - Releasing ``force_codes`` in SERVICE counts as a loss of lock: the sequencer goes back to ACQUIRE, the checker is reseeded in LOCK, and no PRBS word is counted while codes are forced.
+     - Logic bench cases ``force_codes_release_*`` at 0, +200 and -200 ppm with holds of 1000 and 160 words (SERVICE again 530 words after the release, one loss counted, no error after). On the RTL before the repair the +200 ppm case stayed in SERVICE and counted 24952 errors.
+   * - C2
+     - The far end goes silent in SERVICE while the samplers pass noise on as random bits, so the votes stay balanced and no loss of lock is reported during the outage.
+     - medium
+     - Not repaired. The loss-of-signal detector of the plan (amplitude and activity) is the answer, and the reviewer's error-rate test in SERVICE would hold only for PRBS7 traffic. Both stand in ``signoff/pending``.
+     - None yet.
+   * - C3
+     - ``rst_n`` asserted in SERVICE loads code 0 into the interpolator controls at once, so both polarity bits flip while both branches carry current, and the 1 GHz clock into ``div5`` and the demultiplexers can carry a pulse 0 to 375 ps wide.
+     - medium until a transistor bench shows ``div5`` recovers
+     - Not repaired. A reset that walks the controls to code 0 on ``CLK200`` would avoid the jump, and the transistor bench of one ``pi`` driving ``div5`` and a ``demux5`` through the jump comes first. It stands in ``signoff/pending``.
+     - None yet.
+   * - C4
+     - ``force_trims`` written during CALIBRATE puts forced thresholds into the sweep's counts, and an accepted trim can come out 53 codes from the threshold with ``calibrated`` set.
+     - low
+     - Forced trims hold the sweep at its first trim, as forced codes do.
+     - Logic bench case ``force_trims_calibrate``: no held cycle missed, and after the release the trims and flags equal those of a clean calibration in the same run.
+   * - C5
+     - The 44-bit word count read as two words can tear across a carry of the low word, putting the count off by 2^32 words.
+     - low
+     - A read of PRBS_WORDS_LOW copies bits 43:32 and the error count, which PRBS_WORDS_HIGH and PRBS_ERRORS then return. The datasheet gives the read order.
+     - Logic bench case ``registers``: 0 torn reads of 8 across the carry, 3 of 8 on the RTL before.
+   * - C6
+     - An eye scan started as SERVICE is entered at 200 ppm can see about 520 units of frequency error, so a held interval of 128 words moves the phase by about 1.0 code instead of 0.35.
+     - low
+     - Stated as a limit: a scan must start at least 1024 words (10 us) after SERVICE is entered. The logic does not enforce it, which stands in ``signoff/pending``.
+     - None; the figures are the reviewer's.
+   * - C7
+     - A lock window of 2^15 words needs 65536 words in ACQUIRE, more than the largest time-out, and from 2^10 words a one-UI slip stays below a quarter of a window's votes.
+     - low
+     - Writes of a window above 2^9 words are refused with ``reg_error`` and change nothing.
+     - Logic bench cases ``registers`` (writes of 15 and 10 refused) and ``lock_window_largest_200ppm`` (SERVICE at 2^9 words, no loss). No case makes a one-UI slip at 2^9 words.
+   * - C8
+     - LOCK passes only on PRBS7, so a far end sending other data ends in FAULT with code 7.
+     - low
+     - LOCK_CONFIG bit 16 (0 after reset) lets LOCK pass on lock alone.
+     - Logic bench case ``lock_without_prbs``: FAULT code 7 at the default, SERVICE with the bit set.
+   * - C9
+     - The register tables gave FREQUENCY no field or sign, so software could read -200 ppm as a large positive value.
+     - low
+     - The tables give 31:0, two's complement, sign-extended, as the logic already reads it.
+     - Logic bench case ``frequency_200ppm`` at both signs (within 59 units of the expected value).
