@@ -191,7 +191,7 @@ The checker compares the data words with a PRBS7 (x^7 + x^6 + 1) reference. In L
 
 The eye scan runs out of service on a locked lane and is started through `SCAN_CONTROL`. It needs a locked lane in SERVICE. It reseeds the PRBS checker at the locked centre, and then for each point of a grid of phase offsets and threshold offsets it holds the detector's votes, moves the data interpolator and the D0 and D1 trims by the point's offsets through the slew limiters, waits until both have arrived, counts errors over the held words, returns both offsets to zero and waits for them again, and lets the loop vote for the relock words. Leaving SERVICE, a loss of lock, or a write of the loopback, a PRBS clear or forced codes or trims ends the scan. A `stop` at any cycle of a point, or one of these aborts, brings both offsets home through the slew limiters with the votes held before the scan reads idle, so in-service PRBS counting never takes a word sampled at an offset (note "Eye scan: stops and aborts in the middle of a point"). The frequency register keeps integrating throughout, so the lane keeps tracking. A point whose trim would pass plus or minus 63 codes is reported unreached and is never counted. After each point the scan waits in service for `next`, so the count can be read. The datasheet gives its registers (0x40 to 0x4b) and its figures on the model's tables.
 
-We bound a held interval by the worst error of the frequency register. At 200 ppm the logic bench saw it within 181 units of the true offset (2^-16 code a word, at ff), so the default interval of 128 words moves the phase by at most 0.35 code, and a point takes two intervals. The bench's own case at +200 ppm holds 256 words and saw the phase move by at most 0.47 code.
+We bound a held interval by the worst error of the frequency register. At 200 ppm the logic bench saw it within 181 units of the true offset (2^-16 code a word, at ff), so the default interval of 128 words moves the phase by at most 0.35 code, and a point takes two intervals. The bench's own cases at +200 and -200 ppm hold 256 words and saw the phase move by at most 0.53 code (at ff and -200 ppm).
 
 That bound holds only once the frequency register has settled. The loop's time constant is 256 words, and the lock test passes while the register can still be about 520 units from the offset at 200 ppm, which moves the phase by about 1.0 code in a held interval of 128 words (design review, row C6). The logic does not delay or refuse a scan on this account, so software must wait at least 1024 words (10 us, four time constants) after SERVICE is entered before it starts a scan. The scan compares its count with the model's statistical eye of the same loop table. That eye is built from the table's own pulse, with the far coupling tail taken as a threshold shift because the table repeats PRBS7 (`doc/notes/eyescan-periodic-pulse.md`).
 
