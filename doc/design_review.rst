@@ -256,7 +256,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - The logic synthesised to about 11,000 cells for 1,200 flip-flops and the route took 36 minutes, half of CI. Time-out registers were 20 bits, the calibration turned four areas into trims in parallel, and ABC was timed at 3 ns.
      - broke the CI aim
      - Every register is sized to its function (16-bit time-outs, 12-bit settles, the PRBS count in words, the scan's error count at its reach, the lock detector's sums at the window's reach, register storage only for a field's bits), one divider shared by the four samplers turns the areas into trims, and ABC is timed at the core period with its area script. The floorplan has 35 % utilisation, a site of padding on each side of every cell, a 25 um core margin and less Metal2 for the global router, so setup repair reaches its target and the detailed route converges in four passes. The cell count is still about twice the 6,000 aimed at, which stands in ``signoff/pending``.
-     - The ``flow`` bench prints the cell and flip-flop counts from synthesis: 10,324 cells and 1,146 flip-flops, routed in 361 s on three threads with every flow row met (``tclsh flow/run.tcl`` on commit 2e69602). ``doc/notes/flow-runtime.md`` has the run of each change.
+     - The ``flow`` bench prints the cell and flip-flop counts from synthesis: 10,470 cells and 1,192 flip-flops in the clean-clone CI run of commit 6b2ec95, with every flow row met. On that RTL ``tclsh flow/run.tcl`` took 336 s on three threads with nothing else running, and 672 s in the CI run, where it ran beside the lane benches on an oversubscribed machine (``signoff/pending``). ``doc/notes/flow-runtime.md`` has the run of each change.
    * - C1
      - In SERVICE at +200 or -200 ppm the codes are forced 4 codes off the lock for 1000 words and released. The far end moves 128 codes (4 UI) against the held clock, the loop comes back to a lock 4 bits away, no loss of lock is seen, and the free-running checker counts 64 of every 127 bits wrong with ``locked`` set.
      - medium

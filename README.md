@@ -17,7 +17,7 @@ Its phase detector votes on rising data edges only. Jitter that the far laser pu
 
 ## Results
 
-Every figure in this section comes from one clean-clone `.ci/run` of commit cf735cb on the 8-core machine, with an empty HOME, unless it names another run. That run builds the netlists, the layout and the extraction from source, runs `make test`, and runs `signoff run` on `signoff/kudra.toml` and `signoff/sampler_pair.toml` side by side. Both sampler pairs are the extracted layout (`layout/sampler_pair.tcl`) in every bench that holds a sampler, and every other block is its xschem schematic netlist with estimated wire loads and the kit's junction areas. Rows marked "model" are estimates of the statistical model, built from block simulations of the same bench at the same corner. `signoff/sampler_pair.toml` ended SIGNOFF PASS after 2808 s. On `signoff/kudra.toml` 51 of 52 rows passed, and the one that failed, the slow-corner setup slack of the routed logic, stands in `signoff/pending`. Every other item that is not met, or not built yet, stands there too, and CI prints the list.
+Every figure in this section comes from one clean-clone `.ci/run` of commit 6b2ec95 on the 8-core machine, with an empty HOME, unless it names another run. That run builds the netlists, the layout and the extraction from source, runs `make test`, and runs `signoff run` on `signoff/kudra.toml` and `signoff/sampler_pair.toml` side by side. Both sampler pairs are the extracted layout (`layout/sampler_pair.tcl`) in every bench that holds a sampler, and every other block is its xschem schematic netlist with estimated wire loads and the kit's junction areas. Rows marked "model" are estimates of the statistical model, built from block simulations of the same bench at the same corner. `signoff/sampler_pair.toml` ended SIGNOFF PASS after 2317 s. On `signoff/kudra.toml` all 52 rows passed. Every item that is not met, or not built yet, stands in `signoff/pending`, and CI prints the list.
 
 Every bench judges its block at the slice's own operating point. The sampler, aperture and retimer decks feed the pair from `rx_term` and `ctle` on `bias` with `CAL` asserted, the pi bench biases the interpolators from `bias`, and every trim, interpolator weight and `CAL` bit reaches the slice through a kit `sg13g2_buf_1` behind an estimated route (`bench/control_bit.sp`). The lane, model and pi benches each run the block simulations that they read, and nothing is shared between benches.
 
@@ -34,10 +34,10 @@ The lane starts itself as the product would: at each corner the `kudra_logic` RT
 | Noise-free model eye height / width against the transistor eye (%) | 1.43 / 0.36 | 1.26 / 0.25 | 1.23 / 0.08 | at most 20 | lane |
 | Edge votes two codes below / above the model's lock (early/late) | 11/0, 0/20 | 11/0, 0/20 | 11/0, 0/20 | early below, late above | lane |
 | Data sampling clock against the model's instant (ps) | 0.9 | 2.0 | 1.9 | at most 7.8 | lane |
-| Sampling margin with one trim step of residual on every comparator (UI) | 0.302 | 0.287 | 0.293 | at least 0.15 | model |
+| Sampling margin with one trim step of residual on every comparator (UI) | 0.302 | 0.287 | 0.295 | at least 0.15 | model |
 | Sensitivity, lowest launch with 0.15 UI of margin (mVppd) | 23 | 26 | 26 | | model |
 | Edge offset chosen by the model (codes) | 15 | 15 | 15 | | model |
-| Both-edge detector: lock shift under the falling-edge jitter, and its margin (UI) | 0.019, 0.303 | 0.022, 0.284 | 0.016, 0.292 | | model |
+| Both-edge detector: lock shift under the falling-edge jitter, and its margin (UI) | 0.019, 0.303 | 0.022, 0.283 | 0.016, 0.294 | | model |
 | Front-end noise at the sampler (mV rms) | 0.37 | 0.42 | 0.35 | | model (`.noise` of the schematic) |
 | Aperture after the data / edge clock, pair at the CTLE's output (ps) | 65.2 / 66.5 | 94.5 / 98.2 | 43.3 / 43.4 | | model bench's aperture deck, extracted pair |
 | Mean trim step, data / edge comparator, no mismatch (mV) | 3.86 / 3.91 | 4.00 / 4.06 | 3.80 / 3.81 | | model bench's sampler deck, extracted pair |
@@ -59,7 +59,7 @@ The lane starts itself as the product would: at each corner the `kudra_logic` RT
 
 The model assumes the specification's jitter, stated once for the model, the logic bench and these documents: every falling edge is late by a delay drawn uniformly from 0 to 0.1 UI (never early, as a laser's turn-off makes it), and every edge also carries 0.01 UI rms of Gaussian random jitter. It adds the front end's noise from a `.noise` run, the interpolator delays and INL from the same bench's `pi` sweep, one trim step of residual offset on every comparator at the worst of the 16 sign combinations, and the dither and lag of the product loop tracking +200 and -200 ppm on the model. The sensitivity is the lowest launch amplitude at which that margin is still 0.15 UI. A rate from the model is an estimate, and the lane's 170 transistor bits prove no low error rate. `doc/design.md` describes the method.
 
-The logic bench runs 57 cases in Icarus with no failure in the same run: start-up to lock and a clean PRBS check on the model's tables of all three corners, tracking at +200 and -200 ppm, calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 and PRBS7), and where calibration can't succeed (flagged on every corner's table), every start-up time-out, the PRBS checker, the register map, the falling-edge jitter case, and the eye scan on every corner's table. Under 0.1 UIpp of falling-edge jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. The logic goes through the kit's stock OpenROAD flow (`flow/run.tcl`) in the same run: it routes with no violation and no antenna violation, with the 10 ns core clock, the 5 ns word clock and a 5 % derate, and the slack is -0.006 ns for setup and 0.328 ns for hold at the slow corner and 1.716 and 0.101 ns at the fast corner. The slow-corner setup miss lies on the register bus's write decode with its 4 ns input budget (`doc/notes/flow-bus-setup.md`) and stands in `signoff/pending`. The four planted faults each fail their check in the same run: the coupling capacitors drawn small fail the coupling time constant at every corner (60.7 ns at ff against 100 ns), the CTLE degeneration capacitor multiplied fails the sampling margin (0.085 UI at ss and 0.083 UI at tt against 0.15 UI; its run at ff had not finished when this was written), the detector voting on both edges fails the logic bench with 3 failures (`signoff/kudra.toml`), and a trim gate bar wired to the wrong bit line in the layout fails LVS (`signoff/sampler_pair.toml`).
+The logic bench runs 79 cases in Icarus with no failure in the same run, four at a time, each in its own process: start-up to lock and a clean PRBS check on the model's tables of all three corners, and released at eight offsets across a `CLK200` period; tracking at +200 and -200 ppm; calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 at 0, +200 and -200 ppm, and PRBS7), with forced trims written during the sweep, and where calibration can't succeed (flagged on every corner's table); every start-up time-out; a loss of lock in service and its reacquisition, forced codes released in service at 0 and +-200 ppm, and LOCK without the PRBS7 check; the PRBS checker and the register map, with no torn count reads and out-of-range writes refused; the falling-edge jitter case; and the eye scan on every corner's table at both frequency offsets, with a stop at every cycle of a point, the far end removed and registers written during a point, empty settings and a point at -32 codes. Calibration turns both interpolators through a whole period at each trim, so a 1010 far end at +-200 ppm leaves the trims where they are without it, and start-up takes 11169 core cycles (112 us), 9432 of them in calibration. Under 0.1 UIpp of falling-edge jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. In the same run the logic synthesises to 10,470 cells and 1,192 flip-flops and goes through the kit's stock OpenROAD flow (`flow/run.tcl`) on three threads: it routes with no violation and no antenna violation, with the 10 ns core clock, the 5 ns word clock and a 5 % derate, and the slack is 0.792 ns for setup and 0.325 ns for hold at the slow corner and 1.668 and 0.103 ns at the fast corner. The register bus is timed against a generated clock on the `clk_core` port that its host uses. The cell count is still about twice the Verification budget's aim of 6,000, which stands in `signoff/pending`. The four planted faults each fail their check in the same run: the coupling capacitors drawn small fail the coupling time constant at every corner (60.7 ns at ff against 100 ns), the CTLE degeneration capacitor multiplied fails the sampling margin (0.085 UI at ss and 0.083 UI at tt against 0.15 UI; its run at ff had not finished when this was written), the detector voting on both edges fails the logic bench with 3 failures (`signoff/kudra.toml`), and a trim gate bar wired to the wrong bit line in the layout fails LVS (`signoff/sampler_pair.toml`).
 
 With two fixed mismatch samples at tt, `make lane-mismatch` finds each comparator's trim in the transistor lane by the logic's rule and then carries PRBS7 with those trims: trims 0, 2, 1, 2 and 3, 0, 2, 2 (D0, E0, D1, E1), 0 errors over 170 bits in each sample (commit a767b6b, outside CI, `doc/datasheet.md` has the details).
 
