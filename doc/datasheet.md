@@ -179,7 +179,7 @@ The logic bench runs the scan on the model's tables of every corner (RTL in Icar
 | Loop phase from the mean lock at +200 / -200 ppm, dither included (codes) | 0.62 / 0.37 | 0.28 / 0.44 | 0.86 / 0.82 |
 | PRBS errors back in service | 0 | 0 | 0 |
 
-`make eyescan` runs the scan at each corner and draws the margin map, and the white line is the model's contour at one error in the bits of a point.
+`make eyescan` runs the scan at each corner and draws the margin map, and the white line is the model's contour at one error in the bits of a point. The map below comes from `make eyescan` on commit 6b2ec95 (RTL in Icarus on the model's table).
 
 ![Eye-scan margin map at ss](plots/eye_scan_ss_1v14_105c.png)
 
@@ -320,7 +320,7 @@ The transistor eye at tt (schematic with the extracted pair), and the statistica
 
 ![Bathtub at tt](plots/bathtub_tt_1v20_27c.png)
 
-The training trace at tt shows the start-up on the model's table (`make training`): the comparators' share of ones and their trims during calibration, and both interpolator codes, against time. During CALIBRATE the interpolators turn through every code at each trim, which the trace, taken every fourth core cycle, shows as a solid band.
+The training trace at tt shows the start-up on the model's table (`make training` on commit 6b2ec95): the comparators' share of ones and their trims during calibration, and both interpolator codes, against time. During CALIBRATE the interpolators turn through every code at each trim, which the trace, taken every fourth core cycle, shows as a solid band.
 
 ![Training trace at tt](plots/training_tt_1v20_27c.png)
 
