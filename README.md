@@ -17,7 +17,7 @@ Its phase detector votes on rising data edges only. Jitter that the far laser pu
 
 ## Results
 
-Every figure in this section comes from one clean-clone `.ci/run` of commit 6b2ec95 on the 8-core machine, with an empty HOME, unless it names another run. That run builds the netlists, the layout and the extraction from source, runs `make test`, and runs `signoff run` on `signoff/kudra.toml` and `signoff/sampler_pair.toml` side by side. Both sampler pairs are the extracted layout (`layout/sampler_pair.tcl`) in every bench that holds a sampler, and every other block is its xschem schematic netlist with estimated wire loads and the kit's junction areas. Rows marked "model" are estimates of the statistical model, built from block simulations of the same bench at the same corner. `signoff/sampler_pair.toml` ended SIGNOFF PASS after 2317 s. On `signoff/kudra.toml` all 52 rows passed. Every item that is not met, or not built yet, stands in `signoff/pending`, and CI prints the list.
+Every figure in this section comes from one clean-clone `.ci/run` of commit 6b2ec95 on the 8-core machine, with an empty HOME, unless it names another run. The commits after it changed only these documents, `signoff/pending` and the plots taken from that run. That run builds the netlists, the layout and the extraction from source, runs `make test`, and runs `signoff run` on `signoff/kudra.toml` and `signoff/sampler_pair.toml` side by side. Both sampler pairs are the extracted layout (`layout/sampler_pair.tcl`) in every bench that holds a sampler, and every other block is its xschem schematic netlist with estimated wire loads and the kit's junction areas. Rows marked "model" are estimates of the statistical model, built from block simulations of the same bench at the same corner. `signoff/sampler_pair.toml` ended SIGNOFF PASS after 2317 s. On `signoff/kudra.toml` all 52 rows passed. Every item that is not met, or not built yet, stands in `signoff/pending`, and CI prints the list.
 
 Every bench judges its block at the slice's own operating point. The sampler, aperture and retimer decks feed the pair from `rx_term` and `ctle` on `bias` with `CAL` asserted, the pi bench biases the interpolators from `bias`, and every trim, interpolator weight and `CAL` bit reaches the slice through a kit `sg13g2_buf_1` behind an estimated route (`bench/control_bit.sp`). The lane, model and pi benches each run the block simulations that they read, and nothing is shared between benches.
 
@@ -59,7 +59,7 @@ The lane starts itself as the product would: at each corner the `kudra_logic` RT
 
 The model assumes the specification's jitter, stated once for the model, the logic bench and these documents: every falling edge is late by a delay drawn uniformly from 0 to 0.1 UI (never early, as a laser's turn-off makes it), and every edge also carries 0.01 UI rms of Gaussian random jitter. It adds the front end's noise from a `.noise` run, the interpolator delays and INL from the same bench's `pi` sweep, one trim step of residual offset on every comparator at the worst of the 16 sign combinations, and the dither and lag of the product loop tracking +200 and -200 ppm on the model. The sensitivity is the lowest launch amplitude at which that margin is still 0.15 UI. A rate from the model is an estimate, and the lane's 170 transistor bits prove no low error rate. `doc/design.md` describes the method.
 
-The logic bench runs 79 cases in Icarus with no failure in the same run, four at a time, each in its own process: start-up to lock and a clean PRBS check on the model's tables of all three corners, and released at eight offsets across a `CLK200` period; tracking at +200 and -200 ppm; calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 at 0, +200 and -200 ppm, and PRBS7), with forced trims written during the sweep, and where calibration can't succeed (flagged on every corner's table); every start-up time-out; a loss of lock in service and its reacquisition, forced codes released in service at 0 and +-200 ppm, and LOCK without the PRBS7 check; the PRBS checker and the register map, with no torn count reads and out-of-range writes refused; the falling-edge jitter case; and the eye scan on every corner's table at both frequency offsets, with a stop at every cycle of a point, the far end removed and registers written during a point, empty settings and a point at -32 codes. Calibration turns both interpolators through a whole period at each trim, so a 1010 far end at +-200 ppm leaves the trims where they are without it, and start-up takes 11169 core cycles (112 us), 9432 of them in calibration. Under 0.1 UIpp of falling-edge jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. In the same run the logic synthesises to 10,470 cells and 1,192 flip-flops and goes through the kit's stock OpenROAD flow (`flow/run.tcl`) on three threads: it routes with no violation and no antenna violation, with the 10 ns core clock, the 5 ns word clock and a 5 % derate, and the slack is 0.792 ns for setup and 0.325 ns for hold at the slow corner and 1.668 and 0.103 ns at the fast corner. The register bus is timed against a generated clock on the `clk_core` port that its host uses. The cell count is still about twice the Verification budget's aim of 6,000, which stands in `signoff/pending`. The four planted faults each fail their check in the same run: the coupling capacitors drawn small fail the coupling time constant at every corner (60.7 ns at ff against 100 ns), the CTLE degeneration capacitor multiplied fails the sampling margin (0.085 UI at ss and 0.083 UI at tt against 0.15 UI; its run at ff had not finished when this was written), the detector voting on both edges fails the logic bench with 3 failures (`signoff/kudra.toml`), and a trim gate bar wired to the wrong bit line in the layout fails LVS (`signoff/sampler_pair.toml`).
+The logic bench runs 79 cases in Icarus with no failure in the same run, four at a time, each in its own process: start-up to lock and a clean PRBS check on the model's tables of all three corners, and released at eight offsets across a `CLK200` period; tracking at +200 and -200 ppm; calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 at 0, +200 and -200 ppm, and PRBS7), with forced trims written during the sweep, and where calibration can't succeed (flagged on every corner's table); every start-up time-out; a loss of lock in service and its reacquisition, forced codes released in service at 0 and +-200 ppm, and LOCK without the PRBS7 check; the PRBS checker and the register map, with no torn count reads and out-of-range writes refused; the falling-edge jitter case; and the eye scan on every corner's table at both frequency offsets, with a stop at every cycle of a point, the far end removed and registers written during a point, empty settings and a point at -32 codes. Calibration turns both interpolators through a whole period at each trim, so a 1010 far end at +-200 ppm leaves the trims where they are without it, and start-up takes 11169 core cycles (112 us), 9432 of them in calibration. Under 0.1 UIpp of falling-edge jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. In the same run the logic synthesises to 10,470 cells and 1,192 flip-flops and goes through the kit's stock OpenROAD flow (`flow/run.tcl`) on three threads: it routes with no violation and no antenna violation, with the 10 ns core clock, the 5 ns word clock and a 5 % derate, and the slack is 0.792 ns for setup and 0.325 ns for hold at the slow corner and 1.668 and 0.103 ns at the fast corner. The register bus is timed against a generated clock on the `clk_core` port that its host uses. The cell count is still about twice the Verification budget's aim of 6,000, which stands in `signoff/pending`. The four planted faults each fail their check in the same run: the coupling capacitors drawn small fail the coupling time constant at every corner (60.7 ns at ff against 100 ns), the CTLE degeneration capacitor multiplied fails the sampling margin (0.086, 0.086 and 0.075 UI at tt, ss and ff against 0.15 UI), the detector voting on both edges fails the logic bench with 4 failures (the jitter case and three eye-scan tracking cases) (`signoff/kudra.toml`), and a trim gate bar wired to the wrong bit line in the layout fails LVS (`signoff/sampler_pair.toml`).
 
 With two fixed mismatch samples at tt, `make lane-mismatch` finds each comparator's trim in the transistor lane by the logic's rule and then carries PRBS7 with those trims: trims 0, 2, 1, 2 and 3, 0, 2, 2 (D0, E0, D1, E1), 0 errors over 170 bits in each sample (commit a767b6b, outside CI, `doc/datasheet.md` has the details).
 
@@ -105,23 +105,23 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 
 ## Run time
 
-Wall times from the clean-clone `.ci/run` of commit cf735cb on the 8-core machine, with everything running side by side: `signoff/kudra.toml` with five benches at once, `signoff/sampler_pair.toml` with two mismatch samples at once, and `make test` beside them (`doc/notes/ci-core-split.md`). Each ngspice run has one thread, and the lane, model and pi benches run two of theirs at once, so the machine was oversubscribed while they ran and their times are longer than on a quiet machine. Times are measured from each run folder's first and last file.
+Wall times from the clean-clone `.ci/run` of commit 6b2ec95 on the 8-core machine, with everything running side by side: `signoff/kudra.toml` with six benches at once, `signoff/sampler_pair.toml` with two mismatch samples at once, and `make test` beside them (`doc/notes/ci-core-split.md`). Each ngspice run has one thread, and the lane, model and pi benches run two of theirs at once, so the machine was oversubscribed while they ran and their times are longer than on a quiet machine. Times are measured from each run folder's first and last file.
 
 | Bench | tt_1v20_27c (s) | ss_1v14_105c (s) | ff_1v26_m5c (s) | What runs |
 |---|---|---|---|---|
-| lane | 2215 | 1967 | 2329 | block simulations, model, logic start-up, transistor lane |
-| lane deck (s a simulated bit) | 3.82 | 3.24 | 3.72 | 254 UI of transient, extracted samplers |
-| model | 1309 | 1169 | 1170 | block simulations, logic start-up and tracking, statistical eye and sensitivity |
-| model, block simulations alone | 1215 | 1078 | 1090 | pi sweep, aperture, sampler, front end, two at a time |
-| pi | 798 | 717 (701 at -5 C) | 844 | all 64 codes of both interpolators, three decks two at a time |
-| sampler in `kudra`, one mismatch sample (mean, longest of 10) | 170, 193 | 155, 170 | 163, 178 | calibration search and thresholds, extracted pair |
-| sampler in `sampler_pair`, one mismatch sample (mean, longest of 10) | 235, 288 | 161, 182 | 161, 182 | the same deck |
-| retimer | 266 | 245 | 311 | |
-| demux | 157 | 165 | 164 | |
-| rx_term | 2 | 2 | 2 | |
-| logic | 429 | | | 57 cases in Icarus, no corner |
-| flow | 1880 | | | the kit's stock OpenROAD flow, four threads, no corner |
+| lane | 1816 | 1659 | 1878 | block simulations, model, logic start-up, transistor lane |
+| lane deck (s a simulated bit) | 2.28 | 1.91 | 2.35 | 254 UI of transient, extracted samplers |
+| model | 1263 | 1217 | 1311 | block simulations, logic start-up and tracking, statistical eye and sensitivity |
+| model, longest block simulation (the pi sweep) | 1195 | 1136 | 1239 | pi sweep, aperture, sampler, front end, two at a time |
+| pi | 1024 | 916 (704 at -5 C) | 1059 | all 64 codes of both interpolators, three decks two at a time |
+| sampler in `kudra`, one mismatch sample (mean, longest of 10) | 111, 121 | 97, 108 | 114, 155 | calibration search and thresholds, extracted pair |
+| sampler in `sampler_pair`, one mismatch sample (mean, longest of 10) | 217, 242 | 107, 145 | 131, 235 | the same deck |
+| retimer | 447 | 257 | 297 | |
+| demux | 153 | 147 | 146 | |
+| rx_term | 3 | 4 | 4 | |
+| logic | 470 | | | 79 cases in Icarus, four at a time, no corner |
+| flow | 672 | | | the kit's stock OpenROAD flow, three threads, no corner |
 
-The corner phase and the flow of `signoff run signoff/kudra.toml` ended after about 5000 s, and its faults then ran for more than 1500 s, the model bench rerun under the CTLE fault taking two corners at once and the third after them. `signoff run signoff/sampler_pair.toml` took 2808 s (DRC, LVS, extraction, its 30 mismatch samples and the layout fault), and `make test` 163 s beside them (70 to 83 s on one quiet core). The whole `.ci/run` had run for more than 6600 s when this was written, with the fault's last model bench still running, far over the 30 minutes aimed at, and the miss stands in `signoff/pending`. The longest chain was the slice's corner phase, the flow, which started only once every corner run had, and the model bench rerun at every corner under the CTLE fault. After this run `.ci/run` went back to six slots for the slice and six flow threads, the split of the earlier landing run (`doc/notes/ci-core-split.md`), which is not yet timed on these benches.
+The corner phase of `signoff run signoff/kudra.toml`, with the flow and the logic bench beside its end, took 3630 s, and its faults then ran for 1932 s, the model bench rerun under the CTLE fault taking two corners at once and the third after them. `signoff run signoff/sampler_pair.toml` took 2317 s (DRC, LVS, extraction, its 30 mismatch samples and the layout fault), and `make test` 167 s beside them (82 s for its Python tests on one quiet core). The whole `.ci/run` took 5589 s and ended green, with SIGNOFF PASS on both configurations, far over the 30 minutes aimed at, and the miss stands in `signoff/pending`. The longest chain is the slice's corner phase, set by the lane benches, and then the model bench rerun at every corner under the CTLE fault. The flow and the logic bench start only once every corner run has started, while the lane benches still run, so in CI they took 672 s and 470 s against their allowances of 400 s and 300 s. On their own they take 336 s on three threads and 242 s with four cases at once (commit 6b2ec95).
 
 `doc/notes/bench-time.md` and `doc/notes/sampler-deck-time.md` give the CPU time of each run on a quieter machine against the allowances of the plan's Verification budget, and the cuts that were tried. Every cut that would have met an allowance moved a figure, so the figures were kept and the misses stand in `signoff/pending`.

@@ -98,7 +98,7 @@ After reset the sequencer starts by itself, because `enable` resets to 1. It wal
 | 8 | SERVICE | stays here while locked, counting PRBS bits and errors from zero, and goes back to ACQUIRE if lock is lost or `force_codes` is released | | |
 | 15 | FAULT | a `restart` | | |
 
-On the typical corner's model table the whole start-up, calibration included, takes 11169 core cycles (112 us) and ends with `STATUS` at 0x00000e08, in the run `tclsh tb/logic.tcl startup tests/cases/logic/table_tt_1v20_27c.txt build/startup/tt_1v20_27c 16` on the RTL of commit MERGECOMMIT. CALIBRATE takes 9432 of them, on every corner's table. The ss and ff tables give the same count and the same `STATUS` in the logic bench (`tclsh tb/logic.tcl all`, cases `startup_<corner>`). `CAL` leaves the logic from a register, so it rises and falls one core cycle after the state changes.
+On the typical corner's model table the whole start-up, calibration included, takes 11169 core cycles (112 us) and ends with `STATUS` at 0x00000e08, in the run `tclsh tb/logic.tcl startup tests/cases/logic/table_tt_1v20_27c.txt build/startup/tt_1v20_27c 16` on the RTL of commit 6b2ec95. CALIBRATE takes 9432 of them, on every corner's table. The ss and ff tables give the same count and the same `STATUS` in the logic bench (`tclsh tb/logic.tcl all`, cases `startup_<corner>`). `CAL` leaves the logic from a register, so it rises and falls one core cycle after the state changes.
 
 Calibration runs through the whole path. While `CAL` ties the CTLE gates together, all four trims sweep together from -63 to +63, and both interpolators turn one code a core cycle, the other way round at each code. At each code the logic waits 4 words and then counts each comparator's ones over one whole turn (68 words). What the far end leaks through `CAL` shifts a comparator's threshold by an amount that depends on the sampling phase, and a 1010 pattern gives the opposite shift one UI later. Over a turn every phase is counted as often as the phase one UI later, so the leak widens the count curve without moving its middle, also when the far end is 200 ppm off. We take the half-way code from the area under the count curve. A comparator is accepted only if its count falls from over 90 % to under 10 % within the calibration window (12 codes by default) and away from the ends of the range. A comparator that fails keeps a zero trim and is flagged in `STATUS`, and the sequence goes on. The sweep starts again from its first code while `force_codes` or `force_trims` is set, so no trim is ever taken from forced thresholds. The default time-out covers the sweep at every setting of `CAL_CONFIG` (9432 + 11 x 128 = 10840 cycles with 15 settling words, each word adding 128).
 
@@ -334,13 +334,14 @@ Every open item stands in `signoff/pending`, and no release is cut while a bindi
 
 | Item | Figure | Specification | From |
 |---|---|---|---|
-| Setup slack of the routed logic at the slow corner | -0.006 ns | at least 0 ns | OpenROAD flow, clean-clone CI run of commit cf735cb |
-| Sampler offset after trim, stretch row (gates nothing) | 6.18 mV at ss | at most 6 mV | extracted layout, clean-clone CI run of commit cf735cb |
+| Sampler offset after trim, stretch row (gates nothing) | 6.18 mV at ss | at most 6 mV | extracted layout, clean-clone CI run of commit 6b2ec95 |
 | Shortest logic clock pulse at ss with best-case passives | 333.1 ps | at least 350 ps | schematic with the extracted pair, `make crossed` on commit 55e9275 |
 | Shortest logic clock pulse at ss, 1.14 V, -5 C, with the code change at the worst of four phases | 349.2 ps | at least 350 ps | schematic with the extracted pair, `doc/notes/pi-bias-drivers.md` |
-| Register bus timed against the `clk_core` port (design review E9) | not built | | |
-| Loss-of-signal detector | not built | | |
-| CI wall time of the clean-clone run | over 6600 s | 30 minutes aimed at | clean-clone CI run of commit cf735cb |
-| Bench run time against the Verification budget | over at the pi sweep, the model bench's block simulations, the lane deck, the sampler sample and the retimer | | `doc/notes/bench-time.md`, `doc/notes/sampler-deck-time.md` |
+| Logic size against the Verification budget's aim | 10,470 cells, 1,192 flip-flops | under 6,000 cells aimed at | OpenROAD flow's synthesis, clean-clone CI run of commit 6b2ec95 |
+| Loss-of-signal detector, and a loss of lock while the far end sends noise (design review C2) | not built | | |
+| Interpolator controls walked home on a reset in service (design review C3) | not built | | |
+| Eye scan start held until the loop has settled in service (design review C6) | stated, not enforced | | |
+| CI wall time of the clean-clone run | 5589 s | 30 minutes aimed at | clean-clone CI run of commit 6b2ec95 |
+| Bench run time against the Verification budget | over at the pi sweep, the model bench's block simulations, the lane deck, the sampler sample and the retimer, and in CI the flow (672 s) and the logic bench (470 s) | | `doc/notes/bench-time.md`, `doc/notes/sampler-deck-time.md`, clean-clone CI run of commit 6b2ec95 |
 
-The slow-corner setup miss lies on the register bus's write decode, with the 4 ns bus budget (`doc/notes/flow-bus-setup.md`). At ss with best-case passives the interpolator's converter leaves a short logic clock pulse once the tail bias comes from the `bias` cell, whose current moves with the passive corner (`doc/notes/crossed-corners.md`). The sampler's thresholds also carry up to about 2 mV of spread from the state in which the latches start each decision in the bench (`doc/notes/sampler-deck-time.md`). The design-review cases still without a bench case or a repair (E2, E4 to E8, T5, T6, T9, T10) are listed in `signoff/pending` with their reasons.
+At ss with best-case passives the interpolator's converter leaves a short logic clock pulse once the tail bias comes from the `bias` cell, whose current moves with the passive corner (`doc/notes/crossed-corners.md`). The sampler's thresholds also carry up to about 2 mV of spread from the state in which the latches start each decision in the bench (`doc/notes/sampler-deck-time.md`). The design-review rows still without a repair or a bench case (T9's cell count, T10, C2, C3 and C6) are listed in `signoff/pending` with their reasons.
