@@ -21,9 +21,8 @@ module kudra_lock_detector (
   logic [15:0]        word_count;
   logic [18:0]        total;
   logic signed [19:0] difference;
-  logic [18:0]        folded;
+  logic [18:0]        magnitude;
   logic               even_enough;
-  logic [18:0]        from_quarter;
   logic               voted_enough;
   logic [15:0]        window_words;
   logic               balanced;
@@ -31,19 +30,10 @@ module kudra_lock_detector (
 
   assign window_words = 16'd1 << window_log2;
 
-  // 4 |difference| <= total on whole votes. The folded difference is |d| for
-  // d >= 0 and |d| - 1 below, so one comparison covers both signs.
-  assign folded       = difference[18:0] ^ {19{difference[19]}};
-  assign even_enough  = {folded, difference[19]} < {2'b00, total[18:2], 1'b1};
-
-  // At least one vote every four words: total reaches 2^(window_log2 - 2)
-  // when any of its bits from that one up is set.
-  always_comb begin
-    for (int i = 0; i < 19; i++)
-      from_quarter[i] = 5'(i) + 5'd2 >= 5'(window_log2);
-  end
-
-  assign voted_enough = window_log2 < 4'd2 || (total & from_quarter) != '0;
+  // at least one vote every four words, and early and late within a quarter of their sum
+  assign magnitude    = difference[19] ? 19'(-difference) : difference[18:0];
+  assign even_enough  = {magnitude, 2'b00} <= {2'b00, total};
+  assign voted_enough = total >= 19'(window_words >> 2);
   assign balanced     = voted_enough && even_enough;
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -62,3 +62,5 @@ The CLK200 group (the gearbox) kept at least 1.24 ns of setup slack at the slow 
 Run 7 spent its 361 s as follows: synthesis 13 s, floorplan and placement 20 s, clock tree and repair 24 s, global routing with its repair 53 s, detailed routing 197 s, fill and the flow's final report 25 s, our timing at both corners 15 s, and about 15 s between the steps. The flow's final report extracts the design and analyses the supply drop once more before our own timing does, so about 23 s could still be saved by timing the filled design directly.
 
 With the calibration, scan and review repairs merged, the same settings took 336 s on three threads with nothing else running (RTL of commit 6b2ec95, 10,470 cells and 1,192 flip-flops, setup slack 0.792 ns at the slow corner). In the clean-clone CI run of that commit the flow took 672 s, because sign-off starts it while the lane benches still run, with 13 to 14 processes on the eight cores.
+
+The lock detector's balance test was then written as plain arithmetic (the magnitude of the early-late difference against a quarter of the total) instead of a folded comparison. On that RTL the flow gave 10,511 cells and 1,192 flip-flops with every flow row met (setup slack 0.629 ns at the slow corner), in 476 s on three threads beside a run of the logic bench, which passed its 79 cases with output identical to the run before.
