@@ -17,7 +17,7 @@ Its phase detector votes on rising data edges only. Jitter that the far laser pu
 
 ## Results
 
-Every figure in this section comes from one clean-clone `.ci/run` of commit 6b2ec95 on the 8-core machine, with an empty HOME, unless it names another run. The commits after it changed only these documents, `signoff/pending` and the plots taken from that run. That run builds the netlists, the layout and the extraction from source, runs `make test`, and runs `signoff run` on `signoff/kudra.toml` and `signoff/sampler_pair.toml` side by side. Both sampler pairs are the extracted layout (`layout/sampler_pair.tcl`) in every bench that holds a sampler, and every other block is its xschem schematic netlist with estimated wire loads and the kit's junction areas. Rows marked "model" are estimates of the statistical model, built from block simulations of the same bench at the same corner. `signoff/sampler_pair.toml` ended SIGNOFF PASS after 2317 s. On `signoff/kudra.toml` all 52 rows passed. Every item that is not met, or not built yet, stands in `signoff/pending`, and CI prints the list.
+Every figure in this section comes from one clean-clone `.ci/run` of commit 6b2ec95 on the 8-core machine, with an empty HOME, unless it names another run. The commits after it changed these documents, `signoff/pending` and the plots taken from that run, and wrote the lock detector's balance test as plain arithmetic. On that last change the logic bench, lint and the flow were run again (same case output, every flow row met, 10,511 cells, `doc/notes/flow-runtime.md`), but the clean-clone CI run was not repeated. That run builds the netlists, the layout and the extraction from source, runs `make test`, and runs `signoff run` on `signoff/kudra.toml` and `signoff/sampler_pair.toml` side by side. Both sampler pairs are the extracted layout (`layout/sampler_pair.tcl`) in every bench that holds a sampler, and every other block is its xschem schematic netlist with estimated wire loads and the kit's junction areas. Rows marked "model" are estimates of the statistical model, built from block simulations of the same bench at the same corner. `signoff/sampler_pair.toml` ended SIGNOFF PASS after 2317 s. On `signoff/kudra.toml` all 52 rows passed. Every item that is not met, or not built yet, stands in `signoff/pending`, and CI prints the list.
 
 Every bench judges its block at the slice's own operating point. The sampler, aperture and retimer decks feed the pair from `rx_term` and `ctle` on `bias` with `CAL` asserted, the pi bench biases the interpolators from `bias`, and every trim, interpolator weight and `CAL` bit reaches the slice through a kit `sg13g2_buf_1` behind an estimated route (`bench/control_bit.sp`). The lane, model and pi benches each run the block simulations that they read, and nothing is shared between benches.
 
