@@ -17,12 +17,8 @@ T {loads: about 500 ohm, 0.4 V swing at 800 uA} -60 160 0 0 0.2 0.2 {}
 T {filter cap: output time constant about 80 ps} 280 160 0 0 0.2 0.2 {}
 T {converter: symmetric OTA on two VBN units, rail-to-rail out} 1280 560 0 0 0.2 0.2 {}
 T {XA and XB are built alike, so SCK and SCKB see the same delay} 1280 590 0 0 0.2 0.2 {}
-T {sampler branch: two stages for one sampler clock pin and its wire} 2280 400 0 0 0.2 0.2 {}
-T {logic branch: four stages, fan-out about 3, sized for up to about 300 fF} 2880 400 0 0 0.2 0.2 {}
-T {2u P: the low trip point ends LCK's high phase early, against the late fall of XA} 3000 -60 0 0 0.2 0.2 {}
-T {7u/5u: a lower trip point brings LCK's rise back, which the retimer captures on} 3150 -30 0 0 0.2 0.2 {}
-T {2u P, as LA2} 3600 -60 0 0 0.2 0.2 {}
-T {7u/5u, as LA3} 3750 -30 0 0 0.2 0.2 {}
+T {sampler branch: sck_driver, one a clock} 2280 400 0 0 0.2 0.2 {}
+T {logic branch: lck_driver, one a clock} 2780 400 0 0 0.2 0.2 {}
 
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=I}
 C {devices/ipin.sym} -300 -170 0 0 {name=p2 lab=IB}
@@ -224,125 +220,23 @@ C {devices/lab_pin.sym} 2030 300 0 0 {name=p153 lab=N1}
 C {devices/lab_pin.sym} 2070 330 2 0 {name=p154 lab=VSS}
 C {devices/lab_pin.sym} 2070 300 2 0 {name=p155 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 100 0 0 {name=MSA1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 70 2 0 {name=p156 lab=VDD}
-C {devices/lab_pin.sym} 2280 100 0 0 {name=p157 lab=XA}
-C {devices/lab_pin.sym} 2320 130 2 0 {name=p158 lab=SA}
-C {devices/lab_pin.sym} 2320 100 2 0 {name=p159 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 300 0 0 {name=MSA1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 270 2 0 {name=p160 lab=SA}
-C {devices/lab_pin.sym} 2280 300 0 0 {name=p161 lab=XA}
-C {devices/lab_pin.sym} 2320 330 2 0 {name=p162 lab=VSS}
-C {devices/lab_pin.sym} 2320 300 2 0 {name=p163 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2450 100 0 0 {name=MSA2P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2470 70 2 0 {name=p164 lab=VDD}
-C {devices/lab_pin.sym} 2430 100 0 0 {name=p165 lab=SA}
-C {devices/lab_pin.sym} 2470 130 2 0 {name=p166 lab=SCK}
-C {devices/lab_pin.sym} 2470 100 2 0 {name=p167 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2450 300 0 0 {name=MSA2N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2470 270 2 0 {name=p168 lab=SCK}
-C {devices/lab_pin.sym} 2430 300 0 0 {name=p169 lab=SA}
-C {devices/lab_pin.sym} 2470 330 2 0 {name=p170 lab=VSS}
-C {devices/lab_pin.sym} 2470 300 2 0 {name=p171 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 100 0 0 {name=MSB1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 70 2 0 {name=p172 lab=VDD}
-C {devices/lab_pin.sym} 2580 100 0 0 {name=p173 lab=XB}
-C {devices/lab_pin.sym} 2620 130 2 0 {name=p174 lab=SB}
-C {devices/lab_pin.sym} 2620 100 2 0 {name=p175 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 300 0 0 {name=MSB1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 270 2 0 {name=p176 lab=SB}
-C {devices/lab_pin.sym} 2580 300 0 0 {name=p177 lab=XB}
-C {devices/lab_pin.sym} 2620 330 2 0 {name=p178 lab=VSS}
-C {devices/lab_pin.sym} 2620 300 2 0 {name=p179 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2750 100 0 0 {name=MSB2P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2770 70 2 0 {name=p180 lab=VDD}
-C {devices/lab_pin.sym} 2730 100 0 0 {name=p181 lab=SB}
-C {devices/lab_pin.sym} 2770 130 2 0 {name=p182 lab=SCKB}
-C {devices/lab_pin.sym} 2770 100 2 0 {name=p183 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2750 300 0 0 {name=MSB2N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2770 270 2 0 {name=p184 lab=SCKB}
-C {devices/lab_pin.sym} 2730 300 0 0 {name=p185 lab=SB}
-C {devices/lab_pin.sym} 2770 330 2 0 {name=p186 lab=VSS}
-C {devices/lab_pin.sym} 2770 300 2 0 {name=p187 lab=VSS}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 100 0 0 {name=MLA1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2920 70 2 0 {name=p188 lab=VDD}
-C {devices/lab_pin.sym} 2880 100 0 0 {name=p189 lab=XA}
-C {devices/lab_pin.sym} 2920 130 2 0 {name=p190 lab=LA1}
-C {devices/lab_pin.sym} 2920 100 2 0 {name=p191 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 300 0 0 {name=MLA1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2920 270 2 0 {name=p192 lab=LA1}
-C {devices/lab_pin.sym} 2880 300 0 0 {name=p193 lab=XA}
-C {devices/lab_pin.sym} 2920 330 2 0 {name=p194 lab=VSS}
-C {devices/lab_pin.sym} 2920 300 2 0 {name=p195 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3050 100 0 0 {name=MLA2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3070 70 2 0 {name=p196 lab=VDD}
-C {devices/lab_pin.sym} 3030 100 0 0 {name=p197 lab=LA1}
-C {devices/lab_pin.sym} 3070 130 2 0 {name=p198 lab=LA2}
-C {devices/lab_pin.sym} 3070 100 2 0 {name=p199 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3050 300 0 0 {name=MLA2N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3070 270 2 0 {name=p200 lab=LA2}
-C {devices/lab_pin.sym} 3030 300 0 0 {name=p201 lab=LA1}
-C {devices/lab_pin.sym} 3070 330 2 0 {name=p202 lab=VSS}
-C {devices/lab_pin.sym} 3070 300 2 0 {name=p203 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 100 0 0 {name=MLA3P l=0.13u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3220 70 2 0 {name=p204 lab=VDD}
-C {devices/lab_pin.sym} 3180 100 0 0 {name=p205 lab=LA2}
-C {devices/lab_pin.sym} 3220 130 2 0 {name=p206 lab=LA3}
-C {devices/lab_pin.sym} 3220 100 2 0 {name=p207 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 300 0 0 {name=MLA3N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3220 270 2 0 {name=p208 lab=LA3}
-C {devices/lab_pin.sym} 3180 300 0 0 {name=p209 lab=LA2}
-C {devices/lab_pin.sym} 3220 330 2 0 {name=p210 lab=VSS}
-C {devices/lab_pin.sym} 3220 300 2 0 {name=p211 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3350 100 0 0 {name=MLA4P l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3370 70 2 0 {name=p212 lab=VDD}
-C {devices/lab_pin.sym} 3330 100 0 0 {name=p213 lab=LA3}
-C {devices/lab_pin.sym} 3370 130 2 0 {name=p214 lab=LCK}
-C {devices/lab_pin.sym} 3370 100 2 0 {name=p215 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3350 300 0 0 {name=MLA4N l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3370 270 2 0 {name=p216 lab=LCK}
-C {devices/lab_pin.sym} 3330 300 0 0 {name=p217 lab=LA3}
-C {devices/lab_pin.sym} 3370 330 2 0 {name=p218 lab=VSS}
-C {devices/lab_pin.sym} 3370 300 2 0 {name=p219 lab=VSS}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 100 0 0 {name=MLB1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3520 70 2 0 {name=p220 lab=VDD}
-C {devices/lab_pin.sym} 3480 100 0 0 {name=p221 lab=XB}
-C {devices/lab_pin.sym} 3520 130 2 0 {name=p222 lab=LB1}
-C {devices/lab_pin.sym} 3520 100 2 0 {name=p223 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 300 0 0 {name=MLB1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3520 270 2 0 {name=p224 lab=LB1}
-C {devices/lab_pin.sym} 3480 300 0 0 {name=p225 lab=XB}
-C {devices/lab_pin.sym} 3520 330 2 0 {name=p226 lab=VSS}
-C {devices/lab_pin.sym} 3520 300 2 0 {name=p227 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3650 100 0 0 {name=MLB2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3670 70 2 0 {name=p228 lab=VDD}
-C {devices/lab_pin.sym} 3630 100 0 0 {name=p229 lab=LB1}
-C {devices/lab_pin.sym} 3670 130 2 0 {name=p230 lab=LB2}
-C {devices/lab_pin.sym} 3670 100 2 0 {name=p231 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3650 300 0 0 {name=MLB2N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3670 270 2 0 {name=p232 lab=LB2}
-C {devices/lab_pin.sym} 3630 300 0 0 {name=p233 lab=LB1}
-C {devices/lab_pin.sym} 3670 330 2 0 {name=p234 lab=VSS}
-C {devices/lab_pin.sym} 3670 300 2 0 {name=p235 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 100 0 0 {name=MLB3P l=0.13u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3820 70 2 0 {name=p236 lab=VDD}
-C {devices/lab_pin.sym} 3780 100 0 0 {name=p237 lab=LB2}
-C {devices/lab_pin.sym} 3820 130 2 0 {name=p238 lab=LB3}
-C {devices/lab_pin.sym} 3820 100 2 0 {name=p239 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 300 0 0 {name=MLB3N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3820 270 2 0 {name=p240 lab=LB3}
-C {devices/lab_pin.sym} 3780 300 0 0 {name=p241 lab=LB2}
-C {devices/lab_pin.sym} 3820 330 2 0 {name=p242 lab=VSS}
-C {devices/lab_pin.sym} 3820 300 2 0 {name=p243 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3950 100 0 0 {name=MLB4P l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3970 70 2 0 {name=p244 lab=VDD}
-C {devices/lab_pin.sym} 3930 100 0 0 {name=p245 lab=LB3}
-C {devices/lab_pin.sym} 3970 130 2 0 {name=p246 lab=LCKB}
-C {devices/lab_pin.sym} 3970 100 2 0 {name=p247 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3950 300 0 0 {name=MLB4N l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3970 270 2 0 {name=p248 lab=LCKB}
-C {devices/lab_pin.sym} 3930 300 0 0 {name=p249 lab=LB3}
-C {devices/lab_pin.sym} 3970 330 2 0 {name=p250 lab=VSS}
-C {devices/lab_pin.sym} 3970 300 2 0 {name=p251 lab=VSS}
+C {sck_driver.sym} 2400 100 0 0 {name=xsa}
+C {devices/lab_pin.sym} 2330 100 0 0 {name=p156 lab=XA}
+C {devices/lab_pin.sym} 2470 100 2 0 {name=p157 lab=SCK}
+C {devices/lab_pin.sym} 2400 50 0 0 {name=p158 lab=VDD}
+C {devices/lab_pin.sym} 2400 150 0 0 {name=p159 lab=VSS}
+C {sck_driver.sym} 2400 300 0 0 {name=xsb}
+C {devices/lab_pin.sym} 2330 300 0 0 {name=p160 lab=XB}
+C {devices/lab_pin.sym} 2470 300 2 0 {name=p161 lab=SCKB}
+C {devices/lab_pin.sym} 2400 250 0 0 {name=p162 lab=VDD}
+C {devices/lab_pin.sym} 2400 350 0 0 {name=p163 lab=VSS}
+C {lck_driver.sym} 2900 100 0 0 {name=xla}
+C {devices/lab_pin.sym} 2830 100 0 0 {name=p164 lab=XA}
+C {devices/lab_pin.sym} 2970 100 2 0 {name=p165 lab=LCK}
+C {devices/lab_pin.sym} 2900 50 0 0 {name=p166 lab=VDD}
+C {devices/lab_pin.sym} 2900 150 0 0 {name=p167 lab=VSS}
+C {lck_driver.sym} 2900 300 0 0 {name=xlb}
+C {devices/lab_pin.sym} 2830 300 0 0 {name=p168 lab=XB}
+C {devices/lab_pin.sym} 2970 300 2 0 {name=p169 lab=LCKB}
+C {devices/lab_pin.sym} 2900 250 0 0 {name=p170 lab=VDD}
+C {devices/lab_pin.sym} 2900 350 0 0 {name=p171 lab=VSS}
