@@ -50,5 +50,8 @@ meas ac peak_freq_hz when gain_db=peak_gain_db-1e-4 rise=1
 let peak_freq_ghz = peak_freq_hz/1e9
 let boost_1ghz_db = gain_1ghz_db - dc_gain_db
 print peak_freq_ghz boost_1ghz_db
+
+* CPU seconds of this run, for the run-time record
+shell tclsh $ROOT/bench/cpu_time.tcl
 .endc
 .end

@@ -79,5 +79,8 @@ if return_loss_1ghz_db < return_loss_min_db
   let return_loss_min_db = return_loss_1ghz_db
 end
 print return_loss_min_db
+
+* CPU seconds of this run, for the run-time record
+shell tclsh $ROOT/bench/cpu_time.tcl
 .endc
 .end
