@@ -1,5 +1,8 @@
 # Shared procedures of the Tcl benches: environment, deck assembly and ngspice runs
 
+source [file join [file dirname [file normalize [info script]]] spare_cores.tcl]
+source [file join [file dirname [file normalize [info script]]] cpu_time.tcl]
+
 proc env_value {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set; run this bench through signoff"
@@ -30,13 +33,20 @@ proc read_text {path} {
     return $text
 }
 
-# ngspice runs at once inside one bench
+# Most ngspice runs at once inside one bench: KUDRA_SPICE_JOBS, else every core
 proc parallel_limit {} {
-    if {[info exists ::env(KUDRA_SPICE_JOBS)] && [string is integer -strict $::env(KUDRA_SPICE_JOBS)]} {
-        return [expr {max(1, $::env(KUDRA_SPICE_JOBS))}]
+    if {![info exists ::env(KUDRA_SPICE_JOBS)] || $::env(KUDRA_SPICE_JOBS) eq ""} {
+        return [machine_cores]
     }
-    return 3
+    set jobs $::env(KUDRA_SPICE_JOBS)
+    if {![regexp {^[0-9]+$} $jobs] || [scan $jobs %d] < 1} {
+        error "KUDRA_SPICE_JOBS must be a positive whole number, got \"$jobs\""
+    }
+    return [scan $jobs %d]
 }
+
+# Seconds between two looks at the spare cores while jobs wait
+set spice_poll_ms 2000
 
 proc need_file {path} {
     if {![file exists $path] || [file size $path] == 0} {
@@ -122,7 +132,8 @@ proc run_ngspice {deck log} {
 }
 
 # Runs jobs {folder log command} at most limit at a time, each in its own folder with its output
-# in its log, and fails after all have ended if any exited non-zero.
+# in its log, and fails after all have ended if any exited non-zero. One job always runs, and more
+# start only while the machine has spare cores (jobs_to_start).
 proc run_parallel {jobs limit} {
     set failed {}
     dict for {log status} [run_parallel_status $jobs $limit] {
@@ -138,10 +149,19 @@ proc run_parallel {jobs limit} {
 # Same runs, returning each folder/log with ok or the error of its command
 proc run_parallel_status {jobs limit} {
     set home [pwd]
+    set cores [machine_cores]
     set ::parallel_running 0
     array unset ::parallel_status
+    set samples {}
     while {[llength $jobs] > 0 || $::parallel_running > 0} {
-        while {$::parallel_running < $limit && [llength $jobs] > 0} {
+        set timer ""
+        if {[llength $jobs] > 0} {
+            set samples [lrange [concat $samples [list [loadavg_sample]]] end-1 end]
+            set count [jobs_to_start $samples $cores $::parallel_running [llength $jobs] $limit]
+        } else {
+            set count 0
+        }
+        for {set started 0} {$started < $count} {incr started} {
             set jobs [lassign $jobs job]
             lassign $job folder log command
             file mkdir $folder
@@ -153,7 +173,17 @@ proc run_parallel_status {jobs limit} {
             fileevent $channel readable [list parallel_ended $channel $output [file join $folder $log]]
             incr ::parallel_running
         }
+        if {[llength $jobs] > 0} {
+            set timer [after $::spice_poll_ms {set ::parallel_running $::parallel_running}]
+        }
+        set before $::parallel_running
         vwait ::parallel_running
+        after cancel $timer
+
+        # A job of ours ended, so the older sample holds a core that is free now.
+        if {$::parallel_running < $before} {
+            set samples {}
+        }
     }
     set result [dict create]
     foreach log [lsort [array names ::parallel_status]] {

@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set build [file join $root build flow]
+source [file join $root bench cpu_time.tcl]
 set cores 3
 if {[info exists ::env(KUDRA_FLOW_JOBS)]} {
     if {![string is integer -strict $::env(KUDRA_FLOW_JOBS)] || $::env(KUDRA_FLOW_JOBS) < 1} {
@@ -431,7 +432,7 @@ if {[lindex $argv 0] eq "figures" && [llength $argv] == 2} {
         fail $message
     }
 } elseif {[llength $argv] == 0} {
-    if {[catch {print_figures [figures [run_flow]]} message]} {
+    if {[catch {print_figures [figures [run_flow]]; puts [cpu_seconds_line]} message]} {
         fail $message
     }
 } else {

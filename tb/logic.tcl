@@ -3,10 +3,12 @@
 # Usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET
 #        | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures
 #        | eyescan OUTDIR TABLE ?TABLE ...? | training TABLE OUTDIR | cases OUTDIR NAME ?NAME ...?
-# all and figures run the cases side by side, KUDRA_LOGIC_JOBS at a time (4 unless set)
+# all and figures run the cases side by side, at most KUDRA_LOGIC_JOBS at a time (4 unless set)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build work logic]
+source [file join $root bench spare_cores.tcl]
+source [file join $root bench cpu_time.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh tb/logic.tcl startup TABLE OUTDIR EDGE_OFFSET | track TABLE OUTDIR PPM EDGE_OFFSET | sequence FROM TO OUTDIR | jitter | lint | all ?CASES? | figures | eyescan OUTDIR TABLE ?TABLE ...? | training TABLE OUTDIR | cases OUTDIR NAME ?NAME ...?"
@@ -1347,7 +1349,7 @@ proc print_totals {} {
     }
 }
 
-# Parallel runs from KUDRA_LOGIC_JOBS, 4 unless set
+# Most children at once: KUDRA_LOGIC_JOBS, 4 unless set
 proc job_count {} {
     if {![info exists ::env(KUDRA_LOGIC_JOBS)]} {
         return 4
@@ -1367,7 +1369,8 @@ proc case_group {name} {
     return $name
 }
 
-# Every case in its own child and folder, JOBS at a time, then the output in case order
+# Every case in its own child and folder, then the output in case order. One child always runs,
+# and more start while the machine has spare cores, up to job_count.
 proc run_parallel {} {
     global work case_mode child_pending child_output child_status
     set jobs [job_count]
@@ -1387,9 +1390,16 @@ proc run_parallel {} {
     }
     set started [dict create]
     set child_pending 0
+    set cores [machine_cores]
+    set samples {}
     file mkdir [file join $work cases]
     while {[llength $queue] > 0 || $child_pending > 0} {
-        while {$child_pending < $jobs && [llength $queue] > 0} {
+        set count 0
+        if {[llength $queue] > 0} {
+            set samples [lrange [concat $samples [list [loadavg_sample]]] end-1 end]
+            set count [jobs_to_start $samples $cores $child_pending [llength $queue] $jobs]
+        }
+        for {set next 0} {$next < $count} {incr next} {
             set queue [lassign $queue group]
             set directory [file join $work cases $group]
             file mkdir $directory
@@ -1402,7 +1412,18 @@ proc run_parallel {} {
             fileevent $channel readable [list child_read $channel $group]
             incr child_pending
         }
+        set timer ""
+        if {[llength $queue] > 0} {
+            set timer [after 2000 {set child_pending $child_pending}]
+        }
+        set before $child_pending
         vwait child_pending
+        after cancel $timer
+
+        # A child of ours ended, so the older sample holds a core that is free now.
+        if {$child_pending < $before} {
+            set samples {}
+        }
     }
 
     # wall time of each child, for the record
@@ -1417,6 +1438,7 @@ proc run_parallel {} {
         report_group $group [dict get $groups $group]
     }
     print_totals
+    puts [cpu_seconds_line]
 }
 
 proc child_read {channel group} {

@@ -1,0 +1,56 @@
+# How many of a bench's waiting jobs to start, from the runnable tasks in /proc/loadavg
+
+proc machine_cores {} {
+    if {![info exists ::machine_cores]} {
+        set cores [exec nproc]
+        if {![regexp {^[0-9]+$} $cores] || $cores < 1} {
+            error "nproc gave '$cores'"
+        }
+        set ::machine_cores $cores
+    }
+    return $::machine_cores
+}
+
+# Cores that no runnable task holds. The process that reads the file is runnable itself, so it
+# doesn't count.
+proc spare_cores {loadavg cores} {
+    if {![regexp {^\s*[0-9]+\.[0-9]+\s+[0-9]+\.[0-9]+\s+[0-9]+\.[0-9]+\s+([0-9]+)/([0-9]+)\s+[0-9]+\s*$} \
+            $loadavg -> runnable tasks]} {
+        error "unreadable /proc/loadavg: '[string range $loadavg 0 80]'"
+    }
+    scan $runnable %d runnable
+    scan $tasks %d tasks
+    if {$runnable < 1 || $runnable > $tasks} {
+        error "/proc/loadavg gives $runnable runnable of $tasks tasks"
+    }
+    return [expr {max(0, $cores - ($runnable - 1))}]
+}
+
+# A bench always runs one job. Past that it starts jobs only onto cores that were spare in every
+# recent sample, because a task that sleeps for a moment (on a disk read, say) is missing from one.
+proc jobs_to_start {samples cores running waiting cap} {
+    if {[llength $samples] == 0} {
+        error "no /proc/loadavg sample"
+    }
+    set spare $cores
+    foreach sample $samples {
+        set spare [expr {min($spare, [spare_cores $sample $cores])}]
+    }
+    if {$waiting == 0} {
+        return 0
+    }
+    set count [expr {min($spare, $cap - $running, $waiting)}]
+    if {$running == 0} {
+        set count [expr {max(1, $count)}]
+    }
+    return [expr {max(0, $count)}]
+}
+
+proc loadavg_sample {} {
+    if {[catch {open /proc/loadavg} handle]} {
+        error "can't read /proc/loadavg: $handle"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
