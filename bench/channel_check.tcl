@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set deck [file join $root bench channel_check.sp]
 set python [file join $root .venv bin python]
+source [file join $root bench cpu_time.tcl]
 
 # Agreement limits, in percent of the pulse peak and in dB
 set max_peak_error_pct 3.0
@@ -61,6 +62,7 @@ foreach name {pulse_peak_error_pct pulse_rms_error_pct channel_loss_db spice_los
 foreach name {pulse_peak_error_pct pulse_rms_error_pct channel_loss_db spice_loss_db} {
     puts "$name = $figure($name)"
 }
+puts [cpu_seconds_line]
 
 set problems {}
 if {$figure(pulse_peak_error_pct) > $max_peak_error_pct} {

@@ -1,0 +1,1 @@
+tclsh bench/lane.tcl

@@ -1,0 +1,2 @@
+* retimer
+.end

@@ -1,0 +1,2 @@
+* rx_term
+.end
