@@ -11,7 +11,7 @@ PAIR_JOBS ?= 2
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all venv netlists layout extract layout-plot test test-python lint logic lane lane-mismatch model pi channel crossed pair-compare eyescan training flow signoff check datasheet-table clean
+.PHONY: all venv netlists layout extract layout-plot test test-python lint logic lane lane-mismatch model pi channel crossed pair-compare eyescan training flow signoff check run-times datasheet-table clean
 
 all: netlists
 
@@ -125,6 +125,11 @@ signoff: venv netlists extract
 
 check:
 	bash .ci/run
+
+# Wall and CPU seconds of every bench run that the sign-off runs left in RUN_FOLDERS
+RUN_FOLDERS ?= build/signoff/kudra build/signoff/sampler_pair
+run-times:
+	tclsh bench/run_times.tcl $(RUN_FOLDERS)
 
 # Results table of doc/datasheet.md from a finished run: RESULTS is its build/signoff folder,
 # RUN_NAME the words that the datasheet names the run by.

@@ -86,8 +86,9 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 | Command | What it does |
 |---|---|
 | `make test` | runs the Python tests (`pytest model/tests`) and the lint and synthesis check of the logic. This is the test command. |
-| `make check` | runs `.ci/run`: the tests, and `signoff run` on every configuration in `signoff/` side by side. |
-| `make logic` | runs the logic bench in Icarus (`tclsh tb/logic.tcl all`), which sign-off also runs as its `logic` bench. Each case runs in its own child process and folder, `KUDRA_LOGIC_JOBS` at a time (4 by default). |
+| `make check` | runs `.ci/run`: the tests, and `signoff run` on every configuration in `signoff/` side by side, with core shares taken from `nproc` (`doc/notes/ci-core-split.md`). It ends with the wall and CPU seconds of every bench run and of the whole run. |
+| `make run-times` | prints the wall and CPU seconds of every bench run that the last sign-off runs left in `build/signoff` (`bench/run_times.tcl`, `doc/notes/run-times.md`). |
+| `make logic` | runs the logic bench in Icarus (`tclsh tb/logic.tcl all`), which sign-off also runs as its `logic` bench. Each case runs in its own child process and folder, at most `KUDRA_LOGIC_JOBS` at a time (4 by default) and more than one only while the machine has spare cores (`doc/notes/spare-cores.md`). |
 | `make lane` | builds the netlists and runs the lane bench at typical (`CORNER=...` for another corner). It prints the figures and writes the transistor eye, and the statistical eye and bathtub without the tracking spread (`stat_eye_lane_*`, `bathtub_lane_*`). |
 | `make model` | runs the model bench at typical (`CORNER=...` for another corner): the block simulations, the product start-up and tracking on the model, and the statistical eye. It prints the sampling margin and writes the statistical eye and bathtub plots. |
 | `make lane-mismatch` | runs the lane at tt with two fixed mismatch samples, outside CI: in one ngspice run a sample finds its four trims by the logic's rule with `CAL` asserted, then carries PRBS7 with them (`bench/lane_mismatch.tcl`, results in `build/lane_mismatch`). |

@@ -226,7 +226,7 @@ The CALIBRATE time-out covers the sweep at every setting of `CAL_CONFIG`, since 
 
 ### Logic bench
 
-`tclsh tb/logic.tcl all` runs every case in Icarus and `tclsh tb/logic.tcl figures` prints the figures for sign-off. The cases run side by side, each in its own child process and folder under `build/work/logic/cases`, `KUDRA_LOGIC_JOBS` at a time (4 unless set). The three eye-scan cases of a corner that read one scan run share a child. The parent prints every case's output and verdict in the fixed order of the list, and a child that crashes or gives no verdict fails its cases. The bench closes the loop around the model's version-2 loop table of each corner. It applies the table's offsets, the trims, the CAL leak and seeded Gaussian noise itself, and for a frequency offset it moves the data phase against the clocks by interpolating between codes, wrapping into the next or previous cycle past code 63 or 0. Every run of `tb/tb_logic.sv` also counts unknown outputs of `kudra_logic` after reset. The falling-edge case (`tb/tb_jitter.sv`) delays every falling edge by 0 to 0.1 UI, uniform and never early, with 0.01 UI rms on every edge, and checks that the lock code stays put while a detector voting on both edges, built in the testbench only, is pulled by the expected amount. The `startup` and `track` modes run the same bench on a table for the lane and the model.
+`tclsh tb/logic.tcl all` runs every case in Icarus and `tclsh tb/logic.tcl figures` prints the figures for sign-off. The cases run side by side, each in its own child process and folder under `build/work/logic/cases`, at most `KUDRA_LOGIC_JOBS` at a time (4 unless set). One child always runs, and more start only while the machine has spare cores (`doc/notes/spare-cores.md`). The three eye-scan cases of a corner that read one scan run share a child. The parent prints every case's output and verdict in the fixed order of the list, and a child that crashes or gives no verdict fails its cases. The bench closes the loop around the model's version-2 loop table of each corner. It applies the table's offsets, the trims, the CAL leak and seeded Gaussian noise itself, and for a frequency offset it moves the data phase against the clocks by interpolating between codes, wrapping into the next or previous cycle past code 63 or 0. Every run of `tb/tb_logic.sv` also counts unknown outputs of `kudra_logic` after reset. The falling-edge case (`tb/tb_jitter.sv`) delays every falling edge by 0 to 0.1 UI, uniform and never early, with 0.01 UI rms on every edge, and checks that the lock code stays put while a detector voting on both edges, built in the testbench only, is pulled by the expected amount. The `startup` and `track` modes run the same bench on a table for the lane and the model.
 
 ### Implementation through the OpenROAD flow
 

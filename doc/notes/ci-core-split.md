@@ -1,11 +1,38 @@
 # CI core split
 
-With `make test` down to about 80 s, we first split the eight cores exactly: three benches of `signoff/kudra.toml` at once with two ngspice runs inside each command bench, one mismatch sample of `signoff/sampler_pair.toml` at a time, and one core for the tests. A clean-clone `.ci/run` of commit e096248 with that split was stopped after 57 minutes. Its three lane benches had taken 34 to 41 minutes (lane deck 3.4 to 4.3 s a simulated bit) and its three model benches 15 minutes, and the slice's sampler bench had just started. The sampler bench's 30 mismatch samples each take one core, so three slots kept only three cores busy for about 25 minutes, and the drawn pair's 30 samples on one core would have taken about 90 minutes. The flow and the slowest fault come after that, so the run would have passed two hours.
+`.ci/run` takes every share from the machine's core count (`nproc`), in one place in the script:
 
-`.ci/run` now gives the slice five slots and the drawn pair two, beside the tests. The lane, model and pi benches still run two ngspice at once inside a slot, so while they run the machine is oversubscribed, and the deck benches fill the slots one core each. The flow gets four threads.
+| Share | Rule | 8 cores | 2 cores |
+|---|---|---|---|
+| slots of `signoff run signoff/kudra.toml` (`-j`) | one a core | 8 | 2 |
+| slots of `signoff run signoff/sampler_pair.toml` (`-j`) | a quarter of the cores, at least 1 | 2 | 1 |
+| `make test` | beside both, one process | 1 | 1 |
+| ngspice runs inside the lane, model and pi benches (`KUDRA_SPICE_JOBS`) | at most one a core, past the first only onto spare cores | 8 | 2 |
+| cases of the logic bench at once (`KUDRA_LOGIC_JOBS`) | at most one a core, past the first only onto spare cores | 8 | 2 |
+| flow threads (`KUDRA_FLOW_JOBS`) | half the cores, at least 1 | 4 | 1 |
 
-The next clean-clone run, of commit cf735cb, gave the slice five slots, the drawn pair two and the flow four threads. It had run for more than 110 minutes, with no failure so far, when this was written: the lane benches 33 to 39 minutes each, the slice's corner phase about 80 minutes with the flow beside its last part (31 minutes), and the fault that reruns the model bench at every corner about 27 minutes, since sign-off ran two of its corners at once and the third after them. `.ci/run` now gives the slice six slots and the flow six threads, the split of the earlier landing run that took 4703 s. This split has not yet been timed on the final benches.
+The run is bound by throughput, not by its longest chain (Kudra architecture, section Verification budget), so what matters is that no core stands idle while work waits. The slots therefore add up to a little more than the machine. A slot often holds a process that mostly waits (a bench's Tcl parent between its ngspice runs, Magic, signoff's own steps), and a short queue costs less than an idle core. On 8 cores the run starts with 8 slots for the slice, 2 for the drawn pair and the tests, and comes down to the cores once the tests and the drawn pair's short list (DRC, LVS, extraction, three nominal sampler runs and the layout fault) have ended.
 
-The landing run of that split (commit 28debad) passed in 5829 s. The flow then came down to about 360 s on three threads and the logic bench to about 210 s with four cases at once, where they had taken 1880 s and 429 s, so `.ci/run` now gives the flow three threads and the logic bench four cases at a time, the split their allowances were timed on. Both start only once every corner run of the slice has started, when the lane benches still hold most of the cores.
+The fixed shares before this kept the lane, model and pi benches at two ngspice runs each, whether the machine was full or idle. At the end of the slice's corner phase the three lane benches each ran one long deck and left the other cores idle, which added up to about 10,000 core-seconds over the run of commit 6b2ec95 (design review U7). Now a command bench and the logic bench always run one job and start more only while the machine has spare cores, up to the caps above (`doc/notes/spare-cores.md`). So they fill the cores that the deck benches and the other configuration leave free, and hold back when the slots are full.
 
-The clean-clone run of commit 6b2ec95 with this split passed in 5589 s. The slice's corner phase took 3630 s, set by the lane benches (1659 to 1878 s), and its three faults 1932 s, of which the CTLE fault's model benches took 1927 s, two corners at once and the third after them. The flow (672 s) and the logic bench (470 s) ran beside the end of the corner phase and added nothing to the chain. What remains on the chain is the lane deck and the model bench's block simulations, whose allowances are missed (doc/notes/bench-time.md).
+The flow and the logic bench start only once every corner run of the slice has started. The flow's OpenROAD threads are fixed for the whole run and can't follow the load, so it gets half the cores, about what the corner phase leaves free by then. On 2 cores everything still runs, one deck bench a core with the drawn pair and the tests beside them, and the flow on one thread.
+
+## What was checked
+
+Nothing here has been timed in a whole CI run yet. The clean-clone `.ci/run` with this split comes later, and until then the `ci_wall_time` row of `signoff/pending` stands on the run of commit 6b2ec95. What was run:
+- `bash -n .ci/run`, and the share block of the script with `nproc` standing at 1, 2, 4, 8 and 16 (slots 1, 2, 4, 8, 16 for the slice and 1, 1, 1, 2, 4 for the drawn pair, flow threads 1, 1, 2, 4, 8).
+- The script's reading of bash's `times` on a known text (`0m0.010s 0m0.004s` and `401m3.250s 12m1.500s` give 24785 s).
+- The end of the script, with `bench/run_times.tcl`, on the folders of `signoff sim signoff/kudra.toml rx_term --corner tt_1v20_27c` and `signoff sim signoff/kudra.toml channel` (commit b27680a): five runs, 20.3 CPU s. On folders whose command benches print no CPU line it fails, as it must.
+- `model/tests/test_spare_cores.py` and `model/tests/test_run_times.py`.
+- The logic bench's seven `timeout_state_*` cases, `KUDRA_LOGIC_JOBS=1 tclsh tb/logic.tcl all 'timeout_state_*'` (commit 904b11d): all passed, and the bench printed `cpu_seconds = 122.55` against 122.29 s user and 0.29 s system from `time` around it.
+
+## Earlier splits
+
+Each of these was a clean-clone `.ci/run` on the 8-core machine.
+
+| Commit | Split | Result |
+|---|---|---|
+| e096248 | three slice benches at once, two ngspice runs in each command bench, one drawn-pair sample at a time, the tests on one core | stopped after 57 minutes, with the slice's sampler bench just started (lane benches 34 to 41 minutes) |
+| cf735cb | five slice slots, two drawn-pair slots, flow on four threads | stopped after more than 110 minutes with no failure, the fault that reruns the model bench at every corner taking about 27 minutes |
+| 28debad | six slice slots, flow on six threads | passed in 5829 s |
+| 6b2ec95 | six slice slots, two drawn-pair slots, two ngspice runs in each command bench, flow on three threads, logic bench four cases at a time | passed in 5589 s and about 24,000 CPU s. The corner phase took 3630 s, set by the lane benches (1659 to 1878 s), and the faults 1932 s. The flow (672 s) and the logic bench (470 s) ran beside the end of the corner phase. |

@@ -1,6 +1,6 @@
 # Logic bench cases side by side
 
-`tclsh tb/logic.tcl all` and `figures` used to run the 57 cases one after another. They now list the cases from `run_cases` without running them, then start one child (`tclsh tb/logic.tcl cases DIR NAME ...`) for each case, `KUDRA_LOGIC_JOBS` at a time (4 unless set, and anything but a positive whole number is refused). Each child runs its case in its own folder under `build/work/logic/cases` and marks where the case's output begins and ends, with its count of unknown outputs and its calibration flag state. The parent prints every case's lines and verdict in the order of the list, and adds up the figures. The three eye-scan cases of a corner that read one scan run share a child, so that run is not made three times. A child that crashes, or a case whose verdict or end marker is missing, fails.
+`tclsh tb/logic.tcl all` and `figures` used to run the 57 cases one after another. They now list the cases from `run_cases` without running them, then start one child (`tclsh tb/logic.tcl cases DIR NAME ...`) for each case, at most `KUDRA_LOGIC_JOBS` at a time (4 unless set, and anything but a positive whole number is refused). Past the first child, more start only while the machine has spare cores (`doc/notes/spare-cores.md`). Each child runs its case in its own folder under `build/work/logic/cases` and marks where the case's output begins and ends, with its count of unknown outputs and its calibration flag state. The parent prints every case's lines and verdict in the order of the list, and adds up the figures. The three eye-scan cases of a corner that read one scan run share a child, so that run is not made three times. A child that crashes, or a case whose verdict or end marker is missing, fails.
 
 On the same tree (commit b93e7bc's RTL and benches), the old serial runner printed exactly the same standard output as the new one at 2 and at 4 jobs, 57 cases and no failure each time. The machine was shared with other work throughout.
 
