@@ -1,7 +1,8 @@
 # Shared procedures of the Tcl benches: environment, deck assembly and ngspice runs
 
-source [file join [file dirname [file normalize [info script]]] spare_cores.tcl]
-source [file join [file dirname [file normalize [info script]]] cpu_time.tcl]
+set spice_run_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $spice_run_root bench spare_cores.tcl]
+source [file join $spice_run_root bench cpu_time.tcl]
 
 proc env_value {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -45,7 +46,7 @@ proc parallel_limit {} {
     return [scan $jobs %d]
 }
 
-# Seconds between two looks at the spare cores while jobs wait
+# Milliseconds between two looks at the spare cores while jobs wait
 set spice_poll_ms 2000
 
 proc need_file {path} {
@@ -75,6 +76,7 @@ proc python_exe {} {
 }
 
 # A bench deck carries its own model lines for hand runs; here the tool's header replaces them.
+# Signoff puts the project's root in place of $ROOT in the decks it runs, and so do we.
 proc deck_body {path} {
     set handle [open $path]
     set lines [split [read $handle] "\n"]
@@ -84,7 +86,7 @@ proc deck_body {path} {
         if {[regexp -nocase {^\s*\.(lib|temp|end)\M} $line] || [regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
             continue
         }
-        lappend kept $line
+        lappend kept [string map [list {$ROOT} $::spice_run_root] $line]
     }
     return [join $kept "\n"]
 }

@@ -57,7 +57,7 @@ def run_deck(folder, text, kit=False, timeout=60):
 
     deck = folder / "run.sp"
     deck.write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+    environment = dict(os.environ, PDK="ihp-sg13g2", ROOT=str(ROOT))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=timeout)
     return done.returncode, done.stdout + done.stderr
