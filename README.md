@@ -106,7 +106,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 
 ## Run time
 
-Wall times from the clean-clone `.ci/run` of commit 6b2ec95 on the 8-core machine, with everything running side by side: `signoff/kudra.toml` with six benches at once, `signoff/sampler_pair.toml` with two mismatch samples at once, and `make test` beside them (`doc/notes/ci-core-split.md`). Each ngspice run has one thread, and the lane, model and pi benches run two of theirs at once, so the machine was oversubscribed while they ran and their times are longer than on a quiet machine. Times are measured from each run folder's first and last file.
+Wall times from the clean-clone `.ci/run` of commit 6b2ec95 on the 8-core machine, with everything running side by side: `signoff/kudra.toml` with six benches at once, `signoff/sampler_pair.toml` with two mismatch samples at once, and `make test` beside them (`doc/notes/ci-core-split.md`). Each ngspice run has one thread, and the lane, model and pi benches run two of theirs at once, so the machine was oversubscribed while they ran and their times are longer than on a quiet machine. Times are measured from each run folder's first and last file, so they can include time that a run waited in signoff's queue. `make run-times` now measures from the birth of each run's log (`doc/notes/run-times.md`).
 
 | Bench | tt_1v20_27c (s) | ss_1v14_105c (s) | ff_1v26_m5c (s) | What runs |
 |---|---|---|---|---|
