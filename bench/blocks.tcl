@@ -3,6 +3,10 @@
 source [file join [file dirname [info script]] spice_run.tcl]
 source [file join [file dirname [info script]] pi.tcl]
 
+# frequency offset of the tracking runs, and the step of the sensitivity search
+set tracking_ppm 200
+set sensitivity_resolution_mvppd 1
+
 proc figure {text name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
         error "no figure $name in the output"
@@ -10,7 +14,7 @@ proc figure {text name} {
     return $value
 }
 
-# Front-end AC and noise, interpolators, aperture, sampler thresholds and CAL rejection, in parallel.
+# Front-end AC and noise, the interpolator sweep, aperture, sampler thresholds and CAL rejection, in parallel.
 # Each run has its own folder and one ngspice thread. Returns the figures the model needs.
 proc run_blocks {dir header netlist corner} {
     global root
@@ -23,7 +27,7 @@ proc run_blocks {dir header netlist corner} {
         rx_term rx_term.sp {}
     }
     set started [clock milliseconds]
-    set entries [pi_entries [file join $dir pi] $header $netlist]
+    set entries [list [sweep_entry [file join $dir pi] $header $netlist]]
     foreach {name bench extra} $decks {
         set folder [file join $dir $name]
         file mkdir $folder
@@ -36,7 +40,7 @@ proc run_blocks {dir header netlist corner} {
     }
     run_entries $entries [parallel_limit]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    pi_finish [file join $dir pi] [header_vdd $header] $seconds
+    write_text [file join $dir pi pi.log] [sweep_figures [file join $dir pi] [header_vdd $header]]
 
     set text {}
     foreach {name bench extra} $decks {
@@ -195,4 +199,28 @@ proc tracking_spread {dir table ppm offset} {
     }
     dict set result spread [list $low $high]
     return $result
+}
+
+# The model's figures at the lock: tracking at both signs of the frequency offset, then the
+# statistical eye over that spread with the sensitivity search. Returns {tracking eye_text}.
+proc model_figures {python dir blocks table startup offset title} {
+    global tracking_ppm sensitivity_resolution_mvppd
+    set tracking [tracking_spread $dir $table $tracking_ppm $offset]
+
+    # A failed sensitivity search still shows the margin that made it fail
+    if {[catch {statistical_eye $python $dir $blocks $table [trims_of $startup] [dict get $tracking spread] \
+            eye.log $offset {stat_eye.png bathtub.png} $title $sensitivity_resolution_mvppd} text]} {
+        if {[file exists eye.log]} {
+            puts [string trimright [read_text eye.log]]
+        }
+        error $text
+    }
+    return [list $tracking $text]
+}
+
+proc print_tracking {tracking} {
+    puts "tracking_ppm = [expr {min(abs([dict get $tracking tracked_ppm+]), abs([dict get $tracking tracked_ppm-]))}]"
+    foreach name {dither_codes_pp+ lag_codes+ dither_codes_pp- lag_codes-} {
+        puts "[string map {+ _plus - _minus} $name] = [dict get $tracking $name]"
+    }
 }

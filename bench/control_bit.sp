@@ -9,3 +9,11 @@ xnear drive vss cparasitic c=30f
 rroute drive out 130
 xfar out vss cparasitic c=30f
 .ends
+
+* A control bit that stays still through a run: the same route from a static level, without the
+* buffer, whose 4 transistors per bit only slow the deck.
+.subckt control_held in out vss
+xnear in vss cparasitic c=30f
+rroute in out 130
+xfar out vss cparasitic c=30f
+.ends

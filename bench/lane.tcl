@@ -18,10 +18,11 @@ set blocks [run_blocks $dir $header $netlist $corner]
 set aperture [dict get $blocks aperture_ps]
 write_table $python $dir $blocks $corner cdr_table.txt
 
-# Product start-up on the model finds the trims and codes, at the edge offset the model chooses
+# Product start-up on the model finds the trims and codes, at the edge offset the model chooses.
+# The model's rows come from the same block simulations, before the transistor deck.
 lassign [chosen_startup $python $dir $blocks cdr_table.txt] startup offset
-set eye [statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] {0 0} eye.log $offset \
-    {stat_eye.png bathtub.png} "$corner, model on schematic blocks and the extracted sampler pair"]
+lassign [model_figures $python $dir $blocks cdr_table.txt $startup $offset \
+    "$corner, model on schematic blocks and the extracted sampler pair"] tracking eye
 foreach name {data_code edge_code pid_pol pid_wt pie_pol pie_wt} {
     set code($name) [dict get $startup $name]
 }
@@ -49,16 +50,12 @@ set text [exec_logged report.log $python -m kudra.lane_report --waves lane_waves
 puts $text
 puts "data_code = $code(data_code)"
 puts "edge_code = $code(edge_code)"
-puts "edge_offset = $offset"
-foreach name {trim_d0 trim_e0 trim_d1 trim_e1} {
-    puts "$name = [dict get $startup $name]"
-}
-foreach name {edge_offset_chosen lock_ui lock_shift_ps eye_width_ui margin_still_ui both_edge_lock_shift_ui
-        residual_d0_mv residual_e0_mv residual_d1_mv residual_e1_mv noise_mv} {
-    puts "model_$name = [figure $eye $name]"
-}
+puts [string trimright $eye]
+print_tracking $tracking
 
 # wall time of the lane deck alone, one ngspice thread
 set simulated [exec $python -c "from kudra import lane_deck, stimulus; print(lane_deck.stop_time() / stimulus.UI)"]
 puts "lane_sim_seconds = $lane_seconds"
 puts "lane_seconds_per_bit = [format %.3f [expr {$lane_seconds / $simulated}]]"
+puts "blocks_seconds = [dict get $blocks blocks_seconds]"
+puts "cpu_seconds = [format %.1f [children_cpu_seconds]]"

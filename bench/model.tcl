@@ -5,9 +5,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench/spice_run.tcl]
 source [file join $root bench/blocks.tcl]
 
-set tracking_ppm 200
-set sensitivity_resolution_mvppd 1
-
 set dir [signoff_dir]
 set header [env_file SIGNOFF_HEADER]
 set netlist [env_file SIGNOFF_NETLIST]
@@ -22,22 +19,10 @@ set sampler [write_table $python $dir $blocks $corner cdr_table.txt]
 # Calibration at the default offset, then again if the model centres the data instant at another
 lassign [chosen_startup $python $dir $blocks cdr_table.txt] startup offset
 
-set tracking [tracking_spread $dir cdr_table.txt $tracking_ppm $offset]
-# A failed sensitivity search still shows the margin that made it fail
-if {[catch {statistical_eye $python $dir $blocks cdr_table.txt [trims_of $startup] [dict get $tracking spread] \
-        eye.log $offset {stat_eye.png bathtub.png} "$corner, model on schematic blocks and the extracted sampler pair" \
-        $sensitivity_resolution_mvppd} text]} {
-    if {[file exists eye.log]} {
-        puts [string trimright [read_text eye.log]]
-    }
-    error $text
-}
-
+lassign [model_figures $python $dir $blocks cdr_table.txt $startup $offset \
+    "$corner, model on schematic blocks and the extracted sampler pair"] tracking text
 puts [string trimright $text]
-puts "tracking_ppm = [expr {min(abs([dict get $tracking tracked_ppm+]), abs([dict get $tracking tracked_ppm-]))}]"
-foreach name {dither_codes_pp+ lag_codes+ dither_codes_pp- lag_codes-} {
-    puts "[string map {+ _plus - _minus} $name] = [dict get $tracking $name]"
-}
+print_tracking $tracking
 foreach name {d0 e0 d1 e1} untrimmed [dict get $sampler offset] lsb [dict get $sampler lsb] {
     puts "offset_${name}_mv = $untrimmed"
     puts "lsb_${name}_mv = $lsb"
@@ -46,3 +31,4 @@ dict for {name value} $blocks {
     puts "$name = $value"
 }
 puts "model_seconds = [expr {([clock milliseconds] - $started) / 1000.0}]"
+puts "cpu_seconds = [format %.1f [children_cpu_seconds]]"

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# pi bench: clk_receiver and both interpolators stepped through all 64 codes
+# pi bench: clk_receiver and both interpolators swept through all 64 codes, then each quadrant crossing
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench/spice_run.tcl]
@@ -14,15 +14,9 @@ set settle_ns 100
 set edge_ns 0.05
 set period_ns 1.0
 
-# The sweep runs as this many decks of consecutive steps, each its own ngspice, which matches
-# the three runs a bench has at once. The count is fixed so that the figures do not depend on
-# the machine.
-set pi_chunks 3
-
-# A chunk after the first starts this many steps before its own, the first held through the
-# settling time. Slow nodes lag a ramp of codes by about 0.2 ps one step later, so one step of
-# history is not enough to match the long sweep.
-set warmup_steps 3
+# Crossing runs start with VBN held at the sweep's value, so four periods let the converter
+# outputs leave their DC state before the pulses are read.
+set crossing_settle_ns 4
 
 # code to (POL[1], POL[0], Q weight), as the logic decodes it
 proc decode {code} {
@@ -123,6 +117,11 @@ proc control_driver {register pin} {
     return "xdrive_[pin_tag $pin] $register $pin vdd_load 0 control_bit"
 }
 
+# A pin that stays still: its route from the register's static level
+proc control_hold {register pin} {
+    return "xhold_[pin_tag $pin] $register $pin 0 control_held"
+}
+
 # level of a control pin in one step's (POL[1], POL[0], weight)
 proc pin_level {name setting} {
     lassign $setting pol1 pol0 weight
@@ -135,9 +134,10 @@ proc pin_level {name setting} {
     return [expr {$weight > $bit}]
 }
 
-# Register PWLs and drivers of every interpolator control pin over the given steps
-proc step_controls {steps vdd} {
-    global periods_per_step period_ns settle_ns edge_ns
+# Register sources of every interpolator control pin over the given steps. A pin that changes is
+# driven as the logic drives it, and one that stays still is held through its route.
+proc step_controls {steps vdd settle_ns} {
+    global periods_per_step period_ns edge_ns
     set step_ns [expr {$periods_per_step * $period_ns}]
     set controls {}
     foreach {prefix column} {PID 2 PIE 3} {
@@ -147,25 +147,39 @@ proc step_controls {steps vdd} {
                 lappend values [pin_level $name [lindex $step $column]]
             }
             set register register_[pin_tag $name]
-            lappend controls [control_source v[pin_tag $name] $register $values $vdd $step_ns $settle_ns $edge_ns]
-            lappend controls [control_driver $register $name]
+            if {[llength [lsort -unique $values]] == 1} {
+                lappend controls "v[pin_tag $name] $register 0 [expr {[lindex $values 0] * $vdd}]"
+                lappend controls [control_hold $register $name]
+            } else {
+                lappend controls [control_source v[pin_tag $name] $register $values $vdd $step_ns $settle_ns $edge_ns]
+                lappend controls [control_driver $register $name]
+            }
         }
     }
     return $controls
 }
 
-# Deck over some steps, averaging the supply current from from_ns to the end
-proc write_pi_deck {path header netlist steps vdd from_ns} {
-    global root periods_per_step period_ns settle_ns
+# Deck over the given steps after a wait of settle_ns. probes lists {name ns}: VBN measured at
+# those instants. held_vbn, when given, holds VBN at that level through the operating point.
+proc write_pi_deck {path header netlist steps vdd settle_ns {probes {}} {held_vbn {}}} {
+    global root periods_per_step period_ns
     set stop_ns [expr {$settle_ns + [llength $steps] * $periods_per_step * $period_ns}]
     set trims {}
     foreach half {0 1} {
         foreach pin [trim_pins $half] {
-            lappend trims [control_driver register_low $pin]
+            lappend trims [control_hold register_low $pin]
         }
     }
+    set measures {}
+    foreach probe $probes {
+        lassign $probe name at_ns
+        if {$at_ns <= 0 || $at_ns > $stop_ns} {
+            error "VBN probe $name at $at_ns ns lies outside the run"
+        }
+        lappend measures "meas tran $name find v(vbn) at=${at_ns}n" "print $name"
+    }
     set deck [open $path w]
-    puts $deck "* pi bench: clock receiver and both interpolators stepped through 64 codes"
+    puts $deck "* pi bench: clock receiver and both interpolators stepped through their codes"
     puts $deck ".include \"$header\""
     puts $deck ".include \"$netlist\""
     puts $deck ".include \"[file join $root spice/kudra_clocks.sp]\""
@@ -192,7 +206,7 @@ xclocks cki ckib ckq ckqb vbn [join [concat [pins PID] [pins PIE]] " "]
 + dsck dsckb dlck dlckb esck esckb elck elckb vdd 0 kudra_clocks
 "
     puts $deck "* interpolator codes from the logic's registers"
-    puts $deck [join [step_controls $steps $vdd] "\n"]
+    puts $deck [join [step_controls $steps $vdd $settle_ns] "\n"]
     puts $deck "
 * Front end held in calibration: the far end idles at mid-rail behind its 50 ohm legs and the
 * package, CAL is asserted, and the CTLE gives the samplers its output level at the corner.
@@ -209,10 +223,10 @@ xw_inn inn 0 cparasitic c=5f
 xw_outp outp 0 cparasitic c=20f
 xw_outn outn 0 cparasitic c=20f
 
-* registers: CAL set, sampler trims at code 0
+* registers: CAL set, sampler trims at code 0, both still through the run
 vregister_cal register_cal 0 {vdd}
 vregister_low register_low 0 0
-[control_driver register_cal cal]
+[control_hold register_cal cal]
 [join $trims "\n"]
 
 * samplers as in the lane: half 0 on the true clocks, half 1 on the complements
@@ -231,22 +245,28 @@ xpin_elck_n 0 elck 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xpin_elck_p vdd_load elck vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xpin_elckb_n 0 elckb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xpin_elckb_p vdd_load elckb vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-
-.control
+"
+    if {$held_vbn ne ""} {
+        puts $deck "* VBN starts where the sweep left it at the code before, not at its quiet level"
+        puts $deck ".ic v(vbn)=$held_vbn\n"
+    }
+    puts $deck ".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* Only the clocks and the supply are kept, which saves about 400 MB a chunk.
-save v(cki) v(dsck) v(dsckb) v(esck) v(esckb) v(dlck) v(dlckb) v(elck) v(elckb) vdd_clocks#branch
+* Only the clocks, VBN and the supply are kept, which saves about 2 MB a simulated nanosecond.
+save v(cki) v(dsck) v(dsckb) v(esck) v(esckb) v(dlck) v(dlckb) v(elck) v(elckb) v(vbn) vdd_clocks#branch
 tran 2p ${stop_ns}n 0 20p
 if length(time) < 10
   echo \"error: transient did not run\"
   quit 1
 end
-meas tran i_clocks avg i(vdd_clocks) from=${from_ns}n to=${stop_ns}n
+meas tran i_clocks avg i(vdd_clocks) from=${settle_ns}n to=${stop_ns}n
 print i_clocks
+[join $measures "\n"]
 wrdata pi_waves.txt v(cki) v(dsck) v(dsckb) v(esck) v(esckb) v(dlck) v(dlckb) v(elck) v(elckb)
+rusage totalcputime
 quit 0
 .endc
 .end"
@@ -254,20 +274,8 @@ quit 0
     return $stop_ns
 }
 
-# Owned steps {first last} of each chunk, as even as the count allows
-proc chunk_plan {count total} {
-    if {$count < 1 || $count > $total} {
-        error "can't split $total steps into $count chunks"
-    }
-    set plan {}
-    for {set chunk 0} {$chunk < $count} {incr chunk} {
-        lappend plan [list [expr {$chunk * $total / $count}] [expr {($chunk + 1) * $total / $count - 1}]]
-    }
-    return $plan
-}
-
-proc write_schedule {path steps} {
-    global periods_per_step period_ns settle_ns
+proc write_schedule {path steps settle_ns} {
+    global periods_per_step period_ns
     set step_ns [expr {$periods_per_step * $period_ns}]
     set handle [open $path w]
     puts $handle "step start_ps stop_ps data_code edge_code data_flip edge_flip"
@@ -282,255 +290,184 @@ proc write_schedule {path steps} {
     close $handle
 }
 
-# Writes the schedule and one deck per chunk, and returns the ngspice jobs. A chunk after the
-# first starts a few steps before its own, so that its steps follow the same steps as in one
-# long sweep. pi_chunks.txt gives, per chunk, its first and last own step, the time the chunk
-# starts at in the long sweep, where its own steps begin, and its end, all in ns of its own deck.
-proc pi_prepare {dir header netlist count} {
-    global periods_per_step period_ns settle_ns warmup_steps
-    file mkdir $dir
-    set vdd [header_vdd $header]
-    set steps [schedule 16]
-    set step_ns [expr {$periods_per_step * $period_ns}]
-    write_schedule [file join $dir pi_schedule.txt] $steps
-
-    set jobs {}
-    set plan {}
-    set chunk 0
-    foreach range [chunk_plan $count [llength $steps]] {
-        lassign $range first last
-        set folder [file join $dir chunk$chunk]
-        file mkdir $folder
-        if {$first == 0} {
-            set shift 0.0
-            set own_ns $settle_ns
-            set simulated [lrange $steps 0 $last]
-        } else {
-            set start [expr {max(0, $first - $warmup_steps)}]
-            set shift [expr {$start * $step_ns}]
-            set own_ns [expr {$settle_ns + ($first - $start) * $step_ns}]
-            set simulated [lrange $steps $start $last]
-        }
-        set stop_ns [write_pi_deck [file join $folder pi_bench.sp] $header $netlist $simulated $vdd $own_ns]
-        lappend plan "$chunk $first $last $shift $own_ns $stop_ns"
-        lappend jobs [list $folder pi_bench.log [list ngspice -b pi_bench.sp]]
-        incr chunk
-    }
-    set handle [open [file join $dir pi_chunks.txt] w]
-    puts $handle "chunk first last shift_ns own_ns stop_ns"
-    puts $handle [join $plan "\n"]
-    close $handle
-    return $jobs
-}
-
-proc read_chunk_plan {path} {
-    set lines [split [string trim [read_text $path]] "\n"]
-    if {[lindex $lines 0] ne "chunk first last shift_ns own_ns stop_ns"} {
-        error "$path has no chunk header"
-    }
-    set plan {}
-    set expected 0
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != 6} {
-            error "$path: bad line \"$line\""
-        }
-        foreach value $line {
-            if {![string is double -strict $value]} {
-                error "$path: bad number in \"$line\""
+# First and last step of the run through each quadrant crossing: the code before the weight
+# leaves, the weight's move, the polarity flip and the code after it where the sweep has one
+proc crossing_ranges {steps} {
+    set ranges {}
+    set index 0
+    foreach step $steps {
+        if {[lindex $step 2 3] || [lindex $step 3 3]} {
+            if {$index < 2} {
+                error "a polarity flips in step $index, before any code has settled"
             }
+            lappend ranges [list [expr {$index - 2}] [expr {min($index + 1, [llength $steps] - 1)}]]
         }
-        lassign $line chunk first last
-        if {$chunk != [llength $plan] || $first != $expected || $last < $first} {
-            error "$path: chunks do not follow on at \"$line\""
-        }
-        set expected [expr {$last + 1}]
-        lappend plan $line
+        incr index
     }
-    if {[llength $plan] == 0} {
-        error "$path lists no chunks"
+    if {[llength $ranges] == 0} {
+        error "the sweep crosses no quadrant"
     }
-    return $plan
+    return $ranges
 }
 
-# wrdata rows of a chunk {names rows}, rows as {time line}, checked for shape, numbers and order
-proc read_waves {path} {
-    set lines [split [string trim [read_text $path]] "\n"]
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
-        error "$path has no wrdata header"
-    }
-    set rows {}
-    set previous -Inf
-    set number 1
-    foreach line [lrange $lines 1 end] {
+# VBN probes of the sweep: the end of the step before each crossing's weight move
+proc crossing_probes {steps} {
+    global settle_ns periods_per_step period_ns
+    set probes {}
+    set number 0
+    foreach range [crossing_ranges $steps] {
+        set first [lindex $range 0]
+        lappend probes [list vbn_crossing$number [expr {$settle_ns + ($first + 1) * $periods_per_step * $period_ns}]]
         incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "$path:$number: [llength $fields] fields, header names [llength $names]"
-        }
-        foreach field $fields {
-            if {![finite_number $field]} {
-                error "$path:$number: bad number $field"
-            }
-        }
-        set time [lindex $fields 0]
-        if {$time <= $previous} {
-            error "$path:$number: time does not increase"
-        }
-        set previous $time
-        lappend rows [list $time $fields]
     }
-    if {[llength $rows] < 10} {
-        error "$path holds [llength $rows] rows"
-    }
-    return [list $names $rows]
+    return $probes
 }
 
-# Level crossings of every vector between two instants. The row's own time is used, since the
-# first field of a shifted chunk still holds the chunk's time.
-proc crossing_times {rows level from to} {
-    set times {}
-    set before {}
-    foreach row $rows {
-        lassign $row time fields
-        if {$time < $from} {
-            set before $fields
-            set t0 $time
-            continue
-        }
-        if {$time > $to} {
-            break
-        }
-        if {$before ne ""} {
-            for {set column 1} {$column < [llength $fields]} {incr column} {
-                set v0 [expr {[lindex $before $column] - $level}]
-                set v1 [expr {[lindex $fields $column] - $level}]
-                if {($v0 < 0) != ($v1 < 0)} {
-                    lappend times [expr {$t0 + ($time - $t0) * $v0 / ($v0 - $v1)}]
-                }
-            }
-        }
-        set before $fields
-        set t0 $time
-    }
-    return $times
+# One ngspice job for the continuous sweep of all 64 codes of both interpolators
+proc sweep_entry {dir header netlist {probes {}}} {
+    global settle_ns
+    file mkdir $dir
+    set steps [schedule 16]
+    write_schedule [file join $dir pi_schedule.txt] $steps $settle_ns
+    write_pi_deck [file join $dir pi_bench.sp] $header $netlist $steps [header_vdd $header] $settle_ns $probes
+    return [dict create name pi_sweep jobs [list [list $dir pi_bench.log [list ngspice -b pi_bench.sp]]] \
+        finish [list pi_run_checked $dir]]
 }
 
-# Two chunks hold the same settled step before the next chunk's first own step. They are
-# joined in that step where no vector of either is near the level, so that a crossing that
-# the two place a little apart can't be counted twice.
-proc splice_time {early late level from to} {
-    set times [lsort -real [concat $from [crossing_times $early $level $from $to] \
-        [crossing_times $late $level $from $to] $to]]
-    set best 0.0
-    set splice $from
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] {
-        if {$t1 - $t0 > $best} {
-            set best [expr {$t1 - $t0}]
-            set splice [expr {($t0 + $t1) / 2.0}]
-        }
-    }
-    return $splice
+proc pi_run_checked {folder} {
+    set log [check_ngspice_log pi_bench.sp [file join $folder pi_bench.log]]
+    supply_current $folder $log
+    need_file [file join $folder pi_waves.txt]
 }
 
-# Joins the chunks' waveforms into one record on the time of the long sweep, and returns
-# the supply current over the own steps of all chunks.
-proc merge_chunks {dir vdd out} {
-    global period_ns
-    set plan [read_chunk_plan [file join $dir pi_chunks.txt]]
-    set chunks {}
-    set charge 0.0
-    set span 0.0
-    foreach line $plan {
-        lassign $line chunk first last shift own stop
-        set folder [file join $dir chunk$chunk]
-        set log [check_ngspice_log chunk$chunk/pi_bench.sp [file join $folder pi_bench.log]]
-        if {![regexp -line {^i_clocks\s*=\s*([-0-9.eE+]+)\s*$} $log -> current] || ![finite_number $current]} {
-            error "no supply current in $folder/pi_bench.log"
-        }
-        set charge [expr {$charge + $current * ($stop - $own)}]
-        set span [expr {$span + $stop - $own}]
-        lassign [read_waves [file join $folder pi_waves.txt]] names rows
-        if {[info exists header] && $names ne $header} {
-            error "chunk $chunk has other vectors than chunk 0"
-        }
-        set header $names
-        if {[lindex $rows end 0] < ($stop - 0.001) * 1e-9} {
-            error "chunk $chunk ends at [lindex $rows end 0] s, before its $stop ns"
-        }
-        set shifted {}
-        foreach row $rows {
-            lassign $row time fields
-            lappend shifted [list [expr {$time + $shift * 1e-9}] $fields]
-        }
-        lappend chunks [list $shift $shifted]
+proc supply_current {folder log} {
+    if {![regexp -line {^i_clocks\s*=\s*(\S+)\s*$} $log -> current] || ![finite_number $current]} {
+        error "no supply current in $folder/pi_bench.log"
     }
-
-    set level [expr {0.5 * $vdd}]
-    set bounds {}
-    for {set index 1} {$index < [llength $chunks]} {incr index} {
-        set late [lindex $plan $index]
-        set end [expr {([lindex $late 3] + [lindex $late 4]) * 1e-9}]
-        lappend bounds [splice_time [lindex $chunks $index-1 1] [lindex $chunks $index 1] $level \
-            [expr {$end - 1.5 * $period_ns * 1e-9}] [expr {$end - 0.2 * $period_ns * 1e-9}]]
-    }
-    lappend bounds Inf
-
-    set handle [open $out w]
-    puts $handle " [join [lmap name $header {format %-16s $name}] { }]"
-    set low -Inf
-    foreach chunk $chunks high $bounds {
-        lassign $chunk shift rows
-        foreach row $rows {
-            lassign $row time fields
-            if {$time < $low || $time >= $high} {
-                continue
-            }
-            if {$shift != 0} {
-                lset fields 0 [format %.9e $time]
-            }
-            puts $handle " [join [lmap field $fields {format %-16s $field}] { }]"
-        }
-        set low $high
-    }
-    close $handle
-    return [expr {$charge / $span}]
+    return $current
 }
 
-# Figures of the sweep from the chunks' results, as the pi bench prints them
-proc pi_finish {dir vdd seconds} {
-    set current [merge_chunks $dir $vdd [file join $dir pi_waves.txt]]
-    set python [python_exe]
-    if {[catch {exec $python -m kudra.pi_report --waves [file join $dir pi_waves.txt] \
+# Figures of the sweep, and its delay table in pi_delays.txt
+proc sweep_figures {dir vdd} {
+    set log [check_ngspice_log pi_bench.sp [file join $dir pi_bench.log]]
+    set current [supply_current $dir $log]
+    if {[catch {exec [python_exe] -m kudra.pi_report --waves [file join $dir pi_waves.txt] \
             --schedule [file join $dir pi_schedule.txt] --vdd $vdd --delays [file join $dir pi_delays.txt]} report]} {
-        error "pi_report failed: $report"
+        error "pi_report failed on the sweep: $report"
     }
-    set text "[string trimright $report]\n"
-    append text [format "current_ma = %.4f\n" [expr {-1000.0 * $current}]]
-    append text [format "sim_seconds = %.1f\n" $seconds]
-    write_text [file join $dir pi.log] $text
-    return $text
+    return "[string trimright $report]\n[format {current_ma = %.4f} [expr {-1000.0 * $current}]]\n"
 }
 
-# Entries of the chunks for run_entries, one each
-proc pi_entries {dir header netlist} {
-    global pi_chunks
+# VBN at each crossing's start, as the sweep's log prints it
+proc crossing_levels {dir count} {
+    set log [read_text [file join $dir pi_bench.log]]
+    set levels {}
+    for {set number 0} {$number < $count} {incr number} {
+        if {![regexp -line "^vbn_crossing$number\\s*=\\s*(\\S+)\\s*$" $log -> level] || ![finite_number $level]} {
+            error "the sweep's log holds no VBN for crossing $number"
+        }
+        lappend levels $level
+    }
+    return $levels
+}
+
+# One short run per quadrant crossing, from the sweep's VBN at the code before it
+proc crossing_entries {dir header netlist levels} {
+    global crossing_settle_ns
+    set steps [schedule 16]
+    set vdd [header_vdd $header]
     set entries {}
-    set chunk 0
-    foreach job [pi_prepare $dir $header $netlist $pi_chunks] {
-        set folder [lindex $job 0]
-        lappend entries [dict create name pi_chunk$chunk jobs [list $job] finish [list pi_chunk_checked $folder]]
-        incr chunk
+    set number 0
+    foreach range [crossing_ranges $steps] level $levels {
+        set folder [file join $dir crossing$number]
+        file mkdir $folder
+        set part [lrange $steps {*}$range]
+        write_schedule [file join $folder pi_schedule.txt] $part $crossing_settle_ns
+        write_pi_deck [file join $folder pi_bench.sp] $header $netlist $part $vdd $crossing_settle_ns {} $level
+        lappend entries [dict create name pi_crossing$number jobs [list [list $folder pi_bench.log [list ngspice -b pi_bench.sp]]] \
+            finish [list pi_run_checked $folder]]
+        incr number
     }
     return $entries
 }
 
-proc pi_chunk_checked {folder} {
-    set log [check_ngspice_log pi_bench.sp [file join $folder pi_bench.log]]
-    if {![regexp -line {^i_clocks\s*=} $log]} {
-        error "no supply current in $folder/pi_bench.log"
+# Pulse, low time and lag figures of one crossing run
+proc crossing_figures {folder vdd} {
+    if {[catch {exec [python_exe] -m kudra.pi_report --crossing --waves [file join $folder pi_waves.txt] \
+            --schedule [file join $folder pi_schedule.txt] --vdd $vdd} report]} {
+        error "pi_report failed on $folder: $report"
     }
-    need_file [file join $folder pi_waves.txt]
+    return $report
+}
+
+# CPU seconds of every child process that has ended and been waited for
+proc children_cpu_seconds {} {
+    set stat [read_text /proc/self/stat]
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "]
+    set ticks [expr {[lindex $fields 13] + [lindex $fields 14]}]
+    if {![info exists ::clock_ticks]} {
+        set ::clock_ticks [exec getconf CLK_TCK]
+    }
+    return [expr {double($ticks) / $::clock_ticks}]
+}
+
+# The whole pi bench: the sweep, then the crossings, each figure the worst of all its runs
+proc pi_bench {dir header netlist} {
+    set vdd [header_vdd $header]
+    set steps [schedule 16]
+    set probes [crossing_probes $steps]
+
+    set started [clock milliseconds]
+    run_entries [list [sweep_entry [file join $dir sweep] $header $netlist $probes]] 1
+    set sweep_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set sweep_cpu [children_cpu_seconds]
+    set sweep [sweep_figures [file join $dir sweep] $vdd]
+
+    set levels [crossing_levels [file join $dir sweep] [llength $probes]]
+    set entries [crossing_entries $dir $header $netlist $levels]
+    set cpu_before [children_cpu_seconds]
+    run_entries $entries [parallel_limit]
+    set crossing_cpu [expr {[children_cpu_seconds] - $cpu_before}]
+
+    set pulse [figure_of $sweep min_pulse_ps]
+    set low [figure_of $sweep sampler_clock_low_ps]
+    set lag [figure_of $sweep clock_lag_ps]
+    set crossing_pulse Inf
+    set crossing_low Inf
+    set crossing_lag -Inf
+    set text ""
+    for {set number 0} {$number < [llength $entries]} {incr number} {
+        set report [crossing_figures [file join $dir crossing$number] $vdd]
+        set crossing_pulse [expr {min($crossing_pulse, [figure_of $report min_pulse_ps])}]
+        set crossing_low [expr {min($crossing_low, [figure_of $report sampler_clock_low_ps])}]
+        set crossing_lag [expr {max($crossing_lag, [figure_of $report clock_lag_ps])}]
+    }
+
+    foreach line [split [string trimright $sweep] "\n"] {
+        if {[regexp {^(min_pulse_ps|sampler_clock_low_ps|clock_lag_ps) =} $line]} {
+            continue
+        }
+        append text "$line\n"
+    }
+    append text [format "min_pulse_ps = %.6g\n" [expr {min($pulse, $crossing_pulse)}]]
+    append text [format "sampler_clock_low_ps = %.6g\n" [expr {min($low, $crossing_low)}]]
+    append text [format "clock_lag_ps = %.6g\n" [expr {max($lag, $crossing_lag)}]]
+    append text [format "sweep_min_pulse_ps = %.6g\ncrossing_min_pulse_ps = %.6g\n" $pulse $crossing_pulse]
+    append text [format "sweep_clock_low_ps = %.6g\ncrossing_clock_low_ps = %.6g\n" $low $crossing_low]
+    append text [format "sweep_clock_lag_ps = %.6g\ncrossing_clock_lag_ps = %.6g\n" $lag $crossing_lag]
+    append text [format "sweep_seconds = %.1f\nsweep_cpu_seconds = %.1f\ncrossing_cpu_seconds = %.1f\n" \
+        $sweep_seconds $sweep_cpu $crossing_cpu]
+    append text [format "sim_seconds = %.1f\n" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    append text [format "cpu_seconds = %.1f\n" [children_cpu_seconds]]
+    write_text [file join $dir pi.log] $text
+    return $text
+}
+
+proc figure_of {text name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![finite_number $value]} {
+        error "no figure $name in the output"
+    }
+    return $value
 }
 
 if {[file normalize [info script]] ne [file normalize $::argv0]} {
@@ -559,11 +496,7 @@ foreach path [list $header $netlist] {
 }
 cd $dir
 
-if {[catch {
-    set started [clock milliseconds]
-    run_entries [pi_entries $dir $header $netlist] [parallel_limit]
-    puts -nonewline [pi_finish $dir [header_vdd $header] [expr {([clock milliseconds] - $started) / 1000.0}]]
-} message]} {
+if {[catch {puts -nonewline [pi_bench $dir $header $netlist]} message]} {
     puts stderr $message
     exit 1
 }

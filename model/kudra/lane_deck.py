@@ -43,13 +43,23 @@ def driven(name, source):
             f"x{name} {name}_register {name} {DRIVER_SUPPLY} 0 control_bit"]
 
 
-def level_sources(prefix, bits):
-    """Driven DC levels for a bus given MSB first, onto the deck's bracket-free nets prefix_N."""
+def held(name, level):
+    """A bit that stays still through the run: its route from the register's static level."""
+    return [f"v{name} {name}_register 0 dc {level}",
+            f"x{name} {name}_register {name} 0 control_held"]
+
+
+def level_sources(prefix, bits, still=True):
+    """DC levels for a bus given MSB first, onto the deck's bracket-free nets prefix_N. A deck that
+    alters them later gives still=False, so that they come from the logic's driver."""
     width = len(bits)
     lines = []
     for position, bit in enumerate(bits):
         index = width - 1 - position
-        lines += driven(f"{prefix}_{index}", f"dc {bit_level(bit)}")
+        if still:
+            lines += held(f"{prefix}_{index}", bit_level(bit))
+        else:
+            lines += driven(f"{prefix}_{index}", f"dc {bit_level(bit)}")
     return lines
 
 
@@ -88,11 +98,15 @@ def parse_states(text):
 
 
 def stepped_sources(prefix, values, start, step):
-    """Driven PWL levels for a bus that takes each value in turn, the first from time 0, the next at start."""
+    """PWL levels for a bus that takes each value in turn, the first from time 0, the next at start.
+    A bit that changes is driven, and one that never does is held."""
     width = len(values[0])
     lines = []
     for position in range(width):
         index = width - 1 - position
+        if len({value[position] for value in values}) == 1:
+            lines += held(f"{prefix}_{index}", bit_level(values[0][position]))
+            continue
         points = [f"0 {bit_level(values[0][position])}"]
         for number in range(1, len(values)):
             if values[number][position] != values[number - 1][position]:
@@ -103,7 +117,7 @@ def stepped_sources(prefix, values, start, step):
     return lines
 
 
-def source_lines(pid_pol, pid_wt, edge_states, trims=(0, 0, 0, 0), cal="0"):
+def source_lines(pid_pol, pid_wt, edge_states, trims=(0, 0, 0, 0), cal="0", calibrate=False):
     lines = ["* bench source and clocks"]
     lines.append(stimulus.source_lines(data_nodes=("chp", "chn"), clock_nodes=CLOCK_NODES, stop=stop_time()).rstrip())
 
@@ -120,9 +134,10 @@ def source_lines(pid_pol, pid_wt, edge_states, trims=(0, 0, 0, 0), cal="0"):
     start = bracket_switch_time()
     lines += stepped_sources("pie_pol", [pol for pol, _ in edge_states], start, STATE_STEP)
     lines += stepped_sources("pie_wt", [wt for _, wt in edge_states], start, STATE_STEP)
+    # A calibrating deck alters the trims and releases CAL, so those come from the logic's driver.
     for name, code in zip(TRIMS, trims):
-        lines += level_sources(name, trim_bits(code))
-    lines += driven("cal", f"dc {cal}")
+        lines += level_sources(name, trim_bits(code), still=not calibrate)
+    lines += driven("cal", f"dc {cal}") if calibrate else held("cal", cal)
     return lines
 
 
@@ -238,7 +253,7 @@ def calibration_lines():
 
 def mismatch_deck_lines(pid_pol, pid_wt, edge_states):
     """The lane deck that first finds its own trims with CAL asserted, then runs the PRBS with CAL released."""
-    lines = source_lines(pid_pol, pid_wt, edge_states, cal="{vdd}")
+    lines = source_lines(pid_pol, pid_wt, edge_states, cal="{vdd}", calibrate=True)
     # With mismatch seed 2 and its trims the operating point with CAL released found no solution by gmin,
     # source or transient stepping, though a DC sweep of CAL reaches it. A 1 Tohm shunt on every node
     # lets it converge, and the whole run carries it so the trims and the PRBS see one circuit.

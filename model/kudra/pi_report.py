@@ -17,6 +17,7 @@ STEP_PS = PERIOD_PS / CODES
 DISTINCT_SHARE = 0.1
 
 CLOCKS = ("dsck", "dsckb", "esck", "esckb")
+LOGIC_CLOCKS = ("dlck", "elck")
 SCHEDULE_COLUMNS = ("step", "start_ps", "stop_ps", "data_code", "edge_code", "data_flip", "edge_flip")
 
 
@@ -108,7 +109,7 @@ def measure(waves, schedule, vdd):
     if not vdd > 0:
         raise ValueError(f"supply must be positive, got {vdd}")
     level = 0.5 * vdd
-    names = {name: f"v({name})" for name in ("cki",) + CLOCKS + ("dlck", "elck")}
+    names = {name: f"v({name})" for name in ("cki",) + CLOCKS + LOGIC_CLOCKS}
     missing = [vector for vector in names.values() if vector not in waves]
     if missing or "time" not in waves:
         raise ValueError(f"waveforms lack {missing or ['time']}")
@@ -167,16 +168,6 @@ def measure(waves, schedule, vdd):
     half_means = [float(np.mean(values)) for values in half.values()]
     half_mean = max(half_means, key=abs)
 
-    # shortest high or low pulse on the logic clocks over the whole sweep
-    start = schedule[0]["stop_ps"] - 4 * PERIOD_PS
-    pulse = np.inf
-    for name in ("dlck", "elck"):
-        edges = crossings(time_ps, waves[names[name]], level, "both")
-        edges = edges[edges >= start]
-        if edges.size < 3:
-            raise ValueError(f"{name} does not toggle")
-        pulse = min(pulse, float(np.min(np.diff(edges))))
-
     figures = {
         "codes": distinct,
         "inl_deg": inl_worst,
@@ -185,11 +176,71 @@ def measure(waves, schedule, vdd):
         "skew_data_edge_max_ps": float(np.max(np.abs(data_edge))),
         "skew_half_ps": half_mean,
         "skew_half_max_ps": float(max(np.max(np.abs(values)) for values in half.values())),
-        "min_pulse_ps": pulse,
         "wrap_error_ps": wrap_error,
         "delay_code0_ps": float(by_code["dsck"][0]),
     }
+    figures.update(clock_timing(waves, schedule, vdd))
     return figures, by_code
+
+
+def low_phases(time_ps, wave, level):
+    """Start and length of every complete low phase."""
+    falls = crossings(time_ps, wave, level, "fall")
+    rises = crossings(time_ps, wave, level, "rise")
+    following = np.searchsorted(rises, falls, side="right")
+    complete = following < rises.size
+    return falls[complete], rises[following[complete]] - falls[complete]
+
+
+def clock_timing(waves, schedule, vdd):
+    """Shortest logic clock pulse, shortest sampler clock low time and longest DSCK to DLCK lag,
+    from the end of the wait before the first step to the end of the run."""
+    if not vdd > 0:
+        raise ValueError(f"supply must be positive, got {vdd}")
+    if len(schedule) < 2:
+        raise ValueError("the schedule needs at least two steps")
+    level = 0.5 * vdd
+    missing = [f"v({name})" for name in CLOCKS + LOGIC_CLOCKS if f"v({name})" not in waves]
+    if missing or "time" not in waves:
+        raise ValueError(f"waveforms lack {missing or ['time']}")
+    time_ps = waves["time"] * 1e12
+    start = schedule[0]["stop_ps"] - (schedule[1]["stop_ps"] - schedule[0]["stop_ps"])
+    end = schedule[-1]["stop_ps"]
+    if time_ps[-1] < end - 1.0:
+        raise ValueError(f"waveforms end at {time_ps[-1]:.0f} ps, before the last step at {end:.0f} ps")
+
+    pulse = np.inf
+    for name in LOGIC_CLOCKS:
+        edges = crossings(time_ps, waves[f"v({name})"], level, "both")
+        edges = edges[(edges >= start) & (edges <= end)]
+        if edges.size < 3:
+            raise ValueError(f"{name} does not toggle")
+        pulse = min(pulse, float(np.min(np.diff(edges))))
+
+    # every step's window must hold a low phase of every sampler clock
+    low = np.inf
+    for name in CLOCKS:
+        falls, lengths = low_phases(time_ps, waves[f"v({name})"], level)
+        for row in schedule:
+            if not np.any((falls >= row["start_ps"]) & (falls < row["stop_ps"])):
+                raise ValueError(f"{name} has no low phase between {row['start_ps']:.0f} and {row['stop_ps']:.0f} ps")
+        kept = (falls >= start) & (falls < end)
+        low = min(low, float(np.min(lengths[kept])))
+
+    # a DSCK rise too close to the end for its DLCK rise to be recorded is left out
+    dsck = crossings(time_ps, waves["v(dsck)"], level, "rise")
+    dlck = crossings(time_ps, waves["v(dlck)"], level, "rise")
+    dsck = dsck[(dsck >= start) & (dsck < end)]
+    following = np.searchsorted(dlck, dsck, side="right")
+    recorded = following < dlck.size
+    if np.any(~recorded & (dsck < time_ps[-1] - PERIOD_PS)):
+        raise ValueError(f"no DLCK rise follows the DSCK rise at {dsck[~recorded][0]:.0f} ps")
+    dsck = dsck[recorded]
+    lags = dlck[following[recorded]] - dsck
+    for row in schedule:
+        if not np.any((dsck >= row["start_ps"]) & (dsck < row["stop_ps"])):
+            raise ValueError(f"no DSCK to DLCK lag between {row['start_ps']:.0f} and {row['stop_ps']:.0f} ps")
+    return {"min_pulse_ps": pulse, "sampler_clock_low_ps": low, "clock_lag_ps": float(np.max(lags))}
 
 
 # Code 0 of a true clock lies within one period after a CKI rise, and later codes continue from it,
@@ -206,14 +257,22 @@ def main(argv=None):
     parser.add_argument("--waves", required=True, help="wrdata file of the pi bench")
     parser.add_argument("--schedule", required=True, help="step schedule written by the bench")
     parser.add_argument("--vdd", required=True, type=float, help="supply of the corner, V")
-    parser.add_argument("--delays", required=True, help="delay table to write, ps")
+    parser.add_argument("--delays", help="delay table to write, ps")
+    parser.add_argument("--crossing", action="store_true",
+                        help="a run through a few codes: pulse, low time and lag only")
     args = parser.parse_args(argv)
+    if args.crossing == (args.delays is not None):
+        parser.error("give --delays for the sweep, or --crossing alone")
     try:
-        figures, by_code = measure(read_wrdata(args.waves), read_schedule(args.schedule), args.vdd)
+        waves, schedule = read_wrdata(args.waves), read_schedule(args.schedule)
+        if args.crossing:
+            figures = clock_timing(waves, schedule, args.vdd)
+        else:
+            figures, by_code = measure(waves, schedule, args.vdd)
+            write_delays(args.delays, by_code)
     except ValueError as error:
         print(f"pi_report: {error}", file=sys.stderr)
         return 1
-    write_delays(args.delays, by_code)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -128,19 +128,26 @@ CONTROL_NETS = (["cal", "pid_pol_1", "pid_pol_0", "pie_pol_1", "pie_pol_0"]
 
 
 @pytest.mark.parametrize("calibrate", [False, True])
-def test_every_control_bit_leaves_through_its_driver(calibrate):
-    states = [("00", "0" * 16), ("01", "1" * 16)]
+def test_moving_bits_are_driven_and_still_bits_held(calibrate):
+    states = [("00", "0" * 16), ("01", "0" * 8 + "1" * 8)]
     if calibrate:
         text = lane_deck.mismatch_deck_lines("10", "0" * 15 + "1", states)
+        moving = {"cal", "pie_pol_0"} | {f"pie_wt_{index}" for index in range(8)} | \
+            {f"{trim}_{index}" for trim in lane_deck.TRIMS for index in range(7)}
     else:
         text = lane_deck.deck_lines("10", "0" * 15 + "1", states, trims=(1, -2, 3, -4))
+        moving = {"pie_pol_0"} | {f"pie_wt_{index}" for index in range(8)}
     elements = [line.split() for line in text.splitlines() if line[:1] in ("v", "x")]
     assert len(CONTROL_NETS) == 65
     for net in CONTROL_NETS:
-        drivers = [words for words in elements if net in words[1:3]]
-        assert drivers == [[f"x{net}", f"{net}_register", net, "vdd_load", "0", "control_bit"]], net
+        routes = [words for words in elements if net in words[1:3]]
+        if net in moving:
+            assert routes == [[f"x{net}", f"{net}_register", net, "vdd_load", "0", "control_bit"]], net
+        else:
+            assert routes == [[f"x{net}", f"{net}_register", net, "0", "control_held"]], net
         sources = [words for words in elements if f"{net}_register" in words[1:3] and words[0][0] == "v"]
         assert len(sources) == 1 and sources[0][0] == f"v{net}", net
+        assert (sources[0][3].startswith("pwl(") and not calibrate) == (net in moving and not calibrate), net
 
 
 @pytest.mark.parametrize("code, bits", [(0, "0000000"), (1, "0000001"), (-1, "1000001"), (40, "0101000"),
@@ -171,10 +178,11 @@ def test_edge_states_step_in_order():
     # POL[0] rises at the second change only, POL[1] never moves
     assert lines[2] == "vpie_pol_0 pie_pol_0_register 0 pwl(0 0 6.4e-08 0 6.402e-08 {vdd})"
     assert lines[3] == "xpie_pol_0 pie_pol_0_register pie_pol_0 vdd_load 0 control_bit"
-    assert lines[0] == "vpie_pol_1 pie_pol_1_register 0 pwl(0 0)"
+    assert lines[0] == "vpie_pol_1 pie_pol_1_register 0 dc 0"
+    assert lines[1] == "xpie_pol_1 pie_pol_1_register pie_pol_1 0 control_held"
     weights = lane_deck.stepped_sources("pie_wt", [wt for _, wt in states], 60e-9, 4e-9)
     assert weights[0] == "vpie_wt_15 pie_wt_15_register 0 pwl(0 0 6e-08 0 6.002e-08 {vdd})"
-    assert weights[30] == "vpie_wt_0 pie_wt_0_register 0 pwl(0 {vdd})"
+    assert weights[30] == "vpie_wt_0 pie_wt_0_register 0 dc {vdd}"
 
 
 def test_votes_split_at_the_edge_code_step():

@@ -42,16 +42,19 @@ def edges_to_wave(time, rises, high):
     return np.interp(time, points_t, points_v)
 
 
-def synthetic(delay, high=500.0, pre_flip_error=0.0, short_pulse=None):
+def synthetic(delay, high=500.0, pre_flip_error=0.0, short_pulse=None, lag=None, short_low=None):
     """Waveforms whose sampler clocks rise delay[clock](code) after each CKI rise.
 
     delay maps each of dsck, dsckb, esck, esckb to a function of the code in ps.
     short_pulse names a logic clock that gets one 120 ps high pulse.
+    lag, a function of the data code, puts each DLCK rise that long after its DSCK rise.
+    short_low maps sampler clocks to a low time that one of their low phases is cut to.
     """
     rows = schedule_rows()
     end = rows[-1]["stop_ps"] + PERIOD
     time = np.arange(0.0, end, 5.0)
     waves = {"time": time * 1e-12, "v(cki)": edges_to_wave(time, np.arange(0.0, end, PERIOD), 500.0)}
+    rises_of = {}
     for clock in pi_report.CLOCKS:
         key = "data_code" if clock.startswith("d") else "edge_code"
         rises = []
@@ -62,11 +65,21 @@ def synthetic(delay, high=500.0, pre_flip_error=0.0, short_pulse=None):
             if following == row[key]:
                 value += pre_flip_error
             offset = value % PERIOD
-            rises += [t for t in np.arange(span_start - PERIOD, row["stop_ps"], PERIOD) + offset
+            rises += [(t, row["data_code"]) for t in np.arange(span_start - PERIOD, row["stop_ps"], PERIOD) + offset
                       if span_start <= t < row["stop_ps"]]
-        waves[f"v({clock})"] = edges_to_wave(time, np.array(rises), high)
-    for clock in ("dlck", "elck"):
-        rises = np.arange(300.0, end - PERIOD, PERIOD)
+        rises_of[clock] = rises
+        wave = edges_to_wave(time, np.array([t for t, _ in rises]), high)
+        if short_low and clock in short_low:
+            # one high phase stretched so that the low phase after it lasts short_low ps
+            cut, _ = rises[len(rises) // 2]
+            following_rise = rises[len(rises) // 2 + 1][0]
+            stretch = following_rise - short_low[clock] - cut
+            wave = np.maximum(wave, edges_to_wave(time, np.array([cut]), stretch))
+        waves[f"v({clock})"] = wave
+    for clock in pi_report.LOGIC_CLOCKS:
+        rises = np.arange(300.0, end, PERIOD)
+        if clock == "dlck" and lag is not None:
+            rises = np.array([t + lag(code) for t, code in rises_of["dsck"]])
         wave = edges_to_wave(time, rises, 500.0)
         if clock == short_pulse:
             extra = edges_to_wave(time, np.array([START + 21 * PERIOD]), 120.0)
@@ -238,7 +251,7 @@ def tcl(script, folder):
 
 def bench_deck(folder, steps=19):
     deck = folder / "pi_bench.sp"
-    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 0 {steps - 1}] 1.2 15\n"
+    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 0 {steps - 1}] 1.2 $settle_ns\n"
                "puts \"$settle_ns $periods_per_step\"", folder)
     assert done.returncode == 0, done.stderr
     settle_ns, step_periods = (float(value) for value in done.stdout.split())
@@ -260,32 +273,48 @@ def bench_deck(folder, steps=19):
 
 
 def pwl_level(words, time_ns):
-    text = " ".join(words[2:])
+    text = " ".join(words[2:]).replace("{vdd}", "1.2")
+    if "(" not in text:
+        return float(text)
     points = [float(value.rstrip("n")) for value in text[text.index("(") + 1:text.rindex(")")].split()]
     times, levels = points[0::2], points[1::2]
     return float(np.interp(time_ns, times, levels))
 
 
-def test_deck_drives_every_control_pin_through_its_own_buffer(tmp_path):
+def test_moving_bits_are_driven_and_still_bits_held(tmp_path):
     elements, _, _ = bench_deck(tmp_path)
-    pins = elements["xclocks"][5:41] + elements["xhalf0"][4:18] + elements["xhalf1"][4:18] + [elements["xterm"][5]]
-    assert len(set(pins)) == 65
-    for pin in pins:
+    interpolator = elements["xclocks"][5:41]
+    still = elements["xhalf0"][4:18] + elements["xhalf1"][4:18] + [elements["xterm"][5]]
+    assert len(set(interpolator + still)) == 65
+    held = []
+    for pin in interpolator + still:
         users = [name for name, words in elements.items() if pin in words]
-        drivers = [name for name in users if elements[name][-1] == "control_bit" and elements[name][1] == pin]
-        assert len(drivers) == 1, pin
+        routes = [name for name in users if elements[name][-1] in ("control_bit", "control_held")
+                  and elements[name][1] == pin]
+        assert len(routes) == 1, pin
         assert not any(name[0] in "vir" for name in users), pin
-        register = elements[drivers[0]][0]
-        sources = [name for name, words in elements.items() if name[0] == "v" and words[0] == register]
+        register = elements[routes[0]][0]
+        sources = [words for name, words in elements.items() if name[0] == "v" and words[0] == register]
         assert len(sources) == 1, pin
+        levels = {pwl_level(sources[0], time) for time in np.arange(0.0, 200.0, 0.5)}
+        if elements[routes[0]][-1] == "control_held":
+            held.append(pin)
+            assert len(levels) == 1, pin
+            assert elements[routes[0]][2] == "0"
+        else:
+            assert len(levels) > 1, pin
+            assert elements[routes[0]][2:4] == ["vdd_load", "0"]
+    # in the first 19 steps only POL[1] of the data code and POL[0] of the edge code stay still
+    assert [pin for pin in held if pin in interpolator] == ["PID_POL[1]", "PIE_POL[0]"]
+    assert set(still) <= set(held)
 
 
 def test_deck_registers_follow_the_slew_limiter(tmp_path):
     elements, settle_ns, step_periods = bench_deck(tmp_path)
 
     def level(pin, step, offset_ns):
-        register = elements[f"xdrive_{pin}"][0]
-        source = next(words for name, words in elements.items() if name[0] == "v" and words[0] == register)
+        route = elements.get(f"xdrive_{pin}") or elements[f"xhold_{pin}"]
+        source = next(words for name, words in elements.items() if name[0] == "v" and words[0] == route[0])
         return pwl_level(source, settle_ns + step * step_periods + offset_ns)
 
     # data code 15 to 16: the I weight leaves in step 16, POL[0] flips in step 17
@@ -314,7 +343,7 @@ def test_deck_biases_from_the_bias_cell_and_feeds_the_samplers_from_the_ctle(tmp
     for half in ("xhalf0", "xhalf1"):
         assert elements[half][:2] == outputs
     assert not any(name[0] in "vr" and set(outputs) & set(words[:2]) for name, words in elements.items())
-    assert elements["xdrive_cal"][0] == "register_cal"
+    assert elements["xhold_cal"][0] == "register_cal"
 
     # both differential bench clocks are valid at the operating point
     starts = {name: elements[name][2].split("(")[1] for name in ("vcki", "vckib", "vckq", "vckqb")}
@@ -328,3 +357,116 @@ def test_polarity_flip_under_weight_fails(tmp_path):
     assert "polarity flip at weight 5" in done.stderr
     done = tcl("pin_level PID_XX\\[1\\] {0 0 3}", tmp_path)
     assert done.returncode != 0
+
+
+# sampler clock low time, DSCK to DLCK lag and the crossing runs
+
+def test_low_time_of_known_duty():
+    for high, low in ((500.0, 500.0), (300.0, 700.0), (700.0, 300.0)):
+        waves, rows = synthetic(delays(), high=high)
+        figures = pi_report.clock_timing(waves, rows, VDD)
+        assert figures["sampler_clock_low_ps"] == pytest.approx(low, abs=1.0)
+
+
+def test_shortest_low_time_either_clock_either_order():
+    for cuts in ({"dsck": 200.0, "esckb": 260.0}, {"dsck": 260.0, "esckb": 200.0}):
+        waves, rows = synthetic(delays(), short_low=cuts)
+        figures = pi_report.clock_timing(waves, rows, VDD)
+        assert figures["sampler_clock_low_ps"] == pytest.approx(200.0, abs=1.0)
+
+
+def test_longest_lag_either_order():
+    for early, late in ((130.0, 110.0), (110.0, 130.0)):
+        waves, rows = synthetic(delays(), lag=lambda code: early if code == 10 else late if code == 50 else 80.0)
+        figures = pi_report.clock_timing(waves, rows, VDD)
+        assert figures["clock_lag_ps"] == pytest.approx(130.0, abs=1.0)
+
+
+def test_lag_runs_from_dsck_rise_to_the_following_dlck_rise():
+    # A DLCK rise 30 ps before its DSCK rise at code 20 leaves the last DSCK rise there to the
+    # first DLCK rise of code 21, a period and a step later plus its 80 ps, never -30 ps.
+    waves, rows = synthetic(delays(), lag=lambda code: -30.0 if code == 20 else 80.0)
+    figures = pi_report.clock_timing(waves, rows, VDD)
+    assert figures["clock_lag_ps"] == pytest.approx(PERIOD + STEP + 80.0, abs=1.0)
+
+
+def test_sweep_prints_the_clock_figures():
+    waves, rows = synthetic(delays(), high=400.0, lag=lambda code: 90.0)
+    figures, _ = pi_report.measure(waves, rows, VDD)
+    assert figures["sampler_clock_low_ps"] == pytest.approx(600.0, abs=1.0)
+    assert figures["clock_lag_ps"] == pytest.approx(90.0, abs=1.0)
+
+
+def test_sampler_clock_without_low_phase_fails():
+    waves, rows = synthetic(delays())
+    time_ps = waves["time"] * 1e12
+    stuck = (time_ps > rows[30]["start_ps"] - 100.0) & (time_ps < rows[31]["stop_ps"])
+    waves["v(esck)"] = np.where(stuck, VDD, waves["v(esck)"])
+    with pytest.raises(ValueError, match="esck has no low phase"):
+        pi_report.clock_timing(waves, rows, VDD)
+
+
+def test_stopped_dlck_fails():
+    waves, rows = synthetic(delays(), lag=lambda code: 80.0)
+    time_ps = waves["time"] * 1e12
+    waves["v(dlck)"] = np.where(time_ps > rows[40]["start_ps"], 0.0, waves["v(dlck)"])
+    with pytest.raises(ValueError):
+        pi_report.clock_timing(waves, rows, VDD)
+
+
+def test_crossing_command_line(tmp_path):
+    waves, rows = synthetic(delays(), high=450.0, short_pulse="elck", lag=lambda code: 100.0)
+    names = ["time"] + [name for name in waves if name != "time"]
+    keep = waves["time"] * 1e12 < rows[8]["stop_ps"] + 1.0
+    wave_file = tmp_path / "waves.txt"
+    np.savetxt(wave_file, np.column_stack([waves[name][keep] for name in names]), header=" ".join(names), comments="")
+    schedule_file = tmp_path / "schedule.txt"
+    with open(schedule_file, "w") as handle:
+        handle.write(" ".join(pi_report.SCHEDULE_COLUMNS) + "\n")
+        for row in rows[:9]:
+            handle.write(" ".join(str(row[name]) for name in pi_report.SCHEDULE_COLUMNS) + "\n")
+    arguments = ["--waves", str(wave_file), "--schedule", str(schedule_file), "--vdd", str(VDD), "--crossing"]
+    assert pi_report.main(arguments) == 0
+
+    # a run cut short of its last step fails, as does one without its logic clocks
+    short = tmp_path / "short.txt"
+    lines = wave_file.read_text().splitlines()
+    short.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    assert pi_report.main(["--waves", str(short), "--schedule", str(schedule_file), "--vdd", str(VDD), "--crossing"]) == 1
+    header = lines[0].split()
+    column = header.index("v(dlck)")
+    dropped = tmp_path / "dropped.txt"
+    dropped.write_text("\n".join(" ".join(field for index, field in enumerate(line.split()) if index != column)
+                                 for line in lines) + "\n")
+    assert pi_report.main(["--waves", str(dropped), "--schedule", str(schedule_file), "--vdd", str(VDD), "--crossing"]) == 1
+
+
+def test_crossing_figures_known_answers():
+    waves, rows = synthetic(delays(), high=450.0, short_pulse="elck", lag=lambda code: 100.0)
+    # the 120 ps pulse at 26 ns lies after the fifth step and inside the ninth
+    figures = pi_report.clock_timing(waves, rows[:5], VDD)
+    assert figures["min_pulse_ps"] == pytest.approx(500.0, abs=1.0)
+    figures = pi_report.clock_timing(waves, rows[:9], VDD)
+    assert figures["min_pulse_ps"] == pytest.approx(120.0, abs=1.0)
+    assert figures["sampler_clock_low_ps"] == pytest.approx(550.0, abs=1.0)
+    assert figures["clock_lag_ps"] == pytest.approx(100.0, abs=1.0)
+
+
+def test_crossings_and_vbn_probes_of_the_sweep(tmp_path):
+    done = tcl("set steps [schedule 16]\nputs [crossing_ranges $steps]\nputs [crossing_probes $steps]", tmp_path)
+    assert done.returncode == 0, done.stderr
+    ranges, probes = done.stdout.splitlines()
+    # flips in steps 17, 34, 51 and 68 (the last step), each run from two steps before
+    assert ranges == "{15 18} {32 35} {49 52} {66 68}"
+    assert probes == "{vbn_crossing0 164.0} {vbn_crossing1 232.0} {vbn_crossing2 300.0} {vbn_crossing3 368.0}"
+
+
+def test_crossing_deck_holds_vbn_at_the_sweep_level(tmp_path):
+    deck = tmp_path / "crossing.sp"
+    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 15 18] 1.2 4 {{}} 0.4321", tmp_path)
+    assert done.returncode == 0, done.stderr
+    text = deck.read_text()
+    assert ".ic v(vbn)=0.4321" in text
+    assert "tran 2p 20.0n 0 20p" in text
+    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 15 18] 1.2 4 {{{{late 30}}}}", tmp_path)
+    assert done.returncode != 0 and "outside the run" in done.stderr

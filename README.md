@@ -88,8 +88,8 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 | `make test` | runs the Python tests (`pytest model/tests`) and the lint and synthesis check of the logic. This is the test command. |
 | `make check` | runs `.ci/run`: the tests, and `signoff run` on every configuration in `signoff/` side by side. |
 | `make logic` | runs the logic bench in Icarus (`tclsh tb/logic.tcl all`), which sign-off also runs as its `logic` bench. Each case runs in its own child process and folder, `KUDRA_LOGIC_JOBS` at a time (4 by default). |
-| `make lane` | builds the netlists and runs the lane bench at typical (`CORNER=...` for another corner). It prints the figures and writes the transistor eye, and the statistical eye and bathtub without the tracking spread (`stat_eye_lane_*`, `bathtub_lane_*`). |
-| `make model` | runs the model bench at typical (`CORNER=...` for another corner): the block simulations, the product start-up and tracking on the model, and the statistical eye. It prints the sampling margin and writes the statistical eye and bathtub plots. |
+| `make lane` | builds the netlists and runs the lane bench at typical (`CORNER=...` for another corner). It prints the figures of the transistor lane and the model's rows from the same block simulations, and writes the transistor eye and the statistical eye and bathtub with the tracking spread (`stat_eye_<corner>`, `bathtub_<corner>`). |
+| `make model` | runs the model bench at ss_1v14_105c, its one corner: the block simulations, the product start-up and tracking on the model, and the statistical eye. It prints the sampling margin and writes the same two plots for that corner. |
 | `make lane-mismatch` | runs the lane at tt with two fixed mismatch samples, outside CI: in one ngspice run a sample finds its four trims by the logic's rule with `CAL` asserted, then carries PRBS7 with them (`bench/lane_mismatch.tcl`, results in `build/lane_mismatch`). |
 | `make crossed` | runs the short block benches at the crossed corners, outside CI (`doc/notes/crossed-corners.md`). |
 | `make layout` | draws the sampler pair with Magic (`layout/sampler_pair.tcl`) into `build/layout/sampler_pair.gds`. |
