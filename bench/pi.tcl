@@ -291,7 +291,7 @@ proc write_schedule {path steps settle_ns} {
 }
 
 # First and last step of the run through each quadrant crossing: the code before the weight
-# leaves, the weight's move, the polarity flip and the code after it where the sweep has one
+# leaves, the weight's move and the polarity flip, whose four periods see the pulses settle
 proc crossing_ranges {steps} {
     set ranges {}
     set index 0
@@ -300,7 +300,7 @@ proc crossing_ranges {steps} {
             if {$index < 2} {
                 error "a polarity flips in step $index, before any code has settled"
             }
-            lappend ranges [list [expr {$index - 2}] [expr {min($index + 1, [llength $steps] - 1)}]]
+            lappend ranges [list [expr {$index - 2}] $index]
         }
         incr index
     }

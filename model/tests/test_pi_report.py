@@ -456,17 +456,17 @@ def test_crossings_and_vbn_probes_of_the_sweep(tmp_path):
     done = tcl("set steps [schedule 16]\nputs [crossing_ranges $steps]\nputs [crossing_probes $steps]", tmp_path)
     assert done.returncode == 0, done.stderr
     ranges, probes = done.stdout.splitlines()
-    # flips in steps 17, 34, 51 and 68 (the last step), each run from two steps before
-    assert ranges == "{15 18} {32 35} {49 52} {66 68}"
+    # flips in steps 17, 34, 51 and 68, each run from two steps before
+    assert ranges == "{15 17} {32 34} {49 51} {66 68}"
     assert probes == "{vbn_crossing0 164.0} {vbn_crossing1 232.0} {vbn_crossing2 300.0} {vbn_crossing3 368.0}"
 
 
 def test_crossing_deck_holds_vbn_at_the_sweep_level(tmp_path):
     deck = tmp_path / "crossing.sp"
-    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 15 18] 1.2 4 {{}} 0.4321", tmp_path)
+    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 15 17] 1.2 4 {{}} 0.4321", tmp_path)
     assert done.returncode == 0, done.stderr
     text = deck.read_text()
     assert ".ic v(vbn)=0.4321" in text
-    assert "tran 2p 20.0n 0 20p" in text
-    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 15 18] 1.2 4 {{{{late 30}}}}", tmp_path)
+    assert "tran 2p 16.0n 0 20p" in text
+    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 15 17] 1.2 4 {{{{late 30}}}}", tmp_path)
     assert done.returncode != 0 and "outside the run" in done.stderr
