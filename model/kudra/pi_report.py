@@ -114,6 +114,11 @@ def measure(waves, schedule, vdd):
     if missing or "time" not in waves:
         raise ValueError(f"waveforms lack {missing or ['time']}")
     time_ps = waves["time"] * 1e12
+    unmeasured = [row for row in schedule if row["stop_ps"] > time_ps[-1] + 1.0]
+    if unmeasured:
+        row = unmeasured[0]
+        raise ValueError(f"the waveforms end at {time_ps[-1]:.0f} ps, so step {row['step']} (data code "
+                         f"{row['data_code']}, edge code {row['edge_code']}) is unmeasured")
 
     rises = {name: crossings(time_ps, waves[vector], level, "rise") for name, vector in names.items()}
     reference = rises["cki"]

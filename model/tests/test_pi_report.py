@@ -182,6 +182,14 @@ def test_stuck_clock_fails():
         pi_report.measure(waves, rows, VDD)
 
 
+def test_sweep_cut_short_leaves_codes_unmeasured():
+    waves, rows = synthetic(delays())
+    keep = waves["time"] * 1e12 < rows[60]["stop_ps"]
+    cut = {name: values[keep] for name, values in waves.items()}
+    with pytest.raises(ValueError, match="step 60 .* is unmeasured"):
+        pi_report.measure(cut, rows, VDD)
+
+
 def test_zero_supply_fails():
     waves, rows = synthetic(delays())
     with pytest.raises(ValueError):
