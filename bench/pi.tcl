@@ -14,9 +14,10 @@ set settle_ns 100
 set edge_ns 0.05
 set period_ns 1.0
 
-# Crossing runs start with VBN held at the sweep's value, so four periods let the converter
-# outputs leave their DC state before the pulses are read.
-set crossing_settle_ns 4
+# A crossing run starts from an operating point with VBN held at the sweep's value. Its sampler
+# clocks' low time is still 70 ps short 4 ns in and within a few ps by 7 ns at ss, so the code
+# before the crossing is held for 9 ns and the report reads only its last period.
+set crossing_settle_ns 5
 
 # code to (POL[1], POL[0], Q weight), as the logic decodes it
 proc decode {code} {

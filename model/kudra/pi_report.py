@@ -197,9 +197,9 @@ def low_phases(time_ps, wave, level):
     return falls[complete], rises[following[complete]] - falls[complete]
 
 
-def clock_timing(waves, schedule, vdd):
+def clock_timing(waves, schedule, vdd, start=None):
     """Shortest logic clock pulse, shortest sampler clock low time and longest DSCK to DLCK lag,
-    from the end of the wait before the first step to the end of the run."""
+    from start (ps; by default the end of the wait before the first step) to the end of the run."""
     if not vdd > 0:
         raise ValueError(f"supply must be positive, got {vdd}")
     if len(schedule) < 2:
@@ -209,8 +209,11 @@ def clock_timing(waves, schedule, vdd):
     if missing or "time" not in waves:
         raise ValueError(f"waveforms lack {missing or ['time']}")
     time_ps = waves["time"] * 1e12
-    start = schedule[0]["stop_ps"] - (schedule[1]["stop_ps"] - schedule[0]["stop_ps"])
+    first = schedule[0]["stop_ps"] - (schedule[1]["stop_ps"] - schedule[0]["stop_ps"])
+    start = first if start is None else start
     end = schedule[-1]["stop_ps"]
+    if not first <= start < schedule[0]["stop_ps"]:
+        raise ValueError(f"the figures must start in the first step, not at {start:.0f} ps")
     if time_ps[-1] < end - 1.0:
         raise ValueError(f"waveforms end at {time_ps[-1]:.0f} ps, before the last step at {end:.0f} ps")
 
@@ -271,7 +274,9 @@ def main(argv=None):
     try:
         waves, schedule = read_wrdata(args.waves), read_schedule(args.schedule)
         if args.crossing:
-            figures = clock_timing(waves, schedule, args.vdd)
+            # A crossing run starts from an operating point, and its clocks take a few periods to
+            # settle, so it is read from the last period of the code before the crossing.
+            figures = clock_timing(waves, schedule, args.vdd, start=schedule[0]["stop_ps"] - PERIOD_PS)
         else:
             figures, by_code = measure(waves, schedule, args.vdd)
             write_delays(args.delays, by_code)

@@ -42,7 +42,8 @@ def edges_to_wave(time, rises, high):
     return np.interp(time, points_t, points_v)
 
 
-def synthetic(delay, high=500.0, pre_flip_error=0.0, short_pulse=None, lag=None, short_low=None):
+def synthetic(delay, high=500.0, pre_flip_error=0.0, short_pulse=None, lag=None, short_low=None,
+              pulse_at=START + 21 * PERIOD):
     """Waveforms whose sampler clocks rise delay[clock](code) after each CKI rise.
 
     delay maps each of dsck, dsckb, esck, esckb to a function of the code in ps.
@@ -82,7 +83,7 @@ def synthetic(delay, high=500.0, pre_flip_error=0.0, short_pulse=None, lag=None,
             rises = np.array([t + lag(code) for t, code in rises_of["dsck"]])
         wave = edges_to_wave(time, rises, 500.0)
         if clock == short_pulse:
-            extra = edges_to_wave(time, np.array([START + 21 * PERIOD]), 120.0)
+            extra = edges_to_wave(time, np.array([pulse_at]), 120.0)
             wave = np.maximum(wave, extra)
         waves[f"v({clock})"] = wave
     return waves, rows
@@ -478,3 +479,24 @@ def test_crossing_deck_holds_vbn_at_the_sweep_level(tmp_path):
     assert "tran 2p 16.0n 0 20p" in text
     done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 15 17] 1.2 4 {{{{late 30}}}}", tmp_path)
     assert done.returncode != 0 and "outside the run" in done.stderr
+
+
+def test_crossing_run_is_read_from_the_last_period_of_its_first_step(tmp_path, capsys):
+    # a 120 ps pulse early in the first step is the operating point's start-up, not the crossing
+    waves, rows = synthetic(delays(), short_pulse="dlck", pulse_at=START + 18.9 * PERIOD)
+    part = rows[6:10]
+    assert pi_report.clock_timing(waves, part, VDD)["min_pulse_ps"] == pytest.approx(120.0, abs=1.0)
+    names = ["time"] + [name for name in waves if name != "time"]
+    wave_file = tmp_path / "waves.txt"
+    np.savetxt(wave_file, np.column_stack([waves[name] for name in names]), header=" ".join(names), comments="")
+    schedule_file = tmp_path / "schedule.txt"
+    with open(schedule_file, "w") as handle:
+        handle.write(" ".join(pi_report.SCHEDULE_COLUMNS) + "\n")
+        for row in part:
+            handle.write(" ".join(str(row[name]) for name in pi_report.SCHEDULE_COLUMNS) + "\n")
+    assert pi_report.main(["--waves", str(wave_file), "--schedule", str(schedule_file), "--vdd", str(VDD),
+                           "--crossing"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["min_pulse_ps"]) == pytest.approx(500.0, abs=1.0)
+    with pytest.raises(ValueError, match="must start in the first step"):
+        pi_report.clock_timing(waves, part, VDD, start=part[1]["stop_ps"])
