@@ -482,10 +482,11 @@ def test_crossing_deck_holds_vbn_at_the_sweep_level(tmp_path):
 
 
 def test_crossing_run_is_read_from_the_last_period_of_its_first_step(tmp_path, capsys):
-    # a 120 ps pulse early in the first step is the operating point's start-up, not the crossing
+    # A 120 ps pulse 100 ps after a DLCK fall, early in the first step, is the operating point's
+    # start-up and not the crossing. Read from the first step's start, the 100 ps low is the shortest.
     waves, rows = synthetic(delays(), short_pulse="dlck", pulse_at=START + 18.9 * PERIOD)
     part = rows[6:10]
-    assert pi_report.clock_timing(waves, part, VDD)["min_pulse_ps"] == pytest.approx(120.0, abs=1.0)
+    assert pi_report.clock_timing(waves, part, VDD)["min_pulse_ps"] == pytest.approx(100.0, abs=1.0)
     names = ["time"] + [name for name in waves if name != "time"]
     wave_file = tmp_path / "waves.txt"
     np.savetxt(wave_file, np.column_stack([waves[name] for name in names]), header=" ".join(names), comments="")
