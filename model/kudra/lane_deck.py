@@ -158,7 +158,8 @@ def lane_run_lines():
 
 def deck_lines(pid_pol, pid_wt, edge_states, trims=(0, 0, 0, 0)):
     lines = source_lines(pid_pol, pid_wt, edge_states, trims)
-    lines += [".control", "set num_threads=1", "save " + " ".join(LANE_SAVED), *lane_run_lines(), ".endc"]
+    lines += [".control", "set num_threads=1", "save " + " ".join(LANE_SAVED), *lane_run_lines(),
+              "rusage totalcputime", ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -261,7 +262,7 @@ def mismatch_deck_lines(pid_pol, pid_wt, edge_states):
     lines += calibration_lines()
     for slot, name in enumerate(TRIMS):
         lines += trim_alters(slot, name)
-    lines += ["alter vcal dc = 0", *lane_run_lines(), ".endc"]
+    lines += ["alter vcal dc = 0", *lane_run_lines(), "rusage totalcputime", ".endc"]
     return "\n".join(lines) + "\n"
 
 
