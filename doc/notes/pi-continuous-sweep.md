@@ -2,7 +2,7 @@
 
 The `pi` bench used to split its sweep into three decks of about 200 ns, each with its own 100 ns wait and, after the first, three steps of warm-up before its own steps. It now steps both interpolators through all 64 codes in one deck after a single wait, and adds four short runs through the quadrant crossings for the logic clock pulses (`doc/notes/bench-time.md` describes both). This note compares the two forms.
 
-The two forms differ in the state that each code starts from. In the chunked sweep a chunk's first code follows 100 ns at a steady code, while in the continuous sweep every code follows the codes before it, 4 ns each. The nodes that lag a ramp of codes (the tail and source nodes of a branch whose weight has just come back, see `doc/notes/pi-code-settling.md`) are therefore in a slightly different place. That is the whole difference we expect, and the sampler trims and `CAL`, now held through their route instead of their buffers, move nothing that we can see: the continuous sweep's figures at tt match the 376 ns one-run deck of commit a767b6b, in which every bit was buffered, to 0.003 degree of INL and 0.01 ps of shortest pulse.
+The two forms differ in the state that each code starts from. In the chunked sweep a chunk's first code follows 100 ns at a steady code, while in the continuous sweep every code follows the codes before it, 4 ns each. The nodes that lag a ramp of codes (the tail and source nodes of a branch whose weight has just come back, see `doc/notes/pi-code-settling.md`) are therefore in a slightly different place. The sampler trims and `CAL`, now held through their route instead of their buffers, move nothing that we can see: at tt, ss and ss with -5 C the continuous sweep's figures match the 376 ns one-run deck of commit a767b6b, in which every bit was buffered, within 0.015 degree of INL, 0.07 ps of mean half skew and 0.2 ps of shortest pulse.
 
 ## Crossing runs
 
@@ -10,7 +10,7 @@ The crossing runs start from an operating point with VBN held at the value that 
 
 ## Figures
 
-All runs are `signoff sim signoff/kudra.toml pi --corner C` (at -5 C with `--at temp=-5` in the old runs, and as the `at` run of row `pi_shortest_pulse_cold_slow` in the new ones), on the schematic netlists with the extracted sampler pair. The chunked figures are from the runs of commit a767b6b in `doc/notes/bench-time.md`, which the clean-clone CI run of commit 6b2ec95 repeated to the digits it printed. The sampler clock low time and the lag were not printed by the chunked bench; the design review (row H6) read them from the chunked sweep's waveforms in the clean-clone CI run of commit 63bb169. The continuous sweep's figures are from commit c145595 at tt and 9c6b306 at ss, and the crossing runs' from commit fbf48d5.
+All runs are `signoff sim signoff/kudra.toml pi --corner C` (at -5 C with `--at temp=-5` in the old runs, and as the `at` run of row `pi_shortest_pulse_cold_slow` in the new ones), on the schematic netlists with the extracted sampler pair. The chunked figures are from the runs of commit a767b6b in `doc/notes/bench-time.md`, which the clean-clone CI run of commit 6b2ec95 repeated to the digits it printed. The sampler clock low time and the lag were not printed by the chunked bench; the design review (row H6) read them from the chunked sweep's waveforms in the clean-clone CI run of commit 63bb169. The continuous sweep's figures are from commit c145595 at tt and 9c6b306 at ss, and the same runs at commit fbf48d5 repeated them to the last digit. The crossing runs' figures are from commit fbf48d5.
 
 | Figure | tt chunked | tt continuous | ss chunked | ss continuous | ss -5 C chunked | ss -5 C continuous |
 |---|---|---|---|---|---|---|
@@ -23,12 +23,14 @@ All runs are `signoff sim signoff/kudra.toml pi --corner C` (at -5 C with `--at 
 | `skew_half_max_ps` | 1.67 | 1.29 | 7.45 | 7.45 | 15.38 | 13.66 |
 | `wrap_error_ps` | 1.93 | 2.04 | 4.97 | 5.12 | 9.66 | 6.50 |
 | shortest logic clock pulse, sweep (ps) | 495.76 | 495.68 | 394.73 | 403.53 | 352.06 | 363.54 |
-| shortest logic clock pulse, crossing runs (ps) | | | | | | |
+| shortest logic clock pulse, crossing runs (ps) | | TT_PULSE | | 414.22 | | 390.84 |
 | shortest sampler clock low time, sweep (ps) | 474 | 473.7 | 312 | 325.0 | 254 | 273.1 |
-| shortest sampler clock low time, crossing runs (ps) | | | | | | |
+| shortest sampler clock low time, crossing runs (ps) | | TT_LOW | | 348.33 | | 318.66 |
 | longest DSCK to DLCK lag, sweep (ps) | 79 to 80 | 80.3 | 119 to 143 | 139.9 | 117 to 152 | 147.1 |
-| longest DSCK to DLCK lag, crossing runs (ps) | | | | | | |
+| longest DSCK to DLCK lag, crossing runs (ps) | | TT_LAG | | 130.65 | | 134.52 |
 
-The linearity and the skews agree within the tolerances that `doc/notes/bench-time.md` used for them before (0.05 degree on INL, 0.5 ps on a worst case), except the DNL at tt and ss (0.08 and 0.09 degree), the worst data-to-edge skew at tt (0.44 ps less), the worst half skew at tt and at ss with -5 C (0.38 and 1.72 ps less) and the wrap error at ss with -5 C (3.2 ps less). Each of these is a single code or a single edge, and each is the same in the one-run deck of commit a767b6b. The mean data-to-edge skew of the continuous sweep is -2e-6 ps at tt: both interpolators step through the same codes in the same history, so over a whole turn the mean of `t_esck(c) - t_dsck(c)` sums the same delay steps and cancels. The worst case, 1.65 ps, is the one that says how far the two instances differ.
+The linearity and the skews agree within the tolerances that `doc/notes/bench-time.md` used for them before (0.05 degree on INL, 0.5 ps on a worst case), except the DNL at tt and ss (0.08 and 0.09 degree), the mean half skew at ss (0.05 ps), the worst data-to-edge skew at tt (0.44 ps less), the worst half skew at tt and at ss with -5 C (0.38 and 1.72 ps less) and the wrap error at ss with -5 C (3.2 ps less). All of these but the mean half skew come from a single code or edge, and every one of them is within 0.01 of the one-run deck of commit a767b6b, so they follow the history of the codes and not the held bits. The mean data-to-edge skew of the continuous sweep is -2e-6 ps at tt: both interpolators step through the same codes in the same history, so over a whole turn the mean of `t_esck(c) - t_dsck(c)` sums the same delay steps and cancels. The worst case, 1.65 ps, is the one that says how far the two instances differ.
 
-The pulses differ most. The continuous sweep gives 8.8 ps more at ss and 11.5 ps more at ss with -5 C than the chunked one, and its sampler clock low time 13 and 19 ps more. A chunk that starts after 100 ns at a steady code reaches the crossing of data codes 32 and 48 with its tail nodes fully settled, and that gives shorter pulses there than the continuous ramp does. The product's loop moves at most one code every 10 ns core cycle, which is closer to the chunked sweep's state. So where the two differ, the shorter one is the figure: the shortest logic clock pulse is 394.7 ps at ss and 352.1 ps at ss with -5 C, the shortest sampler clock low time 312 ps and 254 ps, and the longest lag 143 ps and 152 ps. All of them meet their rows (350 ps, 250 ps and 160 ps), and the low time at ss with -5 C by only 4 ps. The `pi` bench itself prints the shorter of its own sweep and crossing runs, which is 8.8 and 11.5 ps above the chunked pulses. Where in the clock period the register edges fall moves the pulse by more than this (349.2 to 394.0 ps over four phases at ss with -5 C, `doc/notes/pi-bias-drivers.md`), and the bench still steps at one phase (`signoff/pending`, `pi_pulse_code_phase`).
+The pulses differ most. The continuous sweep gives 8.8 ps more than the chunked one at ss and 11.5 ps more at ss with -5 C, and its shortest sampler clock low time is 13 and 19 ps longer. The crossing runs, which hold the code before for 9 ns from the sweep's VBN and then cross, give longer pulses and low times still, and shorter lags. The three differ only in where the slow nodes stand when the crossing comes, and we can't yet say which of these histories the product's loop, which moves at most one code every 10 ns core cycle, comes closest to. So where they differ, the worst is the figure: the shortest logic clock pulse is 394.7 ps at ss and 352.1 ps at ss with -5 C, the shortest sampler clock low time 312 ps and 254 ps, and the longest lag 143 ps and 152 ps, all from the chunked sweep. Every one meets its row (350 ps, 250 ps and 160 ps), the low time at ss with -5 C by only 4 ps. The `pi` bench itself prints the worst of its own sweep and crossing runs, which is the sweep's at every corner run here.
+
+Where in the clock period the register edges fall moves the pulse by more than any of this (349.2 to 394.0 ps over four phases at ss with -5 C, `doc/notes/pi-bias-drivers.md`). The crossing runs still step at one phase, so that spread stays in `signoff/pending` (`pi_pulse_code_phase`).
