@@ -16,19 +16,28 @@ Every run is `signoff sim signoff/kudra.toml BENCH --corner C` on the schematic 
 
 | Run | Corner | Commit | CPU (s) | Wall (s) | Allowance |
 |---|---|---|---|---|---|
-| continuous sweep | tt_1v20_27c | c145595 | 832 | 834 | 400 CPU s |
-| continuous sweep | ss_1v14_105c | fbf48d5 | 797 | 798 | 400 CPU s |
-| continuous sweep | ss_1v14_105c at -5 C | fbf48d5 | 782 | 783 | 400 CPU s |
-| four crossing runs of 20 ns, three at once | tt_1v20_27c | c145595 | 192 | | 150 CPU s |
-| four crossing runs of 17 ns, one at a time | ss_1v14_105c | fbf48d5 | | | 150 CPU s |
-| four crossing runs of 17 ns, one at a time | ss_1v14_105c at -5 C | fbf48d5 | | | 150 CPU s |
-| whole `pi` bench | tt_1v20_27c | c145595 | 1025 | 931 | |
-| block simulations of the lane bench, three at once | tt_1v20_27c | 023f468 | | | |
-| lane deck | tt_1v20_27c | 023f468 | | | 1.5 CPU s a simulated bit |
-| whole lane bench | tt_1v20_27c | 023f468 | | | |
-| whole model bench | ss_1v14_105c | | | | |
+| continuous sweep, `pi` bench | tt_1v20_27c | c145595 | 832 | 834 | 400 CPU s |
+| continuous sweep, `pi` bench | tt_1v20_27c | fbf48d5 | 1025 | 1052 | 400 CPU s |
+| continuous sweep, `pi` bench | ss_1v14_105c | 9c6b306 | 797 | 798 | 400 CPU s |
+| continuous sweep, `pi` bench | ss_1v14_105c | fbf48d5 | 842 | 843 | 400 CPU s |
+| continuous sweep, `pi` bench | ss_1v14_105c at -5 C | 9c6b306 | 782 | 783 | 400 CPU s |
+| continuous sweep, `pi` bench | ss_1v14_105c at -5 C | fbf48d5 | 713 | 713 | 400 CPU s |
+| continuous sweep, `lane` bench | tt_1v20_27c | 023f468 | | 780 | 400 CPU s |
+| continuous sweep, `model` bench | ss_1v14_105c | fbf48d5 | | 988 | 400 CPU s |
+| four crossing runs of 17 ns, one at a time | tt_1v20_27c | fbf48d5 | 177 | | 150 CPU s |
+| four crossing runs of 17 ns, one at a time | ss_1v14_105c | fbf48d5 | 166 | | 150 CPU s |
+| four crossing runs of 17 ns, one at a time | ss_1v14_105c at -5 C | fbf48d5 | 139 | | 150 CPU s |
+| whole `pi` bench | tt_1v20_27c | fbf48d5 | 1204 | 1231 | |
+| whole `pi` bench | ss_1v14_105c | fbf48d5 | 1010 | 1011 | |
+| block simulations of the `lane` bench, three at once | tt_1v20_27c | 023f468 | | 781 | |
+| lane deck, 254 simulated bits | tt_1v20_27c | 023f468 | 815 (3.21 a bit) | 815 | 1.5 CPU s a simulated bit |
+| whole `lane` bench, three at once | tt_1v20_27c | 023f468 | 2231 | 1700 | |
+| whole `model` bench, one at a time | ss_1v14_105c | fbf48d5 | 1777 | 1764 | |
+| whole `model` bench under the CTLE fault, one at a time | ss_1v14_105c | fbf48d5 | 1685 | 1659 | |
 
-The eight cores were shared with other work throughout, at a load average of 6 to 8, and that costs us more than the deck's own size. Side by side on a 24 ns piece of the sweep at tt, the deck with every control bit buffered took 71.3 CPU s and the deck with the still bits held 55.4 s, 22 % less. The same deck cost about 1.2 CPU s a simulated nanosecond in the timings of commit a767b6b, when the whole 376 ns sweep took 471 s, and about 2.2 s now. On the machine as it was then, 22 % off those 471 s would be about 370 s, within the allowance, but that estimate was not measured. As measured here, the sweep misses its 400 CPU s by a factor of two, and the miss stays in `signoff/pending` (`bench_time_allowances`).
+The runs at c145595 and 9c6b306 had the first crossing runs, which were read from 4 ns on (`doc/notes/pi-continuous-sweep.md`). Their sweeps are the same deck as at fbf48d5 and gave the same figures to the last digit, so the spread between two runs of one sweep (797 and 842 s at ss, 832 and 1025 s at tt) is the machine's. The sweep inside the `lane` and `model` benches prints no CPU time of its own, so the table gives its ngspice wall time, which for one thread tracks its CPU time within 1 %.
+
+The eight cores were shared with other work throughout, at a load average of 6 to 8, and that costs us more than the deck's own size. Side by side on a 24 ns piece of the sweep at tt, the deck with every control bit buffered took 71.3 CPU s and the deck with the still bits held 55.4 s, 22 % less. The same deck cost about 1.2 CPU s a simulated nanosecond in the timings of commit a767b6b, when the whole 376 ns sweep took 471 s, and about 2.2 s now. On the machine as it was then, 22 % off those 471 s would be about 370 s, within the allowance, but that estimate was not measured. As measured here, the sweep misses its 400 CPU s by a factor of 1.8 to 2.6, the crossing runs miss their 150 CPU s at tt and ss by up to 18 %, and the lane deck takes 3.21 CPU s a simulated bit against 1.5. These misses stay in `signoff/pending` (`bench_time_allowances`).
 
 ## What was tried and not kept
 

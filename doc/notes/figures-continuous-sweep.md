@@ -18,4 +18,4 @@ The lane deck took twice its former time a bit. Held trims, `CAL` and still code
 
 ## What did not move
 
-The lane at tt compared 170 bits with no error, with an eye of 176.84 mV (176.9 before) and 4.222 pJ/bit (4.22), and the data and edge codes that the logic found on the model are the same (60 and 11). The model's rows, now printed by the lane at tt, are a margin of 0.3027 UI (0.3022 from the model bench before), a sensitivity of 23 mVppd (23), and the stated jitter, error rate and channel loss. The `pi` bench gives an INL of 2.27 and 4.90 degrees at tt and ss (2.23 and 4.92), a shortest logic clock pulse of 495.7 and 403.5 ps (495.8 and 394.7) and a mean half skew of 0.20 and 0.97 ps (0.22 and 0.91).
+The lane at tt compared 170 bits with no error, with an eye of 176.84 mV (176.9 before) and 4.222 pJ/bit (4.22), and the data and edge codes that the logic found on the model are the same (60 and 11). The model's rows, now printed by the lane at tt, are a margin of 0.3027 UI (0.3022 from the model bench before), a sensitivity of 23 mVppd (23), and the stated jitter, error rate and channel loss. The model bench at ss gives a margin of 0.2877 UI (0.2868) and 26 mVppd (26), both at commit fbf48d5, and under the CTLE fault 0.085 UI (0.086). The `pi` bench gives an INL of 2.27 and 4.90 degrees at tt and ss (2.23 and 4.92), a shortest logic clock pulse of 495.5 and 403.5 ps (495.8 and 394.7) and a mean half skew of 0.20 and 0.97 ps (0.22 and 0.91).

@@ -23,14 +23,14 @@ All runs are `signoff sim signoff/kudra.toml pi --corner C` (at -5 C with `--at 
 | `skew_half_max_ps` | 1.67 | 1.29 | 7.45 | 7.45 | 15.38 | 13.66 |
 | `wrap_error_ps` | 1.93 | 2.04 | 4.97 | 5.12 | 9.66 | 6.50 |
 | shortest logic clock pulse, sweep (ps) | 495.76 | 495.68 | 394.73 | 403.53 | 352.06 | 363.54 |
-| shortest logic clock pulse, crossing runs (ps) | | TT_PULSE | | 414.22 | | 390.84 |
+| shortest logic clock pulse, crossing runs (ps) | | 495.46 | | 414.22 | | 390.84 |
 | shortest sampler clock low time, sweep (ps) | 474 | 473.7 | 312 | 325.0 | 254 | 273.1 |
-| shortest sampler clock low time, crossing runs (ps) | | TT_LOW | | 348.33 | | 318.66 |
+| shortest sampler clock low time, crossing runs (ps) | | 474.64 | | 348.33 | | 318.66 |
 | longest DSCK to DLCK lag, sweep (ps) | 79 to 80 | 80.3 | 119 to 143 | 139.9 | 117 to 152 | 147.1 |
-| longest DSCK to DLCK lag, crossing runs (ps) | | TT_LAG | | 130.65 | | 134.52 |
+| longest DSCK to DLCK lag, crossing runs (ps) | | 79.70 | | 130.65 | | 134.52 |
 
 The linearity and the skews agree within the tolerances that `doc/notes/bench-time.md` used for them before (0.05 degree on INL, 0.5 ps on a worst case), except the DNL at tt and ss (0.08 and 0.09 degree), the mean half skew at ss (0.05 ps), the worst data-to-edge skew at tt (0.44 ps less), the worst half skew at tt and at ss with -5 C (0.38 and 1.72 ps less) and the wrap error at ss with -5 C (3.2 ps less). All of these but the mean half skew come from a single code or edge, and every one of them is within 0.01 of the one-run deck of commit a767b6b, so they follow the history of the codes and not the held bits. The mean data-to-edge skew of the continuous sweep is -2e-6 ps at tt: both interpolators step through the same codes in the same history, so over a whole turn the mean of `t_esck(c) - t_dsck(c)` sums the same delay steps and cancels. The worst case, 1.65 ps, is the one that says how far the two instances differ.
 
-The pulses differ most. The continuous sweep gives 8.8 ps more than the chunked one at ss and 11.5 ps more at ss with -5 C, and its shortest sampler clock low time is 13 and 19 ps longer. The crossing runs, which hold the code before for 9 ns from the sweep's VBN and then cross, give longer pulses and low times still, and shorter lags. The three differ only in where the slow nodes stand when the crossing comes, and we can't yet say which of these histories the product's loop, which moves at most one code every 10 ns core cycle, comes closest to. So where they differ, the worst is the figure: the shortest logic clock pulse is 394.7 ps at ss and 352.1 ps at ss with -5 C, the shortest sampler clock low time 312 ps and 254 ps, and the longest lag 143 ps and 152 ps, all from the chunked sweep. Every one meets its row (350 ps, 250 ps and 160 ps), the low time at ss with -5 C by only 4 ps. The `pi` bench itself prints the worst of its own sweep and crossing runs, which is the sweep's at every corner run here.
+The pulses differ most. The continuous sweep gives 8.8 ps more than the chunked one at ss and 11.5 ps more at ss with -5 C, and its shortest sampler clock low time is 13 and 19 ps longer. The crossing runs, which hold the code before for 9 ns from the sweep's VBN and then cross, give longer pulses and low times still, and shorter lags. The three differ only in where the slow nodes stand when the crossing comes, and we can't yet say which of these histories the product's loop, which moves at most one code every 10 ns core cycle, comes closest to. So where they differ, the worst is the figure: the shortest logic clock pulse is 394.7 ps at ss and 352.1 ps at ss with -5 C, the shortest sampler clock low time 312 ps and 254 ps, and the longest lag 143 ps and 152 ps, all from the chunked sweep. Every one meets its row (350 ps, 250 ps and 160 ps), the low time at ss with -5 C by only 4 ps. The `pi` bench itself prints the worst of its own sweep and crossing runs, which is the sweep's at ss and at ss with -5 C. At tt the crossing runs give a pulse 0.2 ps shorter than the sweep's, and the chunked sweep's is 0.3 ps longer, so all three agree there.
 
 Where in the clock period the register edges fall moves the pulse by more than any of this (349.2 to 394.0 ps over four phases at ss with -5 C, `doc/notes/pi-bias-drivers.md`). The crossing runs still step at one phase, so that spread stays in `signoff/pending` (`pi_pulse_code_phase`).
