@@ -1,6 +1,6 @@
 # Figures after the continuous sweep
 
-With the continuous sweep, the lane bench printing the model's rows and the model bench at ss alone, we ran the `pi` bench at tt and ss (and ss with -5 C, the `at` run of `pi_shortest_pulse_cold_slow`), the `lane` bench at tt and the `model` bench at ss, each with `signoff sim signoff/kudra.toml BENCH --corner C` on the schematic netlists with the extracted sampler pair. This note lists every figure that moved by more than 10 % against the clean-clone CI run of commit 6b2ec95, with both values and the reason. Everything else that both runs print moved by less. The `pi` figures are compared in full in `doc/notes/pi-continuous-sweep.md`, and the run times in `doc/notes/bench-time.md`.
+With the continuous sweep, the lane bench printing the model's rows and the model bench at ss alone, we ran the `pi` bench at tt and ss (and ss with -5 C, the `at` run of `pi_shortest_pulse_cold_slow`), the `lane` bench at tt and the `model` bench at ss, each with `signoff sim signoff/kudra.toml BENCH --corner C` on the schematic netlists with the extracted sampler pair. This note lists every figure that moved by more than 10 % against the clean-clone CI run of commit 6b2ec95, with both values and the reason. Everything else that both runs print moved by less, apart from the `pi` bench's worst single-code figures (the worst data-to-edge and half skews and the wrap error), which moved by 11 to 33 % at tt and at ss with -5 C for the reason given below for the instant. `doc/notes/pi-continuous-sweep.md` compares every `pi` figure, and `doc/notes/bench-time.md` the run times.
 
 | Figure | Corner | Commit 6b2ec95 | Now | Run and commit |
 |---|---|---|---|---|

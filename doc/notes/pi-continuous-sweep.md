@@ -6,7 +6,7 @@ The two forms differ in the state that each code starts from. In the chunked swe
 
 ## Crossing runs
 
-The crossing runs start from an operating point with VBN held at the value that the sweep reached at the end of the code before the crossing. The first version read them from 4 ns on and printed 376.8 ps at ss and 362.6 ps at ss with -5 C, but every one of those short pulses, and a sampler clock low time of 294 ps at all four crossings, fell in the first three periods of the run. Read from 7 ns on, the same runs gave 414 to 420 ps and 390 to 406 ps, longer than the sweep's. Those first periods are the run's own start-up from a DC state, which the product never sees, so the runs now hold the code before for 9 ns and are read from its last period.
+The crossing runs start from an operating point with VBN held at the value that the sweep reached at the end of the code before the crossing. The first version read them from 4 ns on and printed 376.8 ps at ss and 362.6 ps at ss with -5 C, but every one of those short pulses, and a sampler clock low time of 294 ps at all four crossings, fell between 4 and 7 ns into the run. Read from 7 ns on, the same runs gave 414 to 420 ps and 390 to 406 ps, longer than the sweep's. Those first nanoseconds are the run's own start-up from a DC state, which the product never sees, so the runs now hold the code before for 9 ns and are read from its last period.
 
 ## Figures
 
