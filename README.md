@@ -69,7 +69,7 @@ The data and edge comparators of one half, each with its StrongARM, latch, trim 
 
 The channel ladder has 5.05 dB of differential loss at 1 GHz, pads excluded, and its ngspice pulse response agrees with the inverse FFT of its scikit-rf S21 within 0.03 % of the peak (`tclsh bench/channel_check.tcl`, run on its own, since no row reads it).
 
-The transistor eye at tt (`make lane`) with the half-0 and half-1 data sampling instants marked, and the statistical eye and bathtub of the model at tt (`make model`), come from the same run (its `lane` and `model` benches at tt).
+The transistor eye at tt with the half-0 and half-1 data sampling instants marked, and the statistical eye and bathtub of the model at tt, come from the same run (its `lane` and `model` benches at tt). `make lane` now draws all three at a corner, the model's plots with the tracking spread.
 
 ![Transistor eye at tt](doc/plots/lane_eye_tt_1v20_27c.png)
 

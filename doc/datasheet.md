@@ -312,7 +312,7 @@ The channel's differential loss comes from the scikit-rf model of the ladder (`p
 
 ![Channel loss](plots/channel_loss.png)
 
-The transistor eye at tt (schematic with the extracted pair), and the statistical eye with the range of the data instant in red and the bathtub of the D0 comparator (model), come from the `lane` and `model` benches at tt of the same clean-clone CI run. `make lane` and `make model` write them again from a new run.
+The transistor eye at tt (schematic with the extracted pair), and the statistical eye with the range of the data instant in red and the bathtub of the D0 comparator (model), come from the `lane` and `model` benches at tt of the same clean-clone CI run. `make lane` writes all three again from a new run at a corner, and `make model` the statistical eye and bathtub at ss_1v14_105c.
 
 ![Transistor eye at tt](plots/lane_eye_tt_1v20_27c.png)
 

@@ -305,7 +305,7 @@ These figures come from `KUDRA_SPICE_JOBS=2 signoff sim signoff/kudra.toml model
 
 The provisional assert level of loss of signal, 40 mVppd, lies above these sensitivities. It does so with little room at ff, and the step used here is the mean step over the trim range. With mismatch the drawn pair left up to 6.28 mV at ff, and with that residual on every comparator the ff run's own files give a sensitivity of 41 mVppd (`doc/notes/model-trim-residual.md`).
 
-The eye and the bathtub at tt, with the range of the data instant in red, are those of the clean-clone CI run, drawn at the calibrated threshold (`doc/plots/stat_eye_tt_1v20_27c.png` and `bathtub_tt_1v20_27c.png`, written by `make model`):
+The eye and the bathtub at tt, with the range of the data instant in red, are those of the clean-clone CI run, drawn at the calibrated threshold (`doc/plots/stat_eye_tt_1v20_27c.png` and `bathtub_tt_1v20_27c.png`, which `make lane` now writes at tt):
 
 ![Statistical eye at tt](plots/stat_eye_tt_1v20_27c.png)
 
