@@ -69,7 +69,7 @@ The data and edge comparators of one half, each with its StrongARM, latch, trim 
 
 The channel ladder has 5.05 dB of differential loss at 1 GHz, pads excluded, and its ngspice pulse response agrees with the inverse FFT of its scikit-rf S21 within 0.03 % of the peak (`tclsh bench/channel_check.tcl`, run on its own, since no row reads it).
 
-The transistor eye at tt (`make lane`) with the half-0 and half-1 data sampling instants marked, and the statistical eye and bathtub of the model at tt (`make model`), come from the same run (its `lane` and `model` benches at tt).
+The transistor eye at tt with the half-0 and half-1 data sampling instants marked, and the statistical eye and bathtub of the model at tt, come from the same run (its `lane` and `model` benches at tt). `make lane` now draws all three at a corner, the model's plots with the tracking spread.
 
 ![Transistor eye at tt](doc/plots/lane_eye_tt_1v20_27c.png)
 
@@ -89,8 +89,8 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 | `make check` | runs `.ci/run`: the tests, and `signoff run` on every configuration in `signoff/` side by side, with core shares taken from `nproc` (`doc/notes/ci-core-split.md`). It ends with the wall and CPU seconds of every bench run and of the whole run. |
 | `make run-times` | prints the wall and CPU seconds of every bench run that the last sign-off runs left in `build/signoff` (`bench/run_times.tcl`, `doc/notes/run-times.md`). |
 | `make logic` | runs the logic bench in Icarus (`tclsh tb/logic.tcl all`), which sign-off also runs as its `logic` bench. Each case runs in its own child process and folder, at most `KUDRA_LOGIC_JOBS` at a time (4 by default) and more than one only while the machine has spare cores (`doc/notes/spare-cores.md`). |
-| `make lane` | builds the netlists and runs the lane bench at typical (`CORNER=...` for another corner). It prints the figures and writes the transistor eye, and the statistical eye and bathtub without the tracking spread (`stat_eye_lane_*`, `bathtub_lane_*`). |
-| `make model` | runs the model bench at typical (`CORNER=...` for another corner): the block simulations, the product start-up and tracking on the model, and the statistical eye. It prints the sampling margin and writes the statistical eye and bathtub plots. |
+| `make lane` | builds the netlists and runs the lane bench at typical (`CORNER=...` for another corner). It prints the figures of the transistor lane and the model's rows from the same block simulations, and writes the transistor eye and the statistical eye and bathtub with the tracking spread (`stat_eye_<corner>`, `bathtub_<corner>`). |
+| `make model` | runs the model bench at ss_1v14_105c, its one corner: the block simulations, the product start-up and tracking on the model, and the statistical eye. It prints the sampling margin and writes the same two plots for that corner. |
 | `make lane-mismatch` | runs the lane at tt with two fixed mismatch samples, outside CI: in one ngspice run a sample finds its four trims by the logic's rule with `CAL` asserted, then carries PRBS7 with them (`bench/lane_mismatch.tcl`, results in `build/lane_mismatch`). |
 | `make crossed` | runs the short block benches at the crossed corners, outside CI (`doc/notes/crossed-corners.md`). |
 | `make layout` | draws the sampler pair with Magic (`layout/sampler_pair.tcl`) into `build/layout/sampler_pair.gds`. |
