@@ -5,21 +5,17 @@
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 
-* clocks from CMOS drivers behind 50 ohm sources
-vckd ckd_s 0 pulse(0 {vdd} 0.48n 30p 30p 470p 1n)
-vcke cke_s 0 pulse(0 {vdd} 0.73n 30p 30p 470p 1n)
+* Clocks through pi's own sampler clock drivers and wire loads, each driver fed from a 50 ohm
+* source, with the low time at the pair's pins trimmed to precharge_ps as in the sampler bench
+vprecharge precharge 0 {precharge_ps * 1e-12}
+vckd ckd_s 0 pulse(0 {vdd} 0.48n 30p 30p {(970 - precharge_ps) * 1e-12} 1n)
+vcke cke_s 0 pulse(0 {vdd} 0.73n 30p 30p {(970 - precharge_ps) * 1e-12} 1n)
 rckd ckd_s ckd_r 50
 rcke cke_s cke_r 50
-xckd1p ckd_m ckd_r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xckd1n ckd_m ckd_r 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xckd2p dck ckd_m vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1
-xckd2n dck ckd_m 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-xcke1p cke_m cke_r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xcke1n cke_m cke_r 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xcke2p eck cke_m vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1
-xcke2n eck cke_m 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-xwdck dck 0 cparasitic c=5f
-xweck eck 0 cparasitic c=5f
+xckd ckd_r dck vdd 0 sck_driver
+xcke cke_r eck vdd 0 sck_driver
+xwdck dck 0 cparasitic c=10f
+xweck eck 0 cparasitic c=10f
 
 * front end as in the slice, with CAL asserted as in the sampler bench
 xbias iref vbn vcm vdd 0 bias
@@ -103,6 +99,11 @@ let pins_hi = 0
 let ctle_offset = 0
 let input_cm = 0
 let transimpedance = 0
+let target = 0
+let round = 0
+let start = vector(2) * 0
+let width = vector(2) * 0
+let low = vector(2) * 0
 
 let vsup = @vdd[dc]
 let half = vsup / 2
@@ -123,20 +124,58 @@ if transimpedance lt 50
   quit 1
 end
 
-* clock crossings of the second cycle, where every decision below is taken
+* Clock low time at the pair's pins, from the first fall to the second rise: two runs trim each
+* source's high time, and the third must hold it within 2 ps. The second rise of each clock is
+* where every decision below is taken.
 let current = 0
 alter @iinj[pulse] = [ $&current $&current 0 30p 30p 5n 10n ]
-tran 5p 2.6n
-let tdck = -1
-let teck = -1
-meas tran tdck when v(dck)=$&half rise=2
-meas tran teck when v(eck)=$&half rise=2
-if tdck lt 0 or teck lt 0
-  let failed = 1
+let target = @vprecharge[dc]
+let shape = @vckd[pulse]
+let start[0] = shape[2]
+let width[0] = shape[5]
+let shape = @vcke[pulse]
+let start[1] = shape[2]
+let width[1] = shape[5]
+let round = 0
+while round lt 3
+  tran 5p 2.6n
+  let data_fall = -1
+  let data_rise = -1
+  let edge_fall = -1
+  let edge_rise = -1
+  meas tran data_fall when v(dck)=$&half fall=1
+  meas tran data_rise when v(dck)=$&half rise=2
+  meas tran edge_fall when v(eck)=$&half fall=1
+  meas tran edge_rise when v(eck)=$&half rise=2
+  if data_fall lt 0 or data_rise lt data_fall or edge_fall lt 0 or edge_rise lt edge_fall
+    echo "sampler_aperture: a sampler clock has no low phase in its first two cycles"
+    quit 1
+  end
+  let low[0] = data_rise - data_fall
+  let low[1] = edge_rise - edge_fall
+  let tclock[0] = data_rise
+  let tclock[1] = edge_rise
+  destroy all
+  if round lt 2
+    let width = width + low - target
+    let mid = start[0]
+    let step = width[0]
+    alter vckd pulse = [ 0 $&vsup $&mid 30p 30p $&step 1n ]
+    let mid = start[1]
+    let step = width[1]
+    alter vcke pulse = [ 0 $&vsup $&mid 30p 30p $&step 1n ]
+  end
+  let round = round + 1
 end
-let tclock[0] = tdck
-let tclock[1] = teck
-destroy all
+let report = (low[0] - target) * 1e12
+echo "precharge_error_data_ps = $&report"
+let report = (low[1] - target) * 1e12
+echo "precharge_error_edge_ps = $&report"
+if abs(low[0] - target) gt 2e-12 or abs(low[1] - target) gt 2e-12
+  let report = target * 1e12
+  echo "sampler_aperture: the clock low time at the pair's pins is off precharge_ps = $&report ps by more than 2 ps"
+  quit 1
+end
 
 * Untrimmed thresholds: bisection on a steady input over +-32 mV, data then edge. Each
 * threshold is the pins' differential read back from the two runs that bracket it.
@@ -321,5 +360,6 @@ let report = input_cm
 echo "input_cm_v = $&report"
 let report = transimpedance
 echo "transimpedance_ohm = $&report"
+rusage totalcputime
 .endc
 .end

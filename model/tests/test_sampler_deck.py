@@ -16,21 +16,26 @@ HIGH_RESIDUAL = (14.0, 2.6, 3.0)
 CODES = {LOW_RESIDUAL: 7, HIGH_RESIDUAL: -4}
 
 
-def run_sampler(folder, params, rout=250, rest_mv=0.0):
+# Clocks straight onto the pins with 250 ps low: the deck's trim has nothing to correct.
+CLOCKS = """vckd dck 0 pulse(0 1.2 0.5n 30p 30p 720p 1n)
+vcke eck 0 pulse(0 1.2 0.75n 30p 30p 720p 1n)"""
+
+
+def run_sampler(folder, params, rout=250, rest_mv=0.0, clocks=CLOCKS):
     """The deck's search on the stand-in pair, fed from rest levels through rout on each side.
 
     rest_mv is the differential at rest, as the CTLE's output offset would give it.
     """
-    sources = "\n".join(f"v{bit} {bit} 0 dc 0" for bit in BITS)
+    sources = "\n".join(f"v{bit} {bit} 0 pulse(0 0 0 30p 30p 10u 20u)" for bit in BITS)
     circuit = f"""{include(folder, CASES / 'sampler/standin.spice')}
 vdd vdd 0 1.2
 vrestp restp 0 {0.85 + rest_mv / 2e3:.6g}
 vrestn restn 0 {0.85 - rest_mv / 2e3:.6g}
 rp restp inp {rout}
 rn restn inn {rout}
-iinj inn inp dc 0
-vckd dck 0 pulse(0 1.2 0.08n 30p 30p 470p 1n)
-vcke eck 0 pulse(0 1.2 0.33n 30p 30p 470p 1n)
+iinj inn inp pulse(0 0 0 30p 30p 10u 20u)
+vprecharge precharge 0 250p
+{clocks}
 {sources}
 xdut inp inn dck eck {' '.join(BITS)} d db e eb vdd 0 sampler_pair {params}
 """
@@ -64,7 +69,7 @@ def test_figures_pick_the_worse_sampler(tmp_path, data, edge):
     assert found["trim_data_code"] == CODES[data]
     assert found["trim_edge_code"] == CODES[edge]
 
-    # near the chosen code the bisection resolves 10 LSB / 256, the ends of the range 0.52 V / 256
+    # the chosen code resolves 18 mV / 128, its neighbours 12 mV / 64, the ends 0.52 V / 256
     pair = (data, edge)
     assert found["offset_mv"] == pytest.approx(2.0, abs=0.1)
     assert found["residual_data_mv"] == pytest.approx(threshold(data, CODES[data]), abs=0.1)
@@ -145,10 +150,16 @@ def test_thresholds_are_read_at_the_pins(tmp_path, rout):
     assert found["trim_up_mv"] == pytest.approx(min(threshold(s, 63) - threshold(s, 0) for s in pair), abs=1.1)
 
 
-@pytest.mark.parametrize("rest_mv, codes, residuals", [(4.0, (9, -3), (2.5, 1.0)), (-4.0, (6, -5), (1.5, 3.0))])
+@pytest.mark.parametrize("rest_mv, codes, residuals", [
+    (4.0, (9, -3), (2.5, 1.0)),
+    pytest.param(-4.0, (6, -5), (1.5, 3.0), marks=pytest.mark.xfail(
+        reason="the edge threshold at code -6 is exactly the -4 mV at rest, and the clocked deck reads that tie as 1 "
+               "(signoff/pending sampler_test_rest_tie)", strict=True)),
+    (-3.8, (6, -5), (1.3, 2.8)),
+])
 def test_thresholds_are_referred_to_the_input_at_rest(tmp_path, rest_mv, codes, residuals):
     # With 4 mV at rest, calibration keeps the first codes above 4 mV: data code 9 (6.5 mV at the
-    # pins) and edge code -3 (5.0 mV). With -4 mV, data code 6 (-2.5 mV) and edge code -5 (-1.0 mV).
+    # pins) and edge code -3 (5.0 mV). With -3.8 mV, data code 6 (-2.5 mV) and edge code -5 (-1.0 mV).
     code, text = run_sampler(tmp_path, sampler_params(LOW_RESIDUAL, HIGH_RESIDUAL), rest_mv=rest_mv)
     assert code == 0, text[-2000:]
     found = figures(text)
@@ -169,9 +180,39 @@ def test_fails_when_the_test_current_moves_nothing(tmp_path):
 
 
 def test_fails_when_a_threshold_lies_outside_its_span(tmp_path):
-    # A 30 mV gap below code 8 puts code 8's threshold beyond the 8 LSB above code 7 that its
-    # search spans.
+    # A 30 mV gap below code 8 puts code 8's threshold beyond the 10 mV above code 7 that its
+    # searches span, so neither reads 1, not even the forcing input for the search after a 1.
     code, text = run_sampler(tmp_path, sampler_params(LOW_RESIDUAL, HIGH_RESIDUAL, data_gap=(30.0, 8)))
     assert code != 0
-    assert "data comparator has its threshold at code 8 outside the search span" in text
+    assert "data comparator at code 8 after a 0 still reads 0 at the top of its search span" in text
+    assert "data comparator at code 8 never decides 1" in text
     assert "offset_mv" not in figures(text)
+
+
+@pytest.mark.parametrize("hysteresis", [0.8, -0.8])
+def test_threshold_is_the_worse_of_both_prior_signs(tmp_path, hysteresis):
+    # The stand-in's data threshold moves by half the hysteresis towards its last decision: at the
+    # chosen code 7 (0.5 mV) it is 0.5 + 0.4 after a 0 and 0.5 - 0.4 after a 1 for +0.8 mV, and
+    # the other way round for -0.8 mV, so the worse is 0.9 mV either way.
+    params = sampler_params(LOW_RESIDUAL, HIGH_RESIDUAL) + f" data_hysteresis={hysteresis}m"
+    code, text = run_sampler(tmp_path, params)
+    assert code == 0, text[-2000:]
+    found = figures(text)
+    assert found["trim_data_code"] == 7
+    assert found["hysteresis_data_mv"] == pytest.approx(hysteresis, abs=0.15)
+    assert found["hysteresis_edge_mv"] == pytest.approx(0.0, abs=0.15)
+    assert found["hysteresis_mv"] == pytest.approx(hysteresis, abs=0.15)
+    assert found["residual_data_mv"] == pytest.approx(0.9, abs=0.1)
+    after = {0: 0.5 + hysteresis / 2, 1: 0.5 - hysteresis / 2}
+    for prior, level in after.items():
+        line = re.search(rf"(?m)^sampler comparator 0 code 7 prior {prior} threshold_mv (\S+)$", text)
+        assert float(line.group(1)) == pytest.approx(level, abs=0.1)
+
+
+def test_fails_without_a_clock(tmp_path):
+    clocks = CLOCKS.replace("vcke eck 0 pulse(0 1.2 0.75n 30p 30p 720p 1n)", "vcke eck 0 dc 1.2")
+    code, text = run_sampler(tmp_path, sampler_params(LOW_RESIDUAL, HIGH_RESIDUAL), clocks=clocks)
+    assert code != 0
+    assert "a sampler clock has no low phase" in text
+    assert "offset_mv" not in figures(text)
+
