@@ -20,6 +20,7 @@ vrestn restn 0 {0.85 - rest_mv / 2e3:.6g}
 rp restp inp {rout}
 rn restn inn {rout}
 iinj inn inp pulse(0 0 1.2n 30p 30p 5n 10n)
+vprecharge precharge 0 250p
 vckd dck 0 {clock}
 vcke eck 0 pulse(0 1.2 0.79n 30p 30p 470p 1n)
 vtrim trim 0 dc 0
@@ -104,7 +105,7 @@ def test_fails_when_the_test_current_moves_nothing(tmp_path):
 
 
 def test_fails_without_a_data_clock(tmp_path):
-    code, text = run_aperture(tmp_path, "", clock="0")
+    code, text = run_aperture(tmp_path, "", clock="pulse(0 0 0.54n 30p 30p 470p 1n)")
     assert code != 0
-    assert "a crossing or the step search failed" in text
+    assert "a sampler clock has no low phase" in text
     assert "aperture_ps" not in figures(text)
