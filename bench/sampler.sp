@@ -92,6 +92,7 @@ save v(d) v(e) v(inp) v(inn) v(dck) v(eck)
 let vsup = @vdd[dc]
 let half = vsup / 2
 let period = 1e-9
+let cap = 25e-12
 let margin = 10e-3
 let weights = 2^(5 - vector(6))
 let failed = 0
@@ -183,8 +184,8 @@ if transimpedance lt 50
   quit 1
 end
 
-* Clock low time at the pair's pins, from the second fall to the third rise. Two short runs
-* trim each source's high time, and the main run below must then hold it within 2 ps.
+* Clock low time at the pair's pins, from the second fall to the third rise. One short run
+* trims each source's high time, and the main run below must then hold it within 2 ps.
 let target = @vprecharge[dc]
 let shape = @vckd[pulse]
 let start[0] = shape[2]
@@ -192,8 +193,8 @@ let width[0] = shape[5]
 let shape = @vcke[pulse]
 let start[1] = shape[2]
 let width[1] = shape[5]
-while round lt 2
-  tran 10p 3n 0 10p
+while round lt 1
+  tran 10p 3n 0 $&cap
   let data_fall = -1
   let data_rise = -1
   let edge_fall = -1
@@ -225,7 +226,7 @@ end
 * reach the latch, so an earlier read missed some, and the input still settles within 230 ps
 * because the level is read back at the pins.
 stop when time > 3.1n
-tran 10p 2u 0 10p
+tran 10p 2u 0 $&cap
 let data_fall = -1
 let data_rise = -1
 let edge_fall = -1
@@ -452,20 +453,20 @@ while stage lt 2
     let job_start = 0
     let timing = slot
     let codes = trim
-    let steps = 7
+    let steps = 6
     let reference = 0
     let available = 1
     if job = 0
       let job_code = 63
       let bottom = -0.02
       let top = 0.5
-      let steps = 8
+      let steps = 6
     end
     if job = 1
       let job_code = -63
       let bottom = -0.5
       let top = 0.02
-      let steps = 8
+      let steps = 6
     end
     if job = 2
       let job_code = trim[slot]

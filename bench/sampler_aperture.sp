@@ -99,11 +99,15 @@ let pins_hi = 0
 let ctle_offset = 0
 let input_cm = 0
 let transimpedance = 0
+let forced = 0
+let pin_p = 0
+let pin_n = 0
 let target = 0
 let round = 0
 let start = vector(2) * 0
 let width = vector(2) * 0
-let low = vector(2) * 0
+let low_time = vector(2) * 0
+let step_time = 0
 
 let vsup = @vdd[dc]
 let half = vsup / 2
@@ -151,13 +155,13 @@ while round lt 3
     echo "sampler_aperture: a sampler clock has no low phase in its first two cycles"
     quit 1
   end
-  let low[0] = data_rise - data_fall
-  let low[1] = edge_rise - edge_fall
+  let low_time[0] = data_rise - data_fall
+  let low_time[1] = edge_rise - edge_fall
   let tclock[0] = data_rise
   let tclock[1] = edge_rise
   destroy all
   if round lt 2
-    let width = width + low - target
+    let width = width + low_time - target
     let mid = start[0]
     let step = width[0]
     alter vckd pulse = [ 0 $&vsup $&mid 30p 30p $&step 1n ]
@@ -167,18 +171,22 @@ while round lt 3
   end
   let round = round + 1
 end
-let report = (low[0] - target) * 1e12
+let report = (low_time[0] - target) * 1e12
 echo "precharge_error_data_ps = $&report"
-let report = (low[1] - target) * 1e12
+let report = (low_time[1] - target) * 1e12
 echo "precharge_error_edge_ps = $&report"
-if abs(low[0] - target) gt 2e-12 or abs(low[1] - target) gt 2e-12
+if abs(low_time[0] - target) gt 2e-12 or abs(low_time[1] - target) gt 2e-12
   let report = target * 1e12
   echo "sampler_aperture: the clock low time at the pair's pins is off precharge_ps = $&report ps by more than 2 ps"
   quit 1
 end
 
-* Untrimmed thresholds: bisection on a steady input over +-32 mV, data then edge. Each
-* threshold is the pins' differential read back from the two runs that bracket it.
+* Untrimmed thresholds, data then edge: bisection over +-32 mV, each decision the second of its
+* run after a first one forced to 0 by an input 10 mV below the span. The input steps to the
+* level under test after the edge comparator's first decision, and each threshold is the pins'
+* differential 5 ps before the clock, read back from the two runs that bracket it.
+let first = (-32e-3 - 10e-3) / transimpedance
+let step_time = tclock[1] - 700e-12
 while slot lt 2
   let lo = -32e-3
   let hi = 32e-3
@@ -188,14 +196,29 @@ while slot lt 2
   while step lt 8
     let mid = (lo + hi) / 2
     let current = mid / transimpedance
-    alter @iinj[pulse] = [ $&current $&current 0 30p 30p 5n 10n ]
+    alter @iinj[pulse] = [ $&first $&current $&step_time 30p 30p 5n 10n ]
     tran 5p 2.6n
     let last = length(v(d)) - 1
     let found = v(d)[last] gt half
     if slot = 1
       let found = v(e)[last] gt half
     end
-    let pins = v(inp)[0] - v(inn)[0] - ctle_offset
+    let high = tclock[slot] - 255e-12
+    let forced = -1
+    meas tran forced find v(d) at=$&high
+    if slot = 1
+      meas tran forced find v(e) at=$&high
+    end
+    if forced gt half or forced lt -0.5
+      echo "sampler_aperture: the input 10 mV below the threshold search did not set the latch to 0"
+      let failed = 1
+    end
+    let high = tclock[slot] - 5e-12
+    let pin_p = 0
+    let pin_n = 0
+    meas tran pin_p find v(inp) at=$&high
+    meas tran pin_n find v(inn) at=$&high
+    let pins = pin_p - pin_n - ctle_offset
     destroy all
     if found = 1
       let hi = mid

@@ -79,12 +79,13 @@ def test_steps_about_each_threshold(tmp_path, data_mv, edge_mv, rout, rest_mv):
 
 @pytest.mark.parametrize("hysteresis_mv", [2.0, 0.8])
 def test_steps_beyond_the_threshold_of_a_change(tmp_path, hysteresis_mv):
-    # A comparator that keeps 1 mV of its last decision either way changes it 1 mV above and below
-    # its threshold, and the 1 mV case steps 1 mV beyond those.
+    # A comparator that keeps half its hysteresis of its last decision either way changes it that
+    # far above and below its threshold, and the 1 mV case steps 1 mV beyond those. The untrimmed
+    # threshold is searched after a forced 0, so it is the rising one.
     code, text = run_aperture(tmp_path, f"data_offset=3m data_hysteresis={hysteresis_mv}m")
     assert code == 0, text[-2000:]
     found = figures(text)
-    assert found["threshold_data_mv"] == pytest.approx(3.0, abs=0.3)
+    assert found["threshold_data_mv"] == pytest.approx(3.0 + hysteresis_mv / 2, abs=0.3)
     assert found["threshold_rise_mv"] == pytest.approx(3.0 + hysteresis_mv / 2, abs=0.1)
     assert found["threshold_fall_mv"] == pytest.approx(3.0 - hysteresis_mv / 2, abs=0.1)
     assert found["hysteresis_mv"] == pytest.approx(hysteresis_mv, abs=0.15)
