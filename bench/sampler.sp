@@ -459,12 +459,12 @@ while stage lt 2
     if job = 0
       let job_code = 63
       let bottom = -0.02
-      let top = 0.5
+      let top = 0.62
       let steps = 6
     end
     if job = 1
       let job_code = -63
-      let bottom = -0.5
+      let bottom = -0.62
       let top = 0.02
       let steps = 6
     end

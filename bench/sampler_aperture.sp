@@ -1,6 +1,7 @@
 * sampler_pair aperture and clock-to-output delay at the front end's operating point
 * Every step is centred on the comparator's own untrimmed threshold, found first, so that the
-* 1 mV case is 1 mV beyond the threshold of a drawn pair too.
+* 1 mV case is 1 mV beyond the threshold of a drawn pair too. The threshold searches run at a
+* 10 ps step cap, which holds a threshold to about 10 uV, and the timing searches at 5 ps.
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
@@ -197,7 +198,7 @@ while slot lt 2
     let mid = (lo + hi) / 2
     let current = mid / transimpedance
     alter @iinj[pulse] = [ $&first $&current $&step_time 30p 30p 5n 10n ]
-    tran 5p 2.6n
+    tran 10p 2.6n
     let last = length(v(d)) - 1
     let found = v(d)[last] gt half
     if slot = 1
@@ -302,7 +303,7 @@ while slot lt 2
     let mid = (lo + hi) / 2
     let current_high = mid / transimpedance
     alter @iinj[pulse] = [ $&current_low $&current_high 1.2n 30p 30p 5n 10n ]
-    tran 5p 2.6n
+    tran 10p 2.6n
     let last = length(v(d)) - 1
     let found = v(d)[last] gt half
     destroy all

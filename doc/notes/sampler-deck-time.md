@@ -1,40 +1,45 @@
 # Sampler deck run time
 
-The sampler bench (`bench/sampler.sp`) runs one sample of the extracted `sampler_pair` as one transient of 1 GHz clock cycles. It took 245 to 257 CPU seconds a sample without mismatch at tt, against the 30 s that Kudra architecture (section Verification budget) allows and the 100 s that the design review (finding Q4) aims at. Every figure below is from the extracted pair with the schematic front end.
+The sampler bench (`bench/sampler.sp`) runs one sample of the extracted `sampler_pair` as one transient of 1 GHz clock cycles. It took 104 CPU s at tt without mismatch with a 470 ps clock low time, where every threshold is found, and 114 CPU s on the product's clock, where the pair fails (doc/notes/sampler-precharge-time.md). That is against the 30 s that Kudra architecture (section Verification budget) allows and the 100 s that the design review (finding Q4) aims at. Every figure below is from the extracted pair with the schematic front end.
 
 ## How the deck runs
 
-The pair is clocked through two of pi's `sck_driver` stages, each behind a 50 ohm source and loaded with 10 fF of wire. Two 3 ns transients trim each source's high time until the low time at the pair's pins is `precharge_ps`, and the main transient measures it again and stops when it is more than 2 ps off. At tt the main run held it within 0.07 ps.
+The pair is clocked through two of pi's `sck_driver` stages, each behind a 50 ohm source and loaded with 10 fF of wire. A 3 ns transient trims each source's high time until the low time at the pair's pins is `precharge_ps`, and the main transient measures it again and stops when it is more than 2 ps off. It held it within 0.08 ps at tt and 0.87 ps at ss.
 
 The main transient is stopped 745 ps after every clock of the comparator being measured, just before its precharge, with `stop when` and `resume`. At each stop the deck reads that decision from the latch, reads the pins' differential 5 ps before the clock, and steps the test current and the trim lines 770 ps after the clock, each with a 30 ps edge. A decision near a threshold can take more than 400 ps to reach the latch, so the read waits that long. The input then has 230 ps to settle, which is enough because every threshold is the differential read back at the pins, not the level asked for.
 
 | Part | Cycles | What it does |
 |---|---|---|
 | Calibration | 14 | 7 codes for both comparators at once, zero input, one idle cycle and one deciding cycle a code |
-| Each threshold | 15 to 17 | one cycle with a forcing input and new trims, then 7 (8 at the ends of the range) decisions after a 0 and as many after a 1 |
+| Each threshold | 13 to 17 | one cycle with a forcing input and new trims, then 6 decisions after a 0 and as many after a 1 (7 for the chosen code and code 0) |
 | A forced sign | 0 to 2 | only when the search that the last decision serves is done |
 
 Each threshold runs two searches at once. A decision after a 0 serves the first and a decision after a 1 the second, and each cycle measures for the search whose prior sign the last decision gave, so almost no cycle is spent on forcing. The threshold of a code is the worse of the two (the larger magnitude for the chosen code and code 0, the smaller reach for the ends), and their difference is printed as `hysteresis_data_mv` and `hysteresis_edge_mv`. A search that never reads both decisions, or a comparator that a forcing input 10 mV beyond the span cannot set, is an error and the deck prints no figure.
 
-The spans near the chosen code c are in 4 mV units, about one trim step: -6 to +12 mV for c itself, and -2 to +10 mV from the code before for c+1 and c+2 (mirrored for c-1 and c-2). The ends of the range keep the old spans (-0.02 to 0.5 V for code 63), and code 0 is searched within three mean steps of where c and the mean step put it.
+The spans near the chosen code c are in 4 mV units, about one trim step: -6 to +12 mV for c itself (0.14 mV a bracket), and -2 to +10 mV from the code before for c+1 and c+2, mirrored for c-1 and c-2 (0.19 mV). The ends of the range keep the old spans (-0.02 to 0.5 V for code 63, 8 mV a bracket, so a reach is known to 4 mV and the mean step to 0.06 mV), and code 0 is searched within three mean steps of where c and the mean step put it.
 
 ## Runs
 
-| Run | Corner | Cycles | CPU s | Result |
-|---|---|---|---|---|
-| `signoff sim signoff/kudra.toml sampler --corner tt_1v20_27c --samples 0`, commit 10ddcd2 | tt | 251 | 257 | stops, pair does not reset (doc/notes/sampler-precharge-time.md) |
-| the same with `--at precharge_ps=470` | tt | 246 | 246 | every figure |
-| `--corner ss_1v14_105c --samples 0` | ss | 15 | 27 | stops in calibration |
+Each run is `signoff sim signoff/kudra.toml sampler --corner CORNER --samples 0`, one sample without mismatch, with two runs side by side. The CPU seconds are the user time of the whole command (about 2 s of it is not ngspice), except in the 20 ps row, which is ngspice alone on the composed deck.
 
-The seconds are user time from `/usr/bin/time` around `signoff sim` with two runs side by side, so they include the two short clock runs and the operating points (about 8 s).
+| Deck | Corner | Low time | Step cap | Cycles | CPU s | Result |
+|---|---|---|---|---|---|---|
+| commit 10ddcd2 | tt | 250 ps | 10 ps | about 250 | 257 | stops, pair does not reset |
+| commit 10ddcd2 | tt | 470 ps | 10 ps | 246 | 246 | every figure |
+| commit 10ddcd2, cap changed | tt | 470 ps | 20 ps | 245 | 139 | every figure |
+| working tree before 2d63d82 | tt | 470 ps | 25 ps | 215 | 104 | every figure |
+| commit 2d63d82 | tt | 250 ps | 25 ps | about 220 | 114 | stops, pair does not reset |
+| commit 2d63d82 | ss | 250 ps | 25 ps | 15 | 17 | stops in calibration |
+
+The 470 ps runs use `--at precharge_ps=470`. The run before 2d63d82 differs from it only in trimming the clock in two short runs instead of one.
 
 ## Step cap
 
-The transient keeps the 10 ps step cap, which costs about 1 s a cycle. A cycle at 20 ps cost about 0.6 s. At 40 ps the clock edges moved so much that the main run found the low time 2.3 ps away from the one the short runs trimmed, and the deck stopped, as it should. The cap also holds each threshold (see below), so it stays until a run at the product's clock can compare the figures.
+The old deck's 10 ps cap costs about 1 s a cycle. With the same searches at tt and 470 ps, a 20 ps cap moved the thresholds near code 0 by under 5 uV, the hysteresis by 2 uV and the mean steps by 0.03 mV, and the 25 ps cap with the shorter searches moved the residuals by 7 uV, the mean steps by 0.08 mV and the reaches by 5 mV (a reach is now known to 4 mV). At 40 ps the clock edges moved so much that the main run found the low time 2.3 ps away from the one the short run trimmed with a 10 ps cap, and the deck stopped, as it should. The short run now uses the same cap as the main run.
 
 ## Why a decision from the operating point was not kept
 
-The old deck took each decision as a 1.2 ns transient from its own operating point. That first decision is not the one the product takes. With the pair clocked through pi's drivers at a 470 ps low time, the data threshold at code 1 was 4.38 mV for the first decision after the operating point, and 7.43 mV for the fourth and later decisions at the same steady input. In the clocked deck the mean trim step is 6.00 mV (data) and 6.14 mV (edge) at tt without mismatch, against 3.86 and 3.91 mV from the old deck. The operating point also left the latches wherever gmin stepping ended, which moved thresholds by up to 2.3 mV. Both effects are gone now, because every decision follows one of a stated sign after many cycles of steady clocking.
+The old deck took each decision as a 1.2 ns transient from its own operating point. That first decision is not the one the product takes. In a copy of the old deck with the pair clocked through pi's drivers at about 500 ps of low time (tt, no mismatch), the data threshold at code 1 was 4.38 mV for the first decision after the operating point, and 7.43 mV for the third and later decisions at the same steady input. The clocked deck at 470 ps finds a mean trim step of 6.00 mV (data) and 6.14 mV (edge) at tt without mismatch, against 3.86 and 3.91 mV from the old deck, and its decisions all come after many cycles. The operating point also left the latches wherever gmin stepping ended, which moved thresholds by up to 2.3 mV. Both effects are gone now, because every decision follows one of a stated sign after many cycles of steady clocking.
 
 ## Output
 
