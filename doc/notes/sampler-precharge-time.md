@@ -1,16 +1,16 @@
 # Drawn comparator at the stated precharge time
 
-With its clocks from pi's own `sck_driver` stages at the stated 250 ps low time (`precharge_ps` in `bench/clock_limits.sp`), the extracted `sampler_pair` no longer resets between decisions. The sampler bench finds no usable threshold at ss and only a few at tt, so none of the sampler rows can be judged on the product's clock.
+With its clocks from pi's own `sck_driver` stages at the stated 250 ps low time (`precharge_ps` in `bench/clock_limits.sp`), the extracted `sampler_pair` no longer resets between decisions. The sampler bench finds no usable threshold at ss and only a few at tt, so the sampler rows can be judged only at ff on the product's clock.
 
 ## What we saw
 
-All runs are `signoff sim signoff/kudra.toml sampler --corner CORNER --samples 0` on the extracted pair without mismatch, with the schematic front end, on the deck of commit 10ddcd2 (the node voltages below come from a copy of that composed deck with the comparator's inner nodes saved).
+All runs are `signoff sim signoff/kudra.toml sampler --corner CORNER --samples 0` on the extracted pair without mismatch, with the schematic front end, on the deck of commit c62d40e. The node voltages come from a copy of the composed tt and ss decks of commit 10ddcd2 with the comparator's inner nodes saved.
 
 At ss_1v14_105c the data comparator's integrating nodes (xa, xb) stand at 0.30 to 0.67 V and its output node ob at 0.53 to 0.84 V at the end of the low phase, against a 1.14 V supply. D never rises, so calibration reads 0 at every code down to -63 and the deck stops with "the data comparator reads 0 already at code -63".
 
-At tt_1v20_27c the same nodes reach 1.06 V at code 0 but only 0.60 V at data code 63. The comparator then holds its last decision whatever the input. At codes 63 and -63 it never changes its decision, not even with 0.51 V at its pins, so neither end of the trim range can be measured. Near code 0 it still decides, with 4.8 mV of hysteresis (data threshold +2.26 mV after a 0 and -2.57 mV after a 1, edge +2.06 and -2.57 mV), and at codes -2, -1 and 2 one of the two searches ran off its 12 mV span.
+At tt_1v20_27c the same nodes reach 1.06 V at code 0 but only 0.60 V at data code 63. The comparator then holds its last decision whatever the input. At codes 63 and -63 it never changes its decision, not even with 0.63 V at its pins, so neither end of the trim range can be measured. Near code 0 it still decides, with 3.6 mV of hysteresis on the data comparator (+1.36 mV after a 0, -2.27 mV after a 1) and 4.1 mV on the edge comparator, and at codes -2 and -1 one of the two searches ran off its 12 mV span.
 
-The same deck with the low time set to 470 ps (`--at precharge_ps=470`) measures every threshold at tt, with 0.7 mV of hysteresis. So the deck works, and the missing time is the precharge.
+At ff_1v26_m5c every threshold is found, with 0.3 to 0.8 mV of hysteresis. The same deck at tt with the low time set to 470 ps (`--at precharge_ps=470`) also finds every threshold, with 0.7 mV. So the deck works, and the missing time is the precharge.
 
 ## Cause
 
@@ -18,4 +18,4 @@ The precharge devices MPRA and MPRB were widened to 2.4 um so that the drawn tai
 
 ## Fix
 
-Not made here. The precharge devices must charge the integrating and output nodes within 250 ps at ss with every trim code, or the converter's second cut must give the comparators a longer low time and `precharge_ps` rise with it (Kudra design review, finding U1). Until then the sampler rows fail at every corner on the product's clock, and the row `sampler_precharge_time` of `signoff/pending` holds this.
+Not made here. The precharge devices must charge the integrating and output nodes within 250 ps at ss with every trim code, or the converter's second cut must give the comparators a longer low time and `precharge_ps` rise with it (Kudra design review, finding U1). Until then the sampler rows have no figure at tt and ss, and the row `sampler_precharge_time` of `signoff/pending` holds this.

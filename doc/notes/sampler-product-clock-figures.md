@@ -1,0 +1,44 @@
+# Sampler figures on the product's clock
+
+The sampler and aperture benches now clock the extracted `sampler_pair` through pi's own `sck_driver` stages at exactly `precharge_ps` (250 ps) of low time, take every measured decision after one of a stated sign, and, in the sampler bench, find every threshold inside one transient. This note compares what they give with the clean-clone CI run of commit 6b2ec95, where the pair was clocked from two bench inverters at about 500 ps of low time and each decision started from its own operating point.
+
+The short answer is that the drawn comparator does not reset within 250 ps at tt and ss (doc/notes/sampler-precharge-time.md), so the offset and trim rows have no figure there, and every figure that does come out has moved by more than 10 %.
+
+## Sampler bench
+
+New runs are `signoff sim signoff/kudra.toml sampler --corner CORNER`, with `--samples 0` (no mismatch) unless a sample count is given, on commit c62d40e unless stated. The 6b2ec95 figures are the worst or least of its 10 mismatch samples, and its mean trim steps come from the lane bench's run of the deck without mismatch.
+
+| Figure | Corner | 6b2ec95 | Now | Why it moved |
+|---|---|---|---|---|
+| `offset_mv` | tt | 4.28 | none | the deck stops: at codes 63 and -63 the comparator never changes its decision |
+| `offset_mv` | ss | 6.18 | none | the deck stops in calibration: D never rises at any code |
+| `offset_mv` | ff | 4.48 | 8.80 without mismatch | the trim step is twice as wide (below), and with 0.3 to 0.8 mV of hysteresis calibration keeps code 1 where code 0 lies within 0.5 mV of zero |
+| `trim_up_mv`, `trim_down_mv` | tt | 233.1, 231.4 | none | as `offset_mv` |
+| `trim_up_mv`, `trim_down_mv` | ff | 228.6, 226.8 | 493.0, 502.5 without mismatch | twice the step |
+| `trim_step_max_mv` | ff | 6.29 | 8.57 without mismatch | twice the mean step, but more even |
+| `lsb_data_mv`, `lsb_edge_mv` | tt | 3.86, 3.91 | none (6.08, 6.17 with a 470 ps low time) | see below |
+| `lsb_data_mv`, `lsb_edge_mv` | ff | 3.80, 3.81 | 7.89, 8.38 | see below |
+| `hysteresis_mv` | tt | not printed | 3.63 data, 4.05 edge at code 0, before the deck stops | incomplete precharge |
+| `hysteresis_mv` | ff | not printed | -0.82 (data -0.32) | after a 0 the threshold is lower than after a 1 |
+
+The mean trim step doubled because a decision taken after many clock cycles is not the first decision after an operating point. In a copy of the old deck with pi's drivers and about 500 ps of low time, the data threshold at code 1 at tt was 4.38 mV for the first decision and 7.43 mV from the third decision on, at the same steady input. The old deck's figures were all first decisions. With pi's drivers the first decision alone moved the mean step from 3.86 to 4.20 mV and the upward reach from 242 to 262 mV at tt. Both the lane and model benches read `lsb_data_mv` and `lsb_edge_mv` from this deck, so their trim model takes the wider step as soon as the deck gives one.
+
+The ss row of `signoff/pending` (`sampler_offset_stretch_ss`) keeps the old 6.18 mV, because there is no new ss figure.
+
+## Aperture bench
+
+Runs are `signoff sim signoff/sampler_pair.toml aperture --corner CORNER` on commit c62d40e.
+
+| Figure | Corner | 6b2ec95 | Now | Why it moved |
+|---|---|---|---|---|
+| `aperture_ps`, `aperture_edge_ps` | tt | 65.2, 66.5 | 43.6, 45.9 | the pair is clocked through pi's weaker driver, with slower edges, and starts each decision incompletely precharged; the two causes were not separated |
+| `aperture_ps`, `aperture_edge_ps` | ss | 94.5, 98.2 | none | the deck stops: the untrimmed threshold search never changes the decision |
+| `aperture_ps`, `aperture_edge_ps` | ff | 43.3, 43.4 | 40.5, 42.2 | within 10 % |
+| `hysteresis_mv` | ff | not compared | -0.09 | |
+| `hysteresis_mv` | tt | not compared | 5.86 | incomplete precharge |
+
+The untrimmed threshold is now searched after a forced 0, so it is the rising threshold (2.05 mV for the data comparator at tt), and the aperture step, which always follows a 0, is centred on it. The deck took 247 CPU s at tt, 240 s at ss (stopped) and 272 s at ff, against its 250 s, with its threshold searches at a 10 ps step cap and its timing searches at 5 ps.
+
+## Not run
+
+The tt run of 10 mismatch samples is listed below. The ss and ff runs of 10 mismatch samples were not run.
