@@ -161,7 +161,6 @@ let width = vector(2) * 0
 let start = vector(2) * 0
 let low = vector(2) * 0
 let target = 0
-let round = 0
 let current = 0
 let ctle_offset = 0
 let input_cm = 0
@@ -193,38 +192,35 @@ let width[0] = shape[5]
 let shape = @vcke[pulse]
 let start[1] = shape[2]
 let width[1] = shape[5]
-while round lt 1
-  tran 10p 3n 0 $&cap
-  let data_fall = -1
-  let data_rise = -1
-  let edge_fall = -1
-  let edge_rise = -1
-  meas tran data_fall when v(dck)=$&half fall=2
-  meas tran data_rise when v(dck)=$&half rise=3
-  meas tran edge_fall when v(eck)=$&half fall=2
-  meas tran edge_rise when v(eck)=$&half rise=3
-  if data_fall lt 0 or data_rise lt data_fall or edge_fall lt 0 or edge_rise lt edge_fall
-    echo "sampler: a sampler clock has no low phase in its first three cycles"
-    quit 1
-  end
-  let low[0] = data_rise - data_fall
-  let low[1] = edge_rise - edge_fall
-  destroy all
-  let width = width + low - target
-  let when = start[0]
-  let now = width[0]
-  alter vckd pulse = [ 0 $&vsup $&when 30p 30p $&now 1n ]
-  let when = start[1]
-  let now = width[1]
-  alter vcke pulse = [ 0 $&vsup $&when 30p 30p $&now 1n ]
-  let round = round + 1
+tran 10p 3n 0 $&cap
+let data_fall = -1
+let data_rise = -1
+let edge_fall = -1
+let edge_rise = -1
+meas tran data_fall when v(dck)=$&half fall=2
+meas tran data_rise when v(dck)=$&half rise=3
+meas tran edge_fall when v(eck)=$&half fall=2
+meas tran edge_rise when v(eck)=$&half rise=3
+if data_fall lt 0 or data_rise lt data_fall or edge_fall lt 0 or edge_rise lt edge_fall
+  echo "sampler: a sampler clock has no low phase in its first three cycles"
+  quit 1
 end
+let low[0] = data_rise - data_fall
+let low[1] = edge_rise - edge_fall
+destroy all
+let width = width + low - target
+let when = start[0]
+let now = width[0]
+alter vckd pulse = [ 0 $&vsup $&when 30p 30p $&now 1n ]
+let when = start[1]
+let now = width[1]
+alter vcke pulse = [ 0 $&vsup $&when 30p 30p $&now 1n ]
 
 * Main run, stopped 745 ps after every clock of the comparator being measured, just before its
 * precharge. The stop reads that decision and the pins' level it was taken at, and steps the
 * input and the trims 770 ps after the clock. Decisions near a threshold can take over 400 ps to
-* reach the latch, so an earlier read missed some, and the input still settles within 230 ps
-* because the level is read back at the pins.
+* reach the latch, so the read waits. The input then has 230 ps to settle, which is enough
+* because every threshold is the level read back at the pins.
 stop when time > 3.1n
 tran 10p 2u 0 $&cap
 let data_fall = -1
@@ -459,12 +455,12 @@ while stage lt 2
     if job = 0
       let job_code = 63
       let bottom = -0.02
-      let top = 0.62
+      let top = 0.8
       let steps = 6
     end
     if job = 1
       let job_code = -63
-      let bottom = -0.62
+      let bottom = -0.8
       let top = 0.02
       let steps = 6
     end

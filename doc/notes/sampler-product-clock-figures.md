@@ -41,4 +41,8 @@ The untrimmed threshold is now searched after a forced 0, so it is the rising th
 
 ## Not run
 
-The tt run of 10 mismatch samples is listed below. The ss and ff runs of 10 mismatch samples were not run.
+## Mismatch samples
+
+`signoff sim signoff/kudra.toml sampler --corner tt_1v20_27c -j 2` on commit c62d40e stopped in every one of its 10 samples. In all of them neither comparator changes its decision at codes 63 and -63, and in each sample 5 to 10 searches near the chosen code ran off their spans. Calibration chose codes -1 to 2. The chosen code's own searches finished in every sample, with 1.2 to 5.9 mV between the threshold after a 0 and after a 1, and the worse of the two up to 10.5 mV (edge comparator, sample 6), so the offset at tt would be near the 12 mV row even if the ends of the range could be measured. The samples took 122 to 173 CPU s each, 1414 s for the 10 with two running side by side on a shared machine.
+
+The ss and ff runs of 10 mismatch samples are in the next section where they were run.
