@@ -1,6 +1,6 @@
 # Sampler deck run time
 
-The sampler bench (`bench/sampler.sp`) runs one sample of the extracted `sampler_pair` as one transient of 1 GHz clock cycles. It took 104 CPU s at tt without mismatch with a 470 ps clock low time, where every threshold is found, and 114 CPU s on the product's clock, where the pair fails (doc/notes/sampler-precharge-time.md). That is against the 30 s that Kudra architecture (section Verification budget) allows and the 100 s that the design review (finding Q4) aims at. Every figure below is from the extracted pair with the schematic front end.
+The sampler bench (`bench/sampler.sp`) runs one sample of the extracted `sampler_pair` as one transient of 1 GHz clock cycles. It took 104 CPU s at tt without mismatch with a 470 ps clock low time, where every threshold is found, 114 CPU s at tt on the product's clock, where the pair fails (doc/notes/sampler-precharge-time.md), and 138 to 163 CPU s a mismatch sample at ff. That is against the 30 s that Kudra architecture (section Verification budget) allows and the 100 s that the design review (finding Q4) aims at. Every figure below is from the extracted pair with the schematic front end.
 
 ## How the deck runs
 
@@ -16,11 +16,11 @@ The main transient is stopped 745 ps after every clock of the comparator being m
 
 Each threshold runs two searches at once. A decision after a 0 serves the first and a decision after a 1 the second, and each cycle measures for the search whose prior sign the last decision gave, so almost no cycle is spent on forcing. The threshold of a code is the worse of the two (the larger magnitude for the chosen code and code 0, the smaller reach for the ends), and their difference is printed as `hysteresis_data_mv` and `hysteresis_edge_mv`. A search that never reads both decisions, or a comparator that a forcing input 10 mV beyond the span cannot set, is an error and the deck prints no figure.
 
-The spans near the chosen code c are in 4 mV units, about one trim step: -6 to +12 mV for c itself (0.14 mV a bracket), and -2 to +10 mV from the code before for c+1 and c+2, mirrored for c-1 and c-2 (0.19 mV). The ends of the range keep the old spans (-0.02 to 0.5 V for code 63, 8 mV a bracket, so a reach is known to 4 mV and the mean step to 0.06 mV), and code 0 is searched within three mean steps of where c and the mean step put it.
+The spans near the chosen code c are in 4 mV units, about one trim step: -6 to +12 mV for c itself (0.14 mV a bracket), and -2 to +10 mV from the code before for c+1 and c+2, mirrored for c-1 and c-2 (0.19 mV). The ends of the range are searched from -0.02 to 0.8 V for code 63 (and the mirror for -63), wider than the old deck's 0.5 V because the periodic trim step puts code 63 beyond 0.6 V in some ff samples. That is 13 mV a bracket, so a reach is known to 6.5 mV and the mean step to 0.1 mV. Code 0 is searched within three mean steps of where c and the mean step put it.
 
 ## Runs
 
-Each run is `signoff sim signoff/kudra.toml sampler --corner CORNER --samples 0`, one sample without mismatch, with two runs side by side. The CPU seconds are the user time of the whole command (about 2 s of it is not ngspice), except in the 20 ps row, which is ngspice alone on the composed deck.
+Each run is `signoff sim signoff/kudra.toml sampler --corner CORNER --samples 0`, one sample without mismatch, with two runs side by side. The CPU seconds are the user time of the whole command (about 2 s of it is not ngspice), except in the 20 ps row, which is ngspice alone on the composed deck, and in the rows of 10 samples, which are each sample's own ngspice time from its log. The machine was shared with four to five other simulations.
 
 | Deck | Corner | Low time | Step cap | Cycles | CPU s | Result |
 |---|---|---|---|---|---|---|
@@ -30,12 +30,14 @@ Each run is `signoff sim signoff/kudra.toml sampler --corner CORNER --samples 0`
 | working tree before 2d63d82 | tt | 470 ps | 25 ps | 215 | 104 | every figure |
 | commit 2d63d82 | tt | 250 ps | 25 ps | about 220 | 114 | stops, pair does not reset |
 | commit 2d63d82 | ss | 250 ps | 25 ps | 15 | 17 | stops in calibration |
+| commit c62d40e, 10 samples, `-j 2` | tt | 250 ps | 25 ps | about 220 | 122 to 173 each | every sample stops |
+| commit f3c6fdf, 10 samples, `-j 2` | ff | 250 ps | 25 ps | 208 to 232 | 138 to 163 each | every figure |
 
 The 470 ps runs use `--at precharge_ps=470`. The run before 2d63d82 differs from it only in trimming the clock in two short runs instead of one.
 
 ## Step cap
 
-The old deck's 10 ps cap costs about 1 s a cycle. With the same searches at tt and 470 ps, a 20 ps cap moved the thresholds near code 0 by under 5 uV, the hysteresis by 2 uV and the mean steps by 0.03 mV, and the 25 ps cap with the shorter searches moved the residuals by 7 uV, the mean steps by 0.08 mV and the reaches by 5 mV (a reach is now known to 4 mV). At 40 ps the clock edges moved so much that the main run found the low time 2.3 ps away from the one the short run trimmed with a 10 ps cap, and the deck stopped, as it should. The short run now uses the same cap as the main run.
+The old deck's 10 ps cap costs about 1 s a cycle. With the same searches at tt and 470 ps, a 20 ps cap moved the thresholds near code 0 by under 5 uV, the hysteresis by 2 uV and the mean steps by 0.03 mV, and the 25 ps cap with the shorter searches moved the residuals by 7 uV, the mean steps by 0.08 mV and the reaches by 5 mV, within the brackets of those searches. At 40 ps the clock edges moved so much that the main run found the low time 2.3 ps away from the one the short run trimmed with a 10 ps cap, and the deck stopped, as it should. The short run now uses the same cap as the main run.
 
 ## Why a decision from the operating point was not kept
 
