@@ -4,11 +4,11 @@ With its clocks from pi's own `sck_driver` stages at the stated 250 ps low time 
 
 ## What we saw
 
-All runs are `signoff sim signoff/kudra.toml sampler --corner CORNER --samples 0` on the extracted pair without mismatch, with the schematic front end, on the deck of commit c62d40e. The node voltages come from a copy of the composed tt and ss decks of commit 10ddcd2 with the comparator's inner nodes saved.
+All runs are `signoff sim signoff/kudra.toml sampler --corner CORNER --samples 0` on the extracted pair without mismatch, with the schematic front end, on the deck of commit c62d40e. The node voltages come from copies of earlier working versions of the composed tt and ss decks, with the same clocks and the comparator's inner nodes saved.
 
 At ss_1v14_105c the data comparator's integrating nodes (xa, xb) stand at 0.30 to 0.67 V and its output node ob at 0.53 to 0.84 V at the end of the low phase, against a 1.14 V supply. D never rises, so calibration reads 0 at every code down to -63 and the deck stops with "the data comparator reads 0 already at code -63".
 
-At tt_1v20_27c the same nodes reach 1.06 V at code 0 but only 0.60 V at data code 63. The comparator then holds its last decision whatever the input. At codes 63 and -63 it never changes its decision, not even with 0.63 V at its pins, so neither end of the trim range can be measured. Near code 0 it still decides, with 3.6 mV of hysteresis on the data comparator (+1.36 mV after a 0, -2.27 mV after a 1) and 4.1 mV on the edge comparator, and at codes -2 and -1 one of the two searches ran off its 12 mV span.
+At tt_1v20_27c the same nodes reach 1.06 V at code 0 but only 0.60 V at data code 63. The comparator then holds its last decision whatever the input. At codes 63 and -63 it never changes its decision, not even with 0.63 V at its pins, so neither end of the trim range can be measured. Near code 0 it still decides, with 3.6 mV of hysteresis on the data comparator (+1.36 mV after a 0, -2.27 mV after a 1) and 4.1 mV on the edge comparator, and at codes -2 and -1 one of the two searches ran off its 12 mV span. All 10 mismatch samples at tt stopped the same way (`signoff sim signoff/kudra.toml sampler --corner tt_1v20_27c -j 2`).
 
 At ff_1v26_m5c every threshold is found, with 0.3 to 0.8 mV of hysteresis. The same deck at tt with the low time set to 470 ps (`--at precharge_ps=470`) also finds every threshold, with 0.7 mV. So the deck works, and the missing time is the precharge.
 

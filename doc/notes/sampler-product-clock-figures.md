@@ -2,7 +2,7 @@
 
 The sampler and aperture benches now clock the extracted `sampler_pair` through pi's own `sck_driver` stages at exactly `precharge_ps` (250 ps) of low time, take every measured decision after one of a stated sign, and, in the sampler bench, find every threshold inside one transient. This note compares what they give with the clean-clone CI run of commit 6b2ec95, where the pair was clocked from two bench inverters at about 500 ps of low time and each decision started from its own operating point.
 
-The short answer is that the drawn comparator does not reset within 250 ps at tt and ss (doc/notes/sampler-precharge-time.md), so the offset and trim rows have no figure there, and every figure that does come out has moved by more than 10 %.
+The short answer is that the drawn comparator does not reset within 250 ps at tt and ss (doc/notes/sampler-precharge-time.md), so the offset and trim rows have no figure there, and every figure that does come out, except the aperture at ff, has moved by more than 10 %.
 
 ## Sampler bench
 
@@ -31,7 +31,7 @@ Runs are `signoff sim signoff/sampler_pair.toml aperture --corner CORNER` on com
 
 | Figure | Corner | 6b2ec95 | Now | Why it moved |
 |---|---|---|---|---|
-| `aperture_ps`, `aperture_edge_ps` | tt | 65.2, 66.5 | 43.6, 45.9 | the pair is clocked through pi's weaker driver, with slower edges, and starts each decision incompletely precharged; the two causes were not separated |
+| `aperture_ps`, `aperture_edge_ps` | tt | 65.2, 66.5 | 43.6, 45.9 | the pair is clocked through pi's driver, half as wide as the old bench inverters, and starts each decision incompletely precharged; the two causes were not separated |
 | `aperture_ps`, `aperture_edge_ps` | ss | 94.5, 98.2 | none | the deck stops: the untrimmed threshold search never changes the decision |
 | `aperture_ps`, `aperture_edge_ps` | ff | 43.3, 43.4 | 40.5, 42.2 | within 10 % |
 | `hysteresis_mv` | ff | not compared | -0.09 | |
