@@ -20,6 +20,7 @@ vrestn restn 0 {0.85 - rest_mv / 2e3:.6g}
 rp restp inp {rout}
 rn restn inn {rout}
 iinj inn inp pulse(0 0 1.2n 30p 30p 5n 10n)
+vprecharge precharge 0 250p
 vckd dck 0 {clock}
 vcke eck 0 pulse(0 1.2 0.79n 30p 30p 470p 1n)
 vtrim trim 0 dc 0
@@ -78,12 +79,13 @@ def test_steps_about_each_threshold(tmp_path, data_mv, edge_mv, rout, rest_mv):
 
 @pytest.mark.parametrize("hysteresis_mv", [2.0, 0.8])
 def test_steps_beyond_the_threshold_of_a_change(tmp_path, hysteresis_mv):
-    # A comparator that keeps 1 mV of its last decision either way changes it 1 mV above and below
-    # its threshold, and the 1 mV case steps 1 mV beyond those.
+    # A comparator that keeps half its hysteresis of its last decision either way changes it that
+    # far above and below its threshold, and the 1 mV case steps 1 mV beyond those. The untrimmed
+    # threshold is searched after a forced 0, so it is the rising one.
     code, text = run_aperture(tmp_path, f"data_offset=3m data_hysteresis={hysteresis_mv}m")
     assert code == 0, text[-2000:]
     found = figures(text)
-    assert found["threshold_data_mv"] == pytest.approx(3.0, abs=0.3)
+    assert found["threshold_data_mv"] == pytest.approx(3.0 + hysteresis_mv / 2, abs=0.3)
     assert found["threshold_rise_mv"] == pytest.approx(3.0 + hysteresis_mv / 2, abs=0.1)
     assert found["threshold_fall_mv"] == pytest.approx(3.0 - hysteresis_mv / 2, abs=0.1)
     assert found["hysteresis_mv"] == pytest.approx(hysteresis_mv, abs=0.15)
@@ -104,7 +106,7 @@ def test_fails_when_the_test_current_moves_nothing(tmp_path):
 
 
 def test_fails_without_a_data_clock(tmp_path):
-    code, text = run_aperture(tmp_path, "", clock="0")
+    code, text = run_aperture(tmp_path, "", clock="pulse(0 0 0.54n 30p 30p 470p 1n)")
     assert code != 0
-    assert "a crossing or the step search failed" in text
+    assert "a sampler clock has no low phase" in text
     assert "aperture_ps" not in figures(text)
