@@ -45,6 +45,12 @@ proc bench_cpu_seconds {} {
     return [expr {double($user + $system + $child_user + $child_system) / [clock_tick]}]
 }
 
+# Children alone, for a bench that times its own steps
+proc children_cpu_seconds {} {
+    lassign [lrange [process_fields [pid]] 13 14] child_user child_system
+    return [expr {double($child_user + $child_system) / [clock_tick]}]
+}
+
 proc cpu_seconds_line {} {
     return [format "cpu_seconds = %.2f" [bench_cpu_seconds]]
 }

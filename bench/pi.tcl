@@ -267,7 +267,6 @@ meas tran i_clocks avg i(vdd_clocks) from=${settle_ns}n to=${stop_ns}n
 print i_clocks
 [join $measures "\n"]
 wrdata pi_waves.txt v(cki) v(dsck) v(dsckb) v(esck) v(esckb) v(dlck) v(dlckb) v(elck) v(elckb)
-rusage totalcputime
 quit 0
 .endc
 .end"
@@ -399,17 +398,6 @@ proc crossing_figures {folder vdd} {
         error "pi_report failed on $folder: $report"
     }
     return $report
-}
-
-# CPU seconds of every child process that has ended and been waited for
-proc children_cpu_seconds {} {
-    set stat [read_text /proc/self/stat]
-    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "]
-    set ticks [expr {[lindex $fields 13] + [lindex $fields 14]}]
-    if {![info exists ::clock_ticks]} {
-        set ::clock_ticks [exec getconf CLK_TCK]
-    }
-    return [expr {double($ticks) / $::clock_ticks}]
 }
 
 # The whole pi bench: the sweep, then the crossings, each figure the worst of all its runs

@@ -563,7 +563,7 @@ end
 let report = undecided
 echo "sampler: $&report decisions were still between a quarter and three quarters of the supply when read"
 if failed = 1
-  rusage totalcputime
+  shell tclsh $ROOT/bench/cpu_time.tcl
   echo "sampler: some thresholds were not found, see above"
   quit 1
 end
@@ -686,6 +686,6 @@ let report = transimpedance
 echo "transimpedance_ohm = $&report"
 let report = cycle
 echo "cycles = $&report"
-rusage totalcputime
+shell tclsh $ROOT/bench/cpu_time.tcl
 .endc
 .end

@@ -384,6 +384,6 @@ let report = input_cm
 echo "input_cm_v = $&report"
 let report = transimpedance
 echo "transimpedance_ohm = $&report"
-rusage totalcputime
+shell tclsh $ROOT/bench/cpu_time.tcl
 .endc
 .end
