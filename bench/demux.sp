@@ -3,23 +3,23 @@
 
 vsup vdd 0 {vdd}
 
-* 1 GHz logic clock, 50 ohm source into a two-stage CMOS driver
+* 1 GHz logic clock from a 50 ohm source through the interpolator's own lck_driver, loaded as
+* DLCK is in the slice: wire, the retimer's clock pin, four demux5 and div5
 vclk ck_src 0 pulse(0 {vdd} 0.5n 60p 60p 0.44n 1n)
 xrclk ck_src ck_in 0 rppd w=4u l=0.5u
-xmclk1n ck_mid ck_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmclk1p ck_mid ck_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xmclk2n dlck ck_mid 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmclk2p dlck ck_mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xwdlck dlck 0 cparasitic c=20f
+xlclk ck_in dlck vdd 0 lck_driver
+xwdlck dlck 0 cparasitic c=30f
 * same input stage as the retimer's DLCK pin
 xmrtn rt_ck dlck 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmrtp rt_ck dlck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
-* data streams, changing about 0.2 ns after DLCK as the retimer's do
-vpat0 p0 0 pulse(0 {vdd} 0.75n 60p 60p 0.94n 3n)
-vpat1 p1 0 pulse(0 {vdd} 0.75n 60p 60p 2.94n 7n)
-vpat2 p2 0 pulse(0 {vdd} 0.75n 60p 60p 0.94n 4n)
-vpat3 p3 0 pulse(0 {vdd} 0.75n 60p 60p 3.94n 9n)
+* Data streams in place of the retimer's outputs. The retimer launches them from DLCK itself,
+* so the lag of DLCK behind DSCK does not enter this bench. They change about 0.2 ns after the
+* DLCK pin, as in the retimer bench.
+vpat0 p0 0 pulse(0 {vdd} 0.85n 60p 60p 0.94n 3n)
+vpat1 p1 0 pulse(0 {vdd} 0.85n 60p 60p 2.94n 7n)
+vpat2 p2 0 pulse(0 {vdd} 0.85n 60p 60p 0.94n 4n)
+vpat3 p3 0 pulse(0 {vdd} 0.85n 60p 60p 3.94n 9n)
 xmd0n din0 p0 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 xmd0p din0 p0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 xmd1n din1 p1 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
@@ -138,10 +138,13 @@ xwhdin hdin 0 cparasitic c=5f
 xhold hdin hck 0 hq4 hq3 hq2 hq1 hq0 vdd 0 demux5
 
 * three more dividers started in the unused states 010, 101 and 111 (q0 q1 q2),
-* loaded like the main one; the slave node s holds the complement of q
-xdiv2 dlck load2 clk2 vdd 0 div5
-xdiv5 dlck load5 clk5 vdd 0 div5
-xdiv7 dlck load7 clk7 vdd 0 div5
+* loaded like the main one; the slave node s holds the complement of q. They take a driver
+* of their own from the same source, so that DLCK carries only the slice's load.
+xlrestart ck_in restart_ck vdd 0 lck_driver
+xwrestart restart_ck 0 cparasitic c=30f
+xdiv2 restart_ck load2 clk2 vdd 0 div5
+xdiv5 restart_ck load5 clk5 vdd 0 div5
+xdiv7 restart_ck load7 clk7 vdd 0 div5
 xwload2 load2 0 cparasitic c=30f
 xwload5 load5 0 cparasitic c=30f
 xwload7 load7 0 cparasitic c=30f
@@ -398,11 +401,13 @@ end
 let flop_hold_ps = flop_hold*1e12
 
 * same-edge transfers from div5 into demux5: earliest change of the D of each word
-* flip-flop (mx0 to mx3, steered by LOAD) after the capturing edge at the cell's clock pin.
+* flip-flop (mx0 to mx3, steered by LOAD), and of DIN, after the capturing edge at the cell's
+* clock pin.
 * The window opens 250 ps before that edge, so a launch from a clock that leads it is seen.
 * mx4 is left out, because while LOAD is high it follows this bench's DIN sources, which
 * stand in for the retimer and change near the edge at ss. The retimer bench holds mx4.
 let hold_load = 1
+let din_after_clock = 1
 let k = 6
 while k <= 26
   let tk = t1 + (k - 1)*1n
@@ -416,6 +421,19 @@ while k <= 26
     else
       let wa = tc - 0.25n
       let wb = tc + 0.75n
+      meas tran vhi max v(din$j) from=$&wa to=$&wb
+      meas tran vlo min v(din$j) from=$&wa to=$&wb
+      if (vhi > half) and (vlo < half)
+        let tx = -1
+        meas tran tx when v(din$j)=$&half cross=1 from=$&wa to=$&wb
+        if tx < 0
+          let failures = failures + 1
+        else
+          if (tx - tc) < din_after_clock
+            let din_after_clock = tx - tc
+          end
+        end
+      end
       foreach node mx0 mx1 mx2 mx3
         meas tran vhi max v(xdm{$j}.$node) from=$&wa to=$&wb
         meas tran vlo min v(xdm{$j}.$node) from=$&wa to=$&wb
@@ -435,15 +453,17 @@ while k <= 26
   end
   let k = k + 1
 end
-if hold_load > 0.5
+if (hold_load > 0.5) or (din_after_clock > 0.5)
   let failures = failures + 1
 end
+let din_after_clock_ps = din_after_clock*1e12
 let hold_load_interval_ps = hold_load*1e12
 let hold_load_margin_ps = hold_load_interval_ps - flop_hold_ps
 
 echo "flop_hold_ps = $&flop_hold_ps"
 echo "hold_load_interval_ps = $&hold_load_interval_ps"
 echo "hold_load_margin_ps = $&hold_load_margin_ps"
+echo "din_after_clock_ps = $&din_after_clock_ps"
 echo "measure_failures = $&failures"
 
 * The figures above read as a pass when nothing was checked, so a failure voids the run.
@@ -451,5 +471,6 @@ if failures > 0
   echo "demux: a measurement failed, no word bit changed or fewer than three words were checked"
   quit 1
 end
+rusage totalcputime
 .endc
 .end

@@ -4,49 +4,47 @@
 vsup vdd 0 {vdd}
 iref vdd iref 50u
 
-* four clock phases at 1 GHz, 50 ohm sources into CMOS drivers
-* each phase has a sampler branch and a logic branch, as the interpolator does
-vckd ckd_src 0 pulse(0 {vdd} 0.5n 60p 60p 0.44n 1n)
-vcke cke_src 0 pulse(0 {vdd} 0.75n 60p 60p 0.44n 1n)
-vckdb ckdb_src 0 pulse(0 {vdd} 1.0n 60p 60p 0.44n 1n)
-vckeb ckeb_src 0 pulse(0 {vdd} 1.25n 60p 60p 0.44n 1n)
-xrckd ckd_src ckd_in 0 rppd w=4u l=0.5u
-xrcke cke_src cke_in 0 rppd w=4u l=0.5u
-xrckdb ckdb_src ckdb_in 0 rppd w=4u l=0.5u
-xrckeb ckeb_src ckeb_in 0 rppd w=4u l=0.5u
-xmd1n ckd_m ckd_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmd1p ckd_m ckd_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xme1n cke_m cke_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xme1p cke_m cke_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xmdb1n ckdb_m ckdb_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmdb1p ckdb_m ckdb_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xmeb1n ckeb_m ckeb_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmeb1p ckeb_m ckeb_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xmdsn dsck ckd_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmdsp dsck ckd_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xmdln dlck ckd_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmdlp dlck ckd_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xmesn esck cke_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmesp esck cke_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xmeln elck cke_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmelp elck cke_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xmdbsn dsckb ckdb_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmdbsp dsckb ckdb_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xmdbln dlckb ckdb_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmdblp dlckb ckdb_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xmebsn esckb ckeb_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmebsp esckb ckeb_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xmebln elckb ckeb_m 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmeblp elckb ckeb_m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xwdsck dsck 0 cparasitic c=20f
-xwdsckb dsckb 0 cparasitic c=20f
-xwesck esck 0 cparasitic c=20f
-xwesckb esckb 0 cparasitic c=20f
-xwdlck dlck 0 cparasitic c=20f
+* Four clock phases at 1 GHz from 50 ohm sources into the interpolator's own output stages:
+* sck_driver for the sampler clocks, lck_driver for the logic clocks, with the slice's wire loads.
+* In the slice one converter output feeds both stages of a phase. Here each logic clock has a
+* source of its own, which the control block moves so that the logic clock's pin rises exactly
+* lag_ps after its sampler clock's pin, the longest lag that the pi bench allows.
+.csparam lag_stated = {lag_ps}
+vdsck dsck_src 0 pulse(0 {vdd} 0.5n 60p 60p 0.44n 1n)
+vesck esck_src 0 pulse(0 {vdd} 0.75n 60p 60p 0.44n 1n)
+vdsckb dsckb_src 0 pulse(0 {vdd} 1.0n 60p 60p 0.44n 1n)
+vesckb esckb_src 0 pulse(0 {vdd} 1.25n 60p 60p 0.44n 1n)
+vdlck dlck_src 0 pulse(0 {vdd} 0.56n 60p 60p 0.44n 1n)
+velck elck_src 0 pulse(0 {vdd} 0.81n 60p 60p 0.44n 1n)
+vdlckb dlckb_src 0 pulse(0 {vdd} 1.06n 60p 60p 0.44n 1n)
+velckb elckb_src 0 pulse(0 {vdd} 1.31n 60p 60p 0.44n 1n)
+xrdsck dsck_src dsck_in 0 rppd w=4u l=0.5u
+xresck esck_src esck_in 0 rppd w=4u l=0.5u
+xrdsckb dsckb_src dsckb_in 0 rppd w=4u l=0.5u
+xresckb esckb_src esckb_in 0 rppd w=4u l=0.5u
+xrdlck dlck_src dlck_in 0 rppd w=4u l=0.5u
+xrelck elck_src elck_in 0 rppd w=4u l=0.5u
+xrdlckb dlckb_src dlckb_in 0 rppd w=4u l=0.5u
+xrelckb elckb_src elckb_in 0 rppd w=4u l=0.5u
+xsdsck dsck_in dsck vdd 0 sck_driver
+xsesck esck_in esck vdd 0 sck_driver
+xsdsckb dsckb_in dsckb vdd 0 sck_driver
+xsesckb esckb_in esckb vdd 0 sck_driver
+xldlck dlck_in dlck vdd 0 lck_driver
+xlelck elck_in elck vdd 0 lck_driver
+xldlckb dlckb_in dlckb vdd 0 lck_driver
+xlelckb elckb_in elckb vdd 0 lck_driver
+xwdsck dsck 0 cparasitic c=10f
+xwdsckb dsckb 0 cparasitic c=10f
+xwesck esck 0 cparasitic c=10f
+xwesckb esckb 0 cparasitic c=10f
+xwdlck dlck 0 cparasitic c=30f
 xwdlckb dlckb 0 cparasitic c=10f
-* edge logic clock: wire plus the dummy that matches four demux5 and div5
-xwelck elck 0 cparasitic c=35f
+xwelck elck 0 cparasitic c=30f
 xwelckb elckb 0 cparasitic c=10f
+* ELCK dummy as in the slice: five clock-pin inverter gates in place of the demux5 and div5 pins
+xdummy_n 0 elck 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=5
+xdummy_p vdd elck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=5
 
 * front end as in the slice, with CAL asserted as in the sampler bench
 xbias iref vbn vcm vdd 0 bias
@@ -214,6 +212,26 @@ xmhd4p hdin hd_3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 xwhdin hdin 0 cparasitic c=5f
 xhold hdin hck 0 hq4 hq3 hq2 hq1 hq0 vdd 0 demux5
 
+* hold need of the retimer's first capture: a spare retimer with all four clock pins on one
+* logic clock driver, and D0 (flip-flop on DLCK) and D1 (latch closing on DLCKB) on one data
+* line swept across the clock in 10 ps steps as above
+vrck rck_src 0 pulse(0 {vdd} 0.5n 60p 60p 0.44n 1n)
+xrrck rck_src rck_in 0 rppd w=4u l=0.5u
+xlrck rck_in rck vdd 0 lck_driver
+xwrck rck 0 cparasitic c=30f
+vrd rd_src 0 pulse(0 {vdd} 2.43n 60p 60p 0.95n 2.02n)
+xrrd rd_src rd_in 0 rppd w=4u l=0.5u
+xmrd1n rd_1 rd_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmrd1p rd_1 rd_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmrd2n rd_2 rd_1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmrd2p rd_2 rd_1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xmrd3n rd_3 rd_2 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmrd3p rd_3 rd_2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xmrd4n rdin rd_3 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+xmrd4p rdin rd_3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+xwrdin rdin 0 cparasitic c=5f
+xspare rdin 0 rdin 0 rck rck rck rck sq0 sq1 sq2 sq3 vdd 0 retimer
+
 .control
 set num_threads=1
 let current = 0
@@ -221,6 +239,14 @@ let scale = 0
 let ctle_offset = 0
 let input_cm = 0
 let transimpedance = 0
+let high = 0
+let half = 0
+let failures = 0
+let lag = 0
+let lag_worst = 0
+let lags = vector(4)
+set sampler_clocks = ( dsck esck dsckb esckb )
+set logic_clocks = ( dlck elck dlckb elckb )
 
 * CTLE output at rest, then case A's first level at m = 0.4 (200 uA) for the transimpedance
 alter @iap[m] = 0
@@ -231,6 +257,7 @@ destroy all
 alter @iap[m] = 0.4
 op
 let transimpedance = (v(inp) - v(inn) - ctle_offset) / 200e-6
+let high = v(vdd)
 destroy all
 if transimpedance lt 50
   echo "retimer: 200 uA into the CTLE outputs moves the pins by too little"
@@ -241,20 +268,99 @@ alter @iap[m] = $&scale
 alter @ibp[m] = $&scale
 
 save all @iap[current] @ibp[current]
-tran 20p 42n
-let half = v(vdd)[0]/2
-let failures = 0
 
-* first sampling edge of half 0 and first DLCK edge
+* Logic clock timing: the run stops at 2.2 ns and at 5.2 ns, where no logic clock source is in
+* an edge, reads each lag at the pins and moves each logic clock's source by its error before it
+* goes on. The first edges come from the operating point and lag up to 3 ps differently from the
+* later ones, so the second stop corrects again from the fourth. The sources' 60 ps edges cross
+* half the supply 30 ps after they start.
+let half = high/2
+stop when time > 2.2n
+tran 20p 42n
+foreach edge 1 4
+  let i = 1
+  while i <= 4
+    set sampler_clock = $sampler_clocks[$&i]
+    set logic_clock = $logic_clocks[$&i]
+    let ts = -1
+    let tl = -1
+    let tsource = -1
+    meas tran ts when v($sampler_clock)=$&half rise=$edge
+    if ts > 0
+      meas tran tl when v($logic_clock)=$&half rise=1 from=$&ts
+      meas tran tsource when v({$logic_clock}_src)=$&half rise=$edge
+    end
+    if (ts < 0) or (tl < 0) or (tsource < 0)
+      echo "retimer: no rising edge $edge of $sampler_clock or of $logic_clock after it before the stop"
+      quit 1
+    end
+    let start = tsource - 30p - ($edge - 1)*1n + lag_stated*1p - (tl - ts)
+    alter v$logic_clock pulse = [ 0 $&high $&start 60p 60p 0.44n 1n ]
+    let i = i + 1
+  end
+  delete all
+  if $edge = 1
+    stop when time > 5.2n
+  end
+  resume
+end
+
+* Every fifth sampler clock rise from the sixth, and the logic clock rise that follows it. A lag
+* more than 2 ps from the stated one stops the deck, since every figure below depends on it.
+let i = 1
+while i <= 4
+  set sampler_clock = $sampler_clocks[$&i]
+  set logic_clock = $logic_clocks[$&i]
+  let n = 6
+  while n <= 36
+    let ts = -1
+    let tl = -1
+    meas tran ts when v($sampler_clock)=$&half rise=$&n
+    if ts > 0
+      let wb = ts + 0.9n
+      meas tran tl when v($logic_clock)=$&half rise=1 from=$&ts to=$&wb
+    end
+    if (ts < 0) or (tl < 0)
+      echo "retimer: $sampler_clock rise $&n or the $logic_clock rise after it is missing"
+      quit 1
+    end
+    let lag = (tl - ts)*1e12
+    if abs(lag - lag_stated) > abs(lag_worst)
+      let lag_worst = lag - lag_stated
+    end
+    if n = 6
+      let index = i - 1
+      let lags[$&index] = lag
+    end
+    let n = n + 5
+  end
+  let i = i + 1
+end
+let report = lags[0]
+echo "lag_dlck_ps = $&report"
+let report = lags[1]
+echo "lag_elck_ps = $&report"
+let report = lags[2]
+echo "lag_dlckb_ps = $&report"
+let report = lags[3]
+echo "lag_elckb_ps = $&report"
+echo "lag_error_ps = $&lag_worst"
+if abs(lag_worst) > 2
+  echo "retimer: a logic clock lags its sampler clock by $&lag_worst ps more than lag_ps at its pins"
+  quit 1
+end
+
+* first sampling edge of half 0, and the first DLCK edge as the moved source places it
 let ts1 = -1
 let tl1 = -1
 meas tran ts1 when v(dsck)=$&half rise=1
-meas tran tl1 when v(dlck)=$&half rise=1
+meas tran tl1 when v(dlck)=$&half rise=6
 if (ts1 < 0) or (tl1 < 0)
   let failures = failures + 1
-  let ts1 = 0.58n
-  let tl1 = 0.58n
+  let ts1 = 0.64n
+  let tl1 = 5.8n
 end
+let tl1 = tl1 - 5n
 
 * words: DATA[k] is the sample at slot 2k of the word, EDGE[k] at slot 2k + 1,
 * with D0 of the word taken at DLCK edge L - 7 when the word loads at edge L.
@@ -394,66 +500,160 @@ let cdlb = qdlb/v(vdd)[0]*1e15
 let cel = qel/v(vdd)[0]*1e15
 let celb = qelb/v(vdd)[0]*1e15
 
-* hold need: D edges of the spare demux5 against its clock pin, and whether its first
-* flip-flop (s3) still took the value from before the edge
+* Hold needs of the demux5 flip-flop, the retimer's flip-flop and its latch: D edges of each
+* spare against its clock pin, and whether the element still took the value from before the
+* edge. The flip-flops are read 500 ps after the edge, the latch 300 ps after, while it is opaque.
+set need_pins = ( xhold.ck_p xspare.dlck_p xspare.dlckb_p )
+set need_inputs = ( hdin rdin rdin )
+set need_outputs = ( xhold.s3 xspare.d0a xspare.d1a )
+let need_reads = vector(3)
+let need_reads[0] = 0.5n
+let need_reads[1] = 0.5n
+let need_reads[2] = 0.3n
+let needs = vector(3)
 let hold_trials = 26
-let hold_delta = vector(26)*0
-let hold_kept = vector(26)*0
-let hold_rising = vector(26)*0
-let k = 0
-while k < hold_trials
-  let j = k + 3
-  let tc = -1
-  let td = -1
-  meas tran tc when v(xhold.ck_p)=$&half rise=$&j
-  if tc > 0
-    let wa = tc - 0.4n
-    let wb = tc + 0.4n
-    meas tran td when v(hdin)=$&half cross=1 from=$&wa to=$&wb
+let element = 1
+while element <= 3
+  set need_pin = $need_pins[$&element]
+  set need_input = $need_inputs[$&element]
+  set need_output = $need_outputs[$&element]
+  let index = element - 1
+  let read = need_reads[index]
+  let hold_delta = vector(26)*0
+  let hold_kept = vector(26)*0
+  let hold_rising = vector(26)*0
+  let k = 0
+  while k < hold_trials
+    let j = k + 3
+    let tc = -1
+    let td = -1
+    meas tran tc when v($need_pin)=$&half rise=$&j
+    if tc > 0
+      let wa = tc - 0.4n
+      let wb = tc + 0.4n
+      meas tran td when v($need_input)=$&half cross=1 from=$&wa to=$&wb
+    end
+    if (tc < 0) or (td < 0)
+      let failures = failures + 1
+    else
+      let tb = tc - 0.3n
+      let tr = tc + read
+      meas tran vold find v($need_input) at=$&tb
+      meas tran vtook find v($need_output) at=$&tr
+      let hold_delta[$&k] = td - tc
+      let hold_kept[$&k] = (vold gt half) eq (vtook gt half)
+      let hold_rising[$&k] = vold lt half
+    end
+    let k = k + 1
   end
-  if (tc < 0) or (td < 0)
-    let failures = failures + 1
-  else
-    let tb = tc - 0.3n
-    let tr = tc + 0.5n
-    meas tran vold find v(hdin) at=$&tb
-    meas tran vtook find v(xhold.s3) at=$&tr
-    let hold_delta[$&k] = td - tc
-    let hold_kept[$&k] = (vold gt half) eq (vtook gt half)
-    let hold_rising[$&k] = vold lt half
-  end
-  let k = k + 1
-end
 
-* For each sign of D edge, the need is the earliest kept edge after the latest taken one.
-* Where no edge of a sign was taken, its boundary lies below the sweep and its earliest
-* kept edge bounds the need from above. No kept edge after the last taken one fails.
-let flop_hold = -1
-foreach sign 0 1
-  let hold_taken = -1
-  let k = 0
-  while k < hold_trials
-    if (hold_rising[k] = $sign) and (hold_kept[k] = 0) and (hold_delta[k] > hold_taken)
-      let hold_taken = hold_delta[k]
+  * For each sign of D edge, the need is the earliest kept edge after the latest taken one.
+  * Where no edge of a sign was taken, its boundary lies below the sweep and its earliest
+  * kept edge bounds the need from above. No kept edge after the last taken one fails.
+  let need = -1
+  foreach sign 0 1
+    let hold_taken = -1
+    let k = 0
+    while k < hold_trials
+      if (hold_rising[k] = $sign) and (hold_kept[k] = 0) and (hold_delta[k] > hold_taken)
+        let hold_taken = hold_delta[k]
+      end
+      let k = k + 1
+    end
+    let hold_need = 1
+    let k = 0
+    while k < hold_trials
+      if (hold_rising[k] = $sign) and (hold_kept[k] = 1) and (hold_delta[k] > hold_taken) and (hold_delta[k] < hold_need)
+        let hold_need = hold_delta[k]
+      end
+      let k = k + 1
+    end
+    if hold_need > 0.5
+      let failures = failures + 1
+    end
+    if hold_need > need
+      let need = hold_need
+    end
+  end
+  let needs[$&index] = need
+  let element = element + 1
+end
+let flop_hold = needs[0]
+let flop_hold_ps = flop_hold*1e12
+let retimer_flop_hold_ps = needs[1]*1e12
+let retimer_latch_hold_ps = needs[2]*1e12
+
+* First capture in the retimer: each sampler output against the edge at its element's clock pin
+* (the flip-flops of D0 and E0, the latches of D1 and E1). Hold is the earliest change after the
+* edge, setup the time from the last change since the edge before.
+set capture_inputs = ( d0 e0 d1 e1 )
+set capture_pins = ( xrt.dlck_p xrt.elck_p xrt.dlckb_p xrt.elckb_p )
+let capture_hold = vector(4)*0 + 1
+let capture_setup = vector(4)*0 + 1
+let stream = 1
+while stream <= 4
+  set capture_input = $capture_inputs[$&stream]
+  set capture_pin = $capture_pins[$&stream]
+  let index = stream - 1
+  let previous = -1
+  let k = 8
+  while k <= 40
+    let wa = tl1 + (k - 1)*1n + index*0.25n - 0.2n
+    let wb = wa + 0.7n
+    let tc = -1
+    meas tran tc when v($capture_pin)=$&half rise=1 from=$&wa to=$&wb
+    if tc < 0
+      let failures = failures + 1
+    else
+      let wa = tc - 0.25n
+      let wb = tc + 0.75n
+      meas tran vhi max v($capture_input) from=$&wa to=$&wb
+      meas tran vlo min v($capture_input) from=$&wa to=$&wb
+      if (vhi > half) and (vlo < half)
+        let tx = -1
+        meas tran tx when v($capture_input)=$&half cross=1 from=$&wa to=$&wb
+        if tx < 0
+          let failures = failures + 1
+        else
+          if (tx - tc) < capture_hold[index]
+            let capture_hold[$&index] = tx - tc
+          end
+        end
+      end
+      if previous > 0
+        meas tran vb find v($capture_input) at=$&previous
+        meas tran va find v($capture_input) at=$&tc
+        if (vb > half) ne (va > half)
+          let tx = -1
+          meas tran tx when v($capture_input)=$&half cross=LAST from=$&previous to=$&tc
+          if tx < 0
+            let failures = failures + 1
+          else
+            if (tc - tx) < capture_setup[index]
+              let capture_setup[$&index] = tc - tx
+            end
+          end
+        end
+      end
+      let previous = tc
     end
     let k = k + 1
   end
-  let hold_need = 1
-  let k = 0
-  while k < hold_trials
-    if (hold_rising[k] = $sign) and (hold_kept[k] = 1) and (hold_delta[k] > hold_taken) and (hold_delta[k] < hold_need)
-      let hold_need = hold_delta[k]
-    end
-    let k = k + 1
-  end
-  if hold_need > 0.5
+  if (capture_hold[index] > 0.5) or (capture_setup[index] > 0.99n)
     let failures = failures + 1
   end
-  if hold_need > flop_hold
-    let flop_hold = hold_need
-  end
+  let stream = stream + 1
 end
-let flop_hold_ps = flop_hold*1e12
+let capture_hold_ps = capture_hold*1e12
+let capture_setup_ps = capture_setup*1e12
+let element_needs = vector(4)
+let element_needs[0] = retimer_flop_hold_ps
+let element_needs[1] = retimer_flop_hold_ps
+let element_needs[2] = retimer_latch_hold_ps
+let element_needs[3] = retimer_latch_hold_ps
+let hold_sampler_ps = capture_hold_ps - element_needs
+let hold_sampler_margin_ps = vecmin(hold_sampler_ps)
+let setup_sampler_ps = vecmin(capture_setup_ps)
 
 * same-edge transfers into demux5: earliest change of DIN (the retimer's output at the
 * first shift flip-flop) and of mx0 to mx4 (the word flip-flops' D, steered by LOAD from
@@ -542,6 +742,34 @@ echo "hold_retimer_interval_ps = $&hold_retimer_interval_ps"
 echo "hold_retimer_margin_ps = $&hold_retimer_margin_ps"
 echo "hold_load_interval_ps = $&hold_load_interval_ps"
 echo "hold_load_margin_ps = $&hold_load_margin_ps"
+echo "retimer_flop_hold_ps = $&retimer_flop_hold_ps"
+echo "retimer_latch_hold_ps = $&retimer_latch_hold_ps"
+let report = capture_hold_ps[0]
+echo "hold_sampler_d0_interval_ps = $&report"
+let report = capture_hold_ps[1]
+echo "hold_sampler_e0_interval_ps = $&report"
+let report = capture_hold_ps[2]
+echo "hold_sampler_d1_interval_ps = $&report"
+let report = capture_hold_ps[3]
+echo "hold_sampler_e1_interval_ps = $&report"
+let report = hold_sampler_ps[0]
+echo "hold_sampler_d0_ps = $&report"
+let report = hold_sampler_ps[1]
+echo "hold_sampler_e0_ps = $&report"
+let report = hold_sampler_ps[2]
+echo "hold_sampler_d1_ps = $&report"
+let report = hold_sampler_ps[3]
+echo "hold_sampler_e1_ps = $&report"
+echo "hold_sampler_margin_ps = $&hold_sampler_margin_ps"
+let report = capture_setup_ps[0]
+echo "setup_sampler_d0_ps = $&report"
+let report = capture_setup_ps[1]
+echo "setup_sampler_e0_ps = $&report"
+let report = capture_setup_ps[2]
+echo "setup_sampler_d1_ps = $&report"
+let report = capture_setup_ps[3]
+echo "setup_sampler_e1_ps = $&report"
+echo "setup_sampler_ps = $&setup_sampler_ps"
 echo "measure_failures = $&failures"
 let report = ctle_offset * 1000
 echo "ctle_offset_mv = $&report"
@@ -555,5 +783,6 @@ if failures > 0
   echo "retimer: a measurement failed or fewer than 100 bits were checked"
   quit 1
 end
+rusage totalcputime
 .endc
 .end

@@ -125,14 +125,18 @@ def include(folder, path):
 
 
 class HoldSweep:
-    """The spare demux5 of the hold sweep in the retimer and demux benches, as known waveforms: its
-    clock pin xhold.ck_p, its DIN (hdin), whose 26 edges read start at -215 ps against the clock pin
-    and step 10 ps later each, and its first flip-flop xhold.s3. A rising D edge is kept out of the
-    flip-flop from rise seconds after the clock pin on, a falling one from fall on, except for the
-    edges numbered in stray, whose outcome is the other one (as near a metastable point)."""
+    """The spare cell of a hold sweep in the retimer and demux benches, as known waveforms: the
+    capturing element's clock pin, its D (hdin by default), whose 26 edges read start at -215 ps
+    against the clock pin and step 10 ps later each, and the element's output. By default these are
+    the spare demux5's xhold.ck_p, hdin and first flip-flop xhold.s3. A rising D edge is kept out of
+    the element from rise seconds after the clock pin on, a falling one from fall on, except for the
+    edges numbered in stray, whose outcome is the other one (as near a metastable point).
+    data=False leaves out the D source, for a second element on the same D."""
 
-    def __init__(self, rise, fall, first=0.64e-9, cycles=30, stray=()):
+    def __init__(self, rise, fall, first=0.64e-9, cycles=30, stray=(), pin="xhold.ck_p", data="hdin",
+                 output="xhold.s3"):
         self.rise, self.fall, self.first, self.cycles, self.stray = rise, fall, first, cycles, stray
+        self.pin, self.data, self.output = pin, data, output
 
     def edges(self):
         """(delay of the D edge after the clock pin, rising, kept) of each edge read."""
@@ -161,6 +165,9 @@ class HoldSweep:
             data.append(edge + delay)
             captured.append((edge + 0.1e-9, level if kept else 1 - level))
             level = 1 - level
-        return [f"vhold_ck_p xhold.ck_p 0 {clock(self.first, self.cycles)}",
-                f"vhdin hdin 0 {logic(data)}",
-                f"vhold_s3 xhold.s3 0 {levels(captured)}"]
+        name = self.output.replace(".", "_")
+        lines = [f"v{self.pin.replace('.', '_')} {self.pin} 0 {clock(self.first, self.cycles)}",
+                 f"v{name} {self.output} 0 {levels(captured)}"]
+        if self.data:
+            lines.append(f"v{self.data} {self.data} 0 {logic(data)}")
+        return lines

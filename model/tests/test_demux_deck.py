@@ -41,6 +41,7 @@ class Demux:
     restarts: tuple = ("cycle", "cycle", "cycle")       # dividers from 010, 101, 111: cycle, wide, caught
     probe_delays: dict = field(default_factory=lambda: dict.fromkeys(CELLS, 20e-12))
     steer_delays: dict = field(default_factory=lambda: dict.fromkeys(CELLS, 150e-12))
+    din_delays: tuple = (200e-12, 200e-12, 200e-12, 200e-12)
     hold: HoldSweep = field(default_factory=lambda: HoldSweep(-50e-12, -100e-12, cycles=CYCLES - 1))
     dead_hold_clock: bool = False
     currents: tuple = (35e-6, 60e-6)                    # demux5 and div5 supply
@@ -53,7 +54,7 @@ class Demux:
         return FIRST + (edge - 1) * CYCLE
 
     def din(self, index, edge):
-        """DIN of one demux5 just before DLCK edge edge; it changes 200 ps after each edge."""
+        """DIN of one demux5 just before DLCK edge edge; it changes din_delays after each edge."""
         return self.bits[index][edge]
 
     def word(self, index, load):
@@ -79,7 +80,8 @@ class Demux:
 
         # DIN streams and words
         for index in range(4):
-            changes = [(0.0, self.din(index, 1))] + [(self.edge_time(edge) + 0.2e-9, self.din(index, edge + 1))
+            changes = [(0.0, self.din(index, 1))] + [(self.edge_time(edge) + self.din_delays[index],
+                                                      self.din(index, edge + 1))
                                                      for edge in range(1, CYCLES)]
             lines.append(f"vdin{index} din{index} 0 {levels(changes)}")
             for bit in range(5):
@@ -136,6 +138,7 @@ def test_passes_a_correct_demultiplexer(tmp_path):
     assert found["clk200_high_ns"] == pytest.approx(3, abs=1e-3)
     assert found["load_period_ns"] == pytest.approx(5, abs=1e-3)
     assert found["load_width_ns"] == pytest.approx(1, abs=1e-3)
+    assert found["din_after_clock_ps"] == pytest.approx(200 - 20, abs=1)
 
     # The sampled current of a 20 ps clock edge into a pin integrates about 1 % short.
     assert found["demux_current_ua"] == pytest.approx(35, rel=1e-4)
@@ -255,6 +258,29 @@ def test_flop_hold_ignores_a_kept_edge_before_a_taken_one(tmp_path):
 
 def test_fails_without_the_spare_clock_pin(tmp_path):
     code, text = run_demux(tmp_path, Demux(dead_hold_clock=True))
+    assert code != 0
+    found = figures(text)
+    assert found["demux_word_errors"] == 0
+    assert found["measure_failures"] >= 1
+
+
+@pytest.mark.parametrize("early", [0, 3])
+def test_din_after_clock_takes_the_earliest_stream(tmp_path, early):
+    # One stream changes 90 ps after DLCK, 70 ps after its cell's clock pin, the others 200 ps after.
+    delays = [200e-12] * 4
+    delays[early] = 90e-12
+    code, text = run_demux(tmp_path, Demux(din_delays=tuple(delays)))
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found["demux_word_errors"] == 0
+    assert found["din_after_clock_ps"] == pytest.approx(90 - 20, abs=1)
+
+
+def test_fails_when_no_din_changes(tmp_path):
+    # The word flip-flops' inputs still toggle, so only the DIN figure has nothing to read.
+    demux = Demux()
+    demux.bits = [[0] * len(bits) for bits in demux.bits]
+    code, text = run_demux(tmp_path, demux)
     assert code != 0
     found = figures(text)
     assert found["demux_word_errors"] == 0

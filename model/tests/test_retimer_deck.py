@@ -1,8 +1,9 @@
-"""Word, decision, setup, hold, current and pin figures of bench/retimer.sp on logic waveforms.
+"""Clock lag, word, decision, setup, hold, current and pin figures of bench/retimer.sp on logic waveforms.
 
 The circuit holds the deck's own test sources and, for every node that the measurement reads, a
-source with a known waveform: the samplers' decisions, the retimer's inner nodes and outputs, the
-words, LOAD, the clocks and the spare flip-flop of the hold sweep.
+source with a known waveform: the samplers' decisions, the retimer's inner nodes, clock pins and
+outputs, the words, LOAD, the clocks and the spare elements of the hold sweeps. Each logic clock
+reaches its pin over a 100 ps line from a source that the deck moves.
 """
 
 from dataclasses import dataclass, field
@@ -10,14 +11,26 @@ from dataclasses import dataclass, field
 import numpy as np
 import pytest
 
-from deck_runs import HoldSweep, clock, deck_lines, figures, levels, logic, run_control, spice_number
+from deck_runs import (ROOT, HoldSweep, clock, deck_lines, figures, include, levels, logic, run_control,
+                       spice_number)
 
-FIRST = 0.56e-9
+FIRST = 0.56e-9                 # first DSCK rise at its pin
+LAG = 160e-12                   # lag_ps of bench/clock_limits.sp
+LOGIC = FIRST + LAG             # first DLCK rise at its pin, once the deck has moved its source
+LINE = 100e-12
 CYCLE = 1e-9
 CYCLES = 42
 SLOT = 0.25e-9
 SAMPLERS = ("D0", "E0", "D1", "E1")
 DEMUXES = ("xdmd0", "xdmd1", "xdme0", "xdme1")
+CLOCKS = (("dsck", "dlck"), ("esck", "elck"), ("dsckb", "dlckb"), ("esckb", "elckb"))
+CAPTURE_PINS = ("xrt.dlck_p", "xrt.elck_p", "xrt.dlckb_p", "xrt.elckb_p")
+
+
+def spare_sweeps(flop=(-50e-12, -100e-12), latch=(-20e-12, -70e-12)):
+    """Hold sweeps of the spare retimer: its D0 flip-flop and its D1 latch on one D line."""
+    return (HoldSweep(*flop, cycles=CYCLES - 1, pin="xspare.dlck_p", data="rdin", output="xspare.d0a"),
+            HoldSweep(*latch, cycles=CYCLES - 1, pin="xspare.dlckb_p", data=None, output="xspare.d1a"))
 
 
 def slot_signs():
@@ -34,11 +47,13 @@ def slot_signs():
 
 @dataclass
 class Retimer:
-    """Known waveforms of the bench's nodes. Delays are in seconds after the clock that launches."""
-    sampler_delay: float = 100e-12
+    """Known waveforms of the bench's nodes. Delays are in seconds after the clock that launches:
+    DSCK and its phases for the samplers, DLCK and its phases for the rest."""
+    sampler_delays: dict = field(default_factory=lambda: dict.fromkeys(SAMPLERS, 260e-12))
     forced: dict = field(default_factory=dict)          # sampler name: decision it always gives
     inner_delays: dict = field(default_factory=lambda: {"d0a": 150e-12, "e0a": 300e-12,
                                                         "d1a": 120e-12, "e1a": 60e-12})
+    capture_delays: dict = field(default_factory=lambda: dict.fromkeys(CAPTURE_PINS, 40e-12))
     glitched: tuple = ()                                # inner nodes that glitch before each change
     loads: tuple = (10, 15, 20, 25, 30, 35)             # DLCK edges (from 1) with LOAD high before them
     word_fault: str = ""                                # "swap" RD1 with RE1, or "late" D0 by a cycle
@@ -47,9 +62,13 @@ class Retimer:
     steer_delays: dict = field(default_factory=lambda: dict.fromkeys(DEMUXES, 150e-12))
     dead_probe: str = ""
     hold: HoldSweep = field(default_factory=lambda: HoldSweep(-50e-12, -100e-12, cycles=CYCLES - 1))
+    spare: tuple = field(default_factory=spare_sweeps)
     current: float = 180e-6
     source_resistance: float = 250
     pins: dict = field(default_factory=lambda: {"dl": 12e-15, "dlb": 7e-15, "el": 20e-15, "elb": 4e-15})
+    starts: tuple = (130e-12, 190e-12, 145e-12, 175e-12)   # first lag of each logic clock, before the move
+    fixed_lag: dict = field(default_factory=dict)       # logic clock: lag of a pin that no source moves
+    dead_clock: str = ""                                # clock pin held low
 
     def __post_init__(self):
         self.signs, self.centres = slot_signs()
@@ -63,7 +82,8 @@ class Retimer:
         changes = [(0.0, 0)]
         for cycle in range(CYCLES - 1):
             slot = 4 * cycle + sampler
-            changes.append((FIRST + cycle * CYCLE + sampler * SLOT + self.sampler_delay, int(self.decision(slot))))
+            delay = self.sampler_delays[SAMPLERS[sampler]]
+            changes.append((FIRST + cycle * CYCLE + sampler * SLOT + delay, int(self.decision(slot))))
         return levels(changes)
 
     def inner_wave(self, name):
@@ -75,7 +95,7 @@ class Retimer:
         for cycle in range(1, CYCLES - 1):
             value = int(self.decision(4 * (cycle - 1) + sampler))
             if value != level:
-                time = FIRST + cycle * CYCLE + launch + self.inner_delays[name]
+                time = LOGIC + cycle * CYCLE + launch + self.inner_delays[name]
                 if name in self.glitched:
                     crossings += [time - 0.3e-9, time - 0.25e-9]
                 crossings.append(time)
@@ -96,7 +116,7 @@ class Retimer:
         return data, edge
 
     def edge_time(self, edge):
-        return FIRST + (edge - 1) * CYCLE
+        return LOGIC + (edge - 1) * CYCLE
 
     def word_sources(self):
         lines = []
@@ -113,25 +133,47 @@ class Retimer:
         return lines
 
     def clock_sources(self):
+        """Pulse sources as the deck's, whose 60 ps edges cross 30 ps after they start. Each logic
+        clock's source feeds its pin over a matched 100 ps line, so the deck's move of the source
+        moves the pin. A clock in fixed_lag gets a pin source of its own, which no move reaches."""
         lines = []
-        for name, shift in (("dsck", 0), ("dlck", 0), ("elck", SLOT), ("dlckb", 2 * SLOT), ("elckb", 3 * SLOT)):
-            lines.append(f"v{name} {name} 0 {clock(FIRST + shift, CYCLES)}")
+        for index, (sampler, logic_clock) in enumerate(CLOCKS):
+            start = FIRST + index * SLOT - 30e-12
+            lines.append(f"v{sampler} {sampler} 0 {self.pulse(start, sampler)}")
+            source = start + self.starts[index] - LINE
+            lines.append(f"v{logic_clock} {logic_clock}_src 0 {self.pulse(source, logic_clock)}")
+            if logic_clock in self.fixed_lag:
+                lines += [f"rline_{logic_clock} {logic_clock}_src 0 50",
+                          f"vfixed_{logic_clock} {logic_clock} 0 "
+                          f"{self.pulse(start + self.fixed_lag[logic_clock], logic_clock)}"]
+            else:
+                lines += [f"tline_{logic_clock} {logic_clock}_src 0 {logic_clock} 0 z0=50 td={LINE:g}",
+                          f"rline_{logic_clock} {logic_clock} 0 50"]
+        for pin in CAPTURE_PINS:
+            phase = CAPTURE_PINS.index(pin) * SLOT
+            lines.append(f"v{pin.replace('.', '_')} {pin} 0 "
+                         f"{clock(LOGIC + phase + self.capture_delays[pin], CYCLES - 1)}")
         return lines
+
+    def pulse(self, start, name):
+        if name == self.dead_clock:
+            return "0"
+        return f"pulse(0 1.2 {start:.6g} 60p 60p 0.44n 1n)"
 
     def demux_sources(self):
         lines = []
         for index, (cell, din) in enumerate(zip(DEMUXES, ("rd0", "rd1", "re0", "re1"))):
-            probe = "0" if cell == self.dead_probe else clock(FIRST + self.probe_delays[cell], CYCLES - 1)
+            probe = "0" if cell == self.dead_probe else clock(LOGIC + self.probe_delays[cell], CYCLES - 1)
             lines.append(f"v{cell}_ck_p {cell}.ck_p 0 {probe}")
-            toggles = [FIRST + cycle * CYCLE + self.output_delays[cell] for cycle in range(1, CYCLES - 1)]
+            toggles = [LOGIC + cycle * CYCLE + self.output_delays[cell] for cycle in range(1, CYCLES - 1)]
             lines.append(f"v{din} {din} 0 {logic(toggles, index % 2)}")
             for node in range(5):
-                toggles = [FIRST + cycle * CYCLE + self.steer_delays[cell] for cycle in range(1, CYCLES - 1)]
+                toggles = [LOGIC + cycle * CYCLE + self.steer_delays[cell] for cycle in range(1, CYCLES - 1)]
                 lines.append(f"v{cell}_mx{node} {cell}.mx{node} 0 {logic(toggles, node % 2)}")
         return lines
 
     def circuit(self):
-        lines = ["vsup vdd 0 1.2",
+        lines = ["vsup vdd 0 1.2", deck_lines("retimer.sp", r"\.csparam"),
                  "vrestp restp 0 0.851", "vrestn restn 0 0.849",
                  f"rp restp inp {self.source_resistance}", f"rn restn inn {self.source_resistance}",
                  deck_lines("retimer.sp", "iap"), deck_lines("retimer.sp", "ibp")]
@@ -141,6 +183,8 @@ class Retimer:
         for name in ("d0a", "e0a", "d1a", "e1a"):
             lines.append(f"v{name} xrt.{name} 0 {self.inner_wave(name)}")
         lines += self.word_sources() + self.demux_sources() + self.hold.sources()
+        for sweep in self.spare:
+            lines += sweep.sources()
         lines += ["virt vdd vdd_rt 0", f"irt vdd_rt 0 dc {self.current:g}"]
         for pin, node in (("dl", "dlck"), ("dlb", "dlckb"), ("el", "elck"), ("elb", "elckb")):
             lines += [f"vp{pin} {node} {node}_rt 0", f"rpin_{pin} {node}_rt {node}_pin 500",
@@ -159,7 +203,8 @@ class Retimer:
 
 
 def run_retimer(folder, retimer):
-    return run_control(folder, "retimer.sp", retimer.circuit())
+    limits = include(folder, ROOT / "bench" / "clock_limits.sp")
+    return run_control(folder, "retimer.sp", f"{limits}\n{retimer.circuit()}")
 
 
 def test_passes_a_correct_retimer(tmp_path):
@@ -184,7 +229,23 @@ def test_passes_a_correct_retimer(tmp_path):
     assert found["setup_e1a_ps"] == pytest.approx(750 - 60, abs=1)
     assert found["setup_slack_ps"] == pytest.approx(750 - 300, abs=1)
 
-    # The sampled current of a 20 ps clock edge into a pin integrates about 1 % short.
+    # Every logic clock was moved onto the stated lag.
+    for name in ("dlck", "elck", "dlckb", "elckb"):
+        assert found[f"lag_{name}_ps"] == pytest.approx(160, abs=0.5)
+    assert abs(found["lag_error_ps"]) < 0.5
+
+    # Each sampler output changes 260 ps after its sampler clock, 60 ps after its capture pin,
+    # which rises 40 ps after its logic clock. The flip-flop needs -35 ps and the latch -15 ps.
+    assert found["retimer_flop_hold_ps"] == pytest.approx(-35, abs=0.5)
+    assert found["retimer_latch_hold_ps"] == pytest.approx(-15, abs=0.5)
+    for name in ("d0", "e0", "d1", "e1"):
+        assert found[f"hold_sampler_{name}_interval_ps"] == pytest.approx(60, abs=1)
+        assert found[f"setup_sampler_{name}_ps"] == pytest.approx(940, abs=1)
+    assert found["hold_sampler_d0_ps"] == pytest.approx(95, abs=1)
+    assert found["hold_sampler_e1_ps"] == pytest.approx(75, abs=1)
+    assert found["hold_sampler_margin_ps"] == pytest.approx(75, abs=1)
+    assert found["setup_sampler_ps"] == pytest.approx(940, abs=1)
+
     assert found["retimer_current_ua"] == pytest.approx(180, rel=1e-4)
     assert found["retimer_dlck_pin_ff"] == pytest.approx(12, rel=0.02)
     assert found["retimer_dlckb_pin_ff"] == pytest.approx(7, rel=0.02)
@@ -245,14 +306,17 @@ def test_counts_swapped_d1_and_e1(tmp_path):
 def test_counts_wrong_decisions_of_one_sampler(tmp_path, sampler, decision):
     # A sampler that always decides one way is wrong wherever the current has the other sign, in
     # the 1 mV part and in the 200 mV part after 22.65 ns alike. The retimer passes it on unchanged.
+    # Its output never changes, so its first capture has no hold figure and the run is void.
     retimer = Retimer(forced={sampler: decision})
     index = SAMPLERS.index(sampler)
     wrong = [slot for slot, _ in retimer.checked_slots() if slot % 4 == index and retimer.signs[slot] != decision]
     large = [slot for slot in wrong if retimer.centres[slot] > 22.65e-9]
     assert 0 < len(large) < len(wrong)
     code, text = run_retimer(tmp_path, retimer)
-    assert code == 0, text[-3000:]
+    assert code != 0
     found = figures(text)
+    assert found["measure_failures"] == 1
+    assert found[f"hold_sampler_{sampler.lower()}_interval_ps"] == pytest.approx(1e12)
     assert found["retimer_errors"] == 0
     assert found["decision_errors"] == len(wrong)
     assert found["large_decision_errors"] == len(large)
@@ -346,3 +410,98 @@ def test_fails_without_a_demux_clock_pin(tmp_path):
     found = figures(text)
     assert found["retimer_errors"] == 0
     assert found["measure_failures"] >= 1
+
+
+# First capture: the earliest sampler output against its element's need, in both orders of the
+# flip-flop and latch streams. E0 changes 35 ps after its flip-flop's pin (margin 70 ps), or E1
+# 40 ps after its latch's pin (margin 55 ps), and every other stream 60 ps after.
+@pytest.mark.parametrize("early, delay, margin", [("E0", 235e-12, 70), ("E1", 240e-12, 55)])
+def test_sampler_hold_picks_the_worst_stream(tmp_path, early, delay, margin):
+    delays = dict.fromkeys(SAMPLERS, 260e-12)
+    delays[early] = delay
+    code, text = run_retimer(tmp_path, Retimer(sampler_delays=delays))
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found["retimer_errors"] == 0
+    assert found[f"hold_sampler_{early.lower()}_interval_ps"] == pytest.approx(delay * 1e12 - 200, abs=1)
+    assert found["hold_sampler_margin_ps"] == pytest.approx(margin, abs=1)
+    assert found[f"setup_sampler_{early.lower()}_ps"] == pytest.approx(1000 - (delay * 1e12 - 200), abs=1)
+    assert found["setup_sampler_ps"] == pytest.approx(940, abs=1)
+
+
+# A stream that changes 400 ps after D1's latch pin, or 350 ps after E0's flip-flop pin, has the least setup.
+@pytest.mark.parametrize("late, delay", [("D1", 600e-12), ("E0", 550e-12)])
+def test_sampler_setup_picks_the_latest_stream(tmp_path, late, delay):
+    delays = dict.fromkeys(SAMPLERS, 260e-12)
+    delays[late] = delay
+    code, text = run_retimer(tmp_path, Retimer(sampler_delays=delays))
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found["retimer_errors"] == 0
+    assert found["setup_sampler_ps"] == pytest.approx(1000 - (delay * 1e12 - 200), abs=1)
+    assert found["hold_sampler_margin_ps"] == pytest.approx(75, abs=1)
+
+
+@pytest.mark.parametrize("late", ["xrt.dlck_p", "xrt.elckb_p"])
+def test_sampler_hold_takes_the_latest_capture_pin(tmp_path, late):
+    # A capture pin 90 ps after its logic clock leaves its stream 10 ps of hold interval.
+    pins = dict.fromkeys(CAPTURE_PINS, 40e-12)
+    pins[late] = 90e-12
+    code, text = run_retimer(tmp_path, Retimer(capture_delays=pins))
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    need = -35 if late == "xrt.dlck_p" else -15
+    assert found["hold_sampler_margin_ps"] == pytest.approx(10 - need, abs=1)
+
+
+def test_sampler_hold_goes_negative_when_the_output_leads_the_pin(tmp_path):
+    # D1 changes 180 ps after DSCKB, 20 ps before its latch closes: a hold failure, not a setup.
+    delays = dict.fromkeys(SAMPLERS, 260e-12)
+    delays["D1"] = 180e-12
+    code, text = run_retimer(tmp_path, Retimer(sampler_delays=delays))
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found["hold_sampler_d1_interval_ps"] == pytest.approx(-20, abs=1)
+    assert found["hold_sampler_margin_ps"] == pytest.approx(-20 + 15, abs=1)
+
+
+def test_retimer_element_needs_follow_their_sweeps(tmp_path):
+    # Flip-flop and latch needs swapped against the default: -15 and -35 ps.
+    code, text = run_retimer(tmp_path, Retimer(spare=spare_sweeps((-20e-12, -70e-12), (-50e-12, -100e-12))))
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found["retimer_flop_hold_ps"] == pytest.approx(-15, abs=0.5)
+    assert found["retimer_latch_hold_ps"] == pytest.approx(-35, abs=0.5)
+    assert found["hold_sampler_margin_ps"] == pytest.approx(75, abs=1)
+
+
+def test_fails_when_the_spare_latch_takes_every_edge(tmp_path):
+    code, text = run_retimer(tmp_path, Retimer(spare=spare_sweeps(latch=(-50e-12, 100e-12))))
+    assert code != 0
+    assert figures(text)["measure_failures"] >= 1
+
+
+# Lag: a pin that the moved source does not reach keeps its own lag.
+@pytest.mark.parametrize("clock_pin, lag", [("elck", 161.5e-12), ("dlckb", 158.6e-12)])
+def test_accepts_a_lag_within_two_ps(tmp_path, clock_pin, lag):
+    code, text = run_retimer(tmp_path, Retimer(fixed_lag={clock_pin: lag}))
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found[f"lag_{clock_pin}_ps"] == pytest.approx(lag * 1e12, abs=0.5)
+    assert found["lag_error_ps"] == pytest.approx(lag * 1e12 - 160, abs=0.5)
+
+
+@pytest.mark.parametrize("clock_pin, lag", [("elck", 163e-12), ("dlck", 157e-12), ("elckb", 320e-12)])
+def test_stops_on_a_wrong_lag(tmp_path, clock_pin, lag):
+    code, text = run_retimer(tmp_path, Retimer(fixed_lag={clock_pin: lag}))
+    assert code != 0
+    assert "more than lag_ps at its pins" in text
+    assert "retimer_errors" not in figures(text)
+
+
+@pytest.mark.parametrize("dead", ["elckb", "dsck"])
+def test_stops_without_a_clock_edge(tmp_path, dead):
+    code, text = run_retimer(tmp_path, Retimer(dead_clock=dead))
+    assert code != 0
+    assert "no rising edge" in text
+    assert "retimer_errors" not in figures(text)
