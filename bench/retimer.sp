@@ -212,14 +212,15 @@ xmhd4p hdin hd_3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 xwhdin hdin 0 cparasitic c=5f
 xhold hdin hck 0 hq4 hq3 hq2 hq1 hq0 vdd 0 demux5
 
-* hold need of the retimer's first capture: a spare retimer with all four clock pins on one
-* logic clock driver, and D0 (flip-flop on DLCK) and D1 (latch closing on DLCKB) on one data
-* line swept across the clock in 10 ps steps as above
+* Hold need of the retimer's first capture, delay stage included: a spare retimer with all four
+* clock pins on one logic clock driver, and D0 (flip-flop on DLCK) and D1 (latch closing on
+* DLCKB) on one data line. It starts 150 ps earlier than the demux5's and takes 36 edges, which
+* span about -360 to 0 ps against the clock pins at ff.
 vrck rck_src 0 pulse(0 {vdd} 0.5n 60p 60p 0.44n 1n)
 xrrck rck_src rck_in 0 rppd w=4u l=0.5u
 xlrck rck_in rck vdd 0 lck_driver
 xwrck rck 0 cparasitic c=30f
-vrd rd_src 0 pulse(0 {vdd} 2.43n 60p 60p 0.95n 2.02n)
+vrd rd_src 0 pulse(0 {vdd} 2.28n 60p 60p 0.95n 2.02n)
 xrrd rd_src rd_in 0 rppd w=4u l=0.5u
 xmrd1n rd_1 rd_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmrd1p rd_1 rd_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
@@ -510,8 +511,11 @@ let need_reads = vector(3)
 let need_reads[0] = 0.5n
 let need_reads[1] = 0.5n
 let need_reads[2] = 0.3n
+let need_trials = vector(3)
+let need_trials[0] = 26
+let need_trials[1] = 36
+let need_trials[2] = 36
 let needs = vector(3)
-let hold_trials = 26
 let element = 1
 while element <= 3
   set need_pin = $need_pins[$&element]
@@ -519,9 +523,10 @@ while element <= 3
   set need_output = $need_outputs[$&element]
   let index = element - 1
   let read = need_reads[index]
-  let hold_delta = vector(26)*0
-  let hold_kept = vector(26)*0
-  let hold_rising = vector(26)*0
+  let hold_trials = need_trials[index]
+  let hold_delta = vector(36)*0
+  let hold_kept = vector(36)*0
+  let hold_rising = vector(36)*0
   let k = 0
   while k < hold_trials
     let j = k + 3
@@ -529,8 +534,8 @@ while element <= 3
     let td = -1
     meas tran tc when v($need_pin)=$&half rise=$&j
     if tc > 0
-      let wa = tc - 0.4n
-      let wb = tc + 0.4n
+      let wa = tc - 0.5n
+      let wb = tc + 0.5n
       meas tran td when v($need_input)=$&half cross=1 from=$&wa to=$&wb
     end
     if (tc < 0) or (td < 0)
@@ -584,15 +589,19 @@ let retimer_flop_hold_ps = needs[1]*1e12
 let retimer_latch_hold_ps = needs[2]*1e12
 
 * First capture in the retimer: each sampler output against the edge at its element's clock pin
-* (the flip-flops of D0 and E0, the latches of D1 and E1). Hold is the earliest change after the
-* edge, setup the time from the last change since the edge before.
+* (the flip-flops of D0 and E0, the latches of D1 and E1). Hold is the earliest change of the
+* sampler output after the edge, against the need of delay stage and element together. Setup is
+* taken at the element's own D, behind the delay stage, from its change since the edge before.
+* Either input changes once a cycle.
 set capture_inputs = ( d0 e0 d1 e1 )
+set capture_delayed = ( xrt.d0d xrt.e0d xrt.d1d xrt.e1d )
 set capture_pins = ( xrt.dlck_p xrt.elck_p xrt.dlckb_p xrt.elckb_p )
 let capture_hold = vector(4)*0 + 1
 let capture_setup = vector(4)*0 + 1
 let stream = 1
 while stream <= 4
   set capture_input = $capture_inputs[$&stream]
+  set capture_element = $capture_delayed[$&stream]
   set capture_pin = $capture_pins[$&stream]
   let index = stream - 1
   let previous = -1
@@ -621,11 +630,11 @@ while stream <= 4
         end
       end
       if previous > 0
-        meas tran vb find v($capture_input) at=$&previous
-        meas tran va find v($capture_input) at=$&tc
+        meas tran vb find v($capture_element) at=$&previous
+        meas tran va find v($capture_element) at=$&tc
         if (vb > half) ne (va > half)
           let tx = -1
-          meas tran tx when v($capture_input)=$&half cross=LAST from=$&previous to=$&tc
+          meas tran tx when v($capture_element)=$&half cross=1 from=$&previous to=$&tc
           if tx < 0
             let failures = failures + 1
           else

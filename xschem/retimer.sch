@@ -107,14 +107,14 @@ C {lab_pin.sym} 1420 130 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1420 100 0 0 {name=l64 lab=VSS}
 T {D1 latch, open while DLCKB is low} -40 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l65 lab=D1}
+C {lab_pin.sym} 20 370 0 0 {name=l65 lab=d1d}
 C {lab_pin.sym} -20 400 0 0 {name=l66 lab=dlckb_p}
 C {lab_pin.sym} 20 430 0 0 {name=l67 lab=d1x}
 C {lab_pin.sym} 20 400 0 0 {name=l68 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MN9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l69 lab=d1x}
 C {lab_pin.sym} -20 500 0 0 {name=l70 lab=dlckb_n}
-C {lab_pin.sym} 20 530 0 0 {name=l71 lab=D1}
+C {lab_pin.sym} 20 530 0 0 {name=l71 lab=d1d}
 C {lab_pin.sym} 20 500 0 0 {name=l72 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MP10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l73 lab=VDD}
@@ -159,14 +159,14 @@ C {lab_pin.sym} 620 530 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 620 500 0 0 {name=l104 lab=VSS}
 T {E1 latch, open while ELCKB is low} 760 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MP14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 370 0 0 {name=l105 lab=E1}
+C {lab_pin.sym} 820 370 0 0 {name=l105 lab=e1d}
 C {lab_pin.sym} 780 400 0 0 {name=l106 lab=elckb_p}
 C {lab_pin.sym} 820 430 0 0 {name=l107 lab=e1x}
 C {lab_pin.sym} 820 400 0 0 {name=l108 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MN14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 0 {name=l109 lab=e1x}
 C {lab_pin.sym} 780 500 0 0 {name=l110 lab=elckb_n}
-C {lab_pin.sym} 820 530 0 0 {name=l111 lab=E1}
+C {lab_pin.sym} 820 530 0 0 {name=l111 lab=e1d}
 C {lab_pin.sym} 820 500 0 0 {name=l112 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MP15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l113 lab=VDD}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 1420 530 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 1420 500 0 0 {name=l144 lab=VSS}
 T {first capture, own clocks} -40 780 0 0 0.25 0.25 {}
 C {dff.sym} 0 900 0 0 {name=x_d0a}
-C {lab_pin.sym} -70 880 0 0 {name=l145 lab=D0}
+C {lab_pin.sym} -70 880 0 0 {name=l145 lab=d0d}
 C {lab_pin.sym} -70 900 0 0 {name=l146 lab=dlck_p}
 C {lab_pin.sym} -70 920 0 0 {name=l147 lab=dlck_n}
 C {lab_pin.sym} 70 880 0 0 {name=l148 lab=d0a}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 70 900 0 0 {name=l149 lab=d0a_b}
 C {lab_pin.sym} 0 840 0 0 {name=l150 lab=VDD}
 C {lab_pin.sym} 0 960 0 0 {name=l151 lab=VSS}
 C {dff.sym} 300 900 0 0 {name=x_e0a}
-C {lab_pin.sym} 230 880 0 0 {name=l152 lab=E0}
+C {lab_pin.sym} 230 880 0 0 {name=l152 lab=e0d}
 C {lab_pin.sym} 230 900 0 0 {name=l153 lab=elck_p}
 C {lab_pin.sym} 230 920 0 0 {name=l154 lab=elck_n}
 C {lab_pin.sym} 370 880 0 0 {name=l155 lab=e0a}
@@ -295,3 +295,87 @@ C {lab_pin.sym} 1000 1230 0 0 {name=l208 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1100 1200 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1100 1170 0 0 {name=l209 lab=e0a}
 C {lab_pin.sym} 1100 1230 0 0 {name=l210 lab=VSS}
+T {hold delay ahead of each first capture: two inverters with L = 0.3u, about 95 ps at ff_1v26_m5c and 170 ps at ss_1v14_105c.
+With DLCK 160 ps behind DSCK, a fast decision reached x_d0a 96 ps ahead of its clock at ff and was taken a cycle early
+(bench/retimer.sp, hold_sampler_margin_ps -42 ps). The delay moves every sampler output past its capturing edge,
+and costs setup, of which the first capture has several hundred ps.} -40 1300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MP19 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l211 lab=VDD}
+C {lab_pin.sym} -20 1500 0 0 {name=l212 lab=D0}
+C {lab_pin.sym} 20 1530 0 0 {name=l213 lab=d0i}
+C {lab_pin.sym} 20 1500 0 0 {name=l214 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MN19 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l215 lab=d0i}
+C {lab_pin.sym} -20 1600 0 0 {name=l216 lab=D0}
+C {lab_pin.sym} 20 1630 0 0 {name=l217 lab=VSS}
+C {lab_pin.sym} 20 1600 0 0 {name=l218 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1500 0 0 {name=MP20 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 0 {name=l219 lab=VDD}
+C {lab_pin.sym} 180 1500 0 0 {name=l220 lab=d0i}
+C {lab_pin.sym} 220 1530 0 0 {name=l221 lab=d0d}
+C {lab_pin.sym} 220 1500 0 0 {name=l222 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MN20 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1570 0 0 {name=l223 lab=d0d}
+C {lab_pin.sym} 180 1600 0 0 {name=l224 lab=d0i}
+C {lab_pin.sym} 220 1630 0 0 {name=l225 lab=VSS}
+C {lab_pin.sym} 220 1600 0 0 {name=l226 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MP21 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 0 {name=l227 lab=VDD}
+C {lab_pin.sym} 380 1500 0 0 {name=l228 lab=E0}
+C {lab_pin.sym} 420 1530 0 0 {name=l229 lab=e0i}
+C {lab_pin.sym} 420 1500 0 0 {name=l230 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MN21 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l231 lab=e0i}
+C {lab_pin.sym} 380 1600 0 0 {name=l232 lab=E0}
+C {lab_pin.sym} 420 1630 0 0 {name=l233 lab=VSS}
+C {lab_pin.sym} 420 1600 0 0 {name=l234 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=MP22 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 0 {name=l235 lab=VDD}
+C {lab_pin.sym} 580 1500 0 0 {name=l236 lab=e0i}
+C {lab_pin.sym} 620 1530 0 0 {name=l237 lab=e0d}
+C {lab_pin.sym} 620 1500 0 0 {name=l238 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MN22 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1570 0 0 {name=l239 lab=e0d}
+C {lab_pin.sym} 580 1600 0 0 {name=l240 lab=e0i}
+C {lab_pin.sym} 620 1630 0 0 {name=l241 lab=VSS}
+C {lab_pin.sym} 620 1600 0 0 {name=l242 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MP23 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 0 {name=l243 lab=VDD}
+C {lab_pin.sym} 780 1500 0 0 {name=l244 lab=D1}
+C {lab_pin.sym} 820 1530 0 0 {name=l245 lab=d1i}
+C {lab_pin.sym} 820 1500 0 0 {name=l246 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MN23 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1570 0 0 {name=l247 lab=d1i}
+C {lab_pin.sym} 780 1600 0 0 {name=l248 lab=D1}
+C {lab_pin.sym} 820 1630 0 0 {name=l249 lab=VSS}
+C {lab_pin.sym} 820 1600 0 0 {name=l250 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=MP24 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1470 0 0 {name=l251 lab=VDD}
+C {lab_pin.sym} 980 1500 0 0 {name=l252 lab=d1i}
+C {lab_pin.sym} 1020 1530 0 0 {name=l253 lab=d1d}
+C {lab_pin.sym} 1020 1500 0 0 {name=l254 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1600 0 0 {name=MN24 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1570 0 0 {name=l255 lab=d1d}
+C {lab_pin.sym} 980 1600 0 0 {name=l256 lab=d1i}
+C {lab_pin.sym} 1020 1630 0 0 {name=l257 lab=VSS}
+C {lab_pin.sym} 1020 1600 0 0 {name=l258 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MP25 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l259 lab=VDD}
+C {lab_pin.sym} 1180 1500 0 0 {name=l260 lab=E1}
+C {lab_pin.sym} 1220 1530 0 0 {name=l261 lab=e1i}
+C {lab_pin.sym} 1220 1500 0 0 {name=l262 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MN25 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 0 {name=l263 lab=e1i}
+C {lab_pin.sym} 1180 1600 0 0 {name=l264 lab=E1}
+C {lab_pin.sym} 1220 1630 0 0 {name=l265 lab=VSS}
+C {lab_pin.sym} 1220 1600 0 0 {name=l266 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=MP26 l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1470 0 0 {name=l267 lab=VDD}
+C {lab_pin.sym} 1380 1500 0 0 {name=l268 lab=e1i}
+C {lab_pin.sym} 1420 1530 0 0 {name=l269 lab=e1d}
+C {lab_pin.sym} 1420 1500 0 0 {name=l270 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MN26 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1570 0 0 {name=l271 lab=e1d}
+C {lab_pin.sym} 1380 1600 0 0 {name=l272 lab=e1i}
+C {lab_pin.sym} 1420 1630 0 0 {name=l273 lab=VSS}
+C {lab_pin.sym} 1420 1600 0 0 {name=l274 lab=VSS}

@@ -126,23 +126,23 @@ def include(folder, path):
 
 class HoldSweep:
     """The spare cell of a hold sweep in the retimer and demux benches, as known waveforms: the
-    capturing element's clock pin, its D (hdin by default), whose 26 edges read start at -215 ps
-    against the clock pin and step 10 ps later each, and the element's output. By default these are
+    capturing element's clock pin, its D (hdin by default), whose edges read (26 by default) start at
+    start (-215 ps) against the clock pin and step 10 ps later each, and the element's output. By default these are
     the spare demux5's xhold.ck_p, hdin and first flip-flop xhold.s3. A rising D edge is kept out of
     the element from rise seconds after the clock pin on, a falling one from fall on, except for the
     edges numbered in stray, whose outcome is the other one (as near a metastable point).
     data=False leaves out the D source, for a second element on the same D."""
 
     def __init__(self, rise, fall, first=0.64e-9, cycles=30, stray=(), pin="xhold.ck_p", data="hdin",
-                 output="xhold.s3"):
+                 output="xhold.s3", trials=26, start=-215e-12):
         self.rise, self.fall, self.first, self.cycles, self.stray = rise, fall, first, cycles, stray
-        self.pin, self.data, self.output = pin, data, output
+        self.pin, self.data, self.output, self.trials, self.start = pin, data, output, trials, start
 
     def edges(self):
         """(delay of the D edge after the clock pin, rising, kept) of each edge read."""
         found = []
-        for trial in range(26):
-            delay = -215e-12 + 10e-12 * trial
+        for trial in range(self.trials):
+            delay = self.start + 10e-12 * trial
             rising = trial % 2 == 0
             kept = delay >= (self.rise if rising else self.fall)
             found.append((delay, rising, kept != (trial in self.stray)))

@@ -27,10 +27,13 @@ CLOCKS = (("dsck", "dlck"), ("esck", "elck"), ("dsckb", "dlckb"), ("esckb", "elc
 CAPTURE_PINS = ("xrt.dlck_p", "xrt.elck_p", "xrt.dlckb_p", "xrt.elckb_p")
 
 
-def spare_sweeps(flop=(-50e-12, -100e-12), latch=(-20e-12, -70e-12)):
-    """Hold sweeps of the spare retimer: its D0 flip-flop and its D1 latch on one D line."""
-    return (HoldSweep(*flop, cycles=CYCLES - 1, pin="xspare.dlck_p", data="rdin", output="xspare.d0a"),
-            HoldSweep(*latch, cycles=CYCLES - 1, pin="xspare.dlckb_p", data=None, output="xspare.d1a"))
+def spare_sweeps(flop=(-150e-12, -200e-12), latch=(-120e-12, -170e-12)):
+    """Hold sweeps of the spare retimer: its D0 flip-flop and its D1 latch on one D line, 36 edges
+    from -365 ps on."""
+    return (HoldSweep(*flop, cycles=CYCLES - 1, pin="xspare.dlck_p", data="rdin", output="xspare.d0a",
+                      trials=36, start=-365e-12),
+            HoldSweep(*latch, cycles=CYCLES - 1, pin="xspare.dlckb_p", data=None, output="xspare.d1a",
+                      trials=36, start=-365e-12))
 
 
 def slot_signs():
@@ -54,6 +57,7 @@ class Retimer:
     inner_delays: dict = field(default_factory=lambda: {"d0a": 150e-12, "e0a": 300e-12,
                                                         "d1a": 120e-12, "e1a": 60e-12})
     capture_delays: dict = field(default_factory=lambda: dict.fromkeys(CAPTURE_PINS, 40e-12))
+    stage_delay: float = 100e-12                        # sampler output to the first capture's D
     glitched: tuple = ()                                # inner nodes that glitch before each change
     loads: tuple = (10, 15, 20, 25, 30, 35)             # DLCK edges (from 1) with LOAD high before them
     word_fault: str = ""                                # "swap" RD1 with RE1, or "late" D0 by a cycle
@@ -78,12 +82,12 @@ class Retimer:
         name = SAMPLERS[slot % 4]
         return self.forced.get(name, self.signs[slot])
 
-    def sampler_wave(self, sampler):
+    def sampler_wave(self, sampler, later=0.0):
         changes = [(0.0, 0)]
         for cycle in range(CYCLES - 1):
             slot = 4 * cycle + sampler
             delay = self.sampler_delays[SAMPLERS[sampler]]
-            changes.append((FIRST + cycle * CYCLE + sampler * SLOT + delay, int(self.decision(slot))))
+            changes.append((FIRST + cycle * CYCLE + sampler * SLOT + delay + later, int(self.decision(slot))))
         return levels(changes)
 
     def inner_wave(self, name):
@@ -179,7 +183,8 @@ class Retimer:
                  deck_lines("retimer.sp", "iap"), deck_lines("retimer.sp", "ibp")]
         lines += self.clock_sources()
         for index, name in enumerate(("d0", "e0", "d1", "e1")):
-            lines.append(f"v{name} {name} 0 {self.sampler_wave(index)}")
+            lines += [f"v{name} {name} 0 {self.sampler_wave(index)}",
+                      f"v{name}d xrt.{name}d 0 {self.sampler_wave(index, self.stage_delay)}"]
         for name in ("d0a", "e0a", "d1a", "e1a"):
             lines.append(f"v{name} xrt.{name} 0 {self.inner_wave(name)}")
         lines += self.word_sources() + self.demux_sources() + self.hold.sources()
@@ -235,16 +240,17 @@ def test_passes_a_correct_retimer(tmp_path):
     assert abs(found["lag_error_ps"]) < 0.5
 
     # Each sampler output changes 260 ps after its sampler clock, 60 ps after its capture pin,
-    # which rises 40 ps after its logic clock. The flip-flop needs -35 ps and the latch -15 ps.
-    assert found["retimer_flop_hold_ps"] == pytest.approx(-35, abs=0.5)
-    assert found["retimer_latch_hold_ps"] == pytest.approx(-15, abs=0.5)
+    # which rises 40 ps after its logic clock, and reaches the element's D 100 ps later. With
+    # the delay stage the flip-flop needs -145 ps and the latch -105 ps.
+    assert found["retimer_flop_hold_ps"] == pytest.approx(-145, abs=0.5)
+    assert found["retimer_latch_hold_ps"] == pytest.approx(-105, abs=0.5)
     for name in ("d0", "e0", "d1", "e1"):
         assert found[f"hold_sampler_{name}_interval_ps"] == pytest.approx(60, abs=1)
-        assert found[f"setup_sampler_{name}_ps"] == pytest.approx(940, abs=1)
-    assert found["hold_sampler_d0_ps"] == pytest.approx(95, abs=1)
-    assert found["hold_sampler_e1_ps"] == pytest.approx(75, abs=1)
-    assert found["hold_sampler_margin_ps"] == pytest.approx(75, abs=1)
-    assert found["setup_sampler_ps"] == pytest.approx(940, abs=1)
+        assert found[f"setup_sampler_{name}_ps"] == pytest.approx(840, abs=1)
+    assert found["hold_sampler_d0_ps"] == pytest.approx(205, abs=1)
+    assert found["hold_sampler_e1_ps"] == pytest.approx(165, abs=1)
+    assert found["hold_sampler_margin_ps"] == pytest.approx(165, abs=1)
+    assert found["setup_sampler_ps"] == pytest.approx(840, abs=1)
 
     assert found["retimer_current_ua"] == pytest.approx(180, rel=1e-4)
     assert found["retimer_dlck_pin_ff"] == pytest.approx(12, rel=0.02)
@@ -413,9 +419,9 @@ def test_fails_without_a_demux_clock_pin(tmp_path):
 
 
 # First capture: the earliest sampler output against its element's need, in both orders of the
-# flip-flop and latch streams. E0 changes 35 ps after its flip-flop's pin (margin 70 ps), or E1
-# 40 ps after its latch's pin (margin 55 ps), and every other stream 60 ps after.
-@pytest.mark.parametrize("early, delay, margin", [("E0", 235e-12, 70), ("E1", 240e-12, 55)])
+# flip-flop and latch streams. E0 changes 10 ps after its flip-flop's pin (margin 155 ps), or E1
+# 40 ps after its latch's pin (margin 145 ps), and every other stream 60 ps after (165 ps at least).
+@pytest.mark.parametrize("early, delay, margin", [("E0", 210e-12, 155), ("E1", 240e-12, 145)])
 def test_sampler_hold_picks_the_worst_stream(tmp_path, early, delay, margin):
     delays = dict.fromkeys(SAMPLERS, 260e-12)
     delays[early] = delay
@@ -425,11 +431,11 @@ def test_sampler_hold_picks_the_worst_stream(tmp_path, early, delay, margin):
     assert found["retimer_errors"] == 0
     assert found[f"hold_sampler_{early.lower()}_interval_ps"] == pytest.approx(delay * 1e12 - 200, abs=1)
     assert found["hold_sampler_margin_ps"] == pytest.approx(margin, abs=1)
-    assert found[f"setup_sampler_{early.lower()}_ps"] == pytest.approx(1000 - (delay * 1e12 - 200), abs=1)
-    assert found["setup_sampler_ps"] == pytest.approx(940, abs=1)
+    assert found[f"setup_sampler_{early.lower()}_ps"] == pytest.approx(1000 - (delay * 1e12 - 100), abs=1)
+    assert found["setup_sampler_ps"] == pytest.approx(840, abs=1)
 
 
-# A stream that changes 400 ps after D1's latch pin, or 350 ps after E0's flip-flop pin, has the least setup.
+# A stream that reaches D1's latch 500 ps after its pin, or E0's flip-flop 450 ps after, has the least setup.
 @pytest.mark.parametrize("late, delay", [("D1", 600e-12), ("E0", 550e-12)])
 def test_sampler_setup_picks_the_latest_stream(tmp_path, late, delay):
     delays = dict.fromkeys(SAMPLERS, 260e-12)
@@ -438,8 +444,8 @@ def test_sampler_setup_picks_the_latest_stream(tmp_path, late, delay):
     assert code == 0, text[-3000:]
     found = figures(text)
     assert found["retimer_errors"] == 0
-    assert found["setup_sampler_ps"] == pytest.approx(1000 - (delay * 1e12 - 200), abs=1)
-    assert found["hold_sampler_margin_ps"] == pytest.approx(75, abs=1)
+    assert found["setup_sampler_ps"] == pytest.approx(1000 - (delay * 1e12 - 100), abs=1)
+    assert found["hold_sampler_margin_ps"] == pytest.approx(165, abs=1)
 
 
 @pytest.mark.parametrize("late", ["xrt.dlck_p", "xrt.elckb_p"])
@@ -450,29 +456,29 @@ def test_sampler_hold_takes_the_latest_capture_pin(tmp_path, late):
     code, text = run_retimer(tmp_path, Retimer(capture_delays=pins))
     assert code == 0, text[-3000:]
     found = figures(text)
-    need = -35 if late == "xrt.dlck_p" else -15
+    need = -145 if late == "xrt.dlck_p" else -105
     assert found["hold_sampler_margin_ps"] == pytest.approx(10 - need, abs=1)
 
 
 def test_sampler_hold_goes_negative_when_the_output_leads_the_pin(tmp_path):
-    # D1 changes 180 ps after DSCKB, 20 ps before its latch closes: a hold failure, not a setup.
+    # D1 changes 60 ps after DSCKB, 140 ps before its latch closes: a hold failure, not a setup.
     delays = dict.fromkeys(SAMPLERS, 260e-12)
-    delays["D1"] = 180e-12
+    delays["D1"] = 60e-12
     code, text = run_retimer(tmp_path, Retimer(sampler_delays=delays))
     assert code == 0, text[-3000:]
     found = figures(text)
-    assert found["hold_sampler_d1_interval_ps"] == pytest.approx(-20, abs=1)
-    assert found["hold_sampler_margin_ps"] == pytest.approx(-20 + 15, abs=1)
+    assert found["hold_sampler_d1_interval_ps"] == pytest.approx(-140, abs=1)
+    assert found["hold_sampler_margin_ps"] == pytest.approx(-140 + 105, abs=1)
 
 
 def test_retimer_element_needs_follow_their_sweeps(tmp_path):
-    # Flip-flop and latch needs swapped against the default: -15 and -35 ps.
-    code, text = run_retimer(tmp_path, Retimer(spare=spare_sweeps((-20e-12, -70e-12), (-50e-12, -100e-12))))
+    # Flip-flop and latch needs swapped against the default: -105 and -145 ps.
+    code, text = run_retimer(tmp_path, Retimer(spare=spare_sweeps((-120e-12, -170e-12), (-150e-12, -200e-12))))
     assert code == 0, text[-3000:]
     found = figures(text)
-    assert found["retimer_flop_hold_ps"] == pytest.approx(-15, abs=0.5)
-    assert found["retimer_latch_hold_ps"] == pytest.approx(-35, abs=0.5)
-    assert found["hold_sampler_margin_ps"] == pytest.approx(75, abs=1)
+    assert found["retimer_flop_hold_ps"] == pytest.approx(-105, abs=0.5)
+    assert found["retimer_latch_hold_ps"] == pytest.approx(-145, abs=0.5)
+    assert found["hold_sampler_margin_ps"] == pytest.approx(165, abs=1)
 
 
 def test_fails_when_the_spare_latch_takes_every_edge(tmp_path):
