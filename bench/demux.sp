@@ -14,12 +14,13 @@ xmrtn rt_ck dlck 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmrtp rt_ck dlck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * Data streams in place of the retimer's outputs. The retimer launches them from DLCK itself,
-* so the lag of DLCK behind DSCK does not enter this bench. They change about 0.2 ns after the
-* DLCK pin, as in the retimer bench.
-vpat0 p0 0 pulse(0 {vdd} 0.85n 60p 60p 0.94n 3n)
-vpat1 p1 0 pulse(0 {vdd} 0.85n 60p 60p 2.94n 7n)
-vpat2 p2 0 pulse(0 {vdd} 0.85n 60p 60p 0.94n 4n)
-vpat3 p3 0 pulse(0 {vdd} 0.85n 60p 60p 3.94n 9n)
+* so the lag of DLCK behind DSCK does not enter this bench, and no sampler clock runs here.
+* They change about 0.2 ns after the DLCK pin, where the retimer bench sees RD0 to RE1 change
+* (din_after_clock_ps against hold_retimer_interval_ps there).
+vpat0 p0 0 pulse(0 {vdd} 0.87n 60p 60p 0.94n 3n)
+vpat1 p1 0 pulse(0 {vdd} 0.87n 60p 60p 2.94n 7n)
+vpat2 p2 0 pulse(0 {vdd} 0.87n 60p 60p 0.94n 4n)
+vpat3 p3 0 pulse(0 {vdd} 0.87n 60p 60p 3.94n 9n)
 xmd0n din0 p0 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 xmd0p din0 p0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 xmd1n din1 p1 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1

@@ -440,9 +440,11 @@ if checked < 100
   let failures = failures + 1
 end
 
-* setup at every DLCK capture: last change of each D input before the edge
+* setup at every DLCK capture that launches RD0 to RE1: last change of each D before the edge.
+* The sampler outputs reach their first capture behind a delay stage, which the first capture's
+* own figures below hold.
 let slack = 1
-let node_slack = vector(5)
+let node_slack = vector(4)
 let node_slack = node_slack*0 + 1
 let k = 8
 while k <= 40
@@ -450,7 +452,7 @@ while k <= 40
   let wa = tk - 0.97n
   let wb = tk + 0.03n
   let ni = 0
-  foreach node d0 xrt.d0a xrt.e0a xrt.d1a xrt.e1a
+  foreach node xrt.d0a xrt.e0a xrt.d1a xrt.e1a
     meas tran vb find v($node) at=$&wa
     meas tran va find v($node) at=$&wb
     if (vb > half) ne (va > half)
@@ -473,11 +475,10 @@ while k <= 40
 end
 let slack_ps = slack*1e12
 let node_ps = node_slack*1e12
-let sd0 = node_ps[0]
-let sd0a = node_ps[1]
-let se0a = node_ps[2]
-let sd1a = node_ps[3]
-let se1a = node_ps[4]
+let sd0a = node_ps[0]
+let se0a = node_ps[1]
+let sd1a = node_ps[2]
+let se1a = node_ps[3]
 
 * retimer supply current and clock pin charge per rising edge
 let ta = tl1 + 9.5n
@@ -591,8 +592,9 @@ let retimer_latch_hold_ps = needs[2]*1e12
 * First capture in the retimer: each sampler output against the edge at its element's clock pin
 * (the flip-flops of D0 and E0, the latches of D1 and E1). Hold is the earliest change of the
 * sampler output after the edge, against the need of delay stage and element together. Setup is
-* taken at the element's own D, behind the delay stage, from its change since the edge before.
-* Either input changes once a cycle.
+* taken at the element's own D, behind the delay stage: its change after one edge, which the next
+* edge captures. Either input changes once a cycle, and at ff the element's D can change within
+* a few ps of the edge, so the change is found in the same window as for hold.
 set capture_inputs = ( d0 e0 d1 e1 )
 set capture_delayed = ( xrt.d0d xrt.e0d xrt.d1d xrt.e1d )
 set capture_pins = ( xrt.dlck_p xrt.elck_p xrt.dlckb_p xrt.elckb_p )
@@ -604,7 +606,7 @@ while stream <= 4
   set capture_element = $capture_delayed[$&stream]
   set capture_pin = $capture_pins[$&stream]
   let index = stream - 1
-  let previous = -1
+  let launched = -1
   let k = 8
   while k <= 40
     let wa = tl1 + (k - 1)*1n + index*0.25n - 0.2n
@@ -614,6 +616,12 @@ while stream <= 4
     if tc < 0
       let failures = failures + 1
     else
+      if launched > 0
+        if (tc - launched) < capture_setup[index]
+          let capture_setup[$&index] = tc - launched
+        end
+      end
+      let launched = -1
       let wa = tc - 0.25n
       let wb = tc + 0.75n
       meas tran vhi max v($capture_input) from=$&wa to=$&wb
@@ -629,26 +637,18 @@ while stream <= 4
           end
         end
       end
-      if previous > 0
-        meas tran vb find v($capture_element) at=$&previous
-        meas tran va find v($capture_element) at=$&tc
-        if (vb > half) ne (va > half)
-          let tx = -1
-          meas tran tx when v($capture_element)=$&half cross=1 from=$&previous to=$&tc
-          if tx < 0
-            let failures = failures + 1
-          else
-            if (tc - tx) < capture_setup[index]
-              let capture_setup[$&index] = tc - tx
-            end
-          end
+      meas tran vhi max v($capture_element) from=$&wa to=$&wb
+      meas tran vlo min v($capture_element) from=$&wa to=$&wb
+      if (vhi > half) and (vlo < half)
+        meas tran launched when v($capture_element)=$&half cross=1 from=$&wa to=$&wb
+        if launched < 0
+          let failures = failures + 1
         end
       end
-      let previous = tc
     end
     let k = k + 1
   end
-  if (capture_hold[index] > 0.5) or (capture_setup[index] > 0.99n)
+  if (capture_hold[index] > 0.5) or (capture_setup[index] > 0.5)
     let failures = failures + 1
   end
   let stream = stream + 1
@@ -736,7 +736,6 @@ echo "bits_checked = $&checked"
 echo "decision_errors = $&decision_errors"
 echo "large_decision_errors = $&large_decision_errors"
 echo "setup_slack_ps = $&slack_ps"
-echo "setup_d0_ps = $&sd0"
 echo "setup_d0a_ps = $&sd0a"
 echo "setup_e0a_ps = $&se0a"
 echo "setup_d1a_ps = $&sd1a"

@@ -227,7 +227,7 @@ def test_passes_a_correct_retimer(tmp_path):
     assert found["input_cm_v"] == pytest.approx(0.85, abs=1e-6)
 
     # Setup to the next DLCK edge is a cycle less the delay from DLCK, and 750 ps less it from ELCK.
-    assert found["setup_d0_ps"] == pytest.approx(1000 - 100, abs=1)
+    assert "setup_d0_ps" not in found
     assert found["setup_d0a_ps"] == pytest.approx(1000 - 150, abs=1)
     assert found["setup_e0a_ps"] == pytest.approx(750 - 300, abs=1)
     assert found["setup_d1a_ps"] == pytest.approx(1000 - 120, abs=1)
@@ -511,3 +511,16 @@ def test_stops_without_a_clock_edge(tmp_path, dead):
     assert code != 0
     assert "no rising edge" in text
     assert "retimer_errors" not in figures(text)
+
+
+def test_sampler_setup_when_the_element_input_changes_at_the_edge(tmp_path):
+    # D0 changes 99 ps before its flip-flop's pin and, 100 ps later, 1 ps after it at the
+    # flip-flop's D, which the next edge takes with 999 ps of setup.
+    delays = dict.fromkeys(SAMPLERS, 260e-12)
+    delays["D0"] = 101e-12
+    code, text = run_retimer(tmp_path, Retimer(sampler_delays=delays))
+    assert code == 0, text[-3000:]
+    found = figures(text)
+    assert found["hold_sampler_d0_interval_ps"] == pytest.approx(-99, abs=1)
+    assert found["setup_sampler_d0_ps"] == pytest.approx(999, abs=1)
+    assert found["measure_failures"] == 0
