@@ -9,26 +9,36 @@ vclk ck_src 0 pulse(0 {vdd} 0.5n 60p 60p 0.44n 1n)
 xrclk ck_src ck_in 0 rppd w=4u l=0.5u
 xlclk ck_in dlck vdd 0 lck_driver
 xwdlck dlck 0 cparasitic c=30f
-* same input stage as the retimer's DLCK pin
+* the retimer's DLCK side: its pin stage and the five flip-flops on it, four of which launch
+* the DIN streams below
 xmrtn rt_ck dlck 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmrtp rt_ck dlck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xmrt2n rt_ckp rt_ck 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmrt2p rt_ckp rt_ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xcrt rt_ck 0 cparasitic c=4f
+xcrtp rt_ckp 0 cparasitic c=4f
+xrtspare 0 rt_ckp rt_ck rt_q rt_qb vdd 0 dff
 
-* Data streams in place of the retimer's outputs. The retimer launches them from DLCK itself,
-* so the lag of DLCK behind DSCK does not enter this bench, and no sampler clock runs here.
-* They change about 0.2 ns after the DLCK pin, where the retimer bench sees RD0 to RE1 change
-* (din_after_clock_ps against hold_retimer_interval_ps there).
-vpat0 p0 0 pulse(0 {vdd} 0.87n 60p 60p 0.94n 3n)
-vpat1 p1 0 pulse(0 {vdd} 0.87n 60p 60p 2.94n 7n)
-vpat2 p2 0 pulse(0 {vdd} 0.87n 60p 60p 0.94n 4n)
-vpat3 p3 0 pulse(0 {vdd} 0.87n 60p 60p 3.94n 9n)
-xmd0n din0 p0 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-xmd0p din0 p0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-xmd1n din1 p1 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-xmd1p din1 p1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-xmd2n din2 p2 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-xmd2p din2 p2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-xmd3n din3 p3 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-xmd3p din3 p3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+* Data streams in place of the retimer's outputs, launched from DLCK by flip-flops as the
+* retimer launches RD0 to RE1, so they keep the retimer's timing against DLCK at every corner.
+* The lag of DLCK behind DSCK does not enter this bench, since no sampler clock runs here. The
+* patterns change in mid-cycle, away from the launching edges.
+vpat0 p0 0 pulse(0 {vdd} 1.25n 60p 60p 0.94n 3n)
+vpat1 p1 0 pulse(0 {vdd} 1.25n 60p 60p 2.94n 7n)
+vpat2 p2 0 pulse(0 {vdd} 1.25n 60p 60p 0.94n 4n)
+vpat3 p3 0 pulse(0 {vdd} 1.25n 60p 60p 3.94n 9n)
+xmd0n pd0 p0 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+xmd0p pd0 p0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+xmd1n pd1 p1 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+xmd1p pd1 p1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+xmd2n pd2 p2 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+xmd2p pd2 p2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+xmd3n pd3 p3 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+xmd3p pd3 p3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+xlaunch0 pd0 rt_ckp rt_ck din0 din0_b vdd 0 dff
+xlaunch1 pd1 rt_ckp rt_ck din1 din1_b vdd 0 dff
+xlaunch2 pd2 rt_ckp rt_ck din2 din2_b vdd 0 dff
+xlaunch3 pd3 rt_ckp rt_ck din3 din3_b vdd 0 dff
 xwdin0 din0 0 cparasitic c=5f
 xwdin1 din1 0 cparasitic c=5f
 xwdin2 din2 0 cparasitic c=5f
@@ -405,8 +415,8 @@ let flop_hold_ps = flop_hold*1e12
 * flip-flop (mx0 to mx3, steered by LOAD), and of DIN, after the capturing edge at the cell's
 * clock pin.
 * The window opens 250 ps before that edge, so a launch from a clock that leads it is seen.
-* mx4 is left out, because while LOAD is high it follows this bench's DIN sources, which
-* stand in for the retimer and change near the edge at ss. The retimer bench holds mx4.
+* mx4 is left out, because while LOAD is high it follows DIN, a transfer from the retimer that
+* the retimer bench holds.
 let hold_load = 1
 let din_after_clock = 1
 let k = 6
