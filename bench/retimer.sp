@@ -215,7 +215,7 @@ xhold hdin hck 0 hq4 hq3 hq2 hq1 hq0 vdd 0 demux5
 * Hold need of the retimer's first capture, delay stage included: a spare retimer with all four
 * clock pins on one logic clock driver, and D0 (flip-flop on DLCK) and D1 (latch closing on
 * DLCKB) on one data line. It starts 150 ps earlier than the demux5's and takes 36 edges, which
-* span about -360 to 0 ps against the clock pins at ff.
+* lie from about -360 to 0 ps against the flip-flop's clock pin at ff and -500 to -140 ps at ss.
 vrck rck_src 0 pulse(0 {vdd} 0.5n 60p 60p 0.44n 1n)
 xrrck rck_src rck_in 0 rppd w=4u l=0.5u
 xlrck rck_in rck vdd 0 lck_driver
