@@ -7,7 +7,8 @@ E {}
 T {Latency from the sampling edge to the DLCK edge that launches RDx/REx (cycle m sampled at DLCK edge n, all four leave on edge n+2):
 D0 2.00 ns, E0 1.75 ns, D1 1.50 ns, E1 1.25 ns.
 D1 and E1 pass through latches that are open while DLCK (ELCK) is high and close on the rising edge of DLCKB (ELCKB).
-They hold the same bit a flip-flop on that edge would take, but hand it on half a cycle earlier. The tightest DLCK capture is the E0 path at 0.75 ns less clock-to-Q (485 ps at ss_1v14_105c, bench/retimer.sp on the schematic).} -100 -420 0 0 0.3 0.3 {}
+They hold the same bit a flip-flop on that edge would take, but hand it on half a cycle earlier. The tightest DLCK captures are those of E0A and E1A, 0.75 ns after their own clocks less clock-to-Q
+(518 and 496 ps at ss_1v14_105c with DLCK 160 ps behind DSCK, bench/retimer.sp on the schematic).} -100 -420 0 0 0.3 0.3 {}
 T {pin inverters all 0.5u/1.0u so the four clock pins load the interpolators alike} -40 160 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=D0}
 C {ipin.sym} -300 -170 0 0 {name=p2 lab=E0}
