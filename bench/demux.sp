@@ -482,6 +482,6 @@ if failures > 0
   echo "demux: a measurement failed, no word bit changed or fewer than three words were checked"
   quit 1
 end
-rusage totalcputime
+shell tclsh $ROOT/bench/cpu_time.tcl
 .endc
 .end

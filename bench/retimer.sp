@@ -791,6 +791,6 @@ if failures > 0
   echo "retimer: a measurement failed or fewer than 100 bits were checked"
   quit 1
 end
-rusage totalcputime
+shell tclsh $ROOT/bench/cpu_time.tcl
 .endc
 .end

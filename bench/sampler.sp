@@ -443,7 +443,8 @@ while stage lt 2
     end
   end
 
-  * Spans near c are in units of 4 mV, about one trim step, and code 0 is searched from c in
+  * The ends of the range are searched to 0.62 V. At ss_1v14_105c a forcing input of 0.67 V
+  * already drives the CTLE past its range, and the comparator at code -63 then reads 1. Spans near c are in units of 4 mV, about one trim step, and code 0 is searched from c in
   * mean steps. A job whose reference threshold failed is skipped.
   if stage = 1 and job_start = 1
     let job_start = 0
@@ -455,12 +456,12 @@ while stage lt 2
     if job = 0
       let job_code = 63
       let bottom = -0.02
-      let top = 0.8
+      let top = 0.62
       let steps = 6
     end
     if job = 1
       let job_code = -63
-      let bottom = -0.8
+      let bottom = -0.62
       let top = 0.02
       let steps = 6
     end
