@@ -391,7 +391,7 @@ while stage lt 2
       end
       if job = 1
         let index = 16 * slot
-        let lsb[slot] = (min(found[index], found[index + 1]) - max(found[index + 2], found[index + 3])) / 126
+        let lsb[slot] = (min(found[index], found[index + 1]) - max(found[index + 2], found[index + 3])) / 62
       end
       let position = position + 1
       let job = sequence[position]
@@ -443,8 +443,10 @@ while stage lt 2
     end
   end
 
-  * The ends of the range are searched to 0.62 V. At ss_1v14_105c a forcing input of 0.67 V
-  * already drives the CTLE past its range, and the comparator at code -63 then reads 1. Spans near c are in units of 4 mV, about one trim step, and code 0 is searched from c in
+  * The reach is taken at codes 31 and -31. In continuous clocking a trim step is near 8 mV at
+  * ss, so code -63 of some samples lies past 0.6 V, beyond what the CTLE delivers, and the
+  * comparator then reads 1 whatever the input. Half the range is a lower bound of the reach.
+  * Spans near c are in units of 4 mV, about one trim step, and code 0 is searched from c in
   * mean steps. A job whose reference threshold failed is skipped.
   if stage = 1 and job_start = 1
     let job_start = 0
@@ -454,16 +456,16 @@ while stage lt 2
     let reference = 0
     let available = 1
     if job = 0
-      let job_code = 63
-      let bottom = -0.02
-      let top = 0.62
-      let steps = 6
+      let job_code = 31
+      let bottom = -0.45
+      let top = 0.45
+      let steps = 8
     end
     if job = 1
-      let job_code = -63
-      let bottom = -0.62
-      let top = 0.02
-      let steps = 6
+      let job_code = -31
+      let bottom = -0.45
+      let top = 0.45
+      let steps = 8
     end
     if job = 2
       let job_code = trim[slot]
@@ -608,7 +610,7 @@ while slot lt 2
   if abs(found[index + 1]) gt abs(found[index])
     let untrimmed[slot] = found[index + 1]
   end
-  let lsb[slot] = (min(found[16 * slot], found[16 * slot + 1]) - max(found[16 * slot + 2], found[16 * slot + 3])) / 126
+  let lsb[slot] = (min(found[16 * slot], found[16 * slot + 1]) - max(found[16 * slot + 2], found[16 * slot + 3])) / 62
   let reach_count = reach_count + done[index] * done[index + 1] * done[16 * slot] * done[16 * slot + 1] * done[16 * slot + 2] * done[16 * slot + 3]
 
   let search = 0

@@ -57,7 +57,7 @@ def threshold(sampler, code, gap=(0, 0)):
 
 
 def lsb(sampler, gap=(0, 0)):
-    return (threshold(sampler, 63, gap) - threshold(sampler, -63, gap)) / 126
+    return (threshold(sampler, 31, gap) - threshold(sampler, -31, gap)) / 62
 
 
 @pytest.mark.parametrize("data, edge", [(LOW_RESIDUAL, HIGH_RESIDUAL), (HIGH_RESIDUAL, LOW_RESIDUAL)])
@@ -69,15 +69,15 @@ def test_figures_pick_the_worse_sampler(tmp_path, data, edge):
     assert found["trim_data_code"] == CODES[data]
     assert found["trim_edge_code"] == CODES[edge]
 
-    # the chosen code resolves 18 mV / 128, its neighbours 12 mV / 64, the ends 0.64 V / 64
+    # the chosen code resolves 18 mV / 128, its neighbours 12 mV / 64, the reach codes 0.9 V / 256
     pair = (data, edge)
     assert found["offset_mv"] == pytest.approx(2.0, abs=0.1)
     assert found["residual_data_mv"] == pytest.approx(threshold(data, CODES[data]), abs=0.1)
     assert found["residual_edge_mv"] == pytest.approx(threshold(edge, CODES[edge]), abs=0.1)
     assert found["offset_data_mv"] == pytest.approx(data[0], abs=0.1)
     assert found["offset_edge_mv"] == pytest.approx(edge[0], abs=0.1)
-    assert found["trim_up_mv"] == pytest.approx(min(threshold(s, 63) - threshold(s, 0) for s in pair), abs=5.2)
-    assert found["trim_down_mv"] == pytest.approx(min(threshold(s, 0) - threshold(s, -63) for s in pair), abs=5.2)
+    assert found["trim_up_mv"] == pytest.approx(min(threshold(s, 31) - threshold(s, 0) for s in pair), abs=5.2)
+    assert found["trim_down_mv"] == pytest.approx(min(threshold(s, 0) - threshold(s, -31) for s in pair), abs=5.2)
     assert found["lsb_data_mv"] == pytest.approx(lsb(data), abs=0.09)
     assert found["lsb_edge_mv"] == pytest.approx(lsb(edge), abs=0.09)
     assert found["trim_step_max_mv"] == pytest.approx(3.0, abs=0.2)
@@ -117,7 +117,7 @@ def test_calibration_near_the_last_code(tmp_path):
     assert found["offset_mv"] == pytest.approx(1.2, abs=0.1)
     assert found["residual_data_mv"] == pytest.approx(1.0, abs=0.1)
     assert found["offset_data_mv"] == pytest.approx(-185.0, abs=0.1)
-    assert found["trim_up_mv"] == pytest.approx(189.0, abs=5.2)
+    assert found["trim_up_mv"] == pytest.approx(93.0, abs=5.2)
 
 
 @pytest.mark.parametrize("data, edge, message", [
@@ -147,7 +147,7 @@ def test_thresholds_are_read_at_the_pins(tmp_path, rout):
     assert found["residual_data_mv"] == pytest.approx(threshold(LOW_RESIDUAL, 7), abs=0.1)
     assert found["offset_edge_mv"] == pytest.approx(HIGH_RESIDUAL[0], abs=0.1)
     pair = (LOW_RESIDUAL, HIGH_RESIDUAL)
-    assert found["trim_up_mv"] == pytest.approx(min(threshold(s, 63) - threshold(s, 0) for s in pair), abs=5.2)
+    assert found["trim_up_mv"] == pytest.approx(min(threshold(s, 31) - threshold(s, 0) for s in pair), abs=5.2)
 
 
 @pytest.mark.parametrize("rest_mv, codes, residuals", [
