@@ -446,8 +446,8 @@ while stage lt 2
   * The reach is taken at codes 31 and -31. In continuous clocking a trim step is near 8 mV at
   * ss, so code -63 of some samples lies past 0.6 V, beyond what the CTLE delivers, and the
   * comparator then reads 1 whatever the input. Half the range is a lower bound of the reach.
-  * Each reach span starts just past zero on the side the forcing input comes from, because a
-  * forcing input far from the threshold can leave the comparator deciding the wrong way at ss.
+  * Each reach span starts just past zero on the side the forcing input comes from and ends at
+  * 0.33 V, because at ss a forcing input of -0.46 V left the comparator at code -31 reading 1.
   * Spans near c are in units of 4 mV, about one trim step, and code 0 is searched from c in
   * mean steps. A job whose reference threshold failed is skipped.
   if stage = 1 and job_start = 1
@@ -463,12 +463,12 @@ while stage lt 2
       if trim[slot] gt 28
         let bottom = (31 - trim[slot]) * 0.009
       end
-      let top = 0.45
+      let top = 0.33
       let steps = 8
     end
     if job = 1
       let job_code = -31
-      let bottom = -0.45
+      let bottom = -0.33
       let top = 0.02
       if trim[slot] lt -28
         let top = (-31 - trim[slot]) * 0.009

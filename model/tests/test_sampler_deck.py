@@ -69,7 +69,7 @@ def test_figures_pick_the_worse_sampler(tmp_path, data, edge):
     assert found["trim_data_code"] == CODES[data]
     assert found["trim_edge_code"] == CODES[edge]
 
-    # the chosen code resolves 18 mV / 128, its neighbours 12 mV / 64, the reach codes 0.9 V / 256
+    # the chosen code resolves 18 mV / 128, its neighbours 12 mV / 64, the reach codes 0.35 V / 256
     pair = (data, edge)
     assert found["offset_mv"] == pytest.approx(2.0, abs=0.1)
     assert found["residual_data_mv"] == pytest.approx(threshold(data, CODES[data]), abs=0.1)
