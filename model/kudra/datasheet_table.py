@@ -15,6 +15,9 @@ END_MARK = "<!-- end of results table -->"
 
 # Benches whose figures are not a simulation of the netlist that values.csv names
 SOURCES = {"model": "model", "logic": "RTL", "flow": "RTL"}
+# The lane bench prints the model's rows from its own block simulations before its transistor deck
+MODEL_FIGURES = {"lane." + name for name in ("margin_ui", "falling_jitter_uipp", "random_jitter_ui", "tracking_ppm",
+                                             "ber_target", "channel_loss_db", "sensitivity_mvppd")}
 VIEWS = {"schematic": "schematic", "layout": "extracted layout"}
 
 
@@ -215,6 +218,8 @@ def label(row, pending):
 # configuration names an extraction, that cell is extracted in every bench that holds it.
 def source(row, views, extracted):
     bench = row["figure"].split(".")[0]
+    if row["figure"] in MODEL_FIGURES:
+        return "model"
     if bench in SOURCES:
         return SOURCES[bench]
     words = []

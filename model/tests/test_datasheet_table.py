@@ -159,3 +159,9 @@ def test_command_line(tmp_path, capsys):
                                  "--pending", str(CASES / "pending")]) == 1
     assert datasheet_table.main(["--run", str(CONFIG), str(CASES / "values.csv"), "--name", "a test run",
                                  "--root", str(ROOT), "--pending", str(tmp_path / "absent")]) == 1
+
+
+def test_lane_prints_model_rows_as_model():
+    assert datasheet_table.source({"figure": "lane.margin_ui"}, {"schematic"}, True) == "model"
+    assert datasheet_table.source({"figure": "lane.channel_loss_db"}, {"schematic"}, True) == "model"
+    assert datasheet_table.source({"figure": "lane.errors"}, {"schematic"}, True) == "schematic (drawn cells extracted)"
