@@ -1,6 +1,6 @@
 # Sampler deck run time
 
-The sampler bench (`bench/sampler.sp`) runs one sample of the extracted `sampler_pair` as one transient of 1 GHz clock cycles. It took 104 CPU s at tt without mismatch with a 470 ps clock low time, where every threshold is found, 114 CPU s at tt on the product's clock, where the pair fails (doc/notes/sampler-precharge-time.md), and 138 to 163 CPU s a mismatch sample at ff. That is against the 30 s that Kudra architecture (section Verification budget) allows and the 100 s that the design review (finding Q4) aims at. Every figure below is from the extracted pair with the schematic front end.
+The sampler bench (`bench/sampler.sp`) runs one sample of the extracted `sampler_pair` as one transient of 1 GHz clock cycles. In the clean-clone CI run of commit b72a03b a mismatch sample took 124 to 197 CPU s on eight busy cores, against the 30 s that Kudra architecture (section Verification budget) allows and the 100 s that the design review (finding Q4) aims at. Without mismatch at tt with a 470 ps low time it took 104 CPU s on a shared machine. Every figure below is from the extracted pair with the schematic front end.
 
 ## How the deck runs
 
@@ -16,7 +16,7 @@ The main transient is stopped 745 ps after every clock of the comparator being m
 
 Each threshold runs two searches at once. A decision after a 0 serves the first and a decision after a 1 the second, and each cycle measures for the search whose prior sign the last decision gave, so almost no cycle is spent on forcing. The threshold of a code is the worse of the two (the larger magnitude for the chosen code and code 0, the smaller reach for the ends), and their difference is printed as `hysteresis_data_mv` and `hysteresis_edge_mv`. A search that never reads both decisions, or a comparator that a forcing input 10 mV beyond the span cannot set, is an error and the deck prints no figure.
 
-The spans near the chosen code c are in 4 mV units, about one trim step: -6 to +12 mV for c itself (0.14 mV a bracket), and -2 to +10 mV from the code before for c+1 and c+2, mirrored for c-1 and c-2 (0.19 mV). The ends of the range are searched from -0.02 to 0.8 V for code 63 (and the mirror for -63), wider than the old deck's 0.5 V because the periodic trim step puts code 63 beyond 0.6 V in some ff samples. That is 13 mV a bracket, so a reach is known to 6.5 mV and the mean step to 0.1 mV. Code 0 is searched within three mean steps of where c and the mean step put it.
+The spans near the chosen code c are in 4 mV units, about one trim step: -6 to +12 mV for c itself (0.14 mV a bracket), and -2 to +10 mV from the code before for c+1 and c+2, mirrored for c-1 and c-2 (0.19 mV). The reach is taken at codes 31 and -31, searched from just past zero to 0.33 V on the far side (further out when calibration chose a code beyond 28). Code 63 at ss lies near or past 0.6 V at the pins, beyond what the CTLE delivers, and a forcing input of -0.46 V left the comparator at code -31 reading 1 there, so half the range gives a lower bound of the reach that the bench can measure at every corner. A reach bracket is 1.4 mV and the mean step is known to 0.03 mV. Code 0 is searched within three mean steps of where c and the mean step put it.
 
 ## Runs
 
@@ -45,4 +45,4 @@ The old deck took each decision as a 1.2 ns transient from its own operating poi
 
 ## Output
 
-Each threshold is printed as `sampler comparator SLOT code CODE prior SIGN threshold_mv X`. The deck ends with `rusage totalcputime`. On this ngspice that prints `Total elapsed time (seconds) = N`, the process's wall time, and `rusage cputime` prints nothing.
+Each threshold is printed as `sampler comparator SLOT code CODE prior SIGN threshold_mv X`. The deck ends with `shell tclsh $ROOT/bench/cpu_time.tcl`, which prints the ngspice process's CPU seconds from `/proc`, because on this ngspice `rusage cputime` prints nothing and `rusage totalcputime` prints the wall time.
