@@ -1,7 +1,7 @@
 Design review
 =============
 
-The Kudra plan was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. A second reading of the plan added four more cases (S1 to S4). Once the lane was built, the design as built (``doc/design.md``) was reviewed again in the same way by a reviewer who read only the specification and that note, which gave D1 to D3. After the lane landed it was read again as built, and one fresh reviewer read the specification, the plan and this note and hunted faults between the parts still to come. That gave V1 to V6 and L1 to L5; only V6 was a simulation (one lane run at tt with a second PRBS7 seed and the inverted pattern, 0 errors, nothing to repair). The crossed corners (X1) are runs of every block's shortest bench at the corner crossings that the supply and temperature ranges allow. When the eye scan, the core-clock register on the words and the logic's constraints for the OpenROAD flow were added, a fresh reviewer read only the specification, the design note, the datasheet's start-up, register and eye-scan sections and the flow's SDC and configuration, and hunted faults in them by reading and recomputing, which gave E1 to E10. The slice as built was then read by three fresh readers on each side, with a clean-clone CI run, and a fresh reviewer read the specification and the plan for loss of signal, which gave T1 to T10, P1 to P5, H1 and H2; the rows that are covered stand below, and the others stand in ``signoff/pending``. When calibration was changed to turn the interpolators through a whole period at each trim, and the loop, start-up, eye scan and registers were repaired and sized, a fresh reviewer read only the specification and the changed plan of the logic and hunted faults in it by recomputing its cases, with two small behavioural models of the sweep and the loop outside the project, which gave C1 to C9. Every other case below was worked out from the figures, with no circuit simulation. The fix went into the design, and the last column names the test or run that now covers it. Where that part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The Kudra plan was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. A second reading of the plan added four more cases (S1 to S4). Once the lane was built, the design as built (``doc/design.md``) was reviewed again in the same way by a reviewer who read only the specification and that note, which gave D1 to D3. After the lane landed it was read again as built, and one fresh reviewer read the specification, the plan and this note and hunted faults between the parts still to come. That gave V1 to V6 and L1 to L5; only V6 was a simulation (one lane run at tt with a second PRBS7 seed and the inverted pattern, 0 errors, nothing to repair). The crossed corners (X1) are runs of every block's shortest bench at the corner crossings that the supply and temperature ranges allow. When the eye scan, the core-clock register on the words and the logic's constraints for the OpenROAD flow were added, a fresh reviewer read only the specification, the design note, the datasheet's start-up, register and eye-scan sections and the flow's SDC and configuration, and hunted faults in them by reading and recomputing, which gave E1 to E10. The slice as built was then read by three fresh readers on each side, with a clean-clone CI run, and a fresh reviewer read the specification and the plan for loss of signal, which gave T1 to T10, P1 to P5, H1 and H2; the rows that are covered stand below, and the others stand in ``signoff/pending``. When calibration was changed to turn the interpolators through a whole period at each trim, and the loop, start-up, eye scan and registers were repaired and sized, a fresh reviewer read only the specification and the changed plan of the logic and hunted faults in it by recomputing its cases, with two small behavioural models of the sweep and the loop outside the project, which gave C1 to C9. With the slice signed off, it was read again as built by three fresh readers (circuits and benches, the cost of the CI run, the logic and records), and a fresh reviewer read the specification and the changed plan (the clock path's second cut, clocks as the product gives them, the verification budget), which gave U1 to U13, Q1 to Q5 and H3 to H6. Rows U1, U4, U6, U7, Q1, Q4 and Q5 are covered below; the runs that cover them are block benches clocked through pi's own driver stages. Every other case below was worked out from the figures, with no circuit simulation. The fix went into the design, and the last column names the test or run that now covers it. Where that part is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,38 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - low
      - The tables give 31:0, two's complement, sign-extended, as the logic already reads it.
      - Logic bench case ``frequency_200ppm`` at both signs (within 59 units of the expected value).
+   * - U1
+     - The sampler clocks' low time is the StrongARM's precharge. The sampler and aperture benches clocked the pair at an exact half period from bench inverters, while the first cut's converter gives about 150 ps less low time at ss.
+     - offset and aperture at ss unproven
+     - Both benches clock the pair through pi's own ``sck_driver`` stages with their wire load, at exactly the stated precharge time of 470 ps (``bench/clock_limits.sp``), checked within 2 ps in the same run. At 250 ps the drawn comparator did not reset at tt and ss, and at 450 ps it still left the ends of the trim range undecided at ss, so 470 ps is what it needs. The ``pi`` bench holds the shortest low time over every code against it. The first cut gives 325.0 ps at ss, so that row waits for the converter's second cut.
+     - Rows ``pi_sampler_clock_low`` (pending at ss), ``sampler_offset``, ``trim_range_up``, ``trim_range_down`` and ``drawn_sampler_offset`` at every corner, the clean-clone CI run of commit b72a03b.
+   * - U4
+     - The retimer and demux benches drove ``DSCK`` and ``DLCK`` from one node, while in the product ``DLCK`` lags by 58 to 143 ps, so the hold margin of the retimer's first capture was too optimistic.
+     - hold into the retimer unproven
+     - The ``pi`` bench holds the longest ``DSCK`` to ``DLCK`` lag over every code at or below the stated 160 ps, and the retimer and demux benches clock their blocks through ``sck_driver`` and ``lck_driver`` at exactly that lag. At 160 ps the first capture had -42 ps of hold at ff and three bits came out a cycle early, so a delay stage of two L = 0.3 um inverters now stands ahead of each first capture (``doc/notes/retimer-first-capture-hold.md``).
+     - Rows ``pi_clock_lag`` and ``hold_sampler_to_retimer`` at every corner, the clean-clone CI run of commit b72a03b.
+   * - U6
+     - A comparator's latch holds its last decision, so the spread that the sampler bench took for an artefact of its operating point is hysteresis.
+     - up to 2.3 mV unnamed in the offset figures
+     - Every measured decision follows one of a stated sign. Each threshold is searched after a 0 and after a 1, the worse of the two is the threshold, and the difference is printed as ``hysteresis_mv``. Many decisions in one transient also showed that the first decision after an operating point sees a trim step near 4 mV, where continuous clocking gives 6 to 8 mV, so the figures now follow continuous clocking (``doc/notes/sampler-product-clock-figures.md``).
+     - ``sampler`` bench, every corner and sample, the clean-clone CI run of commit b72a03b.
+   * - U7
+     - The CI run of the first cut took 5589 s and about 24,000 CPU s, with the interpolator sweep run 13 times, the sampler samples twice and the CTLE fault at every corner, and fixed core shares left cores idle.
+     - nothing more could land
+     - The lane bench prints the locked model rows, the ``model`` bench runs at ss alone for ``model_margin_ss``, which the CTLE fault reruns, the samples run only in the slice's configuration, the sweep is one continuous deck with still bits held through their route, core shares follow ``nproc`` and a bench starts more ngspice runs only onto idle cores (``doc/notes/spare-cores.md``).
+     - CI wall and CPU seconds in the README, the clean-clone CI run of commit b72a03b. Still over 30 minutes (``ci_wall_time`` in ``signoff/pending``).
+   * - Q1
+     - The budget took 350 CPU s for a continuous sweep and 1.2 CPU s a bit for the lane deck, below what the first cut measured.
+     - the budget could not close
+     - Allowances from measured times, fewer sweeps, still bits through their route. On a shared machine the continuous sweep took 713 to 1025 CPU s and the lane deck 3.2 CPU s a bit.
+     - CPU seconds of every run in the README, the clean-clone CI run of commit b72a03b. Misses in ``bench_time_allowances``.
+   * - Q4
+     - One transient a decision cannot give many signed thresholds within the sampler's allowance.
+     - coarse or costly offset figures
+     - Every threshold is found by successive approximation inside one transient of about 210 clock cycles, each cycle serving the search that the last decision's sign selects. The trim reach is taken at codes 31 and -31, because at ss code -63 lies past what the CTLE delivers.
+     - ``sampler`` bench CPU seconds in the README, the clean-clone CI run of commit b72a03b.
+   * - Q5
+     - The retimer and demux benches would need the code of the longest lag, which only the sweep finds.
+     - a bench reading another's result
+     - The precharge time and the lag are stated once in ``bench/clock_limits.sp``. The ``pi`` bench holds them over every code and the other decks clock their blocks at exactly those values.
+     - Rows ``pi_sampler_clock_low`` and ``pi_clock_lag``, and a test that their bounds equal the stated values (``model/tests/test_clock_limits.py``).
