@@ -1,10 +1,12 @@
 # How many of a bench's waiting jobs to start, from the runnable tasks in /proc/loadavg
 
+# The machine's online processors, which /proc/loadavg counts against. nproc is not used, because
+# it follows OMP_NUM_THREADS, which signoff sets to a bench's own share of one core.
 proc machine_cores {} {
     if {![info exists ::machine_cores]} {
-        set cores [exec nproc]
+        set cores [exec getconf _NPROCESSORS_ONLN]
         if {![regexp {^[0-9]+$} $cores] || $cores < 1} {
-            error "nproc gave '$cores'"
+            error "getconf _NPROCESSORS_ONLN gave '$cores'"
         }
         set ::machine_cores $cores
     }

@@ -1,5 +1,6 @@
 """How many ngspice runs a bench starts, from /proc/loadavg texts with known answers."""
 
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -115,3 +116,13 @@ def test_bad_job_limit_fails(tmp_path):
     code, _, err = tcl("set env(KUDRA_SPICE_JOBS) two\nputs [parallel_limit]", tmp_path)
     assert code != 0
     assert "KUDRA_SPICE_JOBS" in err
+
+
+def test_machine_cores_ignore_a_bench_share(tmp_path):
+    # signoff runs a bench with OMP_NUM_THREADS set to its own share, which nproc would follow
+    path = tmp_path / "script.tcl"
+    path.write_text(f"source {ROOT / 'bench/spare_cores.tcl'}\nputs [machine_cores]\n")
+    done = subprocess.run(["tclsh", str(path)], capture_output=True, text=True, timeout=60,
+                          env={"PATH": "/usr/bin:/bin", "OMP_NUM_THREADS": "1"})
+    assert done.returncode == 0, done.stderr
+    assert int(done.stdout) == os.sysconf("SC_NPROCESSORS_ONLN")

@@ -26,3 +26,7 @@ A bench is never starved. With none of its jobs running it starts one whatever t
 A bench does not start more work than there are cores. It starts at most the spare count, and each job it starts is runnable at the next read. A task that sleeps for a moment (on a disk read or a pipe) is missing from one sample and would look like a spare core, so a core must be spare in both of the last two samples, taken 2 s apart. When a job of the bench itself ends, the older sample is dropped, because the core that job held is known to be free. Two benches that read the file within the same few milliseconds can still both take one spare core. The machine then carries one run more than its cores until a run ends, which is no worse than the fixed shares were.
 
 Text that doesn't parse, a runnable count of zero or above the task count, or a missing file stops the bench with an error. It never counts as spare cores. `model/tests/test_spare_cores.py` checks these cases and the known answers above with the texts in `tests/cases/loadavg/`, and runs three short jobs once with a full machine (one after another) and once with spare cores (side by side).
+
+## Every job waited in the first CI run
+
+In the clean-clone CI run of commit b72a03b every bench ran its ngspice jobs one after another, even at the end of the run when six cores stood idle (the `model` bench at ss started its aperture deck only when its sweep ended, at a load average near 1). `machine_cores` took the core count from `nproc`, which follows `OMP_NUM_THREADS`, and signoff sets that to a bench's own share of one core. With one core and the bench's own job runnable, no core was ever spare. `machine_cores` now reads the machine's online processors with `getconf _NPROCESSORS_ONLN`, and a test runs it with `OMP_NUM_THREADS=1`. The logic bench's cases went through the same procedure, so they also ran one at a time in that run.
