@@ -75,12 +75,15 @@ proc ngspice_cpu_seconds {} {
     error "no ngspice process above process [pid]"
 }
 
-# A deck prints its run's line with: shell tclsh $ROOT/bench/cpu_time.tcl
+# A deck records its run's line with: shell tclsh $ROOT/bench/cpu_time.tcl
+# The line goes into cpu_seconds.txt in the run folder, not to standard output: ngspice's own
+# output is still in its buffer then, and a line written beside it lands inside one of its lines.
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {ngspice_cpu_seconds} seconds]} {
         puts stderr "cpu_time: $seconds"
         exit 1
     }
-    # ngspice's progress lines on stderr end without a newline
-    puts [format "\ncpu_seconds = %.2f" $seconds]
+    set handle [open cpu_seconds.txt w]
+    puts $handle [format "cpu_seconds = %.2f" $seconds]
+    close $handle
 }

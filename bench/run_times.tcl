@@ -99,6 +99,15 @@ proc cpu_seconds {text log} {
     return [lindex $values 0]
 }
 
+# A deck records its CPU line in cpu_seconds.txt beside its run.log (bench/cpu_time.tcl), and a
+# command bench prints its own in command.log.
+proc run_cpu_seconds {run log} {
+    if {[file tail $log] eq "run.log"} {
+        set log [file join $run cpu_seconds.txt]
+    }
+    return [cpu_seconds [read_text $log] $log]
+}
+
 # One row a run: configuration, part (the path down to its spec folder), bench, run, wall, CPU
 proc collect {folders} {
     set rows {}
@@ -131,7 +140,7 @@ proc collect {folders} {
                 foreach run $runs {
                     set log [run_log $run]
                     lappend rows [list $configuration $part [file tail $bench] [file tail $run] \
-                        [wall_seconds $run $log] [cpu_seconds [read_text $log] $log]]
+                        [wall_seconds $run $log] [run_cpu_seconds $run $log]]
                 }
             }
         }

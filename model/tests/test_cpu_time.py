@@ -66,8 +66,10 @@ def test_composed_deck_prints_its_ngspice_seconds(tmp_path):
 cd {tmp_path}
 compose_deck run.sp "rc" empty.spice empty.spice [list bench.sp] {{}}
 set text [run_ngspice run.sp run.log]
-puts [regexp -line {{^cpu_seconds = [0-9.]+$}} $text]
+puts [regexp -line {{^cpu_seconds}} $text]
+puts [regexp {{^cpu_seconds = [0-9.]+\n$}} [read_text cpu_seconds.txt]]
 """
     code, out, err = tcl(script, tmp_path)
     assert code == 0, err
-    assert out == "1"
+    # the line stays out of ngspice's own output and lands in its own file
+    assert out.splitlines() == ["0", "1"]

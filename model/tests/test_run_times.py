@@ -123,6 +123,7 @@ def test_two_configurations_add_up(tmp_path):
 
 
 LOG = "spec/rx_term/tt_1v20_27c/run.log"
+CPU_FILE = "spec/rx_term/tt_1v20_27c/cpu_seconds.txt"
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -135,11 +136,22 @@ LOG = "spec/rx_term/tt_1v20_27c/run.log"
 ])
 def test_missing_or_garbled_cpu_line_fails(tmp_path, edit, message):
     folder = make_case(tmp_path)
-    log = folder / LOG
-    log.write_text(edit(log.read_text()))
+    record = folder / CPU_FILE
+    record.write_text(edit(record.read_text()))
     code, out, err = collect(folder)
     assert code != 0
     assert message in err
+
+
+def test_deck_cpu_line_in_its_log_alone_fails(tmp_path):
+    # a deck's own line must be in cpu_seconds.txt, where ngspice's buffered output can't split it
+    folder = make_case(tmp_path)
+    (folder / CPU_FILE).unlink()
+    log = folder / "spec/rx_term/tt_1v20_27c/run.log"
+    log.write_text(log.read_text() + "cpu_seconds = 2.97\n")
+    code, out, err = collect(folder)
+    assert code != 0
+    assert "cpu_seconds.txt is missing" in err
 
 
 def test_missing_log_fails(tmp_path):

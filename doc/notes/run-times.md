@@ -4,13 +4,13 @@ Every bench run prints its own CPU seconds as a line `cpu_seconds = N`, and `ben
 
 ## The CPU line
 
-A command bench prints the user and system time of its own process and of every child it has waited for (fields 14 to 17 of `/proc/self/stat` over `getconf CLK_TCK`), through `cpu_seconds_line` in `bench/cpu_time.tcl`. The flow, the logic bench and the channel bench print it last. The lane, model and pi benches must do the same.
+A command bench prints the user and system time of its own process and of every child it has waited for (fields 14 to 17 of `/proc/self/stat` over `getconf CLK_TCK`), through `cpu_seconds_line` in `bench/cpu_time.tcl`. The flow, the logic, channel, lane, model and pi benches print it last.
 
 A deck ends its `.control` block with
 
     shell tclsh $ROOT/bench/cpu_time.tcl
 
-which finds the ngspice process above it and prints that process's user and system time. `rx_term` and `ctle` do so. We don't use ngspice's own `rusage`, because the ngspice-45 on this machine has no CPU clock built in. `rusage cputime` prints nothing on its first call, and `rusage totalcputime` prints `Total elapsed time (seconds) = N`, the wall time since ngspice started. A 2000 ns transient of an RC at 0.1 ps steps, after a `shell sleep 2`, printed 79.112 s there, against 77.14 s of CPU (66.51 s user and 10.63 s system from `/usr/bin/time`). An ngspice built with `getrusage` prints `Total CPU time (seconds) = N` instead, and the collector takes that line as well.
+which finds the ngspice process above it and writes that process's user and system time into `cpu_seconds.txt` in the run folder. Every deck of the benches does so. The line once went to standard output, but ngspice's own output was still in its buffer then, and in the first clean-clone CI run of these decks it landed inside the `lsb_data_mv` line of a sampler deck, so the lane bench at ss found no such figure and stopped. We don't use ngspice's own `rusage`, because the ngspice-45 on this machine has no CPU clock built in. `rusage cputime` prints nothing on its first call, and `rusage totalcputime` prints `Total elapsed time (seconds) = N`, the wall time since ngspice started. A 2000 ns transient of an RC at 0.1 ps steps, after a `shell sleep 2`, printed 79.112 s there, against 77.14 s of CPU (66.51 s user and 10.63 s system from `/usr/bin/time`). An ngspice built with `getrusage` prints `Total CPU time (seconds) = N` instead, and the collector takes that line as well.
 
 ## Run folders
 

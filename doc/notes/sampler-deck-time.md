@@ -45,4 +45,4 @@ The old deck took each decision as a 1.2 ns transient from its own operating poi
 
 ## Output
 
-Each threshold is printed as `sampler comparator SLOT code CODE prior SIGN threshold_mv X`. The deck ends with `shell tclsh $ROOT/bench/cpu_time.tcl`, which prints the ngspice process's CPU seconds from `/proc`, because on this ngspice `rusage cputime` prints nothing and `rusage totalcputime` prints the wall time.
+Each threshold is printed as `sampler comparator SLOT code CODE prior SIGN threshold_mv X`. The deck ends with `shell tclsh $ROOT/bench/cpu_time.tcl`, which writes the ngspice process's CPU seconds from `/proc` into `cpu_seconds.txt` in the run folder, because on this ngspice `rusage cputime` prints nothing and `rusage totalcputime` prints the wall time.
