@@ -185,7 +185,7 @@ The logic bench runs the scan on the model's tables of every corner (RTL in Icar
 
 ## Results
 
-The results table below is generated from `spec/values.csv` of a sign-off run by `model/kudra/datasheet_table.py` (`make datasheet-table RESULTS=<run folder> RUN_NAME=<run>`). It has a column for each corner and a row for each row of `signoff/kudra.toml` and `signoff/sampler_pair.toml`. A row held with mismatch shows the worst of its samples, and a row held at one corner or at a crossed condition shows only there. Rows marked (pending) stand in `signoff/pending`. A stretch row gates nothing, and its figure is marked (missed) where it lies beyond the stretch limit.
+The results table below and the further figures after it are from the clean-clone CI run of commit 6b2ec95, before the block benches were clocked as the product clocks them. The README gives the figures of the clean-clone CI run of commit 17a2152, in which the sampler's trim step, offsets after trim, aperture and the model's sensitivity moved (`doc/notes/figures-product-clocks.md`). The results table below is generated from `spec/values.csv` of a sign-off run by `model/kudra/datasheet_table.py` (`make datasheet-table RESULTS=<run folder> RUN_NAME=<run>`). It has a column for each corner and a row for each row of `signoff/kudra.toml` and `signoff/sampler_pair.toml`. A row held with mismatch shows the worst of its samples, and a row held at one corner or at a crossed condition shows only there. Rows marked (pending) stand in `signoff/pending`. A stretch row gates nothing, and its figure is marked (missed) where it lies beyond the stretch limit.
 
 The last column says what each figure comes from. "model" is the Python statistical model, built from block simulations of the same run, and "RTL" is the logic in Icarus. The other words are sign-off's own labels. "schematic (drawn cells extracted)" means that the bench holds at least one xschem schematic, with estimated wire loads and the kit's junction areas, and that `sampler_pair` is its extracted layout wherever the bench holds it. "extracted layout" means that every cell of the bench is its extraction, which here is the mismatch bench of `sampler_pair`.
 
