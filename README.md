@@ -38,7 +38,7 @@ The lane starts itself as the product would: at each corner the `kudra_logic` RT
 | Data sampling clock against the model's instant (ps) | 0.3 | 0.4 | 2.0 | at most 7.8 | lane |
 | Sampling margin with one trim step of residual on every comparator (UI) | 0.289 | 0.273 | 0.282 | at least 0.15 | model, in the lane bench |
 | Sensitivity, lowest launch with 0.15 UI of margin (mVppd) | 37 | 45 | 41 |  | model, in the lane bench |
-| Sampling margin of the `model` bench (UI) |  | ? |  | at least 0.15 at ss | model |
+| Sampling margin of the `model` bench (UI) |  | 0.273 |  | at least 0.15 at ss | model |
 | Channel loss at 1 GHz, pads excluded (dB) | 5.05 | 5.05 | 5.05 | at least 5 | model |
 | Aperture after the data / edge clock, pair at the CTLE's output (ps) | 71.8 / 73.6 | 103.7 / 106.4 | 49.1 / 49.7 |  | lane bench's aperture deck, extracted pair |
 | Mean trim step, data / edge comparator, no mismatch (mV) | 6.75 / 6.76 | 7.77 / 7.82 | 6.44 / 6.41 |  | lane bench's sampler deck, extracted pair |
@@ -48,7 +48,7 @@ The lane starts itself as the product would: at each corner the `kudra_logic` RT
 | Comparator hysteresis, largest of 10 samples (mV) | 0.84 | 0.69 | 1.14 |  | sampler |
 | Interpolator codes over one period | 64 | 64 | 64 | 64 | pi, schematic with the extracted pair as the load |
 | Interpolator INL, worst of both instances and phases (deg) | 2.27 | 4.90 | 5.26 | at most 18 | pi |
-| Shortest logic clock pulse across a quadrant crossing (ps) | 495.5 | 403.5 (? at -5 C) | 485.1 | at least 350 | pi |
+| Shortest logic clock pulse across a quadrant crossing (ps) | 495.5 | 403.5 (363.5 at -5 C) | 485.1 | at least 350 | pi |
 | Shortest low time of the sampler clocks over every code (ps) | 473.7 | 325.0 (pending) | 491.5 | at least 470 | pi |
 | Longest lag from DSCK to DLCK over every code (ps) | 80.3 | 139.9 | 59.5 | at most 160 | pi |
 | Data-to-edge and half skew (ps) | -0.00, 0.20 | -0.03, 0.97 | -0.02, 0.10 | at most 7.5 | pi |
@@ -137,4 +137,4 @@ Wall and CPU seconds of every bench run of the clean-clone `.ci/run` of commit 1
 | sampler_pair | sampler | ss_1v14_105c | 1 | 204 | 149 |
 | sampler_pair | sampler | tt_1v20_27c | 1 | 220 | 159 |
 
-The runs above add up to 22098 CPU s. The `model` bench at ss, the `pi` run at ss with -5 C, the logic bench and the three faults of the slice were still running, and the whole run had taken about 60 minutes, so the run is over both the 30 minutes and the 15,000 CPU s that the plan aims at (`ci_wall_time` and `bench_time_allowances` in `signoff/pending`). The chain is the lane bench (about 48 minutes at tt, of which the continuous sweep is 18 and the lane deck 15), then the `model` bench at ss, which sign-off started only after the lanes, and the CTLE fault's rerun of that bench. The first clean-clone run of these benches (commit b72a03b) failed, and its figures are not used here: the decks' CPU line split a figure line of the sampler deck at ss, and every bench ran its ngspice runs one at a time (`doc/notes/run-times.md`, `doc/notes/spare-cores.md`).
+The runs above add up to 22098 CPU s. The `model` bench at ss (margin 0.273 UI) and the `pi` run at ss with -5 C (shortest pulse 363.5 ps, low time 273.0 ps) ended after the table was taken, and the logic bench and the three faults of the slice were still running, and the whole run had taken about 60 minutes, so the run is over both the 30 minutes and the 15,000 CPU s that the plan aims at (`ci_wall_time` and `bench_time_allowances` in `signoff/pending`). The chain is the lane bench (about 48 minutes at tt, of which the continuous sweep is 18 and the lane deck 15), then the `model` bench at ss, which sign-off started only after the lanes, and the CTLE fault's rerun of that bench. The first clean-clone run of these benches (commit b72a03b) failed, and its figures are not used here: the decks' CPU line split a figure line of the sampler deck at ss, and every bench ran its ngspice runs one at a time (`doc/notes/run-times.md`, `doc/notes/spare-cores.md`).
