@@ -62,7 +62,7 @@ The lane starts itself as the product would: at each corner the `kudra_logic` RT
 
 The model assumes the specification's jitter, stated once for the model, the logic bench and these documents: every falling edge is late by a delay drawn uniformly from 0 to 0.1 UI (never early, as a laser's turn-off makes it), and every edge also carries 0.01 UI rms of Gaussian random jitter. It adds the front end's noise from a `.noise` run, the interpolator delays and INL from the same bench's `pi` sweep, one trim step of residual offset on every comparator at the worst of the 16 sign combinations, and the dither and lag of the product loop tracking +200 and -200 ppm on the model. The sensitivity is the lowest launch amplitude at which that margin is still 0.15 UI. A rate from the model is an estimate, and the lane's 170 transistor bits prove no low error rate. `doc/design.md` describes the method.
 
-The logic bench runs ? cases in Icarus with ? failures in the same run, as many at once as cores are free, each in its own process: start-up to lock and a clean PRBS check on the model's tables of all three corners, and released at eight offsets across a `CLK200` period; tracking at +200 and -200 ppm; calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 at 0, +200 and -200 ppm, and PRBS7), with forced trims written during the sweep, and where calibration can't succeed (flagged on every corner's table); every start-up time-out; a loss of lock in service and its reacquisition, forced codes released in service at 0 and +-200 ppm, and LOCK without the PRBS7 check; the PRBS checker and the register map, with no torn count reads and out-of-range writes refused; the falling-edge jitter case; and the eye scan on every corner's table at both frequency offsets, with a stop at every cycle of a point, the far end removed and registers written during a point, empty settings and a point at -32 codes. Calibration turns both interpolators through a whole period at each trim, so a 1010 far end at +-200 ppm leaves the trims where they are without it, and start-up takes 11169 core cycles (112 us), 9432 of them in calibration. Under 0.1 UIpp of falling-edge jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. The logic synthesises to about 10,500 cells and 1,192 flip-flops (10,511 in the flow run of commit 7d15f53) and goes through the kit's stock OpenROAD flow (`flow/run.tcl`) on four threads: it routes with no violation and no antenna violation, with the 10 ns core clock, the 5 ns word clock and a 5 % derate, and the slack is 0.629 ns for setup and 0.323 ns for hold at the slow corner and 1.700 and 0.102 ns at the fast corner. The register bus is timed against a generated clock on the `clk_core` port that its host uses. The cell count is still about twice the Verification budget's aim of 6,000, which stands in `signoff/pending`. The four planted faults each fail their check in the same run: the coupling capacitors drawn small fail the coupling time constant at every corner (? ns at ff against 100 ns), the CTLE degeneration capacitor multiplied fails the `model` bench's margin at ss, the one corner it reruns (? UI against 0.15 UI), the detector voting on both edges fails the logic bench with 4 failures (the jitter case and three eye-scan tracking cases) (`signoff/kudra.toml`), and a trim gate bar wired to the wrong bit line in the layout fails LVS (`signoff/sampler_pair.toml`).
+The logic bench runs 79 cases in Icarus, as many at once as cores are free (with no failure in the clean-clone run of commit 6b2ec95; in the run of commit 17a2152 it had not finished when this was written), each in its own process: start-up to lock and a clean PRBS check on the model's tables of all three corners, and released at eight offsets across a `CLK200` period; tracking at +200 and -200 ppm; calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 at 0, +200 and -200 ppm, and PRBS7), with forced trims written during the sweep, and where calibration can't succeed (flagged on every corner's table); every start-up time-out; a loss of lock in service and its reacquisition, forced codes released in service at 0 and +-200 ppm, and LOCK without the PRBS7 check; the PRBS checker and the register map, with no torn count reads and out-of-range writes refused; the falling-edge jitter case; and the eye scan on every corner's table at both frequency offsets, with a stop at every cycle of a point, the far end removed and registers written during a point, empty settings and a point at -32 codes. Calibration turns both interpolators through a whole period at each trim, so a 1010 far end at +-200 ppm leaves the trims where they are without it, and start-up takes 11169 core cycles (112 us), 9432 of them in calibration. Under 0.1 UIpp of falling-edge jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. The logic synthesises to about 10,500 cells and 1,192 flip-flops (10,511 in the flow run of commit 7d15f53) and goes through the kit's stock OpenROAD flow (`flow/run.tcl`) on four threads: it routes with no violation and no antenna violation, with the 10 ns core clock, the 5 ns word clock and a 5 % derate, and the slack is 0.629 ns for setup and 0.323 ns for hold at the slow corner and 1.700 and 0.102 ns at the fast corner. The register bus is timed against a generated clock on the `clk_core` port that its host uses. The cell count is still about twice the Verification budget's aim of 6,000, which stands in `signoff/pending`. In the clean-clone run of commit 6b2ec95 the four planted faults each failed their check: the coupling capacitors drawn small failed the coupling time constant at every corner (60.7 ns at ff against 100 ns), the detector voting on both edges failed the logic bench with 4 failures (the jitter case and three eye-scan tracking cases), and a trim gate bar wired to the wrong bit line in the layout failed LVS. The CTLE degeneration capacitor multiplied now fails the `model` bench's margin at ss, the one corner it reruns: a patched copy of commit fbf48d5 gave 0.085 UI there against 0.15 UI (`signoff sim` of the `model` bench). In the run of commit 17a2152 the layout fault failed LVS (`signoff/sampler_pair.toml`, SIGNOFF PASS), and the slice's faults had not run when this was written.
 
 With two fixed mismatch samples at tt, `make lane-mismatch` finds each comparator's trim in the transistor lane by the logic's rule and then carries PRBS7 with those trims: trims 0, 2, 1, 2 and 3, 0, 2, 2 (D0, E0, D1, E1), 0 errors over 170 bits in each sample (commit a767b6b, outside CI, `doc/datasheet.md` has the details).
 
