@@ -58,4 +58,4 @@ set simulated [exec $python -c "from kudra import lane_deck, stimulus; print(lan
 puts "lane_sim_seconds = $lane_seconds"
 puts "lane_seconds_per_bit = [format %.3f [expr {$lane_seconds / $simulated}]]"
 puts "blocks_seconds = [dict get $blocks blocks_seconds]"
-puts "cpu_seconds = [format %.1f [children_cpu_seconds]]"
+puts [cpu_seconds_line]

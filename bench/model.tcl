@@ -31,4 +31,4 @@ dict for {name value} $blocks {
     puts "$name = $value"
 }
 puts "model_seconds = [expr {([clock milliseconds] - $started) / 1000.0}]"
-puts "cpu_seconds = [format %.1f [children_cpu_seconds]]"
+puts [cpu_seconds_line]

@@ -447,7 +447,7 @@ proc pi_bench {dir header netlist} {
     append text [format "sweep_seconds = %.1f\nsweep_cpu_seconds = %.1f\ncrossing_cpu_seconds = %.1f\n" \
         $sweep_seconds $sweep_cpu $crossing_cpu]
     append text [format "sim_seconds = %.1f\n" [expr {([clock milliseconds] - $started) / 1000.0}]]
-    append text [format "cpu_seconds = %.1f\n" [children_cpu_seconds]]
+    append text "[cpu_seconds_line]\n"
     write_text [file join $dir pi.log] $text
     return $text
 }

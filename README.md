@@ -109,7 +109,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 
 ## Run time
 
-Wall and CPU seconds of every bench run of the clean-clone `.ci/run` of commit 17a2152 on the 8-core machine that had ended when this was written, read from the run folders as `bench/run_times.tcl` reads them (`.ci/run` prints that table at its end). Both configurations ran side by side beside `make test`, with core shares taken from `nproc`: eight runs of the slice at once, two of the drawn pair, and inside a bench more ngspice runs only onto idle cores (`doc/notes/ci-core-split.md`, `doc/notes/spare-cores.md`). Wall time runs from the birth of a run's log to its last file, and CPU seconds are the ngspice process's own for a deck and a command bench's children for a command (`doc/notes/run-times.md`). Every ngspice run has one thread. With every core busy a simulated nanosecond costs about twice the CPU of a quiet machine, so these CPU seconds are higher than the same runs on their own.
+Wall and CPU seconds of every bench run of the clean-clone `.ci/run` of commit 17a2152 on the 8-core machine that had ended when this was written, read from the run folders as `bench/run_times.tcl` reads them (`.ci/run` prints that table at its end). Both configurations ran side by side beside `make test`, with core shares taken from `nproc`: eight runs of the slice at once, two of the drawn pair, and inside a bench more ngspice runs only onto idle cores (`doc/notes/ci-core-split.md`, `doc/notes/spare-cores.md`). Wall time runs from the birth of a run's log to its last file, and CPU seconds are the ngspice process's own for a deck, and a command bench's own with every child it waited for (`doc/notes/run-times.md`). Every ngspice run has one thread. With every core busy a simulated nanosecond costs about twice the CPU of a quiet machine, so these CPU seconds are higher than the same runs on their own.
 
 | Configuration | Bench | Corner | Runs | Longest wall (s) | CPU (s) |
 |---|---|---|---|---|---|
