@@ -28,9 +28,10 @@ proc spare_cores {loadavg cores} {
     return [expr {max(0, $cores - ($runnable - 1))}]
 }
 
-# A bench always runs one job. Past that it starts jobs only onto cores that were spare in every
-# recent sample, because a task that sleeps for a moment (on a disk read, say) is missing from one.
-proc jobs_to_start {samples cores running waiting cap} {
+# A bench always runs `least` jobs (one unless it says more). Past that it starts jobs only onto
+# cores that were spare in every recent sample, because a task that sleeps for a moment (on a disk
+# read, say) is missing from one.
+proc jobs_to_start {samples cores running waiting cap {least 1}} {
     if {[llength $samples] == 0} {
         error "no /proc/loadavg sample"
     }
@@ -41,10 +42,11 @@ proc jobs_to_start {samples cores running waiting cap} {
     if {$waiting == 0} {
         return 0
     }
-    set count [expr {min($spare, $cap - $running, $waiting)}]
-    if {$running == 0} {
-        set count [expr {max(1, $count)}]
+    if {![string is integer -strict $least] || $least < 1} {
+        error "jobs_to_start: least must be a whole number of at least 1, got '$least'"
     }
+    set count [expr {min($spare, $cap - $running, $waiting)}]
+    set count [expr {max($count, min($least, $cap, $running + $waiting) - $running)}]
     return [expr {max(0, $count)}]
 }
 

@@ -1371,6 +1371,11 @@ proc case_group {name} {
 
 # Every case in its own child and folder, then the output in case order. One child always runs,
 # and more start while the machine has spare cores, up to job_count.
+# Cases kept going even on a busy machine. The cases add up to about 2,000 CPU s on an idle machine
+# and about twice that on a full one, the longest chain of work in CI, so one at a time they would
+# run past an hour; three at a time they end in about 25 minutes.
+set logic_least_jobs 3
+
 proc run_parallel {} {
     global work case_mode child_pending child_output child_status
     set jobs [job_count]
@@ -1397,7 +1402,7 @@ proc run_parallel {} {
         set count 0
         if {[llength $queue] > 0} {
             set samples [lrange [concat $samples [list [loadavg_sample]]] end-1 end]
-            set count [jobs_to_start $samples $cores $child_pending [llength $queue] $jobs]
+            set count [jobs_to_start $samples $cores $child_pending [llength $queue] $jobs $::logic_least_jobs]
         }
         for {set next 0} {$next < $count} {incr next} {
             set queue [lassign $queue group]

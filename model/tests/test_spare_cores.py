@@ -58,6 +58,34 @@ def test_jobs_to_start(tmp_path, samples, running, waiting, cap, count):
     assert out == str(count)
 
 
+@pytest.mark.parametrize("samples, running, waiting, cap, least, count", [
+    # a bench that keeps three going starts up to three on a full machine
+    (["full"], 0, 5, 8, 3, 3),
+    (["full"], 1, 5, 8, 3, 2),
+    (["full"], 3, 5, 8, 3, 0),
+    # never past its cap or its queue
+    (["full"], 0, 5, 2, 3, 2),
+    (["full"], 0, 2, 8, 3, 2),
+    (["full"], 2, 0, 8, 3, 0),
+    # spare cores still count past the least
+    (["four_runnable"], 1, 9, 8, 3, 4),
+    (["two_runnable"], 0, 9, 8, 3, 6),
+])
+def test_jobs_to_start_least(tmp_path, samples, running, waiting, cap, least, count):
+    texts = " ".join(f"[case {name}]" for name in samples)
+    code, out, err = tcl(f"puts [jobs_to_start [list {texts}] 8 {running} {waiting} {cap} {least}]",
+                         tmp_path)
+    assert code == 0, err
+    assert out == str(count)
+
+
+@pytest.mark.parametrize("least", ["0", "-1", "two", "{}"])
+def test_jobs_to_start_bad_least_fails(tmp_path, least):
+    code, out, err = tcl(f"puts [jobs_to_start [list [case full]] 8 0 5 8 {least}]", tmp_path)
+    assert code != 0
+    assert "least" in err
+
+
 @pytest.mark.parametrize("script", [
     "jobs_to_start [list [case garbled]] 8 0 5 8",
     "jobs_to_start [list [case none_runnable]] 8 0 5 8",

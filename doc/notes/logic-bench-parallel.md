@@ -13,3 +13,7 @@ On the same tree (commit b93e7bc's RTL and benches), the old serial runner print
 The children's own times add up to about 380 s. The longest are `jitter` (53 to 57 s), the eye-scan run of each corner with its three cases (23 s each), `timeout_state_4` (19 s) and the tracking cases (16 s each). Each child's time is written to `build/work/logic/case_times.txt`.
 
 Splitting the cases showed one fault in the bench. `calibration_failure_flagged` was cleared only when a calibration-failure case read its flags and found them wrong, so an error that stopped the case before that (a failed compile, say) left the figure at 1. The case now clears the figure first and sets it back only once both runs have shown the right flags.
+
+## Three cases at least
+
+The bench has since grown to 79 cases, whose children add up to about 2,000 CPU s on an idle machine (`signoff sim` at commit 070d4e5 took 1,997 CPU s). In the clean-clone CI run of commit 070d4e5 the `logic` bench failed `logic_failures` in the slice's configuration, and again under the BBPD fault, so that fault could catch nothing. That run's printed output does not say why, and the bench passed on its own on the same commit. In CI every core is busy from the start, so past its first child the bench saw no spare core and ran its cases one at a time. At about twice the idle CPU time a case, that takes about an hour, past its 30-minute time-out, which is the likeliest cause. The bench now keeps at least three children going whatever the load (`logic_least_jobs`), and its time-out is 60 minutes.
