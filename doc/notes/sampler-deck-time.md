@@ -1,6 +1,6 @@
 # Sampler deck run time
 
-The sampler bench (`bench/sampler.sp`) runs one sample of the extracted `sampler_pair` as one transient of 1 GHz clock cycles. In the clean-clone CI run of commit b72a03b a mismatch sample took 124 to 197 CPU s on eight busy cores, against the 30 s that Kudra architecture (section Verification budget) allows and the 100 s that the design review (finding Q4) aims at. Without mismatch at tt with a 470 ps low time it took 104 CPU s on a shared machine. Every figure below is from the extracted pair with the schematic front end.
+The sampler bench (`bench/sampler.sp`) runs one sample of the extracted `sampler_pair` as one transient of 1 GHz clock cycles. In the clean-clone CI run of commit b72a03b a mismatch sample took 124 to 197 CPU s on eight busy cores, against the 30 s that Kudra architecture (section Verification budget) allows and the 100 s that the design review (finding Q4) aims at. Without mismatch at tt with a 470 ps low time it took 104 CPU s on a shared machine. Every figure below is from the extracted pair with the schematic front end. The attempts to reach 100 CPU s at commit bd44588 (below) each moved a figure beyond its search's bracket, so the deck's searches stand as they were and the miss stays in `signoff/pending`.
 
 ## How the deck runs
 
@@ -34,6 +34,52 @@ Each run is `signoff sim signoff/kudra.toml sampler --corner CORNER --samples 0`
 | commit f3c6fdf, 10 samples, `-j 2` | ff | 250 ps | 25 ps | 208 to 232 | 138 to 163 each | every figure |
 
 The 470 ps runs use `--at precharge_ps=470`. The run before 2d63d82 differs from it only in trimming the clock in two short runs instead of one.
+
+## Attempts at 100 CPU s
+
+A sample's CPU time is the number of simulated cycles times the cost of one, and that cost is set by the transistor models. In a copy of the composed tt deck of commit bd44588 that ran on for 30 ns of steady clocking after its clock check, ngspice took 1922 time points (a mean step of 15.6 ps, so the 25 ps cap seldom binds) and 13.7 CPU s at a load of 3.8, and a profile put 51 % of the CPU in the PSP model's evaluation and another 15 % in the maths library under it. Reading the decisions with `meas` costs nothing measurable. In one run of 120 such cycles, each stopped with one step of the test current, cycles that read with four `meas` and cycles that read by interpolating between the two points around each time alternated, and they took 0.459 and 0.457 CPU s a cycle at a load of 3.0.
+
+So only fewer cycles, or fewer time points a cycle, can bring a sample down. The calibration's idle cycles and the forcing cycle at each job's start can't go. In a copy of the composed ss deck without mismatch we stepped data trim bits 0 and 4 770 ps after a data clock. At the next clock, 230 ps later, the line at the pair's pin had reached 0.35 V and the bit inside the pair had not moved. The bit reached 1.15 V 900 ps after the step, so only the decision 1.23 ns after the step sees the new code.
+
+Each attempt was run with `signoff sim signoff/kudra.toml sampler --corner CORNER --samples 0` on commit bd44588 with the change in its working tree, one run at a time, on the machine shared with two other workers. The 10 mismatch samples ran three at a time with `signoff sim signoff/kudra.toml sampler --corner ss_1v14_105c -j 3`. The CPU seconds are ngspice's own from `cpu_seconds.txt`, the wall seconds are the whole command's, and the load is `uptime`'s one-minute average at the start and at the end.
+
+| Run | Corner | Cycles | CPU s | Wall s | Load | Kept |
+|---|---|---|---|---|---|---|
+| deck of bd44588 unchanged | tt | 231 | 131.1 | 135 | 3.7, 7.6 | reference |
+| 35 ps step cap | tt | 227 | 136.8 | 141 | 7.3, 8.1 | no |
+| 6 decisions a search at c, 5 at c-2 to c+2, reach in two phases | tt | 201 | 102.3 | 106 | 7.6, 6.6 | no |
+| 6 decisions a search at c, 5 at c-2 to c+2 | tt | 213 | 127.0 | 131 | 4.9, 4.2 | no |
+| as above, decisions read by interpolation without `meas` | tt | 213 | 120.6 | 124 | 3.6, 4.0 | no |
+| 6 and 5 decisions a search | ss | 210 | 108.3 | 112 | 2.1, 3.0 | no |
+| 6 and 5 decisions a search | ff | 211 | 129.4 | 134 | 2.8, 3.0 | no |
+| 6 and 5 decisions a search, 10 samples, `-j 3` | ss | 207 to 231 | 88.3 to 127.7 each | 424 | 2.9, 3.8 | no |
+
+The 35 ps cap saved no CPU and moved every reach threshold by 1.9 to 4.0 mV, so `trim_up_mv` and `trim_down_mv` rose by 2.43 mV against a bracket of 1.37 mV. The mean steps moved by 0.08 and 0.10 mV.
+
+With fewer decisions near c, the bracket at c is 0.28 mV and at the codes next to it 0.38 mV. In the two-phase reach, five decisions of either sign first narrowed the span to about 11 mV, which was then widened by 5 mV on each side for the two searches of four decisions each (a bracket of 1.31 mV). At tt that cut the sample to 201 cycles, but the data comparator's threshold at code 31 after a 0 moved by 1.65 mV and the one at code -31 after a 1 by 1.64 mV, so the reach figures moved by more than their bracket. The thresholds there differ by 2 to 4.4 mV between the two prior signs, and they move with the order of the levels before each decision, not only with the bracket.
+
+| Figure at tt (mV) | Unchanged | 6 and 5 decisions | Two-phase reach as well |
+|---|---|---|---|
+| `offset_mv` | 0.704 | 0.711 | 0.711 |
+| `residual_data_mv` / `residual_edge_mv` | 0.673 / 0.704 | 0.711 / 0.626 | 0.711 / 0.626 |
+| `hysteresis_data_mv` / `hysteresis_edge_mv` | -0.697 / -0.713 | -0.679 / -0.689 | -0.679 / -0.688 |
+| `trim_up_mv` / `trim_down_mv` | 209.63 / 209.57 | 209.58 / 209.49 | 207.93 / 207.99 |
+| `offset_data_mv` / `offset_edge_mv` | 0.673 / 0.704 | 0.711 / 0.626 | 0.711 / 0.626 |
+| `lsb_data_mv` / `lsb_edge_mv` | 6.751 / 6.756 | 6.751 / 6.756 | 6.698 / 6.757 |
+| `trim_step_max_mv` | 8.431 | 8.304 | 8.304 |
+| trim codes | 0, 0 | 0, 0 | 0, 0 |
+
+Fewer decisions near c alone kept every figure at tt, and without mismatch at ss and ff the mean steps were 7.77 / 7.82 mV and 6.44 / 6.41 mV, as in the README's run. The reach searches were untouched, and their thresholds came out to the microvolt as before, because the forcing input at each job's start leaves no trace of the jobs before it. The 10 mismatch samples at ss were compared sample by sample with the same samples of the clean-clone CI run of commit 17a2152, whose deck is the one of bd44588, and there the thresholds near c moved by more than their brackets.
+
+| Figure at ss, 10 samples | CI run of 17a2152 | 6 and 5 decisions | Largest move of one sample |
+|---|---|---|---|
+| `offset_mv`, worst | 7.10 | 7.15 | 0.38 (sample 3, 4.77 to 4.40) |
+| `trim_up_mv` / `trim_down_mv`, least | 225.5 / 214.8 | 225.4 / 214.6 | 0.14 / 0.58 |
+| `trim_step_max_mv`, worst | 9.69 | 9.20 | 0.97 (sample 7) |
+| `hysteresis_mv`, largest | 0.69 | 0.92 | 0.80 (sample 7, data comparator, 0.67 to -0.13) |
+| `lsb_data_mv` | 7.21 to 7.87 | 7.21 to 7.87 | 0 |
+
+Every limit row still held, but a step that moves by 0.97 mV and a hysteresis that changes sign are lost accuracy, so the shorter searches were not kept. Reading the decisions by interpolation gave the same figures to 0.4 uV and is not kept either, because the run of 120 cycles above showed that `meas` costs no measurable CPU.
 
 ## Step cap
 
