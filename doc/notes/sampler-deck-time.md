@@ -81,6 +81,8 @@ Fewer decisions near c alone kept every figure at tt, and without mismatch at ss
 
 Every limit row still held, but a step that moves by 0.97 mV and a hysteresis that changes sign are lost accuracy, so the shorter searches were not kept. Reading the decisions by interpolation gave the same figures to 0.4 uV and is not kept either, because the run of 120 cycles above showed that `meas` costs no measurable CPU.
 
+These runs also show how far a threshold depends on the path of its search, which is what the latches' state before each decision adds. Near c at ss it is up to about 1 mV, several times the brackets there, and at codes 31 and -31 at tt it is up to 1.65 mV. A search whose levels change therefore moves these figures by more than 0.3 mV even with a finer bracket, while a job whose levels stay the same gives the same thresholds, whatever ran before it.
+
 ## Step cap
 
 The old deck's 10 ps cap costs about 1 s a cycle. With the same searches at tt and 470 ps, a 20 ps cap moved the thresholds near code 0 by under 5 uV, the hysteresis by 2 uV and the mean steps by 0.03 mV, and the 25 ps cap with the shorter searches moved the residuals by 7 uV, the mean steps by 0.08 mV and the reaches by 5 mV, within the brackets of those searches. At 40 ps the clock edges moved so much that the main run found the low time 2.3 ps away from the one the short run trimmed with a 10 ps cap, and the deck stopped, as it should. The short run now uses the same cap as the main run.
