@@ -69,7 +69,7 @@ With fewer decisions near c, the bracket at c is 0.28 mV and at the codes next t
 | `trim_step_max_mv` | 8.431 | 8.304 | 8.304 |
 | trim codes | 0, 0 | 0, 0 | 0, 0 |
 
-Fewer decisions near c alone kept every figure at tt, and without mismatch at ss and ff the mean steps were 7.77 / 7.82 mV and 6.44 / 6.41 mV, as in the README's run. The reach searches were untouched, and their thresholds came out to the microvolt as before, because the forcing input at each job's start leaves no trace of the jobs before it. The 10 mismatch samples at ss were compared sample by sample with the same samples of the clean-clone CI run of commit 17a2152, whose deck is the one of bd44588, and there the thresholds near c moved by more than their brackets.
+Fewer decisions near c alone kept every figure at tt, and without mismatch at ss and ff the mean steps were 7.77 / 7.82 mV and 6.44 / 6.41 mV, as in the README's run. The reach searches were untouched, and their thresholds came out within 5 uV of the old ones, because the forcing input at each job's start leaves no trace of the jobs before it. The 10 mismatch samples at ss were compared sample by sample with the same samples of the clean-clone CI run of commit 17a2152, whose deck is the one of bd44588, and there the thresholds near c moved by more than their brackets. Sample 7 run again with the unchanged deck, from its composed deck with ngspice alone, gave the CI run's figures to the last printed digit in 231 cycles and 111.9 CPU s (111.9 s wall, load 2.3 and 3.0), so the moves come from the shorter searches.
 
 | Figure at ss, 10 samples | CI run of 17a2152 | 6 and 5 decisions | Largest move of one sample |
 |---|---|---|---|
@@ -81,7 +81,7 @@ Fewer decisions near c alone kept every figure at tt, and without mismatch at ss
 
 Every limit row still held, but a step that moves by 0.97 mV and a hysteresis that changes sign are lost accuracy, so the shorter searches were not kept. Reading the decisions by interpolation gave the same figures to 0.4 uV and is not kept either, because the run of 120 cycles above showed that `meas` costs no measurable CPU.
 
-These runs also show how far a threshold depends on the path of its search, which is what the latches' state before each decision adds. Near c at ss it is up to about 1 mV, several times the brackets there, and at codes 31 and -31 at tt it is up to 1.65 mV. A search whose levels change therefore moves these figures by more than 0.3 mV even with a finer bracket, while a job whose levels stay the same gives the same thresholds, whatever ran before it.
+These runs also show how far a threshold depends on the path of its search, through the state that the comparator carries from one decision to the next. Near c at ss it is up to about 1 mV, several times the brackets there, and at codes 31 and -31 at tt it is up to 1.65 mV. A search whose levels change therefore moves these figures by more than 0.3 mV even with a finer bracket, while a job whose levels stay the same gives the same thresholds, whatever ran before it.
 
 ## Step cap
 
