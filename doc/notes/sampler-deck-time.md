@@ -53,6 +53,9 @@ Each attempt was run with `signoff sim signoff/kudra.toml sampler --corner CORNE
 | 6 and 5 decisions a search | ss | 210 | 108.3 | 112 | 2.1, 3.0 | no |
 | 6 and 5 decisions a search | ff | 211 | 129.4 | 134 | 2.8, 3.0 | no |
 | 6 and 5 decisions a search, 10 samples, `-j 3` | ss | 207 to 231 | 88.3 to 127.7 each | 424 | 2.9, 3.8 | no |
+| deck of bd44588 unchanged, again | tt | 231 | 124.8 | 128 | 3.2, 3.9 | reference |
+| KLU in place of Sparse (`.options klu`) | tt | 231 | 120.0 | 124 | 2.9, 3.2 | no |
+| KLU, 10 samples, `-j 3` | ss | 227 to 251 | 125.5 to 180.4 each | 568 | 3.9, 5.0 | no |
 
 The 35 ps cap saved no CPU and moved every reach threshold by 1.9 to 4.0 mV, so `trim_up_mv` and `trim_down_mv` rose by 2.43 mV against a bracket of 1.37 mV. The mean steps moved by 0.08 and 0.10 mV.
 
@@ -80,6 +83,8 @@ Fewer decisions near c alone kept every figure at tt, and without mismatch at ss
 | `lsb_data_mv` | 7.21 to 7.87 | 7.21 to 7.87 | 0 |
 
 Every limit row still held, but a step that moves by 0.97 mV and a hysteresis that changes sign are lost accuracy, so the shorter searches were not kept. Reading the decisions by interpolation gave the same figures to 0.4 uV and is not kept either, because the run of 120 cycles above showed that `meas` costs no measurable CPU.
+
+The one change that leaves every search's levels as they were is the linear solver. With KLU in place of Sparse, the 30 ns stretch of steady clocking took 19.5 CPU s against 21.6 (three runs of each, alternated, at a load near 3), with the same 2127 time points. The whole deck at tt gave every threshold within 0.1 uV of Sparse's in 120.0 CPU s, against 124.8 for the unchanged deck run just after it. At ss the round-off was enough to change a decision at the reach, though. In sample 1, where both solvers left 21 decisions still undecided when read, the edge comparator at code 31 did not decide 0 with the input 10 mV below its span three times in a row, so the sample stopped, while Sparse had found 256.4 mV there. The other nine samples gave the CI run's figures within 0.07 mV. So the solver stays Sparse.
 
 These runs also show how far a threshold depends on the path of its search, through the state that the comparator carries from one decision to the next. Near c at ss it is up to about 1 mV, several times the brackets there, and at codes 31 and -31 at tt it is up to 1.65 mV. A search whose levels change therefore moves these figures by more than 0.3 mV even with a finer bracket, while a job whose levels stay the same gives the same thresholds, whatever ran before it.
 
