@@ -1,6 +1,6 @@
 # Sampler deck run time
 
-The sampler bench (`bench/sampler.sp`) runs one sample of the extracted `sampler_pair` as one transient of 1 GHz clock cycles. In the clean-clone CI run of commit b72a03b a mismatch sample took 124 to 197 CPU s on eight busy cores, against the 30 s that Kudra architecture (section Verification budget) allows and the 100 s that the design review (finding Q4) aims at. Without mismatch at tt with a 470 ps low time it took 104 CPU s on a shared machine. Every figure below is from the extracted pair with the schematic front end. The attempts to reach 100 CPU s at commit bd44588 (below) each moved a figure beyond its search's bracket, so the deck's searches stand as they were and the miss stays in `signoff/pending`.
+The sampler bench (`bench/sampler.sp`) runs one sample of the extracted `sampler_pair` as one transient of 1 GHz clock cycles. In the clean-clone CI run of commit b72a03b a mismatch sample took 124 to 197 CPU s on eight busy cores, against the 30 s that Kudra architecture (section Verification budget) allows and the 100 s that the design review (finding Q4) aims at. Without mismatch at tt with a 470 ps low time it took 104 CPU s on a shared machine. Every figure below is from the extracted pair with the schematic front end. The attempts to reach 100 CPU s at commit bd44588 (below) each saved no CPU, moved a figure beyond its search's bracket or stopped a sample at ss, so the deck's searches stand as they were and the miss stays in `signoff/pending`.
 
 ## How the deck runs
 
@@ -84,7 +84,7 @@ Fewer decisions near c alone kept every figure at tt, and without mismatch at ss
 
 Every limit row still held, but a step that moves by 0.97 mV and a hysteresis that changes sign are lost accuracy, so the shorter searches were not kept. Reading the decisions by interpolation gave the same figures to 0.4 uV and is not kept either, because the run of 120 cycles above showed that `meas` costs no measurable CPU.
 
-The one change that leaves every search's levels as they were is the linear solver. With KLU in place of Sparse, the 30 ns stretch of steady clocking took 19.5 CPU s against 21.6 (three runs of each, alternated, at a load near 3), with the same 2127 time points. The whole deck at tt gave every threshold within 0.1 uV of Sparse's in 120.0 CPU s, against 124.8 for the unchanged deck run just after it. At ss the round-off was enough to change a decision at the reach, though. In sample 1, where both solvers left 21 decisions still undecided when read, the edge comparator at code 31 did not decide 0 with the input 10 mV below its span three times in a row, so the sample stopped, while Sparse had found 256.4 mV there. The other nine samples gave the CI run's figures within 0.07 mV. So the solver stays Sparse.
+The linear solver can be changed without touching any search's levels. With KLU in place of Sparse, the 30 ns stretch of steady clocking took 19.5 CPU s against 21.6 (three runs of each, alternated, at a load near 3), with the same 2127 time points. The whole deck at tt gave every threshold within 0.1 uV of Sparse's in 120.0 CPU s, against 124.8 for the unchanged deck run just after it. At ss the round-off was enough to change a decision at the reach, though. In sample 1, where both solvers left 21 decisions still undecided when read, the edge comparator at code 31 did not decide 0 with the input 10 mV below its span three times in a row, so the sample stopped, while Sparse had found 256.4 mV there. The other nine samples gave the CI run's figures within 0.07 mV. So the solver stays Sparse.
 
 These runs also show how far a threshold depends on the path of its search, through the state that the comparator carries from one decision to the next. Near c at ss it is up to about 1 mV, several times the brackets there, and at codes 31 and -31 at tt it is up to 1.65 mV. A search whose levels change therefore moves these figures by more than 0.3 mV even with a finer bracket, while a job whose levels stay the same gives the same thresholds, whatever ran before it.
 
