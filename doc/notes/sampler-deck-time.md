@@ -1,6 +1,6 @@
 # Sampler deck run time
 
-The sampler bench (`bench/sampler.sp`) runs one sample of the extracted `sampler_pair` as one transient of 1 GHz clock cycles. In the clean-clone CI run of commit b72a03b a mismatch sample took 124 to 197 CPU s on eight busy cores, against the 30 s that Kudra architecture (section Verification budget) allows and the 100 s that the design review (finding Q4) aims at. Without mismatch at tt with a 470 ps low time it took 104 CPU s on a shared machine. Every figure below is from the extracted pair with the schematic front end. The attempts to reach 100 CPU s at commit bd44588 (below) each saved no CPU, moved a figure beyond its search's bracket or stopped a sample at ss, so the deck's searches stand as they were and the miss stays in `signoff/pending`.
+The sampler bench (`bench/sampler.sp`) runs one sample of the extracted `sampler_pair` as one transient of 1 GHz clock cycles. In the clean-clone CI run of commit b72a03b a mismatch sample took 124 to 197 CPU s on eight busy cores, against the 100 CPU s that Kudra architecture (section Verification budget) allows a sample, which is also the aim of the design review (finding Q4). Without mismatch at tt with a 470 ps low time it took 104 CPU s on a shared machine. Every figure below is from the extracted pair with the schematic front end. The attempts to reach 100 CPU s at commit bd44588 (below) each saved no CPU, moved a figure beyond its search's bracket or stopped a sample at ss, so the deck's searches stand as they were and the miss stays in `signoff/pending`.
 
 ## How the deck runs
 
