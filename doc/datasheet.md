@@ -344,4 +344,4 @@ Every open item stands in `signoff/pending`, and no release is cut while a bindi
 | CI wall time of the clean-clone run | 5589 s | 30 minutes aimed at | clean-clone CI run of commit 6b2ec95 |
 | Bench run time against the Verification budget | over at the pi sweep, the model bench's block simulations, the lane deck, the sampler sample and the retimer, and in CI the flow (672 s) and the logic bench (470 s) | | `doc/notes/bench-time.md`, `doc/notes/sampler-deck-time.md`, clean-clone CI run of commit 6b2ec95 |
 
-At ss with best-case passives the interpolator's converter leaves a short logic clock pulse once the tail bias comes from the `bias` cell, whose current moves with the passive corner (`doc/notes/crossed-corners.md`). The sampler's thresholds also carry up to about 2 mV of spread from the state in which the latches start each decision in the bench (`doc/notes/sampler-deck-time.md`). The design-review rows still without a repair or a bench case (T9's cell count, T10, C2, C3 and C6) are listed in `signoff/pending` with their reasons.
+At ss with best-case passives the interpolator's converter leaves a short logic clock pulse once the tail bias comes from the `bias` cell, whose current moves with the passive corner (`doc/notes/crossed-corners.md`). A sampler threshold also depends on the path of its search, through the state that the comparator carries from one decision to the next, by up to about 1 mV near the calibrated code at ss and 1.65 mV at codes 31 and -31 at tt (`doc/notes/sampler-deck-time.md`, runs of commit bd44588). The design-review rows still without a repair or a bench case (T9's cell count, T10, C2, C3 and C6) are listed in `signoff/pending` with their reasons.

@@ -51,7 +51,7 @@ The `sampler` bench (`bench/sampler.sp`) runs one mismatch sample a run. It feed
 
 The search keeps the first code whose threshold is above zero, so the residual can reach a whole step, not half of one.
 
-Results of `signoff sim signoff/kudra.toml sampler -j 3` on the schematic, 10 samples at each corner (run started Sun Dec 20 05:03:21 UTC 2026), before the deck was fed from the front end and before the pair was drawn. The datasheet gives the figures of the drawn pair at its operating point from the last clean-clone CI run, and `doc/notes/sampler-deck-time.md` the time a sample takes now and the spread that the latches' starting state adds:
+Results of `signoff sim signoff/kudra.toml sampler -j 3` on the schematic, 10 samples at each corner (run started Sun Dec 20 05:03:21 UTC 2026), before the deck was fed from the front end and before the pair was drawn. The datasheet gives the figures of the drawn pair at its operating point from the last clean-clone CI run, and `doc/notes/sampler-deck-time.md` the time a sample takes now and how far a threshold depends on the path of its search:
 
 | Corner | `offset_mv` worst | `trim_up_mv` least | `trim_down_mv` least | `trim_step_max_mv` worst | `lsb_data_mv`, `lsb_edge_mv` | Untrimmed offsets | Time a sample |
 |---|---|---|---|---|---|---|---|
