@@ -35,7 +35,7 @@ With the wider step, code 63 at ss lies near or past 0.6 V at the pins, beyond w
 
 ## Calibration next to zero
 
-The deck calibrates by the logic's rule, the lowest code that reads 0 with `CAL` asserted, so the residual lies between zero and one step above it. Where code 0's threshold sits within the hysteresis of zero, the decision at code 0 follows the one before it and the rule can take code 1. At ff without mismatch (`signoff sim signoff/kudra.toml sampler --corner ff_1v26_m5c --samples 0`, commit b8526a7) code 0's threshold was -0.03 mV after a 0 and 0.69 mV after a 1, for both comparators nearly alike, and calibration chose code 1 for both, where the threshold is 8.43 and 8.66 mV. That is the one step of residual that the model already assumes on every comparator, and it is why the stretch row of 6 mV is missed even without mismatch.
+The deck calibrates by the logic's rule, the lowest code that reads 0 with `CAL` asserted, so the residual lies between zero and one step above it. Where code 0's threshold sits within the hysteresis of zero, the decision at code 0 follows the one before it and the rule can take code 1. At ff without mismatch (`signoff sim signoff/kudra.toml sampler --corner ff_1v26_m5c --samples 0`, commit 58015d4) code 0's threshold was -0.03 mV after a 0 and 0.69 mV after a 1, for both comparators nearly alike, and calibration chose code 1 for both, where the threshold is 8.43 and 8.66 mV. That is the one step of residual that the model already assumes on every comparator, and it is why the stretch row of 6 mV is missed even without mismatch.
 
 ## Run time
 
