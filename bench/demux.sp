@@ -174,6 +174,14 @@ let failures = 0
 let half = 0
 let recovered = 0
 
+* saved vectors
+save dlck load clk200 vdd din0 din1 din2 din3 clk2 clk5 clk7 load2 load5 load7
+save w00 w01 w02 w03 w04 w10 w11 w12 w13 w14 w20 w21 w22 w23 w24 w30 w31 w32 w33 w34
+save vidm#branch vidv#branch vickm#branch vickv#branch hdin xhold.ck_p xhold.s3
+save xdm0.ck_p xdm1.ck_p xdm2.ck_p xdm3.ck_p
+save xdm0.mx0 xdm0.mx1 xdm0.mx2 xdm0.mx3 xdm1.mx0 xdm1.mx1 xdm1.mx2 xdm1.mx3
+save xdm2.mx0 xdm2.mx1 xdm2.mx2 xdm2.mx3 xdm3.mx0 xdm3.mx1 xdm3.mx2 xdm3.mx3
+
 * run from the legal state 000: words, LOAD, CLK200, delays, currents
 tran 10p 30n
 let half = v(vdd)[0]/2

@@ -268,7 +268,17 @@ let scale = 2 / transimpedance
 alter @iap[m] = $&scale
 alter @ibp[m] = $&scale
 
-save all @iap[current] @ibp[current]
+* saved vectors
+save dsck esck dsckb esckb dlck elck dlckb elckb dlck_src elck_src dlckb_src elckb_src vdd
+save d0 e0 d1 e1 rd0 re0 rd1 re1 load @iap[current] @ibp[current]
+save data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
+save edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 edge8 edge9
+save xrt.d0a xrt.e0a xrt.d1a xrt.e1a xrt.d0d xrt.e0d xrt.d1d xrt.e1d
+save xrt.dlck_p xrt.elck_p xrt.dlckb_p xrt.elckb_p virt#branch vpdl#branch vpdlb#branch vpel#branch vpelb#branch
+save hdin rdin xhold.ck_p xhold.s3 xspare.dlck_p xspare.dlckb_p xspare.d0a xspare.d1a
+save xdmd0.ck_p xdmd1.ck_p xdme0.ck_p xdme1.ck_p
+save xdmd0.mx0 xdmd0.mx1 xdmd0.mx2 xdmd0.mx3 xdmd0.mx4 xdmd1.mx0 xdmd1.mx1 xdmd1.mx2 xdmd1.mx3 xdmd1.mx4
+save xdme0.mx0 xdme0.mx1 xdme0.mx2 xdme0.mx3 xdme0.mx4 xdme1.mx0 xdme1.mx1 xdme1.mx2 xdme1.mx3 xdme1.mx4
 
 * Logic clock timing: the run stops at 2.2 ns and at 5.2 ns, where no logic clock source is in
 * an edge, reads each lag at the pins and moves each logic clock's source by its error before it
