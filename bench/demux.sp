@@ -183,7 +183,7 @@ save xdm0.mx0 xdm0.mx1 xdm0.mx2 xdm0.mx3 xdm1.mx0 xdm1.mx1 xdm1.mx2 xdm1.mx3
 save xdm2.mx0 xdm2.mx1 xdm2.mx2 xdm2.mx3 xdm3.mx0 xdm3.mx1 xdm3.mx2 xdm3.mx3
 
 * run from the legal state 000: words, LOAD, CLK200, delays, currents
-tran 10p 30n
+tran 20p 30n
 let half = v(vdd)[0]/2
 let t1 = -1
 meas tran t1 when v(dlck)=$&half rise=1

@@ -55,7 +55,7 @@ xwctlen ctlen 0 cparasitic c=5f
 xwinp inp 0 cparasitic c=20f
 xwinn inn 0 cparasitic c=20f
 vcalset calset 0 {vdd}
-xcal calset cal vdd 0 control_bit
+xcal calset cal 0 control_held
 vfar far 0 {vdd/2}
 rfarp far rxp 50
 rfarn far rxn 50
@@ -103,36 +103,36 @@ ibp inn inp pwl(0 0 22.565n 0 22.605n 0.1 22.815n 0.1 22.855n -0.1 23.065n -0.1 
 + 35.815n 0.1 35.855n -0.1 36.065n -0.1 36.105n 0.1 36.315n 0.1 36.355n -0.1 36.815n -0.1
 + 36.855n 0.1 37.065n 0.1 37.105n -0.1 37.565n -0.1 37.605n 0.1) m=1
 
-* samplers, trims at code 0 through the logic's bit drivers
+* samplers, trims held at code 0 through their routes
 vtrim trimset 0 dc 0
-xtrim0 trimset trim0 vdd 0 control_bit
-xtrim1 trimset trim1 vdd 0 control_bit
-xtrim2 trimset trim2 vdd 0 control_bit
-xtrim3 trimset trim3 vdd 0 control_bit
-xtrim4 trimset trim4 vdd 0 control_bit
-xtrim5 trimset trim5 vdd 0 control_bit
-xtrim6 trimset trim6 vdd 0 control_bit
-xtrim7 trimset trim7 vdd 0 control_bit
-xtrim8 trimset trim8 vdd 0 control_bit
-xtrim9 trimset trim9 vdd 0 control_bit
-xtrim10 trimset trim10 vdd 0 control_bit
-xtrim11 trimset trim11 vdd 0 control_bit
-xtrim12 trimset trim12 vdd 0 control_bit
-xtrim13 trimset trim13 vdd 0 control_bit
-xtrim14 trimset trim14 vdd 0 control_bit
-xtrim15 trimset trim15 vdd 0 control_bit
-xtrim16 trimset trim16 vdd 0 control_bit
-xtrim17 trimset trim17 vdd 0 control_bit
-xtrim18 trimset trim18 vdd 0 control_bit
-xtrim19 trimset trim19 vdd 0 control_bit
-xtrim20 trimset trim20 vdd 0 control_bit
-xtrim21 trimset trim21 vdd 0 control_bit
-xtrim22 trimset trim22 vdd 0 control_bit
-xtrim23 trimset trim23 vdd 0 control_bit
-xtrim24 trimset trim24 vdd 0 control_bit
-xtrim25 trimset trim25 vdd 0 control_bit
-xtrim26 trimset trim26 vdd 0 control_bit
-xtrim27 trimset trim27 vdd 0 control_bit
+xtrim0 trimset trim0 0 control_held
+xtrim1 trimset trim1 0 control_held
+xtrim2 trimset trim2 0 control_held
+xtrim3 trimset trim3 0 control_held
+xtrim4 trimset trim4 0 control_held
+xtrim5 trimset trim5 0 control_held
+xtrim6 trimset trim6 0 control_held
+xtrim7 trimset trim7 0 control_held
+xtrim8 trimset trim8 0 control_held
+xtrim9 trimset trim9 0 control_held
+xtrim10 trimset trim10 0 control_held
+xtrim11 trimset trim11 0 control_held
+xtrim12 trimset trim12 0 control_held
+xtrim13 trimset trim13 0 control_held
+xtrim14 trimset trim14 0 control_held
+xtrim15 trimset trim15 0 control_held
+xtrim16 trimset trim16 0 control_held
+xtrim17 trimset trim17 0 control_held
+xtrim18 trimset trim18 0 control_held
+xtrim19 trimset trim19 0 control_held
+xtrim20 trimset trim20 0 control_held
+xtrim21 trimset trim21 0 control_held
+xtrim22 trimset trim22 0 control_held
+xtrim23 trimset trim23 0 control_held
+xtrim24 trimset trim24 0 control_held
+xtrim25 trimset trim25 0 control_held
+xtrim26 trimset trim26 0 control_held
+xtrim27 trimset trim27 0 control_held
 xhalf0 inp inn dsck esck trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + trim7 trim8 trim9 trim10 trim11 trim12 trim13 d0 d0b e0 e0b vdd 0 sampler_pair
 xhalf1 inp inn dsckb esckb trim14 trim15 trim16 trim17 trim18 trim19 trim20
