@@ -249,16 +249,13 @@ let lags = vector(4)
 set sampler_clocks = ( dsck esck dsckb esckb )
 set logic_clocks = ( dlck elck dlckb elckb )
 
-* CTLE output at rest, then case A's first level at m = 0.4 (200 uA) for the transimpedance
-alter @iap[m] = 0
-op
-let ctle_offset = v(inp) - v(inn)
-let input_cm = (v(inp) + v(inn)) / 2
-destroy all
-alter @iap[m] = 0.4
-op
-let transimpedance = (v(inp) - v(inn) - ctle_offset) / 200e-6
-let high = v(vdd)
+* CTLE output at rest, then at case A's first level (200 uA) for the transimpedance. The two
+* points are one sweep, so the second starts from the first instead of its own gmin stepping.
+dc iap 0 200u 200u
+let ctle_offset = v(inp)[0] - v(inn)[0]
+let input_cm = (v(inp)[0] + v(inn)[0]) / 2
+let transimpedance = (v(inp)[1] - v(inn)[1] - ctle_offset) / 200e-6
+let high = v(vdd)[0]
 destroy all
 if transimpedance lt 50
   echo "retimer: 200 uA into the CTLE outputs moves the pins by too little"
