@@ -12,7 +12,7 @@ The deck saves only the clocks, VBN and the supply current, and it measures VBN 
 
 ## Runs
 
-Every run is `signoff sim signoff/kudra.toml BENCH --corner C` on the schematic netlists with the extracted sampler pair. CPU time is the user plus system time of every process a bench ran, which each Tcl bench now prints as `cpu_seconds` (read from `/proc/self/stat` after its children have ended). This ngspice (45) has no CPU time of its own: `rusage cputime` prints nothing and `rusage totalcputime` prints `Total elapsed time (seconds) = N`, the wall time of the run. The decks end with the latter, and for one ngspice thread it came within 1 % of the CPU time.
+Every run is `signoff sim signoff/kudra.toml BENCH --corner C` on the schematic netlists with the extracted sampler pair. CPU time is the user plus system time of every process a bench ran, which each Tcl bench now prints as `cpu_seconds` (read from `/proc/self/stat` after its children have ended). This ngspice (45) has no CPU time of its own: `rusage cputime` prints nothing and `rusage totalcputime` prints `Total elapsed time (seconds) = N`, the wall time of the run. The decks ended with the latter, which for one ngspice thread came within 1 % of the CPU time. They now end by running `bench/cpu_time.tcl`, which writes ngspice's own CPU seconds from `/proc` into `cpu_seconds.txt` beside the log.
 
 | Run | Corner | Commit | CPU (s) | Wall (s) | Allowance |
 |---|---|---|---|---|---|

@@ -51,4 +51,4 @@ Every CPU figure is the user time of the whole `signoff sim`, from `/usr/bin/tim
 
 Both benches are over the 150 CPU s they are allowed at every corner. In the retimer bench at tt the transient and its operating points took 711 s and the measurements 98 s. The logic clocks' own sources put edges 76 ps away from the sampler clocks' ones, and a test deck of 5 ns gave 662 time points with them against 529 with the edges together. The spare retimer, the delay stages and the driver stages add about 250 transistors to about 1625.
 
-On this ngspice (ngspice-45), `rusage cputime` prints nothing, and `rusage totalcputime` prints `Total elapsed time (seconds) = N`, the process's wall time (a 1.5 s `shell sleep` added 1.5 s to it). The decks end with `rusage totalcputime`, so their logs hold that line, which on a busy machine reads high against the CPU time.
+On this ngspice (ngspice-45), `rusage cputime` prints nothing, and `rusage totalcputime` prints `Total elapsed time (seconds) = N`, the process's wall time (a 1.5 s `shell sleep` added 1.5 s to it). The decks ended with `rusage totalcputime`, so their logs held that line, which on a busy machine reads high against the CPU time. They now write ngspice's own CPU seconds through `bench/cpu_time.tcl`, and `doc/notes/retimer-demux-time.md` has the later timings and the cuts made since.
