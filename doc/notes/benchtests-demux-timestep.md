@@ -14,4 +14,4 @@ The divider bench now runs `tran 10p 30n`, so the largest step is 10 ps instead 
 
 ## Later
 
-The stand-in tests of the deck now live in `model/tests/test_demux_deck.py`, and they pass at a 20 ps limit, so the deck went back to `tran 20p 30n` to save CPU (`doc/notes/retimer-demux-time.md`, commit 7c44146 on its branch). The word delays moved by up to 1.4 ps and the hold margin into the lane's load by 1.7 ps at tt.
+The stand-in tests of the deck now live in `model/tests/test_demux_deck.py`, and they pass at a 20 ps limit, so the deck went back to `tran 20p 30n` to save CPU (`doc/notes/retimer-demux-time.md`, commit 202cffc). The word delays moved by up to 1.4 ps and the hold margin into the lane's load by 1.7 ps at tt.

@@ -4,7 +4,7 @@ The retimer bench is one 42 ns transient of the front end, both sampler pairs, t
 
 ## Where the time goes
 
-We cut a copy of the retimer's composed deck (commit 7c44146, tt_1v20_27c, schematics with the extracted sampler pair) to a 5 ns transient with the deck's saved vectors and read `rusage all`, at a load of about 5. Of 73.2 CPU s, device evaluation took 56.9 s and the matrix solves 1.4 s. The transient took 600 time points (13 rejected) and 3.6 iterations a point, so the step is set by the clock edges, not by the 20 ps limit. Every operating point failed its direct Newton solve and ended in dynamic gmin stepping, about 870 iterations or 16 s of device evaluation, and reading the kit and building the circuit took about 10 s. The old retimer deck found three operating points (the CTLE at rest, at 200 uA, and the transient's own).
+We cut a copy of the retimer's composed deck (commit 202cffc, tt_1v20_27c, schematics with the extracted sampler pair) to a 5 ns transient with the deck's saved vectors and read `rusage all`, at a load of about 5. Of 73.2 CPU s, device evaluation took 56.9 s and the matrix solves 1.4 s. The transient took 600 time points (13 rejected) and 3.6 iterations a point, so the step is set by the clock edges, not by the 20 ps limit. Every operating point failed its direct Newton solve and ended in dynamic gmin stepping, about 870 iterations or 16 s of device evaluation, and reading the kit and building the circuit took about 10 s. The old retimer deck found three operating points (the CTLE at rest, at 200 uA, and the transient's own).
 
 Both decks used to keep every node of the circuit. The old retimer run's process grew to about 500 MB, against about 200 MB with the saved vectors at the same stage, and its measurement, several thousand `let` and `meas` lines, looks every vector up by name in that plot. The demux deck ran with a 10 ps step limit, which the divider bench's stand-in tests once needed (see the note on the divider bench's time step) and which sets most of its steps, since its few sources leave long quiet stretches.
 
@@ -15,12 +15,12 @@ Every run is `signoff sim signoff/kudra.toml BENCH --corner tt_1v20_27c` on the 
 | Run | Commit | CPU s | Wall s | Load | Kept |
 |---|---|---|---|---|---|
 | retimer, unchanged | bd44588 | 657 | 661 | 3.7, 4.0 | |
-| retimer, saved vectors | 55fe794 | 534 | 538 | 5.6, 4.2 | yes |
-| retimer, still bits held | 7c44146 | 480 | 484 | 4.8, 3.0 | yes |
-| retimer, one DC sweep | d78dc52 | 571 | 576 | 5.8, 4.2 | yes |
+| retimer, saved vectors | 71130ac | 534 | 538 | 5.6, 4.2 | yes |
+| retimer, still bits held | 202cffc | 480 | 484 | 4.8, 3.0 | yes |
+| retimer, one DC sweep | 3bc2612 | 571 | 576 | 5.8, 4.2 | yes |
 | demux, unchanged | bd44588 | 245 | 246 | 3.8, 5.2 | |
-| demux, saved vectors | 55fe794 | 219 | 220 | 4.2, 5.0 | yes |
-| demux, 20 ps step limit | 7c44146 | 145 | 147 | 2.9, 3.4 | yes |
+| demux, saved vectors | 71130ac | 219 | 220 | 4.2, 5.0 | yes |
+| demux, 20 ps step limit | 202cffc | 145 | 147 | 2.9, 3.4 | yes |
 
 **Saved vectors.** Each deck saves only the nodes and currents its measurement reads. Every figure of both decks came out the same to the last digit. That took 123 CPU s off the retimer run and 26 s off the demux run, at a similar or higher load.
 
@@ -30,7 +30,7 @@ Every run is `signoff sim signoff/kudra.toml BENCH --corner tt_1v20_27c` on the 
 
 **20 ps step limit in the demux deck.** This is the divider bench's limit before the stand-in failure, and the stand-in tests of the deck (`model/tests/test_demux_deck.py`) pass with it now. It took a third off the run.
 
-| Demux figure | bd44588 | 7c44146 |
+| Demux figure | bd44588 | 202cffc |
 |---|---|---|
 | `flop_hold_ps` (swept at 10 ps) | -96.45 | -94.66 |
 | `hold_load_interval_ps` | 81.20 | 81.26 |
@@ -46,9 +46,9 @@ The margin moved by 1.73 ps, within 2 ps and within the sweep's 10 ps, and the c
 
 ## Other corners
 
-The decks of commit d78dc52 at the other corners, one after another, against the clean-clone CI run of commit 17a2152 (Kudra README, section Results) and, for the demux bench's margin, the note on the clock lag in the retimer and demux benches:
+The decks of commit 3bc2612 at the other corners, one after another, against the clean-clone CI run of commit 17a2152 (Kudra README, section Results) and, for the demux bench's margin, the note on the clock lag in the retimer and demux benches:
 
-| Figure | ss_1v14_105c, 17a2152 | ss_1v14_105c, d78dc52 | ff_1v26_m5c, 17a2152 | ff_1v26_m5c, d78dc52 |
+| Figure | ss_1v14_105c, 17a2152 | ss_1v14_105c, 3bc2612 | ff_1v26_m5c, 17a2152 | ff_1v26_m5c, 3bc2612 |
 |---|---|---|---|---|
 | retimed bit errors | 0 | 0 | 0 | 0 |
 | hold into the first capture (ps) | 285.5 | 285.47 | 63.4 | 63.43 |
@@ -63,10 +63,10 @@ The divider bench's hold and DIN figures come from that note's runs, not from 17
 
 | Run | Commit | CPU s | Wall s | Load |
 |---|---|---|---|---|
-| retimer, ss_1v14_105c | d78dc52 | 540 | 544 | 1.7, 2.0 |
-| retimer, ff_1v26_m5c | d78dc52 | 644 | 647 | 2.0, 3.0 |
-| demux, ss_1v14_105c | d78dc52 | 155 | 157 | 3.0, 2.1 |
-| demux, ff_1v26_m5c | d78dc52 | 165 | 166 | 2.1, 2.0 |
+| retimer, ss_1v14_105c | 3bc2612 | 540 | 544 | 1.7, 2.0 |
+| retimer, ff_1v26_m5c | 3bc2612 | 644 | 647 | 2.0, 3.0 |
+| demux, ss_1v14_105c | 3bc2612 | 155 | 157 | 3.0, 2.1 |
+| demux, ff_1v26_m5c | 3bc2612 | 165 | 166 | 2.1, 2.0 |
 
 ## What is left
 
