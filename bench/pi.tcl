@@ -4,20 +4,13 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench/spice_run.tcl]
 
-# Settling per code, in 1 ns clock periods, and the periods at the end of each that the report
-# measures. The third rise after a code change is within 0.5 ps of the fourth at tt, so the sweep
-# holds a code for three periods and reads the last.
-set sweep_periods 3
-set sweep_measured 1
-set crossing_periods 4
-set crossing_measured 2
+# Settling per code, in 1 ns clock periods. The report measures the last two periods.
+set periods_per_step 4
 
-# Wait before the first step. The clocks' start kicks VBN down by 11 mV at tt, which the bias
-# cell's filter lets back with a time constant of 23 ns (28 ns at ss_1v14_105c), so VBN is held
-# on a large capacitor at its operating point until vbn_release_ns. It is then 0.3 mV off its
-# clocked level at tt, which falls under 0.15 mV by the first step.
-set settle_ns 30
-set vbn_release_ns 10
+# Wait before the first step. The clocks' start kicks VBN by several mV, and the bias cell's
+# filter lets it back with a time constant near 28 ns at ss_1v14_105c, so the kick needs about
+# 100 ns to fall under 0.2 mV.
+set settle_ns 100
 set edge_ns 0.05
 set period_ns 1.0
 
@@ -144,9 +137,9 @@ proc pin_level {name setting} {
 
 # Register sources of every interpolator control pin over the given steps. A pin that changes is
 # driven as the logic drives it, and one that stays still is held through its route.
-proc step_controls {steps vdd settle_ns periods} {
-    global period_ns edge_ns
-    set step_ns [expr {$periods * $period_ns}]
+proc step_controls {steps vdd settle_ns} {
+    global periods_per_step period_ns edge_ns
+    set step_ns [expr {$periods_per_step * $period_ns}]
     set controls {}
     foreach {prefix column} {PID 2 PIE 3} {
         foreach name [pins $prefix] {
@@ -167,14 +160,11 @@ proc step_controls {steps vdd settle_ns periods} {
     return $controls
 }
 
-# Deck over the given steps of so many periods after a wait of settle_ns, run on for run_on_ns
-# after the last step. probes lists {name ns}: VBN measured at those instants. held_vbn, when
-# given, holds VBN at that level through the operating point; otherwise VBN is held at its own
-# operating point until vbn_release_ns.
-proc write_pi_deck {path header netlist steps vdd settle_ns periods {probes {}} {held_vbn {}} {run_on_ns 0}} {
-    global root period_ns edge_ns vbn_release_ns
-    set stop_ns [expr {$settle_ns + [llength $steps] * $periods * $period_ns}]
-    set end_ns [expr {$stop_ns + $run_on_ns}]
+# Deck over the given steps after a wait of settle_ns. probes lists {name ns}: VBN measured at
+# those instants. held_vbn, when given, holds VBN at that level through the operating point.
+proc write_pi_deck {path header netlist steps vdd settle_ns {probes {}} {held_vbn {}}} {
+    global root periods_per_step period_ns
+    set stop_ns [expr {$settle_ns + [llength $steps] * $periods_per_step * $period_ns}]
     set trims {}
     foreach half {0 1} {
         foreach pin [trim_pins $half] {
@@ -184,7 +174,7 @@ proc write_pi_deck {path header netlist steps vdd settle_ns periods {probes {}} 
     set measures {}
     foreach probe $probes {
         lassign $probe name at_ns
-        if {$at_ns <= 0 || $at_ns > $end_ns} {
+        if {$at_ns <= 0 || $at_ns > $stop_ns} {
             error "VBN probe $name at $at_ns ns lies outside the run"
         }
         lappend measures "meas tran $name find v(vbn) at=${at_ns}n" "print $name"
@@ -217,7 +207,7 @@ xclocks cki ckib ckq ckqb vbn [join [concat [pins PID] [pins PIE]] " "]
 + dsck dsckb dlck dlckb esck esckb elck elckb vdd 0 kudra_clocks
 "
     puts $deck "* interpolator codes from the logic's registers"
-    puts $deck [join [step_controls $steps $vdd $settle_ns $periods] "\n"]
+    puts $deck [join [step_controls $steps $vdd $settle_ns] "\n"]
     puts $deck "
 * Front end held in calibration: the far end idles at mid-rail behind its 50 ohm legs and the
 * package, CAL is asserted, and the CTLE gives the samplers its output level at the corner.
@@ -260,17 +250,6 @@ xpin_elckb_p vdd_load elckb vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u ng=1 m=1
     if {$held_vbn ne ""} {
         puts $deck "* VBN starts where the sweep left it at the code before, not at its quiet level"
         puts $deck ".ic v(vbn)=$held_vbn\n"
-    } else {
-        if {$vbn_release_ns >= $settle_ns} {
-            error "VBN is released at $vbn_release_ns ns, not before the first step at $settle_ns ns"
-        }
-        set release [format %gn [expr {$vbn_release_ns + $edge_ns}]]
-        puts $deck "* VBN held at its operating point while the clocks start, then let go
-shold vbn vbn_hold hold 0 hold_switch
-chold vbn_hold 0 10n
-vhold hold 0 pwl(0 1 ${vbn_release_ns}n 1 $release 0)
-.model hold_switch sw vt=0.5 ron=1 roff=1e12
-"
     }
     puts $deck ".control
 set num_threads=1
@@ -279,7 +258,7 @@ set wr_vecnames
 option numdgt=9
 * Only the clocks, VBN and the supply are kept, which saves about 2 MB a simulated nanosecond.
 save v(cki) v(dsck) v(dsckb) v(esck) v(esckb) v(dlck) v(dlckb) v(elck) v(elckb) v(vbn) vdd_clocks#branch
-tran 2p ${end_ns}n 0 20p
+tran 2p ${stop_ns}n 0 20p
 if length(time) < 10
   echo \"error: transient did not run\"
   quit 1
@@ -295,16 +274,16 @@ quit 0
     return $stop_ns
 }
 
-proc write_schedule {path steps settle_ns periods measured} {
-    global period_ns
-    set step_ns [expr {$periods * $period_ns}]
+proc write_schedule {path steps settle_ns} {
+    global periods_per_step period_ns
+    set step_ns [expr {$periods_per_step * $period_ns}]
     set handle [open $path w]
     puts $handle "step start_ps stop_ps data_code edge_code data_flip edge_flip"
     set index 0
     foreach step $steps {
         lassign $step data_code edge_code data edge
         set stop [expr {($settle_ns + ($index + 1) * $step_ns) * 1000.0}]
-        set start [expr {$stop - $measured * $period_ns * 1000.0}]
+        set start [expr {$stop - 2 * $period_ns * 1000.0}]
         puts $handle [format "%d %.1f %.1f %d %d %d %d" $index $start $stop $data_code $edge_code [lindex $data 3] [lindex $edge 3]]
         incr index
     }
@@ -333,12 +312,12 @@ proc crossing_ranges {steps} {
 
 # VBN probes of the sweep: the end of the step before each crossing's weight move
 proc crossing_probes {steps} {
-    global settle_ns sweep_periods period_ns
+    global settle_ns periods_per_step period_ns
     set probes {}
     set number 0
     foreach range [crossing_ranges $steps] {
         set first [lindex $range 0]
-        lappend probes [list vbn_crossing$number [expr {$settle_ns + ($first + 1) * $sweep_periods * $period_ns}]]
+        lappend probes [list vbn_crossing$number [expr {$settle_ns + ($first + 1) * $periods_per_step * $period_ns}]]
         incr number
     }
     return $probes
@@ -346,12 +325,11 @@ proc crossing_probes {steps} {
 
 # One ngspice job for the continuous sweep of all 64 codes of both interpolators
 proc sweep_entry {dir header netlist {probes {}}} {
-    global settle_ns sweep_periods sweep_measured period_ns
+    global settle_ns
     file mkdir $dir
     set steps [schedule 16]
-    write_schedule [file join $dir pi_schedule.txt] $steps $settle_ns $sweep_periods $sweep_measured
-    write_pi_deck [file join $dir pi_bench.sp] $header $netlist $steps [header_vdd $header] $settle_ns \
-        $sweep_periods $probes {} $period_ns
+    write_schedule [file join $dir pi_schedule.txt] $steps $settle_ns
+    write_pi_deck [file join $dir pi_bench.sp] $header $netlist $steps [header_vdd $header] $settle_ns $probes
     return [dict create name pi_sweep jobs [list [list $dir pi_bench.log [list ngspice -b pi_bench.sp]]] \
         finish [list pi_run_checked $dir]]
 }
@@ -395,7 +373,7 @@ proc crossing_levels {dir count} {
 
 # One short run per quadrant crossing, from the sweep's VBN at the code before it
 proc crossing_entries {dir header netlist levels} {
-    global crossing_settle_ns crossing_periods crossing_measured
+    global crossing_settle_ns
     set steps [schedule 16]
     set vdd [header_vdd $header]
     set entries {}
@@ -404,9 +382,8 @@ proc crossing_entries {dir header netlist levels} {
         set folder [file join $dir crossing$number]
         file mkdir $folder
         set part [lrange $steps {*}$range]
-        write_schedule [file join $folder pi_schedule.txt] $part $crossing_settle_ns $crossing_periods $crossing_measured
-        write_pi_deck [file join $folder pi_bench.sp] $header $netlist $part $vdd $crossing_settle_ns \
-            $crossing_periods {} $level
+        write_schedule [file join $folder pi_schedule.txt] $part $crossing_settle_ns
+        write_pi_deck [file join $folder pi_bench.sp] $header $netlist $part $vdd $crossing_settle_ns {} $level
         lappend entries [dict create name pi_crossing$number jobs [list [list $folder pi_bench.log [list ngspice -b pi_bench.sp]]] \
             finish [list pi_run_checked $folder]]
         incr number

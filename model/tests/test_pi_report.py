@@ -260,8 +260,8 @@ def tcl(script, folder):
 
 def bench_deck(folder, steps=19):
     deck = folder / "pi_bench.sp"
-    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 0 {steps - 1}] 1.2 $settle_ns "
-               "$sweep_periods\nputs \"$settle_ns $sweep_periods\"", folder)
+    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 0 {steps - 1}] 1.2 $settle_ns\n"
+               "puts \"$settle_ns $periods_per_step\"", folder)
     assert done.returncode == 0, done.stderr
     settle_ns, step_periods = (float(value) for value in done.stdout.split())
     elements = {}
@@ -467,41 +467,17 @@ def test_crossings_and_vbn_probes_of_the_sweep(tmp_path):
     ranges, probes = done.stdout.splitlines()
     # flips in steps 17, 34, 51 and 68, each run from two steps before
     assert ranges == "{15 17} {32 34} {49 51} {66 68}"
-    assert probes == "{vbn_crossing0 78.0} {vbn_crossing1 129.0} {vbn_crossing2 180.0} {vbn_crossing3 231.0}"
-
-
-def test_sweep_holds_vbn_until_its_release_and_runs_on_past_the_last_step(tmp_path):
-    deck = tmp_path / "sweep.sp"
-    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 0 2] 1.2 30 3 {{}} {{}} 1\n"
-               "puts $vbn_release_ns", tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert float(done.stdout) < 30
-    text = deck.read_text()
-    assert "shold vbn vbn_hold hold 0 hold_switch" in text
-    assert "tran 2p 40.0n 0 20p" in text
-    assert "from=30n to=39.0n" in text
-    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 0 2] 1.2 5 3", tmp_path)
-    assert done.returncode != 0 and "not before the first step" in done.stderr
-
-
-def test_sweep_reads_the_last_period_of_each_code(tmp_path):
-    schedule = tmp_path / "schedule.txt"
-    done = tcl(f"write_schedule {schedule} [lrange [schedule 16] 0 2] 100 3 1", tmp_path)
-    assert done.returncode == 0, done.stderr
-    rows = pi_report.read_schedule(schedule)
-    assert [(row["start_ps"], row["stop_ps"]) for row in rows] == [(102000.0, 103000.0), (105000.0, 106000.0),
-                                                                   (108000.0, 109000.0)]
+    assert probes == "{vbn_crossing0 164.0} {vbn_crossing1 232.0} {vbn_crossing2 300.0} {vbn_crossing3 368.0}"
 
 
 def test_crossing_deck_holds_vbn_at_the_sweep_level(tmp_path):
     deck = tmp_path / "crossing.sp"
-    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 15 17] 1.2 4 4 {{}} 0.4321", tmp_path)
+    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 15 17] 1.2 4 {{}} 0.4321", tmp_path)
     assert done.returncode == 0, done.stderr
     text = deck.read_text()
     assert ".ic v(vbn)=0.4321" in text
     assert "tran 2p 16.0n 0 20p" in text
-    assert "shold" not in text
-    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 15 17] 1.2 4 4 {{{{late 30}}}}", tmp_path)
+    done = tcl(f"write_pi_deck {deck} header.sp cells.spice [lrange [schedule 16] 15 17] 1.2 4 {{{{late 30}}}}", tmp_path)
     assert done.returncode != 0 and "outside the run" in done.stderr
 
 
