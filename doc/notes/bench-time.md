@@ -38,7 +38,7 @@ Every run is `signoff sim signoff/kudra.toml BENCH --corner C` on the schematic 
 
 The runs at c145595 and 9c6b306 had the first crossing runs, which were read from 4 ns on (`doc/notes/pi-continuous-sweep.md`). Their sweeps are the same deck as at fbf48d5 and gave the same figures to the last digit, so the spread between two runs of one sweep (797 and 842 s at ss, 832 and 1025 s at tt) is the machine's. The sweep inside the `lane` and `model` benches prints no CPU time of its own, so the table gives its ngspice wall time, which for one thread tracks its CPU time within 1 %.
 
-The eight cores were shared with other work throughout, at a load average of 6 to 8, and that costs us more than the deck's own size. Side by side on a 24 ns piece of the sweep at tt, the deck with every control bit buffered took 71.3 CPU s and the deck with the still bits held 55.4 s, 22 % less. The same deck cost about 1.2 CPU s a simulated nanosecond in the timings of commit a767b6b, when the whole 376 ns sweep took 471 s, and about 2.2 s now. On the machine as it was then, 22 % off those 471 s would be about 370 s, within the allowance, but that estimate was not measured. As measured here, the sweep misses its 400 CPU s by a factor of 1.8 to 2.6 (2.3 at tt on commit bd44588), the 238 ns form of commit b1be651 still took 578 CPU s at tt and lost the figures at ss (below), the crossing runs miss their 150 CPU s at tt and ss by up to 18 %, and the lane deck takes 3.21 CPU s a simulated bit against 1.5. These misses stay in `signoff/pending` (`bench_time_allowances`).
+The eight cores were shared with other work throughout, at a load average of 6 to 8, and that costs us more than the deck's own size. Side by side on a 24 ns piece of the sweep at tt, the deck with every control bit buffered took 71.3 CPU s and the deck with the still bits held 55.4 s, 22 % less. The same deck cost about 1.2 CPU s a simulated nanosecond in the timings of commit a767b6b, when the whole 376 ns sweep took 471 s, and about 2.2 s now. On the machine as it was then, 22 % off those 471 s would be about 370 s, within the allowance, but that estimate was not measured. As measured here, the sweep misses its 400 CPU s by a factor of 1.8 to 2.6 (2.3 at tt on commit bd44588), the 238 ns form of commit 2f8de88 still took 578 CPU s at tt and lost the figures at ss (below), the crossing runs miss their 150 CPU s at tt and ss by up to 18 %, and the lane deck takes 3.21 CPU s a simulated bit against 1.5. These misses stay in `signoff/pending` (`bench_time_allowances`).
 
 ## What was tried and not kept
 
@@ -46,9 +46,9 @@ The sweep costs about the same CPU time for each simulated nanosecond, at about 
 
 **Three periods a code, read from the last.** In the 376 ns sweep at tt, the second rise after a code change is up to 12 ps from the fourth, and the third lies within 0.45 ps of the mean of the third and fourth. The sweep deck of commit bd44588 with three periods a code and only the last one read (307 ns) was run with `ngspice -b` in a copy of its run folder at tt. Every code's delay stayed within 0.68 ps. Its report failed at first, because the last window ended with the run and the DSCKB low phase that began in it had no rise after it, so the deck was made to run on for one period past the last step.
 
-**VBN held through the clocks' start, and a 30 ns wait.** Probes in the same run gave VBN at 638.4 mV at the operating point, 627.0 mV 2 ns after the clocks start, and then 633.0, 635.9, 637.1, 637.7 and 637.9 mV at 20, 40, 60, 80 and 100 ns, a time constant of 23 ns towards about 638.1 mV. The clocked level is thus within 0.3 mV of the operating point, and the delay moves about 0.53 ps for each mV of VBN. Holding VBN at its operating point on a 10 nF capacitor through a switch while the clocks start, and letting it go at 10 ns, leaves about 0.15 mV by 30 ns. Commit b1be651 has this and the three periods, 238 ns in all, and was run as `signoff sim signoff/kudra.toml pi --corner C`. At tt it kept every figure: no code moved by more than 0.69 ps, and the sweep took 578 CPU s. At ss it did not. Codes 1, 17, 33 and 49, where the first unit tail returns to a branch that carried no current, moved by up to 4.0 ps, `inl_deg` rose by 0.70 degree and the worst half skew by 2.1 ps. At ss with -5 C codes moved by up to 7.3 ps and `inl_deg` rose by 1.1 degree. So three periods are not enough at the slow corner, as `doc/notes/pi-code-settling.md` found for two, and the commit was reverted.
+**VBN held through the clocks' start, and a 30 ns wait.** Probes in the same run gave VBN at 638.4 mV at the operating point, 627.0 mV 2 ns after the clocks start, and then 633.0, 635.9, 637.1, 637.7 and 637.9 mV at 20, 40, 60, 80 and 100 ns, a time constant of 23 ns towards about 638.1 mV. The clocked level is thus within 0.3 mV of the operating point, and the delay moves about 0.53 ps for each mV of VBN. Holding VBN at its operating point on a 10 nF capacitor through a switch while the clocks start, and letting it go at 10 ns, leaves about 0.15 mV by 30 ns. Commit 2f8de88 has this and the three periods, 238 ns in all, and was run as `signoff sim signoff/kudra.toml pi --corner C`. At tt it kept every figure: no code moved by more than 0.69 ps, and the sweep took 578 CPU s. At ss it did not. Codes 1, 17, 33 and 49, where the first unit tail returns to a branch that carried no current, moved by up to 4.0 ps, `inl_deg` rose by 0.70 degree and the worst half skew by 2.1 ps. At ss with -5 C codes moved by up to 7.3 ps and `inl_deg` rose by 1.1 degree. So three periods are not enough at the slow corner, as `doc/notes/pi-code-settling.md` found for two, and the commit was reverted.
 
-**The 30 ns wait with four periods.** The held VBN and the 30 ns wait of commit b1be651, with four periods a code and the last two read as before (307 ns), were run with `ngspice -b` on the sweep deck that commit writes, at ss and at tt. At ss the sweep took 699 CPU s, every code's delay stayed within 0.79 ps of the 376 ns sweep, `inl_deg` moved by -0.01 degree, the worst data-to-edge skew by -0.59 ps and the lag by 0.27 ps. At tt it took 777 CPU s, with the test suite running beside it for seven of its thirteen minutes, every code's delay stayed within 0.37 ps, and `inl_deg` moved by 0.02 degree. This form was not kept only because its runs at ff and through `signoff sim` could not be made in the time we had, and it is the next cut to make. It leaves the sweep near 700 CPU s, still over the allowance.
+**The 30 ns wait with four periods.** The held VBN and the 30 ns wait of commit 2f8de88, with four periods a code and the last two read as before (307 ns), were run with `ngspice -b` on the sweep deck that commit writes, at ss and at tt. At ss the sweep took 699 CPU s, every code's delay stayed within 0.79 ps of the 376 ns sweep, `inl_deg` moved by -0.01 degree, the worst data-to-edge skew by -0.59 ps and the lag by 0.27 ps. At tt it took 777 CPU s, with the test suite running beside it for seven of its thirteen minutes, every code's delay stayed within 0.37 ps, and `inl_deg` moved by 0.02 degree. This form was not kept only because its runs at ff and through `signoff sim` could not be made in the time we had, and it is the next cut to make. It leaves the sweep near 700 CPU s, still over the allowance.
 
 **Bench clocks without breakpoints.** Each pulse source puts four breakpoints in every period, eight among the four clocks, and after each one ngspice cuts its step to a tenth. A 30 ns piece of the 376 ns deck at tt, run with `ngspice -b`, took 61.0 CPU s and 2228 time points. With the four clocks written as B sources of the same trapezoid, which set no breakpoints, it took 47.8 CPU s and 1572 points, 22 % less. But the CKI rises moved by up to 0.21 ps and the sampler clocks' delays by up to 1.36 ps, more than the 1 ps kept. It was not kept.
 
@@ -58,9 +58,9 @@ The sweep costs about the same CPU time for each simulated nanosecond, at about 
 |---|---|---|---|---|---|
 | 376 ns sweep, `signoff sim`, bd44588 | tt_1v20_27c | 376 | 911.5 | 913.3 | 2.0 to 8.0 |
 | three periods a code, `ngspice -b` | tt_1v20_27c | 307 | 693.0 | 693.2 | 1.9 to 5.0 |
-| three periods and VBN held, `signoff sim`, b1be651 | tt_1v20_27c | 238 | 578.3 | 578.5 | 2.9 to 6.9 |
+| three periods and VBN held, `signoff sim`, 2f8de88 | tt_1v20_27c | 238 | 578.3 | 578.5 | 2.9 to 6.9 |
 | the same at -5 C, row `pi_shortest_pulse_cold_slow` | tt_1v20_27c | 238 | 676.7 | 677.7 | 2.9 to 6.9 |
-| three periods and VBN held, `signoff sim`, b1be651 | ss_1v14_105c | 238 | 560.9 | 561.2 | 1.5 to 5.4 |
+| three periods and VBN held, `signoff sim`, 2f8de88 | ss_1v14_105c | 238 | 560.9 | 561.2 | 1.5 to 5.4 |
 | the same at -5 C, row `pi_shortest_pulse_cold_slow` | ss_1v14_105c | 238 | 569.9 | 570.1 | 1.5 to 5.4 |
 | four periods, VBN held, 30 ns wait, `ngspice -b` | ss_1v14_105c | 307 | 699.1 | 699.3 | 1.3 to 2.0 |
 | four periods, VBN held, 30 ns wait, `ngspice -b` | tt_1v20_27c | 307 | 776.6 | 777.0 | 1.7 to 3.0 |
@@ -69,7 +69,7 @@ The sweep costs about the same CPU time for each simulated nanosecond, at about 
 
 The load is the one-minute load average of the eight cores, as `uptime` showed it at the start and the end of the run and in between. The test suite ran beside the sweep at ss for eight of its ten minutes. The 376 ns sweep at -5 C took 884.5 CPU s at tt on commit bd44588. The four-period columns are the runs with VBN held and a 30 ns wait. The `ngspice -b` runs have no `signoff` wrapper, so their figures come from `kudra.pi_report` on their waves, and the three-period run's last window was widened to two periods for the low time check that had failed.
 
-| Figure | tt, 376 ns | tt, three periods | tt, b1be651 | ss, 376 ns | ss, b1be651 | ss -5 C, 376 ns | ss -5 C, b1be651 | tt, four periods held | ss, four periods held |
+| Figure | tt, 376 ns | tt, three periods | tt, 2f8de88 | ss, 376 ns | ss, 2f8de88 | ss -5 C, 376 ns | ss -5 C, 2f8de88 | tt, four periods held | ss, four periods held |
 |---|---|---|---|---|---|---|---|---|---|
 | largest change of a code's delay (ps) | | 0.68 | 0.69 | | 3.98 | | 7.33 | 0.37 | 0.79 |
 | `inl_deg` | 2.274 | 2.328 | 2.353 | 4.900 | 5.596 | 6.811 | 7.930 | 2.293 | 4.888 |
@@ -86,7 +86,7 @@ The load is the one-minute load average of the eight cores, as `uptime` showed i
 | `min_pulse_ps`, with the crossing runs | 495.46 | | 495.37 | 403.53 | 402.39 | 363.54 | 363.87 | | |
 | `current_ma` | 2.9824 | | 2.9814 | 2.5114 | 2.5102 | 2.4920 | 2.4906 | 2.9825 | 2.5115 |
 
-The ss columns of the 376 ns sweep are from the clean-clone CI run of commit 17a2152, whose sweep is the deck of commit bd44588. The supply current of commit b1be651 is averaged over 207 ns of steps instead of 276 ns. Its crossing runs are the same decks as before, started from the VBN that its sweep reached, and in all three runs they gave figures within 0.8 ps of the earlier ones.
+The ss columns of the 376 ns sweep are from the clean-clone CI run of commit 17a2152, whose sweep is the deck of commit bd44588. The supply current of commit 2f8de88 is averaged over 207 ns of steps instead of 276 ns. Its crossing runs are the same decks as before, started from the VBN that its sweep reached, and in all three runs they gave figures within 0.8 ps of the earlier ones.
 
 ## What would cut more
 

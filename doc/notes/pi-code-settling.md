@@ -17,7 +17,7 @@ came from the bias and tail nodes, which settle over a few ns.
 
 ## Fix
 
-Each code is now held for four periods and the report measures the last two, and the bench waits
-15 ns before the first step. The report also measures the return to code 0 after the full turn and
+Each code is now held for four periods and the report measures the last two, and the bench waited
+15 ns before the first step (now 100 ns, for the bias cell's filter, `doc/notes/bench-time.md`). The report also measures the return to code 0 after the full turn and
 prints the difference as `wrap_error_ps`, which shows any code that is still settling. In the lane the
 slew limiter moves one code per 10 ns core cycle, so the interpolator has ample time there.
