@@ -55,6 +55,16 @@ proc cpu_seconds_line {} {
     return [format "cpu_seconds = %.2f" [bench_cpu_seconds]]
 }
 
+# A bench that stops on an error still prints its CPU line first, so the run's time can be read.
+proc with_cpu_line {body} {
+    if {[catch {uplevel #0 $body} message options]} {
+        puts [cpu_seconds_line]
+        flush stdout
+        return -code error -errorcode [dict get $options -errorcode] \
+            -errorinfo [dict get $options -errorinfo] $message
+    }
+}
+
 # The shell command of ngspice may run us through sh, so the nearest ngspice above us is the run.
 proc ngspice_cpu_seconds {} {
     set pid [pid]

@@ -486,6 +486,7 @@ foreach path [list $header $netlist] {
 cd $dir
 
 if {[catch {puts -nonewline [pi_bench $dir $header $netlist]} message]} {
+    puts [cpu_seconds_line]
     puts stderr $message
     exit 1
 }

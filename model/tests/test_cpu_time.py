@@ -73,3 +73,26 @@ puts [regexp {{^cpu_seconds = [0-9.]+\n$}} [read_text cpu_seconds.txt]]
     assert code == 0, err
     # the line stays out of ngspice's own output and lands in its own file
     assert out.splitlines() == ["0", "1"]
+
+
+def test_bench_that_stops_still_prints_its_cpu_line(tmp_path):
+    script = """
+with_cpu_line {
+    puts "figure = 1"
+    error "a block failed"
+}
+puts "never here"
+"""
+    code, out, err = tcl(script, tmp_path)
+    assert code != 0
+    assert "a block failed" in err
+    lines = out.splitlines()
+    assert lines[0] == "figure = 1"
+    assert lines[1].startswith("cpu_seconds = ")
+    assert "never here" not in out
+
+
+def test_bench_that_ends_well_prints_no_extra_line(tmp_path):
+    code, out, err = tcl("with_cpu_line {\n    set value 3\n    puts \"value = $value\"\n}\nputs $value", tmp_path)
+    assert code == 0, err
+    assert out.splitlines() == ["value = 3", "3"]
