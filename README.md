@@ -17,7 +17,7 @@ Its phase detector votes on rising data edges only. Jitter that the far laser pu
 
 ## Results
 
-Every figure in this section comes from one clean-clone `.ci/run` of commit 17a2152 on the 8-core machine, with an empty HOME, unless it names another run. The commits after it changed only documents, `signoff/pending` and the plots taken from that run. That run builds the netlists, the layout and the extraction from source, runs `make test`, and runs `signoff run` on `signoff/kudra.toml` and `signoff/sampler_pair.toml` side by side. Both sampler pairs are the extracted layout (`layout/sampler_pair.tcl`) in every bench that holds a sampler, and every other block is its xschem schematic netlist with estimated wire loads and the kit's junction areas. Rows marked "model" are estimates of the statistical model, built from block simulations of the same bench at the same corner. `signoff/sampler_pair.toml` ended SIGNOFF PASS after 440 s. On `signoff/kudra.toml` every row run so far was met except the sampler clocks' low time at ss, which is pending; the run had not finished when this was written (its `model` bench at ss, the `pi` run at ss with -5 C, the logic bench and the faults were still running), so its verdict is not recorded here. Every item that is not met, or not built yet, stands in `signoff/pending`, and CI prints the list.
+Every figure in this section comes from one clean-clone `.ci/run` of commit 6293105 on the 8-core machine, with an empty HOME, unless it names another run. Its figures are the same as those of the earlier run of commit 17a2152, to the printed digit, except for the demux bench's own hold margin, since the retimer and demux decks were only made cheaper in between (`doc/notes/retimer-demux-time.md`). That run builds the netlists, the layout and the extraction from source, runs `make test`, and runs `signoff run` on `signoff/kudra.toml` and `signoff/sampler_pair.toml` side by side. Both sampler pairs are the extracted layout (`layout/sampler_pair.tcl`) in every bench that holds a sampler, and every other block is its xschem schematic netlist with estimated wire loads and the kit's junction areas. Rows marked "model" are estimates of the statistical model, built from block simulations of the same bench at the same corner. `signoff/sampler_pair.toml` ended SIGNOFF PASS after 479 s, and `signoff/kudra.toml` ended SIGNOFF OPEN after 4419 s: every row was met except the sampler clocks' low time at ss, and every planted fault was caught except the CTLE's, and both stand in `signoff/pending`. The run as a whole still exited 1, because the CTLE fault stopped the `model` bench before it printed its CPU seconds, so the run-time table could not be read. Since commit 834f1a7 a bench that stops prints its CPU line first. Every item that is not met, or not built yet, stands in `signoff/pending`, and CI prints the list.
 
 Every block bench clocks its block as the product does. The sampler and aperture benches drive the pair through pi's own `sck_driver` stages at exactly the stated precharge time of 470 ps of low time, and the retimer and demux benches drive their blocks through `sck_driver` and `lck_driver` with each logic clock exactly 160 ps behind its sampler clock. Both values are stated once, with their reasons, in `bench/clock_limits.sp`, and each deck checks them at the block's pins within 2 ps in the same run. The `pi` bench holds the product's own clocks to them over every code. The lag is met at every corner, and the low time at tt and ff, but at ss the first cut's converter gives the comparators only 325.0 ps, which stands in `signoff/pending` until the converter's second cut. The drawn comparator does need that 470 ps at ss, because at 450 ps it no longer decides at the ends of its trim range (`doc/notes/sampler-precharge-time.md`). At the stated lag the retimer's first capture had no hold margin at ff, so a delay stage now stands ahead of each first capture (`doc/notes/retimer-first-capture-hold.md`).
 
@@ -62,7 +62,7 @@ The lane starts itself as the product would: at each corner the `kudra_logic` RT
 
 The model assumes the specification's jitter, stated once for the model, the logic bench and these documents: every falling edge is late by a delay drawn uniformly from 0 to 0.1 UI (never early, as a laser's turn-off makes it), and every edge also carries 0.01 UI rms of Gaussian random jitter. It adds the front end's noise from a `.noise` run, the interpolator delays and INL from the same bench's `pi` sweep, one trim step of residual offset on every comparator at the worst of the 16 sign combinations, and the dither and lag of the product loop tracking +200 and -200 ppm on the model. The sensitivity is the lowest launch amplitude at which that margin is still 0.15 UI. A rate from the model is an estimate, and the lane's 170 transistor bits prove no low error rate. `doc/design.md` describes the method.
 
-The logic bench runs 79 cases in Icarus, as many at once as cores are free (with no failure in the clean-clone run of commit 6b2ec95; in the run of commit 17a2152 it had not finished when this was written), each in its own process: start-up to lock and a clean PRBS check on the model's tables of all three corners, and released at eight offsets across a `CLK200` period; tracking at +200 and -200 ppm; calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 at 0, +200 and -200 ppm, and PRBS7), with forced trims written during the sweep, and where calibration can't succeed (flagged on every corner's table); every start-up time-out; a loss of lock in service and its reacquisition, forced codes released in service at 0 and +-200 ppm, and LOCK without the PRBS7 check; the PRBS checker and the register map, with no torn count reads and out-of-range writes refused; the falling-edge jitter case; and the eye scan on every corner's table at both frequency offsets, with a stop at every cycle of a point, the far end removed and registers written during a point, empty settings and a point at -32 codes. Calibration turns both interpolators through a whole period at each trim, so a 1010 far end at +-200 ppm leaves the trims where they are without it, and start-up takes 11169 core cycles (112 us), 9432 of them in calibration. Under 0.1 UIpp of falling-edge jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. The logic synthesises to about 10,500 cells and 1,192 flip-flops (10,511 in the flow run of commit 7d15f53) and goes through the kit's stock OpenROAD flow (`flow/run.tcl`) on four threads: it routes with no violation and no antenna violation, with the 10 ns core clock, the 5 ns word clock and a 5 % derate, and the slack is 0.629 ns for setup and 0.323 ns for hold at the slow corner and 1.700 and 0.102 ns at the fast corner. The register bus is timed against a generated clock on the `clk_core` port that its host uses. The cell count is still about twice the Verification budget's aim of 6,000, which stands in `signoff/pending`. In the clean-clone run of commit 6b2ec95 the four planted faults each failed their check: the coupling capacitors drawn small failed the coupling time constant at every corner (60.7 ns at ff against 100 ns), the detector voting on both edges failed the logic bench with 4 failures (the jitter case and three eye-scan tracking cases), and a trim gate bar wired to the wrong bit line in the layout failed LVS. The CTLE degeneration capacitor multiplied now fails the `model` bench's margin at ss, the one corner it reruns: a patched copy of commit fbf48d5 gave 0.085 UI there against 0.15 UI (`signoff sim` of the `model` bench). In the run of commit 17a2152 the layout fault failed LVS (`signoff/sampler_pair.toml`, SIGNOFF PASS), and the slice's faults had not run when this was written.
+The logic bench runs 79 cases in Icarus with no failure, at least three at once and more while cores are free, each in its own process: start-up to lock and a clean PRBS check on the model's tables of all three corners, and released at eight offsets across a `CLK200` period; tracking at +200 and -200 ppm; calibration with mismatch offsets from the `sampler` runs, with the `CAL` leak at ss (1010 at 0, +200 and -200 ppm, and PRBS7), with forced trims written during the sweep, and where calibration can't succeed (flagged on every corner's table); every start-up time-out; a loss of lock in service and its reacquisition, forced codes released in service at 0 and +-200 ppm, and LOCK without the PRBS7 check; the PRBS checker and the register map, with no torn count reads and out-of-range writes refused; the falling-edge jitter case; and the eye scan on every corner's table at both frequency offsets, with a stop at every cycle of a point, the far end removed and registers written during a point, empty settings and a point at -32 codes. Calibration turns both interpolators through a whole period at each trim, so a 1010 far end at +-200 ppm leaves the trims where they are without it, and start-up takes 11169 core cycles (112 us), 9432 of them in calibration. Under 0.1 UIpp of falling-edge jitter our lock code moves by less than 0.001 code, while a reference detector that votes on both edges (in the testbench only) moves by 0.44 code. No output of `kudra_logic` is unknown after reset. The logic synthesises to about 10,500 cells and 1,192 flip-flops (10,511 in the flow run of commit 7d15f53) and goes through the kit's stock OpenROAD flow (`flow/run.tcl`) on four threads: it routes with no violation and no antenna violation, with the 10 ns core clock, the 5 ns word clock and a 5 % derate, and the slack is 0.629 ns for setup and 0.323 ns for hold at the slow corner and 1.700 and 0.102 ns at the fast corner. The register bus is timed against a generated clock on the `clk_core` port that its host uses. The cell count is still about twice the Verification budget's aim of 6,000, which stands in `signoff/pending`. In the same run three of the four planted faults failed their check: the coupling capacitors drawn small failed the coupling time constant at every corner (60.7 ns at ff against 100 ns), the detector voting on both edges failed the logic bench with 4 failures (the jitter case and three eye-scan tracking cases), and a trim gate bar wired to the wrong bit line in the layout failed LVS (`signoff/sampler_pair.toml`). The CTLE degeneration capacitor multiplied is not caught any more. With it the CTLE outputs settle over tens of nanoseconds, so the sampler deck, which now takes every decision in one transient, finds no deciding input at codes 31 and -31 at ss and stops, and the `model` bench then has no margin to fail. It stands in `signoff/pending` (`doc/notes/ctle-fault-sampler-deck.md`).
 
 With two fixed mismatch samples at tt, `make lane-mismatch` finds each comparator's trim in the transistor lane by the logic's rule and then carries PRBS7 with those trims: trims 0, 2, 1, 2 and 3, 0, 2, 2 (D0, E0, D1, E1), 0 errors over 170 bits in each sample (commit a767b6b, outside CI, `doc/datasheet.md` has the details).
 
@@ -91,7 +91,7 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 | `make test` | runs the Python tests (`pytest model/tests`) and the lint and synthesis check of the logic. This is the test command. |
 | `make check` | runs `.ci/run`: the tests, and `signoff run` on every configuration in `signoff/` side by side, with core shares taken from `nproc` (`doc/notes/ci-core-split.md`). It ends with the wall and CPU seconds of every bench run and of the whole run. |
 | `make run-times` | prints the wall and CPU seconds of every bench run that the last sign-off runs left in `build/signoff` (`bench/run_times.tcl`, `doc/notes/run-times.md`). |
-| `make logic` | runs the logic bench in Icarus (`tclsh tb/logic.tcl all`), which sign-off also runs as its `logic` bench. Each case runs in its own child process and folder, at most `KUDRA_LOGIC_JOBS` at a time (4 by default) and more than one only while the machine has spare cores (`doc/notes/spare-cores.md`). |
+| `make logic` | runs the logic bench in Icarus (`tclsh tb/logic.tcl all`), which sign-off also runs as its `logic` bench. Each case runs in its own child process and folder, at most `KUDRA_LOGIC_JOBS` at a time (4 by default), at least three even on a busy machine and more only while it has spare cores (`doc/notes/spare-cores.md`). |
 | `make lane` | builds the netlists and runs the lane bench at typical (`CORNER=...` for another corner). It prints the figures of the transistor lane and the model's rows from the same block simulations, and writes the transistor eye and the statistical eye and bathtub with the tracking spread (`stat_eye_<corner>`, `bathtub_<corner>`). |
 | `make model` | runs the model bench at ss_1v14_105c, its one corner: the block simulations, the product start-up and tracking on the model, and the statistical eye. It prints the sampling margin and writes the same two plots for that corner. |
 | `make lane-mismatch` | runs the lane at tt with two fixed mismatch samples, outside CI: in one ngspice run a sample finds its four trims by the logic's rule with `CAL` asserted, then carries PRBS7 with them (`bench/lane_mismatch.tcl`, results in `build/lane_mismatch`). |
@@ -109,32 +109,39 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 
 ## Run time
 
-Wall and CPU seconds of every bench run of the clean-clone `.ci/run` of commit 17a2152 on the 8-core machine that had ended when this was written, read from the run folders as `bench/run_times.tcl` reads them (`.ci/run` prints that table at its end). Both configurations ran side by side beside `make test`, with core shares taken from `nproc`: eight runs of the slice at once, two of the drawn pair, and inside a bench more ngspice runs only onto idle cores (`doc/notes/ci-core-split.md`, `doc/notes/spare-cores.md`). Wall time runs from the birth of a run's log to its last file, and CPU seconds are the ngspice process's own for a deck, and a command bench's own with every child it waited for (`doc/notes/run-times.md`). Every ngspice run has one thread. With every core busy a simulated nanosecond costs about twice the CPU of a quiet machine, so these CPU seconds are higher than the same runs on their own.
+Wall and CPU seconds of every bench run of the clean-clone `.ci/run` of commit 6293105 on the 8-core machine, read from the run folders as `bench/run_times.tcl` reads them (`.ci/run` prints that table at its end). Both configurations ran side by side beside `make test`, with core shares taken from `nproc`: eight runs of the slice at once, two of the drawn pair, and inside a bench more ngspice runs only onto idle cores, except the logic bench, which keeps at least three cases going (`doc/notes/ci-core-split.md`, `doc/notes/spare-cores.md`, `doc/notes/logic-bench-parallel.md`). Wall time runs from the birth of a run's log to its last file, and CPU seconds are the ngspice process's own for a deck, and a command bench's own with every child it waited for (`doc/notes/run-times.md`). Every ngspice run has one thread. With every core busy a simulated nanosecond costs about twice the CPU of a quiet machine, so these CPU seconds are higher than the same runs on their own.
 
 | Configuration | Bench | Corner | Runs | Longest wall (s) | CPU (s) |
 |---|---|---|---|---|---|
-| kudra | demux | ff_1v26_m5c | 1 | 277 | 274 |
-| kudra | demux | ss_1v14_105c | 1 | 243 | 242 |
-| kudra | demux | tt_1v20_27c | 1 | 272 | 271 |
-| kudra | flow | tt_1v20_27c | 1 | 1055 | 2254 |
-| kudra | lane | ff_1v26_m5c | 1 | 3147 | 2860 |
-| kudra | lane | ss_1v14_105c | 1 | 2831 | 2509 |
-| kudra | lane | tt_1v20_27c | 1 | 2902 | 2621 |
-| kudra | pi | ff_1v26_m5c | 1 | 1529 | 1328 |
-| kudra | pi | ss_1v14_105c | 1 | 1210 | 1032 |
-| kudra | pi | tt_1v20_27c | 1 | 1344 | 1157 |
-| kudra | retimer | ff_1v26_m5c | 1 | 812 | 808 |
-| kudra | retimer | ss_1v14_105c | 1 | 760 | 757 |
-| kudra | retimer | tt_1v20_27c | 1 | 886 | 883 |
+| kudra | demux | ff_1v26_m5c | 1 | 181 | 181 |
+| kudra | demux | ss_1v14_105c | 1 | 197 | 197 |
+| kudra | demux | tt_1v20_27c | 1 | 162 | 161 |
+| kudra | flow | tt_1v20_27c | 1 | 1140 | 2041 |
+| kudra | lane | ff_1v26_m5c | 1 | 3143 | 2705 |
+| kudra | lane | ss_1v14_105c | 1 | 2644 | 2234 |
+| kudra | lane | tt_1v20_27c | 1 | 2894 | 2483 |
+| kudra | logic | tt_1v20_27c | 1 | 875 | 1834 |
+| kudra | model | ss_1v14_105c | 1 | 934 | 1423 |
+| kudra | pi | ff_1v26_m5c | 1 | 1556 | 1247 |
+| kudra | pi | ss_1v14_105c | 1 | 1306 | 997 |
+| kudra | pi | ss_1v14_105c_temp_-5 | 1 | 843 | 965 |
+| kudra | pi | tt_1v20_27c | 1 | 1398 | 1075 |
+| kudra | retimer | ff_1v26_m5c | 1 | 683 | 682 |
+| kudra | retimer | ss_1v14_105c | 1 | 661 | 660 |
+| kudra | retimer | tt_1v20_27c | 1 | 611 | 558 |
 | kudra | rx_term | ff_1v26_m5c | 1 | 4 | 3 |
-| kudra | rx_term | ff_1v26_m5c_temp_105_vdd_1.14 | 1 | 6 | 5 |
+| kudra | rx_term | ff_1v26_m5c_temp_105_vdd_1.14 | 1 | 3 | 3 |
 | kudra | rx_term | ss_1v14_105c | 1 | 4 | 3 |
-| kudra | rx_term | tt_1v20_27c | 1 | 4 | 4 |
-| kudra | sampler | ff_1v26_m5c | 10 | 180 | 1597 |
-| kudra | sampler | ss_1v14_105c | 10 | 168 | 1503 |
-| kudra | sampler | tt_1v20_27c | 10 | 246 | 1521 |
-| sampler_pair | sampler | ff_1v26_m5c | 1 | 201 | 157 |
-| sampler_pair | sampler | ss_1v14_105c | 1 | 204 | 149 |
-| sampler_pair | sampler | tt_1v20_27c | 1 | 220 | 159 |
+| kudra | rx_term | tt_1v20_27c | 1 | 6 | 3 |
+| kudra | sampler | ff_1v26_m5c | 10 | 205 | 1728 |
+| kudra | sampler | ss_1v14_105c | 10 | 175 | 1552 |
+| kudra | sampler | tt_1v20_27c | 10 | 262 | 1679 |
+| kudra | logic (fault bbpd_both_edges) | tt_1v20_27c | 1 | 295 | 1979 |
+| kudra | rx_term (fault coupling_cap_small) | ff_1v26_m5c | 1 | 4 | 4 |
+| kudra | rx_term (fault coupling_cap_small) | ss_1v14_105c | 1 | 5 | 4 |
+| kudra | rx_term (fault coupling_cap_small) | tt_1v20_27c | 1 | 4 | 3 |
+| sampler_pair | sampler | ff_1v26_m5c | 1 | 208 | 167 |
+| sampler_pair | sampler | ss_1v14_105c | 1 | 235 | 164 |
+| sampler_pair | sampler | tt_1v20_27c | 1 | 231 | 173 |
 
-The runs above add up to 22098 CPU s. The `model` bench at ss (margin 0.273 UI) and the `pi` run at ss with -5 C (shortest pulse 363.5 ps, low time 273.0 ps) ended after the table was taken, and the logic bench and the three faults of the slice were still running, and the whole run had taken about 60 minutes, so the run is over both the 30 minutes and the 15,000 CPU s that the plan aims at (`ci_wall_time` and `bench_time_allowances` in `signoff/pending`). The chain is the lane bench (about 48 minutes at tt, of which the continuous sweep is 18 and the lane deck 15), then the `model` bench at ss, which sign-off started only after the lanes, and the CTLE fault's rerun of that bench. The first clean-clone run of these benches (commit b72a03b) failed, and its figures are not used here: the decks' CPU line split a figure line of the sampler deck at ss, and every bench ran its ngspice runs one at a time (`doc/notes/run-times.md`, `doc/notes/spare-cores.md`).
+The runs above add up to 26,908 CPU s. The `model` bench that the CTLE fault reran at ss is not in the table: it stopped after 781 s of wall time without printing its CPU seconds, which made the collector, and so the run, fail (fixed in commit 834f1a7). The whole run took 4469 s and 28,693 CPU s, against the 30 minutes and about 15,000 CPU s that the Verification budget aims at (`ci_wall_time` and `bench_time_allowances` in `signoff/pending`). The chain is the lane bench (44 to 52 minutes a corner, of which the block simulations around the continuous sweep took 26 to 32 and the lane deck 14 to 16, at 3.2 to 3.8 s a simulated bit), then the `model` bench at ss and the `pi` run at ss with -5 C, which sign-off started only after the lanes and which then ran nearly alone, then the faults (792 s). The attempts to cut each run, kept or not, are in `doc/notes/bench-time.md` (the sweep), `doc/notes/sampler-deck-time.md` (a mismatch sample) and `doc/notes/retimer-demux-time.md`, which brought the retimer bench from 757 to 883 CPU s to 558 to 682 and the demux bench from 242 to 274 to 161 to 197.

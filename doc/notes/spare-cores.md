@@ -30,3 +30,7 @@ Text that doesn't parse, a runnable count of zero or above the task count, or a 
 ## Every job waited in the first CI run
 
 In the clean-clone CI run of commit b72a03b every bench ran its ngspice jobs one after another, even at the end of the run when six cores stood idle (the `model` bench at ss started its aperture deck only when its sweep ended, at a load average near 1). `machine_cores` took the core count from `nproc`, which follows `OMP_NUM_THREADS`, and signoff sets that to a bench's own share of one core. With one core and the bench's own job runnable, no core was ever spare. `machine_cores` now reads the machine's online processors with `getconf _NPROCESSORS_ONLN`, and a test runs it with `OMP_NUM_THREADS=1`. The logic bench's cases went through the same procedure, so they also ran one at a time in that run.
+
+## A floor for the logic bench
+
+Starting jobs only onto spare cores starves a bench with many short jobs when every core is busy from the start, as in CI. The logic bench's 79 cases add up to about 2,000 CPU s, so one at a time they would run for about an hour there. `jobs_to_start` therefore takes a least number of running jobs, one unless the bench says more, and the logic bench keeps at least three cases going. In the clean-clone CI run of commit 6293105 its cases then took 875 s of wall time and 1,834 CPU s. The tests check the floor on a full machine, with the cap and the queue below it, with spare cores above it, and that a floor below one or not a whole number is refused.
