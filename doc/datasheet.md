@@ -138,7 +138,7 @@ Addresses are word addresses on the `kudra_logic` bus. A read or a write outside
 | 0x24 | PRBS_WORDS_LOW | 31:0 of the 44-bit count of checked words, saturating. A read copies bits 43:32 and PRBS_ERRORS | 0x00000000 | ro |
 | 0x25 | PRBS_WORDS_HIGH | 11:0 bits 43:32 of the word count, as copied at the last read of PRBS_WORDS_LOW | 0x00000000 | ro |
 
-The edge offset resets to 16 codes (90 degrees, half a UI). Start-up loads the value that the model chooses for the corner, which was 14 at tt and 15 at ss and ff in the run of the results table. Forced codes pass through the same slew limiters as the loop's codes, which move one code a core cycle and flip a polarity only while that branch carries no weight. While `force_codes` is set the loop sits on the forced data code with its votes and its frequency register held, so when it is cleared the loop takes over from that code without a jump and pulls back to its lock at most one code a word. In SERVICE the release also counts as a loss of lock, and no PRBS word is counted while the codes are forced. `prbs_loopback` feeds the checker from the internal generator, and `inject_error` flips one bit of its next word, so the checker can be tested in place. The checker counts words of 20 bits, so the number of checked bits is 20 times the word count, which saturates after about 49 hours at 100 MHz. Read PRBS_WORDS_LOW first, then PRBS_WORDS_HIGH and PRBS_ERRORS, so the three values belong to the same cycle even when the low word carries between the reads.
+The edge offset resets to 16 codes (90 degrees, half a UI). Start-up loads the value that the model chooses for the corner, which was 15 at every corner in the run of the results table. Forced codes pass through the same slew limiters as the loop's codes, which move one code a core cycle and flip a polarity only while that branch carries no weight. While `force_codes` is set the loop sits on the forced data code with its votes and its frequency register held, so when it is cleared the loop takes over from that code without a jump and pulls back to its lock at most one code a word. In SERVICE the release also counts as a loss of lock, and no PRBS word is counted while the codes are forced. `prbs_loopback` feeds the checker from the internal generator, and `inject_error` flips one bit of its next word, so the checker can be tested in place. The checker counts words of 20 bits, so the number of checked bits is 20 times the word count, which saturates after about 49 hours at 100 MHz. Read PRBS_WORDS_LOW first, then PRBS_WORDS_HIGH and PRBS_ERRORS, so the three values belong to the same cycle even when the low word carries between the reads.
 
 FREQUENCY is a signed word, so at -200 ppm it reads close to 0xFFFFDF3B (-8389 units, 0.128 code a word). A far end that sends anything but PRBS7 never passes the PRBS step of LOCK and ends in FAULT with code 7, unless LOCK_CONFIG bit 16 is set, which lets LOCK pass on lock alone. The lock window in LOCK_CONFIG goes up to 2^9 words. Two windows must fit in ACQUIRE's time-out, and at 2^9 words a slip of one UI still unbalances a window (0.40 of its votes against a limit of 0.25), which it would not at 2^10.
 
@@ -185,13 +185,13 @@ The logic bench runs the scan on the model's tables of every corner (RTL in Icar
 
 ## Results
 
-The results table below and the further figures after it are from the clean-clone CI run of commit 6b2ec95, before the block benches were clocked as the product clocks them. The README gives the figures of the clean-clone CI run of commit 17a2152, in which the sampler's trim step, offsets after trim, aperture and the model's sensitivity moved (`doc/notes/figures-product-clocks.md`). The results table below is generated from `spec/values.csv` of a sign-off run by `model/kudra/datasheet_table.py` (`make datasheet-table RESULTS=<run folder> RUN_NAME=<run>`). It has a column for each corner and a row for each row of `signoff/kudra.toml` and `signoff/sampler_pair.toml`. A row held with mismatch shows the worst of its samples, and a row held at one corner or at a crossed condition shows only there. Rows marked (pending) stand in `signoff/pending`. A stretch row gates nothing, and its figure is marked (missed) where it lies beyond the stretch limit.
+The results table below is from the clean-clone CI run of commit 6293105, in which every block bench clocks its block as the product does. The further figures after it are still from the clean-clone CI run of commit 6b2ec95, before that change, in which the sampler's trim step, offsets after trim, aperture and the model's sensitivity were lower (`doc/notes/figures-product-clocks.md`), and the README gives the newer ones. The results table below is generated from `spec/values.csv` of a sign-off run by `model/kudra/datasheet_table.py` (`make datasheet-table RESULTS=<run folder> RUN_NAME=<run>`). It has a column for each corner and a row for each row of `signoff/kudra.toml` and `signoff/sampler_pair.toml`. A row held with mismatch shows the worst of its samples, and a row held at one corner or at a crossed condition shows only there. Rows marked (pending) stand in `signoff/pending`. A stretch row gates nothing, and its figure is marked (missed) where it lies beyond the stretch limit.
 
 The last column says what each figure comes from. "model" is the Python statistical model, built from block simulations of the same run, and "RTL" is the logic in Icarus. The other words are sign-off's own labels. "schematic (drawn cells extracted)" means that the bench holds at least one xschem schematic, with estimated wire loads and the kit's junction areas, and that `sampler_pair` is its extracted layout wherever the bench holds it. "extracted layout" means that every cell of the bench is its extraction, which here is the mismatch bench of `sampler_pair`.
 
 <!-- results table: generated by model/kudra/datasheet_table.py (make datasheet-table), do not edit -->
 
-Rows of `signoff/kudra.toml`, from the clean-clone CI run of commit 6b2ec95:
+Rows of `signoff/kudra.toml`, from the clean-clone CI run of commit 6293105:
 
 | Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Limit | Unit | Bench | From |
 |---|---|---|---|---|---|---|---|
@@ -201,21 +201,21 @@ Rows of `signoff/kudra.toml`, from the clean-clone CI run of commit 6b2ec95:
 | Order of the PRBS sent through the lane | 7 | 7 | 7 | at least 7 |  | lane | schematic (drawn cells extracted) |
 | Launch amplitude of the far-end source into a matched 100 ohm load | 200 | 200 | 200 | at most 200 | mVppd | lane | schematic (drawn cells extracted) |
 | Differential eye height at the sampler input at the sampling instants |  | 188.7 |  | at least 50 | mV | lane | schematic (drawn cells extracted) |
-| Energy of the analog lane with its clock buffers and divider | 4.222 |  |  | at most 14 | pJ/bit | lane | schematic (drawn cells extracted) |
-| Noise-free model eye height against the transistor eye of the same run | 1.43 | 1.26 | 1.23 | at most 20 | % | lane | schematic (drawn cells extracted) |
-| Noise-free model eye width against the transistor eye of the same run | 0.36 | 0.25 | 0.08 | at most 20 | % | lane | schematic (drawn cells extracted) |
-| Sampling phase at lock to the nearer edge of the 1e-12 eye | 0.3022 | 0.2868 | 0.2947 | at least 0.15 | UI | model | model |
-| Deterministic jitter on falling edges assumed by the model | 0.1 | 0.1 | 0.1 | at least 0.1 | UIpp | model | model |
-| Random jitter (rms) assumed by the model | 0.01 | 0.01 | 0.01 | at least 0.01 | UI | model | model |
-| Frequency offset tracked by the CDR in the model | 200 | 200 | 200 | at least 200 | ppm | model | model |
-| Error rate at which the model's eye edges are taken | 1e-12 | 1e-12 | 1e-12 | at most 1e-12 |  | model | model |
-| Channel loss at 1 GHz, pads excluded | 5.052 | 5.052 | 5.052 | at least 5 | dB | model | model |
-| Input-referred offset after trim, worse of the data and edge samplers, worst of 10 samples | 4.277 | 6.177 | 4.48 | at most 12 | mV | sampler | schematic (drawn cells extracted) |
-| Input-referred offset after trim (stretch), worst of 10 samples | 4.277 | 6.177 (missed) | 4.48 | at most 6 | mV | sampler | schematic (drawn cells extracted) |
-| Input-referred trim reach above the untrimmed offset, worst of 10 samples | 233.1 | 240.8 | 228.6 | at least 45 | mV | sampler | schematic (drawn cells extracted) |
-| Input-referred trim reach below the untrimmed offset, worst of 10 samples | 231.4 | 239 | 226.8 | at least 45 | mV | sampler | schematic (drawn cells extracted) |
+| Energy of the analog lane with its clock buffers and divider | 4.228 |  |  | at most 14 | pJ/bit | lane | schematic (drawn cells extracted) |
+| Noise-free model eye height against the transistor eye of the same run | 1.39 | 1.31 | 1.31 | at most 20 | % | lane | schematic (drawn cells extracted) |
+| Noise-free model eye width against the transistor eye of the same run | 0.32 | 0.47 | 0.13 | at most 20 | % | lane | schematic (drawn cells extracted) |
+| Sampling phase at lock to the nearer edge of the 1e-12 eye | 0.2892 | 0.2729 | 0.2819 | at least 0.15 | UI | lane | model |
+| Deterministic jitter on falling edges assumed by the model | 0.1 | 0.1 | 0.1 | at least 0.1 | UIpp | lane | model |
+| Random jitter (rms) assumed by the model | 0.01 | 0.01 | 0.01 | at least 0.01 | UI | lane | model |
+| Frequency offset tracked by the CDR in the model | 200 | 200 | 200 | at least 200 | ppm | lane | model |
+| Error rate at which the model's eye edges are taken | 1e-12 | 1e-12 | 1e-12 | at most 1e-12 |  | lane | model |
+| Channel loss at 1 GHz, pads excluded | 5.052 | 5.052 | 5.052 | at least 5 | dB | lane | model |
+| Input-referred offset after trim, worse of the data and edge samplers, worst of 10 samples | 9.275 | 7.104 | 8.95 | at most 12 | mV | sampler | schematic (drawn cells extracted) |
+| Input-referred offset after trim (stretch), worst of 10 samples | 9.275 (missed) | 7.104 (missed) | 8.95 (missed) | at most 6 | mV | sampler | schematic (drawn cells extracted) |
+| Input-referred trim reach above the untrimmed offset, worst of 10 samples | 200.2 | 225.5 | 190.1 | at least 45 | mV | sampler | schematic (drawn cells extracted) |
+| Input-referred trim reach below the untrimmed offset, worst of 10 samples | 197.9 | 214.8 | 189.7 | at least 45 | mV | sampler | schematic (drawn cells extracted) |
 | Interpolator codes over one 1 GHz period | 64 | 64 | 64 | exactly 64 |  | pi | schematic (drawn cells extracted) |
-| Interpolator integral nonlinearity | 2.233 | 4.921 | 5.216 | at most 18 | deg | pi | schematic (drawn cells extracted) |
+| Interpolator integral nonlinearity | 2.274 | 4.9 | 5.264 | at most 18 | deg | pi | schematic (drawn cells extracted) |
 | Failed checks of the self-checking logic bench | 0 |  |  | at most 0 |  | logic | RTL |
 | Cases run by the logic bench | 79 |  |  | at least 7 |  | logic | RTL |
 | The case where calibration can't succeed is flagged | 1 |  |  | at least 1 |  | logic | RTL |
@@ -223,43 +223,47 @@ Rows of `signoff/kudra.toml`, from the clean-clone CI run of commit 6b2ec95:
 | Period of the 100 MHz core clock as constrained | 10 |  |  | at most 10 | ns | flow | RTL |
 | Period of the 200 MHz word clock as constrained | 5 |  |  | at most 5 | ns | flow | RTL |
 | On-chip variation derate, early and late | 5 |  |  | at least 5 | % | flow | RTL |
-| Setup slack at the slow corner | 0.792 |  |  | at least 0 | ns | flow | RTL |
-| Hold slack at the slow corner | 0.325 |  |  | at least 0 | ns | flow | RTL |
-| Setup slack at the fast corner | 1.668 |  |  | at least 0 | ns | flow | RTL |
-| Hold slack at the fast corner | 0.103 |  |  | at least 0 | ns | flow | RTL |
+| Setup slack at the slow corner | 0.629 |  |  | at least 0 | ns | flow | RTL |
+| Hold slack at the slow corner | 0.323 |  |  | at least 0 | ns | flow | RTL |
+| Setup slack at the fast corner | 1.7 |  |  | at least 0 | ns | flow | RTL |
+| Hold slack at the fast corner | 0.102 |  |  | at least 0 | ns | flow | RTL |
 | Detailed-route violations | 0 |  |  | at most 0 |  | flow | RTL |
 | Antenna violations after routing | 0 |  |  | at most 0 |  | flow | RTL |
 | Input coupling time constant, which keeps PRBS7 baseline wander near 5 % | 322.5 | 360.6 | 238.2 | at least 100 | ns | rx_term | schematic (drawn cells extracted) |
 | Input coupling time constant at the typical corner | 322.5 |  |  | at least 140 | ns | rx_term | schematic (drawn cells extracted) |
 | Far-end data rejected at the CTLE input while CAL is asserted | 26.21 | 22.92 | 29.71 | at least 20 | dB | rx_term | schematic (drawn cells extracted) |
 | Retimed bits wrong for a 1 mV sampler input and for a large one | 0 | 0 | 0 | at most 0 | bits | retimer | schematic (drawn cells extracted) |
-| Shortest high or low pulse on the logic clocks while the codes step through a quadrant crossing | 495.8 | 394.7 | 485.6 | at least 350 | ps | pi | schematic (drawn cells extracted) |
-| Data-to-edge clock spacing error against a quarter period, after matched loads | -0.02425 | -0.006284 | -0.01799 | at most 7.5 | ps | pi | schematic (drawn cells extracted) |
-| Skew between the two halves against half a period | 0.2188 | 0.9145 | 0.1323 | at most 7.5 | ps | pi | schematic (drawn cells extracted) |
+| Shortest high or low pulse on the logic clocks while the codes step through a quadrant crossing | 495.5 | 403.5 | 485.1 | at least 350 | ps | pi | schematic (drawn cells extracted) |
+| Shortest low time of DSCK, DSCKB, ESCK and ESCKB at their pins over every code, at least precharge_ps of bench/clock_limits.sp (pending) | 473.7 | 325 | 491.5 | at least 470 | ps | pi | schematic (drawn cells extracted) |
+| Longest delay from a DSCK rise to the following DLCK rise over every code, at most lag_ps of bench/clock_limits.sp | 80.3 | 139.9 | 59.49 | at most 160 | ps | pi | schematic (drawn cells extracted) |
+| Data-to-edge clock spacing error against a quarter period, after matched loads | -2.14e-6 | -0.03119 | -0.01564 | at most 7.5 | ps | pi | schematic (drawn cells extracted) |
+| Skew between the two halves against half a period | 0.2012 | 0.9688 | 0.1005 | at most 7.5 | ps | pi | schematic (drawn cells extracted) |
 | Word bits out of the demultiplexers that differ from the bits shifted in | 0 | 0 | 0 | at most 0 | bits | demux | schematic (drawn cells extracted) |
 | LOAD is one clock wide in every five | 1 | 1 | 1 | at least 1 |  | demux | schematic (drawn cells extracted) |
 | The divider reaches its cycle from every unused power-up state | 1 | 1 | 1 | at least 1 |  | demux | schematic (drawn cells extracted) |
-| Earliest change of a DATA or EDGE bit after the rising edge of CLK200 | 2.865 | 2.803 | 2.907 | at least 1.5 | ns | demux | schematic (drawn cells extracted) |
-| Latest change of a DATA or EDGE bit after the rising edge of CLK200, so at least 1.5 ns before the next | 2.907 | 2.861 | 2.936 | at most 3.5 | ns | demux | schematic (drawn cells extracted) |
-| Earliest change of a demux5 DIN after the capturing edge at its flip-flops' clock pin, less the flip-flop's hold need | 129.1 | 200.9 | 73.89 | at least 0 | ps | retimer | schematic (drawn cells extracted) |
-| Earliest change of a demux5 word flip-flop's D (LOAD from div5, the shift register, DIN) after the capturing edge, less the hold need, with the lane's clock loads | 170.8 | 276 | 99.65 | at least 0 | ps | retimer | schematic (drawn cells extracted) |
-| Earliest change of the D of the first four demux5 word flip-flops (LOAD from div5, the shift register) after the capturing edge, less the hold need, in the divider bench | 178.7 | 274.6 | 110.4 | at least 0 | ps | demux | schematic (drawn cells extracted) |
+| Earliest change of a DATA or EDGE bit after the rising edge of CLK200 | 2.861 | 2.802 | 2.902 | at least 1.5 | ns | demux | schematic (drawn cells extracted) |
+| Latest change of a DATA or EDGE bit after the rising edge of CLK200, so at least 1.5 ns before the next | 2.902 | 2.857 | 2.932 | at most 3.5 | ns | demux | schematic (drawn cells extracted) |
+| Earliest change of a sampler output after the capturing edge at the retimer's first flip-flop or latch, less that element's hold need, with each logic clock lag_ps behind its sampler clock | 145.1 | 285.5 | 63.43 | at least 0 | ps | retimer | schematic (drawn cells extracted) |
+| Earliest change of a demux5 DIN after the capturing edge at its flip-flops' clock pin, less the flip-flop's hold need | 128.4 | 200.5 | 95.32 | at least 0 | ps | retimer | schematic (drawn cells extracted) |
+| Earliest change of a demux5 word flip-flop's D (LOAD from div5, the shift register, DIN) after the capturing edge, less the hold need, with the lane's clock loads | 169.3 | 272.1 | 120 | at least 0 | ps | retimer | schematic (drawn cells extracted) |
+| Earliest change of the D of the first four demux5 word flip-flops (LOAD from div5, the shift register) after the capturing edge, less the hold need, in the divider bench | 175.9 | 275.7 | 107 | at least 0 | ps | demux | schematic (drawn cells extracted) |
 | Input coupling time constant at ff, 1.14 V and 105 C |  |  | 118 at 105 C, 1.14 V | at least 100 | ns | rx_term | schematic (drawn cells extracted) |
-| Shortest high or low pulse on the logic clocks across a quadrant crossing at ss, 1.14 V and -5 C |  | 352.1 at -5 C |  | at least 350 | ps | pi | schematic (drawn cells extracted) |
+| Shortest high or low pulse on the logic clocks across a quadrant crossing at ss, 1.14 V and -5 C |  | 363.5 at -5 C |  | at least 350 | ps | pi | schematic (drawn cells extracted) |
+| Sampling phase at lock to the nearer edge of the 1e-12 eye, model bench |  | 0.2729 |  | at least 0.15 | UI | model | model |
 | Transistor edge votes mostly early two codes below the model's lock and mostly late two codes above | 1 | 1 | 1 | at least 1 |  | lane | schematic (drawn cells extracted) |
-| Transistor data sampling clock against the model's instant at the lock code, at most half a code | 0.9 | 2 | 1.9 | at most 7.8 | ps | lane | schematic (drawn cells extracted) |
+| Transistor data sampling clock against the model's instant at the lock code, at most half a code | 0.3 | 0.4 | 2 | at most 7.8 | ps | lane | schematic (drawn cells extracted) |
 
-Rows of `signoff/sampler_pair.toml`, from the clean-clone CI run of commit 6b2ec95:
+Rows of `signoff/sampler_pair.toml`, from the clean-clone CI run of commit 6293105:
 
 | Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | Limit | Unit | Bench | From |
 |---|---|---|---|---|---|---|---|
-| Input-referred offset after trim of the extracted pair, worse of the data and edge samplers, worst of 10 samples | 4.277 | 6.177 | 4.48 | at most 12 | mV | sampler | extracted layout |
+| Input-referred offset after trim of the extracted pair without mismatch, worse of the data and edge samplers | 0.7036 | 0.4274 | 8.659 | at most 12 | mV | sampler | extracted layout |
 
 <!-- end of results table -->
 
-### Further figures of the same run
+### Further figures of the run of commit 6b2ec95
 
-These figures come from the same clean-clone CI run. The `lane`, `model` and `logic` benches print them, but no row holds them.
+These figures come from the clean-clone CI run of commit 6b2ec95. The `lane`, `model` and `logic` benches print them, but no row holds them.
 
 | Figure | tt_1v20_27c | ss_1v14_105c | ff_1v26_m5c | From |
 |---|---|---|---|---|
@@ -312,7 +316,7 @@ The channel's differential loss comes from the scikit-rf model of the ladder (`p
 
 ![Channel loss](plots/channel_loss.png)
 
-The transistor eye at tt (schematic with the extracted pair), and the statistical eye with the range of the data instant in red and the bathtub of the D0 comparator (model), come from the `lane` and `model` benches at tt of the same clean-clone CI run. `make lane` writes all three again from a new run at a corner, and `make model` the statistical eye and bathtub at ss_1v14_105c.
+The transistor eye at tt (schematic with the extracted pair), and the statistical eye with the range of the data instant in red and the bathtub of the D0 comparator (model), come from the `lane` bench at tt of the clean-clone CI run of commit 6293105. `make lane` writes all three again from a new run at a corner, and `make model` the statistical eye and bathtub at ss_1v14_105c.
 
 ![Transistor eye at tt](plots/lane_eye_tt_1v20_27c.png)
 
@@ -334,14 +338,16 @@ Every open item stands in `signoff/pending`, and no release is cut while a bindi
 
 | Item | Figure | Specification | From |
 |---|---|---|---|
-| Sampler offset after trim, stretch row (gates nothing) | 6.18 mV at ss | at most 6 mV | extracted layout, clean-clone CI run of commit 6b2ec95 |
+| Sampler offset after trim, stretch row (gates nothing) | 9.28, 7.10 and 8.95 mV at tt, ss and ff | at most 6 mV | schematic front end with the extracted pair, clean-clone CI run of commit 6293105 |
+| Shortest low time of the sampler clocks over every code, the comparators' precharge | 325.0 ps at ss | at least 470 ps, the stated precharge time | schematic with the extracted pair as the load, clean-clone CI run of commit 6293105 |
 | Shortest logic clock pulse at ss with best-case passives | 333.1 ps | at least 350 ps | schematic with the extracted pair, `make crossed` on commit 55e9275 |
 | Shortest logic clock pulse at ss, 1.14 V, -5 C, with the code change at the worst of four phases | 349.2 ps | at least 350 ps | schematic with the extracted pair, `doc/notes/pi-bias-drivers.md` |
-| Logic size against the Verification budget's aim | 10,470 cells, 1,192 flip-flops | under 6,000 cells aimed at | OpenROAD flow's synthesis, clean-clone CI run of commit 6b2ec95 |
+| Logic size against the Verification budget's aim | 10,511 cells, 1,192 flip-flops | under 6,000 cells aimed at | OpenROAD flow's synthesis, clean-clone CI run of commit 6293105 |
 | Loss-of-signal detector, and a loss of lock while the far end sends noise (design review C2) | not built | | |
 | Interpolator controls walked home on a reset in service (design review C3) | not built | | |
 | Eye scan start held until the loop has settled in service (design review C6) | stated, not enforced | | |
-| CI wall time of the clean-clone run | 5589 s | 30 minutes aimed at | clean-clone CI run of commit 6b2ec95 |
-| Bench run time against the Verification budget | over at the pi sweep, the model bench's block simulations, the lane deck, the sampler sample and the retimer, and in CI the flow (672 s) and the logic bench (470 s) | | `doc/notes/bench-time.md`, `doc/notes/sampler-deck-time.md`, clean-clone CI run of commit 6b2ec95 |
+| CI wall time of the clean-clone run | 4469 s, 28,693 CPU s | 30 minutes and about 15,000 CPU s aimed at | clean-clone CI run of commit 6293105 |
+| Planted CTLE fault (degeneration capacitor multiplied) caught by the model's margin at ss | not caught: the sampler deck stops under it, so the margin has no value | | clean-clone CI run of commit 6293105, `doc/notes/ctle-fault-sampler-deck.md` |
+| Bench run time against the Verification budget | over at the pi sweep (912 CPU s at tt against 400), a sampler mismatch sample (135 to 204 CPU s against 100), the lane deck (3.2 to 3.8 CPU s a simulated bit against 1.5), the retimer (558 to 682 CPU s) and demux (161 to 197 CPU s) against 150, and the logic bench (875 s against 300) | | `doc/notes/bench-time.md`, `doc/notes/sampler-deck-time.md`, `doc/notes/retimer-demux-time.md`, clean-clone CI run of commit 6293105 |
 
 At ss with best-case passives the interpolator's converter leaves a short logic clock pulse once the tail bias comes from the `bias` cell, whose current moves with the passive corner (`doc/notes/crossed-corners.md`). A sampler threshold also depends on the path of its search, through the state that the comparator carries from one decision to the next, by up to about 1 mV near the calibrated code at ss and 1.65 mV at codes 31 and -31 at tt (`doc/notes/sampler-deck-time.md`, runs of commit bd44588). The design-review rows still without a repair or a bench case (T9's cell count, T10, C2, C3 and C6) are listed in `signoff/pending` with their reasons.
