@@ -315,6 +315,6 @@ The eye and the bathtub at tt, with the range of the data instant in red, are th
 
 The `model` bench simulates the blocks at the corner (front-end AC and noise, `pi`, aperture, sampler, `rx_term`), each in its own folder on one ngspice thread and at most three at once, writes the loop table, runs the product start-up and tracking on it, and prints the figures above. The far-end leak with `CAL` asserted comes from the `rx_term` deck's `cal_rejection_db`. The bench took 4.5 to 7.5 minutes a corner in the runs above, with the machine shared, most of it in the block simulations, and the `lane` bench 8.5 minutes at tt, 5 of them in the transistor deck (one `signoff sim` run each).
 
-The planted fault `ctle_degeneration_cap_multiplier` (`tests/faults/`) gives the CTLE's degeneration capacitor the multiplier of the tail devices beside it, which moves the equalizer's zero from 354 MHz to 14 MHz. The front end then boosts the long tail of every pulse, the 1e-12 eye shrinks to about 0.31 UI, and `sampling_margin` falls to 0.096, 0.103 and 0.077 UI at tt, ss and ff (model bench on the patched schematic, against the limit of 0.15). Those runs came before the trim-step residual. The locked margin row is now printed by the `lane` bench at every corner, and the `model` bench runs at ss_1v14_105c alone for the project's row `model_margin_ss`, which is the row this fault must fail, so sign-off reruns one corner under it. On a patched copy of commit fbf48d5, `signoff sim signoff/kudra.toml model --corner ss_1v14_105c` gave a margin of 0.085 UI against 0.15 (model on the schematic blocks with the extracted pair), and the bench printed its figures without the sensitivity search, since the margin at 200 mVppd is already under the limit.
+The planted fault `ctle_degeneration_cap_multiplier` (`tests/faults/`) gives the CTLE's degeneration capacitor the multiplier of the tail devices beside it, which moves the equalizer's zero from 354 MHz to 14 MHz. The front end then boosts the long tail of every pulse, the 1e-12 eye shrinks to about 0.31 UI, and `sampling_margin` falls to 0.096, 0.103 and 0.077 UI at tt, ss and ff (model bench on the patched schematic, against the limit of 0.15). Those runs came before the trim-step residual. The locked margin row is now printed by the `lane` bench at every corner, and the `model` bench runs at ss_1v14_105c alone for the project's row `model_margin_ss`, which is the row this fault must fail, so sign-off reruns one corner under it. On a patched copy of commit fbf48d5, `signoff sim signoff/kudra.toml model --corner ss_1v14_105c` gave a margin of 0.085 UI against 0.15 (model on the schematic blocks with the extracted pair), and the bench printed its figures without the sensitivity search, since the margin at 200 mVppd is already under the limit. Since the sampler deck takes every decision inside one transient, the fault is no longer caught: with the CTLE's outputs settling over tens of nanoseconds, that deck finds no deciding input at codes 31 and -31 at ss and stops, so the `model` bench has no margin (clean-clone CI run of commit 6293105, `doc/notes/ctle-fault-sampler-deck.md`, pending).
 
 The `lane` bench runs the same block simulations and the start-up on the model, and then the whole transistor deck with the codes, the trims and the edge offset that the logic found: 40 preamble bits and 170 bits of PRBS7 from the bench source through the channel and the package. During the PRBS the edge code steps from two codes below the model's lock to two above, through the states that the product slew limiter produces. Two codes (31 ps) clear the spread of the rising crossings, which reaches about 30 ps at ss. The bench compares the words with the bits sent and counts an edge bit as an error wherever it differs from two equal data bits around it. The rising-edge votes of the transistor edge samples must be mostly early at the lower code and mostly late at the upper one, which places the transistor crossings within two codes of the model's lock and exposes an edge stream delivered a bit early or late. The data sampling clock must also lie within half a code of the model's instant.
