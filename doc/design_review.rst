@@ -337,3 +337,8 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - a bench reading another's result
      - The precharge time and the lag are stated once in ``bench/clock_limits.sp``. The ``pi`` bench holds them over every code and the other decks clock their blocks at exactly those values.
      - Rows ``pi_sampler_clock_low`` and ``pi_clock_lag``, and a test that their bounds equal the stated values (``model/tests/test_clock_limits.py``).
+   * - K1
+     - The datasheet gave no order for the quadrature clocks. With ``CKQ`` ahead of ``CKI`` the interpolators turn the other way and reverse the loop's sign.
+     - loop sign reversed
+     - Datasheet, README and design note state the order.
+     - Documents only.

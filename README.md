@@ -14,6 +14,8 @@ Its phase detector votes on rising data edges only. Jitter that the far laser pu
                                        pi (edge) ──────────┘
 ```
 
+The bench clocks `CKI`, `CKIB`, `CKQ` and `CKQB` are 1 GHz quadrature, rail to rail, `CKQ` a quarter period (250 ps) after `CKI`, `CKIB` and `CKQB` their complements.
+
 
 ## Results
 

@@ -27,7 +27,7 @@ Every block of `kudra_afe` is a transistor-level cell. The comparator pair `samp
 | Far end | 200 mVppd into a matched 100 ohm load, 50 ohm legs, 60 ps edges |
 | Channel | RLGC ladder with skin and dielectric loss, 80 sections a leg, 5.05 dB differential loss at 1 GHz with the pads excluded |
 | Pad and ESD | 200 fF at each pin |
-| Clocks `CKI`, `CKIB`, `CKQ`, `CKQB` | 1 GHz quadrature, rail to rail, 50 ohm source, 60 ps 20-80 % edges |
+| Clocks `CKI`, `CKIB`, `CKQ`, `CKQB` | 1 GHz quadrature, rail to rail, `CKQ` a quarter period (250 ps) after `CKI`, `CKIB` and `CKQB` their complements, all from a 50 ohm source with 60 ps 20-80 % edges |
 | Reference current `IREF` | 50 uA |
 | Frequency offset tracked | +-200 ppm between the far end and the clocks |
 
@@ -49,7 +49,7 @@ The benches run at three corners, which pair the transistor corner with the pass
 |---|---|---|
 | `VDD`, `VSS` | supply | 1.2 V and ground |
 | `RXP`, `RXN` | in | pads, each behind 200 fF of pad and ESD |
-| `CKI`, `CKIB`, `CKQ`, `CKQB` | in | 1 GHz quadrature clocks |
+| `CKI`, `CKIB`, `CKQ`, `CKQB` | in | 1 GHz quadrature clocks, rail to rail, `CKQ` a quarter period (250 ps) after `CKI`, `CKIB` and `CKQB` their complements |
 | `IREF` | in | 50 uA reference current |
 | `CAL` | in | ties the CTLE inputs to `VCM` behind the coupling capacitors, for offset calibration |
 | `PID_POL[1:0]`, `PID_WT[15:0]` | in | data interpolator: polarity of the I and Q branches, thermometer weight of the Q branch |
@@ -59,7 +59,7 @@ The benches run at three corners, which pair the transistor corner with the pass
 | `EDGE[9:0]` | out | edge word, `EDGE[k]` sampled between `DATA[k]` and `DATA[k+1]` |
 | `CLK200` | out | word clock for the logic |
 
-An interpolator code runs from 0 to 63 over one 1 GHz period, so a step is 5.625 degrees (15.6 ps). The interpolators give a clock whatever their control word, so `CLK200` runs as soon as the bench clocks do and the logic's reset can act before any code is written. The words change near the middle of the `CLK200` period (rows `word_change_after_clock` and `word_change_before_clock` of the results), and the logic captures them on the next rising edge.
+An interpolator code runs from 0 to 63 over one 1 GHz period, so a step is 5.625 degrees (15.6 ps). With the clocks in that order a higher code places the sampling clocks later, and the loop lowers the code on a late edge sample. With `CKQ` a quarter period ahead of `CKI` the interpolators would turn the other way, which reverses the sign of the loop's feedback. The interpolators give a clock whatever their control word, so `CLK200` runs as soon as the bench clocks do and the logic's reset can act before any code is written. The words change near the middle of the `CLK200` period (rows `word_change_after_clock` and `word_change_before_clock` of the results), and the logic captures them on the next rising edge.
 
 ### `kudra_logic`
 

@@ -1,6 +1,6 @@
 # Kudra design
 
-Kudra receives 2 GBd NRZ from the limiting amplifier of an optical module and delivers a 20-bit word at 100 MHz. The analog part is one slice of transistor-level leaf cells, clocked at half rate by two phase interpolators fed from 1 GHz quadrature bench clocks. The logic closes a clock and data recovery loop whose phase detector votes on rising data transitions only. This note describes the slice as it is built today; the parts that are not built yet are listed in `signoff/pending`. Each figure names the bench and run that made it. Block figures come from the schematic netlists with estimated wire loads, except where a table says that the drawn sampler pair was extracted and simulated in its place.
+Kudra receives 2 GBd NRZ from the limiting amplifier of an optical module and delivers a 20-bit word at 100 MHz. The analog part is one slice of transistor-level leaf cells, clocked at half rate by two phase interpolators fed from the bench clocks `CKI`, `CKIB`, `CKQ` and `CKQB`, which are 1 GHz quadrature, rail to rail, `CKQ` a quarter period (250 ps) after `CKI`, `CKIB` and `CKQB` their complements. The logic closes a clock and data recovery loop whose phase detector votes on rising data transitions only. This note describes the slice as it is built today; the parts that are not built yet are listed in `signoff/pending`. Each figure names the bench and run that made it. Block figures come from the schematic netlists with estimated wire loads, except where a table says that the drawn sampler pair was extracted and simulated in its place.
 
 ## Signal path
 
