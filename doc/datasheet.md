@@ -59,7 +59,7 @@ The benches run at three corners, which pair the transistor corner with the pass
 | `EDGE[9:0]` | out | edge word, `EDGE[k]` sampled between `DATA[k]` and `DATA[k+1]` |
 | `CLK200` | out | word clock for the logic |
 
-An interpolator code runs from 0 to 63 over one 1 GHz period, so a step is 5.625 degrees (15.6 ps). With the clocks in that order a higher code places the sampling clocks later, and the loop lowers the code on a late edge sample. With `CKQ` a quarter period ahead of `CKI` the interpolators would turn the other way, which reverses the sign of the loop's feedback. The interpolators give a clock whatever their control word, so `CLK200` runs as soon as the bench clocks do and the logic's reset can act before any code is written. The words change near the middle of the `CLK200` period (rows `word_change_after_clock` and `word_change_before_clock` of the results), and the logic captures them on the next rising edge.
+An interpolator code runs from 0 to 63 over one 1 GHz period, so a step is 5.625 degrees (15.6 ps). In this clock order a higher code places the sampling clocks later and a late edge sample lowers the code, so a `CKQ` ahead of `CKI` would reverse the loop's sign. The interpolators give a clock whatever their control word, so `CLK200` runs as soon as the bench clocks do and the logic's reset can act before any code is written. The words change near the middle of the `CLK200` period (rows `word_change_after_clock` and `word_change_before_clock` of the results), and the logic captures them on the next rising edge.
 
 ### `kudra_logic`
 
