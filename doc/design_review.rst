@@ -321,7 +321,7 @@ The Kudra plan was reviewed before any design work by reviewers who had no part 
      - The CI run of the first cut took 5589 s and about 24,000 CPU s, with the interpolator sweep run 13 times, the sampler samples twice and the CTLE fault at every corner, and fixed core shares left cores idle.
      - nothing more could land
      - The lane bench prints the locked model rows, the ``model`` bench runs at ss alone for ``model_margin_ss``, which the CTLE fault reruns, the samples run only in the slice's configuration, the sweep is one continuous deck with still bits held through their route, core shares follow ``nproc`` and a bench starts more ngspice runs only onto idle cores (``doc/notes/spare-cores.md``).
-     - CI wall and CPU seconds in the README, the clean-clone CI run of commit 6293105: 4469 s and 28,693 CPU s, still over 30 minutes (``ci_wall_time`` in ``signoff/pending``). The CTLE fault is not caught there, because the sampler deck stops under it (``doc/notes/ctle-fault-sampler-deck.md``).
+     - CI wall and CPU seconds in the README, the clean-clone CI run of commit dce76ea: 2199 s and 13,766 CPU s, still over 30 minutes (``ci_wall_time`` in ``signoff/pending``). The CTLE fault is not caught there, because the sampler deck stops under it (``doc/notes/ctle-fault-sampler-deck.md``).
    * - Q1
      - The budget took 350 CPU s for a continuous sweep and 1.2 CPU s a bit for the lane deck, below what the first cut measured.
      - the budget could not close

@@ -19,7 +19,7 @@ The bench clocks `CKI`, `CKIB`, `CKQ` and `CKQB` are 1 GHz quadrature, rail to r
 
 ## Results
 
-Every figure in this section comes from one clean-clone `.ci/run` of commit 6293105 on the 8-core machine, with an empty HOME, unless it names another run. Its figures are the same as those of the earlier run of commit 17a2152, to the printed digit, except for the demux bench's own hold margin, since the retimer and demux decks were only made cheaper in between (`doc/notes/retimer-demux-time.md`). That run builds the netlists, the layout and the extraction from source, runs `make test`, and runs `signoff run` on `signoff/kudra.toml` and `signoff/sampler_pair.toml` side by side. Both sampler pairs are the extracted layout (`layout/sampler_pair.tcl`) in every bench that holds a sampler, and every other block is its xschem schematic netlist with estimated wire loads and the kit's junction areas. Rows marked "model" are estimates of the statistical model, built from block simulations of the same bench at the same corner. `signoff/sampler_pair.toml` ended SIGNOFF PASS after 479 s, and `signoff/kudra.toml` ended SIGNOFF OPEN after 4419 s: every row was met except the sampler clocks' low time at ss, and every planted fault was caught except the CTLE's, and both stand in `signoff/pending`. The run as a whole still exited 1, because the CTLE fault stopped the `model` bench before it printed its CPU seconds, so the run-time table could not be read. Since commit 834f1a7 a bench that stops prints its CPU line first. Every item that is not met, or not built yet, stands in `signoff/pending`, and CI prints the list.
+Every figure in this section comes from one clean-clone `.ci/run` of commit 6293105 on the 8-core machine, with an empty HOME, unless it names another run. Its figures are the same as those of the earlier run of commit 17a2152, to the printed digit, except for the demux bench's own hold margin, since the retimer and demux decks were only made cheaper in between (`doc/notes/retimer-demux-time.md`). That run builds the netlists, the layout and the extraction from source, runs `make test`, and runs `signoff run` on `signoff/kudra.toml` and `signoff/sampler_pair.toml` side by side. Both sampler pairs are the extracted layout (`layout/sampler_pair.tcl`) in every bench that holds a sampler, and every other block is its xschem schematic netlist with estimated wire loads and the kit's junction areas. Rows marked "model" are estimates of the statistical model, built from block simulations of the same bench at the same corner. `signoff/sampler_pair.toml` ended SIGNOFF PASS after 479 s, and `signoff/kudra.toml` ended SIGNOFF OPEN after 4419 s: every row was met except the sampler clocks' low time at ss, and every planted fault was caught except the CTLE's, and both stand in `signoff/pending`. The run as a whole still exited 1, because the CTLE fault stopped the `model` bench before it printed its CPU seconds, so the run-time table could not be read. Since commit 834f1a7 a bench that stops prints its CPU line first. Every item that is not met, or not built yet, stands in `signoff/pending`, and CI prints the list. The later clean-clone run of commit dce76ea, which changed only documents, gave every figure of the datasheet's results table to the printed digit (compared by writing that table again from its values) and exited 0: `signoff/sampler_pair.toml` ended SIGNOFF PASS after 199 s, and `signoff/kudra.toml` SIGNOFF OPEN after 2171 s on the same two open items.
 
 Every block bench clocks its block as the product does. The sampler and aperture benches drive the pair through pi's own `sck_driver` stages at exactly the stated precharge time of 470 ps of low time, and the retimer and demux benches drive their blocks through `sck_driver` and `lck_driver` with each logic clock exactly 160 ps behind its sampler clock. Both values are stated once, with their reasons, in `bench/clock_limits.sp`, and each deck checks them at the block's pins within 2 ps in the same run. The `pi` bench holds the product's own clocks to them over every code. The lag is met at every corner, and the low time at tt and ff, but at ss the first cut's converter gives the comparators only 325.0 ps, which stands in `signoff/pending` until the converter's second cut. The drawn comparator does need that 470 ps at ss, because at 450 ps it no longer decides at the ends of its trim range (`doc/notes/sampler-precharge-time.md`). At the stated lag the retimer's first capture had no hold margin at ff, so a delay stage now stands ahead of each first capture (`doc/notes/retimer-first-capture-hold.md`).
 
@@ -111,39 +111,40 @@ The project needs these tools on the PATH: ngspice 45 with the kit's OSDI models
 
 ## Run time
 
-Wall and CPU seconds of every bench run of the clean-clone `.ci/run` of commit 6293105 on the 8-core machine, read from the run folders as `bench/run_times.tcl` reads them (`.ci/run` prints that table at its end). Both configurations ran side by side beside `make test`, with core shares taken from `nproc`: eight runs of the slice at once, two of the drawn pair, and inside a bench more ngspice runs only onto idle cores, except the logic bench, which keeps at least three cases going (`doc/notes/ci-core-split.md`, `doc/notes/spare-cores.md`, `doc/notes/logic-bench-parallel.md`). Wall time runs from the birth of a run's log to its last file, and CPU seconds are the ngspice process's own for a deck, and a command bench's own with every child it waited for (`doc/notes/run-times.md`). Every ngspice run has one thread. With every core busy a simulated nanosecond costs about twice the CPU of a quiet machine, so these CPU seconds are higher than the same runs on their own.
+Wall and CPU seconds of every bench run of the clean-clone `.ci/run` of commit dce76ea on the 8-core machine, read from the run folders as `bench/run_times.tcl` reads them (`.ci/run` prints that table at its end). Both configurations ran side by side beside `make test`, with core shares taken from `nproc`: eight runs of the slice at once, two of the drawn pair, and inside a bench more ngspice runs only onto idle cores, except the logic bench, which keeps at least three cases going (`doc/notes/ci-core-split.md`, `doc/notes/spare-cores.md`, `doc/notes/logic-bench-parallel.md`). Wall time runs from the birth of a run's log to its last file, and CPU seconds are the ngspice process's own for a deck, and a command bench's own with every child it waited for (`doc/notes/run-times.md`). Every ngspice run has one thread. With every core busy a simulated nanosecond costs about twice the CPU of a quiet machine, so these CPU seconds are higher than the same runs on their own.
 
 | Configuration | Bench | Corner | Runs | Longest wall (s) | CPU (s) |
 |---|---|---|---|---|---|
-| kudra | demux | ff_1v26_m5c | 1 | 181 | 181 |
-| kudra | demux | ss_1v14_105c | 1 | 197 | 197 |
-| kudra | demux | tt_1v20_27c | 1 | 162 | 161 |
-| kudra | flow | tt_1v20_27c | 1 | 1140 | 2041 |
-| kudra | lane | ff_1v26_m5c | 1 | 3143 | 2705 |
-| kudra | lane | ss_1v14_105c | 1 | 2644 | 2234 |
-| kudra | lane | tt_1v20_27c | 1 | 2894 | 2483 |
-| kudra | logic | tt_1v20_27c | 1 | 875 | 1834 |
-| kudra | model | ss_1v14_105c | 1 | 934 | 1423 |
-| kudra | pi | ff_1v26_m5c | 1 | 1556 | 1247 |
-| kudra | pi | ss_1v14_105c | 1 | 1306 | 997 |
-| kudra | pi | ss_1v14_105c_temp_-5 | 1 | 843 | 965 |
-| kudra | pi | tt_1v20_27c | 1 | 1398 | 1075 |
-| kudra | retimer | ff_1v26_m5c | 1 | 683 | 682 |
-| kudra | retimer | ss_1v14_105c | 1 | 661 | 660 |
-| kudra | retimer | tt_1v20_27c | 1 | 611 | 558 |
-| kudra | rx_term | ff_1v26_m5c | 1 | 4 | 3 |
-| kudra | rx_term | ff_1v26_m5c_temp_105_vdd_1.14 | 1 | 3 | 3 |
-| kudra | rx_term | ss_1v14_105c | 1 | 4 | 3 |
-| kudra | rx_term | tt_1v20_27c | 1 | 6 | 3 |
-| kudra | sampler | ff_1v26_m5c | 10 | 205 | 1728 |
-| kudra | sampler | ss_1v14_105c | 10 | 175 | 1552 |
-| kudra | sampler | tt_1v20_27c | 10 | 262 | 1679 |
-| kudra | logic (fault bbpd_both_edges) | tt_1v20_27c | 1 | 295 | 1979 |
-| kudra | rx_term (fault coupling_cap_small) | ff_1v26_m5c | 1 | 4 | 4 |
-| kudra | rx_term (fault coupling_cap_small) | ss_1v14_105c | 1 | 5 | 4 |
-| kudra | rx_term (fault coupling_cap_small) | tt_1v20_27c | 1 | 4 | 3 |
-| sampler_pair | sampler | ff_1v26_m5c | 1 | 208 | 167 |
-| sampler_pair | sampler | ss_1v14_105c | 1 | 235 | 164 |
-| sampler_pair | sampler | tt_1v20_27c | 1 | 231 | 173 |
+| kudra | demux | ff_1v26_m5c | 1 | 84 | 82 |
+| kudra | demux | ss_1v14_105c | 1 | 77 | 78 |
+| kudra | demux | tt_1v20_27c | 1 | 87 | 87 |
+| kudra | flow | tt_1v20_27c | 1 | 594 | 1072 |
+| kudra | lane | ff_1v26_m5c | 1 | 1571 | 1357 |
+| kudra | lane | ss_1v14_105c | 1 | 1356 | 1152 |
+| kudra | lane | tt_1v20_27c | 1 | 1432 | 1229 |
+| kudra | logic | tt_1v20_27c | 1 | 423 | 880 |
+| kudra | model | ss_1v14_105c | 1 | 443 | 663 |
+| kudra | pi | ff_1v26_m5c | 1 | 788 | 637 |
+| kudra | pi | ss_1v14_105c | 1 | 688 | 518 |
+| kudra | pi | ss_1v14_105c_temp_-5 | 1 | 400 | 450 |
+| kudra | pi | tt_1v20_27c | 1 | 727 | 573 |
+| kudra | retimer | ff_1v26_m5c | 1 | 354 | 354 |
+| kudra | retimer | ss_1v14_105c | 1 | 296 | 296 |
+| kudra | retimer | tt_1v20_27c | 1 | 344 | 317 |
+| kudra | rx_term | ff_1v26_m5c | 1 | 3 | 2 |
+| kudra | rx_term | ff_1v26_m5c_temp_105_vdd_1.14 | 1 | 1 | 2 |
+| kudra | rx_term | ss_1v14_105c | 1 | 2 | 2 |
+| kudra | rx_term | tt_1v20_27c | 1 | 2 | 2 |
+| kudra | sampler | ff_1v26_m5c | 10 | 80 | 736 |
+| kudra | sampler | ss_1v14_105c | 10 | 76 | 669 |
+| kudra | sampler | tt_1v20_27c | 10 | 97 | 672 |
+| kudra | logic (fault bbpd_both_edges) | tt_1v20_27c | 1 | 148 | 844 |
+| kudra | model (fault ctle_degeneration_cap_multiplier) | ss_1v14_105c | 1 | 393 | 599 |
+| kudra | rx_term (fault coupling_cap_small) | ff_1v26_m5c | 1 | 2 | 2 |
+| kudra | rx_term (fault coupling_cap_small) | ss_1v14_105c | 1 | 3 | 2 |
+| kudra | rx_term (fault coupling_cap_small) | tt_1v20_27c | 1 | 3 | 2 |
+| sampler_pair | sampler | ff_1v26_m5c | 1 | 87 | 70 |
+| sampler_pair | sampler | ss_1v14_105c | 1 | 95 | 64 |
+| sampler_pair | sampler | tt_1v20_27c | 1 | 97 | 66 |
 
-The runs above add up to 26,908 CPU s. The `model` bench that the CTLE fault reran at ss is not in the table: it stopped after 781 s of wall time without printing its CPU seconds, which made the collector, and so the run, fail (fixed in commit 834f1a7). The whole run took 4469 s and 28,693 CPU s, against the 30 minutes and about 15,000 CPU s that the Verification budget aims at (`ci_wall_time` and `bench_time_allowances` in `signoff/pending`). The chain is the lane bench (44 to 52 minutes a corner, of which the block simulations around the continuous sweep took 26 to 32 and the lane deck 14 to 16, at 3.2 to 3.8 s a simulated bit), then the `model` bench at ss and the `pi` run at ss with -5 C, which sign-off started only after the lanes and which then ran nearly alone, then the faults (792 s). The attempts to cut each run, kept or not, are in `doc/notes/bench-time.md` (the sweep), `doc/notes/sampler-deck-time.md` (a mismatch sample) and `doc/notes/retimer-demux-time.md`, which brought the retimer bench from 757 to 883 CPU s to 558 to 682 and the demux bench from 242 to 274 to 161 to 197.
+The runs above add up to 13,477 CPU s. The whole run took 2199 s and 13,766 CPU s, still over the 30 minutes that the Verification budget aims at (`ci_wall_time` in `signoff/pending`), and within its about 15,000 CPU s. The sign-off of the slice took 2171 s: 1771 s for its rows, whose longest run was the lane at ff (1571 s), then 400 s for the faults, whose longest run was the `model` bench that the CTLE fault reran at ss. `make test` took 244 s beside it. The same benches took about half the CPU seconds of the clean-clone run of commit 6293105 (4469 s and 28,693 CPU s), with the same figures. The cause of the difference was not measured. Against the Verification budget's allowances, the crossing runs (67 to 79 CPU s), a sampler mismatch sample (64 to 80), the demux bench (78 to 87) and `make test` are within them, and the sweep, the lane deck, the retimer bench, the logic bench and the flow are over (`bench_time_allowances` in `signoff/pending`). The attempts to cut each run, kept or not, are in `doc/notes/bench-time.md` (the sweep), `doc/notes/sampler-deck-time.md` (a mismatch sample) and `doc/notes/retimer-demux-time.md`.

@@ -346,8 +346,8 @@ Every open item stands in `signoff/pending`, and no release is cut while a bindi
 | Loss-of-signal detector, and a loss of lock while the far end sends noise (design review C2) | not built | | |
 | Interpolator controls walked home on a reset in service (design review C3) | not built | | |
 | Eye scan start held until the loop has settled in service (design review C6) | stated, not enforced | | |
-| CI wall time of the clean-clone run | 4469 s, 28,693 CPU s | 30 minutes and about 15,000 CPU s aimed at | clean-clone CI run of commit 6293105 |
+| CI wall time of the clean-clone run | 2199 s, 13,766 CPU s | 30 minutes and about 15,000 CPU s aimed at | clean-clone CI run of commit dce76ea |
 | Planted CTLE fault (degeneration capacitor multiplied) caught by the model's margin at ss | not caught: the sampler deck stops under it, so the margin has no value | | clean-clone CI run of commit 6293105, `doc/notes/ctle-fault-sampler-deck.md` |
-| Bench run time against the Verification budget | over at the pi sweep (797 to 1060 CPU s, 930 at tt, against 400), a sampler mismatch sample (135 to 204 CPU s against 100), the lane deck (3.2 to 3.8 CPU s a simulated bit against 1.5), the retimer (558 to 682 CPU s) and demux (161 to 197 CPU s) against 150, and the logic bench (875 s against 300) | | `doc/notes/bench-time.md`, `doc/notes/sampler-deck-time.md`, `doc/notes/retimer-demux-time.md`, clean-clone CI run of commit 6293105 |
+| Bench run time against the Verification budget | over at the pi sweep (381.7 to 556.8 CPU s, 500.6 at tt, against 400), the lane deck (1.69 to 1.97 CPU s a simulated bit against 1.5), the retimer (296 to 354 CPU s against 150), the logic bench (423 s against 300) and the flow (594 s against 400) | | `doc/notes/bench-time.md`, `doc/notes/sampler-deck-time.md`, `doc/notes/retimer-demux-time.md`, clean-clone CI run of commit dce76ea |
 
 At ss with best-case passives the interpolator's converter leaves a short logic clock pulse once the tail bias comes from the `bias` cell, whose current moves with the passive corner (`doc/notes/crossed-corners.md`). A sampler threshold also depends on the path of its search, through the state that the comparator carries from one decision to the next, by up to about 1 mV near the calibrated code at ss and 1.65 mV at codes 31 and -31 at tt (`doc/notes/sampler-deck-time.md`, runs of commit bd44588). The design-review rows still without a repair or a bench case (T9's cell count, T10, C2, C3 and C6) are listed in `signoff/pending` with their reasons.
